@@ -1,0 +1,44 @@
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all venv build unit signoff test lock-plot clean
+
+all: build
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -r requirements.txt
+	touch $@
+
+build: build/rtl/lysynth_divctl.vvp build/rtl/synth.log
+
+build/rtl/lysynth_divctl.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# synthesis for the kit's cells, refusing latches
+build/rtl/synth.log: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -l $@ -p "read_slang $(RTL) --top lysynth_divctl; synth -top lysynth_divctl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); stat -liberty $(LIBERTY)"
+
+unit: venv build
+	python3 -m pytest -q tests
+
+signoff: venv build
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+	signoff run signoff/lysynth.toml
+
+test: unit signoff
+
+lock-plot: venv build
+	python3 -m lysynth plot
+
+clean:
+	rm -rf build
