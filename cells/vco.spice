@@ -1,0 +1,103 @@
+.subckt vco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd vss
+
+* negative resistance
+xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ low threshold and wide for headroom, both pairs and the tail must fit in 1.71 V
+xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ as xmp1
+xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ low threshold and wide for headroom
+xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as xmn1
+
+* tail
+xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=300 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 x the 10 uA nbias diode, 3 mA
+xrt nbias ngate vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 20 kohm, with the tail gate forms a 2 MHz filter against kick-back onto nbias
+ctail tail vss 10f $ estimated wiring
+
+* varactor bias ladder
+xrl1 vdd tap4 vss sky130_fd_pr__res_high_po_0p35 l=6 $ 6.5 kohm, the ladder of 90 kohm draws 20 uA
+xrl2 tap4 tap3 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ 17.5 kohm, 0.35 V between unit offsets
+xrl3 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ as xrl2
+xrl4 tap2 tap1 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ as xrl2
+xrl5 tap1 vss vss sky130_fd_pr__res_high_po_0p35 l=32.4 $ 31 kohm, sets the lowest offset
+xct1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiets the tap
+xct2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xct1
+xct3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xct1
+xct4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xct1
+
+* varactors
+* source and drain sit on vss, not vctrl, so that no unit can invert and reverse its slope at the top of the window
+xvp1 vss gp1 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 45 um2 unit, four offsets spread the gain over the window
+xvp2 vss gp2 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvp3 vss gp3 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvp4 vss gp4 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvn1 vss gn1 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvn2 vss gn2 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvn3 vss gn3 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xvn4 vss gn4 vss vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=18 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ as xvp1
+xcp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF coupling, four times the varactor so little swing is lost
+xcp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xcn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
+xrp1 gp1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ 20 kohm, light load on the tank, 35 ns settling
+xrp2 gp2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrp3 gp3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrp4 gp4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrn1 gn1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrn2 gn2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrn3 gn3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrn4 gn4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+cvctrl vctrl vss 10f $ estimated wiring
+
+* fixed tank capacitance
+xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8 $ 1.13 pF differential, sets the top of the bank
+cwp outp vss 20f $ estimated wiring to the coil and the loads
+cwn outn vss 20f $ estimated wiring to the coil and the loads
+
+* bank bit 0
+xi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xc0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07 $ 51 fF, a step of about 14 MHz at 2.4 GHz
+xc0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07 $ as xc0p
+xs0 s0p b0 s0n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 60 ohm on, bank Q above 30
+xr0p s0p bb0 vss sky130_fd_pr__res_high_po_0p35 l=42 $ 40 kohm, holds the off switch at vdd with little tank loss
+xr0n s0n bb0 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+
+* bank bit 1
+xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xc1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=10.14 $ twice bit 0
+xc1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=10.14 $ as xc1p
+xs1 s1p b1 s1n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
+xr1p s1p bb1 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+xr1n s1n bb1 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+
+* bank bit 2
+xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xc2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=20.28 $ four times bit 0
+xc2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=20.28 $ as xc2p
+xs2 s2p b2 s2n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
+xr2p s2p bb2 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+xr2n s2n bb2 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+
+* bank bit 3
+xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xc3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=10.14 l=20.28 $ eight times bit 0
+xc3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=10.14 l=20.28 $ as xc3p
+xs3 s3p b3 s3n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
+xr3p s3p bb3 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+xr3n s3n bb3 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+
+* bank bit 4
+xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xc4p outp s4p sky130_fd_pr__cap_mim_m3_1 w=20.28 l=20.28 $ sixteen times bit 0
+xc4n outn s4n sky130_fd_pr__cap_mim_m3_1 w=20.28 l=20.28 $ as xc4p
+xs4 s4p b4 s4n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
+xr4p s4p bb4 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+xr4n s4n bb4 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
+
+.ends vco

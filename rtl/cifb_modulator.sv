@@ -1,0 +1,69 @@
+`timescale 1ns / 1ps
+
+module cifb_modulator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic [17:0] u,
+    output logic        v
+);
+
+    // coefficients a1, a2, a3 as integers over 2^COEFF_BITS
+    localparam int COEFF_BITS = 12;
+    localparam int A1 = 178;
+    localparam int A2 = 1174;
+    localparam int A3 = 3275;
+
+    // the states hold +-0.125, +-1 and +-2, at least 2.5 times the largest values seen from reset
+    // and on steps for inputs from 0.2 to 0.8, so the integrators never wrap there
+    localparam int FRACTION_BITS = 18 + COEFF_BITS;
+    localparam int X1_BITS = FRACTION_BITS - 2;
+    localparam int X2_BITS = FRACTION_BITS + 1;
+    localparam int X3_BITS = FRACTION_BITS + 2;
+
+    localparam logic [22:0] LFSR_SEED = 23'h2aaaaa;
+
+    logic signed [X1_BITS-1:0] x1;
+    logic signed [X2_BITS-1:0] x2;
+    logic signed [X3_BITS-1:0] x3;
+    logic [22:0] lfsr;
+
+    logic signed [18:0] error;
+    logic signed [31:0] term1, term2, term3;
+    logic signed [31:0] dither;
+
+    assign v = ~x3[X3_BITS-1];
+
+    assign error = $signed({1'b0, u}) - (v ? 19'sh40000 : 19'sh00000);
+    assign term1 = A1 * error;
+    assign term2 = A2 * error;
+    assign term3 = A3 * error;
+    // zero-mean dither of one state LSB breaks the limit cycles of words such as 1/3
+    assign dither = lfsr[0] ? 32'sd1 : -32'sd1;
+
+    // x^23 + x^18 + 1
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= LFSR_SEED;
+        else
+            lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+    end
+
+    // integrators update together from the old states
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            x1 <= '0;
+            x2 <= '0;
+            x3 <= '0;
+        end else if (!enable) begin
+            x1 <= '0;
+            x2 <= '0;
+            x3 <= '0;
+        end else begin
+            x1 <= X1_BITS'(32'(x1) + term1 + dither);
+            x2 <= X2_BITS'(32'(x2) + 32'(x1) + term2);
+            x3 <= X3_BITS'(32'(x3) + 32'(x2) + term3);
+        end
+    end
+
+endmodule

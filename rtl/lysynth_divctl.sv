@@ -1,0 +1,43 @@
+`timescale 1ns / 1ps
+
+// one input and one output vector, because vlnggen reorders single ports
+module lysynth_divctl (
+    input  logic [3:0] controls,
+    output logic [3:0] word
+);
+
+    logic div_clk, rst_n;
+    logic [1:0] mode;
+    logic [17:0] ramp, u;
+    logic ramp_enable, modulator_enable, v;
+
+    assign {div_clk, rst_n, mode} = controls;
+
+    triangle ramp_generator (
+        .clk(div_clk),
+        .rst_n,
+        .enable(ramp_enable),
+        .u(ramp)
+    );
+
+    cifb_modulator modulator (
+        .clk(div_clk),
+        .rst_n,
+        .enable(modulator_enable),
+        .u,
+        .v
+    );
+
+    divider_word word_register (
+        .clk(div_clk),
+        .rst_n,
+        .mode,
+        .ramp,
+        .v,
+        .u,
+        .ramp_enable,
+        .modulator_enable,
+        .p(word)
+    );
+
+endmodule

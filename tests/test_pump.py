@@ -1,0 +1,137 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lysynth import measure, pump
+from lysynth.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+REFERENCE = 100e6
+GAIN = 161e6
+
+
+def ripple(amplitude, stop=400e-9, step=5e-12, drift=2e-3, offset=0.83):
+    time = np.arange(0.0, stop, step)
+    return time, offset + drift * time / stop + amplitude * np.sin(2 * np.pi * REFERENCE * time + 0.7)
+
+
+def pulses(width, period=10e-9, count=40, ramp=40e-12, step=5e-12, high=1.8):
+    corners, levels = [0.0], [0.0]
+    for index in range(count):
+        start = 1e-9 + index * period
+        corners += [start - ramp / 2, start + ramp / 2, start + width - ramp / 2, start + width + ramp / 2]
+        levels += [0.0, high, high, 0.0]
+    time = np.arange(0.0, count * period + 1e-9, step)
+    return time, np.interp(time, corners, levels)
+
+
+# spur from a known tone
+
+def test_tone_amplitude_of_a_sine_on_a_ramp():
+    time, signal = ripple(1e-3)
+    assert pump.tone_amplitude(time, signal, REFERENCE, 20) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_spur_of_one_millivolt():
+    time, signal = ripple(1e-3)
+    amplitude = pump.tone_amplitude(time, signal, REFERENCE, 20)
+    expected = 20 * math.log10(GAIN * 1e-3 / (2 * REFERENCE)) - 20 * math.log10(2)
+    assert pump.reference_spur(amplitude, GAIN) == pytest.approx(expected, abs=0.02)
+    assert pump.reference_spur(amplitude, GAIN) == pytest.approx(-67.91, abs=0.02)
+
+
+def test_spur_doubles_with_amplitude():
+    small = pump.reference_spur(pump.tone_amplitude(*ripple(1e-3), REFERENCE, 20), GAIN)
+    large = pump.reference_spur(pump.tone_amplitude(*ripple(2e-3), REFERENCE, 20), GAIN)
+    assert large - small == pytest.approx(6.02, abs=0.02)
+
+
+def test_harmonics_are_ignored():
+    time = np.arange(0.0, 400e-9, 5e-12)
+    signal = 0.83 + 1e-3 * np.sin(2 * np.pi * 2 * REFERENCE * time) + 1e-3 * np.cos(2 * np.pi * 4.8e9 * time)
+    signal += 1e-5 * np.sin(2 * np.pi * REFERENCE * time)
+    assert pump.tone_amplitude(time, signal, REFERENCE, 20) == pytest.approx(1e-5, rel=1e-2)
+
+
+def test_tone_from_the_wrdata_case():
+    time, (signal,) = measure.waveforms(CASES / "pump_vctrl.txt", 1)
+    assert pump.tone_amplitude(time, signal, REFERENCE, 20) == pytest.approx(5e-4, rel=1e-2)
+
+
+@pytest.mark.parametrize("time, signal", [
+    ([], []),
+    ([0.0, 1e-9], [0.8]),
+    (np.arange(0.0, 400e-9, 5e-12), np.full(80000, np.nan)),
+])
+def test_garbled_waveform_fails(time, signal):
+    with pytest.raises(MeasureError):
+        pump.tone_amplitude(time, signal, REFERENCE, 20)
+
+
+def test_short_record_fails():
+    time, signal = ripple(1e-3, stop=100e-9)
+    with pytest.raises(MeasureError):
+        pump.tone_amplitude(time, signal, REFERENCE, 20)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.waveforms(tmp_path / "lock.txt", 4)
+
+
+@pytest.mark.parametrize("amplitude, gain", [(0.0, GAIN), (float("nan"), GAIN), (1e-3, 0.0), (1e-3, -GAIN)])
+def test_spur_without_tone_or_gain_fails(amplitude, gain):
+    with pytest.raises(MeasureError):
+        pump.reference_spur(amplitude, gain)
+
+
+# mismatch
+
+def test_mismatch_sign():
+    assert pump.mismatch(102e-6, 98e-6) == pytest.approx(4.0)
+    assert pump.mismatch(98e-6, 102e-6) == pytest.approx(-4.0)
+
+
+def test_mismatch_needs_both_currents():
+    with pytest.raises(MeasureError):
+        pump.mismatch(100e-6, 0.0)
+
+
+@pytest.mark.parametrize("values, expected", [([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5), ([0.5, -0.3], 0.5), ([-0.3, 0.5], 0.5)])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert pump.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        pump.worst([])
+
+
+# pulses and charge
+
+def test_pulse_widths():
+    time, signal = pulses(200e-12)
+    widths = pump.pulse_widths(time, signal, 0.9, 200e-9)
+    assert widths.size == 20
+    assert np.allclose(widths, 200e-12, atol=1e-13)
+
+
+def test_inverted_pulses_give_the_complement():
+    time, signal = pulses(200e-12)
+    widths = pump.pulse_widths(time, 1.8 - signal, 0.9, 200e-9)
+    assert np.allclose(widths, 10e-9 - 200e-12, atol=1e-13)
+
+
+def test_flat_signal_has_no_pulse():
+    time = np.arange(0.0, 400e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        pump.pulse_widths(time, np.zeros_like(time), 0.9, 200e-9)
+
+
+def test_charge_per_cycle():
+    time, signal = pulses(200e-12, high=100e-6)
+    charge = pump.charge_per_cycle(time, signal, REFERENCE, 20)
+    assert charge == pytest.approx(100e-6 * 200e-12, rel=2e-3)
+    assert pump.charge_per_cycle(time, -signal, REFERENCE, 20) == pytest.approx(-charge)
