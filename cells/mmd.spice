@@ -1,0 +1,75 @@
+* a division cycle starts at a rising edge of div, and the word on p0..p3 sets the length of that cycle
+* the word may change from 0.5 ns to 2 ns after the edge and must then hold until the next rising edge
+
+.subckt cml2cmos inp inn clk clkb vdd vss
+
+* true side
+xca inp ta sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, twenty times the inverter gate so little swing is lost
+xra tb ta vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm, holds the inverter at its threshold, drift under 0.1 V in the longest low phase
+xpa1 tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ self-biased inverter, gain of about 8 on the 0.5 V cml swing
+xna1 tb ta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpa2 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ restores full swing for the clock feet of cell 3
+xna2 clk tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
+
+* complement side
+xcb inn tc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xca
+xrb td tc vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xra
+xpb1 td tc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa1
+xnb1 td tc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpb2 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
+xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
+
+* wiring
+cw1 ta vss 2f $ estimated wiring and bottom plate
+cw2 tc vss 2f $ estimated wiring and bottom plate
+
+.ends cml2cmos
+
+.subckt cmos2cml in outp outn vdd vss
+xp1 outn in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter, the mod edge is far from any sampling clock
+xn1 outn in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as xp1
+xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as xp1, keeps both sides one inverter apart
+xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as xp1
+.ends cmos2cml
+
+.subckt mmd inp inn p0 p1 p2 p3 div nbias vdd vss
+
+* clock coupling
+* the tank sits near vdd/2 and the cml outputs near vdd, which leave a clock pair either no room
+* above its tail or none below its data pair, so both cml clocks are coupled in and re-centred at 1.3 V
+xci1 inp clk1p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about fifteen times the clock gates so little swing is lost
+xci2 inn clk1n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xci1
+xrc1 clk1p center vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm, 15 MHz high-pass corner with xci1
+xrc2 clk1n center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
+xrd1 vdd center vss sky130_fd_pr__res_high_po_0p35 l=10 $ about 11 kohm, upper leg of the 1.3 V centre
+xrd2 center vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ about 28 kohm, lower leg, 46 uA in the divider
+xcd center vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiets the centre
+
+* cml cells
+x1 clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n nbias vdd vss cml23
+xci3 out1p clk2p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xci1
+xci4 out1n clk2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xci3
+xrc3 clk2p center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
+xrc4 clk2n center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
+x2 clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n nbias vdd vss cml23
+
+* level shifters
+x12 out2p out2n clk3 clk3b vdd vss cml2cmos
+x21 mod3 mod3p mod3n vdd vss cmos2cml
+
+* dcvsl cells, the last mod input tied active
+x3 clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss dcvsl23
+x4 out3 out3b vdd p3 out4 out4b mod4 vdd vss dcvsl23
+
+* output
+xpo div out4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the pfd and the word register clock
+xno div out4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpo
+
+* wiring
+cw1 out1p vss 3f $ estimated wiring
+cw2 out1n vss 3f $ estimated wiring
+cw3 mod2p vss 2f $ estimated wiring
+cw4 mod2n vss 2f $ estimated wiring
+cw5 div vss 5f $ estimated wiring to the pfd and the logic
+
+.ends mmd

@@ -1,0 +1,211 @@
+import argparse
+
+import numpy as np
+
+from .measure import MeasureError, average_power, count_errors, crossings, waveforms
+from .spice import SimulationError, deck, figure, folder, run, vdd
+
+STEP = 7.4e-12
+SETTLE = 20e-9
+# every ratio twice, each reached from a distant one, then the loop's spread-mode toggle
+ALTERNATING = [23, 25] * 4
+WORDS = [word for low in range(16, 24) for word in (low, low, 47 - low, 47 - low)] + ALTERNATING
+# word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises
+EARLY = 0.47e-9
+LATE = 1.7e-9
+WINDOW = (0.5e-9, 2.0e-9)
+
+
+def chain_delay(stages):
+    """Delay from an input edge to each edge of the last stage, walking back through the stages.
+
+    stages lists the rising edges of each stage in order, from the input clock to div. Each
+    stage is taken to change on the latest rising edge of the stage before it.
+    """
+    if len(stages) < 2:
+        raise MeasureError("a chain needs at least two stages")
+    stages = [np.asarray(edges, dtype=float) for edges in stages]
+    for edges in stages:
+        if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+            raise MeasureError("every stage needs a flat list of finite edge times")
+        if np.any(np.diff(edges) <= 0):
+            raise MeasureError("stage edges are not in increasing order")
+    delays = []
+    for last in stages[-1]:
+        time = last
+        for edges in reversed(stages[:-1]):
+            index = np.searchsorted(edges, time, side="left") - 1
+            if index < 0:
+                break
+            time = edges[index]
+        else:
+            delays.append(last - time)
+    if not delays:
+        raise MeasureError("no edge of the last stage is preceded by edges of every stage")
+    return np.array(delays)
+
+
+def counting_edges(rising, falling, div_edges):
+    """The input edges to count against div: whichever polarity stays farther from every div edge.
+
+    A div edge that lands within a few picoseconds of the counted input edge would shift the count
+    by one from cycle to cycle, although the divider itself is right.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size == 0:
+        raise MeasureError("no div edges")
+    margins = []
+    for edges in (rising, falling):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+            raise MeasureError("input edges must be an increasing list of at least two times")
+        index = np.clip(np.searchsorted(edges, div_edges), 1, edges.size - 1)
+        distance = np.minimum(np.abs(div_edges - edges[index - 1]), np.abs(edges[index] - div_edges))
+        margins.append(float(np.min(distance)))
+    return (rising, falling)[int(margins[1] > margins[0])]
+
+
+def word_delays(div_edges, change_times):
+    """For each word change, the time since the latest rising edge of div."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    change_times = np.asarray(change_times, dtype=float)
+    if div_edges.size == 0 or change_times.size == 0:
+        raise MeasureError("no div edges or no word changes")
+    index = np.searchsorted(div_edges, change_times, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a word change comes before the first div edge")
+    return change_times - div_edges[index]
+
+
+def ratio_misses(asked, counted, alternating):
+    """Ratios from 16 to 31 with any miscounted cycle, plus one if the alternating stretch miscounted."""
+    asked = np.asarray(asked)
+    counted = np.asarray(counted)
+    alternating = np.asarray(alternating, dtype=bool)
+    if not (asked.shape == counted.shape == alternating.shape) or asked.size == 0:
+        raise MeasureError("asked, counted and alternating must be equal, non-empty lists")
+    wrong = asked != counted
+    misses = {int(ratio) for ratio in asked[wrong & ~alternating]}
+    missing = set(range(16, 32)) - {int(ratio) for ratio in asked[~alternating]}
+    if missing:
+        raise MeasureError(f"ratios {sorted(missing)} were never asked for")
+    return len(misses) + int(np.any(wrong & alternating))
+
+
+def bits_source(name, times, levels, supply):
+    points = " ".join(f"{time:.6e} {level * supply:g}" for time, level in zip(times, levels))
+    return f"v{name} {name}_drive 0 pwl({points})\nr{name} {name}_drive {name}_in 100\n"
+
+
+def body(frequency, amplitude, stop, schedule):
+    supply = vdd()
+    sources = ""
+    for bit in range(4):
+        times, levels = [0.0], [(schedule[0][1] - 16) >> bit & 1]
+        for time, word in schedule[1:]:
+            level = (word - 16) >> bit & 1
+            if level != levels[-1]:
+                times += [time - 30e-12, time + 30e-12]
+                levels += [levels[-1], level]
+        sources += bits_source(f"p{bit}", times, levels, supply)
+        sources += f"xb{bit} p{bit}_in 0 0 vdd vdd p{bit} sky130_fd_sc_hd__buf_2\n"
+    return f"""
+vdd vdd 0 {{vdd}}
+vmeter vdd vdd_mmd 0
+
+* bias
+xbias 0 nbias pbias vhold vdd 0 bias
+
+* tank-like clock through the source resistance
+vclkp clkp_src 0 sin({{vdd/2}} {amplitude} {frequency} 0 0 0)
+vclkn clkn_src 0 sin({{vdd/2}} {-amplitude} {frequency} 0 0 0)
+rclkp clkp_src inp 300
+rclkn clkn_src inn 300
+
+* divider word through kit buffers
+{sources}
+* divider, pfd as its load
+xmmd inp inn p0 p1 p2 p3 div nbias vdd_mmd 0 mmd
+vref ref_drive 0 pulse(0 {{vdd}} 5n 80p 80p 4.9n 10n)
+rref ref_drive ref 100
+xpfd ref div up upb dn dnb vdd 0 pfd
+
+.options method=trap
+.tran {STEP} {stop} 0 {STEP}
+.control
+run
+wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3) v(p0) v(p1) v(p2) v(p3) i(vmeter)
+.endc
+"""
+
+
+def first_edge(frequency, amplitude):
+    """The first rising edge of div after settling, with the first word held."""
+    stop = SETTLE + 40 / frequency
+    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, WORDS[0])]), parents=["mmd"], cells=["buf_2"])
+    run("divider_start", text)
+    time, vectors = waveforms(folder() / "waves.txt", 10)
+    edges = crossings(time, vectors[1], vdd() / 2)
+    edges = edges[edges > SETTLE]
+    if edges.size == 0:
+        raise SimulationError("div never rose in the start run")
+    return edges[0]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m lysynth divider")
+    parser.add_argument("--frequency", type=float, default=2.7e9, help="input frequency in Hz")
+    parser.add_argument("--amplitude", type=float, default=0.4, help="single-ended input amplitude in V")
+    options = parser.parse_args(argv)
+    period = 1 / options.frequency
+    supply = vdd()
+
+    # word schedule from the first settled edge
+    start = first_edge(options.frequency, options.amplitude)
+    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
+    offsets = [EARLY if index % 2 == 0 else LATE for index in range(len(WORDS))]
+    schedule = [(0.0, WORDS[0])] + [(edge + offset, word) for edge, offset, word in zip(predicted, offsets, WORDS)]
+    stop = predicted[-1] + 3e-9
+
+    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd"], cells=["buf_2"])
+    run("divider", text)
+    time, vectors = waveforms(folder() / "waves.txt", 10)
+    clock, div, first, third_clock, third, *bits, current = vectors
+
+    # counts
+    clock_edges = crossings(time, clock, 0.0)
+    div_edges = crossings(time, div, supply / 2)
+    div_edges = div_edges[div_edges > start - period / 2]
+    cycles = min(len(WORDS), div_edges.size - 1)
+    if cycles < len(WORDS):
+        figure("ratio_errors", 17)
+        raise SimulationError(f"div rose {div_edges.size} times, {len(WORDS) + 1} expected")
+    asked = np.array(WORDS)
+    counted_edges = counting_edges(clock_edges, crossings(time, clock, 0.0, "falling"), div_edges[: cycles + 1])
+    errors, counted = count_errors(counted_edges, div_edges[: cycles + 1], asked)
+    alternating = np.arange(len(WORDS)) >= len(WORDS) - len(ALTERNATING)
+
+    # word timing at the p pins
+    changes = np.sort(np.concatenate([crossings(time, bit, supply / 2, edge) for bit in bits for edge in ("rising", "falling")]))
+    changes = changes[changes > start]
+    lags = word_delays(div_edges, changes)
+
+    # delay and supply
+    stages = [clock_edges, crossings(time, first, 0.0), crossings(time, third_clock, supply / 2),
+              crossings(time, third, supply / 2), div_edges]
+    delay = chain_delay(stages)
+    power = average_power(time, current, supply, div_edges[0], div_edges[cycles])
+
+    figure("ratio_errors", ratio_misses(asked, counted, alternating))
+    figure("cycle_errors", errors)
+    figure("output_delay_ps", float(np.mean(delay)) * 1e12)
+    figure("divider_ma", power / supply * 1e3)
+    figure("divider_mw", power * 1e3)
+    figure("word_lag_min_ns", float(np.min(lags)) * 1e9)
+    figure("word_lag_max_ns", float(np.max(lags)) * 1e9)
+    for ratio in range(16, 32):
+        figure(f"count_{ratio}", float(np.mean(counted[(asked == ratio) & ~alternating])))
+    figure("count_alternating_mean", float(np.mean(counted[alternating])))
+    if np.min(lags) < WINDOW[0] or np.max(lags) > WINDOW[1]:
+        raise SimulationError(f"word changed {np.min(lags) * 1e9:.2f} to {np.max(lags) * 1e9:.2f} ns after div, outside the window")
+    return 0

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays
+from lysynth.measure import MeasureError, count_errors, crossings, waveforms
+
+PERIOD = 1 / 2.7e9
+
+
+def clock_and_div(ratios, steps=40):
+    """A sine clock and a div square wave that rises after every ratios[k] clock cycles."""
+    total = sum(ratios) + 6
+    time = np.arange(total * steps + 1) * PERIOD / steps
+    clock = np.sin(2 * np.pi * time / PERIOD - 0.3)
+    div = np.zeros_like(time)
+    edge = 1.5 * PERIOD
+    for ratio in ratios:
+        div[(time >= edge) & (time < edge + 4 * PERIOD)] = 1.8
+        edge += ratio * PERIOD
+    div[time >= edge] = 1.8
+    return time, clock, div
+
+
+def test_counts_a_known_ratio():
+    time, clock, div = clock_and_div([24, 24, 24])
+    errors, counted = count_errors(crossings(time, clock, 0.0), crossings(time, div, 0.9), [24, 24, 24])
+    assert errors == 0
+    assert list(counted) == [24, 24, 24]
+
+
+def test_counts_alternating_ratios():
+    time, clock, div = clock_and_div([23, 25, 23, 25])
+    errors, counted = count_errors(crossings(time, clock, 0.0), crossings(time, div, 0.9), [23, 25, 23, 25])
+    assert errors == 0
+
+
+def test_catches_off_by_one():
+    time, clock, div = clock_and_div([24, 25, 24])
+    errors, counted = count_errors(crossings(time, clock, 0.0), crossings(time, div, 0.9), [24, 24, 24])
+    assert errors == 1
+    assert list(counted) == [24, 25, 24]
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waveforms(tmp_path / "waves.txt", 10)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9\n")
+    with pytest.raises(MeasureError):
+        waveforms(path, 2)
+
+
+def test_chain_delay_known():
+    clock = np.arange(200) * PERIOD
+    first = clock[::2] + 60e-12
+    second = first[::3] + 120e-12
+    last = second + 40e-12
+    delay = chain_delay([clock, first, second, last])
+    assert delay == pytest.approx(np.full(delay.size, 220e-12))
+
+
+def test_chain_delay_takes_the_latest_earlier_edge():
+    clock = np.array([0.0, 1.0, 2.0, 3.0])
+    last = np.array([2.25])
+    assert chain_delay([clock, last]) == pytest.approx([0.25])
+
+
+def test_chain_delay_needs_edges():
+    with pytest.raises(MeasureError):
+        chain_delay([np.array([0.0, 1.0]), np.array([])])
+    with pytest.raises(MeasureError):
+        chain_delay([np.array([1.0, 0.0]), np.array([2.0])])
+    with pytest.raises(MeasureError):
+        chain_delay([np.array([5.0]), np.array([2.0])])
+
+
+def test_word_delays():
+    lags = word_delays([0.0, 10.0, 20.0], [0.5, 11.8, 20.6])
+    assert lags == pytest.approx([0.5, 1.8, 0.6])
+
+
+def test_word_delays_before_any_edge_fails():
+    with pytest.raises(MeasureError):
+        word_delays([10.0, 20.0], [5.0])
+
+
+def sweep():
+    asked = np.array(list(range(16, 32)) + [23, 25, 23, 25])
+    alternating = np.arange(asked.size) >= 16
+    return asked, alternating
+
+
+def test_ratio_misses_none():
+    asked, alternating = sweep()
+    assert ratio_misses(asked, asked.copy(), alternating) == 0
+
+
+def test_ratio_misses_counts_ratios_and_stretch():
+    asked, alternating = sweep()
+    counted = asked.copy()
+    counted[3] += 1
+    assert ratio_misses(asked, counted, alternating) == 1
+    counted[-1] -= 1
+    assert ratio_misses(asked, counted, alternating) == 2
+    counted = asked.copy()
+    counted[-2] += 1
+    assert ratio_misses(asked, counted, alternating) == 1
+
+
+def test_ratio_misses_needs_every_ratio():
+    asked, alternating = sweep()
+    asked = asked.copy()
+    asked[0] = 17
+    with pytest.raises(MeasureError):
+        ratio_misses(asked, asked, alternating)
+    with pytest.raises(MeasureError):
+        ratio_misses(asked[:-1], asked, alternating)
+
+
+def test_counting_edges_avoids_div():
+    rising = np.arange(10) * 1.0
+    falling = rising + 0.5
+    assert counting_edges(rising, falling, [3.002, 7.001]) is falling
+    assert counting_edges(rising, falling, [3.48, 7.52]) is rising
+
+
+def test_counting_edges_takes_the_worst_edge():
+    rising = np.arange(10) * 1.0
+    falling = rising + 0.5
+    assert counting_edges(rising, falling, [3.25, 6.01]) is falling
+    assert counting_edges(rising, falling, [6.01, 3.25]) is falling
+    assert counting_edges(rising, falling, [3.26, 6.49]) is rising
+    assert counting_edges(rising, falling, [6.49, 3.26]) is rising
+
+
+def test_counting_edges_needs_input():
+    with pytest.raises(MeasureError):
+        counting_edges([1.0], [1.5, 2.5], [2.0])
+    with pytest.raises(MeasureError):
+        counting_edges([1.0, 2.0], [1.5, 2.5], [])
+
+
+def test_straddled_edge_counts_right_on_the_far_polarity():
+    time, clock, div = clock_and_div([24, 24, 24])
+    rising = crossings(time, clock, 0.0)
+    div_edges = rising[[2, 26, 50, 74]] + np.array([1e-13, -1e-13, 1e-13, -1e-13])
+    edges = counting_edges(rising, crossings(time, clock, 0.0, "falling"), div_edges)
+    errors, counted = count_errors(edges, div_edges, [24, 24, 24])
+    assert errors == 0
