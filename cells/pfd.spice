@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div enable up upb dn dnb vdd vss
 
 * ra, rb, da and db are dynamic and hold their state for up to one reference period,
 * which leakage allows at the 90 and 100 MHz references but not at a few hundred kHz
@@ -27,11 +27,16 @@ xdu2 dn db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd
 xdu3 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of xru3
 xdu4 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half of xru4
 
-* reset
+* reset, also held while enable is low
+* a disabled pfd keeps both flops cleared, so the first edge after enable is paired with the next edge of the other input
+xe1 enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter, enable is static in operation
+xe2 enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
 xn1 rstb up n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nand of up and dn
 xn2 n1 dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nand of up and dn
-xn3 rstb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand of up and dn
-xn4 rstb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand of up and dn
+xn5 rstb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ forces reset while disabled, kept small to add little load on rstb
+xn3 rstb up p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand of up and dn
+xn4 rstb dn p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand of up and dn
+xn6 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series enable device, twice the nand pmos so the reset release is not slowed
 xi1 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives four reset gates
 xi2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fast rising edge, it sets most of the reset delay
 

@@ -128,7 +128,7 @@ rclkn clkn_src inn 300
 xmmd inp inn p0 p1 p2 p3 div nbias vdd_mmd 0 mmd
 vref ref_drive 0 pulse(0 {{vdd}} 5n 80p 80p 4.9n 10n)
 rref ref_drive ref 100
-xpfd ref div up upb dn dnb vdd 0 pfd
+xpfd ref div vdd up upb dn dnb vdd 0 pfd
 
 .options method=trap
 .tran {STEP} {stop} 0 {STEP}

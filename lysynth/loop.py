@@ -139,7 +139,7 @@ def blocks(models, point, filter_name):
         f"xtspc bufp bufn half vdd 0 {pick('output', 'tspc2', 'tspc2_model')}",
         f"xout half enable clk_out vdd 0 {pick('output', 'outbuf', 'outbuf_model')}",
         "cload clk_out 0 200f",
-        f"xpfd ref div up upb dn dnb vdd 0 {pick('pfd', 'pfd', 'pfd_model')}",
+        f"xpfd ref div enable up upb dn dnb vdd 0 {pick('pfd', 'pfd', 'pfd_model')}",
         f"xpump {pump_inputs} enable hold vhold nbias pbias pumpout vdd 0 "
         f"{pick('pump', 'chargepump', 'chargepump_model', pump_parameters)}",
         f"xfilter pumpout vctrl vdd 0 {filter_name}",

@@ -173,7 +173,7 @@ rdiv divsource divdrive 100
 xrefbuf refdrive 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdivbuf divdrive 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
-xpfd ref div up upb dn dnb vdd 0 pfd
+xpfd ref div high up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb high low vhold nbias pbias pumpout vdd 0 chargepump
 vsense pumpout in 0
 xlf in vctrl vdd 0 loopfilter

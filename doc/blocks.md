@@ -5,7 +5,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 | block | subcircuit | ports besides vdd and vss |
 |---|---|---|
 | beta-multiplier bias | bias | pd, nbias, pbias, vhold |
-| tristate PFD | pfd | ref, div, up, upb, dn, dnb |
+| tristate PFD | pfd | ref, div, enable, up, upb, dn, dnb |
 | charge pump | chargepump | up, upb, dn, dnb, enable, hold, vhold, nbias, pbias, out |
 | loop filter | loopfilter | in, vctrl |
 | LC VCO core | vco | vctrl, b0 to b4, nbias, outp, outn |
@@ -26,6 +26,8 @@ The plan named a single bias output. The first cut distributes two gate voltages
 The band code is five scalar ports (b0 is the smallest capacitor) and the divider word four (p0 sets the first cell), because SPICE has no buses. N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
 
 The coil is its own subcircuit, placed across outp and outn beside the VCO core, so that it stays outside any drawn cell. Its centre tap ct is unused by the complementary core.
+
+The PFD has an enable input, driven by the same signal as the pump's enable. While it is low both flops are held cleared, so the first edge after enable is paired with the next edge of the other input, whatever edges arrived while the loop was held.
 
 The TSPC divide-by-two takes both outputs of the CML buffer (inp, inn), because its CML-to-CMOS stage loads the two sides equally.
 
