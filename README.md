@@ -61,7 +61,7 @@ The peaking, jitter, fractional-spur, spread, model-agreement, logic and flow ro
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45 (XSPICE and its ivlng library), Icarus Verilog, Verilator, Yosys and the SKY130 PDK in `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, which is the one list of what is not met yet.
 
-Run the typical lock and write its plot (doc/lock_transient.png). It runs the whole transistor loop at typical, about 40 CPU minutes:
+Run the typical lock and write its plot (doc/lock_transient.png). It runs the whole transistor loop at typical, about an hour of CPU:
 
     make lock-plot
 
