@@ -283,19 +283,24 @@ def first_edge(models, point, logic_model, filter_path):
 
 # figures
 
-def settle(where, level):
+def cycles_of(where, level):
+    """Waveforms, paired PFD cycles with their phase errors, and the divider count check of a finished run."""
     time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
     ref_edges = measure.crossings(time, vectors["ref"], level)
     ref_edges = ref_edges[ref_edges > SETTLE - PHASE_STEP - REFERENCE_DELAY]
     div_edges = measure.crossings(time, vectors["div"], level)
     cycle_times, errors = measure.phase_errors(ref_edges, div_edges)
-    locked, held, final = measure.lock(cycle_times, errors)
-    power = measure.average_power(time, vectors["analog"], vdd(), locked, cycle_times[-1])
-
     counted = div_edges[(div_edges >= ref_edges[0] - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
     vco_edges = measure.crossings(time, vectors["tank"], 0.0)
     words = measure.word_at(time, [vectors[f"p{bit}"] for bit in range(4)], counted[:-1] + WORD_SAMPLE, level)
     errors_counted, _ = measure.count_errors(vco_edges, counted, 16 + words)
+    return time, vectors, cycle_times, errors, errors_counted
+
+
+def settle(where, level):
+    time, vectors, cycle_times, errors, errors_counted = cycles_of(where, level)
+    locked, held, final = measure.lock(cycle_times, errors)
+    power = measure.average_power(time, vectors["analog"], vdd(), locked, cycle_times[-1])
 
     tail = (time >= cycle_times[-measure.WINDOW]) & (time <= cycle_times[-1])
     return {
@@ -308,17 +313,9 @@ def settle(where, level):
 
 def correction(where, level, preset, gain):
     """Count and direction of the first cycles after the phase step, for runs too short to lock."""
-    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
-    ref_edges = measure.crossings(time, vectors["ref"], level)
-    ref_edges = ref_edges[ref_edges > SETTLE - PHASE_STEP - REFERENCE_DELAY]
-    div_edges = measure.crossings(time, vectors["div"], level)
-    cycle_times, errors = measure.phase_errors(ref_edges, div_edges)
+    time, vectors, cycle_times, errors, errors_counted = cycles_of(where, level)
     if cycle_times.size < 4:
         raise measure.MeasureError(f"{cycle_times.size} paired cycles, at least 4 needed")
-    counted = div_edges[(div_edges >= ref_edges[0] - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
-    vco_edges = measure.crossings(time, vectors["tank"], 0.0)
-    words = measure.word_at(time, [vectors[f"p{bit}"] for bit in range(4)], counted[:-1] + WORD_SAMPLE, level)
-    errors_counted, _ = measure.count_errors(vco_edges, counted, 16 + words)
     change = float(np.interp(cycle_times[-1], time, vectors["vctrl"])) - preset
 
     # a late div must move vctrl towards a faster VCO
@@ -339,11 +336,11 @@ def closed_loop(models, cycles, filter_path):
     return point, values, cpu + start_cpu
 
 
-def short_check(filter_path, prefix=""):
+def short_check(filter_path):
     point, values, cpu = closed_loop(set(), SHORT_CYCLES, filter_path)
     result = correction(folder(), vdd() / 2, point["vctrl"], point["kvco"])
-    figure(f"{prefix}accepted_points", values["points"])
-    figure(f"{prefix}cpu_seconds", cpu)
+    figure("accepted_points", values["points"])
+    figure("cpu_seconds", cpu)
     for name in ("cycles", "count_errors", "initial_phase_ps", "last_phase_ps", "vctrl_change_mv", "right_sign"):
         figure(name, result[name])
 
