@@ -5,7 +5,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test lock-plot clean
+.PHONY: all venv build unit signoff test lock-whole lock-plot clean
 
 all: build
 
@@ -37,8 +37,14 @@ signoff: venv build
 
 test: unit signoff
 
-lock-plot: venv build
-	python3 -m lysynth plot
+# the whole transistor loop from the preset at every corner, side by side
+lock-whole: venv build
+	mkdir -p build
+	LYSYNTH_LOOP=--whole signoff sim signoff/lysynth.toml loop --corner tt,slow,fast -j 3 --out build/lock-whole \
+	    > build/lock-whole.log 2>&1; status=$$?; cat build/lock-whole.log; exit $$status
+
+lock-plot: venv
+	python3 -m lysynth plot --from build/lock-whole/spec/loop/tt
 
 clean:
 	rm -rf build

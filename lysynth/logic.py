@@ -155,29 +155,53 @@ class DividerControl:
         return self.p
 
 
+def divider_sequence(mode, cycles):
+    """Ratio and mean ratio of each of the first divider cycles after reset.
+
+    Entry i is the cycle that starts at the (i + 1)-th rising edge of div. The mean is the ratio
+    that the modulator's input word asks for, base + 2 u / 2^18.
+    """
+    code = parse_mode(mode)
+    control = DividerControl()
+    ratios, means = [], []
+    for _ in range(cycles):
+        if code >= 2:
+            means.append(24.0)
+        else:
+            u = FRACTION if code == 1 else control.ramp.u
+            means.append((26 if code == 1 else 23) + 2 * u / 2**WORD_BITS)
+        ratios.append(16 + control.clock(mode))
+    return np.array(ratios), np.array(means)
+
+
 def words(mode, cycles):
     """p after each of the first rising edges of div that follow the release of reset."""
     control = DividerControl()
     return [control.clock(mode) for _ in range(cycles)]
 
 
-def compile(where):
-    """Build the Icarus model of the top module for d_cosim; returns the .vvp path."""
+def compile(where, top=TOP, extra=(), parameters=None):
+    """Build the Icarus model of a top module for d_cosim; returns the .vvp path.
+
+    extra lists further sources (a bench wrapper around the logic) and parameters sets the
+    top module's parameters.
+    """
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    model = where / f"{TOP}.vvp"
-    sources = [RTL / name for name in SOURCES]
+    model = where / f"{top}.vvp"
+    sources = [RTL / name for name in SOURCES] + [Path(source) for source in extra]
     missing = [str(source) for source in sources if not source.is_file()]
     if missing:
         raise SimulationError(f"missing RTL source {', '.join(missing)}")
     model.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(model)] + [str(source) for source in sources]
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    command = ["iverilog", "-g2012", "-s", top, *overrides, "-o", str(model)] + [str(source) for source in sources]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SimulationError(f"iverilog is not installed: {error}") from error
     if done.returncode != 0 or not model.is_file():
-        raise SimulationError(f"iverilog failed on {TOP}:\n{done.stdout}{done.stderr}")
+        raise SimulationError(f"iverilog failed on {top}:\n{done.stdout}{done.stderr}")
     return model.resolve()
 
 

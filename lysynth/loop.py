@@ -5,242 +5,360 @@ import resource
 import shlex
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import logic, measure
+from .divider import chain_delay
 from .spice import ROOT, SimulationError, deck, figure, folder, run, setting, vdd
-from .vco import TARGET_HZ, bits, lock_point
+from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
-BLOCKS = ("vco", "mmd", "pfd", "pump", "output")
-MODEL_FILES = {"vco": "vco.spice", "pfd": "pfd.spice", "pump": "chargepump.spice", "output": "output.spice"}
-CYCLES = 300
-SHORT_CYCLES = 12
-WHOLE_CORNERS = ("tt",)
+RESUME = Path(__file__).resolve().parent / "resume.v"
+SETTLING_CYCLES = 350
+WHOLE_CYCLES = 350
+IN_LOCK_CYCLES = 10
+STEP_CYCLES = 60
+MEAN_CYCLES = 8
 PERIOD = 10e-9
 PHASE_STEP = 1e-9
 MAX_STEP = 8e-12
-SETTLE = 40e-9
-START_RUN = SETTLE + 25e-9
+PUMP_OFF = 40e-9
+TANK_SETTLE = 150e-9
+START_SEARCH = 25e-9
 ENABLE_LEAD = 5e-9
 RESET_RELEASE = 1e-9
 REFERENCE_DELAY = 0.15e-9
+REFERENCE_EDGE = 100e-12
+STATE_AFTER = 8e-9
 WORD_SAMPLE = 5e-9
+QUANTIZATION_HORIZON = 4096
+MATCHED_WORDS = 10
+NUMBER_SEARCH = 100
+
+# the resumed logic follows div from about 3 ns, and its words are matched from 40 ns on,
+# after the divider's own start-up edges
+COUNT_FROM = 3e-9
+WORDS_FROM = 40e-9
+
+# oscillator fit: a control-voltage staircase on the loaded tank
+FIT_SPAN = 0.1
+FIT_FIRST = 150e-9
+FIT_PLATEAU = 100e-9
+FIT_MEASURE = 40e-9
+FIT_TABLE = 9
+
+# the kit buffer and the bridge between the divider model and the pfd
+DRIVER_DELAY = 0.1e-9
+
 VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital")
+SETTLING_VECTORS = ("ref", "div", "vctrl", "pumpout", "zero", "analog")
+FIT_VECTORS = ("tank", "source", "div", "first", "clock3", "third")
 WAVEFORMS = "loop.txt"
 PLOT = ROOT / "doc" / "lock_transient.png"
 
 
 def options(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth loop")
-    parser.add_argument("--behavioural", action="store_true", help="run the blocks as their fitted models")
-    parser.add_argument("--transistor", default="",
-                        help=f"blocks kept on transistors in a behavioural run, from {','.join(BLOCKS)}")
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the first edge")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole transistor loop from the preset, in place of the two-run form")
+    parser.add_argument("--cycles", type=int, help="reference cycles of the settling or whole run")
     parser.add_argument("--filter", help="a netlist of subcircuit loopfilter_trial to use in place of loopfilter")
     extra = shlex.split(os.environ.get("LYSYNTH_LOOP", ""))
     chosen = parser.parse_args(extra + list(argv))
-    kept = {name for name in chosen.transistor.split(",") if name}
-    if kept - set(BLOCKS):
-        parser.error(f"unknown block {', '.join(sorted(kept - set(BLOCKS)))}")
-    if kept and not chosen.behavioural:
-        parser.error("--transistor only applies to a behavioural run")
-    chosen.models = set(BLOCKS) - kept if chosen.behavioural else set()
+    if chosen.cycles is None:
+        chosen.cycles = WHOLE_CYCLES if chosen.whole else SETTLING_CYCLES
+    if chosen.cycles < 2 * measure.WINDOW:
+        parser.error(f"at least {2 * measure.WINDOW} cycles are needed for the lock figures")
     return chosen
 
 
-# corner fit
+# oscillator fit
 
-def operating_point(models):
-    """Band and lock vctrl from the VCO's own runs at this corner, and the fitted block parameters."""
-    band, vctrl, gain, frequencies = lock_point()
-    point = {"band": band, "vctrl": vctrl, "kvco": gain, "f0": TARGET_HZ, "k2": 0.0, "cvar": 0.0}
-    if "pump" in models:
-        point["iup"], point["idn"] = pump_currents(vctrl)
-    if "vco" in models:
-        volts = np.array(sorted(frequencies))
-        hertz = np.array([frequencies[v] for v in volts])
-        curvature = np.polyfit(volts - vctrl, hertz, 2)[0] if volts.size >= 3 else 0.0
-        point["k2"] = float(curvature)
-        point["cvar"] = varactor_load(band, vctrl)
-    return point
+@dataclass
+class Oscillator:
+    """The loaded tank at one band: steady frequencies against vctrl, the load on vctrl and the divider's delay."""
+
+    band: int
+    volts: np.ndarray
+    hertz: np.ndarray
+    load: float
+    delay: float
+
+    def curve(self):
+        return np.polyfit(self.volts, self.hertz, 2)
+
+    def lock_volts(self, target=TARGET_HZ):
+        return curve_root(self.curve(), target, self.volts)
+
+    def gain(self, volts):
+        return float(np.polyval(np.polyder(self.curve()), volts))
+
+    def table(self):
+        """Control voltages and frequencies for the phase model, on the fitted curve over the measured span."""
+        volts = np.linspace(np.min(self.volts), np.max(self.volts), FIT_TABLE)
+        return volts, np.polyval(self.curve(), volts)
 
 
-def varactor_load(band, vctrl):
-    """Capacitance that vctrl sees at the lock point, from a 1 MHz AC run at the operating point."""
-    text = f"""
+def curve_root(curve, target, volts):
+    """The control voltage at which a quadratic frequency curve meets target, nearest the measured points."""
+    volts = np.asarray(volts, dtype=float)
+    shifted = np.array(curve, dtype=float)
+    shifted[-1] -= target
+    roots = np.roots(shifted) if abs(shifted[0]) > 0 else np.roots(shifted[1:])
+    real = np.real(roots[np.abs(np.imag(roots)) < 1e-9])
+    reach = np.max(volts) - np.min(volts)
+    inside = real[(real >= np.min(volts) - reach) & (real <= np.max(volts) + reach)]
+    if inside.size == 0:
+        raise measure.MeasureError(f"the fitted curve does not reach {target / 1e6:.1f} MHz near "
+                                   f"{np.min(volts):.3f} to {np.max(volts):.3f} V")
+    return float(inside[np.argmin(np.abs(inside - np.mean(volts)))])
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the edges from start to stop: whole periods over their span."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} edges from {start:g} to {stop:g} s, at least 3 needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def step_capacitance(time, current, step, stop, volts, quiet):
+    """Charge that a control-voltage source delivers from step to stop, less its mean current over quiet
+    seconds before the step, per volt.
+
+    current is the source's own branch current (positive from its plus node through the source),
+    so a rising step draws a negative current.
+    """
+    if volts == 0:
+        raise measure.MeasureError("a step of 0 V has no capacitance")
+    leakage = measure.average_power(time, current, 1.0, step - quiet, step)
+    charge = measure.average_power(time, current, 1.0, step, stop) * (stop - step)
+    return -(charge - leakage * (stop - step)) / volts
+
+
+def staircase(centre):
+    """Plateau levels, the start of each plateau and the end of the run."""
+    levels = [centre, centre - FIT_SPAN, centre + FIT_SPAN]
+    starts = [0.0, FIT_FIRST, FIT_FIRST + FIT_PLATEAU]
+    return levels, starts, FIT_FIRST + 2 * FIT_PLATEAU
+
+
+def fit_deck(band, centre):
+    levels, starts, stop = staircase(centre)
+    points = [f"0 {levels[0]:.6g}"]
+    for level, start in zip(levels[1:], starts[1:]):
+        points.append(f"{start:.6g} {points[-1].split()[1]}")
+        points.append(f"{start + REFERENCE_EDGE:.6g} {level:.6g}")
+    half = vdd() / 2
+    return f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
-vsense vctrl 0 dc {vctrl:.6g} ac 1
+vsource control 0 pwl({' '.join(points)})
+rsource control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
+xmmd outp outn 0 0 0 vdd div nbias vdd 0 mmd
+xpfd 0 div 0 up upb dn dnb vdd 0 pfd
+xcml outp outn bufp bufn nbias vdd 0 cmlbuf
+xtspc bufp bufn half vdd 0 tspc2
+xout half vdd clk_out vdd 0 outbuf
+cload clk_out 0 200f
+.ic v(vctrl)={levels[0]:.6g} v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
+.options method=trap
 .control
-ac lin 1 1e6 1e6
-let load = -imag(i(vsense))/(2*pi*1e6)
-print load
+save v(outp) v(outn) i(vsource) v(div) v(xmmd.out1p) v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3)
+tran 20p {stop:.6g} 0 {MAX_STEP:g}
+let tank = v(outp) - v(outn)
+let source = i(vsource)
+let div = v(div)
+let first = v(xmmd.out1p) - v(xmmd.out1n)
+let clock3 = v(xmmd.clk3)
+let third = v(xmmd.out3)
+set wr_singlescale
+set wr_vecnames
+wrdata fit.txt {' '.join(FIT_VECTORS)}
 .endc
 """
-    values = run("loop_varactor", deck("lysynth loop, varactor load", text), measures=("load",))
-    if not 0.1e-12 < values["load"] < 20e-12:
-        raise SimulationError(f"varactor load {values['load']:g} F is not a capacitance the VCO can have")
-    return values["load"]
 
 
-def pump_currents(vctrl):
-    """Up and down currents of the pump with its output held at vctrl and one switch on."""
-    text = f"""
-vdd vdd 0 {{vdd}}
-xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
-xbias low nbias pbias vhold vdd 0 bias
-vup outup 0 {vctrl:.6g}
-xup high low low high high low vhold nbias pbias outup vdd 0 chargepump
-vdown outdown 0 {vctrl:.6g}
-xdown low high high low high low vhold nbias pbias outdown vdd 0 chargepump
-.control
-op
-let up = i(vup)
-let down = -i(vdown)
-print up
-print down
-.endc
-"""
-    values = run("loop_pump", deck("lysynth loop, pump currents", text, cells=("conb_1",)), measures=("up", "down"))
-    if not (values["up"] > 0 and values["down"] > 0):
-        raise SimulationError(f"pump currents {values['up']:g} A up and {values['down']:g} A down have the wrong sign")
-    return values["up"], values["down"]
+def fit_oscillator():
+    """The lock band from the VCO's own search, then its steady frequencies, load and delay from the staircase."""
+    band, guess, _, _ = lock_point()
+    levels, starts, stop = staircase(guess)
+    run("loop_fit", deck("lysynth loop, oscillator fit", fit_deck(band, guess), parents=["mmd"]))
+    return read_fit(folder() / "fit.txt", band, levels, starts, stop)
 
 
-# deck
+def read_fit(path, band, levels, starts, stop):
+    time, vectors = measure.table(path, FIT_VECTORS)
+    edges = measure.crossings(time, vectors["tank"], 0.0)
+    ends = [*starts[1:], stop]
+    hertz = [window_frequency(edges, end - FIT_MEASURE, end) for end in ends]
+    loads = [step_capacitance(time, vectors["source"], start, end, level - previous, FIT_MEASURE)
+             for start, end, level, previous in zip(starts[1:], ends[1:], levels[1:], levels[:-1])]
+    level = vdd() / 2
+    stages = [edges, measure.crossings(time, vectors["first"], 0.0), measure.crossings(time, vectors["clock3"], level),
+              measure.crossings(time, vectors["third"], level), measure.crossings(time, vectors["div"], level)]
+    delays = chain_delay(stages)
+    order = np.argsort(levels)
+    return Oscillator(band, np.array(levels)[order], np.array(hertz)[order], float(np.mean(loads)),
+                      float(np.median(delays)))
+
+
+# decks
 
 def ties(band, supply):
     lines = [f"xtie 0 0 {supply} {supply} tiehi tielo sky130_fd_sc_hd__conb_1"]
-    for bit in range(5):
+    for bit in range(5 if band is not None else 0):
         lines.append(f"rb{bit} {'tiehi' if band >> bit & 1 else 'tielo'} b{bit} 10")
     lines += ["rpd tielo pd 10", "rhold tielo hold 10"]
     return "\n".join(lines)
 
 
-def blocks(models, point, filter_name):
-    def pick(block, transistor, model, parameters=""):
-        return f"{model} {parameters}".strip() if block in models else transistor
-
-    vco_parameters = (f"f0={point['f0']:.6g} v0={point['vctrl']:.6g} kvco={point['kvco']:.6g} "
-                      f"k2={point['k2']:.6g} fnom={point['f0']:.6g} cvar={point['cvar']:.6g}")
-    pump_parameters = f"iup={point['iup']:.6g} idn={point['idn']:.6g}" if "pump" in models else ""
-
-    # a falling VCO gain takes the pump with up and down crossed
-    pump_inputs = "dn dnb up upb" if point["kvco"] < 0 else "up upb dn dnb"
-    lines = [
-        "xbias pd nbias pbias vhold vdd 0 bias",
-        f"xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 {pick('vco', 'vco', 'vco_model', vco_parameters)}",
-        f"xcml outp outn bufp bufn nbias vdd 0 {pick('output', 'cmlbuf', 'cmlbuf_model')}",
-        f"xtspc bufp bufn half vdd 0 {pick('output', 'tspc2', 'tspc2_model')}",
-        f"xout half enable clk_out vdd 0 {pick('output', 'outbuf', 'outbuf_model')}",
-        "cload clk_out 0 200f",
-        f"xpfd ref div enable up upb dn dnb vdd 0 {pick('pfd', 'pfd', 'pfd_model')}",
-        f"xpump {pump_inputs} enable hold vhold nbias pbias pumpout vdd 0 "
-        f"{pick('pump', 'chargepump', 'chargepump_model', pump_parameters)}",
-        f"xfilter pumpout vctrl vdd 0 {filter_name}",
-    ]
-    if "vco" not in models:
-        lines.insert(2, "xcoil outp outn ct vdd 0 coil")
-    if "mmd" not in models:
-        lines.insert(2, "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd")
-    return "\n".join(lines)
+def reference(edges):
+    """The reference source: held low, then a rising edge at each time in edges with a 5 ns high phase."""
+    if edges is None or len(edges) == 0:
+        return "vrefsource refsource 0 0"
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - REFERENCE_EDGE / 2:.9g} 0", f"{edge + REFERENCE_EDGE / 2:.9g} {{vdd}}",
+                   f"{edge + PERIOD / 2 - REFERENCE_EDGE / 2:.9g} {{vdd}}",
+                   f"{edge + PERIOD / 2 + REFERENCE_EDGE / 2:.9g} 0"]
+    return f"vrefsource refsource 0 pwl({' '.join(points)})"
 
 
-def body(models, point, logic_model, reference_delay, stop, filter_path):
-    includes = [f'.include "{BEHAVIOURAL / MODEL_FILES[block]}"' for block in sorted(models) if block in MODEL_FILES]
-    filter_name = "loopfilter"
-    if filter_path:
-        includes.append(f'.include "{Path(filter_path).resolve()}"')
-        filter_name = "loopfilter_trial"
-    if reference_delay is None:
-        reference = "vrefsource refsource 0 0"
+def drivers(reference_edges, enable_time):
+    if enable_time is None:
         enable = "venablesource enablesource 0 0"
     else:
-        first = reference_delay - PERIOD * np.floor((reference_delay - 1e-9) / PERIOD)
-        reference = f"vrefsource refsource 0 pulse(0 {{vdd}} {first:.6g} 100p 100p 4.9n {PERIOD:g})"
-        switch = reference_delay - ENABLE_LEAD
-        enable = f"venablesource enablesource 0 pwl(0 0 {switch:.6g} 0 {switch + 100e-12:.6g} {{vdd}})"
-    half = vdd() / 2
-    lines = [
-        ".options method=trap",
-        *includes,
+        enable = (f"venablesource enablesource 0 pwl(0 0 {enable_time:.9g} 0 "
+                  f"{enable_time + REFERENCE_EDGE:.9g} {{vdd}})")
+    return "\n".join([
         "vdd vdd 0 {vdd}",
         "vdig vdig 0 {vdd}",
-        "",
-        reference,
+        reference(reference_edges),
         "rref refsource refin 50",
         "* a bare gate on refin stalls the step control at the source corners (timestep too small)",
         "crefin refin 0 5f",
         "xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2",
-        f"vreset resetsource 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {{vdd}})",
+        f"vreset resetsource 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + REFERENCE_EDGE:g} {{vdd}})",
         "rreset resetsource rst_n 1k",
         enable,
         "renable enablesource enablein 1k",
         "cenablein enablein 0 5f",
         "xenablebuf enablein 0 0 vdig vdig enable sky130_fd_sc_hd__buf_2",
-        ties(point["band"], "vdig"),
-        "",
-        blocks(models, point, filter_name),
-        "",
-        digital_model(models, logic_model),
-        f".ic v(vctrl)={point['vctrl']:.6g} v(pumpout)={point['vctrl']:.6g} "
-        f"v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}",
-    ]
-    return "\n".join(lines)
+    ])
 
 
-def digital_model(models, logic_model):
-    """The logic alone in Icarus, or the logic and the behavioural divider in one Verilator model."""
-    if "mmd" not in models:
-        return logic.instance(logic_model, "div", "rst_n", ["p0", "p1", "p2", "p3"], mode="00", digital_supply="vdig")
+def pump_and_filter(filter_name, kvco):
+    # a falling VCO gain takes the pump with up and down crossed
+    pump_inputs = "dn dnb up upb" if kvco < 0 else "up upb dn dnb"
+    return "\n".join([
+        "xbias pd nbias pbias vhold vdd 0 bias",
+        "xpfd ref div enable up upb dn dnb vdd 0 pfd",
+        f"xpump {pump_inputs} enable hold vhold nbias pbias pumpout vdd 0 chargepump",
+        f"xfilter pumpout vctrl vdd 0 {filter_name}",
+    ])
+
+
+def filter_choice(filter_path):
+    if filter_path:
+        return "loopfilter_trial", f'.include "{Path(filter_path).resolve()}"'
+    return "loopfilter", ""
+
+
+def preset(state):
+    lines = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return ".ic " + " ".join(lines)
+
+
+def transistor_body(oscillator, state, logic_model, reference_edges, enable_time, filter_path):
+    filter_name, include = filter_choice(filter_path)
     half = vdd() / 2
-    edge = 50e-12
-    lines = [
-        f".model digital_adc adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p",
-        f".model digital_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={half:g} t_rise={edge:g} t_fall={edge:g}",
-        ".model digital_low d_pulldown",
-        f'.model digital_model d_cosim simulation="{logic_model}" delay=20p',
-        f".model digital_word_delay d_buffer rise_delay={logic.COSIM_DELAY - 20e-12:g} "
-        f"fall_delay={logic.COSIM_DELAY - 20e-12:g}",
-        f"bsense sense 0 v={half:g} + 20*v(outp, outn)",
-        "rsense sense 0 1meg",
-        "adigital_in [sense p3 p2 p1 p0 div rst_n] [dclock dp3 dp2 dp1 dp0 ddivclk drst_n] digital_adc",
-        "amode1 dmode1 digital_low",
-        "amode0 dmode0 digital_low",
-        "adigital [dclock dp3 dp2 dp1 dp0 ddivclk drst_n dmode1 dmode0] [ddiv dword3 dword2 dword1 dword0] "
-        "digital_model",
-        "adiv [ddiv] [div] digital_dac",
-    ]
-    for bit in range(4):
-        lines += [f"aword{bit} dword{bit} dlate{bit} digital_word_delay",
-                  f"aword{bit}_out [dlate{bit}] [pa{bit}] digital_dac",
-                  f"xword{bit} pa{bit} 0 0 vdig vdig p{bit} sky130_fd_sc_hd__buf_2"]
-    return "\n".join(lines)
+    return "\n".join([
+        ".options method=trap",
+        include,
+        drivers(reference_edges, enable_time),
+        ties(oscillator.band, "vdig"),
+        "",
+        pump_and_filter(filter_name, oscillator.gain(state["vctrl"])),
+        "xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco",
+        "xcoil outp outn ct vdd 0 coil",
+        "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd",
+        "xcml outp outn bufp bufn nbias vdd 0 cmlbuf",
+        "xtspc bufp bufn half vdd 0 tspc2",
+        "xout half enable clk_out vdd 0 outbuf",
+        "cload clk_out 0 200f",
+        "",
+        logic.instance(logic_model, "div", "rst_n", ["p0", "p1", "p2", "p3"], mode="00", digital_supply="vdig"),
+        preset(state) + f" v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}",
+    ])
+
+
+def settling_body(oscillator, state, digital_model, reference_edges, enable_time, filter_path):
+    filter_name, include = filter_choice(filter_path)
+    volts, hertz = oscillator.table()
+    half = vdd() / 2
+    word_delay = max(oscillator.delay - DRIVER_DELAY, 20e-12)
+    return "\n".join([
+        ".options method=trap",
+        include,
+        drivers(reference_edges, enable_time),
+        ties(None, "vdig"),
+        "",
+        pump_and_filter(filter_name, oscillator.gain(state["vctrl"])),
+        "",
+        "* oscillator and dividers as one phase model fitted at this corner",
+        f"cvaractor vctrl 0 {oscillator.load:.6g}",
+        "aoscillator vctrl doscillator oscillator_phase",
+        f".model oscillator_phase d_osc cntl_array=[{' '.join(f'{v:.6g}' for v in volts)}] "
+        f"freq_array=[{' '.join(f'{f:.9g}' for f in hertz)}] duty_cycle=0.5 init_phase=0 "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        f".model divider_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p",
+        ".model divider_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        ".model divider_low d_pulldown",
+        f'.model divider_model d_cosim simulation="{digital_model}" delay={word_delay:.6g}',
+        "adivider_in [div rst_n] [ddivclock dreset] divider_in",
+        "amode1 dmode1 divider_low",
+        "amode0 dmode0 divider_low",
+        "adivider [doscillator ddivclock dreset dmode1 dmode0] [ddiv] divider_model",
+        "adivider_out [ddiv] [divdrive] divider_out",
+        "xdivbuf divdrive 0 0 vdig vdig div sky130_fd_sc_hd__buf_2",
+        "cdiv div 0 5f",
+        preset(state),
+    ])
 
 
 def compile_digital(where):
-    """Verilator model of the behavioural divider and the logic together, for d_cosim."""
+    """Verilator model of the divider model and the logic together, for d_cosim."""
     sources = [BEHAVIOURAL / "digital.v", BEHAVIOURAL / "mmd.v"] + [logic.RTL / name for name in logic.SOURCES]
     done = subprocess.run(["ngspice", "vlnggen", *map(str, sources)], cwd=where, capture_output=True, text=True)
     library = Path(where) / "digital.so"
     if done.returncode != 0 or not library.is_file():
-        raise SimulationError(f"vlnggen failed on the behavioural divider:\n{done.stdout[-2000:]}{done.stderr}")
+        raise SimulationError(f"vlnggen failed on the divider model:\n{done.stdout[-2000:]}{done.stderr}")
     return library.resolve()
 
 
-def control(stop, measures):
-    saved = "v(ref) v(div) v(vctrl) v(outp) v(outn) v(p0) v(p1) v(p2) v(p3) i(vdd) i(vdig)"
+def control(stop, saved, lets, vectors):
     return f"""
 .control
-save {saved}
-tran 20p {stop:.6g} 0 {MAX_STEP:g}
-{measures}
-let ref = v(ref)
+save {' '.join(saved)}
+tran 20p {stop:.9g} 0 {MAX_STEP:g}
+{lets}
+let points = length(time)
+print points
+set wr_singlescale
+set wr_vecnames
+wrdata {WAVEFORMS} {' '.join(vectors)}
+.endc
+"""
+
+
+TRANSISTOR_LETS = """let ref = v(ref)
 let div = v(div)
 let vctrl = v(vctrl)
 let tank = v(outp) - v(outn)
@@ -249,132 +367,318 @@ let p1 = v(p1)
 let p2 = v(p2)
 let p3 = v(p3)
 let analog = -i(vdd)
-let digital = -i(vdig)
-let points = length(time)
-print points
-set wr_singlescale
-set wr_vecnames
-wrdata {WAVEFORMS} {' '.join(VECTORS)}
-.endc
-"""
+let digital = -i(vdig)"""
+
+SETTLING_LETS = """let ref = v(ref)
+let div = v(div)
+let vctrl = v(vctrl)
+let pumpout = v(pumpout)
+let zero = v(xfilter.zero)
+let analog = -i(vdd)"""
 
 
-def simulate(name, models, point, logic_model, reference_delay, stop, filter_path, measures, names):
-    text = body(models, point, logic_model, reference_delay, stop, filter_path)
-    full = deck(f"lysynth loop, {name}", text + control(stop, measures), parents=[] if "mmd" in models else ["mmd"],
-                cells=("buf_2", "conb_1"))
+def simulate(name, text, stop, transistors):
+    if transistors:
+        saved = ["v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
+                 "i(vdd)", "i(vdig)"]
+        text += control(stop, saved, TRANSISTOR_LETS, VECTORS)
+        full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
+    else:
+        saved = ["v(ref)", "v(div)", "v(vctrl)", "v(pumpout)", "v(xfilter.zero)", "i(vdd)"]
+        text += control(stop, saved, SETTLING_LETS, SETTLING_VECTORS)
+        full = deck(f"lysynth loop, {name}", text, cells=("buf_2", "conb_1"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = run(name, full, measures=("points", *names))
+    values = run(name, full, measures=("points",))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return values, cpu
+    return values["points"], cpu
 
 
-# first divider edge
+def first_div_edge(name, text_for_stop, after, transistors=True):
+    """The first rising edge of div after a given time, from a run with the reference held low and the pump off,
+    with the run's div and word waveforms."""
+    stop = after + START_SEARCH
+    names = ["v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"] if transistors else ["v(div)"]
+    text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {MAX_STEP:g}\n" \
+                           f"set wr_singlescale\nset wr_vecnames\nwrdata start.txt {' '.join(names)}\n.endc\n"
+    full = deck(f"lysynth loop, {name}", text, parents=["mmd"] if transistors else [], cells=("buf_2", "conb_1"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run(name, full)
+    after_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after_usage.ru_utime - before.ru_utime) + (after_usage.ru_stime - before.ru_stime)
+    time, vectors = measure.table(folder() / "start.txt", names)
+    edges = measure.crossings(time, vectors["v(div)"], vdd() / 2)
+    later = edges[edges > after]
+    if later.size == 0:
+        raise SimulationError(f"{name}: div never rose after {after:g} s")
+    return float(later[0]), cpu, (time, edges, [vectors[f"v(p{bit})"] for bit in range(4)])
 
-def first_edge(models, point, logic_model, filter_path):
-    """The divider's first edge after it has settled, with the pump off and the reference held low."""
-    half = vdd() / 2
-    measures = f"meas tran settled when v(div)={half:.4g} rise=1 td={SETTLE:g}"
-    values, cpu = simulate("loop_start", models, point, logic_model, None, START_RUN, filter_path,
-                           measures, ("settled",))
-    return values["settled"], cpu
+
+def edge_number(time, edges, bits, edge, since, guess):
+    """Number of a div edge after the logic's reset (0 for the first).
+
+    The words given after each div edge from since up to it are matched against the bit-true
+    sequence, and of the places where they match, the one nearest guess is taken. Near u = 0.5 the
+    sequence is almost periodic, so it can match at several places one period apart, which differ
+    little in quantization phase.
+    """
+    edges = np.asarray(edges, dtype=float)
+    chosen = edges[(edges > since) & (edges <= edge + PERIOD / 4)]
+    if chosen.size < MATCHED_WORDS or abs(chosen[-1] - edge) > PERIOD / 4:
+        raise measure.MeasureError(f"{chosen.size} div edges up to {edge:g} s, at least {MATCHED_WORDS} needed")
+    given = 16 + measure.word_at(time, bits, chosen + WORD_SAMPLE, vdd() / 2)
+    span = guess + NUMBER_SEARCH
+    ratios, _ = logic.divider_sequence("00", span + chosen.size)
+    found = np.array([start + chosen.size - 1 for start in range(span)
+                      if np.array_equal(ratios[start:start + chosen.size], given)])
+    if found.size == 0:
+        raise measure.MeasureError(f"the words after {chosen.size} div edges match the bit-true sequence nowhere")
+    distance = np.abs(found - guess)
+    if np.count_nonzero(distance == distance.min()) > 1:
+        raise measure.MeasureError(f"the words match the bit-true sequence equally near {guess} at two places")
+    return int(found[np.argmin(distance)])
+
+
+def quantization_phase(cycles=QUANTIZATION_HORIZON):
+    """Lead or lag of each div edge after reset against an ideal fractional divider, zero on average.
+
+    Entry i is the (i + 1)-th rising edge of div in spread mode, which starts divider cycle i.
+    """
+    ratios, means = logic.divider_sequence("00", max(cycles, QUANTIZATION_HORIZON))
+    period = PERIOD / np.mean(means)
+    phase = period * np.concatenate(([0.0], np.cumsum(ratios - means)[:-1]))
+    return phase - np.mean(phase)
 
 
 # figures
 
-def cycles_of(where, level):
-    """Waveforms, paired PFD cycles with their phase errors, and the divider count check of a finished run."""
-    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
+def paired_cycles(time, vectors, level, since):
+    """Ref edges from since on, paired with div edges as the PFD pairs them."""
     ref_edges = measure.crossings(time, vectors["ref"], level)
-    ref_edges = ref_edges[ref_edges > SETTLE - PHASE_STEP - REFERENCE_DELAY]
+    ref_edges = ref_edges[ref_edges > since]
     div_edges = measure.crossings(time, vectors["div"], level)
     cycle_times, errors = measure.phase_errors(ref_edges, div_edges)
-    counted = div_edges[(div_edges >= ref_edges[0] - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
+    return cycle_times, errors, div_edges
+
+
+def divider_counts(time, vectors, div_edges, first, level):
+    """Count check from first on: cycles whose count of tank cycles differs from 16 + p, and the ratios asked."""
+    counted = div_edges[(div_edges >= first - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
     vco_edges = measure.crossings(time, vectors["tank"], 0.0)
     words = measure.word_at(time, [vectors[f"p{bit}"] for bit in range(4)], counted[:-1] + WORD_SAMPLE, level)
-    errors_counted, _ = measure.count_errors(vco_edges, counted, 16 + words)
-    return time, vectors, cycle_times, errors, errors_counted
+    return measure.count_errors(vco_edges, counted, 16 + words)[0], 16 + words
 
 
-def settle(where, level):
-    time, vectors, cycle_times, errors, errors_counted = cycles_of(where, level)
+def lock_figures(cycle_times, errors):
     locked, held, final = measure.lock(cycle_times, errors)
-    power = measure.average_power(time, vectors["analog"], vdd(), locked, cycle_times[-1])
+    return {"lock_us": locked * 1e6, "hold_us": held * 1e6, "static_phase_ps": final * 1e12,
+            "initial_phase_ps": errors[0] * 1e12}
 
-    tail = (time >= cycle_times[-measure.WINDOW]) & (time <= cycle_times[-1])
+
+def edge_numbers(div_edges, paired):
+    """Position of each paired div edge among the div edges after the reset: 0 for the first."""
+    after_reset = div_edges[div_edges > RESET_RELEASE]
+    return np.searchsorted(after_reset, np.asarray(paired) - PERIOD / 4)
+
+
+def settled(where, level, since):
+    """Lock figures and the final state of a settling run.
+
+    corrected_phase_ps is the final 32-cycle mean of the phase error less the modulator's own
+    quantization phase, which the divider model follows exactly.
+    """
+    time, vectors = measure.table(Path(where) / WAVEFORMS, SETTLING_VECTORS)
+    cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
+    result = lock_figures(cycle_times, errors)
+    numbers = edge_numbers(div_edges, cycle_times + errors)
+    corrected = errors - quantization_phase(numbers[-1] + 1)[numbers]
+    result["corrected_phase_ps"] = float(np.mean(corrected[-measure.WINDOW:])) * 1e12
+    result["state"] = {name: float(vectors[vector][-1]) for name, vector in
+                       (("vctrl", "vctrl"), ("pumpout", "pumpout"), ("xfilter.zero", "zero"))}
+    result["vctrl_final"] = float(np.mean(vectors["vctrl"][time >= cycle_times[-measure.WINDOW]]))
+    result["divider_cycles"] = int(np.count_nonzero(div_edges > RESET_RELEASE))
+    result["first_reference"] = float(cycle_times[0])
+    return result
+
+
+def whole(where, level, since):
+    """Lock figures, power and count of a whole transistor run."""
+    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
+    cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
+    result = lock_figures(cycle_times, errors)
+    result["power_mw"] = measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3
+    result["count_errors"] = divider_counts(time, vectors, div_edges, cycle_times[0], level)[0]
+    result["vctrl_final"] = float(np.mean(vectors["vctrl"][time >= cycle_times[-measure.WINDOW]]))
+    result.update(time=time, vectors=vectors, cycle_times=cycle_times, errors=errors)
+    return result
+
+
+def resumed(where, level, since, target, gain, first_number):
+    """Figures of a transistor run started in lock, with its phase step after IN_LOCK_CYCLES cycles.
+
+    The div edge of the first paired cycle is edge first_number (0 for the first) after the reset of
+    the logic, counting the resumed cycles. Phase errors are taken less the modulator's quantization
+    phase for those edges, and the words that the divider was given must be the bit-true sequence
+    there (word_errors counts those that are not). The run is in lock when every 8-cycle mean of
+    the corrected error over its first IN_LOCK_CYCLES cycles lies within the lock tolerance of
+    target. The correction is right when the mean of vctrl over the 8 cycles after the step has
+    moved from its mean over the 8 cycles before, in the direction that cancels the step for the
+    sign of gain.
+    """
+    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
+    cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
+    if cycle_times.size < IN_LOCK_CYCLES + MEAN_CYCLES + 1:
+        raise measure.MeasureError(f"{cycle_times.size} paired cycles, at least "
+                                   f"{IN_LOCK_CYCLES + MEAN_CYCLES + 1} needed")
+    numbers = first_number + np.arange(cycle_times.size)
+    phase = quantization_phase(numbers[-1] + 1)
+    corrected = errors - phase[numbers]
+    _, means = measure.running_mean(cycle_times[:IN_LOCK_CYCLES], corrected[:IN_LOCK_CYCLES], MEAN_CYCLES)
+    in_lock_error = float(np.max(np.abs(means - target)))
+
+    count_errors, asked = divider_counts(time, vectors, div_edges, cycle_times[0], level)
+    ratios, _ = logic.divider_sequence("00", numbers[-1] + 1)
+    compared = min(asked.size, numbers.size)
+    word_errors = int(np.count_nonzero(asked[:compared] != ratios[numbers[:compared]]))
+
+    def mean_vctrl(first, last):
+        inside = (time >= cycle_times[first]) & (time < cycle_times[last])
+        return float(np.mean(vectors["vctrl"][inside]))
+
+    step = IN_LOCK_CYCLES
+    change = mean_vctrl(step, step + MEAN_CYCLES) - mean_vctrl(step - MEAN_CYCLES, step)
+    kick = corrected[step] - target
+    right = np.sign(change) == np.sign(kick) * np.sign(gain) and change != 0
     return {
-        "time": time, "vectors": vectors, "cycle_times": cycle_times, "errors": errors,
-        "lock_us": locked * 1e6, "hold_us": held * 1e6, "power_mw": power * 1e3,
-        "vctrl_final": float(np.mean(vectors["vctrl"][tail])), "static_phase_ps": final * 1e12,
-        "count_errors": errors_counted, "initial_phase_ps": errors[0] * 1e12,
+        "in_lock_error_ps": in_lock_error * 1e12,
+        "word_errors": word_errors,
+        "step_ps": kick * 1e12,
+        "vctrl_change_mv": change * 1e3,
+        "right_sign": int(right),
+        "count_errors": count_errors,
+        "power_mw": measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3,
+        "cycles": int(cycle_times.size),
     }
 
 
-def correction(where, level, preset, gain):
-    """Count and direction of the first cycles after the phase step, for runs too short to lock."""
-    time, vectors, cycle_times, errors, errors_counted = cycles_of(where, level)
-    if cycle_times.size < 4:
-        raise measure.MeasureError(f"{cycle_times.size} paired cycles, at least 4 needed")
-    change = float(np.interp(cycle_times[-1], time, vectors["vctrl"])) - preset
+# runs
 
-    # a late div must move vctrl towards a faster VCO
-    right = np.sign(change) == np.sign(errors[0]) * np.sign(gain)
-    return {"count_errors": errors_counted, "initial_phase_ps": errors[0] * 1e12, "last_phase_ps": errors[-1] * 1e12,
-            "vctrl_change_mv": change * 1e3, "right_sign": int(right), "cycles": cycle_times.size}
-
-
-def closed_loop(models, cycles, filter_path):
-    """One loop run from the preset point with the phase step: the operating point, ngspice's values and the CPU seconds."""
+def settling_run(oscillator, cycles, filter_path):
+    """Phase model of the oscillator and dividers, transistor pfd, pump, filter and bias, from the preset with a 1 ns step."""
     where = folder()
-    point = operating_point(models)
-    logic_model = compile_digital(where) if "mmd" in models else logic.compile(where)
-    edge, start_cpu = first_edge(models, point, logic_model, filter_path)
-    reference_delay = edge - PHASE_STEP - REFERENCE_DELAY
-    stop = reference_delay + cycles * PERIOD + 2e-9
-    values, cpu = simulate("loop", models, point, logic_model, reference_delay, stop, filter_path, "", ())
-    return point, values, cpu + start_cpu
+    digital_model = compile_digital(where)
+    vctrl = oscillator.lock_volts()
+    state = {"vctrl": vctrl, "pumpout": vctrl, "xfilter.zero": vctrl}
+    probe = settling_body(oscillator, state, digital_model, None, None, filter_path)
+    edge, start_cpu, _ = first_div_edge("settling_start", probe, PUMP_OFF, transistors=False)
+
+    first = edge - PHASE_STEP - REFERENCE_DELAY
+    edges = first + PERIOD * np.arange(cycles + 1)
+    body = settling_body(oscillator, state, digital_model, edges, first - ENABLE_LEAD, filter_path)
+    points, cpu = simulate("settling", body, edges[-1] + STATE_AFTER, transistors=False)
+    result = settled(where, vdd() / 2, first - PERIOD / 2)
+
+    # the reference path is the same in the transistor run, which aligns with its measured delay
+    result["reference_delay"] = result["first_reference"] - first
+    result.update(points=points, cpu=cpu + start_cpu)
+    return result
 
 
-def short_check(filter_path):
-    point, values, cpu = closed_loop(set(), SHORT_CYCLES, filter_path)
-    result = correction(folder(), vdd() / 2, point["vctrl"], point["kvco"])
-    figure("accepted_points", values["points"])
-    figure("cpu_seconds", cpu)
-    for name in ("cycles", "count_errors", "initial_phase_ps", "last_phase_ps", "vctrl_change_mv", "right_sign"):
-        figure(name, result[name])
+def transistor_run(oscillator, settling, filter_path):
+    """Every block on transistors, resumed from the settling run's state, in lock, then a 1 ns phase step."""
+    where = folder()
+    resumed_cycles = settling["divider_cycles"]
+    model = logic.compile(where, top="lysynth_divctl_resumed", extra=[RESUME],
+                          parameters={"CYCLES": resumed_cycles})
+    state = settling["state"]
+    probe = transistor_body(oscillator, state, model, None, None, filter_path)
+    edge, start_cpu, (time, div_edges, bits) = first_div_edge("transistor_start", probe, TANK_SETTLE)
+    counted = np.count_nonzero((div_edges > COUNT_FROM) & (div_edges <= edge))
+    first_number = edge_number(time, div_edges, bits, edge, WORDS_FROM, resumed_cycles + counted - 1)
+
+    # ref leads div by the settling run's corrected static phase plus the quantization phase of the
+    # aligned edge, and by 1 ns more from the step on
+    target = settling["corrected_phase_ps"] * 1e-12
+    first = edge - target - quantization_phase(first_number + 1)[first_number] - settling["reference_delay"]
+    edges = first + PERIOD * np.arange(IN_LOCK_CYCLES + STEP_CYCLES + 1)
+    edges[IN_LOCK_CYCLES:] -= PHASE_STEP
+    body = transistor_body(oscillator, state, model, edges, first - ENABLE_LEAD, filter_path)
+    points, cpu = simulate("transistor", body, edges[-1] + 2e-9, transistors=True)
+    result = resumed(where, vdd() / 2, first - PERIOD / 2, target, oscillator.gain(state["vctrl"]), first_number)
+    result.update(points=points, cpu=cpu + start_cpu)
+    return result
 
 
-def settling(models, cycles, filter_path, prefix=""):
-    _, values, cpu = closed_loop(models, cycles, filter_path)
-    result = settle(folder(), vdd() / 2)
-    for name in ("lock_us", "hold_us"):
-        figure(name, result[name])
-    if not models:
-        figure("power_mw", result["power_mw"])
-    figure(f"{prefix}accepted_points", values["points"])
-    figure(f"{prefix}cpu_seconds", cpu)
-    for name in ("vctrl_final", "static_phase_ps", "count_errors", "initial_phase_ps"):
-        figure(f"{prefix}{name}", result[name])
+def whole_run(oscillator, cycles, filter_path):
+    """Every block on transistors from the preset with a 1 ns phase step, for the make target."""
+    where = folder()
+    model = logic.compile(where)
+    vctrl = oscillator.lock_volts()
+    state = {"vctrl": vctrl, "pumpout": vctrl, "xfilter.zero": vctrl}
+    probe = transistor_body(oscillator, state, model, None, None, filter_path)
+    edge, start_cpu, _ = first_div_edge("whole_start", probe, PUMP_OFF)
+    first = edge - PHASE_STEP - REFERENCE_DELAY
+    edges = first + PERIOD * np.arange(cycles + 1)
+    body = transistor_body(oscillator, state, model, edges, first - ENABLE_LEAD, filter_path)
+    points, cpu = simulate("whole", body, edges[-1] + 2e-9, transistors=True)
+    result = whole(where, vdd() / 2, first - PERIOD / 2)
+    result.update(points=points, cpu=cpu + start_cpu)
+    return result
+
+
+def print_fit(oscillator):
+    vctrl = oscillator.lock_volts()
+    figure("fit_band", oscillator.band)
+    figure("fit_lock_vctrl", vctrl)
+    figure("fit_gain_mhz_per_v", oscillator.gain(vctrl) / 1e6)
+    figure("fit_load_pf", oscillator.load * 1e12)
+    figure("fit_delay_ps", oscillator.delay * 1e12)
+    for volts, hertz in zip(oscillator.volts, oscillator.hertz):
+        figure(f"fit_mhz_at_{volts:.3f}".replace(".", "v", 1).replace(".", ""), hertz / 1e6)
 
 
 def main(argv):
     chosen = options(argv)
-    if chosen.models:
-        print(f"behavioural blocks: {', '.join(sorted(chosen.models))}; transistor blocks: "
-              f"{', '.join(sorted(set(BLOCKS) - chosen.models)) or 'none'}", file=sys.stderr, flush=True)
+    oscillator = fit_oscillator()
+    print_fit(oscillator)
 
-    if chosen.cycles < 2 * measure.WINDOW:
-        short_check(chosen.filter)
-    elif chosen.models or setting("corner") in WHOLE_CORNERS:
-        settling(chosen.models, chosen.cycles, chosen.filter)
-    else:
-        # the specification's two-run form, because a whole transistor run passes 30 CPU minutes:
-        # lock and hold from the behavioural loop fitted at this corner, then count and correction on transistors
-        print("two-run form: lock_us and hold_us come from the behavioural settling run (figures settling_*), "
-              "the count and the correction from reference cycles on transistors alone", flush=True)
-        settling(set(BLOCKS), chosen.cycles, chosen.filter, prefix="settling_")
-        short_check(chosen.filter)
+    if chosen.whole:
+        print(f"whole transistor loop: {chosen.cycles} reference cycles from the preset", flush=True)
+        result = whole_run(oscillator, chosen.cycles, chosen.filter)
+        for name in ("lock_us", "hold_us", "power_mw", "count_errors", "vctrl_final", "static_phase_ps",
+                     "initial_phase_ps"):
+            figure(name, result[name])
+        figure("accepted_points", result["points"])
+        figure("cpu_seconds", result["cpu"])
+        return 0
+
+    # the specification's two-run form, because a whole transistor run passes 30 CPU minutes
+    print("two-run form: lock_us and hold_us come from the settling run (oscillator and dividers as their "
+          "phase model, pfd, pump, filter and bias on transistors); count_errors, right_sign and power_mw "
+          "from the transistor run started in lock", flush=True)
+    settling = settling_run(oscillator, chosen.cycles, chosen.filter)
+    figure("lock_us", settling["lock_us"])
+    figure("hold_us", settling["hold_us"])
+    for name in ("static_phase_ps", "corrected_phase_ps", "initial_phase_ps", "vctrl_final", "divider_cycles"):
+        figure(f"settling_{name}", settling[name])
+    figure("reference_delay_ps", settling["reference_delay"] * 1e12)
+    figure("settling_accepted_points", settling["points"])
+    figure("settling_cpu_seconds", settling["cpu"])
+
+    resumed_result = transistor_run(oscillator, settling, chosen.filter)
+    figure("in_lock_error_ps", resumed_result["in_lock_error_ps"])
+    figure("word_errors", resumed_result["word_errors"])
+    figure("count_errors", resumed_result["count_errors"])
+    for name in ("step_ps", "vctrl_change_mv", "cycles"):
+        figure(name, resumed_result[name])
+    figure("accepted_points", resumed_result["points"])
+    figure("cpu_seconds", resumed_result["cpu"])
+    if resumed_result["in_lock_error_ps"] > measure.LOCK_TOLERANCE * 1e12 or resumed_result["word_errors"]:
+        # a run that does not start in lock cannot show the correction or the locked loop's power
+        print("transistor run did not start in lock: right_sign and power_mw withheld", flush=True)
+        return 0
+    figure("right_sign", resumed_result["right_sign"])
+    figure("power_mw", resumed_result["power_mw"])
     return 0
 
 
@@ -382,22 +686,17 @@ def main(argv):
 
 def plot(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth plot")
-    parser.add_argument("--from", dest="source", help="a finished loop run folder to plot instead of running tt")
+    parser.add_argument("--from", dest="source", required=True,
+                        help="a finished whole-loop run folder (make lock-whole) to plot")
     parser.add_argument("--output", default=str(PLOT))
     chosen = parser.parse_args(argv)
-    if chosen.source:
-        source = Path(chosen.source)
-    else:
-        done = subprocess.run(["signoff", "sim", "signoff/lysynth.toml", "loop", "--corner", "tt"], cwd=ROOT)
-        if done.returncode != 0:
-            raise SimulationError("the typical loop run failed")
-        source = ROOT / "build/signoff/lysynth.sim.loop/spec/loop/tt"
+    source = Path(chosen.source)
     header = source / "header.spice"
     supply = re.search(r"^\.param vdd=(\S+)", header.read_text() if header.is_file() else "", re.M)
     if not supply:
         raise SimulationError(f"no supply voltage in {header}")
     os.environ["SIGNOFF_VDD"] = supply[1]
-    result = settle(source, vdd() / 2)
+    result = whole(source, vdd() / 2, reference_start(source))
 
     import matplotlib
     matplotlib.use("Agg")
@@ -418,6 +717,15 @@ def plot(argv):
     canvas.savefig(chosen.output)
     print(f"wrote {chosen.output} (lock {result['lock_us']:.3f} us)")
     return 0
+
+
+def reference_start(source):
+    """Half a period before the first reference edge of a finished run, read from its deck."""
+    text = (Path(source) / "whole.sp").read_text() if (Path(source) / "whole.sp").is_file() else ""
+    match = re.search(r"^vrefsource refsource 0 pwl\(0 0 (\S+) 0", text, re.M)
+    if not match:
+        raise SimulationError(f"no reference source in {Path(source) / 'whole.sp'}")
+    return float(match[1]) + REFERENCE_EDGE / 2 - PERIOD / 2
 
 
 if __name__ == "__main__":

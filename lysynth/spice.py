@@ -62,6 +62,9 @@ def deck(title, body, parents=(), cells=()):
 def run(name, text, measures=(), where=None):
     """Run a deck in batch mode. Every name in measures must come back as a number, else the run fails."""
     where = Path(where) if where else folder()
+
+    # ngspice runs two threads unless told otherwise, and every run here must keep to one core
+    (where / ".spiceinit").write_text("set num_threads=1\n")
     deck_path = where / f"{name}.sp"
     deck_path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=where, capture_output=True, text=True)

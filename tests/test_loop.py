@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from lysynth import loop, measure
+from lysynth import logic, loop, measure
 from lysynth.measure import MeasureError
 
 VDD = 1.8
@@ -22,38 +23,49 @@ def square(time, rises, high, ramp=80e-12):
     return np.interp(time, corners, levels)
 
 
-def synthetic_run(folder, counted_wrong=None, vctrl_slope=0.0):
-    """A loop run with an exponential 1 ns phase step, spread-mode words and an exact divider."""
+def divider_edges(errors, counted_wrong=None):
+    """Ref and div edges with the given phase errors, and a tank whose cycles the divider counts as asked."""
     generator = np.random.default_rng(3)
-    ref = FIRST + loop.PERIOD * np.arange(CYCLES)
-    div = ref + STEP * np.exp(-(ref - ref[0]) / TAU)
+    ref = FIRST + loop.PERIOD * np.arange(errors.size)
+    div = ref + errors
     before = div[0] - loop.PERIOD * np.arange(4, 0, -1)
     div = np.concatenate((before, div))
     asked = np.where(generator.random(div.size - 1) < 0.5, 23, 25)
     counts = asked.copy()
     if counted_wrong is not None:
         counts[counted_wrong] = 24
+    return ref, div, asked, counts
 
+
+def transistor_columns(time, ref, div, asked, counts, vctrl):
     # vco phase in cycles, with counts[k] whole cycles from div edge k to div edge k + 1
     phase = np.concatenate(([0.0], np.cumsum(counts)))
-    time = np.arange(0.0, ref[-1] + 5e-9, GRID)
     cycles = np.interp(time, div, phase, left=np.nan, right=np.nan)
     early, late = time < div[0], time > div[-1]
     cycles[early] = (time[early] - div[0]) * 2.4e9
     cycles[late] = phase[-1] + (time[late] - div[-1]) * 2.4e9
-    tank = np.sin(2 * np.pi * (cycles - 0.01))
-
     index = np.clip(np.searchsorted(div[:-1] + 1e-9, time, side="right") - 1, 0, asked.size - 1)
     words = asked[index] - 16
     bits = [(words >> bit & 1) * VDD for bit in range(4)]
-    columns = {
-        "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9), "vctrl": 0.84 + vctrl_slope * time,
-        "tank": tank, "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3],
+    return {
+        "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9), "vctrl": vctrl,
+        "tank": np.sin(2 * np.pi * (cycles - 0.01)), "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3],
         "analog": np.full(time.size, 5e-3), "digital": np.full(time.size, 1e-3),
     }
-    data = np.column_stack([time] + [columns[name] for name in loop.VECTORS])
-    header = " ".join(["time", *loop.VECTORS])
-    np.savetxt(folder / loop.WAVEFORMS, data, header=header, comments="", fmt="%.9e")
+
+
+def write(folder, time, columns, names):
+    data = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(folder / loop.WAVEFORMS, data, header=" ".join(["time", *names]), comments="", fmt="%.9e")
+
+
+def whole_run(folder, counted_wrong=None):
+    """A whole run with an exponential 1 ns phase step, spread-mode words and an exact divider."""
+    ref0 = FIRST + loop.PERIOD * np.arange(CYCLES)
+    errors = STEP * np.exp(-(ref0 - ref0[0]) / TAU)
+    ref, div, asked, counts = divider_edges(errors, counted_wrong)
+    time = np.arange(0.0, ref[-1] + 5e-9, GRID)
+    write(folder, time, transistor_columns(time, ref, div, asked, counts, np.full(time.size, 0.84)), loop.VECTORS)
     return ref, div[4:]
 
 
@@ -64,14 +76,67 @@ def expected_lock(ref, div):
     return ref[np.searchsorted(ref, threshold)]
 
 
+FIRST_NUMBER = 360
+
+
+def resumed_run(folder, target=-40e-12, step=STEP, slope=1e5, gain_sign=1, wander=None, counted_wrong=None,
+                word_slip=0):
+    """A run in lock at target for IN_LOCK_CYCLES cycles, then a phase step that decays, with vctrl ramping after it.
+
+    Its div edges carry the modulator's quantization phase and its words are the bit-true sequence
+    from edge FIRST_NUMBER + word_slip on.
+    """
+    cycles = loop.IN_LOCK_CYCLES + loop.STEP_CYCLES + 1
+    errors = np.full(cycles, target)
+    late = np.arange(cycles) >= loop.IN_LOCK_CYCLES
+    errors[late] += step * np.exp(-np.arange(np.count_nonzero(late)) * loop.PERIOD / TAU)
+    if wander is not None:
+        errors[:loop.IN_LOCK_CYCLES] += wander
+    numbers = FIRST_NUMBER + word_slip + np.arange(-4, cycles)
+    phase = loop.quantization_phase()[numbers]
+    ratios, _ = logic.divider_sequence("00", numbers[-1] + 1)
+    asked = ratios[numbers[:-1]]
+    counts = asked.copy()
+    if counted_wrong is not None:
+        counts[counted_wrong] = 24
+
+    ref = FIRST + loop.PERIOD * np.arange(cycles)
+    div = np.concatenate((ref[0] - loop.PERIOD * np.arange(4, 0, -1), ref)) + phase
+    div[4:] += errors
+    time = np.arange(0.0, ref[-1] + 5e-9, GRID)
+    step_time = ref[loop.IN_LOCK_CYCLES]
+    vctrl = 0.84 + gain_sign * slope * np.clip(time - step_time, 0, None)
+    write(folder, time, transistor_columns(time, ref, div, asked, counts, vctrl), loop.VECTORS)
+    return ref
+
+
+def settling_run(folder, offset=-30e-12):
+    """A settling run whose div edges after the reset follow the quantization phase, over a decaying step."""
+    ref = FIRST + loop.PERIOD * np.arange(CYCLES)
+    errors = STEP * np.exp(-(ref - ref[0]) / TAU) + offset
+    before = ref[0] - loop.PERIOD * np.arange(3, 0, -1)
+    div = np.concatenate((before, ref + errors))
+    div += loop.quantization_phase()[:div.size]
+    time = np.arange(0.0, ref[-1] + 8e-9, GRID)
+    columns = {
+        "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9),
+        "vctrl": 0.8 + 0.01 * time / time[-1], "pumpout": np.full(time.size, 0.81),
+        "zero": np.full(time.size, 0.79), "analog": np.full(time.size, 1e-3),
+    }
+    write(folder, time, columns, loop.SETTLING_VECTORS)
+    return ref, div, errors
+
+
 @pytest.fixture
 def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
-def test_settle_of_a_known_run(tmp_path, supply):
-    ref, div = synthetic_run(tmp_path)
-    result = loop.settle(tmp_path, VDD / 2)
+# whole run
+
+def test_whole_run_of_a_known_loop(tmp_path, supply):
+    ref, div = whole_run(tmp_path)
+    result = loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
     assert result["initial_phase_ps"] == pytest.approx(1000, abs=1)
     assert result["lock_us"] == pytest.approx(expected_lock(ref, div) * 1e6, abs=1e-5)
     assert result["hold_us"] == pytest.approx((ref[-1] - expected_lock(ref, div)) * 1e6, abs=1e-5)
@@ -80,51 +145,249 @@ def test_settle_of_a_known_run(tmp_path, supply):
     assert result["vctrl_final"] == pytest.approx(0.84)
 
 
-def test_settle_counts_a_wrong_cycle(tmp_path, supply):
-    synthetic_run(tmp_path, counted_wrong=60)
-    assert loop.settle(tmp_path, VDD / 2)["count_errors"] == 1
+def test_whole_run_counts_a_wrong_cycle(tmp_path, supply):
+    whole_run(tmp_path, counted_wrong=60)
+    assert loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)["count_errors"] == 1
 
 
-def test_settle_without_waveforms(tmp_path, supply):
+def test_whole_run_without_waveforms(tmp_path, supply):
     with pytest.raises(MeasureError):
-        loop.settle(tmp_path, VDD / 2)
+        loop.whole(tmp_path, VDD / 2, 0.0)
 
 
-def test_settle_with_a_truncated_run(tmp_path, supply):
-    synthetic_run(tmp_path)
+def test_whole_run_truncated(tmp_path, supply):
+    whole_run(tmp_path)
     path = tmp_path / loop.WAVEFORMS
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 10]) + "\n")
     with pytest.raises(MeasureError):
-        loop.settle(tmp_path, VDD / 2)
+        loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
 
 
-def test_options_choose_the_models(monkeypatch):
+# settling run
+
+def test_settling_run_gives_lock_and_final_state(tmp_path, supply):
+    ref, div, errors = settling_run(tmp_path)
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
+    raw = np.mean((div[3:] - ref)[-measure.WINDOW:])
+    assert result["static_phase_ps"] == pytest.approx(raw * 1e12, abs=0.5)
+    assert result["corrected_phase_ps"] == pytest.approx(np.mean(errors[-measure.WINDOW:]) * 1e12, abs=0.5)
+    assert result["state"] == pytest.approx({"vctrl": 0.81, "pumpout": 0.81, "xfilter.zero": 0.79}, abs=1e-6)
+    assert result["divider_cycles"] == div.size
+    assert result["first_reference"] == pytest.approx(ref[0], abs=1e-13)
+
+
+def test_settling_run_corrects_in_both_signs(tmp_path, supply):
+    for offset in (-30e-12, 45e-12):
+        _, _, errors = settling_run(tmp_path, offset)
+        result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
+        assert result["corrected_phase_ps"] == pytest.approx(np.mean(errors[-measure.WINDOW:]) * 1e12, abs=0.5)
+
+
+def test_settling_run_with_a_wrong_column(tmp_path, supply):
+    settling_run(tmp_path)
+    path = tmp_path / loop.WAVEFORMS
+    text = path.read_text().replace("zero", "node", 1)
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        loop.settled(tmp_path, VDD / 2, 0.0)
+
+
+def test_quantization_phase_is_bounded_and_centred():
+    phase = loop.quantization_phase()
+    assert abs(np.mean(phase)) < 1e-15
+    # the spread-mode sequence moves the div edge by at most two VCO periods either way
+    assert 100e-12 < np.max(np.abs(phase)) < 2 * loop.PERIOD / 24
+    ratios, means = logic.divider_sequence("00", 3)
+    assert np.diff(phase[:3]) == pytest.approx((ratios[:2] - means[:2]) * loop.PERIOD / np.mean(
+        logic.divider_sequence("00", loop.QUANTIZATION_HORIZON)[1]), rel=1e-9)
+
+
+# transistor run started in lock
+
+def resumed(folder, target=-40e-12, gain=160e6):
+    return loop.resumed(folder, VDD / 2, FIRST - loop.PERIOD / 2, target, gain, FIRST_NUMBER)
+
+
+@pytest.mark.parametrize("gain_sign, right", [(1, 1), (-1, 0)])
+def test_resumed_run_in_lock_with_its_correction(tmp_path, supply, gain_sign, right):
+    resumed_run(tmp_path, gain_sign=gain_sign)
+    result = resumed(tmp_path)
+    assert result["in_lock_error_ps"] == pytest.approx(0, abs=0.5)
+    assert result["word_errors"] == 0
+    assert result["step_ps"] == pytest.approx(1000, abs=1)
+    assert result["right_sign"] == right
+    assert result["count_errors"] == 0
+    assert result["cycles"] == loop.IN_LOCK_CYCLES + loop.STEP_CYCLES + 1
+    assert result["power_mw"] == pytest.approx(9.0, rel=1e-6)
+
+    # the 8 cycles after the step ramp for 4 periods on average, those before not at all
+    expected = gain_sign * 1e5 * (loop.MEAN_CYCLES / 2) * loop.PERIOD
+    assert result["vctrl_change_mv"] == pytest.approx(expected * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("gain, right", [(160e6, 1), (-160e6, 0)])
+def test_resumed_run_with_a_negative_step(tmp_path, supply, gain, right):
+    # a step that makes div early needs a slower VCO: vctrl falls for a rising gain
+    resumed_run(tmp_path, step=-STEP, gain_sign=-1)
+    result = resumed(tmp_path, gain=gain)
+    assert result["step_ps"] == pytest.approx(-1000, abs=1)
+    assert result["right_sign"] == right
+
+
+def test_resumed_run_out_of_lock(tmp_path, supply):
+    wander = np.zeros(loop.IN_LOCK_CYCLES)
+    wander[2:5] = 400e-12
+    resumed_run(tmp_path, wander=wander)
+    # three cycles of 400 ps in one 8-cycle window
+    assert resumed(tmp_path)["in_lock_error_ps"] == pytest.approx(150, abs=0.5)
+
+
+def test_resumed_run_measured_against_its_target(tmp_path, supply):
+    resumed_run(tmp_path, target=-40e-12)
+    assert resumed(tmp_path, target=80e-12)["in_lock_error_ps"] == pytest.approx(120, abs=0.5)
+
+
+def test_resumed_run_with_the_wrong_edge_number(tmp_path, supply):
+    # one resumed cycle too many: the words no longer follow the bit-true sequence
+    resumed_run(tmp_path, word_slip=1)
+    assert resumed(tmp_path)["word_errors"] > 10
+
+
+def test_resumed_run_counts_a_wrong_cycle(tmp_path, supply):
+    resumed_run(tmp_path, counted_wrong=30)
+    assert resumed(tmp_path)["count_errors"] == 1
+
+
+def test_resumed_run_without_waveforms(tmp_path, supply):
+    with pytest.raises(MeasureError):
+        resumed(tmp_path)
+
+
+def test_resumed_run_too_short(tmp_path, supply):
+    resumed_run(tmp_path)
+    with pytest.raises(MeasureError):
+        loop.resumed(tmp_path, VDD / 2, FIRST + 60 * loop.PERIOD, -40e-12, 160e6, FIRST_NUMBER)
+
+
+# oscillator fit
+
+def test_window_frequency_counts_whole_periods():
+    edges = 1e-9 + np.arange(200) / 2.4e9
+    assert loop.window_frequency(edges, 10e-9, 50e-9) == pytest.approx(2.4e9, rel=1e-9)
+
+
+def test_window_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        loop.window_frequency(np.array([1e-9, 2e-9]), 0.0, 3e-9)
+
+
+@pytest.mark.parametrize("volts", [0.1, -0.2])
+def test_step_capacitance_of_a_known_load(volts):
+    # 2.5 pF charged through 1 kohm, over a steady 3 uA of leakage
+    capacitance, resistance, leakage, step = 2.5e-12, 1e3, 3e-6, 100e-9
+    time = np.linspace(0, 300e-9, 30001)
+    charging = np.where(time >= step, -volts / resistance * np.exp(-(time - step) / (resistance * capacitance)), 0.0)
+    current = leakage + charging
+    found = loop.step_capacitance(time, current, step, 200e-9, volts, 40e-9)
+    assert found == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_step_capacitance_refuses_no_step():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        loop.step_capacitance(time, np.zeros(11), 0.5e-6, 0.8e-6, 0.0, 0.1e-6)
+
+
+def test_curve_root_and_gain():
+    volts = np.array([0.7, 0.8, 0.9])
+    hertz = 2.4e9 + 160e6 * (volts - 0.82) + 50e6 * (volts - 0.82) ** 2
+    oscillator = loop.Oscillator(14, volts, hertz, 2e-12, 500e-12)
+    assert oscillator.lock_volts() == pytest.approx(0.82, abs=1e-6)
+    assert oscillator.gain(0.82) == pytest.approx(160e6, rel=1e-6)
+    table_volts, table_hertz = oscillator.table()
+    assert table_volts[0] == pytest.approx(0.7) and table_volts[-1] == pytest.approx(0.9)
+    assert table_hertz == pytest.approx(2.4e9 + 160e6 * (table_volts - 0.82) + 50e6 * (table_volts - 0.82) ** 2)
+
+
+def test_curve_root_of_a_falling_curve():
+    volts = np.array([0.6, 0.7, 0.8])
+    hertz = 2.5e9 - 150e6 * volts
+    oscillator = loop.Oscillator(3, volts, hertz, 2e-12, 500e-12)
+    assert oscillator.lock_volts() == pytest.approx(2 / 3, abs=1e-6)
+    assert oscillator.gain(0.5) == pytest.approx(-150e6, rel=1e-6)
+
+
+def test_curve_root_out_of_reach():
+    volts = np.array([0.7, 0.8, 0.9])
+    oscillator = loop.Oscillator(0, volts, 2.5e9 + 1e8 * volts, 2e-12, 500e-12)
+    with pytest.raises(MeasureError):
+        oscillator.lock_volts()
+
+
+# reference source and options
+
+def test_reference_edges_cross_at_the_given_times(supply):
+    edges = np.array([100e-9, 110e-9, 119e-9])
+    line = loop.reference(edges).replace("{vdd}", str(VDD))
+    numbers = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line)[1].split()]
+    time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
+    grid = np.linspace(0, 130e-9, 130001)
+    assert measure.crossings(grid, np.interp(grid, time, level), VDD / 2) == pytest.approx(edges, abs=1e-12)
+
+
+def test_reference_held_low():
+    assert loop.reference(None) == "vrefsource refsource 0 0"
+
+
+def test_options(monkeypatch):
     monkeypatch.delenv("LYSYNTH_LOOP", raising=False)
-    assert loop.options([]).models == set()
-    assert loop.options(["--behavioural"]).models == set(loop.BLOCKS)
-    assert loop.options(["--behavioural", "--transistor", "vco,pump"]).models == {"mmd", "pfd", "output"}
-    monkeypatch.setenv("LYSYNTH_LOOP", "--behavioural --transistor mmd")
-    assert loop.options([]).models == {"vco", "pfd", "pump", "output"}
+    assert loop.options([]).cycles == loop.SETTLING_CYCLES
+    assert not loop.options([]).whole
+    chosen = loop.options(["--whole"])
+    assert chosen.whole and chosen.cycles == loop.WHOLE_CYCLES
+    monkeypatch.setenv("LYSYNTH_LOOP", "--whole --cycles 100")
+    assert loop.options([]).cycles == 100
 
 
-@pytest.mark.parametrize("argv", [["--behavioural", "--transistor", "vco,divider"], ["--transistor", "vco"]])
-def test_options_refuse_bad_blocks(argv, monkeypatch):
+def test_options_refuse_a_short_run(monkeypatch):
     monkeypatch.delenv("LYSYNTH_LOOP", raising=False)
     with pytest.raises(SystemExit):
-        loop.options(argv)
+        loop.options(["--cycles", "20"])
 
 
-@pytest.mark.parametrize("slope, gain, right", [(1e5, 160e6, 1), (1e5, -160e6, 0), (-1e5, -160e6, 1), (-1e5, 160e6, 0)])
-def test_correction_direction(tmp_path, supply, slope, gain, right):
-    synthetic_run(tmp_path, vctrl_slope=slope)
-    result = loop.correction(tmp_path, VDD / 2, 0.84, gain)
-    assert result["right_sign"] == right
-    assert result["initial_phase_ps"] == pytest.approx(1000, abs=1)
-    assert result["vctrl_change_mv"] == pytest.approx(slope * (FIRST + (CYCLES - 1) * loop.PERIOD) * 1e3, rel=1e-3)
-    assert result["count_errors"] == 0
+# edge numbering of a resumed run
+
+def word_waveforms(first_number, count, garble=None):
+    ratios, _ = logic.divider_sequence("00", first_number + count)
+    edges = 45e-9 + loop.PERIOD * np.arange(count)
+    words = ratios[first_number:first_number + count] - 16
+    if garble is not None:
+        words[garble] ^= 2
+    time = np.arange(0.0, edges[-1] + 10e-9, GRID)
+    index = np.clip(np.searchsorted(edges + 1e-9, time, side="right") - 1, 0, count - 1)
+    bits = [(words[index] >> bit & 1) * VDD for bit in range(4)]
+    return time, edges, bits
 
 
-def test_correction_without_waveforms(tmp_path, supply):
+@pytest.mark.parametrize("first, guess", [(361, 372), (361, 376), (1200, 1212), (1200, 1215)])
+def test_edge_number_from_the_words(supply, first, guess):
+    time, edges, bits = word_waveforms(first, 14)
+    assert loop.edge_number(time, edges, bits, edges[-1], loop.WORDS_FROM, guess) == first + 13
+
+
+def test_edge_number_of_an_earlier_edge(supply):
+    time, edges, bits = word_waveforms(1200, 14)
+    assert loop.edge_number(time, edges, bits, edges[11], loop.WORDS_FROM, 1210) == 1200 + 11
+
+
+def test_edge_number_refuses_words_that_match_nowhere(supply):
+    time, edges, bits = word_waveforms(361, 14, garble=5)
     with pytest.raises(MeasureError):
-        loop.correction(tmp_path, VDD / 2, 0.84, 160e6)
+        loop.edge_number(time, edges, bits, edges[-1], loop.WORDS_FROM, 360)
+
+
+def test_edge_number_needs_enough_words(supply):
+    time, edges, bits = word_waveforms(361, 14)
+    with pytest.raises(MeasureError):
+        loop.edge_number(time, edges, bits, edges[5], loop.WORDS_FROM, 360)
