@@ -25,6 +25,8 @@ MEAN_CYCLES = 8
 PERIOD = 10e-9
 PHASE_STEP = 1e-9
 MAX_STEP = 8e-12
+# no waveform faster than the pump's edges in the settling run: 20 ps moved its figures by under 0.5 ps
+SETTLING_MAX_STEP = 20e-12
 PUMP_OFF = 40e-9
 TANK_SETTLE = 150e-9
 START_SEARCH = 25e-9
@@ -343,11 +345,11 @@ def compile_digital(where):
     return library.resolve()
 
 
-def control(stop, saved, lets, vectors):
+def control(stop, saved, lets, vectors, step):
     return f"""
 .control
 save {' '.join(saved)}
-tran 20p {stop:.9g} 0 {MAX_STEP:g}
+tran 20p {stop:.9g} 0 {step:g}
 {lets}
 let points = length(time)
 print points
@@ -381,11 +383,11 @@ def simulate(name, text, stop, transistors):
     if transistors:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
                  "i(vdd)", "i(vdig)"]
-        text += control(stop, saved, TRANSISTOR_LETS, VECTORS)
+        text += control(stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
     else:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(pumpout)", "v(xfilter.zero)", "i(vdd)"]
-        text += control(stop, saved, SETTLING_LETS, SETTLING_VECTORS)
+        text += control(stop, saved, SETTLING_LETS, SETTLING_VECTORS, SETTLING_MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, cells=("buf_2", "conb_1"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     values = run(name, full, measures=("points",))
@@ -399,7 +401,8 @@ def first_div_edge(name, text_for_stop, after, transistors=True):
     with the run's div and word waveforms."""
     stop = after + START_SEARCH
     names = ["v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"] if transistors else ["v(div)"]
-    text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {MAX_STEP:g}\n" \
+    step = MAX_STEP if transistors else SETTLING_MAX_STEP
+    text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {step:g}\n" \
                            f"set wr_singlescale\nset wr_vecnames\nwrdata start.txt {' '.join(names)}\n.endc\n"
     full = deck(f"lysynth loop, {name}", text, parents=["mmd"] if transistors else [], cells=("buf_2", "conb_1"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -411,7 +414,8 @@ def first_div_edge(name, text_for_stop, after, transistors=True):
     later = edges[edges > after]
     if later.size == 0:
         raise SimulationError(f"{name}: div never rose after {after:g} s")
-    return float(later[0]), cpu, (time, edges, [vectors[f"v(p{bit})"] for bit in range(4)])
+    bits = [vectors[f"v(p{bit})"] for bit in range(4)] if transistors else []
+    return float(later[0]), cpu, (time, edges, bits)
 
 
 def edge_number(time, edges, bits, edge, since, guess):
