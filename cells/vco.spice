@@ -7,16 +7,18 @@ xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 
 xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as xmn1
 
 * tail
-xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=300 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 x the 10 uA nbias diode, 3 mA
-xrt nbias ngate vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 20 kohm, with the tail gate forms a 2 MHz filter against kick-back onto nbias
+xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=300 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 x the 10 uA unit of the nbias diode, 3 mA
+xrt nbias ngate vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kohm, the tail gate follows nbias within 10 ns, and the nbias output diode takes the kick-back
 ctail tail vss 10f $ estimated wiring
 
 * varactor bias ladder
-xrl1 vdd tap4 vss sky130_fd_pr__res_high_po_0p35 l=6 $ 6.5 kohm, the ladder of 90 kohm draws 20 uA
-xrl2 tap4 tap3 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ 17.5 kohm, 0.35 V between unit offsets
-xrl3 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ as xrl2
-xrl4 tap2 tap1 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ as xrl2
-xrl5 tap1 vss vss sky130_fd_pr__res_high_po_0p35 l=32.4 $ 31 kohm, sets the lowest offset
+* the tank common mode rises by about 0.15 V as the oscillation builds and lifts every gate through its
+* coupling capacitor, and that charge can only leave through the gate resistors and the ladder
+xrl1 vdd tap4 vss sky130_fd_pr__res_high_po_2p85 l=2.53 $ 0.43 kohm, the ladder of 6 kohm draws 0.3 mA so that the taps settle in about 20 ns
+xrl2 tap4 tap3 vss sky130_fd_pr__res_high_po_2p85 l=9.01 $ 1.17 kohm, 0.35 V between unit offsets
+xrl3 tap3 tap2 vss sky130_fd_pr__res_high_po_2p85 l=9.01 $ as xrl2
+xrl4 tap2 tap1 vss sky130_fd_pr__res_high_po_2p85 l=9.01 $ as xrl2
+xrl5 tap1 vss vss sky130_fd_pr__res_high_po_2p85 l=16.96 $ 2.08 kohm, sets the lowest offset
 xct1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiets the tap
 xct2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xct1
 xct3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xct1
@@ -40,14 +42,14 @@ xcn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
 xcn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
 xcn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
 xcn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcp1
-xrp1 gp1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ 20 kohm, light load on the tank, 35 ns settling
-xrp2 gp2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrp3 gp3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrp4 gp4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrn1 gn1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrn2 gn2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrn3 gn3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
-xrn4 gn4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ as xrp1
+xrp1 gp1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kohm, 8 ns with the gate node, the eight load the tank with about 3 kohm differential
+xrp2 gp2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrp3 gp3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrp4 gp4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrn1 gn1 tap1 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrn2 gn2 tap2 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrn3 gn3 tap3 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
+xrn4 gn4 tap4 vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ as xrp1
 cvctrl vctrl vss 10f $ estimated wiring
 
 * fixed tank capacitance
