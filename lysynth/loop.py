@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, measure
-from .divider import chain_delay
+from .divider import chain_delay, counting_edges
 from .spice import ROOT, SimulationError, deck, figure, folder, run, setting, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
@@ -468,7 +468,8 @@ def paired_cycles(time, vectors, level, since):
 def divider_counts(time, vectors, div_edges, first, level):
     """Count check from first on: cycles whose count of tank cycles differs from 16 + p, and the ratios asked."""
     counted = div_edges[(div_edges >= first - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
-    vco_edges = measure.crossings(time, vectors["tank"], 0.0)
+    vco_edges = counting_edges(measure.crossings(time, vectors["tank"], 0.0, "rising"),
+                               measure.crossings(time, vectors["tank"], 0.0, "falling"), counted)
     words = measure.word_at(time, [vectors[f"p{bit}"] for bit in range(4)], counted[:-1] + WORD_SAMPLE, level)
     return measure.count_errors(vco_edges, counted, 16 + words)[0], 16 + words
 
@@ -637,8 +638,9 @@ def print_fit(oscillator):
     figure("fit_gain_mhz_per_v", oscillator.gain(vctrl) / 1e6)
     figure("fit_load_pf", oscillator.load * 1e12)
     figure("fit_delay_ps", oscillator.delay * 1e12)
-    for volts, hertz in zip(oscillator.volts, oscillator.hertz):
-        figure(f"fit_mhz_at_{volts:.3f}".replace(".", "v", 1).replace(".", ""), hertz / 1e6)
+    for name, volts, hertz in zip(("low", "middle", "high"), oscillator.volts, oscillator.hertz):
+        figure(f"fit_vctrl_{name}", volts)
+        figure(f"fit_mhz_{name}", hertz / 1e6)
 
 
 def main(argv):

@@ -37,9 +37,9 @@ def divider_edges(errors, counted_wrong=None):
     return ref, div, asked, counts
 
 
-def transistor_columns(time, ref, div, asked, counts, vctrl):
+def transistor_columns(time, ref, div, asked, counts, vctrl, tank_offset=-0.01):
     # vco phase in cycles, with counts[k] whole cycles from div edge k to div edge k + 1
-    phase = np.concatenate(([0.0], np.cumsum(counts)))
+    phase = np.concatenate(([0.0], np.cumsum(counts))) + np.broadcast_to(tank_offset, div.shape)
     cycles = np.interp(time, div, phase, left=np.nan, right=np.nan)
     early, late = time < div[0], time > div[-1]
     cycles[early] = (time[early] - div[0]) * 2.4e9
@@ -49,7 +49,7 @@ def transistor_columns(time, ref, div, asked, counts, vctrl):
     bits = [(words >> bit & 1) * VDD for bit in range(4)]
     return {
         "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9), "vctrl": vctrl,
-        "tank": np.sin(2 * np.pi * (cycles - 0.01)), "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3],
+        "tank": np.sin(2 * np.pi * cycles), "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3],
         "analog": np.full(time.size, 5e-3), "digital": np.full(time.size, 1e-3),
     }
 
@@ -59,13 +59,16 @@ def write(folder, time, columns, names):
     np.savetxt(folder / loop.WAVEFORMS, data, header=" ".join(["time", *names]), comments="", fmt="%.9e")
 
 
-def whole_run(folder, counted_wrong=None):
+def whole_run(folder, counted_wrong=None, tank_offset=-0.01):
     """A whole run with an exponential 1 ns phase step, spread-mode words and an exact divider."""
     ref0 = FIRST + loop.PERIOD * np.arange(CYCLES)
     errors = STEP * np.exp(-(ref0 - ref0[0]) / TAU)
     ref, div, asked, counts = divider_edges(errors, counted_wrong)
     time = np.arange(0.0, ref[-1] + 5e-9, GRID)
-    write(folder, time, transistor_columns(time, ref, div, asked, counts, np.full(time.size, 0.84)), loop.VECTORS)
+    if callable(tank_offset):
+        tank_offset = tank_offset(div.size)
+    columns = transistor_columns(time, ref, div, asked, counts, np.full(time.size, 0.84), tank_offset)
+    write(folder, time, columns, loop.VECTORS)
     return ref, div[4:]
 
 
@@ -147,6 +150,14 @@ def test_whole_run_of_a_known_loop(tmp_path, supply):
 
 def test_whole_run_counts_a_wrong_cycle(tmp_path, supply):
     whole_run(tmp_path, counted_wrong=60)
+    assert loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)["count_errors"] == 1
+
+
+def test_whole_run_counts_with_div_on_a_rising_tank_edge(tmp_path, supply):
+    # div edges 2 ps either side of a rising tank crossing, as at the fast corner
+    whole_run(tmp_path, tank_offset=lambda size: np.where(np.arange(size) % 2, 0.005, -0.005))
+    assert loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)["count_errors"] == 0
+    whole_run(tmp_path, counted_wrong=60, tank_offset=lambda size: np.where(np.arange(size) % 2, 0.005, -0.005))
     assert loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)["count_errors"] == 1
 
 
