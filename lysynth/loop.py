@@ -12,8 +12,8 @@ import numpy as np
 
 from . import logic, measure
 from .divider import chain_delay, counting_edges
-from .spice import ROOT, SimulationError, deck, figure, folder, run, setting, vdd
-from .vco import TARGET_HZ, WINDOW, bits, lock_point
+from .spice import ROOT, SimulationError, deck, figure, folder, run, vdd
+from .vco import TARGET_HZ, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
 RESUME = Path(__file__).resolve().parent / "resume.v"

@@ -402,3 +402,55 @@ def test_edge_number_needs_enough_words(supply):
     time, edges, bits = word_waveforms(361, 14)
     with pytest.raises(MeasureError):
         loop.edge_number(time, edges, bits, edges[5], loop.WORDS_FROM, 360)
+
+
+# oscillator fit from a staircase run
+
+def staircase_run(folder, centre=0.82, frequencies=(2.40e9, 2.385e9, 2.415e9), load=2.5e-12, delay=500e-12):
+    levels, starts, stop = loop.staircase(centre)
+    time = np.arange(0.0, stop + 1e-12, 2e-12)
+    index = np.searchsorted(starts, time, side="right") - 1
+    cycles = np.cumsum(np.asarray(frequencies)[index]) * 2e-12
+    shifted = {name: np.interp(time - lag, time, cycles) for name, lag in
+               (("first", 50e-12), ("clock3", 150e-12), ("third", 300e-12), ("div", delay))}
+
+    # the source charges the load through 400 ohm after each step, over 2 uA of leakage
+    current = np.full(time.size, 2e-6)
+    for start, level, previous in zip(starts[1:], levels[1:], levels[:-1]):
+        after = time >= start
+        current[after] -= (level - previous) / 400 * np.exp(-(time[after] - start) / (400 * load))
+    columns = {
+        "tank": np.sin(2 * np.pi * cycles), "source": current,
+        "first": np.sin(2 * np.pi * shifted["first"]),
+        "clock3": VDD / 2 * (1 + np.sin(2 * np.pi * shifted["clock3"])),
+        "third": VDD / 2 * (1 + np.sin(2 * np.pi * shifted["third"])),
+        "div": VDD / 2 * (1 + np.sin(2 * np.pi * shifted["div"])),
+    }
+    data = np.column_stack([time] + [columns[name] for name in loop.FIT_VECTORS])
+    np.savetxt(folder / "fit.txt", data, header=" ".join(["time", *loop.FIT_VECTORS]), comments="", fmt="%.12e")
+    return levels, starts, stop
+
+
+def test_fit_of_a_known_oscillator(tmp_path, supply):
+    levels, starts, stop = staircase_run(tmp_path)
+    oscillator = loop.read_fit(tmp_path / "fit.txt", 14, levels, starts, stop)
+    assert oscillator.band == 14
+    assert oscillator.volts == pytest.approx([0.72, 0.82, 0.92])
+    assert oscillator.hertz == pytest.approx([2.385e9, 2.40e9, 2.415e9], rel=1e-6)
+    assert oscillator.load == pytest.approx(2.5e-12, rel=1e-3)
+    assert oscillator.delay == pytest.approx(500e-12, abs=1e-12)
+    assert oscillator.lock_volts() == pytest.approx(0.82, abs=1e-4)
+    assert oscillator.gain(0.82) == pytest.approx(150e6, rel=1e-3)
+
+
+def test_fit_of_a_falling_oscillator(tmp_path, supply):
+    levels, starts, stop = staircase_run(tmp_path, frequencies=(2.39e9, 2.41e9, 2.37e9))
+    oscillator = loop.read_fit(tmp_path / "fit.txt", 3, levels, starts, stop)
+    assert oscillator.hertz == pytest.approx([2.41e9, 2.39e9, 2.37e9], rel=1e-6)
+    assert oscillator.gain(0.82) == pytest.approx(-200e6, rel=1e-3)
+    assert oscillator.lock_volts() == pytest.approx(0.77, abs=1e-4)
+
+
+def test_fit_without_its_file(tmp_path, supply):
+    with pytest.raises(MeasureError):
+        loop.read_fit(tmp_path / "fit.txt", 14, *loop.staircase(0.82))

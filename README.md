@@ -61,8 +61,9 @@ The peaking, jitter, fractional-spur, spread, model-agreement, logic and flow ro
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45 (XSPICE and its ivlng library), Icarus Verilog, Verilator, Yosys and the SKY130 PDK in `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, which is the one list of what is not met yet.
 
-Run the typical lock and write its plot (doc/lock_transient.png). It runs the whole transistor loop at typical, about an hour of CPU:
+Run the whole transistor lock from the preset at tt, slow and fast side by side (about an hour of CPU a corner, three cores), then draw its typical run into doc/lock_transient.png:
 
+    make lock-whole
     make lock-plot
 
 Pass the tests (the unit tests, then `signoff run signoff/lysynth.toml` whole, which fails on SIGNOFF FAIL):
@@ -78,7 +79,7 @@ Pass the tests (the unit tests, then `signoff run signoff/lysynth.toml` whole, w
 | cells/ | one hand-written SPICE subcircuit a block (ports in doc/blocks.md) |
 | rtl/ | the divider-word logic (doc/logic.md) |
 | lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `loop` and `plot`, and their measurement code |
-| behavioural/ | the fitted block models of the behavioural loop, which are never part of a sign-off transistor deck |
+| behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the RTL, the co-simulation harness and every measurement |
 | doc/ | ports, logic, loop filter, loop runs, the design review and the design failures |

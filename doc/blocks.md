@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 
 ## Changes from the plan's port table
 
-The plan named a single bias output. The first cut distributes two gate voltages instead: nbias is the gate of an nfet_01v8 diode (w = 2 um, l = 1 um) at 10 uA and pbias the gate of a pfet_01v8 diode (w = 4 um, l = 1 um) at 10 uA. Each block mirrors them with the same device and a multiplier, so a block's current is read off its netlist. The pump, the VCO tail, the CML cells, the divider and the CML buffer therefore carry nbias (and the pump pbias) as a port.
+The plan named a single bias output. The bias cell distributes two gate voltages instead: nbias is the gate of an nfet_01v8 diode of ten units (w = 2 um, l = 1 um each) at 100 uA, the same current density as the beta multiplier's own 10 uA unit diode, and pbias the gate of a pfet_01v8 diode (w = 4 um, l = 1 um) at 10 uA. The nbias diode is fed by its own tenfold copy of pbias, so that the kick-back of the mirror gates at start-up settles in nanoseconds and never enters the beta multiplier (doc/failures/vco-slow-settling.md). Each block mirrors them with the same device and a multiplier, so a block's current is read off its netlist. The pump, the VCO tail, the CML cells, the divider and the CML buffer therefore carry nbias (and the pump pbias) as a port.
 
 The band code is five scalar ports (b0 is the smallest capacitor) and the divider word four (p0 sets the first cell), because SPICE has no buses. N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
 
