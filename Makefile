@@ -37,10 +37,14 @@ signoff: venv build
 
 test: unit signoff
 
-# the whole transistor loop from the preset at every corner, side by side
+# the whole transistor loop from the preset at every corner, side by side; it takes over an hour a
+# corner, so it runs under a copy of the configuration whose loop bench runs --whole with 120 minutes
+LOCK_CORNERS ?= tt,slow,fast
 lock-whole: venv build
 	mkdir -p build
-	LYSYNTH_LOOP=--whole signoff sim signoff/lysynth.toml loop --corner tt,slow,fast -j 3 --out build/lock-whole \
+	sed -e 's|command = "python3 -m lysynth loop"|command = "python3 -m lysynth loop --whole"|' \
+	    -e '/lysynth loop --whole/{n;s/minutes = .*/minutes = 120/}' signoff/lysynth.toml > build/lock-whole.toml
+	signoff sim build/lock-whole.toml loop --corner $(LOCK_CORNERS) -j 3 --out build/lock-whole \
 	    > build/lock-whole.log 2>&1; status=$$?; cat build/lock-whole.log; exit $$status
 
 lock-plot: venv

@@ -692,19 +692,11 @@ def main(argv):
 
 def plot(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth plot")
-    parser.add_argument("--from", dest="source",
-                        help="a finished whole-loop run folder (make lock-whole) to plot instead of running tt")
+    parser.add_argument("--from", dest="source", required=True,
+                        help="a finished whole-loop run folder to plot (make lock-whole writes build/lock-whole/spec/loop/tt)")
     parser.add_argument("--output", default=str(PLOT))
     chosen = parser.parse_args(argv)
-    if chosen.source:
-        source = Path(chosen.source)
-    else:
-        output = ROOT / "build" / "lock-typical"
-        done = subprocess.run(["signoff", "sim", "signoff/lysynth.toml", "loop", "--corner", "tt", "--out", str(output)],
-                              cwd=ROOT, env={**os.environ, "LYSYNTH_LOOP": "--whole"})
-        if done.returncode != 0:
-            raise SimulationError("the whole typical loop run failed")
-        source = output / "spec" / "loop" / "tt"
+    source = Path(chosen.source)
     header = source / "header.spice"
     supply = re.search(r"^\.param vdd=(\S+)", header.read_text() if header.is_file() else "", re.M)
     if not supply:
