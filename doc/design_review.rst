@@ -108,3 +108,78 @@ Second review
      - medium
      - Sample the count half a cycle from the aligned edges, store the difference at lock, and treat any change of 1 as a slip.
      - Not built yet (lock detection, with single slips in both directions on the logic bench).
+
+Release 1 review
+----------------
+
+The first transistor loop was read against the plan and recomputed from its netlists, and the revised loop plan was reviewed once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The whole transistor loop crossed zero at 0.71 us, undershot to -450 ps and locked at 2.2 us, against 0.47 us, -162 ps and about 1.0 us for the designed values, as if it had half the loop gain.
+     - high
+     - The loop gain is as designed (pump gain near 100 uA, local VCO gain 162 MHz/V at typical on the loaded, oscillating tank). The tank's frequency at a fixed control voltage rose by 16 MHz over about 1 us after start, because the varactor gate bias and the bias cell settled slowly, and the loop tracked that drift. The VCO's bias paths were made to settle fast, and every run lets the tank settle before the pump acts (doc/failures/loop-preset-offset.md, doc/failures/vco-slow-settling.md).
+     - The loop bench's oscillator fit and row loop_in_lock at every corner, and the measured margins of doc/loop-filter.md (62.7 to 65.2 degrees). model_agreement is not built yet.
+   * - R13
+     - The settling run made the PFD and pump behavioural too, and the short transistor run started from the preset with a step.
+     - high
+     - Settling run with the oscillator and dividers as one phase model only, and a transistor run started in lock.
+     - Loop bench at every corner (doc/loop-run.md).
+   * - R14
+     - The UP switch gate is one inverter deeper than the DN gate, which leaves a static offset near -28 ps.
+     - medium
+     - Equal path depth to both switch gates.
+     - Not built yet. The PFD and pump gain run of doc/loop-run.md shows the offset (3.2 fC a cycle at aligned inputs).
+   * - R15
+     - The control voltage moved as the tank started, before the pump was enabled.
+     - medium
+     - The transistor run lets the tank settle 150 ns with the pump off before its reference is aligned.
+     - Row loop_in_lock at every corner.
+   * - R16
+     - The modulator's dither enters at one LSB of its 30-bit state and changes nothing.
+     - low
+     - Dither at one LSB of the 18-bit input word.
+     - Not built yet (RTL and model).
+   * - R17
+     - The lock metric takes its final value from the last 32 cycles, so a run that ends on a moving tail reports an early lock.
+     - medium
+     - A fixed settling run of 350 reference cycles.
+     - Rows lock and hold. The measurement tests include slow decays of both signs.
+   * - R18
+     - The largest fractional tone is near -50 dBc at 1.2 GHz, 10 dB inside the row, before pump mismatch.
+     - low
+     - None now, because the model tracks it at every corner.
+     - Not built yet (model).
+   * - R19
+     - A transistor run restarted from a settling run's state had no tank, divider or PFD state, so a +1 ns and a -1 ns step gave the same first correction and the sign check could not fail.
+     - critical
+     - The tank settles with the pump off, the reference is aligned to the divider's edge with the modulator resumed, and 10 cycles must be shown in lock before the step. The correction is the change of the 8-cycle mean of vctrl across the step.
+     - Rows loop_in_lock, loop_resumed_words and loop_correction at every corner, and the measurement tests of steps in both signs.
+   * - R20
+     - model_agreement compared a model started in lock with transistors that were not.
+     - high
+     - The model starts from the transistors' state just before the step.
+     - Not built yet (model).
+   * - R21
+     - With a run that stops 1 us after lock, hold_us cannot fail.
+     - high
+     - A fixed run of 350 reference cycles.
+     - Rows hold_typical and hold.
+   * - R22
+     - The loop bench needed 25 to 29 CPU minutes against a 30-minute time-out.
+     - medium
+     - minutes = 45 on the loop bench, a settling run without a 2.4 GHz waveform at a 20 ps step limit, and a 70-cycle transistor run.
+     - The bench prints the accepted points and CPU seconds of each run, and doc/loop-run.md records them with the CI wall time (about 5 CPU minutes for the settling run and 15 to 18 for the transistor run a corner, 37 minutes for the whole CI on 8 cores).
+   * - R23
+     - lock_us and hold_us came from the settling run, while the locked rows said transistors.
+     - low
+     - The rows name the settling run, and the bench's log says which run gave each figure.
+     - The locked rows' descriptions and the bench log.

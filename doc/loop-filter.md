@@ -46,6 +46,18 @@ The figures below come from G(s) with the values above and the pump bench's Icp,
 
 At typical, a VCO gain 1.22 times higher or lower (131.5 to 197.3 MHz/V) moves fc between 0.80 and 1.20 MHz and keeps the margin between 61.8 and 67.3 degrees over the whole range of Cv.
 
+## Measured loop
+
+The loop bench fits the oscillator on the loaded, oscillating tank at each corner (doc/loop-run.md), which gives the local gain at the lock voltage and the large-signal capacitance on vctrl. The pump bench gives Icp R1 and R1. The table puts the figures of CI run C (doc/loop-run.md) through G(s) above, with the capacitors at the corner's MIM value and R3 scaled with R1. The values are linear, continuous-time figures, not the model's peaking rows.
+
+| corner | Icp R1 | R1 | Kvco at lock | Cv | fc | phase margin | peaking |
+|---|---|---|---|---|---|---|---|
+| tt | 0.952 V | 9.61 kOhm | 162.0 MHz/V | 2.52 pF | 0.98 MHz | 64.5 deg | 1.22 dB |
+| slow | 0.903 V | 11.08 kOhm | 176.4 MHz/V | 2.28 pF | 1.00 MHz | 65.2 deg | 0.96 dB |
+| fast | 1.000 V | 8.31 kOhm | 143.8 MHz/V | 2.76 pF | 0.92 MHz | 62.7 deg | 1.58 dB |
+
+The measured gains and loads are those the filter was sized for, so the filter keeps its values. The slow, under-damped lock of the first transistor loop came from the VCO's start-up drift, not from the loop gain (doc/failures/loop-preset-offset.md).
+
 ## Caveats
 
-Cv is a small-signal value from an AC analysis of the VCO schematic at typical, not the large-signal average of an oscillating tank, and it was not rerun at the other corners. The loop model must take Cv from the VCO bench at each corner once that bench prints it. Peaking here is the linear continuous-time figure and does not replace the specification's peaking rows, which the model judges at the worst lock point.
+Cv in the sizing table is a small-signal value from an AC analysis of the VCO schematic at typical. The measured table takes it from the charge that a 0.1 V and a 0.2 V step of vctrl draw from the oscillating tank, averaged over both steps, so it is a large-signal value at the lock band only. Peaking here is the linear continuous-time figure and does not replace the specification's peaking rows, which the model judges at the worst lock point.
