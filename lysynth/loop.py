@@ -58,7 +58,6 @@ DRIVER_DELAY = 0.1e-9
 VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "pumpout", "zero", "analog")
 FIT_VECTORS = ("tank", "source", "div", "first", "clock3", "third")
-WAVEFORMS = "loop.txt"
 PLOT = ROOT / "doc" / "lock_transient.png"
 
 
@@ -345,7 +344,7 @@ def compile_digital(where):
     return library.resolve()
 
 
-def control(stop, saved, lets, vectors, step):
+def control(name, stop, saved, lets, vectors, step):
     return f"""
 .control
 save {' '.join(saved)}
@@ -355,7 +354,7 @@ let points = length(time)
 print points
 set wr_singlescale
 set wr_vecnames
-wrdata {WAVEFORMS} {' '.join(vectors)}
+wrdata {name}.txt {' '.join(vectors)}
 .endc
 """
 
@@ -379,20 +378,26 @@ let zero = v(xfilter.zero)
 let analog = -i(vdd)"""
 
 
+def timed_run(name, text, measures=()):
+    """ngspice's values for a deck and the CPU seconds that it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = run(name, text, measures=measures)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return values, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def simulate(name, text, stop, transistors):
+    """A run that writes its waveforms to name.txt; returns its accepted points and CPU seconds."""
     if transistors:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
                  "i(vdd)", "i(vdig)"]
-        text += control(stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
+        text += control(name, stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
     else:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(pumpout)", "v(xfilter.zero)", "i(vdd)"]
-        text += control(stop, saved, SETTLING_LETS, SETTLING_VECTORS, SETTLING_MAX_STEP)
+        text += control(name, stop, saved, SETTLING_LETS, SETTLING_VECTORS, SETTLING_MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, cells=("buf_2", "conb_1"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = run(name, full, measures=("points",))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    values, cpu = timed_run(name, full, measures=("points",))
     return values["points"], cpu
 
 
@@ -405,10 +410,7 @@ def first_div_edge(name, text_for_stop, after, transistors=True):
     text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {step:g}\n" \
                            f"set wr_singlescale\nset wr_vecnames\nwrdata start.txt {' '.join(names)}\n.endc\n"
     full = deck(f"lysynth loop, {name}", text, parents=["mmd"] if transistors else [], cells=("buf_2", "conb_1"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run(name, full)
-    after_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after_usage.ru_utime - before.ru_utime) + (after_usage.ru_stime - before.ru_stime)
+    _, cpu = timed_run(name, full)
     time, vectors = measure.table(folder() / "start.txt", names)
     edges = measure.crossings(time, vectors["v(div)"], vdd() / 2)
     later = edges[edges > after]
@@ -492,7 +494,7 @@ def settled(where, level, since):
     corrected_phase_ps is the final 32-cycle mean of the phase error less the modulator's own
     quantization phase, which the divider model follows exactly.
     """
-    time, vectors = measure.table(Path(where) / WAVEFORMS, SETTLING_VECTORS)
+    time, vectors = measure.table(Path(where) / "settling.txt", SETTLING_VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
     result = lock_figures(cycle_times, errors)
     numbers = edge_numbers(div_edges, cycle_times + errors)
@@ -508,7 +510,7 @@ def settled(where, level, since):
 
 def whole(where, level, since):
     """Lock figures, power and count of a whole transistor run."""
-    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
+    time, vectors = measure.table(Path(where) / "whole.txt", VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
     result = lock_figures(cycle_times, errors)
     result["power_mw"] = measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3
@@ -530,7 +532,7 @@ def resumed(where, level, since, target, gain, first_number):
     moved from its mean over the 8 cycles before, in the direction that cancels the step for the
     sign of gain.
     """
-    time, vectors = measure.table(Path(where) / WAVEFORMS, VECTORS)
+    time, vectors = measure.table(Path(where) / "transistor.txt", VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
     if cycle_times.size < IN_LOCK_CYCLES + MEAN_CYCLES + 1:
         raise measure.MeasureError(f"{cycle_times.size} paired cycles, at least "

@@ -54,9 +54,9 @@ def transistor_columns(time, ref, div, asked, counts, vctrl, tank_offset=-0.01):
     }
 
 
-def write(folder, time, columns, names):
+def write(path, time, columns, names):
     data = np.column_stack([time] + [columns[name] for name in names])
-    np.savetxt(folder / loop.WAVEFORMS, data, header=" ".join(["time", *names]), comments="", fmt="%.9e")
+    np.savetxt(path, data, header=" ".join(["time", *names]), comments="", fmt="%.9e")
 
 
 def whole_run(folder, counted_wrong=None, tank_offset=-0.01):
@@ -68,7 +68,7 @@ def whole_run(folder, counted_wrong=None, tank_offset=-0.01):
     if callable(tank_offset):
         tank_offset = tank_offset(div.size)
     columns = transistor_columns(time, ref, div, asked, counts, np.full(time.size, 0.84), tank_offset)
-    write(folder, time, columns, loop.VECTORS)
+    write(folder / "whole.txt", time, columns, loop.VECTORS)
     return ref, div[4:]
 
 
@@ -109,7 +109,7 @@ def resumed_run(folder, target=-40e-12, step=STEP, slope=1e5, gain_sign=1, wande
     time = np.arange(0.0, ref[-1] + 5e-9, GRID)
     step_time = ref[loop.IN_LOCK_CYCLES]
     vctrl = 0.84 + gain_sign * slope * np.clip(time - step_time, 0, None)
-    write(folder, time, transistor_columns(time, ref, div, asked, counts, vctrl), loop.VECTORS)
+    write(folder / "transistor.txt", time, transistor_columns(time, ref, div, asked, counts, vctrl), loop.VECTORS)
     return ref
 
 
@@ -126,7 +126,7 @@ def settling_run(folder, offset=-30e-12):
         "vctrl": 0.8 + 0.01 * time / time[-1], "pumpout": np.full(time.size, 0.81),
         "zero": np.full(time.size, 0.79), "analog": np.full(time.size, 1e-3),
     }
-    write(folder, time, columns, loop.SETTLING_VECTORS)
+    write(folder / "settling.txt", time, columns, loop.SETTLING_VECTORS)
     return ref, div, errors
 
 
@@ -168,7 +168,7 @@ def test_whole_run_without_waveforms(tmp_path, supply):
 
 def test_whole_run_truncated(tmp_path, supply):
     whole_run(tmp_path)
-    path = tmp_path / loop.WAVEFORMS
+    path = tmp_path / "whole.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 10]) + "\n")
     with pytest.raises(MeasureError):
@@ -197,7 +197,7 @@ def test_settling_run_corrects_in_both_signs(tmp_path, supply):
 
 def test_settling_run_with_a_wrong_column(tmp_path, supply):
     settling_run(tmp_path)
-    path = tmp_path / loop.WAVEFORMS
+    path = tmp_path / "settling.txt"
     text = path.read_text().replace("zero", "node", 1)
     path.write_text(text)
     with pytest.raises(MeasureError):

@@ -16,7 +16,7 @@ The frequency of each plateau is the mean over its last 40 ns. A quadratic throu
 
 ## Settling run
 
-The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps a 20 ps step limit and takes about 5 CPU minutes (an 8 ps limit took 9 minutes and moved lock_us by under 1 ps and the final phase error by 0.5 ps at typical).
+The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps a 20 ps step limit and takes about 5 CPU minutes (an 8 ps limit took 9 minutes and moved lock_us by 1 ps and the final phase error by 0.5 ps at typical).
 
 The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 350 reference cycles, the 2.5 us lock limit plus 1.0 us, so that a loop that locks late or drifts after lock misses the hold rows. `lock_us` and `hold_us` come from this run.
 
@@ -37,6 +37,8 @@ The quantization phase is the time by which the bit-true divider sequence leads 
 | vctrl_change_mv | mean vctrl over the 8 cycles after the step less its mean over the 8 cycles before it |
 | right_sign | 1 when vctrl_change_mv has the sign of step_ps times the sign of the VCO gain |
 | power_mw | mean power of the analog supply from the first aligned reference edge to the last |
+
+Each run keeps its waveforms in its folder as settling.txt, transistor.txt or whole.txt.
 
 A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prints a line that says so and withholds right_sign and power_mw, whose rows then fail.
 
@@ -72,6 +74,6 @@ All figures are schematic transistors, from run C: `bash .ci/run` in a clean clo
 | transistor: power_mw | 14.35 | 13.30 | 15.30 |
 | transistor: accepted points, CPU seconds | 111,561, 967 | 110,231, 910 | 114,819, 1,082 |
 
-The three corners lock at the same reference cycle. Their crossover frequencies, from the fitted gain and load and the pump bench's Icp R1, lie within 8 % of each other (doc/loop-filter.md). The settling run and the transistor run write their waveforms to the same file, so only the transistor run's waveforms are kept in a run folder.
+The three corners lock at the same reference cycle. Their crossover frequencies, from the fitted gain and load and the pump bench's Icp R1, lie within 8 % of each other (doc/loop-filter.md).
 
 Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.
