@@ -177,7 +177,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The loop bench needed 25 to 29 CPU minutes against a 30-minute time-out.
      - medium
      - minutes = 45 on the loop bench, a settling run without a 2.4 GHz waveform at a 20 ps step limit, and a 70-cycle transistor run.
-     - The bench prints the accepted points and CPU seconds of each run, and doc/loop-run.md records them with the CI wall time (about 5 CPU minutes for the settling run and 15 to 18 for the transistor run a corner, 37 minutes for the whole CI on 8 cores).
+     - The bench prints the accepted points and CPU seconds of each run, and doc/loop-run.md records them with the CI wall time (about 4 CPU minutes for the settling run and 15 to 17 for the transistor run a corner, 35 minutes for the whole CI on 8 cores).
    * - R23
      - lock_us and hold_us came from the settling run, while the locked rows said transistors.
      - low

@@ -21,7 +21,7 @@ This release closes the whole loop on first-cut transistors. Every analog block 
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no layout is drawn yet), simulated by `signoff` in run C: `bash .ci/run` in a clean clone with an empty HOME at commit e421324. The loop rows come from the specification's two-run form at every corner: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Random jitter and phase noise are not estimated yet.
+Every figure below comes from transistor-level schematics (no layout is drawn yet), simulated by `signoff` in run D: `bash .ci/run` in a clean clone with an empty HOME at commit 7848ff7. The loop rows come from the specification's two-run form at every corner: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Random jitter and phase noise are not estimated yet.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -57,7 +57,20 @@ The peaking, jitter, fractional-spur, spread, model-agreement, logic and flow ro
 | divider current (mA, divider bench) | 2.14 | 2.20 | 2.13 |
 | output path current (mA, output bench) | 2.31 | 2.23 | 2.35 |
 
-Run C took 37 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes.
+Run D took 35 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes.
+
+The whole transistor lock from the preset (run W, `make lock-whole` at commit e421324, 350 reference cycles, every block on transistors) confirms the two-run form at each corner:
+
+| corner | lock_us | hold_us | power_mw | count_errors | final phase error (ps) | accepted points | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 1.481 | 2.06 | 14.37 | 0 | -106.1 | 456,199 | 3,209 |
+| slow | 1.081 | 2.46 | 13.33 | 0 | -133.9 | 450,063 | 3,102 |
+| fast | 1.500 | 2.04 | 15.32 | 0 | -84.2 | 473,331 | 3,616 |
+
+![Typical lock transient of run W: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
+
+The plot (doc/lock_transient.png, written by `make lock-plot` from run W's typical folder, schematic transistors) shows the control voltage and the 32-cycle mean phase error from the 1 ns start step. The dotted line is lock_us.
+
 
 ## Use
 

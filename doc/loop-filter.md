@@ -48,7 +48,7 @@ At typical, a VCO gain 1.22 times higher or lower (131.5 to 197.3 MHz/V) moves f
 
 ## Measured loop
 
-The loop bench fits the oscillator on the loaded, oscillating tank at each corner (doc/loop-run.md), which gives the local gain at the lock voltage and the large-signal capacitance on vctrl. The pump bench gives Icp R1 and R1. The table puts the figures of CI run C (doc/loop-run.md) through G(s) above, with the capacitors at the corner's MIM value and R3 scaled with R1. The values are linear, continuous-time figures, not the model's peaking rows.
+The loop bench fits the oscillator on the loaded, oscillating tank at each corner (doc/loop-run.md), which gives the local gain at the lock voltage and the large-signal capacitance on vctrl. The pump bench gives Icp R1 and R1. The table puts the figures of CI run D (doc/loop-run.md) through G(s) above, with the capacitors at the corner's MIM value and R3 scaled with R1. The values are linear, continuous-time figures, not the model's peaking rows.
 
 | corner | Icp R1 | R1 | Kvco at lock | Cv | fc | phase margin | peaking |
 |---|---|---|---|---|---|---|---|

@@ -52,7 +52,7 @@ Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when di
 
 ## Results
 
-All figures are schematic transistors, from run C: `bash .ci/run` in a clean clone with an empty HOME at commit e421324. It took 37 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes.
+All figures are schematic transistors. The two-run form's come from run D, `bash .ci/run` in a clean clone with an empty HOME at commit 7848ff7, which took 35 minutes of wall time on 8 cores while run W ran at low priority on three more processes. Run C, the same at commit e421324 (37 minutes), gave the same figures but for CPU seconds.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -65,15 +65,32 @@ All figures are schematic transistors, from run C: `bash .ci/run` in a clean clo
 | settling: hold_us | 1.95 | 1.95 | 1.95 |
 | settling: final phase error, raw and corrected (ps) | -102.8, -97.0 | -133.2, -127.4 | -79.4, -73.7 |
 | settling: reference path delay (ps) | 77.9 | 104.3 | 61.3 |
-| settling: accepted points, CPU seconds | 193,022, 290 | 188,309, 260 | 197,609, 294 |
+| settling: accepted points, CPU seconds | 193,022, 248 | 188,309, 250 | 197,609, 268 |
 | transistor: in_lock_error_ps | 3.0 | 5.5 | 10.3 |
 | transistor: word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
 | transistor: step_ps | 977.5 | 984.8 | 941.1 |
 | transistor: vctrl_change_mv | 62.9 | 25.0 | 52.0 |
 | transistor: right_sign | 1 | 1 | 1 |
 | transistor: power_mw | 14.35 | 13.30 | 15.30 |
-| transistor: accepted points, CPU seconds | 111,561, 967 | 110,231, 910 | 114,819, 1,082 |
+| transistor: accepted points, CPU seconds | 111,561, 968 | 110,231, 873 | 114,819, 1,017 |
 
 The three corners lock at the same reference cycle. Their crossover frequencies, from the fitted gain and load and the pump bench's Icp R1, lie within 8 % of each other (doc/loop-filter.md).
 
 Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.
+
+Run W is `make lock-whole` at commit e421324 (350 reference cycles, every block on transistors, the three corners side by side at low priority beside runs C and D).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_us | 1.481 | 1.081 | 1.500 |
+| hold_us | 2.06 | 2.46 | 2.04 |
+| power_mw | 14.37 | 13.33 | 15.32 |
+| count_errors | 0 | 0 | 0 |
+| final phase error (ps) | -106.1 | -133.9 | -84.2 |
+| final vctrl (V) | 0.806 | 0.841 | 0.771 |
+| accepted points | 456,199 | 450,063 | 473,331 |
+| CPU seconds | 3,209 | 3,102 | 3,616 |
+
+The whole transistor loop locks 0.10 to 0.11 us earlier than the settling run at typical and fast and 0.51 us earlier at slow, and its final phase error lies within 7 ps of the settling run's at every corner. The make target ends with a failure status, because a whole run prints no figure for the rows of the transistor run started in lock (loop_in_lock, loop_resumed_words, loop_correction) or for model_agreement. Run W wrote its waveforms to loop.txt, the name at its commit, and doc/lock_transient.png was drawn from a copy named whole.txt.
+
+The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
