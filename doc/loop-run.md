@@ -16,7 +16,7 @@ The frequency of each plateau is the mean over its last 40 ns. A quadratic throu
 
 ## Settling run
 
-The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps a 20 ps step limit and takes about 5 CPU minutes (an 8 ps limit took 9 minutes and moved lock_us by 1 ps and the final phase error by 0.5 ps at typical).
+The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps a 20 ps step limit and takes about 4 CPU minutes. Two settling runs at typical on one fit, outside the bench, took 523 CPU seconds at an 8 ps limit and 250 at 20 ps, and differed by 1 ps in lock_us and 0.5 ps in the final phase error.
 
 The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 350 reference cycles, the 2.5 us lock limit plus 1.0 us, so that a loop that locks late or drifts after lock misses the hold rows. `lock_us` and `hold_us` come from this run.
 
@@ -26,7 +26,7 @@ The transistor run holds every block on transistors. It starts from the settling
 
 The tank then settles for 150 ns with the pump off and the reference held low. A first run of that stretch finds the divider's first edge after it and numbers that edge by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The main run places the reference so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and enables the pump 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 60 more cycles.
 
-The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider, T times the running sum of N less its mean, with T = 10 ns / 24 and its mean over 4096 cycles taken as zero. It moves the div edge by up to 640 ps from cycle to cycle in spread mode and an 8-cycle mean by up to 155 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
+The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider: the VCO period (10 ns over the mean ratio) times the running sum of N less its mean, with its mean over 4096 cycles taken as zero. Over the first 3000 cycles in spread mode it moves the div edge between -610 and +670 ps and an 8-cycle mean of it between -150 and +160 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
 
 | figure | meaning |
 |---|---|
