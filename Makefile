@@ -2,10 +2,12 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv
+RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv \
+       rtl/reset_sync.sv rtl/word_sync.sv rtl/edge_counter.sv rtl/count_sampler.sv rtl/lock_detect.sv \
+       rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test lock-whole lock-plot clean
+.PHONY: all venv build unit signoff test lock-whole lock-plot crossings clean
 
 all: build
 
@@ -25,7 +27,7 @@ build/rtl/lysynth_divctl.vvp: $(RTL)
 # synthesis for the kit's cells, refusing latches
 build/rtl/synth.log: $(RTL)
 	mkdir -p build/rtl
-	yosys -q -l $@ -p "read_slang $(RTL) --top lysynth_divctl; synth -top lysynth_divctl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); stat -liberty $(LIBERTY)"
+	yosys -q -l $@ -p "read_slang $(RTL) --top lysynth_logic; synth -top lysynth_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); stat -liberty $(LIBERTY)"
 
 unit: venv build
 	python3 -m pytest -q tests
@@ -49,6 +51,15 @@ lock-whole: venv build
 
 lock-plot: venv
 	python3 -m lysynth plot --from build/lock-whole/spec/loop/tt
+
+# the short block benches at the crossings of the locked corners, once and outside CI, under a
+# scratch configuration whose only corners are the crossings
+CROSSINGS := slow_cold,fast_hot,slow_rc_low,fast_rc_high
+crossings: venv
+	mkdir -p build
+	python3 -m lysynth.crossings signoff/lysynth.toml signoff/lysynth.limits.toml > build/crossings.toml
+	signoff sim build/crossings.toml vco divider pump output --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings \
+	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ import sys
 
 from .spice import SimulationError
 
-BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "loop": "loop", "plot": "loop"}
+BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "blocks": "blocks", "logic": "logic_bench",
+           "loop": "loop", "plot": "loop"}
 
 
 def main(argv):

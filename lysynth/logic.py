@@ -10,6 +10,10 @@ from .spice import ROOT, SimulationError
 RTL = ROOT / "rtl"
 SOURCES = ("cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
 TOP = "lysynth_divctl"
+LOGIC_SOURCES = ("reset_sync.sv", "word_sync.sv", "edge_counter.sv", "count_sampler.sv", "lock_detect.sv",
+                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_modulator.sv",
+                 "triangle.sv", "divider_word.sv", "lysynth_logic.sv")
+LOGIC_TOP = "lysynth_logic"
 
 WORD_BITS = 18
 COEFF_BITS = 12
@@ -18,6 +22,7 @@ FIXED = tuple(round(a * 2**COEFF_BITS) for a in COEFFICIENTS)
 STATE_BITS = (28, 31, 32)
 POLES = (0.6694, 0.7655 + 0.27658j, 0.7655 - 0.27658j)
 
+DITHER = 1 << COEFF_BITS
 LFSR_BITS = 23
 LFSR_TAPS = (22, 17)
 LFSR_SEED = 0x2AAAAA
@@ -90,7 +95,7 @@ class Modulator:
         if not 0 <= u < 2**WORD_BITS:
             raise ValueError(f"input word {u} is outside 18 bits")
         feedback = self.v << WORD_BITS
-        dither = 1 if self.lfsr.bit else -1
+        dither = DITHER if self.lfsr.bit else -DITHER
         x1, x2, x3 = self.states
         terms = [b * u - a * feedback for a, b in zip(self.fixed, self.inputs)]
         if enable:
@@ -105,7 +110,8 @@ class Modulator:
 class Triangle:
     """Triangle with 6 fractional bits, folded back at both ends, parked at its middle when off."""
 
-    def __init__(self):
+    def __init__(self, top=RAMP_TOP, bottom=RAMP_BOTTOM, step=RAMP_STEP):
+        self.top, self.bottom, self.step = top, bottom, step
         self.level = RAMP_MIDDLE << RAMP_FRACTION_BITS
         self.falling = True
         self.running = False
@@ -115,22 +121,24 @@ class Triangle:
         return self.level >> RAMP_FRACTION_BITS
 
     def clock(self, enable=True):
-        top = RAMP_TOP << RAMP_FRACTION_BITS
-        bottom = RAMP_BOTTOM << RAMP_FRACTION_BITS
+        top = self.top << RAMP_FRACTION_BITS
+        bottom = self.bottom << RAMP_FRACTION_BITS
+        middle = ((self.top + self.bottom) >> 1) << RAMP_FRACTION_BITS
+        step = self.step
         if not enable:
-            self.level, self.falling, self.running = RAMP_MIDDLE << RAMP_FRACTION_BITS, True, False
+            self.level, self.falling, self.running = middle, True, False
         elif not self.running:
             self.level, self.falling, self.running = top, True, True
         elif self.falling:
-            if self.level < bottom + RAMP_STEP:
-                self.level, self.falling = 2 * bottom + RAMP_STEP - self.level, False
+            if self.level < bottom + step:
+                self.level, self.falling = 2 * bottom + step - self.level, False
             else:
-                self.level -= RAMP_STEP
+                self.level -= step
         else:
-            if self.level > top - RAMP_STEP:
-                self.level, self.falling = 2 * top - RAMP_STEP - self.level, True
+            if self.level > top - step:
+                self.level, self.falling = 2 * top - step - self.level, True
             else:
-                self.level += RAMP_STEP
+                self.level += step
 
 
 class DividerControl:

@@ -15,6 +15,7 @@ SAMPLES_PER_CYCLE = 200
 STEP = 20e-12
 WINDOW_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 PROBE_HZ = 100e6
+SKEW_TOLERANCE = 1e-9
 DIVIDE_BY_TWO_DB = 20 * math.log10(2)
 
 
@@ -81,6 +82,37 @@ def pulse_widths(time, signal, level, start):
     if np.any(ends[:-1] > rising[1:]):
         raise measure.MeasureError("a pulse rises twice without falling")
     return ends - rising
+
+
+def edge_skew(first, second, start, stop, tolerance):
+    """Times of the edges of first less those of second, paired in order between start and stop.
+
+    Both must have the same number of edges there and every pair must lie within tolerance,
+    so that a lost or extra edge fails instead of pairing with a neighbouring cycle.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    first = first[(first >= start) & (first <= stop)]
+    second = second[(second >= start) & (second <= stop)]
+    if first.size == 0 or first.size != second.size:
+        raise measure.MeasureError(f"{first.size} edges against {second.size} from {start:g} to {stop:g} s")
+    skews = first - second
+    apart = np.nonzero(np.abs(skews) > tolerance)[0]
+    if apart.size:
+        raise measure.MeasureError(f"edges at {first[apart[0]]:g} and {second[apart[0]]:g} s are more than {tolerance:g} s apart")
+    return skews
+
+
+def gate_skew(time, up_gate, down_gate, level, start, stop, tolerance):
+    """Median turn-on and turn-off skews of the steering-switch gates, up minus down, in seconds.
+
+    The up switch is a pmos (its gate falls to turn on) and the down switch an nmos.
+    """
+    on = edge_skew(measure.crossings(time, up_gate, level, "falling"),
+                   measure.crossings(time, down_gate, level, "rising"), start, stop, tolerance)
+    off = edge_skew(measure.crossings(time, up_gate, level, "rising"),
+                    measure.crossings(time, down_gate, level, "falling"), start, stop, tolerance)
+    return float(np.median(on)), float(np.median(off))
 
 
 def charge_per_cycle(time, current, frequency, cycles):
@@ -187,12 +219,12 @@ xcoil outp outn centre vdd 0 coil
 .options method=trap
 .control
 tran {STEP:g} {CYCLES * period + 1e-9:g} 0 {STEP:g}
-wrdata {data} v(vctrl) v(up) v(dn) i(vsense)
+wrdata {data} v(vctrl) v(up) v(dn) i(vsense) v(upb)
 .endc
 """
     run("lock", deck("pump in lock", body, cells=["conb_1", "buf_2"]))
-    time, (control, up, down, current) = measure.waveforms(data, 4)
-    return time, control, up, down, current
+    time, (control, up, down, current, up_gate) = measure.waveforms(data, 5)
+    return time, control, up, down, current, up_gate
 
 
 def main(argv):
@@ -218,10 +250,16 @@ def main(argv):
         figure(f"mismatch_{window_label(volts)}_pct", across[-1])
     figure("mismatch_worst_pct", worst(across))
 
-    time, control, up_wave, down_wave, current = lock_run(band, vctrl)
+    time, control, up_wave, down_wave, current, up_gate = lock_run(band, vctrl)
     settled = time[-1] - SPUR_CYCLES / REFERENCE_HZ
     figure("up_pulse_ps", float(np.median(pulse_widths(time, up_wave, vdd() / 2, settled))) * 1e12)
     figure("down_pulse_ps", float(np.median(pulse_widths(time, down_wave, vdd() / 2, settled))) * 1e12)
+
+    # switch gates upb and dn at aligned inputs, windowed between edges
+    half = 0.5 / REFERENCE_HZ
+    on, off = gate_skew(time, up_gate, down_wave, vdd() / 2, settled - half, time[-1] - half, SKEW_TOLERANCE)
+    figure("gate_skew_ps", on * 1e12)
+    figure("gate_skew_off_ps", off * 1e12)
 
     # positive when aligned edges leave net up charge, so div leads ref by about that much in lock
     charge = charge_per_cycle(time, current, REFERENCE_HZ, SPUR_CYCLES)

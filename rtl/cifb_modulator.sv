@@ -14,12 +14,15 @@ module cifb_modulator (
     localparam int A2 = 1174;
     localparam int A3 = 3275;
 
-    // the states hold +-0.125, +-1 and +-2, at least 2.5 times the largest values seen from reset
+    // the states hold +-0.125, +-1 and +-2, at least 2.4 times the largest values seen from reset
     // and on steps for inputs from 0.2 to 0.8, so the integrators never wrap there
     localparam int FRACTION_BITS = 18 + COEFF_BITS;
     localparam int X1_BITS = FRACTION_BITS - 2;
     localparam int X2_BITS = FRACTION_BITS + 1;
     localparam int X3_BITS = FRACTION_BITS + 2;
+
+    // one LSB of the input word on the states' scale
+    localparam int DITHER = 1 << COEFF_BITS;
 
     localparam logic [22:0] LFSR_SEED = 23'h2aaaaa;
 
@@ -38,8 +41,8 @@ module cifb_modulator (
     assign term1 = A1 * error;
     assign term2 = A2 * error;
     assign term3 = A3 * error;
-    // zero-mean dither of one state LSB breaks the limit cycles of words such as 1/3
-    assign dither = lfsr[0] ? 32'sd1 : -32'sd1;
+    // zero-mean dither of one input-word LSB breaks the limit cycles of simple words such as 1/2
+    assign dither = lfsr[0] ? 32'(DITHER) : -32'(DITHER);
 
     // x^23 + x^18 + 1
     always_ff @(posedge clk or negedge rst_n) begin

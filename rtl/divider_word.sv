@@ -4,6 +4,10 @@ module divider_word (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  mode,
+    input  logic        park,
+    input  logic [17:0] fraction,
+    input  logic [4:0]  fractional_base,
+    input  logic [4:0]  spread_base,
     input  logic [17:0] ramp,
     input  logic        v,
     output logic [17:0] u,
@@ -14,17 +18,16 @@ module divider_word (
 
     localparam logic [1:0] SPREAD = 2'b00;
     localparam logic [1:0] FRACTIONAL = 2'b01;
-    localparam logic [17:0] FRACTION = 18'd87381;
 
     logic integer_mode;
     logic [4:0] base;
     logic [4:0] ratio;
 
     assign integer_mode = mode[1];
-    assign ramp_enable = (mode == SPREAD);
+    assign ramp_enable = (mode == SPREAD) && !park;
     assign modulator_enable = !integer_mode;
-    assign u = (mode == FRACTIONAL) ? FRACTION : ramp;
-    assign base = (mode == FRACTIONAL) ? 5'd26 : 5'd23;
+    assign u = (mode == FRACTIONAL) ? fraction : ramp;
+    assign base = (mode == FRACTIONAL) ? fractional_base : spread_base;
     assign ratio = integer_mode ? 5'd24 : base + {3'b000, v, 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -17,6 +17,9 @@ module lysynth_divctl (
         .clk(div_clk),
         .rst_n,
         .enable(ramp_enable),
+        .top(18'd131072),
+        .bottom(18'd116916),
+        .step(12'd571),
         .u(ramp)
     );
 
@@ -32,6 +35,10 @@ module lysynth_divctl (
         .clk(div_clk),
         .rst_n,
         .mode,
+        .park(1'b0),
+        .fraction(18'd87381),
+        .fractional_base(5'd26),
+        .spread_base(5'd23),
         .ramp,
         .v,
         .u,

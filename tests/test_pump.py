@@ -17,10 +17,12 @@ def ripple(amplitude, stop=400e-9, step=5e-12, drift=2e-3, offset=0.83):
     return time, offset + drift * time / stop + amplitude * np.sin(2 * np.pi * REFERENCE * time + 0.7)
 
 
-def pulses(width, period=10e-9, count=40, ramp=40e-12, step=5e-12, high=1.8):
+def pulses(width, period=10e-9, count=40, ramp=40e-12, step=5e-12, high=1.8, delay=0.0, skip=()):
     corners, levels = [0.0], [0.0]
     for index in range(count):
-        start = 1e-9 + index * period
+        if index in skip:
+            continue
+        start = 1e-9 + delay + index * period
         corners += [start - ramp / 2, start + ramp / 2, start + width - ramp / 2, start + width + ramp / 2]
         levels += [0.0, high, high, 0.0]
     time = np.arange(0.0, count * period + 1e-9, step)
@@ -135,3 +137,53 @@ def test_charge_per_cycle():
     charge = pump.charge_per_cycle(time, signal, REFERENCE, 20)
     assert charge == pytest.approx(100e-6 * 200e-12, rel=2e-3)
     assert pump.charge_per_cycle(time, -signal, REFERENCE, 20) == pytest.approx(-charge)
+
+
+# switch-gate skew, up (active low) minus down (active high)
+
+SKEW_START = 195.5e-9
+SKEW_STOP = 396e-9
+
+
+def gates(up_delay=0.0, up_width=200e-12, down_delay=0.0, down_width=200e-12, skip=()):
+    time, up = pulses(up_width, delay=up_delay)
+    _, down = pulses(down_width, delay=down_delay, skip=skip)
+    return time, 1.8 - up, down
+
+
+@pytest.mark.parametrize("up_delay, down_delay, expected", [(30e-12, 0.0, 30e-12), (0.0, 30e-12, -30e-12)])
+def test_gate_skew_in_both_orders(up_delay, down_delay, expected):
+    time, up, down = gates(up_delay=up_delay, down_delay=down_delay)
+    on, off = pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9)
+    assert on == pytest.approx(expected, abs=1e-13)
+    assert off == pytest.approx(expected, abs=1e-13)
+
+
+def test_gate_skew_keeps_the_edges_apart():
+    time, up, down = gates(up_delay=20e-12, down_width=230e-12)
+    on, off = pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9)
+    assert on == pytest.approx(20e-12, abs=1e-13)
+    assert off == pytest.approx(-10e-12, abs=1e-13)
+
+
+def test_aligned_gates_have_no_skew():
+    time, up, down = gates()
+    assert pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9) == pytest.approx((0.0, 0.0), abs=1e-13)
+
+
+def test_missing_down_edge_fails():
+    time, up, down = gates(skip=(30,))
+    with pytest.raises(MeasureError):
+        pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9)
+
+
+def test_flat_gate_fails():
+    time, up, down = gates()
+    with pytest.raises(MeasureError):
+        pump.gate_skew(time, up, np.zeros_like(down), 0.9, SKEW_START, SKEW_STOP, 1e-9)
+
+
+def test_edges_beyond_tolerance_fail():
+    time, up, down = gates(up_delay=2e-9)
+    with pytest.raises(MeasureError):
+        pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9)

@@ -74,7 +74,7 @@ module triangle_bench;
 """ + CLOCK + """
     logic enable = 1'b0;
     logic [17:0] u;
-    triangle dut (.clk, .rst_n, .enable, .u);
+    triangle dut (.clk, .rst_n, .enable, .top(18'd131072), .bottom(18'd116916), .step(12'd571), .u);
 
     initial begin
         repeat (2) @(posedge clk);
@@ -207,6 +207,41 @@ def test_integrators_do_not_wrap_from_02_to_08(tmp_path):
             assert peak < 2**(bits - 2), f"u = {fraction:.2f}: a state reaches {peak}, over half of {bits} bits"
 
 
+def dithered_sequence(u, cycles, amplitude, monkeypatch):
+    monkeypatch.setattr(logic, "DITHER", amplitude)
+    modulator = logic.Modulator()
+    bits = []
+    for _ in range(cycles):
+        bits.append(modulator.v)
+        modulator.clock(u)
+    return np.array(bits)
+
+
+def test_dither_acts_at_the_fractional_word(monkeypatch):
+    # one input-word LSB moves the sequence within 100 cycles, one state LSB did not within 900
+    quiet = dithered_sequence(logic.FRACTION, 1000, 0, monkeypatch)
+    word = dithered_sequence(logic.FRACTION, 1000, 2**logic.COEFF_BITS, monkeypatch)
+    state = dithered_sequence(logic.FRACTION, 1000, 1, monkeypatch)
+    assert np.argmax(word != quiet) < 100 and np.any(word != quiet)
+    assert not np.any(state[:900] != quiet[:900])
+
+
+def test_dither_breaks_the_limit_cycle_at_one_half(monkeypatch):
+    def period(bits):
+        tail = bits[-2000:]
+        return next((lag for lag in range(1, 500) if np.array_equal(tail[lag:], tail[:-lag])), None)
+
+    assert period(dithered_sequence(131072, 6000, 0, monkeypatch)) == 8
+    assert period(dithered_sequence(131072, 6000, 2**logic.COEFF_BITS, monkeypatch)) is None
+
+
+def test_reference_dither_is_one_input_lsb():
+    # states carry WORD_BITS + COEFF_BITS fractional bits
+    assert logic.DITHER * 2**logic.WORD_BITS == 2**(logic.WORD_BITS + logic.COEFF_BITS)
+    text = (RTL / "cifb_modulator.sv").read_text()
+    assert re.search(r"localparam\s+int\s+DITHER\s*=\s*1\s*<<\s*COEFF_BITS\s*;", text)
+
+
 # triangle
 
 def test_triangle_ends_step_and_period(tmp_path):
@@ -281,13 +316,19 @@ def test_reference_words_follow_the_modes():
 
 # synthesis
 
-def test_yosys_maps_to_sky130_without_latches(tmp_path):
+@pytest.mark.parametrize("top, names, flops", [
+    # states, LFSR, triangle and word: 144 registers, one of which yosys may merge
+    (logic.TOP, logic.SOURCES, (140, 144)),
+    # the divider word above, registers, both synchronisers, sequencer, search and lock detection
+    (logic.LOGIC_TOP, logic.LOGIC_SOURCES, (570, 600)),
+])
+def test_yosys_maps_to_sky130_without_latches(tmp_path, top, names, flops):
     yosys = tool("yosys")
     if not LIBERTY.is_file():
         pytest.fail(f"no Liberty file {LIBERTY}")
-    sources = " ".join(str(RTL / name) for name in logic.SOURCES)
-    script = (f"read_liberty -lib {LIBERTY}; read_slang {sources} --top {logic.TOP}; "
-              f"synth -flatten -top {logic.TOP}; select -assert-none t:$*latch* t:$_DLATCH*; "
+    sources = " ".join(str(RTL / name) for name in names)
+    script = (f"read_liberty -lib {LIBERTY}; read_slang {sources} --top {top}; "
+              f"synth -flatten -top {top}; select -assert-none t:$*latch* t:$_DLATCH*; "
               f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY} -dont_use *lpflow*; opt_clean; "
               f"check -assert; tee -q -o {tmp_path / 'stat.txt'} stat -liberty {LIBERTY}")
     done = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
@@ -296,6 +337,5 @@ def test_yosys_maps_to_sky130_without_latches(tmp_path):
     cells = re.findall(r"^\s*(\d+)\s+\S+\s+sky130_fd_sc_hd__(\w+)", stat, re.M)
     assert cells, "no mapped cells in the statistics"
     assert not [name for _, name in cells if name.startswith("dl") or "latch" in name], "latches in the netlist"
-    flops = sum(int(count) for count, name in cells if name.startswith("df"))
-    # states, LFSR, triangle and word: 144 registers, one of which yosys may merge
-    assert 140 <= flops <= 144
+    count = sum(int(number) for number, name in cells if name.startswith("df"))
+    assert flops[0] <= count <= flops[1]

@@ -1,0 +1,286 @@
+import bisect
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+CORNERS = ("tt", "slow", "fast")
+FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
+NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
+REFERENCE = {"dbc_10k": -140.0, "dbc_floor": -160.0}
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlantError(f"{where} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _vector(value, where, length=None, positive=False):
+    if not isinstance(value, (list, tuple)) or not value:
+        raise PlantError(f"{where} is not a non-empty list")
+    numbers = np.array([_number(item, f"{where}[{k}]") for k, item in enumerate(value)])
+    if length is not None and numbers.size != length:
+        raise PlantError(f"{where} holds {numbers.size} values, {length} expected")
+    if positive and np.any(numbers <= 0):
+        raise PlantError(f"{where} holds values that are not positive")
+    return numbers
+
+
+def _grid(value, where):
+    grid = _vector(value, where)
+    if grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise PlantError(f"{where} is not a rising grid of at least two points")
+    return grid
+
+
+def _section(data, key, where="plant"):
+    if not isinstance(data, dict):
+        raise PlantError(f"{where} is not an object")
+    if key not in data:
+        raise PlantError(f"{where} has no {key!r}")
+    return data[key]
+
+
+@dataclass
+class Plant:
+    corner: str
+    vdd: float
+    temp: float
+    filter: dict
+    pump: dict
+    pulse: dict
+    mismatch: dict
+    vco: dict
+    vhold: float
+    window: tuple
+    divider_delay: float
+    noise: dict
+    reference: dict = field(default_factory=lambda: dict(REFERENCE))
+
+    def __post_init__(self):
+        self._splines = {}
+        self._pieces = {}
+        self._pump_table = None
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise PlantError(f"cannot read plant file {path}: {error}") from error
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise PlantError(f"plant file {path} is not JSON: {error}") from error
+        return cls.from_dict(data)
+
+    @classmethod
+    def from_dict(cls, data):
+        corner = _section(data, "corner")
+        if corner not in CORNERS:
+            raise PlantError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+
+        section = _section(data, "filter")
+        filter_values = {key: _number(_section(section, key, "filter"), f"filter.{key}") for key in FILTER_KEYS}
+        if min(filter_values.values()) <= 0:
+            raise PlantError("filter values must be positive")
+
+        section = _section(data, "pump")
+        vctrl = _grid(_section(section, "vctrl", "pump"), "pump.vctrl")
+        pump = {"vctrl": vctrl}
+        for key in ("up", "down", "leakage"):
+            pump[key] = _vector(_section(section, key, "pump"), f"pump.{key}", vctrl.size)
+        if np.any(pump["up"] < 0) or np.any(pump["down"] < 0):
+            raise PlantError("pump up and down currents are magnitudes and must not be negative")
+
+        section = _section(data, "pulse")
+        pulse = {"reset": _number(_section(section, "reset", "pulse"), "pulse.reset"),
+                 "skew": _number(_section(section, "skew", "pulse"), "pulse.skew")}
+        if not 0 < pulse["reset"] < 5e-9:
+            raise PlantError(f"reset pulse {pulse['reset']:g} s is outside 0 to 5 ns")
+
+        section = _section(data, "mismatch")
+        mismatch = {"benched": _number(_section(section, "benched", "mismatch"), "mismatch.benched"),
+                    "worst_sample": _number(_section(section, "worst_sample", "mismatch"), "mismatch.worst_sample"),
+                    "samples": _vector(_section(section, "samples", "mismatch"), "mismatch.samples")}
+
+        section = _section(data, "vco")
+        vco_grid = _grid(_section(section, "vctrl", "vco"), "vco.vctrl")
+        bands = _section(section, "frequency", "vco")
+        if not isinstance(bands, list) or len(bands) != 32:
+            raise PlantError("vco.frequency must hold 32 bands")
+        frequency = np.array([_vector(band, f"vco.frequency[{code}]", vco_grid.size, positive=True)
+                              for code, band in enumerate(bands)])
+        vco = {"vctrl": vco_grid, "frequency": frequency,
+               "load": _vector(_section(section, "load", "vco"), "vco.load", vco_grid.size, positive=True)}
+
+        window = _vector(_section(data, "window"), "window", 2)
+        if window[0] >= window[1]:
+            raise PlantError("window is not rising")
+
+        section = _section(data, "noise")
+        offset = _grid(_section(section, "offset", "noise"), "noise.offset")
+        if offset[0] > 1e3 or offset[-1] < 1e8:
+            raise PlantError("noise.offset must span 1 kHz to 100 MHz")
+        noise = {"offset": offset}
+        for key in NOISE_KEYS[1:]:
+            noise[key] = _vector(_section(section, key, "noise"), f"noise.{key}", offset.size)
+        for key in ("pump_a2", "bias_a2", "divider_s2"):
+            if np.any(noise[key] < 0):
+                raise PlantError(f"noise.{key} holds negative densities")
+
+        reference = dict(REFERENCE)
+        if "reference" in data:
+            section = data["reference"]
+            reference = {key: _number(_section(section, key, "reference"), f"reference.{key}") for key in REFERENCE}
+
+        return cls(
+            corner=corner,
+            vdd=_number(_section(data, "vdd"), "vdd"),
+            temp=_number(_section(data, "temp"), "temp"),
+            filter=filter_values, pump=pump, pulse=pulse, mismatch=mismatch, vco=vco,
+            vhold=_number(_section(data, "vhold"), "vhold"),
+            window=(float(window[0]), float(window[1])),
+            divider_delay=_number(_section(data, "divider_delay"), "divider_delay"),
+            noise=noise, reference=reference,
+        )
+
+    def to_dict(self):
+        def plain(value):
+            if isinstance(value, np.ndarray):
+                return value.tolist()
+            if isinstance(value, dict):
+                return {key: plain(item) for key, item in value.items()}
+            if isinstance(value, tuple):
+                return list(value)
+            return value
+
+        return {
+            "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "filter": plain(self.filter),
+            "pump": plain(self.pump), "pulse": plain(self.pulse), "mismatch": plain(self.mismatch),
+            "vco": plain(self.vco), "vhold": self.vhold, "window": list(self.window),
+            "divider_delay": self.divider_delay, "noise": plain(self.noise), "reference": plain(self.reference),
+        }
+
+    def copy(self):
+        return Plant.from_dict(self.to_dict())
+
+    # oscillator
+    def _spline(self, band):
+        if not 0 <= band < 32:
+            raise PlantError(f"band {band} is outside 0 to 31")
+        if band not in self._splines:
+            self._splines[band] = CubicSpline(self.vco["vctrl"], self.vco["frequency"][band])
+        return self._splines[band]
+
+    def frequency(self, band, vctrl):
+        """Tank frequency in Hz; straight lines at the end slopes beyond the benched grid."""
+        spline = self._spline(band)
+        grid = self.vco["vctrl"]
+        volts = np.asarray(vctrl, dtype=float)
+        inside = np.clip(volts, grid[0], grid[-1])
+        value = spline(inside) + spline(inside, 1) * (volts - inside)
+        return float(value) if value.ndim == 0 else value
+
+    def tuning(self, band, vctrl):
+        """Frequency (Hz) and slope (Hz/V) of a band at one control voltage, for the loop's inner step."""
+        pieces = self._pieces.get(band)
+        if pieces is None:
+            spline = self._spline(band)
+            pieces = self._pieces[band] = (spline.x.tolist(), spline.c.T.tolist())
+        grid, coefficients = pieces
+        volts = min(max(vctrl, grid[0]), grid[-1])
+        k = min(max(bisect.bisect_right(grid, volts) - 1, 0), len(coefficients) - 1)
+        a, b, c, d = coefficients[k]
+        x = volts - grid[k]
+        frequency = ((a * x + b) * x + c) * x + d
+        slope = (3 * a * x + 2 * b) * x + c
+        return frequency + slope * (vctrl - volts), slope
+
+    def gain(self, band, vctrl):
+        """Local tuning slope in Hz/V."""
+        grid = self.vco["vctrl"]
+        volts = np.clip(np.asarray(vctrl, dtype=float), grid[0], grid[-1])
+        value = self._spline(band)(volts, 1)
+        return float(value) if value.ndim == 0 else value
+
+    def lock_vctrl(self, band, target):
+        """Control voltage at which a band reaches the target, by Newton on the band curve."""
+        volts = self.vhold
+        for _ in range(50):
+            step = (self.frequency(band, volts) - target) / self.gain(band, volts)
+            volts -= step
+            if abs(step) < 1e-12:
+                return volts
+        raise PlantError(f"band {band} does not reach {target / 1e6:.3f} MHz")
+
+    def load_at(self, vctrl):
+        return float(np.interp(vctrl, self.vco["vctrl"], self.vco["load"]))
+
+    # pump
+    def pump_currents(self, vctrl):
+        if self._pump_table is None:
+            self._pump_table = (self.pump["vctrl"].tolist(),
+                                [self.pump[key].tolist() for key in ("up", "down", "leakage")])
+        grid, table = self._pump_table
+        if vctrl <= grid[0]:
+            return tuple(row[0] for row in table)
+        if vctrl >= grid[-1]:
+            return tuple(row[-1] for row in table)
+        k = bisect.bisect_right(grid, vctrl) - 1
+        share = (vctrl - grid[k]) / (grid[k + 1] - grid[k])
+        return tuple(row[k] + (row[k + 1] - row[k]) * share for row in table)
+
+    def pump_current(self, vctrl):
+        up, down, _ = self.pump_currents(vctrl)
+        return 0.5 * (up + down)
+
+    def benched_mismatch(self):
+        up, down, _ = self.pump_currents(self.vhold)
+        return (up - down) / (0.5 * (up + down))
+
+    def with_mismatch(self, mismatch):
+        """Copy whose up and down currents are scaled so that their mismatch at vhold is the given fraction."""
+        plant = self.copy()
+        change = mismatch - self.benched_mismatch()
+        plant.pump["up"] = self.pump["up"] * (1 + change / 2)
+        plant.pump["down"] = self.pump["down"] * (1 - change / 2)
+        return plant
+
+    def scaled_pump(self, factor):
+        plant = self.copy()
+        for key in ("up", "down", "leakage"):
+            plant.pump[key] = self.pump[key] * factor
+        return plant
+
+    def with_load(self, extra):
+        plant = self.copy()
+        plant.vco["load"] = self.vco["load"] + extra
+        return plant
+
+    def shifted_bands(self, offset):
+        plant = self.copy()
+        plant.vco["frequency"] = self.vco["frequency"] + offset
+        return plant
+
+    # bank
+    def band_near(self, target, vctrl=None):
+        """Band whose frequency at vctrl (vhold by default) is nearest the target."""
+        volts = self.vhold if vctrl is None else vctrl
+        centres = np.array([self.frequency(band, volts) for band in range(32)])
+        return int(np.argmin(np.abs(centres - target)))
+
+    def band_step(self, band, vctrl=None):
+        """Largest frequency step to a neighbouring band at vctrl (vhold by default)."""
+        volts = self.vhold if vctrl is None else vctrl
+        here = self.frequency(band, volts)
+        return max(abs(self.frequency(other, volts) - here) for other in (band - 1, band + 1) if 0 <= other < 32)

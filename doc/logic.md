@@ -1,25 +1,102 @@
-# Divider-word logic
+# Logic
 
-The logic that acts during a loop run is synthesisable SystemVerilog in rtl/, clocked by the rising edge of div_clk (the divider output) with an asynchronous active-low reset. It contains the triangle generator, the CIFB modulator and the divider word register. The sequencer, band search, lock detection and register block are not written yet.
+The logic is synthesisable SystemVerilog in rtl/, one module a file, for sky130_fd_sc_hd. The top, `lysynth_logic`, runs in two clock domains at the reference rate. The ref_clk domain holds the APB3 register block, the start-up sequencer, the band search, the lock detector and the mode rules. The div_clk domain holds the triangle generator, the CIFB modulator, the divider word register and a counter of div_clk edges. Both domains take the asynchronous active-low rst_n, each through its own reset synchroniser, so that reset is applied at once and released on the domain's own clock.
 
-| module | file | function |
+## Modules
+
+| module | file | domain | function |
+|---|---|---|---|
+| lysynth_logic | rtl/lysynth_logic.sv | both | top, port table below |
+| apb_registers | rtl/apb_registers.sv | ref_clk | APB3 slave, registers, write rules, sticky bits, irq |
+| mode_select | rtl/mode_select.sv | ref_clk | permitted mode changes, bias and lock time-outs in reference cycles |
+| sequencer | rtl/sequencer.sv | ref_clk | power-up, search, acquisition, lock and calibration failure |
+| band_search | rtl/band_search.sv | ref_clk | binary search of the bank and the neighbour comparison |
+| count_sampler | rtl/count_sampler.sv | ref_clk | Gray count samples on both clock edges, edge difference |
+| lock_detect | rtl/lock_detect.sv | ref_clk | lock qualification and slip detection |
+| word_sync | rtl/word_sync.sv | both | toggle handshake for the static words |
+| reset_sync | rtl/reset_sync.sv | either | asynchronous assertion, synchronous release |
+| edge_counter | rtl/edge_counter.sv | div_clk | 10-bit count of div_clk, registered in Gray code |
+| triangle | rtl/triangle.sv | div_clk | spread ramp between the programmed ends |
+| cifb_modulator | rtl/cifb_modulator.sv | div_clk | single-bit third-order CIFB modulator with LFSR dither |
+| divider_word | rtl/divider_word.sv | div_clk | mode select of the word and the registered p = N - 16 |
+| lysynth_divctl | rtl/lysynth_divctl.sv | div_clk | co-simulation top of the divider word alone |
+
+`lysynth_divctl` wraps the triangle, modulator and word register with the reset values of the registers as constants. Its ports are one input vector `controls = {div_clk, rst_n, mode[1:0]}` and one output vector `word = p[3:0]`, because Verilator's vlnggen reorders scalar ports. The loop bench uses it through d_cosim.
+
+## Ports
+
+| port | direction | reset | meaning |
+|---|---|---|---|
+| ref_clk, div_clk, rst_n | in | | reference, divider output, asynchronous reset |
+| psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | | APB3 access on ref_clk |
+| prdata[31:0] | out | 0 | read data, zero outside a read |
+| pready | out | 1 | no wait states |
+| pslverr | out | 0 | refused write, in its access phase |
+| pd | out | 1 | analog power-down |
+| cp_enable | out | 0 | pump enable |
+| hold | out | 1 | control voltage tied to vhold |
+| band[4:0] | out | 16 | bank code |
+| p[3:0] | out | 8 | divider word, N = 16 + p |
+| out_enable | out | 0 | output gate |
+| lock | out | 0 | lock indication |
+| irq | out | 0 | status interrupt |
+
+The register map is given in Registers.
+
+## Clocking
+
+| clock | period in the flow | contents |
 |---|---|---|
-| triangle | rtl/triangle.sv | spread ramp between 131072 and 116916 |
-| cifb_modulator | rtl/cifb_modulator.sv | single-bit third-order CIFB modulator with LFSR dither |
-| divider_word | rtl/divider_word.sv | mode select and the registered word p = N - 16 |
-| lysynth_divctl | rtl/lysynth_divctl.sv | co-simulation top with one input and one output vector |
+| ref_clk | 10 ns | registers, sequencer, band search, lock detection, mode rules |
+| div_clk | 8.5 ns | counter, triangle, modulator, word register |
 
-The co-simulation top takes `controls = {div_clk, rst_n, mode[1:0]}` and gives `word = p[3:0]`, because Verilator's vlnggen reorders scalar ports.
+div_clk runs only while the VCO runs, so the div_clk domain stays in reset, or holds its state, while pd is asserted.
 
-## Modes
+Mode, park, fraction, base and spread words cross to the div_clk domain through `word_sync`. The ref_clk side keeps a copy of the 79-bit word and toggles a request when the registers differ from it and no transfer is pending. The div_clk side takes the copy two cycles after the toggle reaches it and toggles an acknowledge back. The copy does not change while a transfer is pending, so the words are stable when taken. A word written while pd is asserted is taken within five div_clk cycles of the VCO's start.
 
-| mode | reference | base | modulator input u | N |
-|---|---|---|---|---|
-| 00 spread | 100 MHz | 23 | triangle output | 23 + 2 v, mean 24.000 to 23.892 |
-| 01 fractional | 90 MHz | 26 | 87381 | 26 + 2 v, mean 26.667 |
-| 1x integer | 100 MHz | none | modulator held at zero | 24 |
+The div_clk edge count crosses to the ref_clk domain in Gray code. It is sampled twice in every reference cycle, on the rising edge of ref_clk (aligned sample) and on the falling edge (offset sample), and both samples are resolved on the following rising edge. In lock the div edges fall on the rising edges of ref_clk, so the aligned sample is undecided and only the offset sample is used for counts. Note that the offset sample has only half a reference period to resolve, so the flow must time the path from the falling-edge flops at half the ref_clk period.
 
-During reset the word gives N = 24. A word computed at a rising edge of div_clk reaches the divider's p pins about 0.9 ns later through the co-simulation bridges and the kit's buf_2 drivers, and sets the length of the divider cycle that the same edge started.
+## Start-up sequencer
+
+| state | code | pd | hold | cp_enable | out_enable | left when |
+|---|---|---|---|---|---|---|
+| POWER_DOWN | 0 | 1 | 1 | 0 | 0 | pd is cleared |
+| BIAS_WAIT | 1 | 0 | 1 | 0 | 0 | 2 us have passed |
+| SEARCH | 2 | 0 | 1 | 0 | 0 | the band search ends |
+| ACQUIRE | 3 | 0 | 0 | 1 | 0 | lock is qualified, or 20 us pass |
+| LOCKED | 4 | 0 | 0 | 1 | 1 | a slip |
+| UNLOCKED | 5 | 0 | 0 | 1 | 0 | lock is qualified again |
+| CAL_FAIL | 6 | 0 | 1 | 0 | 0 | pd is set |
+
+Writing pd as 1 returns the sequencer to POWER_DOWN from any state. The bias wait is 200 reference cycles and the lock time-out 2000 (180 and 1800 in fractional mode), so both hold at either reference. During BIAS_WAIT and SEARCH the triangle is parked at its middle.
+
+A search that ends with a failure goes to CAL_FAIL. An acquisition that times out, or a lock lost within 2048 reference cycles of being declared, is a failed attempt. The first failed attempt starts a new search and the second ends in CAL_FAIL. A lock that has held for 2048 cycles clears the count of failed attempts. A later loss starts a new search when CONTROL.relock is set, and otherwise goes to UNLOCKED, where the loop stays closed and the lock detector may declare lock again. Every loss of lock sets the sticky STATUS.lock_lost bit on the same edge that clears lock.
+
+## Band search
+
+The search decides the five bits of the band code MSB first, starting from code 16. Each trial waits 24 reference cycles for the tank to settle and then counts div_clk edges over 256 reference cycles. The modulator runs at the mode's word with the triangle parked, so the target is 256 counts in every mode (2400 MHz in integer and fractional mode, 2394.6 MHz in spread mode). The frequency falls as the code rises, so a count of 256 or more keeps the trial bit. The chosen code is then counted again, and so is its neighbour on the other side of the target (the next code up when the count was 256 or more). The code whose count is nearer 256 is kept, and a tie keeps the chosen code. The whole search takes seven counts of 280 cycles, 19.6 us at 100 MHz.
+
+A search fails when it ends at code 0 or 31 with its count more than 2 from 256, or when a lock has already been declared since power-up and the search ends more than 2 codes from the band of the last lock. The second rule keeps a changed reference from relocking at the wrong frequency (for example 2667 MHz when the reference becomes 100 MHz in fractional mode).
+
+## Lock detection
+
+The lock detector watches the difference between the offset-sampled div_clk count and a free-running count of ref_clk, modulo 1024. Neither count is cleared between windows. The difference stays constant while each div edge lies within half a reference period of its ref edge, at least seven times the modulator's own phase wander (-0.61 to +0.66 ns over the first 3000 cycles in spread mode, -0.56 to +0.56 ns in fractional mode, from the bit-true sequence), and any change of 1 is a slip. The aligned sample tells on which side of the ref edge the div edge falls.
+
+Qualification restarts whenever the difference moves. Its four windows of 64 reference cycles then start at the next change of side (a zero crossing of the phase), or after 512 cycles without one for a loop that settles on one side of zero. Lock is declared after the four windows pass with no move, and the difference at that moment is kept. Once locked, any move is a slip, which clears lock and the output gate on the same edge.
+
+A constant frequency error moves the phase by half a reference period in 1/(2 e) cycles for a relative error e. Counted from a zero crossing, an error above 1950 ppm (4.7 MHz at the VCO) therefore always moves the difference before the four windows end, so lock is never declared for it. A smaller error can be declared locked, and its slip within the 2048 cycles that follow is a failed attempt. Below 2.3 MHz half a window takes longer than the 512-cycle fallback, so the windows may start anywhere in it.
+
+## Mode select
+
+| mode | code | reference | base | modulator input u | N |
+|---|---|---|---|---|---|
+| spread | 00 | 100 MHz | 23 | triangle output | 23 + 2 v, mean 24.000 to 23.892 |
+| fractional | 01 | 90 MHz | 26 | 87381 | 26 + 2 v, mean 26.667 |
+| integer | 1x | 100 MHz | none | modulator held at zero | 24 |
+
+The bases, the fractional word and the spread words are registers with these reset values. While pd is cleared, a CONTROL write may not enter or leave fractional mode, and the word registers take no write. A switch between integer and spread mode is accepted while running, because both run from 100 MHz at N = 24.000 at the top of the spread. Any other mode or word write while running is refused with pslverr in its access phase and sets the sticky STATUS.write_refused bit, and the whole write is then ignored.
+
+During reset the word gives N = 24. A word computed at a rising edge of div_clk sets the length of the divider cycle that the same edge starts. In the co-simulation it reaches the divider's p pins about 0.9 ns after the edge through the bridges and the kit's buf_2 drivers.
 
 ## Modulator
 
@@ -33,12 +110,56 @@ The modulator has unit integrator gains and input coefficients equal to its feed
 
 The noise-transfer poles that these integers give are 0.66992 and 0.76526 +- 0.27668j, at most 0.00052 from 0.6694 and 0.7655 +- 0.27658j.
 
-The states carry 30 fractional bits in 28, 31 and 32 bits, a range of +-0.125, +-1 and +-2. A sweep of 25 words from 0.2 to 0.8, and of steps between them, in the bit-true Python reference reached 0.043, 0.29 and 0.77, so the integrators do not wrap for inputs from 0.2 to 0.8. A zero-mean dither of one state LSB from a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2AAAAA) enters the first integrator, because an undithered single-bit modulator falls into limit cycles at words such as 1/3.
+The states carry 30 fractional bits in 28, 31 and 32 bits, a range of +-0.125, +-1 and +-2. A zero-mean dither of one input-word LSB (+-2^12 on the states' scale, 2^-18) from a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2AAAAA) enters the first integrator, because an undithered single-bit modulator falls into limit cycles at simple words.
+
+The bit-true reference in lysynth/logic.py gave these figures for the dither over 65536 cycles from reset.
+
+| run | 2^-30 (one state LSB) | 2^-18 (one input LSB) |
+|---|---|---|
+| first cycle that differs from the undithered sequence at u = 87381 | 982 | 33 |
+| cycles that differ at u = 87381 | 12,558 | 15,926 |
+| period at u = 1/2 (undithered: 8) and u = 1/4 (undithered: 32) | none found | none found |
+
+No limit cycle appears at 87381 with or without dither. A sweep of 61 words from 0.2 to 0.8 over 16384 cycles each reached integrator peaks of 0.0435, 0.287 and 0.771, and steps between 0.2, 0.5 and 0.8 reached 0.805 in the third, at least 2.4 times inside each range, so the integrators do not wrap for inputs from 0.2 to 0.8. Over 8192 cycles the mean of N was 26.666748 against 26.666664 at u = 87381, and 23.892090 against 23.891998 at 116916, inside the tests' tolerance of 0.0005.
 
 ## Triangle
 
-The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/64 LSB each cycle. It starts at 131072 going down when spread mode runs, and parks at 123994 (u = 0.473) otherwise. A step past either end is folded back inside the range, so the mean slope stays exactly 571/64 LSB. The period is 3173 or 3174 cycles, 3173.3 on average, which is 31.51 kHz at 100 MHz.
+The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/64 LSB each cycle. It starts at 131072 going down when spread mode runs, and parks at the middle of its ends, 123994 (u = 0.473), otherwise. A step past either end is folded back inside the range, so the mean slope stays exactly 571/64 LSB. The period is 3173 or 3174 cycles, 3173.3 on average, which is 31.51 kHz at 100 MHz.
+
+## Synthesis
+
+`make build` maps `lysynth_logic` to sky130_fd_sc_hd at the typical Liberty corner with Yosys (read_slang) and refuses any latch. It gave 4802 cells, 586 of them flip-flops (454 dfrtp, 122 dfstp, 10 dfrtn), and 43,210 um2 of cell area, with no latch. The divider word alone (triangle, modulator and word register, as `lysynth_divctl`) maps to 2437 cells and 19,400 um2. tests/test_rtl.py repeats the synthesis of both tops without the kit's low-power cells and checks that no latch appears.
 
 ## Tests
 
-tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the triangle's ends, step and period, the word register in every mode, and synthesis for sky130_fd_sc_hd without latches. tests/test_logic_cosim.py runs the same logic in ngspice through d_cosim and checks the word on the analog pins against the reference.
+tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results.
+
+## Logic bench
+
+`python3 -m lysynth logic` runs two simulations in Icarus. The reset bench (tests/cocotb/reset_bench.sv) asserts rst_n with both clocks stopped, runs both clocks through and after reset for 2000 reference cycles and reads every register address, and counts the output ports that were ever unknown (X or Z). The cocotb cases (tests/cocotb/logic_cases.py) then run the whole top with the loop model (model.loop.Loop) as its plant. ref_clk and div_clk are driven from the model's edge times. At each div edge the plant takes band, hold, cp_enable and pd from the logic, steps the model by one divider cycle of the ratio that p gives, and schedules the next div edge. The plant is the committed typical plant when it exists and the hand-written design-value plant of the tests otherwise, and the bench prints which one it used.
+
+Each case checks its own expectations. The output range rule holds the model's output frequency, averaged over the last 64 reference cycles, to 1194.6 to 1200 MHz with 0.6 MHz of margin whenever out_enable is high. The average is needed because the modulator's quantization moves single cycles by about 1 MHz at the output (1193.2 to 1200.9 MHz in spread lock). A case that fails stays in the bench and is listed, with its reason, in tests/cases/logic_misses.txt, and a listed miss does not count as a failure.
+
+| case | plant and stimulus | expectations | result |
+|---|---|---|---|
+| lock_integer | integer mode | lock within 40 us, band within half a step and one count of the target, range rule | lock at 24.7 us, band 14 |
+| lock_fractional | fractional mode at 90 MHz | as above | lock at 27.0 us, band 14 |
+| lock_spread | spread mode, one whole triangle | as above, output spans 90 % of the spread | lock at 24.6 us, 1194.39 to 1199.85 MHz |
+| cal_unreachable | every band 500 MHz fast | cal_fail within 40 us at code 0 or 31, never lock or output | cal_fail at 18.9 us |
+| dead_pump | no pump current, kept band 5 MHz fast | never lock or output, cal_fail within 100 us | cal_fail at 81.3 us |
+| railed_0p3 | band flat 0.3 % fast after lock | lock and output drop within 10 windows, sticky bit, irq | 170 cycles |
+| railed_0p5 | band flat 0.5 % slow after lock | as above | 103 cycles |
+| slip_427k | div 427 kHz fast against ref | as above | 120 cycles |
+| mode_write_locked | spread lock, writes of fractional mode and word, integer and back | refused with pslverr and flagged, integer and spread accepted, lock held, range rule | met |
+| reference_change | spread lock, reference 100 to 90 MHz | range rule, lock drops, no output after the drop, cal_fail | drop after 7 cycles, cal_fail |
+| reference_change_fractional | bank 5 % fast, fractional lock, reference 90 to 100 MHz | as above | drop after 9 cycles, cal_fail |
+| loss_recovery | VCO 5 % fast for 1 us after 2048 cycles of lock | drop within 10 windows, sticky bit clears on a written one, relock within 40 us within one code | drop after 15 cycles, relock 23.7 us later at band 15 |
+| slip_late | one swallowed div edge | drop within 2 windows, stored difference moves by -1 | 3 cycles, -1 |
+| slip_early | one extra div edge | drop within 2 windows, stored difference moves by +1 | 2 cycles, +1 |
+| registers | powered down | reset values, accepted and refused writes, read-back, irq and its clearing | met |
+
+The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, on tests/cases/plant_typical.json, printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with no listed miss, in 80 s of CPU time.
+
+After an abrupt change the output itself leaves the range before any detector at the reference rate can see it. In reference_change 3 enabled cycles had their own output outside the range before the gate closed, and in loss_recovery 14. The range rule of loss_recovery leaves out the cycles from the disturbance to the drop, which its own drop check covers.
+
+Two variants of the RTL were run once on single cases. With the lock windows started at once instead of at a zero crossing, dead_pump declared lock 4.3 us after the hold was released, lost it, declared it again and then set cal_fail. Without the band guard, reference_change_fractional relocked at 2667 MHz with the output enabled. The bench does not model metastability, and no gate-level simulation or formal clock-domain check was run.

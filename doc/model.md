@@ -1,0 +1,114 @@
+# Loop model
+
+The loop model (model/ at the repository root) is a sampled loop in NumPy and SciPy that steps once per divider cycle. Its tristate PFD and charge pump act on edge times, its third-order filter with the varactor load is solved exactly between charge packets, and its oscillator phase is integrated exactly over each cycle. The divider ratios come from the project's bit-true triangle, modulator and divider word (lysynth/logic.py), imported and run as they stand, never copied. Every parameter comes from a plant file that the blocks bench measures at the corner being judged.
+
+## Plant file
+
+The plant file is JSON in SI units, read by `Plant.load(path)` or `Plant.from_dict(data)`. A missing file, text that is not JSON, a missing key, a value that is not a finite number, a grid that does not rise or a table of the wrong length raises `PlantError`.
+
+| key | contents | use in the model |
+|---|---|---|
+| corner, vdd, temp | corner name, supply, temperature | temp sets the filter resistors' thermal noise |
+| filter | r1, c1, c2, r3, c3 | node equations of the filter |
+| pump | up, down and leakage current against the pump output voltage | charge packets, linearly interpolated at the in node's voltage |
+| pulse | reset (PFD reset pulse), skew (UP minus DN turn-on delay) | width and timing of the current pulses |
+| mismatch | benched, worst_sample, samples | fractional-spur runs |
+| vco | frequency of each of the 32 bands and the load on vctrl, against vctrl | oscillator (cubic spline, straight at the end slopes beyond the grid) and C3 load |
+| vhold, window | hold voltage and control-voltage window | band search, lock range and the band-step sweep |
+| divider_delay | VCO edge to div edge | not used by the loop, because a constant delay only shifts the phase error |
+| noise | VCO, pump, bias, divider and buffer noise densities against offset | jitter integral |
+| reference | crystal phase noise at 10 kHz and its floor (optional) | jitter integral |
+
+`with_mismatch(m)` scales the up and down currents so that their mismatch at vhold becomes m, `scaled_pump(k)` scales the pump, `with_load(c)` adds capacitance on vctrl and `shifted_bands(f)` moves every band by f.
+
+tests/cases/plant_typical.json is a design-value plant, hand-written from the figures of the Release 1 runs, and not measured. Icp is 99 uA with a mismatch of -0.05 % at vhold (worst sample -2.16 %, and +1.05 %), R1 9.61 kOhm, C1 90.9 pF, C2 0.49 pF, R3 2.0 kOhm, C3 0.49 pF, the reset pulse 175 ps, the skew 0, and the divider delay 559 ps. The bands follow f = fb + 69.1 MHz (fb / 2.4 GHz)^3 tanh((vctrl - 0.85 V) / 0.427 V), with fb from a 1 nH coil on 3.656 pF plus 51.7 fF a band code. That puts band 14 at 2400 MHz at 0.82 V with 162 MHz/V, band 0 at 2699 MHz at 1.25 V and band 31 at 2156 MHz at 0.45 V. The load on vctrl falls from 2.92 pF at 0.45 V through 2.33 pF at 0.85 V to 1.74 pF at 1.25 V. No Release 1 run gave noise densities or leakage, so these are assumed: VCO -110 dBc/Hz at 1 MHz with a 200 kHz flicker corner and a -150 dBc/Hz floor, pump 7.7e-25 A^2/Hz with a 1 MHz flicker corner (30 % of it bias), divider 5e-35 s^2/Hz, buffer -158 dBc/Hz at 1.2 GHz, and a leakage of 20 pA at 0.45 V falling linearly through zero at vhold.
+
+## Time-domain loop
+
+`Loop(plant, reference_hz, band, state=None)` holds the filter nodes (in, C1, vctrl), the PFD flops, the oscillator's cycle count since the last div edge, and the reference edge times. `step(ratio)` runs one divider cycle of `ratio` oscillator cycles and returns its phase error, the div edge time minus the time of the ref edge paired with it (s, positive when div is late). The k-th div edge since the pump was enabled is paired with the k-th ref edge, so a cycle slip shows as an error beyond one reference period.
+
+A ref edge sets UP and a div edge sets DN. An edge that finds its flop already set is lost, which gives the PFD its frequency detection. Once both flops are set, they clear after the reset pulse. The UP current follows its flop by the skew (a negative skew delays DN instead). Between these events the pump current i into node in is constant, and the node voltages obey
+
+    C2 dv_in/dt = i - (v_in - v_c1)/R1 - (v_in - vctrl)/R3
+    C1 dv_c1/dt = (v_in - v_c1)/R1
+    C3' dvctrl/dt = (v_in - vctrl)/R3,   C3' = C3 + Cv(vctrl)
+
+The network has no path to ground, so one eigenvalue is zero. In the eigenbasis each mode z obeys z' = lambda z + b i, and a segment of length tau needs exp(lambda tau), (exp(lambda tau) - 1)/lambda and (exp(lambda tau) - 1 - lambda tau)/lambda^2, the last giving the exact integral of vctrl. The oscillator frequency is linearised about vctrl at the start of each cycle, f = f(v0) + Kvco(v0) (vctrl - v0), so the cycle count over a segment is exact for that line, and the div edge is found by Newton's method on it. Pump currents are taken at the in node's voltage at the start of each segment, and Cv at vctrl's voltage at the start of each cycle, rounded to 0.1 fF so that the eigenvectors can be reused.
+
+| control | action |
+|---|---|
+| `state` | `State(phase_error, v_in, v_c1, vctrl, frequency_offset)` at the last div edge; the offset (Hz) is added to the band curve, to carry a fitted oscillator's drift |
+| `hold(on)` | ties every filter node to vhold, as during band search |
+| `pump(on)` | disables the PFD and pump, or enables them and restarts the edge pairing |
+| `shift_reference(t)` | moves every later ref edge earlier by t, which raises the phase error |
+| `set_reference(f)`, `set_band(b)` | change the reference frequency or the band from the next edge |
+| `realign()` | pairs the last div edge with its nearest ref edge, as a lock detector that restarts its count after a slip does |
+| `sample(interval)` | records the oscillator's cycle count at a fixed interval, for spectra |
+
+`simulate(plant, reference_hz, band, ratios, state=None, phase_step=0.0, frequency_step=0.0)` returns the phase error, vctrl at each div edge and the mean oscillator frequency of each cycle. The phase step moves the ref edges after the start earlier, and the frequency step raises the reference frequency.
+
+`agreement(model_errors, transistor_errors)` is the model_agreement figure. Both sequences start at the first cycle after the step and are referred to the same pre-step value. They are cut into 8-cycle means, and the figure is the rms difference of the means over the rms of the transistors' own means, in percent.
+
+## Figures
+
+| figure | function | how it is found |
+|---|---|---|
+| peaking | `linear.worst_peaking(plant, reference_hz, n)` | the largest of \|G/(1+G)\| at both ends of the reachable lock range |
+| phase margin, crossover | `linear.phase_margin(...)` | at \|G\| = 1 |
+| jitter | `noise.jitter(plant)` | integral of every source's phase noise at 1.2 GHz from 10 kHz to 20 MHz, integer mode |
+| fractional spur | `spectrum.frac_spur_dbc(plant, mismatch)` | largest tone of a 90 MHz run at N = 26.667 |
+| spread | `spectrum.spread_ppm(plant)` | depth of a spread-mode run over three triangle periods |
+| peak reduction | `spectrum.peak_reduction_db(plant)` | peak power in 100 kHz, integer mode over spread mode |
+| cold start | `search.cold_start_us(plant, mode)` | power-up to lock, band search included |
+| band-step sweep | `search.r1_check(plant)` | cold start with the target at 10 places within one band step |
+
+The open-loop gain is
+
+    G(s) = Icp Kvco Zv(s) exp(-s T/2) / (N s)
+
+where Zv is the transimpedance from the pump's current into node in to vctrl, with C3 plus the varactor load, and exp(-sT/2) the PFD's sampling delay. Icp is the mean of the up and down currents and Kvco the band's slope at the lock voltage. The band search leaves the band nearest the target at vhold, to within half a band step plus one count of its 256-cycle count (the target over 256), so the lock voltage lies where the band's curve sits that far either side of its own vhold frequency. Peaking is judged at both ends with the load and gain of each end, for 100 MHz at N = 24 and 90 MHz at N = 26.667.
+
+Jitter is an estimate from simulated sensitivities and device noise, because no noise enters a transient run. Each source's single-sided density reaches the oscillator through its own transfer. VCO noise is shaped by 1/(1+G). Pump and bias current noise and the thermal noise 4kTR of R1 and R3 reach vctrl through the filter and then the oscillator's 2 pi Kvco/s, closed by 1/(1+G). Divider timing noise and the reference, a 100 MHz crystal of -140 dBc/Hz at 10 kHz falling 10 dB a decade to -160 dBc/Hz from 1 MHz and multiplied by N^2, pass through G/(1+G). The buffer's noise adds at the output. The function returns the total and each source's share in ps rms.
+
+The fractional spur comes from a 16,384-cycle run after 2000 settling cycles, with the oscillator's cycle count sampled four times a reference period. Sampled only at div edges, the pump's ripple at 60 MHz folds onto the 30 MHz tone and read 2.4 dB high (doc/failures/model-spur-folding.md). A flat-top spectrum of half the oscillator's phase gives the level of each bin, and a tone is a bin 15 dB above the median of the 129 bins around it, because the modulator's shaped noise fills every bin at offsets of 1 to 10 MHz. Where no bin qualifies, the highest median plus 15 dB is returned as a bound. `frac_spur_cases` runs the benched and the worst-sample mismatch, then five LFSR seeds and integrator start states with the worst-sample mismatch.
+
+The spread comes from a spread-mode run of 9520 cycles, three whole triangle periods. The mean oscillator frequency over each run of 1024 cycles is exact, because it counts whole cycles between div edges, and its noise falls as 1/1024 because the loop holds the phase. The same average rounds the triangle's corners, and the loss that it gives on the mean ratios asked for is added back. Peak reduction compares the largest power that a Gaussian 100 kHz filter passes from exp(j phase) at 1.2 GHz in a spread-mode run with the same from an integer-mode run, both 9520 cycles.
+
+Cold start follows the logic's band search and lock detector (rtl/band_search.sv, rtl/lock_detect.sv). It waits 2 us for the bias and then searches with the pump off, vctrl held at vhold and the triangle parked at its middle. The search starts at code 16 and decides each bit, MSB first, by counting div edges over 256 reference cycles after 24 cycles for the tank to settle. A count of 256 or more keeps the bit, because the frequency falls as the code rises. The chosen code is counted again, then its neighbour across the target, and the neighbour is kept only when its count is strictly nearer 256. A search that ends at code 0 or 31 more than 2 counts from 256 raises `CalibrationFailure`. After release the detector restarts whenever the sampled difference of div and ref edges moves, which the model sees as the phase error leaving half a reference period about its pairing (doc/failures/model-lock-after-slip.md). Its windows start at a zero crossing of the phase error, or after 512 cycles on one side, and lock follows 4 windows of 64 cycles with no move. A loop that does not lock within 20 us is searched again, and a second failure raises `CalibrationFailure`.
+
+`python -m model PLANT [--r1]` prints every figure of a plant file as "name = value" lines with the CPU time of each.
+
+## Results
+
+Model, hand-written design-value plant (tests/cases/plant_typical.json), from `python -m model tests/cases/plant_typical.json --r1` with lysynth/logic.py as it stood with the dither at one LSB of the 18-bit input word. CPU times are single-thread on this machine.
+
+| figure | value | CPU |
+|---|---|---|
+| peaking, 100 MHz, N = 24 (worst end, 0.746 V) | 1.26 dB, crossover 0.93 MHz, margin 64.6 deg | under 0.1 s |
+| peaking, 90 MHz, N = 26.667 (worst end, 0.746 V) | 1.35 dB, crossover 0.84 MHz, margin 64.7 deg | under 0.1 s |
+| jitter, integer mode | 0.574 ps | under 0.1 s |
+| fractional spur, benched and worst-sample mismatch | -50.3 dBc at 30.0 MHz | about 6 s a run |
+| fractional spur, five seeds and start states | -48.3 to -50.9 dBc at 30.0 MHz | 42 s for all seven runs |
+| spread | 4521 ppm, top +9.8 ppm from 2400 MHz | 3 s |
+| peak reduction | 14.9 dB | 6 s |
+| cold start, spread mode | 24.6 us (search done at 21.6 us, band 15) | 0.1 s |
+| band-step sweep, 10 places, one triangle period each | vctrl 0.782 to 0.960 V, spread 4514 to 4519 ppm, cold start 24.2 to 24.7 us | 13 s |
+
+| jitter source | share (ps rms) |
+|---|---|
+| VCO | 0.480 |
+| pump | 0.204 |
+| bias | 0.134 |
+| filter R1 | 0.172 |
+| filter R3 | 0.079 |
+| divider | 0.010 |
+| buffer | 0.011 |
+| reference | 0.055 |
+
+The jitter figures rest on the assumed noise densities above and show only that the integral works. A 1 ns phase step from lock crosses zero after 31 cycles (0.31 us) and undershoots to -131 ps. In fractional mode the modulator's shaped noise, left by the loop, is about -91 dBc/Hz at 1.2 GHz near 7 MHz, and the phase of the noise-free model integrates to 11.2 ps rms from 10 kHz to 20 MHz. The jitter row is judged in integer mode only.
+
+## Tests
+
+tests/test_model.py and tests/test_model_spectrum.py run with `.venv/bin/python -m pytest -q tests/test_model*.py` in about 100 s. The known answers are the peaking and margin of a second-order type-II loop, the margin that the PFD's delay costs, the jitter of flat buffer noise and of flat VCO noise outside a slow loop, the charge that a frequency step needs and a phase step returns, a phase step against G(s) in the time domain (agreement under 8 %), the level of a sinusoidal phase modulation and of div edges moved in time, the 100 kHz peak of one tone and of two, and the spread of an ideal triangle track. The design-review checks are the change in peaking from 1 pF more on vctrl against the loop filter's own equations, a half-gain loop that fails the 20 % agreement limit while the same loop reads under 0.1 %, the fractional spur with both mismatches and over five seeds, cold start, a bank out of reach that must raise `CalibrationFailure`, and the band-step sweep. Missing, garbled and damaged plant files must fail.
+
+Two test cases fail and stay in as listed misses. The fractional spur under -50 dBc for each of five seeds and start states reads -49.5 dBc with seed 1 and -48.3 dBc with seed 2 (doc/failures/model-frac-spur-seeds.md).
