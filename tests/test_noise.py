@@ -1,0 +1,306 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lysynth import noise
+from lysynth.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 2.4e9
+Q_MAX = 2e-12
+CHARGE = 0.01 * Q_MAX
+
+
+def gamma(phase, amplitude=0.8, offset=-0.06, angle=0.3):
+    return amplitude * np.cos(2 * np.pi * phase + angle) + offset
+
+
+def kicked_record(isf=gamma, kicks=noise.KICKS, spacing=noise.KICK_SPACING, lead=noise.LEAD_CYCLES, drift=2e-16,
+                  settling=0.3, slow=4e-17, stride=noise.KICK_STRIDE):
+    """Rising crossings of an oscillator kicked once every spacing cycles, phases spread by stride.
+
+    Each kick moves the phase by isf(phase) CHARGE / Q_MAX for good, adds a transient that dies
+    within two cycles, and starts a slow frequency offset; the period itself drifts.
+    """
+    count = lead + kicks * spacing + 4
+    index = np.arange(count)
+    ideal = index * PERIOD + 0.5 * drift * index ** 2
+    phases = ((np.arange(kicks) * stride) % kicks + 0.37) / kicks
+    starts = lead + spacing * np.arange(kicks)
+    kick_times = (starts + phases) * PERIOD + 0.5 * drift * starts ** 2
+    lag = np.zeros(count)
+    for time, phase in zip(kick_times, phases):
+        after = index * PERIOD > time
+        cycles = index[after] - index[after][0]
+        shift = isf(phase) * CHARGE / Q_MAX
+        lag[after] += -shift / (2 * np.pi) * PERIOD
+        lag[after] += settling * shift / (2 * np.pi) * PERIOD * np.exp(-3.0 * cycles)
+        lag[after] += slow * cycles
+    return ideal + lag, kick_times, phases
+
+
+# impulse sensitivity function from kicks
+
+def test_isf_of_a_known_record():
+    edges, kicks, planned = kicked_record()
+    phases, shifts, _ = noise.kick_shifts(edges, kicks)
+    assert np.allclose(phases, planned, atol=0.01)
+    coefficients = noise.isf_fit(phases, shifts * Q_MAX / CHARGE)
+    rms, dc = noise.isf_rms_dc(coefficients)
+    assert rms == pytest.approx(math.sqrt(0.06 ** 2 + 0.8 ** 2 / 2), rel=0.03)
+    assert dc == pytest.approx(-0.06, abs=0.006)
+    grid = np.linspace(0, 1, 50, endpoint=False)
+    assert np.allclose(noise.isf_at(coefficients, grid), gamma(grid), atol=0.03)
+
+
+def test_isf_keeps_its_sign_and_scale():
+    edges, kicks, _ = kicked_record(isf=lambda phase: -2 * gamma(phase))
+    phases, shifts, _ = noise.kick_shifts(edges, kicks)
+    coefficients = noise.isf_fit(phases, shifts * Q_MAX / CHARGE)
+    rms, dc = noise.isf_rms_dc(coefficients)
+    assert rms == pytest.approx(2 * math.sqrt(0.06 ** 2 + 0.8 ** 2 / 2), rel=0.03)
+    assert dc == pytest.approx(0.12, abs=0.012)
+    assert noise.isf_at(coefficients, [0.0])[0] == pytest.approx(-2 * gamma(0.0), rel=0.03)
+
+
+def test_late_crossing_is_a_negative_shift():
+    edges = np.arange(40) * PERIOD
+    edges[20:] += 1e-13
+    phases, shifts, drifts = noise.kick_shifts(edges, [19.25 * PERIOD])
+    assert phases[0] == pytest.approx(0.25)
+    assert shifts[0] == pytest.approx(-2 * np.pi * 1e-13 / PERIOD, rel=1e-6)
+    assert drifts[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_on_a_crossing_leaves_that_crossing_out():
+    # the crossing inside the pulse moves by half the final lag and must not enter either line
+    edges = np.arange(40) * PERIOD
+    edges[20] += 0.5e-13
+    edges[21:] += 1e-13
+    phases, shifts, _ = noise.kick_shifts(edges, [20 * PERIOD + 0.2e-12])
+    assert phases[0] == pytest.approx(0.2e-12 / PERIOD, abs=1e-6)
+    assert shifts[0] == pytest.approx(-2 * np.pi * 1e-13 / PERIOD, rel=1e-3)
+
+
+def test_slow_frequency_offset_after_each_kick():
+    edges, kicks, _ = kicked_record(drift=0.0, settling=0.0)
+    _, _, drifts = noise.kick_shifts(edges, kicks)
+    assert np.allclose(drifts, -4e-17 / PERIOD, rtol=0.1)
+
+
+@pytest.mark.parametrize("kicks", [[0.5 * PERIOD], [38.5 * PERIOD], [10.5 * PERIOD, 11.5 * PERIOD], [float("nan")]])
+def test_kicks_without_room_fail(kicks):
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(np.arange(40) * PERIOD, kicks)
+
+
+def test_too_few_samples_for_the_series_fail():
+    with pytest.raises(MeasureError):
+        noise.isf_fit(np.linspace(0, 1, 12, endpoint=False), np.ones(12), harmonics=5)
+
+
+def test_charge_swing_of_the_coil_tank():
+    # 2 nH at 2.4 GHz resonates 2.199 pF differential, and each node holds twice that at half the swing
+    assert noise.charge_swing(1.0, 2.4e9) == pytest.approx(2.199e-12, rel=1e-3)
+
+
+# Hajimiri-Lee
+
+def flicker(offset, white=1e-22, corner=1e6):
+    return white * corner / np.asarray(offset, dtype=float)
+
+
+def test_hajimiri_by_hand():
+    # a 1 MHz flicker corner: (0.25 * 1e-22 + 0.01 * 1e-22) / (2 * 1e-24 * (2 pi 1e6)^2) = 3.2929e-13
+    assert noise.hajimiri(1e6, 0.5, 0.1, 1e-22, flicker(1e6), 1e-12) == pytest.approx(-124.824, abs=0.01)
+    # at 100 kHz the flicker current is 1e-21: 3.5e-23 / 7.8957e-13 = 4.4328e-11
+    assert noise.hajimiri(1e5, 0.5, 0.1, 1e-22, flicker(1e5), 1e-12) == pytest.approx(-103.533, abs=0.01)
+
+
+def test_hajimiri_gives_the_tank_resistor_result():
+    # a sinusoidal ISF (rms 1/sqrt 2) and the tank resistor's noise give kT / (R C^2 V^2 w^2)
+    boltzmann, temperature, resistance, capacitance, volts, offset = 1.380649e-23, 300.0, 500.0, 4e-12, 0.5, 1e6
+    expected = 10 * math.log10(boltzmann * temperature /
+                               (resistance * capacitance ** 2 * volts ** 2 * (2 * math.pi * offset) ** 2))
+    got = noise.hajimiri(offset, 1 / math.sqrt(2), 0.0, 4 * boltzmann * temperature / resistance, 0.0,
+                         capacitance * volts)
+    assert got == pytest.approx(expected, abs=1e-6)
+
+
+def test_hajimiri_slopes():
+    offsets = np.array([1e5, 1e6])
+    white = noise.hajimiri(offsets, 0.7, 0.0, 1e-22, 0.0, 1e-12)
+    assert white[0] - white[1] == pytest.approx(20.0)
+    cubic = noise.hajimiri(offsets, 0.0, 0.1, 0.0, flicker(offsets), 1e-12)
+    assert cubic[0] - cubic[1] == pytest.approx(30.0)
+
+
+def test_hajimiri_rejects_negative_noise():
+    with pytest.raises(MeasureError):
+        noise.hajimiri(1e6, 0.5, 0.1, -1e-22, 0.0, 1e-12)
+
+
+def phase_points(white_p, white_n, white_sum, flicker_p, flicker_n, flicker_sum, count=16):
+    """One device's noise into outp, outn and both at every bias point; flicker given at 1 kHz."""
+    frequency = np.logspace(3, 9.5, 27)
+
+    def spectrum(white, flicker):
+        slope = flicker * 1e3 / frequency
+        return frequency, {"dev": white + slope}, {"dev": slope}
+
+    return [{"sensep": spectrum(white_p, flicker_p), "sensen": spectrum(white_n, flicker_n),
+             "sum": spectrum(white_sum, flicker_sum)} for _ in range(count)]
+
+
+def test_vco_noise_weights_the_isf_over_the_cycle():
+    # white noise into outp only, ISF cos: the cycle's mean of cos^2 is one half
+    coefficients = np.array([0.0, 1.0, 0.0] + [0.0] * 8)
+    points = phase_points(1e-22, 0.0, 1e-22, 0.0, 0.0, 0.0)
+    dbc, _, extra = noise.vco_phase_noise(coefficients, 1e-12, points)
+    expected = noise.hajimiri(noise.OFFSETS, math.sqrt(0.5), 0.0, 1e-22, 0.0, 1e-12)
+    assert np.allclose(dbc, expected, atol=1e-6)
+    assert extra["gamma_rms_effective"] == pytest.approx(math.sqrt(0.5))
+
+
+def test_common_mode_flicker_sees_the_dc_of_both_nodes():
+    # equal flicker into both nodes, correlated as a tail's: the signed mean is 2 dc
+    coefficients = np.array([0.05, 1.0, 0.0] + [0.0] * 8)
+    flicker = 1e-20
+    points = phase_points(1e-40, 1e-40, 4e-40, flicker, flicker, 4 * flicker)
+    dbc, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points)
+    expected = noise.hajimiri(noise.OFFSETS, 0.0, 2 * 0.05, 0.0, flicker * 1e3 / noise.OFFSETS, 1e-12)
+    low = noise.OFFSETS <= 1e6
+    assert np.allclose(dbc[low], expected[low], atol=0.01)
+    # anticorrelated, as a pair device's, the dc cancels: no 1/f^3 part is left at low offsets
+    points = phase_points(1e-40, 1e-40, 4e-40, flicker, flicker, 0.0)
+    differential, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points)
+    assert differential[0] - differential[5] == pytest.approx(20.0, abs=0.1)
+    assert differential[0] < dbc[0] - 30
+
+
+# timing noise of edges
+
+def test_edge_timing_from_slew_and_noise_voltage():
+    # 1 mV rms at 10 V/ns is 100 fs an edge; at 100 MHz edges, 2 (1e-13)^2 / 1e8 s^2/Hz
+    timing = noise.edge_timing(1e-6, np.zeros(3), 1e10, 100e6)
+    assert np.allclose(timing, 2e-34)
+    assert np.allclose(noise.edge_timing(1e-6, np.zeros(3), 2e10, 100e6), 0.5e-34)
+    assert np.allclose(noise.edge_timing(0.0, np.full(3, 1e-12), 1e10, 100e6), 1e-32)
+
+
+def test_threshold_noise_from_the_node_current():
+    # 1 mA at 10 V/ns charges 100 fF; 1e-22 A^2/Hz over 50 ps gives 0.5 mV rms
+    volts2, slow = noise.threshold_noise(1e-22, np.array([1e-20]), 1e-3, 1e10, 50e-12)
+    assert math.sqrt(volts2) == pytest.approx(0.5e-3, rel=1e-9)
+    assert slow[0] == pytest.approx(1e-20 * (50e-12 / 100e-15) ** 2)
+
+
+def test_timing_to_phase_noise():
+    # (2 pi 1.2 GHz)^2 * 2e-34 / 2 = 5.685e-15
+    assert noise.timing_dbc(2e-34, 1.2e9) == pytest.approx(-142.452, abs=0.01)
+
+
+@pytest.mark.parametrize("slew, rate", [(0.0, 100e6), (float("nan"), 100e6), (1e10, 0.0)])
+def test_edge_timing_needs_a_slew_and_a_rate(slew, rate):
+    with pytest.raises(MeasureError):
+        noise.edge_timing(1e-6, np.zeros(3), slew, rate)
+
+
+def test_threshold_noise_needs_a_charging_current():
+    with pytest.raises(MeasureError):
+        noise.threshold_noise(1e-22, np.zeros(3), -1e-3, 1e10, 50e-12)
+
+
+def two_stages(lag=100e-12):
+    """A 1 GHz differential sine and a 1.8 V stage whose 50 ps edges start lag after each of its zero crossings."""
+    time = np.arange(0.0, 10e-9, 1e-12)
+    sine = 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    corners, levels = [0.0], [0.0]
+    for start in np.arange(2e-9, 9e-9, 1e-9):
+        high = round(start / 1e-9) % 2 == 0
+        corners += [start + lag, start + lag + 50e-12]
+        levels += [0.0, 1.8] if high else [1.8, 0.0]
+    return {"time": time, "v(ap)": 0.9 + sine, "v(an)": 0.9 - sine, "v(y)": np.interp(time, corners, levels)}
+
+
+def test_edge_chain_walks_back_from_the_last_rising_edge():
+    first, second = noise.edge_chain(two_stages(), [("pair", "ap", "an"), ("gate", "y", None)], 9e-9, 1e-9)
+    assert second.instant == pytest.approx(8.125e-9, abs=1e-13)
+    assert second.slew == pytest.approx(1.8 / 50e-12, rel=1e-6)
+    assert second.window == pytest.approx(25e-12, rel=1e-3)
+    assert first.instant == pytest.approx(8e-9, abs=1e-13)
+    assert first.slew == pytest.approx(2 * np.pi * 1e9, rel=1e-3)
+    assert first.window == pytest.approx(0.5 * 2.0 / (2 * np.pi * 1e9), rel=1e-3)
+
+
+def test_edge_chain_refuses_a_stage_far_ahead():
+    # the gate switches once, at 3 ns, so it cannot have driven the pair's edge at 8 ns
+    vectors = two_stages()
+    vectors["v(y)"] = np.interp(vectors["time"], [0.0, 3e-9, 3.05e-9, 1.0], [0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(MeasureError):
+        noise.edge_chain(vectors, [("gate", "y", None), ("pair", "ap", "an")], 9e-9, 1e-9)
+
+
+# pump duty
+
+def test_pump_noise_is_duty_weighted():
+    frequency = np.logspace(3, 9.5, 27)
+    pump = {"on": (frequency, {"m.xcp.xus": np.full_like(frequency, 1e-22),
+                               "m.xbias.xmo1": np.full_like(frequency, 1e-24)}, {}),
+            "off": (frequency, {"m.xcp.xus": np.full_like(frequency, 1e-26)}, {})}
+    total, bias, shares = noise.duty_weighted(pump, 200e-12)
+    assert np.allclose(total, 0.02 * (1e-22 + 1e-24) + 0.98 * 1e-26)
+    assert np.allclose(bias, 0.02 * 1e-24)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_pump_duty_outside_a_cycle_fails():
+    frequency = np.logspace(3, 9.5, 27)
+    pump = {state: (frequency, {"m.xcp.xus": np.ones_like(frequency)}, {}) for state in ("on", "off")}
+    with pytest.raises(MeasureError):
+        noise.duty_weighted(pump, 20e-9)
+
+
+# ngspice output
+
+@pytest.mark.parametrize("name", ["noise_inverter_binary.dat", "noise_inverter_ascii.dat"])
+def test_noise_spectrum_per_device(name):
+    vectors = noise.read_raw(CASES / name)
+    frequency, total, flicker = noise.noise_sources(vectors)
+    assert sorted(total) == ["m1", "m2"]
+    assert np.allclose(sum(total.values()), vectors["onoise_spectrum"] ** 2, rtol=1e-6)
+    assert np.all(flicker["m1"] <= total["m1"])
+    assert flicker["m1"][0] / flicker["m1"][1] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_binary_and_ascii_agree():
+    binary = noise.read_raw(CASES / "noise_inverter_binary.dat")
+    ascii = noise.read_raw(CASES / "noise_inverter_ascii.dat")
+    assert binary.keys() == ascii.keys()
+    assert all(np.allclose(binary[name], ascii[name], rtol=1e-12) for name in binary)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.read_raw(tmp_path / "vco00sum.raw")
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.dat", "noise_truncated.dat", "noise_nan.dat"])
+def test_garbled_raw_fails(name):
+    with pytest.raises(MeasureError):
+        noise.read_raw(CASES / name)
+
+
+def test_spectrum_without_devices_fails(tmp_path):
+    vectors = noise.read_raw(CASES / "noise_inverter_binary.dat")
+    with pytest.raises(MeasureError):
+        noise.noise_sources({name: value for name, value in vectors.items() if not name.startswith("onoise_m")})
+
+
+def test_empty_raw_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    with pytest.raises(MeasureError):
+        noise.read_raw(path)
