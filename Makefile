@@ -7,7 +7,7 @@ RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_div
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test lock-whole lock-plot crossings clean
+.PHONY: all venv build unit signoff test lock-whole lock-plot crossings model-typical clean
 
 all: build
 
@@ -60,6 +60,11 @@ crossings: venv
 	python3 -m lysynth.crossings signoff/lysynth.toml signoff/lysynth.limits.toml > build/crossings.toml
 	signoff sim build/crossings.toml vco divider pump output --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings \
 	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the typical plant file for the logic bench, copied from the blocks bench's run at typical
+model-typical: venv
+	signoff sim signoff/lysynth.toml blocks --corner tt --out build/model-typical
+	cp build/model-typical/spec/blocks/tt/plant.json model/typical.json
 
 clean:
 	rm -rf build

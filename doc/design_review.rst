@@ -19,27 +19,27 @@ First review
      - A band left 29 MHz off by the search, plus the 10.8 MHz spread, needs more reach than a band of three steps has on one side of vhold, so vctrl leaves the window at the spread's low end.
      - high
      - Triangle parked at its middle during the search, a final neighbour comparison, and every band at least 90 MHz wide inside the window.
-     - The vco bench prints the reach above and below vhold for every band. The cold-start model run is not built yet.
+     - The vco bench prints the reach above and below vhold for every band. The model's cold start in spread mode (row cold_start at every corner) and its band-step sweep (tests/test_model_spectrum.py, target at 10 places within one step: vctrl stays inside the window and the spread holds).
    * - R2
      - A 64-cycle count within 1 cannot see a slowly slipping loop, so lock stays set on a railed VCO.
      - high
      - A running div-minus-ref difference kept across windows, where 2 is a slip.
-     - Not built yet (lock detection and its logic bench).
+     - Logic bench cases railed_0p3, railed_0p5 and slip_427k: lock and the output drop after 170, 103 and 120 cycles and the sticky bit sets.
    * - R3
      - A mode write while locked re-locks at the wrong frequency with the output enabled.
      - medium
      - Mode and word writes only while powered down, except integer to spread and back.
-     - Not built yet (register block).
+     - Logic bench cases mode_write_locked, reference_change and reference_change_fractional. The output is judged on its 64-cycle mean, because after an abrupt change the output leaves the range a few cycles before any reference-rate detector can see it (doc/logic.md).
    * - R4
      - A beta-multiplier pump current moves Icp R1 by 0.72 to 1.46 over the corners, which breaks the peaking rows.
      - high
      - Icp set by a V-to-I converter across a res_high_po replica of R1.
-     - The charge pump is built that way and the pump bench prints Icp R1 at every corner. The peaking rows wait for the model.
+     - The charge pump is built that way and the pump bench prints Icp R1 at every corner. Rows peaking_integer and peaking_fractional at every corner, at the worst lock point that the band search can leave. The crossings were run once (doc/crossings.md).
    * - R5
      - The varactors put 0.6 to 0.9 pF on vctrl and pull the third pole down, so peaking grows at the slow corner.
      - high
      - C3 sized with the measured varactor load.
-     - The vco bench prints the capacitance on vctrl, and the loop filter values use it. The model test is not built yet.
+     - The vco bench prints the capacitance on vctrl, and the blocks bench measures it against vctrl for the model. A model test checks that 1 pF more on vctrl moves peaking by the amount that G(s) gives.
    * - R6
      - The plan's quadratic factor put the complex poles 0.0025 from the specified ones.
      - medium
@@ -49,12 +49,12 @@ First review
      - An undithered single-bit modulator at u = 1/3 falls into limit cycles with spurs near -26 dBc.
      - high
      - A 1-LSB LFSR dither at the first integrator and an 18-bit word.
-     - Unit test of the modulator's mean. The fractional-spur model run is not built yet.
+     - Unit tests of the modulator's mean and of its dither. Row frac_spur at every corner. A model test over 5 dither seeds and start states holds three under the plan's -50 dBc, and keeps seeds 1 and 2 (-49.5 and -48.3 dBc, all inside the specification's -40 dBc) as listed misses (doc/failures/model-frac-spur-seeds.md).
    * - R8
      - During the search the divider clock runs at 8.5 ns, faster than a flow timed at 10 ns.
      - medium
      - div_clk timed at 8.5 ns in the flow.
-     - Not built yet (flow).
+     - Not built yet (the flow). The logic is timed at 8.5 ns on div_clk once the flow exists.
    * - R9
      - The loop run was estimated at 440,000 steps and 24 CPU minutes a corner.
      - medium
@@ -69,7 +69,7 @@ First review
      - A plain triangle gives 14 to 15 dB of peak reduction, at the stretch row's limit.
      - low
      - None now, because a shaped profile is a later mode.
-     - The stretch row peak_reduction, once the model exists.
+     - The stretch row peak_reduction at every corner (model).
 
 Second review
 -------------
@@ -97,17 +97,17 @@ Second review
      - A dead pump leaves the VCO 5 MHz off, the count difference grows too slowly to show a slip in 256 cycles, lock is declared 2000 ppm off, and each new search counts as a lock, so cal_fail is never set.
      - high
      - Lock only while the PFD phase error stays inside a window slightly wider than the modulator's wander, and a loss soon after lock counts as a failed attempt.
-     - Not built yet (lock detection, sequencer and the logic bench's dead-pump case).
+     - Logic bench case dead_pump: lock is never declared and cal_fail follows. The four lock windows start at a zero crossing of the sampled phase (doc/failures/logic-dead-pump-lock.md).
    * - S4
      - The fractional-spur row takes the pump's systematic mismatch only. A real pump at 2 % is 12 dB worse than one at 0.5 % and misses -40 dBc.
      - medium
      - The model takes the worst up/down difference of a fixed-seed mismatch run of the pump bench at each corner.
-     - Not built yet (model). The pump bench prints the signed mismatch in every sample.
+     - Row frac_spur at every corner, from the worse of the benched mismatch and the worst of 10 fixed-seed pump samples that the blocks bench runs at that corner.
    * - S5
      - A sampled count difference that flickers between -1 and 0 can slip once to 0 and 1 and never reach 2, so one slip goes unseen.
      - medium
      - Sample the count half a cycle from the aligned edges, store the difference at lock, and treat any change of 1 as a slip.
-     - Not built yet (lock detection, with single slips in both directions on the logic bench).
+     - Logic bench cases slip_late and slip_early: lock drops within 3 cycles of a single slip either way. A fault that takes a slip only at a change of 2 is caught by the same cases.
 
 Release 1 review
 ----------------
@@ -127,7 +127,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The whole transistor loop crossed zero at 0.71 us, undershot to -450 ps and locked at 2.2 us, against 0.47 us, -162 ps and about 1.0 us for the designed values, as if it had half the loop gain.
      - high
      - The loop gain is as designed (pump gain near 100 uA, local VCO gain 162 MHz/V at typical on the loaded, oscillating tank). The tank's frequency at a fixed control voltage rose by 16 MHz over about 1 us after start, because the varactor gate bias and the bias cell settled slowly, and the loop tracked that drift. The VCO's bias paths were made to settle fast, and every run lets the tank settle before the pump acts (doc/failures/loop-preset-offset.md, doc/failures/vco-slow-settling.md).
-     - The loop bench's oscillator fit and row loop_in_lock at every corner, and the measured margins of doc/loop-filter.md (62.7 to 65.2 degrees). model_agreement is not built yet.
+     - The loop bench's oscillator fit and row loop_in_lock at every corner, the measured margins of doc/loop-filter.md (62.7 to 65.2 degrees), and row model_agreement at every corner.
    * - R13
      - The settling run made the PFD and pump behavioural too, and the short transistor run started from the preset with a step.
      - high
@@ -137,7 +137,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The UP switch gate is one inverter deeper than the DN gate, which leaves a static offset near -28 ps.
      - medium
      - Equal path depth to both switch gates.
-     - Not built yet. The PFD and pump gain run of doc/loop-run.md shows the offset (3.2 fC a cycle at aligned inputs).
+     - The pump bench prints gate_skew_ps and gate_skew_off_ps at every corner: -3.2 to 0.1 ps and 5.9 to 10.0 ps, against 28.0 to 59.2 ps before (doc/failures/pfd-switch-skew.md).
    * - R15
      - The control voltage moved as the tank started, before the pump was enabled.
      - medium
@@ -147,7 +147,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The modulator's dither enters at one LSB of its 30-bit state and changes nothing.
      - low
      - Dither at one LSB of the 18-bit input word.
-     - Not built yet (RTL and model).
+     - Unit tests of the dither in the RTL and its bit-true reference, which the model and the loop bench both use.
    * - R17
      - The lock metric takes its final value from the last 32 cycles, so a run that ends on a moving tail reports an early lock.
      - medium
@@ -157,7 +157,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The largest fractional tone is near -50 dBc at 1.2 GHz, 10 dB inside the row, before pump mismatch.
      - low
      - None now, because the model tracks it at every corner.
-     - Not built yet (model).
+     - Row frac_spur at every corner (model).
    * - R19
      - A transistor run restarted from a settling run's state had no tank, divider or PFD state, so a +1 ns and a -1 ns step gave the same first correction and the sign check could not fail.
      - critical
@@ -167,7 +167,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - model_agreement compared a model started in lock with transistors that were not.
      - high
      - The model starts from the transistors' state just before the step.
-     - Not built yet (model).
+     - Row model_agreement at every corner. A loop-bench test in which a half-gain loop, compared from the same state, reads over 20 %, and a model test of the same.
    * - R21
      - With a run that stops 1 us after lock, hold_us cannot fail.
      - high

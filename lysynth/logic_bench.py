@@ -53,8 +53,10 @@ class ResultError(ValueError):
 # plant
 
 def plant_path():
-    """The committed typical plant when it exists, else the hand-written one of the tests."""
-    return MODEL_PLANT if MODEL_PLANT.is_file() else TEST_PLANT
+    """The committed typical plant, which make model-typical writes from the blocks bench at tt."""
+    if not MODEL_PLANT.is_file():
+        raise SimulationError(f"no plant file {MODEL_PLANT.relative_to(ROOT)}; make model-typical writes it")
+    return MODEL_PLANT
 
 
 def load_plant(path):

@@ -10,6 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from model.loop import State, agreement
+from model.loop import simulate as run_model
+from model.plant import Plant, PlantError
+
 from . import logic, measure
 from .divider import chain_delay, counting_edges
 from .spice import ROOT, SimulationError, deck, figure, folder, run, vdd
@@ -55,7 +59,7 @@ FIT_TABLE = 9
 # the kit buffer and the bridge between the divider model and the pfd
 DRIVER_DELAY = 0.1e-9
 
-VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital")
+VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital", "pumpout", "zero")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "pumpout", "zero", "analog")
 FIT_VECTORS = ("tank", "source", "div", "first", "clock3", "third")
 PLOT = ROOT / "doc" / "lock_transient.png"
@@ -368,7 +372,9 @@ let p1 = v(p1)
 let p2 = v(p2)
 let p3 = v(p3)
 let analog = -i(vdd)
-let digital = -i(vdig)"""
+let digital = -i(vdig)
+let pumpout = v(pumpout)
+let zero = v(xfilter.zero)"""
 
 SETTLING_LETS = """let ref = v(ref)
 let div = v(div)
@@ -390,7 +396,7 @@ def simulate(name, text, stop, transistors):
     """A run that writes its waveforms to name.txt; returns its accepted points and CPU seconds."""
     if transistors:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-                 "i(vdd)", "i(vdig)"]
+                 "i(vdd)", "i(vdig)", "v(pumpout)", "v(xfilter.zero)"]
         text += control(name, stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
     else:
@@ -520,7 +526,7 @@ def whole(where, level, since):
     return result
 
 
-def resumed(where, level, since, target, gain, first_number):
+def resumed(where, level, since, target, gain, first_number, plant=None):
     """Figures of a transistor run started in lock, with its phase step after IN_LOCK_CYCLES cycles.
 
     The div edge of the first paired cycle is edge first_number (0 for the first) after the reset of
@@ -530,7 +536,7 @@ def resumed(where, level, since, target, gain, first_number):
     the corrected error over its first IN_LOCK_CYCLES cycles lies within the lock tolerance of
     target. The correction is right when the mean of vctrl over the 8 cycles after the step has
     moved from its mean over the 8 cycles before, in the direction that cancels the step for the
-    sign of gain.
+    sign of gain. With a plant, the model is compared with the step (model_error).
     """
     time, vectors = measure.table(Path(where) / "transistor.txt", VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
@@ -556,7 +562,8 @@ def resumed(where, level, since, target, gain, first_number):
     change = mean_vctrl(step, step + MEAN_CYCLES) - mean_vctrl(step - MEAN_CYCLES, step)
     kick = corrected[step] - target
     right = np.sign(change) == np.sign(kick) * np.sign(gain) and change != 0
-    return {
+    compared_model = {} if plant is None else model_error(plant, time, vectors, cycle_times, errors, numbers)
+    return compared_model | {
         "in_lock_error_ps": in_lock_error * 1e12,
         "word_errors": word_errors,
         "step_ps": kick * 1e12,
@@ -566,6 +573,79 @@ def resumed(where, level, since, target, gain, first_number):
         "power_mw": measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3,
         "cycles": int(cycle_times.size),
     }
+
+
+# the model on the transistors' phase step
+
+class LockBand(Plant):
+    """The loop bench's own plant: the lock band from its oscillator fit, with the corner's pump and filter."""
+
+    def _spline(self, band):
+        if band != self.lock_band:
+            raise PlantError(f"the loop bench fitted band {self.lock_band} alone, not band {band}")
+        return super()._spline(band)
+
+
+def model_blocks():
+    """The pump's curves, the PFD's pulse and the filter at this corner, from the blocks bench's runs."""
+    # the blocks bench imports this module's fit helpers
+    from . import blocks
+
+    return {"pump": {key: value for key, value in blocks.pump_currents().items()
+                     if key in ("vctrl", "up", "down", "leakage")},
+            "pulse": blocks.pulse_timing(), "filter": blocks.filter_values()}
+
+
+def lock_band_plant(oscillator, parts):
+    """A plant for the model from the oscillator fit and the pump, pulse and filter of the blocks' own runs."""
+    volts, hertz = oscillator.table()
+    frequency = np.full((32, volts.size), np.nan)
+    frequency[oscillator.band] = hertz
+    plant = LockBand(
+        corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=vdd(), temp=float(os.environ.get("SIGNOFF_TEMP", 27)),
+        filter=dict(parts["filter"]), pump={key: np.asarray(value, dtype=float) for key, value in parts["pump"].items()},
+        pulse=dict(parts["pulse"]), mismatch={},
+        vco={"vctrl": volts, "frequency": frequency, "load": np.full(volts.size, oscillator.load)},
+        vhold=vdd() * 0.85 / 1.8, window=(0.45, 1.25), divider_delay=oscillator.delay, noise={})
+    plant.lock_band = oscillator.band
+    return plant
+
+
+def model_error(plant, time, vectors, cycle_times, errors, numbers, step=IN_LOCK_CYCLES):
+    """model_error_pct, and the frequency offset that the model took on.
+
+    The model starts at the div edge of the last cycle before the step, from the transistors' phase
+    error and filter nodes there, and runs the same divider words with the same 1 ns step. Its
+    frequency offset is set so that, started the same way 8 cycles earlier, it spans those 8
+    cycles in the transistors' time. Both error sequences are taken less the modulator's
+    quantization phase and less the transistors' mean over the 8 cycles before the step.
+    """
+    if step < MEAN_CYCLES + 1 or cycle_times.size < step + MEAN_CYCLES:
+        raise measure.MeasureError(f"{cycle_times.size} cycles with the step at {step} leave no 8 cycles either side")
+    div_edges = cycle_times + errors
+    ratios, _ = logic.divider_sequence("00", numbers[-1] + 1)
+
+    def state_at(cycle, offset):
+        nodes = [float(np.interp(div_edges[cycle], time, vectors[name])) for name in ("pumpout", "zero", "vctrl")]
+        return State(float(errors[cycle]), *nodes, offset)
+
+    start = step - 1
+    earlier = start - MEAN_CYCLES
+    words = ratios[numbers[earlier]:numbers[start]]
+    _, _, hertz = run_model(plant, 1 / PERIOD, plant.lock_band, words, state_at(earlier, 0.0))
+    modelled_span = float(np.sum(words / hertz))
+    offset = np.sum(words) * (1 / (div_edges[start] - div_edges[earlier]) - 1 / modelled_span)
+
+    phase = quantization_phase(numbers[-1] + 1)
+    words = ratios[numbers[start]:numbers[-1]]
+    model_errors, _, _ = run_model(plant, 1 / PERIOD, plant.lock_band, words, state_at(start, offset),
+                                   phase_step=PHASE_STEP)
+    after = numbers[step:]
+    transistors = errors[step:] - phase[after]
+    reference = float(np.mean((errors - phase[numbers])[step - MEAN_CYCLES:step]))
+    modelled = model_errors[:after.size] - phase[after]
+    return {"model_error_pct": agreement(modelled - reference, transistors - reference),
+            "model_offset_mhz": float(offset) / 1e6}
 
 
 # runs
@@ -591,7 +671,7 @@ def settling_run(oscillator, cycles, filter_path):
     return result
 
 
-def transistor_run(oscillator, settling, filter_path):
+def transistor_run(oscillator, settling, filter_path, plant):
     """Every block on transistors, resumed from the settling run's state, in lock, then a 1 ns phase step."""
     where = folder()
     resumed_cycles = settling["divider_cycles"]
@@ -611,7 +691,8 @@ def transistor_run(oscillator, settling, filter_path):
     edges[IN_LOCK_CYCLES:] -= PHASE_STEP
     body = transistor_body(oscillator, state, model, edges, first - ENABLE_LEAD, filter_path)
     points, cpu = simulate("transistor", body, edges[-1] + 2e-9, transistors=True)
-    result = resumed(where, vdd() / 2, first - PERIOD / 2, target, oscillator.gain(state["vctrl"]), first_number)
+    result = resumed(where, vdd() / 2, first - PERIOD / 2, target, oscillator.gain(state["vctrl"]), first_number,
+                     plant)
     result.update(points=points, cpu=cpu + start_cpu)
     return result
 
@@ -673,7 +754,8 @@ def main(argv):
     figure("settling_accepted_points", settling["points"])
     figure("settling_cpu_seconds", settling["cpu"])
 
-    resumed_result = transistor_run(oscillator, settling, chosen.filter)
+    plant = lock_band_plant(oscillator, model_blocks())
+    resumed_result = transistor_run(oscillator, settling, chosen.filter, plant)
     figure("in_lock_error_ps", resumed_result["in_lock_error_ps"])
     figure("word_errors", resumed_result["word_errors"])
     figure("count_errors", resumed_result["count_errors"])
@@ -687,6 +769,8 @@ def main(argv):
         return 0
     figure("right_sign", resumed_result["right_sign"])
     figure("power_mw", resumed_result["power_mw"])
+    figure("model_offset_mhz", resumed_result["model_offset_mhz"])
+    figure("model_error_pct", resumed_result["model_error_pct"])
     return 0
 
 

@@ -6,6 +6,9 @@ import pytest
 
 from lysynth import logic, loop, measure
 from lysynth.measure import MeasureError
+from lysynth.spice import ROOT
+
+CASES = ROOT / "tests" / "cases"
 
 VDD = 1.8
 STEP = 1e-9
@@ -51,6 +54,7 @@ def transistor_columns(time, ref, div, asked, counts, vctrl, tank_offset=-0.01):
         "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9), "vctrl": vctrl,
         "tank": np.sin(2 * np.pi * cycles), "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3],
         "analog": np.full(time.size, 5e-3), "digital": np.full(time.size, 1e-3),
+        "pumpout": vctrl, "zero": vctrl,
     }
 
 
@@ -454,3 +458,77 @@ def test_fit_of_a_falling_oscillator(tmp_path, supply):
 def test_fit_without_its_file(tmp_path, supply):
     with pytest.raises(MeasureError):
         loop.read_fit(tmp_path / "fit.txt", 14, *loop.staircase(0.82))
+
+
+# the model on the transistors' phase step
+
+def model_step_run(plant, step=loop.IN_LOCK_CYCLES, cycles=loop.IN_LOCK_CYCLES + loop.STEP_CYCLES, start_error=-20e-12):
+    """Div and ref edges and filter nodes at each div edge of a loop that the model itself runs,
+    with a 1 ns step at cycle step, as a stand-in for the transistors."""
+    from model.loop import Loop, State
+
+    numbers = FIRST_NUMBER + np.arange(cycles + 1)
+    ratios, _ = logic.divider_sequence("00", numbers[-1] + 1)
+    volts = plant.lock_vctrl(plant.lock_band, 2.4e9)
+    model = Loop(plant, 1 / loop.PERIOD, plant.lock_band, State(start_error, volts, volts, volts))
+    times, errors, nodes = [0.0], [start_error], [list(model.nodes)]
+    for k in range(1, cycles + 1):
+        if k == step:
+            model.shift_reference(loop.PHASE_STEP)
+        errors.append(model.step(ratios[numbers[k - 1]]))
+        times.append(model.time)
+        nodes.append(list(model.nodes))
+    times, errors, nodes = np.array(times), np.array(errors), np.array(nodes)
+    vectors = {"pumpout": nodes[:, 0], "zero": nodes[:, 1], "vctrl": nodes[:, 2]}
+    return times, vectors, times - errors, errors, numbers
+
+
+def fitted_plant(pump_scale=1.0, shift=0.0):
+    from model.plant import Plant
+
+    typical = Plant.load(CASES / "plant_typical.json")
+    volts = np.linspace(0.72, 0.92, 3)
+    oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts) + shift, 2.4e-12, 500e-12)
+    parts = {"filter": typical.filter, "pulse": typical.pulse,
+              "pump": {key: np.asarray(typical.pump[key]) * (pump_scale if key != "vctrl" else 1.0)
+                       for key in ("vctrl", "up", "down", "leakage")}}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", "1.8")
+        return loop.lock_band_plant(oscillator, parts)
+
+
+def test_model_error_same_loop_agrees():
+    plant = fitted_plant()
+    time, vectors, cycle_times, errors, numbers = model_step_run(plant)
+    result = loop.model_error(plant, time, vectors, cycle_times, errors, numbers)
+    assert result["model_error_pct"] < 3
+    assert abs(result["model_offset_mhz"]) < 0.5
+
+
+def test_model_error_takes_up_a_fit_offset():
+    plant = fitted_plant()
+    time, vectors, cycle_times, errors, numbers = model_step_run(fitted_plant(shift=2e6))
+    result = loop.model_error(plant, time, vectors, cycle_times, errors, numbers)
+    assert result["model_offset_mhz"] == pytest.approx(2.0, abs=0.3)
+    assert result["model_error_pct"] < 5
+
+
+def test_model_error_half_gain_fails_the_limit():
+    plant = fitted_plant()
+    time, vectors, cycle_times, errors, numbers = model_step_run(fitted_plant(pump_scale=0.5))
+    assert loop.model_error(plant, time, vectors, cycle_times, errors, numbers)["model_error_pct"] > 20
+
+
+def test_model_error_other_band_refused():
+    from model.plant import PlantError
+
+    plant = fitted_plant()
+    with pytest.raises(PlantError):
+        plant.frequency(13, 0.8)
+
+
+def test_model_error_short_run_fails():
+    plant = fitted_plant()
+    time, vectors, cycle_times, errors, numbers = model_step_run(plant, cycles=14)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error(plant, time, vectors, cycle_times, errors, numbers)

@@ -31,6 +31,114 @@ The PFD has an enable input, driven by the same signal as the pump's enable. Whi
 
 The TSPC divide-by-two takes both outputs of the CML buffer (inp, inn), because its CML-to-CMOS stage loads the two sides equally.
 
+## PFD
+
+The PFD is a tristate phase detector of two dynamic flip-flops, one clocked by ref and one by div. A NAND of their first output stages (up1 and dn1), followed by an inverter, clears both flops once both are set. With aligned inputs the up and down pulses last 170 to 190 ps at typical.
+
+Every steering-switch gate of the charge pump is two stages from its flip-flop and is driven by an inverter, so that the up and down currents start and stop together and each switch pair hands its current over between its output and dump switches at the same instant. An always-on transmission gate takes the place of an inverter where the polarity needs an even number of stages. Both flip-flops drive the same first stages, so that their dynamic nodes carry equal loads.
+
+| pump switch | gate | path from the flip-flop |
+|---|---|---|
+| up output (PMOS) | upb | inverter, inverter |
+| up dump (PMOS) | up | transmission gate, inverter |
+| down output (NMOS) | dn | transmission gate, inverter |
+| down dump (NMOS) | dnb | inverter, inverter |
+
+The pump bench drives ref and div with aligned edges and prints the skew of the output-switch gates at mid-supply, upb against dn (up minus down), at the edge that turns them on (gate_skew_ps) and at the edge that turns them off (gate_skew_off_ps). The net charge per cycle is given as static_phase_offset_ps, the charge over the mean pump current, positive when up charge is left. The figures below are from `signoff sim signoff/lysynth.toml pump` on the schematic at each corner.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gate_skew_ps | 0.1 | -2.6 | -3.2 |
+| gate_skew_off_ps | 7.8 | 5.9 | 10.0 |
+| static_phase_offset_ps | -4.6 | -4.3 | 1.2 |
+| up_pulse_ps (gate of the up dump switch) | 171.9 | 210.9 | 137.1 |
+| down_pulse_ps (gate of the down output switch) | 187.1 | 237.1 | 144.2 |
+| ref_spur_dbc | -95.6 | -97.3 | -108.6 |
+
+Zero skew at mid-supply at both edges does not give zero net charge. The low-threshold PMOS switch conducts below about 0.63 V and the NMOS switch above about 1.2 V, so the edge rates at the gates count as well as their mid-supply crossings. Sizes that bring both skews within 1 ps at typical left 1.25 fC of net down charge, and the sizes used keep the net charge within 0.5 fC at the three corners.
+
 ## Divider timing
 
 A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.5 ns to 2 ns after that edge and must then hold until the next rising edge. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
+
+## Blocks bench
+
+The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every parameter that the loop model takes, writes them to plant.json in its run folder and runs the model on that file. The plant file's keys are those of the loop model's reference manual (section "Plant file"). Every block is the transistor schematic from the sign-off netlist, with the corner's models, temperature and supply. The bench prints each measured parameter under its own name, and then the model's rows (peaking_int_db, peaking_frac_db, jitter_ps, frac_spur_dbc, spread_ppm, peak_reduction_db, cold_start_us). The jitter is printed with each source's share beside it (jitter_share_vco_ps and the like) and is an estimate from simulated sensitivities and device noise. A measurement that does not run, or a waveform that cannot be read, stops the bench with a non-zero exit.
+
+| plant entry | deck | reading |
+|---|---|---|
+| pump up, down, leakage | bias cell and pump, each switch input driven by a kit buf_2 through 100 Ohm, out held by a source swept from 0.35 to 1.35 V in 50 mV steps (DC) | source current with the up switch on, the down switch on, and both off with the pump enabled |
+| vhold, mismatch benched | the same deck with out at the bias cell's vhold | (up - down) / mean |
+| mismatch samples, worst_sample | the same deck with the kit's mismatch on, seeds 1 to 10 | as benched; the worst is the sample of largest magnitude, with its sign |
+| pulse reset, skew | PFD driving the pump into the filter with the VCO's varactors on vctrl, ref and div aligned at 100 MHz through kit buffers, 5 cycles | median on-time of each output switch's gate at vdd/2 (upb low, dn high), reset being their mean; skew is upb's falling crossing less dn's rising crossing |
+| filter | two loop filters in one AC run at 1 MHz and 100 MHz, one driven at vctrl with in held, one driven at in with vctrl held | R3 from the held source, C3 from the driving source, R1 C1 from the zero node, C1 from the real current of the R1 C1 branch, C2 from the imaginary current left at 100 MHz |
+| vco frequency | the VCO bench's tank (coil, first CML divider cell and CML buffer) at a fixed vctrl, one tank for every four bands, whose band bits and vctrl are sources altered between runs in one ngspice session | whole periods from 2 to 4.5 ns after a start from the probes' state (below) |
+| vco load | lock band on a staircase from 0.35 to 1.35 V in 0.1 V steps of 15 ns | charge that the vctrl source delivers over each step, per volt, interpolated to the grid |
+| divider_delay | lock band at 0.85 V, with the divider at N = 24, its PFD load, the CML buffer, the TSPC and the output buffer into 200 fF, as in the loop bench's fit | median delay from a rising tank crossing through each divider stage to div |
+| noise | lysynth.noise at the lock band and the control voltage at which its early readings reach 2400 MHz | as in the reference manual on the noise estimates |
+
+The grid of the bank is 0.45, 0.65, 0.85, 1.05 and 1.25 V for every band. The lock band is the band nearest 2400 MHz at 0.85 V. The lock band and its two neighbours are also read from 0.35 to 1.35 V in 0.1 V steps (dense*_mhz_at_*). The lock band's staircase is printed as lock_mhz_at_*, with the local gain (lock_gain_mhz_per_v_at_*) and the load (vctrl_load_pf_at_*) at the middle of each step.
+
+### Tank settling
+
+A tank started from rest drifts by several megahertz over about 100 ns, and a step of vctrl takes about 20 ns to settle, because the varactor gates relax through their bias resistors (failure note "VCO: frequency drifted for a microsecond after start"). A staircase with settled plateaus for every band would pass the bench's run time several times. Each grid point is therefore a separate run of 4.5 ns, which starts with the tank's common mode and tail voltage at the values of three probes (bands 0, 16 and 31 at 0.85 V, each run for 60 ns alone on its bias cell) interpolated to the middle of its four bands. Setting up the kit's devices for a tank costs about a second, more than such a run, so the 20 runs of four bands share one ngspice session.
+
+The bench prints the early readings less the probes (early_error00, early_error16 and early_error31) and less the lock band's staircase at every level (early_error14 at typical, named by the lock band's code), so that their accuracy is known at every corner. At the three corners these differences lie from -0.2 to +3.0 MHz. Both references lie somewhat below the settled values: the probes are still rising by about 0.1 MHz in 5 ns at 60 ns, and in band 14 at typical a staircase with 25 ns plateaus read 0.4 to 0.8 MHz below one with 60 ns plateaus, where the bench's staircase has 15 ns plateaus. The early readings are therefore best taken as within about 3 MHz of the settled frequency, and mostly above it.
+
+The VCO bench's tank loads give the fully loaded tank's frequency within 0.1 MHz. That was found once at typical, in band 14 on a staircase from 0.45 to 1.25 V over 390 ns, with the divider, PFD, CML buffer, TSPC and output buffer of the loop bench's fit on one tank and the first divider cell and CML buffer on the other.
+
+### Pump mismatch samples
+
+The sample deck holds the bias cell and the pump in the same order as the pump bench's operating-point deck and puts the switch drivers after them, so the kit draws the same mismatch for the same seed. Sample k therefore gives the pump bench's mismatch_pct of its sample k (-0.786 % and -2.161 % for seeds 1 and 2 at typical in both benches). The samples run at the bench's own corner.
+
+### Limits
+
+At typical and fast the off-state leakage lies within 2.3 pA over the whole sweep, which is the simulator's minimum conductance (gmin, 1e-12 S) across the switches, so there the printed leakage is an upper bound. At the slow corner (125 C) it is -49 to -51 pA, out of the filter. The plant file holds every band on the grid alone, because its bands share one list of control voltages, so the finer readings of the lock band and its neighbours are printed but not passed to the model. The load on vctrl comes from the lock band alone, and points beyond the window (0.35 and 1.35 V) are read in the lock band and its neighbours only.
+
+### Results
+
+The figures below come from `signoff sim signoff/lysynth.toml blocks` on the schematic, one corner at a time, with `make model-typical` for typical. The jitter is an estimate from simulated sensitivities and device noise. peak_reduction is a stretch row and is missed at every corner.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bias current (uA) | 10.15 | 10.70 | 9.83 |
+| vhold (V) | 0.850 | 0.807 | 0.893 |
+| up current at vhold (uA) | 99.06 | 81.50 | 120.28 |
+| down current at vhold (uA) | 99.11 | 81.54 | 120.33 |
+| mismatch at vhold (%) | -0.049 | -0.056 | -0.043 |
+| worst of 10 samples (%) | -2.16 | -1.80 | -2.42 |
+| reset pulse (ps) | 189.9 | 239.5 | 150.8 |
+| skew, up minus down (ps) | -0.7 | -2.8 | -1.6 |
+| R1 (kOhm) | 9.606 | 11.081 | 8.314 |
+| C1 (pF) | 90.90 | 102.00 | 80.39 |
+| C2 (pF) | 0.500 | 0.563 | 0.441 |
+| R3 (kOhm) | 1.988 | 2.275 | 1.731 |
+| C3 (pF) | 0.500 | 0.563 | 0.441 |
+| band 0 at 1.25 V (MHz) | 2703.3 | 2626.2 | 2788.1 |
+| band 31 at 0.45 V (MHz) | 2156.2 | 2070.5 | 2254.1 |
+| lock band | 14 | 9 | 22 |
+| vctrl at 2400 MHz in the lock band (V) | 0.812 | 0.849 | 0.860 |
+| load on vctrl at 0.85 V (pF) | 2.46 | 2.24 | 2.63 |
+| divider delay (ps) | 577 | 759 | 439 |
+| peaking_int_db | 1.24 | 0.99 | 1.58 |
+| peaking_frac_db | 1.33 | 1.06 | 1.70 |
+| jitter_ps | 0.660 | 0.928 | 0.437 |
+| frac_spur_dbc | -48.6 | -49.1 | -47.7 |
+| spread_ppm | 4521 | 4524 | 4518 |
+| peak_reduction_db | 14.93 | 14.95 | 14.90 |
+| cold_start_us | 24.55 | 24.60 | 24.51 |
+
+C2 and C3 include the filter's estimated wiring (10 fF each) and the end capacitance of the resistors beside them.
+
+### Run time
+
+The bench runs at most two ngspice processes at once, each in its own folder under the run folder, and then the noise estimate and the model one after the other. It prints blocks_cpu_seconds for its own runs, noise_cpu_seconds, model_cpu_seconds and the whole as cpu_seconds.
+
+| CPU seconds | tt | slow | fast |
+|---|---|---|---|
+| block runs (blocks_cpu_seconds) | 263 | 251 | 310 |
+| noise estimate (noise_cpu_seconds) | 179 | 178 | 186 |
+| model (model_cpu_seconds) | 79 | 79 | 79 |
+| whole bench (cpu_seconds) | 521 | 508 | 576 |
+
+model/typical.json is a generated file: `make model-typical` runs this bench at typical through `signoff sim` and copies its plant file there, for the logic bench.
