@@ -1,5 +1,6 @@
 """Divider-word logic: bit-true reference of the RTL and its d_cosim harness for ngspice."""
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -213,11 +214,18 @@ def compile(where, top=TOP, extra=(), parameters=None):
     return model.resolve()
 
 
-def instance(model, div, rst_n, p, mode="00", digital_supply="vdig", name="divctl"):
-    """XSPICE lines that run the logic on analog div and rst_n and drive analog p[0..3] through buf_2 cells."""
+def instance(model, div, rst_n, p, mode="00", digital_supply="vdig", name="divctl", folder=None):
+    """XSPICE lines that run the logic on analog div and rst_n and drive analog p[0..3] through buf_2 cells.
+
+    With folder, the folder that ngspice runs in, the model's path is written relative to it.
+    """
     model = Path(model)
     if not model.is_file():
         raise SimulationError(f"no co-simulation model {model}; run compile() first")
+    written = Path(os.path.relpath(model.resolve(), Path(folder).resolve())) if folder else model.resolve()
+    # ngspice lowercases the strings of a vector parameter such as sim_args
+    if str(written) != str(written).lower():
+        raise SimulationError(f"ngspice would lowercase the co-simulation model's path {written}")
     p = list(p)
     if len(p) != 4:
         raise ValueError(f"p needs 4 analog nodes, p0 first, got {len(p)}")
@@ -230,7 +238,7 @@ def instance(model, div, rst_n, p, mode="00", digital_supply="vdig", name="divct
     bridged = [f"{name}_pa{bit}" for bit in range(4)]
 
     lines = [
-        f".model {name}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{model.resolve()}\"] delay={COSIM_DELAY:g}",
+        f".model {name}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{written}\"] delay={COSIM_DELAY:g}",
         f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
         f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
         f".model {name}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "

@@ -299,7 +299,8 @@ def transistor_body(oscillator, state, logic_model, reference_edges, enable_time
         "xout half enable clk_out vdd 0 outbuf",
         "cload clk_out 0 200f",
         "",
-        logic.instance(logic_model, "div", "rst_n", ["p0", "p1", "p2", "p3"], mode="00", digital_supply="vdig"),
+        logic.instance(logic_model, "div", "rst_n", ["p0", "p1", "p2", "p3"], mode="00", digital_supply="vdig",
+                       folder=folder()),
         preset(state) + f" v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}",
     ])
 

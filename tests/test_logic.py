@@ -45,7 +45,7 @@ def test_compile_fails_loudly_on_broken_source(tmp_path, monkeypatch):
 def test_instance_lines(tmp_path):
     model = logic.compile(tmp_path)
     text = logic.instance(model, "div", "rst_n", ["n0", "n1", "n2", "n3"], mode="01", digital_supply="vd")
-    assert f'sim_args=["{model}"]' in text
+    assert f'sim_args=["{model.resolve()}"]' in text
     assert "adivctl_mode1 divctl_mode1 divctl_low" in text
     assert "adivctl_mode0 divctl_mode0 divctl_high" in text
     assert "[divctl_clk divctl_rst_n divctl_mode1 divctl_mode0] [divctl_p3 divctl_p2 divctl_p1 divctl_p0]" in text
@@ -60,3 +60,11 @@ def test_instance_lines(tmp_path):
         logic.instance(model, "div", "rst_n", ["n0", "n1", "n2", "n3"], mode="3")
     with pytest.raises(SimulationError):
         logic.instance(tmp_path / "none.vvp", "div", "rst_n", ["n0", "n1", "n2", "n3"])
+
+
+def test_instance_path_that_ngspice_would_lowercase(tmp_path):
+    model = logic.compile(tmp_path / "RunE")
+    with pytest.raises(SimulationError, match="lowercase"):
+        logic.instance(model, "div", "rst_n", ["n0", "n1", "n2", "n3"])
+    text = logic.instance(model, "div", "rst_n", ["n0", "n1", "n2", "n3"], folder=tmp_path / "RunE")
+    assert f'sim_args=["{model.name}"]' in text

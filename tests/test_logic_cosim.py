@@ -45,7 +45,7 @@ rclock source div 100
 cdiv div 0 5f
 vreset reset 0 PULSE(0 {{vdd}} {RESET_RELEASE:g} 80p 80p 1 2)
 rreset reset rst_n 1k
-{logic.instance(model, "div", "rst_n", p, mode="00")}
+{logic.instance(model, "div", "rst_n", p, mode="00", folder=where)}
 {loads}
 .options method=trap
 .control

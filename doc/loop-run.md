@@ -37,10 +37,17 @@ The quantization phase is the time by which the bit-true divider sequence leads 
 | vctrl_change_mv | mean vctrl over the 8 cycles after the step less its mean over the 8 cycles before it |
 | right_sign | 1 when vctrl_change_mv has the sign of step_ps times the sign of the VCO gain |
 | power_mw | mean power of the analog supply from the first aligned reference edge to the last |
+| model_error_pct | agreement of the model with the step, below |
 
 Each run keeps its waveforms in its folder as settling.txt, transistor.txt or whole.txt.
 
-A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prints a line that says so and withholds right_sign and power_mw, whose rows then fail.
+## Model agreement
+
+The transistor run's phase step is compared with the z-domain model (doc/model.md). The bench builds the model's plant from its own oscillator fit (the lock band's curve and its load on vctrl) and from three short runs of the blocks bench's code at the same corner: the pump's up, down and leakage currents against its output voltage, the PFD's reset pulse and switch skew, and the filter's values (about 20 CPU seconds). The model starts at the div edge of the last cycle before the step, with the transistors' phase error there and the pump output, C1 node and vctrl read at that instant. Its frequency offset is set so that the model, started the same way 8 cycles earlier, spans those 8 cycles in the transistors' time, which takes up the fit's small offset (`model_offset_mhz`). It then runs the same divider words with the same 1 ns step. Both error sequences are taken less the quantization phase and less the transistors' mean over the 8 cycles before the step, and `model_error_pct` is the rms difference of their 8-cycle means over the 60 cycles after the step, over the rms of the transistors' own 8-cycle means.
+
+A loop that the model runs itself reads 0 % against the model, a loop with a 2 MHz fit offset reads under 5 %, and a loop with half the pump current reads over 20 % (tests/test_loop.py).
+
+A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prints a line that says so and withholds right_sign, power_mw and model_error_pct, whose rows then fail.
 
 ## Whole run
 
