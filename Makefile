@@ -7,7 +7,7 @@ RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_div
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test lock-whole lock-plot crossings model-typical clean
+.PHONY: all venv build unit signoff test lock-whole lock-plot crossings model-typical blocks-plot clean
 
 all: build
 
@@ -65,6 +65,18 @@ crossings: venv
 model-typical: venv
 	signoff sim signoff/lysynth.toml blocks --corner tt --out build/model-typical
 	cp build/model-typical/spec/blocks/tt/plant.json model/typical.json
+
+# tuning curves and phase noise by source, drawn from that run's plant file
+blocks-plot: venv
+	python3 -m lysynth plot-blocks --from build/model-typical/spec/blocks/tt
+
+# the divider's layout, drawn by script
+.PHONY: layout
+# the lvs schematic drops the cells' estimated wiring capacitors, which the layout now draws
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/mmd.py build/layout/mmd.gds
+	sed '/^c/d' cells/mmd.spice cells/cml23.spice cells/dcvsl23.spice > build/layout/mmd.spice
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ import sys
 from .spice import SimulationError
 
 BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "blocks": "blocks", "logic": "logic_bench",
-           "loop": "loop", "plot": "loop"}
+           "loop": "loop", "plot": "loop", "plot-blocks": "plots"}
 
 
 def main(argv):
