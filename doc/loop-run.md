@@ -59,7 +59,7 @@ Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when di
 
 ## Results
 
-All figures are schematic transistors. The two-run form's come from run D, `bash .ci/run` in a clean clone with an empty HOME at commit 7848ff7, which took 35 minutes of wall time on 8 cores while run W ran at low priority on three more processes. Run C, the same at commit e421324 (37 minutes), gave the same figures but for CPU seconds.
+All figures are schematic transistors, and model_error_pct compares them with the model. The two-run form's come from CI run F, `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, which took 58 minutes of wall time on 8 cores while `make lock-whole` ran at low priority on three more processes.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -67,37 +67,42 @@ All figures are schematic transistors. The two-run form's come from run D, `bash
 | fit: lock vctrl (V) | 0.820 | 0.853 | 0.787 |
 | fit: gain at lock (MHz/V) | 162.0 | 176.4 | 143.8 |
 | fit: load on vctrl (pF) | 2.52 | 2.28 | 2.76 |
-| fit: divider delay (ps) | 575 | 760 | 436 |
-| settling: lock_us | 1.595 | 1.595 | 1.595 |
-| settling: hold_us | 1.95 | 1.95 | 1.95 |
-| settling: final phase error, raw and corrected (ps) | -102.8, -97.0 | -133.2, -127.4 | -79.4, -73.7 |
-| settling: reference path delay (ps) | 77.9 | 104.3 | 61.3 |
-| settling: accepted points, CPU seconds | 193,022, 248 | 188,309, 250 | 197,609, 268 |
-| transistor: in_lock_error_ps | 3.0 | 5.5 | 10.3 |
+| fit: divider delay (ps) | 579 | 765 | 439 |
+| settling: lock_us | 1.565 | 1.535 | 1.575 |
+| settling: hold_us | 1.98 | 2.01 | 1.97 |
+| settling: final phase error, raw and corrected (ps) | -55.9, -48.7 | -77.7, -70.4 | -42.7, -35.5 |
+| settling: reference path delay (ps) | 82.6 | 110.0 | 66.5 |
+| settling: accepted points, CPU seconds | 195,222, 331 | 190,363, 316 | 199,529, 337 |
+| transistor: in_lock_error_ps | 3.5 | 3.5 | 7.6 |
 | transistor: word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
-| transistor: step_ps | 977.5 | 984.8 | 941.1 |
-| transistor: vctrl_change_mv | 62.9 | 25.0 | 52.0 |
+| transistor: step_ps | 979.7 | 987.9 | 944.0 |
+| transistor: vctrl_change_mv | 62.6 | 25.9 | 50.7 |
 | transistor: right_sign | 1 | 1 | 1 |
-| transistor: power_mw | 14.35 | 13.30 | 15.30 |
-| transistor: accepted points, CPU seconds | 111,561, 968 | 110,231, 873 | 114,819, 1,017 |
+| transistor: power_mw | 14.37 | 13.32 | 15.32 |
+| transistor: model_offset_mhz | -0.38 | -0.55 | +0.93 |
+| transistor: model_error_pct | 6.9 | 12.9 | 18.2 |
+| transistor: accepted points, CPU seconds | 111,545, 1,078 | 110,100, 984 | 115,004, 1,269 |
 
-The three corners lock at the same reference cycle. Their crossover frequencies, from the fitted gain and load and the pump bench's Icp R1, lie within 8 % of each other (doc/loop-filter.md).
+The settling run's final phase error fell from -97.0, -127.4 and -73.7 ps (corrected, CI run D) to the figures above when the PFD's switch gates were given equal depth (doc/failures/pfd-switch-skew.md). The model agrees least at the fast corner, where its 18.2 % leaves 1.8 points to the limit. Its plant takes the lock band's fitted curve and a single large-signal load for the varactors, and the offset it took on there (+0.93 MHz) is the largest of the three corners. Which of these sets the difference was not traced.
 
 Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.
 
-Run W is `make lock-whole` at commit e421324 (350 reference cycles, every block on transistors, the three corners side by side at low priority beside runs C and D).
+Run W2 is `make lock-whole` at commit a25eaa3 (350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G). The model column starts the model at each corner from the same preset (the band's own lock voltage on every filter node, the same initial phase error) with the plant of run F's blocks bench at that corner, and judges its errors as lock_us does. It was computed by a short script outside the project's benches, which was not kept.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock_us | 1.481 | 1.081 | 1.500 |
-| hold_us | 2.06 | 2.46 | 2.04 |
-| power_mw | 14.37 | 13.33 | 15.32 |
+| lock_us | 1.491 | 0.951 | 1.510 |
+| hold_us | 2.05 | 2.59 | 2.03 |
+| power_mw | 14.40 | 13.35 | 15.34 |
 | count_errors | 0 | 0 | 0 |
-| final phase error (ps) | -106.1 | -133.9 | -84.2 |
-| final vctrl (V) | 0.806 | 0.841 | 0.771 |
-| accepted points | 456,199 | 450,063 | 473,331 |
-| CPU seconds | 3,209 | 3,102 | 3,616 |
+| final phase error (ps) | -52.3 | -69.3 | -39.8 |
+| final vctrl (V) | 0.806 | 0.840 | 0.771 |
+| accepted points | 456,847 | 450,231 | 474,594 |
+| CPU seconds | 3,454 | 3,224 | 3,815 |
+| model from the preset: lock_us, final phase error (ps) | 1.250, -54.5 | 0.970, -67.8 | 1.440, -44.6 |
 
-The whole transistor loop locks 0.10 to 0.11 us earlier than the settling run at typical and fast and 0.51 us earlier at slow, and its final phase error lies within 7 ps of the settling run's at every corner. The make target ends with a failure status, because a whole run prints no figure for the rows of the transistor run started in lock (loop_in_lock, loop_resumed_words, loop_correction) or for model_agreement. Run W wrote its waveforms to loop.txt, the name at its commit, and doc/lock_transient.png was drawn from a copy named whole.txt.
+The whole transistor loop locks 0.07 us earlier than the settling run at typical and fast and 0.58 us earlier at slow, and its final phase error lies within 9 ps of the settling run's raw figure at every corner. The model locks 0.24 us earlier than the transistors at typical and within 0.07 us at slow and fast, with its final phase error within 5 ps. The make target ends with a failure status, because a whole run prints no figure for the rows of the transistor run started in lock (loop_in_lock, loop_resumed_words, loop_correction) or for model_agreement. doc/lock_transient.png was drawn from its typical folder by `make lock-plot`.
+
+Run W, the same target at commit e421324 with the PFD before its switch gates had equal depth, locked at 1.481, 1.081 and 1.500 us and ended at -106.1, -133.9 and -84.2 ps.
 
 The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
