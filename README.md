@@ -17,60 +17,76 @@ ref 100 MHz --> PFD --> charge pump --> loop filter --vctrl--> LC VCO (5-bit ban
 | fractional (01) | 90 MHz | 26.667, toggling 26 and 28 | 2400 MHz | 1200 MHz |
 | spread (00) | 100 MHz | 24.000 to 23.892, toggling 23 and 25 | 2400 to 2389.2 MHz | 1200 to 1194.6 MHz |
 
-This release closes the whole loop on first-cut transistors. Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's devices, and the logic that acts during the run (triangle, modulator and divider word register) is synthesisable SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Icarus. Nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's devices. The control logic (start-up sequencer, band search, lock and loss-of-lock detection, APB3 register block, mode select, triangle, modulator and divider word) is synthesisable SystemVerilog in rtl/ (doc/logic.md, register map in doc/registers.md). The loop model in model/ is a sampled z-domain loop in NumPy and SciPy, fitted at each corner to the blocks bench (doc/model.md, doc/blocks.md, doc/noise.md). Nothing is drawn yet.
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no layout is drawn yet), simulated by `signoff` in run D: `bash .ci/run` in a clean clone with an empty HOME at commit 7848ff7. The loop rows come from the specification's two-run form at every corner: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Random jitter and phase noise are not estimated yet.
+Every figure below comes from CI run F: `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, all benches at tt, slow and fast. Bench figures come from transistor-level schematics (no layout is drawn yet), and the model rows from the z-domain model fitted at the same corner to the blocks bench's schematic runs. The loop rows come from the specification's two-run form: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.156 | 2.071 | 2.251 |
-| bank_high (GHz) | at least 2.45 | 2.699 | 2.628 | 2.781 |
-| band_overlap (MHz) | at least 0 | 90.4 | 86.2 | 89.5 |
-| band_drift (MHz, project row) | at least 0 | 33.4 | 46.1 | 23.3 |
-| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 |
-| divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | |
-| ref_spur (dBc) | at most -40 | -77.7 | -76.9 | -79.2 |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -76.4 | | |
-| clock_out_count (project row) | 0 | 0 | 0 | 0 |
-| clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 |
-| lock_typical, lock (us, settling run) | at most 2.5 | 1.595 | 1.595 | 1.595 |
-| hold_typical, hold (us, settling run) | at least 1.0 | 1.95 | 1.95 | 1.95 |
-| power (mW, transistor run; the row holds at tt) | at most 36 | 14.35 | 13.30 | 15.30 |
-| loop_count (project row) | 0 | 0 | 0 | 0 |
-| loop_in_lock (ps, project row) | at most 100 | 3.0 | 5.5 | 10.3 |
-| loop_resumed_words (project row) | 0 | 0 | 0 | 0 |
-| loop_correction (project row) | at least 1 | 1 | 1 | 1 |
-
-The peaking, jitter, fractional-spur, spread, model-agreement, logic and flow rows are not built yet and stand in signoff/pending with their reasons, as do the divider's layout and the four faults.
+| row | limit | tt | slow | fast | from |
+|---|---|---|---|---|---|
+| bank_low (GHz) | at most 2.35 | 2.156 | 2.071 | 2.251 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.699 | 2.628 | 2.781 | vco bench |
+| band_overlap (MHz) | at least 0 | 90.4 | 86.2 | 89.5 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 33.4 | 46.1 | 23.3 | vco bench |
+| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
+| divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
+| ref_spur (dBc) | at most -40 | -95.6 | -97.3 | -108.6 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -79.5 | | | pump bench |
+| peaking_integer (dB) | at most 2.5 | 1.24 | 0.99 | 1.58 | model |
+| peaking_fractional (dB) | at most 2.5 | 1.33 | 1.06 | 1.70 | model |
+| jitter (ps rms, estimate) | at most 1.5 | 0.660 | 0.928 | 0.437 | model |
+| frac_spur (dBc) | at most -40 | -48.7 | -49.1 | -47.7 | model |
+| spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.90 | model |
+| cold_start (us, stretch) | at most 40 | 24.55 | 24.60 | 24.51 | model |
+| clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
+| clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
+| lock_typical, lock (us) | at most 2.5 | 1.565 | 1.535 | 1.575 | loop, settling run |
+| hold_typical, hold (us) | at least 1.0 | 1.98 | 2.01 | 1.97 | loop, settling run |
+| power (mW; the row holds at tt) | at most 36 | 14.37 | 13.32 | 15.32 | loop, transistor run |
+| loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 3.5 | 3.5 | 7.6 | loop, transistor run |
+| loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
+| loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
+| model_agreement (%) | at most 20 | 6.9 | 12.9 | 18.2 | loop, transistor run against the model |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
+The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw are not built yet and stand in signoff/pending with their reasons, as do the divider's layout and its two faults. The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
 | VCO gain at the lock voltage, settled (MHz/V, loop bench fit) | 162.0 | 176.4 | 143.8 |
 | capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.52 | 2.28 | 2.76 |
-| VCO current (mA, vco bench) | 3.39 | 3.20 | 3.44 |
-| Icp R1 (V, pump bench) | 0.952 | 0.903 | 1.000 |
+| Icp (uA) and Icp R1 (V, pump bench) | 99.1, 0.952 | 81.5, 0.903 | 120.3, 1.000 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
-| up/down mismatch, 10 samples at tt (%, pump bench) | -2.16 to +1.05 | | |
-| divider delay to div (ps, divider bench) | 559 | 740 | 426 |
+| worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
+| UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.1, 7.8 | -2.6, 5.9 | -3.2, 10.0 |
+| PFD reset pulse (ps, blocks bench) | 190 | 240 | 151 |
+| divider delay to div (ps, divider bench) | 563 | 746 | 430 |
 | divider current (mA, divider bench) | 2.14 | 2.20 | 2.13 |
 | output path current (mA, output bench) | 2.31 | 2.23 | 2.35 |
+| jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.43, 0.43, 0.17, 0.14 | 0.69, 0.51, 0.23, 0.20 | 0.10, 0.37, 0.13, 0.12 |
+| settling run's final phase error less quantization (ps) | -48.7 | -70.4 | -35.5 |
 
-Run D took 35 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes.
+The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md).
+Run F took 58 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes, against the plan's aim of 30 minutes. CI run G, the same at commit c1d8c38 (which adds the plot entry), gave every figure of run F and SIGNOFF OPEN in 47 minutes, with lock-whole beside it for its first half hour. The loop bench is its longest path (about 27 CPU minutes a corner, 21 of them in the transistor run).
 
-The whole transistor lock from the preset (run W, `make lock-whole` at commit e421324, 350 reference cycles, every block on transistors) confirms the two-run form at each corner:
+The whole transistor lock from the preset (run W2, `make lock-whole` at commit a25eaa3, 350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G) confirms the two-run form at each corner. The model, started from the same preset with the plant of run F's blocks bench at each corner, is set beside it.
 
-| corner | lock_us | hold_us | power_mw | count_errors | final phase error (ps) | accepted points | CPU s |
-|---|---|---|---|---|---|---|---|
-| tt | 1.481 | 2.06 | 14.37 | 0 | -106.1 | 456,199 | 3,209 |
-| slow | 1.081 | 2.46 | 13.33 | 0 | -133.9 | 450,063 | 3,102 |
-| fast | 1.500 | 2.04 | 15.32 | 0 | -84.2 | 473,331 | 3,616 |
+| corner | lock_us | hold_us | power_mw | count_errors | final phase error (ps) | accepted points | CPU s | model lock_us, final phase error (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.491 | 2.05 | 14.40 | 0 | -52.3 | 456,847 | 3,454 | 1.250, -54.5 |
+| slow | 0.951 | 2.59 | 13.35 | 0 | -69.3 | 450,231 | 3,224 | 0.970, -67.8 |
+| fast | 1.510 | 2.03 | 15.34 | 0 | -39.8 | 474,594 | 3,815 | 1.440, -44.6 |
 
-![Typical lock transient of run W: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
+![Typical lock transient of run W2: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
+The plot (doc/lock_transient.png, written by `make lock-plot` from run W2's typical folder, schematic transistors) shows the control voltage and the 32-cycle mean phase error from the 1 ns start step. The dotted line is lock_us.
 
-The plot (doc/lock_transient.png, written by `make lock-plot` from run W's typical folder, schematic transistors) shows the control voltage and the 32-cycle mean phase error from the 1 ns start step. The dotted line is lock_us.
+![Bank at typical: 32 bands against vctrl](doc/tuning_curves.png)
 
+![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](doc/phase_noise.png)
+
+The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from run F's typical blocks folder) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
 
 ## Use
 
@@ -80,6 +96,12 @@ Run the whole transistor lock from the preset at tt, slow and fast side by side 
 
     make lock-whole
     make lock-plot
+
+Run the short block benches once at the crossings of the locked corners (doc/crossings.md), write the typical plant file that the logic bench uses, and draw the tuning curves and phase noise from that run:
+
+    make crossings
+    make model-typical
+    make blocks-plot
 
 Pass the tests (the unit tests, then `signoff run signoff/lysynth.toml` whole, which fails on SIGNOFF FAIL):
 
@@ -92,9 +114,10 @@ Pass the tests (the unit tests, then `signoff run signoff/lysynth.toml` whole, w
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (ports in doc/blocks.md) |
-| rtl/ | the divider-word logic (doc/logic.md) |
-| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `loop` and `plot`, and their measurement code |
+| rtl/ | the control logic, one module a file (doc/logic.md, doc/registers.md) |
+| model/ | the z-domain loop model and its typical plant file (doc/model.md) |
+| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `logic`, `loop`, `plot` and `plot-blocks`, and their measurement code |
 | behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the RTL, the co-simulation harness and every measurement |
-| doc/ | ports, logic, loop filter, loop runs, the design review and the design failures |
+| tests/ | unit tests of the RTL, the model, the co-simulation harness and every measurement, the cocotb logic bench, and the faults |
+| doc/ | ports, logic, registers, model, noise, loop filter, loop runs, crossings, the design review and the design failures |
