@@ -69,9 +69,10 @@ The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the g
 | settling run's final phase error less quantization (ps) | -48.7 | -70.4 | -35.5 |
 
 The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md).
+
 Run F took 58 minutes of wall time on 8 cores, while the make target lock-whole ran at low priority on three more processes, against the plan's aim of 30 minutes. CI run G, the same at commit c1d8c38 (which adds the plot entry), gave every figure of run F and SIGNOFF OPEN in 47 minutes, with lock-whole beside it for its first half hour. The loop bench is its longest path (about 27 CPU minutes a corner, 21 of them in the transistor run).
 
-The whole transistor lock from the preset (run W2, `make lock-whole` at commit a25eaa3, 350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G) confirms the two-run form at each corner. The model, started from the same preset with the plant of run F's blocks bench at each corner, is set beside it.
+The whole transistor lock from the preset (run W2, `make lock-whole` at commit a25eaa3, 350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G) confirms the two-run form at each corner. The model, started from the same preset with the plant of run F's blocks bench at each corner, is set beside it. It was computed by a short script outside the project's benches (doc/loop-run.md).
 
 | corner | lock_us | hold_us | power_mw | count_errors | final phase error (ps) | accepted points | CPU s | model lock_us, final phase error (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -80,6 +81,7 @@ The whole transistor lock from the preset (run W2, `make lock-whole` at commit a
 | fast | 1.510 | 2.03 | 15.34 | 0 | -39.8 | 474,594 | 3,815 | 1.440, -44.6 |
 
 ![Typical lock transient of run W2: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
+
 The plot (doc/lock_transient.png, written by `make lock-plot` from run W2's typical folder, schematic transistors) shows the control voltage and the 32-cycle mean phase error from the 1 ns start step. The dotted line is lock_us.
 
 ![Bank at typical: 32 bands against vctrl](doc/tuning_curves.png)
