@@ -70,9 +70,9 @@ model-typical: venv
 blocks-plot: venv
 	python3 -m lysynth plot-blocks --from build/model-typical/spec/blocks/tt
 
-# the divider's layout, drawn by script
 .PHONY: layout
-# the lvs schematic drops the cells' estimated wiring capacitors, which the layout now draws
+# the divider's layout, and its lvs schematic without the cells' estimated wiring capacitors,
+# which the layout draws instead
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/mmd.py build/layout/mmd.gds

@@ -1,0 +1,565 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "met2pin": (69, 16), "met2text": (69, 5), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+TRACK = 0.8
+PIN = 0.26
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer_of = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer_of[layer]).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+
+
+def snap(value):
+    return nm(value) / 1000
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Part:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = []
+        self.width = 0.0
+        self.height = 0.0
+
+
+# devices
+
+def mos(name, kind, w, l, drain, gate, source, fingers=1, lvt=False):
+    part = Part(name)
+    cell = part.cell
+    width = w / fingers
+    sd = 0.36
+    pitch = l + sd
+    tap_x, gate_x, diff_x = 0.45, 0.95, 1.2
+    bar_y, diff_y = 0.85, 1.34
+    top = diff_y + width
+    diff_end = diff_x + fingers * pitch + sd
+    part.width = diff_end + 0.5
+    part.height = top + 1.55
+    body = "vss" if kind == "n" else "vdd"
+
+    # diffusion, fingers and gate bar
+    rect(cell, "diff", diff_x, diff_y, diff_end, top)
+    contacts = [gate_x] + [diff_x + sd + index * pitch + l / 2 for index in range(fingers)]
+    rect(cell, "poly", gate_x - 0.165, bar_y, max(contacts[-1] + 0.165, diff_end - sd), bar_y + 0.33)
+    for index in range(fingers):
+        left = diff_x + sd + index * pitch
+        rect(cell, "poly", left, bar_y, left + l, top + 0.13)
+    for x in contacts:
+        square(cell, "licon", x, bar_y + 0.165, 0.17)
+    rect(cell, "li", gate_x - 0.165, bar_y + 0.08, contacts[-1] + 0.165, bar_y + 0.25)
+    rect(cell, "npc", gate_x - 0.185, bar_y - 0.02, contacts[-1] + 0.185, bar_y + 0.35)
+    square(cell, "mcon", gate_x, bar_y + 0.165, 0.17)
+
+    # source and drain strips
+    count = max(1, int((width - 0.12 - 0.17) / 0.34) + 1)
+    start = snap(diff_y + (width - (2 * count - 1) * 0.17) / 2)
+    mcons = max(1, int((2 * count - 1) * 0.17 / 0.36))
+    middle = snap(start + (2 * count - 1) * 0.085)
+    strips = [diff_x + sd / 2 + index * pitch for index in range(fingers + 1)]
+    drains, sources = strips[1::2], strips[0::2]
+    d_bar, s_bar = top + 0.45, top + 1.05
+    for x in strips:
+        for row in range(count):
+            square(cell, "licon", x, start + 0.085 + row * 0.34, 0.17)
+        rect(cell, "li", x - 0.085, start - 0.08, x + 0.085, start + (2 * count - 1) * 0.17 + 0.08)
+        for row in range(mcons):
+            square(cell, "mcon", x, middle + (row - (mcons - 1) / 2) * 0.36, 0.17)
+    for group, bar, net in ((drains, d_bar, drain), (sources, s_bar, source)):
+        pin = group[len(group) // 2]
+        for x in group:
+            end = part.height if x == pin else bar + 0.16
+            rect(cell, "met1", x - PIN / 2, middle - (mcons - 1) * 0.18 - 0.145, x + PIN / 2, end)
+            if len(group) > 1:
+                square(cell, "via1", x, bar, 0.15)
+        if len(group) > 1:
+            rect(cell, "met2", group[0] - 0.2, bar - 0.15, group[-1] + 0.2, bar + 0.15)
+        part.pins.append((net, pin))
+    rect(cell, "met1", gate_x - PIN / 2, bar_y + 0.02, gate_x + PIN / 2, part.height)
+    part.pins.append((gate, gate_x))
+
+    # body tap
+    rect(cell, "tap", 0.5, 0.3, part.width - 0.5, 0.59)
+    taps = [0.75 + 0.5 * index for index in range(int((part.width - 1.5) / 0.5) + 1)]
+    for x in taps:
+        square(cell, "licon", x, 0.445, 0.17)
+    rect(cell, "li", tap_x - 0.085, 0.36, taps[-1] + 0.165, 0.53)
+    square(cell, "mcon", tap_x, 0.445, 0.17)
+    rect(cell, "met1", tap_x - PIN / 2, 0.3, tap_x + PIN / 2, part.height)
+    part.pins.append((body, tap_x))
+
+    # implants and well
+    device, contact = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    rect(cell, contact, 0.2, 0.175, part.width - 0.2, 0.715)
+    rect(cell, device, 0.2, diff_y - 0.125, part.width - 0.2, top + 0.125)
+    if kind == "p":
+        rect(cell, "nwell", 0, 0.1, part.width, top + 0.3)
+    if lvt:
+        rect(cell, "lvtn", 0.2, diff_y - 0.3, part.width - 0.2, top + 0.3)
+    return part
+
+
+def resistor(name, first, second, length, segments=1):
+    """High-resistance poly, 0.35 um wide, as segments in series joined at their heads."""
+    part = Part(name)
+    cell = part.cell
+    piece = length / segments
+    x0, y0, pitch = 1.2, 0.8, 0.8
+    head = 2.16
+    top = y0 + 2 * head + piece
+    xs = [x0 + index * pitch for index in range(segments)]
+    for x in xs:
+        rect(cell, "poly", x, y0, x + 0.35, top)
+        rect(cell, "polyres", x, y0 + head, x + 0.35, top - head)
+        for low in (y0, top - head):
+            rect(cell, "licon", x + 0.08, low + 0.08, x + 0.27, low + head - 0.08)
+            rect(cell, "li", x + 0.08, low, x + 0.27, low + head)
+
+    # joints between segments
+    for index in range(segments - 1):
+        low = top - head if index % 2 == 0 else y0
+        rect(cell, "li", xs[index] + 0.08, low + 0.9, xs[index + 1] + 0.27, low + 1.26)
+
+    # terminals: first at the bottom of segment one, second at the free head of the last
+    right = xs[-1] + 0.35
+    free_top = segments % 2 == 1
+    part.width = right + 1.7
+    part.height = top + 0.6
+    centre = xs[0] + 0.175
+    square(cell, "mcon", centre, y0 + 0.3, 0.17)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, centre + 0.115, y0 + 0.445)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, x0 - 0.47, part.height)
+    part.pins.append((first, x0 - 0.6))
+    last = xs[-1] + 0.175
+    if free_top:
+        square(cell, "mcon", last, top - 0.3, 0.17)
+        rect(cell, "met1", last - 0.13, top - 0.445, last + 0.13, part.height)
+        part.pins.append((second, last))
+    else:
+        square(cell, "mcon", last, y0 + 0.3, 0.17)
+        rect(cell, "met1", last - 0.115, y0 + 0.155, right + 0.73, y0 + 0.445)
+        rect(cell, "met1", right + 0.47, y0 + 0.155, right + 0.73, part.height)
+        part.pins.append((second, right + 0.6))
+
+    # implants
+    for layer in ("rpm", "psdm", "npc"):
+        rect(cell, layer, x0 - 0.5, y0 - 0.4, right + 0.5, top + 0.4)
+    return part
+
+
+def stack(cell, x, y, highest):
+    """Pads and cuts from metal 1 up to metal 3 or metal 4."""
+    square(cell, "met1", x, y, 0.4)
+    square(cell, "via1", x, y, 0.15)
+    square(cell, "met2", x, y, 0.4)
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met3", x, y, 0.5)
+    if highest == "met4":
+        square(cell, "via3", x, y, 0.2)
+        square(cell, "met4", x, y, 0.5)
+
+
+def capacitor(name, top_net, bottom_net, size):
+    """MIM capacitor between metal 3 and metal 4, top plate first as the kit orders it."""
+    part = Part(name)
+    cell = part.cell
+    low = 1.0
+    high = low + size
+    rect(cell, "met3", low - 0.14, low - 0.14, high + 0.14, high + 0.14)
+    rect(cell, "capm", low, low, high, high)
+    rect(cell, "met4", low, low, high, high)
+    count = int((size - 0.8) / 0.8) + 1
+    offset = (size - (count - 1) * 0.8) / 2
+    for row in range(count):
+        for column in range(count):
+            square(cell, "via3", low + offset + column * 0.8, low + offset + row * 0.8, 0.2)
+
+    # plate taps, bottom on the left, top on the right
+    pad_y = high + 1.9
+    bottom_x, top_x = low + 0.4, high - 0.4
+    rect(cell, "met3", bottom_x - 0.25, high, bottom_x + 0.25, pad_y + 0.25)
+    stack(cell, bottom_x, pad_y, "met3")
+    rect(cell, "met4", top_x - 0.25, high, top_x + 0.25, pad_y + 0.25)
+    stack(cell, top_x, pad_y, "met4")
+    part.width = high + 1.0
+    part.height = pad_y + 0.8
+    for net, x in ((bottom_net, bottom_x), (top_net, top_x)):
+        rect(cell, "met1", x - PIN / 2, pad_y, x + PIN / 2, part.height)
+        part.pins.append((net, x))
+    return part
+
+
+# rows and their tracks
+
+def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=(), labels=()):
+    """Two rows of parts facing one channel, every net on its own metal 2 track, metal 1 drops at the pins."""
+    block = Part(name)
+    cell = block.cell
+    margin = 0.5 + len(left) * TRACK if left else 0.0
+
+    def arrange(items):
+        x, placed = margin, []
+        for part, mirrored, connect, at in items:
+            if at is not None:
+                if margin + at < x - 1e-6:
+                    sys.exit(f"{name}: {part.cell.name} placed over its neighbour")
+                x = margin + at
+            placed.append((part, mirrored, connect or {}, x))
+            x += part.width
+        return placed, x
+
+    lower, lower_end = arrange(lower)
+    upper, upper_end = arrange(upper)
+    end = max(lower_end, upper_end) + 0.5
+    block.width = end + len(right) * TRACK + 0.3
+
+    # pins by net
+    pins = []
+    for tier, placed in (("lower", lower), ("upper", upper)):
+        for part, mirrored, connect, x in placed:
+            for net, pin_x in part.pins:
+                pins.append((connect.get(net, net), x + part.width - pin_x if mirrored else x + pin_x, tier, part))
+    for offset, nets in ((0.5, left), (end, right)):
+        for number, net in enumerate(nets):
+            pins.append((net, offset + number * TRACK + 0.15, "port", None))
+    nets = {}
+    for net, x, tier, part in pins:
+        nets.setdefault(net, []).append((x, tier, part))
+    ports = list(left) + list(right) + list(labels)
+    for net, where in nets.items():
+        if len(where) < 2 and net not in open_nets and net not in ports:
+            sys.exit(f"{name}: net {net} has one pin")
+    tracks = [net for net in order if net in nets] + [net for net in nets if net not in order]
+    tracks = [net for net in tracks if net not in open_nets]
+
+    # nets that reach the upper row go highest, so fewer drops cross
+    def reach(net):
+        tiers = {tier for _, tier, _ in nets[net]}
+        return ("upper" in tiers) + ("lower" not in tiers)
+
+    tracks.sort(key=reach)
+
+    # channel
+    base = max([part.height for part, *_ in lower] + [0.0]) + 0.5
+    level = {net: base + 0.4 + number * TRACK for number, net in enumerate(tracks)}
+    channel = base + 0.4 + (len(tracks) - 1) * TRACK + 0.6
+    block.height = channel + max([part.height for part, *_ in upper] + [0.0])
+    for part, mirrored, connect, x in lower:
+        trans = db.Trans(db.Trans.M90, nm(x + part.width), 0) if mirrored else db.Trans(nm(x), 0)
+        cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+    for part, mirrored, connect, x in upper:
+        if mirrored:
+            trans = db.Trans(db.Trans.R180, nm(x + part.width), nm(channel + part.height))
+        else:
+            trans = db.Trans(db.Trans.M0, nm(x), nm(channel + part.height))
+        cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+
+    # tracks and drops
+    drops = []
+    block.routes = {}
+    for net in tracks:
+        y = level[net]
+        xs = [x for x, _, _ in nets[net]]
+        rect(cell, "met2", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        length = max(xs) - min(xs)
+        for x, tier, part in nets[net]:
+            if tier == "lower":
+                low, high = part.height, y + 0.16
+            elif tier == "upper":
+                low, high = y - 0.16, channel
+            else:
+                low, high = y - 0.16, block.height
+            rect(cell, "met1", x - PIN / 2, low, x + PIN / 2, high)
+            square(cell, "via1", x, y, 0.15)
+            drops.append((x, low, high, net))
+            length += high - low
+        block.routes[net] = length
+        if net in left or net in right:
+            block.pins.append((net, xs[-1]))
+        if labels:
+            middle = (min(xs) + max(xs)) / 2
+            text = db.Text(net, db.Trans(nm(middle), nm(y)))
+            if net in ports:
+                rect(cell, "met2pin", middle - 0.15, y - 0.15, middle + 0.15, y + 0.15)
+                cell.shapes(layer_of["met2pin"]).insert(text)
+            else:
+                cell.shapes(layer_of["met2text"]).insert(text)
+
+    # the shorter wire of each pair runs on past its last drop to the same length
+    for first, second in pairs:
+        short, long = sorted((first, second), key=block.routes.get)
+        extra = block.routes[long] - block.routes[short]
+        xs = [x for x, _, _ in nets[short]]
+        y = level[short]
+        if max(xs) + extra + 0.5 < block.width or min(xs) - extra - 0.5 < 0:
+            rect(cell, "met2", max(xs), y - 0.15, max(xs) + 0.2 + extra, y + 0.15)
+            block.width = max(block.width, max(xs) + extra + 0.5)
+        else:
+            rect(cell, "met2", min(xs) - 0.2 - extra, y - 0.15, min(xs), y + 0.15)
+        block.routes[short] += extra
+
+    # drops must keep metal 1 spacing, and those of one net on one track must not half overlap
+    drops.sort()
+    clashes = []
+    for number, (x, low, high, net) in enumerate(drops):
+        for other_x, other_low, other_high, other in drops[number + 1:]:
+            if other_x - x >= PIN + 0.14:
+                break
+            touching = other_low < high + 0.14 and low < other_high + 0.14
+            if touching and (other != net or other_x - x > 0.001):
+                clashes.append(f"{net} and {other} at x = {x:.3f} um")
+    if clashes:
+        sys.exit(f"{name}: drops meet: " + "; ".join(clashes))
+    return block
+
+
+def place(parts, pattern):
+    """Row items from names: a trailing ~ mirrors the part, name@x places it x um along the row."""
+    items = []
+    for token in pattern.split():
+        token, _, where = token.partition("@")
+        items.append((parts[token.rstrip("~")], token.endswith("~"), None, float(where) if where else None))
+    return items
+
+
+# cml latch pair cell
+
+def cml23():
+    parts = {}
+
+    def n(name, w, drain, gate, source, fingers=1):
+        parts[name] = mos(f"mmd_cml23_{name}", "n", w, 0.15, drain, gate, source, fingers, lvt=True)
+
+    def load(name, net):
+        parts[name] = resistor(f"mmd_cml23_{name}", "vdd", net, 1)
+
+    for latch in "1234":
+        parts[f"t{latch}"] = mos(f"mmd_cml23_t{latch}", "n", 50, 1, f"s{latch}", "nbias", "vss", 25)
+    clocks = {"1": ("clkn", "clkp"), "2": ("clkp", "clkn"), "3": ("clkn", "clkp"), "4": ("clkp", "clkn")}
+    for latch, (data_clock, hold_clock) in clocks.items():
+        n(f"c{latch}a", 4, f"d{latch}", data_clock, f"s{latch}", 2)
+        n(f"c{latch}b", 4, f"h{latch}", hold_clock, f"s{latch}", 2)
+
+    # master
+    n("d1a", 3, "q1n", "outn", "d1")
+    n("d1c", 3, "q1p", "outp", "d1")
+    n("d1d", 9, "q1p", "q4p", "d1", 3)
+    n("h1a", 4, "q1n", "q1p", "h1", 2)
+    n("h1b", 4, "q1p", "q1n", "h1", 2)
+    load("r1a", "q1p")
+    load("r1b", "q1n")
+
+    # slave
+    n("d2a", 4, "outn", "q1p", "d2", 2)
+    n("d2b", 4, "outp", "q1n", "d2", 2)
+    n("h2a", 4, "outn", "outp", "h2", 2)
+    n("h2b", 4, "outp", "outn", "h2", 2)
+    load("r2a", "outp")
+    load("r2b", "outn")
+
+    # mod latch
+    n("d3a", 2, "modoutn", "modinp", "d3")
+    n("d3b", 2, "modoutn", "outp", "d3")
+    n("d3c", 6, "modoutp", "modinn", "d3", 2)
+    n("d3d", 6, "modoutp", "outn", "d3", 2)
+    n("h3a", 4, "modoutn", "modoutp", "h3", 2)
+    n("h3b", 4, "modoutp", "modoutn", "h3", 2)
+    load("r3a", "modoutp")
+    load("r3b", "modoutn")
+
+    # swallow latch
+    n("d4a", 2, "q4n", "modoutp", "d4")
+    n("d4b", 2, "q4p", "modoutn", "d4")
+    n("d4c", 6, "q4p", "pb", "d4", 2)
+    n("h4a", 4, "q4n", "q4p", "h4", 2)
+    n("h4b", 4, "q4p", "q4n", "h4", 2)
+    load("r4a", "q4p")
+    load("r4b", "q4n")
+
+    # p inverter
+    parts["pi"] = mos("mmd_cml23_pi", "p", 0.84, 0.15, "pb", "p", "vdd")
+    parts["ni"] = mos("mmd_cml23_ni", "n", 0.42, 0.15, "pb", "p", "vss")
+
+    # each tail above its latch, the latches centred under the tails
+    groups = [
+        "r1a h1a d1a c1a c1b~ d1c~ h1b~ r1b d1d",
+        "r2a h2a d2a c2a c2b~ d2b~ h2b~ r2b",
+        "r3a h3a d3a d3b c3a c3b~ d3c~ d3d~ h3b~ r3b",
+        "r4a h4a d4a c4a c4b~ d4b~ h4b~ r4b d4c pi ni",
+    ]
+    # latch 2 sits 0.35 um left so that the drain drop of its tail clears a tap drop below
+    pitch = parts["t1"].width
+    nudges = [0, -0.35, 0, 0]
+    lower = []
+    for number, (group, nudge) in enumerate(zip(groups, nudges)):
+        items = place(parts, group)
+        width = sum(part.width for part, *_ in items)
+        lower += [(items[0][0], items[0][1], None, number * pitch + (pitch - width) / 2 + nudge)] + items[1:]
+    upper = place(parts, "t1 t2 t3 t4")
+    return row("mmd_cml23", lower, upper, left="clkp clkn modoutp modoutn p nbias".split(),
+               right="outp outn modinp modinn vdd vss".split(),
+               order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "q4p", "q4n"],
+               pairs=[("clkp", "clkn"), ("outp", "outn")])
+
+
+# dcvsl latch pair cell
+
+def dcvsl23():
+    parts = {}
+
+    def n(name, w, drain, gate, source):
+        parts[name] = mos(f"mmd_dcvsl23_{name}", "n", w, 0.15, drain, gate, source)
+
+    def p(name, w, drain, gate):
+        parts[name] = mos(f"mmd_dcvsl23_{name}", "p", w, 0.15, drain, gate, "vdd")
+
+    p("p1a", 0.42, "q1p", "q1n")
+    p("p1b", 0.42, "q1n", "q1p")
+    n("n1a", 1, "q1n", "outb", "m1")
+    n("n1b", 1, "m1", "q4n", "x1")
+    n("n1c", 1, "q1p", "out", "x1")
+    n("n1d", 1, "q1p", "q4p", "x1")
+    n("f1", 1.5, "x1", "clkb", "vss")
+
+    p("p3a", 0.42, "modout", "q3n")
+    p("p3b", 0.42, "q3n", "modout")
+    n("n3a", 1, "q3n", "modin", "m3")
+    n("n3b", 1, "m3", "out", "x3")
+    n("n3c", 1, "modout", "outb", "x3")
+    n("f3", 1.5, "x3", "clkb", "vss")
+
+    p("p2a", 1, "out", "outb")
+    p("p2b", 1, "outb", "out")
+    n("n2a", 2, "outb", "q1p", "x2")
+    n("n2b", 2, "out", "q1n", "x2")
+    n("f2", 1.5, "x2", "clk", "vss")
+
+    p("p4a", 0.42, "q4p", "q4n")
+    p("p4b", 0.42, "q4n", "q4p")
+    n("n4a", 1, "q4n", "modout", "m4")
+    n("n4b", 1, "m4", "p", "x4")
+    n("n4c", 1, "q4p", "q3n", "x4")
+    n("f4", 1.5, "x4", "clk", "vss")
+
+    # clock feet together beside the slave, and the readers of out next to them, so that out and
+    # clk stay short: each drives the next cell's feet and is read back within half a clock period
+    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ n1a n1c n1b n1d n3a n4a n4b n4c")
+    upper = place(parts, "p2a@15.00 p2b~ p1b@23.00 p1a~ p3a@30.60 p3b~ p4a@37.10 p4b~")
+    return row("mmd_dcvsl23", lower, upper, left="modin modout p vdd vss clk clkb out outb".split(),
+               order=["out", "vss", "outb", "clk", "vdd", "clkb", "q1p", "x1", "q1n", "q3n", "q4p", "x4", "q4n"],
+               pairs=[("clk", "clkb")])
+
+
+# level shifters
+
+def cml2cmos():
+    parts = {
+        "ca": capacitor("mmd_cml2cmos_ca", "inp", "ta", 10),
+        "cb": capacitor("mmd_cml2cmos_cb", "inn", "tc", 10),
+        "ra": resistor("mmd_cml2cmos_ra", "ta", "tb", 200, 10),
+        "rb": resistor("mmd_cml2cmos_rb", "tc", "td", 200, 10),
+        "pa1": mos("mmd_cml2cmos_pa1", "p", 2, 0.15, "tb", "ta", "vdd"),
+        "na1": mos("mmd_cml2cmos_na1", "n", 1, 0.15, "tb", "ta", "vss"),
+        "pa2": mos("mmd_cml2cmos_pa2", "p", 2, 0.15, "clk", "tb", "vdd"),
+        "na2": mos("mmd_cml2cmos_na2", "n", 1, 0.15, "clk", "tb", "vss"),
+        "pb1": mos("mmd_cml2cmos_pb1", "p", 2, 0.15, "td", "tc", "vdd"),
+        "nb1": mos("mmd_cml2cmos_nb1", "n", 1, 0.15, "td", "tc", "vss"),
+        "pb2": mos("mmd_cml2cmos_pb2", "p", 2, 0.15, "clkb", "td", "vdd"),
+        "nb2": mos("mmd_cml2cmos_nb2", "n", 1, 0.15, "clkb", "td", "vss"),
+    }
+    lower = place(parts, "na1@9 pa1 na2 pa2 pb2~ nb2~ pb1~ nb1~")
+    upper = place(parts, "ra ca cb~ rb~")
+    return row("mmd_cml2cmos", lower, upper, left="inp inn clk clkb".split(), right=["vdd", "vss"],
+               order=["inp", "inn", "clk", "clkb", "ta", "tc", "tb", "td"], pairs=[("inp", "inn")])
+
+
+def cmos2cml():
+    parts = {
+        "p1": mos("mmd_cmos2cml_p1", "p", 0.84, 0.15, "outn", "in", "vdd"),
+        "n1": mos("mmd_cmos2cml_n1", "n", 0.42, 0.15, "outn", "in", "vss"),
+        "p2": mos("mmd_cmos2cml_p2", "p", 0.84, 0.15, "outp", "outn", "vdd"),
+        "n2": mos("mmd_cmos2cml_n2", "n", 0.42, 0.15, "outp", "outn", "vss"),
+    }
+    return row("mmd_cmos2cml", place(parts, "p1 n1 n2 p2"), left=["in"],
+               right="outp outn vdd vss".split(), order=["outp", "outn"], pairs=[("outp", "outn")])
+
+
+# divider
+
+def mmd():
+    cml = cml23()
+    dcvsl = dcvsl23()
+    parts = {
+        "ci1": capacitor("mmd_ci1", "inp", "clk1p", 16),
+        "ci2": capacitor("mmd_ci2", "inn", "clk1n", 16),
+        "rc1": resistor("mmd_rc1", "clk1p", "center", 20, 2),
+        "rc2": resistor("mmd_rc2", "clk1n", "center", 20, 2),
+        "rd1": resistor("mmd_rd1", "vdd", "center", 10),
+        "rd2": resistor("mmd_rd2", "center", "vss", 27, 3),
+        "cd": capacitor("mmd_cd", "center", "vss", 10),
+        "ci3": capacitor("mmd_ci3", "out1p", "clk2p", 16),
+        "ci4": capacitor("mmd_ci4", "out1n", "clk2n", 16),
+        "rc3": resistor("mmd_rc3", "clk2p", "center", 20, 2),
+        "rc4": resistor("mmd_rc4", "clk2n", "center", 20, 2),
+        "po": mos("mmd_po", "p", 2, 0.15, "div", "out4b", "vdd"),
+        "no": mos("mmd_no", "n", 1, 0.15, "div", "out4b", "vss"),
+    }
+    shifter = cml2cmos()
+    driver = cmos2cml()
+
+    def named(block, ports, nets, at=None, mirrored=False):
+        return (block, mirrored, dict(zip(ports.split(), nets.split())), at)
+
+    cml_ports = "clkp clkn modinp modinn p outp outn modoutp modoutn nbias vdd vss"
+    dcvsl_ports = "clk clkb modin p out outb modout vdd vss"
+    lower = [
+        named(cml, cml_ports, "clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n nbias vdd vss"),
+        named(cml, cml_ports, "clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n nbias vdd vss", cml.width + 2),
+        named(driver, "in outp outn vdd vss", "mod3 mod3p mod3n vdd vss", 2 * cml.width + 4),
+        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", 2 * cml.width + driver.width + 6),
+    ]
+
+    # coupling capacitors and the centre divider above the cml cells, the dcvsl cells above the shifters
+    coupling = place(parts, "ci3 ci4~ rc3 rc4~")
+    width = sum(part.width for part, *_ in coupling)
+    coupling[0] = coupling[0][:3] + (cml.width + 1 - width / 2 + 6,)
+    upper = place(parts, "ci1@2 ci2~ rc1 rc2~ rd1 rd2 cd") + coupling + [
+        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", 2 * cml.width - dcvsl.width - 8, True),
+    ] + place(parts, "no po") + [
+        named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", 2 * cml.width + 6),
+    ]
+    order = ["inp", "inn", "clk1p", "clk1n", "out1p", "out1n", "clk2p", "clk2n", "out2p", "out2n",
+             "mod2p", "mod2n", "mod3p", "mod3n", "clk3", "vss", "clk3b", "out3", "vdd", "out3b"]
+    ports = "inp inn p0 p1 p2 p3 div nbias vdd vss".split()
+    pairs = [("inp", "inn"), ("clk1p", "clk1n"), ("out1p", "out1n"), ("clk2p", "clk2n"), ("out2p", "out2n"),
+             ("clk3", "clk3b")]
+    return row("mmd", lower, upper, order=order, pairs=pairs, open_nets=("mod1p", "mod1n", "out4"), labels=ports)
+
+
+if __name__ == "__main__":
+    top = mmd()
+    layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/mmd.gds")
+    print(f"mmd: {top.width:.1f} x {top.height:.1f} um")
+    for first, second in (("inp", "inn"), ("clk1p", "clk1n"), ("out1p", "out1n"), ("clk2p", "clk2n"),
+                          ("out2p", "out2n"), ("clk3", "clk3b")):
+        print(f"{first}/{second}: {top.routes[first]:.1f} and {top.routes[second]:.1f} um")
