@@ -17,11 +17,11 @@ ref 100 MHz --> PFD --> charge pump --> loop filter --vctrl--> LC VCO (5-bit ban
 | fractional (01) | 90 MHz | 26.667, toggling 26 and 28 | 2400 MHz | 1200 MHz |
 | spread (00) | 100 MHz | 24.000 to 23.892, toggling 23 and 25 | 2400 to 2389.2 MHz | 1200 to 1194.6 MHz |
 
-Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's devices. The control logic (start-up sequencer, band search, lock and loss-of-lock detection, APB3 register block, mode select, triangle, modulator and divider word) is synthesisable SystemVerilog in rtl/ (doc/logic.md, register map in doc/registers.md). The loop model in model/ is a sampled z-domain loop in NumPy and SciPy, fitted at each corner to the blocks bench (doc/model.md, doc/blocks.md, doc/noise.md). Nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's devices. The control logic (start-up sequencer, band search, lock and loss-of-lock detection, APB3 register block, mode select, triangle, modulator and divider word) is synthesisable SystemVerilog in rtl/ (doc/logic.md, register map in doc/registers.md). The loop model in model/ is a sampled z-domain loop in NumPy and SciPy, fitted at each corner to the blocks bench (doc/model.md, doc/blocks.md, doc/noise.md). The divider's first drawing (layout/mmd.py, doc/layout.md) is DRC and LVS clean but is in no bench yet, because its extracted netlist miscounts at the slow corner.
 
 ## Results
 
-Every figure below comes from CI run F: `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, all benches at tt, slow and fast. Bench figures come from transistor-level schematics (no layout is drawn yet), and the model rows from the z-domain model fitted at the same corner to the blocks bench's schematic runs. The loop rows come from the specification's two-run form: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure below comes from CI run F: `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, all benches at tt, slow and fast. Bench figures come from transistor-level schematics (no bench holds a drawn layout yet), and the model rows from the z-domain model fitted at the same corner to the blocks bench's schematic runs. The loop rows come from the specification's two-run form: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -121,5 +121,6 @@ Pass the tests (the unit tests, then `signoff run signoff/lysynth.toml` whole, w
 | lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `logic`, `loop`, `plot` and `plot-blocks`, and their measurement code |
 | behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the divider's layout script and its configuration, kept out of CI until the extracted divider counts (doc/layout.md) |
 | tests/ | unit tests of the RTL, the model, the co-simulation harness and every measurement, the cocotb logic bench, and the faults |
 | doc/ | ports, logic, registers, model, noise, loop filter, loop runs, crossings, the design review and the design failures |
