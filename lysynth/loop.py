@@ -16,8 +16,8 @@ from model.plant import Plant, PlantError
 
 from . import logic, measure
 from .divider import chain_delay, counting_edges
-from .spice import ROOT, SimulationError, deck, figure, folder, run, vdd
-from .vco import TARGET_HZ, bits, lock_point
+from .spice import ROOT, SimulationError, deck, figure, folder, run, setting, vdd
+from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
 RESUME = Path(__file__).resolve().parent / "resume.v"
@@ -592,8 +592,8 @@ def model_blocks():
     # the blocks bench imports this module's fit helpers
     from . import blocks
 
-    return {"pump": {key: value for key, value in blocks.pump_currents().items()
-                     if key in ("vctrl", "up", "down", "leakage")},
+    pump = blocks.pump_currents()
+    return {"pump": {key: pump[key] for key in ("vctrl", "up", "down", "leakage")}, "vhold": pump["vhold"],
             "pulse": blocks.pulse_timing(), "filter": blocks.filter_values()}
 
 
@@ -603,11 +603,11 @@ def lock_band_plant(oscillator, parts):
     frequency = np.full((32, volts.size), np.nan)
     frequency[oscillator.band] = hertz
     plant = LockBand(
-        corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=vdd(), temp=float(os.environ.get("SIGNOFF_TEMP", 27)),
+        corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")),
         filter=dict(parts["filter"]), pump={key: np.asarray(value, dtype=float) for key, value in parts["pump"].items()},
         pulse=dict(parts["pulse"]), mismatch={},
         vco={"vctrl": volts, "frequency": frequency, "load": np.full(volts.size, oscillator.load)},
-        vhold=vdd() * 0.85 / 1.8, window=(0.45, 1.25), divider_delay=oscillator.delay, noise={})
+        vhold=parts["vhold"], window=WINDOW, divider_delay=oscillator.delay, noise={})
     plant.lock_band = oscillator.band
     return plant
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from .loop import Loop, State
 from .modulator import REFERENCE_HZ, SPREAD, Ratios, mean_ratio
-from .spectrum import spread_figures
+from .spectrum import record, spread_figures
 
 BIAS_WAIT = 2e-6
 BITS = 5
@@ -170,17 +170,7 @@ def r1_check(plant, positions=POSITIONS, cycles=TRIANGLE_PERIOD):
     for position in range(positions):
         shift = step * position / positions
         start = cold_start(plant, SPREAD, shift)
-        loop, ratios = start.loop, start.ratios
-        times = np.empty(cycles)
-        counts = np.empty(cycles, dtype=np.int64)
-        asked = np.empty(cycles)
-        volts = np.empty(cycles)
-        for k in range(cycles):
-            counts[k] = next(ratios)
-            asked[k] = ratios.asked()
-            loop.step(counts[k])
-            times[k] = loop.time
-            volts[k] = loop.vctrl
+        times, counts, asked, volts = record(start.loop, start.ratios, cycles)
         spread, top = spread_figures(times, counts, asked)
         rows.append({"shift_mhz": shift / 1e6, "band": start.band, "cold_start_us": start.total_us,
                      "vctrl_low": float(volts.min()), "vctrl_high": float(volts.max()),

@@ -38,6 +38,16 @@ def run(plant, mode, cycles, settle=SETTLE_CYCLES, seed=None, states=None, sampl
         loop.step(next(ratios))
     if samples_per_cycle:
         loop.sample(1.0 / (reference_hz * samples_per_cycle))
+    times, counts, asked, volts = record(loop, ratios, cycles)
+    if samples_per_cycle:
+        sampled = np.array(loop.samples)
+        return times, counts, asked, volts, (sampled[:, 0], sampled[:, 1])
+    return times, counts, asked, volts
+
+
+def record(loop, ratios, cycles):
+    """Step a loop through its ratios: div edge times (s), ratios, the mean ratio that each cycle's
+    word asks for, and vctrl at each div edge."""
     times = np.empty(cycles)
     counts = np.empty(cycles, dtype=np.int64)
     asked = np.empty(cycles)
@@ -48,9 +58,6 @@ def run(plant, mode, cycles, settle=SETTLE_CYCLES, seed=None, states=None, sampl
         loop.step(counts[k])
         times[k] = loop.time
         volts[k] = loop.vctrl
-    if samples_per_cycle:
-        sampled = np.array(loop.samples)
-        return times, counts, asked, volts, (sampled[:, 0], sampled[:, 1])
     return times, counts, asked, volts
 
 

@@ -489,11 +489,13 @@ def fitted_plant(pump_scale=1.0, shift=0.0):
     typical = Plant.load(CASES / "plant_typical.json")
     volts = np.linspace(0.72, 0.92, 3)
     oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts) + shift, 2.4e-12, 500e-12)
-    parts = {"filter": typical.filter, "pulse": typical.pulse,
+    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold,
               "pump": {key: np.asarray(typical.pump[key]) * (pump_scale if key != "vctrl" else 1.0)
                        for key in ("vctrl", "up", "down", "leakage")}}
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SIGNOFF_VDD", "1.8")
+        patch.setenv("SIGNOFF_CORNER", "tt")
+        patch.setenv("SIGNOFF_TEMP", "27")
         return loop.lock_band_plant(oscillator, parts)
 
 
@@ -532,3 +534,17 @@ def test_model_error_short_run_fails():
     time, vectors, cycle_times, errors, numbers = model_step_run(plant, cycles=14)
     with pytest.raises(measure.MeasureError):
         loop.model_error(plant, time, vectors, cycle_times, errors, numbers)
+
+
+def test_lock_band_plant_needs_the_corner_settings(monkeypatch):
+    from model.plant import Plant
+    from lysynth.spice import SimulationError
+
+    typical = Plant.load(CASES / "plant_typical.json")
+    volts = np.linspace(0.72, 0.92, 3)
+    oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts), 2.4e-12, 500e-12)
+    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold, "pump": typical.pump}
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
+        loop.lock_band_plant(oscillator, parts)
