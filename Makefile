@@ -32,10 +32,17 @@ build/rtl/synth.log: $(RTL)
 unit: venv build
 	python3 -m pytest -q tests
 
-signoff: venv build
+# every configuration in signoff/ runs whole, side by side, and any that fails fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv build extract
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
-	signoff run signoff/lysynth.toml
+	@rm -rf build/runs && mkdir -p build/runs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status) & done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	    cat build/runs/$$name.log; [ "$$(cat build/runs/$$name.status)" = 0 ] || status=1; done; exit $$status
 
 test: unit signoff
 
@@ -70,13 +77,32 @@ model-typical: venv
 blocks-plot: venv
 	python3 -m lysynth plot-blocks --from build/model-typical/spec/blocks/tt
 
-.PHONY: layout
-# the divider's layout, and its lvs schematic without the cells' estimated wiring capacitors,
-# which the layout draws instead
+.PHONY: layout extract layout-plot divider-fmax
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# the divider's layout, and its extracted netlist with parallel fingers merged, which the benches
+# simulate; Magic's extraction runs under a copy of the configuration that does not yet name it
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/mmd.py build/layout/mmd.gds
-	sed '/^c/d' cells/mmd.spice cells/cml23.spice cells/dcvsl23.spice > build/layout/mmd.spice
+
+extract: layout
+	sed '/^extracted = /d' signoff/mmd.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml mmd
+	python3 layout/merge.py build/extracted/mmd.spice build/layout/mmd_extracted.spice
+
+# the extracted divider at the slow corner over input frequencies, once and outside CI
+DIVIDER_GHZ ?= 2.7 3.0 3.3 3.6
+divider-fmax: venv extract
+	mkdir -p build
+	python3 -m lysynth.fmax signoff/mmd.toml signoff/mmd.limits.toml $(DIVIDER_GHZ) > build/fmax.toml
+	signoff sim build/fmax.toml $$(for f in $(DIVIDER_GHZ); do printf "divider_%.2f " $$f | tr . p; done) --corner slow \
+	    -j 4 --out build/fmax > build/fmax.log 2>&1; status=$$?; cat build/fmax.log; \
+	    python3 -m lysynth.fmax --summary build/fmax $(DIVIDER_GHZ); exit $$status
+
+# the drawn divider as a picture for the documents
+layout-plot:
+	$(PYTHON_EXE) -m lysynth.layout_plot --gds build/layout/mmd.gds --out doc/mmd_layout.png
 
 clean:
 	rm -rf build

@@ -5,31 +5,33 @@
 
 * true side
 xca inp ta sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, twenty times the inverter gate so little swing is lost
-xra tb ta vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm, holds the inverter at its threshold, drift under 0.1 V in the longest low phase
+xra tr ta vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm from the replica, so ta centres on the threshold whatever the duty of clk
 xpa1 tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ self-biased inverter, gain of about 8 on the 0.5 V cml swing
 xna1 tb ta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
-xpa2 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ restores full swing for the clock feet of cell 3
-xna2 clk tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
+xpa2 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ restores full swing for the clock feet of cell 3 and their 25 fF of wiring
+xna2 clk tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
+
+* threshold replica
+* a feedback resistor from tb would centre ta on the mean of tb instead, and every change of duty
+* in a swallow cycle would then move the crossing along the slow top of the coupled swing
+xpr tr tr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xpa1 with its input tied to its output
+xnr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xna1
 
 * complement side
 xcb inn tc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xca
-xrb td tc vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xra
+xrb tr tc vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xra
 xpb1 td tc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa1
 xnb1 td tc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
-xpb2 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
-xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
-
-* wiring
-cw1 ta vss 2f $ estimated wiring and bottom plate
-cw2 tc vss 2f $ estimated wiring and bottom plate
+xpb2 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa2
+xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
 
 .ends cml2cmos
 
 .subckt cmos2cml in outp outn vdd vss
-xp1 outn in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter, the mod edge is far from any sampling clock
-xn1 outn in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as xp1
-xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as xp1, keeps both sides one inverter apart
-xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as xp1
+xp1 outn in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ outp and outn each carry about 27 fF of drawn wiring
+xn1 outn in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
+xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xp1, keeps both sides one inverter apart
+xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
 .ends cmos2cml
 
 .subckt mmd inp inn p0 p1 p2 p3 div nbias vdd vss
@@ -64,12 +66,5 @@ x4 out3 out3b vdd p3 out4 out4b mod4 vdd vss dcvsl23
 * output
 xpo div out4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the pfd and the word register clock
 xno div out4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpo
-
-* wiring
-cw1 out1p vss 3f $ estimated wiring
-cw2 out1n vss 3f $ estimated wiring
-cw3 mod2p vss 2f $ estimated wiring
-cw4 mod2n vss 2f $ estimated wiring
-cw5 div vss 5f $ estimated wiring to the pfd and the logic
 
 .ends mmd

@@ -167,6 +167,39 @@ def resistor(name, first, second, length, segments=1):
     return part
 
 
+def resistor_pair(name, first, second, length):
+    """Two high-resistance poly bars in parallel, joined at both heads on local interconnect."""
+    part = Part(name)
+    cell = part.cell
+    x0, y0, pitch = 1.2, 0.8, 0.8
+    head = 2.16
+    top = y0 + 2 * head + length
+    xs = [x0, x0 + pitch]
+    for x in xs:
+        rect(cell, "poly", x, y0, x + 0.35, top)
+        rect(cell, "polyres", x, y0 + head, x + 0.35, top - head)
+        for low in (y0, top - head):
+            rect(cell, "licon", x + 0.08, low + 0.08, x + 0.27, low + head - 0.08)
+            rect(cell, "li", x + 0.08, low, x + 0.27, low + head)
+    for low in (y0, top - head):
+        rect(cell, "li", xs[0] + 0.08, low + 0.9, xs[1] + 0.27, low + 1.26)
+    right = xs[-1] + 0.35
+    part.width = right + 1.7
+    part.height = top + 0.6
+    centre = xs[0] + 0.175
+    square(cell, "mcon", centre, y0 + 0.3, 0.17)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, centre + 0.115, y0 + 0.445)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, x0 - 0.47, part.height)
+    part.pins.append((first, x0 - 0.6))
+    last = xs[-1] + 0.175
+    square(cell, "mcon", last, top - 0.3, 0.17)
+    rect(cell, "met1", last - 0.13, top - 0.445, last + 0.13, part.height)
+    part.pins.append((second, last))
+    for layer in ("rpm", "psdm", "npc"):
+        rect(cell, layer, x0 - 0.5, y0 - 0.4, right + 0.5, top + 0.4)
+    return part
+
+
 def stack(cell, x, y, highest):
     """Pads and cuts from metal 1 up to metal 3 or metal 4."""
     square(cell, "met1", x, y, 0.4)
@@ -351,48 +384,48 @@ def cml23():
         parts[name] = mos(f"mmd_cml23_{name}", "n", w, 0.15, drain, gate, source, fingers, lvt=True)
 
     def load(name, net):
-        parts[name] = resistor(f"mmd_cml23_{name}", "vdd", net, 1)
+        parts[name] = resistor_pair(f"mmd_cml23_{name}", "vdd", net, 1)
 
     for latch in "1234":
-        parts[f"t{latch}"] = mos(f"mmd_cml23_t{latch}", "n", 50, 1, f"s{latch}", "nbias", "vss", 25)
+        parts[f"t{latch}"] = mos(f"mmd_cml23_t{latch}", "n", 100, 1, f"s{latch}", "nbias", "vss", 25)
     clocks = {"1": ("clkn", "clkp"), "2": ("clkp", "clkn"), "3": ("clkn", "clkp"), "4": ("clkp", "clkn")}
     for latch, (data_clock, hold_clock) in clocks.items():
-        n(f"c{latch}a", 4, f"d{latch}", data_clock, f"s{latch}", 2)
-        n(f"c{latch}b", 4, f"h{latch}", hold_clock, f"s{latch}", 2)
+        n(f"c{latch}a", 8, f"d{latch}", data_clock, f"s{latch}", 2)
+        n(f"c{latch}b", 8, f"h{latch}", hold_clock, f"s{latch}", 2)
 
     # master
-    n("d1a", 3, "q1n", "outn", "d1")
-    n("d1c", 3, "q1p", "outp", "d1")
-    n("d1d", 9, "q1p", "q4p", "d1", 3)
-    n("h1a", 4, "q1n", "q1p", "h1", 2)
-    n("h1b", 4, "q1p", "q1n", "h1", 2)
+    n("d1a", 6, "q1n", "outn", "d1")
+    n("d1c", 6, "q1p", "outp", "d1")
+    n("d1d", 18, "q1p", "q4p", "d1", 3)
+    n("h1a", 8, "q1n", "q1p", "h1", 2)
+    n("h1b", 8, "q1p", "q1n", "h1", 2)
     load("r1a", "q1p")
     load("r1b", "q1n")
 
     # slave
-    n("d2a", 4, "outn", "q1p", "d2", 2)
-    n("d2b", 4, "outp", "q1n", "d2", 2)
-    n("h2a", 4, "outn", "outp", "h2", 2)
-    n("h2b", 4, "outp", "outn", "h2", 2)
+    n("d2a", 8, "outn", "q1p", "d2", 2)
+    n("d2b", 8, "outp", "q1n", "d2", 2)
+    n("h2a", 8, "outn", "outp", "h2", 2)
+    n("h2b", 8, "outp", "outn", "h2", 2)
     load("r2a", "outp")
     load("r2b", "outn")
 
     # mod latch
-    n("d3a", 2, "modoutn", "modinp", "d3")
-    n("d3b", 2, "modoutn", "outp", "d3")
-    n("d3c", 6, "modoutp", "modinn", "d3", 2)
-    n("d3d", 6, "modoutp", "outn", "d3", 2)
-    n("h3a", 4, "modoutn", "modoutp", "h3", 2)
-    n("h3b", 4, "modoutp", "modoutn", "h3", 2)
+    n("d3a", 4, "modoutn", "modinp", "d3")
+    n("d3b", 4, "modoutn", "outp", "d3")
+    n("d3c", 12, "modoutp", "modinn", "d3", 2)
+    n("d3d", 12, "modoutp", "outn", "d3", 2)
+    n("h3a", 8, "modoutn", "modoutp", "h3", 2)
+    n("h3b", 8, "modoutp", "modoutn", "h3", 2)
     load("r3a", "modoutp")
     load("r3b", "modoutn")
 
     # swallow latch
-    n("d4a", 2, "q4n", "modoutp", "d4")
-    n("d4b", 2, "q4p", "modoutn", "d4")
-    n("d4c", 6, "q4p", "pb", "d4", 2)
-    n("h4a", 4, "q4n", "q4p", "h4", 2)
-    n("h4b", 4, "q4p", "q4n", "h4", 2)
+    n("d4a", 4, "q4n", "modoutp", "d4")
+    n("d4b", 4, "q4p", "modoutn", "d4")
+    n("d4c", 12, "q4p", "pb", "d4", 2)
+    n("h4a", 8, "q4n", "q4p", "h4", 2)
+    n("h4b", 8, "q4p", "q4n", "h4", 2)
     load("r4a", "q4p")
     load("r4b", "q4n")
 
@@ -427,46 +460,53 @@ def cml23():
 def dcvsl23():
     parts = {}
 
-    def n(name, w, drain, gate, source):
-        parts[name] = mos(f"mmd_dcvsl23_{name}", "n", w, 0.15, drain, gate, source)
+    def n(name, w, drain, gate, source, fingers=1):
+        parts[name] = mos(f"mmd_dcvsl23_{name}", "n", w, 0.15, drain, gate, source, fingers)
 
     def p(name, w, drain, gate):
         parts[name] = mos(f"mmd_dcvsl23_{name}", "p", w, 0.15, drain, gate, "vdd")
 
-    p("p1a", 0.42, "q1p", "q1n")
-    p("p1b", 0.42, "q1n", "q1p")
-    n("n1a", 1, "q1n", "outb", "m1")
-    n("n1b", 1, "m1", "q4n", "x1")
-    n("n1c", 1, "q1p", "out", "x1")
-    n("n1d", 1, "q1p", "q4p", "x1")
-    n("f1", 1.5, "x1", "clkb", "vss")
+    p("p1a", 1.5, "q1p", "q1n")
+    p("p1b", 1.5, "q1n", "q1p")
+    n("n1a", 3, "q1n", "ob", "m1")
+    n("n1b", 3, "m1", "q4n", "x1")
+    n("n1c", 3, "q1p", "o", "x1")
+    n("n1d", 3, "q1p", "q4p", "x1")
+    n("f1", 3, "x1", "clkb", "vss")
 
-    p("p3a", 0.42, "modout", "q3n")
-    p("p3b", 0.42, "q3n", "modout")
-    n("n3a", 1, "q3n", "modin", "m3")
-    n("n3b", 1, "m3", "out", "x3")
-    n("n3c", 1, "modout", "outb", "x3")
-    n("f3", 1.5, "x3", "clkb", "vss")
+    p("p3a", 1.5, "mo", "q3n")
+    p("p3b", 1.5, "q3n", "mo")
+    n("n3a", 3, "q3n", "modin", "m3")
+    n("n3b", 3, "m3", "o", "x3")
+    n("n3c", 3, "mo", "ob", "x3")
+    n("f3", 3, "x3", "clkb", "vss")
 
-    p("p2a", 1, "out", "outb")
-    p("p2b", 1, "outb", "out")
-    n("n2a", 2, "outb", "q1p", "x2")
-    n("n2b", 2, "out", "q1n", "x2")
-    n("f2", 1.5, "x2", "clk", "vss")
+    p("p2a", 2, "o", "ob")
+    p("p2b", 2, "ob", "o")
+    n("n2a", 6, "ob", "q1p", "x2", 2)
+    n("n2b", 6, "o", "q1n", "x2", 2)
+    n("f2", 6, "x2", "clk", "vss", 2)
 
-    p("p4a", 0.42, "q4p", "q4n")
-    p("p4b", 0.42, "q4n", "q4p")
-    n("n4a", 1, "q4n", "modout", "m4")
-    n("n4b", 1, "m4", "p", "x4")
-    n("n4c", 1, "q4p", "q3n", "x4")
-    n("f4", 1.5, "x4", "clk", "vss")
+    p("p4a", 1.5, "q4p", "q4n")
+    p("p4b", 1.5, "q4n", "q4p")
+    n("n4a", 3, "q4n", "mo", "m4")
+    n("n4b", 3, "m4", "p", "x4")
+    n("n4c", 3, "q4p", "q3n", "x4")
+    n("f4", 3, "x4", "clk", "vss")
 
-    # clock feet together beside the slave, and the readers of out next to them, so that out and
-    # clk stay short: each drives the next cell's feet and is read back within half a clock period
-    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ n1a n1c n1b n1d n3a n4a n4b n4c")
-    upper = place(parts, "p2a@15.00 p2b~ p1b@23.00 p1a~ p3a@30.60 p3b~ p4a@37.10 p4b~")
-    return row("mmd_dcvsl23", lower, upper, left="modin modout p vdd vss clk clkb out outb".split(),
-               order=["out", "vss", "outb", "clk", "vdd", "clkb", "q1p", "x1", "q1n", "q3n", "q4p", "x4", "q4n"],
+    p("po", 2, "out", "ob")
+    n("no", 1, "out", "ob", "vss")
+    p("pob", 2, "outb", "o")
+    n("nob", 1, "outb", "o", "vss")
+    p("pm", 2, "modout", "q3n")
+    n("nm", 1, "modout", "q3n", "vss")
+
+    # clock feet together beside the slave, each output inverter beside the latch that drives it,
+    # so that only the strongly driven nets run to the ports
+    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ no nob n1a n1c n1b n1d n3a nm n4a n4b n4c")
+    upper = place(parts, "p2a@14.05 p2b~ po@20.60 pob p1b@27.65 p1a~ p3a@35.65 p3b~ pm@42.10 p4a@46.00 p4b~")
+    return row("mmd_dcvsl23", lower, upper, left="modin modout p clk vdd clkb out vss outb".split(),
+               order=["out", "vss", "outb", "clk", "vdd", "clkb", "o", "x2", "ob", "q1p", "x1", "q1n", "mo", "q3n", "q4p", "x4", "q4n"],
                pairs=[("clk", "clkb")])
 
 
@@ -476,29 +516,31 @@ def cml2cmos():
     parts = {
         "ca": capacitor("mmd_cml2cmos_ca", "inp", "ta", 10),
         "cb": capacitor("mmd_cml2cmos_cb", "inn", "tc", 10),
-        "ra": resistor("mmd_cml2cmos_ra", "ta", "tb", 200, 10),
-        "rb": resistor("mmd_cml2cmos_rb", "tc", "td", 200, 10),
+        "ra": resistor("mmd_cml2cmos_ra", "ta", "tr", 200, 10),
+        "rb": resistor("mmd_cml2cmos_rb", "tc", "tr", 200, 10),
+        "pr": mos("mmd_cml2cmos_pr", "p", 2, 0.15, "tr", "tr", "vdd"),
+        "nr": mos("mmd_cml2cmos_nr", "n", 1, 0.15, "tr", "tr", "vss"),
         "pa1": mos("mmd_cml2cmos_pa1", "p", 2, 0.15, "tb", "ta", "vdd"),
         "na1": mos("mmd_cml2cmos_na1", "n", 1, 0.15, "tb", "ta", "vss"),
-        "pa2": mos("mmd_cml2cmos_pa2", "p", 2, 0.15, "clk", "tb", "vdd"),
-        "na2": mos("mmd_cml2cmos_na2", "n", 1, 0.15, "clk", "tb", "vss"),
+        "pa2": mos("mmd_cml2cmos_pa2", "p", 4, 0.15, "clk", "tb", "vdd"),
+        "na2": mos("mmd_cml2cmos_na2", "n", 2, 0.15, "clk", "tb", "vss"),
         "pb1": mos("mmd_cml2cmos_pb1", "p", 2, 0.15, "td", "tc", "vdd"),
         "nb1": mos("mmd_cml2cmos_nb1", "n", 1, 0.15, "td", "tc", "vss"),
-        "pb2": mos("mmd_cml2cmos_pb2", "p", 2, 0.15, "clkb", "td", "vdd"),
-        "nb2": mos("mmd_cml2cmos_nb2", "n", 1, 0.15, "clkb", "td", "vss"),
+        "pb2": mos("mmd_cml2cmos_pb2", "p", 4, 0.15, "clkb", "td", "vdd"),
+        "nb2": mos("mmd_cml2cmos_nb2", "n", 2, 0.15, "clkb", "td", "vss"),
     }
-    lower = place(parts, "na1@9 pa1 na2 pa2 pb2~ nb2~ pb1~ nb1~")
+    lower = place(parts, "na1@9 pa1 na2 pa2 nr pr pb2~ nb2~ pb1~ nb1~")
     upper = place(parts, "ra ca cb~ rb~")
     return row("mmd_cml2cmos", lower, upper, left="inp inn clk clkb".split(), right=["vdd", "vss"],
-               order=["inp", "inn", "clk", "clkb", "ta", "tc", "tb", "td"], pairs=[("inp", "inn")])
+               order=["inp", "inn", "clk", "clkb", "ta", "tc", "tb", "td", "tr"], pairs=[("inp", "inn")])
 
 
 def cmos2cml():
     parts = {
-        "p1": mos("mmd_cmos2cml_p1", "p", 0.84, 0.15, "outn", "in", "vdd"),
-        "n1": mos("mmd_cmos2cml_n1", "n", 0.42, 0.15, "outn", "in", "vss"),
-        "p2": mos("mmd_cmos2cml_p2", "p", 0.84, 0.15, "outp", "outn", "vdd"),
-        "n2": mos("mmd_cmos2cml_n2", "n", 0.42, 0.15, "outp", "outn", "vss"),
+        "p1": mos("mmd_cmos2cml_p1", "p", 2, 0.15, "outn", "in", "vdd"),
+        "n1": mos("mmd_cmos2cml_n1", "n", 1, 0.15, "outn", "in", "vss"),
+        "p2": mos("mmd_cmos2cml_p2", "p", 2, 0.15, "outp", "outn", "vdd"),
+        "n2": mos("mmd_cmos2cml_n2", "n", 1, 0.15, "outp", "outn", "vss"),
     }
     return row("mmd_cmos2cml", place(parts, "p1 n1 n2 p2"), left=["in"],
                right="outp outn vdd vss".split(), order=["outp", "outn"], pairs=[("outp", "outn")])

@@ -15,7 +15,7 @@ from . import measure
 from .divider import chain_delay
 from .loop import window_frequency
 from .pump import gate_skew, pulse_widths, worst
-from .spice import SimulationError, deck, figure, folder, run, setting, vdd
+from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting, vdd
 from .vco import BANDS, LEAST_SWING, STEP as TANK_STEP, TARGET_HZ, WINDOW, bits, common, instance
 
 WORKERS = 2
@@ -46,7 +46,7 @@ PROBE_STOP = 60e-9
 EARLY_STOP = 4.5e-9
 READ = 2.5e-9
 EDGE = 100e-12
-BANDS_PER_DECK = 4
+BANDS_PER_DECK = 1
 
 # lock band: a finer staircase for the gain and the load on vctrl, and finer early readings in the
 # lock band and its neighbours
@@ -532,6 +532,7 @@ rcontrol control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn {word} div nbias vdd 0 mmd
+{divider_ic("xmmd")}
 xpfd tielo div tielo up upb dn dnb vdd 0 pfd
 xcml outp outn bufp bufn nbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2

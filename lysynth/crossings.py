@@ -50,6 +50,8 @@ def configuration(design, limits):
         source = limits if section in limits else design
         if section in source:
             lines += table(f"[{section}]", source[section])
+    for cell in design.get("cell", []):
+        lines += table("[[cell]]", cell)
     for corner in crossings(corners):
         lines += table("[[corner]]", corner)
     for name in BENCHES:

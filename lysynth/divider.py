@@ -3,7 +3,7 @@ import argparse
 import numpy as np
 
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
-from .spice import SimulationError, deck, figure, folder, run, vdd
+from .spice import SimulationError, deck, divider_ic, figure, folder, run, vdd
 
 STEP = 7.4e-12
 SETTLE = 20e-9
@@ -126,6 +126,7 @@ rclkn clkn_src inn 300
 {sources}
 * divider, pfd as its load
 xmmd inp inn p0 p1 p2 p3 div nbias vdd_mmd 0 mmd
+{divider_ic("xmmd")}
 vref ref_drive 0 pulse(0 {{vdd}} 5n 80p 80p 4.9n 10n)
 rref ref_drive ref 100
 xpfd ref div vdd up upb dn dnb vdd 0 pfd

@@ -16,7 +16,7 @@ from model.plant import Plant, PlantError
 
 from . import logic, measure
 from .divider import chain_delay, counting_edges
-from .spice import ROOT, SimulationError, deck, figure, folder, run, setting, vdd
+from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
@@ -167,6 +167,7 @@ rsource control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn 0 0 0 vdd div nbias vdd 0 mmd
+{divider_ic("xmmd")}
 xpfd 0 div 0 up upb dn dnb vdd 0 pfd
 xcml outp outn bufp bufn nbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2
@@ -294,6 +295,7 @@ def transistor_body(oscillator, state, logic_model, reference_edges, enable_time
         "xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco",
         "xcoil outp outn ct vdd 0 coil",
         "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd",
+        divider_ic("xmmd"),
         "xcml outp outn bufp bufn nbias vdd 0 cmlbuf",
         "xtspc bufp bufn half vdd 0 tspc2",
         "xout half enable clk_out vdd 0 outbuf",

@@ -11,7 +11,7 @@ import numpy as np
 
 from .measure import MeasureError, crossings
 from .pump import pulse_widths
-from .spice import SimulationError, deck, folder, run, vdd
+from .spice import SimulationError, deck, defined, divider_ic, folder, run, setting, vdd
 from .vco import LEAST_SWING, TARGET_HZ, bits, lock_point
 
 CARRIER_HZ = TARGET_HZ
@@ -41,6 +41,13 @@ BIAS_POINTS = 16
 DIVIDER_STAGES = [("cell1", "xmmd.out1p", "xmmd.out1n"), ("cell2", "xmmd.out2p", "xmmd.out2n"),
                   ("shifter", "xmmd.x12.tb", None), ("shifter_out", "xmmd.clk3", None),
                   ("cell3", "xmmd.out3", None), ("cell4", "xmmd.out4b", None), ("div", "div", None)]
+
+
+def divider_stages(netlist):
+    """The divider's probes, where an extracted divider is flat and names x12.tb as x12_tb."""
+    if "mmd" not in defined(netlist) or "cml2cmos" in defined(netlist):
+        return DIVIDER_STAGES
+    return [(name, first.replace("xmmd.x12.", "xmmd.x12_"), second) for name, first, second in DIVIDER_STAGES]
 BUFFER_STAGES = [("cmlbuf", "bufp", "bufn"), ("tspc_input", "xtspc.sp", None), ("tspc_clock", "xtspc.clk", None),
                  ("tspc_flop", "xtspc.qb", None), ("tspc_out", "half", None), ("outbuf_gate", "xout.nd", None),
                  ("outbuf_taper1", "xout.g1", None), ("outbuf_taper2", "xout.g2", None),
@@ -276,8 +283,12 @@ def at_megahertz(values):
 
 # decks
 
-def tank(band, vctrl, source_resistor=True):
-    """The fully loaded tank at a fixed band and control voltage, as the loop bench fits it."""
+def tank(band, vctrl, source_resistor=True, divider_start=False):
+    """The fully loaded tank at a fixed band and control voltage, as the loop bench fits it.
+
+    Only a run that starts from the operating point takes the divider's resolved state; the others
+    start from a settled state or hold the divider's nets.
+    """
     control = (f"vsource control 0 {vctrl:.6g}\nrsource control vctrl 100" if source_resistor
                else f"vsource vctrl 0 {vctrl:.6g}")
     return f"""
@@ -287,6 +298,7 @@ xbias 0 nbias pbias vhold vdd 0 bias
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn {WORD} div nbias vdd 0 mmd
+{divider_ic("xmmd") if divider_start else ""}
 xpfd 0 div 0 up upb dn dnb vdd 0 pfd
 xcml outp outn bufp bufn nbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2
@@ -380,7 +392,7 @@ def settle(band, vctrl, where):
     """The loaded tank after SETTLE at a coarse step: its final state and the bias points of its last cycle."""
     half = vdd() / 2
     window = 2.5 / CARRIER_HZ
-    text = tank(band, vctrl) + f"""
+    text = tank(band, vctrl, divider_start=True) + f"""
 .ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
 .options method=trap
 .control
@@ -735,7 +747,7 @@ def measure(band=None, vctrl=None):
     tank_hz = float((edges.size - 1) / (edges[-1] - edges[0]))
 
     since = LEAD_CYCLES * settled.period
-    divider_chain = edge_chain(vectors, DIVIDER_STAGES, time[-1] - 1e-9, since)
+    divider_chain = edge_chain(vectors, divider_stages(setting("netlist")), time[-1] - 1e-9, since)
     buffer_chain = edge_chain(vectors, BUFFER_STAGES, time[-1] - 1e-9, since)
     held_edges = edge_noise_run("tank_edges", tank(band, vctrl), vectors, divider_chain + buffer_chain,
                                 place(root, "edges"), parents=["mmd"])

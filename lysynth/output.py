@@ -1,7 +1,7 @@
 import numpy as np
 
 from .measure import MeasureError, count_errors, crossings, waveforms
-from .spice import deck, figure, folder, run, vdd
+from .spice import deck, divider_ic, figure, folder, run, vdd
 
 CYCLES = 64
 START = 8e-9
@@ -194,11 +194,9 @@ rset vsetsource vctrl 1k
 xbias tielo nbias pbias vhold vdd 0 bias
 xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xprescaler outp outn tielo tiehi tielo q1p q1n modp modn nbias vdd 0 cml23
-cq1p q1p 0 8f
-cq1n q1n 0 8f
-cmodp modp 0 5f
-cmodn modn 0 5f
+xdivider outp outn tielo tielo tielo tiehi div nbias vdd 0 mmd
+{divider_ic("xdivider")}
+cdiv div 0 5f
 xcml outp outn bufp bufn nbias vddbuffer 0 cmlbuf
 xtspc bufp bufn half vddpath 0 tspc2
 xout half enable clk_out vddpath 0 outbuf
@@ -225,7 +223,7 @@ def read_run(path):
 
 def simulate(name, band, vctrl, stop=STOP, toggles=None):
     cells = ("conb_1", "buf_2") if toggles is not None else ("conb_1",)
-    text = deck(f"output path, {name}", body(name, band, vctrl, stop, toggles), cells=cells)
+    text = deck(f"output path, {name}", body(name, band, vctrl, stop, toggles), parents=["mmd"], cells=cells)
     data = folder() / f"{name}.txt"
     data.unlink(missing_ok=True)
     values = run(name, text, measures=("buffer_current", "path_current"))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -49,14 +50,94 @@ def stdcells(*names):
     return "\n".join(found)
 
 
+def defined(path):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist {path}: {error}") from error
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
 def deck(title, body, parents=(), cells=()):
-    """A whole deck: models and leaf cells from signoff, parent cells from cells/, kit cells, then the body."""
-    lines = [f"* {title}", f'.include "{setting("header")}"', f'.include "{setting("netlist")}"']
-    lines += [f'.include "{ROOT / "cells" / (parent + ".spice")}"' for parent in parents]
+    """A whole deck: models and cells from signoff, parent cells from cells/ unless signoff gave them, kit cells, then the body.
+
+    A drawn parent comes from signoff as its extracted netlist, and its schematic must not follow it.
+    """
+    netlist = setting("netlist")
+    given = defined(netlist)
+    lines = [f"* {title}", f'.include "{setting("header")}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "cells" / (parent + ".spice")}"' for parent in parents if parent.lower() not in given]
     if cells:
         lines.append(stdcells(*cells))
     lines += [body.strip(), ".end", ""]
     return "\n".join(lines)
+
+
+_STATE = re.compile(r"^\s*(xmmd\.\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+_states = {}
+_states_lock = threading.Lock()
+
+
+def divider_state():
+    """Node voltages inside the divider at its operating point, solved once a run folder on the divider alone.
+
+    Its clock inputs are coupled through capacitors, so its operating point is the same in every deck.
+    Newton's method, gmin and source stepping all fail on some mismatch samples, and ngspice's
+    default transient operating point (10 us in 100 ns steps) then takes minutes, so 200 ns in 1 ns
+    steps is asked for instead, which covers the slowest bias time constant (40 ns) five times and
+    leaves every latch resolved.
+    """
+    key = (setting("dir"), setting("netlist"))
+    with _states_lock:
+        if key not in _states:
+            supply = vdd()
+            guesses = {"out1p": supply, "out1n": supply - 0.5, "out2p": supply, "out2n": supply - 0.5, "clk3": 0.0,
+                       "clk3b": supply, "out3": 0.0, "out3b": supply, "out4b": supply, "mod3": 0.0, "mod4": 0.0}
+            body = f"""
+vdd vdd 0 {{vdd}}
+xbias 0 nbias pbias vhold vdd 0 bias
+vinp inp 0 {supply / 2:.4g}
+vinn inn 0 {supply / 2:.4g}
+xmmd inp inn 0 0 0 vdd div nbias vdd 0 mmd
+cdiv div 0 5f
+.nodeset {' '.join(f"v(xmmd.{net})={value:.4g}" for net, value in guesses.items())}
+.control
+optran 0 0 0 1n 200n 0
+op
+print all
+.endc
+"""
+            where = folder() / "divider_op"
+            where.mkdir(parents=True, exist_ok=True)
+            run("divider_op", deck("divider operating point", body, parents=["mmd"]), where=where)
+            _states[key] = state_in((where / "divider_op.log").read_text())
+        return _states[key]
+
+
+def state_in(log, least=20):
+    """Node voltages under xmmd. that an operating point's print all gave, device internals left out."""
+    found = {name.lower(): float(value) for name, value in _STATE.findall(log) if "#" not in name}
+    if len(found) < least:
+        raise SimulationError(f"divider_op: only {len(found)} divider nodes printed, at least {least} expected")
+    return found
+
+
+# nodes that follow the divider word, which differs from deck to deck
+_WORD_NODES = re.compile(r"(^|[._])(pb|m4)$")
+
+
+def divider_ic(instance):
+    """The divider's resolved state as initial conditions for an instance of it.
+
+    With the clock input balanced at time zero every latch has a metastable point, and from
+    there gmin and source stepping took minutes or failed, even with this state as a .nodeset.
+    Holding the latches at a resolved state lets the operating point converge at once, and the
+    clock takes over from the first edge.
+    """
+    values = [f"v({instance}.{name[len('xmmd.'):]})={value:.6g}" for name, value in divider_state().items()
+              if not _WORD_NODES.search(name[len("xmmd."):])]
+    return ".ic " + " ".join(values)
 
 
 def run(name, text, measures=(), where=None):

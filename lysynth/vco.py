@@ -1,4 +1,4 @@
-"""Bank and tuning bench of the VCO, with the first divider cell and the CML buffer on the tank.
+"""Bank and tuning bench of the VCO, with the divider and the CML buffer on the tank.
 
 lock_point(target_hz=2.4e9) -> (band, vctrl_volts, gain_hz_per_volt, frequencies)
     At the current corner, inside a signoff run folder, finds the band whose frequency at vhold
@@ -7,10 +7,12 @@ lock_point(target_hz=2.4e9) -> (band, vctrl_volts, gain_hz_per_volt, frequencies
     Raises SimulationError when no band reaches the target inside the window.
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, deck, figure, folder, run, setting
+from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting
 
 BANDS = 32
 WINDOW = (0.45, 1.25)
@@ -27,7 +29,8 @@ LOWEST_HZ = 2.0e9
 STOP = SETTLE + (CYCLES + 1.5) / LOWEST_HZ
 STEP = 8e-12
 LEAST_SWING = 0.1
-PER_DECK = 4
+PER_DECK = 1
+WORKERS = 2
 
 
 def tank_frequency(time, differential, start=SETTLE, cycles=CYCLES, least_swing=LEAST_SWING):
@@ -55,7 +58,7 @@ def bits(code):
 
 
 def instance(index, code, vctrl):
-    """One tank with its coil, the first divider cell and the CML buffer, at a fixed code and control voltage."""
+    """One tank with its coil, the divider at ratio 24 and the CML buffer, at a fixed code and control voltage."""
     # a 2 pC kick starts the tank near its final swing, because a balanced tank never starts from the operating point
     k = index
     return f"""
@@ -64,11 +67,9 @@ rctrl{k} source{k} vctrl{k} 100
 vmeter{k} vdd supply{k} 0
 xvco{k} vctrl{k} {' '.join(bits(code))} nbias outp{k} outn{k} supply{k} 0 vco
 xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil
-xdiv{k} outp{k} outn{k} modlow modhigh 0 divp{k} divn{k} modoutp{k} modoutn{k} nbias vdd 0 cml23
-cdivp{k} divp{k} 0 8f
-cdivn{k} divn{k} 0 8f
-cmodp{k} modoutp{k} 0 5f
-cmodn{k} modoutn{k} 0 5f
+xdiv{k} outp{k} outn{k} 0 0 0 vdd div{k} nbias vdd 0 mmd
+{divider_ic(f"xdiv{k}")}
+cdiv{k} div{k} 0 5f
 xbuf{k} outp{k} outn{k} bufp{k} bufn{k} nbias vdd 0 cmlbuf
 cbufp{k} bufp{k} 0 20f
 cbufn{k} bufn{k} 0 20f
@@ -77,14 +78,10 @@ ikick{k} outn{k} outp{k} pulse(0 10m 20p 50p 50p 150p 1)
 
 
 def common():
-    # the mod input of the first divider cell is held inactive at CML levels
     return """
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias pd nbias pbias vhold vdd 0 bias
-rmodtop vdd modhigh 2k
-rmodlow modhigh modlow 1k
-rmodbottom modlow 0 5k
 """
 
 
@@ -105,7 +102,7 @@ wrdata {data} {' '.join(vectors)}
 """
     if data.exists():
         data.unlink()
-    run(name, deck(f"vco {name}", body))
+    run(name, deck(f"vco {name}", body, parents=["mmd"]))
     time, columns = measure.waveforms(data, 2 * len(points))
     late = time >= SETTLE
     results = []
@@ -121,10 +118,11 @@ wrdata {data} {' '.join(vectors)}
 
 
 def sweep(name, points, temp=None):
-    results = []
-    for start in range(0, len(points), PER_DECK):
-        results += run_points(f"{name}{start // PER_DECK}", points[start:start + PER_DECK], temp)
-    return results
+    # each deck holds one extracted divider, whose expansion alone takes seconds, so two run at once
+    starts = range(0, len(points), PER_DECK)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_points, f"{name}{start // PER_DECK}", points[start:start + PER_DECK], temp) for start in starts]
+        return [result for job in jobs for result in job.result()]
 
 
 def vctrl_capacitance():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lysynth import blocks
+from lysynth import blocks, spice
 from lysynth.measure import MeasureError
 from lysynth.spice import SimulationError
 
@@ -223,7 +223,8 @@ def test_start_state_between_probes():
     assert blocks.start_state({16: {"cm": 1.04, "tail": 0.39}}, 3) == pytest.approx((1.04, 0.39))
 
 
-def test_switched_tank_takes_its_band_from_sources():
+def test_switched_tank_takes_its_band_from_sources(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.clk3": 0.0})
     text = blocks.switched_tank((1.04, 0.39))
     assert "xvco0 vctrl0 band0 band1 band2 band3 band4 nbias" in text
     assert all(f"vband{bit} band{bit} 0 0" in text for bit in range(5))

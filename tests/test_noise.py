@@ -304,3 +304,16 @@ def test_empty_raw_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(MeasureError):
         noise.read_raw(path)
+
+
+def test_divider_probes_follow_a_flat_extracted_divider(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt mmd inp inn\n.ends\n.subckt bias a\n.ends\n")
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".subckt mmd inp inn\n.ends\n.subckt cml2cmos a\n.ends\n")
+    probes = dict((name, first) for name, first, _ in noise.divider_stages(flat))
+    assert probes["shifter"] == "xmmd.x12_tb" and probes["cell3"] == "xmmd.out3"
+    probes = dict((name, first) for name, first, _ in noise.divider_stages(nested))
+    assert probes["shifter"] == "xmmd.x12.tb"
+    with pytest.raises(noise.SimulationError):
+        noise.divider_stages(tmp_path / "absent.spice")

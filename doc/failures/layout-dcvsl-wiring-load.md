@@ -2,14 +2,16 @@
 
 ## Symptom
 
-On the extracted divider at the slow corner (ss, 1.71 V, 125 C) and 2.7 GHz, the divider testbench stopped with "div rose 29 times, 41 expected" (14 times on an earlier drawing). During the first word (16, every p bit low) clk3 ran at a quarter of the input rate as it should, but out3 changed at irregular intervals of 5 to 23 input periods where 8 were due. In the final drawing x3 settles into dividing by 3 with p2 low.
+On the first drawing of the divider, the extracted netlist at the slow corner (ss, 1.71 V, 125 C) and 2.7 GHz stopped the divider testbench with "div rose 29 times, 41 expected". During the first word (16, every p bit low) clk3 ran at a quarter of the input rate as it should, but out3 changed at irregular intervals of 5 to 23 input periods where 8 were due.
 
 ## Cause
 
-The DCVSL cells were sized against 2 fF of estimated wiring on out, outb and modout and none on the other nodes. In the drawing, out3 and out3b carry 30 to 32 fF. The slave of x3 drives out3 through 1 um PMOS loads into its own master and mod latch and into the clock feet of x4, and at the slow corner it no longer settles within half a period of clk3 (about 0.74 ns).
+The DCVSL cells were sized against 2 fF of estimated wiring on out, outb and modout and none on their inner nodes. In the drawing, out3 and out3b carried 30 to 32 fF, mod3 and mod4 about 25 fF and the inner latch nodes 10 to 20 fF. The 0.42 um PMOS loads of the master, mod and swallow latches then took most of a clk3 half period (0.74 ns at 2.7 GHz) to lift their nodes, and the slave with 1 um loads needed 0.7 ns from the rising edge of clk3 to out3.
 
-Short runs (70 ns, word 16 held, slow corner) of the testbench deck on edited copies of the extracted netlists of the earlier and the final drawing located it. With every wiring capacitance removed the extracted devices divide correctly (div every 16 input periods). With the couplings between signal nets moved to ground, x3 still miscounts, so the load itself matters and not only the coupling. With only the capacitances on out3 and out3b removed (about 30 fF each), the divider counts correctly, while removing those on clk3 and clk3b, on the latch nodes of x3 and x4, or on mod3 and mod4 does not help.
+Short runs of the testbench deck on edited copies of the extracted netlist located it. With every wiring capacitance removed the extracted devices divide correctly. With only the capacitances of the DCVSL nets removed, the words that swallow in cells 3 and 4 (20 and 24) count correctly and those that swallow in the CML cells (17 and 18) still do not (see the note on the CML swallow path).
 
 ## Fix
 
-Not fixed in the layout. The DCVSL cells were rearranged (clock feet together beside the slave, the readers of out next to them, a supply track between complementary wires), which brought the latch nodes of x3 from about 20 fF in the first drawing to 9 to 13 fF, but out3 only from 36 fF to 31 fF, and that was not enough. The cells must be sized for about 35 fF on out and outb (for example stronger slave loads and pull-downs, or a buffer between cell 3 and cell 4), or drawn far more compactly than one track per net allows.
+Each DCVSL cell now drives every net that leaves it through an inverter (2 um PMOS, 1 um NMOS), so the latches drive only their own readers and the inverters drive the wires. The latches were scaled to the drawn loads: 1.5 um PMOS loads and 3 um NMOS branches and feet in the master, mod and swallow latches, and 2 um loads, 6 um data pair and 6 um foot in the slave. The second stage of the CML-to-CMOS shifter went from 2/1 um to 4/2 um for the larger clock feet, and the CMOS-to-CML shifter from minimum size to 2/1 um for 27 fF on mod3p and mod3n. In the layout each output inverter stands beside the latch that drives it, so only the strongly driven nets run to the ports, and a supply column separates the port columns of clk and clkb and of out and outb.
+
+With these changes the extracted cell 3 switches out3 0.30 ns after clk3 at the slow corner, against 0.70 ns before. The attempts on the way are listed in the layout document (section "Attempts at the slow corner").

@@ -10,4 +10,4 @@ The schematics carry estimated wiring capacitors (cw1 and on) so that schematic 
 
 ## Fix
 
-`make layout` writes the LVS schematic build/layout/mmd.spice from cells/mmd.spice, cells/cml23.spice and cells/dcvsl23.spice with every capacitor element line left out, and the divider's configuration compares against it. The extracted netlist carries the drawn wiring instead. The estimated loads stay in cells/ for the configuration that still simulates the schematics.
+The first fix wrote an LVS schematic without the capacitor lines into build/. Once every bench simulated the extracted divider, the estimated wiring capacitors were removed from cells/mmd.spice, cells/cml23.spice and cells/dcvsl23.spice, and both configurations now compare the layout against those three files directly.
