@@ -10,9 +10,11 @@ SETTLE = 20e-9
 # every ratio twice, each reached from a distant one, then the loop's spread-mode toggle
 ALTERNATING = [23, 25] * 4
 WORDS = [word for low in range(16, 24) for word in (low, low, 47 - low, 47 - low)] + ALTERNATING
-# word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises
+# word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises; the
+# changes follow the edges that the word schedule predicts, and on the extracted divider at the
+# slow corner a jump such as 31 to 17 moves div by up to 0.4 input periods (150 ps) from them
 EARLY = 0.47e-9
-LATE = 1.7e-9
+LATE = 1.5e-9
 WINDOW = (0.5e-9, 2.0e-9)
 
 
@@ -143,7 +145,7 @@ wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v
 def first_edge(frequency, amplitude):
     """The first rising edge of div after settling, with the first word held."""
     stop = SETTLE + 40 / frequency
-    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, WORDS[0])]), parents=["mmd"], cells=["buf_2"])
+    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, WORDS[0])]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
     run("divider_start", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     edges = crossings(time, vectors[1], vdd() / 2)
@@ -168,7 +170,7 @@ def main(argv):
     schedule = [(0.0, WORDS[0])] + [(edge + offset, word) for edge, offset, word in zip(predicted, offsets, WORDS)]
     stop = predicted[-1] + 3e-9
 
-    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd"], cells=["buf_2"])
+    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
     run("divider", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     clock, div, first, third_clock, third, *bits, current = vectors

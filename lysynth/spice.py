@@ -110,7 +110,7 @@ print all
 """
             where = folder() / "divider_op"
             where.mkdir(parents=True, exist_ok=True)
-            run("divider_op", deck("divider operating point", body, parents=["mmd"]), where=where)
+            run("divider_op", deck("divider operating point", body, parents=["mmd", "bias"]), where=where)
             _states[key] = state_in((where / "divider_op.log").read_text())
         return _states[key]
 
