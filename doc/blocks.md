@@ -1,6 +1,6 @@
 # Blocks and ports
 
-Every analog block is a hand-written SPICE subcircuit in cells/, one block a file, with the reason for each device size beside it. Every block has vdd and vss as its last two ports. The divider is a parent (cells/mmd.spice) that holds its four 2/3 cells and its two level shifters, so benches include it by path and take its leaf cells from the sign-off netlist.
+Every analog block is a hand-written SPICE subcircuit in cells/, one block a file, with the reason for each device size beside it. Every block has vdd and vss as its last two ports. The divider is a parent (cells/mmd.spice) that holds its four 2/3 cells and its two level shifters. It is drawn (doc/layout.md), and every bench that holds it takes its extracted netlist from signoff; its schematic files are included by path only where signoff gives no netlist for it.
 
 | block | subcircuit | ports besides vdd and vss |
 |---|---|---|
@@ -72,7 +72,7 @@ The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every pa
 | mismatch samples, worst_sample | the same deck with the kit's mismatch on, seeds 1 to 10 | as benched; the worst is the sample of largest magnitude, with its sign |
 | pulse reset, skew | PFD driving the pump into the filter with the VCO's varactors on vctrl, ref and div aligned at 100 MHz through kit buffers, 5 cycles | median on-time of each output switch's gate at vdd/2 (upb low, dn high), reset being their mean; skew is upb's falling crossing less dn's rising crossing |
 | filter | two loop filters in one AC run at 1 MHz and 100 MHz, one driven at vctrl with in held, one driven at in with vctrl held | R3 from the held source, C3 from the driving source, R1 C1 from the zero node, C1 from the real current of the R1 C1 branch, C2 from the imaginary current left at 100 MHz |
-| vco frequency | the VCO bench's tank (coil, first CML divider cell and CML buffer) at a fixed vctrl, one tank for every four bands, whose band bits and vctrl are sources altered between runs in one ngspice session | whole periods from 2 to 4.5 ns after a start from the probes' state (below) |
+| vco frequency | the VCO bench's tank (coil, the extracted divider and the CML buffer) at a fixed vctrl, one tank a deck, whose band bits and vctrl are sources altered between runs in one ngspice session | whole periods from 2 to 4.5 ns after a start from the probes' state (below) |
 | vco load | lock band on a staircase from 0.35 to 1.35 V in 0.1 V steps of 15 ns | charge that the vctrl source delivers over each step, per volt, interpolated to the grid |
 | divider_delay | lock band at 0.85 V, with the divider at N = 24, its PFD load, the CML buffer, the TSPC and the output buffer into 200 fF, as in the loop bench's fit | median delay from a rising tank crossing through each divider stage to div |
 | noise | lysynth.noise at the lock band and the control voltage at which its early readings reach 2400 MHz | as in the reference manual on the noise estimates |
@@ -85,7 +85,7 @@ A tank started from rest drifts by several megahertz over about 100 ns, and a st
 
 The bench prints the early readings less the probes (early_error00, early_error16 and early_error31) and less the lock band's staircase at every level (early_error14 at typical, named by the lock band's code), so that their accuracy is known at every corner. At the three corners these differences lie from -0.2 to +3.0 MHz. Both references lie somewhat below the settled values: the probes are still rising by about 0.1 MHz in 5 ns at 60 ns, and in band 14 at typical a staircase with 25 ns plateaus read 0.4 to 0.8 MHz below one with 60 ns plateaus, where the bench's staircase has 15 ns plateaus. The early readings are therefore best taken as within about 3 MHz of the settled frequency, and mostly above it.
 
-The VCO bench's tank loads give the fully loaded tank's frequency within 0.1 MHz. That was found once at typical, in band 14 on a staircase from 0.45 to 1.25 V over 390 ns, with the divider, PFD, CML buffer, TSPC and output buffer of the loop bench's fit on one tank and the first divider cell and CML buffer on the other.
+The VCO bench's tank loads gave the fully loaded tank's frequency within 0.1 MHz when its tank carried the first divider cell alone. That was found once at typical, on the schematic divider, in band 14 on a staircase from 0.45 to 1.25 V over 390 ns, with the divider, PFD, CML buffer, TSPC and output buffer of the loop bench's fit on one tank and the first divider cell and CML buffer on the other. The tank now carries the whole extracted divider, and the comparison was not repeated.
 
 ### Pump mismatch samples
 
@@ -97,7 +97,7 @@ At typical and fast the off-state leakage lies within 2.3 pA over the whole swee
 
 ### Results
 
-The figures below come from `signoff sim signoff/lysynth.toml blocks` on the schematic, one corner at a time, with `make model-typical` for typical. The jitter is an estimate from simulated sensitivities and device noise. peak_reduction is a stretch row and is missed at every corner.
+The figures below come from `signoff sim signoff/lysynth.toml blocks` on the schematics with the divider's first sizing and its estimated wiring, one corner at a time, with `make model-typical` for typical, before the divider was drawn. They were not regenerated for the drawn divider; the README gives the blocks bench's rows and the jitter shares of the extracted divider from the last CI run. The jitter is an estimate from simulated sensitivities and device noise. peak_reduction is a stretch row and is missed at every corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

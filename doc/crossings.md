@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners pair slow devices with high-value passives, low supply and 125 C, and fast devices with low-value passives, high supply and -40 C. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, passives either way) also allow the crossings below. Each block's short bench (vco, divider, pump, output) was run once at every crossing, outside CI, on the schematics and without mismatch samples. The loop and blocks benches were not run there.
+The locked corners pair slow devices with high-value passives, low supply and 125 C, and fast devices with low-value passives, high supply and -40 C. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, passives either way) also allow the crossings below. Each block's short bench (vco, divider, pump, output) was run once at every crossing, outside CI, on the schematics and without mismatch samples. These runs held the divider's schematic, before it was drawn and resized for its drawn wiring, and were not repeated on its extracted netlist. The loop and blocks benches were not run there.
 
 | crossing | process | vdd (V) | temperature (C) | res and cap |
 |---|---|---|---|---|

@@ -78,7 +78,9 @@ Each attempt below was drawn, passed DRC and LVS, and was extracted and simulate
 | 3 | output inverters on every net leaving a DCVSL cell, CMOS-to-CML shifter at 2/1 um | 16 ratios wrong, clk3 to out3 0.55 ns |
 | 4 | DCVSL latches scaled (1.5 um loads, 3 um branches), output inverters beside their latches, CML-to-CMOS output stage 4/2 um | short deck: words 20 and 24 right, 17 and 18 never swallow, clk3 to out3 0.31 ns |
 | 5 | CML cells scaled by two at the same swing | 9 ratios wrong, each the first cycle after a word change, cycles of 17.56 input periods |
-| 6 | threshold replica for the CML-to-CMOS shifter | 0 ratios wrong |
+| 6 | threshold replica for the CML-to-CMOS shifter | 0 ratios wrong, late word changes 1.97 ns after div |
+| 7 | the same drawing with transistor fingers merged in the extracted netlist (commit 57a3f1f, CI run H, stopped after this configuration) | every ratio counted, but a late word change landed 2.12 ns after div, outside the window, so the testbench refused the run |
+| 8 | late word changes at 1.5 ns after the predicted edge (commit 779f764, CI run I) | 0 ratios wrong |
 
 ## Ports
 
@@ -102,4 +104,20 @@ signoff/lysynth.toml lists mmd with the same layout, schematic and extracted net
 
 ## Verification
 
-FIGURES
+The configuration signoff/mmd.toml was run whole in CI run I (`bash .ci/run` in a clean clone at commit 779f764) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run.
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, CI run I |
+| delay from the input to div (ps) | 1193 | 1449 | 978 | extracted, CI run I |
+| delay from the input to div (ps) | 495 | 610 | 388 | schematic of the same sizes without wiring, run S |
+| divider current (mA) | 4.73 | 4.93 | 4.61 | extracted, CI run I |
+| divider current (mA) | 4.42 | 4.62 | 4.29 | schematic of the same sizes without wiring, run S |
+| divider delay and current of the first sizing (ps, mA) | 563, 2.14 | 746, 2.20 | 430, 2.13 | schematic with estimated wiring, CI run F (before the drawing) |
+| latest word change after div (ns) | 1.71 | 1.92 | 1.66 | extracted, CI run I |
+| wiring capacitance, all of Magic's capacitors (fF) | 1996 | | | extracted, CI run I |
+| area (um2) | 37,940 | | | layout, CI run I |
+
+Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. The highest input frequency at which the extracted divider still counts at the slow corner was not measured: `make divider-fmax` (2.7, 3.0 and 3.3 GHz) ran at low priority beside CI run I, and each of its runs stopped at its 25-minute limit.
+
+The word changes of the divider testbench follow the div edges that its schedule predicts. On the extracted divider at the slow corner a jump of the word (31 to 17, for example) moves the next div edge by up to 0.4 input periods from that prediction, so the late changes are placed 1.5 ns after the predicted edge and land 1.5 to 1.92 ns after the actual one, inside the allowed 0.5 to 2 ns.
