@@ -70,7 +70,7 @@ The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the g
 | jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.43, 0.43, 0.17, 0.14 | 0.69, 0.51, 0.23, 0.20 | 0.10, 0.37, 0.13, 0.12 |
 | settling run's final phase error less quantization (ps) | -48.7 | -70.4 | -35.5 |
 
-On the drawn divider, CI run I (commit 779f764) ran signoff/mmd.toml whole and ended SIGNOFF PASS: no DRC violation, an LVS match, and divider_count_extracted 0 at tt, slow and fast, with a delay from the input to div of 1193, 1449 and 978 ps and 4.73, 4.93 and 4.61 mA (extracted; doc/layout.md). Single benches at tt on the extracted divider (`signoff sim signoff/lysynth.toml BENCH --corner tt`, working tree at commit 57a3f1f, the pump bench at dc84a02) gave every row met: bank_low 2.141 GHz, bank_high 2.671 GHz, band_overlap 88.6 MHz, band_drift 40.2 MHz, divider_count 0 with 0 in each of 5 samples, ref_spur -98.0 dBc (samples not run), peaking 1.25 and 1.34 dB, jitter 0.657 ps (estimate), frac_spur -48.5 dBc, spread 4521 ppm, cold_start 24.8 us, clock_out_count 0, clock_out_swing 103.2 %, lock 1.766 us, hold 1.78 us, power 18.95 mW, loop_count 0, loop_in_lock 3.3 ps and model_agreement 6.3 %; peak_reduction (stretch) read 14.93 dB. The whole CI on the final commit (run K, commit dc84a02) had not finished when this was written.
+On the drawn divider, CI run I (commit 779f764) ran signoff/mmd.toml whole and ended SIGNOFF PASS: no DRC violation, an LVS match, and divider_count_extracted 0 at tt, slow and fast, with a delay from the input to div of 1193, 1449 and 978 ps and 4.73, 4.93 and 4.61 mA (extracted; doc/layout.md). Single benches at tt on the extracted divider (`signoff sim signoff/lysynth.toml BENCH --corner tt`, working tree at commit 57a3f1f, the pump bench at dc84a02) gave every row met: bank_low 2.141 GHz, bank_high 2.671 GHz, band_overlap 88.6 MHz, band_drift 40.2 MHz, divider_count 0 with 0 in each of 5 samples, ref_spur -98.0 dBc (samples not run), peaking 1.25 and 1.34 dB, jitter 0.657 ps (estimate), frac_spur -48.5 dBc, spread 4521 ppm, cold_start 24.8 us, clock_out_count 0, clock_out_swing 103.2 %, lock 1.766 us, hold 1.78 us, power 18.95 mW, loop_count 0, loop_in_lock 3.3 ps and model_agreement 6.3 %; peak_reduction (stretch) read 14.93 dB. The whole CI on the final commit (run K, commit dc84a02) had not finished when this was written. Its benches had printed, on the extracted divider at tt, slow and fast: bank_low 2.141, 2.058 and 2.235 GHz, bank_high 2.671, 2.601 and 2.752 GHz, band_overlap 88.6, 84.5 and 87.7 MHz, band_drift 40.2, 41.3 and 31.3 MHz, ref_spur -98.0, -97.3 and -101.9 dBc, lock 1.766, 1.536 and 1.576 us and hold 1.78, 2.01 and 1.97 us (settling run); at tt and slow, peaking_integer 1.25 and 0.98 dB, peaking_fractional 1.34 and 1.05 dB, jitter 0.657 and 0.928 ps (estimates), clock_out_count 0 and 0 and clock_out_swing 103.2 and 103.0 %. These are the benches' own figures, not yet judged by a finished signoff run.
 
 The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md).
 
