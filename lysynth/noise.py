@@ -45,7 +45,8 @@ DIVIDER_STAGES = [("cell1", "xmmd.out1p", "xmmd.out1n"), ("cell2", "xmmd.out2p",
 
 def divider_stages(netlist):
     """The divider's probes, where an extracted divider is flat and names x12.tb as x12_tb."""
-    if "mmd" not in defined(netlist) or "cml2cmos" in defined(netlist):
+    names = defined(netlist)
+    if "mmd" not in names or "cml2cmos" in names:
         return DIVIDER_STAGES
     return [(name, first.replace("xmmd.x12.", "xmmd.x12_"), second) for name, first, second in DIVIDER_STAGES]
 BUFFER_STAGES = [("cmlbuf", "bufp", "bufn"), ("tspc_input", "xtspc.sp", None), ("tspc_clock", "xtspc.clk", None),
