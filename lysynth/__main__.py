@@ -3,8 +3,8 @@ import sys
 
 from .spice import SimulationError
 
-BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "blocks": "blocks", "logic": "logic_bench",
-           "loop": "loop", "plot": "loop", "plot-blocks": "plots"}
+BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "loopgain": "loopgain",
+           "blocks": "blocks", "logic": "logic_bench", "loop": "loop", "plot": "loop", "plot-blocks": "plots"}
 
 
 def main(argv):

@@ -2,8 +2,10 @@ import argparse
 
 import numpy as np
 
+from . import measure
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
-from .spice import SimulationError, deck, divider_ic, figure, folder, run, vdd
+from .spice import SimulationError, deck, divider_ic, figure, folder, run, subfolder, vdd
+from .vco import STEP as STEP_TANK, bits
 
 STEP = 7.4e-12
 SETTLE = 20e-9
@@ -153,6 +155,67 @@ def first_edge(frequency, amplitude):
     if edges.size == 0:
         raise SimulationError("div never rose in the start run")
     return edges[0]
+
+
+# delay on the fully loaded tank, for the loop model
+DIVIDER_WORD = (0, 0, 0, 1)
+DELAY_STOP = 33e-9
+DELAY_FROM = 12e-9
+DELAY_VECTORS = ("tank", "first", "clock3", "third", "div")
+
+
+def delay_body(band, vctrl, stop):
+    word = " ".join(f"p{bit}" for bit in range(4))
+    ties = "\n".join(f"rp{bit} {'tiehi' if level else 'tielo'} p{bit} 10" for bit, level in enumerate(DIVIDER_WORD))
+    return f"""
+vdd vdd 0 {{vdd}}
+xbias 0 nbias pbias vhold vdd 0 bias
+xtie 0 0 vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
+{ties}
+vcontrol control 0 {vctrl:g}
+rcontrol control vctrl 100
+xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
+xcoil outp outn ct vdd 0 coil
+xmmd outp outn {word} div nbias vdd 0 mmd
+{divider_ic("xmmd")}
+xpfd tielo div tielo up upb dn dnb vdd 0 pfd
+xcml outp outn bufp bufn nbias vdd 0 cmlbuf
+xtspc bufp bufn half vdd 0 tspc2
+xout half tiehi clk_out vdd 0 outbuf
+cload clk_out 0 200f
+ikick outn outp pulse(0 10m 20p 50p 50p 150p 1)
+.options method=trap
+.control
+save v(outp) v(outn) v(div) v(xmmd.out1p) v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3)
+tran {STEP_TANK:g} {stop:g} 0 {STEP_TANK:g}
+let tank = v(outp) - v(outn)
+let first = v(xmmd.out1p) - v(xmmd.out1n)
+let clock3 = v(xmmd.clk3)
+let third = v(xmmd.out3)
+let div = v(div)
+set wr_singlescale
+set wr_vecnames
+wrdata delay.txt {' '.join(DELAY_VECTORS)}
+.endc
+"""
+
+
+def divider_delay(band, vctrl, where=None):
+    """Median delay from a rising tank crossing to the div edge it causes, with every load of the loop's fit on the tank."""
+    where = subfolder("delay", where)
+    (where / "delay.txt").unlink(missing_ok=True)
+    run("delay", deck("blocks divider delay", delay_body(band, vctrl, DELAY_STOP), parents=["mmd"], cells=["conb_1"]),
+        (), where)
+    time, vectors = measure.table(where / "delay.txt", DELAY_VECTORS)
+    level = vdd() / 2
+    div = measure.crossings(time, vectors["div"], level)
+    stages = [measure.crossings(time, vectors["tank"], 0.0), measure.crossings(time, vectors["first"], 0.0),
+              measure.crossings(time, vectors["clock3"], level), measure.crossings(time, vectors["third"], level),
+              div[div >= DELAY_FROM]]
+    delays = chain_delay(stages)
+    if delays.size < 2:
+        raise measure.MeasureError(f"{delays.size} div edges after {DELAY_FROM:g} s, at least 2 needed")
+    return float(np.median(delays))
 
 
 def main(argv):

@@ -12,17 +12,18 @@ import numpy as np
 
 from model.loop import State, agreement
 from model.loop import simulate as run_model
-from model.plant import Plant, PlantError
+from model.plant import LockBand
 
 from . import logic, measure
+from . import pump as pump_bench
 from .divider import chain_delay, counting_edges
 from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
 RESUME = Path(__file__).resolve().parent / "resume.v"
-SETTLING_CYCLES = 350
-WHOLE_CYCLES = 350
+SETTLING_CYCLES = 450
+WHOLE_CYCLES = 450
 IN_LOCK_CYCLES = 10
 STEP_CYCLES = 60
 MEAN_CYCLES = 8
@@ -75,8 +76,9 @@ def options(argv):
     chosen = parser.parse_args(extra + list(argv))
     if chosen.cycles is None:
         chosen.cycles = WHOLE_CYCLES if chosen.whole else SETTLING_CYCLES
-    if chosen.cycles < 2 * measure.WINDOW:
-        parser.error(f"at least {2 * measure.WINDOW} cycles are needed for the lock figures")
+    least = int(measure.SETTLED_AFTER / PERIOD) + 2 * measure.SETTLED_CYCLES
+    if chosen.cycles < least:
+        parser.error(f"at least {least} cycles are needed to show a settled end")
     return chosen
 
 
@@ -120,15 +122,6 @@ def curve_root(curve, target, volts):
         raise measure.MeasureError(f"the fitted curve does not reach {target / 1e6:.1f} MHz near "
                                    f"{np.min(volts):.3f} to {np.max(volts):.3f} V")
     return float(inside[np.argmin(np.abs(inside - np.mean(volts)))])
-
-
-def window_frequency(edges, start, stop):
-    """Mean frequency of the edges from start to stop: whole periods over their span."""
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} edges from {start:g} to {stop:g} s, at least 3 needed")
-    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def step_capacitance(time, current, step, stop, volts, quiet):
@@ -203,7 +196,7 @@ def read_fit(path, band, levels, starts, stop):
     time, vectors = measure.table(path, FIT_VECTORS)
     edges = measure.crossings(time, vectors["tank"], 0.0)
     ends = [*starts[1:], stop]
-    hertz = [window_frequency(edges, end - FIT_MEASURE, end) for end in ends]
+    hertz = [measure.window_frequency(edges, end - FIT_MEASURE, end) for end in ends]
     loads = [step_capacitance(time, vectors["source"], start, end, level - previous, FIT_MEASURE)
              for start, end, level, previous in zip(starts[1:], ends[1:], levels[1:], levels[:-1])]
     level = vdd() / 2
@@ -486,9 +479,26 @@ def divider_counts(time, vectors, div_edges, first, level):
 
 
 def lock_figures(cycle_times, errors):
+    """Lock figures, and the means of the last two 100-cycle windows; settled is False when they disagree."""
     locked, held, final = measure.lock(cycle_times, errors)
+    earlier, later, drift = measure.settled_end(cycle_times, errors)
     return {"lock_us": locked * 1e6, "hold_us": held * 1e6, "static_phase_ps": final * 1e12,
-            "initial_phase_ps": errors[0] * 1e12}
+            "initial_phase_ps": errors[0] * 1e12, "end_earlier_ps": earlier * 1e12, "end_later_ps": later * 1e12,
+            "end_drift_ps": drift * 1e12, "settled": abs(drift) <= measure.SETTLED_BOUND}
+
+
+def print_lock(result, run):
+    """lock_us and hold_us of a run whose end is settled; otherwise the reason they are withheld."""
+    for name in ("end_earlier_ps", "end_later_ps", "end_drift_ps"):
+        figure(f"{run}_{name}", result[name])
+    if not result["settled"]:
+        print(f"{run} run: lock_us and hold_us withheld, because the means of its last two "
+              f"{measure.SETTLED_CYCLES}-cycle windows ({result['end_earlier_ps']:.1f} and {result['end_later_ps']:.1f} ps) "
+              f"differ by {result['end_drift_ps']:+.1f} ps, more than {measure.SETTLED_BOUND * 1e12:.0f} ps, so its end "
+              f"is not settled", flush=True)
+        return
+    figure("lock_us", result["lock_us"])
+    figure("hold_us", result["hold_us"])
 
 
 def edge_numbers(div_edges, paired):
@@ -580,23 +590,11 @@ def resumed(where, level, since, target, gain, first_number, plant=None):
 
 # the model on the transistors' phase step
 
-class LockBand(Plant):
-    """The loop bench's own plant: the lock band from its oscillator fit, with the corner's pump and filter."""
-
-    def _spline(self, band):
-        if band != self.lock_band:
-            raise PlantError(f"the loop bench fitted band {self.lock_band} alone, not band {band}")
-        return super()._spline(band)
-
-
 def model_blocks():
-    """The pump's curves, the PFD's pulse and the filter at this corner, from the blocks bench's runs."""
-    # the blocks bench imports this module's fit helpers
-    from . import blocks
-
-    pump = blocks.pump_currents()
+    """The pump's curves, the PFD's pulse and the filter at this corner, from the pump bench's own model runs."""
+    pump = pump_bench.pump_currents()
     return {"pump": {key: pump[key] for key in ("vctrl", "up", "down", "leakage")}, "vhold": pump["vhold"],
-            "pulse": blocks.pulse_timing(), "filter": blocks.filter_values()}
+            "pulse": pump_bench.pulse_timing(), "filter": pump_bench.filter_values()}
 
 
 def lock_band_plant(oscillator, parts):
@@ -604,14 +602,12 @@ def lock_band_plant(oscillator, parts):
     volts, hertz = oscillator.table()
     frequency = np.full((32, volts.size), np.nan)
     frequency[oscillator.band] = hertz
-    plant = LockBand(
+    return LockBand(
         corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")),
         filter=dict(parts["filter"]), pump={key: np.asarray(value, dtype=float) for key, value in parts["pump"].items()},
         pulse=dict(parts["pulse"]), mismatch={},
         vco={"vctrl": volts, "frequency": frequency, "load": np.full(volts.size, oscillator.load)},
-        vhold=parts["vhold"], window=WINDOW, divider_delay=oscillator.delay, noise={})
-    plant.lock_band = oscillator.band
-    return plant
+        vhold=parts["vhold"], window=WINDOW, divider_delay=oscillator.delay, noise={}, lock_band=oscillator.band)
 
 
 def model_error(plant, time, vectors, cycle_times, errors, numbers, step=IN_LOCK_CYCLES):
@@ -737,7 +733,8 @@ def main(argv):
     if chosen.whole:
         print(f"whole transistor loop: {chosen.cycles} reference cycles from the preset", flush=True)
         result = whole_run(oscillator, chosen.cycles, chosen.filter)
-        for name in ("lock_us", "hold_us", "power_mw", "count_errors", "vctrl_final", "static_phase_ps",
+        print_lock(result, "whole")
+        for name in ("power_mw", "count_errors", "vctrl_final", "static_phase_ps",
                      "initial_phase_ps"):
             figure(name, result[name])
         figure("accepted_points", result["points"])
@@ -749,8 +746,7 @@ def main(argv):
           "phase model, pfd, pump, filter and bias on transistors); count_errors, right_sign and power_mw "
           "from the transistor run started in lock", flush=True)
     settling = settling_run(oscillator, chosen.cycles, chosen.filter)
-    figure("lock_us", settling["lock_us"])
-    figure("hold_us", settling["hold_us"])
+    print_lock(settling, "settling")
     for name in ("static_phase_ps", "corrected_phase_ps", "initial_phase_ps", "vctrl_final", "divider_cycles"):
         figure(f"settling_{name}", settling[name])
     figure("reference_delay_ps", settling["reference_delay"] * 1e12)

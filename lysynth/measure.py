@@ -7,6 +7,13 @@ from .spice import SimulationError, read_wrdata
 WINDOW = 32
 LOCK_TOLERANCE = 100e-12
 
+# The loop tracks the slow part of the modulator's wander, so at the settling run's place in the
+# sequence its last two 100-cycle means stay within 9 ps in the model, while a 300 ps tail of 2 us,
+# which the lock figure alone reads as locked, moves them by 19 to 35 ps.
+SETTLED_CYCLES = 100
+SETTLED_AFTER = 2.5e-6
+SETTLED_BOUND = 15e-12
+
 
 class MeasureError(SimulationError):
     pass
@@ -116,6 +123,34 @@ def lock(times, errors, window=WINDOW, tolerance=LOCK_TOLERANCE):
     return stamps[first], stamps[-1] - stamps[first], final
 
 
+def window_frequency(edges, start, stop):
+    """Mean frequency of the edges from start to stop: whole periods over their span."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges from {start:g} to {stop:g} s, at least 3 needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settled_end(times, errors, cycles=SETTLED_CYCLES, after=SETTLED_AFTER):
+    """Means of the last two runs of cycles consecutive errors, both starting after the given time
+    from the first cycle, and the later mean less the earlier."""
+    times = _edges(times, least=2 * cycles, what="paired cycles")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape:
+        raise MeasureError(f"{errors.size} errors against {times.size} cycle times")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors hold NaN or infinite values")
+    first = times.size - 2 * cycles
+    # a nanosecond of slack, because the stamps are crossing times
+    if times[first] - times[0] < after - 1e-9:
+        raise MeasureError(f"the last {2 * cycles} cycles start {(times[first] - times[0]) * 1e6:.2f} us after the "
+                           f"first, before {after * 1e6:.2f} us, so the run is too short to show a settled end")
+    earlier = float(np.mean(errors[first:first + cycles]))
+    later = float(np.mean(errors[first + cycles:]))
+    return earlier, later, later - earlier
+
+
 def average_power(time, current, voltage, start, stop):
     """Mean of voltage times current from start to stop, integrated by the trapezoid rule."""
     time, current = _samples(time, current)
@@ -171,19 +206,27 @@ def waveforms(path, columns):
 
 def table(path, names):
     """Vectors of a single-scale wrdata file with a names line (set wr_singlescale, wr_vecnames)."""
+    found = columns(path, ["time", *names])
+    time = found.pop("time")
+    for vector in found.values():
+        _samples(time, vector)
+    return time, found
+
+
+def columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against names."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
             data = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from error
-    expected = ["time", *names]
-    if [name.lower() for name in header] != [name.lower() for name in expected]:
-        raise MeasureError(f"{path}: columns {' '.join(header)}, expected {' '.join(expected)}")
-    if data.shape[1] != len(expected) or data.shape[0] < 2:
+    if [name.lower() for name in header] != [name.lower() for name in names]:
+        raise MeasureError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    time = data[:, 0]
-    vectors = {name: data[:, index + 1] for index, name in enumerate(names)}
-    for vector in vectors.values():
-        _samples(time, vector)
-    return time, vectors
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, deck, figure, folder, run, vdd
+from .spice import SimulationError, deck, figure, folder, label, run, subfolder, vdd
 from .vco import bits, lock_point
 
 REFERENCE_HZ = 100e6
@@ -122,10 +122,6 @@ def charge_per_cycle(time, current, frequency, cycles):
     return measure.average_power(time, current, 1.0, start, stop) / frequency
 
 
-def window_label(volts):
-    return f"{volts:.2f}".replace(".", "v")
-
-
 def supply():
     return """
 vdd vdd 0 {vdd}
@@ -227,6 +223,222 @@ wrdata {data} v(vctrl) v(up) v(dn) i(vsense) v(upb)
     return time, control, up, down, current, up_gate
 
 
+# model parameters: pump curves against vctrl, the pfd at aligned inputs and the filter's values
+SWITCHES = ("up", "upb", "dn", "dnb")
+STATES = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
+SWEEP = (0.35, 1.35, 0.05)
+PULSE_CYCLES = 5
+PULSE_MEASURED = 3
+PULSE_STEP = 10e-12
+LOW_HZ = 1e6
+HIGH_HZ = 100e6
+
+
+def drive(state):
+    return "\n".join(f"alter v{name}source dc = {level * vdd():g}" for name, level in zip(SWITCHES, STATES[state]))
+
+
+def pump_body(sweep):
+    """Bias cell and pump with kit buffers on the switch inputs and out held by a source.
+
+    The buffers come after the pump, so that a mismatch sample draws the bias and pump devices in the
+    pump bench's order.
+    """
+    low, high, step = SWEEP
+    steps = [drive("up"), "op", "let upheld = i(vforce)", "print upheld",
+             drive("down"), "op", "let downheld = -i(vforce)", "print downheld"]
+    if sweep:
+        steps += ["set wr_singlescale", "set wr_vecnames"]
+        for state in STATES:
+            steps += [drive(state), f"dc vforce {low:g} {high + step / 2:g} {step:g}", f"wrdata pump_{state}.txt i(vforce)"]
+    drivers = "\n".join(f"v{name}source {name}source 0 0\nr{name} {name}source {name}in 100\n"
+                        f"x{name}buf {name}in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in SWITCHES)
+    lines = "\n".join(steps)
+    return f"""
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd nbias pbias vhold vdd 0 bias
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+vmirror mirror 0 0.9
+xmirror mirror nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+vforce out 0 0.85
+xcp up upb dn dnb high low vhold nbias pbias out vdd 0 chargepump
+
+{drivers}
+
+.control
+op
+let bias = -i(vmirror)
+let vh = v(vhold)
+print bias
+print vh
+set held = $&vh
+alter vforce dc = $held
+{lines}
+.endc
+"""
+
+
+def pump_currents(where=None):
+    """The pump's currents against its output voltage at the corner, in A (up and down as magnitudes,
+    leakage with both switches off, positive into the filter), with vhold, the bias current and the
+    up and down currents at vhold."""
+    where = subfolder("pump", where)
+    for state in STATES:
+        (where / f"pump_{state}.txt").unlink(missing_ok=True)
+    values = run("pump", deck("blocks pump", pump_body(True), cells=["conb_1", "buf_2"]),
+                 ["bias", "vh", "upheld", "downheld"], where)
+    low, high, step = SWEEP
+    expected = np.round(np.arange(low, high + step / 2, step), 6)
+    curves = {}
+    for state, sign in (("up", 1.0), ("down", -1.0), ("off", 1.0)):
+        table = measure.columns(where / f"pump_{state}.txt", ["v-sweep", "i(vforce)"])
+        if table["v-sweep"].shape != expected.shape or not np.allclose(table["v-sweep"], expected, atol=1e-9):
+            raise measure.MeasureError(f"pump_{state}.txt: the sweep is not {low:g} to {high:g} V in {step:g} V")
+        curves[state] = sign * table["i(vforce)"]
+    return {"vctrl": expected.tolist(), "up": curves["up"].tolist(), "down": curves["down"].tolist(),
+            "leakage": curves["off"].tolist(), "vhold": values["vh"], "bias": values["bias"],
+            "up_held": values["upheld"], "down_held": values["downheld"]}
+
+
+def pulse_body(stop):
+    period = 1 / REFERENCE_HZ
+    return f"""
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd nbias pbias vhold vdd 0 bias
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+vref refsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
+vdiv divsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
+rref refsource refin 100
+rdiv divsource divin 100
+xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+
+xpfd ref div high up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb high low vhold nbias pbias pumpout vdd 0 chargepump
+vsense pumpout in 0
+xlf in vctrl vdd 0 loopfilter
+
+* the varactors load vctrl with the tank off, as in the pump bench
+xvco vctrl 0 0 0 0 0 0 outp outn vdd 0 vco
+xcoil outp outn centre vdd 0 coil
+
+.ic v(in)=0.85 v(vctrl)=0.85 v(xlf.zero)=0.85 v(xcp.dump)=0.85
+.options method=trap
+.control
+tran {PULSE_STEP:g} {stop:g} 0 {PULSE_STEP:g}
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt v(upb) v(dn) i(vsense)
+.endc
+"""
+
+
+def switch_timing(time, up_gate, down_gate, level, start, stop):
+    """Median on-times of the up switch (its pmos gate low) and the down switch (its nmos gate high),
+    and the median turn-on and turn-off skews, up minus down, for pulses from start to stop."""
+    inverted = 2 * level - np.asarray(up_gate, dtype=float)
+    up_widths = pulse_widths(time, inverted, level, start)
+    down_widths = pulse_widths(time, down_gate, level, start)
+    up_widths = up_widths[:PULSE_MEASURED]
+    down_widths = down_widths[:PULSE_MEASURED]
+    if up_widths.size < PULSE_MEASURED or down_widths.size < PULSE_MEASURED:
+        raise measure.MeasureError(f"{up_widths.size} up and {down_widths.size} down pulses, {PULSE_MEASURED} needed")
+    on, off = gate_skew(time, up_gate, down_gate, level, start, stop, SKEW_TOLERANCE)
+    return float(np.median(up_widths)), float(np.median(down_widths)), on, off
+
+
+def aligned_charge(time, current, start, stop, period):
+    """Mean charge a reference period that the pump delivers from start to stop."""
+    return measure.average_power(time, current, 1.0, start, stop) * period
+
+
+def pulse_timing(where=None):
+    """Reset pulse, switch skews and the charge a cycle at aligned ref and div, PFD driving the pump."""
+    where = subfolder("pulse", where)
+    period = 1 / REFERENCE_HZ
+    stop = PULSE_CYCLES * period + 1e-9
+    (where / "pulse.txt").unlink(missing_ok=True)
+    run("pulse", deck("blocks pfd and pump at aligned inputs", pulse_body(stop), cells=["conb_1", "buf_2"]), (), where)
+    time, vectors = measure.table(where / "pulse.txt", ["v(upb)", "v(dn)", "i(vsense)"])
+    first = 1e-9 + (PULSE_CYCLES - PULSE_MEASURED) * period
+    start, end = first - period / 2, first + (PULSE_MEASURED - 0.5) * period
+    up, down, on, off = switch_timing(time, vectors["v(upb)"], vectors["v(dn)"], vdd() / 2, start, end)
+    charge = aligned_charge(time, vectors["i(vsense)"], start, end, period)
+    return {"up_width": up, "down_width": down, "reset": 0.5 * (up + down), "skew": on, "skew_off": off,
+            "charge": charge}
+
+
+def filter_body():
+    return """
+va va 0 dc 0.85 ac 1
+xla ina va vdd 0 loopfilter
+vaheld ina 0 dc 0.85
+vb inb 0 dc 0.85 ac 1
+xlb inb vb vdd 0 loopfilter
+vbheld vb 0 dc 0.85
+vdd vdd 0 {vdd}
+.control
+""" + "\n".join(f"""ac lin 1 {hertz:g} {hertz:g}
+let {tag}r3 = real(i(vaheld))
+let {tag}ai = imag(-i(va) - i(vaheld))
+let {tag}bre = real(-i(vb) - i(vbheld))
+let {tag}bim = imag(-i(vb) - i(vbheld))
+let {tag}r3b = real(i(vbheld))
+let {tag}zre = real(1 / v(xlb.zero) - 1)
+let {tag}zim = imag(1 / v(xlb.zero) - 1)
+print {tag}r3 {tag}ai {tag}bre {tag}bim {tag}r3b {tag}zre {tag}zim""" for tag, hertz in (("lo", LOW_HZ), ("hi", HIGH_HZ))) + """
+.endc
+"""
+
+
+FILTER_MEASURES = [f"{tag}{name}" for tag in ("lo", "hi") for name in ("r3", "ai", "bre", "bim", "r3b", "zre", "zim")]
+
+
+def solve_filter(values):
+    """R1, C1, C2, R3 and C3 from the two AC tests of the filter.
+
+    Test A drives vctrl with in held, so the holding source carries the R3 current alone and the
+    driving source adds the C3 current. Test B drives in with vctrl held, and the R3 current is taken
+    from the driving source's: the zero node gives the R1 C1 time constant, the real part of what is
+    left gives C1 at the low frequency, and at the high frequency its imaginary part less the R1 C1
+    branch's is C2's.
+    """
+    results = {}
+    for tag, hertz in (("lo", LOW_HZ), ("hi", HIGH_HZ)):
+        omega = 2 * np.pi * hertz
+        item = {name: values[f"{tag}{name}"] for name in ("r3", "ai", "bre", "bim", "r3b", "zre", "zim")}
+        if not (item["r3"] > 0 and item["r3b"] > 0):
+            raise measure.MeasureError(f"R3 current of {item['r3']:g} and {item['r3b']:g} A at {hertz:g} Hz")
+        if abs(item["r3b"] - item["r3"]) > 1e-3 * item["r3"]:
+            raise measure.MeasureError("the two tests disagree on R3")
+        results[tag] = (omega, item)
+    omega, low = results["lo"]
+    tau = low["zim"] / omega
+    branch = low["bre"]
+    if not (tau > 0 and branch > 0):
+        raise measure.MeasureError(f"R1 C1 time constant {tau:g} s, branch conductance {branch:g} S")
+    c1 = branch * (1 + (omega * tau) ** 2) / (omega ** 2 * tau)
+    r1 = tau / c1
+    omega, high = results["hi"]
+    branch_imag = (1 / complex(r1, -1 / (omega * c1))).imag
+    c2 = (high["bim"] - branch_imag) / omega
+    c3 = high["ai"] / omega
+    r3 = 1 / low["r3"]
+    for name, value in (("c2", c2), ("c3", c3)):
+        if not value > 0:
+            raise measure.MeasureError(f"{name} measured as {value:g} F")
+    return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "r3": float(r3), "c3": float(c3)}
+
+
+def filter_values(where=None):
+    """The loop filter's R1, C1, C2, R3 and C3 as simulated at the corner, in ohm and F."""
+    where = subfolder("filter", where)
+    values = run("filter", deck("blocks loop filter", filter_body()), FILTER_MEASURES, where)
+    return solve_filter(values)
+
+
 def main(argv):
     band, vctrl, gain, _ = lock_point()
     gain = abs(gain)
@@ -247,7 +459,7 @@ def main(argv):
     across = []
     for volts, (up_window, down_window) in zip(WINDOW_POINTS, currents[1:]):
         across.append(mismatch(up_window, down_window))
-        figure(f"mismatch_{window_label(volts)}_pct", across[-1])
+        figure(f"mismatch_{label(volts)}_pct", across[-1])
     figure("mismatch_worst_pct", worst(across))
 
     time, control, up_wave, down_wave, current, up_gate = lock_run(band, vctrl)

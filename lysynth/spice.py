@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -36,6 +37,20 @@ def folder():
 
 def vdd():
     return float(setting("vdd"))
+
+
+def subfolder(name, where=None):
+    """A run's own folder under the bench's, or the folder given."""
+    path = Path(where) if where else folder() / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every ngspice run that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def stdcells(*names):
@@ -123,20 +138,23 @@ def state_in(log, least=20):
     return found
 
 
-# nodes that follow the divider word, which differs from deck to deck
-_WORD_NODES = re.compile(r"(^|[._])(pb|m4)$")
+# the latches' storage nodes and the cells' outputs, under a flat (x3_q1p) or a hierarchical (x3.q1p) name
+_LATCH_NODES = re.compile(r"^(?:x\d+[._])?(out\w*|mod\w*|q\w+|o|ob|mo)$")
 
 
 def divider_ic(instance):
-    """The divider's resolved state as initial conditions for an instance of it.
+    """The divider's resolved latches as initial conditions for an instance of it.
 
     With the clock input balanced at time zero every latch has a metastable point, and from
     there gmin and source stepping took minutes or failed, even with this state as a .nodeset.
-    Holding the latches at a resolved state lets the operating point converge at once, and the
-    clock takes over from the first edge.
+    Holding the latches at a resolved state lets the operating point converge, and the clock
+    takes over from the first edge. Only storage nodes and cell outputs are held: the series and
+    shifter nodes come out of the 200 ns transient short of their dc values (a stack node at
+    -0.24 V at the fast corner), and holding them there took 10 s of gmin stepping at every
+    operating point at the fast corner.
     """
     values = [f"v({instance}.{name[len('xmmd.'):]})={value:.6g}" for name, value in divider_state().items()
-              if not _WORD_NODES.search(name[len("xmmd."):])]
+              if _LATCH_NODES.search(name[len("xmmd."):])]
     return ".ic " + " ".join(values)
 
 
@@ -183,6 +201,23 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def sample_header(text, seed):
+    """The corner's header with the kit's mismatch switched on and the given seed, as signoff writes a sample."""
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.M)
+    option = re.compile(r"^(\.options?\b[^\n]*?\bseed\s*=\s*)\d+", re.M | re.I)
+    if len(switch.findall(text)) != 1 or len(option.findall(text)) != 1:
+        raise SimulationError("the corner's header has no single MC_MM_SWITCH=0 parameter and seed option to turn into a sample")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    text = option.sub(lambda match: f"{match[1]}{seed}", text)
+    title, _, rest = text.partition("\n")
+    return f"{title} sample {seed}\n{rest}" if title.startswith("*") else text
+
+
+def label(volts):
+    """A voltage as it appears in a figure's name, 0.85 as 0v85."""
+    return f"{volts:.2f}".replace(".", "v")
 
 
 def figure(name, value):

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting
+from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
 
 BANDS = 32
 WINDOW = (0.45, 1.25)
@@ -170,6 +170,260 @@ def other_temperatures():
     if abs(temp - 27.0) < 1.0:
         return [COLD, HOT]
     return [COLD] if temp >= 27.0 else [HOT]
+
+
+# bank for the loop model: probes at three bands, then each band and level read soon after a start
+# from the probes' common mode and tail voltage
+GRID = (0.45, 0.65, 0.85, 1.05, 1.25)
+PROBE_BANDS = (0, 16, 31)
+PROBE_LEVEL = 0.85
+PROBE_STOP = 60e-9
+EARLY_STOP = 4.5e-9
+READ = 2.5e-9
+EDGE = 100e-12
+BANDS_PER_DECK = 1
+
+# lock band for the loop-gain bench: the band on control voltages whose steps have the bank grid as
+# their middles, then the band and its neighbours at vhold
+GAIN_LEVELS = (0.35, 0.55, 0.75, 0.95, 1.15, 1.35)
+GAIN_START = 60e-9
+GAIN_PLATEAU = 15e-9
+GAIN_READ = 5e-9
+
+# lock band: a finer staircase for the gain and the load on vctrl, and finer early readings in the
+# lock band and its neighbours
+DENSE = tuple(round(0.35 + 0.1 * k, 2) for k in range(11))
+STAIR_START = 40e-9
+STAIR_PLATEAU = 15e-9
+NEIGHBOURS = 1
+
+
+def staircase(levels, start, plateau):
+    """A PWL control voltage holding each level, the first for start and the others for plateau,
+    with the end time of each level."""
+    points = [f"0 {levels[0]:.6g}"]
+    ends = [start + index * plateau for index in range(len(levels))]
+    for level, previous, end in zip(levels[1:], levels[:-1], ends[:-1]):
+        points += [f"{end:.6g} {previous:.6g}", f"{end + EDGE:.6g} {level:.6g}"]
+    return f"pwl({' '.join(points)})", ends
+
+
+def readings(time, tank, ends, read=READ, least_swing=LEAST_SWING):
+    """Tank frequency over whole periods in the read seconds before each end."""
+    edges = measure.crossings(time, tank, 0.0, "rising")
+    found = []
+    for end in ends:
+        inside = (time >= end - read) & (time <= end)
+        if not np.any(inside) or np.ptp(tank[inside]) < least_swing:
+            raise measure.MeasureError(f"tank swing under {least_swing:g} V before {end:g} s")
+        found.append(measure.window_frequency(edges, end - read, end))
+    return np.array(found)
+
+
+def window_means(time, signal, ends, read=READ):
+    """Mean of a signal over the read seconds before each end."""
+    means = []
+    for end in ends:
+        inside = (time >= end - read) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples before {end:g} s")
+        means.append(float(np.mean(signal[inside])))
+    return np.array(means)
+
+
+def step_loads(time, current, levels, ends):
+    """Charge that the control source delivers over each step of a staircase, per volt, with the
+    step's middle voltage.
+
+    current is the source's branch current, so a rising step draws a negative current. No leakage is
+    taken off: the varactors leak picoamperes, while the mean current just before a step is the
+    tank's ripple and the tail of the step before, which the next plateau carries on.
+    """
+    middles, loads = [], []
+    for index in range(1, len(levels)):
+        volts = levels[index] - levels[index - 1]
+        if volts == 0:
+            raise measure.MeasureError("a step of 0 V has no capacitance")
+        charge = measure.average_power(time, current, 1.0, ends[index - 1], ends[index]) * (ends[index] - ends[index - 1])
+        loads.append(-charge / volts)
+        middles.append(round(0.5 * (levels[index] + levels[index - 1]), 6))
+    loads = np.array(loads)
+    if not np.all(np.isfinite(loads) & (loads > 0)):
+        raise measure.MeasureError(f"control-voltage loads {loads.tolist()} F are not all positive")
+    return np.array(middles), loads
+
+
+def start_state(probe, band):
+    """Tank common mode and tail voltage to start a band from, interpolated between the probes."""
+    codes = sorted(probe)
+    return tuple(float(np.interp(band, codes, [probe[code][key] for code in codes])) for key in ("cm", "tail"))
+
+
+def preset(k, state):
+    middle, tail = state
+    return f".ic v(outp{k})={middle:.5g} v(outn{k})={middle:.5g} v(xvco{k}.tail)={tail:.5g}\n"
+
+
+def tank_deck(name, controls, stop, states=None):
+    """Tanks with their first divider cell and the CML buffer, one for each (code, control) pair."""
+    body = common() + "".join(instance(k, code, control) for k, (code, control) in enumerate(controls))
+    if states is not None:
+        body += "".join(preset(k, state) for k, state in enumerate(states))
+    count = len(controls)
+    names = [f"{kind}{k}" for k in range(count) for kind in ("tank", "source", "middle", "tail")]
+    saved = " ".join(f"v(outp{k}) v(outn{k}) i(vctrl{k}) v(xvco{k}.tail)" for k in range(count))
+    lets = "\n".join(f"let tank{k} = v(outp{k}) - v(outn{k})\nlet source{k} = i(vctrl{k})\n"
+                     f"let middle{k} = 0.5 * (v(outp{k}) + v(outn{k}))\nlet tail{k} = v(xvco{k}.tail)" for k in range(count))
+    body += f"""
+.options method=trap
+.control
+save {saved}
+tran {STEP:g} {stop:g} 0 {STEP:g}
+{lets}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {' '.join(names)}
+.endc
+"""
+    return deck(f"blocks tanks {name}", body), names
+
+
+def run_tank_deck(name, controls, stop, states=None):
+    where = subfolder(name)
+    text, names = tank_deck(name, controls, stop, states)
+    (where / f"{name}.txt").unlink(missing_ok=True)
+    run(name, text, (), where)
+    return measure.table(where / f"{name}.txt", names)
+
+
+def probe_run(code):
+    """Frequency, common mode and tail voltage of one band at vhold after PROBE_STOP, alone on its bias cell."""
+    time, vectors = run_tank_deck(f"probe{code:02d}", [(code, f"{PROBE_LEVEL:g}")], PROBE_STOP)
+    try:
+        return {"hertz": float(readings(time, vectors["tank0"], [PROBE_STOP])[0]),
+                "cm": float(window_means(time, vectors["middle0"], [PROBE_STOP])[0]),
+                "tail": float(window_means(time, vectors["tail0"], [PROBE_STOP])[0])}
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"probe, band {code}: {error}") from error
+
+
+def banded_tank(control, bit_sources):
+    """One tank as instance() makes it, with its control source as given and its band bits driven by
+    bit_sources, an ngspice source value for each bit from the lowest."""
+    fixed = f"xvco0 vctrl0 {' '.join(bits(0))} nbias"
+    text = instance(0, 0, control)
+    if text.count(fixed) != 1:
+        raise SimulationError("the VCO bench's tank instance has changed its band ports")
+    text = text.replace(fixed, f"xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias")
+    return "".join(f"vband{bit} bandsource{bit} 0 {source}\nrband{bit} bandsource{bit} band{bit} 10\n"
+                   for bit, source in enumerate(bit_sources)) + text
+
+
+def switched_tank(state):
+    """One tank whose band bits and control voltage are sources, so that a session can alter them between runs."""
+    return common() + banded_tank("0.85", ["0"] * 5) + preset(0, state)
+
+
+def plateau_run(name, plateaus, start=GAIN_START, plateau=GAIN_PLATEAU):
+    """One tank through (code, vctrl) plateaus, the first for start and the others for plateau, from a
+    kick at the start: its waveforms (tank0, source0) and the end time of each plateau."""
+    codes = [code for code, _ in plateaus]
+    control, ends = staircase([volts for _, volts in plateaus], start, plateau)
+    sources = [staircase([vdd() if code >> bit & 1 else 0.0 for code in codes], start, plateau)[0] for bit in range(5)]
+    where = subfolder(name)
+    (where / f"{name}.txt").unlink(missing_ok=True)
+    body = common() + banded_tank(control, sources) + f"""
+.options method=trap
+.control
+save v(outp0) v(outn0) i(vctrl0)
+tran {STEP:g} {ends[-1]:g} 0 {STEP:g}
+let tank0 = v(outp0) - v(outn0)
+let source0 = i(vctrl0)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt tank0 source0
+.endc
+"""
+    run(name, deck(f"vco {name}", body, parents=["mmd"]), (), where)
+    time, vectors = measure.table(where / f"{name}.txt", ["tank0", "source0"])
+    return time, vectors, ends
+
+
+def early_deck(name, codes, levels, probe):
+    """Frequency of each band of codes at each level, read soon after a start from the probes' state.
+
+    One tank runs once for each point in a single ngspice session, because setting up the kit's
+    devices costs more than a short run. Its start state is the probes' at the middle of the codes.
+    """
+    where = subfolder(name)
+    points = [(code, volts) for code in codes for volts in levels]
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for index, (code, volts) in enumerate(points):
+        steps += [f"alter vband{bit} dc = {vdd() if code >> bit & 1 else 0:g}" for bit in range(5)]
+        steps += [f"alter vctrl0 dc = {volts:g}", f"tran {STEP:g} {EARLY_STOP:g} 0 {STEP:g}",
+                  "let tank0 = v(outp0) - v(outn0)", f"wrdata point{index:02d}.txt tank0", "destroy all"]
+        (where / f"point{index:02d}.txt").unlink(missing_ok=True)
+    body = switched_tank(start_state(probe, float(np.mean(codes)))) + f"""
+.options method=trap
+.control
+save v(outp0) v(outn0)
+{chr(10).join(steps)}
+.endc
+"""
+    run(name, deck(f"blocks tank {name}", body), (), where)
+    found = {}
+    for index, point in enumerate(points):
+        try:
+            time, vectors = measure.table(where / f"point{index:02d}.txt", ["tank0"])
+            found[point] = float(readings(time, vectors["tank0"], [EARLY_STOP])[0])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}, band {point[0]} at {point[1]:g} V: {error}") from error
+    return found
+
+
+def early_points(runs, name, codes, levels, probe):
+    return [runs.submit(early_deck, f"{name}{first:02d}", codes[first:first + BANDS_PER_DECK], levels, probe)
+            for first in range(0, len(codes), BANDS_PER_DECK)]
+
+
+def lock_band(frequencies, target=TARGET_HZ):
+    """Band whose frequency at the grid's middle level is nearest the target."""
+    middle = GRID.index(0.85)
+    return int(np.argmin([abs(frequencies[code][middle] - target) for code in range(BANDS)]))
+
+
+def stair_run(band, probe):
+    """The lock band on the finer staircase: its frequencies and the load on vctrl."""
+    control, ends = staircase(DENSE, STAIR_START, STAIR_PLATEAU)
+    time, vectors = run_tank_deck("stair", [(band, control)], ends[-1] + EDGE, [start_state(probe, band)])
+    try:
+        found = readings(time, vectors["tank0"], ends)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"staircase, band {band}: {error}") from error
+    middles, loads = step_loads(time, vectors["source0"], DENSE, ends)
+    return {"hertz": found, "middles": middles, "loads": loads}
+
+
+def grid_loads(middles, loads, grid=GRID):
+    """Loads at the grid's voltages, interpolated between the step middles either side."""
+    middles = np.asarray(middles, dtype=float)
+    if middles.size < 2 or np.any(np.diff(middles) <= 0):
+        raise measure.MeasureError("step middles must rise")
+    if min(grid) < middles[0] or max(grid) > middles[-1]:
+        raise measure.MeasureError(f"steps from {middles[0]:g} to {middles[-1]:g} V do not span the grid")
+    return [float(value) for value in np.interp(grid, middles, loads)]
+
+
+def lock_vctrl(volts, hertz, target=TARGET_HZ):
+    """Control voltage at which a rising frequency curve meets the target, by linear interpolation."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if np.any(np.diff(hertz) <= 0):
+        raise measure.MeasureError("the lock band's frequency does not rise with vctrl")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise measure.MeasureError(f"the lock band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, "
+                                   f"which misses {target / 1e6:.1f} MHz")
+    return float(np.interp(target, hertz, volts))
 
 
 def main(argv):

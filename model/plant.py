@@ -284,3 +284,40 @@ class Plant:
         volts = self.vhold if vctrl is None else vctrl
         here = self.frequency(band, volts)
         return max(abs(self.frequency(other, volts) - here) for other in (band - 1, band + 1) if 0 <= other < 32)
+
+
+class LockBand(Plant):
+    """A plant with one band's curve, for the loop's response at that band.
+
+    centres holds frequencies at vhold of that band and of any neighbour measured with it, which
+    is all that the band search's reach needs (band_near and band_step); the other bands have no
+    curve, and asking for one fails.
+    """
+
+    def __init__(self, *args, lock_band, centres=None, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.lock_band = int(lock_band)
+        self.centres = {int(band): float(hertz) for band, hertz in (centres or {}).items()}
+
+    def _spline(self, band):
+        if band != self.lock_band:
+            raise PlantError(f"the plant holds band {self.lock_band} alone, not band {band}")
+        return super()._spline(band)
+
+    def _centres(self, vctrl):
+        if vctrl is not None and vctrl != self.vhold:
+            raise PlantError("the plant holds its neighbours' frequencies at vhold alone")
+        if self.lock_band not in self.centres:
+            raise PlantError(f"the plant has no frequency at vhold for band {self.lock_band}")
+        return self.centres
+
+    def band_near(self, target, vctrl=None):
+        centres = self._centres(vctrl)
+        return min(centres, key=lambda band: abs(centres[band] - target))
+
+    def band_step(self, band, vctrl=None):
+        centres = self._centres(vctrl)
+        steps = [abs(centres[other] - centres[band]) for other in (band - 1, band + 1) if other in centres]
+        if band not in centres or not steps:
+            raise PlantError(f"the plant has no neighbour of band {band} at vhold")
+        return max(steps)

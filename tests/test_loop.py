@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 STEP = 1e-9
 TAU = 0.3e-6
-CYCLES = 200
+CYCLES = 450
 GRID = 25e-12
 FIRST = 40e-9
 
@@ -117,10 +117,11 @@ def resumed_run(folder, target=-40e-12, step=STEP, slope=1e5, gain_sign=1, wande
     return ref
 
 
-def settling_run(folder, offset=-30e-12):
-    """A settling run whose div edges after the reset follow the quantization phase, over a decaying step."""
+def settling_run(folder, offset=-30e-12, tail=0.0):
+    """A settling run whose div edges after the reset follow the quantization phase, over a decaying step
+    and a tail of the given size with a 2 us time constant."""
     ref = FIRST + loop.PERIOD * np.arange(CYCLES)
-    errors = STEP * np.exp(-(ref - ref[0]) / TAU) + offset
+    errors = STEP * np.exp(-(ref - ref[0]) / TAU) + tail * np.exp(-(ref - ref[0]) / 2e-6) + offset
     before = ref[0] - loop.PERIOD * np.arange(3, 0, -1)
     div = np.concatenate((before, ref + errors))
     div += loop.quantization_phase()[:div.size]
@@ -197,6 +198,29 @@ def test_settling_run_corrects_in_both_signs(tmp_path, supply):
         _, _, errors = settling_run(tmp_path, offset)
         result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
         assert result["corrected_phase_ps"] == pytest.approx(np.mean(errors[-measure.WINDOW:]) * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("tail", [300e-12, -300e-12])
+def test_settling_run_on_a_slow_tail_withholds_lock(tmp_path, supply, capsys, tail):
+    ref, div, _ = settling_run(tmp_path, tail=tail)
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
+    assert not result["settled"]
+    raw = div[3:] - ref
+    assert result["end_drift_ps"] == pytest.approx((np.mean(raw[-100:]) - np.mean(raw[-200:-100])) * 1e12, abs=0.5)
+    loop.print_lock(result, "settling")
+    printed = capsys.readouterr().out
+    assert "lock_us" in printed and "withheld" in printed
+    assert not re.search(r"^(lock|hold)_us =", printed, re.M)
+
+
+def test_settled_run_prints_lock(tmp_path, supply, capsys):
+    settling_run(tmp_path)
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
+    assert result["settled"]
+    loop.print_lock(result, "settling")
+    printed = capsys.readouterr().out
+    assert re.search(r"^lock_us = ", printed, re.M) and re.search(r"^hold_us = ", printed, re.M)
+    assert "withheld" not in printed
 
 
 def test_settling_run_with_a_wrong_column(tmp_path, supply):
@@ -287,16 +311,6 @@ def test_resumed_run_too_short(tmp_path, supply):
 
 # oscillator fit
 
-def test_window_frequency_counts_whole_periods():
-    edges = 1e-9 + np.arange(200) / 2.4e9
-    assert loop.window_frequency(edges, 10e-9, 50e-9) == pytest.approx(2.4e9, rel=1e-9)
-
-
-def test_window_frequency_needs_edges():
-    with pytest.raises(MeasureError):
-        loop.window_frequency(np.array([1e-9, 2e-9]), 0.0, 3e-9)
-
-
 @pytest.mark.parametrize("volts", [0.1, -0.2])
 def test_step_capacitance_of_a_known_load(volts):
     # 2.5 pF charged through 1 kohm, over a steady 3 uA of leakage
@@ -361,14 +375,14 @@ def test_options(monkeypatch):
     assert not loop.options([]).whole
     chosen = loop.options(["--whole"])
     assert chosen.whole and chosen.cycles == loop.WHOLE_CYCLES
-    monkeypatch.setenv("LYSYNTH_LOOP", "--whole --cycles 100")
-    assert loop.options([]).cycles == 100
+    monkeypatch.setenv("LYSYNTH_LOOP", "--whole --cycles 600")
+    assert loop.options([]).cycles == 600
 
 
 def test_options_refuse_a_short_run(monkeypatch):
     monkeypatch.delenv("LYSYNTH_LOOP", raising=False)
     with pytest.raises(SystemExit):
-        loop.options(["--cycles", "20"])
+        loop.options(["--cycles", "440"])
 
 
 # edge numbering of a resumed run

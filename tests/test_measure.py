@@ -279,3 +279,98 @@ def test_table_reads_named_columns():
 def test_table_refuses_bad_files(name, names):
     with pytest.raises(MeasureError):
         measure.table(CASES / name, names)
+
+
+# named columns of a sweep
+
+def test_pump_table_reads_columns():
+    table = measure.columns(CASES / "pump_sweep_up.txt", ["v-sweep", "i(vforce)"])
+    assert table["v-sweep"] == pytest.approx([0.35, 0.40, 0.45])
+    assert table["i(vforce)"] == pytest.approx([99.06e-6, 99.05e-6, 99.04e-6])
+
+
+@pytest.mark.parametrize("name", ["pump_sweep_garbled.txt", "pump_sweep_nan.txt", "no_such_file.txt"])
+def test_bad_pump_table_fails(name):
+    with pytest.raises(MeasureError):
+        measure.columns(CASES / name, ["v-sweep", "i(vforce)"])
+
+
+def test_pump_table_with_other_columns_fails():
+    with pytest.raises(MeasureError):
+        measure.columns(CASES / "pump_sweep_up.txt", ["v-sweep", "i(vsense)"])
+
+
+def test_window_frequency_counts_whole_periods():
+    edges = 1e-9 + np.arange(200) / 2.4e9
+    assert measure.window_frequency(edges, 10e-9, 50e-9) == pytest.approx(2.4e9, rel=1e-9)
+
+
+def test_window_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.window_frequency(np.array([1e-9, 2e-9]), 0.0, 3e-9)
+
+
+# settled end of a settling run
+
+def modulated_run(cycles, start=0, pump=1.0):
+    """Phase errors of the model loop from a 1 ns step, in spread mode with the bit-true divider words."""
+    from lysynth import logic
+    from model.loop import locked_state, simulate
+    from model.plant import Plant
+
+    plant = Plant.load(CASES / "plant_typical.json").scaled_pump(pump)
+    band = plant.band_near(2.4e9)
+    ratios, _ = logic.divider_sequence("00", start + cycles)
+    errors, _, _ = simulate(plant, 100e6, band, ratios[start:], locked_state(plant, band, 2.4e9), phase_step=1e-9)
+    return 40e-9 + 10e-9 * np.arange(cycles), errors
+
+
+@pytest.mark.parametrize("cycles, start, pump", [(450, 0, 1.0), (450, 5, 1.0), (450, 2, 0.7), (450, 0, 1.4),
+                                                 (900, 0, 1.0), (900, 5, 0.7)])
+def test_settled_run_agrees_within_the_bound(cycles, start, pump):
+    times, errors = modulated_run(cycles, start, pump)
+    earlier, later, drift = measure.settled_end(times, errors)
+    assert abs(drift) < measure.SETTLED_BOUND
+    assert earlier == pytest.approx(np.mean(errors[-200:-100]))
+    assert later == pytest.approx(np.mean(errors[-100:]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("start, pump", [(0, 1.0), (5, 1.0), (2, 0.7), (0, 1.4)])
+def test_slow_tail_fails_in_either_sign(sign, start, pump):
+    times, errors = modulated_run(450, start, pump)
+    tail = sign * 300e-12 * np.exp(-(times - times[0]) / 2e-6)
+    _, _, drift = measure.settled_end(times, errors + tail)
+    assert abs(drift) > measure.SETTLED_BOUND
+    assert np.sign(drift) == -sign
+
+
+def test_slow_tail_has_gone_by_the_end_of_a_long_run():
+    times, errors = modulated_run(1000)
+    tail = 300e-12 * np.exp(-(times - times[0]) / 2e-6)
+    assert abs(measure.settled_end(times, errors + tail)[2]) < measure.SETTLED_BOUND
+
+
+def test_a_run_too_short_shows_no_settled_end():
+    times, errors = modulated_run(440)
+    with pytest.raises(MeasureError):
+        measure.settled_end(times, errors)
+
+
+def test_settled_end_of_known_means():
+    times = 10e-9 * np.arange(500)
+    errors = np.where(np.arange(500) < 400, -40e-12, -10e-12)
+    assert measure.settled_end(times, errors) == pytest.approx((-40e-12, -10e-12, 30e-12))
+    errors = np.where(np.arange(500) < 400, -10e-12, -40e-12)
+    assert measure.settled_end(times, errors) == pytest.approx((-10e-12, -40e-12, -30e-12))
+
+
+@pytest.mark.parametrize("times, errors", [
+    (10e-9 * np.arange(500), np.full(499, -40e-12)),
+    (10e-9 * np.arange(500), np.where(np.arange(500) == 450, np.nan, -40e-12)),
+    (10e-9 * np.arange(500)[::-1], np.full(500, -40e-12)),
+    (10e-9 * np.arange(150), np.full(150, -40e-12)),
+])
+def test_settled_end_refuses_bad_input(times, errors):
+    with pytest.raises(MeasureError):
+        measure.settled_end(times, errors)

@@ -8,6 +8,7 @@ from lysynth import measure, pump
 from lysynth.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
+VDD = 1.8
 REFERENCE = 100e6
 GAIN = 161e6
 
@@ -187,3 +188,80 @@ def test_edges_beyond_tolerance_fail():
     time, up, down = gates(up_delay=2e-9)
     with pytest.raises(MeasureError):
         pump.gate_skew(time, up, down, 0.9, SKEW_START, SKEW_STOP, 1e-9)
+
+
+# pfd timing and charge
+
+def gate_waves(up_delay, up_width, down_width, period=10e-9, count=6, ramp=40e-12, step=2e-12):
+    """The up switch's pmos gate (low while on) and the down switch's nmos gate (high while on)."""
+    up_corners, up_levels, down_corners, down_levels = [0.0], [VDD], [0.0], [0.0]
+    for index in range(count):
+        start = 1e-9 + index * period
+        up_corners += [start + up_delay - ramp / 2, start + up_delay + ramp / 2,
+                       start + up_delay + up_width - ramp / 2, start + up_delay + up_width + ramp / 2]
+        up_levels += [VDD, 0.0, 0.0, VDD]
+        down_corners += [start - ramp / 2, start + ramp / 2, start + down_width - ramp / 2, start + down_width + ramp / 2]
+        down_levels += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0.0, count * period + 1e-9, step)
+    return time, np.interp(time, up_corners, up_levels), np.interp(time, down_corners, down_levels)
+
+
+@pytest.mark.parametrize("delay", [40e-12, -40e-12])
+def test_switch_timing_from_known_gates(delay):
+    time, up_gate, down_gate = gate_waves(delay, 180e-12, 185e-12)
+    up, down, on, off = pump.switch_timing(time, up_gate, down_gate, VDD / 2, 15e-9, 55e-9)
+    assert up == pytest.approx(180e-12, abs=0.5e-12)
+    assert down == pytest.approx(185e-12, abs=0.5e-12)
+    assert on == pytest.approx(delay, abs=0.5e-12)
+    assert off == pytest.approx(delay - 5e-12, abs=0.5e-12)
+
+
+def test_switch_timing_without_pulses_fails():
+    time, up_gate, down_gate = gate_waves(40e-12, 180e-12, 185e-12)
+    with pytest.raises(MeasureError):
+        pump.switch_timing(time, up_gate, np.zeros_like(down_gate), VDD / 2, 15e-9, 55e-9)
+
+
+def test_aligned_charge_from_known_pulses():
+    period, step = 10e-9, 1e-12
+    time = np.arange(0.0, 8 * period, step)
+    phase = time % period
+    current = np.where(phase < 200e-12, 100e-6, 0.0) - np.where((phase >= 10e-12) & (phase < 210e-12), 99e-6, 0.0)
+    charge = pump.aligned_charge(time, current, 2 * period, 6 * period, period)
+    assert charge == pytest.approx(100e-6 * 200e-12 - 99e-6 * 200e-12, rel=0.01)
+
+
+
+# filter
+
+def filter_values(r1, c1, c2, r3, c3):
+    values = {}
+    for tag, hertz in (("lo", pump.LOW_HZ), ("hi", pump.HIGH_HZ)):
+        omega = 2 * np.pi * hertz
+        branch = 1 / complex(r1, -1 / (omega * c1))
+        zero = 1 / (1 + 1j * omega * r1 * c1)
+        values.update({f"{tag}r3": 1 / r3, f"{tag}ai": omega * c3, f"{tag}bre": branch.real,
+                       f"{tag}bim": branch.imag + omega * c2, f"{tag}r3b": 1 / r3,
+                       f"{tag}zre": (1 / zero - 1).real, f"{tag}zim": (1 / zero - 1).imag})
+    return values
+
+
+def test_filter_from_known_network():
+    known = {"r1": 9.6e3, "c1": 91e-12, "c2": 0.5e-12, "r3": 2.0e3, "c3": 0.7e-12}
+    found = pump.solve_filter(filter_values(**known))
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_filter_with_a_lost_branch_fails():
+    values = filter_values(9.6e3, 91e-12, 0.5e-12, 2.0e3, 0.7e-12)
+    values["lobre"] = -values["lobre"]
+    with pytest.raises(MeasureError):
+        pump.solve_filter(values)
+
+
+def test_filter_tests_that_disagree_on_r3_fail():
+    values = filter_values(9.6e3, 91e-12, 0.5e-12, 2.0e3, 0.7e-12)
+    values["lor3b"] *= 2
+    with pytest.raises(MeasureError):
+        pump.solve_filter(values)

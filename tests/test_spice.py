@@ -1,6 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from lysynth import spice
+from lysynth.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -45,7 +50,27 @@ def test_divider_state_from_print_all():
         spice.state_in("xmmd.out3 = 0.1\nxmmd.out3b = 1.7\n")
 
 
-def test_divider_state_holds_the_instance_but_not_the_word(monkeypatch):
-    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.clk3": 0.0, "xmmd.x3_q1p": 1.71, "xmmd.x1_pb": 1.8,
-                                                        "xmmd.x4.m4": 0.2, "xmmd.x4_m3": 0.3})
-    assert spice.divider_ic("xdiv3") == ".ic v(xdiv3.clk3)=0 v(xdiv3.x3_q1p)=1.71 v(xdiv3.x4_m3)=0.3"
+def test_divider_state_holds_the_latches_of_the_instance(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {
+        "xmmd.clk3": 0.0, "xmmd.x3_q1p": 1.71, "xmmd.x1_pb": 1.8, "xmmd.x4.m4": 0.2, "xmmd.x4_m3": -0.24,
+        "xmmd.x3.ob": 0.01, "xmmd.out4b": 1.8, "xmmd.mod3p": 0.4, "xmmd.x12_tb": 0.9, "xmmd.x2_s1": 0.48,
+        "xmmd.x4_mo": 1.7, "xmmd.x3_o": 0.0})
+    assert spice.divider_ic("xdiv3") == (".ic v(xdiv3.x3_q1p)=1.71 v(xdiv3.x3.ob)=0.01 v(xdiv3.out4b)=1.8 "
+                                         "v(xdiv3.mod3p)=0.4 v(xdiv3.x4_mo)=1.7 v(xdiv3.x3_o)=0")
+
+
+# mismatch samples
+
+def test_sample_header_turns_mismatch_on_with_the_seed():
+    text = (CASES / "corner_header.spice").read_text()
+    assert spice.sample_header(text, 3) == (CASES / "corner_header_sample.spice").read_text()
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(".param MC_MM_SWITCH=0\n", ""),
+    lambda text: text.replace("seed=1 ", ""),
+    lambda text: text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+])
+def test_header_without_a_switch_or_seed_fails(edit):
+    with pytest.raises(SimulationError):
+        spice.sample_header(edit((CASES / "corner_header.spice").read_text()), 3)

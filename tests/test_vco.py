@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lysynth import vco
+from lysynth import spice, vco
 from lysynth.measure import MeasureError
 from lysynth.spice import SimulationError
 
@@ -135,3 +135,97 @@ def test_lock_point_fails_out_of_reach(monkeypatch):
     model_bank(monkeypatch, top=3.40e9)
     with pytest.raises(SimulationError):
         vco.lock_point(2.4e9)
+
+
+# bank for the loop model
+
+def stepped_tank(hertz, ends, amplitude=0.8, step=5e-12):
+    time = np.arange(0.0, ends[-1] + 1e-9, step)
+    index = np.searchsorted(np.asarray(ends), time)
+    frequency = np.asarray(hertz)[np.minimum(index, len(hertz) - 1)]
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    return time, amplitude * np.sin(phase + 0.3)
+
+
+def test_staircase_holds_each_level():
+    control, ends = vco.staircase([0.45, 0.65, 0.85], 50e-9, 20e-9)
+    assert ends == pytest.approx([50e-9, 70e-9, 90e-9])
+    assert control == "pwl(0 0.45 5e-08 0.45 5.01e-08 0.65 7e-08 0.65 7.01e-08 0.85)"
+
+
+def test_frequency_of_each_level_from_a_known_tank():
+    hertz = [2.30e9, 2.35e9, 2.60e9]
+    ends = [20e-9, 30e-9, 40e-9]
+    time, tank = stepped_tank(hertz, ends)
+    found = vco.readings(time, tank, ends)
+    assert found == pytest.approx(hertz, rel=2e-4)
+
+
+def test_a_dead_tank_fails():
+    time, tank = stepped_tank([2.4e9, 2.4e9], [20e-9, 30e-9], amplitude=0.02)
+    with pytest.raises(MeasureError):
+        vco.readings(time, tank, [20e-9, 30e-9])
+
+
+def staircase_current(levels, ends, loads, tau=2e-9, ripple=5e-6, step=5e-12):
+    time = np.arange(0.0, ends[-1] + 1e-9, step)
+    current = ripple * np.sin(2 * np.pi * 2.4e9 * time)
+    for index in range(1, len(levels)):
+        charge = loads[index - 1] * (levels[index] - levels[index - 1])
+        after = time >= ends[index - 1]
+        current[after] -= charge / tau * np.exp(-(time[after] - ends[index - 1]) / tau)
+    return time, current
+
+
+def test_load_from_known_steps():
+    levels = [0.35, 0.45, 0.55, 0.45]
+    ends = [50e-9, 70e-9, 90e-9, 110e-9]
+    loads = [3.0e-12, 2.5e-12, 2.8e-12]
+    time, current = staircase_current(levels, ends, loads)
+    middles, found = vco.step_loads(time, current, levels, ends)
+    assert middles == pytest.approx([0.40, 0.50, 0.50])
+    assert found == pytest.approx(loads, rel=0.01)
+
+
+def test_load_with_the_wrong_sign_fails():
+    levels, ends = [0.35, 0.45], [50e-9, 70e-9]
+    time, current = staircase_current(levels, ends, [3.0e-12])
+    with pytest.raises(MeasureError):
+        vco.step_loads(time, -current, levels, ends)
+
+
+def test_loads_at_the_grid_and_a_short_staircase():
+    middles = np.round(0.40 + 0.1 * np.arange(10), 2)
+    loads = 3e-12 - 1e-12 * (middles - 0.40)
+    assert vco.grid_loads(middles, loads) == pytest.approx([2.95e-12, 2.75e-12, 2.55e-12, 2.35e-12, 2.15e-12])
+    with pytest.raises(MeasureError):
+        vco.grid_loads(middles[:6], loads[:6])
+
+
+def test_lock_band_is_nearest_the_target_at_vhold():
+    frequencies = {code: np.array([0.0, 0.0, 2.70e9 - 17e6 * code, 0.0, 0.0]) for code in range(32)}
+    assert vco.lock_band(frequencies) == 18
+
+
+def test_lock_vctrl_on_a_known_curve():
+    volts = [0.45, 0.65, 0.85, 1.05]
+    hertz = [2.34e9, 2.37e9, 2.40e9 + 10e6, 2.44e9]
+    assert vco.lock_vctrl(volts, hertz) == pytest.approx(0.65 + 0.2 * 30 / 40)
+    with pytest.raises(MeasureError):
+        vco.lock_vctrl(volts, [2.5e9, 2.6e9, 2.7e9, 2.8e9])
+    with pytest.raises(MeasureError):
+        vco.lock_vctrl(volts, hertz[::-1])
+
+
+def test_start_state_between_probes():
+    probe = {0: {"cm": 1.03, "tail": 0.37}, 30: {"cm": 1.06, "tail": 0.40}}
+    assert vco.start_state(probe, 10) == pytest.approx((1.04, 0.38))
+    assert vco.start_state({16: {"cm": 1.04, "tail": 0.39}}, 3) == pytest.approx((1.04, 0.39))
+
+
+def test_switched_tank_takes_its_band_from_sources(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.clk3": 0.0})
+    text = vco.switched_tank((1.04, 0.39))
+    assert "xvco0 vctrl0 band0 band1 band2 band3 band4 nbias" in text
+    assert all(f"vband{bit} bandsource{bit} 0 0\nrband{bit} bandsource{bit} band{bit} 10" in text for bit in range(5))
+    assert ".ic v(outp0)=1.04 v(outn0)=1.04 v(xvco0.tail)=0.39" in text

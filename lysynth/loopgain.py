@@ -1,0 +1,112 @@
+"""Loop gain at the current corner: the blocks that set it, measured on their own, and the model's peaking."""
+
+import numpy as np
+
+from model import linear
+from model.plant import LockBand
+
+from . import measure, vco
+from .pump import filter_values, mismatch, pulse_timing, pump_currents
+from .spice import cpu_seconds, figure, label, setting, vdd
+
+REFERENCES = (("int", 100e6, 24), ("frac", 90e6, 80 / 3))
+
+
+def bank(band):
+    """The lock band's frequencies at GAIN_LEVELS and its load on vctrl, and the frequency at vhold of
+    the band and each neighbour, from one staircase run."""
+    # the band switches come last: a control step after them stopped ngspice (timestep too small)
+    neighbours = [code for code in (band - 1, band + 1) if 0 <= code < vco.BANDS]
+    levels = len(vco.GAIN_LEVELS)
+    plateaus = [(band, volts) for volts in vco.GAIN_LEVELS]
+    plateaus += [(band, vco.VHOLD)] + [(code, vco.VHOLD) for code in neighbours]
+    time, vectors, ends = vco.plateau_run("staircase", plateaus)
+    try:
+        hertz = vco.readings(time, vectors["tank0"], ends, read=vco.GAIN_READ)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"staircase of band {band}: {error}") from error
+    middles, loads = vco.step_loads(time, vectors["source0"], vco.GAIN_LEVELS, ends[:levels])
+    centres = {code: float(value) for (code, _), value in zip(plateaus[levels:], hertz[levels:])}
+    return {"hertz": np.array(hertz[:levels]), "middles": middles, "loads": loads, "centres": centres}
+
+
+def plant(band, found, pump, pulses, filter_parts):
+    """The model's plant for the loop gain: the lock band alone, with its neighbours at vhold.
+
+    The load at the end levels is the nearest step's, and the divider delay, mismatch and noise,
+    which the linear loop gain does not take, are left out.
+    """
+    volts = np.array(vco.GAIN_LEVELS)
+    frequency = np.full((vco.BANDS, volts.size), np.nan)
+    frequency[band] = found["hertz"]
+    return LockBand(
+        corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")), filter=dict(filter_parts),
+        pump={key: np.asarray(pump[key], dtype=float) for key in ("vctrl", "up", "down", "leakage")},
+        pulse={"reset": pulses["reset"], "skew": pulses["skew"]}, mismatch={},
+        vco={"vctrl": volts, "frequency": frequency, "load": np.interp(volts, found["middles"], found["loads"])},
+        vhold=pump["vhold"], window=vco.WINDOW, divider_delay=float("nan"), noise={},
+        lock_band=band, centres=found["centres"])
+
+
+def print_blocks(pump, pulses, filter_parts):
+    figure("vhold_v", pump["vhold"])
+    figure("icp_up_ua", pump["up_held"] * 1e6)
+    figure("icp_down_ua", pump["down_held"] * 1e6)
+    figure("mismatch_pct", mismatch(pump["up_held"], pump["down_held"]))
+    for volts in vco.GRID:
+        up = float(np.interp(volts, pump["vctrl"], pump["up"]))
+        down = float(np.interp(volts, pump["vctrl"], pump["down"]))
+        figure(f"pump_up_ua_at_{label(volts)}", up * 1e6)
+        figure(f"pump_down_ua_at_{label(volts)}", down * 1e6)
+    figure("reset_ps", pulses["reset"] * 1e12)
+    figure("skew_ps", pulses["skew"] * 1e12)
+    figure("skew_off_ps", pulses["skew_off"] * 1e12)
+    for name in ("r1", "r3"):
+        figure(f"{name}_kohm", filter_parts[name] / 1e3)
+    for name in ("c1", "c2", "c3"):
+        figure(f"{name}_pf", filter_parts[name] * 1e12)
+    figure("icp_r1_v", 0.5 * (pump["up_held"] + pump["down_held"]) * filter_parts["r1"])
+
+
+def print_bank(band, found):
+    figure("lock_band", band)
+    for code, hertz in sorted(found["centres"].items()):
+        figure(f"band{code:02d}_mhz_at_vhold", hertz / 1e6)
+    for volts, hertz in zip(vco.GAIN_LEVELS, found["hertz"]):
+        figure(f"lock_mhz_at_{label(volts)}", hertz / 1e6)
+    for volts, load in zip(found["middles"], found["loads"]):
+        figure(f"vctrl_load_pf_at_{label(volts)}", load * 1e12)
+
+
+def main(argv):
+    start = cpu_seconds()
+    pump = pump_currents()
+    pulses = pulse_timing()
+    filter_parts = filter_values()
+    print_blocks(pump, pulses, filter_parts)
+
+    band, _, _, _ = vco.lock_point()
+    found = bank(band)
+    print_bank(band, found)
+
+    loaded = plant(band, found, pump, pulses, filter_parts)
+    chosen = loaded.band_near(vco.TARGET_HZ)
+    if chosen != band:
+        raise measure.MeasureError(f"the VCO's search chose band {band}, but band {chosen} lies nearer "
+                                   f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold on the staircase")
+    _, low, high, residual = linear.lock_range(loaded, vco.TARGET_HZ)
+    figure("band_step_mhz", loaded.band_step(band) / 1e6)
+    figure("lock_low_v", low)
+    figure("lock_high_v", high)
+    figure("residual_mhz", residual / 1e6)
+    for name, reference_hz, ratio in REFERENCES:
+        peaking, volts, _ = linear.worst_peaking(loaded, reference_hz, ratio)
+        crossover, margin = linear.phase_margin(loaded, reference_hz, ratio, band, volts)
+        figure(f"peaking_{name}_db", peaking)
+        figure(f"peaking_{name}_vctrl", volts)
+        figure(f"gain_{name}_mhz_per_v", loaded.gain(band, volts) / 1e6)
+        figure(f"load_{name}_pf", loaded.load_at(volts) * 1e12)
+        figure(f"crossover_{name}_mhz", crossover / 1e6)
+        figure(f"margin_{name}_deg", margin)
+    figure("cpu_seconds", cpu_seconds() - start)
+    return 0
