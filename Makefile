@@ -32,27 +32,32 @@ build/rtl/synth.log: $(RTL)
 unit: venv build
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ runs whole, side by side, and any that fails fails the target
+# every configuration in signoff/ runs whole, side by side, and any that fails fails the target;
+# each bench run takes one core, so the drawn divider's configuration gets one and the IP the rest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+BLOCK_CORES := 1
+IP_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - $(BLOCK_CORES) : 1 )))
 
 signoff: venv build extract
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@rm -rf build/runs && mkdir -p build/runs
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    (signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status) & done; wait
+	    cores=$$([ $$name = lysynth ] && echo $(IP_CORES) || echo $(BLOCK_CORES)); \
+	    (signoff run $$config -j $$cores > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status) & done; wait
 	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
 	    cat build/runs/$$name.log; [ "$$(cat build/runs/$$name.status)" = 0 ] || status=1; done; exit $$status
 
 test: unit signoff
 
 # the whole transistor loop from the preset at every corner, side by side; it takes over an hour a
-# corner, so it runs under a copy of the configuration whose loop bench runs --whole with 120 minutes
+# corner, so it runs under a scratch configuration whose loop bench runs --whole with 120 minutes and
+# which holds only the rows that a whole run measures
 LOCK_CORNERS ?= tt,slow,fast
-lock-whole: venv build
+lock-whole: venv build extract
 	mkdir -p build
-	sed -e 's|command = "python3 -m lysynth loop"|command = "python3 -m lysynth loop --whole"|' \
-	    -e '/lysynth loop --whole/{n;s/minutes = .*/minutes = 120/}' signoff/lysynth.toml > build/lock-whole.toml
+	python3 -m lysynth.lockwhole signoff/lysynth.toml signoff/lysynth.limits.toml > build/lock-whole.toml
 	signoff sim build/lock-whole.toml loop --corner $(LOCK_CORNERS) -j 3 --out build/lock-whole \
 	    > build/lock-whole.log 2>&1; status=$$?; cat build/lock-whole.log; exit $$status
 
