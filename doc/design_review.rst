@@ -183,3 +183,73 @@ The first transistor loop was read against the plan and recomputed from its netl
      - low
      - The rows name the settling run, and the bench's log says which run gave each figure.
      - The locked rows' descriptions and the bench log.
+
+Release 3 review
+----------------
+
+The cells, the noise estimate, the loop and model runs, the documents and the drawn divider were read as a product, with a short run of the VCO at the fast corner, a run of the model's functions against known answers and a clean-clone CI run. The revised plan was read once more by a reviewer who had no part in it. R24 to R29 and R34 are repaired in later work and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - An off bank switch has its drain held at vdd while the MIM couples most of the tank swing onto it, and the top varactors' gates ride the swing on a tap at 0.92 vdd. At fast (ff, 1.89 V, -40 C, code 0, vctrl 1.25 V) xs0 saw 2.56 V from drain to gate and xvp4 2.03 V, past the 1.95 V to which the kit's 1.8 V devices are valid.
+     - high
+     - Bias the off bank nodes, the varactor taps and the clock inputs so that no 1.8 V device that the tank reaches sees more than 1.95 V across a terminal pair, and re-establish the bank's range and overlap.
+     - Not built yet (``vco-device-stress``).
+   * - R25
+     - 95 % of the VCO's jitter share comes from the bias and tail flicker through the ISF's dc value fitted over six cycles, which leaves out each kick's slow frequency shift. The pump's flicker and mirror noise are weighted by the duty cycle instead of its square.
+     - high
+     - Take the tail and bias noise through the measured pushing, weight the pump's sources by the duty or its square as they pass, and check the estimate with one seeded transient-noise run of the VCO.
+     - Not built yet (``noise-estimate-paths``).
+   * - R26
+     - The VCO tail leaves saturation at the slow corner (drain near 0.19 V against a saturation voltage near 0.23 V), so the tank follows the supply.
+     - medium
+     - Give the tail its headroom at slow and measure the pushing.
+     - Not built yet (``vco-tail-headroom``).
+   * - R27
+     - The AC-coupled level shifters move the div edge with the recent words, 0.56 input periods for a jump from 31 to 17 at slow, while the model takes one fixed delay.
+     - high
+     - Fit the edge's error against the last few words and apply it bit-true in the model, or shift the levels with DC coupling.
+     - Not built yet (``divider-word-delay``).
+   * - R28
+     - The divider's CML tails follow the beta multiplier, so their swing goes as 1/R over the corners.
+     - medium
+     - Bias the CML tails from a V/R reference across a replica of their load resistor, sized at the slow corner.
+     - Not built yet (``divider-cml-bias``).
+   * - R29
+     - Every latch of the shared CML cell was doubled for one window of the first cell, and the drawn wiring doubled the delay.
+     - medium
+     - Size each cell for its own rate and draw the CML cells compactly.
+     - Not built yet (``divider-sizing``).
+   * - R30
+     - The lock figure takes its final value from the last 32-cycle mean, so a run that ends on a slow tail reads lock early. In spread mode the modulator moves the 32-cycle means by 56 to 74 ps in any 100 cycles, so a drift test over the last 100 cycles either misses a 300 ps tail of 2 us or fails a settled run.
+     - medium
+     - The settling run and the whole run last 450 reference cycles, and lock_us and hold_us are printed only when the means of the last two 100-cycle windows of the phase error less the modulator's quantization phase, both after 2.5 us, agree within 15 ps. The raw error's windows carry 10 to 19 ps of the modulator's wander at the settling run's place in the sequence (transistor settling runs at tt, slow and fast), which the bit-true quantization phase removes but for the part that the loop follows: a settled run in the model then moves the two means by at most 7 ps, while the 300 ps tail moves them by 19 to 32 ps.
+     - Rows lock, hold, lock_typical and hold_typical. Measurement tests on model-driven traces in spread mode with the bit-true words: settled runs of 450 and 900 cycles pass, the 300 ps tail of 2 us fails in both signs at four places in the sequence and pump currents, a 440-cycle run shows no settled end, and the loop bench withholds lock_us on a tail of either sign (tests/test_measure.py, tests/test_loop.py).
+   * - R31
+     - A clean-clone CI took 111 minutes of wall time and 518 CPU minutes on 8 cores against CI's 120-minute limit. The loop bench, the longest path, started 26 minutes in; the fault on the loop filter reran the whole blocks bench at every corner; command benches with their own ngspice pools and two configurations side by side put 14 processes on 8 cores.
+     - critical
+     - The locked rows list the loop's rows first, so sign-off starts the loop bench first. The peaking rows read the loop-gain bench, at which the filter fault is aimed. Every bench runs one ngspice process at a time, and the drawn divider's configuration takes one core while the IP's takes the rest. The divider's latches alone are held at its operating point, which had cost every deck with the divider about 10 s of gmin stepping at the fast corner.
+     - CI wall time and CPU minutes measured on a clean clone, with each bench's CPU a corner (doc/ci.md).
+   * - R32
+     - model_agreement read 6.3, 19.6 and 14.5 % at tt, slow and fast on the extracted divider, 0.4 points from its limit at slow, and the cause was not traced.
+     - high
+     - See doc/failures/loop-model-agreement.md.
+     - Row model_agreement at every corner.
+   * - R33
+     - lysynth/blocks.py and lysynth/loop.py imported each other.
+     - low
+     - The pump, filter and pulse measurements live in lysynth/pump.py, the bank's in lysynth/vco.py, the divider's delay in lysynth/divider.py and the frequency of a window of edges in lysynth/measure.py. The benches import only the modules of their blocks.
+     - Reading the import graph: loop imports pump, divider, vco and measure; loopgain imports pump, vco and measure; blocks imports pump, divider, vco and noise; no block bench imports loop, loopgain or blocks.
+   * - R34
+     - The flow has no output window for p[3:0] against div_clk, so the slack rows cannot see a word that reaches the divider outside the 0.5 to 2 ns in which the extracted divider takes it.
+     - medium
+     - Hold p[3:0] to that window in the flow's constraints.
+     - Not built yet (``flow-word-window``).

@@ -478,10 +478,13 @@ def divider_counts(time, vectors, div_edges, first, level):
     return measure.count_errors(vco_edges, counted, 16 + words)[0], 16 + words
 
 
-def lock_figures(cycle_times, errors):
-    """Lock figures, and the means of the last two 100-cycle windows; settled is False when they disagree."""
+def lock_figures(cycle_times, errors, div_edges):
+    """Lock figures, and the means of the last two 100-cycle windows of the phase error less the
+    modulator's quantization phase; settled is False when they disagree."""
     locked, held, final = measure.lock(cycle_times, errors)
-    earlier, later, drift = measure.settled_end(cycle_times, errors)
+    numbers = edge_numbers(div_edges, cycle_times + errors)
+    corrected = errors - quantization_phase(numbers[-1] + 1)[numbers]
+    earlier, later, drift = measure.settled_end(cycle_times, corrected)
     return {"lock_us": locked * 1e6, "hold_us": held * 1e6, "static_phase_ps": final * 1e12,
             "initial_phase_ps": errors[0] * 1e12, "end_earlier_ps": earlier * 1e12, "end_later_ps": later * 1e12,
             "end_drift_ps": drift * 1e12, "settled": abs(drift) <= measure.SETTLED_BOUND}
@@ -515,7 +518,7 @@ def settled(where, level, since):
     """
     time, vectors = measure.table(Path(where) / "settling.txt", SETTLING_VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
-    result = lock_figures(cycle_times, errors)
+    result = lock_figures(cycle_times, errors, div_edges)
     numbers = edge_numbers(div_edges, cycle_times + errors)
     corrected = errors - quantization_phase(numbers[-1] + 1)[numbers]
     result["corrected_phase_ps"] = float(np.mean(corrected[-measure.WINDOW:])) * 1e12
@@ -531,7 +534,7 @@ def whole(where, level, since):
     """Lock figures, power and count of a whole transistor run."""
     time, vectors = measure.table(Path(where) / "whole.txt", VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
-    result = lock_figures(cycle_times, errors)
+    result = lock_figures(cycle_times, errors, div_edges)
     result["power_mw"] = measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3
     result["count_errors"] = divider_counts(time, vectors, div_edges, cycle_times[0], level)[0]
     result["vctrl_final"] = float(np.mean(vectors["vctrl"][time >= cycle_times[-measure.WINDOW]]))

@@ -202,11 +202,10 @@ def test_settling_run_corrects_in_both_signs(tmp_path, supply):
 
 @pytest.mark.parametrize("tail", [300e-12, -300e-12])
 def test_settling_run_on_a_slow_tail_withholds_lock(tmp_path, supply, capsys, tail):
-    ref, div, _ = settling_run(tmp_path, tail=tail)
+    _, _, errors = settling_run(tmp_path, tail=tail)
     result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
     assert not result["settled"]
-    raw = div[3:] - ref
-    assert result["end_drift_ps"] == pytest.approx((np.mean(raw[-100:]) - np.mean(raw[-200:-100])) * 1e12, abs=0.5)
+    assert result["end_drift_ps"] == pytest.approx((np.mean(errors[-100:]) - np.mean(errors[-200:-100])) * 1e12, abs=0.5)
     loop.print_lock(result, "settling")
     printed = capsys.readouterr().out
     assert "lock_us" in printed and "withheld" in printed

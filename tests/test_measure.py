@@ -313,8 +313,9 @@ def test_window_frequency_needs_edges():
 # settled end of a settling run
 
 def modulated_run(cycles, start=0, pump=1.0):
-    """Phase errors of the model loop from a 1 ns step, in spread mode with the bit-true divider words."""
-    from lysynth import logic
+    """Phase errors of the model loop from a 1 ns step, in spread mode with the bit-true divider words,
+    less the modulator's quantization phase, as the loop bench judges a settling run's end."""
+    from lysynth import logic, loop
     from model.loop import locked_state, simulate
     from model.plant import Plant
 
@@ -322,11 +323,12 @@ def modulated_run(cycles, start=0, pump=1.0):
     band = plant.band_near(2.4e9)
     ratios, _ = logic.divider_sequence("00", start + cycles)
     errors, _, _ = simulate(plant, 100e6, band, ratios[start:], locked_state(plant, band, 2.4e9), phase_step=1e-9)
-    return 40e-9 + 10e-9 * np.arange(cycles), errors
+    phase = loop.quantization_phase(start + cycles)[start:start + cycles]
+    return 40e-9 + 10e-9 * np.arange(cycles), errors - phase
 
 
-@pytest.mark.parametrize("cycles, start, pump", [(450, 0, 1.0), (450, 5, 1.0), (450, 2, 0.7), (450, 0, 1.4),
-                                                 (900, 0, 1.0), (900, 5, 0.7)])
+@pytest.mark.parametrize("cycles, start, pump", [(450, 0, 1.0), (450, 4, 1.0), (450, 6, 0.7), (450, 2, 1.4),
+                                                 (450, 8, 1.0), (900, 0, 1.0), (900, 5, 0.7)])
 def test_settled_run_agrees_within_the_bound(cycles, start, pump):
     times, errors = modulated_run(cycles, start, pump)
     earlier, later, drift = measure.settled_end(times, errors)
@@ -336,7 +338,7 @@ def test_settled_run_agrees_within_the_bound(cycles, start, pump):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("start, pump", [(0, 1.0), (5, 1.0), (2, 0.7), (0, 1.4)])
+@pytest.mark.parametrize("start, pump", [(0, 1.0), (4, 1.0), (6, 0.7), (2, 1.4), (8, 1.4)])
 def test_slow_tail_fails_in_either_sign(sign, start, pump):
     times, errors = modulated_run(450, start, pump)
     tail = sign * 300e-12 * np.exp(-(times - times[0]) / 2e-6)
