@@ -231,7 +231,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
    * - R30
      - The lock figure takes its final value from the last 32-cycle mean, so a run that ends on a slow tail reads lock early. In spread mode the modulator moves the 32-cycle means by 56 to 74 ps in any 100 cycles, so a drift test over the last 100 cycles either misses a 300 ps tail of 2 us or fails a settled run.
      - medium
-     - The settling run and the whole run last 450 reference cycles, and lock_us and hold_us are printed only when the means of the last two 100-cycle windows of the phase error less the modulator's quantization phase, both after 2.5 us, agree within 15 ps. The raw error's windows carry 10 to 19 ps of the modulator's wander at the settling run's place in the sequence (transistor settling runs at tt, slow and fast), which the bit-true quantization phase removes but for the part that the loop follows: a settled run in the model then moves the two means by at most 7 ps, while the 300 ps tail moves them by 19 to 32 ps.
+     - The settling run and the whole run last 450 reference cycles, and lock_us and hold_us are printed only when the means of the last two 100-cycle windows of the phase error less the modulator's quantization phase, both after 2.5 us, agree within 15 ps. At the settling run's place in the sequence the quantization phase alone moves the raw error's two means by 9.7 ps, and the transistor settling runs read 15.2, 19.4 and 9.6 ps raw against 5.5, 9.7 and -0.1 ps corrected at tt, slow and fast. Corrected, a settled run in the model moves the two means by at most 7 ps (the part of the wander that the loop follows), while the 300 ps tail moves them by 19 to 32 ps.
      - Rows lock, hold, lock_typical and hold_typical. Measurement tests on model-driven traces in spread mode with the bit-true words: settled runs of 450 and 900 cycles pass, the 300 ps tail of 2 us fails in both signs at four places in the sequence and pump currents, a 440-cycle run shows no settled end, and the loop bench withholds lock_us on a tail of either sign (tests/test_measure.py, tests/test_loop.py).
    * - R31
      - A clean-clone CI took 111 minutes of wall time and 518 CPU minutes on 8 cores against CI's 120-minute limit. The loop bench, the longest path, started 26 minutes in; the fault on the loop filter reran the whole blocks bench at every corner; command benches with their own ngspice pools and two configurations side by side put 14 processes on 8 cores.
