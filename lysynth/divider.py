@@ -9,9 +9,14 @@ from .vco import STEP as STEP_TANK, bits
 
 STEP = 7.4e-12
 SETTLE = 20e-9
-# every ratio twice, each reached from a distant one, then the loop's spread-mode toggle
+# every ratio once, then the loop's spread-mode toggle; the low ratios (p3 low) come in Gray order,
+# each followed by its complement, so every high ratio is reached across all four word bits and
+# every low one across three, and the start holds the complement of the first
+GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
+SWEEP = [word for code in GRAY for word in (16 + code, 31 - code)]
 ALTERNATING = [23, 25] * 4
-WORDS = [word for low in range(16, 24) for word in (low, low, 47 - low, 47 - low)] + ALTERNATING
+WORDS = SWEEP + ALTERNATING
+LEAD = 31
 # word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises; the
 # changes follow the edges that the word schedule predicts, and on the extracted divider at the
 # slow corner a jump such as 31 to 17 moves div by up to 0.4 input periods (150 ps) from them
@@ -144,10 +149,26 @@ wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v
 """
 
 
+def change_offsets(count):
+    """Delay of each word change after its div edge: early, late, late, early and so on, so that the
+    low and the high ratios of the sweep, and both words of the alternating stretch, see both."""
+    return [EARLY if (index + index // 2) % 2 == 0 else LATE for index in range(count)]
+
+
+def word_schedule(start, period):
+    """(time, word) from the lead word at zero through every word of WORDS, each changed at its
+    offset after the div edge that starts its cycle, with those predicted edges."""
+    if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
+        raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
+    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
+    changes = [(edge + offset, word) for edge, offset, word in zip(predicted, change_offsets(len(WORDS)), WORDS)]
+    return [(0.0, LEAD)] + changes, predicted
+
+
 def first_edge(frequency, amplitude):
-    """The first rising edge of div after settling, with the first word held."""
+    """The first rising edge of div after settling, with the lead word held."""
     stop = SETTLE + 40 / frequency
-    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, WORDS[0])]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
+    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, LEAD)]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
     run("divider_start", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     edges = crossings(time, vectors[1], vdd() / 2)
@@ -228,9 +249,7 @@ def main(argv):
 
     # word schedule from the first settled edge
     start = first_edge(options.frequency, options.amplitude)
-    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
-    offsets = [EARLY if index % 2 == 0 else LATE for index in range(len(WORDS))]
-    schedule = [(0.0, WORDS[0])] + [(edge + offset, word) for edge, offset, word in zip(predicted, offsets, WORDS)]
+    schedule, predicted = word_schedule(start, period)
     stop = predicted[-1] + 3e-9
 
     text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "bias", "pfd"], cells=["buf_2"])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays
+from lysynth import divider
+from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays, word_schedule
 from lysynth.measure import MeasureError, count_errors, crossings, waveforms
 
 PERIOD = 1 / 2.7e9
@@ -150,3 +151,54 @@ def test_straddled_edge_counts_right_on_the_far_polarity():
     edges = counting_edges(rising, crossings(time, clock, 0.0, "falling"), div_edges)
     errors, counted = count_errors(edges, div_edges, [24, 24, 24])
     assert errors == 0
+
+
+def flips(first, second):
+    return bin((first - 16) ^ (second - 16)).count("1")
+
+
+def test_sweep_asks_every_ratio_once_from_distant_words():
+    assert sorted(divider.SWEEP) == list(range(16, 32))
+    words = [divider.LEAD] + divider.SWEEP
+    assert flips(divider.LEAD, 16) == 4
+    for before, after in zip(words[1:-1], words[2:]):
+        assert flips(before, after) == (4 if after >= 24 else 3)
+
+
+def test_word_changes_early_and_late_for_every_kind_of_ratio():
+    early, late = divider.EARLY, divider.LATE
+    assert divider.change_offsets(6) == [early, late, late, early, early, late]
+    offsets = divider.change_offsets(len(divider.WORDS))
+    sweep = len(divider.SWEEP)
+    for group in ([k for k in range(sweep) if divider.WORDS[k] < 24], [k for k in range(sweep) if divider.WORDS[k] >= 24],
+                  [k for k in range(sweep, len(divider.WORDS)) if divider.WORDS[k] == 23],
+                  [k for k in range(sweep, len(divider.WORDS)) if divider.WORDS[k] == 25]):
+        assert {offsets[k] for k in group} == {early, late}
+
+
+def test_word_schedule_follows_the_predicted_edges():
+    schedule, predicted = word_schedule(20e-9, PERIOD)
+    assert schedule[0] == (0.0, divider.LEAD)
+    assert predicted[:3] == pytest.approx([20e-9, 20e-9 + 16 * PERIOD, 20e-9 + 47 * PERIOD])
+    assert predicted[-1] == pytest.approx(20e-9 + sum(divider.WORDS) * PERIOD)
+    assert schedule[1] == (pytest.approx(20e-9 + divider.EARLY), 16)
+    assert schedule[2] == (pytest.approx(20e-9 + 16 * PERIOD + divider.LATE), 31)
+    assert [word for _, word in schedule[1:]] == divider.WORDS
+    assert np.all(np.diff([time for time, _ in schedule]) > 0)
+
+
+def test_word_schedule_needs_an_edge_and_a_period():
+    for start, period in ((float("nan"), PERIOD), (20e-9, 0.0), (-1e-9, PERIOD), (20e-9, float("inf"))):
+        with pytest.raises(MeasureError):
+            word_schedule(start, period)
+
+
+def test_ratio_misses_on_the_bench_words():
+    asked = np.array(divider.WORDS)
+    alternating = np.arange(asked.size) >= len(divider.SWEEP)
+    assert ratio_misses(asked, asked.copy(), alternating) == 0
+    counted = asked.copy()
+    counted[divider.WORDS.index(24)] = 23
+    assert ratio_misses(asked, counted, alternating) == 1
+    counted[-3] = 24
+    assert ratio_misses(asked, counted, alternating) == 2
