@@ -3,7 +3,6 @@
 import math
 import re
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -733,10 +732,8 @@ def measure(band=None, vctrl=None):
                              cells=["conb_1", "buf_2"])
         return points, pump, reset, pfd
 
-    # the kick run takes most of the time, so everything else runs beside it
-    with ThreadPoolExecutor(2) as pool:
-        first, second = pool.submit(kicked), pool.submit(held)
-        (vectors, kicks, fine_points), (points, pump, reset, pfd) = first.result(), second.result()
+    vectors, kicks, fine_points = kicked()
+    points, pump, reset, pfd = held()
 
     time = vectors["time"]
     edges = crossings(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
