@@ -1,7 +1,6 @@
 """Every block parameter that the loop model takes, measured at the current corner, and the model's figures."""
 
 import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +10,8 @@ from .divider import divider_delay
 from .pump import filter_values, mismatch, pulse_timing, pump_body, pump_currents, worst
 from .spice import (SimulationError, cpu_seconds, deck, figure, folder, label, run, sample_header, setting, subfolder,
                     vdd)
-from .vco import BANDS, DENSE, GRID, PROBE_BANDS, PROBE_LEVEL, WINDOW
+from .vco import BANDS, GAIN_LEVELS, GRID, PROBE_BANDS, PROBE_LEVEL, WINDOW
 
-WORKERS = 2
 SAMPLES = 10
 
 
@@ -104,28 +102,23 @@ def print_pump(pump, pulses, benched, samples, filter_parts):
     figure("c3_pf", filter_parts["c3"] * 1e12)
 
 
-def print_bank(frequencies, dense, probe, band, stair, loads, delay):
+def print_bank(frequencies, probe, band, stair, delay):
     for code in range(BANDS):
         for volts, hertz in zip(GRID, frequencies[code]):
             figure(f"band{code:02d}_mhz_at_{label(volts)}", hertz / 1e6)
     figure("lock_band", band)
-    for code, found in dense.items():
-        for volts, hertz in zip(DENSE, found):
-            figure(f"dense{code:02d}_mhz_at_{label(volts)}", hertz / 1e6)
-    for volts, hertz in zip(DENSE, stair["hertz"]):
+    for volts, hertz in zip(GAIN_LEVELS, stair["hertz"]):
         figure(f"lock_mhz_at_{label(volts)}", hertz / 1e6)
-    gains = np.diff(stair["hertz"]) / np.diff(DENSE)
+    gains = np.diff(stair["hertz"]) / np.diff(GAIN_LEVELS)
     for volts, gain in zip(stair["middles"], gains):
         figure(f"lock_gain_mhz_per_v_at_{label(volts)}", gain / 1e6)
     for volts, load in zip(stair["middles"], stair["loads"]):
         figure(f"vctrl_load_pf_at_{label(volts)}", load * 1e12)
-    for volts, load in zip(GRID, loads):
-        figure(f"plant_load_pf_at_{label(volts)}", load * 1e12)
 
     # early readings against the probes and the lock band's staircase
     for code, found in probe.items():
         figure(f"early_error{code:02d}_mhz_at_{label(PROBE_LEVEL)}", (frequencies[code][GRID.index(PROBE_LEVEL)] - found["hertz"]) / 1e6)
-    for volts, error in zip(DENSE, dense[band] - stair["hertz"]):
+    for volts, error in zip(*vco.early_errors(GRID, frequencies[band], GAIN_LEVELS, stair["hertz"])):
         figure(f"early_error{band:02d}_mhz_at_{label(volts)}", error / 1e6)
     figure("divider_delay_ps", delay * 1e12)
 
@@ -133,43 +126,23 @@ def print_bank(frequencies, dense, probe, band, stair, loads, delay):
 def main(argv):
     start = cpu_seconds()
 
-    # two ngspice runs at a time, each in its own folder
-    runs = ThreadPoolExecutor(max_workers=WORKERS)
-    try:
-        probe_jobs = {code: runs.submit(vco.probe_run, code) for code in PROBE_BANDS}
-        pump_job = runs.submit(pump_currents)
-        pulse_job = runs.submit(pulse_timing)
-        filter_job = runs.submit(filter_values)
-        sample_jobs = [runs.submit(mismatch_sample, seed) for seed in range(1, SAMPLES + 1)]
-
-        probe = {code: job.result() for code, job in probe_jobs.items()}
-        early = {}
-        for job in vco.early_points(runs, "early", list(range(BANDS)), GRID, probe):
-            early.update(job.result())
-        frequencies = {code: np.array([early[code, volts] for volts in GRID]) for code in range(BANDS)}
-        band = vco.lock_band(frequencies)
-        codes = [code for code in range(band - vco.NEIGHBOURS, band + vco.NEIGHBOURS + 1) if 0 <= code < BANDS]
-        stair_job = runs.submit(vco.stair_run, band, probe)
-        delay_job = runs.submit(divider_delay, band, PROBE_LEVEL)
-        finer = [volts for volts in DENSE if volts not in GRID]
-        for job in vco.early_points(runs, "dense", codes, finer, probe):
-            early.update(job.result())
-        dense = {code: np.array([early[code, volts] for volts in DENSE]) for code in codes}
-
-        pump = pump_job.result()
-        pulses = pulse_job.result()
-        filter_parts = filter_job.result()
-        samples = [job.result() for job in sample_jobs]
-        stair = stair_job.result()
-        delay = delay_job.result()
-    finally:
-        runs.shutdown(cancel_futures=True)
+    # one ngspice run at a time, each in its own folder
+    probe = {code: vco.probe_run(code) for code in PROBE_BANDS}
+    pump = pump_currents()
+    pulses = pulse_timing()
+    filter_parts = filter_values()
+    samples = [mismatch_sample(seed) for seed in range(1, SAMPLES + 1)]
+    early = vco.early_readings("early", list(range(BANDS)), GRID, probe)
+    frequencies = {code: np.array([early[code, volts] for volts in GRID]) for code in range(BANDS)}
+    band = vco.lock_band(frequencies)
+    stair = vco.stair_run(band, probe)
+    delay = divider_delay(band, PROBE_LEVEL)
 
     benched = mismatch(pump["up_held"], pump["down_held"]) / 100
     print_pump(pump, pulses, benched, samples, filter_parts)
+    print_bank(frequencies, probe, band, stair, delay)
     loads = vco.grid_loads(stair["middles"], stair["loads"])
-    print_bank(frequencies, dense, probe, band, stair, loads, delay)
-    volts = vco.lock_vctrl(DENSE, dense[band])
+    volts = vco.lock_vctrl(GRID, frequencies[band])
     figure("lock_vctrl_v", volts)
     figure("blocks_cpu_seconds", cpu_seconds() - start)
 

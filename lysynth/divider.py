@@ -5,7 +5,7 @@ import numpy as np
 from . import measure
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
 from .spice import SimulationError, deck, divider_ic, figure, folder, run, subfolder, vdd
-from .vco import STEP as STEP_TANK, bits
+from .vco import STEP as STEP_TANK, bits, switch_guess
 
 STEP = 7.4e-12
 SETTLE = 20e-9
@@ -197,7 +197,7 @@ vcontrol control 0 {vctrl:g}
 rcontrol control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xmmd outp outn {word} div nbias vdd 0 mmd
+{switch_guess("xvco")}xmmd outp outn {word} div nbias vdd 0 mmd
 {divider_ic("xmmd")}
 xpfd tielo div tielo up upb dn dnb vdd 0 pfd
 xcml outp outn bufp bufn nbias vdd 0 cmlbuf

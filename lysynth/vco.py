@@ -10,6 +10,7 @@ lock_point(target_hz=2.4e9) -> (band, vctrl_volts, gain_hz_per_volt, frequencies
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import measure
 from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
@@ -181,7 +182,9 @@ PROBE_STOP = 60e-9
 EARLY_STOP = 4.5e-9
 READ = 2.5e-9
 EDGE = 100e-12
-BANDS_PER_DECK = 1
+# the bands of a session start from the common mode at their middle band, and a reading moves by
+# about 0.13 MHz a millivolt of it; four neighbouring bands span under 3 mV at every corner
+BANDS_PER_DECK = 4
 
 # lock band for the loop-gain bench: the band on control voltages whose steps have the bank grid as
 # their middles, then the band and its neighbours at vhold
@@ -190,12 +193,10 @@ GAIN_START = 60e-9
 GAIN_PLATEAU = 15e-9
 GAIN_READ = 5e-9
 
-# lock band: a finer staircase for the gain and the load on vctrl, and finer early readings in the
-# lock band and its neighbours
-DENSE = tuple(round(0.35 + 0.1 * k, 2) for k in range(11))
+# lock band in the blocks bench: the same levels from the probes' state, for the load at the grid
+# and the lock voltage
 STAIR_START = 40e-9
 STAIR_PLATEAU = 15e-9
-NEIGHBOURS = 1
 
 
 def staircase(levels, start, plateau):
@@ -264,9 +265,17 @@ def preset(k, state):
     return f".ic v(outp{k})={middle:.5g} v(outn{k})={middle:.5g} v(xvco{k}.tail)={tail:.5g}\n"
 
 
+def switch_guess(name):
+    """A first guess of 0 V at every switch node of the bank of VCO instance name, on or off."""
+    # at the fast corner Newton's method missed the operating point whenever a bank switch was on,
+    # and gmin stepping through the divider then took about 5 s a run; the guess leaves the
+    # solution as it was
+    return ".nodeset " + " ".join(f"v({name}.s{bit}{side})=0" for bit in range(5) for side in "pn") + "\n"
+
+
 def tank_deck(name, controls, stop, states=None):
     """Tanks with their first divider cell and the CML buffer, one for each (code, control) pair."""
-    body = common() + "".join(instance(k, code, control) for k, (code, control) in enumerate(controls))
+    body = common() + "".join(instance(k, code, control) + switch_guess(f"xvco{k}") for k, (code, control) in enumerate(controls))
     if states is not None:
         body += "".join(preset(k, state) for k, state in enumerate(states))
     count = len(controls)
@@ -321,7 +330,7 @@ def banded_tank(control, bit_sources):
 
 def switched_tank(state):
     """One tank whose band bits and control voltage are sources, so that a session can alter them between runs."""
-    return common() + banded_tank("0.85", ["0"] * 5) + preset(0, state)
+    return common() + banded_tank("0.85", ["0"] * 5) + preset(0, state) + switch_guess("xvco0")
 
 
 def plateau_run(name, plateaus, start=GAIN_START, plateau=GAIN_PLATEAU):
@@ -381,9 +390,12 @@ save v(outp0) v(outn0)
     return found
 
 
-def early_points(runs, name, codes, levels, probe):
-    return [runs.submit(early_deck, f"{name}{first:02d}", codes[first:first + BANDS_PER_DECK], levels, probe)
-            for first in range(0, len(codes), BANDS_PER_DECK)]
+def early_readings(name, codes, levels, probe):
+    """early_deck() over the codes, BANDS_PER_DECK neighbouring bands a session."""
+    found = {}
+    for first in range(0, len(codes), BANDS_PER_DECK):
+        found.update(early_deck(f"{name}{first:02d}", codes[first:first + BANDS_PER_DECK], levels, probe))
+    return found
 
 
 def lock_band(frequencies, target=TARGET_HZ):
@@ -393,15 +405,32 @@ def lock_band(frequencies, target=TARGET_HZ):
 
 
 def stair_run(band, probe):
-    """The lock band on the finer staircase: its frequencies and the load on vctrl."""
-    control, ends = staircase(DENSE, STAIR_START, STAIR_PLATEAU)
+    """The lock band on a staircase of GAIN_LEVELS: its frequencies and the load on vctrl."""
+    control, ends = staircase(GAIN_LEVELS, STAIR_START, STAIR_PLATEAU)
     time, vectors = run_tank_deck("stair", [(band, control)], ends[-1] + EDGE, [start_state(probe, band)])
     try:
         found = readings(time, vectors["tank0"], ends)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"staircase, band {band}: {error}") from error
-    middles, loads = step_loads(time, vectors["source0"], DENSE, ends)
+    middles, loads = step_loads(time, vectors["source0"], GAIN_LEVELS, ends)
     return {"hertz": found, "middles": middles, "loads": loads}
+
+
+def early_errors(grid, early, levels, settled):
+    """Early readings less settled ones at the levels inside the grid, the early readings taken
+    between grid points on a not-a-knot cubic spline, as the loop model takes its bands."""
+    grid = np.asarray(grid, dtype=float)
+    early = np.asarray(early, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if grid.size < 4 or grid.shape != early.shape or np.any(np.diff(grid) <= 0):
+        raise measure.MeasureError("the early readings need a rising grid of at least four levels, one reading each")
+    if levels.shape != settled.shape or not np.all(np.isfinite(early)) or not np.all(np.isfinite(settled)):
+        raise measure.MeasureError("every reading must be finite, one at each level")
+    inside = (levels >= grid[0]) & (levels <= grid[-1])
+    if not np.any(inside):
+        raise measure.MeasureError(f"no level inside the grid from {grid[0]:g} to {grid[-1]:g} V")
+    return levels[inside], CubicSpline(grid, early)(levels[inside]) - settled[inside]
 
 
 def grid_loads(middles, loads, grid=GRID):
@@ -415,15 +444,22 @@ def grid_loads(middles, loads, grid=GRID):
 
 
 def lock_vctrl(volts, hertz, target=TARGET_HZ):
-    """Control voltage at which a rising frequency curve meets the target, by linear interpolation."""
+    """Control voltage at which a rising band curve meets the target, on a not-a-knot cubic spline
+    through its readings, as the loop model takes its bands."""
     volts = np.asarray(volts, dtype=float)
     hertz = np.asarray(hertz, dtype=float)
+    if volts.size < 2 or volts.shape != hertz.shape or not np.all(np.isfinite(hertz)) or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the lock band needs finite readings at rising control voltages")
     if np.any(np.diff(hertz) <= 0):
         raise measure.MeasureError("the lock band's frequency does not rise with vctrl")
     if not hertz[0] <= target <= hertz[-1]:
         raise measure.MeasureError(f"the lock band spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, "
                                    f"which misses {target / 1e6:.1f} MHz")
-    return float(np.interp(target, hertz, volts))
+    roots = CubicSpline(volts, hertz).solve(target, extrapolate=False)
+    roots = roots[(roots >= volts[0]) & (roots <= volts[-1])]
+    if roots.size != 1:
+        raise measure.MeasureError(f"the lock band's curve meets {target / 1e6:.1f} MHz {roots.size} times")
+    return float(roots[0])
 
 
 def main(argv):

@@ -207,14 +207,25 @@ def test_lock_band_is_nearest_the_target_at_vhold():
     assert vco.lock_band(frequencies) == 18
 
 
-def test_lock_vctrl_on_a_known_curve():
-    volts = [0.45, 0.65, 0.85, 1.05]
-    hertz = [2.34e9, 2.37e9, 2.40e9 + 10e6, 2.44e9]
-    assert vco.lock_vctrl(volts, hertz) == pytest.approx(0.65 + 0.2 * 30 / 40)
+def test_lock_vctrl_on_the_model_spline():
+    # a not-a-knot spline through five readings of a cubic is that cubic
+    roots = np.roots([-90e6, 60e6, 150e6, 2.32e9 - 2.4e9])
+    expected = 0.35 + float(np.real(roots[(np.abs(np.imag(roots)) < 1e-9) & (np.real(roots) > 0.1) & (np.real(roots) < 0.9)])[0])
+    assert vco.lock_vctrl(vco.GRID, bent_band(vco.GRID)) == pytest.approx(expected, abs=1e-6)
+    assert vco.lock_vctrl(vco.GRID, bent_band(vco.GRID) + 5e6) < expected - 0.02
+    assert vco.lock_vctrl(vco.GRID, bent_band(vco.GRID) - 5e6) > expected + 0.02
+
+
+def test_lock_vctrl_fails_off_the_band():
+    hertz = bent_band(vco.GRID)
     with pytest.raises(MeasureError):
-        vco.lock_vctrl(volts, [2.5e9, 2.6e9, 2.7e9, 2.8e9])
+        vco.lock_vctrl(vco.GRID, hertz + 200e6)
     with pytest.raises(MeasureError):
-        vco.lock_vctrl(volts, hertz[::-1])
+        vco.lock_vctrl(vco.GRID, hertz[::-1])
+    with pytest.raises(MeasureError):
+        vco.lock_vctrl(vco.GRID, np.where(np.array(vco.GRID) == 1.05, np.nan, hertz))
+    with pytest.raises(MeasureError):
+        vco.lock_vctrl(vco.GRID[:-1], hertz)
 
 
 def test_start_state_between_probes():
@@ -229,3 +240,80 @@ def test_switched_tank_takes_its_band_from_sources(monkeypatch):
     assert "xvco0 vctrl0 band0 band1 band2 band3 band4 nbias" in text
     assert all(f"vband{bit} bandsource{bit} 0 0\nrband{bit} bandsource{bit} band{bit} 10" in text for bit in range(5))
     assert ".ic v(outp0)=1.04 v(outn0)=1.04 v(xvco0.tail)=0.39" in text
+    assert vco.switch_guess("xvco0") in text
+
+
+def test_switch_guess_covers_every_switch_node():
+    guess = vco.switch_guess("xvco3")
+    assert guess.startswith(".nodeset ") and guess.endswith("\n")
+    assert sorted(guess.split()[1:]) == sorted(f"v(xvco3.s{bit}{side})=0" for bit in range(5) for side in "pn")
+
+
+def test_early_readings_take_four_neighbouring_bands_a_session(monkeypatch):
+    calls = []
+
+    def early_deck(name, codes, levels, probe):
+        calls.append((name, list(codes)))
+        return {(code, volts): 2.7e9 - 17e6 * code + 150e6 * volts for code in codes for volts in levels}
+
+    monkeypatch.setattr(vco, "early_deck", early_deck)
+    found = vco.early_readings("early", list(range(vco.BANDS)), vco.GRID, {})
+    assert calls == [(f"early{first:02d}", list(range(first, first + 4))) for first in range(0, 32, 4)]
+    assert len(found) == vco.BANDS * len(vco.GRID)
+    assert found[13, 0.65] == pytest.approx(2.7e9 - 17e6 * 13 + 150e6 * 0.65)
+    calls.clear()
+    vco.early_readings("dense", [13, 14, 15, 16, 17, 18], vco.GRID, {})
+    assert calls == [("dense00", [13, 14, 15, 16]), ("dense04", [17, 18])]
+
+
+def bent_band(volts):
+    volts = np.asarray(volts, dtype=float) - 0.35
+    return 2.32e9 + 150e6 * volts + 60e6 * volts ** 2 - 90e6 * volts ** 3
+
+
+def test_stair_run_reads_the_lock_band_and_its_load_at_the_grid(monkeypatch):
+    loads = [2.8e-12, 2.5e-12, 2.2e-12, 1.9e-12, 1.6e-12]
+    probe = {0: {"cm": 1.03, "tail": 0.37}, 20: {"cm": 1.05, "tail": 0.39}}
+    seen = {}
+
+    def run_tank_deck(name, controls, stop, states=None):
+        seen.update(name=name, controls=controls, stop=stop, states=states)
+        ends = [vco.STAIR_START + index * vco.STAIR_PLATEAU for index in range(len(vco.GAIN_LEVELS))]
+        time, tank = stepped_tank(bent_band(vco.GAIN_LEVELS), ends)
+        _, current = staircase_current(vco.GAIN_LEVELS, ends, loads)
+        return time, {"tank0": tank, "source0": current[:time.size]}
+
+    monkeypatch.setattr(vco, "run_tank_deck", run_tank_deck)
+    found = vco.stair_run(10, probe)
+    control, ends = vco.staircase(vco.GAIN_LEVELS, vco.STAIR_START, vco.STAIR_PLATEAU)
+    assert seen["controls"] == [(10, control)]
+    assert seen["stop"] == pytest.approx(ends[-1] + vco.EDGE)
+    assert seen["states"] == [pytest.approx((1.04, 0.38))]
+    assert found["hertz"] == pytest.approx(bent_band(vco.GAIN_LEVELS), rel=2e-4)
+    assert found["middles"] == pytest.approx(vco.GRID)
+    assert found["loads"] == pytest.approx(loads, rel=0.01)
+    assert vco.grid_loads(found["middles"], found["loads"]) == pytest.approx(loads, rel=0.01)
+
+
+def test_early_errors_on_the_model_spline():
+    grid = np.array(vco.GRID)
+    levels = np.array(vco.GAIN_LEVELS)
+    inside, errors = vco.early_errors(grid, bent_band(grid) + 1e6, levels, bent_band(levels))
+    assert inside == pytest.approx([0.55, 0.75, 0.95, 1.15])
+    assert errors == pytest.approx([1e6] * 4, abs=1e3)
+    _, errors = vco.early_errors(grid, bent_band(grid), levels, bent_band(levels) + 2e6 * levels)
+    assert errors == pytest.approx(-2e6 * inside, abs=1e3)
+
+
+def test_early_errors_need_whole_readings():
+    grid = np.array(vco.GRID)
+    levels = np.array(vco.GAIN_LEVELS)
+    early, settled = bent_band(grid), bent_band(levels)
+    with pytest.raises(MeasureError):
+        vco.early_errors(grid, np.where(grid == 0.85, np.nan, early), levels, settled)
+    with pytest.raises(MeasureError):
+        vco.early_errors(grid, early, levels, settled[:-1])
+    with pytest.raises(MeasureError):
+        vco.early_errors(grid[::-1], early, levels, settled)
+    with pytest.raises(MeasureError):
+        vco.early_errors(grid, early, [0.35, 1.35], [2.3e9, 2.45e9])
