@@ -19,9 +19,10 @@ WORDS = SWEEP + ALTERNATING
 LEAD = 31
 # word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises; the
 # changes follow the edges that the word schedule predicts, and on the extracted divider at the
-# slow corner a jump such as 31 to 17 moves div by up to 0.4 input periods (150 ps) from them
+# slow corner div comes up to 0.34 ns ahead of them after some words, where a change 1.5 ns after
+# the prediction reached the pins 2.03 ns after div
 EARLY = 0.47e-9
-LATE = 1.5e-9
+LATE = 1.4e-9
 WINDOW = (0.5e-9, 2.0e-9)
 
 
@@ -68,10 +69,34 @@ def counting_edges(rising, falling, div_edges):
         edges = np.asarray(edges, dtype=float)
         if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
             raise MeasureError("input edges must be an increasing list of at least two times")
-        index = np.clip(np.searchsorted(edges, div_edges), 1, edges.size - 1)
-        distance = np.minimum(np.abs(div_edges - edges[index - 1]), np.abs(edges[index] - div_edges))
-        margins.append(float(np.min(distance)))
+        margins.append(float(np.min(edge_distances(edges, div_edges))))
     return (rising, falling)[int(margins[1] > margins[0])]
+
+
+def edge_distances(edges, div_edges):
+    """Distance from each div edge to the nearest input edge of one polarity."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.clip(np.searchsorted(edges, div_edges), 1, edges.size - 1)
+    return np.minimum(np.abs(div_edges - edges[index - 1]), np.abs(edges[index] - div_edges))
+
+
+def cycle_counts(rising, falling, div_edges, asked):
+    """Input cycles in each divider cycle, each cycle counted on the clock polarity that stays
+    farther from both of its div edges, and the number of cycles that differ from asked.
+
+    The divider's delay to div moves with the word by tens of picoseconds from cycle to cycle, so
+    over a whole run some div edge comes within a few picoseconds of an input edge of either
+    polarity, while within one cycle one polarity stays clear of both ends.
+    """
+    _, on_rising = count_errors(rising, div_edges, asked)
+    _, on_falling = count_errors(falling, div_edges, asked)
+    div_edges = np.asarray(div_edges, dtype=float)
+    margins = []
+    for edges in (rising, falling):
+        distances = edge_distances(edges, div_edges)
+        margins.append(np.minimum(distances[:-1], distances[1:]))
+    counted = np.where(margins[1] > margins[0], on_falling, on_rising)
+    return int(np.count_nonzero(counted != np.asarray(asked))), counted
 
 
 def word_delays(div_edges, change_times):
@@ -266,8 +291,7 @@ def main(argv):
         figure("ratio_errors", 17)
         raise SimulationError(f"div rose {div_edges.size} times, {len(WORDS) + 1} expected")
     asked = np.array(WORDS)
-    counted_edges = counting_edges(clock_edges, crossings(time, clock, 0.0, "falling"), div_edges[: cycles + 1])
-    errors, counted = count_errors(counted_edges, div_edges[: cycles + 1], asked)
+    errors, counted = cycle_counts(clock_edges, crossings(time, clock, 0.0, "falling"), div_edges[: cycles + 1], asked)
     alternating = np.arange(len(WORDS)) >= len(WORDS) - len(ALTERNATING)
 
     # word timing at the p pins

@@ -267,7 +267,7 @@ def preset(k, state):
 
 def switch_guess(name):
     """A first guess of 0 V at every switch node of the bank of VCO instance name, on or off."""
-    # at the fast corner Newton's method missed the operating point whenever a bank switch was on,
+    # at the fast corner Newton's method missed the operating point whenever switch 3 or 4 was on,
     # and gmin stepping through the divider then took about 5 s a run; the guess leaves the
     # solution as it was
     return ".nodeset " + " ".join(f"v({name}.s{bit}{side})=0" for bit in range(5) for side in "pn") + "\n"

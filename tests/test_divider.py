@@ -202,3 +202,49 @@ def test_ratio_misses_on_the_bench_words():
     assert ratio_misses(asked, counted, alternating) == 1
     counted[-3] = 24
     assert ratio_misses(asked, counted, alternating) == 2
+
+
+def drifting_div(ratios, drift, start_phase=0.1, extra=None):
+    """Rising and falling input edges, and div edges whose delay after the input edge moves by
+    drift seconds every cycle, so that div passes input edges of both polarities over the run."""
+    rising = np.arange(sum(ratios) + 40) * PERIOD
+    falling = rising + PERIOD / 2
+    whole = 5 + np.concatenate(([0], np.cumsum(ratios)))
+    if extra is not None:
+        whole[extra + 1:] += 1
+    div = rising[whole] + start_phase * PERIOD + drift * np.arange(whole.size)
+    return rising, falling, div
+
+
+def test_cycle_counts_follow_a_drifting_div():
+    ratios = [16, 31, 17, 30, 19, 28, 18, 29, 22, 25, 23, 24, 21, 26, 20, 27]
+    for drift in (-25e-12, 25e-12):
+        rising, falling, div = drifting_div(ratios, drift)
+        errors, counted = divider.cycle_counts(rising, falling, div, ratios)
+        assert errors == 0
+        assert list(counted) == ratios
+        chosen = counting_edges(rising, falling, div)
+        assert count_errors(chosen, div, ratios)[0] > 0
+
+
+def test_cycle_counts_catch_a_real_miscount():
+    ratios = [16, 31, 17, 30, 19, 28, 18, 29, 22, 25, 23, 24]
+    for drift in (-25e-12, 25e-12):
+        rising, falling, div = drifting_div(ratios, drift, extra=7)
+        errors, counted = divider.cycle_counts(rising, falling, div, ratios)
+        assert errors == 1
+        assert counted[7] == 30
+        assert list(np.delete(counted, 7)) == list(np.delete(ratios, 7))
+
+
+def test_cycle_counts_need_whole_input():
+    ratios = [16, 31, 17]
+    rising, falling, div = drifting_div(ratios, 10e-12)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling, div, ratios[:-1])
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling[:1], div, ratios)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling, np.where(np.arange(div.size) == 2, np.nan, div), ratios)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling[::-1], div, ratios)
