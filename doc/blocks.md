@@ -63,7 +63,7 @@ A division cycle starts at a rising edge of div, and the word on p0 to p3 sets t
 
 ## Blocks bench
 
-The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every parameter that the loop model takes, writes them to plant.json in its run folder and runs the model on that file. The plant file's keys are those of the loop model's reference manual (section "Plant file"). Every block is the transistor schematic from the sign-off netlist, with the corner's models, temperature and supply. The bench prints each measured parameter under its own name, and then the model's rows (peaking_int_db, peaking_frac_db, jitter_ps, frac_spur_dbc, spread_ppm, peak_reduction_db, cold_start_us). The jitter is printed with each source's share beside it (jitter_share_vco_ps and the like) and is an estimate from simulated sensitivities and device noise. A measurement that does not run, or a waveform that cannot be read, stops the bench with a non-zero exit.
+The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every parameter that the loop model takes, writes them to plant.json in its run folder and runs the model on that file. The plant file's keys are those of the loop model's reference manual (section "Plant file"). Every block is the transistor schematic from the sign-off netlist, with the corner's models, temperature and supply. The bench prints each measured parameter under its own name, and then the model's rows (jitter_ps, frac_spur_dbc, spread_ppm, peak_reduction_db, cold_start_us). The peaking rows come from the loop-gain bench. The jitter is printed with each source's share beside it (jitter_share_vco_ps and the like) and is an estimate from simulated sensitivities and device noise. A measurement that does not run, or a waveform that cannot be read, stops the bench with a non-zero exit.
 
 | plant entry | deck | reading |
 |---|---|---|
@@ -72,20 +72,30 @@ The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every pa
 | mismatch samples, worst_sample | the same deck with the kit's mismatch on, seeds 1 to 10 | as benched; the worst is the sample of largest magnitude, with its sign |
 | pulse reset, skew | PFD driving the pump into the filter with the VCO's varactors on vctrl, ref and div aligned at 100 MHz through kit buffers, 5 cycles | median on-time of each output switch's gate at vdd/2 (upb low, dn high), reset being their mean; skew is upb's falling crossing less dn's rising crossing |
 | filter | two loop filters in one AC run at 1 MHz and 100 MHz, one driven at vctrl with in held, one driven at in with vctrl held | R3 from the held source, C3 from the driving source, R1 C1 from the zero node, C1 from the real current of the R1 C1 branch, C2 from the imaginary current left at 100 MHz |
-| vco frequency | the VCO bench's tank (coil, the extracted divider and the CML buffer) at a fixed vctrl, one tank a deck, whose band bits and vctrl are sources altered between runs in one ngspice session | whole periods from 2 to 4.5 ns after a start from the probes' state (below) |
-| vco load | lock band on a staircase from 0.35 to 1.35 V in 0.1 V steps of 15 ns | charge that the vctrl source delivers over each step, per volt, interpolated to the grid |
+| vco frequency | the VCO bench's tank (coil, the extracted divider and the CML buffer) at a fixed vctrl, one tank a deck, whose band bits and vctrl are sources altered between runs, four bands in one ngspice session | whole periods from 2 to 4.5 ns after a start from the probes' state (below) |
+| vco load | lock band on a staircase from 0.35 to 1.35 V in 0.2 V steps, 40 ns at the first level and 15 ns at each other, from the probes' state | charge that the vctrl source delivers over each step, per volt, at the step's middle, which is a grid voltage |
 | divider_delay | lock band at 0.85 V, with the divider at N = 24, its PFD load, the CML buffer, the TSPC and the output buffer into 200 fF, as in the loop bench's fit | median delay from a rising tank crossing through each divider stage to div |
-| noise | lysynth.noise at the lock band and the control voltage at which its early readings reach 2400 MHz | as in the reference manual on the noise estimates |
+| noise | lysynth.noise at the lock band and the control voltage at which the model's curve of that band reaches 2400 MHz | as in the reference manual on the noise estimates |
 
-The grid of the bank is 0.45, 0.65, 0.85, 1.05 and 1.25 V for every band. The lock band is the band nearest 2400 MHz at 0.85 V. The lock band and its two neighbours are also read from 0.35 to 1.35 V in 0.1 V steps (dense*_mhz_at_*). The lock band's staircase is printed as lock_mhz_at_*, with the local gain (lock_gain_mhz_per_v_at_*) and the load (vctrl_load_pf_at_*) at the middle of each step.
+The grid of the bank is 0.45, 0.65, 0.85, 1.05 and 1.25 V for every band. The lock band is the band nearest 2400 MHz at 0.85 V. The lock band's staircase is printed as lock_mhz_at_*, with the gain (lock_gain_mhz_per_v_at_*) and the load (vctrl_load_pf_at_*) over each step, at the step's middle. The staircase's levels are those of the loop-gain bench, whose step middles are the grid, so its loads go to the plant file without interpolation.
+
+The noise estimate runs at the lock voltage (lock_vctrl_v), where the model's curve of the lock band meets 2400 MHz. That curve is a not-a-knot cubic spline through the band's five early readings, as the model takes it. The staircase is not used for the lock voltage, because its 0.2 V steps of 15 ns read 0.5 to 1.7 MHz below steps of 0.1 V, and the voltage that it gives lies further from the one at which a settled, fully loaded tank runs at 2400 MHz (below).
 
 ### Tank settling
 
 A tank started from rest drifts by several megahertz over about 100 ns, and a step of vctrl takes about 20 ns to settle, because the varactor gates relax through their bias resistors (failure note "VCO: frequency drifted for a microsecond after start"). A staircase with settled plateaus for every band would pass the bench's run time several times. Each grid point is therefore a separate run of 4.5 ns, which starts with the tank's common mode and tail voltage at the values of three probes (bands 0, 16 and 31 at 0.85 V, each run for 60 ns alone on its bias cell) interpolated to the middle of its four bands. Setting up the kit's devices for a tank costs about a second, more than such a run, so the 20 runs of four bands share one ngspice session.
 
-The bench prints the early readings less the probes (early_error00, early_error16 and early_error31) and less the lock band's staircase at every level (early_error14 at typical, named by the lock band's code), so that their accuracy is known at every corner. At the three corners these differences lie from -0.2 to +3.0 MHz. Both references lie somewhat below the settled values: the probes are still rising by about 0.1 MHz in 5 ns at 60 ns, and in band 14 at typical a staircase with 25 ns plateaus read 0.4 to 0.8 MHz below one with 60 ns plateaus, where the bench's staircase has 15 ns plateaus. The early readings are therefore best taken as within about 3 MHz of the settled frequency, and mostly above it.
+A reading moves by about 0.13 MHz for every millivolt of the starting common mode, and by less than 0.01 MHz for every millivolt of the tail voltage (band 0 at typical, the grid session of commit f309d8d run again with its start state moved). Four neighbouring bands span under 3 mV of common mode at every corner, so a session's bands can share the state of their middle.
+
+The bench prints the early readings less the probes (early_error00, early_error16 and early_error31) and less the lock band's staircase at 0.55, 0.75, 0.95 and 1.15 V (early_error13 at typical, named by the lock band's code), so that their accuracy is known at every corner. Between grid points the early readings are taken on the model's spline. At the three corners the early readings lie 0.0 to 2.5 MHz above the probes and 2.3 to 4.6 MHz above the staircase (`signoff sim signoff/lysynth.toml blocks`, commit e32bdcb, schematic with the extracted divider). Both references lie somewhat below the settled values. The probes still rise by about 0.3 MHz in 10 ns at 60 ns. In band 14 at typical a staircase with 25 ns plateaus read 0.4 to 0.8 MHz below one with 60 ns plateaus, where the bench's staircase has 15 ns plateaus, and in band 13 at typical the bench's steps of 0.2 V read 0.5 to 1.7 MHz below steps of 0.1 V (`signoff sim signoff/lysynth.toml blocks --corner tt` on the schematic with the extracted divider, commit f309d8d with steps of 0.1 V against e32bdcb). The early readings are therefore best taken as within about 3 MHz of the settled frequency, and mostly above it.
+
+The noise estimate's own tank, fully loaded and settled for 100 ns, ran at 2401.7 MHz at the lock voltage of the early readings in that run of f309d8d (0.856 V). The staircase of e32bdcb reaches 2400 MHz at 0.882 V by linear interpolation, where that tank would run about 4 MHz fast at the band's gain of about 160 MHz/V.
 
 The VCO bench's tank loads gave the fully loaded tank's frequency within 0.1 MHz when its tank carried the first divider cell alone. That was found once at typical, on the schematic divider, in band 14 on a staircase from 0.45 to 1.25 V over 390 ns, with the divider, PFD, CML buffer, TSPC and output buffer of the loop bench's fit on one tank and the first divider cell and CML buffer on the other. The tank now carries the whole extracted divider, and the comparison was not repeated.
+
+### Operating point
+
+Every tank deck gives the bank's switch nodes a first guess of 0 V (.nodeset), whether the switch is on or off. Without it, Newton's method missed the operating point at the fast corner whenever one of the two largest switches was on, and gmin stepping through the divider then took about 5 s for each grid run (failure note "Blocks bench: gmin stepping at every fast-corner grid run"). The guess leaves the solution where it was. Band 20 at fast read the same to the last digit with and without it.
 
 ### Pump mismatch samples
 
@@ -93,7 +103,7 @@ The sample deck holds the bias cell and the pump in the same order as the pump b
 
 ### Limits
 
-At typical and fast the off-state leakage lies within 2.3 pA over the whole sweep, which is the simulator's minimum conductance (gmin, 1e-12 S) across the switches, so there the printed leakage is an upper bound. At the slow corner (125 C) it is -49 to -51 pA, out of the filter. The plant file holds every band on the grid alone, because its bands share one list of control voltages, so the finer readings of the lock band and its neighbours are printed but not passed to the model. The load on vctrl comes from the lock band alone, and points beyond the window (0.35 and 1.35 V) are read in the lock band and its neighbours only.
+At typical and fast the off-state leakage lies within 2.3 pA over the whole sweep, which is the simulator's minimum conductance (gmin, 1e-12 S) across the switches, so there the printed leakage is an upper bound. At the slow corner (125 C) it is -49 to -51 pA, out of the filter. The plant file holds every band on the grid alone, because its bands share one list of control voltages. The load on vctrl comes from the lock band alone, and the levels beyond the window (0.35 and 1.35 V) are read on its staircase only.
 
 ### Results
 
@@ -132,7 +142,7 @@ C2 and C3 include the filter's estimated wiring (10 fF each) and the end capacit
 
 ### Run time
 
-The bench runs at most two ngspice processes at once, each in its own folder under the run folder, and then the noise estimate and the model one after the other. It prints blocks_cpu_seconds for its own runs, noise_cpu_seconds, model_cpu_seconds and the whole as cpu_seconds.
+The bench runs one ngspice process at a time, the noise estimate's included, each in its own folder under the run folder, and then the model. It prints blocks_cpu_seconds for its own runs, noise_cpu_seconds, model_cpu_seconds and the whole as cpu_seconds.
 
 | CPU seconds | tt | slow | fast |
 |---|---|---|---|

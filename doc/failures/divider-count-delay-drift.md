@@ -2,7 +2,7 @@
 
 ## Symptom
 
-At the slow corner the divider bench on the extracted divider printed ratio_errors = 1 and then refused its own run, because a word change reached the pins 2.02 ns after div, outside the allowed 0.5 to 2 ns. At commit f309d8d the first cycle of ratio 16 counted 15, and with every ratio asked once (commit e32bdcb) ratio 29 counted 28 (`signoff sim signoff/lysynth.toml divider --corner slow`). Asking for the change 0.9 ns after the predicted edge instead of 0.47 ns, or 1.3 ns instead of 1.5 ns, left the count of 29 at 28.
+At the slow corner the divider bench on the extracted divider printed ratio_errors = 1 and then refused its own run, because a word change reached the pins 2.02 ns after div, outside the allowed 0.5 to 2 ns. At commit f309d8d the first cycle of ratio 16 counted 15, and with every ratio asked once (commit e32bdcb) ratio 29 counted 28 (`signoff sim signoff/lysynth.toml divider --corner slow`). The same run with the early change asked 0.9 ns after the predicted edge instead of 0.47 ns, or with the late one asked 1.3 ns after it instead of 1.5 ns, still counted 28 for ratio 29.
 
 ## Cause
 
