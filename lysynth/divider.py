@@ -18,10 +18,11 @@ ALTERNATING = [23, 25] * 4
 WORDS = SWEEP + ALTERNATING
 LEAD = 31
 # word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises; the
-# changes follow the edges that the word schedule predicts, and on the extracted divider at the
-# slow corner div comes up to 0.34 ns ahead of them after some words, where a change 1.5 ns after
-# the prediction reached the pins 2.03 ns after div
-EARLY = 0.47e-9
+# changes follow the edges that the word schedule predicts, and on the extracted divider div came
+# up to 0.34 ns ahead of them (slow corner) and up to 0.1 ns behind them (mismatch samples 3 and
+# 5 at tt), where changes asked 0.47 and 1.5 ns after the predictions reached the pins 0.46 and
+# 2.03 ns after div
+EARLY = 0.55e-9
 LATE = 1.4e-9
 WINDOW = (0.5e-9, 2.0e-9)
 
