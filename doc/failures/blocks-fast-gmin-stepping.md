@@ -10,4 +10,4 @@ Whenever one of the two largest bank switches (bits 3 and 4) was on, Newton's me
 
 ## Fix
 
-Every tank deck of the bank (the probes, the grid sessions, the staircase and the divider delay) gives .nodeset guesses of 0 V at the ten switch nodes. A grid run of band 20 at fast read the same frequency to the last digit with and without them. Each operating point at fast still passes through dynamic gmin stepping, which completes in about 1 s: the divider alone on dc inputs, with its latches held at the state of spice.divider_state, does the same. The divider delay deck still falls back to true gmin stepping at fast, about 8 s once a run, because its TSPC flip-flop settles between states at the operating point (qb and dx at 0.73 V) and the deck converges at once without the TSPC and the output buffer.
+Every tank deck of the bank (the probes, the grid sessions, the staircase and the divider delay) gives .nodeset guesses of 0 V at the ten switch nodes. A grid run of band 20 at fast read the same frequency to the last digit with and without them. Each operating point at fast still passes through dynamic gmin stepping, which completes in about 1 s: the divider alone on dc inputs, with its latches held at the state of spice.divider_state, does the same. The divider delay deck still falls back to true gmin stepping at fast, about 8 s once a run, because its TSPC flip-flop settles between states at the operating point (qb and dx at 0.73 V) and without the TSPC and the output buffer the deck needs only the dynamic gmin stepping of the others.
