@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from lysynth import divider
+from lysynth import divider, spice
 from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays, word_schedule
 from lysynth.measure import MeasureError, count_errors, crossings, waveforms
+from lysynth.vco import switch_guess
 
 PERIOD = 1 / 2.7e9
 
@@ -248,3 +249,10 @@ def test_cycle_counts_need_whole_input():
         divider.cycle_counts(rising, falling, np.where(np.arange(div.size) == 2, np.nan, div), ratios)
     with pytest.raises(MeasureError):
         divider.cycle_counts(rising, falling[::-1], div, ratios)
+
+
+def test_delay_deck_guesses_the_bank_switch_nodes(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.out1p": 1.8})
+    text = divider.delay_body(14, 0.85, divider.DELAY_STOP)
+    assert "xvco vctrl 0 vdd vdd vdd 0 nbias outp outn vdd 0 vco" in text
+    assert switch_guess("xvco") in text
