@@ -5,18 +5,25 @@ import numpy as np
 from . import measure
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
 from .spice import SimulationError, deck, divider_ic, figure, folder, run, subfolder, vdd
-from .vco import STEP as STEP_TANK, bits
+from .vco import STEP as STEP_TANK, bits, switch_guess
 
 STEP = 7.4e-12
 SETTLE = 20e-9
-# every ratio twice, each reached from a distant one, then the loop's spread-mode toggle
+# every ratio once, then the loop's spread-mode toggle; the low ratios (p3 low) come in Gray order,
+# each followed by its complement, so every high ratio is reached across all four word bits and
+# every low one across three, and the start holds the complement of the first
+GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
+SWEEP = [word for code in GRAY for word in (16 + code, 31 - code)]
 ALTERNATING = [23, 25] * 4
-WORDS = [word for low in range(16, 24) for word in (low, low, 47 - low, 47 - low)] + ALTERNATING
+WORDS = SWEEP + ALTERNATING
+LEAD = 31
 # word changes at the p pins, early and late in the allowed 0.5 to 2 ns after div rises; the
-# changes follow the edges that the word schedule predicts, and on the extracted divider at the
-# slow corner a jump such as 31 to 17 moves div by up to 0.4 input periods (150 ps) from them
-EARLY = 0.47e-9
-LATE = 1.5e-9
+# changes follow the edges that the word schedule predicts, and on the extracted divider div came
+# up to 0.34 ns ahead of them (slow corner) and up to 0.1 ns behind them (mismatch samples 3 and
+# 5 at tt), where changes asked 0.47 and 1.5 ns after the predictions reached the pins 0.46 and
+# 2.03 ns after div
+EARLY = 0.55e-9
+LATE = 1.4e-9
 WINDOW = (0.5e-9, 2.0e-9)
 
 
@@ -63,10 +70,34 @@ def counting_edges(rising, falling, div_edges):
         edges = np.asarray(edges, dtype=float)
         if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
             raise MeasureError("input edges must be an increasing list of at least two times")
-        index = np.clip(np.searchsorted(edges, div_edges), 1, edges.size - 1)
-        distance = np.minimum(np.abs(div_edges - edges[index - 1]), np.abs(edges[index] - div_edges))
-        margins.append(float(np.min(distance)))
+        margins.append(float(np.min(edge_distances(edges, div_edges))))
     return (rising, falling)[int(margins[1] > margins[0])]
+
+
+def edge_distances(edges, div_edges):
+    """Distance from each div edge to the nearest input edge of one polarity."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.clip(np.searchsorted(edges, div_edges), 1, edges.size - 1)
+    return np.minimum(np.abs(div_edges - edges[index - 1]), np.abs(edges[index] - div_edges))
+
+
+def cycle_counts(rising, falling, div_edges, asked):
+    """Input cycles in each divider cycle, each cycle counted on the clock polarity that stays
+    farther from both of its div edges, and the number of cycles that differ from asked.
+
+    The divider's delay to div moves with the word by tens of picoseconds from cycle to cycle, so
+    over a whole run some div edge comes within a few picoseconds of an input edge of either
+    polarity, while within one cycle one polarity stays clear of both ends.
+    """
+    _, on_rising = count_errors(rising, div_edges, asked)
+    _, on_falling = count_errors(falling, div_edges, asked)
+    div_edges = np.asarray(div_edges, dtype=float)
+    margins = []
+    for edges in (rising, falling):
+        distances = edge_distances(edges, div_edges)
+        margins.append(np.minimum(distances[:-1], distances[1:]))
+    counted = np.where(margins[1] > margins[0], on_falling, on_rising)
+    return int(np.count_nonzero(counted != np.asarray(asked))), counted
 
 
 def word_delays(div_edges, change_times):
@@ -144,10 +175,26 @@ wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v
 """
 
 
+def change_offsets(count):
+    """Delay of each word change after its div edge: early, late, late, early and so on, so that the
+    low and the high ratios of the sweep, and both words of the alternating stretch, see both."""
+    return [EARLY if (index + index // 2) % 2 == 0 else LATE for index in range(count)]
+
+
+def word_schedule(start, period):
+    """(time, word) from the lead word at zero through every word of WORDS, each changed at its
+    offset after the div edge that starts its cycle, with those predicted edges."""
+    if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
+        raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
+    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
+    changes = [(edge + offset, word) for edge, offset, word in zip(predicted, change_offsets(len(WORDS)), WORDS)]
+    return [(0.0, LEAD)] + changes, predicted
+
+
 def first_edge(frequency, amplitude):
-    """The first rising edge of div after settling, with the first word held."""
+    """The first rising edge of div after settling, with the lead word held."""
     stop = SETTLE + 40 / frequency
-    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, WORDS[0])]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
+    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, LEAD)]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
     run("divider_start", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     edges = crossings(time, vectors[1], vdd() / 2)
@@ -176,7 +223,7 @@ vcontrol control 0 {vctrl:g}
 rcontrol control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xmmd outp outn {word} div nbias vdd 0 mmd
+{switch_guess("xvco")}xmmd outp outn {word} div nbias vdd 0 mmd
 {divider_ic("xmmd")}
 xpfd tielo div tielo up upb dn dnb vdd 0 pfd
 xcml outp outn bufp bufn nbias vdd 0 cmlbuf
@@ -228,9 +275,7 @@ def main(argv):
 
     # word schedule from the first settled edge
     start = first_edge(options.frequency, options.amplitude)
-    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
-    offsets = [EARLY if index % 2 == 0 else LATE for index in range(len(WORDS))]
-    schedule = [(0.0, WORDS[0])] + [(edge + offset, word) for edge, offset, word in zip(predicted, offsets, WORDS)]
+    schedule, predicted = word_schedule(start, period)
     stop = predicted[-1] + 3e-9
 
     text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
@@ -247,8 +292,7 @@ def main(argv):
         figure("ratio_errors", 17)
         raise SimulationError(f"div rose {div_edges.size} times, {len(WORDS) + 1} expected")
     asked = np.array(WORDS)
-    counted_edges = counting_edges(clock_edges, crossings(time, clock, 0.0, "falling"), div_edges[: cycles + 1])
-    errors, counted = count_errors(counted_edges, div_edges[: cycles + 1], asked)
+    errors, counted = cycle_counts(clock_edges, crossings(time, clock, 0.0, "falling"), div_edges[: cycles + 1], asked)
     alternating = np.arange(len(WORDS)) >= len(WORDS) - len(ALTERNATING)
 
     # word timing at the p pins

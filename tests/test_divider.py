@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays
+from lysynth import divider, spice
+from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays, word_schedule
 from lysynth.measure import MeasureError, count_errors, crossings, waveforms
+from lysynth.vco import switch_guess
 
 PERIOD = 1 / 2.7e9
 
@@ -150,3 +152,107 @@ def test_straddled_edge_counts_right_on_the_far_polarity():
     edges = counting_edges(rising, crossings(time, clock, 0.0, "falling"), div_edges)
     errors, counted = count_errors(edges, div_edges, [24, 24, 24])
     assert errors == 0
+
+
+def flips(first, second):
+    return bin((first - 16) ^ (second - 16)).count("1")
+
+
+def test_sweep_asks_every_ratio_once_from_distant_words():
+    assert sorted(divider.SWEEP) == list(range(16, 32))
+    words = [divider.LEAD] + divider.SWEEP
+    assert flips(divider.LEAD, 16) == 4
+    for before, after in zip(words[1:-1], words[2:]):
+        assert flips(before, after) == (4 if after >= 24 else 3)
+
+
+def test_word_changes_early_and_late_for_every_kind_of_ratio():
+    early, late = divider.EARLY, divider.LATE
+    assert divider.change_offsets(6) == [early, late, late, early, early, late]
+    offsets = divider.change_offsets(len(divider.WORDS))
+    sweep = len(divider.SWEEP)
+    for group in ([k for k in range(sweep) if divider.WORDS[k] < 24], [k for k in range(sweep) if divider.WORDS[k] >= 24],
+                  [k for k in range(sweep, len(divider.WORDS)) if divider.WORDS[k] == 23],
+                  [k for k in range(sweep, len(divider.WORDS)) if divider.WORDS[k] == 25]):
+        assert {offsets[k] for k in group} == {early, late}
+
+
+def test_word_schedule_follows_the_predicted_edges():
+    schedule, predicted = word_schedule(20e-9, PERIOD)
+    assert schedule[0] == (0.0, divider.LEAD)
+    assert predicted[:3] == pytest.approx([20e-9, 20e-9 + 16 * PERIOD, 20e-9 + 47 * PERIOD])
+    assert predicted[-1] == pytest.approx(20e-9 + sum(divider.WORDS) * PERIOD)
+    assert schedule[1] == (pytest.approx(20e-9 + divider.EARLY), 16)
+    assert schedule[2] == (pytest.approx(20e-9 + 16 * PERIOD + divider.LATE), 31)
+    assert [word for _, word in schedule[1:]] == divider.WORDS
+    assert np.all(np.diff([time for time, _ in schedule]) > 0)
+
+
+def test_word_schedule_needs_an_edge_and_a_period():
+    for start, period in ((float("nan"), PERIOD), (20e-9, 0.0), (-1e-9, PERIOD), (20e-9, float("inf"))):
+        with pytest.raises(MeasureError):
+            word_schedule(start, period)
+
+
+def test_ratio_misses_on_the_bench_words():
+    asked = np.array(divider.WORDS)
+    alternating = np.arange(asked.size) >= len(divider.SWEEP)
+    assert ratio_misses(asked, asked.copy(), alternating) == 0
+    counted = asked.copy()
+    counted[divider.WORDS.index(24)] = 23
+    assert ratio_misses(asked, counted, alternating) == 1
+    counted[-3] = 24
+    assert ratio_misses(asked, counted, alternating) == 2
+
+
+def drifting_div(ratios, drift, start_phase=0.1, extra=None):
+    """Rising and falling input edges, and div edges whose delay after the input edge moves by
+    drift seconds every cycle, so that div passes input edges of both polarities over the run."""
+    rising = np.arange(sum(ratios) + 40) * PERIOD
+    falling = rising + PERIOD / 2
+    whole = 5 + np.concatenate(([0], np.cumsum(ratios)))
+    if extra is not None:
+        whole[extra + 1:] += 1
+    div = rising[whole] + start_phase * PERIOD + drift * np.arange(whole.size)
+    return rising, falling, div
+
+
+def test_cycle_counts_follow_a_drifting_div():
+    ratios = [16, 31, 17, 30, 19, 28, 18, 29, 22, 25, 23, 24, 21, 26, 20, 27]
+    for drift in (-25e-12, 25e-12):
+        rising, falling, div = drifting_div(ratios, drift)
+        errors, counted = divider.cycle_counts(rising, falling, div, ratios)
+        assert errors == 0
+        assert list(counted) == ratios
+        chosen = counting_edges(rising, falling, div)
+        assert count_errors(chosen, div, ratios)[0] > 0
+
+
+def test_cycle_counts_catch_a_real_miscount():
+    ratios = [16, 31, 17, 30, 19, 28, 18, 29, 22, 25, 23, 24]
+    for drift in (-25e-12, 25e-12):
+        rising, falling, div = drifting_div(ratios, drift, extra=7)
+        errors, counted = divider.cycle_counts(rising, falling, div, ratios)
+        assert errors == 1
+        assert counted[7] == 30
+        assert list(np.delete(counted, 7)) == list(np.delete(ratios, 7))
+
+
+def test_cycle_counts_need_whole_input():
+    ratios = [16, 31, 17]
+    rising, falling, div = drifting_div(ratios, 10e-12)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling, div, ratios[:-1])
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling[:1], div, ratios)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling, np.where(np.arange(div.size) == 2, np.nan, div), ratios)
+    with pytest.raises(MeasureError):
+        divider.cycle_counts(rising, falling[::-1], div, ratios)
+
+
+def test_delay_deck_guesses_the_bank_switch_nodes(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.out1p": 1.8})
+    text = divider.delay_body(14, 0.85, divider.DELAY_STOP)
+    assert "xvco vctrl 0 vdd vdd vdd 0 nbias outp outn vdd 0 vco" in text
+    assert switch_guess("xvco") in text
