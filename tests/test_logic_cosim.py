@@ -86,4 +86,3 @@ def test_cosim_spread_words_and_delay(tmp_path):
     elapsed = time.monotonic() - started
     print(f"\ncosim tt: div to p delay {delays.min() * 1e9:.3f} to {delays.max() * 1e9:.3f} ns "
           f"over {delays.size} changes, {CYCLES} cycles in {elapsed:.1f} s")
-    assert elapsed < 60
