@@ -58,6 +58,20 @@ The loop bench fits the oscillator on the loaded, oscillating tank at each corne
 
 The measured gains and loads are those the filter was sized for, so the filter keeps its values. The slow, under-damped lock of the first transistor loop came from the VCO's start-up drift, not from the loop gain (doc/failures/loop-preset-offset.md).
 
+## Loop-gain bench
+
+The peaking rows are judged by the loop-gain bench (`python3 -m lysynth loopgain`), which measures at its corner every block that sets the loop's linear gain and runs the model's G(s) on them. It takes a few CPU minutes a corner, so the fault on C1 reruns it rather than the blocks bench.
+
+| measurement | how |
+|---|---|
+| pump up, down and leakage currents against the output voltage, and vhold | operating point and dc sweeps from 0.35 to 1.35 V with the output held by a source |
+| R1, C1, C2, R3 and C3 | two AC tests of the filter at 1 MHz and 100 MHz |
+| reset pulse and switch skew | PFD driving the pump at aligned 100 MHz inputs through kit buffers |
+| lock band | the VCO's own band search at vhold (`lock_point()`) |
+| frequency and load on vctrl | one transient of the loaded tank (divider and CML buffer on it): the lock band on plateaus of 0.35 to 1.35 V in 0.2 V steps, whose charge gives the load at the step middles 0.45 to 1.25 V, then the band and each neighbour at vhold |
+
+The plant holds the lock band's curve and its neighbours' frequencies at vhold, which is all that the reach of the band search needs: the lock voltage can lie where the band's curve is half a band step plus one 256-cycle count from its vhold frequency. Peaking is the larger of |G/(1 + G)| at the two ends of that range, at 100 MHz with N = 24 and at 90 MHz with N = 26.667. The bench also prints the crossover, the phase margin, the VCO gain and the load at the worse end. A band switch before a control step stopped ngspice with a time step too small, so the band switches come after the staircase.
+
 ## Caveats
 
 Cv in the sizing table is a small-signal value from an AC analysis of the VCO schematic at typical. The measured table takes it from the charge that a 0.1 V and a 0.2 V step of vctrl draw from the oscillating tank, averaged over both steps, so it is a large-signal value at the lock band only. Peaking here is the linear continuous-time figure and does not replace the specification's peaking rows, which the model judges at the worst lock point.
