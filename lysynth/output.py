@@ -1,12 +1,14 @@
 import numpy as np
 
 from .measure import MeasureError, count_errors, crossings, waveforms
-from .spice import deck, divider_ic, figure, folder, run, vdd
+from .spice import SimulationError, deck, divider_ic, figure, folder, values_in, vdd
+from .vco import TARGET_HZ, WINDOW, Session, lock_point
 
 CYCLES = 64
 START = 8e-9
 SLOWEST_OUTPUT_HZ = 1.0e9
 STOP = START + CYCLES / SLOWEST_OUTPUT_HZ + 4e-9
+LOCK_SHORTFALL = 0.95
 TOP_CODE = 31
 RUNT_FRACTION = 0.4
 TOGGLE_SEED = 7
@@ -161,26 +163,22 @@ def toggle_times(seed=TOGGLE_SEED, count=TOGGLES, spacing=TOGGLE_SPACING, start=
     return start + np.cumsum(generator.uniform(*spacing, size=count))
 
 
-def enable_source(times):
-    if times is None:
-        return "renable tiehi enable 10"
+def enable_points(times, stop):
+    """PWL points of the enable source: high throughout, or toggled at each of times after a 100 ps edge."""
     supply = vdd()
     level = supply
-    points = [f"0 {level:g}"]
-    for when in times:
-        points.append(f"{when:.6g} {level:g}")
+    points = [0.0, level]
+    for when in times if times is not None else ():
+        points += [when, level]
         level = supply - level
-        points.append(f"{when + 100e-12:.6g} {level:g}")
-    return "\n".join([
-        f"venable enablesource 0 pwl({' '.join(points)})",
-        "renable enablesource enablein 100",
-        "xenable enablein 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2",
-    ])
+        points += [when + 100e-12, level]
+    return points + [max(stop, points[-2] + 1e-9), level]
 
 
-def body(name, band, vctrl, stop, toggles=None):
+def body():
+    """The output path on the VCO, with its band bits, vctrl and enable set by sources that a session alters."""
     half = vdd() / 2
-    ties = "\n".join(f"rb{bit} {'tiehi' if band >> bit & 1 else 'tielo'} b{bit} 10" for bit in range(5))
+    ties = "\n".join(f"vb{bit} bitsource{bit} 0 0\nrb{bit} bitsource{bit} b{bit} 10" for bit in range(5))
     return f"""
 .options method=trap
 vdd vdd 0 {{vdd}}
@@ -188,7 +186,7 @@ vbuffer vdd vddbuffer 0
 vpath vdd vddpath 0
 xtie 0 0 vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
 {ties}
-vset vsetsource 0 {vctrl:.6g}
+vset vsetsource 0 0.85
 rset vsetsource vctrl 1k
 
 xbias tielo nbias pbias vhold vdd 0 bias
@@ -201,33 +199,48 @@ xcml outp outn bufp bufn nbias vddbuffer 0 cmlbuf
 xtspc bufp bufn half vddpath 0 tspc2
 xout half enable clk_out vddpath 0 outbuf
 cload clk_out 0 200f
-{enable_source(toggles)}
+venable enablesource 0 pwl(0 {vdd()} 1 {vdd()})
+renable enablesource enablein 100
+xenable enablein 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-.ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g} v(vctrl)={vctrl:.6g}
-
-.control
-save v(outp) v(outn) v(clk_out) v(enable) i(vbuffer) i(vpath)
-tran 4p {stop:.6g} 0 8p
-meas tran buffer_current avg i(vbuffer) from={START:g} to={stop:.6g}
-meas tran path_current avg i(vpath) from={START:g} to={stop:.6g}
-let tank = v(outp) - v(outn)
-wrdata {name}.txt tank v(clk_out) v(enable)
-.endc
+.ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
 """
+
+
+class PathSession(Session):
+    """The output path in one ngspice session, run once for each band, vctrl and enable pattern."""
+
+    def __init__(self):
+        text = deck("output path", body(), parents=["mmd"], cells=("conb_1", "buf_2"))
+        super().__init__("output", text, folder())
+        self.command("save v(outp) v(outn) v(clk_out) v(enable) i(vbuffer) i(vpath)")
+
+    def run(self, name, band, vctrl, stop, toggles=None):
+        """Currents from START to stop, and time, tank, clk_out and enable of one run."""
+        data = self.where / f"{name}.txt"
+        data.unlink(missing_ok=True)
+        levels = [vdd() if band >> bit & 1 else 0.0 for bit in range(5)]
+        points = " ".join(f"{value:.6g}" for value in enable_points(toggles, stop))
+        printed = self.command("\n".join([
+            *(f"alter vb{bit} dc = {level:g}" for bit, level in enumerate(levels)),
+            f"alter vset dc = {vctrl:.6g}",
+            f"alter @venable[pwl] = [ {points} ]",
+            f"tran 4p {stop:.6g} 0 8p",
+            f"meas tran buffer_current avg i(vbuffer) from={START:g} to={stop:.6g}",
+            f"meas tran path_current avg i(vpath) from={START:g} to={stop:.6g}",
+            "let tank = v(outp) - v(outn)",
+            f"wrdata {data} tank v(clk_out) v(enable)",
+            "destroy all"]))
+        values = values_in(printed)
+        missing = [key for key in ("buffer_current", "path_current") if key not in values]
+        if missing:
+            raise SimulationError(f"{name}: no value for {', '.join(missing)} (see {self.where / 'output.log'})")
+        return (values, *read_run(data))
 
 
 def read_run(path):
     time, (tank, clock, enable) = waveforms(path, 3)
     return time, tank, clock, enable
-
-
-def simulate(name, band, vctrl, stop=STOP, toggles=None):
-    cells = ("conb_1", "buf_2") if toggles is not None else ("conb_1",)
-    text = deck(f"output path, {name}", body(name, band, vctrl, stop, toggles), parents=["mmd"], cells=cells)
-    data = folder() / f"{name}.txt"
-    data.unlink(missing_ok=True)
-    values = run(name, text, measures=("buffer_current", "path_current"))
-    return (values, *read_run(data))
 
 
 def analyse_clock(time, tank, clock, supply):
@@ -258,32 +271,40 @@ def analyse_enable(time, clock, enable, supply, first_change, stop):
     return glitches, misses
 
 
-def clock_run(name, band, vctrl):
-    values, time, tank, clock, _ = simulate(name, band, vctrl)
+def clock_run(path, name, band, vctrl, stop):
+    values, time, tank, clock, _ = path.run(name, band, vctrl, stop)
     result = analyse_clock(time, tank, clock, vdd())
     result["buffer_ma"] = values["buffer_current"] * 1e3
     result["path_ma"] = values["path_current"] * 1e3
     return result
 
 
-def enable_run(band, vctrl):
+def enable_run(path, band, vctrl):
     toggles = toggle_times()
     stop = toggles[-1] + TOGGLE_SPACING[1]
-    _, time, _, clock, enable = simulate("enable", band, vctrl, stop, toggles)
+    _, time, _, clock, enable = path.run("enable", band, vctrl, stop, toggles)
     return analyse_enable(time, clock, enable, vdd(), toggles[0], stop)
 
 
-def main(argv):
-    from .vco import WINDOW, lock_point
+def stop_after(lowest_vco_hz, start=START, cycles=CYCLES):
+    """End of a run that holds cycles output periods after start, and one to spare, at the lowest VCO frequency given."""
+    return start + (cycles + 2) * 2 / lowest_vco_hz
 
+
+def main(argv):
     band, vctrl, gain, _ = lock_point()
     lowest, highest = WINDOW if gain > 0 else WINDOW[::-1]
-    runs = {
-        "lock": clock_run("lock", band, vctrl),
-        "high": clock_run("high", 0, highest),
-        "low": clock_run("low", TOP_CODE, lowest),
-    }
-    glitches, misses = enable_run(band, vctrl)
+
+    # band 0 at the fast end of the window runs no slower than the lock point, and a run that ends
+    # too soon counts its missing periods as errors
+    locked = stop_after(LOCK_SHORTFALL * TARGET_HZ)
+    with PathSession() as path:
+        runs = {
+            "lock": clock_run(path, "lock", band, vctrl, locked),
+            "high": clock_run(path, "high", 0, highest, locked),
+            "low": clock_run(path, "low", TOP_CODE, lowest, STOP),
+        }
+        glitches, misses = enable_run(path, band, vctrl)
 
     lock = runs["lock"]
     figure("clock_errors", sum(result["errors"] for result in runs.values()))

@@ -9,8 +9,11 @@ from .spice import SimulationError, deck, figure, folder, label, run, subfolder,
 from .vco import bits, lock_point
 
 REFERENCE_HZ = 100e6
-CYCLES = 40
-SPUR_CYCLES = 20
+
+# the lock run settles within 10 cycles of its start: the tone over cycles 10 to 20 read within
+# 0.03 dB of that over cycles 20 to 40 at typical and slow
+CYCLES = 20
+SPUR_CYCLES = 10
 SAMPLES_PER_CYCLE = 200
 STEP = 20e-12
 WINDOW_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)

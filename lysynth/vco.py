@@ -7,12 +7,14 @@ lock_point(target_hz=2.4e9) -> (band, vctrl_volts, gain_hz_per_volt, frequencies
     Raises SimulationError when no band reaches the target inside the window.
 """
 
-from concurrent.futures import ThreadPoolExecutor
+import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
+from .spice import _ERROR, SimulationError, deck, divider_ic, figure, run, setting, subfolder, vdd
 
 BANDS = 32
 WINDOW = (0.45, 1.25)
@@ -29,8 +31,11 @@ LOWEST_HZ = 2.0e9
 STOP = SETTLE + (CYCLES + 1.5) / LOWEST_HZ
 STEP = 8e-12
 LEAST_SWING = 0.1
-PER_DECK = 1
-WORKERS = 2
+
+# first guesses of the lock search, which only place its next run: the band step at vhold and the
+# gain at 2400 MHz lie within about 20 % of these at the three corners
+BAND_STEP_HZ = 15e6
+GAIN_HZ_PER_V = 160e6
 
 
 def tank_frequency(time, differential, start=SETTLE, cycles=CYCLES, least_swing=LEAST_SWING):
@@ -51,6 +56,15 @@ def tank_frequency(time, differential, start=SETTLE, cycles=CYCLES, least_swing=
         raise measure.MeasureError(f"tank swing {swing:.3g} V after {start:g} s, at least {least_swing:g} V needed")
     edges = measure.crossings(time, differential, 0.0, "rising")
     return measure.frequency(edges, cycles, start)
+
+
+def tank_reading(time, vectors):
+    """Frequency, peak differential swing and mean supply current after the settling time, from the
+    tank's differential voltage and its supply current."""
+    tank, current = vectors
+    frequency = tank_frequency(time, tank)
+    late = np.asarray(time) >= SETTLE
+    return frequency, 0.5 * float(np.ptp(tank[late])), float(np.mean(current[late]))
 
 
 def bits(code):
@@ -85,44 +99,107 @@ xbias pd nbias pbias vhold vdd 0 bias
 """
 
 
-def run_points(name, points, temp=None):
-    """Frequency, differential swing and VCO supply current of each (code, vctrl) point, in one ngspice run."""
-    body = common()
-    if temp is not None:
-        body += f".temp {temp:g}\n"
-    body += "".join(instance(k, code, vctrl) for k, (code, vctrl) in enumerate(points))
-    vectors = [f"v(outp{k},outn{k})" for k in range(len(points))] + [f"i(vmeter{k})" for k in range(len(points))]
-    data = folder() / f"{name}.txt"
-    body += f"""
-.options method=trap
-.control
-tran {STEP:g} {STOP:g} 0 {STEP:g}
-wrdata {data} {' '.join(vectors)}
-.endc
-"""
-    if data.exists():
-        data.unlink()
-    run(name, deck(f"vco {name}", body, parents=["mmd"]))
-    time, columns = measure.waveforms(data, 2 * len(points))
-    late = time >= SETTLE
-    results = []
-    for k, point in enumerate(points):
+class Session:
+    """ngspice on one deck in pipe mode, taking the bench's commands a step at a time.
+
+    The deck is read once, so that a run costs its operating point and transient alone, and a
+    search can pick its next point from the last one. The log keeps everything ngspice printed,
+    and a step whose output holds an error fails.
+    """
+
+    def __init__(self, name, text, where):
+        self.name = name
+        self.where = Path(where)
+        self.steps = 0
+        # ngspice runs two threads unless told otherwise, and every run here must keep to one core
+        (self.where / ".spiceinit").write_text("set num_threads=1\n")
+        path = self.where / f"{name}.sp"
+        path.write_text(text)
+        self.log = (self.where / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         try:
-            frequency = tank_frequency(time, columns[k])
+            self.command("")
+        except BaseException:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Send lines and wait for ngspice to finish them; returns what it printed."""
+        self.steps += 1
+        mark = f"end of step {self.steps}"
+        try:
+            self.process.stdin.write(f"{lines}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{self.name}: ngspice has stopped ({error})") from error
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice stopped before step {self.steps} ended "
+                                  f"(see {self.where / (self.name + '.log')})")
+        self.log.flush()
+        bad = [line.strip() for line in printed if _ERROR.search(line)]
+        if bad:
+            raise SimulationError(f"{self.name}: {bad[0]} (see {self.where / (self.name + '.log')})")
+        return "".join(printed)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.process.kill()
+        code = self.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.name}: ngspice exit code {code} (see {self.where / (self.name + '.log')})")
+
+
+class Tank(Session):
+    """The bench's tank in one session, run at one (code, vctrl) point after another."""
+
+    def __init__(self, name, temp=None):
+        where = subfolder(name)
+        body = common() + (f".temp {temp:g}\n" if temp is not None else "")
+        body += banded_tank(f"{VHOLD:g}", ["0"] * 5) + "\n.options method=trap\n"
+        super().__init__(name, deck(f"vco {name}", body, parents=["mmd"]), where)
+        self.command("save v(outp0) v(outn0) i(vmeter0)")
+        self.found = {}
+
+    def point(self, code, volts):
+        """Frequency, differential swing and supply current of the tank at a point, each point run once."""
+        if (code, volts) in self.found:
+            return self.found[code, volts]
+        data = self.where / f"{code:02d}_{volts:.3f}.txt".replace(".", "v", 1)
+        data.unlink(missing_ok=True)
+        levels = [vdd() if code >> bit & 1 else 0.0 for bit in range(5)]
+        self.command("\n".join([*(f"alter vband{bit} dc = {level:g}" for bit, level in enumerate(levels)),
+                                f"alter vctrl0 dc = {volts:.6g}", f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                                f"wrdata {data} v(outp0,outn0) i(vmeter0)", "destroy all"]))
+        try:
+            self.found[code, volts] = tank_reading(*measure.waveforms(data, 2))
         except measure.MeasureError as error:
-            raise SimulationError(f"{name}: code {point[0]} at {point[1]:g} V: {error}") from error
-        swing = 0.5 * float(np.max(columns[k][late]) - np.min(columns[k][late]))
-        current = float(np.mean(columns[len(points) + k][late]))
-        results.append((frequency, swing, current))
-    return results
+            raise SimulationError(f"{self.name}: code {code} at {volts:g} V: {error}") from error
+        return self.found[code, volts]
 
-
-def sweep(name, points, temp=None):
-    # each deck holds one extracted divider, whose expansion alone takes seconds, so two run at once
-    starts = range(0, len(points), PER_DECK)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_points, f"{name}{start // PER_DECK}", points[start:start + PER_DECK], temp) for start in starts]
-        return [result for job in jobs for result in job.result()]
+    def frequency(self, code, volts):
+        return self.point(code, volts)[0]
 
 
 def vctrl_capacitance():
@@ -429,11 +506,8 @@ def lock_vctrl(volts, hertz, target=TARGET_HZ):
 def main(argv):
     codes = range(BANDS)
     voltages = [WINDOW[0], VHOLD, GAIN_POINT, WINDOW[1]]
-    table = {}
-    for volts in voltages:
-        label = f"{volts:.2f}".replace(".", "v")
-        for code, result in zip(codes, sweep(f"band_{label}_", [(code, volts) for code in codes])):
-            table[code, volts] = result
+    with Tank("bank") as tank:
+        table = {(code, volts): tank.point(code, volts) for volts in voltages for code in codes}
     frequency = {key: value[0] for key, value in table.items()}
     capacitance, window_ends = vctrl_capacitance()
 
@@ -468,47 +542,75 @@ def main(argv):
     figure("lock_band_swing_v", table[band, VHOLD][1])
     figure("vco_current_ma", table[band, VHOLD][2] * 1e3)
 
-    margins = [drift_margin(*(result[0] for result in sweep(f"drift_{temp:+.0f}_", [(band, WINDOW[0]), (band, WINDOW[1])], temp)))
-               for temp in other_temperatures()]
+    margins = []
+    for temp in other_temperatures():
+        with Tank(f"drift_{temp:+.0f}", temp) as tank:
+            margins.append(drift_margin(*(tank.frequency(band, volts) for volts in WINDOW)))
     figure("drift_margin_mhz", min(margins) / 1e6)
     return 0
 
 
-def lock_point(target_hz=TARGET_HZ):
+def highest_reaching(frequency, target_hz):
+    """Highest code whose frequency at vhold is at or above the target, or -1 when none is.
+
+    Frequency falls as the code rises. Each run goes where the band step seen so far puts the
+    target, among the codes not yet decided, so the search usually ends after two or three runs.
+    """
+    found = {}
+    above, below = -1, BANDS
+    code = BANDS // 2
+    while True:
+        found[code] = frequency(code, VHOLD)
+        if found[code] >= target_hz:
+            above = code
+        else:
+            below = code
+        if below - above <= 1:
+            return above
+        nearest = sorted(found, key=lambda known: abs(found[known] - target_hz))[:2]
+        step = BAND_STEP_HZ
+        if len(nearest) == 2:
+            slope = (found[nearest[0]] - found[nearest[1]]) / (nearest[1] - nearest[0])
+            if slope > 0:
+                step = slope
+        crossing = nearest[0] + (found[nearest[0]] - target_hz) / step
+        code = min(max(math.floor(crossing), above + 1), below - 1)
+
+
+def find_lock(frequency, target_hz=TARGET_HZ):
+    """lock_point's search on a function that gives the frequency of a (code, vctrl) point."""
     frequencies = {}
 
     def at(code, volts):
         if (code, volts) not in frequencies:
-            name = f"lock_{code:02d}_{volts:.3f}".replace(".", "v")
-            frequencies[code, volts] = run_points(name, [(code, volts)])[0][0]
+            frequencies[code, volts] = frequency(code, volts)
         return frequencies[code, volts]
 
-    # highest code still at or above the target, since frequency falls as the code rises
-    low, high = 0, BANDS - 1
-    if at(low, VHOLD) < target_hz:
-        high = low
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle, VHOLD) >= target_hz:
-            low = middle
-        else:
-            high = middle - 1
+    low = max(highest_reaching(at, target_hz), 0)
     band = min((code for code in (low, low + 1) if code < BANDS), key=lambda code: abs(at(code, VHOLD) - target_hz))
 
-    ends = [at(band, volts) for volts in WINDOW]
-    if not min(ends) <= target_hz <= max(ends):
-        raise SimulationError(f"band {band} spans {min(ends) / 1e6:.1f} to {max(ends) / 1e6:.1f} MHz, "
-                              f"which misses {target_hz / 1e6:.1f} MHz inside the window")
-    volts = [WINDOW[0], VHOLD, WINDOW[1]]
-    guess = float(np.interp(target_hz, [at(band, v) for v in volts], volts))
+    def secant(guess):
+        guess = min(max(guess, WINDOW[0]), WINDOW[1])
+        below, above = max(WINDOW[0], guess - SLOPE_SPAN / 2), min(WINDOW[1], guess + SLOPE_SPAN / 2)
+        return below, above, at(band, below), at(band, above)
+
     # the secant spans 0.2 V because an 8-cycle frequency reads within about 1 MHz,
     # which over a narrower span gave gains off by a factor of 8 in mismatch samples
-    below, above = max(WINDOW[0], guess - SLOPE_SPAN / 2), min(WINDOW[1], guess + SLOPE_SPAN / 2)
-    pair = run_points(f"lock_{band:02d}_slope", [(band, below), (band, above)])
-    frequencies[band, below], frequencies[band, above] = pair[0][0], pair[1][0]
-    gain = (pair[1][0] - pair[0][0]) / (above - below)
-    vctrl = below + (target_hz - pair[0][0]) / gain
+    below, above, low_hz, high_hz = secant(VHOLD + (target_hz - at(band, VHOLD)) / GAIN_HZ_PER_V)
+    if not min(low_hz, high_hz) <= target_hz <= max(low_hz, high_hz):
+        ends = [at(band, volts) for volts in WINDOW]
+        if not min(ends) <= target_hz <= max(ends):
+            raise SimulationError(f"band {band} spans {min(ends) / 1e6:.1f} to {max(ends) / 1e6:.1f} MHz, "
+                                  f"which misses {target_hz / 1e6:.1f} MHz inside the window")
+        volts = [WINDOW[0], VHOLD, WINDOW[1]]
+        below, above, low_hz, high_hz = secant(float(np.interp(target_hz, [at(band, v) for v in volts], volts)))
+    gain = (high_hz - low_hz) / (above - below)
+    vctrl = below + (target_hz - low_hz) / gain
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise SimulationError(f"band {band} reaches {target_hz / 1e6:.1f} MHz at {vctrl:.3f} V, outside the window")
     return band, vctrl, gain, {v: f for (code, v), f in frequencies.items() if code == band}
 
+
+def lock_point(target_hz=TARGET_HZ):
+    with Tank("lock_point") as tank:
+        return find_lock(tank.frequency, target_hz)

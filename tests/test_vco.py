@@ -96,16 +96,83 @@ def test_gain_is_the_slope_at_vhold():
     assert vco.band_gain(*[-point for point in points]) == pytest.approx(-150e6, rel=1e-6)
 
 
+# tank reading
+
+def test_reading_of_a_known_tank():
+    time, voltage = tank(2.4e9, amplitude=0.6)
+    current = np.where(time < vco.SETTLE, 9e-3, 3e-3)
+    frequency, swing, supply = vco.tank_reading(time, [voltage, current])
+    assert frequency == pytest.approx(2.4e9, rel=2e-4)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    assert supply == pytest.approx(3e-3)
+
+
+def test_reading_of_a_dead_tank_fails():
+    time, voltage = tank(2.4e9, amplitude=0.01)
+    with pytest.raises(MeasureError):
+        vco.tank_reading(time, [voltage, np.full_like(time, 3e-3)])
+
+
+# session
+
+RC_DECK = """* rc
+v1 in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_session_runs_step_after_step(tmp_path):
+    with vco.Session("rc", RC_DECK, tmp_path) as session:
+        first = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
+        session.command("alter r1 2k")
+        second = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
+    assert spice.values_in(first)["level"] == pytest.approx(1 - np.exp(-1), rel=0.01)
+    assert spice.values_in(second)["level"] == pytest.approx(1 - np.exp(-0.5), rel=0.01)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert "alter r1 2k" in (tmp_path / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("lines", ["bogus", "tran 1 0", "wrdata x.txt v(nowhere)"])
+def test_session_step_with_an_error_fails(tmp_path, lines):
+    with pytest.raises(SimulationError):
+        with vco.Session("rc", RC_DECK, tmp_path) as session:
+            session.command(lines)
+
+
+def test_session_that_stops_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        with vco.Session("rc", RC_DECK, tmp_path) as session:
+            session.command("quit")
+
+
+def test_session_on_a_garbled_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        with vco.Session("rc", RC_DECK.replace("c1 out 0 1p", "xc1 out 0 nothing"), tmp_path):
+            pass
+
+
 # lock point against a model of the bank
 
-def model_bank(monkeypatch, top=2.70e9, step=18e6, gain=140e6):
+def model_bank(monkeypatch, top=2.70e9, step=18e6, gain=140e6, curve=0.0):
     calls = []
 
-    def run_points(name, points, temp=None):
-        calls.append(points)
-        return [(top - step * code + gain * (volts - vco.VHOLD), 0.5, 3e-3) for code, volts in points]
+    class ModelTank:
+        def __init__(self, name, temp=None):
+            pass
 
-    monkeypatch.setattr(vco, "run_points", run_points)
+        def __enter__(self):
+            return self
+
+        def __exit__(self, kind, value, trace):
+            return False
+
+        def frequency(self, code, volts):
+            calls.append((code, volts))
+            return top - step * code + gain * (volts - vco.VHOLD) + curve * (volts - vco.VHOLD) ** 2
+
+    monkeypatch.setattr(vco, "Tank", ModelTank)
     return calls
 
 
@@ -116,7 +183,17 @@ def test_lock_point_finds_band_and_voltage(monkeypatch):
     assert vctrl == pytest.approx(0.85 + (2.4e9 - (2.70e9 - 17 * 18e6)) / 140e6, abs=1e-6)
     assert gain == pytest.approx(140e6, rel=1e-6)
     assert frequencies[vco.VHOLD] == pytest.approx(2.70e9 - 17 * 18e6)
-    assert len(calls) <= 10
+    assert len(calls) == len(set(calls)) <= 6
+
+
+def test_lock_point_on_a_curved_band():
+    def bank(code, volts):
+        return 2.70e9 - 18e6 * code + 160e6 * (volts - 0.85) - 60e6 * (volts - 0.85) ** 2
+
+    band, vctrl, gain, _ = vco.find_lock(bank, 2.4e9)
+    assert band == 17
+    assert bank(band, vctrl) == pytest.approx(2.4e9, abs=1e6)
+    assert gain == pytest.approx(160e6 - 120e6 * (vctrl - 0.85), rel=0.01)
 
 
 def test_lock_point_picks_the_nearer_neighbour(monkeypatch):
@@ -128,6 +205,15 @@ def test_lock_point_picks_the_nearer_neighbour(monkeypatch):
     assert vco.lock_point(2.4e9)[0] == 18
 
 
+def test_lock_point_with_a_gain_far_from_its_guess(monkeypatch):
+    model_bank(monkeypatch, top=2.713e9, gain=20e6)
+    band, vctrl, gain, frequencies = vco.lock_point(2.4e9)
+    assert band == 17
+    assert vctrl == pytest.approx(0.85 - 7e6 / 20e6, abs=1e-6)
+    assert gain == pytest.approx(20e6, rel=1e-6)
+    assert set(vco.WINDOW) <= set(frequencies)
+
+
 def test_lock_point_fails_out_of_reach(monkeypatch):
     model_bank(monkeypatch, top=2.20e9)
     with pytest.raises(SimulationError):
@@ -135,6 +221,26 @@ def test_lock_point_fails_out_of_reach(monkeypatch):
     model_bank(monkeypatch, top=3.40e9)
     with pytest.raises(SimulationError):
         vco.lock_point(2.4e9)
+
+
+@pytest.mark.parametrize("step", [6e6, 15e6, 40e6])
+@pytest.mark.parametrize("top", [2.45e9, 2.62e9, 2.75e9, 2.9e9])
+def test_search_finds_the_highest_band_above_the_target(step, top):
+    runs = []
+
+    def bank(code, volts):
+        runs.append(code)
+        return 1 / np.sqrt(1 / top ** 2 + code * step * 2 / top ** 3)
+
+    expected = max([code for code in range(vco.BANDS) if bank(code, vco.VHOLD) >= 2.4e9], default=-1)
+    runs.clear()
+    assert vco.highest_reaching(bank, 2.4e9) == expected
+    assert len(runs) == len(set(runs)) <= 6
+
+
+def test_search_at_either_end_of_the_bank():
+    assert vco.highest_reaching(lambda code, volts: 2.3e9 - 1e6 * code, 2.4e9) == -1
+    assert vco.highest_reaching(lambda code, volts: 2.9e9 - 1e6 * code, 2.4e9) == vco.BANDS - 1
 
 
 # bank for the loop model
