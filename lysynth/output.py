@@ -2,7 +2,7 @@ import numpy as np
 
 from .measure import MeasureError, count_errors, crossings, waveforms
 from .spice import SimulationError, deck, divider_ic, figure, folder, values_in, vdd
-from .vco import TARGET_HZ, WINDOW, Session, lock_point
+from .vco import TARGET_HZ, WINDOW, Session, bank_nodeset, lock_point
 
 CYCLES = 64
 START = 8e-9
@@ -191,7 +191,7 @@ rset vsetsource vctrl 1k
 
 xbias tielo nbias pbias vhold vdd 0 bias
 xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco
-xcoil outp outn ct vdd 0 coil
+{bank_nodeset("xvco")}xcoil outp outn ct vdd 0 coil
 xdivider outp outn tielo tielo tielo tiehi div nbias vdd 0 mmd
 {divider_ic("xdivider")}
 cdiv div 0 5f

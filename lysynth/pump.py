@@ -6,7 +6,7 @@ import numpy as np
 
 from . import measure
 from .spice import SimulationError, deck, figure, folder, label, run, subfolder, vdd
-from .vco import bits, lock_point
+from .vco import bank_nodeset, bits, lock_point
 
 REFERENCE_HZ = 100e6
 
@@ -213,7 +213,7 @@ xlf in vctrl vdd 0 loopfilter
 * capacitance; an oscillating tank would need 10 ps steps and triple the run time
 xvco vctrl {' '.join(bits(band))} 0 outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
-
+{bank_nodeset("xvco")}
 .ic v(in)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(xcp.dump)={vctrl:.4f}
 .options method=trap
 .control

@@ -91,6 +91,17 @@ ikick{k} outn{k} outp{k} pulse(0 10m 20p 50p 50p 150p 1)
 """
 
 
+def bank_nodeset(instance):
+    """A .nodeset that starts every bank switch of a VCO instance from 0 V.
+
+    At -40 C Newton's method failed on the operating point whenever a bank switch was on, and
+    gmin and then source stepping took about 3 s a point. From 0 V on the switch nodes it
+    converges at once for every code, on or off.
+    """
+    nodes = [name for bit in range(5) for name in (f"bb{bit}", f"s{bit}p", f"s{bit}n")]
+    return ".nodeset " + " ".join(f"v({instance}.{node})=0" for node in nodes) + "\n"
+
+
 def common():
     return """
 vdd vdd 0 {vdd}
@@ -177,7 +188,7 @@ class Tank(Session):
     def __init__(self, name, temp=None):
         where = subfolder(name)
         body = common() + (f".temp {temp:g}\n" if temp is not None else "")
-        body += banded_tank(f"{VHOLD:g}", ["0"] * 5) + "\n.options method=trap\n"
+        body += banded_tank(f"{VHOLD:g}", ["0"] * 5) + bank_nodeset("xvco0") + ".options method=trap\n"
         super().__init__(name, deck(f"vco {name}", body, parents=["mmd"]), where)
         self.command("save v(outp0) v(outn0) i(vmeter0)")
         self.found = {}
@@ -210,6 +221,7 @@ def vctrl_capacitance():
         body += f"vctrl{k} vctrl{k} 0 dc {volts} ac 1\n"
         body += f"xvco{k} vctrl{k} {' '.join(bits(code))} nbias outp{k} outn{k} vdd 0 vco\n"
         body += f"xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil\n"
+        body += bank_nodeset(f"xvco{k}")
     names = [f"cap{k}" for k in range(len(points))]
     measures = "\n".join(f"let {name} = -imag(i(vctrl{k}))/(2*pi*1e6)\nprint {name}" for k, name in enumerate(names))
     body += f"""

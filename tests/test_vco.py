@@ -335,3 +335,12 @@ def test_switched_tank_takes_its_band_from_sources(monkeypatch):
     assert "xvco0 vctrl0 band0 band1 band2 band3 band4 nbias" in text
     assert all(f"vband{bit} bandsource{bit} 0 0\nrband{bit} bandsource{bit} band{bit} 10" in text for bit in range(5))
     assert ".ic v(outp0)=1.04 v(outn0)=1.04 v(xvco0.tail)=0.39" in text
+
+
+def test_bank_nodeset_starts_every_switch_node_from_zero():
+    text = vco.bank_nodeset("xvco3")
+    assert text.startswith(".nodeset ") and text.endswith("\n")
+    values = dict(item.split("=") for item in text.split()[1:])
+    expected = {f"v(xvco3.{name}{bit}{side})" for bit in range(5) for name, side in (("bb", ""), ("s", "p"), ("s", "n"))}
+    assert set(values) == expected
+    assert all(float(value) == 0 for value in values.values())
