@@ -2,13 +2,12 @@ import numpy as np
 
 from .measure import MeasureError, count_errors, crossings, waveforms
 from .spice import SimulationError, deck, divider_ic, figure, folder, values_in, vdd
-from .vco import TARGET_HZ, WINDOW, Session, bank_nodeset, lock_point
+from .vco import LOWEST_HZ, TARGET_HZ, WINDOW, Session, bank_nodeset, lock_point
 
 CYCLES = 64
 START = 8e-9
-SLOWEST_OUTPUT_HZ = 1.0e9
-STOP = START + CYCLES / SLOWEST_OUTPUT_HZ + 4e-9
-LOCK_SHORTFALL = 0.95
+# the output path's tank ran 0.1 to 0.3 % below the lock point at the three corners
+LOCK_SHORTFALL = 0.98
 TOP_CODE = 31
 RUNT_FRACTION = 0.4
 TOGGLE_SEED = 7
@@ -215,8 +214,8 @@ class PathSession(Session):
         super().__init__("output", text, folder())
         self.command("save v(outp) v(outn) v(clk_out) v(enable) i(vbuffer) i(vpath)")
 
-    def run(self, name, band, vctrl, stop, toggles=None):
-        """Currents from START to stop, and time, tank, clk_out and enable of one run."""
+    def run(self, name, band, vctrl, stop, end, toggles=None):
+        """Mean currents from START to end, and time, tank, clk_out and enable of one run to stop."""
         data = self.where / f"{name}.txt"
         data.unlink(missing_ok=True)
         levels = [vdd() if band >> bit & 1 else 0.0 for bit in range(5)]
@@ -226,8 +225,8 @@ class PathSession(Session):
             f"alter vset dc = {vctrl:.6g}",
             f"alter @venable[pwl] = [ {points} ]",
             f"tran 4p {stop:.6g} 0 8p",
-            f"meas tran buffer_current avg i(vbuffer) from={START:g} to={stop:.6g}",
-            f"meas tran path_current avg i(vpath) from={START:g} to={stop:.6g}",
+            f"meas tran buffer_current avg i(vbuffer) from={START:g} to={end:.6g}",
+            f"meas tran path_current avg i(vpath) from={START:g} to={end:.6g}",
             "let tank = v(outp) - v(outn)",
             f"wrdata {data} tank v(clk_out) v(enable)",
             "destroy all"]))
@@ -243,7 +242,8 @@ def read_run(path):
     return time, tank, clock, enable
 
 
-def analyse_clock(time, tank, clock, supply):
+def analyse_clock(time, tank, clock, supply, end=None):
+    """Errors, swing and VCO frequency of the CYCLES output periods from START, the VCO's up to end."""
     vco_edges = crossings(time, tank, 0.0, "rising")
     rising = crossings(time, clock, supply / 2, "rising")
     falling = crossings(time, clock, supply / 2, "falling")
@@ -251,7 +251,7 @@ def analyse_clock(time, tank, clock, supply):
     result = {
         "errors": clock_errors(vco_edges, rising),
         "swing": swing(time, clock, edges),
-        "vco_ghz": vco_frequency(vco_edges) / 1e9,
+        "vco_ghz": vco_frequency(vco_edges if end is None else vco_edges[vco_edges <= end]) / 1e9,
     }
     if edges.size == CYCLES + 1:
         result["mhz"] = CYCLES / (edges[-1] - edges[0]) / 1e6
@@ -271,19 +271,17 @@ def analyse_enable(time, clock, enable, supply, first_change, stop):
     return glitches, misses
 
 
-def clock_run(path, name, band, vctrl, stop):
-    values, time, tank, clock, _ = path.run(name, band, vctrl, stop)
-    result = analyse_clock(time, tank, clock, vdd())
+def clock_run(path, name, band, vctrl, end, toggles=None):
+    """Clock figures of a run over the output cycles before end, and with toggles, enable toggled at
+    each of them after end, the enable figures too."""
+    stop = end if toggles is None else toggles[-1] + TOGGLE_SPACING[1]
+    values, time, tank, clock, enable = path.run(name, band, vctrl, stop, end, toggles)
+    result = analyse_clock(time, tank, clock, vdd(), end)
     result["buffer_ma"] = values["buffer_current"] * 1e3
     result["path_ma"] = values["path_current"] * 1e3
+    if toggles is not None:
+        result["glitches"], result["misses"] = analyse_enable(time, clock, enable, vdd(), toggles[0], stop)
     return result
-
-
-def enable_run(path, band, vctrl):
-    toggles = toggle_times()
-    stop = toggles[-1] + TOGGLE_SPACING[1]
-    _, time, _, clock, enable = path.run("enable", band, vctrl, stop, toggles)
-    return analyse_enable(time, clock, enable, vdd(), toggles[0], stop)
 
 
 def stop_after(lowest_vco_hz, start=START, cycles=CYCLES):
@@ -296,15 +294,15 @@ def main(argv):
     lowest, highest = WINDOW if gain > 0 else WINDOW[::-1]
 
     # band 0 at the fast end of the window runs no slower than the lock point, and a run that ends
-    # too soon counts its missing periods as errors
+    # too soon counts its missing periods as errors; the enable test follows the lock run's cycles
     locked = stop_after(LOCK_SHORTFALL * TARGET_HZ)
     with PathSession() as path:
         runs = {
-            "lock": clock_run(path, "lock", band, vctrl, locked),
+            "lock": clock_run(path, "lock", band, vctrl, locked, toggle_times(start=locked)),
             "high": clock_run(path, "high", 0, highest, locked),
-            "low": clock_run(path, "low", TOP_CODE, lowest, STOP),
+            "low": clock_run(path, "low", TOP_CODE, lowest, stop_after(LOWEST_HZ)),
         }
-        glitches, misses = enable_run(path, band, vctrl)
+    glitches, misses = runs["lock"]["glitches"], runs["lock"]["misses"]
 
     lock = runs["lock"]
     figure("clock_errors", sum(result["errors"] for result in runs.values()))

@@ -10,10 +10,10 @@ from .vco import bank_nodeset, bits, lock_point
 
 REFERENCE_HZ = 100e6
 
-# the lock run settles within 10 cycles of its start: the tone over cycles 10 to 20 read within
-# 0.03 dB of that over cycles 20 to 40 at typical and slow
+# the tone over cycles 15 to 20 read within 0.01 dB of that over cycles 20 to 40, at the three
+# corners and in ten mismatch samples, while over cycles 10 to 20 it was 0.18 dB off at fast
 CYCLES = 20
-SPUR_CYCLES = 10
+SPUR_CYCLES = 5
 SAMPLES_PER_CYCLE = 200
 STEP = 20e-12
 WINDOW_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)

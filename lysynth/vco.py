@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .spice import _ERROR, SimulationError, deck, divider_ic, figure, run, setting, subfolder, vdd
+from .spice import _ERROR, SimulationError, deck, divider_ic, figure, run, setting, subfolder, values_in, vdd
 
 BANDS = 32
 WINDOW = (0.45, 1.25)
@@ -56,6 +56,11 @@ def tank_frequency(time, differential, start=SETTLE, cycles=CYCLES, least_swing=
         raise measure.MeasureError(f"tank swing {swing:.3g} V after {start:g} s, at least {least_swing:g} V needed")
     edges = measure.crossings(time, differential, 0.0, "rising")
     return measure.frequency(edges, cycles, start)
+
+
+def run_length(lowest_hz):
+    """End of a run whose reading holds CYCLES periods after SETTLE at lowest_hz, and half a period to spare; at most STOP."""
+    return min(STOP, SETTLE + (CYCLES + 1.5) / lowest_hz)
 
 
 def tank_reading(time, vectors):
@@ -193,45 +198,56 @@ class Tank(Session):
         self.command("save v(outp0) v(outn0) i(vmeter0)")
         self.found = {}
 
-    def point(self, code, volts):
-        """Frequency, differential swing and supply current of the tank at a point, each point run once."""
-        if (code, volts) in self.found:
-            return self.found[code, volts]
+    def point(self, code, volts, lowest_hz=LOWEST_HZ):
+        """Frequency, differential swing and supply current of the tank at a point, each point run once.
+
+        The run lasts as long as the reading needs at lowest_hz, and is run again to STOP when
+        the tank turns out slower than that.
+        """
+        if (code, volts) not in self.found:
+            stop = run_length(lowest_hz)
+            try:
+                self.found[code, volts] = self.run(code, volts, stop)
+            except measure.MeasureError as error:
+                if stop >= STOP:
+                    raise SimulationError(f"{self.name}: code {code} at {volts:g} V: {error}") from error
+                return self.point(code, volts)
+        return self.found[code, volts]
+
+    def run(self, code, volts, stop):
         data = self.where / f"{code:02d}_{volts:.3f}.txt".replace(".", "v", 1)
         data.unlink(missing_ok=True)
         levels = [vdd() if code >> bit & 1 else 0.0 for bit in range(5)]
         self.command("\n".join([*(f"alter vband{bit} dc = {level:g}" for bit, level in enumerate(levels)),
-                                f"alter vctrl0 dc = {volts:.6g}", f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                                f"alter vctrl0 dc = {volts:.6g}", f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
                                 f"wrdata {data} v(outp0,outn0) i(vmeter0)", "destroy all"]))
-        try:
-            self.found[code, volts] = tank_reading(*measure.waveforms(data, 2))
-        except measure.MeasureError as error:
-            raise SimulationError(f"{self.name}: code {code} at {volts:g} V: {error}") from error
-        return self.found[code, volts]
+        return tank_reading(*measure.waveforms(data, 2))
 
     def frequency(self, code, volts):
         return self.point(code, volts)[0]
 
 
 def vctrl_capacitance():
-    """Small-signal capacitance on vctrl, per band at vhold and for code 0 at the window ends, from an AC run at the operating point."""
+    """Small-signal capacitance on vctrl, per band at vhold and for code 0 at the window ends, from an
+    AC run at the operating point of each, one VCO in one session."""
     points = [(code, VHOLD) for code in range(BANDS)] + [(0, WINDOW[0]), (0, WINDOW[1])]
-    body = common()
-    for k, (code, volts) in enumerate(points):
-        body += f"vctrl{k} vctrl{k} 0 dc {volts} ac 1\n"
-        body += f"xvco{k} vctrl{k} {' '.join(bits(code))} nbias outp{k} outn{k} vdd 0 vco\n"
-        body += f"xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil\n"
-        body += bank_nodeset(f"xvco{k}")
-    names = [f"cap{k}" for k in range(len(points))]
-    measures = "\n".join(f"let {name} = -imag(i(vctrl{k}))/(2*pi*1e6)\nprint {name}" for k, name in enumerate(names))
-    body += f"""
-.control
-ac lin 1 1e6 1e6
-{measures}
-.endc
-"""
-    values = run("vctrl_cap", deck("vco vctrl capacitance", body), names)
-    capacitance = [values[name] for name in names]
+    body = common() + "".join(f"vband{bit} band{bit} 0 0\n" for bit in range(5)) + f"""
+vctrl0 vctrl0 0 dc {VHOLD:g} ac 1
+xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias outp0 outn0 vdd 0 vco
+xcoil0 outp0 outn0 centre0 vdd 0 coil
+{bank_nodeset("xvco0")}"""
+    capacitance = []
+    with Session("vctrl_cap", deck("vco vctrl capacitance", body), subfolder("vctrl_cap")) as session:
+        for code, volts in points:
+            levels = [vdd() if code >> bit & 1 else 0.0 for bit in range(5)]
+            printed = session.command("\n".join([
+                *(f"alter vband{bit} dc = {level:g}" for bit, level in enumerate(levels)),
+                f"alter vctrl0 dc = {volts:g}", "ac lin 1 1e6 1e6",
+                "let cap = -imag(i(vctrl0))/(2*pi*1e6)", "print cap", "destroy all"]))
+            values = values_in(printed)
+            if "cap" not in values:
+                raise SimulationError(f"vctrl_cap: no capacitance for code {code} at {volts:g} V")
+            capacitance.append(values["cap"])
     return capacitance[:BANDS], capacitance[BANDS:]
 
 
@@ -519,7 +535,7 @@ def main(argv):
     codes = range(BANDS)
     voltages = [WINDOW[0], VHOLD, GAIN_POINT, WINDOW[1]]
     with Tank("bank") as tank:
-        table = {(code, volts): tank.point(code, volts) for volts in voltages for code in codes}
+        table = bank_sweep(tank, voltages)
     frequency = {key: value[0] for key, value in table.items()}
     capacitance, window_ends = vctrl_capacitance()
 
@@ -560,6 +576,22 @@ def main(argv):
             margins.append(drift_margin(*(tank.frequency(band, volts) for volts in WINDOW)))
     figure("drift_margin_mhz", min(margins) / 1e6)
     return 0
+
+
+def bank_sweep(tank, voltages):
+    """Every band at each of voltages, from the top code down and from the lowest voltage up.
+
+    Frequency falls as the code rises and rises with vctrl, so the point run last bounds the
+    next one from below, and each run lasts only as long as that bound needs.
+    """
+    table = {}
+    lowest = LOWEST_HZ
+    for volts in voltages:
+        for code in reversed(range(BANDS)):
+            table[code, volts] = tank.point(code, volts, lowest)
+            lowest = table[code, volts][0]
+        lowest = table[BANDS - 1, volts][0]
+    return table
 
 
 def highest_reaching(frequency, target_hz):

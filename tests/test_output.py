@@ -30,7 +30,7 @@ def divided(stop, ratio=2, duty=0.5, first=1e-9):
     return [(rise, rise + duty * period) for rise in rises]
 
 
-def tank_and_clock(ratio=2, duty=0.5, stop=output.STOP):
+def tank_and_clock(ratio=2, duty=0.5, stop=output.stop_after(2.0e9)):
     time = np.arange(0.0, stop, STEP)
     tank = 0.8 * np.sin(2 * np.pi * time / VCO_PERIOD)
     return time, tank, square(time, divided(stop, ratio, duty))
@@ -83,6 +83,70 @@ def test_missing_vco_edges_fail():
     time, _, clock = tank_and_clock()
     with pytest.raises(MeasureError):
         output.analyse_clock(time, np.zeros_like(time), clock, SUPPLY)
+
+
+def test_a_run_to_its_stop_holds_every_cycle_at_the_lowest_frequency():
+    stop = output.stop_after(2.4e9)
+    assert stop == pytest.approx(output.START + 66 / 1.2e9)
+    for first in (0.1e-9, 0.5e-9, 0.8e-9):
+        time = np.arange(0.0, stop, STEP)
+        tank = 0.8 * np.sin(2 * np.pi * (time - first + VCO_PERIOD / 4) / VCO_PERIOD)
+        clock = square(time, divided(stop, first=first))
+        result = output.analyse_clock(time, tank, clock, SUPPLY)
+        assert result["errors"] == 0 and "mhz" in result
+    short = time < output.stop_after(2.6e9)
+    assert output.analyse_clock(time[short], tank[short], clock[short], SUPPLY)["errors"] > 0
+
+
+def test_vco_frequency_stops_at_the_end_given():
+    time, _, clock = tank_and_clock(stop=120e-9)
+    period = np.where(time < 70e-9, VCO_PERIOD, VCO_PERIOD / 1.1)
+    tank = 0.8 * np.sin(2 * np.pi * np.cumsum(STEP / period))
+    assert output.analyse_clock(time, tank, clock, SUPPLY, 70e-9)["vco_ghz"] == pytest.approx(2.4, rel=1e-3)
+    assert output.analyse_clock(time, tank, clock, SUPPLY)["vco_ghz"] > 2.45
+
+
+class ListedPath:
+    """Stands in for the output session with a clean divided clock, gated by the enable toggles."""
+
+    def __init__(self, clock_stops=None):
+        self.runs = []
+        self.clock_stops = clock_stops
+
+    def run(self, name, band, vctrl, stop, end, toggles=None):
+        self.runs.append((name, stop, end, toggles))
+        time = np.arange(0.0, stop, STEP)
+        tank = 0.8 * np.sin(2 * np.pi * time / VCO_PERIOD)
+        changes = list(toggles) if toggles is not None else []
+        offs = list(zip(changes[0::2], changes[1::2] + [stop]))
+        if self.clock_stops is not None:
+            offs = [(self.clock_stops, stop)]
+        highs = [(rise, fall) for rise, fall in divided(stop)
+                 if not any(begin + 0.5e-9 <= rise < finish + 0.5e-9 for begin, finish in offs)]
+        enable = SUPPLY - square(time, offs) if changes else np.full_like(time, SUPPLY)
+        return {"buffer_current": 1.5e-3, "path_current": 0.8e-3}, time, tank, square(time, highs), enable
+
+
+def test_lock_run_gives_clock_and_enable_figures(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = ListedPath()
+    end = output.stop_after(output.LOCK_SHORTFALL * 2.4e9)
+    toggles = output.toggle_times(start=end)
+    result = output.clock_run(path, "lock", 13, 0.87, end, toggles)
+    assert (result["errors"], result["glitches"], result["misses"]) == (0, 0, 0)
+    assert result["mhz"] == pytest.approx(1200, rel=1e-3)
+    assert result["buffer_ma"] == pytest.approx(1.5) and result["path_ma"] == pytest.approx(0.8)
+    assert path.runs[0][1] == pytest.approx(toggles[-1] + output.TOGGLE_SPACING[1])
+    assert path.runs[0][2] == end
+    assert toggles[0] > end + output.TOGGLE_SPACING[0] - 1e-15
+
+
+def test_a_clock_that_stops_inside_the_window_is_counted(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = ListedPath(clock_stops=40e-9)
+    result = output.clock_run(path, "high", 0, 1.25, output.stop_after(2.4e9))
+    assert result["errors"] > 10
+    assert "mhz" not in result
 
 
 # levels and duty
@@ -174,6 +238,16 @@ def test_toggles_are_fixed_and_far_enough_apart():
     first, second = output.toggle_times(), output.toggle_times()
     assert np.array_equal(first, second)
     assert np.all(np.diff(first) >= output.TOGGLE_SPACING[0])
+    later = output.toggle_times(start=60e-9)
+    assert later - 60e-9 == pytest.approx(first - output.START)
+
+
+def test_enable_points_hold_high_or_toggle(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    points = output.enable_points(None, 70e-9)
+    assert points == pytest.approx([0.0, 1.8, 70e-9, 1.8])
+    points = output.enable_points([20e-9, 30e-9], 40e-9)
+    assert points == pytest.approx([0.0, 1.8, 20e-9, 1.8, 20.1e-9, 0.0, 30e-9, 0.0, 30.1e-9, 1.8, 40e-9, 1.8])
 
 
 # input files

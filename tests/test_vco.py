@@ -113,6 +113,76 @@ def test_reading_of_a_dead_tank_fails():
         vco.tank_reading(time, [voltage, np.full_like(time, 3e-3)])
 
 
+# bank sweep
+
+def test_run_length_holds_the_reading():
+    assert vco.run_length(2.0e9) == pytest.approx(vco.STOP)
+    assert vco.run_length(2.5e9) == pytest.approx(vco.SETTLE + 9.5 / 2.5e9)
+    assert vco.run_length(1.0e9) == vco.STOP
+    time, voltage = tank(2.5e9, stop=vco.run_length(2.5e9))
+    assert vco.tank_frequency(time, voltage) == pytest.approx(2.5e9, rel=2e-4)
+
+
+class ListedTank:
+    def __init__(self, bank):
+        self.bank = bank
+        self.calls = []
+
+    def point(self, code, volts, lowest_hz=vco.LOWEST_HZ):
+        self.calls.append((code, volts, lowest_hz))
+        return self.bank(code, volts), 0.5, 3e-3
+
+
+def test_sweep_bounds_each_point_by_the_one_before():
+    tank = ListedTank(lambda code, volts: 2.7e9 - 15e6 * code + 150e6 * (volts - 0.85))
+    table = vco.bank_sweep(tank, [0.45, 0.85])
+    assert len(table) == 2 * vco.BANDS
+    assert [call[:2] for call in tank.calls[:2]] == [(31, 0.45), (30, 0.45)]
+    assert tank.calls[0][2] == vco.LOWEST_HZ
+    for (code, volts, lowest), (_, _, following) in zip(tank.calls, tank.calls[1:]):
+        if code > 0:
+            assert following == pytest.approx(table[code, volts][0])
+    assert tank.calls[vco.BANDS][:2] == (31, 0.85)
+    assert tank.calls[vco.BANDS][2] == pytest.approx(table[31, 0.45][0])
+    assert all(lowest <= table[code, volts][0] for code, volts, lowest in tank.calls)
+
+
+def test_point_runs_again_to_the_end_when_its_bound_was_too_high():
+    tank = object.__new__(vco.Tank)
+    tank.name, tank.found, stops = "bank", {}, []
+
+    def run(code, volts, stop):
+        stops.append(stop)
+        time, voltage = tank_wave(2.2e9, stop)
+        return vco.tank_reading(time, [voltage, np.full_like(time, 3e-3)])
+
+    tank.run = run
+    assert tank.point(20, 0.85, 2.6e9)[0] == pytest.approx(2.2e9, rel=2e-4)
+    assert stops == [pytest.approx(vco.run_length(2.6e9)), vco.STOP]
+    assert tank.point(20, 0.85, 2.6e9)[0] == pytest.approx(2.2e9, rel=2e-4)
+    assert len(stops) == 2
+
+
+def test_point_of_a_dead_tank_fails_after_its_full_run():
+    tank = object.__new__(vco.Tank)
+    tank.name, tank.found, stops = "bank", {}, []
+
+    def run(code, volts, stop):
+        stops.append(stop)
+        time, voltage = tank_wave(2.4e9, stop, amplitude=0.01)
+        return vco.tank_reading(time, [voltage, np.full_like(time, 3e-3)])
+
+    tank.run = run
+    with pytest.raises(SimulationError):
+        tank.point(3, 0.45, 2.6e9)
+    assert stops[-1] == vco.STOP
+
+
+def tank_wave(frequency, stop, amplitude=0.5):
+    time = np.arange(0.0, stop, STEP)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
 # session
 
 RC_DECK = """* rc
