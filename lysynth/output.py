@@ -190,7 +190,7 @@ rset vsetsource vctrl 1k
 
 xbias tielo nbias pbias vhold vdd 0 bias
 xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco
-{bank_nodeset("xvco")}xcoil outp outn ct vdd 0 coil
+xcoil outp outn ct vdd 0 coil
 xdivider outp outn tielo tielo tielo tiehi div nbias vdd 0 mmd
 {divider_ic("xdivider")}
 cdiv div 0 5f
@@ -202,7 +202,7 @@ venable enablesource 0 pwl(0 {vdd()} 1 {vdd()})
 renable enablesource enablein 100
 xenable enablein 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-.ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
+{bank_nodeset("xvco")}.ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
 """
 
 

@@ -32,8 +32,8 @@ STOP = SETTLE + (CYCLES + 1.5) / LOWEST_HZ
 STEP = 8e-12
 LEAST_SWING = 0.1
 
-# first guesses of the lock search, which only place its next run: the band step at vhold and the
-# gain at 2400 MHz lie within about 20 % of these at the three corners
+# first guesses of the lock search, which only place its next run: at the three corners the band
+# step at vhold came within 25 % of these and the gain at 2400 MHz within 10 %
 BAND_STEP_HZ = 15e6
 GAIN_HZ_PER_V = 160e6
 

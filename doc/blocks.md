@@ -61,6 +61,28 @@ Zero skew at mid-supply at both edges does not give zero net charge. The low-thr
 
 A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.5 ns to 2 ns after that edge and must then hold until the next rising edge. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
 
+## VCO, pump and output benches
+
+Each of these benches runs one ngspice process at a time. Where a bench runs many points of one circuit, the deck is read once and ngspice is driven in pipe mode, with the band bits, vctrl and the enable pattern as sources altered between runs. A point then costs its operating point and its transient, without the 2 s that reading and expanding the deck with the extracted divider takes.
+
+### VCO bench
+
+The tank is the VCO with its coil, the whole extracted divider at N = 24 and the CML buffer, started by a 2 pC kick. Its frequency is the mean over exactly 8 periods after 2.5 ns. Every band is run at 0.45, 0.85, 0.95 and 1.25 V, from code 31 down to code 0 at each voltage and from the lowest voltage up. Frequency falls as the code rises and rises with vctrl, so the point run last bounds the next one from below, and each run ends once 9.5 periods of that bound have passed after 2.5 ns (at most 7.25 ns, which holds them at 2 GHz). A tank slower than its bound is run again to 7.25 ns. The swing and the supply current are taken from 2.5 ns to the end of the run. The band gain at vhold is the slope of the cubic through the four voltages of the band. band_drift reruns the lock band at both window ends at the other temperature extremes, one session for each temperature. The capacitance on vctrl comes from an AC run at the operating point of each band, on one VCO without the divider.
+
+At -40 C Newton's method fails on the VCO's operating point whenever a bank switch is on, so every deck that holds the VCO starts the bank's switch nodes from 0 V with a .nodeset (failure note "VCO: the operating point needed gmin stepping at the fast corner").
+
+### Band search
+
+`lock_point()` gives the band nearest 2400 MHz at vhold, the control voltage at which it reaches 2400 MHz, and the gain there, from one session of the VCO bench's tank. The search looks for the highest code still at or above 2400 MHz at vhold. It starts at code 16 and puts each next run where the band step seen so far places the target (15 MHz a code before two codes are known), among the codes not yet decided. It usually ends after three runs, and the nearer of that code and the next one is the lock band. The gain and the control voltage come from a secant over 0.2 V, centred where a gain of 160 MHz/V puts the target. When that pair misses the target, the window ends are run, and a band that misses it inside the window fails the bench. Otherwise the pair is centred again on the interpolation through the window ends and vhold.
+
+### Pump bench
+
+The lock run holds the PFD, the pump and the filter, loaded by the VCO of the lock band with its tail off, for 20 reference cycles with ref and div aligned. The pulse widths, the gate skews, the static phase offset and the ripple are read over its last 5 cycles. The mismatch samples run the whole bench, their own band search included, because the row judges the sample's own ripple with the gain of its own VCO.
+
+### Output bench
+
+The output path (VCO, coil, divider, CML buffer, TSPC divide-by-two and output buffer into 200 fF) runs in one session at the lock point, at code 0 at the fast end of the window and at code 31 at the slow end. Each run checks the 64 output periods from 8 ns and ends when 65 periods have passed at the lowest frequency it can have: 98 % of 2400 MHz for the lock point and for code 0, and 2 GHz for code 31. A run that ends too soon counts its missing periods as errors. The lock run then goes on with 12 enable toggles at seeded spacings of 4.5 to 7.5 ns for enable_glitches and enable_misses. The currents and the VCO frequency are means from 8 ns to that end.
+
 ## Blocks bench
 
 The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every parameter that the loop model takes, writes them to plant.json in its run folder and runs the model on that file. The plant file's keys are those of the loop model's reference manual (section "Plant file"). Every block is the transistor schematic from the sign-off netlist, with the corner's models, temperature and supply. The bench prints each measured parameter under its own name, and then the model's rows (peaking_int_db, peaking_frac_db, jitter_ps, frac_spur_dbc, spread_ppm, peak_reduction_db, cold_start_us). The jitter is printed with each source's share beside it (jitter_share_vco_ps and the like) and is an estimate from simulated sensitivities and device noise. A measurement that does not run, or a waveform that cannot be read, stops the bench with a non-zero exit.
