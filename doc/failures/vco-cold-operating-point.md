@@ -6,7 +6,7 @@ At the fast corner (-40 C) a VCO bench deck took 7.5 s against 3.7 s at typical,
 
 ## Cause
 
-Newton's method from ngspice's default start (every node at 0 V) fails on the VCO whenever a bank switch is on. The VCO core alone with its coil and bias cell converged at once for code 0 and needed gmin stepping for codes 1, 8, 13, 16 and 31. At typical and slow the same decks converge directly. The divider's latches, held at their resolved state by .ic, still need a short dynamic gmin stepping at the fast corner.
+Newton's method from ngspice's default start (every node at 0 V) fails on the VCO whenever a bank switch is on. The VCO core alone with its coil and bias cell converged at once for code 0 and needed gmin stepping for codes 1, 8, 13 and 16. At typical and at slow, 2 of the 132 tank decks needed gmin stepping. The divider's latches, held at their resolved state by .ic, still need a short dynamic gmin stepping at the fast corner.
 
 ## Fix
 
