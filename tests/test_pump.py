@@ -63,6 +63,14 @@ def test_tone_from_the_wrdata_case():
     assert pump.tone_amplitude(time, signal, REFERENCE, 20) == pytest.approx(5e-4, rel=1e-2)
 
 
+def test_tone_over_the_bench_cycles_ignores_the_settling_start():
+    stop = pump.CYCLES / REFERENCE + 1e-9
+    time, signal = ripple(1e-3, stop=stop)
+    signal = signal + 5e-3 * np.exp(-time / 20e-9) * np.sin(2 * np.pi * REFERENCE * time)
+    assert pump.tone_amplitude(time, signal, REFERENCE, pump.SPUR_CYCLES) == pytest.approx(1e-3, rel=0.01)
+    assert pump.tone_amplitude(time, signal, REFERENCE, pump.CYCLES) > 1.3e-3
+
+
 @pytest.mark.parametrize("time, signal", [
     ([], []),
     ([0.0, 1e-9], [0.8]),
