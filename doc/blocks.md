@@ -73,7 +73,7 @@ At -40 C Newton's method fails on the VCO's operating point whenever a bank swit
 
 ### Band search
 
-`lock_point()` gives the band nearest 2400 MHz at vhold, the control voltage at which it reaches 2400 MHz, and the gain there, from one session of the VCO bench's tank. The search looks for the highest code still at or above 2400 MHz at vhold. It starts at code 16 and puts each next run where the band step seen so far places the target (15 MHz a code before two codes are known), among the codes not yet decided. It usually ends after three runs, and the nearer of that code and the next one is the lock band. The gain and the control voltage come from a secant over 0.2 V, centred where a gain of 160 MHz/V puts the target. When that pair misses the target, the window ends are run, and a band that misses it inside the window fails the bench. Otherwise the pair is centred again on the interpolation through the window ends and vhold.
+`lock_point()` gives the band nearest 2400 MHz at vhold, the control voltage at which it reaches 2400 MHz, and the gain there, from one session of the VCO bench's tank. The search looks for the highest code still at or above 2400 MHz at vhold. It starts at code 16 and puts each next run where the band step seen so far places the target (15 MHz a code before two codes are known), among the codes not yet decided. It ended after three runs at typical and slow and four at fast, and the nearer of that code and the next one is the lock band. The gain and the control voltage come from a secant over 0.2 V, centred where a gain of 160 MHz/V puts the target. When that pair misses the target, the window ends are run, and a band that misses it inside the window fails the bench. Otherwise the pair is centred again on the interpolation through the window ends and vhold.
 
 ### Pump bench
 
