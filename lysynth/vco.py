@@ -598,7 +598,7 @@ def highest_reaching(frequency, target_hz):
     """Highest code whose frequency at vhold is at or above the target, or -1 when none is.
 
     Frequency falls as the code rises. Each run goes where the band step seen so far puts the
-    target, among the codes not yet decided, so the search ends after three or four runs.
+    target, among the codes not yet decided, so on the bench's bank it took three or four runs.
     """
     found = {}
     above, below = -1, BANDS
