@@ -6,11 +6,14 @@ import numpy as np
 
 from . import measure
 from .spice import SimulationError, deck, figure, folder, label, run, subfolder, vdd
-from .vco import bits, lock_point
+from .vco import bank_nodeset, bits, lock_point
 
 REFERENCE_HZ = 100e6
-CYCLES = 40
-SPUR_CYCLES = 20
+
+# the tone over cycles 15 to 20 read within 0.01 dB of that over cycles 20 to 40, at the three
+# corners and in ten mismatch samples, while over cycles 10 to 20 it was 0.18 dB off at fast
+CYCLES = 20
+SPUR_CYCLES = 5
 SAMPLES_PER_CYCLE = 200
 STEP = 20e-12
 WINDOW_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
@@ -210,7 +213,7 @@ xlf in vctrl vdd 0 loopfilter
 * capacitance; an oscillating tank would need 10 ps steps and triple the run time
 xvco vctrl {' '.join(bits(band))} 0 outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
-
+{bank_nodeset("xvco")}
 .ic v(in)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(xcp.dump)={vctrl:.4f}
 .options method=trap
 .control

@@ -4,7 +4,7 @@ import pytest
 from lysynth import divider, spice
 from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays, word_schedule
 from lysynth.measure import MeasureError, count_errors, crossings, waveforms
-from lysynth.vco import switch_guess
+from lysynth.vco import bank_nodeset
 
 PERIOD = 1 / 2.7e9
 
@@ -255,4 +255,4 @@ def test_delay_deck_guesses_the_bank_switch_nodes(monkeypatch):
     monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.out1p": 1.8})
     text = divider.delay_body(14, 0.85, divider.DELAY_STOP)
     assert "xvco vctrl 0 vdd vdd vdd 0 nbias outp outn vdd 0 vco" in text
-    assert switch_guess("xvco") in text
+    assert bank_nodeset("xvco") in text
