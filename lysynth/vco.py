@@ -438,7 +438,7 @@ def plateau_run(name, plateaus, start=GAIN_START, plateau=GAIN_PLATEAU):
     sources = [staircase([vdd() if code >> bit & 1 else 0.0 for code in codes], start, plateau)[0] for bit in range(5)]
     where = subfolder(name)
     (where / f"{name}.txt").unlink(missing_ok=True)
-    body = common() + banded_tank(control, sources) + f"""
+    body = common() + banded_tank(control, sources) + bank_nodeset("xvco0") + f"""
 .options method=trap
 .control
 save v(outp0) v(outn0) i(vctrl0)
