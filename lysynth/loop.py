@@ -17,7 +17,8 @@ from model.plant import LockBand
 from . import logic, measure
 from . import pump as pump_bench
 from .divider import chain_delay, counting_edges
-from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, vdd
+from .spice import _ERROR as SPICE_ERROR
+from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, values_in, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
@@ -30,11 +31,15 @@ MEAN_CYCLES = 8
 PERIOD = 10e-9
 PHASE_STEP = 1e-9
 MAX_STEP = 8e-12
-# no waveform faster than the pump's edges in the settling run: 20 ps moved its figures by under 0.5 ps
-SETTLING_MAX_STEP = 20e-12
+# no waveform faster than the pump's edges in the settling run: 40 ps against 20 ps moved its final
+# phase error by under 0.5 ps and its lock figure not at all
+SETTLING_MAX_STEP = 40e-12
 PUMP_OFF = 40e-9
 TANK_SETTLE = 150e-9
 START_SEARCH = 25e-9
+PREDICTED_FROM = 4
+PREDICTED_AHEAD = 3
+RESUME_LEAD = 1e-9
 ENABLE_LEAD = 5e-9
 RESET_RELEASE = 1e-9
 REFERENCE_DELAY = 0.15e-9
@@ -50,11 +55,12 @@ NUMBER_SEARCH = 100
 COUNT_FROM = 3e-9
 WORDS_FROM = 40e-9
 
-# oscillator fit: a control-voltage staircase on the loaded tank
+# oscillator fit: a control-voltage staircase on the loaded tank, whose first plateau is read at the
+# same point of the tank's start as the transistor run's first reference edge
 FIT_SPAN = 0.1
 FIT_FIRST = 150e-9
-FIT_PLATEAU = 100e-9
-FIT_MEASURE = 40e-9
+FIT_PLATEAU = 60e-9
+FIT_MEASURE = 30e-9
 FIT_TABLE = 9
 
 # the kit buffer and the bridge between the divider model and the pfd
@@ -218,28 +224,42 @@ def ties(band, supply):
     return "\n".join(lines)
 
 
-def reference(edges):
-    """The reference source: held low, then a rising edge at each time in edges with a 5 ns high phase."""
-    if edges is None or len(edges) == 0:
-        return "vrefsource refsource 0 0"
+def reference_points(edges, high="{vdd}"):
+    """Corners of the reference waveform: low, then a rising edge at each time in edges with a 5 ns high phase."""
     points = ["0 0"]
     for edge in edges:
-        points += [f"{edge - REFERENCE_EDGE / 2:.9g} 0", f"{edge + REFERENCE_EDGE / 2:.9g} {{vdd}}",
-                   f"{edge + PERIOD / 2 - REFERENCE_EDGE / 2:.9g} {{vdd}}",
+        points += [f"{edge - REFERENCE_EDGE / 2:.9g} 0", f"{edge + REFERENCE_EDGE / 2:.9g} {high}",
+                   f"{edge + PERIOD / 2 - REFERENCE_EDGE / 2:.9g} {high}",
                    f"{edge + PERIOD / 2 + REFERENCE_EDGE / 2:.9g} 0"]
-    return f"vrefsource refsource 0 pwl({' '.join(points)})"
+    return " ".join(points)
 
 
-def drivers(reference_edges, enable_time):
-    if enable_time is None:
-        enable = "venablesource enablesource 0 0"
+def enable_points(enable_time, high="{vdd}"):
+    return f"0 0 {enable_time:.9g} 0 {enable_time + REFERENCE_EDGE:.9g} {high}"
+
+
+def reference(edges):
+    """The reference source: held low, then a rising edge at each time in edges."""
+    if edges is None or len(edges) == 0:
+        return "vrefsource refsource 0 0"
+    return f"vrefsource refsource 0 pwl({reference_points(edges)})"
+
+
+# a piped run starts with both sources low and sets their corners when it stops
+HELD = "pwl(0 0 1 0)"
+
+
+def drivers(reference_edges, enable_time, alterable=False):
+    if alterable:
+        source, enable = f"vrefsource refsource 0 {HELD}", f"venablesource enablesource 0 {HELD}"
     else:
-        enable = (f"venablesource enablesource 0 pwl(0 0 {enable_time:.9g} 0 "
-                  f"{enable_time + REFERENCE_EDGE:.9g} {{vdd}})")
+        source = reference(reference_edges)
+        enable = ("venablesource enablesource 0 0" if enable_time is None
+                  else f"venablesource enablesource 0 pwl({enable_points(enable_time)})")
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "vdig vdig 0 {vdd}",
-        reference(reference_edges),
+        source,
         "rref refsource refin 50",
         "* a bare gate on refin stalls the step control at the source corners (timestep too small)",
         "crefin refin 0 5f",
@@ -253,13 +273,13 @@ def drivers(reference_edges, enable_time):
     ])
 
 
-def pump_and_filter(filter_name, kvco):
+def pump_and_filter(filter_name, kvco, pump_enable="enable"):
     # a falling VCO gain takes the pump with up and down crossed
     pump_inputs = "dn dnb up upb" if kvco < 0 else "up upb dn dnb"
     return "\n".join([
         "xbias pd nbias pbias vhold vdd 0 bias",
         "xpfd ref div enable up upb dn dnb vdd 0 pfd",
-        f"xpump {pump_inputs} enable hold vhold nbias pbias pumpout vdd 0 chargepump",
+        f"xpump {pump_inputs} {pump_enable} hold vhold nbias pbias pumpout vdd 0 chargepump",
         f"xfilter pumpout vctrl vdd 0 {filter_name}",
     ])
 
@@ -275,16 +295,22 @@ def preset(state):
     return ".ic " + " ".join(lines)
 
 
-def transistor_body(oscillator, state, logic_model, reference_edges, enable_time, filter_path):
+def transistor_body(oscillator, state, logic_model, reference_edges, enable_time, filter_path, resumed=False):
+    """Every block on transistors. A resumed run is piped, and its pump is enabled from the start.
+
+    The pump's reference current stops while it is disabled, and its mirrors then take 100 to 300 ns
+    to come back (doc/failures/loop-model-agreement.md). A run resumed in lock therefore gates only
+    the pfd with the enable.
+    """
     filter_name, include = filter_choice(filter_path)
     half = vdd() / 2
     return "\n".join([
         ".options method=trap",
         include,
-        drivers(reference_edges, enable_time),
+        drivers(reference_edges, enable_time, resumed),
         ties(oscillator.band, "vdig"),
         "",
-        pump_and_filter(filter_name, oscillator.gain(state["vctrl"])),
+        pump_and_filter(filter_name, oscillator.gain(state["vctrl"]), "vdig" if resumed else "enable"),
         "xvco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd 0 vco",
         "xcoil outp outn ct vdd 0 coil",
         "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd",
@@ -359,6 +385,10 @@ wrdata {name}.txt {' '.join(vectors)}
 """
 
 
+TRANSISTOR_SAVED = ("v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
+                    "i(vdd)", "i(vdig)", "v(pumpout)", "v(xfilter.zero)")
+START_VECTORS = ("v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)")
+
 TRANSISTOR_LETS = """let ref = v(ref)
 let div = v(div)
 let vctrl = v(vctrl)
@@ -380,6 +410,73 @@ let zero = v(xfilter.zero)
 let analog = -i(vdd)"""
 
 
+class Piped:
+    """An ngspice process in pipe mode, so that a run can stop, take new source corners and resume.
+
+    Each batch of commands ends with an echo of a marker, and what ngspice prints up to the marker
+    is checked for errors as a batch run's log is.
+    """
+
+    def __init__(self, name, text):
+        where = folder()
+        # ngspice runs two threads unless told otherwise, and every run here must keep to one core
+        (where / ".spiceinit").write_text("set num_threads=1\n")
+        path = where / f"{name}.sp"
+        path.write_text(text)
+        self.name = name
+        self.log_path = where / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.batches = 0
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, commands, measures=()):
+        """ngspice's values for a batch of commands. Every name in measures must come back as a number."""
+        self.batches += 1
+        marker = f"lysynth batch {self.batches} done"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{self.name}: ngspice took no commands ({error}, see {self.log_path})") from error
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice ended in batch {self.batches} (see {self.log_path})")
+        self.log.flush()
+        bad = [line.strip() for line in printed if SPICE_ERROR.search(line)]
+        if bad:
+            raise SimulationError(f"{self.name}: {bad[0]} (see {self.log_path})")
+        values = values_in("".join(printed))
+        missing = [name for name in measures if name.lower() not in values]
+        if missing:
+            raise SimulationError(f"{self.name}: no value for {', '.join(missing)} (see {self.log_path})")
+        return values
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is not None:
+            self.process.kill()
+        try:
+            if kind is None:
+                self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.name}: exit code {code} (see {self.log_path})")
+        return False
+
+
 def timed_run(name, text, measures=()):
     """ngspice's values for a deck and the CPU seconds that it took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -391,8 +488,7 @@ def timed_run(name, text, measures=()):
 def simulate(name, text, stop, transistors):
     """A run that writes its waveforms to name.txt; returns its accepted points and CPU seconds."""
     if transistors:
-        saved = ["v(ref)", "v(div)", "v(vctrl)", "v(outp)", "v(outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-                 "i(vdd)", "i(vdig)", "v(pumpout)", "v(xfilter.zero)"]
+        saved = TRANSISTOR_SAVED
         text += control(name, stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
     else:
@@ -585,6 +681,7 @@ def resumed(where, level, since, target, gain, first_number, plant=None):
         "count_errors": count_errors,
         "power_mw": measure.average_power(time, vectors["analog"], vdd(), cycle_times[0], cycle_times[-1]) * 1e3,
         "cycles": int(cycle_times.size),
+        "first_div_edge": float(cycle_times[0] + errors[0]),
     }
 
 
@@ -671,29 +768,81 @@ def settling_run(oscillator, cycles, filter_path):
 
 
 def transistor_run(oscillator, settling, filter_path, plant):
-    """Every block on transistors, resumed from the settling run's state, in lock, then a 1 ns phase step."""
+    """Every block on transistors, resumed from the settling run's state, in lock, then a 1 ns phase step.
+
+    One ngspice process runs it in pipe mode. It stops when the tank has settled with the pump off
+    and the reference low, the div edges so far give the aligned edge, and the reference and enable
+    sources take their corners before it resumes.
+    """
     where = folder()
     resumed_cycles = settling["divider_cycles"]
     model = logic.compile(where, top="lysynth_divctl_resumed", extra=[RESUME],
                           parameters={"CYCLES": resumed_cycles})
     state = settling["state"]
-    probe = transistor_body(oscillator, state, model, None, None, filter_path)
-    edge, start_cpu, (time, div_edges, bits) = first_div_edge("transistor_start", probe, TANK_SETTLE)
-    counted = np.count_nonzero((div_edges > COUNT_FROM) & (div_edges <= edge))
-    first_number = edge_number(time, div_edges, bits, edge, WORDS_FROM, resumed_cycles + counted - 1)
-
-    # ref leads div by the settling run's corrected static phase plus the quantization phase of the
-    # aligned edge, and by 1 ns more from the step on
+    body = transistor_body(oscillator, state, model, None, None, filter_path, resumed=True)
+    full = deck("lysynth loop, transistor", body, parents=["mmd"], cells=("buf_2", "conb_1"))
     target = settling["corrected_phase_ps"] * 1e-12
-    first = edge - target - quantization_phase(first_number + 1)[first_number] - settling["reference_delay"]
-    edges = first + PERIOD * np.arange(IN_LOCK_CYCLES + STEP_CYCLES + 1)
-    edges[IN_LOCK_CYCLES:] -= PHASE_STEP
-    body = transistor_body(oscillator, state, model, edges, first - ENABLE_LEAD, filter_path)
-    points, cpu = simulate("transistor", body, edges[-1] + 2e-9, transistors=True)
-    result = resumed(where, vdd() / 2, first - PERIOD / 2, target, oscillator.gain(state["vctrl"]), first_number,
-                     plant)
-    result.update(points=points, cpu=cpu + start_cpu)
+    longest = TANK_SETTLE + (IN_LOCK_CYCLES + STEP_CYCLES + 4) * PERIOD
+    high = f"{vdd():.6g}"
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with Piped("transistor", full) as session:
+        session.send([f"save {' '.join(TRANSISTOR_SAVED)}", f"stop when time > {TANK_SETTLE:.9g}",
+                      f"tran 20p {longest:.9g} 0 {MAX_STEP:g}", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata start.txt {' '.join(START_VECTORS)}"])
+        time, vectors = measure.table(where / "start.txt", START_VECTORS)
+        bits = [vectors[f"v(p{bit})"] for bit in range(4)]
+        placed = alignment(time, vectors["v(div)"], bits, resumed_cycles, target, settling["reference_delay"])
+
+        # ref leads div by the settling run's corrected static phase plus the quantization phase of the
+        # aligned edge, and by 1 ns more from the step on
+        edges = placed["first"] + PERIOD * np.arange(IN_LOCK_CYCLES + STEP_CYCLES + 1)
+        edges[IN_LOCK_CYCLES:] -= PHASE_STEP
+        values = session.send([f"alter @vrefsource[pwl] = [ {reference_points(edges, high)} ]",
+                               f"alter @venablesource[pwl] = [ {enable_points(placed['first'] - ENABLE_LEAD, high)} ]",
+                               "delete all", f"stop when time > {edges[-1] + 2e-9:.9g}", "resume",
+                               TRANSISTOR_LETS, "let points = length(time)", "print points",
+                               f"wrdata transistor.txt {' '.join(VECTORS)}"], measures=("points",))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    result = resumed(where, vdd() / 2, placed["first"] - PERIOD / 2, target, oscillator.gain(state["vctrl"]),
+                     placed["number"], plant)
+    result.update(points=values["points"], cpu=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+                  edge_prediction=result["first_div_edge"] - placed["edge"])
     return result
+
+
+def alignment(time, div, bits, resumed_cycles, target, delay):
+    """The first reference edge of a run stopped at the end of time, with the div edge that it is aligned
+    with, predicted, and that edge's number.
+
+    The last div edge whose word can be read is numbered from the words before it. Later edges are
+    predicted from the bit-true words and the tank period over the last PREDICTED_FROM cycles, and
+    the aligned edge is the first whose reference edge leaves ENABLE_LEAD and RESUME_LEAD after the stop.
+    """
+    now = float(time[-1])
+    edges = measure.crossings(time, div, vdd() / 2)
+    readable = np.nonzero((edges > WORDS_FROM) & (edges + WORD_SAMPLE <= now))[0]
+    if readable.size == 0:
+        raise measure.MeasureError(f"no div edge with a word to read between {WORDS_FROM:g} and {now:g} s")
+    last = readable[-1]
+    counted = np.count_nonzero((edges > COUNT_FROM) & (edges <= edges[last]))
+    number = edge_number(time, edges, bits, edges[last], WORDS_FROM, resumed_cycles + counted - 1)
+
+    latest = edges.size - 1
+    number += latest - last
+    if latest < PREDICTED_FROM or edges[latest - PREDICTED_FROM] <= WORDS_FROM:
+        raise measure.MeasureError(f"fewer than {PREDICTED_FROM} div cycles after {WORDS_FROM:g} s to give the tank period")
+    ratios, _ = logic.divider_sequence("00", number + PREDICTED_AHEAD + 1)
+    period = (edges[latest] - edges[latest - PREDICTED_FROM]) / np.sum(ratios[number - PREDICTED_FROM:number])
+    phase = quantization_phase(number + PREDICTED_AHEAD + 1)
+    edge = float(edges[latest])
+    for ahead in range(1, PREDICTED_AHEAD + 1):
+        edge += ratios[number + ahead - 1] * period
+        first = edge - target - phase[number + ahead] - delay
+        if first - ENABLE_LEAD >= now + RESUME_LEAD:
+            return {"first": first, "edge": edge, "number": number + ahead, "period": period}
+    raise measure.MeasureError(f"no div edge within {PREDICTED_AHEAD} cycles of {now:g} s leaves room for the enable")
 
 
 def whole_run(oscillator, cycles, filter_path):
@@ -760,6 +909,7 @@ def main(argv):
     figure("count_errors", resumed_result["count_errors"])
     for name in ("step_ps", "vctrl_change_mv", "cycles"):
         figure(name, resumed_result[name])
+    figure("edge_prediction_ps", resumed_result["edge_prediction"] * 1e12)
     figure("accepted_points", resumed_result["points"])
     figure("cpu_seconds", resumed_result["cpu"])
     if resumed_result["in_lock_error_ps"] > measure.LOCK_TOLERANCE * 1e12 or resumed_result["word_errors"]:

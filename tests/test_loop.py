@@ -562,3 +562,106 @@ def test_lock_band_plant_needs_the_corner_settings(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
         loop.lock_band_plant(oscillator, parts)
+
+
+# alignment of a piped run at its stop
+
+TANK_PERIOD = loop.PERIOD / 24.05
+
+
+def start_waveforms(first_number, count, stop_after, garble=None):
+    """div and word waveforms of a settled tank: edge k comes ratios[first_number + k - 1] tank periods after
+    edge k - 1, and the data end stop_after seconds after the last edge."""
+    ratios, _ = logic.divider_sequence("00", first_number + count + 1)
+    numbers = first_number + np.arange(count)
+    edges = 8e-9 + np.concatenate(([0.0], np.cumsum(ratios[numbers[:-1]]) * TANK_PERIOD))
+    words = ratios[numbers] - 16
+    if garble is not None:
+        words[garble] ^= 2
+    time = np.arange(0.0, edges[-1] + stop_after, GRID)
+    index = np.clip(np.searchsorted(edges + 1e-9, time, side="right") - 1, 0, count - 1)
+    bits = [(words[index] >> bit & 1) * VDD for bit in range(4)]
+    return time, square(time, edges, 3e-9), bits, edges, ratios
+
+
+@pytest.mark.parametrize("target", [-48e-12, 300e-12, -300e-12])
+def test_alignment_predicts_the_next_edge(supply, target):
+    first_number, count = 361, 15
+    time, div, bits, edges, ratios = start_waveforms(first_number, count, 3e-9)
+    placed = loop.alignment(time, div, bits, first_number, target, 80e-12)
+    ahead = placed["number"] - (first_number + count - 1)
+    assert ahead >= 1
+    expected = edges[-1] + np.sum(ratios[first_number + count - 1:placed["number"]]) * TANK_PERIOD
+    assert placed["edge"] == pytest.approx(expected, abs=1e-14)
+    assert placed["period"] == pytest.approx(TANK_PERIOD, rel=1e-6)
+    phase = loop.quantization_phase(placed["number"] + 1)[placed["number"]]
+    assert placed["first"] == pytest.approx(placed["edge"] - target - phase - 80e-12, abs=1e-15)
+    assert placed["first"] - loop.ENABLE_LEAD >= time[-1] + loop.RESUME_LEAD
+    # one edge earlier would not have left room for the enable
+    if ahead > 1:
+        earlier = placed["edge"] - ratios[placed["number"] - 1] * TANK_PERIOD
+        before = earlier - target - loop.quantization_phase(placed["number"])[placed["number"] - 1] - 80e-12
+        assert before - loop.ENABLE_LEAD < time[-1] + loop.RESUME_LEAD
+
+
+def test_alignment_numbers_an_edge_after_the_last_word(supply):
+    # the last edge came 2 ns before the stop, so its word is not read yet and it is numbered from the one before
+    first_number, count = 1200, 15
+    time, div, bits, edges, ratios = start_waveforms(first_number, count, 2e-9)
+    placed = loop.alignment(time, div, bits, first_number, -48e-12, 80e-12)
+    expected = edges[-1] + np.sum(ratios[first_number + count - 1:placed["number"]]) * TANK_PERIOD
+    assert placed["edge"] == pytest.approx(expected, abs=1e-14)
+
+
+def test_alignment_refuses_garbled_words(supply):
+    time, div, bits, _, _ = start_waveforms(361, 15, 3e-9, garble=10)
+    with pytest.raises(MeasureError):
+        loop.alignment(time, div, bits, 361, -48e-12, 80e-12)
+
+
+def test_alignment_needs_enough_edges(supply):
+    time, div, bits, _, _ = start_waveforms(361, 6, 3e-9)
+    with pytest.raises(MeasureError):
+        loop.alignment(time, div, bits, 361, -48e-12, 80e-12)
+
+
+# piped runs
+
+RC_DECK = """* piped rc
+vstep a 0 pwl(0 0 1 0)
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_piped_run_stops_alters_and_resumes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with loop.Piped("rc", RC_DECK) as session:
+        first = session.send(["stop when time > 50n", "tran 0.1n 200n 0 0.1n", "let stopped = time[length(time) - 1]",
+                              "print stopped"], measures=("stopped",))
+        later = session.send(["alter @vstep[pwl] = [ 0 0 100n 0 100.01n 1 ]", "delete all", "resume",
+                              "meas tran before find v(b) at=99n", "meas tran after find v(b) at=102n"],
+                             measures=("before", "after"))
+    assert 50e-9 <= first["stopped"] < 50.2e-9
+    assert later["before"] == pytest.approx(0, abs=1e-9)
+    assert later["after"] == pytest.approx(1 - math.exp(-1.995), abs=2e-3)
+    assert "lysynth batch 2 done" in (tmp_path / "rc.log").read_text()
+
+
+def test_piped_run_fails_on_an_error(tmp_path, monkeypatch):
+    from lysynth.spice import SimulationError
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="rc"):
+        with loop.Piped("rc", RC_DECK) as session:
+            session.send(["tran 0.1n 20n", "nosuchcommand"])
+
+
+def test_piped_run_fails_without_a_value(tmp_path, monkeypatch):
+    from lysynth.spice import SimulationError
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="no value for points"):
+        with loop.Piped("rc", RC_DECK) as session:
+            session.send(["tran 0.1n 20n", "let points = length(time)"], measures=("points",))
