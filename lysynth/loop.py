@@ -18,7 +18,7 @@ from . import logic, measure
 from . import pump as pump_bench
 from .divider import chain_delay, counting_edges
 from .spice import _ERROR as SPICE_ERROR
-from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, values_in, vdd
+from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, values_in, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
@@ -26,14 +26,15 @@ RESUME = Path(__file__).resolve().parent / "resume.v"
 SETTLING_CYCLES = 450
 WHOLE_CYCLES = 450
 IN_LOCK_CYCLES = 10
-STEP_CYCLES = 60
+# whole 8-cycle means after the step, 7 of them
+STEP_CYCLES = 56
 MEAN_CYCLES = 8
 PERIOD = 10e-9
 PHASE_STEP = 1e-9
 MAX_STEP = 8e-12
-# no waveform faster than the pump's edges in the settling run: 40 ps against 20 ps moved its final
-# phase error by under 0.5 ps and its lock figure not at all
-SETTLING_MAX_STEP = 40e-12
+# no waveform faster than the pump's edges in the settling run: 80 ps against 40 ps moved its final
+# phase error by under 0.2 ps and lock_us by at most one reference cycle
+SETTLING_MAX_STEP = 80e-12
 PUMP_OFF = 40e-9
 TANK_SETTLE = 150e-9
 START_SEARCH = 25e-9
@@ -65,6 +66,14 @@ FIT_TABLE = 9
 
 # the kit buffer and the bridge between the divider model and the pfd
 DRIVER_DELAY = 0.1e-9
+
+# pump gain into the loop filter: charge over 4 cycles after 2, with div late and early by 500 ps
+GAIN_OFFSET = 500e-12
+GAIN_START = 2e-9
+GAIN_SETTLE = 2
+GAIN_CYCLES = 4
+GAIN_STEP = 10e-12
+GAIN_RATIOS = (0.5, 1.2)
 
 VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital", "pumpout", "zero")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "pumpout", "zero", "analog")
@@ -687,22 +696,98 @@ def resumed(where, level, since, target, gain, first_number, plant=None):
 
 # the model on the transistors' phase step
 
-def model_blocks():
-    """The pump's curves, the PFD's pulse and the filter at this corner, from the pump bench's own model runs."""
+def model_blocks(oscillator):
+    """The pump's curves, the PFD's pulse and the filter at this corner, from the pump bench's own model runs,
+    and the pump's charge gain into the loop filter at the fitted lock voltage."""
     pump = pump_bench.pump_currents()
+    volts = oscillator.lock_volts()
     return {"pump": {key: pump[key] for key in ("vctrl", "up", "down", "leakage")}, "vhold": pump["vhold"],
-            "pulse": pump_bench.pulse_timing(), "filter": pump_bench.filter_values()}
+            "pulse": pump_bench.pulse_timing(), "filter": pump_bench.filter_values(),
+            "pump_gain": pump_gain(volts, oscillator.load), "gain_vctrl": volts}
+
+
+def pump_gain_body(volts, load):
+    """Two copies of the bias, PFD, pump and filter, with div late and early by GAIN_OFFSET, each pump
+    into its own filter with the varactors as a capacitor."""
+    lines = ["vdd vdd 0 {vdd}", "xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1"]
+    period = f"{REFERENCE_EDGE:g} {REFERENCE_EDGE:g} {PERIOD / 2 - REFERENCE_EDGE:g} {PERIOD:g}"
+    for name, offset in (("late", GAIN_OFFSET), ("early", -GAIN_OFFSET)):
+        lines += [
+            f"xbias{name} low nbias{name} pbias{name} vhold{name} vdd 0 bias",
+            f"vref{name} refsource{name} 0 pulse(0 {{vdd}} {GAIN_START:g} {period})",
+            f"vdiv{name} divsource{name} 0 pulse(0 {{vdd}} {GAIN_START + offset:g} {period})",
+            f"rref{name} refsource{name} refin{name} 100",
+            f"rdiv{name} divsource{name} divin{name} 100",
+            f"xrefbuf{name} refin{name} 0 0 vdd vdd ref{name} sky130_fd_sc_hd__buf_2",
+            f"xdivbuf{name} divin{name} 0 0 vdd vdd div{name} sky130_fd_sc_hd__buf_2",
+            f"xpfd{name} ref{name} div{name} high up{name} upb{name} dn{name} dnb{name} vdd 0 pfd",
+            f"xpump{name} up{name} upb{name} dn{name} dnb{name} high low vhold{name} nbias{name} pbias{name} "
+            f"pumpout{name} vdd 0 chargepump",
+            f"vsense{name} pumpout{name} in{name} 0",
+            f"xfilter{name} in{name} vctrl{name} vdd 0 loopfilter",
+            f"cvaractor{name} vctrl{name} 0 {load:.6g}",
+            f".ic v(in{name})={volts:.6g} v(vctrl{name})={volts:.6g} v(xfilter{name}.zero)={volts:.6g} "
+            f"v(xpump{name}.dump)={volts:.6g}",
+        ]
+    start = GAIN_START + GAIN_SETTLE * PERIOD - PERIOD / 2
+    stop = start + GAIN_CYCLES * PERIOD
+    return "\n".join(lines) + f"""
+.options method=trap
+.control
+tran {GAIN_STEP:g} {stop + 1e-9:g} 0 {GAIN_STEP:g}
+meas tran charge_late integ i(vsenselate) from={start:g} to={stop:g}
+meas tran charge_early integ i(vsenseearly) from={start:g} to={stop:g}
+.endc
+"""
+
+
+def pump_gain(volts, load):
+    """The pump's charge a cycle into the loop filter per second of phase error, in A."""
+    where = subfolder("gain")
+    values = run("gain", deck("lysynth loop, pump gain into the filter", pump_gain_body(volts, load),
+                              cells=("buf_2", "conb_1")), ("charge_late", "charge_early"), where)
+    return charge_gain(values["charge_late"], values["charge_early"])
+
+
+def charge_gain(late, early, offset=GAIN_OFFSET, cycles=GAIN_CYCLES):
+    """Pump current from the charge over cycles with div late by offset and with div early by offset."""
+    if not all(np.isfinite(value) for value in (late, early, offset)) or offset <= 0 or cycles <= 0:
+        raise measure.MeasureError(f"no pump gain from {late!r} C late and {early!r} C early by {offset!r} s")
+    gain = (late - early) / (2 * offset * cycles)
+    if gain <= 0:
+        raise measure.MeasureError(f"the pump's charge does not rise as div lags ({late:g} C late, {early:g} C early)")
+    return float(gain)
+
+
+def pump_ratio(parts):
+    """The pump's charge gain into the filter over its mean dc current at the same output voltage."""
+    pump = parts["pump"]
+    volts = parts["gain_vctrl"]
+    current = 0.5 * (np.interp(volts, pump["vctrl"], pump["up"]) + np.interp(volts, pump["vctrl"], pump["down"]))
+    ratio = parts["pump_gain"] / current
+    if not (np.isfinite(ratio) and GAIN_RATIOS[0] <= ratio <= GAIN_RATIOS[1]):
+        raise measure.MeasureError(f"a pump gain of {parts['pump_gain'] * 1e6:.4g} uA against {current * 1e6:.4g} uA "
+                                   f"dc is outside {GAIN_RATIOS[0]:g} to {GAIN_RATIOS[1]:g} of it")
+    return float(ratio)
 
 
 def lock_band_plant(oscillator, parts):
-    """A plant for the model from the oscillator fit and the pump, pulse and filter of the blocks' own runs."""
+    """A plant for the model from the oscillator fit and the pump, pulse and filter of the blocks' own runs.
+
+    The pump's up and down currents are scaled to its charge gain into the filter, because in the loop
+    the in node moves during each pulse and part of each pulse's charge stays on the pump's switch
+    nodes (doc/failures/loop-model-agreement.md).
+    """
     volts, hertz = oscillator.table()
     frequency = np.full((32, volts.size), np.nan)
     frequency[oscillator.band] = hertz
+    pump = {key: np.asarray(parts["pump"][key], dtype=float) for key in ("vctrl", "up", "down", "leakage")}
+    ratio = pump_ratio(parts)
+    for key in ("up", "down"):
+        pump[key] = pump[key] * ratio
     return LockBand(
         corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")),
-        filter=dict(parts["filter"]), pump={key: np.asarray(value, dtype=float) for key, value in parts["pump"].items()},
-        pulse=dict(parts["pulse"]), mismatch={},
+        filter=dict(parts["filter"]), pump=pump, pulse=dict(parts["pulse"]), mismatch={},
         vco={"vctrl": volts, "frequency": frequency, "load": np.full(volts.size, oscillator.load)},
         vhold=parts["vhold"], window=WINDOW, divider_delay=oscillator.delay, noise={}, lock_band=oscillator.band)
 
@@ -770,9 +855,9 @@ def settling_run(oscillator, cycles, filter_path):
 def transistor_run(oscillator, settling, filter_path, plant):
     """Every block on transistors, resumed from the settling run's state, in lock, then a 1 ns phase step.
 
-    One ngspice process runs it in pipe mode. It stops when the tank has settled with the pump off
-    and the reference low, the div edges so far give the aligned edge, and the reference and enable
-    sources take their corners before it resumes.
+    One ngspice process runs it in pipe mode. It stops when the tank has settled with the pfd
+    disabled and the reference low, the div edges so far give the aligned edge, and the reference
+    and enable sources take their corners before it resumes.
     """
     where = folder()
     resumed_cycles = settling["divider_cycles"]
@@ -902,7 +987,10 @@ def main(argv):
     figure("settling_accepted_points", settling["points"])
     figure("settling_cpu_seconds", settling["cpu"])
 
-    plant = lock_band_plant(oscillator, model_blocks())
+    parts = model_blocks(oscillator)
+    figure("model_pump_gain_ua", parts["pump_gain"] * 1e6)
+    figure("model_pump_ratio", pump_ratio(parts))
+    plant = lock_band_plant(oscillator, parts)
     resumed_result = transistor_run(oscillator, settling, chosen.filter, plant)
     figure("in_lock_error_ps", resumed_result["in_lock_error_ps"])
     figure("word_errors", resumed_result["word_errors"])

@@ -497,15 +497,21 @@ def model_step_run(plant, step=loop.IN_LOCK_CYCLES, cycles=loop.IN_LOCK_CYCLES +
     return times, vectors, times - errors, errors, numbers
 
 
-def fitted_plant(pump_scale=1.0, shift=0.0):
+def pump_parts(pump, ratio=1.0, volts=0.82):
+    """Model parts whose pump gain into the filter is ratio times its mean dc current at volts."""
+    current = 0.5 * (np.interp(volts, pump["vctrl"], pump["up"]) + np.interp(volts, pump["vctrl"], pump["down"]))
+    return {"pump": pump, "pump_gain": ratio * current, "gain_vctrl": volts}
+
+
+def fitted_plant(pump_scale=1.0, shift=0.0, ratio=1.0):
     from model.plant import Plant
 
     typical = Plant.load(CASES / "plant_typical.json")
     volts = np.linspace(0.72, 0.92, 3)
     oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts) + shift, 2.4e-12, 500e-12)
-    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold,
-              "pump": {key: np.asarray(typical.pump[key]) * (pump_scale if key != "vctrl" else 1.0)
-                       for key in ("vctrl", "up", "down", "leakage")}}
+    pump = {key: np.asarray(typical.pump[key]) * (pump_scale if key != "vctrl" else 1.0)
+            for key in ("vctrl", "up", "down", "leakage")}
+    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold} | pump_parts(pump, ratio)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SIGNOFF_VDD", "1.8")
         patch.setenv("SIGNOFF_CORNER", "tt")
@@ -557,7 +563,7 @@ def test_lock_band_plant_needs_the_corner_settings(monkeypatch):
     typical = Plant.load(CASES / "plant_typical.json")
     volts = np.linspace(0.72, 0.92, 3)
     oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts), 2.4e-12, 500e-12)
-    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold, "pump": typical.pump}
+    parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold} | pump_parts(typical.pump)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
@@ -665,3 +671,62 @@ def test_piped_run_fails_without_a_value(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="no value for points"):
         with loop.Piped("rc", RC_DECK) as session:
             session.send(["tran 0.1n 20n", "let points = length(time)"], measures=("points",))
+
+
+# the pump's charge gain into the filter
+
+def test_charge_gain_of_a_known_pump():
+    # 82 uA over 4 cycles each way, on top of 2 fC a cycle at aligned inputs
+    static = 4 * 2e-15
+    late, early = 4 * 82e-6 * 500e-12 + static, -4 * 82e-6 * 500e-12 + static
+    assert loop.charge_gain(late, early) == pytest.approx(82e-6, rel=1e-9)
+    assert loop.charge_gain(late, early, offset=250e-12) == pytest.approx(164e-6, rel=1e-9)
+
+
+def test_charge_gain_refuses_a_crossed_pump():
+    with pytest.raises(MeasureError):
+        loop.charge_gain(-1.6e-13, 1.6e-13)
+
+
+@pytest.mark.parametrize("late, early, offset", [(float("nan"), -1.6e-13, 500e-12), (1.6e-13, -1.6e-13, 0.0),
+                                                 (1.6e-13, float("inf"), 500e-12)])
+def test_charge_gain_refuses_garbled_charges(late, early, offset):
+    with pytest.raises(MeasureError):
+        loop.charge_gain(late, early, offset=offset)
+
+
+def flat_pump(up=100e-6, down=98e-6):
+    volts = np.round(np.arange(0.35, 1.3501, 0.05), 6)
+    return {"vctrl": volts, "up": np.full(volts.size, up), "down": np.full(volts.size, down),
+            "leakage": np.full(volts.size, 1e-9)}
+
+
+@pytest.mark.parametrize("up, down", [(100e-6, 98e-6), (98e-6, 100e-6)])
+def test_pump_ratio_of_a_known_pump(up, down):
+    parts = {"pump": flat_pump(up, down), "pump_gain": 82.17e-6, "gain_vctrl": 0.86}
+    assert loop.pump_ratio(parts) == pytest.approx(0.83, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [30e-6, 130e-6, float("nan")])
+def test_pump_ratio_refuses_a_gain_no_pump_gives(gain):
+    with pytest.raises(MeasureError):
+        loop.pump_ratio({"pump": flat_pump(), "pump_gain": gain, "gain_vctrl": 0.86})
+
+
+def test_lock_band_plant_scales_the_pump_to_its_gain():
+    from model.plant import Plant
+
+    typical = Plant.load(CASES / "plant_typical.json")
+    plant = fitted_plant(ratio=0.83)
+    assert plant.pump["up"] == pytest.approx(np.asarray(typical.pump["up"]) * 0.83, rel=1e-9)
+    assert plant.pump["down"] == pytest.approx(np.asarray(typical.pump["down"]) * 0.83, rel=1e-9)
+    assert plant.pump["leakage"] == pytest.approx(np.asarray(typical.pump["leakage"]), rel=1e-12)
+
+
+def test_model_error_with_the_pump_gain_into_the_filter():
+    # transistors whose pump gives 83 % of its dc current: the plant that takes that gain agrees
+    time, vectors, cycle_times, errors, numbers = model_step_run(fitted_plant(pump_scale=0.83))
+    fitted = loop.model_error(fitted_plant(ratio=0.83), time, vectors, cycle_times, errors, numbers)
+    direct = loop.model_error(fitted_plant(), time, vectors, cycle_times, errors, numbers)
+    assert fitted["model_error_pct"] < 3
+    assert direct["model_error_pct"] > 3 * fitted["model_error_pct"] + 5
