@@ -9,22 +9,24 @@ Every run starts with a fit of the oscillator at the corner. The VCO bench's own
 | plateau | vctrl | length |
 |---|---|---|
 | 1 | the search's lock voltage | 150 ns, which includes the tank's start |
-| 2 | 0.1 V lower | 100 ns |
-| 3 | 0.1 V higher than plateau 1 | 100 ns |
+| 2 | 0.1 V lower | 60 ns |
+| 3 | 0.1 V higher than plateau 1 | 60 ns |
 
-The frequency of each plateau is the mean over its last 40 ns. A quadratic through the three points gives the lock voltage for 2400 MHz and the local gain there. The charge that the source delivers after each step, less its mean current over the 40 ns before the step, divided by the step, is the large-signal load on vctrl, and the two steps are averaged. The divider's delay from the tank edge to div is the median over the run, walked back through its stages as in the divider bench. The bench prints these as `fit_*`.
+The frequency of each plateau is the mean over its last 30 ns. The first plateau is read where the transistor run's first reference edge falls in the tank's start, because the frequency at a fixed control voltage still rises by a few tenths of a megahertz between 100 and 150 ns. After a step the frequency settles with a tail of about 20 ns, so the last two readings lie within about 0.3 MHz of their final values, which moves the fitted gain by under 2 %. A quadratic through the three points gives the lock voltage for 2400 MHz and the local gain there. The charge that the source delivers after each step, less its mean current over the 30 ns before the step, divided by the step, is the large-signal load on vctrl, and the two steps are averaged. The divider's delay from the tank edge to div is the median over the run, walked back through its stages as in the divider bench. The bench prints these as `fit_*`.
 
 ## Settling run
 
-The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps a 20 ps step limit and takes about 4 CPU minutes. Two settling runs at typical on one fit, outside the bench, took 523 CPU seconds at an 8 ps limit and 250 at 20 ps, and differed by 1 ps in lock_us and 0.5 ps in the final phase error.
+The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
 
-The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 350 reference cycles, the 2.5 us lock limit plus 1.0 us, so that a loop that locks late or drifts after lock misses the hold rows. `lock_us` and `hold_us` come from this run.
+The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late or drifts after lock misses the hold rows. `lock_us` and `hold_us` come from this run, and are printed only when the means of its last two 100-cycle windows agree within 15 ps (`settling_end_*`). Otherwise a line says why they are withheld, and the lock rows fail.
 
 ## Transistor run
 
 The transistor run holds every block on transistors. It starts from the settling run's final state: the band, and the control voltage, the pump output and the C1 node of the filter, read 8 ns after the last reference edge. The logic is the RTL in Icarus inside a bench wrapper (lysynth/resume.v), which clocks it once for each div edge of the settling run just after its reset, so that the triangle and the modulator resume where the settling run stopped.
 
-The tank then settles for 150 ns with the pump off and the reference held low. A first run of that stretch finds the divider's first edge after it and numbers that edge by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The main run places the reference so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and enables the pump 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 60 more cycles.
+The pump is enabled from the start, so that its bias is at its operating point as in the settling run's locked end, and only the PFD waits for the reference. Its reference current stops while it is disabled, and its up and down currents then take 100 to 300 ns to come back (doc/failures/loop-model-agreement.md). The tank settles for 150 ns with the PFD disabled and the reference held low.
+
+The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 56 more cycles, the 7 whole 8-cycle means that the model is compared over. `edge_prediction_ps` is the aligned div edge of the run less its prediction.
 
 The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider: the VCO period (10 ns over the mean ratio) times the running sum of N less its mean, with its mean over 4096 cycles taken as zero. Over the first 3000 cycles in spread mode it moves the div edge between -610 and +670 ps and an 8-cycle mean of it between -150 and +160 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
 
@@ -43,15 +45,19 @@ Each run keeps its waveforms in its folder as settling.txt, transistor.txt or wh
 
 ## Model agreement
 
-The transistor run's phase step is compared with the z-domain model (doc/model.md). The bench builds the model's plant from its own oscillator fit (the lock band's curve and its load on vctrl) and from three short runs of the blocks bench's code at the same corner: the pump's up, down and leakage currents against its output voltage, the PFD's reset pulse and switch skew, and the filter's values (about 20 CPU seconds). The model starts at the div edge of the last cycle before the step, with the transistors' phase error there and the pump output, C1 node and vctrl read at that instant. Its frequency offset is set so that the model, started the same way 8 cycles earlier, spans those 8 cycles in the transistors' time, which takes up the fit's small offset (`model_offset_mhz`). It then runs the same divider words with the same 1 ns step. Both error sequences are taken less the quantization phase and less the transistors' mean over the 8 cycles before the step, and `model_error_pct` is the rms difference of their 8-cycle means over the 60 cycles after the step, over the rms of the transistors' own 8-cycle means.
+The transistor run's phase step is compared with the z-domain model (doc/model.md). The bench builds the model's plant from its own oscillator fit (the lock band's curve and its load on vctrl) and from three short runs of the blocks bench's code at the same corner: the pump's up, down and leakage currents against its output voltage, the PFD's reset pulse and switch skew, and the filter's values (about 20 CPU seconds).
 
-A loop that the model runs itself reads 0 % against the model, a loop with a 2 MHz fit offset reads under 5 %, and a loop with half the pump current reads over 20 % (tests/test_loop.py).
+The pump's currents are dc values with its output held by a source. In the loop the in node moves by 100 to 200 mV during a pulse of a nanosecond, and part of each pulse's charge stays on the pump's switch nodes, so the pump gives the filter 83 to 85 % of its dc current times the phase error at every corner (doc/failures/loop-model-agreement.md). The bench therefore runs the PFD and pump into the loop filter twice in one deck, at the fitted lock voltage with a capacitor of the fitted load for the varactors, once with div 500 ps late and once 500 ps early. The charge over 4 cycles after the first 2, late less early, over the 4 ns of phase error between them, is the pump's gain into the filter (`model_pump_gain_ua`). The plant's up and down currents are scaled by its ratio to the mean dc current at that voltage (`model_pump_ratio`), and a ratio outside 0.5 to 1.2 fails the run.
+
+The model starts at the div edge of the last cycle before the step, with the transistors' phase error there and the pump output, C1 node and vctrl read at that instant. Its frequency offset is set so that the model, started the same way 8 cycles earlier, spans those 8 cycles in the transistors' time, which takes up the fit's small offset (`model_offset_mhz`). It then runs the same divider words with the same 1 ns step. Both error sequences are taken less the quantization phase and less the transistors' mean over the 8 cycles before the step, and `model_error_pct` is the rms difference of their 8-cycle means over the 56 cycles after the step, over the rms of the transistors' own 8-cycle means.
+
+A loop that the model runs itself reads 0 % against the model, a loop with a 2 MHz fit offset reads under 5 %, and a loop with half the pump current reads over 20 % (tests/test_loop.py). A loop whose pump gives 83 % of its dc current reads 11 % against a plant on the dc currents and under 0.1 % against one scaled to that gain.
 
 A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prints a line that says so and withholds right_sign, power_mw and model_error_pct, whose rows then fail.
 
 ## Whole run
 
-`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 350 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. It prints lock_us, hold_us, power_mw and count_errors as the rows define them. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
+`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 450 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. It prints lock_us, hold_us, power_mw and count_errors as the rows define them. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
 
 ## Phase error
 
