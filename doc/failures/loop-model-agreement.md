@@ -8,7 +8,7 @@ The loop bench's model_agreement row read 8.1, 19.2 and 20.3 % at tt, slow and f
 
 There were two causes, one in the transistor run and one in the model's plant.
 
-The transistor run enabled the charge pump 5 ns before its first reference edge, 105 ns before the phase step. The pump's enable breaks its reference current, so its mirror gates start from the rails and are charged again by the 25 uA reference. Its up and down currents then take 100 to 300 ns to come back, the down current last. A deck outside the benches, with the bias cell and two pumps whose switches were held on and whose outputs were held at 0.85 V, enable rising at 20 ns, gave these times from the enable (schematics at commit f309d8d, each corner's header):
+The transistor run enabled the charge pump 5 ns before its first reference edge, 105 ns before the phase step. The pump's enable breaks its reference current, so its mirror gates sit far from their operating points while it is low (pb at 1.35 V against 0.65 V enabled, nb at 0.08 V against 0.69 V, tt), and only the 25 uA reference brings them back. Its up and down currents then take 100 to 300 ns to come back, the down current last. A deck outside the benches, with the bias cell and two pumps whose switches were held on and whose outputs were held at 0.85 V, enable rising at 20 ns, gave these times from the enable (schematics at commit f309d8d, each corner's header):
 
 | corner | up at 50 % | up at 95 % | down at 50 % | down at 95 % |
 |---|---|---|---|---|
