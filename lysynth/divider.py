@@ -56,24 +56,6 @@ def chain_delay(stages):
     return np.array(delays)
 
 
-def counting_edges(rising, falling, div_edges):
-    """The input edges to count against div: whichever polarity stays farther from every div edge.
-
-    A div edge that lands within a few picoseconds of the counted input edge would shift the count
-    by one from cycle to cycle, although the divider itself is right.
-    """
-    div_edges = np.asarray(div_edges, dtype=float)
-    if div_edges.size == 0:
-        raise MeasureError("no div edges")
-    margins = []
-    for edges in (rising, falling):
-        edges = np.asarray(edges, dtype=float)
-        if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
-            raise MeasureError("input edges must be an increasing list of at least two times")
-        margins.append(float(np.min(edge_distances(edges, div_edges))))
-    return (rising, falling)[int(margins[1] > margins[0])]
-
-
 def edge_distances(edges, div_edges):
     """Distance from each div edge to the nearest input edge of one polarity."""
     edges = np.asarray(edges, dtype=float)

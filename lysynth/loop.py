@@ -16,9 +16,8 @@ from model.plant import LockBand
 
 from . import logic, measure
 from . import pump as pump_bench
-from .divider import chain_delay, counting_edges
-from .spice import _ERROR as SPICE_ERROR
-from .spice import ROOT, SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, values_in, vdd
+from .divider import chain_delay, cycle_counts
+from .spice import ROOT, Session, SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
@@ -419,73 +418,6 @@ let zero = v(xfilter.zero)
 let analog = -i(vdd)"""
 
 
-class Piped:
-    """An ngspice process in pipe mode, so that a run can stop, take new source corners and resume.
-
-    Each batch of commands ends with an echo of a marker, and what ngspice prints up to the marker
-    is checked for errors as a batch run's log is.
-    """
-
-    def __init__(self, name, text):
-        where = folder()
-        # ngspice runs two threads unless told otherwise, and every run here must keep to one core
-        (where / ".spiceinit").write_text("set num_threads=1\n")
-        path = where / f"{name}.sp"
-        path.write_text(text)
-        self.name = name
-        self.log_path = where / f"{name}.log"
-        self.log = self.log_path.open("w")
-        self.batches = 0
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=where, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    def send(self, commands, measures=()):
-        """ngspice's values for a batch of commands. Every name in measures must come back as a number."""
-        self.batches += 1
-        marker = f"lysynth batch {self.batches} done"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except OSError as error:
-            raise SimulationError(f"{self.name}: ngspice took no commands ({error}, see {self.log_path})") from error
-        printed = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            printed.append(line)
-        else:
-            raise SimulationError(f"{self.name}: ngspice ended in batch {self.batches} (see {self.log_path})")
-        self.log.flush()
-        bad = [line.strip() for line in printed if SPICE_ERROR.search(line)]
-        if bad:
-            raise SimulationError(f"{self.name}: {bad[0]} (see {self.log_path})")
-        values = values_in("".join(printed))
-        missing = [name for name in measures if name.lower() not in values]
-        if missing:
-            raise SimulationError(f"{self.name}: no value for {', '.join(missing)} (see {self.log_path})")
-        return values
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, traceback):
-        if kind is not None:
-            self.process.kill()
-        try:
-            if kind is None:
-                self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except OSError:
-            pass
-        self.log.write(self.process.stdout.read())
-        code = self.process.wait()
-        self.log.close()
-        if kind is None and code != 0:
-            raise SimulationError(f"{self.name}: exit code {code} (see {self.log_path})")
-        return False
-
-
 def timed_run(name, text, measures=()):
     """ngspice's values for a deck and the CPU seconds that it took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -577,10 +509,10 @@ def paired_cycles(time, vectors, level, since):
 def divider_counts(time, vectors, div_edges, first, level):
     """Count check from first on: cycles whose count of tank cycles differs from 16 + p, and the ratios asked."""
     counted = div_edges[(div_edges >= first - PERIOD / 2) & (div_edges <= time[-1] - PERIOD)]
-    vco_edges = counting_edges(measure.crossings(time, vectors["tank"], 0.0, "rising"),
-                               measure.crossings(time, vectors["tank"], 0.0, "falling"), counted)
     words = measure.word_at(time, [vectors[f"p{bit}"] for bit in range(4)], counted[:-1] + WORD_SAMPLE, level)
-    return measure.count_errors(vco_edges, counted, 16 + words)[0], 16 + words
+    errors, _ = cycle_counts(measure.crossings(time, vectors["tank"], 0.0, "rising"),
+                             measure.crossings(time, vectors["tank"], 0.0, "falling"), counted, 16 + words)
+    return errors, 16 + words
 
 
 def lock_figures(cycle_times, errors, div_edges):
@@ -874,10 +806,11 @@ def transistor_run(oscillator, settling, filter_path, plant):
     high = f"{vdd():.6g}"
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with Piped("transistor", full) as session:
-        session.send([f"save {' '.join(TRANSISTOR_SAVED)}", f"stop when time > {TANK_SETTLE:.9g}",
-                      f"tran 20p {longest:.9g} 0 {MAX_STEP:g}", "set wr_singlescale", "set wr_vecnames",
-                      f"wrdata start.txt {' '.join(START_VECTORS)}"])
+    with Session("transistor", full, where) as session:
+        session.command("\n".join([
+            f"save {' '.join(TRANSISTOR_SAVED)}", f"stop when time > {TANK_SETTLE:.9g}",
+            f"tran 20p {longest:.9g} 0 {MAX_STEP:g}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata start.txt {' '.join(START_VECTORS)}"]))
         time, vectors = measure.table(where / "start.txt", START_VECTORS)
         bits = [vectors[f"v(p{bit})"] for bit in range(4)]
         placed = alignment(time, vectors["v(div)"], bits, resumed_cycles, target, settling["reference_delay"])
@@ -886,11 +819,12 @@ def transistor_run(oscillator, settling, filter_path, plant):
         # aligned edge, and by 1 ns more from the step on
         edges = placed["first"] + PERIOD * np.arange(IN_LOCK_CYCLES + STEP_CYCLES + 1)
         edges[IN_LOCK_CYCLES:] -= PHASE_STEP
-        values = session.send([f"alter @vrefsource[pwl] = [ {reference_points(edges, high)} ]",
-                               f"alter @venablesource[pwl] = [ {enable_points(placed['first'] - ENABLE_LEAD, high)} ]",
-                               "delete all", f"stop when time > {edges[-1] + 2e-9:.9g}", "resume",
-                               TRANSISTOR_LETS, "let points = length(time)", "print points",
-                               f"wrdata transistor.txt {' '.join(VECTORS)}"], measures=("points",))
+        values = session.values("\n".join([
+            f"alter @vrefsource[pwl] = [ {reference_points(edges, high)} ]",
+            f"alter @venablesource[pwl] = [ {enable_points(placed['first'] - ENABLE_LEAD, high)} ]",
+            "delete all", f"stop when time > {edges[-1] + 2e-9:.9g}", "resume",
+            TRANSISTOR_LETS, "let points = length(time)", "print points",
+            f"wrdata transistor.txt {' '.join(VECTORS)}"]), measures=("points",))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     result = resumed(where, vdd() / 2, placed["first"] - PERIOD / 2, target, oscillator.gain(state["vctrl"]),

@@ -180,6 +180,86 @@ def run(name, text, measures=(), where=None):
     return values
 
 
+class Session:
+    """ngspice on one deck in pipe mode, taking the bench's commands a step at a time.
+
+    The deck is read once, so that a run costs its operating point and transient alone, and a
+    search can pick its next point from the last one. The log keeps everything ngspice printed,
+    and a step whose output holds an error fails.
+    """
+
+    def __init__(self, name, text, where):
+        self.name = name
+        self.where = Path(where)
+        self.steps = 0
+        # ngspice runs two threads unless told otherwise, and every run here must keep to one core
+        (self.where / ".spiceinit").write_text("set num_threads=1\n")
+        path = self.where / f"{name}.sp"
+        path.write_text(text)
+        self.log = (self.where / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            self.command("")
+        except BaseException:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Send lines and wait for ngspice to finish them; returns what it printed."""
+        self.steps += 1
+        mark = f"end of step {self.steps}"
+        try:
+            self.process.stdin.write(f"{lines}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{self.name}: ngspice has stopped ({error})") from error
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice stopped before step {self.steps} ended "
+                                  f"(see {self.where / (self.name + '.log')})")
+        self.log.flush()
+        bad = [line.strip() for line in printed if _ERROR.search(line)]
+        if bad:
+            raise SimulationError(f"{self.name}: {bad[0]} (see {self.where / (self.name + '.log')})")
+        return "".join(printed)
+
+    def values(self, lines, measures=()):
+        """ngspice's values for the lines sent. Every name in measures must come back as a number."""
+        found = values_in(self.command(lines))
+        missing = [measure for measure in measures if measure.lower() not in found]
+        if missing:
+            raise SimulationError(f"{self.name}: no value for {', '.join(missing)} (see {self.where / (self.name + '.log')})")
+        return found
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.process.kill()
+        code = self.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.name}: ngspice exit code {code} (see {self.where / (self.name + '.log')})")
+
+
 def values_in(log):
     """The last number printed under each name; measures that failed print none."""
     values = {}

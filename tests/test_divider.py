@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lysynth import divider, spice
-from lysynth.divider import chain_delay, counting_edges, ratio_misses, word_delays, word_schedule
+from lysynth.divider import chain_delay, ratio_misses, word_delays, word_schedule
 from lysynth.measure import MeasureError, count_errors, crossings, waveforms
 from lysynth.vco import bank_nodeset
 
@@ -120,22 +120,6 @@ def test_ratio_misses_needs_every_ratio():
         ratio_misses(asked, asked, alternating)
     with pytest.raises(MeasureError):
         ratio_misses(asked[:-1], asked, alternating)
-
-
-def test_counting_edges_avoids_div():
-    rising = np.arange(10) * 1.0
-    falling = rising + 0.5
-    assert counting_edges(rising, falling, [3.002, 7.001]) is falling
-    assert counting_edges(rising, falling, [3.48, 7.52]) is rising
-
-
-def test_counting_edges_takes_the_worst_edge():
-    rising = np.arange(10) * 1.0
-    falling = rising + 0.5
-    assert counting_edges(rising, falling, [3.25, 6.01]) is falling
-    assert counting_edges(rising, falling, [6.01, 3.25]) is falling
-    assert counting_edges(rising, falling, [3.26, 6.49]) is rising
-    assert counting_edges(rising, falling, [6.49, 3.26]) is rising
 
 
 def test_counting_edges_needs_input():

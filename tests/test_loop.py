@@ -630,48 +630,6 @@ def test_alignment_needs_enough_edges(supply):
         loop.alignment(time, div, bits, 361, -48e-12, 80e-12)
 
 
-# piped runs
-
-RC_DECK = """* piped rc
-vstep a 0 pwl(0 0 1 0)
-r1 a b 1k
-c1 b 0 1p
-.end
-"""
-
-
-def test_piped_run_stops_alters_and_resumes(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with loop.Piped("rc", RC_DECK) as session:
-        first = session.send(["stop when time > 50n", "tran 0.1n 200n 0 0.1n", "let stopped = time[length(time) - 1]",
-                              "print stopped"], measures=("stopped",))
-        later = session.send(["alter @vstep[pwl] = [ 0 0 100n 0 100.01n 1 ]", "delete all", "resume",
-                              "meas tran before find v(b) at=99n", "meas tran after find v(b) at=102n"],
-                             measures=("before", "after"))
-    assert 50e-9 <= first["stopped"] < 50.2e-9
-    assert later["before"] == pytest.approx(0, abs=1e-9)
-    assert later["after"] == pytest.approx(1 - math.exp(-1.995), abs=2e-3)
-    assert "lysynth batch 2 done" in (tmp_path / "rc.log").read_text()
-
-
-def test_piped_run_fails_on_an_error(tmp_path, monkeypatch):
-    from lysynth.spice import SimulationError
-
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SimulationError, match="rc"):
-        with loop.Piped("rc", RC_DECK) as session:
-            session.send(["tran 0.1n 20n", "nosuchcommand"])
-
-
-def test_piped_run_fails_without_a_value(tmp_path, monkeypatch):
-    from lysynth.spice import SimulationError
-
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SimulationError, match="no value for points"):
-        with loop.Piped("rc", RC_DECK) as session:
-            session.send(["tran 0.1n 20n", "let points = length(time)"], measures=("points",))
-
-
 # the pump's charge gain into the filter
 
 def test_charge_gain_of_a_known_pump():

@@ -1,5 +1,7 @@
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lysynth import spice
@@ -74,3 +76,69 @@ def test_sample_header_turns_mismatch_on_with_the_seed():
 def test_header_without_a_switch_or_seed_fails(edit):
     with pytest.raises(SimulationError):
         spice.sample_header(edit((CASES / "corner_header.spice").read_text()), 3)
+
+
+# sessions in pipe mode
+
+RC_DECK = """* rc
+v1 in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_session_runs_step_after_step(tmp_path):
+    with spice.Session("rc", RC_DECK, tmp_path) as session:
+        first = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
+        session.command("alter r1 2k")
+        second = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
+    assert spice.values_in(first)["level"] == pytest.approx(1 - np.exp(-1), rel=0.01)
+    assert spice.values_in(second)["level"] == pytest.approx(1 - np.exp(-0.5), rel=0.01)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert "alter r1 2k" in (tmp_path / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("lines", ["bogus", "tran 1 0", "wrdata x.txt v(nowhere)"])
+def test_session_step_with_an_error_fails(tmp_path, lines):
+    with pytest.raises(SimulationError):
+        with spice.Session("rc", RC_DECK, tmp_path) as session:
+            session.command(lines)
+
+
+def test_session_that_stops_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        with spice.Session("rc", RC_DECK, tmp_path) as session:
+            session.command("quit")
+
+
+def test_session_on_a_garbled_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        with spice.Session("rc", RC_DECK.replace("c1 out 0 1p", "xc1 out 0 nothing"), tmp_path):
+            pass
+
+
+PIPED_DECK = """* piped rc
+vstep a 0 pwl(0 0 1 0)
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    with spice.Session("rc", PIPED_DECK, tmp_path) as session:
+        first = session.values("\n".join(["stop when time > 50n", "tran 0.1n 200n 0 0.1n",
+                                          "let stopped = time[length(time) - 1]", "print stopped"]), ("stopped",))
+        later = session.values("\n".join(["alter @vstep[pwl] = [ 0 0 100n 0 100.01n 1 ]", "delete all", "resume",
+                                          "meas tran before find v(b) at=99n", "meas tran after find v(b) at=102n"]),
+                               ("before", "after"))
+    assert 50e-9 <= first["stopped"] < 50.2e-9
+    assert later["before"] == pytest.approx(0, abs=1e-9)
+    assert later["after"] == pytest.approx(1 - math.exp(-1.995), abs=2e-3)
+
+
+def test_session_fails_without_a_value(tmp_path):
+    with pytest.raises(SimulationError, match="no value for points"):
+        with spice.Session("rc", PIPED_DECK, tmp_path) as session:
+            session.values("tran 0.1n 20n\nlet points = length(time)", ("points",))

@@ -183,46 +183,6 @@ def tank_wave(frequency, stop, amplitude=0.5):
     return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
 
 
-# session
-
-RC_DECK = """* rc
-v1 in 0 pwl(0 0 1p 1)
-r1 in out 1k
-c1 out 0 1p
-.end
-"""
-
-
-def test_session_runs_step_after_step(tmp_path):
-    with vco.Session("rc", RC_DECK, tmp_path) as session:
-        first = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
-        session.command("alter r1 2k")
-        second = session.command("tran 1p 2n\nmeas tran level find v(out) at=1n")
-    assert spice.values_in(first)["level"] == pytest.approx(1 - np.exp(-1), rel=0.01)
-    assert spice.values_in(second)["level"] == pytest.approx(1 - np.exp(-0.5), rel=0.01)
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
-    assert "alter r1 2k" in (tmp_path / "rc.log").read_text()
-
-
-@pytest.mark.parametrize("lines", ["bogus", "tran 1 0", "wrdata x.txt v(nowhere)"])
-def test_session_step_with_an_error_fails(tmp_path, lines):
-    with pytest.raises(SimulationError):
-        with vco.Session("rc", RC_DECK, tmp_path) as session:
-            session.command(lines)
-
-
-def test_session_that_stops_fails(tmp_path):
-    with pytest.raises(SimulationError):
-        with vco.Session("rc", RC_DECK, tmp_path) as session:
-            session.command("quit")
-
-
-def test_session_on_a_garbled_deck_fails(tmp_path):
-    with pytest.raises(SimulationError):
-        with vco.Session("rc", RC_DECK.replace("c1 out 0 1p", "xc1 out 0 nothing"), tmp_path):
-            pass
-
-
 # lock point against a model of the bank
 
 def model_bank(monkeypatch, top=2.70e9, step=18e6, gain=140e6, curve=0.0):
