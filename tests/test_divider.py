@@ -122,20 +122,19 @@ def test_ratio_misses_needs_every_ratio():
         ratio_misses(asked[:-1], asked, alternating)
 
 
-def test_counting_edges_needs_input():
+def test_cycle_counts_need_input():
     with pytest.raises(MeasureError):
-        counting_edges([1.0], [1.5, 2.5], [2.0])
+        divider.cycle_counts([1.0], [1.5, 2.5], [1.2, 2.2], [1])
     with pytest.raises(MeasureError):
-        counting_edges([1.0, 2.0], [1.5, 2.5], [])
+        divider.cycle_counts([1.0, 2.0], [1.5, 2.5], [], [])
 
 
 def test_straddled_edge_counts_right_on_the_far_polarity():
     time, clock, div = clock_and_div([24, 24, 24])
     rising = crossings(time, clock, 0.0)
     div_edges = rising[[2, 26, 50, 74]] + np.array([1e-13, -1e-13, 1e-13, -1e-13])
-    edges = counting_edges(rising, crossings(time, clock, 0.0, "falling"), div_edges)
-    errors, counted = count_errors(edges, div_edges, [24, 24, 24])
-    assert errors == 0
+    errors, counted = divider.cycle_counts(rising, crossings(time, clock, 0.0, "falling"), div_edges, [24, 24, 24])
+    assert errors == 0 and list(counted) == [24, 24, 24]
 
 
 def flips(first, second):
@@ -208,8 +207,7 @@ def test_cycle_counts_follow_a_drifting_div():
         errors, counted = divider.cycle_counts(rising, falling, div, ratios)
         assert errors == 0
         assert list(counted) == ratios
-        chosen = counting_edges(rising, falling, div)
-        assert count_errors(chosen, div, ratios)[0] > 0
+        assert min(count_errors(rising, div, ratios)[0], count_errors(falling, div, ratios)[0]) > 0
 
 
 def test_cycle_counts_catch_a_real_miscount():
