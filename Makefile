@@ -32,24 +32,32 @@ build/rtl/synth.log: $(RTL)
 unit: venv build
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ runs whole, side by side, and any that fails fails the target;
-# each bench run takes one core, so the drawn divider's configuration gets one and the IP the rest
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/ runs whole, and any that fails fails the target. Each bench run
+# takes one core: the IP's configuration gets all cores but one, and the drawn blocks' configurations
+# run one after another on the last core, after the unit tests when UNIT is set (make test), so that
+# no more simulations run than there are cores and that core is not left idle
+IP_CONFIG := signoff/lysynth.toml
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(IP_CONFIG),$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
-BLOCK_CORES := 1
-IP_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - $(BLOCK_CORES) : 1 )))
+IP_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+UNIT ?=
 
 signoff: venv build extract
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@rm -rf build/runs && mkdir -p build/runs
-	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    cores=$$([ $$name = lysynth ] && echo $(IP_CORES) || echo $(BLOCK_CORES)); \
-	    (signoff run $$config -j $$cores > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status) & done; wait
-	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	@(signoff run $(IP_CONFIG) -j $(IP_CORES) > build/runs/lysynth.log 2>&1; echo $$? > build/runs/lysynth.status) & \
+	 ( if [ -n "$(UNIT)" ]; then python3 -m pytest -q tests > build/runs/unit.log 2>&1; echo $$? > build/runs/unit.status; fi; \
+	   for config in $(BLOCK_CONFIGS); do name=$$(basename $$config .toml); \
+	       signoff run $$config -j 1 > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; done ) & wait
+	@status=0; if [ -n "$(UNIT)" ]; then echo "unit tests: python3 -m pytest -q tests"; \
+	    if [ "$$(cat build/runs/unit.status)" = 0 ]; then tail -n 1 build/runs/unit.log; else cat build/runs/unit.log; status=1; fi; fi; \
+	    for config in $(BLOCK_CONFIGS) $(IP_CONFIG); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
 	    cat build/runs/$$name.log; [ "$$(cat build/runs/$$name.status)" = 0 ] || status=1; done; exit $$status
 
-test: unit signoff
+# the unit tests run beside the IP's sign-off, on the drawn blocks' core
+test:
+	@$(MAKE) --no-print-directory signoff UNIT=1
 
 # the whole transistor loop from the preset at every corner, side by side; it takes over an hour a
 # corner, so it runs under a scratch configuration whose loop bench runs --whole with 120 minutes and

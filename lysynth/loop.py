@@ -25,8 +25,10 @@ RESUME = Path(__file__).resolve().parent / "resume.v"
 SETTLING_CYCLES = 450
 WHOLE_CYCLES = 450
 IN_LOCK_CYCLES = 10
-# whole 8-cycle means after the step, 7 of them
-STEP_CYCLES = 56
+# whole 8-cycle means after the step, 5 of them: in the model at typical they hold 94 % of the step
+# response's squared 8-cycle means over 80 cycles, and a half-gain loop reads 33.0 % against 34.3 %
+# over 56 cycles, a loop whose pump gives 83 % of its current 10.9 % against 11.0 %
+STEP_CYCLES = 40
 MEAN_CYCLES = 8
 PERIOD = 10e-9
 PHASE_STEP = 1e-9

@@ -488,16 +488,22 @@ def lock_vctrl(volts, hertz, target=TARGET_HZ):
 
 def main(argv):
     codes = range(BANDS)
-    voltages = [WINDOW[0], VHOLD, GAIN_POINT, WINDOW[1]]
     with Tank("bank") as tank:
-        table = bank_sweep(tank, voltages)
+        table = bank_sweep(tank, list(WINDOW[:1]) + [VHOLD] + list(WINDOW[1:]))
+        frequency = {key: value[0] for key, value in table.items()}
+        band = int(np.argmin(np.abs(np.array([frequency[code, VHOLD] for code in codes]) - TARGET_HZ)))
+        # the fourth point of the gain only for the lock band and its neighbours; the blocks bench
+        # measures every band on a five-point grid for the tuning curves
+        gain_codes = [code for code in (band - 1, band, band + 1) if 0 <= code < BANDS]
+        for code in gain_codes:
+            table[code, GAIN_POINT] = tank.point(code, GAIN_POINT, frequency[code, VHOLD])
     frequency = {key: value[0] for key, value in table.items()}
     capacitance, window_ends = vctrl_capacitance()
 
     low = np.array([frequency[code, WINDOW[0]] for code in codes])
     centre = np.array([frequency[code, VHOLD] for code in codes])
     high = np.array([frequency[code, WINDOW[1]] for code in codes])
-    gains = [band_gain(low[code], centre[code], frequency[code, GAIN_POINT], high[code]) for code in codes]
+    gains = {code: band_gain(low[code], centre[code], frequency[code, GAIN_POINT], high[code]) for code in gain_codes}
 
     figure("bank_low_ghz", min(low[-1], high[-1]) / 1e9)
     figure("bank_high_ghz", max(low[0], high[0]) / 1e9)
@@ -511,13 +517,13 @@ def main(argv):
         figure(f"{name}_mhz_at_0v45", low[code] / 1e6)
         figure(f"{name}_mhz_at_vhold", centre[code] / 1e6)
         figure(f"{name}_mhz_at_1v25", high[code] / 1e6)
-        figure(f"{name}_gain_mhz_per_v", gains[code] / 1e6)
+        if code in gains:
+            figure(f"{name}_gain_mhz_per_v", gains[code] / 1e6)
         figure(f"{name}_vctrl_cap_ff", capacitance[code] * 1e15)
         figure(f"{name}_reach_up_mhz", (high[code] - centre[code]) / 1e6)
         figure(f"{name}_reach_down_mhz", (centre[code] - low[code]) / 1e6)
         figure(f"{name}_swing_v", table[code, VHOLD][1])
 
-    band = int(np.argmin(np.abs(centre - TARGET_HZ)))
     figure("lock_band", band)
     figure("lock_band_gain_mhz_per_v", gains[band] / 1e6)
     neighbours = [centre[code] for code in (band - 1, band + 1) if 0 <= code < BANDS]

@@ -67,7 +67,7 @@ Each of these benches runs one ngspice process at a time. Where a bench runs man
 
 ### VCO bench
 
-The tank is the VCO with its coil, the whole extracted divider at N = 24 and the CML buffer, started by a 2 pC kick. Its frequency is the mean over exactly 8 periods after 2.5 ns. Every band is run at 0.45, 0.85, 0.95 and 1.25 V, from code 31 down to code 0 at each voltage and from the lowest voltage up. Frequency falls as the code rises and rises with vctrl, so the point run last bounds the next one from below, and each run ends once 9.5 periods of that bound have passed after 2.5 ns (at most 7.25 ns, which holds them at 2 GHz). A tank slower than its bound is run again to 7.25 ns. The swing and the supply current are taken from 2.5 ns to the end of the run. The band gain at vhold is the slope of the cubic through the four voltages of the band. band_drift reruns the lock band at both window ends at the other temperature extremes, one session for each temperature. The capacitance on vctrl comes from an AC run at the operating point of each band, on one VCO without the divider.
+The tank is the VCO with its coil, the whole extracted divider at N = 24 and the CML buffer, started by a 2 pC kick. Its frequency is the mean over exactly 8 periods after 2.5 ns. Every band is run at 0.45, 0.85 and 1.25 V, from code 31 down to code 0 at each voltage and from the lowest voltage up. Frequency falls as the code rises and rises with vctrl, so the point run last bounds the next one from below, and each run ends once 9.5 periods of that bound have passed after 2.5 ns (at most 7.25 ns, which holds them at 2 GHz). A tank slower than its bound is run again to 7.25 ns. The swing and the supply current are taken from 2.5 ns to the end of the run. The lock band and its two neighbours are run at 0.95 V as well, and their gain at vhold is the slope of the cubic through the four voltages of the band; the blocks bench measures every band on a five-point grid for the tuning curves, so the VCO bench's other 29 bands skip that run (29 of 128 runs a corner). band_drift reruns the lock band at both window ends at the other temperature extremes, one session for each temperature. The capacitance on vctrl comes from an AC run at the operating point of each band, on one VCO without the divider.
 
 At -40 C Newton's method fails on the VCO's operating point whenever a bank switch is on, so every deck that holds the VCO starts the bank's switch nodes from 0 V with a .nodeset (failure note "VCO: the operating point needed gmin stepping at the fast corner").
 

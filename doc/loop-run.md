@@ -1,6 +1,6 @@
 # Loop runs
 
-The loop bench closes the PLL at one corner in spread mode at 100 MHz, with the divider-word logic acting through d_cosim. A whole transistor run of the 350 reference cycles that lock and hold need costs 40 to 60 CPU minutes a corner, more than the 30 minutes after which the specification lets two runs serve in its place, so CI runs the loop in that two-run form at every corner. The whole transistor lock from the preset is a make target (`make lock-whole`), run once a release at every corner.
+The loop bench closes the PLL at one corner in spread mode at 100 MHz, with the divider-word logic acting through d_cosim. A whole transistor run of the 450 reference cycles whose end must be shown settled costs about 95 CPU minutes a corner (run W3 below), more than the 30 minutes after which the specification lets two runs serve in its place, so CI runs the loop in that two-run form at every corner. The whole transistor lock from the preset is a make target (`make lock-whole`), run once a release at every corner.
 
 ## Oscillator fit
 
@@ -26,7 +26,7 @@ The transistor run holds every block on transistors. It starts from the settling
 
 The pump is enabled from the start, so that its bias is at its operating point as in the settling run's locked end, and only the PFD waits for the reference. Its reference current stops while it is disabled, and its up and down currents then take 100 to 300 ns to come back (doc/failures/loop-model-agreement.md). The tank settles for 150 ns with the PFD disabled and the reference held low.
 
-The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 56 more cycles, the 7 whole 8-cycle means that the model is compared over. `edge_prediction_ps` is the aligned div edge of the run less its prediction.
+The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 40 more cycles, the 5 whole 8-cycle means that the model is compared over. In the model at typical those 5 means hold 94 % of the squared 8-cycle means of the step's response over 80 cycles; the rest is the slow undershoot of the filter's zero, about -130 ps from cycle 40 on, which neither 40 nor 56 cycles would follow to its end. Against 56 cycles, the tests' half-gain loop reads 33.0 % in place of 34.3 %, and a loop whose pump gives 83 % of its current 10.9 % in place of 11.0 %. `edge_prediction_ps` is the aligned div edge of the run less its prediction.
 
 The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider: the VCO period (10 ns over the mean ratio) times the running sum of N less its mean, with its mean over 4096 cycles taken as zero. Over the first 3000 cycles in spread mode it moves the div edge between -610 and +670 ps and an 8-cycle mean of it between -150 and +160 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
 
@@ -45,11 +45,11 @@ Each run keeps its waveforms in its folder as settling.txt, transistor.txt or wh
 
 ## Model agreement
 
-The transistor run's phase step is compared with the z-domain model (doc/model.md). The bench builds the model's plant from its own oscillator fit (the lock band's curve and its load on vctrl) and from three short runs of the blocks bench's code at the same corner: the pump's up, down and leakage currents against its output voltage, the PFD's reset pulse and switch skew, and the filter's values (about 20 CPU seconds).
+The transistor run's phase step is compared with the z-domain model (doc/model.md). The bench builds the model's plant from its own oscillator fit (the lock band's curve and its load on vctrl) and from short runs of the pump bench's measurement code (lysynth/pump.py) at the same corner: the pump's up, down and leakage currents against its output voltage, the PFD's reset pulse and switch skew, and the filter's values.
 
 The pump's currents are dc values with its output held by a source. In the loop the in node moves by 100 to 200 mV during a pulse of a nanosecond, and part of each pulse's charge stays on the pump's switch nodes, so the pump gives the filter 83 to 85 % of its dc current times the phase error at every corner (doc/failures/loop-model-agreement.md). The bench therefore runs the PFD and pump into the loop filter twice in one deck, at the fitted lock voltage with a capacitor of the fitted load for the varactors, once with div 500 ps late and once 500 ps early. The charge over 4 cycles after the first 2, late less early, over the 4 ns of phase error between them, is the pump's gain into the filter (`model_pump_gain_ua`). The plant's up and down currents are scaled by its ratio to the mean dc current at that voltage (`model_pump_ratio`), and a ratio outside 0.5 to 1.2 fails the run.
 
-The model starts at the div edge of the last cycle before the step, with the transistors' phase error there and the pump output, C1 node and vctrl read at that instant. Its frequency offset is set so that the model, started the same way 8 cycles earlier, spans those 8 cycles in the transistors' time, which takes up the fit's small offset (`model_offset_mhz`). It then runs the same divider words with the same 1 ns step. Both error sequences are taken less the quantization phase and less the transistors' mean over the 8 cycles before the step, and `model_error_pct` is the rms difference of their 8-cycle means over the 56 cycles after the step, over the rms of the transistors' own 8-cycle means.
+The model starts at the div edge of the last cycle before the step, with the transistors' phase error there and the pump output, C1 node and vctrl read at that instant. Its frequency offset is set so that the model, started the same way 8 cycles earlier, spans those 8 cycles in the transistors' time, which takes up the fit's small offset (`model_offset_mhz`). It then runs the same divider words with the same 1 ns step. Both error sequences are taken less the quantization phase and less the transistors' mean over the 8 cycles before the step, and `model_error_pct` is the rms difference of their 8-cycle means over the 40 cycles after the step, over the rms of the transistors' own 8-cycle means.
 
 A loop that the model runs itself reads 0 % against the model, a loop with a 2 MHz fit offset reads under 5 %, and a loop with half the pump current reads over 20 % (tests/test_loop.py). A loop whose pump gives 83 % of its dc current reads 11 % against a plant on the dc currents and under 0.1 % against one scaled to that gain.
 
