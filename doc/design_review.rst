@@ -177,7 +177,7 @@ The first transistor loop was read against the plan and recomputed from its netl
      - The loop bench needed 25 to 29 CPU minutes against a 30-minute time-out.
      - medium
      - minutes = 45 on the loop bench, a settling run without a 2.4 GHz waveform at a 20 ps step limit, and a 70-cycle transistor run.
-     - The bench prints the accepted points and CPU seconds of each run, and doc/loop-run.md records them with the CI wall time (about 4 CPU minutes for the settling run and 15 to 17 for the transistor run a corner, 35 minutes for the whole CI on 8 cores).
+     - The bench prints the accepted points and CPU seconds of each run, and doc/loop-run.md records them. In CI run N (commit 2681a75, doc/ci.md) the settling run of 450 cycles took 161 to 178 CPU seconds and the transistor run of 50 cycles 811 to 978 a corner, the whole loop bench 1,260 to 1,480, and the whole CI 40.5 minutes of wall time and 230 CPU minutes on 8 cores.
    * - R23
      - lock_us and hold_us came from the settling run, while the locked rows said transistors.
      - low
@@ -236,13 +236,13 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
    * - R31
      - A clean-clone CI took 111 minutes of wall time and 518 CPU minutes on 8 cores against CI's 120-minute limit. The loop bench, the longest path, started 26 minutes in; the fault on the loop filter reran the whole blocks bench at every corner; command benches with their own ngspice pools and two configurations side by side put 14 processes on 8 cores.
      - critical
-     - The locked rows list the loop's rows first, so sign-off starts the loop bench first. The peaking rows read the loop-gain bench, at which the filter fault is aimed. Every bench runs one ngspice process at a time, and the drawn divider's configuration takes one core while the IP's takes the rest. The divider's latches alone are held at its operating point, which had cost every deck with the divider about 10 s of gmin stepping at the fast corner.
-     - CI wall time and CPU minutes measured on a clean clone, with each bench's CPU a corner (doc/ci.md).
+     - The locked rows list the loop's rows first, so sign-off starts the loop bench first. The peaking rows read the loop-gain bench, at which the filter fault is aimed. Every bench runs one ngspice process at a time, and the drawn divider's configuration takes one core while the IP's takes the rest. The divider's latches alone are held at its operating point, which had cost every deck with the divider about 10 s of gmin stepping at the fast corner. The unit tests run on the divider's core beside the IP's sign-off. Each bench runs its decks in one ngspice session, the divider bench counts one cycle a ratio, the blocks bench dropped its dense bank decks, and the transistor run compares the model over 40 cycles after its step.
+     - CI run N on a clean clone with an empty HOME (commit 2681a75): 40.5 minutes of wall time and 230 CPU minutes on 8 cores, each bench's CPU a corner in doc/ci.md. A 2-core machine was not tried, and needs at least 115 minutes.
    * - R32
      - model_agreement read 6.3, 19.6 and 14.5 % at tt, slow and fast on the extracted divider, 0.4 points from its limit at slow, and the cause was not traced.
      - high
-     - See doc/failures/loop-model-agreement.md.
-     - Row model_agreement at every corner.
+     - Two causes, traced on the transistor runs' filter charge (doc/failures/loop-model-agreement.md). The transistor run enabled the pump 5 ns before its first reference edge, and the pump's currents take 100 to 300 ns to recover after enable, so the step was not taken in lock. And the pump gives the loop filter 83 to 85 % of its dc current times the phase error, because the in node moves during each pulse. The transistor run now enables the pump from the start, and the loop bench measures the pump's gain into the filter at its corner and scales the plant's currents by it. The varactor load against vctrl and the pump current at the in node's voltage moved the figure by under 1 point.
+     - Row model_agreement at every corner: 1.3, 6.4 and 2.3 % at tt, slow and fast in CI run N (commit 2681a75). The slow recovery of the pump after enable stands in ``signoff/pending`` (``pump-enable-recovery``).
    * - R33
      - lysynth/blocks.py and lysynth/loop.py imported each other.
      - low

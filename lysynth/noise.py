@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, crossings
-from .pump import pulse_widths
+from .pump import aligned_pump, pulse_widths
 from .spice import SimulationError, deck, defined, divider_ic, folder, run, setting, vdd
 from .vco import LEAST_SWING, TARGET_HZ, bits, lock_point
 
@@ -309,20 +309,11 @@ cload clk_out 0 200f
 
 def pfd_and_pump(band, vctrl):
     """PFD and pump in lock with aligned edges, as the pump bench runs them, with the filter and varactors as load."""
-    period = 1 / REFERENCE_HZ
     return f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
-vref refsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
-vdiv divsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
-rref refsource refdrive 100
-rdiv divsource divdrive 100
-xrefbuf refdrive 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xdivbuf divdrive 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-xpfd ref div high up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb high low vhold nbias pbias pumpout vdd 0 chargepump
-xlf pumpout vctrl vdd 0 loopfilter
+{aligned_pump()}xlf pumpout vctrl vdd 0 loopfilter
 xvco vctrl {' '.join(bits(band))} 0 outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
 .ic v(pumpout)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(xcp.dump)={vctrl:.4f}

@@ -134,6 +134,19 @@ xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 """
 
 
+# the bias current through a copy of the pump's mirror, and vhold at the operating point
+MIRROR = """vmirror mirror 0 0.9
+xmirror mirror nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+"""
+HELD = """op
+let bias = -i(vmirror)
+let vh = v(vhold)
+print bias
+print vh
+set held = $&vh
+"""
+
+
 def operating_point(points):
     """Bias current, vhold, R1, and the up and down currents with out held at vhold and at each of points.
 
@@ -155,9 +168,7 @@ op
 let i{state}{index} = {sign}i(vforce)
 print i{state}{index}""")
     body = supply() + f"""
-vmirror mirror 0 0.9
-xmirror mirror nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
+{MIRROR}
 vup up 0 0
 vupb upb 0 0
 vdown down 0 0
@@ -170,13 +181,7 @@ vfilter vctrl 0 0
 xlf in vctrl vdd 0 loopfilter
 
 .control
-op
-let bias = -i(vmirror)
-let vh = v(vhold)
-print bias
-print vh
-set held = $&vh
-{chr(10).join(steps)}
+{HELD}{chr(10).join(steps)}
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let rone = 1 / (real(-i(vin)) - real(i(vfilter)))
 print rone
@@ -190,14 +195,10 @@ print rone
     return values["bias"], values["vh"], values["rone"], currents
 
 
-def lock_run(band, vctrl):
-    """PFD, pump and filter for CYCLES reference cycles with ref and div aligned, loaded by the VCO."""
+def aligned_pump():
+    """Ref and div at 100 MHz with aligned edges, through kit buffers, into the PFD and the pump."""
     period = 1 / REFERENCE_HZ
-    data = folder() / "lock.txt"
-    if data.exists():
-        data.unlink()
-    body = supply() + f"""
-vref refsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
+    return f"""vref refsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
 vdiv divsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
 rref refsource refdrive 100
 rdiv divsource divdrive 100
@@ -206,7 +207,17 @@ xdivbuf divdrive 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
 xpfd ref div high up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb high low vhold nbias pbias pumpout vdd 0 chargepump
-vsense pumpout in 0
+"""
+
+
+def lock_run(band, vctrl):
+    """PFD, pump and filter for CYCLES reference cycles with ref and div aligned, loaded by the VCO."""
+    period = 1 / REFERENCE_HZ
+    data = folder() / "lock.txt"
+    if data.exists():
+        data.unlink()
+    body = supply() + f"""
+{aligned_pump()}vsense pumpout in 0
 xlf in vctrl vdd 0 loopfilter
 
 * the VCO at its lock band loads vctrl with its tail off, so its varactors show their small-signal
@@ -262,21 +273,13 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd nbias pbias vhold vdd 0 bias
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
-vmirror mirror 0 0.9
-xmirror mirror nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-vforce out 0 0.85
+{MIRROR}vforce out 0 0.85
 xcp up upb dn dnb high low vhold nbias pbias out vdd 0 chargepump
 
 {drivers}
 
 .control
-op
-let bias = -i(vmirror)
-let vh = v(vhold)
-print bias
-print vh
-set held = $&vh
-alter vforce dc = $held
+{HELD}alter vforce dc = $held
 {lines}
 .endc
 """
@@ -305,22 +308,12 @@ def pump_currents(where=None):
 
 
 def pulse_body(stop):
-    period = 1 / REFERENCE_HZ
     return f"""
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd nbias pbias vhold vdd 0 bias
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
-vref refsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
-vdiv divsource 0 pulse(0 {{vdd}} 1n 80p 80p {period / 2 - 80e-12:.4g} {period:.4g})
-rref refsource refin 100
-rdiv divsource divin 100
-xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-
-xpfd ref div high up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb high low vhold nbias pbias pumpout vdd 0 chargepump
-vsense pumpout in 0
+{aligned_pump()}vsense pumpout in 0
 xlf in vctrl vdd 0 loopfilter
 
 * the varactors load vctrl with the tank off, as in the pump bench

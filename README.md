@@ -23,66 +23,57 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the two tables below comes from CI run F: `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, all benches at tt, slow and fast, on the schematic divider with its first sizing and estimated wiring, before the divider was drawn. The divider has since been drawn and resized for its drawn wiring, and every bench now simulates its extracted netlist; the figures of that design measured so far follow the tables. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs. The loop rows come from the specification's two-run form: lock_us and hold_us from the settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the two tables below comes from CI run N: `bash .ci/run` in a clean clone with an empty HOME at commit 2681a75, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. Run N took 40.5 minutes of wall time and 230 CPU minutes on 8 cores (doc/ci.md). The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.156 | 2.071 | 2.251 | vco bench |
-| bank_high (GHz) | at least 2.45 | 2.699 | 2.628 | 2.781 | vco bench |
-| band_overlap (MHz) | at least 0 | 90.4 | 86.2 | 89.5 | vco bench |
-| band_drift (MHz, project row) | at least 0 | 33.4 | 46.1 | 23.3 | vco bench |
-| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench (schematic divider) |
+| bank_low (GHz) | at most 2.35 | 2.141 | 2.058 | 2.235 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.671 | 2.601 | 2.752 | vco bench |
+| band_overlap (MHz) | at least 0 | 88.6 | 84.5 | 87.7 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 40.2 | 41.2 | 31.3 | vco bench |
+| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
-| ref_spur (dBc) | at most -40 | -95.6 | -97.3 | -108.6 | pump bench |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -79.5 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.24 | 0.99 | 1.58 | model |
-| peaking_fractional (dB) | at most 2.5 | 1.33 | 1.06 | 1.70 | model |
-| jitter (ps rms, estimate) | at most 1.5 | 0.660 | 0.928 | 0.437 | model |
-| frac_spur (dBc) | at most -40 | -48.7 | -49.1 | -47.7 | model |
+| ref_spur (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.4 | | | pump bench |
+| peaking_integer (dB) | at most 2.5 | 1.27 | 1.02 | 1.61 | model, loop-gain bench |
+| peaking_fractional (dB) | at most 2.5 | 1.37 | 1.10 | 1.73 | model, loop-gain bench |
+| jitter (ps rms, estimate) | at most 1.5 | 0.661 | 0.907 | 0.470 | model |
+| frac_spur (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.90 | model |
-| cold_start (us, stretch) | at most 40 | 24.55 | 24.60 | 24.51 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.89 | model |
+| cold_start (us, stretch) | at most 40 | 24.22 | 24.97 | 24.47 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 1.565 | 1.535 | 1.575 | loop, settling run |
-| hold_typical, hold (us) | at least 1.0 | 1.98 | 2.01 | 1.97 | loop, settling run |
-| power (mW; the row holds at tt) | at most 36 | 14.37 | 13.32 | 15.32 | loop, transistor run |
+| lock_typical, lock (us) | at most 2.5 | 1.786 | 1.776 | 1.766 | loop, settling run |
+| hold_typical, hold (us) | at least 1.0 | 2.76 | 2.77 | 2.78 | loop, settling run |
+| power (mW; the row holds at tt) | at most 36 | 18.98 | 17.96 | 19.96 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 3.5 | 3.5 | 7.6 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 3.4 | 15.9 | 13.5 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 6.9 | 12.9 | 18.2 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 1.3 | 6.4 | 2.3 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
-The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw are not built yet and stand in signoff/pending with their reasons (in run F, the divider's layout and its two faults did too). The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
+
+Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw are not built yet and stand in signoff/pending with their reasons. The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
-| VCO gain at the lock voltage, settled (MHz/V, loop bench fit) | 162.0 | 176.4 | 143.8 |
-| capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.52 | 2.28 | 2.76 |
+| VCO gain at the lock voltage, settled (MHz/V, loop bench fit) | 160.5 | 173.1 | 145.3 |
+| capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.42 | 2.31 | 2.74 |
 | Icp (uA) and Icp R1 (V, pump bench) | 99.1, 0.952 | 81.5, 0.903 | 120.3, 1.000 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
 | worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
-| UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.1, 7.8 | -2.6, 5.9 | -3.2, 10.0 |
-| PFD reset pulse (ps, blocks bench) | 190 | 240 | 151 |
-| divider delay to div (ps, divider bench) | 563 | 746 | 430 |
-| divider current (mA, divider bench) | 2.14 | 2.20 | 2.13 |
-| output path current (mA, output bench) | 2.31 | 2.23 | 2.35 |
-| jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.43, 0.43, 0.17, 0.14 | 0.69, 0.51, 0.23, 0.20 | 0.10, 0.37, 0.13, 0.12 |
-| settling run's final phase error less quantization (ps) | -48.7 | -70.4 | -35.5 |
+| UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.2, 8.6 | -2.4, 6.7 | -3.1, 11.3 |
+| PFD reset pulse (ps, loop-gain bench) | 190 | 240 | 151 |
+| divider delay to div (ps, divider bench, extracted) | 1,196 | 1,480 | 974 |
+| divider current (mA, divider bench, extracted) | 4.73 | 4.93 | 4.61 |
+| output path current (mA, output bench) | 2.32 | 2.24 | 2.35 |
+| jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.40, 0.43, 0.17, 0.21 | 0.66, 0.51, 0.23, 0.21 | 0.13, 0.37, 0.13, 0.19 |
+| settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
-On the drawn divider, CI run I (commit 779f764) ran signoff/mmd.toml whole and ended SIGNOFF PASS: no DRC violation, an LVS match, and divider_count_extracted 0 at tt, slow and fast, with a delay from the input to div of 1193, 1449 and 978 ps and 4.73, 4.93 and 4.61 mA (extracted; doc/layout.md). Single benches at tt on the extracted divider (`signoff sim signoff/lysynth.toml BENCH --corner tt`, working tree at commit 57a3f1f, the pump bench at dc84a02) gave every row met: bank_low 2.141 GHz, bank_high 2.671 GHz, band_overlap 88.6 MHz, band_drift 40.2 MHz, divider_count 0 with 0 in each of 5 samples, ref_spur -98.0 dBc (samples not run), peaking 1.25 and 1.34 dB, jitter 0.657 ps (estimate), frac_spur -48.5 dBc, spread 4521 ppm, cold_start 24.8 us, clock_out_count 0, clock_out_swing 103.2 %, lock 1.766 us, hold 1.78 us, power 18.95 mW, loop_count 0, loop_in_lock 3.3 ps and model_agreement 6.3 %; peak_reduction (stretch) read 14.93 dB. The whole CI on the final commit (run K, commit dc84a02) had not finished when this was written. Its benches had printed, on the extracted divider at tt, slow and fast: bank_low 2.141, 2.058 and 2.235 GHz, bank_high 2.671, 2.601 and 2.752 GHz, band_overlap 88.6, 84.5 and 87.7 MHz, band_drift 40.2, 41.3 and 31.3 MHz, ref_spur -98.0, -97.3 and -101.9 dBc, lock 1.766, 1.536 and 1.576 us and hold 1.78, 2.01 and 1.97 us (settling run); at tt and slow, peaking_integer 1.25 and 0.98 dB, peaking_fractional 1.34 and 1.05 dB, jitter 0.657 and 0.928 ps (estimates), clock_out_count 0 and 0 and clock_out_swing 103.2 and 103.0 %. These are the benches' own figures, not yet judged by a finished signoff run.
+The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md). That estimate's paths are under repair (signoff/pending, noise-estimate-paths).
 
-The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md).
-
-Run F took 58 minutes of wall time on 8 cores, and CI run G (commit c1d8c38) 47 minutes, against the plan's aim of 30 minutes, both on the schematic divider. Every bench that holds the extracted divider is slower (215 devices and 2 pF of wiring against 161 devices and a few estimated capacitors), and the loop bench's transistor run at tt took 1,380 CPU seconds on it against 1,008 before; the wall time of a whole CI run on the final commit was not recorded, because run K had not finished when this was written.
-
-The whole transistor lock from the preset (run W2, `make lock-whole` at commit a25eaa3, on the schematic divider before it was drawn, 350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G) confirms the two-run form at each corner. The model, started from the same preset with the plant of run F's blocks bench at each corner, is set beside it. It was computed by a short script outside the project's benches (doc/loop-run.md).
-
-| corner | lock_us | hold_us | power_mw | count_errors | final phase error (ps) | accepted points | CPU s | model lock_us, final phase error (ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.491 | 2.05 | 14.40 | 0 | -52.3 | 456,847 | 3,454 | 1.250, -54.5 |
-| slow | 0.951 | 2.59 | 13.35 | 0 | -69.3 | 450,231 | 3,224 | 0.970, -67.8 |
-| fast | 1.510 | 2.03 | 15.34 | 0 | -39.8 | 474,594 | 3,815 | 1.440, -44.6 |
+The whole transistor lock at 450 reference cycles (run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, every block on transistors and the extracted divider) locked at 1.698 us and held 2.85 us at typical, with its end settled (3.3 ps between the last two 100-cycle means), 18.97 mW and no miscounted cycle, in 5,640 CPU seconds. It was not run at slow and fast at 450 cycles. Run W2 (`make lock-whole` at commit a25eaa3, 350 cycles on the schematic divider before it was drawn) locked at 1.491, 0.951 and 1.510 us at tt, slow and fast (doc/loop-run.md).
 
 ![Typical lock transient of run W2: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
 
@@ -92,13 +83,13 @@ The plot (doc/lock_transient.png, written by `make lock-plot` from run W2's typi
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](doc/phase_noise.png)
 
-The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from run F's typical blocks folder, on the schematic divider) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
+The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from CI run F's typical blocks folder, on the schematic divider before it was drawn) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
 
 ## Use
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45 (XSPICE and its ivlng library), Icarus Verilog, Verilator, Yosys, Magic and Netgen, the SKY130 PDK in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, which is the one list of what is not met yet.
 
-Run the whole transistor lock from the preset at tt, slow and fast side by side (about an hour of CPU a corner, three cores), then draw its typical run into doc/lock_transient.png. `make lock-whole LOCK_CORNERS=tt` runs the typical lock alone.
+Run the whole transistor lock from the preset at tt, slow and fast side by side (about 95 CPU minutes a corner at 450 cycles, three cores), then draw its typical run into doc/lock_transient.png. `make lock-whole LOCK_CORNERS=tt` runs the typical lock alone.
 
     make lock-whole
     make lock-plot
@@ -115,7 +106,7 @@ Draw the divider, extract it and draw its picture (the klayout module of `$PYTHO
     make layout-plot
     make divider-fmax
 
-Pass the tests (the unit tests, then `signoff run` whole on every configuration in signoff/, side by side, which fails if either ends SIGNOFF FAIL):
+Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's on all cores but one and the drawn divider's after the unit tests on the last, which fails if any ends SIGNOFF FAIL or a unit test fails; doc/ci.md):
 
     make test
 
@@ -128,7 +119,7 @@ Pass the tests (the unit tests, then `signoff run` whole on every configuration 
 | cells/ | one hand-written SPICE subcircuit a block (ports in doc/blocks.md) |
 | rtl/ | the control logic, one module a file (doc/logic.md, doc/registers.md) |
 | model/ | the z-domain loop model and its typical plant file (doc/model.md) |
-| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `logic`, `loop`, `plot` and `plot-blocks`, their measurement code, the layout plot (`python3 -m lysynth.layout_plot`) and the divider's frequency sweep (`python3 -m lysynth.fmax`) |
+| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `loopgain`, `logic`, `loop`, `plot` and `plot-blocks`, their measurement code, the layout plot (`python3 -m lysynth.layout_plot`) and the divider's frequency sweep (`python3 -m lysynth.fmax`) |
 | behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
 | signoff/ | the sign-off configurations of the IP (lysynth.toml) and of the drawn divider (mmd.toml), the locked limits and the pending list |
 | layout/ | the divider's layout script and the merge of its extracted netlist (doc/layout.md) |

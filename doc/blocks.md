@@ -166,11 +166,13 @@ C2 and C3 include the filter's estimated wiring (10 fF each) and the end capacit
 
 The bench runs one ngspice process at a time, the noise estimate's included, each in its own folder under the run folder, and then the model. It prints blocks_cpu_seconds for its own runs, noise_cpu_seconds, model_cpu_seconds and the whole as cpu_seconds.
 
-| CPU seconds | tt | slow | fast |
+| CPU seconds, CI run N (commit 2681a75) | tt | slow | fast |
 |---|---|---|---|
-| block runs (blocks_cpu_seconds) | 263 | 251 | 310 |
-| noise estimate (noise_cpu_seconds) | 179 | 178 | 186 |
-| model (model_cpu_seconds) | 79 | 79 | 79 |
-| whole bench (cpu_seconds) | 521 | 508 | 576 |
+| block runs (blocks_cpu_seconds) | 550 | 558 | 759 |
+| noise estimate (noise_cpu_seconds) | 280 | 265 | 286 |
+| model (model_cpu_seconds) | 76 | 79 | 81 |
+| whole bench (cpu_seconds) | 906 | 902 | 1,126 |
+
+The fast corner had cost three times the typical one (2,614 against 856 CPU seconds at commit 308d0e3), because the divider's held state could not be reached by the operating point at fast (doc/failures/divider-held-state-fast.md). It now costs 1.24 times as much, most of it in the block runs, and that difference was not traced further.
 
 model/typical.json is a generated file: `make model-typical` runs this bench at typical through `signoff sim` and copies its plant file there, for the logic bench.

@@ -57,7 +57,7 @@ A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prin
 
 ## Whole run
 
-`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 450 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. It prints lock_us, hold_us, power_mw and count_errors as the rows define them. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
+`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 450 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. It prints lock_us, hold_us, power_mw and count_errors as the rows define them, with lock_us and hold_us withheld unless the run's end is settled as in the settling run (`whole_end_*`). The scratch configuration holds only the rows that a whole run measures (lock_typical, hold_typical, lock, hold, power and loop_count), so the target ends with status 0 when they are met. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
 
 ## Phase error
 
@@ -65,35 +65,50 @@ Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when di
 
 ## Results
 
-All figures are schematic transistors, and model_error_pct compares them with the model. The two-run form's come from CI run F, `bash .ci/run` in a clean clone with an empty HOME at commit baf27d3, which took 58 minutes of wall time on 8 cores while `make lock-whole` ran at low priority on three more processes.
+The two-run form's figures come from CI run N (doc/ci.md): `bash .ci/run` in a clean clone with an empty HOME at commit 2681a75, on the extracted divider and schematic transistors for every other block. model_error_pct compares the transistor run with the model.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fit: band | 14 | 9 | 21 |
-| fit: lock vctrl (V) | 0.820 | 0.853 | 0.787 |
-| fit: gain at lock (MHz/V) | 162.0 | 176.4 | 143.8 |
-| fit: load on vctrl (pF) | 2.52 | 2.28 | 2.76 |
-| fit: divider delay (ps) | 579 | 765 | 439 |
-| settling: lock_us | 1.565 | 1.535 | 1.575 |
-| settling: hold_us | 1.98 | 2.01 | 1.97 |
-| settling: final phase error, raw and corrected (ps) | -55.9, -48.7 | -77.7, -70.4 | -42.7, -35.5 |
-| settling: reference path delay (ps) | 82.6 | 110.0 | 66.5 |
-| settling: accepted points, CPU seconds | 195,222, 331 | 190,363, 316 | 199,529, 337 |
-| transistor: in_lock_error_ps | 3.5 | 3.5 | 7.6 |
+| fit: band | 13 | 8 | 20 |
+| fit: lock vctrl (V) | 0.862 | 0.884 | 0.841 |
+| fit: gain at lock (MHz/V) | 160.5 | 173.1 | 145.3 |
+| fit: load on vctrl (pF) | 2.42 | 2.31 | 2.74 |
+| fit: divider delay (ps) | 1,228 | 1,482 | 1,001 |
+| settling: lock_us | 1.786 | 1.776 | 1.766 |
+| settling: hold_us | 2.76 | 2.77 | 2.78 |
+| settling: means of the last two 100-cycle windows, corrected (ps) | -57.3, -51.5 | -80.5, -70.5 | -40.8, -40.9 |
+| settling: settling_end_drift_ps (bound 15) | 5.7 | 9.9 | -0.1 |
+| settling: final phase error, raw and corrected (ps) | -42.3, -65.2 | -60.2, -83.1 | -32.4, -55.3 |
+| settling: reference path delay (ps) | 82.7 | 109.7 | 65.5 |
+| settling: accepted points, CPU seconds | 100,383, 178 | 96,501, 170 | 103,799, 161 |
+| transistor: in_lock_error_ps | 3.4 | 15.9 | 13.5 |
 | transistor: word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
-| transistor: step_ps | 979.7 | 987.9 | 944.0 |
-| transistor: vctrl_change_mv | 62.6 | 25.9 | 50.7 |
+| transistor: step_ps | 991.9 | 965.9 | 970.2 |
+| transistor: vctrl_change_mv | 40.8 | 33.4 | 41.4 |
 | transistor: right_sign | 1 | 1 | 1 |
-| transistor: power_mw | 14.37 | 13.32 | 15.32 |
-| transistor: model_offset_mhz | -0.38 | -0.55 | +0.93 |
-| transistor: model_error_pct | 6.9 | 12.9 | 18.2 |
-| transistor: accepted points, CPU seconds | 111,545, 1,078 | 110,100, 984 | 115,004, 1,269 |
+| transistor: power_mw | 18.98 | 17.96 | 19.96 |
+| transistor: model_pump_gain_ua, model_pump_ratio | 82.3, 0.830 | 69.2, 0.849 | 100.2, 0.833 |
+| transistor: model_offset_mhz | -0.17 | +0.58 | -0.53 |
+| transistor: model_error_pct | 1.3 | 6.4 | 2.3 |
+| transistor: accepted points, CPU seconds | 86,979, 904 | 85,964, 811 | 89,480, 978 |
 
-The settling run's final phase error fell from -97.0, -127.4 and -73.7 ps (corrected, CI run D) to the figures above when the PFD's switch gates were given equal depth (doc/failures/pfd-switch-skew.md). The model agrees least at the fast corner, where its 18.2 % leaves 1.8 points to the limit. Its plant takes the lock band's fitted curve and a single large-signal load for the varactors, and the offset it took on there (+0.93 MHz) is the largest of the three corners. Which of these sets the difference was not traced.
+The settling runs lock 0.19 to 0.24 us later than run F's on the schematic divider, and that difference was not traced. Each settling run's end drifts by less than the 15 ps bound, by 9.9 ps at slow. model_agreement was 6.3, 19.6 and 14.5 % in CI run K (commit dc84a02), and its cause and fix are in doc/failures/loop-model-agreement.md. In run M (commit 6ff9ff9), with the comparison over 56 cycles after the step, it read 1.7, 8.9 and 3.2 %, the settling runs being the same.
 
-Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.
+Run W3 is `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb: 450 reference cycles with every block on transistors and the extracted divider, at typical alone. The slow and fast corners were not run at 450 cycles.
 
-Run W2 is `make lock-whole` at commit a25eaa3 (350 reference cycles, every block on transistors, the three corners side by side at low priority beside CI runs F and G). The model column starts the model at each corner from the same preset (the band's own lock voltage on every filter node, the same initial phase error) with the plant of run F's blocks bench at that corner, and judges its errors as lock_us does. It was computed by a short script outside the project's benches, which was not kept.
+| figure | tt |
+|---|---|
+| lock_us | 1.698 |
+| hold_us | 2.85 |
+| whole_end_drift_ps (bound 15) | 3.3 |
+| power_mw | 18.97 |
+| count_errors | 0 |
+| accepted points | 586,612 |
+| CPU seconds | 5,640 |
+
+The whole transistor loop locks 0.09 us earlier than run N's settling run at typical. The target ended with status 0.
+
+Run W2 is `make lock-whole` at commit a25eaa3, before the divider was drawn: 350 reference cycles on the schematic divider, the three corners side by side at low priority beside CI runs F and G. The model column starts the model at each corner from the same preset (the band's own lock voltage on every filter node, the same initial phase error) with the plant of run F's blocks bench at that corner, and judges its errors as lock_us does. It was computed by a short script outside the project's benches, which was not kept.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -102,13 +117,10 @@ Run W2 is `make lock-whole` at commit a25eaa3 (350 reference cycles, every block
 | power_mw | 14.40 | 13.35 | 15.34 |
 | count_errors | 0 | 0 | 0 |
 | final phase error (ps) | -52.3 | -69.3 | -39.8 |
-| final vctrl (V) | 0.806 | 0.840 | 0.771 |
 | accepted points | 456,847 | 450,231 | 474,594 |
 | CPU seconds | 3,454 | 3,224 | 3,815 |
 | model from the preset: lock_us, final phase error (ps) | 1.250, -54.5 | 0.970, -67.8 | 1.440, -44.6 |
 
-The whole transistor loop locks 0.07 us earlier than the settling run at typical and fast and 0.58 us earlier at slow, and its final phase error lies within 9 ps of the settling run's raw figure at every corner. The model locks 0.24 us earlier than the transistors at typical and within 0.07 us at slow and fast, with its final phase error within 5 ps. The make target ends with a failure status, because a whole run prints no figure for the rows of the transistor run started in lock (loop_in_lock, loop_resumed_words, loop_correction) or for model_agreement. doc/lock_transient.png was drawn from its typical folder by `make lock-plot`.
+doc/lock_transient.png was drawn from run W2's typical folder by `make lock-plot`, on the schematic divider. Run W, the same target at commit e421324 with the PFD before its switch gates had equal depth, locked at 1.481, 1.081 and 1.500 us. The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
 
-Run W, the same target at commit e421324 with the PFD before its switch gates had equal depth, locked at 1.481, 1.081 and 1.500 us and ended at -106.1, -133.9 and -84.2 ps.
-
-The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
+Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.

@@ -124,15 +124,7 @@ The flicker noise of the bias cell's core (the beta multiplier's diode xmn1 and 
 
 ## Run time
 
-The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle) and runs beside the `.noise` runs and the PFD transient, two ngspice processes at a time, each in its own folder under noise/ with one thread.
-
-| corner | band search | noise | points in the kick run | wall time |
-|---|---|---|---|---|
-| tt | 23 to 25 s | 171 to 218 s | 25,368 | 3.0 to 3.8 min |
-| slow | 22 s | 160 s | 25,369 | 2.8 min |
-| fast | 25 s | 167 s | 25,368 | 3.0 min |
-
-The figures are CPU seconds of the ngspice processes, with other runs sharing the machine, and two runs at typical differed by a quarter through that load alone (their results were identical). The band search is only run when `measure()` is not given the lock band. Of the noise figure, the settling run takes about 40 s and the kick run about 100 s. The `.noise` runs and the PFD transient (about 25 s) run beside the kick run, and the edge analyses take about 10 s after it.
+The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle). Every run is one ngspice process at a time, each in its own folder under noise/ with one thread. In CI run N (commit 2681a75) noise_cpu_seconds read 280, 265 and 286 at tt, slow and fast, of which the kick run took 167 s and the tank's settling run 66 s at typical.
 
 ## Not included
 

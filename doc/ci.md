@@ -1,0 +1,49 @@
+# CI
+
+`.ci/run` installs the Python packages into .venv and runs `make test`. That builds the RTL, draws and extracts the divider, and then runs two lanes side by side. The IP's configuration (signoff/lysynth.toml) takes all cores but one (`signoff run -j`, one core a bench run). The last core runs the unit tests and then the drawn divider's configuration (signoff/mmd.toml) with `-j 1`. No more ngspice processes run than there are cores, because every bench keeps to one ngspice process in one thread. On two cores each lane gets one.
+
+Sign-off starts a configuration's runs in the order of the rows that need them. The locked rows list the loop's first, so the three loop runs, the longest chain (oscillator fit, settling run, transistor run), start at once. After the rows, sign-off reruns the bench of each fault's row at every corner, one fault after another. The filter fault reruns the loop-gain bench, the output fault the output bench, and the logic fault the logic bench.
+
+## Measured runs
+
+Each run is `time bash .ci/run` in a clean clone with an empty HOME on this machine's 8 cores, with nothing else running.
+
+| run | commit | wall time | CPU (user and system) | verdict |
+|---|---|---|---|---|
+| L | 308d0e3 | 111 min | 518 min | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
+| M | 6ff9ff9 | 46.9 min (2,814 s) | 249.2 min (14,954 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
+| N | 2681a75 | 40.5 min (2,427 s) | 230.0 min (13,801 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
+
+Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. In both M and N the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending.
+
+In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
+
+## CPU by bench
+
+ngspice CPU seconds a corner in run N, summed over every ngspice process of the bench's run (a wrapper around ngspice logged each process's user and system time; the wrapper is not part of the project). The mismatch samples are summed over all samples at tt.
+
+| bench | tt | slow | fast | tt samples | fault rerun, three corners |
+|---|---|---|---|---|---|
+| loop | 1,369 | 1,260 | 1,480 | | |
+| blocks | 821 | 813 | 1,034 | | |
+| vco | 406 | 385 | 462 | | |
+| output | 261 | 242 | 315 | | 623 (output_pullup_narrow) |
+| divider (IP) | 188 | 177 | 198 | 870 (5) | |
+| divider (drawn divider) | 174 | 155 | 239 | | |
+| loopgain | 134 | 131 | 147 | | 379 (filter_c1_units) |
+| pump | 64 | 47 | 64 | 613 (10) | |
+| unit tests | 20 | | | | |
+
+ngspice took 13,072 CPU seconds in all. The other 729 s went to Python (the benches' analysis and the model, about 80 s a corner in the blocks bench), the logic bench's Icarus run (79 s), pip, the unit tests' Python and the extraction.
+
+The loop bench's transistor run, the largest part, took 904, 811 and 978 CPU seconds at tt, slow and fast for 87,000 to 89,500 accepted points, an 8 ps step limit over 150 ns of tank start and 50 reference cycles. Its settling run took 161 to 178 s, and the oscillator fit most of the rest.
+
+## What moved between runs M and N
+
+| change | CPU, run M less run N |
+|---|---|
+| unit tests on the divider's core, beside the IP's sign-off (174 s of wall time) | none |
+| model compared over 40 cycles after the step in place of 56 (doc/loop-run.md) | 134, 136 and 331 s in the loop bench at tt, slow and fast |
+| VCO bench's fourth point for the lock band and its neighbours only | 47, 82 and 116 s at tt, slow and fast |
+
+The IP's rows took 1,976 s in run N against 2,000 s in run M, so they were no longer held by the loop's chain (1,640 s of ngspice wall time at fast in run N against 1,898 s in run M) but by the other benches on the remaining cores. The faults took 411 s against 573 s.
