@@ -124,4 +124,4 @@ Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's
 | signoff/ | the sign-off configurations of the IP (lysynth.toml) and of the drawn divider (mmd.toml), the locked limits and the pending list |
 | layout/ | the divider's layout script and the merge of its extracted netlist (doc/layout.md) |
 | tests/ | unit tests of the RTL, the model, the co-simulation harness and every measurement, the cocotb logic bench, and the faults |
-| doc/ | ports, logic, registers, model, noise, loop filter, loop runs, crossings, the design review and the design failures |
+| doc/ | the datasheet, ports, logic, registers, model, noise, loop filter, loop runs, CI, crossings, the design review and the design failures |

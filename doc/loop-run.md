@@ -26,7 +26,7 @@ The transistor run holds every block on transistors. It starts from the settling
 
 The pump is enabled from the start, so that its bias is at its operating point as in the settling run's locked end, and only the PFD waits for the reference. Its reference current stops while it is disabled, and its up and down currents then take 100 to 300 ns to come back (doc/failures/loop-model-agreement.md). The tank settles for 150 ns with the PFD disabled and the reference held low.
 
-The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 40 more cycles, the 5 whole 8-cycle means that the model is compared over. In the model at typical those 5 means hold 94 % of the squared 8-cycle means of the step's response over 80 cycles; the rest is the slow undershoot of the filter's zero, about -130 ps from cycle 40 on, which neither 40 nor 56 cycles would follow to its end. Against 56 cycles, the tests' half-gain loop reads 33.0 % in place of 34.3 %, and a loop whose pump gives 83 % of its current 10.9 % in place of 11.0 %. `edge_prediction_ps` is the aligned div edge of the run less its prediction.
+The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 40 more cycles, the 5 whole 8-cycle means that the model is compared over. In the model at typical those 5 means hold 94 % of the squared 8-cycle means of the step's response over 80 cycles; the rest is the slow undershoot of the filter's zero, about -130 ps from cycle 40 on, which neither 40 nor 56 cycles would follow to its end. Against 56 cycles, the tests' half-gain loop reads 33.0 % in place of 34.3 %, and a loop whose pump gives 83 % of its current 10.9 % in place of 11.0 %. The plan gave the run 60 cycles after the step, and 40 take about a fifth less CPU (doc/ci.md). `edge_prediction_ps` is the aligned div edge of the run less its prediction.
 
 The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider: the VCO period (10 ns over the mean ratio) times the running sum of N less its mean, with its mean over 4096 cycles taken as zero. Over the first 3000 cycles in spread mode it moves the div edge between -610 and +670 ps and an 8-cycle mean of it between -150 and +160 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
 

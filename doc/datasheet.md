@@ -1,0 +1,141 @@
+# lysynth datasheet
+
+lysynth is a fractional-N clock synthesizer IP for the main clock of a system on chip, in SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). From a 100 MHz or 90 MHz reference it makes a 1.2 GHz CMOS clock, with an optional down-spread of 4500 ppm at 31.5 kHz for EMI. A banked complementary LC VCO at 2.4 GHz drives a four-cell Vaucher multi-modulus divider (16 to 31) directly. A single-bit third-order CIFB sigma-delta modulator, fed by an 18-bit triangle generator in spread mode, sets the divider ratio once per reference cycle. The control logic powers the loop up, finds the VCO band, detects lock and loss of lock, and is programmed over APB3.
+
+```
+ref_clk --> PFD --> charge pump --> loop filter --vctrl--> LC VCO (5-bit bank) --+--> CML buffer --> TSPC /2 --> output buffer --> clk_out
+ 100 MHz     ^                                                  2.4 GHz         |                                                1.2 GHz
+ or 90 MHz   |                                                                  |
+             +---- div_clk <-- Vaucher divider 16 to 31 (CML, CML, DCVSL, DCVSL) <--+
+                      |                    ^ p[3:0]
+                      +--> control logic (sequencer, band search, lock detect, triangle, CIFB modulator, APB3 registers)
+```
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.8 V analog supply and ground (VCO, divider, buffers, PFD, pump, bias) |
+| vdig | supply | 1.8 V supply of the control logic (sky130_fd_sc_hd), on vss |
+| ref_clk | in | reference clock, CMOS, 100 MHz (integer and spread modes) or 90 MHz (fractional mode) |
+| rst_n | in | asynchronous reset, active low |
+| psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | APB3 access on ref_clk |
+| prdata[31:0], pready, pslverr | out | APB3 read data, ready (no wait states), refused write |
+| clk_out | out | 1.2 GHz CMOS clock, specified into 200 fF, gated by the output enable through two flip-flops of the output clock |
+| lock | out | lock indication (ref_clk domain) |
+| irq | out | status interrupt, the OR of the conditions enabled in CONTROL |
+
+The logic drives the analog part through internal nets: pd, cp_enable, hold, band[4:0], p[3:0] and out_enable, and takes div_clk back from the divider (doc/logic.md).
+
+## Registers
+
+The register block is an APB3 slave on ref_clk with 32-bit registers at byte addresses. The fields, reset values, ranges and write rules are given in doc/registers.md.
+
+| address | name | access | contents |
+|---|---|---|---|
+| 0x00 | CONTROL | read-write | power-down, mode, relock, interrupt enables |
+| 0x04 | STATUS | read, write one to clear | lock, output gate, calibration failure, sequencer state, loss of lock, refused write |
+| 0x08 | FRACTION | read-write while powered down | fractional word and base |
+| 0x0C | SPREAD_TOP | read-write while powered down | top of the triangle and spread base |
+| 0x10 | SPREAD_BOTTOM | read-write while powered down | bottom of the triangle |
+| 0x14 | SPREAD_STEP | read-write while powered down | triangle step |
+| 0x18 | BAND | read-only | bank code, last search count, edge difference |
+
+## Modes and frequency plan
+
+| mode (CONTROL.mode) | reference | N | VCO | clk_out |
+|---|---|---|---|---|
+| integer (1x) | 100 MHz | 24 | 2400 MHz | 1200 MHz |
+| fractional (01) | 90 MHz | 26.667, toggling 26 and 28 | 2400 MHz | 1200 MHz |
+| spread (00) | 100 MHz | 24.000 to 23.892, toggling 23 and 25 | 2400 to 2389.2 MHz | 1200 to 1194.6 MHz, 31.5 kHz triangle |
+
+After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd starts the sequencer. It waits 2 us for the bias, searches the bank with the pump off and vctrl held at vhold (five bits from the MSB, each by counting div_clk over 256 reference cycles, then a neighbour comparison), releases the hold, enables the pump, and asserts lock and opens the output gate after 4 windows of 64 reference cycles without a cycle slip. A slip clears lock and closes the gate, and, with CONTROL.relock set, starts a new search. A loop that has not locked 20 us after the hold is released is searched again, and a second failure sets STATUS.cal_fail. Switches between integer and spread mode are accepted while running, and every other change of mode or word only while powered down.
+
+## Electrical characteristics
+
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run N (`bash .ci/run` in a clean clone at commit 2681a75, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+
+### Frequency synthesis
+
+| parameter | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.141 | 2.058 | 2.235 | vco bench, transistors |
+| VCO bank, highest frequency (GHz) | at least 2.45 | 2.671 | 2.601 | 2.752 | vco bench, transistors |
+| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 88.6 | 84.5 | 87.7 | vco bench, transistors |
+| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 40.2 | 41.2 | 31.3 | vco bench, transistors |
+| lock band, VCO gain at lock (MHz/V) | | 160.5 | 173.1 | 145.3 | loop bench fit, transistors |
+| divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
+| spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.89 | model |
+
+### Loop dynamics
+
+| parameter | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.27 | 1.02 | 1.61 | model on the loop-gain bench |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.37 | 1.10 | 1.73 | model on the loop-gain bench |
+| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 1.786 | 1.776 | 1.766 | settling run (PFD, pump, filter and bias on transistors) |
+| hold after lock in the 450-cycle run (us) | at least 1.0 | 2.76 | 2.77 | 2.78 | settling run |
+| whole transistor lock from the preset (us) | at most 2.5 | 1.698 | not run | not run | run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, transistors |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.22 | 24.97 | 24.47 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 1.3 | 6.4 | 2.3 | transistor run against the model |
+
+### Noise and spurs
+
+| parameter | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.661 | 0.907 | 0.470 | model |
+| reference spur, integer mode (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench with the VCO's gain, transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
+
+### Output and power
+
+| parameter | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
+| clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
+| analog supply power in lock (mW) | at most 36 at tt | 18.98 | 17.96 | 19.96 | transistor run, transistors |
+| divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
+| output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | not built | | | the OpenROAD flow is not built yet |
+
+## Plots
+
+![Bank at typical: 32 bands against vctrl](tuning_curves.png)
+
+The tuning curves (tuning_curves.png) come from CI run F's typical blocks folder (commit baf27d3), on the schematic divider before it was drawn, and were drawn by `python3 -m lysynth plot-blocks`.
+
+![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
+
+The lock transient (lock_transient.png) is run W2's typical run (`make lock-whole` at commit a25eaa3, every block on transistors, the schematic divider, 350 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
+
+![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
+
+The phase noise by source (phase_noise.png) is the model's estimate on CI run F's typical plant (schematic divider), drawn by `python3 -m lysynth plot-blocks`.
+
+![Drawn divider, 390 um by 97 um](mmd_layout.png)
+
+The drawn divider (mmd_layout.png) was drawn by `python3 -m lysynth.layout_plot` from build/layout/mmd.gds.
+
+## Changes from the published design
+
+lysynth takes its architecture from the published multi-mode synthesizer (Yuan Lin and Xiang Lulu, "Design of Multi-Mode Frequency Synthesizer for System Level Clocking", Procedia Engineering 29, 2012): the PFD, pump, third-order filter, banked LC VCO with a binary capacitor array, the mode codes (00 spread, 01 fractional, 1x integer), the CIFB modulator with the noise-transfer poles of its section 3.2, and the triangle generator of its section 3.3 at 31.5 kHz and 0 to -4500 ppm. Four things changed.
+
+| item | published design | lysynth | reason |
+|---|---|---|---|
+| rate | 5 GHz VCO, a prescaler by two, 2.5 GHz at the divider | 2.4 GHz VCO driving the divider directly, 1.2 GHz output through a TSPC divide-by-two | the IP makes an SoC's main clock at 1.2 GHz, which a 2.4 GHz VCO gives through one divide-by-two, and the drawn divider already needs CML first cells (4.7 mA in all) to count at 2.7 GHz at the slow corner |
+| reference | 18 to 39 MHz (25 MHz integer, 30 MHz fractional examples) | 100 MHz for integer and spread modes, 90 MHz for fractional mode | the SoC's two crystal options; at 100 MHz the 1 MHz loop bandwidth is a hundredth of the reference |
+| divider depth | seven DCVSL 2/3 cells, 64 to 127 | four 2/3 cells, 16 to 31, the first two in CML and the last two in DCVSL | N is 24 and 26.667 at these references, and the first cells at 2.4 to 2.7 GHz need CML in SKY130 |
+| supply | 1.2 V, 0.13 um CMOS | 1.8 V plus or minus 5 %, SKY130 | the kit's core devices are rated for 1.8 V |
+
+The published design's 28 mW and 1.4 ps are context, not targets.
+
+## Rows not met
+
+| row | best figure | reason |
+|---|---|---|
+| setup_slack, hold_slack, route_violations, logic_power, total_power_mw | none | the OpenROAD flow of the logic is not built yet |
+| peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
+
+signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.
