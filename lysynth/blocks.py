@@ -42,7 +42,7 @@ def noise_section(band, vctrl):
 
 
 def model_figures(plant):
-    from model import search, spectrum
+    from model import mash, search, spectrum
     from model import noise as model_noise
     from model.modulator import SPREAD
     from model.plant import Plant, PlantError
@@ -60,18 +60,32 @@ def model_figures(plant):
         for source, value in shares.items():
             figure(f"jitter_share_{source}_ps", value)
 
-    cases = spectrum.frac_spur_cases(loaded)
+    runs = {}
+    cases = spectrum.frac_spur_cases(loaded, runs)
     for case, (level, offset, _) in cases.items():
         figure(f"frac_spur_{case}_dbc", level)
         figure(f"frac_spur_{case}_offset_mhz", offset / 1e6)
     figure("frac_spur_dbc", max(case[0] for case in cases.values()))
-    spread, top = spectrum.spread_ppm(loaded)
+    spread, top = spectrum.spread_ppm(loaded, runs=runs)
     figure("spread_ppm", spread)
     figure("spread_top_ppm", top)
     figure("peak_reduction_db", spectrum.peak_reduction_db(loaded))
     start = search.cold_start(loaded, SPREAD)
     figure("cold_start_us", start.total_us)
     figure("cold_start_band", start.band)
+
+    # the MASH beside the CIFB, in the same loop
+    before = cpu_seconds()
+    values, mash_cases = mash.figures(loaded, runs)
+    for case, (level, offset, _) in mash_cases.items():
+        figure(f"mash_frac_spur_{case}_dbc", level)
+        if offset == offset:
+            figure(f"mash_frac_spur_{case}_offset_mhz", offset / 1e6)
+        else:
+            print(f"mash frac spur {case}: no tone found, so the level is the bound of the highest floor", flush=True)
+    for name, value in values.items():
+        figure(name, value)
+    figure("mash_cpu_seconds", cpu_seconds() - before)
 
 
 # bench

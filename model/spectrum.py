@@ -25,15 +25,17 @@ START_STATES = ((0, 0, 0), (1 << 24, -(1 << 27), 1 << 29), (-(1 << 25), 1 << 28,
                 (3 << 23, 3 << 26, -(3 << 28)), (-(5 << 22), -(5 << 25), 5 << 27))
 
 
-def run(plant, mode, cycles, settle=SETTLE_CYCLES, seed=None, states=None, samples_per_cycle=None):
+def run(plant, mode, cycles, settle=SETTLE_CYCLES, seed=None, states=None, samples_per_cycle=None,
+        source=Ratios):
     """A locked run after its settling cycles: div edge times (s), ratios, the mean ratio that each
     cycle's word asks for, and vctrl at each div edge. With samples_per_cycle, the oscillator's
-    cycle count is also sampled that many times a reference period, as (times, cycles)."""
+    cycle count is also sampled that many times a reference period, as (times, cycles). source
+    makes the ratios from the mode, seed and start states (the CIFB by default)."""
     reference_hz = REFERENCE_HZ[mode]
     target = reference_hz * mean_ratio(mode)
     band = plant.band_near(target)
     loop = Loop(plant, reference_hz, band, locked_state(plant, band, target))
-    ratios = Ratios(mode, seed=seed, states=states)
+    ratios = source(mode, seed=seed, states=states)
     for _ in range(settle):
         loop.step(next(ratios))
     if samples_per_cycle:
@@ -89,21 +91,42 @@ def tone_levels(phase, sample_hz):
         return offset, 20 * np.log10(amplitude / 2)
 
 
-def largest_spur(phase, sample_hz, lowest_bins=SPUR_LOWEST_BINS, margin=TONE_MARGIN_DB):
+def largest_spur(phase, sample_hz, lowest_bins=SPUR_LOWEST_BINS, margin=TONE_MARGIN_DB, skip_hz=None):
     """Largest tone (dBc) and its offset (Hz), and the highest local floor (dBc in one bin).
 
     A tone is a bin that stands margin dB above the median of the bins around it, which noise in a
     flat-top spectrum of this length does not reach. Where no bin does, the level returned is the
-    highest floor plus the margin, an upper bound, and the offset is NaN.
+    highest floor plus the margin, an upper bound, and the offset is NaN. With skip_hz, tones within
+    three bins of its multiples (the reference and its harmonics) are left out.
     """
     offset, level = tone_levels(phase, sample_hz)
     level, offset = level[lowest_bins:], offset[lowest_bins:]
     floor = median_filter(level, size=2 * FLOOR_BINS + 1, mode="nearest")
     tones = level - floor >= margin
+    if skip_hz is not None:
+        step = sample_hz / np.asarray(phase).size
+        distance = np.abs(offset - skip_hz * np.round(offset / skip_hz))
+        tones &= distance > 3 * step
     if not np.any(tones):
         return float(np.max(floor) + margin), math.nan, float(np.max(floor))
     peak = int(np.argmax(np.where(tones, level, -np.inf)))
     return float(level[peak]), float(offset[peak]), float(np.max(floor))
+
+
+def frac_run(plant, mismatch=None, seed=None, states=None, cycles=SPUR_CYCLES, source=Ratios):
+    """Phase (rad) of the 1.2 GHz clock at 90 MHz, N = 26.667, sampled four times a reference period,
+    and the ratios of the run.
+
+    mismatch replaces the pump's up/down mismatch at vhold (signed fraction); None keeps the benched one.
+    """
+    if mismatch is not None:
+        plant = plant.with_mismatch(mismatch)
+    _, counts, _, _, (times, counted) = run(plant, FRACTIONAL, cycles + 1, seed=seed, states=states,
+                                            samples_per_cycle=SAMPLES_PER_CYCLE, source=source)
+    samples = cycles * SAMPLES_PER_CYCLE
+    carrier = REFERENCE_HZ[FRACTIONAL] * mean_ratio(FRACTIONAL)
+    # the 1.2 GHz clock carries half the oscillator's phase
+    return sampled_phase(times[:samples], counted[:samples], carrier) / 2, counts
 
 
 def frac_spur(plant, mismatch=None, seed=None, states=None, cycles=SPUR_CYCLES):
@@ -111,14 +134,7 @@ def frac_spur(plant, mismatch=None, seed=None, states=None, cycles=SPUR_CYCLES):
 
     mismatch replaces the pump's up/down mismatch at vhold (signed fraction); None keeps the benched one.
     """
-    if mismatch is not None:
-        plant = plant.with_mismatch(mismatch)
-    *_, (times, counted) = run(plant, FRACTIONAL, cycles + 1, seed=seed, states=states,
-                               samples_per_cycle=SAMPLES_PER_CYCLE)
-    samples = cycles * SAMPLES_PER_CYCLE
-    carrier = REFERENCE_HZ[FRACTIONAL] * mean_ratio(FRACTIONAL)
-    # the 1.2 GHz clock carries half the oscillator's phase
-    phase = sampled_phase(times[:samples], counted[:samples], carrier) / 2
+    phase, _ = frac_run(plant, mismatch, seed, states, cycles)
     return largest_spur(phase, REFERENCE_HZ[FRACTIONAL] * SAMPLES_PER_CYCLE)
 
 
@@ -127,9 +143,15 @@ def frac_spur_dbc(plant, mismatch=None):
     return frac_spur(plant, mismatch)[0]
 
 
-def frac_spur_cases(plant):
-    """The benched and worst-sample mismatch, then the worst sample over five seeds and start states."""
-    cases = {"benched": frac_spur(plant, plant.mismatch["benched"]),
+def frac_spur_cases(plant, runs=None):
+    """The benched and worst-sample mismatch, then the worst sample over five seeds and start states.
+
+    A dict given as runs receives the benched run's phase and ratios, as "benched".
+    """
+    phase, counts = frac_run(plant, plant.mismatch["benched"])
+    if runs is not None:
+        runs["benched"] = phase, counts
+    cases = {"benched": largest_spur(phase, REFERENCE_HZ[FRACTIONAL] * SAMPLES_PER_CYCLE),
              "worst_sample": frac_spur(plant, plant.mismatch["worst_sample"])}
     for number, (seed, states) in enumerate(zip(SEEDS, START_STATES)):
         cases[f"seed{number}"] = frac_spur(plant, plant.mismatch["worst_sample"], seed=seed, states=states)
@@ -155,10 +177,12 @@ def spread_figures(times, counts, asked, average=SPREAD_AVERAGE):
     return (top - bottom) / top * 1e6, (top - nominal) / nominal * 1e6
 
 
-def spread_ppm(plant, cycles=TRIANGLE_CYCLES):
+def spread_ppm(plant, cycles=TRIANGLE_CYCLES, source=Ratios, runs=None):
     """Spread below the top (ppm) over three whole triangle periods of a locked spread-mode run,
-    and the top's offset from 2400 MHz (ppm)."""
-    times, counts, asked, _ = run(plant, SPREAD, cycles)
+    and the top's offset from 2400 MHz (ppm). A dict given as runs receives the ratios, as "spread"."""
+    times, counts, asked, _ = run(plant, SPREAD, cycles, source=source)
+    if runs is not None:
+        runs["spread"] = counts
     return spread_figures(times, counts, asked)
 
 
