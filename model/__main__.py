@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from . import linear, noise, search, spectrum
+from . import linear, mash, noise, search, spectrum
 from .modulator import SPREAD
 from .plant import Plant, PlantError
 
@@ -36,12 +36,13 @@ def main(argv=None):
     for source, value in shares.items():
         print(f"# jitter share {source}: {value:.3f} ps")
 
-    cases = timed("fractional spur", lambda: spectrum.frac_spur_cases(plant))
+    runs = {}
+    cases = timed("fractional spur", lambda: spectrum.frac_spur_cases(plant, runs))
     for case, (level, offset, floor) in cases.items():
         print(f"# frac spur {case}: {level:.1f} dBc at {offset / 1e6:.3f} MHz, highest floor {floor:.1f} dBc a bin")
     print(f"frac_spur_dbc = {max(case[0] for case in cases.values()):.2f}")
 
-    spread, top = timed("spread", lambda: spectrum.spread_ppm(plant))
+    spread, top = timed("spread", lambda: spectrum.spread_ppm(plant, runs=runs))
     print(f"spread_ppm = {spread:.1f}")
     print(f"# spread top {top:+.1f} ppm from 2400 MHz")
     reduction = timed("peak reduction", lambda: spectrum.peak_reduction_db(plant))
@@ -50,6 +51,13 @@ def main(argv=None):
     start = timed("cold start", lambda: search.cold_start(plant, SPREAD))
     print(f"cold_start_us = {start.total_us:.2f}")
     print(f"# cold start: band {start.band}, search done at {start.search_us:.2f} us, attempts {start.attempts}")
+
+    values, mash_cases = timed("MASH", lambda: mash.figures(plant, runs))
+    for case, (level, offset, floor) in mash_cases.items():
+        where = "no tone, bound" if offset != offset else f"at {offset / 1e6:.3f} MHz"
+        print(f"# mash frac spur {case}: {level:.1f} dBc {where}, highest floor {floor:.1f} dBc a bin")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
     if options.r1:
         rows = timed("band-step sweep", lambda: search.r1_check(plant))
