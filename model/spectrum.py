@@ -97,7 +97,8 @@ def largest_spur(phase, sample_hz, lowest_bins=SPUR_LOWEST_BINS, margin=TONE_MAR
     A tone is a bin that stands margin dB above the median of the bins around it, which noise in a
     flat-top spectrum of this length does not reach. Where no bin does, the level returned is the
     highest floor plus the margin, an upper bound, and the offset is NaN. With skip_hz, tones within
-    three bins of its multiples (the reference and its harmonics) are left out.
+    five bins of its multiples (the reference and its harmonics), the flat-top window's main lobe,
+    are left out.
     """
     offset, level = tone_levels(phase, sample_hz)
     level, offset = level[lowest_bins:], offset[lowest_bins:]
@@ -106,7 +107,7 @@ def largest_spur(phase, sample_hz, lowest_bins=SPUR_LOWEST_BINS, margin=TONE_MAR
     if skip_hz is not None:
         step = sample_hz / np.asarray(phase).size
         distance = np.abs(offset - skip_hz * np.round(offset / skip_hz))
-        tones &= distance > 3 * step
+        tones &= distance > 5 * step
     if not np.any(tones):
         return float(np.max(floor) + margin), math.nan, float(np.max(floor))
     peak = int(np.argmax(np.where(tones, level, -np.inf)))

@@ -262,3 +262,34 @@ def test_mash_in_the_typical_loop(compared):
     assert (values["cifb_divider_low"], values["cifb_divider_high"]) == (23, 28)
     # the single-bit CIFB's in-band noise is far above the MASH's
     assert values["mash_quantization_ps"] < values["cifb_quantization_ps"] / 4
+
+
+# reference harmonics in the spur search
+
+def spur_phase(levels, count=1 << 16):
+    phase = np.random.default_rng(3).normal(0.0, 1e-6, count)
+    for offset, level in levels:
+        phase += tone(2 * 10 ** (level / 20), offset, count)
+    return phase
+
+
+def test_reference_harmonics_are_left_out_of_the_spur_search():
+    phase = spur_phase([(90e6, -50.0), (30e6, -60.0)])
+    level, offset, _ = spectrum.largest_spur(phase, RATE)
+    assert offset == pytest.approx(90e6, abs=RATE / phase.size)
+    level, offset, _ = spectrum.largest_spur(phase, RATE, skip_hz=90e6)
+    assert level == pytest.approx(-60.0, abs=0.1)
+    assert offset == pytest.approx(30e6, abs=RATE / phase.size)
+
+
+@pytest.mark.parametrize("bins, left_out", [(0, True), (7, False), (-7, False)])
+def test_a_harmonic_and_its_main_lobe_are_left_out(bins, left_out):
+    step = RATE / (1 << 16)
+    level, offset, floor = spectrum.largest_spur(spur_phase([(90e6, -20.0), (90e6 + bins * step, -50.0)]),
+                                                 RATE, skip_hz=90e6)
+    if left_out:
+        assert math.isnan(offset)
+        assert level == pytest.approx(floor + spectrum.TONE_MARGIN_DB)
+    else:
+        assert offset == pytest.approx(90e6 + bins * step, abs=step / 2)
+        assert level == pytest.approx(-50.0, abs=0.5)

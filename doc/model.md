@@ -61,6 +61,8 @@ The network has no path to ground, so one eigenvalue is zero. In the eigenbasis 
 | peak reduction | `spectrum.peak_reduction_db(plant)` | peak power in 100 kHz, integer mode over spread mode |
 | cold start | `search.cold_start_us(plant, mode)` | power-up to lock, band search included |
 | band-step sweep | `search.r1_check(plant)` | cold start with the target at 10 places within one band step |
+| MASH figures | `mash.figures(plant, runs)` | the MASH's fractional and spread runs in the same loop (MASH 1-1-1 below) |
+| quantization share | `mash.quantization_ps(phase, ideal, rate)` | rms jitter from 10 kHz to 20 MHz of a modulator's run less an ideal divider's run |
 
 The open-loop gain is
 
@@ -77,6 +79,29 @@ The spread comes from a spread-mode run of 9520 cycles, three whole triangle per
 Cold start follows the logic's band search and lock detector (rtl/band_search.sv, rtl/lock_detect.sv). It waits 2 us for the bias and then searches with the pump off, vctrl held at vhold and the triangle parked at its middle. The search starts at code 16 and decides each bit, MSB first, by counting div edges over 256 reference cycles after 24 cycles for the tank to settle. A count of 256 or more keeps the bit, because the frequency falls as the code rises. The chosen code is counted again, then its neighbour across the target, and the neighbour is kept only when its count is strictly nearer 256. A search that ends at code 0 or 31 more than 2 counts from 256 raises `CalibrationFailure`. After release the detector restarts whenever the sampled difference of div and ref edges moves, which the model sees as the phase error leaving half a reference period about its pairing (doc/failures/model-lock-after-slip.md). Its windows start at a zero crossing of the phase error, or after 512 cycles on one side, and lock follows 4 windows of 64 cycles with no move. A loop that does not lock within 20 us is searched again, and a second failure raises `CalibrationFailure`.
 
 `python -m model PLANT [--r1]` prints every figure of a plant file as "name = value" lines with the CPU time of each.
+
+## MASH 1-1-1
+
+A MASH 1-1-1 (model/mash.py) is run in the same loop as the CIFB, on the same plant, pump, filter and oscillator, as a comparison. The product ships the CIFB, so the MASH exists in the model alone and has no RTL. Three 18-bit accumulators are cascaded, each taking the residue of the one before, and the cancellation network forms
+
+    y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
+
+from their carries, so that the quantization error of the third stage leaves through (1 - z^-1)^3 and y takes the eight values -3 to +4. The ratio that the mode's word asks for, 26 + 2 (87381) / 2^18 in fractional mode and 23 + 2u / 2^18 from the triangle of lysynth/logic.py in spread mode, is split into an integer part and an 18-bit fraction, and the divider ratio is the integer part plus y. At the triangle's top (u = 131072) the fraction is 0 and the integer part 24. `MashRatios(mode, seed, states)` hands these ratios to the loop as `Ratios` does for the CIFB.
+
+The first stage takes the same dither as the CIFB, one input LSB (+1 or -1 on the 18-bit word) from an LFSR of the CIFB's polynomial and seed (x^23 + x^18 + 1, 0x2AAAAA). The dithered word is saturated to 0 to 2^18 - 1, so that every carry stays 0 or 1, and words 0 and 2^18 - 1 keep a bias of half an LSB. The dither enters with the word and is passed unshaped, as the CIFB's is.
+
+| figure | name | how it is found |
+|---|---|---|
+| fractional spur | mash_frac_spur_dbc | as frac_spur, over the benched and worst-sample mismatch only, with the bins within five bins (the flat-top window's main lobe) of every multiple of 90 MHz left out |
+| spread | mash_spread_ppm | as spread, from a 9520-cycle spread-mode run |
+| divider range | mash_divider_low, mash_divider_high | lowest and highest ratio of the two fractional runs and the spread run |
+| quantization share | mash_quantization_ps, cifb_quantization_ps | from the benched-mismatch fractional run of each modulator (below) |
+
+With the MASH the only tone above the floor is the pump's ripple at 90 MHz, which is not a fractional spur, so its harmonics are left out (doc/failures/model-mash-reference-tone.md). Where no tone is left, the figure is the highest floor plus 15 dB, a bound. The five seeds and start states of frac_spur are not run for the MASH, to keep its runs under 30 CPU seconds a corner. The CIFB's divider range comes from its benched fractional run and its spread run.
+
+The quantization share is an estimate from the model. No device noise enters a transient run of the model, so the phase of a fractional-mode run holds only the modulator's quantization noise as the loop leaves it, shaped by the loop's own nonlinearity (the pump's mismatch and the varactor load), and the pump's periodic ripple. The share is the 1.2 GHz phase of the benched-mismatch run of frac_spur, sampled four times a reference period, less the phase of the same loop with an ideal divider that counts exactly 26 + 2 (87381) / 2^18 every cycle. Once settled, the ideal run repeats every reference period, so it records only 64 cycles after the same 2000 settling cycles, fails unless its last 32 periods agree within 1e-4 rad, and its last period is repeated under the modulator's run. The difference, less its straight line, gives a one-sided Hann periodogram, which is summed from 10 kHz to 20 MHz and divided by 2 pi 1.2 GHz, the band and scale of the jitter row. The ideal run's share in that band is negligible (it moved neither figure by 1e-9 ps at tt). The share adds in power to the device noise of the jitter row, which is judged in integer mode, where no modulator runs.
+
+The blocks bench prints the MASH's figures, both quantization shares and mash_cpu_seconds after the model's own figures, and `python3 -m model PLANT` prints them too. The project rows mash_frac_spur, mash_spread, mash_divider_low, mash_divider_high, mash_quantization and cifb_quantization in signoff/lysynth.toml hold them to the limits of the CIFB's rows for the same figure (frac_spur, spread, the divider's 16 to 31 and jitter).
 
 ## Results
 
@@ -110,5 +135,7 @@ The jitter figures rest on the assumed noise densities above and show only that 
 ## Tests
 
 tests/test_model.py and tests/test_model_spectrum.py run with `.venv/bin/python -m pytest -q tests/test_model*.py` in about 100 s. The known answers are the peaking and margin of a second-order type-II loop, the margin that the PFD's delay costs, the jitter of flat buffer noise and of flat VCO noise outside a slow loop, the charge that a frequency step needs and a phase step returns, a phase step against G(s) in the time domain (agreement under 8 %), the level of a sinusoidal phase modulation and of div edges moved in time, the 100 kHz peak of one tone and of two, and the spread of an ideal triangle track. The design-review checks are the change in peaking from 1 pF more on vctrl against the loop filter's own equations, a half-gain loop that fails the 20 % agreement limit while the same loop reads under 0.1 %, the fractional spur with both mismatches and over five seeds, cold start, a bank out of reach that must raise `CalibrationFailure`, and the band-step sweep. Missing, garbled and damaged plant files must fail.
+
+tests/test_mash.py (`.venv/bin/python -m pytest -q tests/test_mash.py`, about 55 s) tests the MASH and the quantization share. The mean output equals the input word within 1e-4 over 65,536 cycles for six words from 1 to 2^18 - 2, and the output stays within -3 to +4 for words 0 to 2^18 - 1 and takes all eight values at the fractional word. The output less the dithered word has a density that rises 60 dB a decade within 3 dB a decade from 0.1 % to 3 % of the clock rate, at the level of a uniform one-LSB error through (1 - z^-1)^3 within 1 dB. Four faults must fail that check: the second and third carries exchanged in the cancellation, the third stage fed by the first stage's residue, the c3[n-2] term dropped and the third stage dropped. A word, start state, mode, seed or triangle word that is out of range or not an integer must raise. The quantization share reads a 1.3 MHz tone of 0.01 rad within 1 %, leaves out a tone at 45 MHz and a repeating ideal period, and subtracts an ideal period that holds an in-band tone. A phase with NaN, too few samples, the wrong shape, an ideal period longer than the phase or a sample rate below 40 MHz must raise, as must an ideal run that has not settled. The divider range and the worst spur are checked with unequal values in both orders, and the whole comparison runs once on the design-value plant.
 
 Two test cases fail and stay in as listed misses. The fractional spur under -50 dBc for each of five seeds and start states reads -49.5 dBc with seed 1 and -48.3 dBc with seed 2 (doc/failures/model-frac-spur-seeds.md).
