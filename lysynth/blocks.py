@@ -79,7 +79,7 @@ def model_figures(plant):
     values, mash_cases = mash.figures(loaded, runs)
     for case, (level, offset, _) in mash_cases.items():
         figure(f"mash_frac_spur_{case}_dbc", level)
-        if offset == offset:
+        if not np.isnan(offset):
             figure(f"mash_frac_spur_{case}_offset_mhz", offset / 1e6)
         else:
             print(f"mash frac spur {case}: no tone found, so the level is the bound of the highest floor", flush=True)

@@ -10,8 +10,6 @@ from .noise import BAND
 
 WORD_BITS = logic.WORD_BITS
 MODULUS = 1 << WORD_BITS
-LOWEST, HIGHEST = -3, 4
-DIVIDER_RANGE = (16, 31)
 OUTPUT_HZ = 1.2e9
 IDEAL_CYCLES = 64
 
@@ -82,8 +80,7 @@ class MashRatios:
     """Divider ratios from the MASH, integer part plus its output, with the CIFB's triangle in spread mode."""
 
     def __init__(self, mode, seed=None, states=None):
-        logic.parse_mode(mode)
-        self.mode = mode
+        self.mode = INTEGER if logic.parse_mode(mode) >= 2 else mode
         self.ramp = logic.Triangle()
         self.modulator = Mash() if states is None else Mash(states)
         if seed is not None:
