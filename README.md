@@ -71,6 +71,8 @@ Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no D
 | jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.40, 0.43, 0.17, 0.21 | 0.66, 0.51, 0.23, 0.21 | 0.13, 0.37, 0.13, 0.19 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
+The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
+
 The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md). That estimate's paths are under repair (signoff/pending, noise-estimate-paths).
 
 The whole transistor lock at 450 reference cycles (run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, every block on transistors and the extracted divider) locked at 1.698 us and held 2.85 us at typical, with its end settled (3.3 ps between the last two 100-cycle means), 18.97 mW and no miscounted cycle, in 5,640 CPU seconds. It was not run at slow and fast at 450 cycles. Run W2 (`make lock-whole` at commit a25eaa3, 350 cycles on the schematic divider before it was drawn) locked at 1.491, 0.951 and 1.510 us at tt, slow and fast (doc/loop-run.md).

@@ -99,7 +99,7 @@ The first stage takes the same dither as the CIFB, one input LSB (+1 or -1 on th
 
 With the MASH the only tone above the floor is the pump's ripple at 90 MHz, which is not a fractional spur, so its harmonics are left out (doc/failures/model-mash-reference-tone.md). Where no tone is left, the figure is the highest floor plus 15 dB, a bound. The five seeds and start states of frac_spur are not run for the MASH, to keep its runs under 30 CPU seconds a corner. The CIFB's divider range comes from its benched fractional run and its spread run.
 
-The quantization share is an estimate from the model. No device noise enters a transient run of the model, so the phase of a fractional-mode run holds only the modulator's quantization noise as the loop leaves it, shaped by the loop's own nonlinearity (the pump's mismatch and the varactor load), and the pump's periodic ripple. The share is the 1.2 GHz phase of the benched-mismatch run of frac_spur, sampled four times a reference period, less the phase of the same loop with an ideal divider that counts exactly 26 + 2 (87381) / 2^18 every cycle. Once settled, the ideal run repeats every reference period, so it records only 64 cycles after the same 2000 settling cycles, fails unless its last 32 periods agree within 1e-4 rad, and its last period is repeated under the modulator's run. The difference, less its straight line, gives a one-sided Hann periodogram, which is summed from 10 kHz to 20 MHz and divided by 2 pi 1.2 GHz, the band and scale of the jitter row. The ideal run's share in that band is negligible (it moved neither figure by 1e-9 ps at tt). The share adds in power to the device noise of the jitter row, which is judged in integer mode, where no modulator runs.
+The quantization share is an estimate from the model. No device noise enters a transient run of the model, so the phase of a fractional-mode run holds only the modulator's quantization noise as the loop leaves it, shaped by the loop's own nonlinearity (the pump's mismatch and the varactor load), and the pump's periodic ripple. The share is the 1.2 GHz phase of the benched-mismatch run of frac_spur, sampled four times a reference period, less the phase of the same loop with an ideal divider that counts exactly 26 + 2 (87381) / 2^18 every cycle. Once settled, the ideal run repeats every reference period, so it records only 64 cycles after the same 2000 settling cycles, fails unless the periods of its second half agree within 1e-4 rad, and its last period is repeated under the modulator's run. The difference, less its straight line, gives a one-sided Hann periodogram, which is summed from 10 kHz to 20 MHz and divided by 2 pi 1.2 GHz, the band and scale of the jitter row. The ideal run repeats at the reference rate, so it removes only the static phase and the pump's ripple at 90 MHz and its harmonics, and its share in the band is nil. The share adds in power to the device noise of the jitter row, which is judged in integer mode, where no modulator runs.
 
 The blocks bench prints the MASH's figures, both quantization shares and mash_cpu_seconds after the model's own figures, and `python3 -m model PLANT` prints them too. The project rows mash_frac_spur, mash_spread, mash_divider_low, mash_divider_high, mash_quantization and cifb_quantization in signoff/lysynth.toml hold them to the limits of the CIFB's rows for the same figure (frac_spur, spread, the divider's 16 to 31 and jitter).
 
@@ -131,6 +131,29 @@ Model, hand-written design-value plant (tests/cases/plant_typical.json), from `p
 | reference | 0.055 |
 
 The jitter figures rest on the assumed noise densities above and show only that the integral works. A 1 ns phase step from lock crosses zero after 31 cycles (0.31 us) and undershoots to -131 ps. In fractional mode the modulator's shaped noise, left by the loop, is about -91 dBc/Hz at 1.2 GHz near 7 MHz, and the phase of the noise-free model integrates to 11.2 ps rms from 10 kHz to 20 MHz. The jitter row is judged in integer mode only.
+
+## Modulator comparison
+
+The figures below are model figures on the plant files that the blocks bench of CI run N wrote at each corner (commit 2681a75, every block on transistors and the divider from its extracted layout, build/signoff/lysynth/spec/blocks/CORNER/plant.json of that run), printed by `python3 -m model PLANT` at commit 005913a. Both modulators run in the same loop on the same plant. The CIFB's fractional spur is given both as the frac_spur row takes it, over seven runs, and over the two runs that the MASH's figure takes.
+
+| row | limit | tt CIFB | tt MASH | slow CIFB | slow MASH | fast CIFB | fast MASH |
+|---|---|---|---|---|---|---|---|
+| fractional spur, seven runs (dBc) | at most -40 | -48.52 | | -49.17 | | -47.42 | |
+| fractional spur, benched and worst-sample mismatch (dBc) | at most -40 | -50.5 | -51.99 (bound) | -51.1 | -53.22 (bound) | -49.4 | -51.38 (bound) |
+| MASH fractional spur, benched mismatch alone (dBc) | | | -57.6 (bound) | | -58.0 (bound) | | -56.7 (bound) |
+| quantization share (ps rms, estimate) | at most 1.5 | 11.198 | 1.220 | 10.936 | 1.162 | 11.748 | 1.334 |
+| divider range | 16 to 31 | 23 to 28 | 21 to 30 | 23 to 28 | 21 to 30 | 23 to 28 | 21 to 30 |
+| spread (ppm) | 4300 to 4700 | 4520.9 | 4516.2 | 4524.3 | 4519.8 | 4518.4 | 4513.3 |
+
+The MASH is better for the fractional spur. The CIFB's single-bit output repeats a period-3 pattern at 2/3, and its fref/3 tone at 30 MHz stands more than 15 dB over the floor around it. The MASH's eight levels and its dither leave no tone over its floor, so its figure is the bound of its highest floor, 1.5 to 2.1 dB under the CIFB's tone over the same two runs. That bound rises by 4.7 to 5.6 dB from the benched to the worst-sample mismatch, while the CIFB's tone moves by under 0.1 dB. The pump's up/down mismatch makes its charge a nonlinear function of the phase error and folds the MASH's large noise near half the reference rate down to low offsets (its highest floor at tt rises from -72.6 to -67.0 dBc a bin), so the MASH's margin depends on the pump's match and the CIFB's does not.
+
+The MASH is better for the quantization share, by 19 dB. To keep a single-bit loop stable, the CIFB's noise transfer has its poles at 0.669 and 0.766 +- 0.277j (lysynth/logic.py), which by the transfers' own arithmetic give it 25 to 27 dB more gain than (1 - z^-1)^3 up to 5 MHz and 13 dB more at 10 MHz. Its two-level quantizer also steps by 2 in the ratio where the MASH steps by 1. Above 17.5 MHz the MASH's noise transfer is the larger (by 14.5 dB at 45 MHz), and the loop filter removes most of it. The CIFB's share is 7 to 8 times the 1.5 ps that the jitter row allows in integer mode, so in fractional mode the product's jitter is set by its modulator (signoff/pending, cifb_quantization).
+
+The CIFB is better for the divider range. It asks for two ratios in each mode (23 and 25, 26 and 28), while the MASH spans eight about the integer part and its runs reached 24 to 30 in fractional mode and 21 to 27 in spread mode. Both stay inside 16 to 31, the MASH with one count to spare at the top in fractional mode. The MASH's step between successive ratios can reach 7, and the extracted divider moves its div edge with the recent words (signoff/pending, divider-word-delay), which the model does not hold, so the MASH's spur and share would need that checked on the divider before any use.
+
+Neither is better for the spread. Both run the same triangle through the same loop and read within 5.1 ppm of each other, at least 175 ppm inside either limit. The CIFB reads 4.5 to 5.1 ppm more, which its larger noise on the 1024-cycle means (about 1.5 ppm rms from 11 ps over 10.24 us) can give by moving their extremes outward.
+
+The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the same runs, single thread on this machine with the other cores loaded), against 67 to 69 CPU seconds for the CIFB's seven fractional-spur runs. The blocks bench at tt, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit f7562a3 (every block on transistors, the divider extracted), wrote a plant file equal to run N's but for its CPU field and printed the same figures as the table's tt columns, with mash_cpu_seconds 22.0 and model_cpu_seconds 97.9 against run N's 76.1.
 
 ## Tests
 
