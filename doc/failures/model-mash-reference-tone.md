@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first MASH runs on the plant of CI run N at tt read the largest spur at -81.0 dBc at 90 MHz with the benched mismatch, 24 dB below the highest floor's bound, while the CIFB read its fref/3 tone at -50.5 dBc.
+A trial of the first, uncommitted MASH search (model, on the plant file of CI run N at tt, before commit 04ab468) read the largest spur at -81.0 dBc at 90 MHz with the benched mismatch, 24 dB below the highest floor's bound, while the CIFB read its fref/3 tone at -50.5 dBc.
 
 ## Cause
 
