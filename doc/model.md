@@ -61,6 +61,8 @@ The network has no path to ground, so one eigenvalue is zero. In the eigenbasis 
 | peak reduction | `spectrum.peak_reduction_db(plant)` | peak power in 100 kHz, integer mode over spread mode |
 | cold start | `search.cold_start_us(plant, mode)` | power-up to lock, band search included |
 | band-step sweep | `search.r1_check(plant)` | cold start with the target at 10 places within one band step |
+| MASH figures | `mash.figures(plant, runs)` | the MASH's fractional and spread runs in the same loop (MASH 1-1-1 below) |
+| quantization share | `mash.quantization_ps(phase, ideal, rate)` | rms jitter from 10 kHz to 20 MHz of a modulator's run less an ideal divider's run |
 
 The open-loop gain is
 
@@ -77,6 +79,29 @@ The spread comes from a spread-mode run of 9520 cycles, three whole triangle per
 Cold start follows the logic's band search and lock detector (rtl/band_search.sv, rtl/lock_detect.sv). It waits 2 us for the bias and then searches with the pump off, vctrl held at vhold and the triangle parked at its middle. The search starts at code 16 and decides each bit, MSB first, by counting div edges over 256 reference cycles after 24 cycles for the tank to settle. A count of 256 or more keeps the bit, because the frequency falls as the code rises. The chosen code is counted again, then its neighbour across the target, and the neighbour is kept only when its count is strictly nearer 256. A search that ends at code 0 or 31 more than 2 counts from 256 raises `CalibrationFailure`. After release the detector restarts whenever the sampled difference of div and ref edges moves, which the model sees as the phase error leaving half a reference period about its pairing (doc/failures/model-lock-after-slip.md). Its windows start at a zero crossing of the phase error, or after 512 cycles on one side, and lock follows 4 windows of 64 cycles with no move. A loop that does not lock within 20 us is searched again, and a second failure raises `CalibrationFailure`.
 
 `python -m model PLANT [--r1]` prints every figure of a plant file as "name = value" lines with the CPU time of each.
+
+## MASH 1-1-1
+
+A MASH 1-1-1 (model/mash.py) is run in the same loop as the CIFB, on the same plant, pump, filter and oscillator, as a comparison. The product ships the CIFB, so the MASH exists in the model alone and has no RTL. Three 18-bit accumulators are cascaded, each taking the residue of the one before, and the cancellation network forms
+
+    y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
+
+from their carries, so that the quantization error of the third stage leaves through (1 - z^-1)^3 and y takes the eight values -3 to +4. The ratio that the mode's word asks for, 26 + 2 (87381) / 2^18 in fractional mode and 23 + 2u / 2^18 from the triangle of lysynth/logic.py in spread mode, is split into an integer part and an 18-bit fraction, and the divider ratio is the integer part plus y. At the triangle's top (u = 131072) the fraction is 0 and the integer part 24. `MashRatios(mode, seed, states)` hands these ratios to the loop as `Ratios` does for the CIFB.
+
+The first stage takes the same dither as the CIFB, one input LSB (+1 or -1 on the 18-bit word) from an LFSR of the CIFB's polynomial and seed (x^23 + x^18 + 1, 0x2AAAAA). The dithered word is saturated to 0 to 2^18 - 1, so that every carry stays 0 or 1, and words 0 and 2^18 - 1 keep a bias of half an LSB. The dither enters with the word and is passed unshaped, as the CIFB's is.
+
+| figure | name | how it is found |
+|---|---|---|
+| fractional spur | mash_frac_spur_dbc | as frac_spur, over the benched and worst-sample mismatch only, with the bins within five bins (the flat-top window's main lobe) of every multiple of 90 MHz left out |
+| spread | mash_spread_ppm | as spread, from a 9520-cycle spread-mode run |
+| divider range | mash_divider_low, mash_divider_high | lowest and highest ratio of the two fractional runs and the spread run |
+| quantization share | mash_quantization_ps, cifb_quantization_ps | from the benched-mismatch fractional run of each modulator (below) |
+
+With the MASH the only tone above the floor is the pump's ripple at 90 MHz, which is not a fractional spur, so its harmonics are left out (doc/failures/model-mash-reference-tone.md). Where no tone is left, the figure is the highest floor plus 15 dB, a bound. The five seeds and start states of frac_spur are not run for the MASH, to keep its runs under 30 CPU seconds a corner. The CIFB's divider range comes from its benched fractional run and its spread run.
+
+The quantization share is an estimate from the model. No device noise enters a transient run of the model, so the phase of a fractional-mode run holds only the modulator's quantization noise as the loop leaves it, shaped by the loop's own nonlinearity (the pump's mismatch and the varactor load), and the pump's periodic ripple. The share is the 1.2 GHz phase of the benched-mismatch run of frac_spur, sampled four times a reference period, less the phase of the same loop with an ideal divider that counts exactly 26 + 2 (87381) / 2^18 every cycle. Once settled, the ideal run repeats every reference period, so it records only 64 cycles after the same 2000 settling cycles, fails unless the periods of its second half agree within 1e-4 rad, and its last period is repeated under the modulator's run. The difference, less its straight line, gives a one-sided Hann periodogram, which is summed from 10 kHz to 20 MHz and divided by 2 pi 1.2 GHz, the band and scale of the jitter row. The ideal run repeats at the reference rate, so it removes only the static phase and the pump's ripple at 90 MHz and its harmonics, and its share in the band is nil. The share adds in power to the device noise of the jitter row, which is judged in integer mode, where no modulator runs.
+
+The blocks bench prints the MASH's figures, both quantization shares and mash_cpu_seconds after the model's own figures, and `python3 -m model PLANT` prints them too. The project rows mash_frac_spur, mash_spread, mash_divider_low, mash_divider_high, mash_quantization and cifb_quantization in signoff/lysynth.toml hold them to the limits of the CIFB's rows for the same figure (frac_spur, spread, the divider's 16 to 31 and jitter).
 
 ## Results
 
@@ -107,8 +132,33 @@ Model, hand-written design-value plant (tests/cases/plant_typical.json), from `p
 
 The jitter figures rest on the assumed noise densities above and show only that the integral works. A 1 ns phase step from lock crosses zero after 31 cycles (0.31 us) and undershoots to -131 ps. In fractional mode the modulator's shaped noise, left by the loop, is about -91 dBc/Hz at 1.2 GHz near 7 MHz, and the phase of the noise-free model integrates to 11.2 ps rms from 10 kHz to 20 MHz. The jitter row is judged in integer mode only.
 
+## Modulator comparison
+
+The figures below are model figures on the plant files that the blocks bench of CI run N wrote at each corner (commit 2681a75, every block on transistors and the divider from its extracted layout, build/signoff/lysynth/spec/blocks/CORNER/plant.json of that run), printed by `python3 -m model PLANT` at commit 005913a. Both modulators run in the same loop on the same plant. The CIFB's fractional spur is given both as the frac_spur row takes it, over seven runs, and over the two runs that the MASH's figure takes.
+
+| row | limit | tt CIFB | tt MASH | slow CIFB | slow MASH | fast CIFB | fast MASH |
+|---|---|---|---|---|---|---|---|
+| fractional spur, seven runs (dBc) | at most -40 | -48.52 | | -49.17 | | -47.42 | |
+| fractional spur, benched and worst-sample mismatch (dBc) | at most -40 | -50.5 | -51.99 (bound) | -51.1 | -53.22 (bound) | -49.4 | -51.38 (bound) |
+| MASH fractional spur, benched mismatch alone (dBc) | | | -57.6 (bound) | | -58.0 (bound) | | -56.7 (bound) |
+| quantization share (ps rms, estimate) | at most 1.5 | 11.198 | 1.220 | 10.936 | 1.162 | 11.748 | 1.334 |
+| divider range | 16 to 31 | 23 to 28 | 21 to 30 | 23 to 28 | 21 to 30 | 23 to 28 | 21 to 30 |
+| spread (ppm) | 4300 to 4700 | 4520.9 | 4516.2 | 4524.3 | 4519.8 | 4518.4 | 4513.3 |
+
+The MASH is better for the fractional spur. The CIFB's single-bit output repeats a period-3 pattern at 2/3, and its fref/3 tone at 30 MHz stands more than 15 dB over the floor around it. The MASH's eight levels and its dither leave no tone over its floor, so its figure is the bound of its highest floor, 1.5 to 2.1 dB under the CIFB's tone over the same two runs. That bound rises by 4.7 to 5.6 dB from the benched to the worst-sample mismatch, while the CIFB's tone moves by under 0.1 dB. The pump's up/down mismatch makes its charge a nonlinear function of the phase error and folds the MASH's large noise near half the reference rate down to low offsets (its highest floor at tt rises from -72.6 to -67.0 dBc a bin), so the MASH's margin depends on the pump's match and the CIFB's does not.
+
+The MASH is better for the quantization share, by 19 dB. To keep a single-bit loop stable, the CIFB's noise transfer has its poles at 0.669 and 0.766 +- 0.277j (lysynth/logic.py), which by the transfers' own arithmetic give it 25 to 27 dB more gain than (1 - z^-1)^3 up to 5 MHz and 13 dB more at 10 MHz. Its two-level quantizer also steps by 2 in the ratio where the MASH steps by 1. Above 17.5 MHz the MASH's noise transfer is the larger (by 14.5 dB at 45 MHz), and the loop filter removes most of it. The CIFB's share is 7 to 8 times the 1.5 ps that the jitter row allows in integer mode, so in fractional mode the product's jitter is set by its modulator (signoff/pending, cifb_quantization).
+
+The CIFB is better for the divider range. It asks for two ratios in each mode (23 and 25, 26 and 28), while the MASH spans eight about the integer part and its runs reached 24 to 30 in fractional mode and 21 to 27 in spread mode. Both stay inside 16 to 31, the MASH with one count to spare at the top in fractional mode. The MASH's step between successive ratios can reach 7, and the extracted divider moves its div edge with the recent words (signoff/pending, divider-word-delay), which the model does not hold, so the MASH's spur and share would need that checked on the divider before any use.
+
+Neither is better for the spread. Both run the same triangle through the same loop and read within 5.1 ppm of each other, at least 175 ppm inside either limit. The CIFB reads 4.5 to 5.1 ppm more, which its larger noise on the 1024-cycle means (about 1.5 ppm rms from 11 ps over 10.24 us) can give by moving their extremes outward.
+
+The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the same runs, single thread on this machine with the other cores loaded), against 67 to 69 CPU seconds for the CIFB's seven fractional-spur runs. The blocks bench at tt, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit f7562a3 (every block on transistors, the divider extracted), wrote a plant file equal to run N's but for its CPU field and printed the same figures as the table's tt columns, with mash_cpu_seconds 22.0 and model_cpu_seconds 97.9 against run N's 76.1.
+
 ## Tests
 
 tests/test_model.py and tests/test_model_spectrum.py run with `.venv/bin/python -m pytest -q tests/test_model*.py` in about 100 s. The known answers are the peaking and margin of a second-order type-II loop, the margin that the PFD's delay costs, the jitter of flat buffer noise and of flat VCO noise outside a slow loop, the charge that a frequency step needs and a phase step returns, a phase step against G(s) in the time domain (agreement under 8 %), the level of a sinusoidal phase modulation and of div edges moved in time, the 100 kHz peak of one tone and of two, and the spread of an ideal triangle track. The design-review checks are the change in peaking from 1 pF more on vctrl against the loop filter's own equations, a half-gain loop that fails the 20 % agreement limit while the same loop reads under 0.1 %, the fractional spur with both mismatches and over five seeds, cold start, a bank out of reach that must raise `CalibrationFailure`, and the band-step sweep. Missing, garbled and damaged plant files must fail.
+
+tests/test_mash.py (`.venv/bin/python -m pytest -q tests/test_mash.py`, about 55 s) tests the MASH and the quantization share. The mean output equals the input word within 1e-4 over 65,536 cycles for six words from 1 to 2^18 - 2, and the output stays within -3 to +4 for words 0 to 2^18 - 1 and takes all eight values at the fractional word. The output less the dithered word has a density that rises 60 dB a decade within 3 dB a decade from 0.1 % to 3 % of the clock rate, at the level of a uniform one-LSB error through (1 - z^-1)^3 within 1 dB. Four faults must fail that check: the second and third carries exchanged in the cancellation, the third stage fed by the first stage's residue, the c3[n-2] term dropped and the third stage dropped. A word, start state, mode, seed or triangle word that is out of range or not an integer must raise. The quantization share reads a 1.3 MHz tone of 0.01 rad within 1 %, leaves out a tone at 45 MHz and a repeating ideal period, and subtracts an ideal period that holds an in-band tone. A phase with NaN, too few samples, the wrong shape, an ideal period longer than the phase or a sample rate below 40 MHz must raise, as must an ideal run that has not settled. The divider range and the worst spur are checked with unequal values in both orders, and the whole comparison runs once on the design-value plant.
 
 Two test cases fail and stay in as listed misses. The fractional spur under -50 dBc for each of five seeds and start states reads -49.5 dBc with seed 1 and -48.3 dBc with seed 2 (doc/failures/model-frac-spur-seeds.md).
