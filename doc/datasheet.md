@@ -88,6 +88,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | reference spur, integer mode (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
 | largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.2 | 10.9 | 11.7 | model on run N's plants, `python3 -m model PLANT` at commit 005913a |
 
 ### Output and power
 
@@ -99,6 +100,19 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
 | output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
 | logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | not built | | | the OpenROAD flow is not built yet |
+
+### Modulator comparison
+
+A MASH 1-1-1 runs in the model's loop beside the product's CIFB, on the same plant (doc/model.md, Modulator comparison). It has no RTL. Model figures on the plant files of CI run N, `python3 -m model PLANT` at commit 005913a:
+
+| parameter | limit | CIFB, tt / slow / fast | MASH 1-1-1, tt / slow / fast | better |
+|---|---|---|---|---|
+| fractional spur, benched and worst-sample mismatch (dBc) | at most -40 | -50.5 / -51.1 / -49.4 | -52.0 / -53.2 / -51.4 (no tone over the floor; bound) | MASH |
+| quantization share of the jitter, fractional mode (ps rms, estimate) | at most 1.5 | 11.2 / 10.9 / 11.7 | 1.22 / 1.16 / 1.33 | MASH |
+| divider ratios asked | 16 to 31 | 23 to 28 | 21 to 30 | CIFB |
+| spread (ppm down) | 4300 to 4700 | 4521 / 4524 / 4518 | 4516 / 4520 / 4513 | neither |
+
+The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios would need the divider's word-dependent delay checked first.
 
 ## Plots
 
@@ -137,5 +151,6 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 |---|---|---|
 | setup_slack, hold_slack, route_violations, logic_power, total_power_mw | none | the OpenROAD flow of the logic is not built yet |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
+| cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.
