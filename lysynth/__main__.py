@@ -4,7 +4,7 @@ import sys
 from .spice import SimulationError
 
 BENCHES = {"vco": "vco", "divider": "divider", "pump": "pump", "output": "output", "loopgain": "loopgain",
-           "blocks": "blocks", "logic": "logic_bench", "loop": "loop", "plot": "loop", "plot-blocks": "plots"}
+           "blocks": "blocks", "logic": "logic_bench", "flow": "flow", "loop": "loop", "plot": "loop", "plot-blocks": "plots"}
 
 
 def main(argv):

@@ -1,0 +1,33 @@
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = lysynth_logic
+export DESIGN_NICKNAME = lysynth_logic
+export PLATFORM = sky130hd
+
+# VERILOG_FILES comes from the project's Makefile (its RTL list), through lysynth/flow.py
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)constraints.sdc
+
+# The platform's full-adder map gives ripple carries, 0.9 ns a bit at the slow corner, so the adders
+# are left to Yosys's Kogge-Stone carries and ABC instead.
+export ADDER_MAP_FILE :=
+
+# floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.60
+export CORE_ASPECT_RATIO = 1
+
+# timing corners: the stock flow repairs at both, from the kit's own Liberty
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# Timing repair is held to the worst 5 % of the failing endpoints and skips its last gasp, because
+# the flow must fit the few CPU minutes left in CI.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+
+# one thread for every tool
+export NUM_CORES = 1
