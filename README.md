@@ -54,7 +54,7 @@ Every figure in the two tables below comes from CI run N: `bash .ci/run` in a cl
 | model_agreement (%) | at most 20 | 1.3 | 6.4 | 2.3 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw are not built yet and stand in signoff/pending with their reasons. The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
+Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw were not built at run N. The flow bench and its figures since are described in doc/logic.md, and the rows it does not meet stand in signoff/pending with their reasons. The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -118,8 +118,9 @@ Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (ports in doc/blocks.md) |
 | rtl/ | the control logic, one module a file (doc/logic.md, doc/registers.md) |
+| flow/ | the OpenROAD flow's configuration, constraints and post-route timing and power script for the logic (doc/logic.md) |
 | model/ | the z-domain loop model and its typical plant file (doc/model.md) |
-| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `loopgain`, `logic`, `loop`, `plot` and `plot-blocks`, their measurement code, the layout plot (`python3 -m lysynth.layout_plot`) and the divider's frequency sweep (`python3 -m lysynth.fmax`) |
+| lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `loopgain`, `logic`, `flow`, `loop`, `plot` and `plot-blocks`, their measurement code, the layout plot (`python3 -m lysynth.layout_plot`) and the divider's frequency sweep (`python3 -m lysynth.fmax`) |
 | behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
 | signoff/ | the sign-off configurations of the IP (lysynth.toml) and of the drawn divider (mmd.toml), the locked limits and the pending list |
 | layout/ | the divider's layout script and the merge of its extracted netlist (doc/layout.md) |

@@ -130,9 +130,68 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 `make build` maps `lysynth_logic` to sky130_fd_sc_hd at the typical Liberty corner with Yosys (read_slang) and refuses any latch. It gave 4802 cells, 586 of them flip-flops (454 dfrtp, 122 dfstp, 10 dfrtn), and 43,210 um2 of cell area, with no latch. The divider word alone (triangle, modulator and word register, as `lysynth_divctl`) maps to 2437 cells and 19,400 um2. tests/test_rtl.py repeats the synthesis of both tops without the kit's low-power cells and checks that no latch appears.
 
+## Flow
+
+`python3 -m lysynth flow` runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner and the typical power report that the bench reads.
+
+### Floorplan
+
+The core is square and holds the synthesised cells at 45 % utilisation, which gave a die of 346.7 um by 346.7 um. Global placement aims at a density of 0.60, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md). Synthesis then gave 6461 cells and 53,624 um2 in run E. After the clock tree the design held 70,748 um2 of cells, 60 % of the core.
+
+### Constraints
+
+The clocks take the periods in Clocking. The 8.5 ns of div_clk are 23 cycles of 2.7 GHz, the fastest that the band search can reach.
+
+| ports | clock | delay (ns) | reason |
+|---|---|---|---|
+| psel, penable, pwrite, paddr, pwdata | ref_clk | 3.0 in | 30 % of the period for the APB bridge's flops and wiring |
+| prdata, pready, pslverr | ref_clk | 3.0 out | 30 % of the period for the bridge's wiring and setup |
+| pd, cp_enable, hold, band, out_enable | ref_clk | 2.0 out | static controls into the analog blocks beside the logic |
+| lock, irq | ref_clk | 3.0 out | status into the system |
+| p[3:0] | div_clk | 6.5 max, -0.5 min out | the divider takes a new word between 0.5 and 2 ns after div |
+| rst_n | none | | asynchronous, see the crossings |
+
+Every input is driven by a buf_2 and every output carries 20 fF. Each crossing between the clock domains lands on the first stage of a synchroniser, or on the held word of the toggle handshake, and is bounded by a maximum delay that ignores clock latency, with a minimum delay of 0. No false path is set.
+
+| from | to | maximum (ns) |
+|---|---|---|
+| rst_n | ref_reset and div_reset | 5.0 |
+| word_transfer.request | word_transfer.request_meta | 4.25 |
+| word_transfer.taken | word_transfer.acknowledge_meta | 4.25 |
+| word_transfer.held | word_transfer.target | 8.5 |
+| div_edges (Gray count) | sampler.aligned_meta and sampler.offset_meta | 2.5 |
+
+The Gray count's bound is a quarter of the reference period, so that the offset sample stays clear of the div edges in lock. Synthesis merges the top Gray bit with the binary count's top bit, so the whole counter is the source. The path from the falling-edge offset sample to the rising-edge stage is timed at half the ref_clk period as an ordinary path.
+
+### Corners
+
+| corner | Liberty | use |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | setup and hold, repaired by the flow |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold, repaired by the flow |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | power, and the flow's synthesis |
+
+The kit has no 125 C Liberty for sky130_fd_sc_hd, so the slow corner is taken at 100 C. Every delay is derated by 5 % (0.95 early, 1.05 late), and the flow repairs hold with a margin of 0.05 ns (HOLD_SLACK_MARGIN). Repair is held to the worst 5 % of the failing endpoints without its last gasp (TNS_END_PERCENT, SKIP_LAST_GASP), because the flow must fit the few CPU minutes left in CI. Power is taken with both clocks at 100 MHz and OpenSTA's default activity (0.1 transitions a cycle with a duty of 0.5 on the inputs, propagated through the logic).
+
+### Results
+
+No run of the flow has yet reached the end of detailed routing, so the flow bench has printed no figure. The figures below come from run E, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/explore VERILOG_FILES="<the Makefile's RTL list>" route` on the flow files of commit 128c0fa. Its global-routed design (5_1_grt.odb) was timed by flow/figures.tcl with OpenRCX replaced by the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one.
+
+| figure | slow | fast | limit | run E |
+|---|---|---|---|---|
+| setup_slack_ns | -7.650 | 0.717 | at least 0 | -7.650 |
+| hold_slack_ns | 0.359 | 0.151 | at least 0 | 0.151 |
+| p[3:0] after div (ns) | 3.04 to 3.37 | 0.98 to 1.25 | 0.5 to 2 | 1.37 late at slow |
+| route_violations | | | 0 | not reached |
+| power_mw (typical, both clocks at 100 MHz) | | | at most 36 | 102.8 |
+
+The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md: pslverr at -7.6 ns and the modulator's integrators at -7.6 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share comes from OpenSTA's propagation of the default activity through the modulator's arithmetic, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass and 2299 after its second, and it was still running when these figures were taken.
+
+Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 9.6 CPU minutes for its first pass, so one run of the flow takes well over 40 CPU minutes.
+
 ## Tests
 
-tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results.
+tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results. tests/test_flow.py reads known slack, power and routing reports from tests/cases/flow_*, takes the worse corner in both orders, keeps a negative slack negative, and fails on a missing or garbled report.
 
 ## Logic bench
 

@@ -1,0 +1,13 @@
+# Flow: detailed routing slow to converge
+
+## Symptom
+
+In run E (doc/logic.md) the detailed router reported 3860 violations after its first pass and 2299 after its second, at about 9 CPU minutes a pass on one thread. Its pin access, which global routing had already run once, took another 11.9 CPU minutes. No run reached the end of detailed routing in the time given to it, so route_violations has no figure.
+
+## Cause
+
+Not established. After the clock tree and its repair the cells fill 60 % of the core (70,748 um2 of 117,900 um2), against 45 % at the floorplan, because the timing repair at the slow corner upsizes and buffers every failing arithmetic path.
+
+## Fix
+
+Not built. Closing the slow corner in the RTL (flow-slow-corner-arithmetic.md) removes most of the repair, and a lower CORE_UTILIZATION leaves the router more room.
