@@ -22,8 +22,10 @@ set_input_delay 3.0 -clock ref_clk $apb_inputs
 # The bridge samples prdata, pready and pslverr at the next ref_clk edge, so 30 % of the period is kept for its wiring and setup.
 set_output_delay 3.0 -clock ref_clk $apb_outputs
 
-# The analog controls and the status pins change at most once a reference cycle, and the blocks that take them are next to the logic.
+# The analog controls change at most once a reference cycle, and the blocks that take them are next to the logic.
 set_output_delay 2.0 -clock ref_clk $analog_outputs
+
+# lock and irq go to the system's status and interrupt logic on ref_clk, with the same 30 % as the bus.
 set_output_delay 3.0 -clock ref_clk $status_outputs
 
 # The divider takes a new word between 0.5 and 2 ns after div (lysynth/divider.py), so p must change inside that window.
@@ -42,7 +44,7 @@ proc crossing { delay from to } {
 # rst_n is asynchronous to both clocks and reaches only the two reset synchronisers
 crossing 5.0 [get_ports rst_n] [get_cells {ref_reset.* div_reset.*}]
 
-# request and acknowledge toggles
+# request and acknowledge toggles, within half a div_clk period
 crossing 4.25 [get_cells {word_transfer.request$*}] [get_cells {word_transfer.request_meta$*}]
 crossing 4.25 [get_cells {word_transfer.taken$*}] [get_cells {word_transfer.acknowledge_meta$*}]
 
