@@ -175,7 +175,7 @@ The kit has no 125 C Liberty for sky130_fd_sc_hd, so the slow corner is taken at
 
 ### Results
 
-No run of the flow has yet reached the end of detailed routing, so the flow bench has printed no figure. The figures below come from run E, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/explore VERILOG_FILES="<the Makefile's RTL list>" route` on the flow files of commit 128c0fa. Its global-routed design (5_1_grt.odb) was timed by flow/figures.tcl with OpenRCX replaced by the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. The p[3:0] row comes from report_checks on the same design and parasitics.
+No run of the flow has yet reached the end of detailed routing. The bench's own run, `signoff sim signoff/lysynth.toml flow` at commit 128c0fa, reached its time-out of 30 minutes of wall time in the pin access of detailed routing, after 20.5 CPU minutes in its finished steps, and printed no figure, so its four rows read not measured. The figures below come from run E, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/explore VERILOG_FILES="<the Makefile's RTL list>" route` on the flow files of commit 128c0fa. Its global-routed design (5_1_grt.odb) was timed by flow/figures.tcl with OpenRCX replaced by the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. The p[3:0] row comes from report_checks on the same design and parasitics.
 
 | figure | slow | fast | limit | run E |
 |---|---|---|---|---|
