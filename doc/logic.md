@@ -185,7 +185,7 @@ No run of the flow has yet reached the end of detailed routing. The bench's own 
 | route_violations | | | 0 | not reached |
 | power_mw (typical, both clocks at 100 MHz) | | | at most 36 | 102.8 |
 
-The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second and 2083 after its third, and it was still running when these figures were taken.
+The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and it was still running when these figures were taken.
 
 Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 9.2 to 9.6 CPU minutes for each of its first three passes, so run E had spent 62 CPU minutes when these figures were taken.
 
