@@ -182,12 +182,12 @@ No run of the flow has yet reached the end of detailed routing. The bench's own 
 | setup_slack_ns | -7.650 | 0.717 | at least 0 | -7.650 |
 | hold_slack_ns | 0.359 | 0.151 | at least 0 | 0.151 |
 | p[3:0] after div (ns) | 3.04 to 3.37 | 0.98 to 1.25 | 0.5 to 2 | 1.37 late at slow |
-| route_violations | | | 0 | not reached |
+| route_violations | | | 0 | 0 routing and 1 antenna violation before the flow's diode repair, not measured after it |
 | power_mw (typical, both clocks at 100 MHz) | | | at most 36 | 102.8 |
 
-The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and it was still running when these figures were taken.
+The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and none after its last. Its antenna check then found 1 violation, for which the flow inserted a diode and started detailed routing again, and that second routing had not ended when run E was stopped.
 
-Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 9.2 to 9.6 CPU minutes for each of its first three passes, so run E had spent 62 CPU minutes when these figures were taken.
+Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 39.3 CPU minutes in all, so run E had spent 61.0 CPU minutes at the end of its first detailed routing. The antenna repair's second detailed routing starts with the same pin access again.
 
 ## Tests
 

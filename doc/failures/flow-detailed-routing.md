@@ -2,7 +2,7 @@
 
 ## Symptom
 
-In run E (doc/logic.md) the detailed router reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, at about 9.5 CPU minutes a pass on one thread. Its pin access, which global routing had already run once, took another 11.9 CPU minutes. No run reached the end of detailed routing in the time given to it, so route_violations has no figure.
+In run E (doc/logic.md) the detailed router reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, at about 9.5 CPU minutes a pass on one thread, and none after its last, 39.3 CPU minutes in all. Its pin access, which global routing had already run once, took 11.9 of them. The antenna check then found 1 violation, and the flow's diode repair routes the whole design again, so no run reached the end of the routing step and route_violations has no figure.
 
 ## Cause
 
