@@ -7,7 +7,7 @@ RTL := rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_div
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test lock-whole lock-plot crossings model-typical blocks-plot clean
+.PHONY: all venv build unit signoff test flow lock-whole lock-plot crossings model-typical blocks-plot clean
 
 all: build
 
@@ -58,6 +58,11 @@ signoff: venv build extract
 # the unit tests run beside the IP's sign-off, on the drawn blocks' core
 test:
 	@$(MAKE) --no-print-directory signoff UNIT=1
+
+# the OpenROAD flow of the logic, outside CI: over an hour of CPU on one thread
+flow: venv build
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow python3 -m lysynth flow > build/flow/figures.txt; status=$$?; cat build/flow/figures.txt; exit $$status
 
 # the whole transistor loop from the preset at every corner, side by side; it takes over an hour a
 # corner, so it runs under a scratch configuration whose loop bench runs --whole with 120 minutes and

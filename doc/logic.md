@@ -132,7 +132,7 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 ## Flow
 
-`python3 -m lysynth flow` runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner and the typical power report that the bench reads.
+`make flow` (`python3 -m lysynth flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner and the typical power report that the bench reads.
 
 ### Floorplan
 
@@ -187,7 +187,7 @@ No run of the flow has yet reached the end of detailed routing. The bench's own 
 
 The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and none after its last. Its antenna check then found 1 violation, for which the flow inserted a diode and started detailed routing again, and that second routing had not ended when run E was stopped.
 
-Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 39.3 CPU minutes in all, so run E had spent 61.0 CPU minutes at the end of its first detailed routing. The antenna repair's second detailed routing starts with the same pin access again.
+The flow is therefore not a bench of signoff/lysynth.toml. CI has about 10 of its 240 CPU minutes left, and one run of the flow costs over an hour, so the flow rows stand in signoff/pending until the logic meets timing and the flow fits. Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 39.3 CPU minutes in all, so run E had spent 61.0 CPU minutes at the end of its first detailed routing. The antenna repair's second detailed routing starts with the same pin access again.
 
 ## Tests
 
