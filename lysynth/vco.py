@@ -489,14 +489,13 @@ def lock_vctrl(volts, hertz, target=TARGET_HZ):
 def main(argv):
     codes = range(BANDS)
     with Tank("bank") as tank:
-        table = bank_sweep(tank, list(WINDOW[:1]) + [VHOLD] + list(WINDOW[1:]))
-        frequency = {key: value[0] for key, value in table.items()}
-        band = int(np.argmin(np.abs(np.array([frequency[code, VHOLD] for code in codes]) - TARGET_HZ)))
+        table = bank_sweep(tank, [WINDOW[0], VHOLD, WINDOW[1]])
+        band = int(np.argmin([abs(table[code, VHOLD][0] - TARGET_HZ) for code in codes]))
         # the fourth point of the gain only for the lock band and its neighbours; the blocks bench
         # measures every band on a five-point grid for the tuning curves
         gain_codes = [code for code in (band - 1, band, band + 1) if 0 <= code < BANDS]
         for code in gain_codes:
-            table[code, GAIN_POINT] = tank.point(code, GAIN_POINT, frequency[code, VHOLD])
+            table[code, GAIN_POINT] = tank.point(code, GAIN_POINT, table[code, VHOLD][0])
     frequency = {key: value[0] for key, value in table.items()}
     capacitance, window_ends = vctrl_capacitance()
 
