@@ -13,9 +13,16 @@ export SDC_FILE = $(FLOW_DIR)constraints.sdc
 # are left to Yosys's Kogge-Stone carries and ABC instead.
 export ADDER_MAP_FILE :=
 
+# ABC relaxes every path of what it maps to the depth of the deepest one, so the design is mapped a
+# module at a time, and with the slow corner's Liberty, where the timing binds. Flat and at typical it
+# turned every comparator into a ripple of majority gates.
+export SYNTH_HIERARCHICAL = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 0
+export LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+
 # floorplan
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
 export CORE_ASPECT_RATIO = 1
 
 # timing corners: the stock flow repairs at both, from the kit's own Liberty

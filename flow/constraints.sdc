@@ -33,6 +33,7 @@ set_output_delay -max [expr 8.5 - 2.0] -clock div_clk [get_ports {p[*]}]
 set_output_delay -min -0.5 -clock div_clk [get_ports {p[*]}]
 
 # crossings
+# cells are named through the kept hierarchy
 # Every crossing lands on the first stage of a synchroniser or on a word held stable by the toggle handshake.
 # Each is bounded without clock latency instead of being timed against the other clock's edges, and its hold check is
 # met by any path, because the synchroniser tolerates an arrival at any time.
@@ -42,16 +43,16 @@ proc crossing { delay from to } {
 }
 
 # rst_n is asynchronous to both clocks and reaches only the two reset synchronisers
-crossing 5.0 [get_ports rst_n] [get_cells {ref_reset.* div_reset.*}]
+crossing 5.0 [get_ports rst_n] [get_cells {ref_reset/* div_reset/*}]
 
 # request and acknowledge toggles, within half a div_clk period
-crossing 4.25 [get_cells {word_transfer.request$*}] [get_cells {word_transfer.request_meta$*}]
-crossing 4.25 [get_cells {word_transfer.taken$*}] [get_cells {word_transfer.acknowledge_meta$*}]
+crossing 4.25 [get_cells {word_transfer/request$*}] [get_cells {word_transfer/request_meta$*}]
+crossing 4.25 [get_cells {word_transfer/taken$*}] [get_cells {word_transfer/acknowledge_meta$*}]
 
 # The held word is stable for two div_clk cycles before it is taken, so one div_clk period bounds it.
-crossing 8.5 [get_cells {word_transfer.held*}] [get_cells {word_transfer.target*}]
+crossing 8.5 [get_cells {word_transfer/held*}] [get_cells {word_transfer/target*}]
 
 # The Gray count is sampled on both ref_clk edges. A bound of a quarter reference period keeps the offset sample clear
 # of the div edges, which in lock fall on the rising edges of ref_clk. Synthesis merges the top Gray bit with the
 # binary count's, so the whole counter is the source.
-crossing 2.5 [get_cells {div_edges.*}] [get_cells {sampler.aligned_meta* sampler.offset_meta*}]
+crossing 2.5 [get_cells {div_edges/*}] [get_cells {sampler/aligned_meta* sampler/offset_meta*}]

@@ -9,10 +9,10 @@ import numpy as np
 from .spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
-SOURCES = ("cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
+SOURCES = ("cifb_products.sv", "cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
 TOP = "lysynth_divctl"
 LOGIC_SOURCES = ("reset_sync.sv", "word_sync.sv", "edge_counter.sv", "count_sampler.sv", "lock_detect.sv",
-                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_modulator.sv",
+                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_products.sv", "cifb_modulator.sv",
                  "triangle.sv", "divider_word.sv", "lysynth_logic.sv")
 LOGIC_TOP = "lysynth_logic"
 
@@ -24,6 +24,7 @@ STATE_BITS = (28, 31, 32)
 POLES = (0.6694, 0.7655 + 0.27658j, 0.7655 - 0.27658j)
 
 DITHER = 1 << COEFF_BITS
+INPUT_DELAY = 2
 LFSR_BITS = 23
 LFSR_TAPS = (22, 17)
 LFSR_SEED = 0x2AAAAA
@@ -79,7 +80,11 @@ class Lfsr:
 
 
 class Modulator:
-    """Single-bit third-order CIFB modulator with integer states over 2^(18 + COEFF_BITS); the RTL has b = a."""
+    """Single-bit third-order CIFB modulator with integer states over 2^(18 + COEFF_BITS); the RTL has b = a.
+
+    The input products are registered twice, so the integrators take the word and the enable of INPUT_DELAY
+    clocks before, and stay cleared for the first INPUT_DELAY clocks after reset.
+    """
 
     def __init__(self, fixed=FIXED, inputs=None):
         self.fixed = fixed
@@ -87,10 +92,20 @@ class Modulator:
         self.states = [0, 0, 0]
         self.peaks = [0, 0, 0]
         self.lfsr = Lfsr()
+        self.pipeline = [(0, False)] * INPUT_DELAY
 
     @property
     def v(self):
         return 1 if self.states[2] >= 0 else 0
+
+    @property
+    def running(self):
+        return self.pipeline[0][1]
+
+    @property
+    def word(self):
+        """The input word that the integrators take on the next clock."""
+        return self.pipeline[0][0]
 
     def clock(self, u, enable=True):
         if not 0 <= u < 2**WORD_BITS:
@@ -98,8 +113,10 @@ class Modulator:
         feedback = self.v << WORD_BITS
         dither = DITHER if self.lfsr.bit else -DITHER
         x1, x2, x3 = self.states
-        terms = [b * u - a * feedback for a, b in zip(self.fixed, self.inputs)]
-        if enable:
+        delayed, enabled = self.pipeline[0]
+        self.pipeline = self.pipeline[1:] + [(u, enable)]
+        terms = [b * delayed - a * feedback for a, b in zip(self.fixed, self.inputs)]
+        if enabled:
             wide = [x1 + terms[0] + dither, x2 + x1 + terms[1], x3 + x2 + terms[2]]
             self.peaks = [max(peak, abs(value)) for peak, value in zip(self.peaks, wide)]
             self.states = [wrap(value, bits) for value, bits in zip(wide, STATE_BITS)]
@@ -156,7 +173,7 @@ class DividerControl:
         fractional = mode == 1
         u = FRACTION if fractional else self.ramp.u
         base = 26 if fractional else 23
-        ratio = 24 if integer_mode else base + 2 * self.modulator.v
+        ratio = 24 if integer_mode or not self.modulator.running else base + 2 * self.modulator.v
 
         self.ramp.clock(enable=mode == 0)
         self.modulator.clock(u, enable=not integer_mode)
@@ -168,17 +185,16 @@ def divider_sequence(mode, cycles):
     """Ratio and mean ratio of each of the first divider cycles after reset.
 
     Entry i is the cycle that starts at the (i + 1)-th rising edge of div. The mean is the ratio
-    that the modulator's input word asks for, base + 2 u / 2^18.
+    that the word in the modulator's integrators asks for, base + 2 u / 2^18, and 24 until they run.
     """
     code = parse_mode(mode)
     control = DividerControl()
     ratios, means = [], []
     for _ in range(cycles):
-        if code >= 2:
+        if code >= 2 or not control.modulator.running:
             means.append(24.0)
         else:
-            u = FRACTION if code == 1 else control.ramp.u
-            means.append((26 if code == 1 else 23) + 2 * u / 2**WORD_BITS)
+            means.append((26 if code == 1 else 23) + 2 * control.modulator.word / 2**WORD_BITS)
         ratios.append(16 + control.clock(mode))
     return np.array(ratios), np.array(means)
 

@@ -37,15 +37,19 @@ class Ratios:
             if len(states) != 3:
                 raise ValueError("the modulator has three integrators")
             modulator.states = [logic.wrap(int(value), bits) for value, bits in zip(states, logic.STATE_BITS)]
+            word = self._word()
+            if word is not None:
+                modulator.pipeline = [(word, True)] * len(modulator.pipeline)
 
     def __iter__(self):
         return self
 
     def __next__(self):
-        self.word = self._word()
+        modulator = self.control.modulator
+        self.word = modulator.word if self.mode != INTEGER and modulator.running else None
         if self.parked and self.mode == SPREAD:
             modulator = self.control.modulator
-            ratio = BASE[SPREAD] + 2 * modulator.v
+            ratio = BASE[SPREAD] + 2 * modulator.v if modulator.running else 24
             modulator.clock(logic.RAMP_MIDDLE)
             return ratio
         return 16 + self.control.clock(self.mode)
@@ -58,7 +62,7 @@ class Ratios:
         return None
 
     def asked(self):
-        """Mean ratio that the word of the last cycle asks for."""
+        """Mean ratio that the word in the integrators asked for in the last cycle, 24 before they ran."""
         if self.word is None:
             return 24.0
         return BASE[self.mode] + 2 * self.word / 2**logic.WORD_BITS

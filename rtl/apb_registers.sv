@@ -51,13 +51,15 @@ module apb_registers (
     logic lock_lost;
     logic write_refused;
 
-    logic access, writing, refused;
+    logic setup, access, writing, refused, refused_held;
+    logic [31:0] read_data;
     logic [17:0] word;
     logic [4:0] base;
     logic [11:0] step;
     logic word_valid, base_valid;
 
     assign pready = 1'b1;
+    assign setup = psel && !penable;
     assign access = psel && penable;
     assign writing = access && pwrite;
     assign word = pwdata[17:0];
@@ -79,21 +81,36 @@ module apb_registers (
         endcase
     end
 
-    assign pslverr = writing && refused;
+    assign pslverr = writing && refused_held;
 
     always_comb begin
-        prdata = '0;
-        if (psel && !pwrite) begin
+        read_data = '0;
+        if (!pwrite) begin
             case (paddr)
-                CONTROL: prdata = {24'd0, irq_enable, relock, mode, pd};
-                STATUS: prdata = {22'd0, write_refused, lock_lost, 1'b0, state, 1'b0, cal_fail, out_enable, lock};
-                FRACTION: prdata = {3'd0, fractional_base, 6'd0, fraction};
-                SPREAD_TOP: prdata = {3'd0, spread_base, 6'd0, spread_top};
-                SPREAD_BOTTOM: prdata = {14'd0, spread_bottom};
-                SPREAD_STEP: prdata = {20'd0, spread_step};
-                BAND: prdata = {2'd0, difference, 2'd0, measured, 3'd0, band};
-                default: prdata = '0;
+                CONTROL: read_data = {24'd0, irq_enable, relock, mode, pd};
+                STATUS: read_data = {22'd0, write_refused, lock_lost, 1'b0, state, 1'b0, cal_fail, out_enable, lock};
+                FRACTION: read_data = {3'd0, fractional_base, 6'd0, fraction};
+                SPREAD_TOP: read_data = {3'd0, spread_base, 6'd0, spread_top};
+                SPREAD_BOTTOM: read_data = {14'd0, spread_bottom};
+                SPREAD_STEP: read_data = {20'd0, spread_step};
+                BAND: read_data = {2'd0, difference, 2'd0, measured, 3'd0, band};
+                default: read_data = '0;
             endcase
+        end
+    end
+
+    // The refusal and the read data are decided in the setup phase and held through the access phase, so
+    // that neither the bus's input delay nor its output delay shares a cycle with the decode.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            refused_held <= 1'b0;
+            prdata <= '0;
+        end else if (setup) begin
+            refused_held <= refused;
+            prdata <= read_data;
+        end else if (!psel) begin
+            refused_held <= 1'b0;
+            prdata <= '0;
         end
     end
 
@@ -112,7 +129,7 @@ module apb_registers (
             lock_lost <= 1'b0;
             write_refused <= 1'b0;
         end else begin
-            if (writing && !refused) begin
+            if (writing && !refused_held) begin
                 case (paddr)
                     CONTROL: {irq_enable, relock, mode, pd} <= pwdata[7:0];
                     FRACTION: {fractional_base, fraction} <= {base, word};
@@ -124,7 +141,7 @@ module apb_registers (
             end
 
             // sticky bits clear on a written one, and a new event wins
-            if (writing && !refused && paddr == STATUS) begin
+            if (writing && !refused_held && paddr == STATUS) begin
                 if (pwdata[8])
                     lock_lost <= 1'b0;
                 if (pwdata[9])

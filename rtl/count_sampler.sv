@@ -18,9 +18,8 @@ module count_sampler #(
 
     function automatic logic [WIDTH-1:0] binary(input logic [WIDTH-1:0] code);
         logic [WIDTH-1:0] value;
-        value[WIDTH-1] = code[WIDTH-1];
-        for (int i = WIDTH - 2; i >= 0; i--)
-            value[i] = value[i + 1] ^ code[i];
+        for (int i = 0; i < WIDTH; i++)
+            value[i] = ^(code >> i);
         return value;
     endfunction
 

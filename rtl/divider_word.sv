@@ -10,6 +10,7 @@ module divider_word (
     input  logic [4:0]  spread_base,
     input  logic [17:0] ramp,
     input  logic        v,
+    input  logic        modulator_running,
     output logic [17:0] u,
     output logic        ramp_enable,
     output logic        modulator_enable,
@@ -28,7 +29,8 @@ module divider_word (
     assign modulator_enable = !integer_mode;
     assign u = (mode == FRACTIONAL) ? fraction : ramp;
     assign base = (mode == FRACTIONAL) ? fractional_base : spread_base;
-    assign ratio = integer_mode ? 5'd24 : base + {3'b000, v, 1'b0};
+    // the integer ratio stands until the modulator's integrators run on the new word
+    assign ratio = (integer_mode || !modulator_running) ? 5'd24 : base + {3'b000, v, 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -10,6 +10,7 @@ module lysynth_divctl (
     logic [1:0] mode;
     logic [17:0] ramp, u;
     logic ramp_enable, modulator_enable, v;
+    logic modulator_running;
 
     assign {div_clk, rst_n, mode} = controls;
 
@@ -28,7 +29,8 @@ module lysynth_divctl (
         .rst_n,
         .enable(modulator_enable),
         .u,
-        .v
+        .v,
+        .running(modulator_running)
     );
 
     divider_word word_register (
@@ -41,6 +43,7 @@ module lysynth_divctl (
         .spread_base(5'd23),
         .ramp,
         .v,
+        .modulator_running,
         .u,
         .ramp_enable,
         .modulator_enable,

@@ -57,6 +57,7 @@ module lysynth_logic (
     logic [11:0] div_step;
     logic [17:0] ramp, u;
     logic ramp_enable, modulator_enable, v;
+    logic modulator_running;
 
     // resets, released on each domain's own clock
     reset_sync ref_reset (.clk(ref_clk), .rst_n, .synced_n(ref_rst_n));
@@ -198,7 +199,8 @@ module lysynth_logic (
         .rst_n(div_rst_n),
         .enable(modulator_enable),
         .u,
-        .v
+        .v,
+        .running(modulator_running)
     );
 
     divider_word word_register (
@@ -211,6 +213,7 @@ module lysynth_logic (
         .spread_base(div_spread_base),
         .ramp,
         .v,
+        .modulator_running,
         .u,
         .ramp_enable,
         .modulator_enable,

@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
-module triangle (
+module triangle #(
+    parameter logic [17:0] RESET_TOP = 18'd131072,
+    parameter logic [17:0] RESET_BOTTOM = 18'd116916,
+    parameter logic [11:0] RESET_STEP = 12'd571
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -18,7 +22,8 @@ module triangle (
     logic running;
 
     logic [24:0] high, low, stride;
-    logic [23:0] middle;
+    logic [24:0] turn_low, turn_high, fold_low, fold_high;
+    logic [23:0] middle, parked;
 
     assign high = {1'b0, top, 6'd0};
     assign low = {1'b0, bottom, 6'd0};
@@ -27,6 +32,25 @@ module triangle (
 
     assign u = level[23:6];
 
+    // The ends and folds follow from words that change only while powered down, so they are registered a
+    // cycle ahead and the ramp's own cycle holds one comparison and one subtraction. The reset values are
+    // those of the reset words.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            turn_low <= 25'({RESET_BOTTOM, 6'd0}) + 25'(RESET_STEP);
+            turn_high <= 25'({RESET_TOP, 6'd0}) - 25'(RESET_STEP);
+            fold_low <= 25'({RESET_BOTTOM, 7'd0}) + 25'(RESET_STEP);
+            fold_high <= 25'({RESET_TOP, 7'd0}) - 25'(RESET_STEP);
+            parked <= {18'((19'(RESET_TOP) + 19'(RESET_BOTTOM)) >> 1), 6'd0};
+        end else begin
+            turn_low <= low + stride;
+            turn_high <= high - stride;
+            fold_low <= (low << 1) + stride;
+            fold_high <= (high << 1) - stride;
+            parked <= middle;
+        end
+    end
+
     // a step past either end is folded back inside, so the mean slope stays exactly the step
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,7 +58,7 @@ module triangle (
             falling <= 1'b1;
             running <= 1'b0;
         end else if (!enable) begin
-            level <= middle;
+            level <= parked;
             falling <= 1'b1;
             running <= 1'b0;
         end else if (!running) begin
@@ -42,15 +66,15 @@ module triangle (
             falling <= 1'b1;
             running <= 1'b1;
         end else if (falling) begin
-            if ({1'b0, level} < low + stride) begin
-                level <= 24'((low << 1) + stride - {1'b0, level});
+            if ({1'b0, level} < turn_low) begin
+                level <= 24'(fold_low - {1'b0, level});
                 falling <= 1'b0;
             end else begin
                 level <= 24'({1'b0, level} - stride);
             end
         end else begin
-            if ({1'b0, level} + stride > high) begin
-                level <= 24'((high << 1) - stride - {1'b0, level});
+            if ({1'b0, level} > turn_high) begin
+                level <= 24'(fold_high - {1'b0, level});
                 falling <= 1'b1;
             end else begin
                 level <= 24'({1'b0, level} + stride);

@@ -75,7 +75,7 @@ def test_cosim_spread_words_and_delay(tmp_path):
     ratios = 16 + measure.word_at(moment, bits, edges + SAMPLE, VDD / 2)
     expected = 16 + np.array(logic.words("00", CYCLES))
     assert np.array_equal(ratios, expected), f"first mismatch at cycle {np.argmax(ratios != expected)}"
-    assert set(ratios) == {23, 25}
+    assert set(ratios[logic.INPUT_DELAY:]) == {23, 25}
     assert abs(ratios.mean() - 24) < 0.02
 
     changes = np.concatenate([measure.crossings(moment, bit, VDD / 2, edge)

@@ -313,12 +313,12 @@ def test_half_gain_loop_fails_agreement_and_the_same_loop_passes(typical):
 # divider words from the project's logic
 
 def test_fractional_ratios_average_to_the_word():
-    ratios = np.array(Ratios(FRACTIONAL).take(30000))
+    ratios = np.array(Ratios(FRACTIONAL).take(30000))[logic.INPUT_DELAY:]
     assert set(ratios) == {26, 28}
     assert ratios.mean() == pytest.approx(26 + 2 * logic.FRACTION / 2**18, abs=2e-4)
 
 
 def test_parked_spread_ratios_average_to_the_middle():
-    ratios = np.array(Ratios(SPREAD, parked=True).take(30000))
+    ratios = np.array(Ratios(SPREAD, parked=True).take(30000))[logic.INPUT_DELAY:]
     assert set(ratios) == {23, 25}
     assert ratios.mean() == pytest.approx(23 + 2 * logic.RAMP_MIDDLE / 2**18, abs=2e-4)

@@ -53,7 +53,7 @@ module modulator_bench;
 """ + CLOCK + """
     logic [17:0] u;
     logic v;
-    cifb_modulator dut (.clk, .rst_n, .enable(1'b1), .u, .v);
+    cifb_modulator dut (.clk, .rst_n, .enable(1'b1), .u, .v, .running());
 
     initial begin
         if (!$value$plusargs("u=%d", u)) u = 0;
@@ -133,7 +133,7 @@ def rtl_constants(text):
     values = {}
     for name in ("COEFF_BITS", "A1", "A2", "A3"):
         match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-        assert match, f"no integer localparam {name} in cifb_modulator.sv"
+        assert match, f"no integer localparam {name} in the modulator's sources"
         values[name] = int(match[1])
     return values
 
@@ -180,7 +180,7 @@ def test_mean_tolerance_catches_a_biased_input_coefficient():
 
 
 def test_rtl_coefficients_place_the_poles():
-    constants = rtl_constants((RTL / "cifb_modulator.sv").read_text())
+    constants = rtl_constants((RTL / "cifb_modulator.sv").read_text() + (RTL / "cifb_products.sv").read_text())
     fixed = (constants["A1"], constants["A2"], constants["A3"])
     poles = logic.realised_poles(fixed, constants["COEFF_BITS"])
     assert pole_errors(poles) < POLE_TOLERANCE
@@ -291,6 +291,9 @@ def test_word_register_in_every_mode(tmp_path, mode):
     expected = np.array(logic.words(mode, cycles)) + 16
     assert np.array_equal(ratios, expected)
 
+    # the integer ratio stands until the modulator's integrators run
+    assert list(ratios[:logic.INPUT_DELAY]) == [24] * logic.INPUT_DELAY
+    ratios = ratios[logic.INPUT_DELAY:]
     if mode[0] == "1":
         assert set(ratios) == {24}
     elif mode == "01":
@@ -308,8 +311,9 @@ def test_word_register_in_every_mode(tmp_path, mode):
 
 def test_reference_words_follow_the_modes():
     assert logic.words("1x", 5) == [8] * 5
-    assert set(logic.words("01", 200)) == {10, 12}
-    assert set(logic.words("00", 200)) == {7, 9}
+    assert logic.words("01", 200)[:logic.INPUT_DELAY] == [8] * logic.INPUT_DELAY
+    assert set(logic.words("01", 200)[logic.INPUT_DELAY:]) == {10, 12}
+    assert set(logic.words("00", 200)[logic.INPUT_DELAY:]) == {7, 9}
     with pytest.raises(ValueError):
         logic.words("2", 3)
 
@@ -317,10 +321,11 @@ def test_reference_words_follow_the_modes():
 # synthesis
 
 @pytest.mark.parametrize("top, names, flops", [
-    # states, LFSR, triangle and word: 144 registers, one of which yosys may merge
-    (logic.TOP, logic.SOURCES, (140, 144)),
+    # states, LFSR, products and their enable, triangle with its registered ends, and word: 290 registers
+    # after yosys drops the constant and repeated bits of the products
+    (logic.TOP, logic.SOURCES, (280, 290)),
     # the divider word above, registers, both synchronisers, sequencer, search and lock detection
-    (logic.LOGIC_TOP, logic.LOGIC_SOURCES, (570, 600)),
+    (logic.LOGIC_TOP, logic.LOGIC_SOURCES, (850, 870)),
 ])
 def test_yosys_maps_to_sky130_without_latches(tmp_path, top, names, flops):
     yosys = tool("yosys")

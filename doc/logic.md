@@ -18,6 +18,7 @@ The logic is synthesisable SystemVerilog in rtl/, one module a file, for sky130_
 | edge_counter | rtl/edge_counter.sv | div_clk | 10-bit count of div_clk, registered in Gray code |
 | triangle | rtl/triangle.sv | div_clk | spread ramp between the programmed ends |
 | cifb_modulator | rtl/cifb_modulator.sv | div_clk | single-bit third-order CIFB modulator with LFSR dither |
+| cifb_products | rtl/cifb_products.sv | div_clk | the modulator's registered coefficient products |
 | divider_word | rtl/divider_word.sv | div_clk | mode select of the word and the registered p = N - 16 |
 | lysynth_divctl | rtl/lysynth_divctl.sv | div_clk | co-simulation top of the divider word alone |
 
@@ -110,25 +111,27 @@ The modulator has unit integrator gains and input coefficients equal to its feed
 
 The noise-transfer poles that these integers give are 0.66992 and 0.76526 +- 0.27668j, at most 0.00052 from 0.6694 and 0.7655 +- 0.27658j.
 
+The products a_i u are formed from u and 3u by shifts and adds and registered in cifb_products, once for each value of the fed-back bit, so the integrators' own cycle holds a select on v and a three-input sum. The integrators therefore take u, and their enable, two div_clk cycles late, and they stay cleared for two cycles after reset or after the modulator is enabled. The word register keeps the integer ratio 24 until they run.
+
 The states carry 30 fractional bits in 28, 31 and 32 bits, a range of +-0.125, +-1 and +-2. A zero-mean dither of one input-word LSB (+-2^12 on the states' scale, 2^-18) from a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2AAAAA) enters the first integrator, because an undithered single-bit modulator falls into limit cycles at simple words.
 
 The bit-true reference in lysynth/logic.py gave these figures for the dither over 65536 cycles from reset.
 
 | run | 2^-30 (one state LSB) | 2^-18 (one input LSB) |
 |---|---|---|
-| first cycle that differs from the undithered sequence at u = 87381 | 982 | 33 |
-| cycles that differ at u = 87381 | 12,558 | 15,926 |
+| first cycle that differs from the undithered sequence at u = 87381 | 984 | 35 |
+| cycles that differ at u = 87381 | 12,296 | 15,919 |
 | period at u = 1/2 (undithered: 8) and u = 1/4 (undithered: 32) | none found | none found |
 
-No limit cycle appears at 87381 with or without dither. A sweep of 61 words from 0.2 to 0.8 over 16384 cycles each reached integrator peaks of 0.0435, 0.287 and 0.771, and steps between 0.2, 0.5 and 0.8 reached 0.805 in the third, at least 2.4 times inside each range, so the integrators do not wrap for inputs from 0.2 to 0.8. Over 8192 cycles the mean of N was 26.666748 against 26.666664 at u = 87381, and 23.892090 against 23.891998 at 116916, inside the tests' tolerance of 0.0005.
+No limit cycle appears at 87381 with or without dither. A sweep of 61 words from 0.2 to 0.8 over 16384 cycles each from reset reached integrator peaks of 0.0435, 0.287 and 0.771. Steps between any two of 0.2, 0.5 and 0.8, each after 4096 cycles at the first word, reached 0.061, 0.438 and 1.171, so every state stays at least 1.7 times inside its range and the integrators do not wrap for inputs from 0.2 to 0.8. Over 8192 cycles from reset the mean of N was 26.666992 against 26.666664 at u = 87381, and 23.892334 against 23.891998 at 116916, inside the tests' tolerance of 0.0005. These figures come from the bit-true reference at the commit that registered the products.
 
 ## Triangle
 
-The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/64 LSB each cycle. It starts at 131072 going down when spread mode runs, and parks at the middle of its ends, 123994 (u = 0.473), otherwise. A step past either end is folded back inside the range, so the mean slope stays exactly 571/64 LSB. The period is 3173 or 3174 cycles, 3173.3 on average, which is 31.51 kHz at 100 MHz.
+The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/64 LSB each cycle. Its turning points, folds and middle follow from words that change only while powered down, so they are registered a cycle ahead, with the reset words' values at reset, and each ramp cycle holds one comparison and one addition. It starts at 131072 going down when spread mode runs, and parks at the middle of its ends, 123994 (u = 0.473), otherwise. A step past either end is folded back inside the range, so the mean slope stays exactly 571/64 LSB. The period is 3173 or 3174 cycles, 3173.3 on average, which is 31.51 kHz at 100 MHz.
 
 ## Synthesis
 
-`make build` maps `lysynth_logic` to sky130_fd_sc_hd at the typical Liberty corner with Yosys (read_slang) and refuses any latch. It gave 4802 cells, 586 of them flip-flops (454 dfrtp, 122 dfstp, 10 dfrtn), and 43,210 um2 of cell area, with no latch. The divider word alone (triangle, modulator and word register, as `lysynth_divctl`) maps to 2437 cells and 19,400 um2. tests/test_rtl.py repeats the synthesis of both tops without the kit's low-power cells and checks that no latch appears.
+`make build` maps `lysynth_logic` to sky130_fd_sc_hd at the typical Liberty corner with Yosys (read_slang) and refuses any latch. It gave 4902 cells, 865 of them flip-flops (649 dfrtp, 206 dfstp, 10 dfrtn), and 47,500 um2 of cell area, with no latch. The divider word alone (triangle, modulator and word register, as `lysynth_divctl`) maps to 2161 cells and 19,300 um2. The registered products and triangle ends added about 280 flip-flops and took the deepest div_clk path from three adders to one three-input sum. tests/test_rtl.py repeats the synthesis of both tops without the kit's low-power cells and checks that no latch appears.
 
 ## Flow
 

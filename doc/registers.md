@@ -1,6 +1,6 @@
 # Registers
 
-The register block is an APB3 slave on ref_clk with no wait states. Addresses are byte addresses of 32-bit registers on paddr[5:0]. A read of an unused address returns zero. A write is refused when its address is read-only or unused, when it breaks the write rules below, or when its value is out of range. A refused write answers pslverr in its access phase, changes nothing and sets STATUS.write_refused.
+The register block is an APB3 slave on ref_clk with no wait states. Addresses are byte addresses of 32-bit registers on paddr[5:0]. A read of an unused address returns zero. A write is refused when its address is read-only or unused, when it breaks the write rules below, or when its value is out of range. A refused write answers pslverr in its access phase, changes nothing and sets STATUS.write_refused. The refusal and the read data are decided in the setup phase, when paddr and pwdata are already valid, and held through the access phase, so a read returns the register as it stood in the setup phase.
 
 | address | name | access | reset |
 |---|---|---|---|
