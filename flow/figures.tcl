@@ -1,8 +1,7 @@
-# the routed design at the slow and fast corners for slack, and at typical for power
-define_corners slow fast typical
+# the routed design at the slow and fast corners
+define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
-read_liberty -corner typical $::env(TYPICAL_LIB)
 read_db $::env(ROUTED_ODB)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
@@ -18,8 +17,3 @@ foreach corner {slow fast} {
     puts "slack $corner setup [sta::worst_slack -max -corner $corner]"
     puts "slack $corner hold [sta::worst_slack -min -corner $corner]"
 }
-
-# Power is judged with both clocks at 100 MHz, so div_clk is redefined at the reference period before the report.
-create_clock -name div_clk -period 10.0 [get_ports div_clk]
-set_propagated_clock [get_clocks div_clk]
-report_power -corner typical -digits 6

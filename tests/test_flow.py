@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from lysynth import flow
@@ -65,3 +67,83 @@ def test_route_violations_without_antenna_check_fails():
 def test_route_violations_empty_fails():
     with pytest.raises(SimulationError):
         flow.route_violations("")
+
+
+def test_activity_summary():
+    summary = flow.activity_summary(text("flow_activity.log"))
+    assert summary == {"lock_cycles": 2669, "window_cycles": 3174, "unknown_output_cycles": 0}
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("flow_activity_no_lock.log", "no lock within 3200 cycles"),
+    ("flow_activity_garbled.log", "unreadable lock_cycles"),
+    ("flow_activity_truncated.log", "no window_cycles"),
+    ("flow_activity_unknown.log", "unknown outputs in 12 cycles"),
+    ("flow_activity_retried.log", "sequencer states 0 1 2 3 2 3 4"),
+])
+def test_activity_bad_log_fails(case, reason):
+    with pytest.raises(SimulationError, match=reason):
+        flow.activity_summary(text(case))
+
+
+def test_activity_empty_fails():
+    with pytest.raises(SimulationError):
+        flow.activity_summary("")
+
+
+def test_annotation_coverage():
+    pins, registers = flow.annotation_coverage(text("flow_annotation.txt"))
+    assert pins == pytest.approx(26540 / 26832)
+    assert registers == pytest.approx(580 / 586)
+
+
+@pytest.mark.parametrize("case", ["flow_annotation_registers.txt", "flow_annotation_half.txt",
+                                  "flow_annotation_garbled.txt", "flow_annotation_truncated.txt"])
+def test_annotation_bad_report_fails(case):
+    with pytest.raises(SimulationError):
+        flow.annotation_coverage(text(case))
+
+
+def test_annotation_empty_fails():
+    with pytest.raises(SimulationError):
+        flow.annotation_coverage("")
+
+
+def test_power_simulated_and_default_in_mw():
+    assert flow.total_power_mw(text("flow_power_activity.txt")) == pytest.approx(9.897441)
+    assert flow.total_power_mw(text("flow_power_default.txt")) == pytest.approx(87.91637)
+
+
+# the activity bench in Icarus, on the RTL and on a stand-in that fails in each way
+
+def run_bench(tmp_path, sources, *plusargs):
+    vvp = tmp_path / "bench.vvp"
+    vcd = tmp_path / "activity.vcd"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources), str(flow.ACTIVITY_BENCH)],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+vcd={vcd}", *plusargs], capture_output=True, text=True)
+    return result, vcd
+
+
+def test_activity_bench_locks_on_rtl(tmp_path):
+    result, vcd = run_bench(tmp_path, flow.rtl_files())
+    assert result.returncode == 0, result.stdout
+    summary = flow.activity_summary(result.stdout)
+
+    # bias wait, six counts of the search, the detector's fallback and four windows
+    assert 200 + 6 * 280 + 512 + 4 * 64 <= summary["lock_cycles"] <= 200 + 6 * 280 + 512 + 4 * 64 + 40
+
+    times = [int(line[1:]) for line in vcd.read_text().splitlines() if line.startswith("#")]
+    assert (times[-1] - times[0]) * 1e-12 == pytest.approx(summary["window_cycles"] * 10e-9)
+
+
+@pytest.mark.parametrize("plusarg, reason", [
+    ("+never_lock", "no lock within"),
+    ("+unknown_word", "unknown outputs in"),
+    ("+lose_lock", "lock lost in the window"),
+])
+def test_activity_bench_fails(tmp_path, plusarg, reason):
+    result, vcd = run_bench(tmp_path, [CASES / "flow_activity_stub.sv"], plusarg)
+    assert result.returncode != 0
+    with pytest.raises(SimulationError, match=reason):
+        flow.activity_summary(result.stdout + result.stderr)
