@@ -98,7 +98,8 @@ def test_annotation_coverage():
 
 
 @pytest.mark.parametrize("case", ["flow_annotation_registers.txt", "flow_annotation_half.txt",
-                                  "flow_annotation_garbled.txt", "flow_annotation_truncated.txt"])
+                                  "flow_annotation_none.txt", "flow_annotation_garbled.txt",
+                                  "flow_annotation_truncated.txt"])
 def test_annotation_bad_report_fails(case):
     with pytest.raises(SimulationError):
         flow.annotation_coverage(text(case))

@@ -54,7 +54,7 @@ Every figure in the two tables below comes from CI run N: `bash .ci/run` in a cl
 | model_agreement (%) | at most 20 | 1.3 | 6.4 | 2.3 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw were not built at run N. The OpenROAD flow has since been built as `make flow`, outside CI because one run costs over an hour of CPU, and its rows stand in signoff/pending with run E's figures (doc/logic.md). The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
+Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw were not built at run N. The OpenROAD flow has since been built as `make flow`, outside CI because one run costs over an hour of CPU, and its rows stand in signoff/pending with run E's figures and the logic power of a simulated workload (doc/logic.md). The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|

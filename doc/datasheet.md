@@ -99,7 +99,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | analog supply power in lock (mW) | at most 36 at tt | 18.98 | 17.96 | 19.96 | transistor run, transistors |
 | divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
 | output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 102.8 | | | run E of the OpenROAD flow (doc/logic.md), global-routed estimate with OpenSTA's default activity |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 10.65 | | | OpenROAD flow to global routing, simulated spread-mode lock (doc/logic.md, Power), global-routed estimate; 102.67 with OpenSTA's default activity |
 
 ### Modulator comparison
 
@@ -152,7 +152,7 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 | setup_slack | -7.65 ns at slow (run E, global-routed estimate) | the modulator's sum and the APB refusal and read paths each take one cycle that ss_100C_1v60 cannot reach; the RTL's pipelining is not built |
 | hold_slack | 0.151 ns at fast (run E, global-routed estimate) | no run of the flow has reached the end of detailed routing, so no figure is judged |
 | route_violations | 1 antenna violation before the diode repair (run E) | the repaired routing had not ended |
-| logic_power, total_power_mw | 102.8 mW and 121.8 mW (run E) | the logic's size (6,461 cells after synthesis) and OpenSTA's default activity; no simulated activity was used |
+| logic_power, total_power_mw | 10.65 mW and 29.63 mW (global-routed estimate, simulated activity) | both are under 36 mW, but the flow is no bench of sign-off, because one run costs over an hour of CPU |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
 | cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
 

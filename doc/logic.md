@@ -132,7 +132,7 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 ## Flow
 
-`make flow` (`python3 -m lysynth flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner and the typical power report that the bench reads.
+`make flow` (`python3 -m lysynth flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner. Its power is taken by flow/power.tcl from a simulated workload (Power).
 
 ### Floorplan
 
@@ -171,7 +171,29 @@ The Gray count's bound is a quarter of the reference period, so that the offset 
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold, repaired by the flow |
 | typical | sky130_fd_sc_hd__tt_025C_1v80 | power, and the flow's synthesis |
 
-The kit has no 125 C Liberty for sky130_fd_sc_hd, so the slow corner is taken at 100 C. Every delay is derated by 5 % (0.95 early, 1.05 late), and the flow repairs hold with a margin of 0.05 ns (HOLD_SLACK_MARGIN). Repair is held to the worst 5 % of the failing endpoints without its last gasp (TNS_END_PERCENT, SKIP_LAST_GASP), because the flow must fit the few CPU minutes left in CI. Power is taken with both clocks at 100 MHz and OpenSTA's default activity (0.1 transitions a cycle with a duty of 0.5 on the inputs, propagated through the logic).
+The kit has no 125 C Liberty for sky130_fd_sc_hd, so the slow corner is taken at 100 C. Every delay is derated by 5 % (0.95 early, 1.05 late), and the flow repairs hold with a margin of 0.05 ns (HOLD_SLACK_MARGIN). Repair is held to the worst 5 % of the failing endpoints without its last gasp (TNS_END_PERCENT, SKIP_LAST_GASP), because the flow must fit the few CPU minutes left in CI. Power is taken at typical with both clocks at 100 MHz.
+
+### Power
+
+Power is estimated from the switching of a simulated workload. The flow writes the netlist of the routed design from its odb (flow/netlist.tcl), leaving out the tap, fill and decap cells, which have no signal pin, and flow/activity_bench.sv runs it in Icarus on the kit's Verilog models (FUNCTIONAL). The combinational cells have no delay and every flip-flop has the models' unit delay of 1 ns, so the clock trees cannot race. Glitches are therefore not counted, and the figure is the power of the logic's functional switching.
+
+The bench brings the logic up as software does. It releases reset, writes CONTROL with spread mode and pd still set, writes it again with pd cleared, and then reads STATUS every 16 reference cycles. div_clk stands for an ideal locked loop. It runs while pd is low, and each of its rising edges follows a ref_clk edge by 1.5 ns, so the Gray count changes 2.5 ns after the ref edge, midway between the aligned and the offset sample. Every count of the band search is then exactly 256, so the search keeps every bit and ends at code 31, and the lock detector qualifies after its fallback of 512 cycles. The bench fails when STATUS does not show POWER_DOWN, BIAS_WAIT, SEARCH, ACQUIRE and LOCKED in that order, when lock is not asserted within 3200 reference cycles of the pd write, when lock falls during the window, or when any output is unknown after reset is released.
+
+The VCD holds the 3174 reference cycles that follow lock, with the bus idle. That is one whole period of the triangle (3173.3 cycles on average), so the modulator's input takes every level of the ramp once falling and once rising, and the mean does not depend on where in the ramp lock falls. OpenSTA reads the VCD with `read_vcd -scope activity_bench/dut`, reports its annotation (report_activity_annotation), and takes report_power at typical with div_clk redefined at 10 ns. A pin without VCD activity falls back to OpenSTA's propagated activity, so the flow prints no figure unless the VCD annotates at least 95 % of the pins and 95 % of the register outputs. The same report with OpenSTA's default activity (0.1 transitions a cycle with a duty of 0.5 on the inputs, propagated through the logic) is printed beside it as power_default_activity_mw and judges nothing. In `make flow` the simulation and the power step run on the detail-routed design (5_route.odb) with the parasitics that flow/figures.tcl extracts, and `python3 -m lysynth flow --power ODB --parasitics global` takes them alone on any design of the flow, with global-route, placement or no parasitics.
+
+The figures below come from the global-routed design (5_1_grt.odb) of `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> VERILOG_FILES="<the Makefile's RTL list>" NUM_CORES=1 grt` on the RTL and flow files of commit 65c446f, run in three parts (synth, then floorplan place cts, then grt). Its power was then taken by `python3 -m lysynth flow --power <run folder>/results/sky130hd/lysynth_logic/base/5_1_grt.odb --parasitics global` at commit b4f8523, with the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. Up to global routing the run took 18.1 CPU minutes on one thread, of which 12.5 went to global routing.
+
+| figure | simulated activity | default activity |
+|---|---|---|
+| power_mw, power_default_activity_mw (typical, both clocks at 100 MHz) | 10.65 | 102.67 |
+| combinational (mW) | 5.16 | 95.86 |
+| sequential (mW) | 2.73 | 4.04 |
+| clock trees (mW) | 2.77 | 2.77 |
+| pins annotated from the VCD | 26,898 of 26,898 | |
+| register outputs annotated from the VCD | 586 of 586 | |
+| lock after the pd write (reference cycles) | 2669 | |
+
+The simulated netlist holds 8375 cells. The simulation step (netlist, compilation and 5873 reference cycles in Icarus) took 44.9 CPU seconds, of which about 2 s went to the netlist and the compilation. The power step took 13.7 CPU seconds. The clock trees draw the same power in both columns, because the VCD's clocks agree with the constraints. The two columns differ in the combinational logic, where the default activity gives 18.6 times the simulated power.
 
 ### Results
 
@@ -183,15 +205,15 @@ No run of the flow has yet reached the end of detailed routing. The bench's own 
 | hold_slack_ns | 0.359 | 0.151 | at least 0 | 0.151 |
 | p[3:0] after div (ns) | 3.04 to 3.37 | 0.98 to 1.25 | 0.5 to 2 | 1.37 late at slow |
 | route_violations | | | 0 | 0 routing and 1 antenna violation before the flow's diode repair, not measured after it |
-| power_mw (typical, both clocks at 100 MHz) | | | at most 36 | 102.8 |
+| power_default_activity_mw (typical, both clocks at 100 MHz) | | | | 102.8 |
 
-The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and no simulated activity was used. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and none after its last. Its antenna check then found 1 violation, for which the flow inserted a diode and started detailed routing again, and that second routing had not ended when run E was stopped.
+The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and run E had no simulated activity. The figure from the simulated workload, 10.65 mW against the limit of 36 mW, is given in Power. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and none after its last. Its antenna check then found 1 violation, for which the flow inserted a diode and started detailed routing again, and that second routing had not ended when run E was stopped.
 
 The flow is therefore not a bench of signoff/lysynth.toml. CI has about 10 of its 240 CPU minutes left, and one run of the flow costs over an hour, so the flow rows stand in signoff/pending until the logic meets timing and the flow fits. Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 39.3 CPU minutes in all, so run E had spent 61.0 CPU minutes at the end of its first detailed routing. The antenna repair's second detailed routing starts with the same pin access again.
 
 ## Tests
 
-tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results. tests/test_flow.py reads known slack, power and routing reports from tests/cases/flow_*, takes the worse corner in both orders, keeps a negative slack negative, and fails on a missing or garbled report.
+tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results. tests/test_flow.py reads known slack, power, routing and annotation reports and activity bench logs from tests/cases/flow_*, takes the worse corner in both orders, keeps a negative slack negative, and fails on a missing or garbled report, on a VCD that annotates half the pins, no pin, or most register outputs not at all, and on a bench log without lock, with unknown outputs or with a search that had to start again. It also runs the activity bench on the RTL, which must lock within 40 cycles of the sequence's own 2648 and give a VCD of exactly the window, and on a stand-in top (tests/cases/flow_activity_stub.sv) that never locks, drives an unknown word or drops lock in the window, each of which must fail.
 
 ## Logic bench
 
