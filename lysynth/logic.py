@@ -9,10 +9,10 @@ import numpy as np
 from .spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
-SOURCES = ("three_input_adder.sv", "cifb_products.sv", "cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
+SOURCES = ("cifb_products.sv", "cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
 TOP = "lysynth_divctl"
 LOGIC_SOURCES = ("reset_sync.sv", "word_sync.sv", "edge_counter.sv", "count_sampler.sv", "lock_detect.sv",
-                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "three_input_adder.sv", "cifb_products.sv", "cifb_modulator.sv",
+                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_products.sv", "cifb_modulator.sv",
                  "triangle.sv", "divider_word.sv", "lysynth_logic.sv")
 LOGIC_TOP = "lysynth_logic"
 

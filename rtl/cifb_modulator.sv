@@ -27,9 +27,6 @@ module cifb_modulator (
     logic signed [X1_BITS-1:0] x1;
     logic signed [X2_BITS-1:0] x2;
     logic signed [X3_BITS-1:0] x3;
-    logic [X1_BITS-1:0] next1;
-    logic [X2_BITS-1:0] next2;
-    logic [X3_BITS-1:0] next3;
     logic [22:0] lfsr;
     logic [1:0] enabled;
 
@@ -77,11 +74,6 @@ module cifb_modulator (
             enabled <= {enabled[0], enable};
     end
 
-    // integrator sums
-    three_input_adder #(.WIDTH(X1_BITS)) sum1 (.a(x1), .b(X1_BITS'(term1)), .c(X1_BITS'(dither)), .sum(next1));
-    three_input_adder #(.WIDTH(X2_BITS)) sum2 (.a(x2), .b(X2_BITS'(x1)), .c(X2_BITS'(term2)), .sum(next2));
-    three_input_adder #(.WIDTH(X3_BITS)) sum3 (.a(x3), .b(X3_BITS'(x2)), .c(X3_BITS'(term3)), .sum(next3));
-
     // integrators update together from the old states
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -93,9 +85,9 @@ module cifb_modulator (
             x2 <= '0;
             x3 <= '0;
         end else begin
-            x1 <= next1;
-            x2 <= next2;
-            x3 <= next3;
+            x1 <= X1_BITS'(32'(x1) + term1 + dither);
+            x2 <= X2_BITS'(32'(x2) + 32'(x1) + term2);
+            x3 <= X3_BITS'(32'(x3) + 32'(x2) + term3);
         end
     end
 
