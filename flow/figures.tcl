@@ -17,3 +17,11 @@ foreach corner {slow fast} {
     puts "slack $corner setup [sta::worst_slack -max -corner $corner]"
     puts "slack $corner hold [sta::worst_slack -min -corner $corner]"
 }
+
+# the divider's word window, and the paths between registers, apart
+foreach corner {slow fast} {
+    set word [find_timing_paths -to [get_ports {p[*]}] -path_delay max -scene $corner]
+    set registers [find_timing_paths -to [all_registers -data_pins] -path_delay max -scene $corner]
+    puts "slack $corner word [get_property [lindex $word 0] slack]"
+    puts "slack $corner registers [get_property [lindex $registers 0] slack]"
+}

@@ -40,11 +40,12 @@ def rtl_files(root=ROOT):
     return [str(root / name) for name in files]
 
 
-def worst_slacks(text):
-    """Worst setup and hold slack in ns over the slow and fast corners, from lines 'slack CORNER KIND VALUE'."""
+def worst_slacks(text, kinds=("setup", "hold")):
+    """Worst slack in ns of each kind over the slow and fast corners, from lines 'slack CORNER KIND VALUE'."""
     found = {}
+    pattern = "|".join(re.escape(kind) for kind in kinds)
     for line in text.splitlines():
-        match = re.fullmatch(rf"slack (\w+) (setup|hold) (\S+)", line.strip())
+        match = re.fullmatch(rf"slack (\w+) ({pattern}) (\S+)", line.strip())
         if not match:
             continue
         corner, kind, value = match.groups()
@@ -55,11 +56,10 @@ def worst_slacks(text):
         if (corner, kind) in found:
             raise SimulationError(f"slack given twice: {line.strip()}")
         found[(corner, kind)] = float(value)
-    missing = [f"{corner} {kind}" for corner in CORNERS for kind in ("setup", "hold") if (corner, kind) not in found]
+    missing = [f"{corner} {kind}" for corner in CORNERS for kind in kinds if (corner, kind) not in found]
     if missing:
         raise SimulationError(f"no slack for {', '.join(missing)}")
-    return (min(found[(corner, "setup")] for corner in CORNERS),
-            min(found[(corner, "hold")] for corner in CORNERS))
+    return tuple(min(found[(corner, kind)] for corner in CORNERS) for kind in kinds)
 
 
 def total_power_mw(text):
@@ -272,7 +272,9 @@ def main(argv):
                SLOW_LIB=str(kit_lib / "sky130_fd_sc_hd__ss_100C_1v60.lib"),
                FAST_LIB=str(kit_lib / "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
     openroad(FIGURES_TCL, work / "figures.log", env)
-    setup, hold = worst_slacks((work / "figures.log").read_text(errors="replace"))
+    figures_text = (work / "figures.log").read_text(errors="replace")
+    setup, hold = worst_slacks(figures_text)
+    word_setup, register_setup = worst_slacks(figures_text, ("word", "registers"))
     violations = route_violations((logs / "5_2_route.log").read_text(errors="replace"))
 
     # power of the routed design from the simulated workload, on the extracted parasitics
@@ -281,6 +283,8 @@ def main(argv):
                                                          "spef", results / "5_route.spef")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"word_setup_slack_ns = {word_setup:.4f}")
+    print(f"register_setup_slack_ns = {register_setup:.4f}")
     print(f"route_violations = {violations}")
     print_power(simulated, default, coverage, summary, simulation_cpu, power_cpu)
     return 0

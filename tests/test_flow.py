@@ -18,6 +18,18 @@ def test_slack_worst_corner_and_sign():
     assert hold == pytest.approx(0.0410)
 
 
+def test_word_and_register_slacks_apart():
+    word, registers = flow.worst_slacks(text("flow_slack.txt"), ("word", "registers"))
+    assert word == pytest.approx(-1.4) and registers == pytest.approx(-0.25)
+    swapped = text("flow_slack.txt").replace("slow word -1.4000", "slow word 0.9000").replace(
+        "fast word 0.9000", "fast word -1.4000")
+    assert flow.worst_slacks(swapped, ("word", "registers"))[0] == pytest.approx(-1.4)
+    with pytest.raises(SimulationError):
+        flow.worst_slacks(text("flow_slack.txt").replace("slack fast registers 1.7000", ""), ("word", "registers"))
+    with pytest.raises(SimulationError):
+        flow.worst_slacks(text("flow_slack.txt").replace("fast word 0.9000", "fast word NaN"), ("word", "registers"))
+
+
 def test_slack_worst_corner_other_order():
     setup, hold = flow.worst_slacks(text("flow_slack_swapped.txt"))
     assert setup == pytest.approx(2.5)
