@@ -17,4 +17,4 @@ The RTL does its arithmetic in single cycles that the kit's slow corner cannot r
 
 ## Fix
 
-Not built. The modulator needs its products of u registered one cycle ahead, which delays u by one div_clk cycle and must be followed by the bit-true reference in lysynth/logic.py and the loop bench's resumed sequence. The refusal can be computed in the APB setup phase, when paddr and pwdata are already valid, and registered for the access phase, and the BAND read can take a registered difference. The constraints were not eased.
+The modulator's products of u are formed from u and 3u by shifts and adds and registered two cycles ahead of the integrators, once for each value of the fed-back bit (rtl/cifb_products.sv), so the integrators' cycle holds a select and a three-input sum. The triangle's turning points and folds are registered a cycle ahead. The APB block decides the refusal and the read data in the setup phase and holds them for the access phase, and the Gray decode is a balanced XOR tree. lysynth/logic.py follows the modulator bit for bit (doc/failures/logic-modulator-start.md). The flow then maps the design a module at a time at the slow corner (doc/failures/flow-flat-mapping.md). The slack of the routed design is in doc/logic.md. The constraints were not eased.
