@@ -118,7 +118,7 @@ The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more no
 
 ![Bank at typical: 32 bands against vctrl](tuning_curves.png)
 
-The tuning curves (tuning_curves.png) come from CI run F's typical blocks folder (commit baf27d3), on the schematic divider before it was drawn, and were drawn by `python3 -m lysynth plot-blocks`.
+The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 528bbd1, with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
@@ -126,7 +126,7 @@ The lock transient (lock_transient.png) is run W2's typical run (`make lock-whol
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
-The phase noise by source (phase_noise.png) is the model's estimate on CI run F's typical plant (schematic divider), drawn by `python3 -m lysynth plot-blocks`.
+The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit 528bbd1 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.661 ps, is the jitter row's figure of that run.
 
 ![Drawn divider, 390 um by 97 um](mmd_layout.png)
 

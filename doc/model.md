@@ -153,6 +153,18 @@ The CIFB is better for the divider range. It asks for two ratios in each mode (2
 
 Neither is better for the spread. Both run the same triangle through the same loop and read within 5.1 ppm of each other, at least 175 ppm inside either limit. The CIFB reads 4.5 to 5.1 ppm more, which its larger noise on the 1024-cycle means (about 1.5 ppm rms from 11 ps over 10.24 us) can give by moving their extremes outward.
 
+### Attempts on cifb_quantization
+
+Three runs of the model tried the CIFB's quantization share at lower loop gain, with the pump current of the test plant at typical (tests/cases/plant_typical.json) scaled and the loop filter unchanged, by a script that called model.mash.ideal_phase, model.spectrum.frac_run and model.mash.quantization_ps at commit 50ace40. The figures are model estimates over 10 kHz to 20 MHz.
+
+| attempt | pump current | crossover, margin (model.linear, fractional lock) | CIFB share (ps rms) | MASH share (ps rms) |
+|---|---|---|---|---|
+| 1, as built | 1.0 times | 0.888 MHz, 65.0 degrees | 11.26 | 1.24 |
+| 2 | 0.5 times | 0.473 MHz, 61.7 degrees | 5.58 | 0.61 |
+| 3 | 0.25 times | 0.268 MHz, 51.7 degrees | 3.01 | 0.30 |
+
+The share falls about in proportion to the pump current, and so with the crossover, so the CIFB would meet 1.5 ps near an eighth of the pump current, where the same model gives a crossover of 0.165 MHz and a margin of 39.7 degrees. The specification sets the loop bandwidth at 1 MHz with 60 degrees of margin and the modulator as single-bit, so the row is out of reach with the specified modulator and loop. It stays printed as unmet with its best figure, 10.9 ps at slow (CI run Q).
+
 The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the same runs, single thread on this machine with the other cores loaded), against 67 to 69 CPU seconds for the CIFB's seven fractional-spur runs. The blocks bench at tt, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit f7562a3 (every block on transistors, the divider extracted), wrote a plant file equal to run N's but for its CPU field and printed the same figures as the table's tt columns, with mash_cpu_seconds 22.0 and model_cpu_seconds 97.9 against run N's 76.1.
 
 ## Tests
