@@ -18,10 +18,13 @@ foreach corner {slow fast} {
     puts "slack $corner hold [sta::worst_slack -min -corner $corner]"
 }
 
-# the divider's word window, and the paths between registers, apart
+# The divider's word window and the paths into registers apart. Path groups are used because
+# find_timing_paths -to on every register's data pin crashed OpenROAD after read_spef.
+group_path -name word -to [get_ports {p[*]}]
+group_path -name registers -to [all_registers -data_pins]
 foreach corner {slow fast} {
-    set word [find_timing_paths -to [get_ports {p[*]}] -path_delay max -scene $corner]
-    set registers [find_timing_paths -to [all_registers -data_pins] -path_delay max -scene $corner]
-    puts "slack $corner word [get_property [lindex $word 0] slack]"
-    puts "slack $corner registers [get_property [lindex $registers 0] slack]"
+    foreach group {word registers} {
+        set paths [find_timing_paths -path_group $group -path_delay max -scene $corner]
+        puts "slack $corner $group [get_property [lindex $paths 0] slack]"
+    }
 }
