@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the two tables below comes from CI run N: `bash .ci/run` in a clean clone with an empty HOME at commit 2681a75, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. Run N took 40.5 minutes of wall time and 230 CPU minutes on 8 cores (doc/ci.md). The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75). CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -41,20 +41,20 @@ Every figure in the two tables below comes from CI run N: `bash .ci/run` in a cl
 | frac_spur (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.89 | model |
-| cold_start (us, stretch) | at most 40 | 24.22 | 24.97 | 24.47 | model |
+| cold_start (us, stretch) | at most 40 | 24.22 | 24.99 | 24.49 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 1.786 | 1.776 | 1.766 | loop, settling run |
-| hold_typical, hold (us) | at least 1.0 | 2.76 | 2.77 | 2.78 | loop, settling run |
+| lock_typical, lock (us) | at most 2.5 | 0.547 | 0.617 | 0.966 | loop, settling run |
+| hold_typical, hold (us) | at least 1.0 | 4.00 | 3.93 | 3.58 | loop, settling run |
 | power (mW; the row holds at tt) | at most 36 | 18.98 | 17.96 | 19.96 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 3.4 | 15.9 | 13.5 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 5.1 | 10.5 | 7.8 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 1.3 | 6.4 | 2.3 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 1.5 | 6.4 | 2.2 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-Run N ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider (no DRC violation, an LVS match, divider_count_extracted 0 at every corner). The flow rows (setup_slack, hold_slack, route_violations, logic_power) and the goal total_power_mw were not built at run N. The OpenROAD flow has since been built as `make flow`, outside CI because one run costs over an hour of CPU, and its rows stand in signoff/pending with run E's figures and the logic power of a simulated workload (doc/logic.md). The stretch row peak_reduction misses by 0.05 to 0.11 dB at every corner, as a plain triangle was expected to.
+The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. Their figures from the flow's runs are in doc/logic.md and signoff/pending. The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|

@@ -65,7 +65,7 @@ Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when di
 
 ## Results
 
-The two-run form's figures come from CI run N (doc/ci.md): `bash .ci/run` in a clean clone with an empty HOME at commit 2681a75, on the extracted divider and schematic transistors for every other block. model_error_pct compares the transistor run with the model.
+The two-run form's figures come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -74,25 +74,29 @@ The two-run form's figures come from CI run N (doc/ci.md): `bash .ci/run` in a c
 | fit: gain at lock (MHz/V) | 160.5 | 173.1 | 145.3 |
 | fit: load on vctrl (pF) | 2.42 | 2.31 | 2.74 |
 | fit: divider delay (ps) | 1,228 | 1,482 | 1,001 |
-| settling: lock_us | 1.786 | 1.776 | 1.766 |
-| settling: hold_us | 2.76 | 2.77 | 2.78 |
-| settling: means of the last two 100-cycle windows, corrected (ps) | -57.3, -51.5 | -80.5, -70.5 | -40.8, -40.9 |
-| settling: settling_end_drift_ps (bound 15) | 5.7 | 9.9 | -0.1 |
-| settling: final phase error, raw and corrected (ps) | -42.3, -65.2 | -60.2, -83.1 | -32.4, -55.3 |
-| settling: reference path delay (ps) | 82.7 | 109.7 | 65.5 |
-| settling: accepted points, CPU seconds | 100,383, 178 | 96,501, 170 | 103,799, 161 |
-| transistor: in_lock_error_ps | 3.4 | 15.9 | 13.5 |
+| settling: lock_us | 0.547 | 0.617 | 0.966 |
+| settling: hold_us | 4.00 | 3.93 | 3.58 |
+| settling: means of the last two 100-cycle windows, corrected (ps) | -52.0, -50.8 | -68.9, -66.8 | -40.3, -41.1 |
+| settling: settling_end_drift_ps (bound 15) | 1.2 | 2.1 | -0.9 |
+| settling: final phase error, raw and corrected (ps) | -67.8, -65.8 | -83.3, -81.3 | -58.2, -56.3 |
+| settling: reference path delay (ps) | 82.2 | 109.7 | 65.5 |
+| settling: accepted points, CPU seconds | 100,080, 158 | 96,349, 154 | 103,568, 185 |
+| transistor: in_lock_error_ps | 5.1 | 10.5 | 7.8 |
 | transistor: word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
-| transistor: step_ps | 991.9 | 965.9 | 970.2 |
-| transistor: vctrl_change_mv | 40.8 | 33.4 | 41.4 |
+| transistor: step_ps | 1001.6 | 982.3 | 988.2 |
+| transistor: vctrl_change_mv | 46.0 | 38.7 | 47.8 |
 | transistor: right_sign | 1 | 1 | 1 |
 | transistor: power_mw | 18.98 | 17.96 | 19.96 |
 | transistor: model_pump_gain_ua, model_pump_ratio | 82.3, 0.830 | 69.2, 0.849 | 100.2, 0.833 |
-| transistor: model_offset_mhz | -0.17 | +0.58 | -0.53 |
-| transistor: model_error_pct | 1.3 | 6.4 | 2.3 |
-| transistor: accepted points, CPU seconds | 86,979, 904 | 85,964, 811 | 89,480, 978 |
+| transistor: model_offset_mhz | -0.15 | +0.58 | -0.53 |
+| transistor: model_error_pct | 1.5 | 6.4 | 2.2 |
+| transistor: accepted points, CPU seconds | 86,703, 728 | 86,002, 671 | 89,504, 793 |
 
-The settling runs lock 0.19 to 0.24 us later than run F's on the schematic divider, and that difference was not traced. Each settling run's end drifts by less than the 15 ps bound, by 9.9 ps at slow. model_agreement was 6.3, 19.6 and 14.5 % in CI run K (commit dc84a02), and its cause and fix are in doc/failures/loop-model-agreement.md. In run M (commit 6ff9ff9), with the comparison over 56 cycles after the step, it read 1.7, 8.9 and 3.2 %, the settling runs being the same.
+In run N the settling runs locked 0.19 to 0.24 us later than run F's on the schematic divider, and that difference was not traced.
+
+Registering the modulator's products (doc/logic.md) changed its first ratios after reset from 25, 23, 23, 25 to 24, 24, 25, 23, and that alone moved the settling run's lock. The loop bench at typical, `signoff sim signoff/lysynth.toml loop --corner tt` at commit 51a78ea, gave lock_us 0.547 us and hold_us 4.00 us against run N's 1.786 and 2.76 us, with the same fitted oscillator and a corrected final phase error of -65.8 ps against -65.2 ps. In run R's settling run at the same corner (commit 1d858c3) the phase error climbed from the 1.07 ns preset to 1.9 ns within six cycles and its 32-cycle mean still sat 53 ps from the final value at 1.8 us. On the new sequence it fell to -0.18 ns in the third cycle, and every 32-cycle mean from 0.55 us on stayed within 100 ps of the final value. The loop itself is unchanged, so lock_us depends by more than 1 us on how the modulator's first ratios add to the preset phase error. Its transistor run gave in_lock_error_ps 5.1, count_errors 0, right_sign 1, power 18.98 mW and model_error_pct 1.47 %.
+
+In run N each settling run's end drifted by less than the 15 ps bound, by 9.9 ps at slow, and in the release run by at most 2.1 ps. model_agreement was 6.3, 19.6 and 14.5 % in CI run K (commit dc84a02), and its cause and fix are in doc/failures/loop-model-agreement.md. In run M (commit 6ff9ff9), with the comparison over 56 cycles after the step, it read 1.7, 8.9 and 3.2 %, the settling runs being the same.
 
 Run W3 is `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb: 450 reference cycles with every block on transistors and the extracted divider, at typical alone. The slow and fast corners were not run at 450 cycles.
 
