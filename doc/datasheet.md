@@ -53,7 +53,7 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run N (`bash .ci/run` in a clean clone at commit 2681a75, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from the release run (`signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, doc/ci.md) unless it names another run, and the block currents from CI run N (commit 2681a75). Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
@@ -66,7 +66,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | lock band, VCO gain at lock (MHz/V) | | 160.5 | 173.1 | 145.3 | loop bench fit, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.89 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.89 | model |
 
 ### Loop dynamics
 
@@ -74,11 +74,11 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | closed-loop peaking, integer mode (dB) | at most 2.5 | 1.27 | 1.02 | 1.61 | model on the loop-gain bench |
 | closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.37 | 1.10 | 1.73 | model on the loop-gain bench |
-| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 1.786 | 1.776 | 1.766 | settling run (PFD, pump, filter and bias on transistors) |
-| hold after lock in the 450-cycle run (us) | at least 1.0 | 2.76 | 2.77 | 2.78 | settling run |
-| whole transistor lock from the preset (us) | at most 2.5 | 1.698 | not run | not run | run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, transistors |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.22 | 24.97 | 24.47 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 1.3 | 6.4 | 2.3 | transistor run against the model |
+| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.617 | 0.966 | settling run (PFD, pump, filter and bias on transistors) |
+| hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.93 | 3.58 | settling run |
+| whole transistor lock from the preset (us) | at most 2.5 | 1.698 | not run | not run | run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, transistors, before the modulator's products were registered |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.22 | 24.99 | 24.49 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 1.5 | 6.4 | 2.2 | transistor run against the model |
 
 ### Noise and spurs
 
@@ -88,7 +88,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | reference spur, integer mode (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
 | largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.2 | 10.9 | 11.7 | model on run N's plants, `python3 -m model PLANT` at commit 005913a |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.2 | 10.9 | 11.8 | model |
 
 ### Output and power
 
@@ -99,7 +99,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | analog supply power in lock (mW) | at most 36 at tt | 18.98 | 17.96 | 19.96 | transistor run, transistors |
 | divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
 | output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 10.65 | | | OpenROAD flow to global routing, simulated spread-mode lock (doc/logic.md, Power), global-routed estimate; 102.67 with OpenSTA's default activity |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.16 | | | flow run B45 (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock; 29.57 with OpenSTA's default activity |
 
 ### Modulator comparison
 
@@ -149,11 +149,10 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -7.65 ns at slow (run E, global-routed estimate) | the modulator's sum and the APB refusal and read paths each take one cycle that ss_100C_1v60 cannot reach; the RTL's pipelining is not built |
-| hold_slack | 0.151 ns at fast (run E, global-routed estimate) | no run of the flow has reached the end of detailed routing, so no figure is judged |
-| route_violations | 1 antenna violation before the diode repair (run E) | the repaired routing had not ended |
-| logic_power, total_power_mw | 10.65 mW and 29.63 mW (global-routed estimate, simulated activity) | both are under 36 mW, but the flow is no bench of sign-off, because one run costs over an hour of CPU |
+| setup_slack | -1.32 ns at slow (flow run B45, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums and the triangle miss by up to 1.18 ns; three runs recorded in doc/logic.md |
+| hold_slack, route_violations | 0.144 ns and 0 (flow run B45) | met in the flow's runs, but not judged in CI, where the flow is no bench because one run costs about an hour of CPU |
+| logic_power, total_power_mw | 11.16 mW and 30.14 mW (flow run B45 with the release run's 18.98 mW) | met, but not judged in CI for the same reason |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
+| cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.

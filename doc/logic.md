@@ -200,19 +200,19 @@ The simulated netlist holds 8375 cells. The simulation step (netlist, compilatio
 
 ### Results
 
-No run of the flow has yet reached the end of detailed routing. The bench's own run, `signoff sim signoff/lysynth.toml flow` at commit 128c0fa, reached its time-out of 30 minutes of wall time in the pin access of detailed routing, after 20.5 CPU minutes in its finished steps, and printed no figure, so its four rows read not measured. The figures below come from run E, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/explore VERILOG_FILES="<the Makefile's RTL list>" route` on the flow files of commit 128c0fa. Its global-routed design (5_1_grt.odb) was timed by flow/figures.tcl with OpenRCX replaced by the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. The p[3:0] row comes from report_checks on the same design and parasitics.
+Every run below is `python3 -m lysynth flow` (the body of `make flow`) on one thread in a scratch run folder. Its figures come from the detail-routed design (5_route.odb), extracted by OpenRCX and timed by flow/figures.tcl, and its power from the same design and parasitics with the activity of flow/activity_bench.sv. Run E is the exception: its figures are estimates from the global-routed design of the RTL before the repair of doc/failures/flow-slow-corner-arithmetic.md.
 
-| figure | slow | fast | limit | run E |
-|---|---|---|---|---|
-| setup_slack_ns | -7.650 | 0.717 | at least 0 | -7.650 |
-| hold_slack_ns | 0.359 | 0.151 | at least 0 | 0.151 |
-| p[3:0] after div (ns) | 3.04 to 3.37 | 0.98 to 1.25 | 0.5 to 2 | 1.37 late at slow |
-| route_violations | | | 0 | 0 routing and 1 antenna violation before the flow's diode repair, not measured after it |
-| power_default_activity_mw (typical, both clocks at 100 MHz) | | | | 102.8 |
+| run | RTL and flow files | floorplan and repair | setup slack, slow (ns) | of it, word ports and registers (ns) | setup slack, fast (ns) | hold slack, fast (ns) | route violations | power, simulated and default activity (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| E | commit 128c0fa | 45 %, density 0.60, repair of the worst 5 % | -7.650 (global-routed) | -1.37, -7.65 | 0.717 | 0.151 | 1 antenna, then stopped | 10.65 (global-routed, RTL of 65c446f), 102.8 | 61.0, to the end of the first detailed routing |
+| A | commit 528bbd1 less the word register's wait for the integrators | 35 %, density 0.55, worst 5 % | -1.182 | -1.18, -1.14 | 0.858 | 0.146 | 0 | not measured (the figures step stopped in OpenROAD after the slacks) | 58.3 |
+| B45 | commit 254c58e, figures step of a638ae3 | 45 %, density 0.60, worst 5 % | -1.320 | -1.32, -1.18 | 0.786 | 0.144 | 0 | 11.16, 29.57 | 62.7 |
 
-The worst setup paths are those of doc/failures/flow-slow-corner-arithmetic.md, with modulator.x2[29] at -7.65 ns and pslverr at -7.61 ns. The fast corner meets setup everywhere. Of the 102.8 mW, 96.0 mW are combinational, 4.1 mW sequential and 2.8 mW in the clock trees. The combinational share follows from OpenSTA's propagation of the default activity, and run E had no simulated activity. The figure from the simulated workload, 10.65 mW against the limit of 36 mW, is given in Power. The detailed router of run E reported 3860 violations after its first pass, 2299 after its second, 2083 after its third and 262 after its fourth, and none after its last. Its antenna check then found 1 violation, for which the flow inserted a diode and started detailed routing again, and that second routing had not ended when run E was stopped.
+In B45 the logic held 6546 cells after synthesis (60,175 um2) on a core of 365 um by 362 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.79 ns (run A), and its flip-flop adds 1.17 ns, so p[3] changes 3.18 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's four-input product sums, its integrators and the triangle miss by up to 1.18 ns (run B45: products/term2_high, then x3, x2 and the triangle's level), after the flow's repair had sized and buffered them. The band search's result misses by 0.6 ns in run A.
 
-The flow is therefore not a bench of signoff/lysynth.toml. CI has about 10 of its 240 CPU minutes left, and one run of the flow costs over an hour, so the flow rows stand in signoff/pending until the logic meets timing and the flow fits. Run E took 21.7 CPU minutes up to global routing on one thread, of which 10.6 went to the pin access that global routing starts with, 2.5 to its timing repair and 2.2 to the timing repair after the clock tree. Detailed routing repeats the pin access (11.9 CPU minutes) and took 39.3 CPU minutes in all, so run E had spent 61.0 CPU minutes at the end of its first detailed routing. The antenna repair's second detailed routing starts with the same pin access again.
+The power of B45 splits into 4.03 mW in the flip-flops, 3.26 mW in the combinational logic and 3.87 mW in the clock trees with the simulated activity, against 5.50, 20.20 and 3.87 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 29.57 mW with the registered products, because the deep sums that it propagates through are gone.
+
+The flow is not a bench of signoff/lysynth.toml. Detailed routing alone took 47 CPU minutes in B45 (2,816 s, two passes, the second after one antenna diode), global routing 10.8 minutes (481 s of it the pin access), and synthesis to the clock tree 3.2 minutes, while CI has 10 to 37 of its 240 CPU minutes left (doc/ci.md). Its rows stand in signoff/pending with these figures.
 
 ## Tests
 
