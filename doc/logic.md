@@ -139,7 +139,7 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 ### Floorplan
 
-The core is square and holds the synthesised cells at 45 % utilisation, which gave a die of 346.7 um by 346.7 um. Global placement aims at a density of 0.60, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md). Synthesis then gave 6461 cells and 53,624 um2 in run E. After the clock tree the design held 70,748 um2 of cells, 60 % of the core.
+The core is square and holds the synthesised cells at 35 % utilisation, which gave a die of 416 um by 416 um in run B35. Global placement aims at a density of 0.55, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md), and ABC maps one module at a time with the slow corner's Liberty (doc/failures/flow-flat-mapping.md). Synthesis then gave 6546 cells and 60,175 um2 in run B35. Run B45 held the same cells at 45 % and 0.60 and came out 0.23 ns worse at the slow corner (Results).
 
 ### Constraints
 
@@ -184,7 +184,7 @@ The bench brings the logic up as software does. It releases reset, writes CONTRO
 
 The VCD holds the 3174 reference cycles that follow lock, with the bus idle. That is one whole period of the triangle (3173.3 cycles on average), so the modulator's input takes every level of the ramp once falling and once rising, and the mean does not depend on where in the ramp lock falls. OpenSTA reads the VCD with `read_vcd -scope activity_bench/dut`, reports its annotation (report_activity_annotation), and takes report_power at typical with div_clk redefined at 10 ns. A pin without VCD activity falls back to OpenSTA's propagated activity, so the flow prints no figure unless the VCD annotates at least 95 % of the pins and 95 % of the register outputs. The same report with OpenSTA's default activity (0.1 transitions a cycle with a duty of 0.5 on the inputs, propagated through the logic) is printed beside it as power_default_activity_mw and judges nothing. In `make flow` the simulation and the power step run on the detail-routed design (5_route.odb) with the parasitics that flow/figures.tcl extracts, and `python3 -m lysynth flow --power ODB --parasitics global` takes them alone on any design of the flow, with global-route, placement or no parasitics.
 
-The figures below come from the global-routed design (5_1_grt.odb) of `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> VERILOG_FILES="<the Makefile's RTL list>" NUM_CORES=1 grt` on the RTL and flow files of commit 65c446f, run in three parts (synth, then floorplan place cts, then grt). Its power was then taken by `python3 -m lysynth flow --power <run folder>/results/sky130hd/lysynth_logic/base/5_1_grt.odb --parasitics global` at commit b4f8523, with the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. Up to global routing the run took 18.1 CPU minutes on one thread, of which 12.5 went to global routing.
+The routed figures of the present RTL are those of run B35 in Results (10.81 mW simulated, 28.44 mW default, with the VCD annotating every pin and register output, 30.2 CPU seconds of simulation and 12.1 of power). The figures below were taken before the RTL's timing repair, on the global-routed design (5_1_grt.odb) of `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> VERILOG_FILES="<the Makefile's RTL list>" NUM_CORES=1 grt` on the RTL and flow files of commit 65c446f, run in three parts (synth, then floorplan place cts, then grt). Its power was then taken by `python3 -m lysynth flow --power <run folder>/results/sky130hd/lysynth_logic/base/5_1_grt.odb --parasitics global` at commit b4f8523, with the flow's global-route parasitics (estimate_parasitics -global_routing), so they are estimates from the global-routed layout, not from an extracted one. Up to global routing the run took 18.1 CPU minutes on one thread, of which 12.5 went to global routing.
 
 | figure | simulated activity | default activity |
 |---|---|---|
@@ -207,12 +207,13 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow`) on one th
 | E | commit 128c0fa | 45 %, density 0.60, repair of the worst 5 % | -7.650 (global-routed) | -1.37, -7.65 | 0.717 | 0.151 | 1 antenna, then stopped | 10.65 (global-routed, RTL of 65c446f), 102.8 | 61.0, to the end of the first detailed routing |
 | A | commit 528bbd1 less the word register's wait for the integrators | 35 %, density 0.55, worst 5 % | -1.182 | -1.18, -1.14 | 0.858 | 0.146 | 0 | not measured (the figures step stopped in OpenROAD after the slacks) | 58.3 |
 | B45 | commit 254c58e, figures step of a638ae3 | 45 %, density 0.60, worst 5 % | -1.320 | -1.32, -1.18 | 0.786 | 0.144 | 0 | 11.16, 29.57 | 62.7 |
+| B35 | commit 254c58e, figures step of a638ae3 (the committed flow files) | 35 %, density 0.55, worst 5 % | -1.089 | -1.09, -1.02 | 0.883 | 0.124 | 0 | 10.81, 28.44 | 71.6 |
 
-In B45 the logic held 6546 cells after synthesis (60,175 um2) on a core of 365 um by 362 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.79 ns (run A), and its flip-flop adds 1.17 ns, so p[3] changes 3.18 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's four-input product sums, its integrators and the triangle miss by up to 1.18 ns (run B45: products/term2_high, then x3, x2 and the triangle's level), after the flow's repair had sized and buffered them. The band search's result misses by 0.6 ns in run A.
+B35 is the run of the committed flow files, and the figures of signoff/pending, the README and the datasheet are its own. The logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path.
 
-The power of B45 splits into 4.03 mW in the flip-flops, 3.26 mW in the combinational logic and 3.87 mW in the clock trees with the simulated activity, against 5.50, 20.20 and 3.87 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 29.57 mW with the registered products, because the deep sums that it propagates through are gone.
+The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinational logic and 3.63 mW in the clock trees with the simulated activity, against 5.48, 19.34 and 3.63 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 28.44 mW with the registered products, because the deep sums that it propagates through are gone.
 
-The flow is not a bench of signoff/lysynth.toml. Detailed routing alone took 47 CPU minutes in B45 (2,816 s, two passes, the second after one antenna diode), global routing 10.8 minutes (481 s of it the pin access), and synthesis to the clock tree 3.2 minutes, while CI has 10 to 37 of its 240 CPU minutes left (doc/ci.md). Its rows stand in signoff/pending with these figures.
+The flow is not a bench of signoff/lysynth.toml. Detailed routing alone took 56 CPU minutes in B35 (3,360 s, two passes, the second after one antenna diode, each starting with a pin access of about 7.5 minutes), global routing 11.1 minutes (449 s of it the pin access), and synthesis to the clock tree 3.0 minutes, while CI has 10 to 37 of its 240 CPU minutes left (doc/ci.md). Its rows stand in signoff/pending with these figures.
 
 ## Tests
 
