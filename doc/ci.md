@@ -19,6 +19,17 @@ Run L's figures come from the same command before the loop-gain bench, the piped
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 
+## Release run
+
+`signoff run signoff/lysynth.toml --release -j 4` and then `signoff run signoff/mmd.toml --release -j 1` ran once in a clean clone at commit 50ace40, after `make build extract`, beside three runs of the OpenROAD flow, so their times are not a measure of CI. The IP's run took 57.1 minutes of wall time and 192.9 CPU minutes, and the divider's 7.4 and 7.4.
+
+| configuration | verdict | checks |
+|---|---|---|
+| signoff/lysynth.toml | SIGNOFF FAIL (exit 1) | spec 33 of 38 items passed, goals 0 of 1, faults 3 of 3 |
+| signoff/mmd.toml | SIGNOFF PASS | drc, lvs, pex, spec and faults passed |
+
+A release run fails on every open row. The five spec items that failed are the four flow rows, which read not measured because the flow is no bench of the configuration, and cifb_quantization, which read 10.94 to 11.76 ps against 1.5 ps. The goal total_power_mw had no logic figure to add. Every other row was met, with the figures of the README's results table.
+
 ## CPU by bench
 
 ngspice CPU seconds a corner in run N, summed over every ngspice process of the bench's run (a wrapper around ngspice logged each process's user and system time; the wrapper is not part of the project). The mismatch samples are summed over all samples at tt.
