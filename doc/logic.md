@@ -243,7 +243,7 @@ Each case checks its own expectations. The output range rule holds the model's o
 | slip_early | one extra div edge | drop within 2 windows, stored difference moves by +1 | 2 cycles, +1 |
 | registers | powered down | reset values, accepted and refused writes, read-back, irq and its clearing | met |
 
-The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, at commit 87b0010 on model/typical.json from the blocks bench on the extracted divider, printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with no listed miss, in 78 s of CPU time. On the earlier plant file reference_change_fractional had failed its range rule by 0.12 MHz (1200.722 against 1200.6 MHz in the last enabled cycle) once the modulator took its word two cycles later, and it was a listed miss until the plant was regenerated.
+The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, at commit 0689a23 on model/typical.json from the blocks bench on the extracted divider, printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with no listed miss, in 55 s of CPU time. On the earlier plant file reference_change_fractional had failed its range rule by 0.12 MHz (1200.722 against 1200.6 MHz in the last enabled cycle) once the modulator took its word two cycles later, and it was a listed miss until the plant was regenerated.
 
 After an abrupt change the output itself leaves the range before any detector at the reference rate can see it. In reference_change 3 enabled cycles had their own output outside the range before the gate closed, and in loss_recovery 14. The range rule of loss_recovery leaves out the cycles from the disturbance to the drop, which its own drop check covers.
 
