@@ -149,7 +149,7 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -1.09 ns at slow (flow run B35, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums and the triangle miss by up to 1.02 ns; four runs recorded in doc/logic.md |
+| setup_slack | -1.09 ns at slow (flow run B35, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums and the triangle miss by up to 1.02 ns; five runs recorded in doc/logic.md |
 | hold_slack, route_violations | 0.124 ns and 0 (flow run B35) | met in the flow's runs, but not judged in CI, where the flow is no bench because one run costs about an hour of CPU |
 | logic_power, total_power_mw | 10.81 mW and 29.79 mW (flow run B35 with the release run's 18.98 mW) | met, but not judged in CI for the same reason |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |

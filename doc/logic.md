@@ -208,8 +208,9 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow`) on one th
 | A | commit 528bbd1 less the word register's wait for the integrators | 35 %, density 0.55, worst 5 % | -1.182 | -1.18, -1.14 | 0.858 | 0.146 | 0 | not measured (the figures step stopped in OpenROAD after the slacks) | 58.3 |
 | B45 | commit 254c58e, figures step of a638ae3 | 45 %, density 0.60, worst 5 % | -1.320 | -1.32, -1.18 | 0.786 | 0.144 | 0 | 11.16, 29.57 | 62.7 |
 | B35 | commit 254c58e, figures step of a638ae3 (the committed flow files) | 35 %, density 0.55, worst 5 % | -1.089 | -1.09, -1.02 | 0.883 | 0.124 | 0 | 10.81, 28.44 | 71.6 |
+| C | commit a638ae3 | 45 %, density 0.60, every failing endpoint and the last gasp (TNS_END_PERCENT 100, SKIP_LAST_GASP 0) | -1.296 | -1.30, -0.99 | 0.860 | 0.122 | 0 | 11.56, 31.71 | 52.7 |
 
-B35 is the run of the committed flow files, and the figures of signoff/pending, the README and the datasheet are its own. The logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path.
+B35 is the run of the committed flow files, and the figures of signoff/pending, the README and the datasheet are its own. The logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
 
 The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinational logic and 3.63 mW in the clock trees with the simulated activity, against 5.48, 19.34 and 3.63 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 28.44 mW with the registered products, because the deep sums that it propagates through are gone.
 
