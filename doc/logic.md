@@ -216,6 +216,8 @@ The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinati
 
 The flow is not a bench of signoff/lysynth.toml. Detailed routing alone took 56 CPU minutes in B35 (3,360 s, two passes, the second after one antenna diode, each starting with a pin access of about 7.5 minutes), global routing 11.1 minutes (449 s of it the pin access), and synthesis to the clock tree 3.0 minutes, while CI has 10 to 37 of its 240 CPU minutes left (doc/ci.md). Its rows stand in signoff/pending with these figures.
 
+Detailed routing repeats the pin access that global routing has already stored in the design. Run D took B35's global-routed design and ran the flow's detailed routing step alone with DETAILED_ROUTE_ARGS="-no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5". Its first routing reached 0 violations in 1,183 CPU seconds against B35's 1,919. The antenna check then found 2 violations, and the second routing, over the inserted diodes, stopped at once with DRT-0218 (guide not connected to design) on the two nets that had them, because the diodes have no access points. Skipping the pin access therefore needs the antenna repair to keep it, and it is not in flow/config.mk.
+
 ## Tests
 
 tests/test_rtl.py runs the RTL in Icarus against the bit-true reference in lysynth/logic.py: the mean of N against the word over 8192 cycles, the poles from the RTL's own integers, the dither's size and effect, the triangle's ends, step and period, the word register in every mode, and synthesis without latches. tests/test_logic_cosim.py runs `lysynth_divctl` in ngspice through d_cosim and checks the word on the analog pins. tests/test_logic_bench.py tests the logic bench's checks on traces with known answers, in both directions, and with missing or garbled results. tests/test_flow.py reads known slack, power, routing and annotation reports and activity bench logs from tests/cases/flow_*, takes the worse corner in both orders, keeps a negative slack negative, and fails on a missing or garbled report, on a VCD that annotates half the pins, no pin, or most register outputs not at all, and on a bench log without lock, with unknown outputs or with a search that had to start again. It also runs the activity bench on the RTL, which must lock within 40 cycles of the sequence's own 2648 and give a VCD of exactly the window, and on a stand-in top (tests/cases/flow_activity_stub.sv) that never locks, drives an unknown word or drops lock in the window, each of which must fail.
