@@ -167,7 +167,7 @@ class DividerControl:
         self.modulator = Modulator()
         self.p = RESET_WORD
 
-    def clock(self, mode):
+    def clock(self, mode, park=False):
         mode = parse_mode(mode)
         integer_mode = mode >= 2
         fractional = mode == 1
@@ -175,7 +175,8 @@ class DividerControl:
         base = 26 if fractional else 23
         ratio = 24 if integer_mode or not self.modulator.running else base + 2 * self.modulator.v
 
-        self.ramp.clock(enable=mode == 0)
+        # park holds the triangle at its middle, as the word register's park input does
+        self.ramp.clock(enable=mode == 0 and not park)
         self.modulator.clock(u, enable=not integer_mode)
         self.p = ratio - 16
         return self.p

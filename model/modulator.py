@@ -47,12 +47,7 @@ class Ratios:
     def __next__(self):
         modulator = self.control.modulator
         self.word = modulator.word if self.mode != INTEGER and modulator.running else None
-        if self.parked and self.mode == SPREAD:
-            modulator = self.control.modulator
-            ratio = BASE[SPREAD] + 2 * modulator.v if modulator.running else 24
-            modulator.clock(logic.RAMP_MIDDLE)
-            return ratio
-        return 16 + self.control.clock(self.mode)
+        return 16 + self.control.clock(self.mode, park=self.parked)
 
     def _word(self):
         if self.mode == FRACTIONAL:
