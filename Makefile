@@ -59,7 +59,7 @@ signoff: venv build extract
 test:
 	@$(MAKE) --no-print-directory signoff UNIT=1
 
-# the OpenROAD flow of the logic, outside CI: over an hour of CPU on one thread
+# the OpenROAD flow of the logic alone, as the flow bench of signoff/lysynth.toml runs it
 flow: venv build
 	mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow python3 -m lysynth flow > build/flow/figures.txt; status=$$?; cat build/flow/figures.txt; exit $$status

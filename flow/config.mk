@@ -14,11 +14,10 @@ export SDC_FILE = $(FLOW_DIR)constraints.sdc
 export ADDER_MAP_FILE :=
 
 # ABC relaxes every path of what it maps to the depth of the deepest one, so the design is mapped a
-# module at a time, and with the slow corner's Liberty, where the timing binds. Flat and at typical it
-# turned every comparator into a ripple of majority gates.
+# module at a time. Flat, it turned every comparator into a ripple of majority gates. ABC reads the
+# platform's typical Liberty, which the platform sets after this file.
 export SYNTH_HIERARCHICAL = 1
 export SYNTH_MINIMUM_KEEP_SIZE = 0
-export LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 # floorplan
 export CORE_UTILIZATION = 35
@@ -36,5 +35,13 @@ export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 
-# one thread for every tool
-export NUM_CORES = 1
+# routing
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)pin_access.tcl
+
+# Detailed routing reuses the pin access of global routing. The antenna repair after it is
+# flow/antenna.tcl, because the stock one would route the diodes' nets with the same arguments and
+# stop on their missing access points (DRT-0218).
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)antenna.tcl

@@ -24,6 +24,10 @@ TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# The flow runs beside the other benches and is the longest of them, so it takes two threads to end
+# within CI's wall time.
+THREADS = 2
+
 # Unannotated pins would take OpenSTA's propagated activity, the very estimate that the workload
 # replaces, so a power figure needs this share of the pins and of the register outputs from the VCD.
 ANNOTATED_MIN = 0.95
@@ -259,9 +263,9 @@ def main(argv):
     flow_home = Path(os.environ["FLOW_HOME"])
     kit_lib = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
-    # synthesis to routing, one thread
+    # synthesis to routing
     make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-            f"VERILOG_FILES={' '.join(rtl_files())}", "NUM_CORES=1", "route"]
+            f"VERILOG_FILES={' '.join(rtl_files())}", f"NUM_CORES={THREADS}", "route"]
     run(make, work / "route.log", env)
     results = work / "results" / "sky130hd" / "lysynth_logic" / "base"
     logs = work / "logs" / "sky130hd" / "lysynth_logic" / "base"

@@ -135,11 +135,11 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 ## Flow
 
-`make flow` (`python3 -m lysynth flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). Every tool runs on one thread, and the run folder is build/flow/orfs, or orfs/ in the bench's own folder. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner. Its power is taken by flow/power.tcl from a simulated workload (Power).
+The flow bench of signoff/lysynth.toml (`python3 -m lysynth flow`, also `make flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). The flow takes two threads (NUM_CORES), and its run folder is orfs/ in the bench's own folder, or build/flow/orfs for `make flow`. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner. Its power is taken by flow/power.tcl from a simulated workload (Power).
 
 ### Floorplan
 
-The core is square and holds the synthesised cells at 35 % utilisation, which gave a die of 416 um by 416 um in run B35. Global placement aims at a density of 0.55, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md), and ABC maps one module at a time with the slow corner's Liberty (doc/failures/flow-flat-mapping.md). Synthesis then gave 6546 cells and 60,175 um2 in run B35. Run B45 held the same cells at 45 % and 0.60 and came out 0.23 ns worse at the slow corner (Results).
+The core is square and holds the synthesised cells at 35 % utilisation, which gave a die of 416 um by 416 um in run B35. Global placement aims at a density of 0.55, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md), and ABC maps one module at a time (doc/failures/flow-flat-mapping.md), with the platform's typical Liberty (doc/failures/flow-typical-mapping.md). Synthesis then gave 6546 cells and 60,175 um2 in run B35. Run B45 held the same cells at 45 % and 0.60 and came out 0.23 ns worse at the slow corner (Results).
 
 ### Constraints
 

@@ -10,4 +10,4 @@ ABC maps the whole flattened design against its single deepest path and then rec
 
 ## Fix
 
-flow/config.mk maps the design a module at a time (SYNTH_HIERARCHICAL = 1 with no minimum size) and with the slow corner's Liberty (LIB_FILES), so each module is relaxed only to its own deepest path, in the delays that bind. The worst pre-placement slack went from -5.08 to -0.31 ns, and the worst was then in the modulator. The constraints name cells through the kept hierarchy (word_transfer/held*).
+flow/config.mk maps the design a module at a time (SYNTH_HIERARCHICAL = 1 with no minimum size), so each module is relaxed only to its own deepest path. The worst pre-placement slack went from -5.08 to -0.31 ns, and the worst was then in the modulator. The same change also set the slow corner's Liberty for synthesis, which never took effect (doc/failures/flow-typical-mapping.md), so the gain is the hierarchy's alone. The constraints name cells through the kept hierarchy (word_transfer/held*).

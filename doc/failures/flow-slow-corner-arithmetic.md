@@ -17,4 +17,4 @@ The RTL does its arithmetic in single cycles that the kit's slow corner cannot r
 
 ## Fix
 
-The modulator's products of u are formed from u and 3u by shifts and adds and registered two cycles ahead of the integrators, once for each value of the fed-back bit (rtl/cifb_products.sv), so the integrators' cycle holds a select and a three-input sum. The triangle's turning points and folds are registered a cycle ahead. The APB block decides the refusal and the read data in the setup phase and holds them for the access phase, and the Gray decode is a balanced XOR tree. lysynth/logic.py follows the modulator bit for bit (doc/failures/logic-modulator-start.md). The flow then maps the design a module at a time at the slow corner (doc/failures/flow-flat-mapping.md). The slack of the routed design is in doc/logic.md. The constraints were not eased.
+The modulator's products of u are formed from u and 3u by shifts and adds and registered two cycles ahead of the integrators, once for each value of the fed-back bit (rtl/cifb_products.sv), so the integrators' cycle holds a select and a three-input sum. The triangle's turning points and folds are registered a cycle ahead. The APB block decides the refusal and the read data in the setup phase and holds them for the access phase, and the Gray decode is a balanced XOR tree. lysynth/logic.py follows the modulator bit for bit (doc/failures/logic-modulator-start.md). The flow then maps the design a module at a time (doc/failures/flow-flat-mapping.md). The slack of the routed design is in doc/logic.md. The constraints were not eased.
