@@ -24,9 +24,8 @@ TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# The flow runs beside the other benches and is the longest of them, so it takes two threads to end
-# within CI's wall time.
-THREADS = 2
+# one thread, as every other bench, because CI's CPU time binds before its wall time does
+THREADS = 1
 
 # Unannotated pins would take OpenSTA's propagated activity, the very estimate that the workload
 # replaces, so a power figure needs this share of the pins and of the register outputs from the VCD.

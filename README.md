@@ -54,7 +54,7 @@ Every figure in the first table below comes from the release run, `signoff run s
 | model_agreement (%) | at most 20 | 1.5 | 6.4 | 2.2 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. Their figures from the flow's runs are in doc/logic.md and signoff/pending. The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
+The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI run V (commit 05e4aee, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -108,7 +108,7 @@ Draw the divider, extract it and draw its picture (the klayout module of `$PYTHO
     make layout-plot
     make divider-fmax
 
-Run the OpenROAD flow of the logic on one thread, outside CI (over an hour of CPU; doc/logic.md):
+Run the OpenROAD flow of the logic alone, as the flow bench runs it in CI (about half an hour of CPU on one thread; doc/logic.md):
 
     make flow
 

@@ -1,8 +1,8 @@
 # CI
 
-`.ci/run` installs the Python packages into .venv and runs `make test`. That builds the RTL, draws and extracts the divider, and then runs two lanes side by side. The IP's configuration (signoff/lysynth.toml) takes all cores but one (`signoff run -j`, one core a bench run). The last core runs the unit tests and then the drawn divider's configuration (signoff/mmd.toml) with `-j 1`. No more ngspice processes run than there are cores, because every bench keeps to one ngspice process in one thread. On two cores each lane gets one.
+`.ci/run` installs the Python packages into .venv and runs `make test`. That builds the RTL, draws and extracts the divider, and then runs two lanes side by side. The IP's configuration (signoff/lysynth.toml) takes all cores but one (`signoff run -j`, one core a bench run). The last core runs the unit tests and then the drawn divider's configuration (signoff/mmd.toml) with `-j 1`. No more processes run than there are cores, because every bench keeps to one ngspice or OpenROAD process in one thread. On two cores each lane gets one.
 
-Sign-off starts a configuration's runs in the order of the rows that need them. The locked rows list the loop's first, so the three loop runs, the longest chain (oscillator fit, settling run, transistor run), start at once. After the rows, sign-off reruns the bench of each fault's row at every corner, one fault after another. The filter fault reruns the loop-gain bench, the output fault the output bench, and the logic fault the logic bench.
+Sign-off starts a configuration's runs in the order of the rows that need them. The locked rows list the loop's first, so the three loop runs, the longest chain (oscillator fit, settling run, transistor run), start at once. After the rows, sign-off reruns the bench of each fault's row at every corner, one fault after another. The filter fault reruns the loop-gain bench, the output fault the output bench, and the logic fault the logic bench. The flow's rows come after the logic bench's, so the flow starts once the three loop-gain runs and the logic bench have ended, about ten minutes into CI, and it is the last run of the IP to end.
 
 ## Measured runs
 

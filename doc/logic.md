@@ -135,11 +135,15 @@ The triangle keeps 6 fractional bits below its 18 output bits and steps by 571/6
 
 ## Flow
 
-The flow bench of signoff/lysynth.toml (`python3 -m lysynth flow`, also `make flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). The flow takes two threads (NUM_CORES), and its run folder is orfs/ in the bench's own folder, or build/flow/orfs for `make flow`. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner. Its power is taken by flow/power.tcl from a simulated workload (Power).
+The flow bench of signoff/lysynth.toml (`python3 -m lysynth flow`, also `make flow`) runs the stock OpenROAD flow scripts in $FLOW_HOME on `lysynth_logic` for sky130hd, from synthesis of the Makefile's RTL list to detailed routing (flow/config.mk, flow/constraints.sdc). The flow runs on one thread (NUM_CORES), and its run folder is orfs/ in the bench's own folder, or build/flow/orfs for `make flow`. The routed design is then extracted with OpenRCX and timed once by flow/figures.tcl, which prints the slack of each corner. Its power is taken by flow/power.tcl from a simulated workload (Power).
 
 ### Floorplan
 
 The core is square and holds the synthesised cells at 35 % utilisation, which gave a die of 416 um by 416 um in run B35. Global placement aims at a density of 0.55, and the pins are placed by the flow. The platform's full-adder map is cleared, so that the adders take Yosys's Kogge-Stone carries and are mapped by ABC (doc/failures/flow-ripple-adders.md), and ABC maps one module at a time (doc/failures/flow-flat-mapping.md), with the platform's typical Liberty (doc/failures/flow-typical-mapping.md). Synthesis then gave 6546 cells and 60,175 um2 in run B35. Run B45 held the same cells at 45 % and 0.60 and came out 0.23 ns worse at the slow corner (Results).
+
+### Routing
+
+Global routing keeps half of met1's tracks and 0.3 of every other layer's for the detailed router (flow/fastroute.tcl), because the cells' pins crowd met1. The pin access before global routing takes one access point a pin (flow/pin_access.tcl), and detailed routing reuses it (-no_pin_access) instead of computing its own. An antenna violation left after detailed routing is repaired by flow/antenna.tcl, which inserts diodes and routes again with a pin access of its own at the same setting, up to five times. The stock repair is skipped, because it would route again with -no_pin_access, and the new diodes have no access points (DRT-0218). The figures behind these settings are in Results.
 
 ### Constraints
 
@@ -200,7 +204,7 @@ The simulated netlist holds 8375 cells. The simulation step (netlist, compilatio
 
 ### Results
 
-Every run below is `python3 -m lysynth flow` (the body of `make flow`) on one thread in a scratch run folder. Its figures come from the detail-routed design (5_route.odb), extracted by OpenRCX and timed by flow/figures.tcl, and its power from the same design and parasitics with the activity of flow/activity_bench.sv. Run E is the exception: its figures are estimates from the global-routed design of the RTL before the repair of doc/failures/flow-slow-corner-arithmetic.md.
+Every run below is `python3 -m lysynth flow` (the body of `make flow` and of the flow bench) in a scratch run folder, on one thread except where the table says otherwise. Its figures come from the detail-routed design (5_route.odb), extracted by OpenRCX and timed by flow/figures.tcl, and its power from the same design and parasitics with the activity of flow/activity_bench.sv. Run E is the exception: its figures are estimates from the global-routed design of the RTL before the repair of doc/failures/flow-slow-corner-arithmetic.md.
 
 | run | RTL and flow files | floorplan and repair | setup slack, slow (ns) | of it, word ports and registers (ns) | setup slack, fast (ns) | hold slack, fast (ns) | route violations | power, simulated and default activity (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -209,14 +213,25 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow`) on one th
 | B45 | commit 254c58e, figures step of a638ae3 | 45 %, density 0.60, worst 5 % | -1.320 | -1.32, -1.18 | 0.786 | 0.144 | 0 | 11.16, 29.57 | 62.7 |
 | B35 | commit 254c58e, figures step of a638ae3 (the committed flow files) | 35 %, density 0.55, worst 5 % | -1.089 | -1.09, -1.02 | 0.883 | 0.124 | 0 | 10.81, 28.44 | 71.6 |
 | C | commit a638ae3 | 45 %, density 0.60, every failing endpoint and the last gasp (TNS_END_PERCENT 100, SKIP_LAST_GASP 0) | -1.296 | -1.30, -0.99 | 0.860 | 0.122 | 0 | 11.56, 31.71 | 52.7 |
+| flow bench | commit 05e4aee (the committed flow files), `signoff sim signoff/lysynth.toml flow --corner tt` | 35 %, density 0.55, worst 5 %, the routing of Routing | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 28.9 on two threads, 17.0 min of wall time |
 
-B35 is the run of the committed flow files, and the figures of signoff/pending, the README and the datasheet are its own. The logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
+The flow bench is the run of the committed flow files, and CI judges its figures (doc/ci.md). Its RTL, floorplan and repair are those of B35, and it differs from B35 only in its routing settings and thread count, which moved its slacks by less than 0.05 ns. In B35 the logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
 
 The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinational logic and 3.63 mW in the clock trees with the simulated activity, against 5.48, 19.34 and 3.63 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 28.44 mW with the registered products, because the deep sums that it propagates through are gone.
 
-The flow is not a bench of signoff/lysynth.toml. Detailed routing alone took 56 CPU minutes in B35 (3,360 s, two passes, the second after one antenna diode, each starting with a pin access of about 7.5 minutes), global routing 11.1 minutes (449 s of it the pin access), and synthesis to the clock tree 3.0 minutes, while CI has 10 to 37 of its 240 CPU minutes left (doc/ci.md). Its rows stand in signoff/pending with these figures.
+B35 took 71.6 CPU minutes on one thread, too many for CI, which had 10 to 37 of its 240 CPU minutes left (doc/ci.md). Detailed routing took 56 of them (3,360 s in three passes, the later two after antenna diodes, each starting with a pin access of 7.5 to 9 minutes), global routing 11.1 (449 s of it the pin access), and synthesis to the clock tree 3.0. Run D ran B35's detailed routing step alone without its own pin access (DETAILED_ROUTE_ARGS with -no_pin_access), which reached 0 violations in 1,183 CPU seconds against 1,919, and then stopped on the stock antenna repair's diodes with DRT-0218. The routing steps were then run again from B35's clock-tree design (4_cts.odb), on one thread, with `make ... do-route` and detailed routing without its own pin access.
 
-Detailed routing repeats the pin access that global routing has already stored in the design. Run D took B35's global-routed design and ran the flow's detailed routing step alone with DETAILED_ROUTE_ARGS="-no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5". Its first routing reached 0 violations in 1,183 CPU seconds against B35's 1,919. The antenna check then found 2 violations, and the second routing, over the inserted diodes, stopped at once with DRT-0218 (guide not connected to design) on the two nets that had them, because the diodes have no access points. Skipping the pin access therefore needs the antenna repair to keep it, and it is not in flow/config.mk.
+| run | global routing's layer adjustment | violations after the first iteration | detailed routing (CPU s) | antenna violations left |
+|---|---|---|---|---|
+| fr20 | 0.2 on every layer (the platform's) | 2,771 | 1,238 | 2 |
+| fr40 | 0.4 on every layer | 2,369 | 1,040 | 1 |
+| fr_m1 | 0.3, met1 0.5 (flow/fastroute.tcl) | 2,207 | 1,002 | 0 |
+
+A fourth run at 0.3 on every layer was stopped in its detailed routing. In these runs the global router also repaired antennas with a ratio margin of 20 %, and still left the violations of the table. Global routing had put the worst net (net1840) at a met1 side-area ratio of 176 against the rule's 400, and detailed routing at 456. A repair by jumpers after detailed routing inserted none. Diodes inserted after global routing with a margin of 60 % (46 diodes) ended the following detailed routing with an assertion in its pin access, because they had no access points. The repair therefore stays after detailed routing and routes again with its own pin access (flow/antenna.tcl).
+
+The pin access itself took 450 CPU seconds with the default and 134 s with one access point a pin, on B35's clock-tree design. Two routing runs from the clock-tree design of a first full run on the committed RTL, both on two threads, compared the two settings. With one access point the detailed routing took 518 CPU seconds and its antenna repair (two diodes, with its own pin access) about 370, and global routing 500 s in all, where the default's global routing took 731 s and its iterations of detailed routing about 300 s each. The run with the default, whose antenna repair took its pin access at one access point, stopped there with DRT-1231 (a pin without an access point), so the setting must be the same before global routing and in the repair. The slacks of the routed design with one access point were within 0.003 ns of the same design routed on four threads with the default, and in the flow bench the routing steps took 23.7 of its 28.9 CPU minutes (global routing 7.6, detailed routing with its antenna repair 16.1).
+
+Between registers one more repair was tried on the RTL, up to the clock tree only. The products were formed in two stages from u (shift sums of u in the first cycle, the rest from 3u in the second), and the dither was added to the first term a cycle ahead, so that x1 takes a two-input sum. Run to the clock tree and timed at ss_100C_1v60 with placement parasitics, the worst register path came out at -2.30 ns against -1.42 ns for the committed RTL in the same steps: the three-input sums from u and the integrators got worse, as ABC relaxed each module to its new deepest path. The attempt was not kept. The register paths need the RTL to do less in a div_clk cycle than this, and the word ports need the window of the extracted divider (signoff/pending, flow-word-window).
 
 ## Tests
 
