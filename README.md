@@ -54,7 +54,7 @@ Every figure in the first table below comes from the release run, `signoff run s
 | model_agreement (%) | at most 20 | 1.5 | 6.4 | 2.2 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI run V (commit 05e4aee, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
+The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI runs V and W (commits 05e4aee and 857e8d6, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|

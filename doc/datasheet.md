@@ -99,9 +99,9 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | analog supply power in lock (mW) | at most 36 at tt | 18.98 | 17.96 | 19.96 | transistor run, transistors |
 | divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
 | output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.03 | | | flow bench of CI run V at commit 05e4aee (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock; 28.88 with OpenSTA's default activity |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 30.01 | | | the release run's 18.98 mW and CI run V's logic power |
-| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of CI run V, extracted; 0 routing and antenna violations |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.03 | | | flow bench of CI run W at commit 857e8d6 (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock; 28.88 with OpenSTA's default activity |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 30.01 | | | the release run's 18.98 mW and CI run W's logic power |
+| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of CI run W, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
 
@@ -151,7 +151,7 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -1.136 ns at slow (flow bench of CI run V, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums, the triangle and the band search's result miss by up to 1.05 ns; six routed runs and one attempt on the RTL recorded in doc/logic.md |
+| setup_slack | -1.136 ns at slow (flow bench of CI run W, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums, the triangle and the band search's result miss by up to 1.05 ns; six routed runs and one attempt on the RTL recorded in doc/logic.md |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
 | cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
 

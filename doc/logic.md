@@ -213,9 +213,10 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow` and of the
 | B45 | commit 254c58e, figures step of a638ae3 | 45 %, density 0.60, worst 5 % | -1.320 | -1.32, -1.18 | 0.786 | 0.144 | 0 | 11.16, 29.57 | 62.7 |
 | B35 | commit 254c58e, figures step of a638ae3 (the committed flow files) | 35 %, density 0.55, worst 5 % | -1.089 | -1.09, -1.02 | 0.883 | 0.124 | 0 | 10.81, 28.44 | 71.6 |
 | C | commit a638ae3 | 45 %, density 0.60, every failing endpoint and the last gasp (TNS_END_PERCENT 100, SKIP_LAST_GASP 0) | -1.296 | -1.30, -0.99 | 0.860 | 0.122 | 0 | 11.56, 31.71 | 52.7 |
-| flow bench | commit 05e4aee (the committed flow files), `signoff sim signoff/lysynth.toml flow --corner tt` | 35 %, density 0.55, worst 5 %, the routing of Routing | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 28.9 on two threads, 17.0 min of wall time |
+| flow bench, two threads | commit 05e4aee, `signoff sim signoff/lysynth.toml flow --corner tt` | 35 %, density 0.55, worst 5 %, the routing of Routing | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 28.9 on two threads, 17.0 min of wall time |
+| flow bench | commit 857e8d6 (the committed flow files), in CI run W (doc/ci.md) | as above | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 26.5, 27.0 min of wall time beside the other benches |
 
-The flow bench is the run of the committed flow files, and CI judges its figures (doc/ci.md). Its RTL, floorplan and repair are those of B35, and it differs from B35 only in its routing settings and thread count, which moved its slacks by less than 0.05 ns. In B35 the logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
+The flow bench in CI run W is the run of the committed flow files, and CI judges its figures (doc/ci.md). The two-thread run and run W gave the same figures. Their RTL, floorplan and repair are those of B35, and they differ from B35 in their routing settings, which moved the slacks by less than 0.05 ns. In B35 the logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
 
 The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinational logic and 3.63 mW in the clock trees with the simulated activity, against 5.48, 19.34 and 3.63 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 28.44 mW with the registered products, because the deep sums that it propagates through are gone.
 
@@ -229,7 +230,7 @@ B35 took 71.6 CPU minutes on one thread, too many for CI, which had 10 to 37 of 
 
 A fourth run at 0.3 on every layer was stopped in its detailed routing. In these runs the global router also repaired antennas with a ratio margin of 20 %, and still left the violations of the table. Global routing had put the worst net (net1840) at a met1 side-area ratio of 176 against the rule's 400, and detailed routing at 456. A repair by jumpers after detailed routing inserted none. Diodes inserted after global routing with a margin of 60 % (46 diodes) ended the following detailed routing with an assertion in its pin access, because they had no access points. The repair therefore stays after detailed routing and routes again with its own pin access (flow/antenna.tcl).
 
-The pin access itself took 450 CPU seconds with the default and 134 s with one access point a pin, on B35's clock-tree design. Two routing runs from the clock-tree design of a first full run on the committed RTL, both on two threads, compared the two settings. With one access point the detailed routing took 518 CPU seconds and its antenna repair (two diodes, with its own pin access) about 370, and global routing 500 s in all, where the default's global routing took 731 s and its iterations of detailed routing about 300 s each. The run with the default, whose antenna repair took its pin access at one access point, stopped there with DRT-1231 (a pin without an access point), so the setting must be the same before global routing and in the repair. The slacks of the routed design with one access point were within 0.003 ns of the same design routed on four threads with the default, and in the flow bench the routing steps took 23.7 of its 28.9 CPU minutes (global routing 7.6, detailed routing with its antenna repair 16.1).
+The pin access itself took 450 CPU seconds with the default and 134 s with one access point a pin, on B35's clock-tree design. Two routing runs from the clock-tree design of a first full run on the committed RTL, both on two threads, compared the two settings. With one access point the detailed routing took 518 CPU seconds and its antenna repair (two diodes, with its own pin access) about 370, and global routing 500 s in all, where the default's global routing took 731 s and its iterations of detailed routing about 300 s each. The run with the default, whose antenna repair took its pin access at one access point, stopped there with DRT-1231 (a pin without an access point), so the setting must be the same before global routing and in the repair. The slacks of the routed design with one access point were within 0.003 ns of the same design routed on four threads with the default, and in the two-thread flow bench the routing steps took 23.7 of its 28.9 CPU minutes (global routing 7.6, detailed routing with its antenna repair 16.1). On one thread, in CI run W, they took 22.5 of 26.5 (7.4 and 15.1).
 
 Between registers one more repair was tried on the RTL, up to the clock tree only. The products were formed in two stages from u (shift sums of u in the first cycle, the rest from 3u in the second), and the dither was added to the first term a cycle ahead, so that x1 takes a two-input sum. Run to the clock tree and timed at ss_100C_1v60 with placement parasitics, the worst register path came out at -2.30 ns against -1.42 ns for the committed RTL in the same steps: the three-input sums from u and the integrators got worse, as ABC relaxed each module to its new deepest path. The attempt was not kept. The register paths need the RTL to do less in a div_clk cycle than this, and the word ports need the window of the extracted divider (signoff/pending, flow-word-window).
 
