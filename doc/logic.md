@@ -228,11 +228,11 @@ B35 took 71.6 CPU minutes on one thread, too many for CI, which had 10 to 37 of 
 | fr40 | 0.4 on every layer | 2,369 | 1,040 | 1 |
 | fr_m1 | 0.3, met1 0.5 (flow/fastroute.tcl) | 2,207 | 1,002 | 0 |
 
-A fourth run at 0.3 on every layer was stopped in its detailed routing. In these runs the global router also repaired antennas with a ratio margin of 20 %, and still left the violations of the table. Global routing had put the worst net (net1840) at a met1 side-area ratio of 176 against the rule's 400, and detailed routing at 456. A repair by jumpers after detailed routing inserted none. Diodes inserted after global routing with a margin of 60 % (46 diodes) ended the following detailed routing with an assertion in its pin access, because they had no access points. The repair therefore stays after detailed routing and routes again with its own pin access (flow/antenna.tcl).
+A fourth run, at 0.3 on every layer, was stopped before its detailed routing ended. In these runs the global router also repaired antennas with a ratio margin of 20 %, and still left the violations of the table. Global routing had put the worst net (net1840) at a met1 side-area ratio of 176 against the rule's 400, and detailed routing at 456. A repair by jumpers after detailed routing inserted none. Diodes inserted after global routing with a margin of 60 % (46 diodes) ended the following detailed routing with an assertion in its pin access, because they had no access points. The repair therefore stays after detailed routing and routes again with its own pin access (flow/antenna.tcl).
 
 The pin access itself took 450 CPU seconds with the default and 134 s with one access point a pin, on B35's clock-tree design. Two routing runs from the clock-tree design of a first full run on the committed RTL, both on two threads, compared the two settings. With one access point the detailed routing took 518 CPU seconds and its antenna repair (two diodes, with its own pin access) about 370, and global routing 500 s in all, where the default's global routing took 731 s and its iterations of detailed routing about 300 s each. The run with the default, whose antenna repair took its pin access at one access point, stopped there with DRT-1231 (a pin without an access point), so the setting must be the same before global routing and in the repair. The slacks of the routed design with one access point were within 0.003 ns of the same design routed on four threads with the default, and in the two-thread flow bench the routing steps took 23.7 of its 28.9 CPU minutes (global routing 7.6, detailed routing with its antenna repair 16.1). On one thread, in CI run W, they took 22.5 of 26.5 (7.4 and 15.1).
 
-Between registers one more repair was tried on the RTL, up to the clock tree only. The products were formed in two stages from u (shift sums of u in the first cycle, the rest from 3u in the second), and the dither was added to the first term a cycle ahead, so that x1 takes a two-input sum. Run to the clock tree and timed at ss_100C_1v60 with placement parasitics, the worst register path came out at -2.30 ns against -1.42 ns for the committed RTL in the same steps: the three-input sums from u and the integrators got worse, as ABC relaxed each module to its new deepest path. The attempt was not kept. The register paths need the RTL to do less in a div_clk cycle than this, and the word ports need the window of the extracted divider (signoff/pending, flow-word-window).
+Between registers one more repair was tried on the RTL, up to the clock tree only. The products were formed in two stages from u (shift sums of u in the first cycle, the rest from 3u in the second), and the dither was added to the first term a cycle ahead, so that x1 takes a two-input sum. Run to the clock tree and timed at ss_100C_1v60 with placement parasitics, the worst register path came out at -2.30 ns against -1.42 ns for the committed RTL in the same steps. The three-input sums from u and the integrators got worse, because ABC relaxed each module to its new deepest path. The attempt was not kept. The register paths need the RTL to do less in a div_clk cycle than this, and the word ports need the window of the extracted divider (signoff/pending, flow-word-window).
 
 ## Tests
 
