@@ -39,6 +39,11 @@ export SKIP_LAST_GASP = 1
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)pin_access.tcl
 
+# One access point a pin is enough at 35 % utilisation, and it cuts the pin access to under a third
+# of its CPU time and detailed routing to about half. Global routing's pin access and the antenna
+# repair's must take the same count, or the repair stops on a pin without an access point (DRT-1231).
+export MIN_ACCESS_POINTS = 1
+
 # Detailed routing reuses the pin access of global routing. The antenna repair after it is
 # flow/antenna.tcl, because the stock one would route the diodes' nets with the same arguments and
 # stop on their missing access points (DRT-0218).

@@ -1,4 +1,2 @@
-# One access point a pin is enough at 35 % utilisation, and it cuts the pin access to under a third
-# of its CPU time and detailed routing to about half. Global routing's own pin_access and the
-# detailed router keep this setting.
-pin_access -min_access_points 1
+# the stock pin_access of global routing keeps this setting
+pin_access -min_access_points $::env(MIN_ACCESS_POINTS)

@@ -175,7 +175,7 @@ def run(command, log, env):
 
 
 def openroad(script, log, env):
-    return run(["openroad", "-no_init", "-threads", "1", "-exit", str(script)], log, env)
+    return run(["openroad", "-no_init", "-threads", str(THREADS), "-exit", str(script)], log, env)
 
 
 def simulate_activity(odb, folder, env):
