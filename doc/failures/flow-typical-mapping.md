@@ -10,4 +10,4 @@ The stock flow reads the design's configuration first and the platform's config.
 
 ## Fix
 
-The setting is removed, and the documents say that ABC maps at typical. An `override` of LIB_FILES does reach ABC. It was tried on the committed RTL by running the flow to the clock tree and timing the placed design at ss_100C_1v60 with placement parasitics. Before placement the worst register path improved from -1.21 to -0.95 ns, but after placement and the flow's repair it was -1.65 ns against -1.42 ns at typical, so the override is not kept.
+The setting is removed, and the documents say that ABC maps at typical. An `override` of LIB_FILES does reach ABC. It was tried on the committed RTL by running the flow to the clock tree and timing the placed design at ss_100C_1v60 with placement parasitics. Before placement the worst register path improved from -1.21 to -0.95 ns, but after placement and the flow's repair it was -1.65 ns against -1.42 ns with the typical mapping, so the override is not kept.
