@@ -1,4 +1,4 @@
-.subckt vco vctrl b0 b1 b2 b3 b4 nbias outp outn vdd vss
+.subckt vco vctrl b0 b1 b2 b3 b4 nbias quiet outp outn vdd vss
 
 * negative resistance
 xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ low threshold and wide for headroom, both pairs and the tail must fit in 1.71 V
@@ -9,6 +9,12 @@ xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 
 * tail
 xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=300 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 300 x the 10 uA unit of the nbias diode, 3 mA
 xrt nbias ngate vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kohm, the tail gate follows nbias within 10 ns, and the nbias output diode takes the kick-back
+
+* tail filter bypass
+* quiet follows the pump's enable, so the filter is bypassed through power-up and band search
+xqn quietb quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+xqp quietb quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xby nbias quietb ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shorts the filter resistor while quiet is low
 ctail tail vss 10f $ estimated wiring
 
 * varactor bias ladder

@@ -295,7 +295,7 @@ def tank(band, vctrl, source_resistor=True, divider_start=False):
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
 {control}
-xvco vctrl {' '.join(bits(band))} nbias outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} nbias vdd outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn {WORD} div nbias vdd 0 mmd
 {divider_ic("xmmd") if divider_start else ""}
@@ -314,7 +314,7 @@ vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 {aligned_pump()}xlf pumpout vctrl vdd 0 loopfilter
-xvco vctrl {' '.join(bits(band))} 0 outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} 0 vdd outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
 .ic v(pumpout)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(xcp.dump)={vctrl:.4f}
 """

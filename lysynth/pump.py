@@ -222,7 +222,7 @@ xlf in vctrl vdd 0 loopfilter
 
 * the VCO at its lock band loads vctrl with its tail off, so its varactors show their small-signal
 * capacitance; an oscillating tank would need 10 ps steps and triple the run time
-xvco vctrl {' '.join(bits(band))} 0 outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} 0 vdd outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
 {bank_nodeset("xvco")}
 .ic v(in)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(xcp.dump)={vctrl:.4f}
@@ -317,7 +317,7 @@ xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 xlf in vctrl vdd 0 loopfilter
 
 * the varactors load vctrl with the tank off, as in the pump bench
-xvco vctrl 0 0 0 0 0 0 outp outn vdd 0 vco
+xvco vctrl 0 0 0 0 0 0 vdd outp outn vdd 0 vco
 xcoil outp outn centre vdd 0 coil
 
 .ic v(in)=0.85 v(vctrl)=0.85 v(xlf.zero)=0.85 v(xcp.dump)=0.85

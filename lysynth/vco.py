@@ -84,7 +84,7 @@ def instance(index, code, vctrl):
 vctrl{k} source{k} 0 {vctrl}
 rctrl{k} source{k} vctrl{k} 100
 vmeter{k} vdd supply{k} 0
-xvco{k} vctrl{k} {' '.join(bits(code))} nbias outp{k} outn{k} supply{k} 0 vco
+xvco{k} vctrl{k} {' '.join(bits(code))} nbias vdd outp{k} outn{k} supply{k} 0 vco
 xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil
 xdiv{k} outp{k} outn{k} 0 0 0 vdd div{k} nbias vdd 0 mmd
 {divider_ic(f"xdiv{k}")}
@@ -161,7 +161,7 @@ def vctrl_capacitance():
     points = [(code, VHOLD) for code in range(BANDS)] + [(0, WINDOW[0]), (0, WINDOW[1])]
     body = common() + "".join(f"vband{bit} band{bit} 0 0\n" for bit in range(5)) + f"""
 vctrl0 vctrl0 0 dc {VHOLD:g} ac 1
-xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias outp0 outn0 vdd 0 vco
+xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias vdd outp0 outn0 vdd 0 vco
 xcoil0 outp0 outn0 centre0 vdd 0 coil
 {bank_nodeset("xvco0")}"""
     capacitance = []

@@ -8,7 +8,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 | tristate PFD | pfd | ref, div, enable, up, upb, dn, dnb |
 | charge pump | chargepump | up, upb, dn, dnb, enable, hold, vhold, nbias, pbias, out |
 | loop filter | loopfilter | in, vctrl |
-| LC VCO core | vco | vctrl, b0 to b4, nbias, outp, outn |
+| LC VCO core | vco | vctrl, b0 to b4, nbias, quiet, outp, outn |
 | coil | coil | a, b, ct |
 | CML 2/3 cell | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, nbias |
 | DCVSL 2/3 cell | dcvsl23 | clk, clkb, modin, p, out, outb, modout |
