@@ -7,7 +7,7 @@ RTL := rtl/cifb_products.sv rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_wo
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test flow lock-whole lock-plot crossings model-typical blocks-plot clean
+.PHONY: all venv build unit signoff test flow lock-whole lock-plot crossings crossings-blocks model-typical blocks-plot clean
 
 all: build
 
@@ -85,6 +85,16 @@ crossings: venv
 	python3 -m lysynth.crossings signoff/lysynth.toml signoff/lysynth.limits.toml > build/crossings.toml
 	signoff sim build/crossings.toml vco divider pump output --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings \
 	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the blocks bench (peaking, jitter and each source's share, spurs) at the same crossings, once and
+# outside CI, on the extracted divider
+crossings-blocks: venv build extract
+	mkdir -p build
+	python3 -m lysynth.crossings --benches blocks signoff/lysynth.toml signoff/lysynth.limits.toml > build/crossings-blocks.toml
+	signoff sim build/crossings-blocks.toml blocks --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings-blocks \
+	    > build/crossings-blocks.log 2>&1; status=$$?; cat build/crossings-blocks.log; \
+	    python3 -m lysynth.crossings --benches blocks --tables build/crossings-blocks signoff/lysynth.toml signoff/lysynth.limits.toml \
+	    > build/crossings-blocks.md || status=1; exit $$status
 
 # the typical plant file for the logic bench, copied from the blocks bench's run at typical
 model-typical: venv

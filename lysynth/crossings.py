@@ -46,21 +46,21 @@ def scratch_header(generator, design, limits):
     return lines
 
 
-def configuration(design, limits):
-    """The design's library, spice options and short benches, with the crossings as its only corners."""
+def configuration(design, limits, names=BENCHES):
+    """The design's library, spice options and the named benches, with the crossings as its only corners."""
     corners = {corner["name"]: corner for corner in limits.get("corner", [])}
     missing = [name for name in ("slow", "fast") if name not in corners]
     if missing:
         raise SystemExit(f"the locked corners lack {', '.join(missing)}")
     benches = {bench["name"]: bench for bench in design.get("bench", [])}
-    absent = [name for name in BENCHES if name not in benches]
+    absent = [name for name in names if name not in benches]
     if absent:
         raise SystemExit(f"the configuration has no bench {', '.join(absent)}")
 
     lines = scratch_header("python3 -m lysynth.crossings for make crossings", design, limits)
     for corner in crossings(corners):
         lines += table("[[corner]]", corner)
-    for name in BENCHES:
+    for name in names:
         lines += table("[[bench]]", benches[name])
     return "\n".join(lines)
 
@@ -91,12 +91,12 @@ def limit(lower, upper):
     return " and ".join(parts)
 
 
-def tables(folder, design, limits):
+def tables(folder, design, limits, benches=BENCHES):
     """Markdown tables of every figure at every crossing, each beside the rows that name it and their limits."""
     names = [corner["name"] for corner in crossings({corner["name"]: corner for corner in limits["corner"]})]
     named = rows(design, limits)
     lines = []
-    for bench in BENCHES:
+    for bench in benches:
         values = {}
         for name in names:
             log = Path(folder) / "spec" / bench / name / "command.log"
@@ -117,14 +117,18 @@ def tables(folder, design, limits):
 
 
 def main(argv):
+    names = BENCHES
+    if len(argv) > 2 and argv[0] == "--benches":
+        names = tuple(argv[1].split(","))
+        argv = argv[2:]
     if len(argv) == 4 and argv[0] == "--tables":
         design, limits = (tomllib.loads(Path(path).read_text()) for path in argv[2:])
     elif len(argv) == 2:
         design, limits = (tomllib.loads(Path(path).read_text()) for path in argv)
     else:
-        print("usage: python3 -m lysynth.crossings [--tables FOLDER] CONFIG LIMITS", file=sys.stderr)
+        print("usage: python3 -m lysynth.crossings [--benches NAME,NAME] [--tables FOLDER] CONFIG LIMITS", file=sys.stderr)
         return 2
-    print(tables(argv[1], design, limits) if argv[0] == "--tables" else configuration(design, limits))
+    print(tables(argv[1], design, limits, names) if argv[0] == "--tables" else configuration(design, limits, names))
     return 0
 
 
