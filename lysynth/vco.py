@@ -8,13 +8,14 @@ lock_point(target_hz=2.4e9) -> (band, vctrl_volts, gain_hz_per_volt, frequencies
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import measure
-from .spice import Session, SimulationError, deck, divider_ic, figure, run, setting, subfolder, values_in, vdd
+from .spice import ROOT, Session, SimulationError, deck, divider_ic, figure, label, run, setting, subfolder, values_in, vdd
 
 BANDS = 32
 WINDOW = (0.45, 1.25)
@@ -535,6 +536,16 @@ def main(argv):
         with Tank(f"drift_{temp:+.0f}", temp) as tank:
             margins.append(drift_margin(*(tank.frequency(band, volts) for volts in WINDOW)))
     figure("drift_margin_mhz", min(margins) / 1e6)
+
+    # pushing at the lock point
+    volts = [WINDOW[0], VHOLD, GAIN_POINT, WINDOW[1]]
+    lock_volts = lock_vctrl(volts, [frequency[band, level] for level in volts])
+    pushed = pushing(band, lock_volts)
+    figure("pushing_vctrl_v", lock_volts)
+    figure("pushing_mhz", pushed["hertz"] / 1e6)
+    figure("pushing_tail_ma", pushed["tail_amps"] * 1e3)
+    figure("supply_pushing_mhz_per_v", pushed["supply_hz_per_v"] / 1e6)
+    figure("tail_pushing_mhz_per_pct", pushed["tail_hz_per_pct"] / 1e6)
     return 0
 
 
@@ -618,3 +629,459 @@ def find_lock(frequency, target_hz=TARGET_HZ):
 def lock_point(target_hz=TARGET_HZ):
     with Tank("lock_point") as tank:
         return find_lock(tank.frequency, target_hz)
+
+
+# netlists of the tank's cells
+MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+KIT = "sky130_fd_pr__"
+TERMINALS = ("d", "g", "s", "b")
+PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("s", "b"), ("d", "b"), ("g", "b"))
+TWO_TERMINAL = "rclvid"
+TAIL_NET = "tail"
+
+
+def logical_lines(text, source):
+    """Lines of a netlist with comments dropped and continuation lines joined, with the number of
+    each line's first physical line."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.sub(r"(^|\s)[$;].*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasureError(f"{source}:{number}: continuation line with nothing before it")
+            lines[-1][1] += " " + line[1:]
+            continue
+        lines.append([number, line])
+    return [(number, re.sub(r"\s*=\s*", "=", line).lower()) for number, line in lines]
+
+
+def element(tokens, where):
+    """(name, nodes, model) of a netlist line; the model is None for a two-terminal element."""
+    name = tokens[0]
+    positional = [token for token in tokens[1:] if "=" not in token]
+    if name[0] == "x" and len(positional) >= 2:
+        return name, positional[:-1], positional[-1]
+    if name[0] == "m" and len(positional) >= 5:
+        return name, positional[:4], positional[4]
+    if name[0] in TWO_TERMINAL and len(positional) >= 3:
+        return name, positional[:2], None
+    raise measure.MeasureError(f"{where}: cannot read the line '{' '.join(tokens)}'")
+
+
+def subcircuits(text, source="netlist"):
+    """Subcircuits of a netlist as {name: (ports, elements)}, each element a (name, nodes, model) triple
+    in lower case. Lines outside a subcircuit are left out."""
+    found = {}
+    current = None
+    for number, line in logical_lines(text, source):
+        tokens = line.split()
+        where = f"{source}:{number}"
+        if tokens[0] == ".subckt":
+            if current is not None or len(tokens) < 2:
+                raise measure.MeasureError(f"{where}: a .subckt line inside another or without a name")
+            current = (tokens[1], [token for token in tokens[2:] if "=" not in token], [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise measure.MeasureError(f"{where}: .ends outside a subcircuit")
+            found[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            if tokens[0].startswith("."):
+                raise measure.MeasureError(f"{where}: cannot read the line '{line}' inside subcircuit {current[0]}")
+            current[2].append(element(tokens, where))
+    if current is not None:
+        raise measure.MeasureError(f"{source}: subcircuit {current[0]} has no .ends")
+    return found
+
+
+def instances(text):
+    """Subcircuit instances of a deck's top level: {name: (nodes, model)}."""
+    found = {}
+    for number, line in logical_lines(text, "deck"):
+        tokens = line.split()
+        if tokens[0][0] == "x":
+            name, nodes, model = element(tokens, f"deck:{number}")
+            found[name] = (nodes, model)
+    return found
+
+
+def library(parents=("mmd",)):
+    """Subcircuits of the sign-off netlist, and of the parent cells from cells/ that it does not hold."""
+    netlist = Path(setting("netlist"))
+    found = subcircuits(netlist.read_text(), str(netlist))
+    for parent in parents:
+        if parent not in found:
+            path = ROOT / "cells" / f"{parent}.spice"
+            found.update(subcircuits(path.read_text(), str(path)))
+    return found
+
+
+def leaves(cells, model, path, nets):
+    """Kit devices under an instance of model at path whose ports sit on nets: (device, model, nets)
+    triples with ngspice's names for the device and its nets."""
+    if model not in cells:
+        raise measure.MeasureError(f"{path}: no subcircuit {model}")
+    ports, elements = cells[model]
+    if len(ports) != len(nets):
+        raise measure.MeasureError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {model}")
+    mapping = dict(zip(ports, nets))
+    found = []
+    for name, nodes, inner in elements:
+        if inner is None:
+            continue
+        here = [mapping.get(node, node if node == "0" else f"{path}.{node}") for node in nodes]
+        if inner in cells:
+            found += leaves(cells, inner, f"{path}.{name}", here)
+        elif inner.startswith(KIT):
+            found.append((f"{path}.{name}", inner, here))
+        else:
+            raise measure.MeasureError(f"{path}.{name}: {inner} is neither a subcircuit of the netlist nor a kit device")
+    return found
+
+
+def mosfets(found):
+    """The 1.8 V MOSFETs of a list of leaves, as (device, model, {terminal: net})."""
+    devices = []
+    for name, model, nets in found:
+        if model in MOSFETS:
+            if len(nets) != len(TERMINALS):
+                raise measure.MeasureError(f"{name}: {len(nets)} nets on a {model}")
+            devices.append((name, model, dict(zip(TERMINALS, nets))))
+    return devices
+
+
+def tail_device(cells, path="xvco0"):
+    """ngspice's name of the VCO's tail transistor, the MOSFET between the cell's tail net and vss."""
+    ports, elements = cells["vco"]
+    found = [(name, model) for name, nodes, model in elements
+             if model in MOSFETS and sorted((nodes[0], nodes[2])) == sorted((TAIL_NET, ports[-1]))]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} MOSFETs between {TAIL_NET} and {ports[-1]} in the VCO cell, one expected")
+    name, model = found[0]
+    return f"@m.{path}.{name}.m{model}"
+
+
+# pushing at a point
+PUSH_SETTLE = 100e-9
+PUSH_READ = 100e-9
+# the frequency settles after a step of either kind with a time constant of about 23 ns (typical),
+# so a window read 50 ns after its step holds about 3 % of the step's unsettled part
+PUSH_STEP_SETTLE = 50e-9
+PUSH_FRACTION = 0.02
+
+
+def push_times():
+    """Times of the tail step, of the supply step and of the run's end."""
+    tail = PUSH_SETTLE + PUSH_READ
+    supply = tail + PUSH_STEP_SETTLE + PUSH_READ
+    return tail, supply, supply + PUSH_STEP_SETTLE + PUSH_READ
+
+
+def pushed_tank(band, vctrl, supply_volts):
+    """One tank as instance() makes it, with a current source on its tail node for the tail step and its
+    meter source stepped by supply_volts for the supply step. Both steps hold to the end."""
+    tail, supply, stop = push_times()
+    text = instance(0, band, f"{vctrl:.6g}")
+    meter = "vmeter0 vdd supply0 0\n"
+    if text.count(meter) != 1:
+        raise SimulationError("the VCO bench's tank instance has changed its meter source")
+    # the meter's voltage is vdd less the VCO supply, so a rise of the supply is a negative pulse
+    stepped = (f"vmeter0 vdd supply0 dc 0 pulse(0 {-supply_volts:.6g} {supply:.6g} {EDGE:g} {EDGE:g} {stop:.6g})\n"
+               f"itail0 xvco0.{TAIL_NET} 0 dc 0 pulse(0 0 {tail:.6g} {EDGE:g} {EDGE:g} {stop:.6g})\n")
+    return common() + text.replace(meter, stepped) + bank_nodeset("xvco0")
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of a signal from start to stop by the trapezoid rule."""
+    return measure.average_power(time, signal, 1.0, start, stop)
+
+
+def push_reading(time, tank, tail, injected, supply_volts):
+    """Pushing from a run of pushed_tank(): the frequency and the tail current over the last PUSH_READ
+    before each step and before the end.
+
+    tail is the tail transistor's drain current and injected the current that the tail source adds
+    to it, so the tail step is the pair current's own change. The supply step is taken with the
+    tail step still on.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    ends = push_times()
+    if time.size < 2 or time[0] > ends[0] - PUSH_READ or time[-1] < ends[-1]:
+        raise measure.MeasureError(f"the pushing run must span {(ends[0] - PUSH_READ) * 1e9:g} to {ends[-1] * 1e9:g} ns")
+    edges = measure.crossings(time, tank, 0.0, "rising")
+    hertz, amps = [], []
+    for end in ends:
+        inside = (time >= end - PUSH_READ) & (time <= end)
+        if np.ptp(tank[inside]) < LEAST_SWING:
+            raise measure.MeasureError(f"tank swing under {LEAST_SWING:g} V before {end * 1e9:g} ns")
+        hertz.append(measure.window_frequency(edges, end - PUSH_READ, end))
+        amps.append(window_mean(time, tail, end - PUSH_READ, end))
+    if not amps[0] > 0:
+        raise measure.MeasureError(f"tail current {amps[0]:.3g} A before the steps")
+    percent = 100.0 * (amps[1] + injected - amps[0]) / amps[0]
+    if not percent > 0 or supply_volts == 0:
+        raise measure.MeasureError(f"the tail step ({percent:.3g} %) and the supply step ({supply_volts:g} V) must not be empty")
+    return {"supply_hz_per_v": float(hertz[2] - hertz[1]) / supply_volts, "tail_hz_per_pct": float(hertz[1] - hertz[0]) / percent,
+            "tail_amps": float(amps[0]), "hertz": float(hertz[0])}
+
+
+def pushing(band, vctrl):
+    """Supply and tail-current pushing of the tank at a band and control voltage, from one run.
+
+    A source adds PUSH_FRACTION of the operating point's tail current to the tail node, and then
+    the VCO supply steps up by PUSH_FRACTION of vdd. Each frequency is read over whole cycles in
+    the last PUSH_READ before a step or the end.
+    -> {"supply_hz_per_v": float, "tail_hz_per_pct": float, "tail_amps": float, "hertz": float}
+    """
+    tail = tail_device(library())
+    supply_volts = PUSH_FRACTION * vdd()
+    where = subfolder("pushing")
+    (where / "pushing.txt").unlink(missing_ok=True)
+    step, _, stop = push_times()
+    with Session("pushing", deck("vco pushing", pushed_tank(band, vctrl, supply_volts), parents=["mmd"]), where) as session:
+        held = session.values(f"op\nlet tailop = {tail}[id]\nprint tailop\ndestroy all", ["tailop"])["tailop"]
+        injected = PUSH_FRACTION * held
+        session.command("\n".join([
+            f"alter @itail0[pulse] = [ 0 {injected:.6g} {step:.6g} {EDGE:g} {EDGE:g} {stop:.6g} ]",
+            f"save v(outp0) v(outn0) {tail}[id]",
+            f"tran {STEP:g} {stop:.6g} {PUSH_SETTLE - 10 * EDGE:.6g} {STEP:g}",
+            "let tank0 = v(outp0) - v(outn0)", f"let tailid0 = {tail}[id]",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {where / 'pushing.txt'} tank0 tailid0", "destroy all"]))
+    time, vectors = measure.table(where / "pushing.txt", ["tank0", "tailid0"])
+    try:
+        return push_reading(time, vectors["tank0"], vectors["tailid0"], injected, supply_volts)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"pushing, band {band} at {vctrl:.4g} V: {error}") from error
+
+
+# device stress and tail margin
+STRESS_STOP = 40e-9
+STRESS_KEEP = 10e-9
+STRESS_CYCLES = 4
+
+
+def stress_points(band):
+    return [(code, volts) for code in (0, band, BANDS - 1) for volts in WINDOW]
+
+
+def point_name(code, volts):
+    return f"code{code:02d}_at_{label(volts)}"
+
+
+def coupled_nets(found, nets):
+    """Nets joined to any of nets through a kit capacitor."""
+    coupled = set()
+    for _, model, ends in found:
+        if model.startswith(KIT + "cap_"):
+            first, second = ends[:2]
+            if first in nets and second not in nets:
+                coupled.add(second)
+            if second in nets and first not in nets:
+                coupled.add(first)
+    return coupled
+
+
+def channel_group(devices, seeds, rails):
+    """The seeds and every device joined to them through drains and sources, never across a rail."""
+    by_net = {}
+    for device in devices:
+        for terminal in ("d", "s"):
+            if device[2][terminal] not in rails:
+                by_net.setdefault(device[2][terminal], []).append(device)
+    found = {device[0]: device for device in seeds}
+    waiting = list(seeds)
+    while waiting:
+        device = waiting.pop()
+        for terminal in ("d", "s"):
+            for other in by_net.get(device[2][terminal], []):
+                if other[0] not in found:
+                    found[other[0]] = other
+                    waiting.append(other)
+    return list(found.values())
+
+
+def divider_input(found, tank_nets, rails):
+    """MOSFETs of the divider that the tank reaches: those on the tank's nets or on nets coupled from
+    them through a capacitor, and the latches joined to those through drains and sources."""
+    devices = mosfets(found)
+    reached = set(tank_nets) | coupled_nets(found, set(tank_nets))
+    seeds = [device for device in devices if reached & set(device[2].values())]
+    if not seeds:
+        raise measure.MeasureError(f"no divider MOSFET on the tank nets {' '.join(sorted(tank_nets))} or on nets coupled from them")
+    return channel_group(devices, seeds, rails)
+
+
+def only_instance(top, model):
+    names = [name for name, (_, kind) in top.items() if kind == model]
+    if len(names) != 1:
+        raise measure.MeasureError(f"{len(names)} instances of {model} in the deck, one expected")
+    return names[0]
+
+
+def port_net(cells, top, name, port):
+    """The deck's net on a port of an instance."""
+    nodes, model = top[name]
+    ports = cells[model][0]
+    if port not in ports or len(ports) != len(nodes):
+        raise measure.MeasureError(f"{name}: no port {port} on {model}")
+    return nodes[ports.index(port)]
+
+
+def stressed_devices(text, cells):
+    """Every 1.8 V MOSFET of a tank deck that the tank reaches: all of the VCO and the CML buffer, and
+    the divider's input cell."""
+    top = instances(text)
+    devices = []
+    for model in ("vco", "cmlbuf"):
+        name = only_instance(top, model)
+        devices += mosfets(leaves(cells, model, name, top[name][0]))
+    vco_name, divider = only_instance(top, "vco"), only_instance(top, "mmd")
+    tank = {port_net(cells, top, vco_name, port) for port in ("outp", "outn")}
+    rails = {"0", *(port_net(cells, top, divider, port) for port in ("vdd", "vss"))}
+    devices += divider_input(leaves(cells, "mmd", divider, top[divider][0]), tank, rails)
+    if not devices:
+        raise measure.MeasureError("no MOSFET found for the stress check")
+    return devices
+
+
+def last_cycles(time, tank, count=STRESS_CYCLES):
+    """Samples of the last count whole cycles of the tank, between rising zero crossings."""
+    time = np.asarray(time, dtype=float)
+    edges = measure.crossings(time, tank, 0.0, "rising")
+    if edges.size < count + 1:
+        raise measure.MeasureError(f"{edges.size} rising tank crossings, {count + 1} needed for {count} whole cycles")
+    inside = (time >= edges[-count - 1]) & (time <= edges[-1])
+    if np.count_nonzero(inside) < 2 * count:
+        raise measure.MeasureError("too few samples in the last cycles")
+    return inside
+
+
+def net_samples(vectors, net):
+    if net == "0":
+        return 0.0
+    if net not in vectors:
+        raise measure.MeasureError(f"no vector for net {net}")
+    samples = np.asarray(vectors[net], dtype=float)
+    if samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise measure.MeasureError(f"net {net} has no finite samples")
+    return samples
+
+
+def device_stress(devices, vectors):
+    """Largest voltage across any pair of terminals of any device: (volts, device, pair).
+
+    vectors maps each net to its samples over the window; ground needs none.
+    """
+    if not devices:
+        raise measure.MeasureError("no devices to check for stress")
+    worst = None
+    for name, _, terminals in devices:
+        for first, second in PAIRS:
+            volts = float(np.max(np.abs(net_samples(vectors, terminals[first]) - net_samples(vectors, terminals[second]))))
+            if worst is None or volts > worst[0]:
+                worst = (volts, name, f"{first}-{second}")
+    return worst
+
+
+def cycle_mean(time, signal, inside):
+    """Mean of a signal over the span of the samples inside, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)[inside]
+    return window_mean(time, np.asarray(signal, dtype=float)[inside], time[0], time[-1])
+
+
+def stress_deck():
+    return common() + banded_tank(f"{VHOLD:g}", ["0"] * 5) + bank_nodeset("xvco0") + ".options method=trap\n"
+
+
+def stress_runs(band):
+    """Device stress and tail margin over the last whole cycles of a run at each stress point, one
+    session: {(code, vctrl): (stress volts, device, pair, margin volts)}."""
+    cells = library()
+    body = stress_deck()
+    devices = stressed_devices(body, cells)
+    tail = tail_device(cells)
+    nets = sorted({net for _, _, terminals in devices for net in terminals.values()} - {"0"})
+    names = ["tank0", "margin0", *(f"net{index}" for index in range(len(nets)))]
+    saves = [f"v({net})" for net in ("outp0", "outn0", *nets)] + [f"{tail}[vds]", f"{tail}[vdsat]"]
+    lets = ["let tank0 = v(outp0) - v(outn0)", f"let margin0 = {tail}[vds] - {tail}[vdsat]"]
+    lets += [f"let net{index} = v({net})" for index, net in enumerate(nets)]
+    where = subfolder("stress")
+    found = {}
+    with Session("stress", deck("vco stress", body, parents=["mmd"]), where) as session:
+        session.command("\n".join(["save " + " ".join(saves[first:first + 8]) for first in range(0, len(saves), 8)]
+                                  + ["set wr_singlescale", "set wr_vecnames"]))
+        for code, volts in stress_points(band):
+            data = where / f"{point_name(code, volts)}.txt"
+            data.unlink(missing_ok=True)
+            session.command("\n".join([
+                *(f"alter vband{bit} dc = {vdd() if code >> bit & 1 else 0:g}" for bit in range(5)),
+                f"alter vctrl0 dc = {volts:g}", f"tran {STEP:g} {STRESS_STOP:g} {STRESS_STOP - STRESS_KEEP:g} {STEP:g}",
+                *lets, f"wrdata {data} {' '.join(names)}", "destroy all"]))
+            try:
+                time, vectors = measure.table(data, names)
+                inside = last_cycles(time, vectors["tank0"])
+                windowed = {net: vectors[f"net{index}"][inside] for index, net in enumerate(nets)}
+                found[code, volts] = (*device_stress(devices, windowed), cycle_mean(time, vectors["margin0"], inside))
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"stress, code {code} at {volts:g} V: {error}") from error
+    return found
+
+
+# first count of the band search after power-up
+POWER_FALL = 10e-9
+COUNT_DELAY = 2e-6
+COUNT_LENGTH = 2.56e-6
+POWER_STEP = 10e-9
+QUIET_SWING = 0.01
+
+
+def powered_tank(band):
+    """The lock band's tank at vhold with its quiet port low and no kick, and the bias cell's pd
+    falling at POWER_FALL."""
+    text = instance(0, band, f"{VHOLD:g}")
+    quiet = "nbias vdd outp0"
+    kick = next((line for line in text.splitlines() if line.startswith("ikick0 ")), None)
+    if text.count(quiet) != 1 or kick is None:
+        raise SimulationError("the VCO bench's tank instance has changed its quiet port or its kick")
+    text = text.replace(quiet, "nbias 0 outp0").replace(kick + "\n", "")
+    bench = common()
+    if bench.count("vpd pd 0 0\n") != 1:
+        raise SimulationError("the VCO bench's bias cell has changed its pd source")
+    down = f"vpd pd 0 dc 0 pulse({vdd():g} 0 {POWER_FALL:g} {EDGE:g} {EDGE:g} 1)\n"
+    return bench.replace("vpd pd 0 0\n", down) + text + bank_nodeset("xvco0")
+
+
+def first_count_error(time, tail, settled_amps, tail_hz_per_pct, start=POWER_FALL + COUNT_DELAY, length=COUNT_LENGTH):
+    """Frequency error of the first count window from its mean tail current: (hertz, percent of tail current)."""
+    if not settled_amps > 0:
+        raise measure.MeasureError(f"settled tail current {settled_amps:.3g} A")
+    percent = 100.0 * (window_mean(time, tail, start, start + length) / settled_amps - 1.0)
+    return tail_hz_per_pct * percent, percent
+
+
+def still_tank(time, tank, least=QUIET_SWING):
+    """Raise when the tank oscillates, which a power-up run in coarse steps cannot follow."""
+    swing = float(np.max(np.abs(np.asarray(tank, dtype=float))))
+    if not swing < least:
+        raise measure.MeasureError(f"the tank reached {swing:.3g} V differential in the power-up run, {least:g} V at most")
+
+
+def power_run(band):
+    """Tail current of the lock band's tank through power-up with the tank still, and its settled
+    value from the operating point with pd low."""
+    tail = tail_device(library())
+    where = subfolder("power_up")
+    (where / "power_up.txt").unlink(missing_ok=True)
+    stop = POWER_FALL + COUNT_DELAY + COUNT_LENGTH
+    with Session("power_up", deck("vco power-up", powered_tank(band), parents=["mmd"]), where) as session:
+        settled = session.values(f"op\nlet tailop = {tail}[id]\nprint tailop\ndestroy all", ["tailop"])["tailop"]
+        session.command("\n".join([
+            f"save v(outp0) v(outn0) {tail}[id]", f"tran 1n {stop:g} 0 {POWER_STEP:g}",
+            "let tank0 = v(outp0) - v(outn0)", f"let tailid0 = {tail}[id]",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {where / 'power_up.txt'} tank0 tailid0", "destroy all"]))
+    time, vectors = measure.table(where / "power_up.txt", ["tank0", "tailid0"])
+    still_tank(time, vectors["tank0"])
+    return time, vectors["tailid0"], settled

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -456,3 +458,228 @@ def test_bank_nodeset_starts_every_switch_node_from_zero():
     expected = {f"v(xvco3.{name}{bit}{side})" for bit in range(5) for name, side in (("bb", ""), ("s", "p"), ("s", "n"))}
     assert set(values) == expected
     assert all(float(value) == 0 for value in values.values())
+
+
+# netlists for the stress check
+
+CASES = Path(__file__).parent / "cases"
+
+
+def stress_cells():
+    return vco.subcircuits((CASES / "vco_stress_cells.spice").read_text(), "cells")
+
+
+def stress_deck():
+    return (CASES / "vco_stress_deck.spice").read_text()
+
+
+def test_netlist_lines_join_continuations_and_drop_comments():
+    cells = stress_cells()
+    ports, elements = cells["vco"]
+    assert ports == ["vctrl", "nbias", "quiet", "outp", "outn", "vdd", "vss"]
+    assert ("xmn1", ["outp", "outn", "tail", "vss"], "sky130_fd_pr__nfet_01v8_lvt") in elements
+    assert ("xmp1", ["outp", "outn", "vdd", "vdd"], "sky130_fd_pr__pfet_01v8_lvt") in elements
+    assert ("xmt", ["tail", "ngate", "vss", "vss"], "sky130_fd_pr__nfet_01v8") in elements
+    assert ("ctail", ["tail", "vss"], None) in elements
+
+
+def test_garbled_or_unknown_netlist_lines_fail():
+    with pytest.raises(MeasureError, match=":4"):
+        vco.subcircuits((CASES / "vco_stress_garbled.spice").read_text(), "garbled")
+    with pytest.raises(MeasureError):
+        vco.subcircuits(".subckt vco a b\nxm1 a b a b sky130_fd_pr__nfet_01v8 w=1\n")
+    with pytest.raises(MeasureError):
+        vco.subcircuits("+ w=1\n")
+    with pytest.raises(MeasureError):
+        vco.subcircuits(".subckt vco a b\n.model foo nmos\n.ends\n")
+    cells = vco.subcircuits((CASES / "vco_stress_unknown.spice").read_text(), "unknown")
+    with pytest.raises(MeasureError, match="crosspair"):
+        vco.leaves(cells, "vco", "xvco0", ["vctrl0", "nbias", "vdd", "outp0", "outn0", "supply0", "0"])
+    with pytest.raises(MeasureError):
+        vco.leaves(stress_cells(), "vco", "xvco0", ["vctrl0", "nbias"])
+
+
+def test_devices_are_named_and_mapped_as_ngspice_names_them():
+    devices = {name: (model, nets) for name, model, nets in vco.stressed_devices(stress_deck(), stress_cells())}
+    assert devices["xvco0.xmp1"] == ("sky130_fd_pr__pfet_01v8_lvt", {"d": "outp0", "g": "outn0", "s": "supply0", "b": "supply0"})
+    assert devices["xvco0.xmt"][1] == {"d": "xvco0.tail", "g": "xvco0.ngate", "s": "0", "b": "0"}
+    assert devices["xvco0.xby"][1] == {"d": "nbias", "g": "vdd", "s": "xvco0.ngate", "b": "0"}
+    assert devices["xdiv0.x1.xc2"][1] == {"d": "xdiv0.out1p", "g": "xdiv0.clk1n", "s": "xdiv0.x1.s", "b": "0"}
+
+
+def test_stress_takes_the_vco_the_buffer_and_the_divider_input_cell():
+    names = {name for name, _, _ in vco.stressed_devices(stress_deck(), stress_cells())}
+    assert names == {"xvco0.xmp1", "xvco0.xmn1", "xvco0.xmt", "xvco0.xby", "xbuf0.xm1", "xbuf0.xm2", "xbuf0.xm3",
+                     "xdiv0.x1.xc1", "xdiv0.x1.xc2", "xdiv0.x1.xt"}
+
+
+def test_a_divider_out_of_the_tank_reach_fails():
+    cells = stress_cells()
+    ports, elements = cells["mmd"]
+    cells["mmd"] = (ports, [element for element in elements if element[0] not in ("xci1", "xci2")])
+    with pytest.raises(MeasureError):
+        vco.stressed_devices(stress_deck(), cells)
+
+
+def test_tail_device_is_found_from_the_cell():
+    assert vco.tail_device(stress_cells()) == "@m.xvco0.xmt.msky130_fd_pr__nfet_01v8"
+    cells = stress_cells()
+    ports, elements = cells["vco"]
+    cells["vco"] = (ports, elements + [("xmt2", ["vss", "ngate", "tail", "vss"], "sky130_fd_pr__nfet_01v8")])
+    with pytest.raises(MeasureError):
+        vco.tail_device(cells)
+    cells["vco"] = (ports, [element for element in elements if element[0] != "xmt"])
+    with pytest.raises(MeasureError):
+        vco.tail_device(cells)
+
+
+# device stress and tail margin
+
+def two_devices():
+    first = ("xa", "sky130_fd_pr__nfet_01v8", {"d": "p", "g": "q", "s": "0", "b": "0"})
+    second = ("xb", "sky130_fd_pr__pfet_01v8", {"d": "r", "g": "p", "s": "vdd", "b": "vdd"})
+    return first, second
+
+
+def test_stress_picks_the_worst_device_and_pair_in_either_order():
+    first, second = two_devices()
+    vectors = {"p": np.array([0.4, 1.6, 0.9]), "q": np.array([0.5, 0.5, 0.5]),
+               "r": np.array([0.0, 0.1, 0.0]), "vdd": np.full(3, 1.8)}
+    assert vco.device_stress([first, second], vectors) == (pytest.approx(1.8), "xb", "d-s")
+    assert vco.device_stress([second, first], vectors) == (pytest.approx(1.8), "xb", "d-s")
+    vectors["r"] = np.array([1.7, 1.7, 1.7])
+    volts, device, pair = vco.device_stress([second, first], vectors)
+    assert (volts, device, pair) == (pytest.approx(1.6), "xa", "d-s")
+    assert vco.device_stress([first, second], vectors)[:2] == (pytest.approx(1.6), "xa")
+
+
+def test_stress_names_the_pair_that_carries_it():
+    device = ("xa", "sky130_fd_pr__nfet_01v8", {"d": "p", "g": "q", "s": "r", "b": "0"})
+    vectors = {"p": np.array([0.9]), "q": np.array([2.1]), "r": np.array([0.3])}
+    assert vco.device_stress([device], vectors) == (pytest.approx(2.1), "xa", "g-b")
+    vectors["r"] = np.array([-0.2])
+    assert vco.device_stress([device], vectors) == (pytest.approx(2.3), "xa", "g-s")
+    vectors = {"p": np.array([0.9]), "q": np.array([0.3]), "r": np.array([-1.5])}
+    assert vco.device_stress([device], vectors) == (pytest.approx(2.4), "xa", "d-s")
+
+
+def test_stress_without_a_vector_or_a_device_fails():
+    first, second = two_devices()
+    with pytest.raises(MeasureError, match="vdd"):
+        vco.device_stress([first, second], {"p": np.zeros(3), "q": np.zeros(3), "r": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        vco.device_stress([first], {"p": np.zeros(3), "q": np.array([0.0, np.nan, 0.0])})
+    with pytest.raises(MeasureError):
+        vco.device_stress([], {"p": np.zeros(3)})
+
+
+def test_last_cycles_span_whole_periods_at_the_end():
+    time, voltage = tank(2.5e9, stop=10e-9, phase=0.0)
+    inside = vco.last_cycles(time, voltage, 4)
+    span = time[inside][-1] - time[inside][0]
+    assert span == pytest.approx(4 / 2.5e9, abs=2 * STEP)
+    assert time[inside][-1] > 10e-9 - 1 / 2.5e9 - STEP
+    with pytest.raises(MeasureError):
+        vco.last_cycles(time[:100], voltage[:100], 4)
+
+
+def test_tail_margin_is_the_mean_over_the_cycles():
+    time, voltage = tank(2.5e9, stop=10e-9, phase=0.0)
+    margin = 0.06 + 0.03 * np.sin(2 * np.pi * 5e9 * time) + np.where(time < 5e-9, -0.2, 0.0)
+    inside = vco.last_cycles(time, voltage, 4)
+    assert vco.cycle_mean(time, margin, inside) == pytest.approx(0.06, abs=5e-4)
+
+
+# pushing
+
+def pushed_wave(hertz, amps, step=STEP):
+    """A tank whose frequency and tail current take the given values before the tail step, before the
+    supply step and to the end."""
+    tail, supply, stop = vco.push_times()
+    time = np.arange(vco.PUSH_SETTLE - 2e-9, stop + 1e-9, step)
+    index = np.searchsorted([tail, supply], time)
+    frequency = np.asarray(hertz)[index]
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    return time, 0.8 * np.sin(phase + 0.3), np.asarray(amps)[index]
+
+
+def test_pushing_from_known_steps():
+    hertz = [2400.0e6, 2399.4e6, 2396.0e6]
+    time, tank_voltage, tail = pushed_wave(hertz, [3.0e-3, 2.99e-3, 2.99e-3])
+    found = vco.push_reading(time, tank_voltage, tail, 0.07e-3, 0.036)
+    assert found["hertz"] == pytest.approx(2400.0e6, abs=2e3)
+    assert found["tail_amps"] == pytest.approx(3.0e-3)
+    assert found["tail_hz_per_pct"] == pytest.approx(-0.6e6 / 2.0, rel=2e-3)
+    assert found["supply_hz_per_v"] == pytest.approx(-3.4e6 / 0.036, rel=2e-3)
+    assert set(found) == {"supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz"}
+
+
+def test_pushing_keeps_the_signs_of_the_steps():
+    time, tank_voltage, tail = pushed_wave([2400.0e6, 2401.0e6, 2400.5e6], [3.0e-3, 3.0e-3, 3.0e-3])
+    found = vco.push_reading(time, tank_voltage, tail, 0.06e-3, 0.036)
+    assert found["tail_hz_per_pct"] == pytest.approx(0.5e6, rel=2e-3)
+    assert found["supply_hz_per_v"] == pytest.approx(-0.5e6 / 0.036, rel=5e-3)
+
+
+def test_pushing_of_a_short_run_or_a_dead_tank_fails():
+    time, tank_voltage, tail = pushed_wave([2400e6, 2399e6, 2396e6], [3e-3, 3e-3, 3e-3])
+    end = time < vco.push_times()[2] - 10e-9
+    with pytest.raises(MeasureError):
+        vco.push_reading(time[end], tank_voltage[end], tail[end], 0.06e-3, 0.036)
+    with pytest.raises(MeasureError):
+        vco.push_reading(time, 0.01 * tank_voltage, tail, 0.06e-3, 0.036)
+    with pytest.raises(MeasureError):
+        vco.push_reading(time, tank_voltage, np.zeros_like(tail), 0.06e-3, 0.036)
+    with pytest.raises(MeasureError):
+        vco.push_reading(time, tank_voltage, tail, 0.0, 0.036)
+
+
+def test_pushed_tank_steps_the_meter_and_the_tail(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.clk3": 0.0})
+    monkeypatch.setattr(vco, "vdd", lambda: 1.8)
+    tail, supply, stop = vco.push_times()
+    text = vco.pushed_tank(13, 0.86, 0.036)
+    assert f"vmeter0 vdd supply0 dc 0 pulse(0 -0.036 {supply:g} " in text
+    assert f"itail0 xvco0.tail 0 dc 0 pulse(0 0 {tail:g} " in text
+    assert "vmeter0 vdd supply0 0\n" not in text
+    assert "vctrl0 source0 0 0.86" in text
+
+
+# first count after power-up
+
+def test_first_count_error_from_a_recovering_tail():
+    start = vco.POWER_FALL + vco.COUNT_DELAY
+    time = np.linspace(0.0, start + vco.COUNT_LENGTH + 10e-9, 20001)
+    tau = 1e-6
+    tail = 3e-3 * (1 - 0.02 * np.exp(-(time - vco.POWER_FALL) / tau))
+    expected = -2.0 * tau / vco.COUNT_LENGTH * (np.exp(-vco.COUNT_DELAY / tau) - np.exp(-(vco.COUNT_DELAY + vco.COUNT_LENGTH) / tau))
+    error, percent = vco.first_count_error(time, tail, 3e-3, -0.3e6)
+    assert percent == pytest.approx(expected, rel=1e-3)
+    assert error == pytest.approx(-0.3e6 * expected, rel=1e-3)
+    assert vco.first_count_error(time, 2 * 3e-3 - tail, 3e-3, -0.3e6)[1] == pytest.approx(-expected, rel=1e-3)
+
+
+def test_first_count_of_a_short_run_or_no_current_fails():
+    time = np.linspace(0.0, 3e-6, 1001)
+    with pytest.raises(MeasureError):
+        vco.first_count_error(time, np.full_like(time, 3e-3), 3e-3, -0.3e6)
+    time = np.linspace(0.0, 5e-6, 1001)
+    with pytest.raises(MeasureError):
+        vco.first_count_error(time, np.full_like(time, 3e-3), 0.0, -0.3e6)
+
+
+def test_power_up_run_must_keep_the_tank_still():
+    time = np.linspace(0.0, 5e-6, 1001)
+    vco.still_tank(time, 1e-3 * np.sin(time * 1e7))
+    with pytest.raises(MeasureError):
+        vco.still_tank(time, 0.2 * np.sin(time * 1e7))
+
+
+def test_powered_tank_has_quiet_low_no_kick_and_pd_falling(monkeypatch):
+    monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.clk3": 0.0})
+    monkeypatch.setattr(vco, "vdd", lambda: 1.8)
+    text = vco.powered_tank(13)
+    assert "ikick0" not in text
+    assert "xvco0 vctrl0 vdd 0 vdd vdd 0 nbias 0 outp0" in text
+    assert f"vpd pd 0 dc 0 pulse(1.8 0 {vco.POWER_FALL:g} " in text
+    assert "vctrl0 source0 0 0.85" in text

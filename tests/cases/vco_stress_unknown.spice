@@ -1,0 +1,5 @@
+* an instance of a cell that no netlist holds
+.subckt vco vctrl nbias quiet outp outn vdd vss
+xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35
+xpair outp outn tail vss crosspair
+.ends vco
