@@ -546,6 +546,29 @@ def main(argv):
     figure("pushing_tail_ma", pushed["tail_amps"] * 1e3)
     figure("supply_pushing_mhz_per_v", pushed["supply_hz_per_v"] / 1e6)
     figure("tail_pushing_mhz_per_pct", pushed["tail_hz_per_pct"] / 1e6)
+
+    # stress and tail margin
+    stress = stress_runs(band)
+    for (code, level), (volts, _, _, margin) in stress.items():
+        figure(f"device_stress_v_{point_name(code, level)}", volts)
+        figure(f"tail_margin_mv_{point_name(code, level)}", margin * 1e3)
+    worst = max(stress, key=lambda point: stress[point][0])
+    volts, device, pair, _ = stress[worst]
+    print(f"largest device stress {volts:.3f} V, {pair} of {device}, code {worst[0]} at {worst[1]:g} V", flush=True)
+    figure("device_stress_v", volts)
+    least = min(stress, key=lambda point: stress[point][3])
+    print(f"least tail margin {stress[least][3] * 1e3:.1f} mV, code {least[0]} at {least[1]:g} V", flush=True)
+    figure("tail_margin_mv", stress[least][3] * 1e3)
+
+    # first count after power-up
+    time, tail, settled = power_run(band)
+    error, percent = first_count_error(time, tail, settled, pushed["tail_hz_per_pct"])
+    print("first count error: the tail current's error over the count window, with the tank still, "
+          "times the measured tail pushing", flush=True)
+    figure("first_count_tail_error_pct", percent)
+    figure("first_count_error_mhz", error / 1e6)
+    band_step = max(abs(centre[band] - other) for other in neighbours)
+    figure("first_count_error_fraction", abs(error) / band_step)
     return 0
 
 
@@ -1039,19 +1062,23 @@ QUIET_SWING = 0.01
 
 
 def powered_tank(band):
-    """The lock band's tank at vhold with its quiet port low and no kick, and the bias cell's pd
-    falling at POWER_FALL."""
+    """The lock band's tank at vhold with its quiet port low, no kick and no divider, and the bias
+    cell's pd falling at POWER_FALL."""
     text = instance(0, band, f"{VHOLD:g}")
     quiet = "nbias vdd outp0"
-    kick = next((line for line in text.splitlines() if line.startswith("ikick0 ")), None)
-    if text.count(quiet) != 1 or kick is None:
-        raise SimulationError("the VCO bench's tank instance has changed its quiet port or its kick")
-    text = text.replace(quiet, "nbias 0 outp0").replace(kick + "\n", "")
+    # the divider runs free while its clock is still, which held this run to steps of about 0.1 ns and
+    # 300 CPU seconds at typical, so it is left out; with it as without it, the tail current over the
+    # count window was within 1e-6 of its settled value (typical, lock band)
+    dropped = ("ikick0 ", "xdiv0 ", "cdiv0 ", ".ic v(xdiv0.")
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(dropped)]
+    if text.count(quiet) != 1 or len(lines) - len(kept) != len(dropped):
+        raise SimulationError("the VCO bench's tank instance has changed its quiet port, its kick or its divider")
     bench = common()
     if bench.count("vpd pd 0 0\n") != 1:
         raise SimulationError("the VCO bench's bias cell has changed its pd source")
     down = f"vpd pd 0 dc 0 pulse({vdd():g} 0 {POWER_FALL:g} {EDGE:g} {EDGE:g} 1)\n"
-    return bench.replace("vpd pd 0 0\n", down) + text + bank_nodeset("xvco0")
+    return bench.replace("vpd pd 0 0\n", down) + "\n".join(kept).replace(quiet, "nbias 0 outp0") + "\n" + bank_nodeset("xvco0")
 
 
 def first_count_error(time, tail, settled_amps, tail_hz_per_pct, start=POWER_FALL + COUNT_DELAY, length=COUNT_LENGTH):
@@ -1076,7 +1103,7 @@ def power_run(band):
     where = subfolder("power_up")
     (where / "power_up.txt").unlink(missing_ok=True)
     stop = POWER_FALL + COUNT_DELAY + COUNT_LENGTH
-    with Session("power_up", deck("vco power-up", powered_tank(band), parents=["mmd"]), where) as session:
+    with Session("power_up", deck("vco power-up", powered_tank(band)), where) as session:
         settled = session.values(f"op\nlet tailop = {tail}[id]\nprint tailop\ndestroy all", ["tailop"])["tailop"]
         session.command("\n".join([
             f"save v(outp0) v(outn0) {tail}[id]", f"tran 1n {stop:g} 0 {POWER_STEP:g}",
