@@ -881,8 +881,8 @@ def pushing(band, vctrl):
 
 
 # device stress and tail margin
-STRESS_STOP = 40e-9
-STRESS_KEEP = 10e-9
+STRESS_STOP = 32e-9
+STRESS_KEEP = 5e-9
 STRESS_CYCLES = 4
 
 
