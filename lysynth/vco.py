@@ -1067,8 +1067,8 @@ def powered_tank(band):
     text = instance(0, band, f"{VHOLD:g}")
     quiet = "nbias vdd outp0"
     # the divider runs free while its clock is still, which held this run to steps of about 0.1 ns and
-    # 300 CPU seconds at typical, so it is left out; with it as without it, the tail current over the
-    # count window was within 1e-6 of its settled value (typical, lock band)
+    # 300 CPU seconds at typical, and the tail current over the count window came within 1e-6 of its
+    # settled value with the divider as without it (typical, lock band)
     dropped = ("ikick0 ", "xdiv0 ", "cdiv0 ", ".ic v(xdiv0.")
     lines = text.splitlines()
     kept = [line for line in lines if not line.startswith(dropped)]

@@ -75,6 +75,49 @@ At -40 C Newton's method fails on the VCO's operating point whenever a bank swit
 
 `lock_point()` gives the band nearest 2400 MHz at vhold, the control voltage at which it reaches 2400 MHz, and the gain there, from one session of the VCO bench's tank. The search looks for the highest code still at or above 2400 MHz at vhold. It starts at code 16 and puts each next run where the band step seen so far places the target (15 MHz a code before two codes are known), among the codes not yet decided. It ended after three runs at typical and slow and four at fast, and the nearer of that code and the next one is the lock band. The gain and the control voltage come from a secant over 0.2 V, centred where a gain of 160 MHz/V puts the target. When that pair misses the target, the window ends are run, and a band that misses it inside the window fails the bench. Otherwise the pair is centred again on the interpolation through the window ends and vhold.
 
+### Stress, tail margin, pushing and first count
+
+The VCO bench also checks the voltages on the devices that the tank reaches, the headroom of the tail transistor, the pushing at the lock point and the error of the band search's first count.
+
+The devices are read from the sign-off netlist, the extracted divider included. They are every 1.8 V MOSFET (nfet_01v8, pfet_01v8 and their lvt forms) of the VCO and the CML buffer, and in the divider every MOSFET with a terminal on the tank nets or on a net that a kit capacitor couples from them, together with the devices joined to those through drains and sources up to vdd and vss. In the extracted divider these are the 32 devices of the four latches of the first 2/3 cell. A line that cannot be read, an instance of a cell that no netlist holds, a net without a saved vector or an empty device list stops the bench.
+
+| figure | measurement |
+|---|---|
+| device_stress_v | largest voltage across any pair of terminals (g-s, g-d, d-s, s-b, d-b, g-b) of any of those devices over the last 4 whole cycles of a 32 ns run from the kick, worst of six points (codes 0 and 31 and the lock band, each at vctrl 0.45 and 1.25 V); the log names the device, the pair and the point |
+| device_stress_v_codeNN_at_V | the same at one point |
+| tail_margin_mv | vds less vdsat of the tail transistor as ngspice gives them, averaged over the same cycles, least of the six points |
+| tail_margin_mv_codeNN_at_V | the same at one point |
+| supply_pushing_mhz_per_v | frequency change for a supply step of 2 % of vdd on vmeter0, with the tail step on |
+| tail_pushing_mhz_per_pct | frequency change for each percent of tail current |
+| pushing_mhz, pushing_tail_ma | frequency and mean tail current before the steps |
+| first_count_error_fraction | error of the first count as a share of the lock band's step (lock_band_step_mhz) |
+| first_count_error_mhz, first_count_tail_error_pct | that error, and the tail current's error that gives it |
+
+The tail transistor is the MOSFET between the VCO cell's tail net and vss. The six stress points share one session. From 32 to 40 ns the worst stress at typical moved by 2 mV and the tail margin rose by about 2 mV, so the shorter run reads the margin slightly low.
+
+Pushing is read in one run at the lock band and at the control voltage where the cubic through its four bank points meets 2400 MHz. After 100 ns the frequency is read over 100 ns of whole cycles. A bench current source then adds 2 % of the operating point's tail current to the tail node (xvco0.tail), and after 50 ns the frequency is read over 100 ns again. Then vmeter0 raises the VCO supply by 2 % of vdd with the tail step still on, and the frequency is read a third time in the same way. The current source does reach the hierarchical node, because 1 mA into it at the operating point moved the tail from 0.250 to 0.172 V and the VCO supply current up by 0.79 mA. The tail step is taken as the change of the pair current, which is the tail transistor's drain current plus the source's, because the transistor's own current falls as its drain moves. At typical the 2 % added gave a step of 1.80 %. After either step the frequency settles with a time constant of about 23 ns, so a window holds about 3 % of the step unsettled. Other benches call `pushing(band, vctrl)`, which returns both figures in Hz with the mean tail current and the frequency before the steps.
+
+The band search counts div edges from 2 us to 4.56 us after pd falls, with vctrl at vhold and the pump disabled, so quiet is low. The error of that count is taken as the tail current's error over the window times the measured tail pushing. The tail current comes from a power-up run of the bias cell and the lock band's VCO with its coil and the CML buffer, with quiet low, vctrl held at 0.85 V and no kick, so the tank stays still and the run can take steps of up to 10 ns. A differential swing of 10 mV in that run stops the bench. The current is the tail transistor's drain current, which is the VCO supply current through vmeter0 less the 0.3 mA of the varactor ladder, and its settled value is the operating point with pd low. The divider is left out of this run, because with its clock still it runs free and held the run to steps of about 0.1 ns (300 CPU seconds at typical). With the divider and without it, the mean over the window was within 1e-6 of the settled value at typical. The run leaves out the settling of vhold through the loop filter and the tank's own start-up, and no oscillating run from power-up was made.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band | 13 | 8 | 20 |
+| device_stress_v (V) | 2.333 | 2.180 | 2.446 |
+| worst device, pair, point | xs4, d-b, code 0 at 1.25 V | xs1, d-b, code 0 at 1.25 V | xs4, g-d, code 0 at 1.25 V |
+| tail_margin_mv (mV) | 183.5 | -40.3 | 394.6 |
+| point of least margin | code 31 at 0.45 V | code 31 at 0.45 V | code 0 at 1.25 V |
+| pushing_vctrl_v (V) | 0.876 | 0.862 | 0.869 |
+| pushing_mhz (MHz) | 2402.13 | 2396.44 | 2404.07 |
+| pushing_tail_ma (mA) | 2.879 | 2.805 | 2.856 |
+| supply_pushing_mhz_per_v (MHz/V) | -96.5 | -119.4 | -80.6 |
+| tail_pushing_mhz_per_pct (MHz/%) | -0.344 | -0.233 | -0.423 |
+| first_count_error_mhz (MHz) | -3.0e-5 | 4.4e-6 | 2.7e-5 |
+| first_count_error_fraction | 2.2e-6 | 2.8e-7 | 2.3e-6 |
+
+These come from `signoff sim signoff/lysynth.toml vco --corner C` at commit 142b666, on the schematic VCO, bias cell and CML buffer with the extracted divider. vco_device_stress is missed at every corner, at the off bank switches (every one of them within 20 mV of xs4 at fast) and, by less, at the varactors (xvp4 and xvn4 at 2.23 V, code 0 at 1.25 V, fast). At fast the first 2/3 cell's mod outputs (mod1p and mod1n) overshoot to 1.96 V, so the devices on them see 1.96 V to bulk as well. vco_tail_margin is missed at slow.
+
+These runs added 167 CPU seconds to the bench at typical (151 before, 318 after, `/usr/bin/time` around `signoff sim signoff/lysynth.toml vco --corner tt`), of which the pushing run takes about two thirds. The bench took 271 CPU seconds at slow and 349 at fast.
+
 ### Pump bench
 
 The lock run holds the PFD, the pump and the filter, loaded by the VCO of the lock band with its tail off, for 20 reference cycles with ref and div aligned. The pulse widths, the gate skews, the static phase offset and the ripple are read over its last 5 cycles. The mismatch samples run the whole bench, their own band search included, because the row judges the sample's own ripple with the gain of its own VCO.
