@@ -178,6 +178,10 @@ def main(argv):
     else:
         plant["noise"] = noise
         figure("noise_cpu_seconds", cpu_seconds() - before)
+        pushing = noise["pushing"]
+        figure("noise_tail_pushing_khz_per_pct", pushing["tail_hz_per_pct"] / 1e3)
+        figure("noise_tail_ma", pushing["tail_amps"] * 1e3)
+        figure("noise_tail_pushing_mhz_per_ma", pushing["hz_per_amp"] / 1e9)
     path = folder() / "plant.json"
     path.write_text(json.dumps(plant, indent=1) + "\n")
     print(f"plant file: {path}", flush=True)

@@ -10,6 +10,7 @@ import numpy as np
 
 from .measure import MeasureError, crossings
 from .pump import aligned_pump, pulse_widths
+from . import vco
 from .spice import SimulationError, deck, defined, divider_ic, folder, run, setting, vdd
 from .vco import LEAST_SWING, TARGET_HZ, bits, lock_point
 
@@ -18,6 +19,7 @@ OUTPUT_HZ = TARGET_HZ / 2
 REFERENCE_HZ = 100e6
 OFFSETS = np.logspace(3, 8, 26)
 SWEEP = "dec 5 1k 3g"
+PUMP_SWEEP = "dec 5 1k 100g"
 WHITE_HZ = 1e9
 COIL_HENRY = 2e-9
 WORD = "0 0 0 vdd"
@@ -61,6 +63,10 @@ LOADS = ("xmmd.", "xpfd.", "xcml.", "xtspc.", "xout.")
 LOAD_NETS = {"div", "up", "upb", "dn", "dnb", "bufp", "bufn", "half", "clk_out"}
 SOURCE_NETS = {"vdd", "control", "refsource", "divsource"}
 
+# devices that reach the tank through the tail current, with every device of the bias cell
+TAIL_DEVICES = {"xvco.xmt", "xvco.xrt", "xvco.xby", "xvco.xqn", "xvco.xqp"}
+PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz")
+
 
 # formulas
 
@@ -79,6 +85,43 @@ def hajimiri(offset, gamma_rms, gamma_dc, white, flicker, q_max):
         raise MeasureError("noise densities must not be negative")
     power = np.asarray(gamma_rms) ** 2 * white + np.asarray(gamma_dc) ** 2 * flicker
     return 10 * np.log10(power / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2))
+
+
+def pushed_dbc(offset, tail_a2, hz_per_amp):
+    """Single-sideband phase noise (dBc/Hz) of a tail current noise (A^2/Hz, one-sided, at each offset)
+    through the tail-current pushing (Hz/A): K^2 S_I / f^2 is the one-sided phase density."""
+    offset, tail_a2 = np.asarray(offset, dtype=float), np.asarray(tail_a2, dtype=float)
+    if np.any(offset <= 0) or not (np.isfinite(hz_per_amp) and hz_per_amp != 0):
+        raise MeasureError(f"offsets must be positive and the pushing finite and non-zero, not {hz_per_amp!r} Hz/A")
+    if np.any(tail_a2 < 0) or not np.all(np.isfinite(tail_a2)):
+        raise MeasureError("tail current noise must be finite and not negative")
+    return 10 * np.log10(np.maximum(hz_per_amp ** 2 * tail_a2 / offset ** 2 / 2, 1e-300))
+
+
+def pushing_gain(pushing):
+    """Tail-current pushing in Hz/A from the VCO bench's figures (Hz per percent of the tail current)."""
+    if not isinstance(pushing, dict):
+        raise MeasureError(f"pushing figures are {pushing!r}, not a dict")
+    missing = [key for key in PUSHING_KEYS if key not in pushing]
+    if missing:
+        raise MeasureError(f"pushing figures lack {', '.join(missing)}")
+    values = {}
+    for key in PUSHING_KEYS:
+        value = pushing[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"pushing {key} is {value!r}, not a finite number")
+        values[key] = float(value)
+    if values["tail_amps"] <= 0 or values["hertz"] <= 0:
+        raise MeasureError(f"a tail of {values['tail_amps']!r} A at {values['hertz']!r} Hz gives no pushing")
+    if values["tail_hz_per_pct"] == 0:
+        raise MeasureError("a tail pushing of exactly zero is no measurement")
+    return values["tail_hz_per_pct"] * 100 / values["tail_amps"]
+
+
+def tail_path(device):
+    """Whether a device's noise reaches the tank through the tail current."""
+    name = short_name(device)
+    return name.startswith("xbias.") or name in TAIL_DEVICES
 
 
 def threshold_noise(white_a2, slow_a2, current, slew, window):
@@ -338,8 +381,8 @@ def alters(nets, state):
     return "\n".join(f"alter vh{index} dc = {state[net]:.9g}" for index, net in enumerate(nets))
 
 
-def noise_step(output, name):
-    return f"noise v({output}) vprobe {SWEEP} 1\nsetplot noise1\nwrite {name}.raw\ndestroy all"
+def noise_step(output, name, sweep=SWEEP):
+    return f"noise v({output}) vprobe {sweep} 1\nsetplot noise1\nwrite {name}.raw\ndestroy all"
 
 
 PROBE = """
@@ -482,7 +525,7 @@ def pump_noise(vctrl, where):
     high = vdd()
     states = {"on": (high, 0.0, high, 0.0), "off": (0.0, high, 0.0, high)}
     steps = [f"alter vup dc = {up:g}\nalter vupb dc = {upb:g}\nalter vdn dc = {down:g}\nalter vdnb dc = {downb:g}\n"
-             + noise_step("sense", f"pump_{state}") for state, (up, upb, down, downb) in states.items()]
+             + noise_step("sense", f"pump_{state}", PUMP_SWEEP) for state, (up, upb, down, downb) in states.items()]
     text = f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
@@ -608,29 +651,49 @@ def edge_noise(results, edge_rate):
 
 # sums
 
-def vco_phase_noise(coefficients, q_max, points):
-    """Phase noise (dBc/Hz at the offsets) from the ISF of outp and the noise at the bias points, per device.
+def vco_phase_noise(coefficients, q_max, points, hz_per_amp):
+    """Phase noise (dBc/Hz at the offsets) from the ISF of outp, the tail-current pushing (Hz/A) and the
+    noise at the bias points, per device; also the part that comes through the tail.
 
     The ISF of outn is that of outp half a cycle on. A device's white noise near the carrier is
     weighted by the ISF at each bias point, and the cycle's mean square taken; its flicker noise
     by the signed mean over the cycle, the sign across the two nodes coming from the noise into
     both. These effective values enter the Hajimiri-Lee formula for the node's own noise.
+
+    A device on the tail path instead moves the tail current, whose whole noise into both nodes
+    at the offset, averaged over the cycle, shifts the frequency by the pushing. Near the carrier
+    it keeps the ISF path without the ISF's mean, which the pushing replaces.
     """
     phases = np.arange(len(points)) / len(points)
     positive, negative = isf_at(coefficients, phases), isf_at(coefficients, phases + 0.5)
-    white_terms, flicker_terms = {}, {}
+    ripple = np.array(coefficients, dtype=float)
+    ripple[0] = 0.0
+    ripple_p, ripple_n = isf_at(ripple, phases), isf_at(ripple, phases + 0.5)
+    white_terms, flicker_terms, tail_terms = {}, {}, {}
     for device in points[0]["sum"][1]:
-        white, signed = [], []
-        for point, gamma_p, gamma_n in zip(points, positive, negative):
+        on_tail = tail_path(device)
+        white, signed, tail = [], [], []
+        for index, point in enumerate(points):
+            gamma_p, gamma_n = (ripple_p[index], ripple_n[index]) if on_tail else (positive[index], negative[index])
             frequency = point["sum"][0]
             wp, wn, ws = (at_frequency(frequency, point[key][1][device], CARRIER_HZ)
                           for key in ("sensep", "sensen", "sum"))
             white.append(gamma_p ** 2 * wp + gamma_n ** 2 * wn + gamma_p * gamma_n * (ws - wp - wn))
+            if on_tail:
+                tail.append(on_offsets(frequency, point["sum"][1][device]))
+                continue
             fp, fn, fs = (on_offsets(frequency, point[key][2][device]) for key in ("sensep", "sensen", "sum"))
             signed.append(gamma_p * np.sqrt(fp) + np.where(fs >= fp + fn, 1.0, -1.0) * gamma_n * np.sqrt(fn))
         white_terms[device] = max(float(np.mean(white)), 0.0)
-        flicker_terms[device] = np.mean(signed, axis=0) ** 2
-    white_sum, flicker_sum = sum(white_terms.values()), sum(flicker_terms.values())
+        if on_tail:
+            tail_terms[device] = np.mean(tail, axis=0)
+        else:
+            flicker_terms[device] = np.mean(signed, axis=0) ** 2
+    if not tail_terms:
+        raise MeasureError("no device of the tail or the bias cell in the tank's noise")
+    white_sum = sum(white_terms.values())
+    flicker_sum = sum(flicker_terms.values(), np.zeros_like(OFFSETS))
+    tail_a2 = sum(tail_terms.values())
 
     node_white = float(np.mean([sum(at_frequency(point["sensep"][0], psd, CARRIER_HZ)
                                     for psd in point["sensep"][1].values()) for point in points]))
@@ -638,17 +701,26 @@ def vco_phase_noise(coefficients, q_max, points):
                             for point in points], axis=0)
     gamma_rms = math.sqrt(white_sum / node_white)
     gamma_dc = np.sqrt(flicker_sum / np.maximum(node_flicker, 1e-300))
-    dbc = hajimiri(OFFSETS, gamma_rms, gamma_dc, node_white, node_flicker, q_max)
+    isf_dbc = hajimiri(OFFSETS, gamma_rms, gamma_dc, node_white, node_flicker, q_max)
+    tail_dbc = pushed_dbc(OFFSETS, tail_a2, hz_per_amp)
+    dbc = 10 * np.log10(10 ** (isf_dbc / 10) + 10 ** (tail_dbc / 10))
 
-    megahertz = white_sum + at_megahertz(flicker_sum)
-    shares = {device: (white_terms[device] + at_megahertz(flicker_terms[device])) / megahertz
-              for device in white_terms}
+    # one-sided phase densities at the offsets, per device
+    isf_scale = 1 / (q_max * 2 * np.pi * OFFSETS) ** 2
+    phase = {device: white_terms[device] * isf_scale + flicker_terms.get(device, 0.0) * isf_scale
+             + tail_terms.get(device, 0.0) * (hz_per_amp / OFFSETS) ** 2 for device in white_terms}
+    megahertz = at_megahertz(sum(phase.values()))
+    shares = {device: at_megahertz(density) / megahertz for device, density in phase.items()}
     extra = {"node_white_a2": node_white, "gamma_rms_effective": gamma_rms,
              "gamma_dc_effective_1mhz": at_megahertz(gamma_dc),
              "flicker_corner_hz": crossover(node_flicker / node_white),
-             "cubic_corner_hz": crossover(flicker_sum / white_sum),
-             "white_dbc_1mhz": float(hajimiri(1e6, gamma_rms, 0.0, node_white, 0.0, q_max))}
-    return dbc, shares, extra
+             "cubic_corner_hz": crossover((flicker_sum + tail_a2 * (hz_per_amp * q_max * 2 * np.pi) ** 2)
+                                          / white_sum),
+             "white_dbc_1mhz": float(hajimiri(1e6, gamma_rms, 0.0, node_white, 0.0, q_max)),
+             "tail_dbc_1mhz": at_megahertz(tail_dbc), "tail_a2_1mhz": at_megahertz(tail_a2),
+             "tail_share_1mhz": sum(shares[device] for device in tail_terms),
+             "pushing_hz_per_amp": float(hz_per_amp)}
+    return dbc, tail_dbc, shares, extra
 
 
 def crossover(ratio):
@@ -664,24 +736,60 @@ def crossover(ratio):
     return float(np.exp(np.log(OFFSETS[low]) - np.log(ratio[low]) / slope))
 
 
+def window_power(duty, harmonics):
+    """|c_k|^2 of a rectangular window of the given duty cycle, for k = -harmonics to harmonics."""
+    order = np.arange(-harmonics, harmonics + 1)
+    return duty ** 2 * np.sinc(order * duty) ** 2, order
+
+
+def gated(frequency, psd, duty, rate=REFERENCE_HZ):
+    """Density at the offsets (one-sided) of a noise of one-sided density psd that passes only during a
+    window of the given duty cycle, repeated at rate: the sum over the rate's harmonics k of
+    |c_k|^2 psd(|f - k rate|).
+
+    Noise much wider than 1 / (window) thus passes as duty, and noise slower than a window, as
+    duty^2. Beyond the sweep, the density at its top frequency stands in.
+    """
+    frequency, psd = np.asarray(frequency, dtype=float), np.asarray(psd, dtype=float)
+    if not 0 < duty < 1:
+        raise MeasureError(f"a duty cycle of {duty!r} is no window")
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise MeasureError("noise densities must be finite and not negative")
+    harmonics = int((frequency[-1] - OFFSETS[-1]) // rate)
+    if harmonics < 1:
+        raise MeasureError(f"the sweep ({frequency[-1]:g} Hz) misses the first harmonic of {rate:g} Hz")
+    power, order = window_power(duty, harmonics)
+    shifted = np.clip(np.abs(OFFSETS[:, None] - order[None, :] * rate), frequency[0], frequency[-1])
+    density = np.exp(np.interp(np.log(shifted), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+    return density @ power + (duty - power.sum()) * psd[-1]
+
+
 def duty_weighted(pump, reset):
     """Pump noise current in lock: both switches on for the reset pulse of each reference cycle, off for the rest.
 
-    Returns the total, the bias cell's part and each device's share at 1 MHz.
+    Each device's thermal and flicker noise pass through the window of their own state, the
+    reset pulse or the rest of the cycle, with its own spectrum. Returns the total, the bias
+    cell's part, each device's share at 1 MHz and, per device, the weight of its thermal noise
+    in the on state at 1 MHz over the duty cycle (1 for wideband noise, the duty for slow noise).
     """
     duty = reset * REFERENCE_HZ
     if not 0 < duty < 1:
         raise MeasureError(f"a reset pulse of {reset:g} s is no duty cycle at {REFERENCE_HZ:g} Hz")
-    total, bias, parts = np.zeros_like(OFFSETS), np.zeros_like(OFFSETS), {}
-    for state, weight in (("on", duty), ("off", 1 - duty)):
-        frequency, devices, _ = pump[state]
+    total, bias, parts, weights = np.zeros_like(OFFSETS), np.zeros_like(OFFSETS), {}, {}
+    for state, fraction in (("on", duty), ("off", 1 - duty)):
+        frequency, devices, flickers = pump[state]
         for device, psd in devices.items():
-            part = weight * on_offsets(frequency, psd)
+            flicker = flickers.get(device, np.zeros_like(psd))
+            thermal = np.maximum(psd - flicker, 0.0)
+            passed = gated(frequency, thermal, fraction)
+            part = passed + gated(frequency, flicker, fraction)
             total += part
             if ".xbias." in f".{device}":
                 bias += part
             parts[device] = parts.get(device, 0.0) + at_megahertz(part)
-    return total, bias, {device: part / at_megahertz(total) for device, part in parts.items()}
+            if state == "on" and at_megahertz(on_offsets(frequency, thermal)) > 0:
+                weights[device] = at_megahertz(passed) / at_megahertz(on_offsets(frequency, thermal)) / duty
+    return total, bias, {device: part / at_megahertz(total) for device, part in parts.items()}, weights
 
 
 def ranked(shares, count=5):
@@ -695,17 +803,20 @@ def log(text):
     print(f"noise: {text}", flush=True)
 
 
-def measure(band=None, vctrl=None):
+def measure(band=None, vctrl=None, pushing=None):
     """The plant file's noise entry at this corner, with the ISF, the corners and the dominant devices.
 
     band and vctrl are the lock band and its control voltage; the VCO's own search finds them when
-    they are not given. Every figure is an estimate from simulated sensitivities and device noise.
+    they are not given. pushing(band, vctrl) gives the tail-current pushing, the VCO bench's own by
+    default. Every figure is an estimate from simulated sensitivities and device noise.
     """
     start = cpu_seconds()
     if band is None or vctrl is None:
         band, vctrl, _, _ = lock_point()
         log(f"lock band {band} at {vctrl:.4f} V from the VCO's search ({cpu_seconds() - start:.0f} CPU s)")
     began = cpu_seconds()
+    pushed = (pushing or vco.pushing)(band, vctrl)
+    hz_per_amp = pushing_gain(pushed)
     root = folder() / "noise"
     settled = settle(band, vctrl, place(root, "tank"))
     q_max = charge_swing(settled.amplitude, 1 / settled.period)
@@ -744,8 +855,8 @@ def measure(band=None, vctrl=None):
     buffer, buffer_shares, buffer_nodes = edge_noise(held_edges[len(divider_chain):], OUTPUT_HZ)
     buffer_dbc = timing_dbc(buffer, OUTPUT_HZ)
 
-    vco_dbc, vco_shares, vco_extra = vco_phase_noise(coefficients, q_max, points)
-    pump_a2, bias_a2, pump_shares = duty_weighted(pump, reset)
+    vco_dbc, tail_dbc, vco_shares, vco_extra = vco_phase_noise(coefficients, q_max, points, hz_per_amp)
+    pump_a2, bias_a2, pump_shares, pump_weights = duty_weighted(pump, reset)
     bias_vco = sum(share for device, share in vco_shares.items() if ".xbias." in f".{device}")
     cpu = cpu_seconds() - began
 
@@ -758,12 +869,23 @@ def measure(band=None, vctrl=None):
         f"differential: Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:+.4f}, fit residual {residual:.4f}")
     log(f"each kick also left a slow frequency change of {np.mean(drifts) * tank_hz / (charge * 1e15) / 1e3:+.2f} "
         f"kHz per fC (spread {np.std(drifts) * tank_hz / (charge * 1e15) / 1e3:.2f}), which the ISF leaves out")
+    log(f"tail pushing {pushed['tail_hz_per_pct'] / 1e3:+.2f} kHz per % of a {pushed['tail_amps'] * 1e3:.3f} mA tail "
+        f"at {pushed['hertz'] / 1e6:.1f} MHz, {hz_per_amp / 1e6:+.1f} MHz/A; supply pushing "
+        f"{pushed['supply_hz_per_v'] / 1e6:+.2f} MHz/V")
     log(f"VCO {at(vco_dbc, 1e5):.1f} dBc/Hz at 100 kHz, {at(vco_dbc, 1e6):.1f} at 1 MHz, {at(vco_dbc, 1e7):.1f} "
         f"at 10 MHz (1/f^2 part {vco_extra['white_dbc_1mhz']:.1f} at 1 MHz); 1/f^3 corner "
         f"{vco_extra['cubic_corner_hz'] / 1e6:.2f} MHz; bias cell share at 1 MHz {bias_vco:.0%}")
+    log(f"VCO through the tail pushing {at(tail_dbc, 1e5):.1f} dBc/Hz at 100 kHz, {at(tail_dbc, 1e6):.1f} at 1 MHz, "
+        f"{at(tail_dbc, 1e7):.1f} at 10 MHz, from {vco_extra['tail_a2_1mhz']:.3g} A^2/Hz of tail current noise "
+        f"at 1 MHz; its share at 1 MHz {vco_extra['tail_share_1mhz']:.0%}")
     log(f"pump {at(pump_a2, 1e6):.3g} A^2/Hz at 1 MHz with a {reset * 1e12:.0f} ps reset pulse, of which the bias "
         f"cell {at(bias_a2, 1e6):.3g}; divider {at(divider, 1e6):.3g} s^2/Hz; buffers {at(buffer_dbc, 1e6):.1f} "
         f"dBc/Hz at 1 MHz")
+    weights = " ".join(f"{name} {weight:.3f}" for name, weight in
+                       sorted(((short_name(device), weight) for device, weight in pump_weights.items()
+                               if pump_shares.get(device, 0.0) > 0.01), key=lambda item: item[0]))
+    log(f"thermal noise of the pump's main devices in lock at 1 MHz, over the duty cycle {reset * REFERENCE_HZ:.4f} "
+        f"(1 wideband, the duty cycle slow): {weights}")
     log(f"dominant: VCO {ranked(vco_shares)}; pump {ranked(pump_shares, 3)}; divider {ranked(divider_shares, 3)}; "
         f"buffers {ranked(buffer_shares, 3)}")
     nodes = " ".join(f"{name} {value * 1e15:.1f}" for name, value in (divider_nodes | buffer_nodes).items())
@@ -772,6 +894,7 @@ def measure(band=None, vctrl=None):
     return {
         "offset": OFFSETS.tolist(),
         "vco_dbc": vco_dbc.tolist(),
+        "vco_tail_dbc": tail_dbc.tolist(),
         "pump_a2": pump_a2.tolist(),
         "bias_a2": bias_a2.tolist(),
         "divider_s2": divider.tolist(),
@@ -781,6 +904,7 @@ def measure(band=None, vctrl=None):
                 "amplitude": settled.amplitude, "slow_hz_per_coulomb": float(np.mean(drifts) * tank_hz / charge)},
         "vco": {key: float(value) for key, value in vco_extra.items()} | {"bias_share_1mhz": bias_vco},
         "reset": reset,
+        "pushing": {key: float(pushed[key]) for key in PUSHING_KEYS} | {"hz_per_amp": hz_per_amp},
         "dominant": {"vco": ranked(vco_shares), "pump": ranked(pump_shares, 3),
                      "divider": ranked(divider_shares, len(divider_shares)),
                      "buffer": ranked(buffer_shares, len(buffer_shares))},
@@ -788,5 +912,6 @@ def measure(band=None, vctrl=None):
         "vctrl": float(vctrl),
         "cpu_seconds": cpu,
         "note": "estimates from simulated sensitivities and device noise: the ISF from charge kicks on the loaded "
-                "tank, device noise from .noise at the bias points",
+                "tank, the tail and bias cell's noise through the tail-current pushing, device noise from .noise at "
+                "the bias points",
     }

@@ -7,7 +7,7 @@ from . import linear
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 20e6)
 POINTS = 4000
-SOURCES = ("vco", "pump", "bias", "filter_r1", "filter_r3", "divider", "buffer", "reference")
+SOURCES = ("vco", "vco_tail", "pump", "bias", "filter_r1", "filter_r3", "divider", "buffer", "reference")
 
 
 def log_interp(frequency, offset, values):
@@ -56,13 +56,20 @@ def output_spectra(plant, reference_hz=100e6, n=24, band=None, vctrl=None, frequ
     pump_only = np.maximum(pump - bias, 0.0)
     thermal = 4 * BOLTZMANN * (plant.temp + 273.15)
 
+    # the tail's part of the VCO, which a hand-written plant leaves in the whole
+    vco_whole = 2 * 10 ** (np.asarray(plant.noise["vco_dbc"]) / 10)
+    vco_tail = 2 * 10 ** (np.asarray(plant.noise["vco_tail_dbc"]) / 10) if "vco_tail_dbc" in plant.noise \
+        else np.zeros_like(vco_whole)
+    vco_rest = np.maximum(vco_whole - vco_tail, 0.0)
+
     # a noise voltage e in series with R1 + C1 injects branch1 e into node in, and one in series
     # with R3 moves branch3 e from in to vctrl
     r1_gain = terms["branch1"] * to_vctrl
     r3_gain = terms["branch3"] * (terms["vctrl_to_vctrl"] - to_vctrl)
 
     spectra = {
-        "vco": 2 * 10 ** (log_interp(frequency, offset, plant.noise["vco_dbc"]) / 10) * np.abs(sensitivity) ** 2,
+        "vco": log_interp_density(frequency, offset, vco_rest) * np.abs(sensitivity) ** 2,
+        "vco_tail": log_interp_density(frequency, offset, vco_tail) * np.abs(sensitivity) ** 2,
         "pump": pump_only * np.abs(to_vctrl * vco_phase) ** 2,
         "bias": bias * np.abs(to_vctrl * vco_phase) ** 2,
         "filter_r1": thermal * plant.filter["r1"] * np.abs(r1_gain * vco_phase) ** 2,

@@ -10,6 +10,8 @@ from scipy.interpolate import CubicSpline
 CORNERS = ("tt", "slow", "fast")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
+# a measured noise section, which carries the ISF, must also split off the tail's part of the VCO
+MEASURED_NOISE_KEYS = ("vco_tail_dbc",)
 REFERENCE = {"dbc_10k": -140.0, "dbc_floor": -160.0}
 
 
@@ -137,6 +139,11 @@ class Plant:
         for key in ("pump_a2", "bias_a2", "divider_s2"):
             if np.any(noise[key] < 0):
                 raise PlantError(f"noise.{key} holds negative densities")
+        if "isf" in section or any(key in section for key in MEASURED_NOISE_KEYS):
+            for key in MEASURED_NOISE_KEYS:
+                noise[key] = _vector(_section(section, key, "noise"), f"noise.{key}", offset.size)
+            if np.any(noise["vco_tail_dbc"] > noise["vco_dbc"] + 1e-9):
+                raise PlantError("noise.vco_tail_dbc exceeds noise.vco_dbc, of which it is a part")
 
         reference = dict(REFERENCE)
         if "reference" in data:

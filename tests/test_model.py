@@ -200,10 +200,52 @@ def test_filter_resistor_noise_follows_temperature_and_value():
 
 
 def test_typical_jitter_shares_add_up(typical):
+    # the hand-written plant leaves the tail's part in the VCO's whole
     total, shares = noise.jitter(typical)
     assert set(shares) == set(noise.SOURCES)
     assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in shares.values())))
-    assert all(value > 0 for value in shares.values())
+    assert all(value > 0 for name, value in shares.items() if name != "vco_tail")
+    assert shares["vco_tail"] < 1e-9
+
+
+def measured(vco_dbc=-120.0, tail_dbc=-126.0206):
+    """A synthetic plant whose noise section is a measured one, with the tail's part of the VCO."""
+    data = synthetic(icp=1e-15, vco_dbc=vco_dbc)
+    data["noise"] |= {"vco_tail_dbc": [tail_dbc] * OFFSETS.size, "isf": {"gamma_rms": 0.37}}
+    return data
+
+
+@pytest.mark.parametrize("tail_dbc, fraction", [(-126.0206, 0.25), (-121.2494, 0.75)])
+def test_vco_tail_is_split_from_the_vco(tail_dbc, fraction):
+    # flat VCO noise outside a slow loop, a quarter or three quarters of it through the tail
+    plant = Plant.from_dict(measured(tail_dbc=tail_dbc))
+    total, shares = noise.jitter(plant)
+    whole = math.sqrt(2 * 1e-12 * (20e6 - 10e3)) / (2 * math.pi * 2.4e9) * 1e12
+    assert shares["vco_tail"] == pytest.approx(whole * math.sqrt(fraction), rel=2e-3)
+    assert shares["vco"] == pytest.approx(whole * math.sqrt(1 - fraction), rel=2e-3)
+    assert math.hypot(shares["vco"], shares["vco_tail"]) == pytest.approx(whole, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda noise_section: noise_section.pop("vco_tail_dbc"), "no 'vco_tail_dbc'"),
+    (lambda noise_section: noise_section["vco_tail_dbc"].pop(), "noise.vco_tail_dbc holds"),
+    (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, "low"), "noise.vco_tail_dbc"),
+    (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, float("inf")), "noise.vco_tail_dbc"),
+    (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, -119.0), "exceeds"),
+])
+def test_damaged_vco_tail_fails(tmp_path, damage, message):
+    data = measured()
+    damage(data["noise"])
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlantError, match=message):
+        Plant.load(path)
+
+
+def test_measured_plant_keeps_its_tail_through_a_copy():
+    plant = Plant.from_dict(measured())
+    assert np.allclose(plant.copy().noise["vco_tail_dbc"], -126.0206)
+    assert noise.jitter(plant.copy()) == noise.jitter(plant)
 
 
 # time-domain loop

@@ -142,23 +142,32 @@ def test_hajimiri_rejects_negative_noise():
         noise.hajimiri(1e6, 0.5, 0.1, -1e-22, 0.0, 1e-12)
 
 
-def phase_points(white_p, white_n, white_sum, flicker_p, flicker_n, flicker_sum, count=16):
-    """One device's noise into outp, outn and both at every bias point; flicker given at 1 kHz."""
+TAIL = "m.xvco.xmt.msky130_fd_pr__nfet_01v8"
+PAIR = "m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt"
+QUIET = (0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def phase_points(white_p, white_n, white_sum, flicker_p, flicker_n, flicker_sum, count=16, tail=QUIET):
+    """A pair device's and the tail's noise into outp, outn and both at every bias point; flicker given at 1 kHz."""
     frequency = np.logspace(3, 9.5, 27)
 
-    def spectrum(white, flicker):
-        slope = flicker * 1e3 / frequency
-        return frequency, {"dev": white + slope}, {"dev": slope}
+    def spectrum(*parts):
+        devices, flickers = {}, {}
+        for device, (white, flicker) in zip((PAIR, TAIL), parts):
+            flickers[device] = flicker * 1e3 / frequency
+            devices[device] = white + flickers[device]
+        return frequency, devices, flickers
 
-    return [{"sensep": spectrum(white_p, flicker_p), "sensen": spectrum(white_n, flicker_n),
-             "sum": spectrum(white_sum, flicker_sum)} for _ in range(count)]
+    return [{"sensep": spectrum((white_p, flicker_p), (tail[0], tail[3])),
+             "sensen": spectrum((white_n, flicker_n), (tail[1], tail[4])),
+             "sum": spectrum((white_sum, flicker_sum), (tail[2], tail[5]))} for _ in range(count)]
 
 
 def test_vco_noise_weights_the_isf_over_the_cycle():
     # white noise into outp only, ISF cos: the cycle's mean of cos^2 is one half
     coefficients = np.array([0.0, 1.0, 0.0] + [0.0] * 8)
     points = phase_points(1e-22, 0.0, 1e-22, 0.0, 0.0, 0.0)
-    dbc, _, extra = noise.vco_phase_noise(coefficients, 1e-12, points)
+    dbc, _, _, extra = noise.vco_phase_noise(coefficients, 1e-12, points, 1e3)
     expected = noise.hajimiri(noise.OFFSETS, math.sqrt(0.5), 0.0, 1e-22, 0.0, 1e-12)
     assert np.allclose(dbc, expected, atol=1e-6)
     assert extra["gamma_rms_effective"] == pytest.approx(math.sqrt(0.5))
@@ -169,15 +178,113 @@ def test_common_mode_flicker_sees_the_dc_of_both_nodes():
     coefficients = np.array([0.05, 1.0, 0.0] + [0.0] * 8)
     flicker = 1e-20
     points = phase_points(1e-40, 1e-40, 4e-40, flicker, flicker, 4 * flicker)
-    dbc, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points)
+    dbc, _, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points, 1e3)
     expected = noise.hajimiri(noise.OFFSETS, 0.0, 2 * 0.05, 0.0, flicker * 1e3 / noise.OFFSETS, 1e-12)
     low = noise.OFFSETS <= 1e6
     assert np.allclose(dbc[low], expected[low], atol=0.01)
     # anticorrelated, as a pair device's, the dc cancels: no 1/f^3 part is left at low offsets
     points = phase_points(1e-40, 1e-40, 4e-40, flicker, flicker, 0.0)
-    differential, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points)
+    differential, _, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points, 1e3)
     assert differential[0] - differential[5] == pytest.approx(20.0, abs=0.1)
     assert differential[0] < dbc[0] - 30
+
+
+# tail-current pushing
+
+def test_pushed_phase_noise_by_hand():
+    # 1e-20 A^2/Hz through 1e9 Hz/A: (1e9)^2 1e-20 / (1e6)^2 = 1e-14 rad^2/Hz, half of it single-sideband
+    assert noise.pushed_dbc(1e6, 1e-20, 1e9) == pytest.approx(-143.0103, abs=0.001)
+    assert noise.pushed_dbc(1e6, 1e-20, -2e9) == pytest.approx(-143.0103 + 6.0206, abs=0.001)
+    offsets = np.array([1e5, 1e6])
+    assert np.diff(noise.pushed_dbc(offsets, 1e-20, 1e9))[0] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("density, gain", [(-1e-20, 1e9), (float("nan"), 1e9), (1e-20, 0.0), (1e-20, float("inf"))])
+def test_pushed_phase_noise_refuses_bad_input(density, gain):
+    with pytest.raises(MeasureError):
+        noise.pushed_dbc(1e6, density, gain)
+
+
+PUSHING = {"supply_hz_per_v": 20e6, "tail_hz_per_pct": 30e3, "tail_amps": 3e-3, "hertz": 2.4e9}
+
+
+def test_pushing_gain_per_amp():
+    # 30 kHz for 1 % of 3 mA, 30 uA
+    assert noise.pushing_gain(PUSHING) == pytest.approx(1e9)
+    assert noise.pushing_gain(PUSHING | {"tail_hz_per_pct": -60e3, "tail_amps": 1.5e-3}) == pytest.approx(-4e9)
+
+
+@pytest.mark.parametrize("damage", [{"tail_hz_per_pct": None}, {"tail_amps": 0.0}, {"tail_amps": -3e-3},
+                                    {"tail_hz_per_pct": float("nan")}, {"tail_hz_per_pct": 0.0},
+                                    {"hertz": "2.4 GHz"}, {"supply_hz_per_v": True}])
+def test_garbled_pushing_fails(damage):
+    figures = {key: value for key, value in (PUSHING | damage).items() if value is not None}
+    with pytest.raises(MeasureError):
+        noise.pushing_gain(figures)
+
+
+def test_pushing_that_is_no_dict_fails():
+    with pytest.raises(MeasureError):
+        noise.pushing_gain([30e3, 3e-3])
+
+
+def test_tail_path_devices():
+    assert noise.tail_path("m.xvco.xmt.msky130_fd_pr__nfet_01v8")
+    assert noise.tail_path("r.xvco.xrt.x0.rbody")
+    assert noise.tail_path("m.xbias.xmn1.msky130_fd_pr__nfet_01v8")
+    assert not noise.tail_path("m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt")
+    assert not noise.tail_path("m.xcml.xm3.msky130_fd_pr__nfet_01v8")
+
+
+def test_tail_noise_goes_through_the_pushing_alone():
+    # the tail's flicker into both nodes together, correlated, with an ISF of mean 0.05: at 8e9 Hz/A the
+    # pushing and the old mean-ISF path give about the same, so counting both would read 3 dB high
+    coefficients = np.array([0.05, 1.0, 0.0] + [0.0] * 8)
+    flicker, gain = 1e-18, 8e9
+    points = phase_points(1e-40, 0.0, 1e-40, 0.0, 0.0, 0.0,
+                          tail=(0.0, 0.0, 0.0, flicker, flicker, 4 * flicker))
+    dbc, tail_dbc, shares, extra = noise.vco_phase_noise(coefficients, 1e-12, points, gain)
+    expected = 10 * np.log10(gain ** 2 * 4 * flicker * 1e3 / noise.OFFSETS / noise.OFFSETS ** 2 / 2)
+    assert np.allclose(tail_dbc, expected, atol=1e-3)
+    assert np.allclose(dbc, expected, atol=0.01)
+    old = noise.hajimiri(noise.OFFSETS, 0.0, 2 * 0.05, 0.0, flicker * 1e3 / noise.OFFSETS, 1e-12)
+    assert np.all(np.abs(old - expected) < 1.0)
+    assert shares[TAIL] == pytest.approx(1.0, abs=1e-6)
+    assert extra["tail_share_1mhz"] == pytest.approx(1.0, abs=1e-6)
+    assert extra["pushing_hz_per_amp"] == gain
+
+
+def test_tail_white_noise_counts_at_the_offset_and_near_the_carrier():
+    # white tail noise into outp: the ISF without its mean near the carrier, plus the pushing at the offset
+    coefficients = np.array([0.3, 1.0, 0.0] + [0.0] * 8)
+    white, gain = 1e-22, 1e10
+    points = phase_points(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, tail=(white, 0.0, white, 0.0, 0.0, 0.0))
+    dbc, tail_dbc, _, _ = noise.vco_phase_noise(coefficients, 1e-12, points, gain)
+    near = noise.hajimiri(noise.OFFSETS, math.sqrt(0.5), 0.0, white, 0.0, 1e-12)
+    pushed = noise.pushed_dbc(noise.OFFSETS, np.full(noise.OFFSETS.size, white), gain)
+    assert np.allclose(tail_dbc, pushed, atol=1e-6)
+    assert np.allclose(dbc, 10 * np.log10(10 ** (near / 10) + 10 ** (pushed / 10)), atol=1e-3)
+
+
+@pytest.mark.parametrize("gain, leader", [(3e11, TAIL), (3e10, PAIR)])
+def test_vco_shares_follow_the_larger_path(gain, leader):
+    # the pair's white noise near the carrier, 1.27e-12 rad^2/Hz at 1 MHz, against the tail's 9e-12 or 9e-14
+    # through the pushing
+    coefficients = np.array([0.0, 1.0, 0.0] + [0.0] * 8)
+    points = phase_points(1e-22, 0.0, 1e-22, 0.0, 0.0, 0.0, tail=(0.0, 0.0, 1e-22, 0.0, 0.0, 0.0))
+    _, _, shares, _ = noise.vco_phase_noise(coefficients, 1e-12, points, gain)
+    assert max(shares, key=shares.get) == leader
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_vco_noise_without_a_tail_device_fails():
+    points = phase_points(1e-22, 0.0, 1e-22, 0.0, 0.0, 0.0)
+    for point in points:
+        for _, devices, flickers in point.values():
+            devices.pop(TAIL)
+            flickers.pop(TAIL)
+    with pytest.raises(MeasureError):
+        noise.vco_phase_noise(np.array([0.0, 1.0, 0.0] + [0.0] * 8), 1e-12, points, 1e9)
 
 
 # timing noise of edges
@@ -250,10 +357,74 @@ def test_pump_noise_is_duty_weighted():
     pump = {"on": (frequency, {"m.xcp.xus": np.full_like(frequency, 1e-22),
                                "m.xbias.xmo1": np.full_like(frequency, 1e-24)}, {}),
             "off": (frequency, {"m.xcp.xus": np.full_like(frequency, 1e-26)}, {})}
-    total, bias, shares = noise.duty_weighted(pump, 200e-12)
+    total, bias, shares, _ = noise.duty_weighted(pump, 200e-12)
     assert np.allclose(total, 0.02 * (1e-22 + 1e-24) + 0.98 * 1e-26)
     assert np.allclose(bias, 0.02 * 1e-24)
     assert sum(shares.values()) == pytest.approx(1.0)
+
+
+WIDE = np.logspace(3, 11, 41)
+DUTY = 0.02
+
+
+def test_white_noise_passes_a_window_as_its_duty():
+    passed = noise.gated(WIDE, np.full(WIDE.size, 1e-22), DUTY)
+    assert np.allclose(passed, DUTY * 1e-22, rtol=1e-9)
+
+
+def test_slow_noise_passes_a_window_as_its_duty_squared():
+    # 100 kHz wide, constant over a 200 ps pulse
+    slow = 1e-22 / (1 + (WIDE / 1e5) ** 2)
+    passed = noise.gated(WIDE, slow, DUTY)
+    assert passed[0] == pytest.approx(DUTY ** 2 * 1e-22 / (1 + 0.01 ** 2), rel=0.01)
+    assert passed[0] < 2 * DUTY ** 2 * 1e-22
+
+
+def test_flicker_passes_a_window_as_its_duty_squared():
+    flicker = 1e-20 * 1e3 / WIDE
+    passed = noise.gated(WIDE, flicker, DUTY)
+    low = noise.OFFSETS <= 1e5
+    assert np.allclose(passed[low], DUTY ** 2 * 1e-20 * 1e3 / noise.OFFSETS[low], rtol=0.02)
+
+
+def test_a_node_faster_than_the_pulse_passes_white():
+    # a 100 GHz pole against a 200 ps pulse: nearly the duty
+    fast = 1e-22 / (1 + (WIDE / 1e11) ** 2)
+    assert noise.gated(WIDE, fast, DUTY)[0] == pytest.approx(DUTY * 1e-22, rel=0.03)
+
+
+@pytest.mark.parametrize("duty, frequency, psd", [(0.0, WIDE, np.ones(WIDE.size)), (1.0, WIDE, np.ones(WIDE.size)),
+                                                  (DUTY, WIDE, -np.ones(WIDE.size)),
+                                                  (DUTY, WIDE, np.full(WIDE.size, np.nan)),
+                                                  (DUTY, np.logspace(3, 8, 26), np.ones(26))])
+def test_window_with_bad_input_fails(duty, frequency, psd):
+    with pytest.raises(MeasureError):
+        noise.gated(frequency, psd, duty)
+
+
+def test_pump_weights_each_kind_of_noise():
+    # the switch's channel noise is white and passes as d; the reference's thermal noise, band-limited by
+    # its mirror node, and every flicker noise pass as d^2
+    slow = 1 / (1 + (WIDE / 1e6) ** 2)
+    flicker = 1e-21 * 1e3 / WIDE
+    pump = {"on": (WIDE, {"m.xcp.xusw": np.full(WIDE.size, 1e-22) + flicker, "m.xcp.xnr": 1e-22 * slow},
+                   {"m.xcp.xusw": flicker, "m.xcp.xnr": np.zeros(WIDE.size)}),
+            "off": (WIDE, {"m.xcp.xusw": np.full(WIDE.size, 1e-30)}, {})}
+    total, _, shares, weights = noise.duty_weighted(pump, DUTY / noise.REFERENCE_HZ)
+    at = noise.OFFSETS == 1e4
+    expected = DUTY * 1e-22 + DUTY ** 2 * (1e-21 * 1e3 / 1e4 + 1e-22 / (1 + 0.01 ** 2)) + (1 - DUTY) * 1e-30
+    assert total[at][0] == pytest.approx(expected, rel=0.01)
+    assert weights["m.xcp.xusw"] == pytest.approx(1.0, rel=0.01)
+    assert weights["m.xcp.xnr"] == pytest.approx(DUTY, rel=0.05)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-22, 1e-24), (1e-24, 1e-22)])
+def test_pump_dominant_device_in_both_orders(first, second):
+    pump = {"on": (WIDE, {"m.xcp.xus": np.full(WIDE.size, first), "m.xcp.xds": np.full(WIDE.size, second)}, {}),
+            "off": (WIDE, {"m.xcp.xus": np.full(WIDE.size, 1e-30)}, {})}
+    _, _, shares, _ = noise.duty_weighted(pump, DUTY / noise.REFERENCE_HZ)
+    assert noise.ranked(shares, 1)[0][0] == ("xcp.xus" if first > second else "xcp.xds")
 
 
 def test_pump_duty_outside_a_cycle_fails():
@@ -317,3 +488,24 @@ def test_divider_probes_follow_a_flat_extracted_divider(tmp_path):
     assert probes["shifter"] == "xmmd.x12.tb"
     with pytest.raises(noise.SimulationError):
         noise.divider_stages(tmp_path / "absent.spice")
+
+
+# pushing inside measure()
+
+def test_measure_refuses_garbled_pushing_before_any_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        noise.measure(14, 0.83, pushing=lambda band, vctrl: {"tail_hz_per_pct": 30e3})
+
+
+def test_measure_takes_the_vco_bench_pushing(monkeypatch):
+    asked = []
+
+    def stand_in(band, vctrl):
+        asked.append((band, vctrl))
+        return PUSHING | {"tail_amps": 0.0}
+
+    monkeypatch.setattr(noise.vco, "pushing", stand_in, raising=False)
+    with pytest.raises(MeasureError):
+        noise.measure(14, 0.83)
+    assert asked == [(14, 0.83)]
