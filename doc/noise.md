@@ -2,7 +2,7 @@
 
 The loop model takes the noise of each block from the plant file. `lysynth.noise.measure()` produces that entry inside the blocks bench at the bench's corner, from transistor-level runs of the blocks in ngspice. No run adds noise to a transient. Every figure is an estimate built from simulated sensitivities (the VCO's impulse sensitivity function, the slew of each switching edge) and the kit's device noise models, evaluated by `.noise` at bias points of the cycle, and the log of every run says so.
 
-`measure(band, vctrl)` takes the lock band and its control voltage. When they are not given, it runs the VCO bench's own band search (`lock_point()`) first.
+`measure(band, vctrl)` takes the lock band and its control voltage. When they are not given, it runs the VCO bench's own band search (`lock_point()`) first. It also runs the VCO bench's `pushing(band, vctrl)` at the same point and corner, because benches share no results.
 
 ## Returned entry
 
@@ -10,13 +10,15 @@ The loop model takes the noise of each block from the plant file. `lysynth.noise
 |---|---|---|
 | offset | Hz | log grid, 5 points a decade from 1 kHz to 100 MHz |
 | vco_dbc | dBc/Hz | single-sideband phase noise of the free-running VCO at 2.4 GHz |
-| pump_a2 | A^2/Hz | pump output current noise in lock, duty-weighted, the bias cell's share included |
+| vco_tail_dbc | dBc/Hz | the part of vco_dbc that the tail and the bias cell give through the tail-current pushing |
+| pump_a2 | A^2/Hz | pump output current noise in lock, passed by the reset pulse's window, the bias cell's share included |
 | bias_a2 | A^2/Hz | the part of pump_a2 that comes from devices of the bias cell |
 | divider_s2 | s^2/Hz | timing noise of the div edge from the divider and the PFD's div input |
 | buffer_dbc | dBc/Hz | phase noise that the CML buffer, the TSPC divide-by-two and the output buffer add at 1.2 GHz |
 | isf | | Gamma_rms, Gamma_dc, q_max, the kick charge, the Fourier coefficients, the fit residual, the tank's frequency and amplitude, and the slow frequency change per coulomb of kick |
-| vco | | the effective Gamma values, the 1/f^2 part at 1 MHz, the flicker and 1/f^3 corners and the bias cell's share |
+| vco | | the effective Gamma values, the 1/f^2 part at 1 MHz, the flicker and 1/f^3 corners, the bias cell's share, and the tail path's density, phase noise and share at 1 MHz |
 | reset | s | reset pulse width of the PFD used for the pump's duty |
+| pushing | | the VCO bench's figures at the lock point (supply_hz_per_v, tail_hz_per_pct, tail_amps, hertz) and the tail pushing K in Hz/A |
 | dominant | | the devices (VCO, pump) or stages (divider, buffers) with their shares at 1 MHz |
 
 All densities are one-sided. A single-sideband figure in dBc/Hz is half the one-sided phase density, which is how the model reads it.
@@ -63,13 +65,27 @@ The sums over devices give the Hajimiri-Lee phase noise
 
     L(f) = ( Grms^2 Sw + Gdc^2 Sf(f) ) / ( 2 q_max^2 (2 pi f)^2 )
 
-where Sw and Sf(f) are the cycle's mean white and flicker noise currents into outp, and the effective Grms and Gdc make the two products equal to the sums of W and F. The first term is the 1/f^2 region, the second the 1/f^3 region, and the 1/f^3 corner is the offset where they are equal. With a sinusoidal ISF and only the tank resistor's noise, the formula gives kT / (R C^2 V^2 w^2), Leeson's result for a noiseless amplifier.
+where Sw and Sf(f) are the cycle's mean white and flicker noise currents into outp, and the effective Grms and Gdc make the two products equal to the sums of W and F. The first term is the 1/f^2 region and the second the 1/f^3 region. With a sinusoidal ISF and only the tank resistor's noise, the formula gives kT / (R C^2 V^2 w^2), Leeson's result for a noiseless amplifier.
+
+### Tail path
+
+A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail mirror xvco.xmt, the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell.
+
+The tail current noise S_I(f) is the sum over these devices of their noise into both tank nodes together (the held runs' sum), averaged over the 16 bias points, at each offset. The held runs already give it at every point of the cycle with the tank at its own swing, whereas a `.noise` of its own would need a single operating point of a tank that has none. The VCO bench's pushing gives K = tail_hz_per_pct x 100 / tail_amps in Hz/A, and
+
+    L_tail(f) = K^2 S_I(f) / ( 2 f^2 )
+
+S_I is read at the offset for the whole spectrum, so the bias chain's thermal noise counts at low offsets as well as its flicker noise. Near the carrier the same devices keep the ISF path for their white noise, weighted by the ISF less its mean. Their flicker noise no longer enters F, and the ISF's mean no longer weights their white noise, so no low-frequency noise is counted twice. vco_dbc is the sum of L(f) and L_tail(f), and the 1/f^3 corner is the offset where everything but the 1/f^2 term of L(f) equals that term.
 
 ## Pump and bias
 
-The pump and the bias cell run with the pump output held at the lock voltage by a source. A `.noise` analysis reads the output current noise with both switches on (up and down, as during the reset pulse) and with both off (the current steered into the dump node). A transient of the PFD, pump, filter and varactors with aligned reference and div edges (21.5 ns, three edges, at a 4 ps step limit) gives the reset pulse as the mean of the up and down pulse widths after the first edge. The output noise in lock is
+The pump and the bias cell run with the pump output held at the lock voltage by a source. A `.noise` analysis reads the output current noise with both switches on (up and down, as during the reset pulse) and with both off (the current steered into the dump node). A transient of the PFD, pump, filter and varactors with aligned reference and div edges (21.5 ns, three edges, at a 4 ps step limit) gives the reset pulse as the mean of the up and down pulse widths after the first edge.
 
-    S = d Son + (1 - d) Soff,   d = reset pulse x 100 MHz
+In lock the on-state noise reaches the output only during the reset pulse, a window of duty d = reset pulse x 100 MHz, and the off-state noise during the rest of the cycle. Noise that passes a rectangular window repeated at f_ref = 100 MHz has the density
+
+    S(f) = sum over k of |c_k|^2 Sstate(|f - k f_ref|),   |c_k|^2 = d^2 sinc^2(k d)
+
+at the offset f. Noise much wider than 1 / (reset pulse) thus passes as d, the window's mean square, and noise that stays constant over a pulse passes as d^2. The sum is taken for each device and for each kind of noise (ngspice's 1overf part and the rest, its thermal noise) on that device's own output spectrum. The bandwidth of the nodes through which a device reaches the output thus decides between d and d^2, without a list of devices. The switches' and cascodes' channel noise is flat far beyond 1 / (reset pulse) and passes as d. A reference device's noise passes its mirror node (nb or pb, several pF on the gates of the sources), whose pole lies near 1 MHz, and passes as d^2, as does every device's flicker noise. The pump's `.noise` sweeps to 100 GHz, the 999th harmonic, and beyond it the density at the sweep's top stands in. The off state takes the complementary window, whose c_0 is 1 - d and whose other coefficients have the same size. The log gives each main device's thermal weight in the on state over d, 1 for wideband noise and d for slow noise.
 
 bias_a2 is the same sum over the devices of the bias cell. The output is held, so the filter's resistors add nothing here, and the model adds them from the filter values.
 
