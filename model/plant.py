@@ -10,8 +10,9 @@ from scipy.interpolate import CubicSpline
 CORNERS = ("tt", "slow", "fast")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
-# a measured noise section, which carries the ISF, must also split off the tail's part of the VCO
-MEASURED_NOISE_KEYS = ("vco_tail_dbc",)
+# the tail path's keys come together, and a section written before them has neither
+TAIL_NOISE_KEYS = ("vco_tail_dbc", "pushing")
+PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz", "hz_per_amp")
 REFERENCE = {"dbc_10k": -140.0, "dbc_floor": -160.0}
 
 
@@ -139,11 +140,16 @@ class Plant:
         for key in ("pump_a2", "bias_a2", "divider_s2"):
             if np.any(noise[key] < 0):
                 raise PlantError(f"noise.{key} holds negative densities")
-        if "isf" in section or any(key in section for key in MEASURED_NOISE_KEYS):
-            for key in MEASURED_NOISE_KEYS:
-                noise[key] = _vector(_section(section, key, "noise"), f"noise.{key}", offset.size)
+        if any(key in section for key in TAIL_NOISE_KEYS):
+            noise["vco_tail_dbc"] = _vector(_section(section, "vco_tail_dbc", "noise"), "noise.vco_tail_dbc",
+                                            offset.size)
             if np.any(noise["vco_tail_dbc"] > noise["vco_dbc"] + 1e-9):
                 raise PlantError("noise.vco_tail_dbc exceeds noise.vco_dbc, of which it is a part")
+            pushing = _section(section, "pushing", "noise")
+            noise["pushing"] = {key: _number(_section(pushing, key, "noise.pushing"), f"noise.pushing.{key}")
+                                for key in PUSHING_KEYS}
+            if noise["pushing"]["tail_amps"] <= 0 or noise["pushing"]["hz_per_amp"] == 0:
+                raise PlantError("noise.pushing needs a positive tail current and a pushing other than zero")
 
         reference = dict(REFERENCE)
         if "reference" in data:

@@ -211,7 +211,9 @@ def test_typical_jitter_shares_add_up(typical):
 def measured(vco_dbc=-120.0, tail_dbc=-126.0206):
     """A synthetic plant whose noise section is a measured one, with the tail's part of the VCO."""
     data = synthetic(icp=1e-15, vco_dbc=vco_dbc)
-    data["noise"] |= {"vco_tail_dbc": [tail_dbc] * OFFSETS.size, "isf": {"gamma_rms": 0.37}}
+    data["noise"] |= {"vco_tail_dbc": [tail_dbc] * OFFSETS.size,
+                      "pushing": {"supply_hz_per_v": 20e6, "tail_hz_per_pct": 30e3, "tail_amps": 3e-3,
+                                  "hertz": 2.4e9, "hz_per_amp": 1e9}}
     return data
 
 
@@ -232,6 +234,11 @@ def test_vco_tail_is_split_from_the_vco(tail_dbc, fraction):
     (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, "low"), "noise.vco_tail_dbc"),
     (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, float("inf")), "noise.vco_tail_dbc"),
     (lambda noise_section: noise_section["vco_tail_dbc"].__setitem__(3, -119.0), "exceeds"),
+    (lambda noise_section: noise_section.pop("pushing"), "no 'pushing'"),
+    (lambda noise_section: noise_section["pushing"].pop("hz_per_amp"), "no 'hz_per_amp'"),
+    (lambda noise_section: noise_section["pushing"].update(tail_amps=0.0), "positive tail current"),
+    (lambda noise_section: noise_section["pushing"].update(hz_per_amp=float("nan")), "noise.pushing.hz_per_amp"),
+    (lambda noise_section: noise_section.update(pushing=[1e9]), "noise.pushing is not an object"),
 ])
 def test_damaged_vco_tail_fails(tmp_path, damage, message):
     data = measured()
@@ -246,6 +253,17 @@ def test_measured_plant_keeps_its_tail_through_a_copy():
     plant = Plant.from_dict(measured())
     assert np.allclose(plant.copy().noise["vco_tail_dbc"], -126.0206)
     assert noise.jitter(plant.copy()) == noise.jitter(plant)
+
+
+def test_plant_written_before_the_tail_path_reads_whole():
+    # neither tail key: the VCO noise counts whole
+    data = measured()
+    for key in ("vco_tail_dbc", "pushing"):
+        data["noise"].pop(key)
+    _, shares = noise.jitter(Plant.from_dict(data))
+    whole = math.sqrt(2 * 1e-12 * (20e6 - 10e3)) / (2 * math.pi * 2.4e9) * 1e12
+    assert shares["vco"] == pytest.approx(whole, rel=1e-3)
+    assert shares["vco_tail"] < 1e-9
 
 
 # time-domain loop

@@ -16,8 +16,10 @@ The plant file is JSON in SI units, read by `Plant.load(path)` or `Plant.from_di
 | vco | frequency of each of the 32 bands and the load on vctrl, against vctrl | oscillator (cubic spline, straight at the end slopes beyond the grid) and C3 load |
 | vhold, window | hold voltage and control-voltage window | band search, lock range and the band-step sweep |
 | divider_delay | VCO edge to div edge | not used by the loop, because a constant delay only shifts the phase error |
-| noise | VCO, pump, bias, divider and buffer noise densities against offset | jitter integral |
+| noise | VCO (with its tail part), pump, bias, divider and buffer noise densities against offset | jitter integral |
 | reference | crystal phase noise at 10 kHz and its floor (optional) | jitter integral |
+
+The noise section of `lysynth.noise.measure()` also holds vco_tail_dbc, the part of vco_dbc that comes through the tail-current pushing, and pushing, the VCO bench's pushing figures with K in Hz/A (hz_per_amp). The two keys come together. vco_tail_dbc must lie on the offsets and nowhere above vco_dbc, and pushing must hold supply_hz_per_v, tail_hz_per_pct, tail_amps, hertz and hz_per_amp, with a positive tail current and a pushing other than zero. A section with neither key, such as the hand-written plant below or model/typical.json, which was written before the tail path, is read as before, and its VCO noise counts whole under vco. The loop runs and the logic bench take no noise, so model/typical.json was not regenerated.
 
 `with_mismatch(m)` scales the up and down currents so that their mismatch at vhold becomes m, `scaled_pump(k)` scales the pump, `with_load(c)` adds capacitance on vctrl and `shifted_bands(f)` moves every band by f.
 
@@ -70,7 +72,7 @@ The open-loop gain is
 
 where Zv is the transimpedance from the pump's current into node in to vctrl, with C3 plus the varactor load, and exp(-sT/2) the PFD's sampling delay. Icp is the mean of the up and down currents and Kvco the band's slope at the lock voltage. The band search leaves the band nearest the target at vhold, to within half a band step plus one count of its 256-cycle count (the target over 256), so the lock voltage lies where the band's curve sits that far either side of its own vhold frequency. Peaking is judged at both ends with the load and gain of each end, for 100 MHz at N = 24 and 90 MHz at N = 26.667.
 
-Jitter is an estimate from simulated sensitivities and device noise, because no noise enters a transient run. Each source's single-sided density reaches the oscillator through its own transfer. VCO noise is shaped by 1/(1+G). Pump and bias current noise and the thermal noise 4kTR of R1 and R3 reach vctrl through the filter and then the oscillator's 2 pi Kvco/s, closed by 1/(1+G). Divider timing noise and the reference, a 100 MHz crystal of -140 dBc/Hz at 10 kHz falling 10 dB a decade to -160 dBc/Hz from 1 MHz and multiplied by N^2, pass through G/(1+G). The buffer's noise adds at the output. The function returns the total and each source's share in ps rms.
+Jitter is an estimate from simulated sensitivities and device noise, because no noise enters a transient run. Each source's single-sided density reaches the oscillator through its own transfer. VCO noise is shaped by 1/(1+G), and its part through the tail-current pushing is reported as a source of its own (vco_tail). Pump and bias current noise and the thermal noise 4kTR of R1 and R3 reach vctrl through the filter and then the oscillator's 2 pi Kvco/s, closed by 1/(1+G). Divider timing noise and the reference, a 100 MHz crystal of -140 dBc/Hz at 10 kHz falling 10 dB a decade to -160 dBc/Hz from 1 MHz and multiplied by N^2, pass through G/(1+G). The buffer's noise adds at the output. The function returns the total and each source's share in ps rms.
 
 The fractional spur comes from a 16,384-cycle run after 2000 settling cycles, with the oscillator's cycle count sampled four times a reference period. Sampled only at div edges, the pump's ripple at 60 MHz folds onto the 30 MHz tone and read 2.4 dB high (doc/failures/model-spur-folding.md). A flat-top spectrum of half the oscillator's phase gives the level of each bin, and a tone is a bin 15 dB above the median of the 129 bins around it, because the modulator's shaped noise fills every bin at offsets of 1 to 10 MHz. Where no bin qualifies, the highest median plus 15 dB is returned as a bound. `frac_spur_cases` runs the benched and the worst-sample mismatch, then five LFSR seeds and integrator start states with the worst-sample mismatch.
 
@@ -130,7 +132,7 @@ Model, hand-written design-value plant (tests/cases/plant_typical.json), from `p
 | buffer | 0.011 |
 | reference | 0.055 |
 
-The jitter figures rest on the assumed noise densities above and show only that the integral works. A 1 ns phase step from lock crosses zero after 31 cycles (0.31 us) and undershoots to -131 ps. In fractional mode the modulator's shaped noise, left by the loop, is about -91 dBc/Hz at 1.2 GHz near 7 MHz, and the phase of the noise-free model integrates to 11.2 ps rms from 10 kHz to 20 MHz. The jitter row is judged in integer mode only.
+The jitter figures rest on the assumed noise densities above and show only that the integral works. The hand-written plant has no tail split, so its vco_tail share is nil. A 1 ns phase step from lock crosses zero after 31 cycles (0.31 us) and undershoots to -131 ps. In fractional mode the modulator's shaped noise, left by the loop, is about -91 dBc/Hz at 1.2 GHz near 7 MHz, and the phase of the noise-free model integrates to 11.2 ps rms from 10 kHz to 20 MHz. The jitter row is judged in integer mode only.
 
 ## Modulator comparison
 
