@@ -881,11 +881,11 @@ def measure(band=None, vctrl=None, pushing=None):
     log(f"pump {at(pump_a2, 1e6):.3g} A^2/Hz at 1 MHz with a {reset * 1e12:.0f} ps reset pulse, of which the bias "
         f"cell {at(bias_a2, 1e6):.3g}; divider {at(divider, 1e6):.3g} s^2/Hz; buffers {at(buffer_dbc, 1e6):.1f} "
         f"dBc/Hz at 1 MHz")
-    weights = " ".join(f"{name} {weight:.3f}" for name, weight in
+    weights = " ".join(f"{name} {weight:.3g}" for name, weight in
                        sorted(((short_name(device), weight) for device, weight in pump_weights.items()
                                if pump_shares.get(device, 0.0) > 0.01), key=lambda item: item[0]))
     log(f"thermal noise of the pump's main devices in lock at 1 MHz, over the duty cycle {reset * REFERENCE_HZ:.4f} "
-        f"(1 wideband, the duty cycle slow): {weights}")
+        f"(1 flat, the duty cycle slow, above 1 rising with frequency): {weights}")
     log(f"dominant: VCO {ranked(vco_shares)}; pump {ranked(pump_shares, 3)}; divider {ranked(divider_shares, 3)}; "
         f"buffers {ranked(buffer_shares, 3)}")
     nodes = " ".join(f"{name} {value * 1e15:.1f}" for name, value in (divider_nodes | buffer_nodes).items())
