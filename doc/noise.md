@@ -85,7 +85,9 @@ In lock the on-state noise reaches the output only during the reset pulse, a win
 
     S(f) = sum over k of |c_k|^2 Sstate(|f - k f_ref|),   |c_k|^2 = d^2 sinc^2(k d)
 
-at the offset f. Noise much wider than 1 / (reset pulse) thus passes as d, the window's mean square, and noise that stays constant over a pulse passes as d^2. The sum is taken for each device and for each kind of noise (ngspice's 1overf part and the rest, its thermal noise) on that device's own output spectrum. The bandwidth of the nodes through which a device reaches the output thus decides between d and d^2, without a list of devices. The switches' and cascodes' channel noise is flat far beyond 1 / (reset pulse) and passes as d. A reference device's noise passes its mirror node (nb or pb, several pF on the gates of the sources), whose pole lies near 1 MHz, and passes as d^2, as does every device's flicker noise. The pump's `.noise` sweeps to 100 GHz, the 999th harmonic, and beyond it the density at the sweep's top stands in. The off state takes the complementary window, whose c_0 is 1 - d and whose other coefficients have the same size. The log gives each main device's thermal weight in the on state over d, 1 for wideband noise and d for slow noise.
+at the offset f, with sinc x = sin(pi x) / (pi x). Noise much wider than 1 / (reset pulse) thus passes as d, the window's mean square, and noise that stays constant over a pulse passes as d^2. The sum is taken for each device and for each kind of noise (ngspice's 1overf part and the rest, its thermal noise) on that device's own output spectrum. The bandwidth of the nodes through which a device reaches the output thus decides between d and d^2, without a list of devices.
+
+Every flicker noise passes as d^2, and so does the thermal noise of a device behind a mirror node (nb or pb, with several pF of source gates on it). A cascode or a switch reaches the output only through the capacitance at its source node, so its noise rises up to the GHz range, and the window folds it down from the reference's harmonics at more than d times its low-frequency density. The pump's `.noise` sweeps to 100 GHz, the 999th harmonic, and beyond it the density at the sweep's top stands in. The off state takes the complementary window, whose c_0 is 1 - d and whose other coefficients have the same size. The log gives each main device's thermal weight in the on state at 1 MHz over d, which is 1 for flat noise, d for slow noise and above 1 for noise that rises with frequency.
 
 bias_a2 is the same sum over the devices of the bias cell. The output is held, so the filter's resistors add nothing here, and the model adds them from the filter values.
 
@@ -110,45 +112,77 @@ summed over the stages of a path, with f_edge = 100 MHz for div and 1.2 GHz for 
 
 ## Results
 
-Schematic transistors, one run a corner through a configuration with the blocks bench's cells and a bench that calls `measure()` alone, the lock band and voltage from the VCO's own search. Offsets are from the 2.4 GHz carrier for the VCO and from 1.2 GHz for the buffers.
+Schematic transistors, from `signoff sim signoff/lysynth.toml blocks --corner CORNER --out /tmp/hn_CORNER_a37f9a3` at commit a37f9a3, one run a corner, with the lock band and voltage from the blocks bench. Offsets are from the 2.4 GHz carrier for the VCO and from 1.2 GHz for the buffers. Every figure is an estimate from simulated sensitivities and device noise.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, vctrl | 14, 0.831 V | 9, 0.832 V | 21, 0.814 V |
-| tank frequency, peak differential swing | 2404.6 MHz, 0.933 V | 2398.8 MHz, 0.836 V | 2406.6 MHz, 0.961 V |
-| q_max, kick charge | 2.064 pC, 20.6 fC | 1.858 pC, 18.6 fC | 2.121 pC, 21.2 fC |
-| Gamma_rms, Gamma_dc | 0.370, -0.063 | 0.375, -0.083 | 0.369, -0.038 |
-| fit residual | 0.0032 | 0.0044 | 0.0060 |
-| slow frequency change per fC | +0.61 kHz | +1.07 kHz | +0.47 kHz |
-| VCO at 100 kHz | -82.2 dBc/Hz | -77.6 dBc/Hz | -93.4 dBc/Hz |
-| VCO at 1 MHz | -111.0 dBc/Hz | -106.8 dBc/Hz | -120.4 dBc/Hz |
-| VCO at 10 MHz | -143.0 dBc/Hz | -141.6 dBc/Hz | -144.3 dBc/Hz |
-| 1/f^2 part at 1 MHz | -123.8 dBc/Hz | -122.5 dBc/Hz | -124.5 dBc/Hz |
-| 1/f^3 corner | 5.38 MHz | 6.02 MHz | 1.50 MHz |
-| bias cell's share of the VCO at 1 MHz | 95% | 97% | 60% |
-| reset pulse | 179 ps | 222 ps | 143 ps |
-| pump at 10 kHz, 1 MHz | 9.37e-23, 7.21e-24 A^2/Hz | 6.39e-23, 7.44e-24 A^2/Hz | 1.27e-22, 6.91e-24 A^2/Hz |
-| bias part at 1 MHz | 8.4e-31 A^2/Hz | 3.6e-30 A^2/Hz | 4.4e-31 A^2/Hz |
-| divider at 10 kHz, 1 MHz, 100 MHz | 1.21e-31, 7.18e-33, 4.87e-33 s^2/Hz | 2.56e-31, 1.55e-32, 1.06e-32 s^2/Hz | 7.35e-32, 5.73e-33, 4.35e-33 s^2/Hz |
-| buffers at 10 kHz, 1 MHz, 100 MHz | -121.8, -137.4, -143.2 dBc/Hz | -120.0, -135.6, -141.1 dBc/Hz | -122.7, -138.2, -143.6 dBc/Hz |
-| dominant in the VCO at 1 MHz | xbias.xmn1 70%, xbias.xmn2 15%, xbias.xmp4 4% | xbias.xmn1 71%, xbias.xmn2 16%, xbias.xmp4 5% | xbias.xmn1 44%, xvco.xmt 18%, xbias.xmn2 10% |
-| dominant in the pump | xcp.xnr 62%, xcp.xpn 18%, xcp.xds 15% | xcp.xnr 59%, xcp.xpn 20%, xcp.xds 15% | xcp.xnr 64%, xcp.xpn 16%, xcp.xds 16% |
-| dominant divider stages | shifter 50%, cell4 20%, cell2 10% | cell4 45%, shifter 31%, cell2 8% | shifter 43%, cell3 23%, cell2 10% |
-| dominant buffer stages | tspc_input 74%, cmlbuf 8%, tspc_flop 6% | tspc_input 64%, tspc_flop 12%, outbuf_gate 10% | tspc_input 76%, cmlbuf 8%, tspc_out 5% |
+| lock band, vctrl | 13, 0.856 V | 8, 0.879 V | 20, 0.834 V |
+| tank frequency, peak differential swing | 2401.7 MHz, 0.936 V | 2401.9 MHz, 0.847 V | 2401.6 MHz, 0.959 V |
+| q_max, kick charge | 2.075 pC, 20.7 fC | 1.877 pC, 18.8 fC | 2.126 pC, 21.3 fC |
+| Gamma_rms, Gamma_dc | 0.372, -0.063 | 0.373, -0.083 | 0.367, -0.038 |
+| fit residual | 0.0055 | 0.0045 | 0.0050 |
+| slow frequency change per fC | +0.61 kHz | +1.11 kHz | +0.31 kHz |
+| tail current, tail pushing | 2.879 mA, -338 kHz per % | 2.806 mA, -235 kHz per % | 2.856 mA, -425 kHz per % |
+| tail pushing K | -11.75 MHz/mA | -8.37 MHz/mA | -14.88 MHz/mA |
+| supply pushing | -95.0 MHz/V | -120.9 MHz/V | -76.9 MHz/V |
+| tail current noise at 1 MHz | 4.42e-18 A^2/Hz | 2.36e-18 A^2/Hz | 5.01e-18 A^2/Hz |
+| VCO at 100 kHz | -68.0 dBc/Hz | -74.0 dBc/Hz | -65.2 dBc/Hz |
+| VCO at 1 MHz | -95.2 dBc/Hz | -100.8 dBc/Hz | -92.6 dBc/Hz |
+| VCO at 10 MHz | -130.0 dBc/Hz | -136.3 dBc/Hz | -126.0 dBc/Hz |
+| tail path at 100 kHz | -68.0 dBc/Hz | -74.0 dBc/Hz | -65.2 dBc/Hz |
+| tail path at 1 MHz | -95.2 dBc/Hz | -100.8 dBc/Hz | -92.6 dBc/Hz |
+| tail path at 10 MHz | -130.1 dBc/Hz | -137.5 dBc/Hz | -126.1 dBc/Hz |
+| 1/f^2 part at 1 MHz | -123.8 dBc/Hz | -122.7 dBc/Hz | -124.4 dBc/Hz |
+| 1/f^3 corner | 41.9 MHz | 16.5 MHz | 73.3 MHz |
+| tail path's share of the VCO at 1 MHz | 100% | 99% | 100% |
+| bias cell's share of the VCO at 1 MHz | 99% | 99% | 99% |
+| reset pulse | 179 ps | 221 ps | 143 ps |
+| pump at 10 kHz, 1 MHz | 2.84e-24, 1.30e-24 A^2/Hz | 2.72e-24, 1.48e-24 A^2/Hz | 2.82e-24, 1.10e-24 A^2/Hz |
+| bias part at 1 MHz | 1.0e-27 A^2/Hz | 1.2e-27 A^2/Hz | 8.9e-28 A^2/Hz |
+| divider at 10 kHz, 1 MHz, 100 MHz | 3.59e-31, 1.30e-32, 5.91e-33 s^2/Hz | 3.46e-31, 1.52e-32, 8.48e-33 s^2/Hz | 3.19e-31, 1.13e-32, 4.89e-33 s^2/Hz |
+| buffers at 10 kHz, 1 MHz, 100 MHz | -121.7, -137.4, -143.2 dBc/Hz | -120.1, -135.6, -141.1 dBc/Hz | -122.6, -138.1, -143.5 dBc/Hz |
+| dominant in the VCO at 1 MHz | xbias.xmn1 55%, xbias.xmn2 16%, xbias.xmp4 14% | xbias.xmn1 50%, xbias.xmp4 16%, xbias.xmn2 16% | xbias.xmn1 57%, xbias.xmn2 16%, xbias.xmp4 12% |
+| dominant in the pump | xcp.xdc 41%, xcp.xds 15%, xcp.xusw 8% | xcp.xdc 39%, xcp.xds 11%, xcp.xdsw 11% | xcp.xdc 41%, xcp.xds 17%, xcp.xuc 8% |
+| dominant divider stages | shifter 81%, cell2 7%, cell3 3% | shifter 72%, cell2 10%, cell4 4% | shifter 81%, cell3 6%, cell2 5% |
+| dominant buffer stages | tspc_input 75%, cmlbuf 8%, tspc_flop 6% | tspc_input 64%, tspc_flop 12%, outbuf_gate 10% | tspc_input 76%, cmlbuf 8%, tspc_out 5% |
 
-The flicker noise of the bias cell's core (the beta multiplier's diode xmn1 and its K = 4 device xmn2, 10 uA each) dominates the VCO below the 1/f^3 corner at every corner. It reaches the tank through nbias, which the VCO tail mirrors 30 times from the nbias diode, and that diode's current is itself a tenfold copy of the core's. The 1/f^2 region comes from the tail (36 % at typical), the cross-coupled pairs and the coil's series resistance. In the pump, the nmos reference xnr (25 uA, mirrored 4 times into the down source) leads, and the bias cell adds almost nothing because the pump's current is set by its own V-to-I converter. The divider's largest stage is the CML-to-CMOS shifter's self-biased first inverter, driven by the 0.5 V swing of cell 2 (cell 4 at the slow corner), and the buffers' is the TSPC's self-biased input inverter.
+The tail path sets the VCO's noise up to some tens of MHz at every corner, and 99 % of it at 1 MHz comes from the bias cell. The noise of the beta multiplier's core (the diode xmn1, the K = 4 device xmn2 and the pbias diode xmp4, 10 uA each) reaches the tail through nbias, which the tail mirrors 30 times from the nbias diode, itself a tenfold copy of the core's current. The tail-gate filter (xrt) lets the tail gate follow nbias within about 10 ns, so it removes nothing at the offsets that count. At typical the thermal part is 41 % of the tail current noise at 1 MHz. The measured pushing is 2.4 times the shift per ampere that Gamma_dc gives a current into the tank (Gamma_dc / (2 pi q_max), 4.8 MHz/mA at typical), because the ISF leaves the slow change out. The 1/f^3 corner, as defined above, lies far out because the tail path's own 1/f^2 part, from the bias chain's thermal noise, exceeds the ISF's.
+
+In the pump, every flicker noise and the thermal noise of the references xnr and xpn pass as d^2. Their output noise falls to half near 40 MHz at typical, behind the mirror nodes nb and pb, and their weight over d is 0.025 and 0.028. The sources xds and xus fall to half at 0.52 and 0.26 GHz and pass at 0.25 and 0.12 of d. The largest part is now the down cascode xdc, whose noise reaches the output above the pole of its source node and is folded down from the reference's harmonics. The bias cell adds almost nothing to the pump, because the pump's current is set by its own V-to-I converter. The divider's largest stage is the CML-to-CMOS shifter's self-biased first inverter, and the buffers' is the TSPC's self-biased input inverter.
+
+### Jitter by source
+
+The model's integrated jitter at 1.2 GHz from 10 kHz to 20 MHz in integer mode (ps rms), from the same runs. The column "tt, before" is the same command at commit b5a460c, where the tail and the bias cell entered through Gamma_dc and every pump source was weighted by d.
+
+| source | tt, before | tt | slow | fast |
+|---|---|---|---|---|
+| VCO, ISF path (vco) | 0.399 | 0.087 | 0.099 | 0.082 |
+| VCO, tail path (vco_tail) | in the VCO | 2.398 | 1.229 | 3.257 |
+| pump | 0.434 | 0.165 | 0.212 | 0.127 |
+| bias | 0.000 | 0.005 | 0.006 | 0.004 |
+| filter R1 | 0.174 | 0.174 | 0.230 | 0.133 |
+| filter R3 | 0.080 | 0.080 | 0.105 | 0.061 |
+| divider | 0.206 | 0.206 | 0.213 | 0.194 |
+| buffer | 0.081 | 0.081 | 0.101 | 0.076 |
+| reference | 0.055 | 0.055 | 0.055 | 0.055 |
+| total | 0.660 | 2.423 | 1.299 | 3.271 |
+
+With the tail path, the estimate misses the 1.5 ps limit of the jitter row at tt and fast, and the tail path alone exceeds it. The worst corner is fast, which has the largest pushing. The pump's share falls to 0.13 to 0.21 ps with its duty window.
 
 ## Run time
 
-The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle). Every run is one ngspice process at a time, each in its own folder under noise/ with one thread. In CI run N (commit 2681a75) noise_cpu_seconds read 280, 265 and 286 at tt, slow and fast, of which the kick run took 167 s and the tank's settling run 66 s at typical.
+The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle). Every run is one ngspice process at a time, each in its own folder under noise/ with one thread. In the runs above, noise_cpu_seconds read 175, 189 and 209 at tt, slow and fast, with two benches side by side on a shared machine. The same command at commit b5a460c read 102 at tt, so the pushing run adds about 70 to 100 s. The whole blocks bench read cpu_seconds 468 at tt against 436 at b5a460c.
 
 ## Not included
 
-- The ISF is the phase shift that a kick leaves once the amplitude has recovered. A charge into one node also moves the common mode, and that leaves a slow frequency change which settles over tens of nanoseconds (the slow nodes of the varactor bias). The log gives its size per coulomb, but its phase is left out of the ISF, which may understate the 1/f^3 region below about 10 MHz.
+- The tail path takes the static pushing at every offset. The varactors' bias nodes settle over tens of nanoseconds, so the pushing falls above several MHz, and the tail path may be overstated there.
+- The ISF is the phase shift that a kick leaves once the amplitude has recovered. Devices off the tail path, such as the pairs, the coil and the varactors, also move the common mode, and the slow frequency change that follows (the log gives its size per coulomb) is still left out for them.
 - The kicks all have 1 % of q_max, and the linearity of the response was not checked with a second size.
 - The white noise is read at the carrier for every harmonic of the ISF. Noise near twice the carrier (the tail's) is filtered differently by the tail node.
 - The ISF of outn is taken as that of outp half a cycle later. The loads are close to symmetric but not exactly.
 - The sign of a device's flicker noise into each node is taken to hold over the whole cycle, as it does for a device's channel noise.
 - A divider or buffer stage counts only the devices on its own switching node, each stage independently, with the nets around it held.
 - One lock band a corner was run, with no mismatch samples and the divider at N = 24.
+- The pump's window is a rectangle of the reset pulse's width, so noise above the bandwidth of the switching edges passes in full.
+- A pump device's noise in the on and in the off state is taken as uncorrelated. The off state's output noise is seven decades below the on state's at typical, so their cross term is negligible.
 - The loop filter's resistors and the reference are left to the model.
