@@ -55,11 +55,11 @@ For each device, the white noise near the carrier (read at 2.4 GHz) is weighted 
 
 where Sp, Sn and Sboth are the device's noise currents into outp, outn and both, and Gp and Gn the ISF values. The last term carries the correlation between the nodes, for example the tail current that flows into one node or the other.
 
-The flicker noise of each device (ngspice's 1overf source) enters through the signed mean of the ISF over the cycle,
+The flicker noise of each device off the tail path (below, ngspice's 1overf source) enters through the signed mean of the ISF over the cycle,
 
     F(f) = ( mean over the cycle of ( Gp sqrt(Fp) + s Gn sqrt(Fn) ) )^2
 
-with s = +1 where the device's flicker into both nodes exceeds the sum of its parts and -1 otherwise. A common-mode source such as the tail thus sees the dc of both nodes together, and a source that moves charge from one node to the other sees almost none.
+with s = +1 where the device's flicker into both nodes exceeds the sum of its parts and -1 otherwise. A common-mode source thus sees the dc of both nodes together, and a source that moves charge from one node to the other sees almost none.
 
 The sums over devices give the Hajimiri-Lee phase noise
 
