@@ -175,7 +175,7 @@ The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 
 
 ## Not included
 
-- The tail path takes the static pushing at every offset. After a tail step the frequency settles with a time constant of about 23 ns (doc/blocks.md), so the pushing falls above about 7 MHz, and the tail path is overstated there.
+- The tail path takes the static pushing at every offset. After a tail step the frequency settles with a time constant of about 23 ns in the VCO bench's pushing run, so the pushing falls above about 7 MHz, and the tail path is overstated there.
 - The ISF is the phase shift that a kick leaves once the amplitude has recovered. Devices off the tail path, such as the pairs, the coil and the varactors, also move the common mode, and the slow frequency change that follows (the log gives its size per coulomb) is still left out for them.
 - The kicks all have 1 % of q_max, and the linearity of the response was not checked with a second size.
 - The white noise is read at the carrier for every harmonic of the ISF. Noise near twice the carrier (the tail's) is filtered differently by the tail node.
