@@ -3,11 +3,11 @@
 * negative resistance
 xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ low threshold and wide for headroom, both pairs and the tail must fit in 1.71 V
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ as xmp1
-xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ low threshold and wide, its low vgs leaves the tail 50 mV above vdsat at the slow corner
+xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ low threshold and wide, its low vgs leaves the tail 70 mV above vdsat at the slow corner
 xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ as xmn1
 
 * tail
-xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=900 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 3.3 uA a unit, a third of the nbias density, for 0.15 V of vdsat at the slow corner
+xmt tail ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=900 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 3.3 uA a unit, a third of the nbias density, for 0.16 V of vdsat at the slow corner
 ctail tail vss 30f $ estimated wiring across the tail array
 
 * tail bias
@@ -18,7 +18,7 @@ xpm ndiode pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=25 as=0.58 ad=0.58 
 xmd ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=75 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ xmt unit at xmt density, 1 to 12
 
 * tail filter
-* 150 kohm and 11 pF (10 pF of tail gate and the mim) put the pole near 100 kHz
+* 150 kohm and 11 pF (10 pF of tail gate and the mim) put the pole near 100 kHz at typical
 xrt ndiode ngate vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 150 kohm
 xcg ngate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
@@ -26,7 +26,7 @@ xcg ngate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 * quiet follows the pump's enable, so the filter is bypassed through power-up and band search
 xqn quietb quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
 xqp quietb quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
-xby ndiode quietb ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 500 ohm, 5 ns with the gate, and 3 fC of channel charge moves the gate by 0.3 mV at release
+xby ndiode quietb ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 500 ohm, 5 ns with the gate, and its channel charge moves the gate by 0.2 mV at release
 
 * varactor bias ladder
 * the tank common mode rises by about 0.15 V as the oscillation builds and lifts every gate through its
@@ -80,7 +80,7 @@ cwn outn vss 20f $ estimated wiring to the coil and the loads
 
 * bank bit 0
 xi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-xi0p bb0 b0 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xi0p bb0 b0 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter on tap2, so that an off switch swings about 1 V rather than vdd
 xc0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07 $ 51 fF, a step of about 14 MHz at 2.4 GHz
 xc0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=5.07 $ as xc0p
 xs0 s0p b0 s0n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 60 ohm on, bank Q above 30
@@ -89,7 +89,7 @@ xr0n s0n bb0 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
 
 * bank bit 1
 xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-xi1p bb1 b1 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xi1p bb1 b1 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xi0p
 xc1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=10.14 $ twice bit 0
 xc1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=10.14 $ as xc1p
 xs1 s1p b1 s1n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
@@ -98,7 +98,7 @@ xr1n s1n bb1 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
 
 * bank bit 2
 xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-xi2p bb2 b2 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xi2p bb2 b2 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xi0p
 xc2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=5.07 l=20.28 $ four times bit 0
 xc2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=5.07 l=20.28 $ as xc2p
 xs2 s2p b2 s2n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
@@ -107,7 +107,7 @@ xr2n s2n bb2 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
 
 * bank bit 3
 xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-xi3p bb3 b3 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xi3p bb3 b3 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xi0p
 xc3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=10.14 l=20.28 $ eight times bit 0
 xc3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=10.14 l=20.28 $ as xc3p
 xs3 s3p b3 s3n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor
@@ -116,7 +116,7 @@ xr3n s3n bb3 vss sky130_fd_pr__res_high_po_0p35 l=42 $ as xr0p
 
 * bank bit 4
 xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-xi4p bb4 b4 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
+xi4p bb4 b4 tap2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xi0p
 xc4p outp s4p sky130_fd_pr__cap_mim_m3_1 w=20.28 l=20.28 $ sixteen times bit 0
 xc4n outn s4n sky130_fd_pr__cap_mim_m3_1 w=20.28 l=20.28 $ as xc4p
 xs4 s4p b4 s4n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ scaled with its capacitor

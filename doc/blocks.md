@@ -31,6 +31,47 @@ The PFD has an enable input, driven by the same signal as the pump's enable. Whi
 
 The TSPC divide-by-two takes both outputs of the CML buffer (inp, inn), because its CML-to-CMOS stage loads the two sides equally.
 
+## VCO core
+
+The core is a complementary cross-coupled pair (pfet_01v8_lvt 80/0.35, nfet_01v8_lvt 56/0.15) on a 3 mA tail, tuned by a five-bit bank of switched MIM capacitors and by four pairs of accumulation varactors whose gates are coupled to the tank and biased from a resistor ladder (tap1 to tap4). Every 1.8 V device that the tank reaches must stay within 1.95 V across each pair of terminals, which sets the bias of the bank, the varactors and the tail.
+
+### Tail bias and filter
+
+The tail xmt (900 units of w = 2 um, l = 1 um) runs at 3.3 uA a unit, a third of the nbias diode's density, so that its saturation voltage is 0.16 V at the slow corner. Its own diode xmd (75 units) runs at the same density on 250 uA. That current is a pmos mirror copy (xpb to xpm, 1 to 6.25) of a 40 uA nmos mirror of nbias (xmb), so the tail carries 300 times the nbias unit current and follows the beta multiplier.
+
+The tail gate is fed from the diode through xrt (res_xhigh_po_0p35, l = 20 um, about 150 kohm). Its own gate capacitance (about 10 pF) and the MIM xcg (0.8 pF) put the filter pole near 100 kHz at typical, so the bias cell's flicker noise above that offset no longer reaches the tail current. While quiet is low (the pump's enable is low through power-up and the band search), xby (nfet_01v8, 4/0.15) shorts xrt and the tail gate follows the diode within about 5 ns.
+
+### Bank and varactor bias
+
+The inverter of each bank bit drives both switch nodes through 40 kohm. Its pull-up takes its supply from tap2 (0.54 vdd) instead of vdd, so an off switch's nodes rest near 1 V and swing about that level by most of the tank swing. An on switch's nodes are held at 0 V as before.
+
+The varactors' source and drain sit on base, a ladder node below tap1 at 0.23 vdd (0.42 V at typical) with 0.8 pF to vss. The top varactor's gate reaches tap4 plus the coupled swing (2.2 V at the fast corner), and base takes its own level off every gate-to-source voltage. The capacitance is unchanged, because the gate and the well (vctrl) set it. base lies at or below the bottom of the window, so the p+ to well junctions are reverse biased from 0.45 V up. Below the window they conduct, with 21 nA at 0.35 V and 28 uA at 0 V at the slow corner. Inside the window vctrl carries about -12 nA at the slow corner, as before the change.
+
+### Stress and headroom
+
+The figures below come from a deck of the VCO bench's tank (the VCO with its coil, the extracted divider at N = 24 and the CML buffer, started by the same kick). Each run lasts 40 ns at an 8 ps step, and the largest voltage across every terminal pair of every MOSFET is taken over the last 3 ns. The tail's margin is the mean of vds less vdsat of xmt over the same 3 ns. The points are codes 0 and 31 and the lock band (12 at typical, 7 at slow, 19 at fast), each at 0.45 and 1.25 V. They are from commit 542acca on the schematic with the extracted divider.
+
+| corner | VCO, worst device | varactor | CML buffer | divider input cell | xmt vds less vdsat |
+|---|---|---|---|---|---|
+| tt | 1.833 V (xs2 on, drain to gate) | 1.730 V | 1.825 V | 1.807 V | 274 to 295 mV |
+| slow | 1.757 V (xs2 on, gate to source) | 1.659 V | 1.734 V | 1.703 V | 72 to 94 mV |
+| fast | 1.916 V (xs1 on, drain to gate) | 1.791 V | 1.914 V | 1.887 V | 457 to 488 mV |
+
+The worst devices sit across the supply. An on switch has its gate at vdd while its nodes dip 26 to 47 mV below vss, and the buffer's outputs rise about 24 mV above vdd. The lowest node of an off switch is 0.36 V (slow). Outside the VCO, the divider's third cell (a DCVSL 2/3 cell) takes internal nodes down to 0.55 V below vss, which puts up to 2.44 V across its devices at the fast corner, and the CMOS-to-CML shifter's output mod3p rises 0.14 V above vdd.
+
+With quiet low from power-up (typical, band 12 at 0.85 V, supply ramped in 5 ns), the tail gate reaches 90 % of its final value at 70 ns, 27 ns after nbias crosses half its value. When quiet rises, the tail gate moves by -0.17 mV, and 70 to 100 ns later the tank runs 0.10 MHz below a run that stays bypassed, against a band step of 13.2 MHz. These two runs are transients of the same deck at commit 542acca.
+
+| row, VCO bench | tt | slow | fast |
+|---|---|---|---|
+| bank_low (GHz) | 2.138 | 2.056 | 2.230 |
+| bank_high (GHz) | 2.651 | 2.579 | 2.730 |
+| band_overlap (MHz) | 86.9 | 83.1 | 85.9 |
+| band_drift (MHz) | 38.6 | 37.0 | 31.6 |
+| lock band, gain (MHz/V) | 12, 160.0 | 7, 174.8 | 19, 145.9 |
+| VCO supply current (mA) | 3.64 | 3.67 | 3.72 |
+
+The rows come from `signoff sim signoff/lysynth.toml vco --corner CORNER` at commit 542acca, schematic with the extracted divider. The loop-gain bench at typical on the same commit gave 1.30 dB of integer and 1.40 dB of fractional peaking.
+
 ## PFD
 
 The PFD is a tristate phase detector of two dynamic flip-flops, one clocked by ref and one by div. A NAND of their first output stages (up1 and dn1), followed by an inverter, clears both flops once both are set. With aligned inputs the up and down pulses last 170 to 190 ps at typical.
