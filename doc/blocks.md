@@ -59,7 +59,7 @@ The figures below come from a deck of the VCO bench's tank (the VCO with its coi
 
 The worst devices sit across the supply. An on switch has its gate at vdd while its nodes dip 26 to 47 mV below vss, and the buffer's outputs rise about 24 mV above vdd. The lowest node of an off switch is 0.36 V (slow). Outside the VCO, the divider's third cell (a DCVSL 2/3 cell) takes internal nodes down to 0.55 V below vss, which puts up to 2.44 V across its devices at the fast corner, and the CMOS-to-CML shifter's output mod3p rises 0.14 V above vdd.
 
-With quiet low from power-up (typical, band 12 at 0.85 V, supply ramped in 5 ns), the tail gate reaches 90 % of its final value at 70 ns, 27 ns after nbias crosses half its value. When quiet rises, the tail gate moves by -0.17 mV, and 70 to 100 ns later the tank runs 0.10 MHz below a run that stays bypassed, against a band step of 13.2 MHz. These two runs are transients of the same deck at commit 542acca.
+With quiet low from power-up (typical, band 12 at 0.85 V, supply ramped in 5 ns), the tail gate reaches 90 % of its final value at 70 ns, 27 ns after nbias crosses half its value (60 ns from power-up before the filter was added). At the slow and fast corners it follows nbias by 41 and 18 ns. When quiet rises, the tail gate moves by -0.17 mV, and 70 to 100 ns later the tank runs 0.10 MHz below a run that stays bypassed, against a band step of 13.2 MHz. These two runs are transients of the same deck at commit 542acca.
 
 | row, VCO bench | tt | slow | fast |
 |---|---|---|---|
