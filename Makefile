@@ -124,3 +124,14 @@ layout-plot:
 
 clean:
 	rm -rf build
+
+# the VCO's tail noise as a seeded current in one free-running transient, beside its estimate
+# through the tail pushing, at one corner and outside CI
+.PHONY: vco-noise
+CORNER ?= tt
+vco-noise: venv
+	mkdir -p build
+	python3 -m lysynth.tail_noise signoff/lysynth.toml signoff/lysynth.limits.toml > build/vco-noise.toml
+	signoff sim build/vco-noise.toml tail_noise --corner $(CORNER) --out build/vco-noise > build/vco-noise.log 2>&1; \
+	    status=$$?; cat build/vco-noise.log; \
+	    grep '^tail noise:' build/vco-noise/spec/tail_noise/$(CORNER)/command.log || status=1; exit $$status
