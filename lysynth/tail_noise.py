@@ -40,9 +40,6 @@ SEED = 24
 SERIES_STEP = 1e-9
 KEEP_HZ = 100e6
 
-# the device noise alone sat too close to the numerical floor, so the source carries 20 dB more
-# power, and the readings are taken back down by the same factor
-GAIN_DB = 20.0
 LINEAR_FRACTION = 0.01
 
 # free-running transient
@@ -303,14 +300,13 @@ def measure():
             f"bias cell {float(np.interp(*where, bias / density)):.0%}, flicker {float(np.interp(*where, slow / density)):.0%}")
 
     stop = START + RECORD
-    scale = 10 ** (GAIN_DB / 20)
     times, values = noise_series(frequency, density, stop)
-    spread = float(np.std(values)) * scale
+    spread = float(np.std(values))
     if spread > LINEAR_FRACTION * tail_amps:
         raise MeasureError(f"the source ({spread * 1e6:.2f} uA rms) exceeds {LINEAR_FRACTION:.0%} of the tail current")
     log(f"source: seed {SEED}, a sample every {SERIES_STEP * 1e9:g} ns up to {KEEP_HZ / 1e6:g} MHz, "
-        f"{GAIN_DB:g} dB over the device noise, {spread * 1e6:.3f} uA rms, {spread * abs(gain) / 1e3:.1f} kHz rms")
-    found = transients(band, vctrl, times, values * scale, stop, 1 / (vco.TARGET_HZ * STEPS_PER_CYCLE), root)
+        f"{spread * 1e6:.3f} uA rms, {spread * abs(gain) / 1e3:.1f} kHz rms")
+    found = transients(band, vctrl, times, values, stop, 1 / (vco.TARGET_HZ * STEPS_PER_CYCLE), root)
 
     readings = {}
     for name, (edges, points) in found.items():
@@ -325,16 +321,15 @@ def measure():
 
 def comparison(gain, frequency, density, readings, series):
     """At each offset: the estimate, the same series read through the gain, the transient and its floor
-    (dBc/Hz, the source's gain taken out), and the floor's margin below the transient (dB)."""
-    power = 10 ** (GAIN_DB / 10)
+    (dBc/Hz), and the floor's margin below the transient (dB)."""
     rows = []
     for offset in OFFSETS:
         current = float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(density))))
         noisy = band_mean(*readings["noise"], offset)
         quiet = band_mean(*readings["floor"], offset)
         rows.append({"offset": offset, "estimate": dbc(float(estimate_density(offset, current, gain))),
-                     "series": dbc(band_mean(*series, offset)), "transient": dbc(noisy / power),
-                     "floor": dbc(quiet / power), "margin": 10 * math.log10(noisy / quiet)})
+                     "series": dbc(band_mean(*series, offset)), "transient": dbc(noisy),
+                     "floor": dbc(quiet), "margin": 10 * math.log10(noisy / quiet)})
     return rows
 
 
