@@ -136,3 +136,49 @@ The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 
 - A divider or buffer stage counts only the devices on its own switching node, each stage independently, with the nets around it held.
 - One lock band a corner was run, with no mismatch samples and the divider at N = 24.
 - The loop filter's resistors and the reference are left to the model.
+
+## Transient check of the tail path
+
+The tail current's noise reaches the phase through the tank's tail pushing K (Hz/A), as a phase density of K^2 S_I(f) / f^2 with S_I the tail current's noise density. `make vco-noise` checks that path against the transistors in one free-running transient, at tt unless CORNER is given. It runs `python3 -m lysynth.tail_noise` as the bench tail_noise of a scratch configuration (build/vco-noise.toml), so the corner's header and the extracted divider come from signoff.
+
+The tank is the VCO bench's: the bias cell, the VCO at the lock band with its control voltage held through 100 ohm, the coil, the divider at N = 24 and the CML buffer. The run takes these steps.
+
+1. `lock_point()` gives the lock band and its control voltage, and `pushing()` the tail pushing on the same tank, from which K = tail_hz_per_pct x 100 / tail_amps.
+2. A settling run of 100 ns at a 16 ps step gives the mean of every net over the last cycle.
+3. `.noise` holds the tail node, outp, outn and every net of the divider and the buffer at those means, and reads the noise current into the tail's holding source from 10 kHz to 300 MHz with 10 points a decade (default sparse solver). S_I is the sum over the tail device (xmt), its gate resistor (xrt) and every device of the bias cell.
+4. A series with that density is drawn from numpy's default_rng with seed 24, one sample a nanosecond over the whole run. Every bin from 1/6.2 us to 100 MHz gets the amplitude of its density and a random phase. The series drives a PWL current source from xvco0.tail to ground, in parallel with the tail device and where `pushing()` places its own step.
+5. Two transients run side by side at 100 trap steps a cycle for 6.2 us, of which the first 200 ns are not read. The floor run keeps the source with every value zero, so that its breakpoints and steps are those of the noise run.
+6. The phase of each rising zero crossing of v(outp0) - v(outn0) is taken against a straight line through all of them. Its density comes from Welch's method with exactly 5 Hann segments of 2 us, half overlapped, each with its own straight line removed, which gives bins of 0.5 MHz. Each figure is the mean of the bins from f / 1.41 to 1.41 f, in dBc/Hz.
+7. The estimate is K^2 S_I(f) / (2 f^2) at the offset. The same series, integrated through K at the noise run's crossings and read by the same Welch steps, is printed beside it. It shares the transient's realisation and window, so the estimate less this figure is the reader's own error at that offset, and the transient less it is the circuit's.
+
+The run fails when the floor lies within 10 dB of the noise run at an offset, when a run ends early or gives fewer than 1000 crossings, when the density is not finite and positive, when the tail device or the bias cell is missing from `.noise`, or when the source exceeds 1 % of the tail current (rms).
+
+### Results
+
+`make vco-noise` at commit 99a4cd6, typical corner, schematic transistors with the extracted divider. It ran on the VCO circuit of that commit, and the target will be rerun on the final VCO circuit. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
+
+| figure | value |
+|---|---|
+| lock band, vctrl | 13, 0.874 V |
+| tail current, tail pushing, K | 2.879 mA, -0.343 MHz per %, -1.19e10 Hz/A |
+| S_I at 10 kHz, 1 MHz, 10 MHz, 100 MHz | 1.61e-16, 4.68e-18, 1.54e-19, 2.18e-21 A^2/Hz |
+| bias cell's share of S_I at 1 MHz, 10 MHz | 99 %, 89 % |
+| source | 4.31 uA rms (0.15 % of the tail), 51 kHz rms through K |
+| crossings, tank frequency | 14,425, 2404.08 MHz |
+| CPU | 4,625 s, of which each transient about 2,250 s (1,458,001 points) |
+
+| offset (MHz) | estimate (dBc/Hz) | same series (dBc/Hz) | transient (dBc/Hz) | transient less estimate (dB) | floor (dBc/Hz) |
+|---|---|---|---|---|---|
+| 1 | -94.8 | -94.1 | -94.6 | +0.2 | -159.5 |
+| 2 | -103.3 | -101.0 | -101.4 | +1.9 | -165.1 |
+| 5 | -117.1 | -116.2 | -117.9 | -0.8 | -170.5 |
+| 10 | -129.6 | -128.4 | -132.5 | -2.9 | -181.8 |
+
+The transient meets the estimate within 3 dB at every offset, and the floor lies 49 dB or more below it, so the source was not scaled. Against the same series the transient reads 0.5 dB low at 1 MHz and 4.1 dB low at 10 MHz. That trend fits the frequency's settling after a tail step (about 23 ns at typical, the reason `pushing()` reads 50 ns after its step), which the estimate's static K does not carry.
+
+### Not included
+
+- One seed, one corner and one lock band were run, with no mismatch samples.
+- The series stops at 100 MHz, so the tail's noise near twice the carrier, which reaches the phase through the ISF, is not in the check.
+- S_I comes from one bias point, the cycle's mean, so the cyclostationary part of the tail's own noise is left out.
+- At 1 MHz the band holds a single bin, the second of a 2 us segment, where each segment's straight line takes part of the density. The same-series column carries that error as well.
