@@ -803,10 +803,13 @@ def push_times():
 
 
 def pushed_tank(band, vctrl, supply_volts):
-    """One tank as instance() makes it, with a current source on its tail node for the tail step and its
-    meter source stepped by supply_volts for the supply step. Both steps hold to the end."""
+    """One tank as banded_tank() makes it, with a current source on its tail node for the tail step and
+    its meter source stepped by supply_volts for the supply step. Both steps hold to the end."""
     tail, supply, stop = push_times()
-    text = instance(0, band, f"{vctrl:.6g}")
+    # the band's bits come through banded_tank's sources: with the bits tied straight to the rails,
+    # the operating point at the fast corner failed source stepping and fell back to a transient op
+    # that ran for over ten minutes
+    text = banded_tank(f"{vctrl:.6g}", [f"{vdd() if band >> bit & 1 else 0:g}" for bit in range(5)])
     meter = "vmeter0 vdd supply0 0\n"
     if text.count(meter) != 1:
         raise SimulationError("the VCO bench's tank instance has changed its meter source")

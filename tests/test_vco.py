@@ -643,6 +643,7 @@ def test_pushed_tank_steps_the_meter_and_the_tail(monkeypatch):
     assert f"itail0 xvco0.tail 0 dc 0 pulse(0 0 {tail:g} " in text
     assert "vmeter0 vdd supply0 0\n" not in text
     assert "vctrl0 source0 0 0.86" in text
+    assert [f"vband{bit} bandsource{bit} 0 {level}" in text for bit, level in enumerate(("1.8", "0", "1.8", "1.8", "0"))] == [True] * 5
 
 
 # first count after power-up
