@@ -139,7 +139,7 @@ clean:
 # through the tail pushing, at one corner and outside CI
 .PHONY: vco-noise
 CORNER ?= tt
-vco-noise: venv
+vco-noise: venv build extract
 	mkdir -p build
 	python3 -m lysynth.tail_noise signoff/lysynth.toml signoff/lysynth.limits.toml > build/vco-noise.toml
 	signoff sim build/vco-noise.toml tail_noise --corner $(CORNER) --out build/vco-noise > build/vco-noise.log 2>&1; \

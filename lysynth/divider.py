@@ -203,7 +203,7 @@ xtie 0 0 vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
 {ties}
 vcontrol control 0 {vctrl:g}
 rcontrol control vctrl 100
-xvco vctrl {' '.join(bits(band))} nbias vdd outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 {bank_nodeset("xvco")}xmmd outp outn {word} div nbias vdd 0 mmd
 {divider_ic("xmmd")}

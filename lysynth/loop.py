@@ -173,7 +173,7 @@ vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
 vsource control 0 pwl({' '.join(points)})
 rsource control vctrl 100
-xvco vctrl {' '.join(bits(band))} nbias vdd outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn 0 0 0 vdd div nbias vdd 0 mmd
 {divider_ic("xmmd")}
@@ -314,15 +314,16 @@ def transistor_body(oscillator, state, logic_model, reference_edges, enable_time
     """
     filter_name, include = filter_choice(filter_path)
     half = vdd() / 2
-    pump_enable = "vdig" if resumed else "enable"
     return "\n".join([
         ".options method=trap",
         include,
         drivers(reference_edges, enable_time, resumed),
         ties(oscillator.band, "vdig"),
         "",
-        pump_and_filter(filter_name, oscillator.gain(state["vctrl"]), pump_enable),
-        f"xvco vctrl b0 b1 b2 b3 b4 nbias {pump_enable} outp outn vdd 0 vco",
+        pump_and_filter(filter_name, oscillator.gain(state["vctrl"]), "vdig" if resumed else "enable"),
+        # quiet follows the pfd's enable, so that the tank starts with its tail filter bypassed and the
+        # filter is engaged when the loop closes, as the band search leaves it
+        "xvco vctrl b0 b1 b2 b3 b4 nbias enable outp outn vdd 0 vco",
         "xcoil outp outn ct vdd 0 coil",
         "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd",
         divider_ic("xmmd"),

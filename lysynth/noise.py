@@ -326,11 +326,14 @@ def at_megahertz(values):
 
 # decks
 
-def tank(band, vctrl, source_resistor=True, divider_start=False):
+def tank(band, vctrl, source_resistor=True, divider_start=False, quiet="vdd"):
     """The fully loaded tank at a fixed band and control voltage, as the loop bench fits it.
 
     Only a run that starts from the operating point takes the divider's resolved state; the others
-    start from a settled state or hold the divider's nets.
+    start from a settled state or hold the divider's nets. The .noise runs keep quiet high, so that
+    the tail filter stands between the bias cell and the tail as in lock; the transients that start
+    the tank hold it low, as the band search does, because the filter would keep the start's step on
+    the tail gate for microseconds.
     """
     control = (f"vsource control 0 {vctrl:.6g}\nrsource control vctrl 100" if source_resistor
                else f"vsource vctrl 0 {vctrl:.6g}")
@@ -338,7 +341,7 @@ def tank(band, vctrl, source_resistor=True, divider_start=False):
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
 {control}
-xvco vctrl {' '.join(bits(band))} nbias vdd outp outn vdd 0 vco
+xvco vctrl {' '.join(bits(band))} nbias {quiet} outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xmmd outp outn {WORD} div nbias vdd 0 mmd
 {divider_ic("xmmd") if divider_start else ""}
@@ -426,7 +429,7 @@ def settle(band, vctrl, where):
     """The loaded tank after SETTLE at a coarse step: its final state and the bias points of its last cycle."""
     half = vdd() / 2
     window = 2.5 / CARRIER_HZ
-    text = tank(band, vctrl, divider_start=True) + f"""
+    text = tank(band, vctrl, divider_start=True, quiet="0") + f"""
 .ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
 .options method=trap
 .control
@@ -474,7 +477,7 @@ def kick_run(band, vctrl, settled, charge, where):
     # every net, the supply too, because uic starts a capacitor from the initial values of its two nets
     start = " ".join(f"v({net})={value:.9g}" for net, value in settled.state.items())
     inductors = "\n".join(f"alter {name} ic = {value:.9g}" for name, value in settled.currents.items())
-    text = tank(band, vctrl) + f"""
+    text = tank(band, vctrl, quiet="0") + f"""
 ikick 0 outp pwl({' '.join(points)})
 .ic {start}
 .options method=trap

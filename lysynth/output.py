@@ -189,7 +189,7 @@ vset vsetsource 0 0.85
 rset vsetsource vctrl 1k
 
 xbias tielo nbias pbias vhold vdd 0 bias
-xvco vctrl b0 b1 b2 b3 b4 nbias vdd outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 b4 nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
 xdivider outp outn tielo tielo tielo tiehi div nbias vdd 0 mmd
 {divider_ic("xdivider")}

@@ -169,8 +169,8 @@ def transient_edges(path, stop):
 
 # decks
 
-def tank(band, vctrl):
-    return vco.common() + vco.instance(0, band, vctrl) + vco.bank_nodeset("xvco0")
+def tank(band, vctrl, quiet="0"):
+    return vco.common() + vco.instance(0, band, vctrl, quiet) + vco.bank_nodeset("xvco0")
 
 
 def settle(band, vctrl, where):
@@ -212,7 +212,8 @@ def tail_density(band, vctrl, state, where):
     if "xvco0.tail" not in holds or "outp0" not in holds:
         raise MeasureError("the settling run saved no tail or tank voltage")
     free = [net for net in nets if not held(net)]
-    text = tank(band, vctrl) + "\n".join(f"vh{index} {net} 0 dc {state[net]:.9g}" for index, net in enumerate(holds))
+    # quiet high, so that the density passes the tail filter as in lock
+    text = tank(band, vctrl, "vdd") + "\n".join(f"vh{index} {net} 0 dc {state[net]:.9g}" for index, net in enumerate(holds))
     text += "\n.nodeset " + " ".join(f"v({net})={state[net]:.6g}" for net in free) + f"""
 hsense sense 0 vh{holds.index("xvco0.tail")} 1
 {PROBE}

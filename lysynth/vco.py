@@ -77,15 +77,20 @@ def bits(code):
     return ["vdd" if code >> bit & 1 else "0" for bit in range(5)]
 
 
-def instance(index, code, vctrl):
-    """One tank with its coil, the divider at ratio 24 and the CML buffer, at a fixed code and control voltage."""
+def instance(index, code, vctrl, quiet="0"):
+    """One tank with its coil, the divider at ratio 24 and the CML buffer, at a fixed code and control voltage.
+
+    quiet is low, as through the band search, unless given: with the tail filter engaged from the
+    kick, the tail gate keeps a 7 mV step from the start for microseconds and the tank runs about
+    3 MHz low (typical, lock band).
+    """
     # a 2 pC kick starts the tank near its final swing, because a balanced tank never starts from the operating point
     k = index
     return f"""
 vctrl{k} source{k} 0 {vctrl}
 rctrl{k} source{k} vctrl{k} 100
 vmeter{k} vdd supply{k} 0
-xvco{k} vctrl{k} {' '.join(bits(code))} nbias vdd outp{k} outn{k} supply{k} 0 vco
+xvco{k} vctrl{k} {' '.join(bits(code))} nbias {quiet} outp{k} outn{k} supply{k} 0 vco
 xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil
 xdiv{k} outp{k} outn{k} 0 0 0 vdd div{k} nbias vdd 0 mmd
 {divider_ic(f"xdiv{k}")}
@@ -162,7 +167,7 @@ def vctrl_capacitance():
     points = [(code, VHOLD) for code in range(BANDS)] + [(0, WINDOW[0]), (0, WINDOW[1])]
     body = common() + "".join(f"vband{bit} band{bit} 0 0\n" for bit in range(5)) + f"""
 vctrl0 vctrl0 0 dc {VHOLD:g} ac 1
-xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias vdd outp0 outn0 vdd 0 vco
+xvco0 vctrl0 {' '.join(f'band{bit}' for bit in range(5))} nbias 0 outp0 outn0 vdd 0 vco
 xcoil0 outp0 outn0 centre0 vdd 0 coil
 {bank_nodeset("xvco0")}"""
     capacitance = []
@@ -1067,8 +1072,8 @@ QUIET_SWING = 0.01
 def powered_tank(band):
     """The lock band's tank at vhold with its quiet port low, no kick and no divider, and the bias
     cell's pd falling at POWER_FALL."""
-    text = instance(0, band, f"{VHOLD:g}")
-    quiet = "nbias vdd outp0"
+    text = instance(0, band, f"{VHOLD:g}", quiet="0")
+    quiet = "nbias 0 outp0"
     # the divider runs free while its clock is still, which held this run to steps of about 0.1 ns and
     # 300 CPU seconds at typical, and the tail current over the count window came within 1e-6 of its
     # settled value with the divider as without it (typical, lock band)
@@ -1081,7 +1086,7 @@ def powered_tank(band):
     if bench.count("vpd pd 0 0\n") != 1:
         raise SimulationError("the VCO bench's bias cell has changed its pd source")
     down = f"vpd pd 0 dc 0 pulse({vdd():g} 0 {POWER_FALL:g} {EDGE:g} {EDGE:g} 1)\n"
-    return bench.replace("vpd pd 0 0\n", down) + "\n".join(kept).replace(quiet, "nbias 0 outp0") + "\n" + bank_nodeset("xvco0")
+    return bench.replace("vpd pd 0 0\n", down) + "\n".join(kept) + "\n" + bank_nodeset("xvco0")
 
 
 def first_count_error(time, tail, settled_amps, tail_hz_per_pct, start=POWER_FALL + COUNT_DELAY, length=COUNT_LENGTH):

@@ -236,5 +236,5 @@ def test_cycle_counts_need_whole_input():
 def test_delay_deck_guesses_the_bank_switch_nodes(monkeypatch):
     monkeypatch.setattr(spice, "divider_state", lambda: {"xmmd.out1p": 1.8})
     text = divider.delay_body(14, 0.85, divider.DELAY_STOP)
-    assert "xvco vctrl 0 vdd vdd vdd 0 nbias vdd outp outn vdd 0 vco" in text
+    assert "xvco vctrl 0 vdd vdd vdd 0 nbias 0 outp outn vdd 0 vco" in text
     assert bank_nodeset("xvco") in text
