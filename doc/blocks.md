@@ -39,7 +39,7 @@ The core is a complementary cross-coupled pair (pfet_01v8_lvt 80/0.35, nfet_01v8
 
 The tail xmt (900 units of w = 2 um, l = 1 um) runs at 3.3 uA a unit, a third of the nbias diode's density, so that its saturation voltage is 0.16 V at the slow corner. Its own diode xmd (75 units) runs at the same density on 250 uA. That current is a pmos mirror copy (xpb to xpm, 1 to 6.25) of a 40 uA nmos mirror of nbias (xmb), so the tail carries 300 times the nbias unit current and follows the beta multiplier.
 
-The tail gate is fed from the diode through xrt (res_xhigh_po_0p35, l = 20 um, about 150 kohm). Its own gate capacitance (about 10 pF) and the MIM xcg (0.8 pF) put the filter pole near 100 kHz at typical, so the bias cell's flicker noise above that offset no longer reaches the tail current. While quiet is low (the pump's enable is low through power-up and the band search), xby (nfet_01v8, 4/0.15) shorts xrt and the tail gate follows the diode within about 5 ns.
+The tail gate is fed from the diode through xrt (res_xhigh_po_0p35, l = 20 um, about 150 kohm). Its own gate capacitance (about 10 pF) and the MIM xcg (0.8 pF) put the filter pole near 100 kHz at typical, so the bias cell's flicker noise above that offset no longer reaches the tail current. While quiet is low (the pump's enable is low through power-up and the band search), xby (nfet_01v8, 4/0.15) shorts xrt and the tail gate follows the diode within about 5 ns. The benches that start a tank from a kick hold quiet low, as the band search does, because a tank started with the filter engaged keeps a step of about 7 mV on the tail gate for microseconds and runs about 3 MHz low (doc/failures/vco-tail-filter-start.md). The loop's transistor run raises quiet with the pfd's enable, and the noise estimate's .noise runs hold it high.
 
 ### Bank and varactor bias
 
@@ -59,7 +59,7 @@ The figures below come from a deck of the VCO bench's tank (the VCO with its coi
 
 The worst devices sit across the supply. An on switch has its gate at vdd while its nodes dip 26 to 47 mV below vss, and the buffer's outputs rise about 24 mV above vdd. The lowest node of an off switch is 0.36 V (slow). Outside the VCO, the divider's third cell (a DCVSL 2/3 cell) takes internal nodes down to 0.55 V below vss, which puts up to 2.44 V across its devices at the fast corner, and the CMOS-to-CML shifter's output mod3p rises 0.14 V above vdd.
 
-With quiet low from power-up (typical, band 12 at 0.85 V, supply ramped in 5 ns), the tail gate reaches 90 % of its final value at 70 ns, 27 ns after nbias crosses half its value (60 ns from power-up before the filter was added). At the slow and fast corners it follows nbias by 41 and 18 ns. When quiet rises, the tail gate moves by -0.17 mV, and 70 to 100 ns later the tank runs 0.10 MHz below a run that stays bypassed, against a band step of 13.2 MHz. These two runs are transients of the same deck at commit 542acca.
+With quiet low from power-up (typical, band 12 at 0.85 V, supply ramped in 5 ns), the tail gate reaches 90 % of its final value at 70 ns, 27 ns after nbias crosses half its value (60 ns from power-up before the filter was added). At the slow and fast corners it follows nbias by 41 and 18 ns. When quiet rises, the tail gate moves by -0.17 mV, and 70 to 100 ns later the tank runs 0.10 MHz below a run that stays bypassed, against a band step of 13.2 MHz. These two runs are transients of one scratch deck, not part of any bench, at commit 542acca.
 
 | row, VCO bench | tt | slow | fast |
 |---|---|---|---|
