@@ -202,7 +202,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - An off bank switch has its drain held at vdd while the MIM couples most of the tank swing onto it, and the top varactors' gates ride the swing on a tap at 0.92 vdd. At fast (ff, 1.89 V, -40 C, code 0, vctrl 1.25 V) xs0 saw 2.56 V from drain to gate and xvp4 2.03 V, past the 1.95 V to which the kit's 1.8 V devices are valid.
      - high
      - Bias the off bank nodes, the varactor taps and the clock inputs so that no 1.8 V device that the tank reaches sees more than 1.95 V across a terminal pair, and re-establish the bank's range and overlap.
-     - Row vco_device_stress on the VCO bench (every terminal pair of every 1.8 V device in the VCO, the CML buffer and the divider's first 2/3 cell, codes 0, 31 and the lock band at both window ends) and fault vco_bank_off_vdd, which puts the bank inverters back on vdd. The bank's off nodes now rest on tap2 and the varactors' source and drain on a 0.23 vdd node. The row reads 1.865 and 1.760 V at tt and slow and 1.959 V at fast, where the miss lies in the divider's first cell (its mod latch output rises 70 mV above vdd), so the row stands in ``signoff/pending`` with the divider's repairs (doc/failures/vco-device-stress.md).
+     - Row vco_device_stress on the VCO bench (every terminal pair of every 1.8 V device in the VCO, the CML buffer and the divider's first 2/3 cell, codes 0, 31 and the lock band at both window ends) and fault vco_bank_off_vdd, which puts the bank inverters back on vdd. The bank's off nodes now rest on tap2 and the varactors' source and drain on a 0.23 vdd node. The row reads 1.863 and 1.758 V at tt and slow and 1.957 V at fast (signoff sim of the VCO bench at commit ffc5793), where the miss lies in the divider's first cell (its mod latch output rises 70 mV above vdd), so the row stands in ``signoff/pending`` with the divider's repairs (doc/failures/vco-device-stress.md).
    * - R25
      - 95 % of the VCO's jitter share comes from the bias and tail flicker through the ISF's dc value fitted over six cycles, which leaves out each kick's slow frequency shift. The pump's flicker and mirror noise are weighted by the duty cycle instead of its square.
      - high
@@ -212,7 +212,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - The VCO tail leaves saturation at the slow corner (drain near 0.19 V against a saturation voltage near 0.23 V), so the tank follows the supply.
      - medium
      - Give the tail its headroom at slow and measure the pushing.
-     - Row vco_tail_margin on the VCO bench (72.5 mV at slow, the least), with the tail at a third of the nbias current density from its own diode and a wider nmos pair. The VCO bench prints the supply and tail-current pushing at every corner. The supply pushing is not taken by the jitter estimate, which has no supply noise source (doc/failures/vco-tail-headroom.md).
+     - Row vco_tail_margin on the VCO bench (87.6 mV at slow, the least, signoff sim at commit ffc5793), with the tail at a third of the nbias current density from its own diode and a wider nmos pair. The VCO bench prints the supply and tail-current pushing at every corner. The supply pushing is not taken by the jitter estimate, which has no supply noise source (doc/failures/vco-tail-headroom.md).
    * - R27
      - The AC-coupled level shifters move the div edge with the recent words, 0.56 input periods for a jump from 31 to 17 at slow, while the model takes one fixed delay.
      - high
