@@ -425,12 +425,10 @@ class Settled:
     nets: list
 
 
-def settle(band, vctrl, where):
-    """The loaded tank after SETTLE at a coarse step: its final state and the bias points of its last cycle."""
-    half = vdd() / 2
+def settling_control():
+    """Control block of a settling run: SETTLE at a coarse step, every vector of its last 2.5 cycles in settle.raw."""
     window = 2.5 / CARRIER_HZ
-    text = tank(band, vctrl, divider_start=True, quiet="0") + f"""
-.ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}
+    return f"""
 .options method=trap
 .control
 save all
@@ -440,6 +438,13 @@ print points
 write settle.raw
 .endc
 """
+
+
+def settle(band, vctrl, where):
+    """The loaded tank after SETTLE at a coarse step: its final state and the bias points of its last cycle."""
+    half = vdd() / 2
+    text = (tank(band, vctrl, divider_start=True, quiet="0")
+            + f".ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}\n" + settling_control())
     run("settle", deck("noise, settling run", text, parents=["mmd"]), ("points",), where=where)
     vectors = read_raw(where / "settle.raw")
     time = vectors["time"]

@@ -12,7 +12,7 @@ from scipy.signal import welch
 from . import vco
 from .crossings import scratch_header, table
 from .measure import MeasureError, crossings
-from .noise import PROBE, noise_sources, read_raw, short_name
+from .noise import PROBE, noise_sources, read_raw, settling_control, short_name
 from .spice import SimulationError, cpu_seconds, deck, figure, run, subfolder, vdd
 
 BENCH = "tail_noise"
@@ -22,10 +22,6 @@ MINUTES = 120
 OFFSETS = (1e6, 2e6, 5e6, 10e6)
 BAND = math.sqrt(2)
 LIMIT_DB = 3.0
-
-# settling run for the bias of the noise analysis
-SETTLE = 100e-9
-SETTLE_STEP = 16e-12
 
 # tail current noise from the tail device, its gate resistor and the bias cell
 SWEEP = "dec 10 10k 300meg"
@@ -175,17 +171,7 @@ def tank(band, vctrl, quiet="0"):
 
 def settle(band, vctrl, where):
     """The tank after SETTLE: the mean of every net over its last whole cycle."""
-    window = 2.5 / vco.TARGET_HZ
-    text = tank(band, vctrl) + f"""
-.options method=trap
-.control
-save all
-tran 20p {SETTLE:.6g} {SETTLE - window:.6g} {SETTLE_STEP:g}
-let points = length(time)
-print points
-write settle.raw
-.endc
-"""
+    text = tank(band, vctrl) + settling_control()
     run("settle", deck("tail noise, settling run", text, parents=["mmd"]), ("points",), where=where)
     vectors = read_raw(where / "settle.raw")
     time = vectors["time"]
