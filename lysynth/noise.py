@@ -64,7 +64,8 @@ LOAD_NETS = {"div", "up", "upb", "dn", "dnb", "bufp", "bufn", "half", "clk_out"}
 SOURCE_NETS = {"vdd", "control", "refsource", "divsource"}
 
 # devices that reach the tank through the tail current, with every device of the bias cell
-TAIL_DEVICES = {"xvco.xmt", "xvco.xrt", "xvco.xby", "xvco.xqn", "xvco.xqp"}
+# the tail array, its own diode and the mirror that feeds it, the filter resistor and its bypass
+TAIL_DEVICES = {"xvco.xmt", "xvco.xmd", "xvco.xpm", "xvco.xpb", "xvco.xmb", "xvco.xrt", "xvco.xby", "xvco.xqn", "xvco.xqp"}
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz")
 
 

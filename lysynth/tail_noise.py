@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import welch
 
-from . import vco
+from . import noise, vco
 from .crossings import scratch_header, table
 from .measure import MeasureError, crossings
 from .noise import PROBE, noise_sources, read_raw, settling_control, short_name
@@ -25,7 +25,8 @@ LIMIT_DB = 3.0
 
 # tail current noise from the tail device, its gate resistor and the bias cell
 SWEEP = "dec 10 10k 300meg"
-TAIL_DEVICES = ("xvco0.xmt", "xvco0.xrt")
+# the tail array first, then the rest of the noise estimate's tail path
+TAIL_DEVICES = ("xvco0.xmt", *sorted(name.replace("xvco.", "xvco0.") for name in noise.TAIL_DEVICES - {"xvco.xmt"}))
 BIAS_PREFIX = "xbias."
 HELD_LOADS = ("xdiv0.", "xbuf0.")
 HELD_NETS = {"outp0", "outn0", "xvco0.tail", "div0", "bufp0", "bufn0"}

@@ -509,3 +509,16 @@ def test_measure_takes_the_vco_bench_pushing(monkeypatch):
     with pytest.raises(MeasureError):
         noise.measure(14, 0.83)
     assert asked == [(14, 0.83)]
+
+
+def test_tail_path_holds_every_device_of_the_vco_on_the_tail_bias():
+    from lysynth import vco
+    text = (Path(__file__).resolve().parent.parent / "cells" / "vco.spice").read_text()
+    ports, elements = vco.subcircuits(text)["vco"]
+    bias_nets = {"tail", "ngate", "ndiode", "pmirror", "quietb"}
+    pairs = {"xmn1", "xmn2"}
+    found = {f"xvco.{name}" for name, nodes, model in elements
+             if model is not None and name not in pairs and bias_nets & set(nodes) and not model.startswith("sky130_fd_pr__cap")}
+    assert found and found <= noise.TAIL_DEVICES
+    assert noise.tail_path("m.xvco.xmd.msky130_fd_pr__nfet_01v8")
+    assert not noise.tail_path("m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt")
