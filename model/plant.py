@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-CORNERS = ("tt", "slow", "fast")
+# the locked corners and the crossings that make crossings and make crossings-blocks run
+CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot", "slow_rc_low", "fast_rc_high")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
 # the tail path's keys come together, and a section written before them has neither

@@ -93,6 +93,14 @@ def test_damaged_plant_fails(tmp_path, damage, message):
         Plant.load(path)
 
 
+def test_a_crossing_is_a_corner(tmp_path):
+    data = json.loads(TYPICAL.read_text())
+    data["corner"] = "slow_cold"
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    assert Plant.load(path).corner == "slow_cold"
+
+
 def test_mismatch_replaces_the_benched_one(typical):
     for wanted in (0.02, -0.02):
         plant = typical.with_mismatch(wanted)
