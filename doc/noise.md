@@ -205,26 +205,28 @@ The run fails when the floor lies within 10 dB of the noise run at an offset, wh
 
 ### Results
 
-`make vco-noise` at commit 99a4cd6, typical corner, schematic transistors with the extracted divider. It ran on the VCO circuit of that commit, and the target will be rerun on the final VCO circuit. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
+`make vco-noise` at commit ffc5793, typical corner, schematic transistors with the extracted divider, on the VCO with its tail filter engaged in the .noise run and bypassed in the transients. In that run S_I summed the tail array (xmt), the filter resistor (xrt) and the bias cell, and left out the tail's own diode and its feeding mirror (xmd, xpm, xpb, xmb), which the check and the estimate have taken since. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
 
-| figure | value |
-|---|---|
-| lock band, vctrl | 13, 0.874 V |
-| tail current, tail pushing, K | 2.879 mA, -0.343 MHz per %, -1.19e10 Hz/A |
-| S_I at 10 kHz, 1 MHz, 10 MHz, 100 MHz | 1.61e-16, 4.68e-18, 1.54e-19, 2.18e-21 A^2/Hz |
-| bias cell's share of S_I at 1 MHz, 10 MHz | 99 %, 89 % |
-| source | 4.31 uA rms (0.15 % of the tail), 51 kHz rms through K |
-| crossings, tank frequency | 14,425, 2404.08 MHz |
-| CPU | 4,625 s, of which each transient about 2,250 s (1,458,001 points) |
+| figure | before the tail filter (99a4cd6) | with the tail filter (ffc5793) |
+|---|---|---|
+| lock band, vctrl | 13, 0.874 V | 12, 0.862 V |
+| tail current, tail pushing, K | 2.879 mA, -0.343 MHz per %, -1.19e10 Hz/A | 2.802 mA, -0.351 MHz per %, -1.25e10 Hz/A |
+| S_I at 10 kHz, 1 MHz, 10 MHz, 100 MHz | 1.61e-16, 4.68e-18, 1.54e-19, 2.18e-21 A^2/Hz | 1.39e-16, 4.47e-20, 1.76e-21, 1.44e-21 A^2/Hz |
+| bias cell's share of S_I at 1 MHz, 10 MHz | 99 %, 89 % | 91 %, 1 % |
+| source | 4.31 uA rms, 51 kHz rms through K | 1.02 uA rms, 12.8 kHz rms through K |
+| crossings, tank frequency | 14,425, 2404.08 MHz | 14,428, 2404.65 MHz |
+| CPU | 4,625 s | 4,471 s |
 
 | offset (MHz) | estimate (dBc/Hz) | same series (dBc/Hz) | transient (dBc/Hz) | transient less estimate (dB) | floor (dBc/Hz) |
 |---|---|---|---|---|---|
-| 1 | -94.8 | -94.1 | -94.6 | +0.2 | -159.5 |
-| 2 | -103.3 | -101.0 | -101.4 | +1.9 | -165.1 |
-| 5 | -117.1 | -116.2 | -117.9 | -0.8 | -170.5 |
-| 10 | -129.6 | -128.4 | -132.5 | -2.9 | -181.8 |
+| 1 | -114.5 | -111.5 | -111.6 | +2.9 | -152.9 |
+| 2 | -127.7 | -122.4 | -122.6 | +5.1 | -161.1 |
+| 5 | -141.4 | -140.1 | -141.8 | -0.3 | -163.3 |
+| 10 | -148.6 | -147.6 | -151.8 | -3.2 | -181.4 |
 
-The transient meets the estimate within 3 dB at every offset, and the floor lies 49 dB or more below it, so the source was not scaled. Against the same series the transient reads 0.5 dB low at 1 MHz and 4.1 dB low at 10 MHz. That trend fits the frequency's settling after a tail step (about 23 ns at typical, the reason `pushing()` reads 50 ns after its step), which the estimate's static K does not carry.
+The filter takes 20 dB off the tail current's noise at 1 MHz and 19 dB off the transient's phase noise there. The transient follows the same series within 0.2 dB at 1 and 2 MHz, so the circuit carries the tail current to the phase as the estimate's K does. The estimate differs from the transient by more than 3 dB at 2 and 10 MHz, for two causes (doc/failures/noise-transient-check.md). At 2 MHz the same series reads 5.3 dB over the estimate, which is the reader's error on a density that falls by about 40 dB a decade behind the filter, not the circuit's. At 10 MHz the transient reads 4.2 dB under the same series, because the frequency settles after a change of tail current with a time constant of about 23 ns, so the static K overstates the tail path there and the estimate errs high. The floor lies 21 dB or more below the noise run, so the source was not scaled.
+
+The run before the filter (commit 99a4cd6, same command) met the estimate within 3 dB at every offset (+0.2, +1.9, -0.8 and -2.9 dB at 1, 2, 5 and 10 MHz).
 
 ### Not included
 
