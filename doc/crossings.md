@@ -383,3 +383,22 @@ The tables below were written by `python3 -m lysynth.crossings --tables build/cr
 | vco_low_ghz |  | 2.05337 | 2.26987 | 2.27554 | 2.04348 |
 | clock_errors_low |  | 0 | 0 | 0 | 0 |
 
+
+## Blocks bench at the crossings
+
+`make crossings-blocks` runs the blocks bench (noise estimate, jitter by source, spurs, spread and cold start in the model fitted at that crossing) at the four crossings. It ran once at commit 13be7e8, schematic transistors with the extracted divider. Every figure is a model figure, and jitter is an estimate from simulated sensitivities and device noise.
+
+| figure | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
+|---|---|---|---|---|
+| jitter, 10 kHz to 20 MHz (ps rms) | stopped | 0.847 | 0.463 | 0.396 |
+| share of the VCO's tail and bias noise (ps) | | 0.774 | 0.300 | 0.124 |
+| share of the VCO's ISF path (ps) | | 0.107 | 0.085 | 0.100 |
+| share of the pump (ps) | | 0.168 | 0.180 | 0.149 |
+| share of R1 and R3 (ps) | | 0.197, 0.090 | 0.192, 0.088 | 0.158, 0.072 |
+| share of the divider (ps) | | 0.150 | 0.164 | 0.262 |
+| share of the buffers and the reference (ps) | | 0.077, 0.055 | 0.101, 0.055 | 0.089, 0.055 |
+| largest fractional spur (dBc) | | -47.5 | -47.1 | -50.2 |
+| spread (ppm) | | 4519 | 4518 | 4524 |
+| cold start (us) | | 24.53 | 24.51 | 24.59 |
+
+At slow_cold the bench stopped in its divider delay deck (the VCO at the lock band driving the extracted divider and the output path). The divider's first cell toggles, but the CML-to-CMOS shifter's output clk3 stays at 1.70 to 1.72 V, so div never rises. The shifter belongs to the divider's repairs, and the case stands in signoff/pending (crossings-blocks).
