@@ -23,42 +23,45 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75). CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run Z, `bash .ci/run` in a clean clone at commit 9fc56ba, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run Z. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.141 | 2.058 | 2.235 | vco bench |
-| bank_high (GHz) | at least 2.45 | 2.671 | 2.601 | 2.752 | vco bench |
-| band_overlap (MHz) | at least 0 | 88.6 | 84.5 | 87.7 | vco bench |
-| band_drift (MHz, project row) | at least 0 | 40.2 | 41.2 | 31.3 | vco bench |
+| bank_low (GHz) | at most 2.35 | 2.138 | 2.056 | 2.230 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.652 | 2.579 | 2.731 | vco bench |
+| band_overlap (MHz) | at least 0 | 86.9 | 83.2 | 85.9 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 38.6 | 36.9 | 31.6 | vco bench |
+| vco_device_stress (V, project row) | at most 1.95 | 1.863 | 1.758 | 1.957, open | vco bench, extracted divider |
+| vco_tail_margin (mV, project row) | at least 50 | 305.6 | 87.6 | 491.0 | vco bench |
+| vco_first_count (share of the band step, project row) | at most 0.25 | 5e-7 | 9e-8 | 2e-6 | vco bench, tail error times pushing |
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
-| ref_spur (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.4 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.27 | 1.02 | 1.61 | model, loop-gain bench |
-| peaking_fractional (dB) | at most 2.5 | 1.37 | 1.10 | 1.73 | model, loop-gain bench |
-| jitter (ps rms, estimate) | at most 1.5 | 0.661 | 0.907 | 0.470 | model |
-| frac_spur (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
+| ref_spur (dBc) | at most -40 | -96.8 | -96.8 | -102.1 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.0 | | | pump bench |
+| peaking_integer (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model, loop-gain bench |
+| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.10 | 1.75 | model, loop-gain bench |
+| jitter (ps rms, estimate) | at most 1.5 | 0.771 | 0.602 | 1.074 | model |
+| frac_spur (dBc) | at most -40 | -48.8 | -49.6 | -47.9 | model |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.95 | 14.89 | model |
-| cold_start (us, stretch) | at most 40 | 24.22 | 24.99 | 24.49 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.89 | model |
+| cold_start (us, stretch) | at most 40 | 24.53 | 24.67 | 24.54 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 0.547 | 0.617 | 0.966 | loop, settling run |
-| hold_typical, hold (us) | at least 1.0 | 4.00 | 3.93 | 3.58 | loop, settling run |
-| power (mW; the row holds at tt) | at most 36 | 18.98 | 17.96 | 19.96 | loop, transistor run |
+| lock_typical, lock (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | loop, settling run |
+| hold_typical, hold (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | loop, settling run |
+| power (mW; the row holds at tt) | at most 36 | 19.34 | 18.57 | 20.32 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 5.1 | 10.5 | 7.8 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 8.0 | 5.9 | 8.0 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 1.5 | 6.4 | 2.2 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 3.5 | 9.2 | 1.4 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-The release run ended SIGNOFF FAIL for the IP, as a release run must while rows are open (the verdict is in doc/ci.md). The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI runs V and W (commits 05e4aee and 857e8d6, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
+Run Z ended SIGNOFF FAIL for the IP only because its new stress fault could not count while its row misses at fast, which now stands in signoff/pending, and every other open row is pending (doc/ci.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI runs V and W (commits 05e4aee and 857e8d6, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
-| VCO gain at the lock voltage, settled (MHz/V, loop bench fit) | 160.5 | 173.1 | 145.3 |
+| VCO gain at the lock band, vhold (MHz/V, vco bench, run Z) | 160.0 | 175.0 | 145.6 |
 | capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.42 | 2.31 | 2.74 |
 | Icp (uA) and Icp R1 (V, pump bench) | 99.1, 0.952 | 81.5, 0.903 | 120.3, 1.000 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
@@ -68,12 +71,13 @@ The release run ended SIGNOFF FAIL for the IP, as a release run must while rows 
 | divider delay to div (ps, divider bench, extracted) | 1,196 | 1,480 | 974 |
 | divider current (mA, divider bench, extracted) | 4.73 | 4.93 | 4.61 |
 | output path current (mA, output bench) | 2.32 | 2.24 | 2.35 |
-| jitter shares: VCO, pump, R1, divider (ps, model, estimate) | 0.40, 0.43, 0.17, 0.21 | 0.66, 0.51, 0.23, 0.21 | 0.13, 0.37, 0.13, 0.19 |
+| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run Z) | 0.69, 0.09, 0.16, 0.17, 0.21 | 0.43, 0.10, 0.21, 0.23, 0.21 | 1.03, 0.08, 0.13, 0.13, 0.19 |
+| tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run Z) | -0.352, -99.5 | -0.262, -120.5 | -0.469, -85.4 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
 
-The VCO's share of the jitter includes the bias cell's flicker noise, which reaches the tank through its tail current and sets the VCO's phase noise below about 5 MHz at typical (doc/noise.md). That estimate's paths are under repair (signoff/pending, noise-estimate-paths).
+The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The stress row still misses at fast by 7 mV, in the divider's first cell, and stands in signoff/pending with the divider's repairs.
 
 The whole transistor lock at 450 reference cycles (run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, every block on transistors and the extracted divider) locked at 1.698 us and held 2.85 us at typical, with its end settled (3.3 ps between the last two 100-cycle means), 18.97 mW and no miscounted cycle, in 5,640 CPU seconds. It was not run at slow and fast at 450 cycles. Run W2 (`make lock-whole` at commit a25eaa3, 350 cycles on the schematic divider before it was drawn) locked at 1.491, 0.951 and 1.510 us at tt, slow and fast (doc/loop-run.md).
 

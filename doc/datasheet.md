@@ -53,17 +53,21 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from the release run (`signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, doc/ci.md) unless it names another run, and the block currents from CI run N (commit 2681a75). Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run Z (`bash .ci/run` in a clean clone at commit 9fc56ba, doc/ci.md) unless it names another run, and the block currents from CI run N (commit 2681a75). Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.141 | 2.058 | 2.235 | vco bench, transistors |
-| VCO bank, highest frequency (GHz) | at least 2.45 | 2.671 | 2.601 | 2.752 | vco bench, transistors |
-| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 88.6 | 84.5 | 87.7 | vco bench, transistors |
-| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 40.2 | 41.2 | 31.3 | vco bench, transistors |
-| lock band, VCO gain at lock (MHz/V) | | 160.5 | 173.1 | 145.3 | loop bench fit, transistors |
+| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.138 | 2.056 | 2.230 | vco bench, transistors |
+| VCO bank, highest frequency (GHz) | at least 2.45 | 2.652 | 2.579 | 2.731 | vco bench, transistors |
+| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 86.9 | 83.2 | 85.9 | vco bench, transistors |
+| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 38.6 | 36.9 | 31.6 | vco bench, transistors |
+| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.863 | 1.758 | 1.957, open (divider's first cell) | vco bench, transistors, extracted divider |
+| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 305.6 | 87.6 | 491.0 | vco bench, transistors |
+| error of the band search's first count after power-up (share of the band step) | at most 0.25 | 5e-7 | 9e-8 | 2e-6 | vco bench, tail current error times the measured pushing |
+| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.352, -99.5 | -0.262, -120.5 | -0.469, -85.4 | vco bench, transistors |
+| lock band, VCO gain at vhold (MHz/V) | | 160.0 | 175.0 | 145.6 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.89 | model |
@@ -72,23 +76,24 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.27 | 1.02 | 1.61 | model on the loop-gain bench |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.37 | 1.10 | 1.73 | model on the loop-gain bench |
-| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.617 | 0.966 | settling run (PFD, pump, filter and bias on transistors) |
-| hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.93 | 3.58 | settling run |
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model on the loop-gain bench |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.10 | 1.75 | model on the loop-gain bench |
+| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | settling run (PFD, pump, filter and bias on transistors) |
+| hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | settling run |
 | whole transistor lock from the preset (us) | at most 2.5 | 1.698 | not run | not run | run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, transistors, before the modulator's products were registered |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.22 | 24.99 | 24.49 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 1.5 | 6.4 | 2.2 | transistor run against the model |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.53 | 24.67 | 24.54 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 3.5 | 9.2 | 1.4 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.661 | 0.907 | 0.470 | model |
-| reference spur, integer mode (dBc) | at most -40 | -98.0 | -97.3 | -102.0 | pump bench with the VCO's gain, transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.5 | -49.2 | -47.4 | model |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.2 | 10.9 | 11.8 | model |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.771 | 0.602 | 1.074 | model |
+| its VCO tail and bias share (ps rms, estimate) | | 0.686 | 0.431 | 1.031 | model, tail noise through the measured pushing |
+| reference spur, integer mode (dBc) | at most -40 | -96.8 | -96.8 | -102.1 | pump bench with the VCO's gain, transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.0 | | | pump bench, transistors |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.8 | -49.6 | -47.9 | model |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.9 | 10.5 | 11.3 | model |
 
 ### Output and power
 
@@ -96,11 +101,11 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 18.98 | 17.96 | 19.96 | transistor run, transistors |
+| analog supply power in lock (mW) | at most 36 at tt | 19.34 | 18.57 | 20.32 | transistor run, transistors |
 | divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
 | output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
 | logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.03 | | | flow bench of CI run W at commit 857e8d6 (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock; 28.88 with OpenSTA's default activity |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 30.01 | | | the release run's 18.98 mW and CI run W's logic power |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 30.37 | | | run Z's 19.34 mW and its flow bench's 11.03 mW |
 | logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of CI run W, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
@@ -153,6 +158,7 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 |---|---|---|
 | setup_slack | -1.136 ns at slow (flow bench of CI run W, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums, the triangle and the band search's result miss by up to 1.05 ns; six routed runs and one attempt on the RTL recorded in doc/logic.md |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| cifb_quantization (project row) | 10.9 ps at slow | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
+| vco_device_stress (project row) | 1.957 V at fast (run Z) | the divider's first 2/3 cell, whose mod latch output rises about 70 mV above vdd at fast; the VCO's own devices stay under 1.95 V, and the divider's cells are resized and drawn again with their CML bias in later work |
+| cifb_quantization (project row) | 10.5 ps at slow (run Z) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.

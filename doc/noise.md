@@ -169,6 +169,20 @@ The model's integrated jitter at 1.2 GHz from 10 kHz to 20 MHz in integer mode (
 
 With the tail path, the estimate misses the 1.5 ps limit of the jitter row at tt and fast, and the tail path alone exceeds it. The worst corner is fast, which has the largest pushing. The pump's share falls to 0.13 to 0.21 ps with its duty window.
 
+These runs were made on the VCO whose tail gate followed nbias within about 10 ns. The VCO now filters its tail gate (150 kohm and 11 pF, pole near 100 kHz, bypassed while quiet is low; doc/blocks.md), and the tail path takes the tail's own diode and its feeding mirror as well. In CI run Z (`bash .ci/run` at commit 9fc56ba, schematic transistors with the extracted divider) the blocks bench read:
+
+| source | tt | slow | fast |
+|---|---|---|---|
+| VCO, ISF path (vco) | 0.089 | 0.102 | 0.083 |
+| VCO, tail path (vco_tail) | 0.686 | 0.431 | 1.031 |
+| pump | 0.165 | 0.211 | 0.126 |
+| filter R1, R3 | 0.173, 0.079 | 0.228, 0.104 | 0.132, 0.061 |
+| divider | 0.206 | 0.214 | 0.194 |
+| buffer, reference | 0.082, 0.055 | 0.100, 0.055 | 0.078, 0.055 |
+| total | 0.771 | 0.602 | 1.074 |
+
+The tail path is still the largest share at every corner, and fast, with the largest pushing and the largest bias current, is the worst corner at 1.074 ps against the row's 1.5 ps.
+
 ## Run time
 
 The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle). Every run is one ngspice process at a time, each in its own folder under noise/ with one thread. In the runs above, noise_cpu_seconds read 175, 189 and 209 at tt, slow and fast, with two benches side by side on a shared machine. The same command at commit b5a460c read 102 at tt, so the pushing run adds about 70 to 100 s. The whole blocks bench read cpu_seconds 468 at tt against 436 at b5a460c.
