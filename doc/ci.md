@@ -22,7 +22,7 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | X | 6d4e89c | 38.0 min (2,281 s) | 223.3 min (13,399 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 | Y | 33cad4a | 39.5 min (2,370 s) | 231.0 min (13,860 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 | Z | 9fc56ba | 29.9 min (1,792 s) | 128.8 min (7,730 s) | SIGNOFF FAIL lysynth (fault vco_bank_off_vdd), SIGNOFF PASS mmd |
-| Z2 | fd554a6 | RUNZ2WALL | RUNZ2CPU | RUNZ2VERDICT |
+| Z2 | fd554a6 | 32.7 min (1,963 s) | 132.2 min (7,933 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
