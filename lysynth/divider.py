@@ -132,6 +132,7 @@ vmeter vdd vdd_mmd 0
 
 * bias
 xbias 0 nbias pbias vhold vdd 0 bias
+xcbias 0 pbias cbias vdd 0 cmlbias
 
 * tank-like clock through the source resistance
 vclkp clkp_src 0 sin({{vdd/2}} {amplitude} {frequency} 0 0 0)
@@ -142,7 +143,7 @@ rclkn clkn_src inn 300
 * divider word through kit buffers
 {sources}
 * divider, pfd as its load
-xmmd inp inn p0 p1 p2 p3 div nbias vdd_mmd 0 mmd
+xmmd inp inn p0 p1 p2 p3 div cbias vdd_mmd 0 mmd
 {divider_ic("xmmd")}
 vref ref_drive 0 pulse(0 {{vdd}} 5n 80p 80p 4.9n 10n)
 rref ref_drive ref 100
@@ -176,7 +177,7 @@ def word_schedule(start, period):
 def first_edge(frequency, amplitude):
     """The first rising edge of div after settling, with the lead word held."""
     stop = SETTLE + 40 / frequency
-    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, LEAD)]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
+    text = deck("divider start", body(frequency, amplitude, stop, [(0.0, LEAD)]), parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
     run("divider_start", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     edges = crossings(time, vectors[1], vdd() / 2)
@@ -199,16 +200,17 @@ def delay_body(band, vctrl, stop):
     return f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
+xcbias 0 pbias cbias vdd 0 cmlbias
 xtie 0 0 vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
 {ties}
 vcontrol control 0 {vctrl:g}
 rcontrol control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-{bank_nodeset("xvco")}xmmd outp outn {word} div nbias vdd 0 mmd
+{bank_nodeset("xvco")}xmmd outp outn {word} div cbias vdd 0 mmd
 {divider_ic("xmmd")}
 xpfd tielo div tielo up upb dn dnb vdd 0 pfd
-xcml outp outn bufp bufn nbias vdd 0 cmlbuf
+xcml outp outn bufp bufn cbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2
 xout half tiehi clk_out vdd 0 outbuf
 cload clk_out 0 200f
@@ -233,7 +235,7 @@ def divider_delay(band, vctrl, where=None):
     """Median delay from a rising tank crossing to the div edge it causes, with every load of the loop's fit on the tank."""
     where = subfolder("delay", where)
     (where / "delay.txt").unlink(missing_ok=True)
-    run("delay", deck("blocks divider delay", delay_body(band, vctrl, DELAY_STOP), parents=["mmd"], cells=["conb_1"]),
+    run("delay", deck("blocks divider delay", delay_body(band, vctrl, DELAY_STOP), parents=["mmd", "cmlbias"], cells=["conb_1"]),
         (), where)
     time, vectors = measure.table(where / "delay.txt", DELAY_VECTORS)
     level = vdd() / 2
@@ -260,7 +262,7 @@ def main(argv):
     schedule, predicted = word_schedule(start, period)
     stop = predicted[-1] + 3e-9
 
-    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
+    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
     run("divider", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     clock, div, first, third_clock, third, *bits, current = vectors

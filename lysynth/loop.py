@@ -171,14 +171,15 @@ def fit_deck(band, centre):
     return f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
+xcbias 0 pbias cbias vdd 0 cmlbias
 vsource control 0 pwl({' '.join(points)})
 rsource control vctrl 100
 xvco vctrl {' '.join(bits(band))} nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xmmd outp outn 0 0 0 vdd div nbias vdd 0 mmd
+xmmd outp outn 0 0 0 vdd div cbias vdd 0 mmd
 {divider_ic("xmmd")}
 xpfd 0 div 0 up upb dn dnb vdd 0 pfd
-xcml outp outn bufp bufn nbias vdd 0 cmlbuf
+xcml outp outn bufp bufn cbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2
 xout half vdd clk_out vdd 0 outbuf
 cload clk_out 0 200f
@@ -204,7 +205,7 @@ def fit_oscillator():
     """The lock band from the VCO's own search, then its steady frequencies, load and delay from the staircase."""
     band, guess, _, _ = lock_point()
     levels, starts, stop = staircase(guess)
-    run("loop_fit", deck("lysynth loop, oscillator fit", fit_deck(band, guess), parents=["mmd"]))
+    run("loop_fit", deck("lysynth loop, oscillator fit", fit_deck(band, guess), parents=["mmd", "cmlbias"]))
     return read_fit(folder() / "fit.txt", band, levels, starts, stop)
 
 
@@ -325,9 +326,10 @@ def transistor_body(oscillator, state, logic_model, reference_edges, enable_time
         # filter is engaged when the loop closes, as the band search leaves it
         "xvco vctrl b0 b1 b2 b3 b4 nbias enable outp outn vdd 0 vco",
         "xcoil outp outn ct vdd 0 coil",
-        "xmmd outp outn p0 p1 p2 p3 div nbias vdd 0 mmd",
+        "xcbias pd pbias cbias vdd 0 cmlbias",
+        "xmmd outp outn p0 p1 p2 p3 div cbias vdd 0 mmd",
         divider_ic("xmmd"),
-        "xcml outp outn bufp bufn nbias vdd 0 cmlbuf",
+        "xcml outp outn bufp bufn cbias vdd 0 cmlbuf",
         "xtspc bufp bufn half vdd 0 tspc2",
         "xout half enable clk_out vdd 0 outbuf",
         "cload clk_out 0 200f",
@@ -435,7 +437,7 @@ def simulate(name, text, stop, transistors):
     if transistors:
         saved = TRANSISTOR_SAVED
         text += control(name, stop, saved, TRANSISTOR_LETS, VECTORS, MAX_STEP)
-        full = deck(f"lysynth loop, {name}", text, parents=["mmd"], cells=("buf_2", "conb_1"))
+        full = deck(f"lysynth loop, {name}", text, parents=["mmd", "cmlbias"], cells=("buf_2", "conb_1"))
     else:
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(pumpout)", "v(xfilter.zero)", "i(vdd)"]
         text += control(name, stop, saved, SETTLING_LETS, SETTLING_VECTORS, SETTLING_MAX_STEP)
@@ -452,7 +454,7 @@ def first_div_edge(name, text_for_stop, after, transistors=True):
     step = MAX_STEP if transistors else SETTLING_MAX_STEP
     text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {step:g}\n" \
                            f"set wr_singlescale\nset wr_vecnames\nwrdata start.txt {' '.join(names)}\n.endc\n"
-    full = deck(f"lysynth loop, {name}", text, parents=["mmd"] if transistors else [], cells=("buf_2", "conb_1"))
+    full = deck(f"lysynth loop, {name}", text, parents=["mmd", "cmlbias"] if transistors else [], cells=("buf_2", "conb_1"))
     _, cpu = timed_run(name, full)
     time, vectors = measure.table(folder() / "start.txt", names)
     edges = measure.crossings(time, vectors["v(div)"], vdd() / 2)
@@ -804,7 +806,7 @@ def transistor_run(oscillator, settling, filter_path, plant):
                           parameters={"CYCLES": resumed_cycles})
     state = settling["state"]
     body = transistor_body(oscillator, state, model, None, None, filter_path, resumed=True)
-    full = deck("lysynth loop, transistor", body, parents=["mmd"], cells=("buf_2", "conb_1"))
+    full = deck("lysynth loop, transistor", body, parents=["mmd", "cmlbias"], cells=("buf_2", "conb_1"))
     target = settling["corrected_phase_ps"] * 1e-12
     longest = TANK_SETTLE + (IN_LOCK_CYCLES + STEP_CYCLES + 4) * PERIOD
     high = f"{vdd():.6g}"

@@ -341,13 +341,14 @@ def tank(band, vctrl, source_resistor=True, divider_start=False, quiet="vdd"):
     return f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
+xcbias 0 pbias cbias vdd 0 cmlbias
 {control}
 xvco vctrl {' '.join(bits(band))} nbias {quiet} outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xmmd outp outn {WORD} div nbias vdd 0 mmd
+xmmd outp outn {WORD} div cbias vdd 0 mmd
 {divider_ic("xmmd") if divider_start else ""}
 xpfd 0 div 0 up upb dn dnb vdd 0 pfd
-xcml outp outn bufp bufn nbias vdd 0 cmlbuf
+xcml outp outn bufp bufn cbias vdd 0 cmlbuf
 xtspc bufp bufn half vdd 0 tspc2
 xout half vdd clk_out vdd 0 outbuf
 cload clk_out 0 200f
@@ -446,7 +447,7 @@ def settle(band, vctrl, where):
     half = vdd() / 2
     text = (tank(band, vctrl, divider_start=True, quiet="0")
             + f".ic v(outp)={half + 0.1:.4g} v(outn)={half - 0.1:.4g}\n" + settling_control())
-    run("settle", deck("noise, settling run", text, parents=["mmd"]), ("points",), where=where)
+    run("settle", deck("noise, settling run", text, parents=["mmd", "cmlbias"]), ("points",), where=where)
     vectors = read_raw(where / "settle.raw")
     time = vectors["time"]
     differential = vectors["v(outp)"] - vectors["v(outn)"]
@@ -496,7 +497,7 @@ print points
 write kicks.raw
 .endc
 """
-    values = run("kicks", deck("noise, charge kicks", text, parents=["mmd"]), ("points",), where=where)
+    values = run("kicks", deck("noise, charge kicks", text, parents=["mmd", "cmlbias"]), ("points",), where=where)
     return read_raw(where / "kicks.raw"), kicks, values["points"]
 
 
@@ -523,7 +524,7 @@ hsensen sensen 0 vh1 1
 hsumn sumn 0 vh1 1
 hsum sum sumn vh0 1
 """ + PROBE + ".control\n" + "\n".join(steps) + "\nlet finished = 1\nprint finished\n.endc\n"
-    run("vco_noise", deck("noise, tank held at the cycle's bias points", text, parents=["mmd"]), ("finished",),
+    run("vco_noise", deck("noise, tank held at the cycle's bias points", text, parents=["mmd", "cmlbias"]), ("finished",),
         where=where)
     return [{output: noise_sources(read_raw(where / f"vco{index:02d}{output}.raw"))
              for output in ("sensep", "sensen", "sum")} for index in range(BIAS_POINTS)]
@@ -859,7 +860,7 @@ def measure(band=None, vctrl=None, pushing=None):
     divider_chain = edge_chain(vectors, divider_stages(setting("netlist")), time[-1] - 1e-9, since)
     buffer_chain = edge_chain(vectors, BUFFER_STAGES, time[-1] - 1e-9, since)
     held_edges = edge_noise_run("tank_edges", tank(band, vctrl), vectors, divider_chain + buffer_chain,
-                                place(root, "edges"), parents=["mmd"])
+                                place(root, "edges"), parents=["mmd", "cmlbias"])
     divider, divider_shares, divider_nodes = edge_noise(held_edges[:len(divider_chain)] + pfd, REFERENCE_HZ)
     buffer, buffer_shares, buffer_nodes = edge_noise(held_edges[len(divider_chain):], OUTPUT_HZ)
     buffer_dbc = timing_dbc(buffer, OUTPUT_HZ)

@@ -189,12 +189,13 @@ vset vsetsource 0 0.85
 rset vsetsource vctrl 1k
 
 xbias tielo nbias pbias vhold vdd 0 bias
+xcbias tielo pbias cbias vdd 0 cmlbias
 xvco vctrl b0 b1 b2 b3 b4 nbias 0 outp outn vdd 0 vco
 xcoil outp outn ct vdd 0 coil
-xdivider outp outn tielo tielo tielo tiehi div nbias vdd 0 mmd
+xdivider outp outn tielo tielo tielo tiehi div cbias vdd 0 mmd
 {divider_ic("xdivider")}
 cdiv div 0 5f
-xcml outp outn bufp bufn nbias vddbuffer 0 cmlbuf
+xcml outp outn bufp bufn cbias vddbuffer 0 cmlbuf
 xtspc bufp bufn half vddpath 0 tspc2
 xout half enable clk_out vddpath 0 outbuf
 cload clk_out 0 200f
@@ -210,7 +211,7 @@ class PathSession(Session):
     """The output path in one ngspice session, run once for each band, vctrl and enable pattern."""
 
     def __init__(self):
-        text = deck("output path", body(), parents=["mmd"], cells=("conb_1", "buf_2"))
+        text = deck("output path", body(), parents=["mmd", "cmlbias"], cells=("conb_1", "buf_2"))
         super().__init__("output", text, folder())
         self.command("save v(outp) v(outn) v(clk_out) v(enable) i(vbuffer) i(vpath)")
 

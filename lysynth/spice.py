@@ -112,9 +112,10 @@ def divider_state():
             body = f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias
+xcbias 0 pbias cbias vdd 0 cmlbias
 vinp inp 0 {supply / 2:.4g}
 vinn inn 0 {supply / 2:.4g}
-xmmd inp inn 0 0 0 vdd div nbias vdd 0 mmd
+xmmd inp inn 0 0 0 vdd div cbias vdd 0 mmd
 cdiv div 0 5f
 .nodeset {' '.join(f"v(xmmd.{net})={value:.4g}" for net, value in guesses.items())}
 .control
@@ -125,7 +126,7 @@ print all
 """
             where = folder() / "divider_op"
             where.mkdir(parents=True, exist_ok=True)
-            run("divider_op", deck("divider operating point", body, parents=["mmd", "bias"]), where=where)
+            run("divider_op", deck("divider operating point", body, parents=["mmd", "cmlbias", "bias"]), where=where)
             _states[key] = state_in((where / "divider_op.log").read_text())
         return _states[key]
 

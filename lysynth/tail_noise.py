@@ -16,7 +16,7 @@ from .noise import PROBE, noise_sources, read_raw, settling_control, short_name
 from .spice import SimulationError, cpu_seconds, deck, figure, run, subfolder, vdd
 
 BENCH = "tail_noise"
-CELLS = ["bias", "vco", "coil", "mmd", "cmlbuf"]
+CELLS = ["bias", "cmlbias", "vco", "coil", "mmd", "cmlbuf"]
 MINUTES = 120
 
 OFFSETS = (1e6, 2e6, 5e6, 10e6)
@@ -173,7 +173,7 @@ def tank(band, vctrl, quiet="0"):
 def settle(band, vctrl, where):
     """The tank after SETTLE: the mean of every net over its last whole cycle."""
     text = tank(band, vctrl) + settling_control()
-    run("settle", deck("tail noise, settling run", text, parents=["mmd"]), ("points",), where=where)
+    run("settle", deck("tail noise, settling run", text, parents=["mmd", "cmlbias"]), ("points",), where=where)
     vectors = read_raw(where / "settle.raw")
     time = vectors["time"]
     edges = crossings(time, vectors["v(outp0)"] - vectors["v(outn0)"], 0.0, "rising")
@@ -213,7 +213,7 @@ let finished = 1
 print finished
 .endc
 """
-    run("tail_noise", deck("tail noise, tank held at its mean", text, parents=["mmd"]), ("finished",), where=where)
+    run("tail_noise", deck("tail noise, tank held at its mean", text, parents=["mmd", "cmlbias"]), ("finished",), where=where)
     frequency, total, flicker = noise_sources(read_raw(where / "tail.raw"))
     return tail_part(frequency, total, flicker)
 
@@ -257,7 +257,7 @@ def transients(band, vctrl, times, values, stop, step, root):
         where = subfolder(name, root / name)
         (where / "tail.raw").unlink(missing_ok=True)
         text = transient_deck(band, vctrl, times, runs[name], stop, step)
-        points = run(name, deck(f"tail noise, {name} run", text, parents=["mmd"]), ("points",), where=where)["points"]
+        points = run(name, deck(f"tail noise, {name} run", text, parents=["mmd", "cmlbias"]), ("points",), where=where)["points"]
         return transient_edges(where / "tail.raw", stop), points
 
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -92,10 +92,10 @@ rctrl{k} source{k} vctrl{k} 100
 vmeter{k} vdd supply{k} 0
 xvco{k} vctrl{k} {' '.join(bits(code))} nbias {quiet} outp{k} outn{k} supply{k} 0 vco
 xcoil{k} outp{k} outn{k} centre{k} vdd 0 coil
-xdiv{k} outp{k} outn{k} 0 0 0 vdd div{k} nbias vdd 0 mmd
+xdiv{k} outp{k} outn{k} 0 0 0 vdd div{k} cbias vdd 0 mmd
 {divider_ic(f"xdiv{k}")}
 cdiv{k} div{k} 0 5f
-xbuf{k} outp{k} outn{k} bufp{k} bufn{k} nbias vdd 0 cmlbuf
+xbuf{k} outp{k} outn{k} bufp{k} bufn{k} cbias vdd 0 cmlbuf
 cbufp{k} bufp{k} 0 20f
 cbufn{k} bufn{k} 0 20f
 ikick{k} outn{k} outp{k} pulse(0 10m 20p 50p 50p 150p 1)
@@ -118,6 +118,7 @@ def common():
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias pd nbias pbias vhold vdd 0 bias
+xcbias pd pbias cbias vdd 0 cmlbias
 """
 
 
@@ -128,7 +129,7 @@ class Tank(Session):
         where = subfolder(name)
         body = common() + (f".temp {temp:g}\n" if temp is not None else "")
         body += banded_tank(f"{VHOLD:g}", ["0"] * 5) + bank_nodeset("xvco0") + ".options method=trap\n"
-        super().__init__(name, deck(f"vco {name}", body, parents=["mmd"]), where)
+        super().__init__(name, deck(f"vco {name}", body, parents=["mmd", "cmlbias"]), where)
         self.command("save v(outp0) v(outn0) i(vmeter0)")
         self.found = {}
 
@@ -383,7 +384,7 @@ set wr_vecnames
 wrdata {name}.txt tank0 source0
 .endc
 """
-    run(name, deck(f"vco {name}", body, parents=["mmd"]), (), where)
+    run(name, deck(f"vco {name}", body, parents=["mmd", "cmlbias"]), (), where)
     time, vectors = measure.table(where / f"{name}.txt", ["tank0", "source0"])
     return time, vectors, ends
 
@@ -872,7 +873,7 @@ def pushing(band, vctrl):
     where = subfolder("pushing")
     (where / "pushing.txt").unlink(missing_ok=True)
     step, _, stop = push_times()
-    with Session("pushing", deck("vco pushing", pushed_tank(band, vctrl, supply_volts), parents=["mmd"]), where) as session:
+    with Session("pushing", deck("vco pushing", pushed_tank(band, vctrl, supply_volts), parents=["mmd", "cmlbias"]), where) as session:
         held = session.values(f"op\nlet tailop = {tail}[id]\nprint tailop\ndestroy all", ["tailop"])["tailop"]
         injected = PUSH_FRACTION * held
         session.command("\n".join([
@@ -1041,7 +1042,7 @@ def stress_runs(band):
     lets += [f"let net{index} = v({net})" for index, net in enumerate(nets)]
     where = subfolder("stress")
     found = {}
-    with Session("stress", deck("vco stress", body, parents=["mmd"]), where) as session:
+    with Session("stress", deck("vco stress", body, parents=["mmd", "cmlbias"]), where) as session:
         session.command("\n".join(["save " + " ".join(saves[first:first + 8]) for first in range(0, len(saves), 8)]
                                   + ["set wr_singlescale", "set wr_vecnames"]))
         for code, volts in stress_points(band):
