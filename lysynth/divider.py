@@ -2,7 +2,7 @@ import argparse
 
 import numpy as np
 
-from . import measure
+from . import measure, swing
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
 from .spice import SimulationError, deck, divider_ic, figure, folder, run, subfolder, vdd
 from .vco import STEP as STEP_TANK, bank_nodeset, bits
@@ -154,6 +154,7 @@ xpfd ref div vdd up upb dn dnb vdd 0 pfd
 .control
 run
 wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3) v(p0) v(p1) v(p2) v(p3) i(vmeter)
+wrdata swing.txt {' '.join(f"v(xmmd.{net})" for pair in swing.PAIRS.values() for net in pair)}
 .endc
 """
 
@@ -290,11 +291,23 @@ def main(argv):
     delay = chain_delay(stages)
     power = average_power(time, current, supply, div_edges[0], div_edges[cycles])
 
+    # cml swing against what a pair needs to switch its whole tail
+    swing_time, nets = waveforms(folder() / "swing.txt", 2 * len(swing.PAIRS))
+    settled = swing_time >= div_edges[0]
+    swings = {name: swing.swing(swing_time[settled], nets[2 * index][settled], nets[2 * index + 1][settled])
+              for index, name in enumerate(swing.PAIRS)}
+    least = min(swings.values())
+    steering = swing.steering_run(least)
+
     figure("ratio_errors", ratio_misses(asked, counted, alternating))
     figure("cycle_errors", errors)
     figure("output_delay_ps", float(np.mean(delay)) * 1e12)
     figure("divider_ma", power / supply * 1e3)
     figure("divider_mw", power * 1e3)
+    for name, value in swings.items():
+        figure(f"swing_{name}_mv", value * 1e3)
+    figure("steering_mv", steering * 1e3)
+    figure("swing_margin_mv", (least - steering) * 1e3)
     figure("word_lag_min_ns", float(np.min(lags)) * 1e9)
     figure("word_lag_max_ns", float(np.max(lags)) * 1e9)
     for ratio in range(16, 32):
