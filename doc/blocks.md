@@ -5,23 +5,24 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 | block | subcircuit | ports besides vdd and vss |
 |---|---|---|
 | beta-multiplier bias | bias | pd, nbias, pbias, vhold |
+| CML bias, V/R | cmlbias | pd, pbias, cbias |
 | tristate PFD | pfd | ref, div, enable, up, upb, dn, dnb |
 | charge pump | chargepump | up, upb, dn, dnb, enable, hold, vhold, nbias, pbias, out |
 | loop filter | loopfilter | in, vctrl |
 | LC VCO core | vco | vctrl, b0 to b4, nbias, quiet, outp, outn |
 | coil | coil | a, b, ct |
-| CML 2/3 cell | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, nbias |
+| CML 2/3 cell | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, cbias |
 | DCVSL 2/3 cell | dcvsl23 | clk, clkb, modin, p, out, outb, modout |
-| divider | mmd | inp, inn, p0 to p3, div, nbias |
+| divider | mmd | inp, inn, p0 to p3, div, cbias |
 | CML-to-CMOS shifter (in mmd.spice) | cml2cmos | inp, inn, clk, clkb |
 | CMOS-to-CML shifter (in mmd.spice) | cmos2cml | in, outp, outn |
-| CML buffer | cmlbuf | inp, inn, outp, outn, nbias |
+| CML buffer | cmlbuf | inp, inn, outp, outn, cbias |
 | TSPC divide-by-two | tspc2 | inp, inn, out |
 | output buffer | outbuf | in, enable, clk_out |
 
 ## Changes from the plan's port table
 
-The plan named a single bias output. The bias cell distributes two gate voltages instead: nbias is the gate of an nfet_01v8 diode of ten units (w = 2 um, l = 1 um each) at 100 uA, the same current density as the beta multiplier's own 10 uA unit diode, and pbias the gate of a pfet_01v8 diode (w = 4 um, l = 1 um) at 10 uA. The nbias diode is fed by its own tenfold copy of pbias, so that the kick-back of the mirror gates at start-up settles in nanoseconds and never enters the beta multiplier (doc/failures/vco-slow-settling.md). Each block mirrors them with the same device and a multiplier, so a block's current is read off its netlist. The pump, the VCO tail, the CML cells, the divider and the CML buffer therefore carry nbias (and the pump pbias) as a port.
+The plan named a single bias output. The bias cell distributes two gate voltages instead: nbias is the gate of an nfet_01v8 diode of ten units (w = 2 um, l = 1 um each) at 100 uA, the same current density as the beta multiplier's own 10 uA unit diode, and pbias the gate of a pfet_01v8 diode (w = 4 um, l = 1 um) at 10 uA. The nbias diode is fed by its own tenfold copy of pbias, so that the kick-back of the mirror gates at start-up settles in nanoseconds and never enters the beta multiplier (doc/failures/vco-slow-settling.md). Each block mirrors them with the same device and a multiplier, so a block's current is read off its netlist. The pump and the VCO tail therefore carry nbias (and the pump pbias) as a port. The CML cells, the divider and the CML buffer carry cbias from the CML bias instead (below).
 
 The band code is five scalar ports (b0 is the smallest capacitor) and the divider word four (p0 sets the first cell), because SPICE has no buses. N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
 
@@ -97,6 +98,19 @@ The pump bench drives ref and div with aligned edges and prints the skew of the 
 | ref_spur_dbc | -95.6 | -97.3 | -108.6 |
 
 Zero skew at mid-supply at both edges does not give zero net charge. The low-threshold PMOS switch conducts below about 0.63 V and the NMOS switch above about 1.2 V, so the edge rates at the gates count as well as their mid-supply crossings. Sizes that bring both skews within 1 ps at typical left 1.25 fC of net down charge, and the sizes used keep the net charge within 0.5 fC at the three corners.
+
+## CML bias
+
+The CML cells of the divider and the CML buffer take their tail currents from cmlbias, a V/R reference, because a swing is a tail current times a load resistor and the beta multiplier's current goes as 1/(mu R^2), which made every CML swing go as 1/R over the corners. A converter of the pump's kind (a pmos pair on a 10 uA tail from pbias, an nmos mirror load and an lvt pass device) holds 0.2 vdd, from a resistor ladder, across three bars of the CML load resistor (res_high_po_0p35, 1 um) in series. A pmos mirror doubles the replica current into cbias, the gate of an nfet_01v8 diode of ten units (w = 2 um, l = 1 um) at the density of the nbias diode, so the tails keep their unit ratios. A swing is then a fixed fraction of vdd whatever the resistor's corner. A V/R current is lowest at the slow corner, where the divider binds at 2.7 GHz, so the ladder is sized there, to the 10.7 uA a unit that the beta multiplier gave the divider at slow. A 0.2 pF capacitor keeps the converter's own pole dominant, and 0.8 pF on cbias takes the tails' kicks. In power-down pbias stops the converter's tail, and two switches pull the pass gate and cbias low.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cbias unit current (uA) | 12.99 | 10.71 | 15.78 |
+| nbias unit current, same runs (uA) | 10.72 | 11.19 | 10.50 |
+| pass device drain less source (V) | 0.24 | 0.31 | 0.22 |
+| 95 % of the final current after pd falls (ns) | | 130 | 58 |
+
+The figures come from operating points and a power-up transient of the bias cell and cmlbias alone (schematic, commit e835dea), run as scratch decks outside the benches. The divider bench prints each CML pair's swing and the margin of the least swing over the input that switches a pair of the first cell fully (`divider_swing_margin`, at least 50 mV); at tt the extracted divider's swings were 456 mV (out1), 565 mV (mod1), 555 mV (out2) and 628 mV (mod2), against 290 mV to switch, a margin of 166 mV (`signoff sim signoff/mmd.toml divider --corner tt` at commit 86718c1, extracted divider before its resizing). The output pair of the first cell swings least because its 70 fF of drawn wiring does not settle within a half period at 2.7 GHz.
 
 ## Divider timing
 
