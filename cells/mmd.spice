@@ -6,22 +6,22 @@
 * true side
 xca inp ta sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, twenty times the inverter gate so little swing is lost
 xra tr ta vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm from the replica, so ta centres on the threshold whatever the duty of clk
-xpa1 tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ self-biased inverter, gain of about 8 on the 0.5 V cml swing
-xna1 tb ta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpa1 tb ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ self-biased inverter, low threshold so that it still slews at ss and -40 c, 0.35 um being the lvt pmos's shortest
+xna1 tb ta vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
 xpa2 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ restores full swing for the clock feet of cell 3 and their 25 fF of wiring
 xna2 clk tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
 
 * threshold replica
 * a feedback resistor from tb would centre ta on the mean of tb instead, and every change of duty
 * in a swallow cycle would then move the crossing along the slow top of the coupled swing
-xpr tr tr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of xpa1 with its input tied to its output
-xnr tr tr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xna1
+xpr tr tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xpa1 with its input tied to its output
+xnr tr tr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xna1
 
 * complement side
 xcb inn tc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xca
 xrb tr tc vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xra
-xpb1 td tc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa1
-xnb1 td tc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpb1 td tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa1
+xnb1 td tc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
 xpb2 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa2
 xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
 
