@@ -222,7 +222,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - The divider's CML tails follow the beta multiplier, so their swing goes as 1/R over the corners.
      - medium
      - Bias the CML tails from a V/R reference across a replica of their load resistor, sized at the slow corner.
-     - Not built yet (``divider-cml-bias``).
+     - Cell cmlbias holds 0.2 vdd across three bars of the CML load resistor and feeds the divider's and the CML buffer's tails at 10.7 uA a unit at slow (13.0 and 15.8 uA at tt and fast). Row divider_swing_margin on the divider bench: the least swing of the CML cells' output and mod pairs over the input that switches a pair fully, at least 50 mV at every corner (doc/blocks.md, section "CML bias").
    * - R29
      - Every latch of the shared CML cell was doubled for one window of the first cell, and the drawn wiring doubled the delay.
      - medium
