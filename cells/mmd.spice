@@ -34,7 +34,7 @@ xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58
 xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
 .ends cmos2cml
 
-.subckt mmd inp inn p0 p1 p2 p3 div nbias vdd vss
+.subckt mmd inp inn p0 p1 p2 p3 div cbias vdd vss
 
 * clock coupling
 * the tank sits near vdd/2 and the cml outputs near vdd, which leave a clock pair either no room
@@ -48,12 +48,12 @@ xrd2 center vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ about 28 kohm, lower l
 xcd center vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiets the centre
 
 * cml cells
-x1 clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n nbias vdd vss cml23
+x1 clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n cbias vdd vss cml23
 xci3 out1p clk2p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xci1
 xci4 out1n clk2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as xci3
 xrc3 clk2p center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
 xrc4 clk2n center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
-x2 clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n nbias vdd vss cml23
+x2 clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss cml23second
 
 * level shifters
 x12 out2p out2n clk3 clk3b vdd vss cml2cmos

@@ -200,6 +200,41 @@ def resistor_pair(name, first, second, length):
     return part
 
 
+def wide_resistor(name, first, second, width, length):
+    """One high-resistance poly bar of a kit width, contacted across its heads by a row of slots."""
+    part = Part(name)
+    cell = part.cell
+    x0, y0 = 1.2, 0.8
+    head = 2.16
+    top = y0 + 2 * head + length
+    right = x0 + width
+    rect(cell, "poly", x0, y0, right, top)
+    rect(cell, "polyres", x0, y0 + head, right, top - head)
+    slots = int((width - 0.16 - 0.19) / 0.51) + 1
+    offset = (width - (slots - 1) * 0.51 - 0.19) / 2
+    for low in (y0, top - head):
+        for index in range(slots):
+            left = x0 + offset + index * 0.51
+            rect(cell, "licon", left, low + 0.08, left + 0.19, low + head - 0.08)
+        rect(cell, "li", x0 + 0.08, low, right - 0.08, low + head)
+
+    # first terminal beside the bottom head, second above the top head
+    part.width = right + 1.7
+    part.height = top + 0.6
+    near = x0 + 0.175
+    square(cell, "mcon", near, y0 + 0.3, 0.17)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, near + 0.115, y0 + 0.445)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, x0 - 0.47, part.height)
+    part.pins.append((first, x0 - 0.6))
+    far = right - 0.175
+    square(cell, "mcon", far, top - 0.3, 0.17)
+    rect(cell, "met1", far - 0.13, top - 0.445, far + 0.13, part.height)
+    part.pins.append((second, far))
+    for layer in ("rpm", "psdm", "npc"):
+        rect(cell, layer, x0 - 0.5, y0 - 0.4, right + 0.5, top + 0.4)
+    return part
+
+
 def stack(cell, x, y, highest):
     """Pads and cuts from metal 1 up to metal 3 or metal 4."""
     square(cell, "met1", x, y, 0.4)
@@ -377,17 +412,23 @@ def place(parts, pattern):
 
 # cml latch pair cell
 
-def cml23():
+def cml23(name, scale, common_width, shifts):
     parts = {}
 
-    def n(name, w, drain, gate, source, fingers=1):
-        parts[name] = mos(f"mmd_cml23_{name}", "n", w, 0.15, drain, gate, source, fingers, lvt=True)
+    def n(part, w, drain, gate, source, fingers=1):
+        parts[part] = mos(f"{name}_{part}", "n", w * scale, 0.15, drain, gate, source, fingers, lvt=True)
 
-    def load(name, net):
-        parts[name] = resistor_pair(f"mmd_cml23_{name}", "vdd", net, 1)
+    def load(part, latch, net):
+        top = f"common{latch}" if common_width else "vdd"
+        if scale == 1:
+            parts[part] = resistor_pair(f"{name}_{part}", top, net, 1)
+        else:
+            parts[part] = resistor(f"{name}_{part}", top, net, 1)
 
     for latch in "1234":
-        parts[f"t{latch}"] = mos(f"mmd_cml23_t{latch}", "n", 100, 1, f"s{latch}", "nbias", "vss", 25)
+        parts[f"t{latch}"] = mos(f"{name}_t{latch}", "n", 100 * scale, 1, f"s{latch}", "cbias", "vss", 25)
+        if common_width:
+            parts[f"m{latch}"] = wide_resistor(f"{name}_m{latch}", "vdd", f"common{latch}", common_width, 1)
     clocks = {"1": ("clkn", "clkp"), "2": ("clkp", "clkn"), "3": ("clkn", "clkp"), "4": ("clkp", "clkn")}
     for latch, (data_clock, hold_clock) in clocks.items():
         n(f"c{latch}a", 8, f"d{latch}", data_clock, f"s{latch}", 2)
@@ -399,16 +440,16 @@ def cml23():
     n("d1d", 18, "q1p", "q4p", "d1", 3)
     n("h1a", 8, "q1n", "q1p", "h1", 2)
     n("h1b", 8, "q1p", "q1n", "h1", 2)
-    load("r1a", "q1p")
-    load("r1b", "q1n")
+    load("r1a", 1, "q1p")
+    load("r1b", 1, "q1n")
 
     # slave
     n("d2a", 8, "outn", "q1p", "d2", 2)
     n("d2b", 8, "outp", "q1n", "d2", 2)
     n("h2a", 8, "outn", "outp", "h2", 2)
     n("h2b", 8, "outp", "outn", "h2", 2)
-    load("r2a", "outp")
-    load("r2b", "outn")
+    load("r2a", 2, "outp")
+    load("r2b", 2, "outn")
 
     # mod latch
     n("d3a", 4, "modoutn", "modinp", "d3")
@@ -417,8 +458,8 @@ def cml23():
     n("d3d", 12, "modoutp", "outn", "d3", 2)
     n("h3a", 8, "modoutn", "modoutp", "h3", 2)
     n("h3b", 8, "modoutp", "modoutn", "h3", 2)
-    load("r3a", "modoutp")
-    load("r3b", "modoutn")
+    load("r3a", 3, "modoutp")
+    load("r3b", 3, "modoutn")
 
     # swallow latch
     n("d4a", 4, "q4n", "modoutp", "d4")
@@ -426,30 +467,33 @@ def cml23():
     n("d4c", 12, "q4p", "pb", "d4", 2)
     n("h4a", 8, "q4n", "q4p", "h4", 2)
     n("h4b", 8, "q4p", "q4n", "h4", 2)
-    load("r4a", "q4p")
-    load("r4b", "q4n")
+    load("r4a", 4, "q4p")
+    load("r4b", 4, "q4n")
 
     # p inverter
-    parts["pi"] = mos("mmd_cml23_pi", "p", 0.84, 0.15, "pb", "p", "vdd")
-    parts["ni"] = mos("mmd_cml23_ni", "n", 0.42, 0.15, "pb", "p", "vss")
+    parts["pi"] = mos(f"{name}_pi", "p", 0.84, 0.15, "pb", "p", "common4" if common_width else "vdd")
+    parts["ni"] = mos(f"{name}_ni", "n", 0.42, 0.15, "pb", "p", "vss")
 
     # each tail above its latch, the latches centred under the tails
     groups = [
-        "r1a h1a d1a c1a c1b~ d1c~ h1b~ r1b d1d",
-        "r2a h2a d2a c2a c2b~ d2b~ h2b~ r2b",
-        "r3a h3a d3a d3b c3a c3b~ d3c~ d3d~ h3b~ r3b",
-        "r4a h4a d4a c4a c4b~ d4b~ h4b~ r4b d4c pi ni",
+        "m1 r1a h1a d1a c1a c1b~ d1c~ h1b~ r1b d1d",
+        "m2 r2a h2a d2a c2a c2b~ d2b~ h2b~ r2b",
+        "m3 r3a h3a d3a d3b c3a c3b~ d3c~ d3d~ h3b~ r3b",
+        "m4 r4a h4a d4a c4a c4b~ d4b~ h4b~ r4b d4c pi ni",
     ]
-    # latch 2 sits 0.35 um left so that the drain drop of its tail clears a tap drop below
-    pitch = parts["t1"].width
+    if not common_width:
+        groups = [group[3:] for group in groups]
+    # latch 2 sits 0.35 um left, and some tails move by as much, so that drain drops clear the tap drops
+    rows = [place(parts, group) for group in groups]
+    widths = [sum(part.width for part, *_ in items) for items in rows]
+    pitch = max(widths + [parts["t1"].width]) + 0.5
     nudges = [0, -0.35, 0, 0]
-    lower = []
-    for number, (group, nudge) in enumerate(zip(groups, nudges)):
-        items = place(parts, group)
-        width = sum(part.width for part, *_ in items)
+    lower, upper = [], []
+    for number, (items, width, nudge, shift) in enumerate(zip(rows, widths, nudges, shifts)):
         lower += [(items[0][0], items[0][1], None, number * pitch + (pitch - width) / 2 + nudge)] + items[1:]
-    upper = place(parts, "t1 t2 t3 t4")
-    return row("mmd_cml23", lower, upper, left="clkp clkn modoutp modoutn p nbias".split(),
+        tail = parts[f"t{number + 1}"]
+        upper.append((tail, False, None, number * pitch + (pitch - tail.width) / 2 + shift))
+    return row(name, lower, upper, left="clkp clkn modoutp modoutn p cbias".split(),
                right="outp outn modinp modinn vdd vss".split(),
                order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "q4p", "q4n"],
                pairs=[("clkp", "clkn"), ("outp", "outn")])
@@ -549,7 +593,8 @@ def cmos2cml():
 # divider
 
 def mmd():
-    cml = cml23()
+    cml = cml23("mmd_cml23", 1, 5.73, [-0.35, 0, 0, 0.35])
+    second = cml23("mmd_cml23second", 1, None, [0, 0, 0, 0])
     dcvsl = dcvsl23()
     parts = {
         "ci1": capacitor("mmd_ci1", "inp", "clk1p", 16),
@@ -572,13 +617,13 @@ def mmd():
     def named(block, ports, nets, at=None, mirrored=False):
         return (block, mirrored, dict(zip(ports.split(), nets.split())), at)
 
-    cml_ports = "clkp clkn modinp modinn p outp outn modoutp modoutn nbias vdd vss"
+    cml_ports = "clkp clkn modinp modinn p outp outn modoutp modoutn cbias vdd vss"
     dcvsl_ports = "clk clkb modin p out outb modout vdd vss"
     lower = [
-        named(cml, cml_ports, "clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n nbias vdd vss"),
-        named(cml, cml_ports, "clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n nbias vdd vss", cml.width + 2),
-        named(driver, "in outp outn vdd vss", "mod3 mod3p mod3n vdd vss", 2 * cml.width + 4),
-        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", 2 * cml.width + driver.width + 6),
+        named(cml, cml_ports, "clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n cbias vdd vss"),
+        named(second, cml_ports, "clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss", cml.width + 2),
+        named(driver, "in outp outn vdd vss", "mod3 mod3p mod3n vdd vss", cml.width + second.width + 4),
+        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + driver.width + 6),
     ]
 
     # coupling capacitors and the centre divider above the cml cells, the dcvsl cells above the shifters
@@ -586,13 +631,13 @@ def mmd():
     width = sum(part.width for part, *_ in coupling)
     coupling[0] = coupling[0][:3] + (cml.width + 1 - width / 2 + 6,)
     upper = place(parts, "ci1@2 ci2~ rc1 rc2~ rd1 rd2 cd") + coupling + [
-        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", 2 * cml.width - dcvsl.width - 8, True),
+        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 8, True),
     ] + place(parts, "no po") + [
-        named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", 2 * cml.width + 6),
+        named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
     ]
     order = ["inp", "inn", "clk1p", "clk1n", "out1p", "out1n", "clk2p", "clk2n", "out2p", "out2n",
              "mod2p", "mod2n", "mod3p", "mod3n", "clk3", "vss", "clk3b", "out3", "vdd", "out3b"]
-    ports = "inp inn p0 p1 p2 p3 div nbias vdd vss".split()
+    ports = "inp inn p0 p1 p2 p3 div cbias vdd vss".split()
     pairs = [("inp", "inn"), ("clk1p", "clk1n"), ("out1p", "out1n"), ("clk2p", "clk2n"), ("out2p", "out2n"),
              ("clk3", "clk3b")]
     return row("mmd", lower, upper, order=order, pairs=pairs, open_nets=("mod1p", "mod1n", "out4"), labels=ports)
