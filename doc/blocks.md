@@ -10,9 +10,10 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 | loop filter | loopfilter | in, vctrl |
 | LC VCO core | vco | vctrl, b0 to b4, nbias, quiet, outp, outn |
 | coil | coil | a, b, ct |
-| CML 2/3 cell | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, nbias |
+| CML 2/3 cell, first | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, cbias |
+| CML 2/3 cell, second (in cml23.spice) | cml23second | as cml23 |
 | DCVSL 2/3 cell | dcvsl23 | clk, clkb, modin, p, out, outb, modout |
-| divider | mmd | inp, inn, p0 to p3, div, nbias |
+| divider | mmd | inp, inn, p0 to p3, div, cbias |
 | CML-to-CMOS shifter (in mmd.spice) | cml2cmos | inp, inn, clk, clkb |
 | CMOS-to-CML shifter (in mmd.spice) | cmos2cml | in, outp, outn |
 | CML buffer | cmlbuf | inp, inn, outp, outn, nbias |
@@ -101,6 +102,8 @@ Zero skew at mid-supply at both edges does not give zero net charge. The low-thr
 ## Divider timing
 
 A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.5 ns to 2 ns after that edge and must then hold until the next rising edge. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
+
+Both CML cells mirror cbias with 50 units a tail and load each side with two 2 kohm bars in parallel, so their swing is about 0.36 vdd at every corner. In the first cell (cml23) the loads of each latch hang from a node that a 5.73 um bar of the same material ties to vdd. Its drop of about 85 mV tracks the tail current, and it keeps the nodes that the clock couples above vdd under the kit's 1.95 V at the fast corner (doc/failures/divider-cml-overshoot-fast.md). The second cell (cml23second) has its loads on vdd, because the drop there made the chain miscount at the slow corner (doc/failures/divider-second-cell-drop-slow.md).
 
 ## VCO, pump and output benches
 
