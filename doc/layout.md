@@ -110,19 +110,26 @@ signoff/lysynth.toml lists mmd with the same layout, schematic and extracted net
 
 ## Verification
 
-The configuration signoff/mmd.toml was run whole in CI run I (`bash .ci/run` in a clean clone at commit 779f764) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run.
+The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run signoff/mmd.toml -j 1`, run D below) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run. The figures of run D are those of the divider testbench inside it. The tails then follow cbias, which carries more than the old nbias at typical and fast (650 and 790 uA a tail against 500 uA), so the current rose and the delay fell against CI run I.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, CI run I |
+| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, run D |
+| delay from the input to div (ps) | 1146 | 1421 | 947 | extracted, run D |
+| divider current (mA) | 5.58 | 4.74 | 6.55 | extracted, run D |
+| word change after div, earliest and latest (ns) | 0.59, 1.60 | 0.56, 1.65 | 0.65, 1.62 | extracted, run D |
+| wiring capacitance, all of Magic's capacitors (fF) | 2076 | | | extracted, commit 490fd61 |
+| area (um2) | 41,072 | | | layout, run D |
+| divider_count_extracted | 0 | 0 | 0 | extracted, CI run I (nbias tails, no load drop) |
 | delay from the input to div (ps) | 1193 | 1449 | 978 | extracted, CI run I |
-| delay from the input to div (ps) | 495 | 610 | 388 | schematic of the same sizes without wiring, run S |
 | divider current (mA) | 4.73 | 4.93 | 4.61 | extracted, CI run I |
-| divider current (mA) | 4.42 | 4.62 | 4.29 | schematic of the same sizes without wiring, run S |
+| delay from the input to div (ps) | 495 | 610 | 388 | schematic of the sizes of CI run I without wiring, run S |
+| divider current (mA) | 4.42 | 4.62 | 4.29 | schematic of the sizes of CI run I without wiring, run S |
 | divider delay and current of the first sizing (ps, mA) | 563, 2.14 | 746, 2.20 | 430, 2.13 | schematic with estimated wiring, CI run F (before the drawing) |
-| latest word change after div (ns) | 1.71 | 1.92 | 1.66 | extracted, CI run I |
 | wiring capacitance, all of Magic's capacitors (fF) | 1996 | | | extracted, CI run I |
 | area (um2) | 37,940 | | | layout, CI run I |
+
+The VCO bench's vco_device_stress row, which covers the first CML cell, read 1.922 V at the fast corner (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 490fd61, schematic VCO with the extracted divider), on the gate of x1's mod latch device whose input is mod2n from the second cell. A scratch copy of the same stress runs that kept 13 ns (at least 24 tank cycles, one whole division cycle at N = 24) on the same netlist read at most 1.923 V over the six stress points, against 1.962 V on the drawing of commit e835dea. The VCO bench at typical and slow was not rerun on this drawing.
 
 Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. The highest input frequency at which the extracted divider still counts at the slow corner was not measured: `make divider-fmax` (2.7, 3.0 and 3.3 GHz) ran at low priority beside CI run I, and each of its runs stopped at its 25-minute limit.
 

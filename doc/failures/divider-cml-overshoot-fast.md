@@ -10,4 +10,4 @@ When both outputs of a latch rose together during a clock transition, the latch'
 
 ## Fix
 
-Each latch of the first cell (cml23) hangs its loads from a node of its own (common1 to common4), tied to vdd through one 5.73 um wide, 1 um long bar of the loads' material (res_high_po_5p73, 110 to 150 ohm over the corners). The drop is about 85 mV at every corner, because the tail current follows vdd over the load bar's resistance. The p inverter's PMOS takes its source from common4, so pb rests at the same lowered level. The scratch run of the same kind then read 1.923 V at worst, on the mod latch device whose gate is mod2n from the second cell. The second cell's loads stay on vdd (note "Divider: a load drop in the second CML cell miscounted at the slow corner").
+Each latch of the first cell (cml23) hangs its loads from a node of its own (common1 to common4), tied to vdd through one 5.73 um wide, 1 um long bar of the loads' material (res_high_po_5p73, 110 to 150 ohm over the corners). The drop is about 85 mV at every corner, because the tail current follows vdd over the load bar's resistance. The p inverter's PMOS takes its source from common4, so pb rests at the same lowered level. On the drawing of commit 490fd61 the row reads 1.922 V and the whole-cycle scratch run 1.923 V at worst, on the mod latch device whose gate is mod2n from the second cell. The second cell's loads stay on vdd (note "Divider: a load drop in the second CML cell miscounted at the slow corner").
