@@ -118,6 +118,8 @@ The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run
 | delay from the input to div (ps) | 1146 | 1421 | 947 | extracted, run D |
 | divider current (mA) | 5.58 | 4.74 | 6.55 | extracted, run D |
 | word change after div, earliest and latest (ns) | 0.59, 1.60 | 0.56, 1.65 | 0.65, 1.62 | extracted, run D |
+| delay from the input to div (ps) | 480 | | | schematic without wiring, run E |
+| divider current (mA) | 5.26 | | | schematic without wiring, run E |
 | wiring capacitance, all of Magic's capacitors (fF) | 2076 | | | extracted, commit 490fd61 |
 | area (um2) | 41,072 | | | layout, run D |
 | divider_count_extracted | 0 | 0 | 0 | extracted, CI run I (nbias tails, no load drop) |
@@ -131,6 +133,6 @@ The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run
 
 The VCO bench's vco_device_stress row, which covers the first CML cell, read 1.922 V at the fast corner (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 490fd61, schematic VCO with the extracted divider), on the gate of x1's mod latch device whose input is mod2n from the second cell. A scratch copy of the same stress runs that kept 13 ns (at least 24 tank cycles, one whole division cycle at N = 24) on the same netlist read at most 1.923 V over the six stress points, against 1.962 V on the drawing of commit e835dea. The VCO bench at typical and slow was not rerun on this drawing.
 
-Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. The highest input frequency at which the extracted divider still counts at the slow corner was not measured: `make divider-fmax` (2.7, 3.0 and 3.3 GHz) ran at low priority beside CI run I, and each of its runs stopped at its 25-minute limit.
+Run E is `signoff sim signoff/mmd.toml divider --corner tt --schematic` at commit 490fd61; it was not run at slow and fast. Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. The highest input frequency at which the extracted divider still counts at the slow corner was not measured: `make divider-fmax` (2.7, 3.0 and 3.3 GHz) ran at low priority beside CI run I, and each of its runs stopped at its 25-minute limit.
 
 The word changes of the divider testbench follow the div edges that its schedule predicts. On the extracted divider at the slow corner a jump of the word (31 to 17, for example) moves the next div edge by up to 0.4 input periods from that prediction, so the late changes are placed 1.5 ns after the predicted edge and land 1.5 to 1.92 ns after the actual one, inside the allowed 0.5 to 2 ns.
