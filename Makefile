@@ -105,7 +105,7 @@ model-typical: venv
 blocks-plot: venv
 	python3 -m lysynth plot-blocks --from build/model-typical/spec/blocks/tt
 
-.PHONY: layout extract layout-plot divider-fmax
+.PHONY: layout extract layout-plot divider-fmax divider-window
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # the divider's layout, and its extracted netlist with parallel fingers merged, which the benches
@@ -127,6 +127,17 @@ divider-fmax: venv extract
 	signoff sim build/fmax.toml $$(for f in $(DIVIDER_GHZ); do printf "divider_%.2f " $$f | tr . p; done) --corner slow \
 	    -j 4 --out build/fmax > build/fmax.log 2>&1; status=$$?; cat build/fmax.log; \
 	    python3 -m lysynth.fmax --summary build/fmax $(DIVIDER_GHZ); exit $$status
+
+# the window after div in which the extracted divider takes a word, from a sweep of one lag for every
+# word change at each locked corner, once and outside CI; it rewrites flow/word_window.toml, which the
+# flow's constraints on p must match (tests/test_window.py); lags outside the window fail their runs
+WINDOW_JOBS ?= 4
+divider-window: venv extract
+	mkdir -p build
+	python3 -m lysynth.window signoff/mmd.toml signoff/mmd.limits.toml > build/window.toml
+	signoff sim build/window.toml $$(python3 -c "from lysynth.window import LAGS_NS, bench_name; print(*map(bench_name, LAGS_NS))") \
+	    --corner tt,slow,fast -j $(WINDOW_JOBS) --out build/window > build/window.log 2>&1; \
+	    python3 -m lysynth.window --summary build/window $$(git rev-parse --short HEAD) tt,slow,fast
 
 # the drawn divider as a picture for the documents
 layout-plot:

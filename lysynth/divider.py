@@ -159,19 +159,22 @@ wrdata swing.txt {' '.join(f"v(xmmd.{net})" for pair in swing.PAIRS.values() for
 """
 
 
-def change_offsets(count):
+def change_offsets(count, lag=None):
     """Delay of each word change after its div edge: early, late, late, early and so on, so that the
-    low and the high ratios of the sweep, and both words of the alternating stretch, see both."""
+    low and the high ratios of the sweep, and both words of the alternating stretch, see both; or
+    one lag for every change, as the window sweep asks."""
+    if lag is not None:
+        return [lag] * count
     return [EARLY if (index + index // 2) % 2 == 0 else LATE for index in range(count)]
 
 
-def word_schedule(start, period):
+def word_schedule(start, period, lag=None):
     """(time, word) from the lead word at zero through every word of WORDS, each changed at its
     offset after the div edge that starts its cycle, with those predicted edges."""
     if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
         raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
     predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
-    changes = [(edge + offset, word) for edge, offset, word in zip(predicted, change_offsets(len(WORDS)), WORDS)]
+    changes = [(edge + offset, word) for edge, offset, word in zip(predicted, change_offsets(len(WORDS), lag), WORDS)]
     return [(0.0, LEAD)] + changes, predicted
 
 
@@ -254,13 +257,14 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth divider")
     parser.add_argument("--frequency", type=float, default=2.7e9, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=0.4, help="single-ended input amplitude in V")
+    parser.add_argument("--lag", type=float, help="every word change this many seconds after its div edge, for the window sweep")
     options = parser.parse_args(argv)
     period = 1 / options.frequency
     supply = vdd()
 
     # word schedule from the first settled edge
     start = first_edge(options.frequency, options.amplitude)
-    schedule, predicted = word_schedule(start, period)
+    schedule, predicted = word_schedule(start, period, options.lag)
     stop = predicted[-1] + 3e-9
 
     text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
@@ -313,6 +317,6 @@ def main(argv):
     for ratio in range(16, 32):
         figure(f"count_{ratio}", float(np.mean(counted[(asked == ratio) & ~alternating])))
     figure("count_alternating_mean", float(np.mean(counted[alternating])))
-    if np.min(lags) < WINDOW[0] or np.max(lags) > WINDOW[1]:
+    if options.lag is None and (np.min(lags) < WINDOW[0] or np.max(lags) > WINDOW[1]):
         raise SimulationError(f"word changed {np.min(lags) * 1e9:.2f} to {np.max(lags) * 1e9:.2f} ns after div, outside the window")
     return 0
