@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import vco
-from .divider import divider_delay
+from .divider import divider_delay, print_word_delay, word_delay_run
 from .pump import filter_values, mismatch, pulse_timing, pump_body, pump_currents, worst
 from .spice import (SimulationError, cpu_seconds, deck, figure, folder, label, run, sample_header, setting, subfolder,
                     vdd)
@@ -151,10 +151,15 @@ def main(argv):
     band = vco.lock_band(frequencies)
     stair = vco.stair_run(band, probe)
     delay = divider_delay(band, PROBE_LEVEL)
+    before = cpu_seconds()
+    word_fit = word_delay_run(check=False)
+    word_seconds = cpu_seconds() - before
 
     benched = mismatch(pump["up_held"], pump["down_held"]) / 100
     print_pump(pump, pulses, benched, samples, filter_parts)
     print_bank(frequencies, probe, band, stair, delay)
+    print_word_delay(*word_fit)
+    figure("word_delay_cpu_seconds", word_seconds)
     loads = vco.grid_loads(stair["middles"], stair["loads"])
     volts = vco.lock_vctrl(GRID, frequencies[band])
     figure("lock_vctrl_v", volts)
@@ -169,6 +174,7 @@ def main(argv):
         "vco": {"vctrl": list(GRID), "frequency": [frequencies[code].tolist() for code in range(BANDS)],
                 "load": loads},
         "vhold": pump["vhold"], "window": list(WINDOW), "divider_delay": delay,
+        "divider_word_delay": word_fit[0].plant_entry(),
     }
     before = cpu_seconds()
     noise = noise_section(band, volts)

@@ -1,10 +1,12 @@
 import argparse
+import re
+from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
-from .spice import SimulationError, deck, divider_ic, figure, folder, run, subfolder, vdd
+from .spice import SimulationError, cpu_seconds, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
 from .vco import STEP as STEP_TANK, bank_nodeset, bits
 
 STEP = 7.4e-12
@@ -173,12 +175,13 @@ def word_schedule(start, period):
     return [(0.0, LEAD)] + changes, predicted
 
 
-def first_edge(frequency, amplitude):
+def first_edge(frequency, amplitude, where=None):
     """The first rising edge of div after settling, with the lead word held."""
+    where = where or folder()
     stop = SETTLE + 40 / frequency
     text = deck("divider start", body(frequency, amplitude, stop, [(0.0, LEAD)]), parents=["mmd", "bias", "pfd"], cells=["buf_2"])
-    run("divider_start", text)
-    time, vectors = waveforms(folder() / "waves.txt", 10)
+    run("divider_start", text, where=where)
+    time, vectors = waveforms(where / "waves.txt", 10)
     edges = crossings(time, vectors[1], vdd() / 2)
     edges = edges[edges > SETTLE]
     if edges.size == 0:
@@ -247,11 +250,286 @@ def divider_delay(band, vctrl, where=None):
     return float(np.median(delays))
 
 
+# word-dependent delay at the lock point
+FIT_FREQUENCY = 2.4e9
+FIT_AMPLITUDE = 0.4
+FIT_SEED = 1
+FIT_BLOCK = 4
+FIT_KINDS = ((26, 28), (23, 25), tuple(range(16, 32)))
+SETTLING_CYCLES = 4
+FIT_CYCLES = 36
+CHECK_CYCLES = 20
+CIFB_START = 8
+# the swallows of the two CML cells (p0, p1) set the duty that the coupled shifters centre on
+FIT_BITS = (0, 1)
+DECAYS = np.round(np.arange(0.0, 0.955, 0.01), 2)
+HISTORY_TAIL = 0.05
+START_FLOOR = 1e-3
+STRAIGHT_HISTORY = 4
+FIT_CHANGE = 1.0e-9
+FIT_TAIL = 3e-9
+WORD_LEVEL = 0.5
+
+
+def fit_words(seed, count):
+    """Words in blocks of four, from the fractional mode's 26 and 28, the spread mode's 23 and 25
+    and every ratio in turn."""
+    generator = np.random.default_rng(seed)
+    words = []
+    for block in range(-(-count // FIT_BLOCK)):
+        words += [int(word) for word in generator.choice(FIT_KINDS[block % len(FIT_KINDS)], FIT_BLOCK)]
+    return words[:count]
+
+
+def cifb_words(count):
+    """The modulator's own ratios after its start, the first half in fractional mode and the rest in spread mode."""
+    from model.modulator import FRACTIONAL, SPREAD, Ratios
+
+    words = []
+    for mode, length in ((FRACTIONAL, count // 2), (SPREAD, count - count // 2)):
+        ratios = Ratios(mode)
+        ratios.take(CIFB_START)
+        words += ratios.take(length)
+    return words
+
+
+def sequence_schedule(words, start, period, change=FIT_CHANGE):
+    """(time, word) from the lead word at zero, each word changed at a fixed time after the div
+    edge that starts its cycle, with those predicted edges."""
+    if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
+        raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
+    predicted = start + period * np.concatenate(([0.0], np.cumsum(words)))
+    return [(0.0, LEAD)] + [(edge + change, word) for edge, word in zip(predicted, words)], predicted
+
+
+def _ratios(words):
+    words = np.asarray(words, dtype=float)
+    if words.ndim != 1 or words.size == 0 or not np.all(np.isfinite(words)):
+        raise MeasureError("words must be a flat, non-empty list of numbers")
+    if np.any(words != np.round(words)) or np.any((words < 16) | (words > 31)):
+        raise MeasureError("every word must be a whole ratio from 16 to 31")
+    return words.astype(int)
+
+
+def _rising(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{what} must be a flat list of at least two finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} are not in increasing order")
+    return edges
+
+
+def count_delays(input_edges, div_edges, words, chain):
+    """Delay of each div edge after the input edge that ends its cycle.
+
+    div_edges starts with the edge that opens the first cycle, so it holds one edge more than
+    words, and chain holds the delay of every div edge as the walk back through the divider's
+    stages gives it. The first div edge is placed by its chain delay, and the input edge that ends
+    each cycle is found from there by counting input edges by the words. A delay that differs from
+    its chain delay by half an input period or more is a miscount, or words other than those given.
+    """
+    input_edges = _rising(input_edges, "input edges")
+    div_edges = _rising(div_edges, "div edges")
+    words = _ratios(words)
+    chain = np.asarray(chain, dtype=float)
+    if div_edges.size != words.size + 1 or chain.shape != div_edges.shape:
+        raise MeasureError(f"{div_edges.size} div edges and {chain.size} chain delays for {words.size} words, "
+                           "one more of each expected")
+    if not np.all(np.isfinite(chain)):
+        raise MeasureError("chain delays hold NaN or infinite values")
+    period = float(np.median(np.diff(input_edges)))
+    first = int(np.argmin(np.abs(input_edges - (div_edges[0] - chain[0]))))
+    if abs(div_edges[0] - chain[0] - input_edges[first]) > period / 2:
+        raise MeasureError("the first div edge has no input edge at its chain delay")
+    ends = first + np.cumsum(words)
+    if ends[-1] >= input_edges.size:
+        raise MeasureError(f"the input edges end {ends[-1] - input_edges.size + 1} edges before the last cycle")
+    delays = div_edges[1:] - input_edges[ends]
+    strays = np.flatnonzero(np.abs(delays - chain[1:]) >= period / 2)
+    if strays.size:
+        raise MeasureError(f"{strays.size} div edges, the first in cycle {strays[0]}, lie a whole input period or "
+                           "more from their count")
+    return delays
+
+
+def word_bits(words, bits=FIT_BITS):
+    """The p pins that each word sets (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0), one column a pin."""
+    words = _ratios(words)
+    return np.column_stack([(words - 16) >> bit & 1 for bit in bits]).astype(float)
+
+
+def history_length(decay):
+    """Cycles of a geometric history until its terms fall to HISTORY_TAIL of the first."""
+    return 1 if decay <= 0 else int(np.ceil(np.log(HISTORY_TAIL) / np.log(decay)))
+
+
+class WordFit:
+    """Delay of a div edge as intercept + sum over k and b of gains[b] decay^k (p_b[n - k] - reference[b]),
+    over the pins p_b of the words of its own cycle and of the history - 1 cycles before it."""
+
+    def __init__(self, gains, decay, reference, intercept, start=0.0):
+        self.gains = np.asarray(gains, dtype=float)
+        self.decay = float(decay)
+        self.reference = np.asarray(reference, dtype=float)
+        self.intercept = float(intercept)
+        self.start = float(start)
+
+    @property
+    def history(self):
+        return history_length(self.decay)
+
+    @property
+    def coefficients(self):
+        """Seconds a pin for each cycle back (rows, own cycle first) and each pin (columns)."""
+        return np.outer(self.decay ** np.arange(self.history), self.gains)
+
+    def terms(self, words, lead=LEAD):
+        """The history sums of every cycle, one column a pin, the cycles before the first holding the lead word."""
+        padded = word_bits([lead] * (self.history - 1) + list(words)) - self.reference
+        count = len(words)
+        return sum(self.decay ** k * padded[self.history - 1 - k: self.history - 1 - k + count]
+                   for k in range(self.history))
+
+    def predict(self, words, lead=LEAD):
+        """Delay of the div edge that ends each cycle, with the start from the operating point left out."""
+        return self.intercept + self.terms(words, lead) @ self.gains
+
+    def run_delays(self, words, lead=LEAD):
+        """As predict, with the decay from the operating point that a run starts from."""
+        return self.predict(words, lead) + self.start * self.decay ** np.arange(len(words))
+
+    def plant_entry(self):
+        return {"bits": list(FIT_BITS), "reference": self.reference.tolist(), "coefficients": self.coefficients.tolist()}
+
+
+def fit_decay(delays, words, decay, first, last, lead=LEAD):
+    """Least-squares fit of the delays of cycles first to last - 1 at one decay, and its residuals.
+
+    A run starts from the divider's operating point, where the coupled shifters hold no duty, and
+    they leave it with the same decay, so its start enters as one more term.
+    """
+    delays = np.asarray(delays, dtype=float)
+    words = list(_ratios(words))
+    if delays.shape != (len(words),) or not np.all(np.isfinite(delays)):
+        raise MeasureError(f"{delays.size} delays for {len(words)} words, or delays that are not finite")
+    rows = np.arange(first, min(last, len(words)))
+    if first < 1 or rows.size < 4 * (len(FIT_BITS) + 2):
+        raise MeasureError(f"cycles {first} to {last - 1} are too few to fit, or start before the first")
+    reference = word_bits([words[row] for row in rows]).mean(axis=0)
+    trial = WordFit(np.zeros(len(FIT_BITS)), decay, reference, 0.0)
+    columns = [np.ones(rows.size), *trial.terms(words, lead)[rows].T]
+    if decay ** first > START_FLOOR:
+        columns.append(decay ** rows)
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the words do not move every pin of the fit")
+    solution = np.linalg.lstsq(matrix, delays[rows], rcond=None)[0]
+    start = solution[-1] if matrix.shape[1] > len(FIT_BITS) + 1 else 0.0
+    fit = WordFit(solution[1: len(FIT_BITS) + 1], decay, reference, solution[0], start)
+    return fit, delays[rows] - matrix @ solution
+
+
+def fit_word_delay(delays, words, first, last, lead=LEAD):
+    """The decay of DECAYS with the least rms residual, its fit and its residuals."""
+    best = None
+    for decay in DECAYS:
+        fit, residuals = fit_decay(delays, words, decay, first, last, lead)
+        spread = float(np.sqrt(np.mean(residuals ** 2)))
+        if best is None or spread < best[0]:
+            best = spread, fit, residuals
+    return best[1], best[2]
+
+
+def straight_fit(delays, words, history, first, last):
+    """rms residual (s) of a straight fit on the word values of the last history cycles, for comparison."""
+    delays = np.asarray(delays, dtype=float)
+    words = _ratios(words).astype(float)
+    rows = np.arange(max(first, history - 1), min(last, words.size))
+    matrix = np.column_stack([np.ones(rows.size)] + [words[rows - k] for k in range(history)])
+    solution = np.linalg.lstsq(matrix, delays[rows], rcond=None)[0]
+    return float(np.sqrt(np.mean((delays[rows] - matrix @ solution) ** 2)))
+
+
+def word_delay_run(check=True, where=None):
+    """Word-dependent delay of the divider from a clean sine at FIT_FREQUENCY: the fit, its
+    residuals and, with check, its errors on the modulator's own words, which it was not fitted on."""
+    where = subfolder("word_delay", where)
+    supply = vdd()
+    period = 1 / FIT_FREQUENCY
+    fitted = fit_words(FIT_SEED, SETTLING_CYCLES + FIT_CYCLES)
+    words = fitted + (cifb_words(CHECK_CYCLES) if check else [])
+
+    start = first_edge(FIT_FREQUENCY, FIT_AMPLITUDE, where)
+    schedule, predicted = sequence_schedule(words, start, period)
+    (where / "waves.txt").unlink(missing_ok=True)
+    text = deck("divider word delay", body(FIT_FREQUENCY, FIT_AMPLITUDE, predicted[-1] + FIT_TAIL, schedule),
+                parents=["mmd", "bias", "pfd"], cells=["buf_2"])
+    run("word_delay", text, where=where)
+    time, vectors = waveforms(where / "waves.txt", 10)
+    clock, div, first, third_clock, third, *bits, _ = vectors
+
+    clock_edges = crossings(time, clock, 0.0)
+    div_edges = crossings(time, div, supply / 2)
+    div_edges = div_edges[div_edges > start - period / 2][: len(words) + 1]
+    if div_edges.size < len(words) + 1:
+        raise SimulationError(f"div rose {div_edges.size} times, {len(words) + 1} expected")
+
+    # the word at the pins, and when it changed
+    held = 16 + measure.word_at(time, bits, div_edges[:-1] + FIT_CHANGE + 1e-9, WORD_LEVEL * supply)
+    if np.any(held != np.asarray(words)):
+        raise SimulationError(f"the pins held other words than asked in {np.count_nonzero(held != words)} cycles")
+    changes = np.sort(np.concatenate([crossings(time, bit, supply / 2, edge) for bit in bits for edge in ("rising", "falling")]))
+    lags = word_delays(div_edges, changes[changes > start])
+    if np.min(lags) < WINDOW[0] or np.max(lags) > WINDOW[1]:
+        raise SimulationError(f"word changed {np.min(lags) * 1e9:.2f} to {np.max(lags) * 1e9:.2f} ns after div, outside the window")
+
+    # delays by count, held against the chain through the stages
+    stages = [clock_edges, crossings(time, first, 0.0), crossings(time, third_clock, supply / 2),
+              crossings(time, third, supply / 2), div_edges]
+    chain = chain_delay(stages)
+    if chain.size != div_edges.size:
+        raise MeasureError(f"{chain.size} of {div_edges.size} div edges follow every stage")
+    delays = count_delays(clock_edges, div_edges, words, chain)
+    np.savetxt(where / "word_delays.txt", np.column_stack([words, delays, chain[1:]]), fmt=["%d", "%.6e", "%.6e"])
+
+    fit, residuals = fit_word_delay(delays, words, SETTLING_CYCLES, len(fitted))
+    errors = delays[len(fitted):] - fit.run_delays(words)[len(fitted):] if check else None
+    straight = straight_fit(delays, words, STRAIGHT_HISTORY, SETTLING_CYCLES, len(fitted))
+    return fit, residuals, straight, delays[SETTLING_CYCLES:len(fitted)], errors
+
+
+def mismatch_sample():
+    """Whether the corner's header switches the kit's mismatch on, as a sample of the corner does."""
+    text = Path(setting("header")).read_text()
+    switches = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", text, re.M)
+    if len(switches) != 1:
+        raise SimulationError(f"the corner's header sets MC_MM_SWITCH {len(switches)} times, once expected")
+    return switches[0] == "1"
+
+
+def print_word_delay(fit, residuals, straight, fitted, errors=None):
+    figure("word_delay_history", fit.history)
+    figure("word_delay_decay", fit.decay)
+    for bit, gain, reference in zip(FIT_BITS, fit.gains, fit.reference):
+        figure(f"word_delay_p{bit}_ps", gain * 1e12)
+        figure(f"word_delay_p{bit}_mean", reference)
+    figure("word_delay_start_ps", fit.start * 1e12)
+    figure("word_delay_mean_ps", float(np.mean(fitted)) * 1e12)
+    figure("word_delay_spread_ps", float(np.std(fitted)) * 1e12)
+    figure("word_delay_fit_rms_ps", float(np.sqrt(np.mean(residuals ** 2))) * 1e12)
+    figure("word_delay_straight_rms_ps", straight * 1e12)
+    if errors is not None:
+        figure("word_delay_check_rms_ps", float(np.sqrt(np.mean(errors ** 2))) * 1e12)
+        figure("word_delay_check_worst_ps", float(np.max(np.abs(errors))) * 1e12)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth divider")
     parser.add_argument("--frequency", type=float, default=2.7e9, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=0.4, help="single-ended input amplitude in V")
     options = parser.parse_args(argv)
+    started = cpu_seconds()
     period = 1 / options.frequency
     supply = vdd()
 
@@ -300,4 +578,13 @@ def main(argv):
     figure("count_alternating_mean", float(np.mean(counted[alternating])))
     if np.min(lags) < WINDOW[0] or np.max(lags) > WINDOW[1]:
         raise SimulationError(f"word changed {np.min(lags) * 1e9:.2f} to {np.max(lags) * 1e9:.2f} ns after div, outside the window")
+
+    # word-dependent delay at the lock point, a figure of the corner's own devices
+    if mismatch_sample():
+        print("word delay: not fitted in a mismatch sample", flush=True)
+    else:
+        before = cpu_seconds()
+        print_word_delay(*word_delay_run())
+        figure("word_delay_cpu_seconds", cpu_seconds() - before)
+    figure("cpu_seconds", cpu_seconds() - started)
     return 0

@@ -81,6 +81,35 @@ class Modes:
         return sum(output * z for output, z in zip(self.output, modal))
 
 
+class WordDelay:
+    """Word-dependent part of the divider's delay,
+
+        sum over k and b of c[k][b] (p_b(N[n - k]) - reference[b]) - least,
+
+    over the pins p_b that the ratios N of the last len(c) cycles set (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0).
+    The divider's constant delay is left out, as it only shifts the phase error, and so is the
+    least value of the sum over all pins, so that every div edge follows the VCO edge that ends
+    its count. Ratios before the first cycle, and a ratio that no word sets (the ideal divider of
+    the quantization share), take the reference.
+    """
+
+    def __init__(self, fit):
+        self.bits = list(fit["bits"])
+        self.reference = [float(value) for value in fit["reference"]]
+        self.coefficients = [[float(value) for value in row] for row in fit["coefficients"]]
+        self.least = sum(min(c * -m, c * (1 - m)) for row in self.coefficients for c, m in zip(row, self.reference))
+        self.pins = [[0.0] * len(self.bits) for _ in self.coefficients]
+
+    def __call__(self, ratio):
+        """Delay of the div edge that ends a cycle of this ratio after its VCO edge (s)."""
+        if ratio == int(ratio) and 16 <= ratio <= 31:
+            pins = [((int(ratio) - 16) >> bit & 1) - m for bit, m in zip(self.bits, self.reference)]
+        else:
+            pins = [0.0] * len(self.bits)
+        self.pins = [pins] + self.pins[:-1]
+        return sum(c * p for row, past in zip(self.coefficients, self.pins) for c, p in zip(row, past)) - self.least
+
+
 class Loop:
     """Charge-pump loop stepped once per divider cycle.
 
@@ -88,7 +117,8 @@ class Loop:
     div edge since the pump was enabled is paired with the k-th ref edge, so a slip shows as an error
     beyond one reference period. The tristate PFD sets UP at a ref edge and DN at a div edge; once
     both are set they clear after the reset pulse. The UP current follows its flop by the plant's skew
-    (UP minus DN turn-on delay). Pump currents are taken at the in node's voltage at the start of each
+    (UP minus DN turn-on delay). With the plant's word fit, each div edge reaches the PFD that fit's
+    delay after the VCO edge that ends its count. Pump currents are taken at the in node's voltage at the start of each
     segment, the varactor load at vctrl's voltage at the start of each cycle, and the oscillator is
     linearised about vctrl at the start of each cycle. Without a state, every filter node starts at
     the voltage that puts the band on 2400 MHz.
@@ -113,6 +143,8 @@ class Loop:
         self.up_delay, self.down_delay = max(skew, 0.0), max(-skew, 0.0)
 
         self.time = 0.0
+        self.word_delay = WordDelay(plant.word_delay) if plant.word_delay is not None else None
+        self.div_due = None
         self._pending_shift = 0.0
         self.cycles = 0.0
         self.counted = 0
@@ -170,6 +202,7 @@ class Loop:
         """Enable or disable the PFD and pump; enabling restarts the pairing of ref and div edges."""
         on = bool(on)
         if on and not self.pump_on:
+            self.div_due = None
             self.ref_edges = []
             self.ref_count = -1
             self.div_count = -1
@@ -192,7 +225,7 @@ class Loop:
         skipped = math.floor(self.last_error / self.reference_period + 0.5)
         if skipped:
             self.div_count += skipped
-            self.last_error = self.time - self._ref_time(self.div_count)
+            self.last_error = self.last_div - self._ref_time(self.div_count)
         return skipped
 
     def shift_reference(self, seconds):
@@ -253,14 +286,14 @@ class Loop:
             if self.down_flop:
                 self.reset_at = when + self.reset_width
 
-    def _div_edge(self):
+    def _div_edge(self, when):
         if not self.pump_on:
             return
         if not self.down_flop:
             self.down_flop = True
-            self._switch(self.time + self.down_delay, "down", True)
+            self._switch(when + self.down_delay, "down", True)
             if self.up_flop:
-                self.reset_at = self.time + self.reset_width
+                self.reset_at = when + self.reset_width
 
     def _reset(self):
         self.up_flop = self.down_flop = False
@@ -288,6 +321,8 @@ class Loop:
                 events.append(self.reset_at)
             if self.switching:
                 events.append(self.switching[0][0])
+            if self.div_due is not None:
+                events.append(self.div_due)
             if self.next_sample is not None:
                 events.append(self.next_sample)
             event = min(events)
@@ -326,6 +361,9 @@ class Loop:
             elif self.switching and event == self.switching[0][0]:
                 _, which, on = self.switching.pop(0)
                 setattr(self, f"{which}_current", on)
+            elif self.div_due is not None and event == self.div_due:
+                self.div_due = None
+                self._div_edge(event)
             else:
                 self._ref_edge()
             if not self.held:
@@ -336,10 +374,16 @@ class Loop:
         self.cycles = 0.0
         self.counted += ratio
         self.last_frequency = ratio / (self.time - start)
-        self.last_div = self.time
-        self._div_edge()
+        if self.div_due is not None:
+            raise PlantError("the divider's word delay outlasted a whole cycle")
+        late = self.word_delay(ratio) if self.word_delay is not None else 0.0
+        self.last_div = self.time + late
+        if late > 0:
+            self.div_due = self.last_div
+        else:
+            self._div_edge(self.time)
         self.div_count += 1
-        self.last_error = self.time - self._ref_time(self.div_count)
+        self.last_error = self.last_div - self._ref_time(self.div_count)
         self._trim()
         return self.last_error
 

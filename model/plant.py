@@ -15,6 +15,9 @@ NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_d
 TAIL_NOISE_KEYS = ("vco_tail_dbc", "pushing")
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz", "hz_per_amp")
 REFERENCE = {"dbc_10k": -140.0, "dbc_floor": -160.0}
+# a fit of the divider's word-dependent delay over at most 64 cycles, each term under 1 ns a pin
+WORD_DELAY_HISTORY = 64
+WORD_DELAY_BOUND = 1e-9
 
 
 class PlantError(ValueError):
@@ -53,6 +56,24 @@ def _section(data, key, where="plant"):
     return data[key]
 
 
+def _word_delay(section):
+    where = "divider_word_delay"
+    bits = _section(section, "bits", where)
+    if (not isinstance(bits, list) or not bits or len(set(bits)) != len(bits)
+            or any(isinstance(bit, bool) or bit not in range(4) for bit in bits)):
+        raise PlantError(f"{where}.bits must list distinct pins from 0 to 3")
+    reference = _vector(_section(section, "reference", where), f"{where}.reference", len(bits))
+    if np.any((reference < 0) | (reference > 1)):
+        raise PlantError(f"{where}.reference holds means of pins, which lie from 0 to 1")
+    rows = _section(section, "coefficients", where)
+    if not isinstance(rows, list) or not 1 <= len(rows) <= WORD_DELAY_HISTORY:
+        raise PlantError(f"{where}.coefficients must hold 1 to {WORD_DELAY_HISTORY} cycles")
+    coefficients = np.array([_vector(row, f"{where}.coefficients[{k}]", len(bits)) for k, row in enumerate(rows)])
+    if np.any(np.abs(coefficients) > WORD_DELAY_BOUND):
+        raise PlantError(f"{where}.coefficients are seconds a pin and must stay under 1 ns")
+    return {"bits": [int(bit) for bit in bits], "reference": reference, "coefficients": coefficients}
+
+
 @dataclass
 class Plant:
     corner: str
@@ -68,6 +89,7 @@ class Plant:
     divider_delay: float
     noise: dict
     reference: dict = field(default_factory=lambda: dict(REFERENCE))
+    word_delay: dict = None
 
     def __post_init__(self):
         self._splines = {}
@@ -157,6 +179,10 @@ class Plant:
             section = data["reference"]
             reference = {key: _number(_section(section, key, "reference"), f"reference.{key}") for key in REFERENCE}
 
+        word_delay = None
+        if "divider_word_delay" in data:
+            word_delay = _word_delay(data["divider_word_delay"])
+
         return cls(
             corner=corner,
             vdd=_number(_section(data, "vdd"), "vdd"),
@@ -165,7 +191,7 @@ class Plant:
             vhold=_number(_section(data, "vhold"), "vhold"),
             window=(float(window[0]), float(window[1])),
             divider_delay=_number(_section(data, "divider_delay"), "divider_delay"),
-            noise=noise, reference=reference,
+            noise=noise, reference=reference, word_delay=word_delay,
         )
 
     def to_dict(self):
@@ -178,12 +204,15 @@ class Plant:
                 return list(value)
             return value
 
-        return {
+        data = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp, "filter": plain(self.filter),
             "pump": plain(self.pump), "pulse": plain(self.pulse), "mismatch": plain(self.mismatch),
             "vco": plain(self.vco), "vhold": self.vhold, "window": list(self.window),
             "divider_delay": self.divider_delay, "noise": plain(self.noise), "reference": plain(self.reference),
         }
+        if self.word_delay is not None:
+            data["divider_word_delay"] = plain(self.word_delay)
+        return data
 
     def copy(self):
         return Plant.from_dict(self.to_dict())
