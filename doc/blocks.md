@@ -102,6 +102,38 @@ Zero skew at mid-supply at both edges does not give zero net charge. The low-thr
 
 A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.5 ns to 2 ns after that edge and must then hold until the next rising edge. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
 
+### Word-dependent delay
+
+The extracted divider's delay to div moves with the words of the last cycles. Its coupled shifters (the coupling capacitors between the two CML cells and the CML-to-CMOS shifter) centre on the duty of the CML cells' outputs, and every swallow of those two cells, set by p0 and p1, changes that duty. The divider bench and the blocks bench measure this movement the same way (`divider.word_delay_run`), and the blocks bench writes the fit to its plant file as divider_word_delay, which the loop model applies to every div edge (doc/model.md, Divider word delay).
+
+The deck is the divider bench's own, with the clean differential sine through 300 Ohm, the kit's buffers on the word pins, the bias cell and the PFD as load, at 2.4 GHz and 0.4 V. A start run finds the first div edge after 20 ns with word 31 held, and each word then changes 1 ns after the div edge that the words predict. The fitted words (seed 1) are 40 cycles in blocks of four, drawn in turn from 26 and 28, from 23 and 25 and from every ratio of 16 to 31. In the divider bench the modulator's own ratios follow in the same run, 10 in fractional and 10 in spread mode after its first 8 cycles, as the check. The blocks bench runs the fitted words alone, which gives the same fit to the last digit.
+
+The delay of each div edge is taken after the input edge that ends its cycle. That edge is found by counting rising input edges by the words from the first div edge, whose own input edge comes from the walk back through the divider's stages. A delay that lies half an input period or more from its own walk-back delay (a miscount), a word at the pins other than the one asked for 2 ns after its div edge, or a word change outside 0.5 to 2 ns after div stops the bench.
+
+The fit is
+
+    d[n] = a + sum over k < K of decay^k (g0 (p0[n - k] - m0) + g1 (p1[n - k] - m1)) + s decay^n
+
+where p0[n] and p1[n] are the pins of the word of cycle n, m0 and m1 their means over the fitted cycles, and the words before the run are 31. The term in s is the start from the operating point, where the coupling capacitors hold no duty. a, g0, g1 and s come from least squares at each decay from 0 to 0.95 in steps of 0.01, and the decay with the least rms residual is kept. The history K is the first at which decay^K falls to 5 %. The first 4 cycles serve as history alone. The check error is the delay measured on the modulator's cycles less the fit's value for them. A straight fit on the values of the last four words, which left most of the spread, is printed beside it (doc/failures/divider-word-delay-straight-fit.md). The fit is left out of the divider bench's mismatch samples.
+
+| figure (extracted layout, 2.4 GHz) | tt | slow | fast |
+|---|---|---|---|
+| decay a cycle, history K (cycles) | 0.78, 13 | 0.82, 16 | 0.65, 7 |
+| gain of p0 and p1 in its own cycle (ps) | -6.52, -5.86 | -6.50, -5.67 | -6.14, -6.52 |
+| p0 and p1 held high over the whole history (ps) | -28.5, -25.6 | -34.6, -30.2 | -16.7, -17.7 |
+| mean delay over the fitted cycles (ps) | 1204.7 | 1445.1 | 984.3 |
+| spread over the fitted cycles (ps rms) | 7.65 | 15.16 | 6.79 |
+| start from the operating point, s (ps) | 42.9 | 132.3 | -2.8 |
+| fit residual (ps rms) | 2.26 | 3.87 | 1.64 |
+| straight fit on the last four words' values (ps rms) | 6.18 | 14.40 | 4.89 |
+| check on the modulator's words, rms and worst (ps) | 2.37, 4.22 | 4.23, 7.16 | 1.61, 2.85 |
+| CPU of the fit's runs, divider bench (s) | 157 | 166 | 160 |
+| CPU of the fit's runs, blocks bench (s) | 127 | | |
+
+The figures come from `signoff sim signoff/lysynth.toml divider --corner C` (with `-j 2` at tt and `--samples 0` at fast, and the run at slow stopped in its mismatch samples after the corner's own run) and, for the blocks bench, `signoff sim signoff/lysynth.toml blocks --corner tt`, at commit 5bf3450 on the extracted divider. The fitted words of the two benches at tt gave the same fit to every printed digit. The fit's runs add 284 CPU seconds at tt to the two benches together. The blocks bench was not run at slow and fast, where its fit's run is the divider bench's without the 20 check cycles, about three quarters of its CPU.
+
+In both modes the modulator toggles p1 alone (26 and 28, 23 and 25), and p0 stays low in fractional and high in spread mode. So within a mode the div edge follows p1 of the recent cycles, by a few picoseconds at tt.
+
 ## VCO, pump and output benches
 
 Each of these benches runs one ngspice process at a time. Where a bench runs many points of one circuit, the deck is read once and ngspice is driven in pipe mode, with the band bits, vctrl and the enable pattern as sources altered between runs. A point then costs its operating point and its transient, without the 2 s that reading and expanding the deck with the extracted divider takes.

@@ -16,6 +16,7 @@ The plant file is JSON in SI units, read by `Plant.load(path)` or `Plant.from_di
 | vco | frequency of each of the 32 bands and the load on vctrl, against vctrl | oscillator (cubic spline, straight at the end slopes beyond the grid) and C3 load |
 | vhold, window | hold voltage and control-voltage window | band search, lock range and the band-step sweep |
 | divider_delay | VCO edge to div edge | not used by the loop, because a constant delay only shifts the phase error |
+| divider_word_delay (optional) | pins, their means and the coefficients of the divider's word-dependent delay | time of each div edge at the PFD |
 | noise | VCO (with its tail part), pump, bias, divider and buffer noise densities against offset | jitter integral |
 | reference | crystal phase noise at 10 kHz and its floor (optional) | jitter integral |
 
@@ -50,6 +51,35 @@ The network has no path to ground, so one eigenvalue is zero. In the eigenbasis 
 `simulate(plant, reference_hz, band, ratios, state=None, phase_step=0.0, frequency_step=0.0)` returns the phase error, vctrl at each div edge and the mean oscillator frequency of each cycle. The phase step moves the ref edges after the start earlier, and the frequency step raises the reference frequency.
 
 `agreement(model_errors, transistor_errors)` is the model_agreement figure. Both sequences start at the first cycle after the step and are referred to the same pre-step value. They are cut into 8-cycle means, and the figure is the rms difference of the means over the rms of the transistors' own means, in percent.
+
+## Divider word delay
+
+The extracted divider's delay to div moves with the words of the last cycles, by a few picoseconds at tt and up to tens at slow (doc/blocks.md, Word-dependent delay). The plant key divider_word_delay holds the blocks bench's fit of that movement as pins, their means and coefficients. With the key, each div edge reaches the PFD at
+
+    t_div[n] = t_vco[n] + sum over k and b of c[k][b] (p_b(N[n - k]) - m_b) - least
+
+where t_vco[n] is the VCO edge that ends the count of cycle n, p_b(N) is pin b of the word that sets ratio N (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0), m_b is that pin's mean over the fitted words, and c[k][b] is the coefficient of pin b from k cycles back. The ratios are those that the modulator hands the loop, so the fractional spur, the spread runs, the peak reduction, cold start and the quantization share all see the words that the divider would be given. The least value of the sum over all pins is taken off, so that every div edge follows its own VCO edge, and the constant delay (divider_delay) is left out as before, since both only shift the phase error. Ratios before the first cycle and the ideal divider's 26.667 of the quantization share take the means. The loop schedules the div edge as one more event after the count ends, and the phase error that `step` returns is taken at that edge. A plant without the key, such as model/typical.json, runs exactly as before.
+
+| key | contents |
+|---|---|
+| bits | the pins of the fit, distinct, from 0 to 3 (the blocks bench writes 0 and 1) |
+| reference | each pin's mean over the fitted words, from 0 to 1 |
+| coefficients | 1 to 64 rows, one a cycle back and the own cycle first, each holding one value a pin (s), every value under 1 ns |
+
+The figures below are model figures on the plant file of the blocks bench at tt (`signoff sim signoff/lysynth.toml blocks --corner tt`, commit 5bf3450, every block on transistors and the divider from its extracted layout), printed by that run with the fit and by `python3 -m model PLANT` at the same commit on a copy of the file without the key.
+
+| figure at tt (model) | without the fit | with the fit |
+|---|---|---|
+| frac_spur, worst of seven runs (dBc) | -48.82 | -48.75 |
+| fractional spur, benched mismatch (dBc, at 29.998 MHz) | -50.71 | -50.65 |
+| CIFB quantization share (ps rms, estimate) | 10.94 | 10.99 |
+| spread (ppm) | 4520.7 | 4520.7 |
+| peak reduction (dB) | 14.93 | 14.93 |
+| cold start (us) | 24.53 | 24.53 |
+| MASH fractional spur (dBc, bound of the highest floor, no tone) | -52.04 | -40.19 |
+| MASH quantization share (ps rms, estimate) | 1.18 | 4.08 |
+
+The CIFB's figures hardly move. Both of its ratios in a mode differ in p1 alone, so the div edge carries a pattern of a few picoseconds at the modulator's own tones, which the loop's attenuation at 30 MHz leaves 0.06 dB under the tone the modulator makes. The MASH's eight levels move p0 and p1 in nearly every cycle, and the delay follows the pins and not the ratio, so its noise shaping does not carry over to the div edge. The edge then carries a few picoseconds of broadband noise, which the loop passes in its band, and the MASH loses most of its margin on the CIFB (doc/failures/model-mash-word-delay.md). The model's runs took 36.8 CPU seconds with the fit in the blocks bench, and the fit's own runs are given in doc/blocks.md.
 
 ## Figures
 
@@ -151,7 +181,7 @@ The MASH is better for the fractional spur. The CIFB's single-bit output repeats
 
 The MASH is better for the quantization share, by 19 dB. To keep a single-bit loop stable, the CIFB's noise transfer has its poles at 0.669 and 0.766 +- 0.277j (lysynth/logic.py), which by the transfers' own arithmetic give it 25 to 27 dB more gain than (1 - z^-1)^3 up to 5 MHz and 13 dB more at 10 MHz. Its two-level quantizer also steps by 2 in the ratio where the MASH steps by 1. Above 17.5 MHz the MASH's noise transfer is the larger (by 14.5 dB at 45 MHz), and the loop filter removes most of it. The CIFB's share is 7 to 8 times the 1.5 ps that the jitter row allows in integer mode, so in fractional mode the product's jitter is set by its modulator (signoff/pending, cifb_quantization).
 
-The CIFB is better for the divider range. It asks for two ratios in each mode (23 and 25, 26 and 28), while the MASH spans eight about the integer part and its runs reached 24 to 30 in fractional mode and 21 to 27 in spread mode. Both stay inside 16 to 31, the MASH with one count to spare at the top in fractional mode. The MASH's step between successive ratios can reach 7, and the extracted divider moves its div edge with the recent words (signoff/pending, divider-word-delay), which the model does not hold, so the MASH's spur and share would need that checked on the divider before any use.
+The CIFB is better for the divider range. It asks for two ratios in each mode (23 and 25, 26 and 28), while the MASH spans eight about the integer part and its runs reached 24 to 30 in fractional mode and 21 to 27 in spread mode. Both stay inside 16 to 31, the MASH with one count to spare at the top in fractional mode. The MASH's step between successive ratios can reach 7. The plant files of run N hold no fit of the divider's word-dependent delay, and with the blocks bench's fit the MASH's share at tt reads 4.08 ps (Divider word delay).
 
 Neither is better for the spread. Both run the same triangle through the same loop and read within 5.1 ppm of each other, at least 175 ppm inside either limit. The CIFB reads 4.5 to 5.1 ppm more, which its larger noise on the 1024-cycle means (about 1.5 ppm rms from 11 ps over 10.24 us) can give by moving their extremes outward.
 
@@ -172,6 +202,8 @@ The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the 
 ## Tests
 
 tests/test_model.py and tests/test_model_spectrum.py run with `.venv/bin/python -m pytest -q tests/test_model*.py` in about 100 s. The known answers are the peaking and margin of a second-order type-II loop, the margin that the PFD's delay costs, the jitter of flat buffer noise and of flat VCO noise outside a slow loop, the charge that a frequency step needs and a phase step returns, a phase step against G(s) in the time domain (agreement under 8 %), the level of a sinusoidal phase modulation and of div edges moved in time, the 100 kHz peak of one tone and of two, and the spread of an ideal triangle track. The design-review checks are the change in peaking from 1 pF more on vctrl against the loop filter's own equations, a half-gain loop that fails the 20 % agreement limit while the same loop reads under 0.1 %, the fractional spur with both mismatches and over five seeds, cold start, a bank out of reach that must raise `CalibrationFailure`, and the band-step sweep. Missing, garbled and damaged plant files must fail.
+
+tests/test_model_word_delay.py (about 1 s) tests the divider word delay. With the loop held, so that the VCO edges of two loops agree, every div edge of a plant with a three-cycle fit on p0 and p1 lies exactly the hand-computed delay after the same edge without it, over 60 random ratios, and its phase error moves by the same amount. A locked loop with a steady 80 ps word delay moves its VCO edges 80 ps earlier and keeps its phase error. A plant without the key reproduces to the last bit the phase errors and control voltages of 400 fractional-mode cycles that the model gave before the key existed (tests/cases/loop_fractional_before_word_delay.txt), model/typical.json and the design-value plant read without it, a fit reads back through a copy, and a fit with missing keys, repeated or unknown pins, means outside 0 to 1, rows of the wrong length, too many rows, NaN or a coefficient of 1 ns must fail, as must a delay that outlasts a whole cycle. tests/test_word_delay.py tests the measurement. Synthetic edges at 2.4 GHz with gains of -8 and -5 ps, a decay of 0.8 and a 150 ps start give back each delay by the count, the decay, a history of 14 and both gains within 0.15 ps under 0.1 ps of noise, and predict the modulator's words within 0.5 ps. Without noise the gains come back exactly for the pins in both orders, with the sign swapped and at decays of 0.5 and 0, while a history one cycle early or late misses them by over 1 ps. A div edge moved a whole input period, either way, is found as a miscount in its own cycle, and missing, reversed or NaN edges, a word outside 16 to 31 or not whole, an edge or chain delay too few, input edges that end early and words that leave a pin still must fail.
 
 tests/test_mash.py (`.venv/bin/python -m pytest -q tests/test_mash.py`, about 55 s) tests the MASH and the quantization share. The mean output equals the input word within 1e-4 over 65,536 cycles for six words from 1 to 2^18 - 2, and the output stays within -3 to +4 for words 0 to 2^18 - 1 and takes all eight values at the fractional word. The output less the dithered word has a density that rises 60 dB a decade within 3 dB a decade from 0.1 % to 3 % of the clock rate, at the level of a uniform one-LSB error through (1 - z^-1)^3 within 1 dB. Four faults must fail that check: the second and third carries exchanged in the cancellation, the third stage fed by the first stage's residue, the c3[n-2] term dropped and the third stage dropped. A word, start state, mode, seed or triangle word that is out of range or not an integer must raise. The quantization share reads a 1.3 MHz tone of 0.01 rad within 1 %, leaves out a tone at 45 MHz and a repeating ideal period, and subtracts an ideal period that holds an in-band tone. A phase with NaN, too few samples, the wrong shape, an ideal period longer than the phase or a sample rate below 40 MHz must raise, as must an ideal run that has not settled. The divider range and the worst spur are checked with unequal values in both orders, and the whole comparison runs once on the design-value plant.
 
