@@ -10,6 +10,7 @@ from .spice import SimulationError, cpu_seconds, deck, divider_ic, figure, folde
 from .vco import STEP as STEP_TANK, bank_nodeset, bits
 
 STEP = 7.4e-12
+COUNT_FREQUENCY = 2.7e9
 SETTLE = 20e-9
 # every ratio once, then the loop's spread-mode toggle; the low ratios (p3 low) come in Gray order,
 # each followed by its complement, so every high ratio is reached across all four word bits and
@@ -532,7 +533,7 @@ def print_word_delay(fit, residuals, straight, fitted, errors=None):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lysynth divider")
-    parser.add_argument("--frequency", type=float, default=2.7e9, help="input frequency in Hz")
+    parser.add_argument("--frequency", type=float, default=COUNT_FREQUENCY, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=0.4, help="single-ended input amplitude in V")
     parser.add_argument("--lag", type=float, help="every word change this many seconds after its div edge, for the window sweep")
     options = parser.parse_args(argv)
@@ -601,6 +602,8 @@ def main(argv):
     # word-dependent delay at the lock point, a figure of the corner's own devices
     if mismatch_sample():
         print("word delay: not fitted in a mismatch sample", flush=True)
+    elif options.lag is not None or options.frequency != COUNT_FREQUENCY:
+        print("word delay: not fitted in a lag or frequency sweep, whose fit would be the corner's own", flush=True)
     else:
         before = cpu_seconds()
         print_word_delay(*word_delay_run())
