@@ -1,5 +1,5 @@
 * a division cycle starts at a rising edge of div, and the word on p0..p3 sets the length of that cycle
-* the word may change from 0.5 ns to 2 ns after the edge and must then hold until the next rising edge
+* the word may change from 0.1 ns to 2.6 ns after the edge (make divider-window) and must then hold until the next rising edge
 
 .subckt cml2cmos inp inn clk clkb vdd vss
 

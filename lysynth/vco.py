@@ -116,7 +116,8 @@ def bank_nodeset(instance):
 def common():
     return """
 vdd vdd 0 {vdd}
-vpd pd 0 0
+vpd pdsource 0 0
+rpd pdsource pd 100
 xbias pd nbias pbias vhold vdd 0 bias
 xcbias pd pbias cbias vdd 0 cmlbias
 """
@@ -1084,10 +1085,10 @@ def powered_tank(band):
     if text.count(quiet) != 1 or len(lines) - len(kept) != len(dropped):
         raise SimulationError("the VCO bench's tank instance has changed its quiet port, its kick or its divider")
     bench = common()
-    if bench.count("vpd pd 0 0\n") != 1:
+    if bench.count("vpd pdsource 0 0\n") != 1:
         raise SimulationError("the VCO bench's bias cell has changed its pd source")
-    down = f"vpd pd 0 dc 0 pulse({vdd():g} 0 {POWER_FALL:g} {EDGE:g} {EDGE:g} 1)\n"
-    return bench.replace("vpd pd 0 0\n", down) + "\n".join(kept) + "\n" + bank_nodeset("xvco0")
+    down = f"vpd pdsource 0 dc 0 pulse({vdd():g} 0 {POWER_FALL:g} {EDGE:g} {EDGE:g} 1)\n"
+    return bench.replace("vpd pdsource 0 0\n", down) + "\n".join(kept) + "\n" + bank_nodeset("xvco0")
 
 
 def first_count_error(time, tail, settled_amps, tail_hz_per_pct, start=POWER_FALL + COUNT_DELAY, length=COUNT_LENGTH):

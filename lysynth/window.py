@@ -1,12 +1,13 @@
 """Scratch configuration that runs the divider testbench with every word change at one lag after div,
 over a sweep of lags at the locked corners, and the window in which the extracted divider takes a word."""
 
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from .crossings import figures, table
+from .crossings import FIGURE, table
 
 LAGS_NS = [0.25 * step for step in range(15)]
 WINDOW_FILE = Path(__file__).resolve().parent.parent / "flow" / "word_window.toml"
@@ -76,9 +77,12 @@ def read_results(folder, corner, lags_ns):
         log = Path(folder) / "spec" / bench_name(lag) / corner / "command.log"
         if not log.is_file():
             raise SystemExit(f"no log of the divider at {lag:g} ns, {corner} ({log})")
-        values = figures(log)
+        text = log.read_text()
+        values = {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}
         if "ratio_errors" not in values:
-            raise SystemExit(f"the divider printed no ratio_errors at {lag:g} ns, {corner}")
+            if "simulation failed:" not in text:
+                raise SystemExit(f"the divider printed neither ratio_errors nor a failure at {lag:g} ns, {corner}")
+            values["ratio_errors"] = math.inf
         passed = values["ratio_errors"] == 0 and values.get("cycle_errors", 1) == 0
         if passed and not ("word_lag_min_ns" in values and "word_lag_max_ns" in values):
             raise SystemExit(f"the divider printed no word lags at {lag:g} ns, {corner}")

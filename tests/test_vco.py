@@ -682,5 +682,5 @@ def test_powered_tank_has_quiet_low_no_kick_and_pd_falling(monkeypatch):
     text = vco.powered_tank(13)
     assert "ikick0" not in text and "xdiv0" not in text and "cdiv0" not in text
     assert "xvco0 vctrl0 vdd 0 vdd vdd 0 nbias 0 outp0" in text
-    assert f"vpd pd 0 dc 0 pulse(1.8 0 {vco.POWER_FALL:g} " in text
+    assert f"vpd pdsource 0 dc 0 pulse(1.8 0 {vco.POWER_FALL:g} " in text
     assert "vctrl0 source0 0 0.85" in text

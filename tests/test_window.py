@@ -59,6 +59,13 @@ def test_common_window_is_the_latest_early_and_the_earliest_late(tmp_path, order
     assert "| slow | 1 2 | 0.90 to 2.10 |" in text
 
 
+def test_a_run_that_failed_counts_as_outside_the_window(tmp_path):
+    corner_logs(tmp_path, "tt", 0.6, 2.4)
+    write(tmp_path, "tt", 3.0, "simulation failed: div rose 24 times, 25 expected\n")
+    _, common = window.summary(tmp_path, ["tt"], [0.0, 1.0, 2.0, 3.0])
+    assert common == (0.6, 2.4)
+
+
 def test_summary_refuses_a_missing_log_or_figure(tmp_path):
     corner_logs(tmp_path, "tt", 0.6, 2.4)
     with pytest.raises(SystemExit):
@@ -75,3 +82,7 @@ def test_constrained_window_reads_the_two_output_delays():
     with pytest.raises(ValueError):
         window.constrained_window(text.splitlines()[0])
 
+
+def test_the_flow_holds_p_to_the_measured_window():
+    sdc = (ROOT / "flow" / "constraints.sdc").read_text()
+    assert window.constrained_window(sdc) == pytest.approx(window.measured_window())
