@@ -115,7 +115,7 @@ The figures come from operating points and a power-up transient of the bias cell
 
 ## Divider timing
 
-A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.5 ns to 2 ns after that edge and must then hold until the next rising edge. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
+A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.09 ns to 2.67 ns after that edge and must then hold until the next rising edge. That window is measured on the extracted divider by `make divider-window`, which runs the divider bench with every word change at one lag after div, from 0 to 3.5 ns in 0.25 ns steps at each locked corner, and takes the measured lags of the runs that count every ratio. At commit 4d94192 every lag up to 2.5 ns counted at every corner and every lag from 2.75 ns stopped the bench, which gave 0.09 to 2.71, 0.04 to 2.74 and 0.04 to 2.67 ns at tt, slow and fast. The common window is written to flow/word_window.toml, and the flow's constraints on p must match it (tests/test_window.py). No lag below 0 was run, so the early end may lie before div. The divider bench itself changes its words 0.55 and 1.4 ns after the edges that it predicts. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
 
 Both CML cells mirror cbias with 50 units a tail and load each side with two 2 kohm bars in parallel, so their swing is about 0.36 vdd at every corner. In the first cell (cml23) the loads of each latch hang from a node that a 5.73 um bar of the same material ties to vdd. Its drop of about 85 mV tracks the tail current, and it keeps the nodes that the clock couples above vdd under the kit's 1.95 V at the fast corner (doc/failures/divider-cml-overshoot-fast.md). The second cell (cml23second) has its loads on vdd, because the drop there made the chain miscount at the slow corner (doc/failures/divider-second-cell-drop-slow.md).
 
