@@ -183,21 +183,24 @@ def resistor_pair(name, first, second, length):
             rect(cell, "li", x + 0.08, low, x + 0.27, low + head)
     for low in (y0, top - head):
         rect(cell, "li", xs[0] + 0.08, low + 0.9, xs[1] + 0.27, low + 1.26)
-    right = xs[-1] + 0.35
+    bar_terminals(part, first, second, x0, y0, xs[-1] + 0.35, xs[0] + 0.175, xs[-1] + 0.175, top)
+    return part
+
+
+def bar_terminals(part, first, second, x0, y0, right, near, far, top):
+    """Terminals of a bar part, first beside its bottom head and second above its top head, and its implants."""
+    cell = part.cell
     part.width = right + 1.7
     part.height = top + 0.6
-    centre = xs[0] + 0.175
-    square(cell, "mcon", centre, y0 + 0.3, 0.17)
-    rect(cell, "met1", x0 - 0.73, y0 + 0.155, centre + 0.115, y0 + 0.445)
+    square(cell, "mcon", near, y0 + 0.3, 0.17)
+    rect(cell, "met1", x0 - 0.73, y0 + 0.155, near + 0.115, y0 + 0.445)
     rect(cell, "met1", x0 - 0.73, y0 + 0.155, x0 - 0.47, part.height)
     part.pins.append((first, x0 - 0.6))
-    last = xs[-1] + 0.175
-    square(cell, "mcon", last, top - 0.3, 0.17)
-    rect(cell, "met1", last - 0.13, top - 0.445, last + 0.13, part.height)
-    part.pins.append((second, last))
+    square(cell, "mcon", far, top - 0.3, 0.17)
+    rect(cell, "met1", far - 0.13, top - 0.445, far + 0.13, part.height)
+    part.pins.append((second, far))
     for layer in ("rpm", "psdm", "npc"):
         rect(cell, layer, x0 - 0.5, y0 - 0.4, right + 0.5, top + 0.4)
-    return part
 
 
 def wide_resistor(name, first, second, width, length):
@@ -218,20 +221,7 @@ def wide_resistor(name, first, second, width, length):
             rect(cell, "licon", left, low + 0.08, left + 0.19, low + head - 0.08)
         rect(cell, "li", x0 + 0.08, low, right - 0.08, low + head)
 
-    # first terminal beside the bottom head, second above the top head
-    part.width = right + 1.7
-    part.height = top + 0.6
-    near = x0 + 0.175
-    square(cell, "mcon", near, y0 + 0.3, 0.17)
-    rect(cell, "met1", x0 - 0.73, y0 + 0.155, near + 0.115, y0 + 0.445)
-    rect(cell, "met1", x0 - 0.73, y0 + 0.155, x0 - 0.47, part.height)
-    part.pins.append((first, x0 - 0.6))
-    far = right - 0.175
-    square(cell, "mcon", far, top - 0.3, 0.17)
-    rect(cell, "met1", far - 0.13, top - 0.445, far + 0.13, part.height)
-    part.pins.append((second, far))
-    for layer in ("rpm", "psdm", "npc"):
-        rect(cell, layer, x0 - 0.5, y0 - 0.4, right + 0.5, top + 0.4)
+    bar_terminals(part, first, second, x0, y0, right, x0 + 0.175, right - 0.175, top)
     return part
 
 
