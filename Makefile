@@ -97,9 +97,11 @@ crossings-blocks: venv build extract
 	    > build/crossings-blocks.md || status=1; exit $$status
 
 # the typical plant file for the logic bench, copied from the blocks bench's run at typical
+# the plant file is copied when a row misses too, because the rows that miss at tt are the model's own
 model-typical: venv
-	signoff sim signoff/lysynth.toml blocks --corner tt --out build/model-typical
-	cp build/model-typical/spec/blocks/tt/plant.json model/typical.json
+	signoff sim signoff/lysynth.toml blocks --corner tt --out build/model-typical; status=$$?; \
+	    test -f build/model-typical/spec/blocks/tt/plant.json && cp build/model-typical/spec/blocks/tt/plant.json model/typical.json; \
+	    exit $$status
 
 # tuning curves and phase noise by source, drawn from that run's plant file
 blocks-plot: venv

@@ -254,7 +254,7 @@ Each case checks its own expectations. The output range rule holds the model's o
 | railed_0p3 | band flat 0.3 % fast after lock | lock and output drop within 10 windows, sticky bit, irq | 170 cycles |
 | railed_0p5 | band flat 0.5 % slow after lock | as above | 103 cycles |
 | slip_427k | div 427 kHz fast against ref | as above | 120 cycles |
-| mode_write_locked | spread lock, writes of fractional mode and word, integer and back | refused with pslverr and flagged, integer and spread accepted, lock held, range rule | met |
+| mode_write_locked | spread lock, writes of fractional mode and word, integer and back | refused with pslverr and flagged, integer and spread accepted, lock held, range rule | listed miss: the 64-cycle mean reaches 1200.871 MHz for 21 enabled cycles |
 | reference_change | spread lock, reference 100 to 90 MHz | range rule, lock drops, no output after the drop, cal_fail | drop after 7 cycles, cal_fail |
 | reference_change_fractional | bank 5 % fast, fractional lock, reference 90 to 100 MHz | as above | drop after 9 cycles, cal_fail |
 | loss_recovery | VCO 5 % fast for 1 us after 2048 cycles of lock | drop within 10 windows, sticky bit clears on a written one, relock within 40 us within one code | drop after 15 cycles, relock 23.7 us later at band 15 |
@@ -262,7 +262,7 @@ Each case checks its own expectations. The output range rule holds the model's o
 | slip_early | one extra div edge | drop within 2 windows, stored difference moves by +1 | 2 cycles, +1 |
 | registers | powered down | reset values, accepted and refused writes, read-back, irq and its clearing | met |
 
-The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, at commit 0689a23 on model/typical.json from the blocks bench on the extracted divider, printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with no listed miss, in 55 s of CPU time. On the earlier plant file reference_change_fractional had failed its range rule by 0.12 MHz (1200.722 against 1200.6 MHz in the last enabled cycle) once the modulator took its word two cycles later, and it was a listed miss until the plant was regenerated.
+The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, at commit a835db4 on model/typical.json from the blocks bench of the repaired VCO and the redrawn divider (with its word-dependent delay), printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with mode_write_locked as a listed miss (tests/cases/logic_misses.txt). On that plant the mean output after the mode writes overshoots the range's upper margin of 1200.6 MHz by 0.27 MHz for 21 enabled cycles, which it did not on the plant of commit 528bbd1; the same plant without the word-dependent delay failed reference_change_fractional as well. The cause was not traced (signoff/pending, logic-mode-write). The run before, at commit 0689a23 on the plant of the drawn divider, passed every case.
 
 After an abrupt change the output itself leaves the range before any detector at the reference rate can see it. In reference_change 3 enabled cycles had their own output outside the range before the gate closed, and in loss_recovery 14. The range rule of loss_recovery leaves out the cycles from the disturbance to the drop, which its own drop check covers.
 
