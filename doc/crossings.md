@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners pair slow devices with high-value passives, low supply and 125 C, and fast devices with low-value passives, high supply and -40 C. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, passives either way) also allow the crossings below. Each block's short bench (vco, divider, pump, output) was run once at every crossing, outside CI, on the schematics and without mismatch samples. These runs held the divider's schematic, before it was drawn and resized for its drawn wiring, and were not repeated on its extracted netlist. The loop and blocks benches were not run there.
+The locked corners pair slow devices with high-value passives, low supply and 125 C, and fast devices with low-value passives, high supply and -40 C. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, passives either way) also allow the crossings below. Each block's short bench (vco, divider, pump, output) was run at every crossing, outside CI and without mismatch samples, first on the schematic divider and then on its extracted netlist with the repaired VCO, the CML bias and the redrawn divider. The loop bench was not run there.
 
 | crossing | process | vdd (V) | temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -11,7 +11,31 @@ The locked corners pair slow devices with high-value passives, low supply and 12
 
 `make crossings` writes a scratch configuration with `python3 -m lysynth.crossings`. It holds the design's library, SPICE options and the four benches, with the crossings as its only corners, and `signoff sim` runs it three corners at a time into build/crossings/. The run recorded here was made by `make crossings` on 2026-12-20, with the PFD whose switch gates are all two stages from their flip-flops. It took 18 minutes of wall time on three processes.
 
-## Results
+## Results on the extracted divider
+
+`make crossings` at commit a835db4 ran the four benches on the extracted divider, the V/R CML bias and the repaired VCO, in 16 minutes of wall time on three processes. Three rows fail at a crossing. The divider miscounts at fast_hot and at slow_rc_low, and the VCO's tail loses saturation at slow_rc_low.
+
+| row | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
+|---|---|---|---|---|---|
+| bank_low (GHz) | at most 2.35 | 2.038 | 2.251 | 2.253 | 2.033 |
+| bank_high (GHz) | at least 2.45 | 2.553 | 2.780 | 2.783 | 2.539 |
+| band_overlap (MHz) | at least 0 | 79.9 | 98.9 | 101.3 | 71.1 |
+| band_drift (MHz, project row) | at least 0 | 46.6 | 25.1 | 32.9 | 40.8 |
+| vco_device_stress (V, project row) | at most 1.95 | 1.748 | 1.759 | 1.769 | 1.922 |
+| vco_tail_margin (mV, project row) | at least 50 | 113.5 | 107.9 | -46.8, missed | 538.6 |
+| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 14, missed | stopped | 0 |
+| divider_swing_margin (mV, project row) | at least 50 | 188 | 42, missed | stopped | 198 |
+| ref_spur (dBc) | at most -40 | -83.5 | -98.5 | -98.6 | -109.0 |
+| clock_out_count (project row) | 0 | 0 | 0 | 0 | 0 |
+| clock_out_swing (%, project row) | at least 90 | 103.9 | 102.5 | 102.8 | 102.7 |
+
+At fast_hot (ff, 1.71 V, 125 C, passives low) the divider counted 33 input periods for the word 31 that followed a cycle of 16, with the word changed 0.81 ns after div, inside its window. Its div edge had moved by about two input periods with the jump, and the testbench's later word changes, placed from the predicted edges, then fell outside the window, so every later ratio was off. The word 31 held alone counts right there. The drawing before this change (commit 5366e7d, beta-multiplier tails and no load drop) did the same in the same deck, so the fault lies in the drawn divider's coupled shifters and not in the new bias. At slow_rc_low the periods between div edges moved by a fifth to a third of an input period from cycle to cycle, and the last div edge fell after the run's last input edge, which stopped the bench before its figures. At slow_cold every ratio counted (delay 1450 ps, 5.01 mA), and the bench then stopped in its word-delay fit, whose run saw 60 div edges of the 61 that its words predict. The divider's repair is DC-coupled level shifting (doc/failures/divider-crossing-hot-jump.md).
+
+The VCO's tail takes 300 units of nbias, and at slow_rc_low the beta multiplier gives 17.1 uA a unit, so the tail carries 60 % more than at slow and its drain falls below its saturation voltage by up to 47 mV. Every other VCO figure holds there.
+
+These failures stand in signoff/pending (crossings-extracted). The tables under "Every figure" below are those of the schematic run, because the table writer stops on the divider's missing figures at slow_rc_low.
+
+## Results on the schematic divider
 
 Every row that these benches feed holds at every crossing. The scratch configuration holds no rows, so `signoff sim` printed the figures without judging them, and the table below sets them against the rows' limits.
 

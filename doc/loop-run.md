@@ -98,6 +98,20 @@ Registering the modulator's products (doc/logic.md) changed its first ratios aft
 
 In run N each settling run's end drifted by less than the 15 ps bound, by 9.9 ps at slow, and in the release run by at most 2.1 ps. model_agreement was 6.3, 19.6 and 14.5 % in CI run K (commit dc84a02), and its cause and fix are in doc/failures/loop-model-agreement.md. In run M (commit 6ff9ff9), with the comparison over 56 cycles after the step, it read 1.7, 8.9 and 3.2 %, the settling runs being the same.
 
+Run W4 is `make lock-whole` at commit 4d94192: 450 reference cycles with every block on transistors at tt, slow and fast side by side, on the repaired VCO, the V/R CML bias and the redrawn divider (extracted). Every row that it measures holds, and the target ended with status 0. The settling-run column is the two-run form's settling run at tt (`signoff sim signoff/lysynth.toml loop --corner tt` at commit 6d72ed3, oscillator and dividers as their fitted phase model), whose transistor run gave power 22.01 mW and model_agreement 1.27 %. The z-domain model was not started from the preset for this run.
+
+| figure | tt | slow | fast | settling run, tt |
+|---|---|---|---|---|
+| lock_us | 1.512 | 0.712 | 1.538 | 0.547 |
+| hold_us | 3.03 | 3.83 | 3.01 | 4.00 |
+| whole_end_drift_ps (bound 15) | 3.9 | 4.6 | -0.5 | |
+| power_mw | 22.03 | 18.69 | 26.21 | |
+| count_errors | 0 | 0 | 0 | |
+| accepted points | 586,030 | 577,491 | 609,742 | |
+| CPU seconds | 2,078 | 1,868 | 2,478 | |
+
+The whole runs lock up to 1 us later than the settling run, because their phase error undershoots to about -180 ps near 1 us and returns slowly. The power rose from 18.97 mW (run W3) to 22.03 mW at typical with the V/R bias, which gives the CML tails 13.0 uA a unit at typical against the beta multiplier's 10.2 uA. The CPU figures are the bench's own, with the three corners side by side beside other runs. doc/lock_transient.png is drawn from run W4's typical folder by `make lock-plot`.
+
 Run W3 is `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb: 450 reference cycles with every block on transistors and the extracted divider, at typical alone. The slow and fast corners were not run at 450 cycles.
 
 | figure | tt |
@@ -125,6 +139,6 @@ Run W2 is `make lock-whole` at commit a25eaa3, before the divider was drawn: 350
 | CPU seconds | 3,454 | 3,224 | 3,815 |
 | model from the preset: lock_us, final phase error (ps) | 1.250, -54.5 | 0.970, -67.8 | 1.440, -44.6 |
 
-doc/lock_transient.png was drawn from run W2's typical folder by `make lock-plot`, on the schematic divider. Run W, the same target at commit e421324 with the PFD before its switch gates had equal depth, locked at 1.481, 1.081 and 1.500 us. The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
+Run W2's typical lock transient, on the schematic divider, was the picture before run W4. Run W, the same target at commit e421324 with the PFD before its switch gates had equal depth, locked at 1.481, 1.081 and 1.500 us. The typical run of Release 1, with the VCO before its settling fix, locked at 2.211 us and held 0.83 us in 300 cycles (doc/failures/loop-preset-offset.md).
 
 Before the count check took the tank edge polarity that stays farther from div, a run of the loop bench at the fast corner (`signoff sim` at commit 8b1dd76) read 48 miscounted cycles out of 70 on a divider that counted right. Its div edges fell within 5 ps of the rising tank crossings, 197 ps from the falling ones, and the same waveforms read 0 with the falling crossings.
