@@ -38,10 +38,15 @@ def expected_delays(ratios, fit=FIT):
 # plant file
 
 def test_plants_without_the_fit_read_as_before():
-    for path in (ROOT / "model" / "typical.json", CASES / "plant_typical.json"):
-        plant = Plant.load(path)
-        assert plant.word_delay is None
-        assert "divider_word_delay" not in plant.to_dict()
+    plant = Plant.load(CASES / "plant_typical.json")
+    assert plant.word_delay is None
+    assert "divider_word_delay" not in plant.to_dict()
+
+
+def test_the_typical_plant_carries_its_fit():
+    plant = Plant.load(ROOT / "model" / "typical.json")
+    assert plant.word_delay is not None and plant.word_delay["bits"] == [0, 1]
+    assert "divider_word_delay" in plant.to_dict()
 
 
 def test_fit_reads_back_through_a_copy():
