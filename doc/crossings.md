@@ -410,6 +410,8 @@ The tables below were written by `python3 -m lysynth.crossings --tables build/cr
 
 ## Blocks bench at the crossings
 
+`make crossings-blocks` at commit f8e0eee, on the extracted divider with its word-delay fit, ran the blocks bench at fast_rc_high to its end, with a jitter of 0.302 ps (its tail share 0.121 ps) and a fractional spur of -50.1 dBc (model, estimates). At slow_cold, fast_hot and slow_rc_low the bench stopped in the divider's word-delay run, whose words reached the divider outside its window or were taken as other words, as the divider bench does there (section "Results on the extracted divider"). The run below is the one at commit 13be7e8.
+
 `make crossings-blocks` runs the blocks bench (noise estimate, jitter by source, spurs, spread and cold start in the model fitted at that crossing) at the four crossings. It ran once at commit 13be7e8, schematic transistors with the extracted divider. Every figure is a model figure, and jitter is an estimate from simulated sensitivities and device noise.
 
 | figure | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
