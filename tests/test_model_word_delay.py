@@ -128,8 +128,9 @@ def test_a_loop_without_the_fit_runs_as_before():
     ratios = Ratios(FRACTIONAL).take(400)
     errors, volts, _ = loop.simulate(plant, 90e6, plant.band_near(2400e6), ratios)
     before = np.loadtxt(CASES / "loop_fractional_before_word_delay.txt")
-    assert np.array_equal(errors, before[:, 0])
-    assert np.array_equal(volts, before[:, 1])
+    # the saved run came from another Python build, whose floating point differs in the last bits
+    assert np.allclose(errors, before[:, 0], rtol=0, atol=1e-18)
+    assert np.allclose(volts, before[:, 1], rtol=0, atol=1e-12)
 
 
 def test_an_edge_due_across_a_whole_cycle_fails():
