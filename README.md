@@ -23,56 +23,57 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run Z, `bash .ci/run` in a clean clone at commit 9fc56ba, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run Z. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AB, `bash .ci/run` in a clean clone at commit 54d31c4, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.138 | 2.056 | 2.230 | vco bench |
-| bank_high (GHz) | at least 2.45 | 2.652 | 2.579 | 2.731 | vco bench |
-| band_overlap (MHz) | at least 0 | 86.9 | 83.2 | 85.9 | vco bench |
-| band_drift (MHz, project row) | at least 0 | 38.6 | 36.9 | 31.6 | vco bench |
-| vco_device_stress (V, project row) | at most 1.95 | 1.863 | 1.758 | 1.957, open | vco bench, extracted divider |
-| vco_tail_margin (mV, project row) | at least 50 | 305.6 | 87.6 | 491.0 | vco bench |
-| vco_first_count (share of the band step, project row) | at most 0.25 | 5e-7 | 9e-8 | 2e-6 | vco bench, tail error times pushing |
+| bank_low (GHz) | at most 2.35 | 2.136 | 2.055 | 2.229 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.650 | 2.578 | 2.728 | vco bench |
+| band_overlap (MHz) | at least 0 | 86.8 | 83.1 | 85.7 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 39.6 | 34.6 | 32.6 | vco bench |
+| vco_device_stress (V, project row) | at most 1.95 | 1.829 | 1.751 | 1.923 | vco bench, extracted divider |
+| vco_tail_margin (mV, project row) | at least 50 | 309.1 | 88.5 | 493.7 | vco bench |
+| vco_first_count (share of the band step, project row) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail error times pushing |
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
-| ref_spur (dBc) | at most -40 | -96.8 | -96.8 | -102.1 | pump bench |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.0 | | | pump bench |
+| divider_swing_margin (mV, project row) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
+| ref_spur (dBc) | at most -40 | -97.3 | -96.8 | -101.3 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -79.8 | | | pump bench |
 | peaking_integer (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model, loop-gain bench |
-| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.10 | 1.75 | model, loop-gain bench |
-| jitter (ps rms, estimate) | at most 1.5 | 0.771 | 0.602 | 1.074 | model |
-| frac_spur (dBc) | at most -40 | -48.8 | -49.6 | -47.9 | model |
+| peaking_fractional (dB) | at most 2.5 | 1.39 | 1.10 | 1.75 | model, loop-gain bench |
+| jitter (ps rms, estimate) | at most 1.5 | 0.752 | 0.590 | 1.050 | model |
+| frac_spur (dBc) | at most -40 | -48.7 | -49.6 | -47.7 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.89 | model |
-| cold_start (us, stretch) | at most 40 | 24.53 | 24.67 | 24.54 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
+| cold_start (us, stretch) | at most 40 | 24.58 | 24.43 | 24.80 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
 | lock_typical, lock (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | loop, settling run |
 | hold_typical, hold (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | loop, settling run |
-| power (mW; the row holds at tt) | at most 36 | 19.34 | 18.57 | 20.32 | loop, transistor run |
+| power (mW; the row holds at tt) | at most 36 | 22.01 | 18.61 | 26.21 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 8.0 | 5.9 | 8.0 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 3.8 | 0.6 | 4.6 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 3.5 | 9.2 | 1.4 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 1.3 | 3.4 | 2.0 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-Run Z ended SIGNOFF FAIL for the IP only because its new stress fault could not count while its row misses at fast, which now stands in signoff/pending, and every other open row is pending (doc/ci.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The rows it left unmet are the flow rows (setup_slack, hold_slack, route_violations, logic_power), which read not measured because the OpenROAD flow is `make flow`, outside CI (one run costs about an hour of CPU), the goal total_power_mw, and the project row cifb_quantization. The flow has since become a bench of the IP's configuration. In CI runs V and W (commits 05e4aee and 857e8d6, extracted routed logic) it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.03 mW, so the goal total_power_mw reads 30.01 mW, and setup_slack read -1.136 ns at the slow corner, which stands in signoff/pending (doc/logic.md, Results). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The lock rows read about 1.2 us earlier than in run N because the modulator's first ratios after reset changed when its products were registered (doc/loop-run.md).
+Run AB ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider, with every open row in signoff/pending (doc/ci.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AB it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.02 mW, so the goal total_power_mw reads 33.04 mW. setup_slack read -1.007 ns at the slow corner, where the modulator's register paths miss by up to 1.007 ns and the word ports, held to the divider's measured window, by 0.49 ns (signoff/pending, doc/logic.md). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
-| VCO gain at the lock band, vhold (MHz/V, vco bench, run Z) | 160.0 | 175.0 | 145.6 |
+| VCO gain at the lock band, vhold (MHz/V, vco bench, run AB) | 159.8 | 174.7 | 145.1 |
 | capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.42 | 2.31 | 2.74 |
 | Icp (uA) and Icp R1 (V, pump bench) | 99.1, 0.952 | 81.5, 0.903 | 120.3, 1.000 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
 | worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
 | UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.2, 8.6 | -2.4, 6.7 | -3.1, 11.3 |
 | PFD reset pulse (ps, loop-gain bench) | 190 | 240 | 151 |
-| divider delay to div (ps, divider bench, extracted) | 1,196 | 1,480 | 974 |
-| divider current (mA, divider bench, extracted) | 4.73 | 4.93 | 4.61 |
-| output path current (mA, output bench) | 2.32 | 2.24 | 2.35 |
-| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run Z) | 0.69, 0.09, 0.16, 0.17, 0.21 | 0.43, 0.10, 0.21, 0.23, 0.21 | 1.03, 0.08, 0.13, 0.13, 0.19 |
-| tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run Z) | -0.352, -99.5 | -0.262, -120.5 | -0.469, -85.4 |
+| divider delay to div (ps, divider bench, extracted, run AB) | 1,113 | 1,361 | 891 |
+| divider current (mA, divider bench, extracted, run AB) | 5.72 | 4.84 | 6.78 |
+| output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
+| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AB) | 0.69, 0.09, 0.16, 0.17, 0.09 | 0.45, 0.10, 0.21, 0.23, 0.13 | 1.02, 0.08, 0.13, 0.13, 0.08 |
+| tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.

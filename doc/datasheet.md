@@ -53,47 +53,50 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run Z (`bash .ci/run` in a clean clone at commit 9fc56ba, doc/ci.md) unless it names another run, and the block currents from CI run N (commit 2681a75). Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AB (`bash .ci/run` in a clean clone at commit 54d31c4, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.138 | 2.056 | 2.230 | vco bench, transistors |
-| VCO bank, highest frequency (GHz) | at least 2.45 | 2.652 | 2.579 | 2.731 | vco bench, transistors |
-| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 86.9 | 83.2 | 85.9 | vco bench, transistors |
-| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 38.6 | 36.9 | 31.6 | vco bench, transistors |
-| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.863 | 1.758 | 1.957, open (divider's first cell) | vco bench, transistors, extracted divider |
-| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 305.6 | 87.6 | 491.0 | vco bench, transistors |
-| error of the band search's first count after power-up (share of the band step) | at most 0.25 | 5e-7 | 9e-8 | 2e-6 | vco bench, tail current error times the measured pushing |
-| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.352, -99.5 | -0.262, -120.5 | -0.469, -85.4 | vco bench, transistors |
-| lock band, VCO gain at vhold (MHz/V) | | 160.0 | 175.0 | 145.6 | vco bench, transistors |
+| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.136 | 2.055 | 2.229 | vco bench, transistors |
+| VCO bank, highest frequency (GHz) | at least 2.45 | 2.650 | 2.578 | 2.728 | vco bench, transistors |
+| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 86.8 | 83.1 | 85.7 | vco bench, transistors |
+| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 39.6 | 34.6 | 32.6 | vco bench, transistors |
+| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.829 | 1.751 | 1.923 | vco bench, transistors, extracted divider |
+| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 309.1 | 88.5 | 493.7 | vco bench, transistors |
+| error of the band search's first count after power-up (share of the band step) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail current error times the measured pushing |
+| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 | vco bench, transistors |
+| lock band, VCO gain at vhold (MHz/V) | | 159.8 | 174.7 | 145.1 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
+| divider CML swing less the input that switches a pair fully (mV) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
+| divider's word window after div (ns) | | 0.09 to 2.71 | 0.04 to 2.74 | 0.04 to 2.67 | `make divider-window` at commit 4d94192, extracted divider |
+| highest divider input that counts every ratio (GHz) | | | 3.0 to 3.3 | | `make divider-fmax` at commit 4d94192, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.89 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
 
 ### Loop dynamics
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | closed-loop peaking, integer mode (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model on the loop-gain bench |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.10 | 1.75 | model on the loop-gain bench |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.39 | 1.10 | 1.75 | model on the loop-gain bench |
 | lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | settling run (PFD, pump, filter and bias on transistors) |
 | hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | settling run |
-| whole transistor lock from the preset (us) | at most 2.5 | 1.698 | not run | not run | run W3, `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb, transistors, before the modulator's products were registered |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.53 | 24.67 | 24.54 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 3.5 | 9.2 | 1.4 | transistor run against the model |
+| whole transistor lock from the preset (us) | at most 2.5 | 1.512 | 0.712 | 1.538 | run W4, `make lock-whole` at commit 4d94192, transistors, extracted divider |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.58 | 24.43 | 24.80 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 1.3 | 3.4 | 2.0 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.771 | 0.602 | 1.074 | model |
-| its VCO tail and bias share (ps rms, estimate) | | 0.686 | 0.431 | 1.031 | model, tail noise through the measured pushing |
-| reference spur, integer mode (dBc) | at most -40 | -96.8 | -96.8 | -102.1 | pump bench with the VCO's gain, transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.0 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.8 | -49.6 | -47.9 | model |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.9 | 10.5 | 11.3 | model |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.752 | 0.590 | 1.050 | model |
+| its VCO tail and bias share (ps rms, estimate) | | 0.691 | 0.445 | 1.023 | model, tail noise through the measured pushing |
+| reference spur, integer mode (dBc) | at most -40 | -97.3 | -96.8 | -101.3 | pump bench with the VCO's gain, transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -79.8 | | | pump bench, transistors |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.7 | -49.6 | -47.7 | model, with the divider's word-dependent delay |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.6 | 11.5 | model |
 
 ### Output and power
 
@@ -101,12 +104,12 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 19.34 | 18.57 | 20.32 | transistor run, transistors |
-| divider current (mA) | | 4.73 | 4.93 | 4.61 | divider bench, extracted divider |
-| output path current (mA) | | 2.32 | 2.24 | 2.35 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.03 | | | flow bench of CI run W at commit 857e8d6 (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock; 28.88 with OpenSTA's default activity |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 30.37 | | | run Z's 19.34 mW and its flow bench's 11.03 mW |
-| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of CI run W, extracted; 0 routing and antenna violations |
+| analog supply power in lock (mW) | at most 36 at tt | 22.01 | 18.61 | 26.21 | transistor run, transistors |
+| divider current (mA) | | 5.72 | 4.84 | 6.78 | divider bench, extracted divider |
+| output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.02 | | | flow bench of run AB (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.04 | | | run AB's 22.01 mW and its flow bench's 11.02 mW |
+| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of run AB, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
 
@@ -119,23 +122,23 @@ A MASH 1-1-1 runs in the model's loop beside the product's CIFB, on the same pla
 | divider ratios asked | 16 to 31 | 23 to 28 | 21 to 30 | CIFB |
 | spread (ppm down) | 4300 to 4700 | 4521 / 4524 / 4518 | 4516 / 4520 / 4513 | neither |
 
-The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios would need the divider's word-dependent delay checked first.
+With the divider's word-dependent delay in the plant (CI run AB), the MASH's quantization share reads 2.48 / 2.74 / 2.40 ps and its fractional spur -45.3 / -44.3 / -46.0 dBc, while the CIFB's spur moves by under 0.1 dB, because its two words in each mode differ in p1 alone. The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios move the divider's edge with p0 and p1 nearly every cycle.
 
 ## Plots
 
 ![Bank at typical: 32 bands against vctrl](tuning_curves.png)
 
-The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 528bbd1, with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
+The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit a835db4 (`make model-typical`), with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
-The lock transient (lock_transient.png) is run W2's typical run (`make lock-whole` at commit a25eaa3, every block on transistors, the schematic divider, 350 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
+The lock transient (lock_transient.png) is run W4's typical run (`make lock-whole` at commit 4d94192, every block on transistors, the extracted divider, 450 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
-The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit 528bbd1 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.661 ps, is the jitter row's figure of that run.
+The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit a835db4 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.752 ps, is the jitter row's figure of that run.
 
-![Drawn divider, 390 um by 97 um](mmd_layout.png)
+![Drawn divider, 421 um by 98 um](mmd_layout.png)
 
 The drawn divider (mmd_layout.png) was drawn by `python3 -m lysynth.layout_plot` from build/layout/mmd.gds.
 
@@ -145,7 +148,7 @@ lysynth takes its architecture from the published multi-mode synthesizer (Yuan L
 
 | item | published design | lysynth | reason |
 |---|---|---|---|
-| rate | 5 GHz VCO, a prescaler by two, 2.5 GHz at the divider | 2.4 GHz VCO driving the divider directly, 1.2 GHz output through a TSPC divide-by-two | the IP makes an SoC's main clock at 1.2 GHz, which a 2.4 GHz VCO gives through one divide-by-two, and the drawn divider already needs CML first cells (4.7 mA in all) to count at 2.7 GHz at the slow corner |
+| rate | 5 GHz VCO, a prescaler by two, 2.5 GHz at the divider | 2.4 GHz VCO driving the divider directly, 1.2 GHz output through a TSPC divide-by-two | the IP makes an SoC's main clock at 1.2 GHz, which a 2.4 GHz VCO gives through one divide-by-two, and the drawn divider already needs CML first cells (5.7 mA in all at typical) to count at 2.7 GHz at the slow corner |
 | reference | 18 to 39 MHz (25 MHz integer, 30 MHz fractional examples) | 100 MHz for integer and spread modes, 90 MHz for fractional mode | the SoC's two crystal options; at 100 MHz the 1 MHz loop bandwidth is a hundredth of the reference |
 | divider depth | seven DCVSL 2/3 cells, 64 to 127 | four 2/3 cells, 16 to 31, the first two in CML and the last two in DCVSL | N is 24 and 26.667 at these references, and the first cells at 2.4 to 2.7 GHz need CML in SKY130 |
 | supply | 1.2 V, 0.13 um CMOS | 1.8 V plus or minus 5 %, SKY130 | the kit's core devices are rated for 1.8 V |
@@ -156,9 +159,9 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -1.136 ns at slow (flow bench of CI run W, extracted) | the word ports miss the divider's 2 ns window through the div_clk tree's latency, and the modulator's sums, the triangle and the band search's result miss by up to 1.05 ns; six routed runs and one attempt on the RTL recorded in doc/logic.md |
+| setup_slack | -1.007 ns at slow (flow bench of run AB, extracted) | the modulator's sums, the triangle and the band search's result miss by up to 1.007 ns, and the word ports miss the divider's measured window (0.09 to 2.67 ns) by 0.49 ns through the div_clk tree's latency; six routed runs and one attempt on the RTL recorded in doc/logic.md |
 | peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| vco_device_stress (project row) | 1.957 V at fast (run Z) | the divider's first 2/3 cell, whose mod latch output rises about 70 mV above vdd at fast; the VCO's own devices stay under 1.95 V, and the divider's cells are resized and drawn again with their CML bias in later work |
-| cifb_quantization (project row) | 10.5 ps at slow (run Z) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 1.16 to 1.33 ps, but the specification sets the CIFB |
+| mash_quantization (project row) | 2.40 ps at fast (run AB) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.6 ps at slow (run AB) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.40 to 2.74 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.

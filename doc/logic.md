@@ -155,7 +155,7 @@ The clocks take the periods in Clocking. The 8.5 ns of div_clk are 23 cycles of 
 | prdata, pready, pslverr | ref_clk | 3.0 out | 30 % of the period for the bridge's wiring and setup |
 | pd, cp_enable, hold, band, out_enable | ref_clk | 2.0 out | static controls into the analog blocks beside the logic |
 | lock, irq | ref_clk | 3.0 out | status into the system |
-| p[3:0] | div_clk | 6.5 max, -0.5 min out | the divider takes a new word between 0.5 and 2 ns after div |
+| p[3:0] | div_clk | 5.83 max, -0.09 min out | the extracted divider takes a new word from 0.09 to 2.67 ns after div (flow/word_window.toml) |
 | rst_n | none | | asynchronous, see the crossings |
 
 Every input is driven by a buf_2 and every output carries 20 fF. Each crossing between the clock domains lands on the first stage of a synchroniser, or on the held word of the toggle handshake, and is bounded by a maximum delay that ignores clock latency, with a minimum delay of 0. No false path is set.
@@ -216,7 +216,9 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow` and of the
 | flow bench, two threads | commit 05e4aee, `signoff sim signoff/lysynth.toml flow --corner tt` | 35 %, density 0.55, worst 5 %, the routing of Routing | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 28.9 on two threads, 17.0 min of wall time |
 | flow bench | commit 857e8d6 (the committed flow files), in CI run W (doc/ci.md) | as above | -1.136 | -1.14, -1.05 | 0.862 | 0.118 | 0 | 11.03, 28.88 | 26.5, 27.0 min of wall time beside the other benches |
 
-The flow bench in CI run W is the run of the committed flow files, and CI judges its figures (doc/ci.md). The two-thread run and run W gave the same figures. Their RTL, floorplan and repair are those of B35, and they differ from B35 in their routing settings, which moved the slacks by less than 0.05 ns. In B35 the logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
+The flow bench in CI run AB (commit 54d31c4) is the latest run of the committed flow files, and CI judges its figures (doc/ci.md). Its constraints hold p[3:0] to the window that `make divider-window` measured on the extracted divider, 0.09 to 2.67 ns after div (doc/blocks.md, Divider timing), in place of the 0.5 to 2 ns assumed before. It read setup_slack -1.007 ns at the slow corner, of which the word ports -0.49 ns and the register paths -1.007 ns, hold_slack 0.118 ns, no routing violation and a logic power of 11.02 mW. The rest of this section describes run W and the runs before it, with the old window.
+
+The flow bench in CI run W is the run of the committed flow files of its time, and CI judged its figures (doc/ci.md). The two-thread run and run W gave the same figures. Their RTL, floorplan and repair are those of B35, and they differ from B35 in their routing settings, which moved the slacks by less than 0.05 ns. In B35 the logic held 6546 cells after synthesis (60,175 um2) on a core of 414 um by 411 um. Both corners meet hold, and the fast corner meets setup everywhere. At the slow corner two kinds of path miss. The word ports miss the divider's window because the div_clk tree alone delays the word register's clock by 1.70 ns and its flip-flop adds 1.16 ns, so p[3] changes 3.09 ns after div against the window's 2 ns (signoff/pending, flow-word-window). Between registers the modulator's integrators, its four-input product sums and the triangle miss by up to 1.02 ns after the flow's repair had sized and buffered them (modulator x1 -1.02 ns, products term2_high -0.94 ns, x3 -0.82 ns, the triangle's level -0.71 ns), and the band search's result by 0.58 ns. The denser floorplan of B45 did worse by 0.16 to 0.23 ns on both kinds of path. Run C repaired every failing endpoint with the last gasp on the floorplan of B45, which gained 0.19 ns on the register paths against B45 and 0.03 ns against B35, so the flow's repair cannot close the register paths, which need the RTL to do less in a div_clk cycle. Its single detailed routing needed no antenna diode, so it took fewer CPU minutes than B35.
 
 The power of B35 splits into 4.04 mW in the flip-flops, 3.14 mW in the combinational logic and 3.63 mW in the clock trees with the simulated activity, against 5.48, 19.34 and 3.63 mW with OpenSTA's default activity. The default activity fell from run E's 102.8 mW to 28.44 mW with the registered products, because the deep sums that it propagates through are gone.
 
