@@ -32,7 +32,7 @@ Runs V and W add the flow bench, which makes the flow rows and the goal total_po
 
 Runs Z and Z2 add the VCO bench's rows on device stress, tail margin and the first count, its pushing run, the noise estimate's pushing run in the blocks bench, and the fault vco_bank_off_vdd, which reruns the VCO bench at every corner. Both ran in a clone beside a copy of the shared folder with an empty HOME and nothing else running. On this machine the VCO bench at tt took 151 CPU s at commit b5a460c, whose VCO bench is run N's, against 406 s of ngspice in run N, so the CPU of runs Z and Z2 is not comparable with runs N to Y. Run Z failed on the new fault alone: sign-off counts a fault only on a row that passes without it, and vco_device_stress misses at fast in the divider's first cell (signoff/pending). Run Z2 differs from Z only by that fault's pending row. A machine with 2 cores was not tried.
 
-Runs AA and AB add the V/R CML bias, the redrawn first cell, the divider's swing row and its word-dependent delay fit, which the divider bench runs at every corner in both configurations and the blocks bench at every corner (about 160 and 130 CPU seconds a corner), and the fault vco_bank_off_vdd now counts. Both ran in a clone beside a copy of the shared folder with an empty HOME and nothing else running, and their sign-off figures agree to the last digit. Run AA exited with status 2 on one unit test, which compared a model run with a saved file bit for bit, while CI's Python 3.13 differed from the saved run by 2e-22 s; the test now allows an attosecond, and run AB differs from AA by that alone. The unit tests gave 717 passed and 3 expected failures in AB. Its open rows are setup_slack, cifb_quantization and mash_quantization, all in signoff/pending. Run AB is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes, and its CPU rose by 45 minutes against run Z2, mostly in the fit's runs. A machine with 2 cores was not tried.
+Runs AA and AB add the V/R CML bias, the redrawn first cell, the divider's swing row and its word-dependent delay fit, which the divider bench runs at every corner in both configurations and the blocks bench at every corner (about 160 and 130 CPU seconds a corner), and the fault vco_bank_off_vdd now counts. Both ran in a clone beside a copy of the shared folder with an empty HOME and nothing else running, and their sign-off figures agree to the last digit. Run AA exited with status 2 on one unit test, which compared a model run with a saved file bit for bit, while CI's Python 3.13 differed from the saved run by 2e-22 s; the test now allows an attosecond, and run AB differs from AA by that alone. The unit tests gave 717 passed and 3 expected failures in AB. Its open rows are setup_slack, cifb_quantization and mash_quantization, all in signoff/pending. Run AB is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes, and its CPU rose by 45 minutes against run Z2, of which the fit's runs take about 23 by the benches' own counts. A machine with 2 cores was not tried.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 
