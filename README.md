@@ -78,7 +78,7 @@ Run AB ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider, wit
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
 
-The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The stress row still misses at fast by 7 mV, in the divider's first cell, and stands in signoff/pending with the divider's repairs.
+The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
 
 The whole transistor lock at 450 reference cycles (run W4, `make lock-whole` at commit 4d94192, every block on transistors and the extracted divider) locked at 1.512, 0.712 and 1.538 us and held 3.03, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.6 ps between the last two 100-cycle means), 22.03, 18.69 and 26.21 mW and no miscounted cycle, in 2,078, 1,868 and 2,478 CPU seconds (doc/loop-run.md).
 
@@ -107,11 +107,12 @@ Run the short block benches once at the crossings of the locked corners (doc/cro
     make model-typical
     make blocks-plot
 
-Draw the divider, extract it and draw its picture (the klayout module of `$PYTHON_EXE` draws; `signoff extract` and layout/merge.py give build/layout/mmd_extracted.spice), and sweep the extracted divider's input frequency at the slow corner:
+Draw the divider, extract it and draw its picture (the klayout module of `$PYTHON_EXE` draws; `signoff extract` and layout/merge.py give build/layout/mmd_extracted.spice), sweep the extracted divider's input frequency at the slow corner, and measure the window after div in which it takes a word, which rewrites flow/word_window.toml for the flow's constraints (doc/blocks.md, Divider timing):
 
     make extract
     make layout-plot
     make divider-fmax
+    make divider-window
 
 Run the OpenROAD flow of the logic alone, as the flow bench runs it in CI (about half an hour of CPU on one thread; doc/logic.md):
 
