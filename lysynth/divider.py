@@ -174,11 +174,7 @@ def change_offsets(count, lag=None):
 def word_schedule(start, period, lag=None):
     """(time, word) from the lead word at zero through every word of WORDS, each changed at its
     offset after the div edge that starts its cycle, with those predicted edges."""
-    if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
-        raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
-    predicted = start + period * np.concatenate(([0.0], np.cumsum(WORDS)))
-    changes = [(edge + offset, word) for edge, offset, word in zip(predicted, change_offsets(len(WORDS), lag), WORDS)]
-    return [(0.0, LEAD)] + changes, predicted
+    return sequence_schedule(WORDS, start, period, change_offsets(len(WORDS), lag))
 
 
 def first_edge(frequency, amplitude, where=None):
@@ -301,12 +297,13 @@ def cifb_words(count):
 
 
 def sequence_schedule(words, start, period, change=FIT_CHANGE):
-    """(time, word) from the lead word at zero, each word changed at a fixed time after the div
-    edge that starts its cycle, with those predicted edges."""
+    """(time, word) from the lead word at zero, each word changed after the div edge that starts its
+    cycle by change, one time for all or a list of one a word, with those predicted edges."""
     if not (np.isfinite(start) and np.isfinite(period) and start > 0 and period > 0):
         raise MeasureError(f"no word schedule from a first edge at {start!r} s and a period of {period!r} s")
     predicted = start + period * np.concatenate(([0.0], np.cumsum(words)))
-    return [(0.0, LEAD)] + [(edge + change, word) for edge, word in zip(predicted, words)], predicted
+    offsets = change if isinstance(change, list) else [change] * len(words)
+    return [(0.0, LEAD)] + [(edge + offset, word) for edge, offset, word in zip(predicted, offsets, words)], predicted
 
 
 def _ratios(words):
