@@ -402,21 +402,18 @@ def place(parts, pattern):
 
 # cml latch pair cell
 
-def cml23(name, scale, common_width, shifts):
+def cml23(name, common_width, shifts):
     parts = {}
 
     def n(part, w, drain, gate, source, fingers=1):
-        parts[part] = mos(f"{name}_{part}", "n", w * scale, 0.15, drain, gate, source, fingers, lvt=True)
+        parts[part] = mos(f"{name}_{part}", "n", w, 0.15, drain, gate, source, fingers, lvt=True)
 
     def load(part, latch, net):
         top = f"common{latch}" if common_width else "vdd"
-        if scale == 1:
-            parts[part] = resistor_pair(f"{name}_{part}", top, net, 1)
-        else:
-            parts[part] = resistor(f"{name}_{part}", top, net, 1)
+        parts[part] = resistor_pair(f"{name}_{part}", top, net, 1)
 
     for latch in "1234":
-        parts[f"t{latch}"] = mos(f"{name}_t{latch}", "n", 100 * scale, 1, f"s{latch}", "cbias", "vss", 25)
+        parts[f"t{latch}"] = mos(f"{name}_t{latch}", "n", 100, 1, f"s{latch}", "cbias", "vss", 25)
         if common_width:
             parts[f"m{latch}"] = wide_resistor(f"{name}_m{latch}", "vdd", f"common{latch}", common_width, 1)
     clocks = {"1": ("clkn", "clkp"), "2": ("clkp", "clkn"), "3": ("clkn", "clkp"), "4": ("clkp", "clkn")}
@@ -583,8 +580,8 @@ def cmos2cml():
 # divider
 
 def mmd():
-    cml = cml23("mmd_cml23", 1, 5.73, [-0.35, 0, 0, 0.35])
-    second = cml23("mmd_cml23second", 1, None, [0, 0, 0, 0])
+    cml = cml23("mmd_cml23", 5.73, [-0.35, 0, 0, 0.35])
+    second = cml23("mmd_cml23second", None, [0, 0, 0, 0])
     dcvsl = dcvsl23()
     parts = {
         "ci1": capacitor("mmd_ci1", "inp", "clk1p", 16),
