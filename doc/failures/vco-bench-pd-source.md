@@ -2,7 +2,7 @@
 
 ## Symptom
 
-Once the CML bias hung on pd beside the bias cell, the blocks bench at tt (`make model-typical` at commit a835db4's parent) stopped in the VCO's staircase run. ngspice reported a time step too small at 70 ns, at the control voltage's third step, with "trouble with node vpd#branch".
+Once the CML bias hung on pd beside the bias cell, the blocks bench at tt (`make model-typical` at commit 2eb6163) stopped in the VCO's staircase run. ngspice reported a time step too small at 70 ns, at the control voltage's third step, with "trouble with node vpd#branch".
 
 ## Cause
 
