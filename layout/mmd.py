@@ -1,3 +1,4 @@
+import math
 import sys
 
 import klayout.db as db
@@ -167,22 +168,23 @@ def resistor(name, first, second, length, segments=1):
     return part
 
 
-def resistor_pair(name, first, second, length):
-    """Two high-resistance poly bars in parallel, joined at both heads on local interconnect."""
+def resistor_pair(name, first, second, length, bars=2):
+    """High-resistance poly bars in parallel, two unless told, joined at both heads on local interconnect."""
     part = Part(name)
     cell = part.cell
     x0, y0, pitch = 1.2, 0.8, 0.8
     head = 2.16
     top = y0 + 2 * head + length
-    xs = [x0, x0 + pitch]
+    xs = [x0 + index * pitch for index in range(bars)]
     for x in xs:
         rect(cell, "poly", x, y0, x + 0.35, top)
         rect(cell, "polyres", x, y0 + head, x + 0.35, top - head)
         for low in (y0, top - head):
             rect(cell, "licon", x + 0.08, low + 0.08, x + 0.27, low + head - 0.08)
             rect(cell, "li", x + 0.08, low, x + 0.27, low + head)
-    for low in (y0, top - head):
-        rect(cell, "li", xs[0] + 0.08, low + 0.9, xs[1] + 0.27, low + 1.26)
+    if bars > 1:
+        for low in (y0, top - head):
+            rect(cell, "li", xs[0] + 0.08, low + 0.9, xs[-1] + 0.27, low + 1.26)
     bar_terminals(part, first, second, x0, y0, xs[-1] + 0.35, xs[0] + 0.175, xs[-1] + 0.175, top)
     return part
 
@@ -269,8 +271,12 @@ def capacitor(name, top_net, bottom_net, size):
 
 # rows and their tracks
 
-def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=(), labels=()):
-    """Two rows of parts facing one channel, every net on its own metal 2 track, metal 1 drops at the pins."""
+def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=(), labels=(), through=(), through_at=0.0):
+    """Two rows of parts facing one channel, every net on its own metal 2 track, metal 1 drops at the pins.
+
+    Ports in through leave as columns through a gap that starts through_at um along both rows, which the
+    caller keeps clear of parts. An empty name in a port list leaves its column out.
+    """
     block = Part(name)
     cell = block.cell
     margin = 0.5 + len(left) * TRACK if left else 0.0
@@ -297,13 +303,14 @@ def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=
         for part, mirrored, connect, x in placed:
             for net, pin_x in part.pins:
                 pins.append((connect.get(net, net), x + part.width - pin_x if mirrored else x + pin_x, tier, part))
-    for offset, nets in ((0.5, left), (end, right)):
+    for offset, nets in ((0.5, left), (end, right), (margin + through_at + 0.5, through)):
         for number, net in enumerate(nets):
-            pins.append((net, offset + number * TRACK + 0.15, "port", None))
+            if net:
+                pins.append((net, offset + number * TRACK + 0.15, "port", None))
     nets = {}
     for net, x, tier, part in pins:
         nets.setdefault(net, []).append((x, tier, part))
-    ports = list(left) + list(right) + list(labels)
+    ports = list(left) + list(right) + list(through) + list(labels)
     for net, where in nets.items():
         if len(where) < 2 and net not in open_nets and net not in ports:
             sys.exit(f"{name}: net {net} has one pin")
@@ -352,7 +359,7 @@ def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=
             drops.append((x, low, high, net))
             length += high - low
         block.routes[net] = length
-        if net in left or net in right:
+        if net in left or net in right or net in through:
             block.pins.append((net, xs[-1]))
         if labels:
             middle = (min(xs) + max(xs)) / 2
@@ -400,89 +407,133 @@ def place(parts, pattern):
     return items
 
 
-# cml latch pair cell
+# cml cells
 
-def cml23(name, common_width, shifts):
+# sizes of cells/cml23.spice: tail finger (w, l) and count, load bars a side, drop bar width (none
+# where the loads hang from vdd) and the width of each switching device
+CML_FIRST = {
+    "tail": (4, 1, 25), "bars": 2, "drop": 5.73, "clock": 8,
+    "d1a": 6, "d1c": 6, "d1d": 18, "h1": 8,
+    "d2": 8, "h2": 8,
+    "d3a": 4, "d3b": 4, "d3c": 12, "d3d": 12, "h3": 8,
+    "d4a": 4, "d4b": 4, "d4c": 12, "h4": 8,
+    "pi": 0.84, "ni": 0.42,
+}
+CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
+
+# each latch: clocks of its data and hold pairs, data and hold devices (name, size, drain, gate), the
+# nets of its two loads, its row from the loads to the clock pair, and its signal ports in column order
+LATCHES = {
+    "1": ("clkn", "clkp",
+          [("d1a", "d1a", "q1n", "outn"), ("d1c", "d1c", "q1p", "outp"), ("d1d", "d1d", "q1p", "q4p"),
+           ("h1a", "h1", "q1n", "q1p"), ("h1b", "h1", "q1p", "q1n")],
+          ("q1p", "q1n"), "r1a r1b~ h1a h1b~ d1d d1a d1c~ c1a c1b~",
+          "outp outn q4p q1p q1n"),
+    "2": ("clkp", "clkn",
+          [("d2a", "d2", "outn", "q1p"), ("d2b", "d2", "outp", "q1n"),
+           ("h2a", "h2", "outn", "outp"), ("h2b", "h2", "outp", "outn")],
+          ("outp", "outn"), "r2a r2b~ h2a h2b~ d2a d2b~ c2a c2b~",
+          "q1p q1n outp outn"),
+    "3": ("clkn", "clkp",
+          [("d3a", "d3a", "modoutn", "modinp"), ("d3b", "d3b", "modoutn", "outp"),
+           ("d3c", "d3c", "modoutp", "modinn"), ("d3d", "d3d", "modoutp", "outn"),
+           ("h3a", "h3", "modoutn", "modoutp"), ("h3b", "h3", "modoutp", "modoutn")],
+          ("modoutp", "modoutn"), "r3a r3b~ h3a h3b~ d3a d3b d3c~ d3d~ c3a c3b~",
+          "modinp modinn outp outn modoutp modoutn"),
+    "4": ("clkp", "clkn",
+          [("d4a", "d4a", "q4n", "modoutp"), ("d4b", "d4b", "q4p", "modoutn"), ("d4c", "d4c", "q4p", "pb"),
+           ("h4a", "h4", "q4n", "q4p"), ("h4b", "h4", "q4p", "q4n")],
+          ("q4p", "q4n"), "r4a r4b~ h4a h4b~ pi ni d4c d4a d4b~ c4a c4b~",
+          "modoutp modoutn p q4p"),
+}
+SLOTS = 6
+
+
+def latch_parts(name, sizes, latch):
+    """Parts of one cml latch at the sizes given, keyed by their schematic names without the x."""
+    data_clock, hold_clock, devices, loads, _, _ = LATCHES[latch]
+    top = f"common{latch}" if sizes["drop"] else "vdd"
     parts = {}
 
-    def n(part, w, drain, gate, source, fingers=1):
-        parts[part] = mos(f"{name}_{part}", "n", w, 0.15, drain, gate, source, fingers, lvt=True)
+    def n(part, w, drain, gate, source):
+        parts[part] = mos(f"{name}_{part}", "n", w, 0.15, drain, gate, source, math.ceil(w / 6 - 1e-9), lvt=True)
 
-    def load(part, latch, net):
-        top = f"common{latch}" if common_width else "vdd"
-        parts[part] = resistor_pair(f"{name}_{part}", top, net, 1)
+    n(f"c{latch}a", sizes["clock"], f"d{latch}", data_clock, f"s{latch}")
+    n(f"c{latch}b", sizes["clock"], f"h{latch}", hold_clock, f"s{latch}")
+    for part, size, drain, gate in devices:
+        n(part, sizes[size], drain, gate, f"{part[0]}{latch}")
+    for side, net in zip("ab", loads):
+        parts[f"r{latch}{side}"] = resistor_pair(f"{name}_r{latch}{side}", top, net, 1, sizes["bars"])
+    if sizes["drop"]:
+        parts[f"m{latch}"] = wide_resistor(f"{name}_m{latch}", "vdd", top, sizes["drop"], 1)
+    if latch == "4":
+        parts["pi"] = mos(f"{name}_pi", "p", sizes["pi"], 0.15, "pb", "p", top)
+        parts["ni"] = mos(f"{name}_ni", "n", sizes["ni"], 0.15, "pb", "p", "vss")
+    w, l, count = sizes["tail"]
+    parts[f"t{latch}"] = mos(f"{name}_t{latch}", "n", w * count, l, f"s{latch}", "cbias", "vss", count)
+    return parts
 
-    for latch in "1234":
-        parts[f"t{latch}"] = mos(f"{name}_t{latch}", "n", 100, 1, f"s{latch}", "cbias", "vss", 25)
-        if common_width:
-            parts[f"m{latch}"] = wide_resistor(f"{name}_m{latch}", "vdd", f"common{latch}", common_width, 1)
-    clocks = {"1": ("clkn", "clkp"), "2": ("clkp", "clkn"), "3": ("clkn", "clkp"), "4": ("clkp", "clkn")}
-    for latch, (data_clock, hold_clock) in clocks.items():
-        n(f"c{latch}a", 8, f"d{latch}", data_clock, f"s{latch}", 2)
-        n(f"c{latch}b", 8, f"h{latch}", hold_clock, f"s{latch}", 2)
 
-    # master
-    n("d1a", 6, "q1n", "outn", "d1")
-    n("d1c", 6, "q1p", "outp", "d1")
-    n("d1d", 18, "q1p", "q4p", "d1", 3)
-    n("h1a", 8, "q1n", "q1p", "h1", 2)
-    n("h1b", 8, "q1p", "q1n", "h1", 2)
-    load("r1a", 1, "q1p")
-    load("r1b", 1, "q1n")
+def latch_cell(name, sizes, latch):
+    """One cml latch as a row cell: loads at the far end, the clock pair beside its port columns, the tail above."""
+    parts = latch_parts(name, sizes, latch)
+    *_, devices, ports = LATCHES[latch]
+    lower = place(parts, (f"m{latch} " if sizes["drop"] else "") + devices)
+    ports = ports.split()
+    columns = ["vss", "cbias", "vdd", "clkp", "clkn"] + ports + [""] * (SLOTS - len(ports))
 
-    # slave
-    n("d2a", 8, "outn", "q1p", "d2", 2)
-    n("d2b", 8, "outp", "q1n", "d2", 2)
-    n("h2a", 8, "outn", "outp", "h2", 2)
-    n("h2b", 8, "outp", "outn", "h2", 2)
-    load("r2a", 2, "outp")
-    load("r2b", 2, "outn")
+    # the tail moves away from the clock pair until its drops clear the latch's: a tail's vss drop must
+    # miss the vss and s drops below, which reach its track or beyond, and its s drop the clock pair's
+    below = pins_along(lower)
+    tail = parts[f"t{latch}"]
+    end = sum(part.width for part, *_ in lower)
+    for step in range(60):
+        at = max(end - tail.width, 0) - 0.05 * step
+        if at >= 0 and not tail_clashes(pins_along([(tail, False, None, at)]), below, f"s{latch}"):
+            break
+    else:
+        sys.exit(f"{name}: no place for the tail {tail.cell.name}")
+    pairs = [pair for pair in (("clkp", "clkn"), ("outp", "outn")) if pair[0] in columns]
+    return row(f"{name}_latch{latch}", lower, [(tail, False, None, at)], right=columns,
+               order=["clkp", "clkn"] + ports + [f"d{latch}", f"h{latch}", "vss", f"s{latch}"], pairs=pairs)
 
-    # mod latch
-    n("d3a", 4, "modoutn", "modinp", "d3")
-    n("d3b", 4, "modoutn", "outp", "d3")
-    n("d3c", 12, "modoutp", "modinn", "d3", 2)
-    n("d3d", 12, "modoutp", "outn", "d3", 2)
-    n("h3a", 8, "modoutn", "modoutp", "h3", 2)
-    n("h3b", 8, "modoutp", "modoutn", "h3", 2)
-    load("r3a", 3, "modoutp")
-    load("r3b", 3, "modoutn")
 
-    # swallow latch
-    n("d4a", 4, "q4n", "modoutp", "d4")
-    n("d4b", 4, "q4p", "modoutn", "d4")
-    n("d4c", 12, "q4p", "pb", "d4", 2)
-    n("h4a", 8, "q4n", "q4p", "h4", 2)
-    n("h4b", 8, "q4p", "q4n", "h4", 2)
-    load("r4a", 4, "q4p")
-    load("r4b", 4, "q4n")
+def pins_along(items):
+    """Pins of row items as (net, x), x from the start of the row's parts."""
+    x, found = 0.0, []
+    for part, mirrored, connect, at in items:
+        if at is not None:
+            x = at
+        found += [((connect or {}).get(net, net), x + part.width - pin if mirrored else x + pin) for net, pin in part.pins]
+        x += part.width
+    return found
 
-    # p inverter
-    parts["pi"] = mos(f"{name}_pi", "p", 0.84, 0.15, "pb", "p", "common4" if common_width else "vdd")
-    parts["ni"] = mos(f"{name}_ni", "n", 0.42, 0.15, "pb", "p", "vss")
 
-    # each tail above its latch, the latches centred under the tails
-    groups = [
-        "m1 r1a h1a d1a c1a c1b~ d1c~ h1b~ r1b d1d",
-        "m2 r2a h2a d2a c2a c2b~ d2b~ h2b~ r2b",
-        "m3 r3a h3a d3a d3b c3a c3b~ d3c~ d3d~ h3b~ r3b",
-        "m4 r4a h4a d4a c4a c4b~ d4b~ h4b~ r4b d4c pi ni",
-    ]
-    if not common_width:
-        groups = [group[3:] for group in groups]
-    # latch 2 sits 0.35 um left, and some tails move by as much, so that drain drops clear the tap drops
-    rows = [place(parts, group) for group in groups]
-    widths = [sum(part.width for part, *_ in items) for items in rows]
-    pitch = max(widths + [parts["t1"].width]) + 0.5
-    nudges = [0, -0.35, 0, 0]
-    lower, upper = [], []
-    for number, (items, width, nudge, shift) in enumerate(zip(rows, widths, nudges, shifts)):
-        lower += [(items[0][0], items[0][1], None, number * pitch + (pitch - width) / 2 + nudge)] + items[1:]
-        tail = parts[f"t{number + 1}"]
-        upper.append((tail, False, None, number * pitch + (pitch - tail.width) / 2 + shift))
-    return row(name, lower, upper, left="clkp clkn modoutp modoutn p cbias".split(),
-               right="outp outn modinp modinn vdd vss".split(),
-               order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "q4p", "q4n"],
+def tail_clashes(above, below, tail_node):
+    reach = {"vss": ("vss", tail_node), tail_node: (tail_node,)}
+    for net, x in above:
+        for other, other_x in below:
+            near = abs(other_x - x) < PIN + 0.14
+            if near and other in reach.get(net, ()) and not (other == net and abs(other_x - x) < 0.001):
+                return True
+    return False
+
+
+def cml23(name):
+    """Two by two latches, master and slave below, swallow and mod latch above, their clock pairs and
+    port columns meeting at the middle, where the cell's own ports leave between the upper two."""
+    sizes = CML_SIZES[name]
+    latches = {latch: latch_cell(name, sizes, latch) for latch in LATCHES}
+
+    # left latches end at one edge and right ones, turned over, start at the other, so that columns of the
+    # same slot line up and the gap between them is clear for the cell's ports
+    ports = "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split()
+    column = max(latches["1"].width, latches["4"].width)
+    gap = 0.5 + len(ports) * TRACK
+    lower = [(latches["1"], False, None, column - latches["1"].width), (latches["2"], True, None, column + gap)]
+    upper = [(latches["4"], False, None, column - latches["4"].width), (latches["3"], True, None, column + gap)]
+    return row(name, lower, upper, through=ports, through_at=column,
+               order=["q1p", "q1n", "clkp", "clkn", "outp", "outn", "q4p", "modoutp", "modoutn", "modinp", "modinn", "p"],
                pairs=[("clkp", "clkn"), ("outp", "outn")])
 
 
@@ -580,8 +631,8 @@ def cmos2cml():
 # divider
 
 def mmd():
-    cml = cml23("mmd_cml23", 5.73, [-0.35, 0, 0, 0.35])
-    second = cml23("mmd_cml23second", None, [0, 0, 0, 0])
+    cml = cml23("mmd_cml23")
+    second = cml23("mmd_cml23second")
     dcvsl = dcvsl23()
     parts = {
         "ci1": capacitor("mmd_ci1", "inp", "clk1p", 16),
@@ -613,11 +664,19 @@ def mmd():
         named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + driver.width + 6),
     ]
 
-    # coupling capacitors and the centre divider above the cml cells, the dcvsl cells above the shifters
-    coupling = place(parts, "ci3 ci4~ rc3 rc4~")
-    width = sum(part.width for part, *_ in coupling)
-    coupling[0] = coupling[0][:3] + (cml.width + 1 - width / 2 + 6,)
-    upper = place(parts, "ci1@2 ci2~ rc1 rc2~ rd1 rd2 cd") + coupling + [
+    # each group of coupling capacitors above the ports that it joins, which leave the cml cells at their
+    # middles, the centre divider beside the first group and the dcvsl cells above the shifters
+    first = dict(cml.pins)["clkp"]
+    second_clock = cml.width + 2 + dict(second.pins)["clkp"]
+
+    def centred(pattern, x):
+        group = place(parts, pattern)
+        width = sum(part.width for part, *_ in group)
+        group[0] = group[0][:3] + (x - width / 2,)
+        return group
+
+    upper = place(parts, "rd1@2 rd2 cd") + centred("ci1 ci2~ rc1 rc2~", first) + centred(
+        "ci3 ci4~ rc3 rc4~", (first + second_clock) / 2) + [
         named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 8, True),
     ] + place(parts, "no po") + [
         named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
