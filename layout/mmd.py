@@ -271,11 +271,13 @@ def capacitor(name, top_net, bottom_net, size):
 
 # rows and their tracks
 
-def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=(), labels=(), through=(), through_at=0.0):
+def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=(), labels=(), through=(), through_at=0.0,
+        pack=False):
     """Two rows of parts facing one channel, every net on its own metal 2 track, metal 1 drops at the pins.
 
     Ports in through leave as columns through a gap that starts through_at um along both rows, which the
-    caller keeps clear of parts. An empty name in a port list leaves its column out.
+    caller keeps clear of parts. An empty name in a port list leaves its column out. With pack, nets
+    that are neither ports nor pairs share a track with nets of their own reach whose spans they miss.
     """
     block = Part(name)
     cell = block.cell
@@ -326,8 +328,21 @@ def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=
 
     # channel
     base = max([part.height for part, *_ in lower] + [0.0]) + 0.5
-    level = {net: base + 0.4 + number * TRACK for number, net in enumerate(tracks)}
-    channel = base + 0.4 + (len(tracks) - 1) * TRACK + 0.6
+    alone = {net for pair in pairs for net in pair} | set(ports)
+    slots, slot = [], {}
+    for net in tracks:
+        xs = [x for x, _, _ in nets[net]]
+        span = (min(xs) - 1.0, max(xs) + 1.0)
+        free = [number for number, (group, shared, spans) in enumerate(slots)
+                if pack and shared and net not in alone and group == reach(net)
+                and all(span[1] < low or span[0] > high for low, high in spans)]
+        if not free:
+            slots.append((reach(net), net not in alone, []))
+            free = [len(slots) - 1]
+        slots[free[0]][2].append(span)
+        slot[net] = free[0]
+    level = {net: base + 0.4 + slot[net] * TRACK for net in tracks}
+    channel = base + 0.4 + (len(slots) - 1) * TRACK + 0.6
     block.height = channel + max([part.height for part, *_ in upper] + [0.0])
     for part, mirrored, connect, x in lower:
         trans = db.Trans(db.Trans.M90, nm(x + part.width), 0) if mirrored else db.Trans(nm(x), 0)
@@ -422,36 +437,31 @@ CML_FIRST = {
 CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
 
 # each latch: clocks of its data and hold pairs, data and hold devices (name, size, drain, gate), the
-# nets of its two loads, its row from the loads to the clock pair, and its signal ports in column order
+# nets of its two loads, and its row from the tail to the clock pair
 LATCHES = {
     "1": ("clkn", "clkp",
           [("d1a", "d1a", "q1n", "outn"), ("d1c", "d1c", "q1p", "outp"), ("d1d", "d1d", "q1p", "q4p"),
            ("h1a", "h1", "q1n", "q1p"), ("h1b", "h1", "q1p", "q1n")],
-          ("q1p", "q1n"), "r1a r1b~ h1a h1b~ d1d d1a d1c~ c1a c1b~",
-          "outp outn q4p q1p q1n"),
+          ("q1p", "q1n"), "t1 m1 r1a r1b~ h1a h1b~ d1d d1a d1c~ c1a c1b~"),
     "2": ("clkp", "clkn",
           [("d2a", "d2", "outn", "q1p"), ("d2b", "d2", "outp", "q1n"),
            ("h2a", "h2", "outn", "outp"), ("h2b", "h2", "outp", "outn")],
-          ("outp", "outn"), "r2a r2b~ h2a h2b~ d2a d2b~ c2a c2b~",
-          "q1p q1n outp outn"),
+          ("outp", "outn"), "t2 m2 r2a r2b~ h2a h2b~ d2a d2b~ c2a c2b~"),
     "3": ("clkn", "clkp",
           [("d3a", "d3a", "modoutn", "modinp"), ("d3b", "d3b", "modoutn", "outp"),
            ("d3c", "d3c", "modoutp", "modinn"), ("d3d", "d3d", "modoutp", "outn"),
            ("h3a", "h3", "modoutn", "modoutp"), ("h3b", "h3", "modoutp", "modoutn")],
-          ("modoutp", "modoutn"), "r3a r3b~ h3a h3b~ d3a d3b d3c~ d3d~ c3a c3b~",
-          "modinp modinn outp outn modoutp modoutn"),
+          ("modoutp", "modoutn"), "t3 m3 r3a r3b~ h3a h3b~ d3a d3b d3c~ d3d~ c3a c3b~"),
     "4": ("clkp", "clkn",
           [("d4a", "d4a", "q4n", "modoutp"), ("d4b", "d4b", "q4p", "modoutn"), ("d4c", "d4c", "q4p", "pb"),
            ("h4a", "h4", "q4n", "q4p"), ("h4b", "h4", "q4p", "q4n")],
-          ("q4p", "q4n"), "r4a r4b~ h4a h4b~ pi ni d4c d4a d4b~ c4a c4b~",
-          "modoutp modoutn p q4p"),
+          ("q4p", "q4n"), "t4 m4 r4a r4b~ h4a h4b~ pi ni d4c d4a d4b~ c4a c4b~"),
 }
-SLOTS = 6
 
 
 def latch_parts(name, sizes, latch):
     """Parts of one cml latch at the sizes given, keyed by their schematic names without the x."""
-    data_clock, hold_clock, devices, loads, _, _ = LATCHES[latch]
+    data_clock, hold_clock, devices, loads, _ = LATCHES[latch]
     top = f"common{latch}" if sizes["drop"] else "vdd"
     parts = {}
 
@@ -474,67 +484,73 @@ def latch_parts(name, sizes, latch):
     return parts
 
 
-def latch_cell(name, sizes, latch):
-    """One cml latch as a row cell: loads at the far end, the clock pair beside its port columns, the tail above."""
-    parts = latch_parts(name, sizes, latch)
-    *_, devices, ports = LATCHES[latch]
-    lower = place(parts, (f"m{latch} " if sizes["drop"] else "") + devices)
-    ports = ports.split()
-    columns = ["vss", "cbias", "vdd", "clkp", "clkn"] + ports + [""] * (SLOTS - len(ports))
-
-    # the tail moves away from the clock pair until its drops clear the latch's: a tail's vss drop must
-    # miss the vss and s drops below, which reach its track or beyond, and its s drop the clock pair's
-    below = pins_along(lower)
-    tail = parts[f"t{latch}"]
-    end = sum(part.width for part, *_ in lower)
-    for step in range(60):
-        at = max(end - tail.width, 0) - 0.05 * step
-        if at >= 0 and not tail_clashes(pins_along([(tail, False, None, at)]), below, f"s{latch}"):
-            break
-    else:
-        sys.exit(f"{name}: no place for the tail {tail.cell.name}")
-    pairs = [pair for pair in (("clkp", "clkn"), ("outp", "outn")) if pair[0] in columns]
-    return row(f"{name}_latch{latch}", lower, [(tail, False, None, at)], right=columns,
-               order=["clkp", "clkn"] + ports + [f"d{latch}", f"h{latch}", "vss", f"s{latch}"], pairs=pairs)
+def half(parts, latch, drop):
+    """A latch's parts as (part, mirrored) from its tail to its clock pair."""
+    tokens = LATCHES[latch][4].split()
+    if not drop:
+        tokens = [token for token in tokens if token != f"m{latch}"]
+    return [(parts[token.rstrip("~")], token.endswith("~")) for token in tokens]
 
 
-def pins_along(items):
-    """Pins of row items as (net, x), x from the start of the row's parts."""
-    x, found = 0.0, []
-    for part, mirrored, connect, at in items:
-        if at is not None:
-            x = at
-        found += [((connect or {}).get(net, net), x + part.width - pin if mirrored else x + pin) for net, pin in part.pins]
-        x += part.width
-    return found
+def pin_places(part, mirrored, x):
+    return [(net, x + part.width - pin if mirrored else x + pin) for net, pin in part.pins]
 
 
-def tail_clashes(above, below, tail_node):
-    reach = {"vss": ("vss", tail_node), tail_node: (tail_node,)}
-    for net, x in above:
-        for other, other_x in below:
-            near = abs(other_x - x) < PIN + 0.14
-            if near and other in reach.get(net, ()) and not (other == net and abs(other_x - x) < 0.001):
-                return True
-    return False
+def settle(items, anchor, leftwards, fixed, shared):
+    """Places parts one after another away from anchor, each moved on by the least step that keeps its
+    drops off those of fixed, the other row's pins, on the nets in shared; gives (part, mirrored, x)."""
+    placed, edge = [], anchor
+    for part, mirrored in reversed(items) if leftwards else items:
+        for step in range(80):
+            x = edge - part.width - 0.05 * step if leftwards else edge + 0.05 * step
+            clash = False
+            for net, pin in pin_places(part, mirrored, x):
+                if net not in shared:
+                    continue
+                for other, other_pin in fixed:
+                    if other in shared and abs(other_pin - pin) < PIN + 0.15 and not (other == net and abs(other_pin - pin) < 0.001):
+                        clash = True
+            if not clash:
+                break
+        else:
+            sys.exit(f"no place for {part.cell.name}")
+        placed.append((part, mirrored, x))
+        edge = x if leftwards else x + part.width
+    return sorted(placed, key=lambda item: item[2])
 
 
 def cml23(name):
-    """Two by two latches, master and slave below, swallow and mod latch above, their clock pairs and
-    port columns meeting at the middle, where the cell's own ports leave between the upper two."""
+    """Master and slave below, mod and swallow latches above, the clock pairs of all four at the middle of
+    one channel, where the cell's ports leave between them; each tail at the outer end of its latch."""
     sizes = CML_SIZES[name]
-    latches = {latch: latch_cell(name, sizes, latch) for latch in LATCHES}
-
-    # left latches end at one edge and right ones, turned over, start at the other, so that columns of the
-    # same slot line up and the gap between them is clear for the cell's ports
+    parts = {}
+    for latch in LATCHES:
+        parts[latch] = latch_parts(name, sizes, latch)
+    drop = sizes["drop"]
+    rows = {
+        "lower": (half(parts["1"], "1", drop), [(part, not mirrored) for part, mirrored in reversed(half(parts["2"], "2", drop))]),
+        "upper": (half(parts["4"], "4", drop), [(part, not mirrored) for part, mirrored in reversed(half(parts["3"], "3", drop))]),
+    }
     ports = "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split()
-    column = max(latches["1"].width, latches["4"].width)
     gap = 0.5 + len(ports) * TRACK
-    lower = [(latches["1"], False, None, column - latches["1"].width), (latches["2"], True, None, column + gap)]
-    upper = [(latches["4"], False, None, column - latches["4"].width), (latches["3"], True, None, column + gap)]
-    return row(name, lower, upper, through=ports, through_at=column,
-               order=["q1p", "q1n", "clkp", "clkn", "outp", "outn", "q4p", "modoutp", "modoutn", "modinp", "modinn", "p"],
-               pairs=[("clkp", "clkn"), ("outp", "outn")])
+
+    # the lower row lies close, the upper row steps aside wherever a drop of a net of both rows would
+    # meet one below, because such nets share the middle tracks; x counts from the gap's left edge
+    nets = {tier: {net for items in sides for part, _ in items for net, _ in part.pins} for tier, sides in rows.items()}
+    shared = nets["lower"] & nets["upper"]
+    left, right = rows["lower"]
+    lower = settle(left, 0.0, True, [], shared) + settle(right, gap, False, [], shared)
+    fixed = [pin for part, mirrored, x in lower for pin in pin_places(part, mirrored, x)]
+    left, right = rows["upper"]
+    upper = settle(left, 0.0, True, fixed, shared) + settle(right, gap, False, fixed, shared)
+    start = -min(x for *_, x in lower + upper)
+
+    def items(placed):
+        return [(part, mirrored, None, start + x) for part, mirrored, x in placed]
+
+    return row(name, items(lower), items(upper), through=ports, through_at=start,
+               order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "modinp", "modinn", "q4p", "p"],
+               pairs=[("clkp", "clkn"), ("outp", "outn")], pack=True)
 
 
 # dcvsl latch pair cell
