@@ -436,6 +436,13 @@ CML_FIRST = {
 }
 CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
 
+# latches of the upper row from left to right, and the ports that leave at the ends of the cell rather
+# than at its middle: outputs whose loads stand at that end already, towards the cell that reads them
+CML_PLANS = {
+    "mmd_cml23": (("4", "3"), (), ("outp", "outn")),
+    "mmd_cml23second": (("4", "3"), (), ("outp", "outn", "modinp", "modinn")),
+}
+
 # each latch: clocks of its data and hold pairs, data and hold devices (name, size, drain, gate), the
 # nets of its two loads, and its row from the tail to the clock pair
 LATCHES = {
@@ -521,17 +528,21 @@ def settle(items, anchor, leftwards, fixed, shared):
 
 def cml23(name):
     """Master and slave below, mod and swallow latches above, the clock pairs of all four at the middle of
-    one channel, where the cell's ports leave between them; each tail at the outer end of its latch."""
+    one channel, where most of the cell's ports leave between them; each tail at the outer end of its latch."""
     sizes = CML_SIZES[name]
+    (upper_left, upper_right), left_ports, right_ports = CML_PLANS[name]
     parts = {}
     for latch in LATCHES:
         parts[latch] = latch_parts(name, sizes, latch)
     drop = sizes["drop"]
-    rows = {
-        "lower": (half(parts["1"], "1", drop), [(part, not mirrored) for part, mirrored in reversed(half(parts["2"], "2", drop))]),
-        "upper": (half(parts["4"], "4", drop), [(part, not mirrored) for part, mirrored in reversed(half(parts["3"], "3", drop))]),
-    }
-    ports = "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split()
+
+    def sides(left, right):
+        turned = [(part, not mirrored) for part, mirrored in reversed(half(parts[right], right, drop))]
+        return half(parts[left], left, drop), turned
+
+    rows = {"lower": sides("1", "2"), "upper": sides(upper_left, upper_right)}
+    ports = [net for net in "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split()
+             if net not in left_ports + right_ports]
     gap = 0.5 + len(ports) * TRACK
 
     # the lower row lies close, the upper row steps aside wherever a drop of a net of both rows would
@@ -548,7 +559,7 @@ def cml23(name):
     def items(placed):
         return [(part, mirrored, None, start + x) for part, mirrored, x in placed]
 
-    return row(name, items(lower), items(upper), through=ports, through_at=start,
+    return row(name, items(lower), items(upper), left=left_ports, right=right_ports, through=ports, through_at=start,
                order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "modinp", "modinn", "q4p", "p"],
                pairs=[("clkp", "clkn"), ("outp", "outn")], pack=True)
 
@@ -680,10 +691,11 @@ def mmd():
         named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + driver.width + 6),
     ]
 
-    # each group of coupling capacitors above the ports that it joins, which leave the cml cells at their
-    # middles, the centre divider beside the first group and the dcvsl cells above the shifters
+    # each group of coupling capacitors above the ports that it joins, the centre divider beside the first
+    # group and the dcvsl cells above the shifters
     first = dict(cml.pins)["clkp"]
     second_clock = cml.width + 2 + dict(second.pins)["clkp"]
+    first_out = dict(cml.pins)["outp"]
 
     def centred(pattern, x):
         group = place(parts, pattern)
@@ -692,7 +704,7 @@ def mmd():
         return group
 
     upper = place(parts, "rd1@2 rd2 cd") + centred("ci1 ci2~ rc1 rc2~", first) + centred(
-        "ci3 ci4~ rc3 rc4~", (first + second_clock) / 2) + [
+        "ci3 ci4~ rc3 rc4~", (first_out + second_clock) / 2) + [
         named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 8, True),
     ] + place(parts, "no po") + [
         named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
