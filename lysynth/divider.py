@@ -7,7 +7,7 @@ import numpy as np
 from . import measure, swing
 from .measure import MeasureError, average_power, count_errors, crossings, waveforms
 from .spice import SimulationError, cpu_seconds, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
-from .vco import STEP as STEP_TANK, bank_nodeset, bits
+from .vco import STEP as STEP_TANK, bank_nodeset, bits, device_stress, instances, leaves, library, mosfets, only_instance
 
 STEP = 7.4e-12
 COUNT_FREQUENCY = 2.7e9
@@ -117,7 +117,7 @@ def bits_source(name, times, levels, supply):
     return f"v{name} {name}_drive 0 pwl({points})\nr{name} {name}_drive {name}_in 100\n"
 
 
-def body(frequency, amplitude, stop, schedule):
+def body(frequency, amplitude, stop, schedule, extra=""):
     supply = vdd()
     sources = ""
     for bit in range(4):
@@ -158,8 +158,39 @@ xpfd ref div vdd up upb dn dnb vdd 0 pfd
 run
 wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3) v(p0) v(p1) v(p2) v(p3) i(vmeter)
 wrdata swing.txt {' '.join(f"v(xmmd.{net})" for pair in swing.PAIRS.values() for net in pair)}
+{extra}
 .endc
 """
+
+
+# device stress
+
+def divider_devices(text, cells):
+    """Every 1.8 V MOSFET of the deck's divider, with ngspice's names for its nets."""
+    top = instances(text)
+    name = only_instance(top, "mmd")
+    return mosfets(leaves(cells, "mmd", name, top[name][0]))
+
+
+def stress_nets(devices):
+    return sorted({net for _, _, terminals in devices for net in terminals.values()} - {"0"})
+
+
+def stress_control(nets, path="stress.txt"):
+    """Control lines that write every net of the stress check, one named column each."""
+    names = [f"net{index}" for index in range(len(nets))]
+    lines = [f"let {name} = v({net})" for name, net in zip(names, nets)]
+    return "\n".join([*lines, "set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(names)}"])
+
+
+def window_stress(path, devices, nets, start, stop):
+    """Largest voltage across a terminal pair of any device between start and stop: (volts, device, pair)."""
+    names = [f"net{index}" for index in range(len(nets))]
+    time, vectors = measure.table(path, names)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{path}: fewer than two samples from {start:.4g} to {stop:.4g} s")
+    return device_stress(devices, {net: vectors[name][inside] for net, name in zip(nets, names)})
 
 
 def change_offsets(count, lag=None):
@@ -543,7 +574,11 @@ def main(argv):
     schedule, predicted = word_schedule(start, period, options.lag)
     stop = predicted[-1] + 3e-9
 
-    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule), parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
+    plain = body(options.frequency, options.amplitude, stop, schedule)
+    devices = divider_devices(plain, library())
+    nets = stress_nets(devices)
+    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule, stress_control(nets)),
+                parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
     run("divider", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
     clock, div, first, third_clock, third, *bits, current = vectors
@@ -588,6 +623,11 @@ def main(argv):
         figure(f"swing_{name}_mv", value * 1e3)
     figure("steering_mv", steering * 1e3)
     figure("swing_margin_mv", (least - steering) * 1e3)
+    volts, device, pair = window_stress(folder() / "stress.txt", devices, nets, div_edges[0], div_edges[cycles])
+    terminals = next(found for name, _, found in devices if name == device)
+    across = " and ".join(terminals[terminal] for terminal in pair.split("-"))
+    print(f"largest divider device stress {volts:.3f} V, {pair} of {device} ({across})", flush=True)
+    figure("divider_device_stress_v", volts)
     figure("word_lag_min_ns", float(np.min(lags)) * 1e9)
     figure("word_lag_max_ns", float(np.max(lags)) * 1e9)
     for ratio in range(16, 32):
