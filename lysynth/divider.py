@@ -576,8 +576,8 @@ def main(argv):
 
     plain = body(options.frequency, options.amplitude, stop, schedule)
     devices = divider_devices(plain, library())
-    nets = stress_nets(devices)
-    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule, stress_control(nets)),
+    watched = stress_nets(devices)
+    text = deck("divider", body(options.frequency, options.amplitude, stop, schedule, stress_control(watched)),
                 parents=["mmd", "cmlbias", "bias", "pfd"], cells=["buf_2"])
     run("divider", text)
     time, vectors = waveforms(folder() / "waves.txt", 10)
@@ -623,7 +623,7 @@ def main(argv):
         figure(f"swing_{name}_mv", value * 1e3)
     figure("steering_mv", steering * 1e3)
     figure("swing_margin_mv", (least - steering) * 1e3)
-    volts, device, pair = window_stress(folder() / "stress.txt", devices, nets, div_edges[0], div_edges[cycles])
+    volts, device, pair = window_stress(folder() / "stress.txt", devices, watched, div_edges[0], div_edges[cycles])
     terminals = next(found for name, _, found in devices if name == device)
     across = " and ".join(terminals[terminal] for terminal in pair.split("-"))
     print(f"largest divider device stress {volts:.3f} V, {pair} of {device} ({across})", flush=True)
