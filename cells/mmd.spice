@@ -30,8 +30,8 @@ xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 .subckt cmos2cml in outp outn vdd vss
 xp1 outn in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ outp and outn each carry about 27 fF of drawn wiring
 xn1 outn in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
-xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xp1, keeps both sides one inverter apart
-xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
+xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times xp1, because outn rises on the neighbouring track while outp is still high and lifted outp 0.14 V over vdd at the fast corner
+xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xp2, for the falling edge of outn
 .ends cmos2cml
 
 .subckt mmd inp inn p0 p1 p2 p3 div cbias vdd vss

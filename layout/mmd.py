@@ -497,6 +497,9 @@ def dcvsl23():
     def p(name, w, drain, gate):
         parts[name] = mos(f"mmd_dcvsl23_{name}", "p", w, 0.15, drain, gate, "vdd")
 
+    def hold(name, l, drain, gate):
+        parts[name] = mos(f"mmd_dcvsl23_{name}", "n", 0.42, l, drain, gate, "vss")
+
     p("p1a", 1.5, "q1p", "q1n")
     p("p1b", 1.5, "q1n", "q1p")
     n("n1a", 3, "q1n", "ob", "m1")
@@ -525,16 +528,30 @@ def dcvsl23():
     n("n4c", 3, "q4p", "q3n", "x4")
     n("f4", 3, "x4", "clk", "vss")
 
-    p("po", 2, "out", "ob")
+    hold("k1a", 0.15, "q1p", "q1n")
+    hold("k1b", 0.15, "q1n", "q1p")
+    hold("k3a", 0.15, "mo", "q3n")
+    hold("k3b", 0.15, "q3n", "mo")
+    hold("k2a", 0.15, "o", "ob")
+    hold("k2b", 0.15, "ob", "o")
+    hold("k4a", 0.15, "q4p", "q4n")
+    hold("k4b", 0.15, "q4n", "q4p")
+    hold("a1", 0.5, "x1", "clk")
+    hold("a3", 0.5, "x3", "clk")
+    hold("a2", 0.5, "x2", "clkb")
+    hold("a4", 0.5, "x4", "clkb")
+
+    p("po", 4, "out", "ob")
     n("no", 1, "out", "ob", "vss")
-    p("pob", 2, "outb", "o")
+    p("pob", 4, "outb", "o")
     n("nob", 1, "outb", "o", "vss")
-    p("pm", 2, "modout", "q3n")
+    p("pm", 4, "modout", "q3n")
     n("nm", 1, "modout", "q3n", "vss")
 
     # clock feet together beside the slave, each output inverter beside the latch that drives it,
     # so that only the strongly driven nets run to the ports
-    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ no nob n1a n1c n1b n1d n3a nm n4a n4b n4c")
+    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ no nob n1a n1c n1b n1d n3a nm n4a n4b n4c "
+                         "a3 a4 a1 a2 k1a k1b k3a k3b k2a k2b k4a k4b")
     upper = place(parts, "p2a@14.05 p2b~ po@20.60 pob p1b@27.65 p1a~ p3a@35.65 p3b~ pm@42.10 p4a@46.00 p4b~")
     return row("mmd_dcvsl23", lower, upper, left="modin modout p clk vdd clkb out vss outb".split(),
                order=["out", "vss", "outb", "clk", "vdd", "clkb", "o", "x2", "ob", "q1p", "x1", "q1n", "mo", "q3n", "q4p", "x4", "q4n"],
@@ -570,8 +587,8 @@ def cmos2cml():
     parts = {
         "p1": mos("mmd_cmos2cml_p1", "p", 2, 0.15, "outn", "in", "vdd"),
         "n1": mos("mmd_cmos2cml_n1", "n", 1, 0.15, "outn", "in", "vss"),
-        "p2": mos("mmd_cmos2cml_p2", "p", 2, 0.15, "outp", "outn", "vdd"),
-        "n2": mos("mmd_cmos2cml_n2", "n", 1, 0.15, "outp", "outn", "vss"),
+        "p2": mos("mmd_cmos2cml_p2", "p", 8, 0.15, "outp", "outn", "vdd", 2),
+        "n2": mos("mmd_cmos2cml_n2", "n", 4, 0.15, "outp", "outn", "vss"),
     }
     return row("mmd_cmos2cml", place(parts, "p1 n1 n2 p2"), left=["in"],
                right="outp outn vdd vss".split(), order=["outp", "outn"], pairs=[("outp", "outn")])
