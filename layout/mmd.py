@@ -548,11 +548,11 @@ def dcvsl23():
     p("pm", 4, "modout", "q3n")
     n("nm", 1, "modout", "q3n", "vss")
 
-    # clock feet together beside the slave, each output inverter beside the latch that drives it,
-    # so that only the strongly driven nets run to the ports
-    lower = place(parts, "n3b n3c f3 f4 f1 f2 n2a n2b~ no nob n1a n1c n1b n1d n3a nm n4a n4b n4c "
-                         "a3 a4 a1 a2 k1a k1b k3a k3b k2a k2b k4a k4b")
-    upper = place(parts, "p2a@14.05 p2b~ po@20.60 pob p1b@27.65 p1a~ p3a@35.65 p3b~ pm@42.10 p4a@46.00 p4b~")
+    # clock feet together beside the slave, each with its hold, keepers beside their latches and each
+    # output inverter beside the latch that drives it, so that only the strongly driven nets run to the ports
+    lower = place(parts, "n3b n3c f3 a3 f4 a4 f1 a1 f2 a2 n2a n2b~ k2a k2b no nob n1a n1c n1b n1d k1a k1b "
+                         "n3a k3a k3b nm n4a n4b n4c k4a k4b")
+    upper = place(parts, "p2a@25.73 p2b~ po@36.82 pob p1b@44.47 p1a~ p3a@57.61 p3b~ pm@69.20 p4a@73.10 p4b~")
     return row("mmd_dcvsl23", lower, upper, left="modin modout p clk vdd clkb out vss outb".split(),
                order=["out", "vss", "outb", "clk", "vdd", "clkb", "o", "x2", "ob", "q1p", "x1", "q1n", "mo", "q3n", "q4p", "x4", "q4n"],
                pairs=[("clk", "clkb")])
