@@ -151,6 +151,20 @@ The figures come from `signoff sim signoff/lysynth.toml divider --corner C` (wit
 
 In both modes the modulator toggles p1 alone (26 and 28, 23 and 25), and p0 stays low in fractional and high in spread mode. So within a mode the div edge follows p1 of the recent cycles, by a few picoseconds at tt.
 
+### Device stress
+
+Each latch of the DCVSL cells (dcvsl23) holds its low side with a pair of cross-coupled 0.42 um NMOS keepers, and each clock foot's drain with a 0.42 um by 0.5 um NMOS to vss that the opposite clock turns on. Without them the low output, the series nodes and the foot drains float while their tree is off, and the edges of the tree's gates and of the clock drive them down until the drain junctions clamp at about -0.5 V (doc/failures/divider-dcvsl-stress.md). The cells' output inverters have 4 um PMOS, and the second inverter of the CMOS-to-CML shifter is 8/4 um, to hold out3b and mod3p at vdd while their complements rise beside them. In the fast run below mod3p peaks at 1.945 V, while out3b still reaches 2.003 V.
+
+The divider testbench prints `divider_device_stress_v`, the largest voltage across any terminal pair of any MOSFET of the divider over the main run's division cycles, with the device and its two nets. It is a printed figure, not a sign-off row. The kit rates its 1.8 V devices to 1.95 V.
+
+| figure (extracted layout, 2.7 GHz) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| divider_device_stress_v (V) | 2.310 | 2.054 | 2.133 | 1.921 | 2.465 | 2.160 |
+| output_delay_ps | 1113.4 | 1174.2 | 1361.5 | 1445.8 | 890.8 | 930.5 |
+| divider_ma | 5.72 | 5.92 | 4.84 | 4.98 | 6.78 | 7.08 |
+
+Before the change every corner's worst pair was q4p of x3 against vdd. After it the worst is the series node of x3's mod latch (m3, against q3n through xn3a) at tt and fast, and that of its swallow latch (m4, against q4n through xn4a) at slow. Those nodes still fall to -0.33 V at fast, so the rating is met at slow alone. The figures before come from `signoff sim signoff/mmd.toml divider --corner C` at commit ded4e2b, stopped after the main run's figures, and those after from `signoff run signoff/mmd.toml -j 2` at commit 3ea7d1d. Every ratio counted at every corner in both.
+
 ## VCO, pump and output benches
 
 Each of these benches runs one ngspice process at a time. Where a bench runs many points of one circuit, the deck is read once and ngspice is driven in pipe mode, with the band bits, vctrl and the enable pattern as sources altered between runs. A point then costs its operating point and its transient, without the 2 s that reading and expanding the deck with the extracted divider takes.
