@@ -276,7 +276,7 @@ def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=
     """Two rows of parts facing one channel, every net on its own metal 2 track, metal 1 drops at the pins.
 
     Ports in through leave as columns through a gap that starts through_at um along both rows, which the
-    caller keeps clear of parts. An empty name in a port list leaves its column out. With pack, nets
+    caller keeps clear of parts. With pack, nets
     that are neither ports nor pairs share a track with nets of their own reach whose spans they miss.
     """
     block = Part(name)
@@ -307,8 +307,7 @@ def row(name, lower, upper=(), left=(), right=(), order=(), pairs=(), open_nets=
                 pins.append((connect.get(net, net), x + part.width - pin_x if mirrored else x + pin_x, tier, part))
     for offset, nets in ((0.5, left), (end, right), (margin + through_at + 0.5, through)):
         for number, net in enumerate(nets):
-            if net:
-                pins.append((net, offset + number * TRACK + 0.15, "port", None))
+            pins.append((net, offset + number * TRACK + 0.15, "port", None))
     nets = {}
     for net, x, tier, part in pins:
         nets.setdefault(net, []).append((x, tier, part))
@@ -436,12 +435,9 @@ CML_FIRST = {
 }
 CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
 
-# latches of the upper row from left to right, and the ports that leave at the ends of the cell rather
-# than at its middle: outputs whose loads stand at that end already, towards the cell that reads them
-CML_PLANS = {
-    "mmd_cml23": (("4", "3"), (), ("outp", "outn")),
-    "mmd_cml23second": (("4", "3"), (), ("outp", "outn", "modinp", "modinn")),
-}
+# ports that leave at the right end of the cell rather than at its middle: the outputs, whose loads
+# stand at that end already, and the second cell's mod inputs, which come from the shifter beside it
+CML_ENDS = {"mmd_cml23": ("outp", "outn"), "mmd_cml23second": ("outp", "outn", "modinp", "modinn")}
 
 # each latch: clocks of its data and hold pairs, data and hold devices (name, size, drain, gate), the
 # nets of its two loads, and its row from the tail to the clock pair
@@ -530,7 +526,7 @@ def cml23(name):
     """Master and slave below, mod and swallow latches above, the clock pairs of all four at the middle of
     one channel, where most of the cell's ports leave between them; each tail at the outer end of its latch."""
     sizes = CML_SIZES[name]
-    (upper_left, upper_right), left_ports, right_ports = CML_PLANS[name]
+    ends = CML_ENDS[name]
     parts = {}
     for latch in LATCHES:
         parts[latch] = latch_parts(name, sizes, latch)
@@ -540,9 +536,8 @@ def cml23(name):
         turned = [(part, not mirrored) for part, mirrored in reversed(half(parts[right], right, drop))]
         return half(parts[left], left, drop), turned
 
-    rows = {"lower": sides("1", "2"), "upper": sides(upper_left, upper_right)}
-    ports = [net for net in "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split()
-             if net not in left_ports + right_ports]
+    rows = {"lower": sides("1", "2"), "upper": sides("4", "3")}
+    ports = [net for net in "clkp clkn outp outn modinp modinn modoutp modoutn p cbias vdd vss".split() if net not in ends]
     gap = 0.5 + len(ports) * TRACK
 
     # the lower row lies close, the upper row steps aside wherever a drop of a net of both rows would
@@ -559,7 +554,7 @@ def cml23(name):
     def items(placed):
         return [(part, mirrored, None, start + x) for part, mirrored, x in placed]
 
-    return row(name, items(lower), items(upper), left=left_ports, right=right_ports, through=ports, through_at=start,
+    return row(name, items(lower), items(upper), right=ends, through=ports, through_at=start,
                order=["clkp", "clkn", "outp", "outn", "q1p", "q1n", "modoutp", "modoutn", "modinp", "modinn", "q4p", "p"],
                pairs=[("clkp", "clkn"), ("outp", "outn")], pack=True)
 

@@ -4,21 +4,25 @@ The divider (subcircuit mmd of cells/mmd.spice) is drawn by layout/mmd.py on kla
 
 ![drawn divider](mmd_layout.png)
 
+The picture shows the drawing of commit f8e0eee, before the CML cells were redrawn as described below.
+
 The devices are drawn directly on the kit's layers, because the kit's KLayout PCells need a Python package that is not installed. Placement and routing are written out by hand for this block alone.
 
 ## Floorplan
 
-The cell is 421 um by 98 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second), the CMOS-to-CML shifter (x21) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the first coupling capacitors with their centring resistors and the centre divider above the left end of x1, and the second coupling capacitors above the joint of x1 and x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifters, so that the wires between the two DCVSL cells and to the output inverter stay short. Between the rows runs the divider's own routing channel.
+The cell is 415 um by 98 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second), the CMOS-to-CML shifter (x21) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the centre divider at its left end, the first coupling capacitors with their centring resistors centred above the clock ports in the middle of x1, and the second coupling capacitors centred between the output ports at the right end of x1 and the clock ports in the middle of x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifters, so that the wires between the two DCVSL cells and to the output inverter stay short. Between the rows runs the divider's own routing channel.
 
 | cell | size (um) | lower row | upper row |
 |---|---|---|---|
-| mmd_cml23 | 182 x 43 | the four latches, each centred under its tail, loads beside their latch and the drop bar of each latch at its left end | the four tails |
-| mmd_cml23second | 157 x 40 | as mmd_cml23, without drop bars | the four tails |
+| mmd_cml23 | 174 x 37 | the master latch and, mirrored, the slave latch, each from its tail at the outer end to its clock pair at the middle | the swallow latch and, mirrored, the mod latch, drawn the same way |
+| mmd_cml23second | 158 x 37 | as mmd_cml23, without drop bars | as mmd_cml23, without drop bars |
 | mmd_dcvsl23 | 58 x 31 | the NMOS that read o, the four clock feet together, the slave pair, the output inverters of o and ob, the master, the mod latch with its output inverter, the swallow latch | each latch's PMOS above its NMOS |
 | mmd_cml2cmos | 50 x 42 | the two inverter pairs of each side, mirrored, and the threshold replica between them | the 10 um capacitors side by side, their 200 um resistors outside them |
 | mmd_cmos2cml | 23 x 10 | the two inverters | none |
 
-Every cell is built the same way. Its parts stand in a row with their terminals brought up on metal 1 to the row's top edge, and above them every net has its own horizontal metal 2 track, 0.3 um wide on a 0.8 um pitch. A metal 1 drop with one via joins each terminal to its net's track. Ports leave the cell as metal 1 columns up to its top edge, on the side where their neighbours are (the CML cells take inputs on the left and give outputs on the right, the DCVSL cells and the CML-to-CMOS shifter have all signal ports on the left), and the level above treats the cell as one more part. A drawing in which two drops of different nets come within 0.14 um of each other, or two drops of one net half overlap on one track, is refused by the script.
+Every cell is built the same way. Its parts stand in a row with their terminals brought up on metal 1 to the row's top edge, and above them every net has its own horizontal metal 2 track, 0.3 um wide on a 0.8 um pitch. A metal 1 drop with one via joins each terminal to its net's track. Ports leave the cell as metal 1 columns up to its top edge, on the side where their neighbours are (the DCVSL cells and the CML-to-CMOS shifter have all signal ports on the left), and the level above treats the cell as one more part. A drawing in which two drops of different nets come within 0.14 um of each other, or two drops of one net half overlap on one track, is refused by the script.
+
+The CML cells differ in three points. Most of their ports (clock, mod, p, cbias and the supplies) leave as columns through a gap in the middle of both rows, where the four clock pairs meet. The outputs leave at the right end, where the slave's loads stand, and the second cell's mod inputs leave at the same end, towards the CMOS-to-CML shifter. Short local nets (tail, data and hold nodes, drop nodes) of the left and right halves share a track where their spans stay 2 um apart. Nets with drops in both rows run on the middle tracks, so the script moves each part of the upper row along until its drops on those nets stay 0.4 um from every drop below.
 
 ## Devices
 
@@ -26,50 +30,59 @@ Every cell is built the same way. Its parts stand in a row with their terminals 
 |---|---|
 | nfet_01v8 and nfet_01v8_lvt | fingers of at most 6 um (8 um as 2 x 4 um, 12 um as 2 x 6 um, 18 um as 3 x 6 um), contacted gate bar below, substrate tap below the bar |
 | pfet_01v8 | one finger in an n-well across its part, merged with the wells of neighbouring PMOS, with an n-well tap below the gate bar |
-| cml23 tails (w = 4, l = 1, m = 25) | 25 fingers of 4 um by 1 um in one diffusion |
+| cml23 tails (w = 4, l = 1, m = 25) | 25 fingers of 4 um by 1 um in one diffusion at the outer end of its latch |
 | res_high_po_5p73 (drop bars of x1) | one bar, 1 um long, contacted across each head by eleven 0.19 um slots |
 | res_high_po_0p35 | 0.35 um segments, joined head to head on local interconnect: each CML load (two 1 um resistors in the schematic) as two bars in parallel, 10 um as one, 20 um as 2 x 10 um in series, 27 um as 3 x 9 um, 200 um as 10 x 20 um |
 | cap_mim_m3_1 | bottom plate on metal 3, top plate on metal 4 through a via grid on a 0.8 um pitch |
 
-LVS merges the fingers, the parallel bars and the series segments, so each device compares with its schematic size. In x1 each latch's loads meet on a node of their own (common1 to common4), which a 5.73 um bar joins to vdd. The bar stands at the left end of its latch, so the node's track is short. The p inverter of x1 takes its PMOS source from common4.
+LVS merges the fingers, the parallel bars and the series segments, so each device compares with its schematic size. In x1 each latch's loads meet on a node of their own (common1 to common4), which a 5.73 um bar joins to vdd. The bar stands between its latch's tail and loads, so the node's track is short. The p inverter of x1 takes its PMOS source from common4.
+
+The CML cells take every size from one table in layout/mmd.py (CML_SIZES): the tail's finger and count, the bars of each load, the width of the drop bar (none where the loads hang from vdd) and the width of each switching device. A transistor is drawn in fingers of at most 6 um and the tail in fingers of its own width, so a resized cell needs only its row of the table. The tail fingers keep the schematic's 4 um, because a wider finger would be extracted as another device.
 
 Every MOS part carries its own tap, tied by a drop to vss or vdd, so the wells and the substrate are tied inside the cell.
 
 ## Symmetry and matched routes
 
-In each CML latch the clock pair stands in the middle, with the data pair and then the hold pair outside it and the two loads at the ends, each pair as mirror images. The single-sided devices (the swallow branch of the master latch, the p branch of the swallow latch and the p inverter) stand beyond the loads. The tails sit directly above their latches. The coupling capacitors, their resistors and the slave pair of each DCVSL cell are mirrored pairs too.
+In each CML latch the parts run from the tail at the outer end of the row through the drop bar (first cell only), the two loads and the hold pair and data devices to the clock pair at the inner end, the two halves of each pair side by side as mirror images. The single-sided devices (the swallow branch of the master latch, and the p branch and p inverter of the swallow latch) stand between the hold pair and the data pair. The master and the swallow latch take the left half of the cell, the slave and the mod latch the right half, turned over, so the clock pairs of all four latches meet at the middle of the channel and each clock wire of a CML cell is about 86 um of metal, against 175 to 204 um when the latches stood in one row. The coupling capacitors, their resistors and the slave pair of each DCVSL cell are mirrored pairs too.
 
 The two wires of each CML clock input and each CML output pair lie on neighbouring tracks, while clk3 and clk3b, which swing rail to rail, have a supply track between them. The shorter of the two then runs on past its last drop on metal 2 until both carry the same length of metal. In the top cell this gives the lengths below (metal 2 track and metal 1 drops, inside the top cell only).
 
 | pair | length of each wire (um) |
 |---|---|
 | inp, inn | 8.0 |
-| clk1p, clk1n | 85.0 |
-| out1p, out1n | 33.5 |
-| clk2p, clk2n | 77.0 |
-| out2p, out2n | 41.5 |
-| clk3, clk3b | 49.2 |
+| clk1p, clk1n | 82.2 |
+| out1p, out1n | 66.0 |
+| clk2p, clk2n | 103.7 |
+| out2p, out2n | 41.1 |
+| clk3, clk3b | 48.4 |
 
 Inside the CML cells the clock pair and the output pair are matched the same way, as are the clock pair of mmd_dcvsl23, the input pair of mmd_cml2cmos and the output pair of mmd_cmos2cml. In the DCVSL cells a supply track or column separates clk from clkb and out from outb, because a complementary full-swing neighbour doubles the load of a coupling capacitance.
 
 ## Drawn wiring
 
-The cells were first sized against 1 to 5 fF of estimated wiring a node. The drawing gives far more, because the one-track-a-net channels make every net run the length of its cell. The table gives some nets of the extracted netlist (all of Magic's capacitances on the net, to ground and to other nets), from `make extract` on the drawing of commit 490fd61.
+The cells were first sized against 1 to 5 fF of estimated wiring a node. The first drawings gave far more, because each CML cell stood as one row of its four latches and every net shared by its latches ran most of the cell's length. With the clock pairs at the middle of each CML cell, the clock, mod and swallow wires inside the CML cells are about half as long as before (87 against 204 um for each clock wire of x1), the output wires a sixth shorter, and the local nets of each latch run within its own half. The table gives some nets of the extracted netlist (all of Magic's capacitances on the net, to ground and to other nets), from `make extract` on the drawings of commit 20e4192 (one row of latches, as at commit 490fd61) and commit 0c10063 (latches facing across the channel), and the sum of all of Magic's capacitors.
 
-| net | wiring (fF) |
-|---|---|
-| inp, inn | 26 |
-| clk1p, clk1n | 76, 80 |
-| out1p, out1n | 74, 73 |
-| mod2p, mod2n | 60, 60 |
-| mod1p, mod1n (x1's unused mod outputs) | 44, 45 |
-| swallow latch output q4p of x1 | 37 |
-| drop nodes common1 to common4 of x1 | 12, 12, 13, 21 |
-| clk3, clk3b | 25, 27 |
-| out3, out3b | 25, 24 |
-| mod3, mod4 | 23, 24 |
-| inner nodes o and ob of x3 | 24 |
-| shifter input ta, replica tr | 23, 19 |
+| net | wiring, one row (fF) | wiring, facing (fF) |
+|---|---|---|
+| inp, inn | 26 | 26 |
+| clk1p, clk1n | 76, 80 | 60, 61 |
+| out1p, out1n | 74, 73 | 67, 68 |
+| mod2p, mod2n | 60, 60 | 59, 53 |
+| clk2p, clk2n | 72, 76 | 62, 63 |
+| out2p, out2n | 64, 63 | 56, 57 |
+| mod3p, mod3n | 28, 31 | 23, 29 |
+| mod1p, mod1n (x1's unused mod outputs) | 44, 45 | 29, 25 |
+| master latch outputs q1p, q1n of x1 | 26, 23 | 20, 17 |
+| swallow latch output q4p of x1, of x2 | 37, 35 | 22, 22 |
+| drop nodes common1 to common4 of x1 | 12, 12, 13, 21 | 7, 6, 6, 9 |
+| clk3, clk3b | 25, 27 | 25, 27 |
+| out3, out3b | 25, 24 | 25, 24 |
+| mod3, mod4 | 23, 24 | 23, 24 |
+| inner nodes o and ob of x3 | 24 | 24 |
+| shifter input ta, replica tr | 23, 19 | 23, 19 |
+| all of Magic's capacitors | 2078 | 1836 |
+
+About 28 fF of each wire of clk1p, clk1n, clk2p and clk2n belongs to its coupling capacitor, whose bottom plate sees 5.8 fF to the substrate and whose plates see 22 fF of fringe outside the capacitor's own area (Magic on a lone pair of the 16 um capacitors). The wires of out1p and out1n carry the 22 fF of fringe of the second pair, so these nets can fall little further by drawing. In the top cell the wires between the two CML cells are longer than before (each wire of mod2p and mod2n 184 um, against 16 um), because the mod ports of both cells lie at their middles. The drawings that brought the second cell's mod outputs to its left end miscounted at the slow corner (attempt 11 below).
 
 The divider was resized for these loads after the first drawing miscounted (notes "Layout: the extracted DCVSL cells miscount at the slow corner", "Layout: the extracted CML cells never swallow at the slow corner" and "Layout: the CML-to-CMOS shifter moves with the duty cycle"). The CML cells carry twice the current at half the load resistance, the DCVSL latches are about three times wider and drive every outgoing net through an inverter, and the CML-to-CMOS shifter biases its inputs from a threshold replica.
 
@@ -87,6 +100,12 @@ Each attempt below was drawn, passed DRC and LVS, and was extracted and simulate
 | 6 | threshold replica for the CML-to-CMOS shifter | 0 ratios wrong, late word changes 1.97 ns after div |
 | 7 | the same drawing with transistor fingers merged in the extracted netlist (commit 57a3f1f, CI run H, stopped after this configuration) | every ratio counted, but a late word change landed 2.12 ns after div, outside the window, so the testbench refused the run |
 | 8 | late word changes at 1.5 ns after the predicted edge (commit 779f764, CI run I) | 0 ratios wrong |
+| 9 | each CML cell as four latch cells two by two, each latch's tail above it and its ports at its middle (commit 92c2e2f) | words 21, 29 and 30 counted one more, 2038 fF of wiring |
+| 10 | each CML cell as two rows facing one channel, the clock pairs at the middle and every port there (commit 57ab93a) | words 21, 25 and 29 counted one more |
+| 11 | as 10, with the outputs at the cell ends and the second cell's mod latch moved to the left, its mod outputs at the left end and its mod inputs at the middle or at the right end (two drawings, not checked by DRC) | words 21, 25 and 29 counted one more in both |
+| 12 | as 11, with the second cell's mod latch back on the right (commit 0c10063) | 0 ratios wrong |
+
+Attempts 9, 10 and 12 are `signoff run signoff/mmd.toml -j 2` at their commits, and attempt 11 is `signoff sim signoff/mmd.toml divider --corner slow` on drawings that were not committed. In every failing attempt the second cell's mod output (mod2p minus mod2n) rose a second time in each cycle whose word set p0, cleared p1 and swallowed in cell 3 or 4, and the first cell swallowed twice. The mod input from cell 3 fell about 0.08 ns after a rising edge of out2, and while both were high the mod latch of the second cell began to flip. Scratch runs of the slow deck with mod3p, mod3n, out2p and out2n probed (extracted netlists of commit 20e4192, of attempt 11 and of commit 0c10063) show the same runt in all three. Its peak reached +0.13 V of differential on the one-row drawing, which the first cell ignored, +0.27 V in attempt 11, and -0.01 V in attempt 12, where the mod inputs reach the second cell's mod latch over a shorter path, fall 30 to 40 ps earlier than in attempt 11, and the mod outputs carry more wire. Because the runt appears in every drawing tried, the timing between cell 3's mod output and out2 leaves little margin at the slow corner. That margin was not measured on the schematic.
 
 ## Ports
 
@@ -110,11 +129,20 @@ signoff/lysynth.toml lists mmd with the same layout, schematic and extracted net
 
 ## Verification
 
+Run G is `signoff run signoff/mmd.toml -j 2` at commit 0c10063, the drawing with the CML latches facing across their channel, and it ended SIGNOFF PASS: no DRC violation, an LVS match, the extracted netlist accepted, the divider row met at every corner and the layout fault caught by LVS. Against run F, on the one-row drawing with the same devices, the delay to div is the same at tt (1114 against 1113 ps) and 8 ps shorter at slow and fast, the current is unchanged and the least CML swing margin is 17 to 22 mV larger. The 240 fF taken off the wiring therefore did not shorten the path from the input to div, so most of the 630 ps by which the extracted divider is slower than the schematic at tt (run E) does not come from the length of the CML cells' wires. Where it comes from was not traced.
+
 The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run signoff/mmd.toml -j 1`, run D below) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run. The figures of run D are those of the divider testbench inside it. The tails then follow cbias, which carries more than the old nbias at typical and fast (650 and 790 uA a tail against 500 uA), so the current rose and the delay fell against CI run I.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, run D |
+| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, run G |
+| delay from the input to div (ps) | 1114 | 1353 | 883 | extracted, run G |
+| divider current (mA) | 5.72 | 4.83 | 6.77 | extracted, run G |
+| least CML swing margin, divider_swing_margin (mV) | 177 | 78 | 235 | extracted, run G |
+| word change after div, earliest and latest (ns) | 0.67, 1.64 | 0.63, 1.59 | 0.65, 1.53 | extracted, run G |
+| wiring capacitance, all of Magic's capacitors (fF) | 1836 | | | extracted, commit 0c10063 |
+| area (um2) | 40,144 | | | layout, run G |
+| divider_count_extracted | 0 | 0 | 0 | extracted, run D |
 | delay from the input to div (ps) | 1146 | 1421 | 947 | extracted, run D |
 | divider current (mA) | 5.58 | 4.74 | 6.55 | extracted, run D |
 | word change after div, earliest and latest (ns) | 0.59, 1.60 | 0.56, 1.65 | 0.65, 1.62 | extracted, run D |
