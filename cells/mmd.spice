@@ -1,37 +1,29 @@
 * a division cycle starts at a rising edge of div, and the word on p0..p3 sets the length of that cycle
 * the word may change from 0.1 ns to 2.6 ns after the edge (make divider-window) and must then hold until the next rising edge
 
-.subckt cml2cmos inp inn clk clkb cbias vdd vss
+.subckt cml2cmos inp inn clk clkb vdd vss
 
-* dc coupled, so that the crossing stays where inp crosses inn whatever the duty of the recent cycles
-* a cml low level sits only 0.36 vdd under vdd, too little to turn a pmos on at ss and -40 c, so the
-* inputs are shifted down by followers and compared by two nmos pairs with pmos mirror loads
+* true side
+xca inp ta sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, twenty times the inverter gate so little swing is lost
+xra tr ta vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm from the replica, so ta centres on the threshold whatever the duty of clk
+xpa1 tb ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ self-biased inverter, low threshold so that it still slews at ss and -40 c, 0.35 um being the lvt pmos's shortest
+xna1 tb ta vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpa2 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ restores full swing for the clock feet of cell 3 and their 25 fF of wiring
+xna2 clk tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
 
-* followers
-xfa vdd inp fa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low threshold, so the shift down stays small at ss and -40 c
-xfb vdd inn fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xfa
-xsa fa cbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four cbias units, 43 to 63 uA; more current shifts further and slows the pairs at ss and -40 c
-xsb fb cbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xsa
+* threshold replica
+* a feedback resistor from tb would centre ta on the mean of tb instead, and every change of duty
+* in a swallow cycle would then move the crossing along the slow top of the coupled swing
+xpr tr tr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xpa1 with its input tied to its output
+xnr tr tr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xna1
 
-* true side, ta follows inp
-xna0 ma fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold for the shifted levels at ss and -40 c
-xpa0 ma ma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror diode
-xpa1 ta ma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror output, lifts ta while fa is high
-xna1 ta fb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xna0, ta flips where the currents of xna0 and xna1 are equal
-xpa2 tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ squares the mirror's edges
-xna2 tb ta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
-xpa3 clk tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ full swing for the clock feet of cell 3 and their 25 fF of wiring
-xna3 clk tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa3
-
-* complement side, tc follows inn
-xnb0 mb fb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xna0
-xpb0 mb mb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa0
-xpb1 tc mb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa1
-xnb1 tc fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xna1
-xpb2 td tc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
-xnb2 td tc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa2
-xpb3 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa3
-xnb3 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa3
+* complement side
+xcb inn tc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xca
+xrb tr tc vss sky130_fd_pr__res_high_po_0p35 l=200 $ as xra
+xpb1 td tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa1
+xnb1 td tc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xpa1
+xpb2 clkb td vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa2
+xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpa2
 
 .ends cml2cmos
 
@@ -64,7 +56,7 @@ xrc4 clk2n center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
 x2 clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss cml23second
 
 * level shifters
-x12 out2p out2n clk3 clk3b cbias vdd vss cml2cmos
+x12 out2p out2n clk3 clk3b vdd vss cml2cmos
 x21 mod3 mod3p mod3n vdd vss cmos2cml
 
 * dcvsl cells, the last mod input tied active

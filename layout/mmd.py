@@ -642,24 +642,26 @@ def dcvsl23():
 # level shifters
 
 def cml2cmos():
-    parts = {}
-    for side, first, second, middle, out, inverted, clock in (("a", "fa", "fb", "ma", "ta", "tb", "clk"),
-                                                            ("b", "fb", "fa", "mb", "tc", "td", "clkb")):
-        gate = "inp" if side == "a" else "inn"
-        parts[f"f{side}"] = mos(f"mmd_cml2cmos_f{side}", "n", 4, 0.15, "vdd", gate, first, lvt=True)
-        parts[f"s{side}"] = mos(f"mmd_cml2cmos_s{side}", "n", 8, 1, first, "cbias", "vss", 4)
-        parts[f"n{side}0"] = mos(f"mmd_cml2cmos_n{side}0", "n", 2, 0.15, middle, first, "vss", lvt=True)
-        parts[f"p{side}0"] = mos(f"mmd_cml2cmos_p{side}0", "p", 2, 0.15, middle, middle, "vdd")
-        parts[f"p{side}1"] = mos(f"mmd_cml2cmos_p{side}1", "p", 2, 0.15, out, middle, "vdd")
-        parts[f"n{side}1"] = mos(f"mmd_cml2cmos_n{side}1", "n", 2, 0.15, out, second, "vss", lvt=True)
-        parts[f"p{side}2"] = mos(f"mmd_cml2cmos_p{side}2", "p", 2, 0.15, inverted, out, "vdd")
-        parts[f"n{side}2"] = mos(f"mmd_cml2cmos_n{side}2", "n", 1, 0.15, inverted, out, "vss")
-        parts[f"p{side}3"] = mos(f"mmd_cml2cmos_p{side}3", "p", 4, 0.15, clock, inverted, "vdd")
-        parts[f"n{side}3"] = mos(f"mmd_cml2cmos_n{side}3", "n", 2, 0.15, clock, inverted, "vss")
-    lower = place(parts, "na3@9 pa3 pa2 na2 na1 pa1 pa0 na0 fa sa sb~ fb~ nb0~ pb0~ pb1~ nb1~ nb2~ pb2~ pb3~ nb3~")
-    return row("mmd_cml2cmos", lower, left="inp inn clk clkb cbias".split(), right=["vdd", "vss"],
-               order=["inp", "inn", "clk", "clkb", "fa", "fb", "ma", "mb", "ta", "tc", "tb", "td"],
-               pairs=[("inp", "inn"), ("fa", "fb")])
+    parts = {
+        "ca": capacitor("mmd_cml2cmos_ca", "inp", "ta", 10),
+        "cb": capacitor("mmd_cml2cmos_cb", "inn", "tc", 10),
+        "ra": resistor("mmd_cml2cmos_ra", "ta", "tr", 200, 10),
+        "rb": resistor("mmd_cml2cmos_rb", "tc", "tr", 200, 10),
+        "pr": mos("mmd_cml2cmos_pr", "p", 4, 0.35, "tr", "tr", "vdd", lvt=True),
+        "nr": mos("mmd_cml2cmos_nr", "n", 1, 0.15, "tr", "tr", "vss", lvt=True),
+        "pa1": mos("mmd_cml2cmos_pa1", "p", 4, 0.35, "tb", "ta", "vdd", lvt=True),
+        "na1": mos("mmd_cml2cmos_na1", "n", 1, 0.15, "tb", "ta", "vss", lvt=True),
+        "pa2": mos("mmd_cml2cmos_pa2", "p", 4, 0.15, "clk", "tb", "vdd"),
+        "na2": mos("mmd_cml2cmos_na2", "n", 2, 0.15, "clk", "tb", "vss"),
+        "pb1": mos("mmd_cml2cmos_pb1", "p", 4, 0.35, "td", "tc", "vdd", lvt=True),
+        "nb1": mos("mmd_cml2cmos_nb1", "n", 1, 0.15, "td", "tc", "vss", lvt=True),
+        "pb2": mos("mmd_cml2cmos_pb2", "p", 4, 0.15, "clkb", "td", "vdd"),
+        "nb2": mos("mmd_cml2cmos_nb2", "n", 2, 0.15, "clkb", "td", "vss"),
+    }
+    lower = place(parts, "na1@9 pa1 na2 pa2 nr pr pb2~ nb2~ pb1~ nb1~")
+    upper = place(parts, "ra ca cb~ rb~")
+    return row("mmd_cml2cmos", lower, upper, left="inp inn clk clkb".split(), right=["vdd", "vss"],
+               order=["inp", "inn", "clk", "clkb", "ta", "tc", "tb", "td", "tr"], pairs=[("inp", "inn")])
 
 
 def cmos2cml():
@@ -706,11 +708,11 @@ def mmd():
         named(cml, cml_ports, "clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n cbias vdd vss"),
         named(second, cml_ports, "clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss", cml.width + 2),
         named(driver, "in outp outn vdd vss", "mod3 mod3p mod3n vdd vss", cml.width + second.width + 4),
-        named(shifter, "inp inn clk clkb cbias vdd vss", "out2p out2n clk3 clk3b cbias vdd vss", cml.width + second.width + driver.width + 6),
+        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + driver.width + 6),
     ]
 
     # each group of coupling capacitors above the ports that it joins, the centre divider beside the first
-    # group and the dcvsl cells above the shifters
+    # group, the dcvsl cells above the shifters and the output inverter after them
     first = dict(cml.pins)["clkp"]
     second_clock = cml.width + 2 + dict(second.pins)["clkp"]
     first_out = dict(cml.pins)["outp"]
@@ -723,10 +725,9 @@ def mmd():
 
     upper = place(parts, "rd1@2 rd2 cd") + centred("ci1 ci2~ rc1 rc2~", first) + centred(
         "ci3 ci4~ rc3 rc4~", (first_out + second_clock) / 2) + [
-        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 8, True),
-    ] + place(parts, "no po") + [
         named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
-    ]
+        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", None, True),
+    ] + place(parts, "no po")
     order = ["inp", "inn", "clk1p", "clk1n", "out1p", "out1n", "clk2p", "clk2n", "out2p", "out2n",
              "mod2p", "mod2n", "mod3p", "mod3n", "clk3", "vss", "clk3b", "out3", "vdd", "out3b"]
     ports = "inp inn p0 p1 p2 p3 div cbias vdd vss".split()
