@@ -433,15 +433,7 @@ CML_FIRST = {
     "d4a": 4, "d4b": 4, "d4c": 12, "h4": 8,
     "pi": 0.84, "ni": 0.42,
 }
-CML_SECOND = {
-    "tail": (2, 1, 25), "bars": 1, "drop": None, "clock": 4,
-    "d1a": 3, "d1c": 3, "d1d": 9, "h1": 4,
-    "d2": 4, "h2": 4,
-    "d3a": 2, "d3b": 2, "d3c": 6, "d3d": 6, "h3": 4,
-    "d4a": 2, "d4b": 2, "d4c": 6, "h4": 4,
-    "pi": 0.84, "ni": 0.42,
-}
-CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": CML_SECOND}
+CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
 
 # ports that leave at the right end of the cell rather than at its middle: the outputs, whose loads
 # stand at that end already, and the second cell's mod inputs, which come from the shifter beside it
