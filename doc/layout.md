@@ -129,7 +129,7 @@ signoff/lysynth.toml lists mmd with the same layout, schematic and extracted net
 
 ## Verification
 
-Run G is `signoff run signoff/mmd.toml -j 2` at commit 0c10063, the drawing with the CML latches facing across their channel, and it ended SIGNOFF PASS: no DRC violation, an LVS match, the extracted netlist accepted, the divider row met at every corner and the layout fault caught by LVS. Against run F, on the one-row drawing with the same devices, the delay to div is the same at tt (1114 against 1113 ps) and 8 ps shorter at slow and fast, the current is unchanged and the least CML swing margin is 17 to 22 mV larger. The 240 fF taken off the wiring therefore did not shorten the path from the input to div, so most of the 630 ps by which the extracted divider is slower than the schematic at tt (run E) does not come from the length of the CML cells' wires. Where it comes from was not traced.
+Run G is `signoff run signoff/mmd.toml -j 2` at commit 0c10063, the drawing with the CML latches facing across their channel, repeated with `-j 1` at commit 193ac9d (the same drawing, the fault patch against the tidied script) with the same figures. Both ended SIGNOFF PASS: no DRC violation, an LVS match, the extracted netlist accepted, the divider row met at every corner and the layout fault caught by LVS. Against run F, on the one-row drawing with the same devices, the delay to div is the same at tt (1114 against 1113 ps) and 8 ps shorter at slow and fast, the current is unchanged and the least CML swing margin is 17 to 22 mV larger. The 240 fF taken off the wiring therefore did not shorten the path from the input to div, so most of the 630 ps by which the extracted divider is slower than the schematic at tt (run E) does not come from the length of the CML cells' wires. Where it comes from was not traced.
 
 The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run signoff/mmd.toml -j 1`, run D below) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run. The figures of run D are those of the divider testbench inside it. The tails then follow cbias, which carries more than the old nbias at typical and fast (650 and 790 uA a tail against 500 uA), so the current rose and the delay fell against CI run I.
 
@@ -159,7 +159,7 @@ The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run
 | wiring capacitance, all of Magic's capacitors (fF) | 1996 | | | extracted, CI run I |
 | area (um2) | 37,940 | | | layout, CI run I |
 
-Run F is `signoff run signoff/mmd.toml -j 3` at commit 4d94192, the drawing of run D with the CML-to-CMOS shifter's low-threshold first inverters (doc/failures/divider-shifter-cold.md). It ended SIGNOFF PASS. Its divider testbench counted every ratio at tt, slow and fast, with delays to div of 1113, 1361 and 891 ps, currents of 5.72, 4.84 and 6.78 mA, a least CML swing margin of 160, 59 and 213 mV (divider_swing_margin) and word changes 0.58 to 1.64 ns after div. The divider testbench at fast with its five mismatch samples (`signoff sim signoff/lysynth.toml divider --corner fast --samples 5` at commit f8e0eee, run outside CI, which runs the samples at tt) counted every ratio in every sample, with word changes 0.57 to 1.59 ns after div. Samples 1 and 2 had lost their counts on the drawing before this change. The VCO bench's vco_device_stress row, which covers the first CML cell, read 1.922 V at the fast corner (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 490fd61, schematic VCO with the extracted divider), on the gate of x1's mod latch device whose input is mod2n from the second cell. A scratch copy of the same stress runs that kept 13 ns (at least 24 tank cycles, one whole division cycle at N = 24) on the same netlist read at most 1.923 V over the six stress points, against 1.962 V on the drawing of commit e835dea. The VCO bench at typical and slow was not rerun on this drawing.
+Run F is `signoff run signoff/mmd.toml -j 3` at commit 4d94192, the drawing of run D with the CML-to-CMOS shifter's low-threshold first inverters (doc/failures/divider-shifter-cold.md). It ended SIGNOFF PASS. Its divider testbench counted every ratio at tt, slow and fast, with delays to div of 1113, 1361 and 891 ps, currents of 5.72, 4.84 and 6.78 mA, a least CML swing margin of 160, 59 and 213 mV (divider_swing_margin) and word changes 0.58 to 1.64 ns after div. The divider testbench at fast with its five mismatch samples (`signoff sim signoff/lysynth.toml divider --corner fast --samples 5` at commit f8e0eee, run outside CI, which runs the samples at tt) counted every ratio in every sample, with word changes 0.57 to 1.59 ns after div. Samples 1 and 2 had lost their counts on the drawing before this change. The VCO bench's vco_device_stress row, which covers the first CML cell, read 1.922 V at the fast corner (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 490fd61, schematic VCO with the extracted divider), on the gate of x1's mod latch device whose input is mod2n from the second cell. A scratch copy of the same stress runs that kept 13 ns (at least 24 tank cycles, one whole division cycle at N = 24) on the same netlist read at most 1.923 V over the six stress points, against 1.962 V on the drawing of commit e835dea. On the drawing of run G the row read 1.924 V at fast, on the same device (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 193ac9d, whose drawing is that of commit 0c10063, schematic VCO with the extracted divider), and the whole-cycle scratch run was not repeated. The VCO bench at typical and slow was not rerun on either drawing.
 
 Run E is `signoff sim signoff/mmd.toml divider --corner tt --schematic` at commit 490fd61; it was not run at slow and fast. Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. `make divider-fmax` at commit 4d94192 ran the divider testbench on the extracted divider at the slow corner at 2.7, 3.0, 3.3 and 3.6 GHz. It counted every ratio at 2.7 and 3.0 GHz (delay to div 1361 and 1347 ps, 4.84 and 4.89 mA) and stopped at 3.3 and 3.6 GHz, where div rose too few times. The highest input that counts is therefore at least 3.0 GHz and below 3.3 GHz, 11 % or more above the 2.7 GHz of divider_count. On the drawing of CI run I the same target ran beside CI at low priority, and each of its runs stopped at its 25-minute limit.
 
