@@ -704,7 +704,7 @@ def mmd():
     ]
 
     # each group of coupling capacitors above the ports that it joins, the centre divider beside the first
-    # group, the dcvsl cells above the shifters and the output inverter after them
+    # group and the dcvsl cells above the shifters
     first = dict(cml.pins)["clkp"]
     second_clock = cml.width + 2 + dict(second.pins)["clkp"]
     first_out = dict(cml.pins)["outp"]
@@ -717,9 +717,10 @@ def mmd():
 
     upper = place(parts, "rd1@2 rd2 cd") + centred("ci1 ci2~ rc1 rc2~", first) + centred(
         "ci3 ci4~ rc3 rc4~", (first_out + second_clock) / 2) + [
+        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 3, True),
+    ] + place(parts, "no po") + [
         named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
-        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", None, True),
-    ] + place(parts, "no po")
+    ]
     order = ["inp", "inn", "clk1p", "clk1n", "out1p", "out1n", "clk2p", "clk2n", "out2p", "out2n",
              "mod2p", "mod2n", "mod3p", "mod3n", "clk3", "vss", "clk3b", "out3", "vdd", "out3b"]
     ports = "inp inn p0 p1 p2 p3 div cbias vdd vss".split()
