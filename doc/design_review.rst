@@ -217,7 +217,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - The AC-coupled level shifters move the div edge with the recent words, 0.56 input periods for a jump from 31 to 17 at slow, while the model takes one fixed delay.
      - high
      - Fit the edge's error against the last few words and apply it bit-true in the model, or shift the levels with DC coupling.
-     - The divider bench fits each div edge's delay, from the input's own edge count on the extracted divider, against p0 and p1 of the recent words with a decaying history, and prints the fit's error on the modulator's own words, on which it was not fitted. The blocks bench writes the same fit to the plant file, and the model moves every div edge by it, so frac_spur and the quantization shares see its tones (doc/blocks.md, section "Word-dependent delay"). In ``signoff run signoff/mmd.toml`` at commit 4d94192 the fit left 1.6, 3.3 and 1.6 ps rms at tt, slow and fast, and erred by 1.6, 2.3 and 0.7 ps rms on the unfitted words. With the fit the MASH's quantization share misses its 1.5 ps at tt (``signoff/pending``).
+     - The divider bench fits each div edge's delay, from the input's own edge count on the extracted divider, against p0 and p1 of the recent words with a decaying history, and prints the fit's error on the modulator's own words, on which it was not fitted. The blocks bench writes the same fit to the plant file, and the model moves every div edge by it, so frac_spur and the quantization shares see its tones (doc/blocks.md, section "Word-dependent delay"). In ``signoff run signoff/mmd.toml`` at commit 21c694d the fit left 1.52, 1.94 and 1.34 ps rms at tt, slow and fast, and erred by 2.67, 2.50 and 0.97 ps rms on the unfitted words. A DC-coupled CML-to-CMOS shifter could not switch at ss and -40 C, so the coupled one stays (doc/failures/divider-dc-shifter-cold.md). With the fit the MASH's quantization share misses its 1.5 ps at tt (``signoff/pending``).
    * - R28
      - The divider's CML tails follow the beta multiplier, so their swing goes as 1/R over the corners.
      - medium
@@ -227,7 +227,7 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - Every latch of the shared CML cell was doubled for one window of the first cell, and the drawn wiring doubled the delay.
      - medium
      - Size each cell for its own rate and draw the CML cells compactly.
-     - In part. The two CML cells are separate subcircuits (cml23 and cml23second), drawn again, with DRC, LVS and divider_count_extracted clean in ``signoff run signoff/mmd.toml``. A half-current second cell did not start at slow, and the compact drawing is not built (``divider-sizing``).
+     - In part. The two CML cells are separate subcircuits (cml23 and cml23second), drawn again as two rows facing one channel with their clock pairs at the middle, which took Magic's wiring from 2078 to 1836 fF, with DRC, LVS and divider_count_extracted clean in ``signoff run signoff/mmd.toml`` (doc/layout.md, runs G and H). The delay to div did not fall with the wiring (1114 against 1113 ps at tt), and its cause was not traced. A half-current second cell failed in three attempts, at slow with the coupled shifter and at slow_cold with a DC-coupled one (``divider-sizing``).
    * - R30
      - The lock figure takes its final value from the last 32-cycle mean, so a run that ends on a slow tail reads lock early. In spread mode the modulator moves the 32-cycle means by 56 to 74 ps in any 100 cycles, so a drift test over the last 100 cycles either misses a 300 ps tail of 2 us or fails a settled run.
      - medium

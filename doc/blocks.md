@@ -115,7 +115,7 @@ The figures come from operating points and a power-up transient of the bias cell
 
 ## Divider timing
 
-A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.09 ns to 2.67 ns after that edge and must then hold until the next rising edge. That window is measured on the extracted divider by `make divider-window`, which runs the divider bench with every word change at one lag after div, from 0 to 3.5 ns in 0.25 ns steps at each locked corner, and takes the measured lags of the runs that count every ratio. At commit 4d94192 every lag up to 2.5 ns counted at every corner and every lag from 2.75 ns stopped the bench, which gave 0.09 to 2.71, 0.04 to 2.74 and 0.04 to 2.67 ns at tt, slow and fast. The common window is written to flow/word_window.toml, and the flow's constraints on p must match it (tests/test_window.py). No lag below 0 was run, so the early end may lie before div. The divider bench itself changes its words 0.55 and 1.4 ns after the edges that it predicts. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
+A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.12 ns to 2.45 ns after that edge and must then hold until the next rising edge. That window is measured on the extracted divider by `make divider-window`, which runs the divider bench with every word change at one lag after div, from 0 to 3.5 ns in 0.25 ns steps at each locked corner, and takes the measured lags of the runs that count every ratio. At commit 21c694d every lag up to 2.25 ns counted at every corner, and 2.5 ns at fast alone, while every longer lag stopped the bench, which gave 0.12 to 2.52, 0.08 to 2.45 and 0.04 to 2.61 ns at tt, slow and fast (33.9 minutes of wall time and 64 CPU minutes on two processes, beside other runs). On the drawing before (commit 4d94192) the window was 0.09 to 2.67 ns. The common window is written to flow/word_window.toml, and the flow's constraints on p must match it (tests/test_window.py). No lag below 0 was run, so the early end may lie before div. The divider bench itself changes its words 0.55 and 1.4 ns after the edges that it predicts. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
 
 Both CML cells mirror cbias with 50 units a tail and load each side with two 2 kohm bars in parallel, so their swing is about 0.36 vdd at every corner. In the first cell (cml23) the loads of each latch hang from a node that a 5.73 um bar of the same material ties to vdd. Its drop of about 85 mV tracks the tail current, and it keeps the nodes that the clock couples above vdd under the kit's 1.95 V at the fast corner (doc/failures/divider-cml-overshoot-fast.md). The second cell (cml23second) has its loads on vdd, because the drop there made the chain miscount at the slow corner (doc/failures/divider-second-cell-drop-slow.md).
 
@@ -135,19 +135,20 @@ where p0[n] and p1[n] are the pins of the word of cycle n, m0 and m1 their means
 
 | figure (extracted layout, 2.4 GHz) | tt | slow | fast |
 |---|---|---|---|
-| decay a cycle, history K (cycles) | 0.78, 13 | 0.82, 16 | 0.65, 7 |
-| gain of p0 and p1 in its own cycle (ps) | -6.52, -5.86 | -6.50, -5.67 | -6.14, -6.52 |
-| p0 and p1 held high over the whole history (ps) | -28.5, -25.6 | -34.6, -30.2 | -16.7, -17.7 |
-| mean delay over the fitted cycles (ps) | 1204.7 | 1445.1 | 984.3 |
-| spread over the fitted cycles (ps rms) | 7.65 | 15.16 | 6.79 |
-| start from the operating point, s (ps) | 42.9 | 132.3 | -2.8 |
-| fit residual (ps rms) | 2.26 | 3.87 | 1.64 |
-| straight fit on the last four words' values (ps rms) | 6.18 | 14.40 | 4.89 |
-| check on the modulator's words, rms and worst (ps) | 2.37, 4.22 | 4.23, 7.16 | 1.61, 2.85 |
-| CPU of the fit's runs, divider bench (s) | 157 | 166 | 160 |
-| CPU of the fit's runs, blocks bench (s) | 127 | | |
+| decay a cycle, history K (cycles) | 0.80, 14 | 0.78, 13 | 0.72, 10 |
+| gain of p0 and p1 in its own cycle (ps) | -5.27, -4.35 | -6.69, -4.36 | -4.76, -4.08 |
+| p0 and p1 held high over the whole history (ps) | -25.2, -20.8 | -29.2, -19.1 | -16.4, -14.0 |
+| mean delay over the fitted cycles (ps) | 1149.7 | 1432.8 | 910.4 |
+| spread over the fitted cycles (ps rms) | 9.93 | 6.56 | 5.92 |
+| start from the operating point, s (ps) | 95.2 | 17.3 | -46.6 |
+| fit residual (ps rms) | 1.52 | 1.94 | 1.34 |
+| straight fit on the last four words' values (ps rms) | 9.45 | 5.04 | 4.49 |
+| check on the modulator's words, rms and worst (ps) | 2.67, 5.05 | 2.50, 4.68 | 0.97, 2.05 |
+| CPU of the fit's runs, divider bench (s) | 208 | 210 | 206 |
 
-The figures come from `signoff sim signoff/lysynth.toml divider --corner C` (with `-j 2` at tt and `--samples 0` at fast, and the run at slow stopped in its mismatch samples after the corner's own run) and, for the blocks bench, `signoff sim signoff/lysynth.toml blocks --corner tt`, at commit 5bf3450 on the extracted divider. The fitted words of the two benches at tt gave the same fit to every printed digit. The fit's runs add 284 CPU seconds at tt to the two benches together. The blocks bench was not run at slow and fast, where its fit's run is the divider bench's without the 20 check cycles, about three quarters of its CPU.
+The figures come from the divider testbench of `signoff run signoff/mmd.toml -j 3` at commit 21c694d, on the extracted divider with the CML cells drawn compactly, the DCVSL keepers and the coupled CML-to-CMOS shifter. On the drawing before (commit 5bf3450, `signoff sim signoff/lysynth.toml divider`) the spread was 7.65, 15.16 and 6.79 ps rms and the fit's residual 2.26, 3.87 and 1.64 ps rms at tt, slow and fast. The blocks bench runs the fitted words alone, whose fit matched the divider bench's to every printed digit at tt on the drawing before.
+
+A DC-coupled CML-to-CMOS shifter, which does not follow the duty, cut the gain of p1 at slow from -2.40 to -0.53 ps on the schematic, but it could not switch at ss and -40 C (doc/failures/divider-dc-shifter-cold.md), so the coupled shifter stays and its delay is fitted.
 
 In both modes the modulator toggles p1 alone (26 and 28, 23 and 25), and p0 stays low in fractional and high in spread mode. So within a mode the div edge follows p1 of the recent cycles, by a few picoseconds at tt.
 

@@ -13,27 +13,29 @@ The locked corners pair slow devices with high-value passives, low supply and 12
 
 ## Results on the extracted divider
 
-`make crossings` at commit a835db4 ran the four benches on the extracted divider, the V/R CML bias and the repaired VCO, in 16 minutes of wall time on three processes. Three rows fail at a crossing. The divider miscounts at fast_hot and at slow_rc_low, and the VCO's tail loses saturation at slow_rc_low.
+`make crossings` at commit 21c694d ran the four benches on the final extracted divider (CML cells drawn compactly, DCVSL cells with keepers, coupled CML-to-CMOS shifter) in 22.6 minutes of wall time and 62 CPU minutes on three processes, beside the whole lock and the divider's window sweep. Three rows fail at a crossing, as on the drawing before (commit a835db4). The divider miscounts at fast_hot and at slow_rc_low, and the VCO's tail loses saturation at slow_rc_low.
 
 | row | limit | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.038 | 2.251 | 2.253 | 2.033 |
-| bank_high (GHz) | at least 2.45 | 2.553 | 2.780 | 2.783 | 2.539 |
-| band_overlap (MHz) | at least 0 | 79.9 | 98.9 | 101.3 | 71.1 |
-| band_drift (MHz, project row) | at least 0 | 46.6 | 25.1 | 32.9 | 40.8 |
-| vco_device_stress (V, project row) | at most 1.95 | 1.748 | 1.759 | 1.769 | 1.922 |
-| vco_tail_margin (mV, project row) | at least 50 | 113.5 | 107.9 | -46.8, missed | 538.6 |
-| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 14, missed | stopped | 0 |
-| divider_swing_margin (mV, project row) | at least 50 | 188 | 42, missed | stopped | 198 |
-| ref_spur (dBc) | at most -40 | -83.5 | -98.5 | -98.6 | -109.0 |
+| bank_low (GHz) | at most 2.35 | 2.041 | 2.255 | 2.257 | 2.037 |
+| bank_high (GHz) | at least 2.45 | 2.559 | 2.788 | 2.791 | 2.546 |
+| band_overlap (MHz) | at least 0 | 80.3 | 99.5 | 101.9 | 71.4 |
+| band_drift (MHz, project row) | at least 0 | 27.6 | 39.9 | 34.5 | 34.7 |
+| vco_device_stress (V, project row) | at most 1.95 | 1.747 | 1.762 | 1.795 | 1.920 |
+| vco_tail_margin (mV, project row) | at least 50 | 114.2 | 107.1 | -47.0, missed | 539.4 |
+| divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 9, missed | 15, missed | 0 |
+| divider_swing_margin (mV, project row) | at least 50 | 204 | 56 | 62 | 215 |
+| divider delay to div (ps, printed) | | 1486 | 1075 | 1416 | 977 |
+| divider_device_stress_v (V, printed) | | 1.947 | 1.946 | 1.917 | 2.166 |
+| ref_spur (dBc) | at most -40 | -84.0 | -97.5 | -97.7 | -107.0 |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | 0 |
 | clock_out_swing (%, project row) | at least 90 | 103.9 | 102.5 | 102.8 | 102.7 |
 
-At fast_hot (ff, 1.71 V, 125 C, passives low) the divider counted 33 input periods for the word 31 that followed a cycle of 16, with the word changed 0.81 ns after div, inside its window. Its div edge had moved by about two input periods with the jump, and the testbench's later word changes, placed from the predicted edges, then fell outside the window, so every later ratio was off. The word 31 held alone counts right there. The drawing before this change (commit 5366e7d, beta-multiplier tails and no load drop) did the same in the same deck, so the fault lies in the drawn divider's coupled shifters and not in the new bias. At slow_rc_low the periods between div edges moved by a fifth to a third of an input period from cycle to cycle, and the last div edge fell after the run's last input edge, which stopped the bench before its figures. At slow_cold every ratio counted (delay 1450 ps, 5.01 mA), and the bench then stopped in its word-delay fit, whose run saw 60 div edges of the 61 that its words predict. The divider's repair is DC-coupled level shifting (doc/failures/divider-crossing-hot-jump.md).
+At fast_hot (ff, 1.71 V, 125 C, passives low) and slow_rc_low (ss, 1.71 V, 125 C, passives low) the divider counted 33 input periods for the word 31 that followed a cycle of 16, and the testbench's later word changes, placed from the predicted edges, then fell outside their window, so the later ratios were off and the bench stopped. Both crossings give the CML cells the V/R reference's highest current, at which 362 to 364 mV switches a pair fully, while the first cell's output swings about 420 mV. The three repairs tried are in doc/failures/divider-crossing-hot-jump.md. With a DC-coupled CML-to-CMOS shifter and a half-current second cell the divider counted every ratio at both crossings, but that shifter could not switch at slow_cold (doc/failures/divider-dc-shifter-cold.md).
 
 The VCO's tail takes 300 units of nbias, and at slow_rc_low the beta multiplier gives 17.1 uA a unit, so the tail carries 60 % more than at slow and its drain falls below its saturation voltage by up to 47 mV. Every other VCO figure holds there.
 
-These failures stand in signoff/pending (crossings-extracted). The tables under "Every figure" below are those of the schematic run, because the table writer stops on the divider's missing figures at slow_rc_low.
+These failures stand in signoff/pending (crossings-extracted). The tables under "Every figure" below are those of the schematic run, because the table writer stops on the divider's missing figures at fast_hot and slow_rc_low.
 
 ## Results on the schematic divider
 

@@ -70,7 +70,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | lock band, VCO gain at vhold (MHz/V) | | 159.8 | 174.7 | 145.1 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | divider CML swing less the input that switches a pair fully (mV) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
-| divider's word window after div (ns) | | 0.09 to 2.71 | 0.04 to 2.74 | 0.04 to 2.67 | `make divider-window` at commit 4d94192, extracted divider |
+| divider's word window after div (ns) | | 0.12 to 2.52 | 0.08 to 2.45 | 0.04 to 2.61 | `make divider-window` at commit 21c694d, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 3.0 to 3.3 | | `make divider-fmax` at commit 4d94192, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |

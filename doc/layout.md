@@ -4,19 +4,17 @@ The divider (subcircuit mmd of cells/mmd.spice) is drawn by layout/mmd.py on kla
 
 ![drawn divider](mmd_layout.png)
 
-The picture shows the drawing of commit f8e0eee, before the CML cells were redrawn as described below.
-
 The devices are drawn directly on the kit's layers, because the kit's KLayout PCells need a Python package that is not installed. Placement and routing are written out by hand for this block alone.
 
 ## Floorplan
 
-The cell is 415 um by 98 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second), the CMOS-to-CML shifter (x21) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the centre divider at its left end, the first coupling capacitors with their centring resistors centred above the clock ports in the middle of x1, and the second coupling capacitors centred between the output ports at the right end of x1 and the clock ports in the middle of x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifters, so that the wires between the two DCVSL cells and to the output inverter stay short. Between the rows runs the divider's own routing channel.
+The cell is 431 um by 100 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second), the CMOS-to-CML shifter (x21) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the centre divider at its left end, the first coupling capacitors with their centring resistors centred above the clock ports in the middle of x1, and the second coupling capacitors centred between the output ports at the right end of x1 and the clock ports in the middle of x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifters, so that the wires between the two DCVSL cells and to the output inverter stay short. Between the rows runs the divider's own routing channel.
 
 | cell | size (um) | lower row | upper row |
 |---|---|---|---|
 | mmd_cml23 | 174 x 37 | the master latch and, mirrored, the slave latch, each from its tail at the outer end to its clock pair at the middle | the swallow latch and, mirrored, the mod latch, drawn the same way |
 | mmd_cml23second | 158 x 37 | as mmd_cml23, without drop bars | as mmd_cml23, without drop bars |
-| mmd_dcvsl23 | 58 x 31 | the NMOS that read o, the four clock feet together, the slave pair, the output inverters of o and ob, the master, the mod latch with its output inverter, the swallow latch | each latch's PMOS above its NMOS |
+| mmd_dcvsl23 | 91 x 33 | the NMOS that read o, the four clock feet together, the slave pair, the output inverters of o and ob, the master, the mod latch with its output inverter, the swallow latch, each latch with its keepers and its foot hold beside it | each latch's PMOS above its NMOS |
 | mmd_cml2cmos | 50 x 42 | the two inverter pairs of each side, mirrored, and the threshold replica between them | the 10 um capacitors side by side, their 200 um resistors outside them |
 | mmd_cmos2cml | 23 x 10 | the two inverters | none |
 
@@ -129,12 +127,24 @@ signoff/lysynth.toml lists mmd with the same layout, schematic and extracted net
 
 ## Verification
 
+Run H is `signoff run signoff/mmd.toml -j 3` at commit 21c694d, the drawing of run G with the DCVSL cells' keepers and foot holds and the stronger CMOS-to-CML shifter (doc/failures/divider-dcvsl-stress.md). It ended SIGNOFF PASS. The DCVSL cells grew to 91 um, so the fourth now stands to the left of the output inverter with its right edge 3 um short of the second CML cell's end, where it had stood 8 um short. The added devices cost 14 to 72 ps of delay to div and 0.14 to 0.31 mA against run G. Run J is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at the same commit: the schematic without wiring is 702, 831 and 546 ps faster to div than the extracted divider and draws 0.36 to 0.37 mA less.
+
 Run G is `signoff run signoff/mmd.toml -j 2` at commit 0c10063, the drawing with the CML latches facing across their channel, repeated with `-j 1` at commit 193ac9d (the same drawing, the fault patch against the tidied script) with the same figures. Both ended SIGNOFF PASS: no DRC violation, an LVS match, the extracted netlist accepted, the divider row met at every corner and the layout fault caught by LVS. Against run F, on the one-row drawing with the same devices, the delay to div is the same at tt (1114 against 1113 ps) and 8 ps shorter at slow and fast, the current is unchanged and the least CML swing margin is 17 to 22 mV larger. The 240 fF taken off the wiring therefore did not shorten the path from the input to div, so most of the 630 ps by which the extracted divider is slower than the schematic at tt (run E) does not come from the length of the CML cells' wires. Where it comes from was not traced.
 
 The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run signoff/mmd.toml -j 1`, run D below) and ended SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the extracted netlist accepted, the divider row met at every corner, and the layout fault caught by LVS. Antenna and density rules were not run. The figures of run D are those of the divider testbench inside it. The tails then follow cbias, which carries more than the old nbias at typical and fast (650 and 790 uA a tail against 500 uA), so the current rose and the delay fell against CI run I.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
+| divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, run H |
+| delay from the input to div (ps) | 1162 | 1425 | 897 | extracted, run H |
+| divider current (mA) | 5.92 | 4.97 | 7.08 | extracted, run H |
+| least CML swing margin, divider_swing_margin (mV) | 177 | 77 | 236 | extracted, run H |
+| word change after div, earliest and latest (ns) | 0.67, 1.66 | 0.63, 1.59 | 0.59, 1.51 | extracted, run H |
+| largest voltage on a divider MOSFET, divider_device_stress_v (V) | 2.054 | 1.922 | 2.160 | extracted, run H |
+| wiring capacitance, all of Magic's capacitors (fF) | 2002 | | | extracted, commit 21c694d |
+| area (um2) | 42,524 | | | layout, run H |
+| delay from the input to div (ps) | 460 | 594 | 351 | schematic, run J |
+| divider current (mA) | 5.55 | 4.60 | 6.72 | schematic, run J |
 | divider_count_extracted (ratios of 16 to 31 miscounted at 2.7 GHz) | 0 | 0 | 0 | extracted, run G |
 | delay from the input to div (ps) | 1114 | 1353 | 883 | extracted, run G |
 | divider current (mA) | 5.72 | 4.83 | 6.77 | extracted, run G |

@@ -155,7 +155,7 @@ The clocks take the periods in Clocking. The 8.5 ns of div_clk are 23 cycles of 
 | prdata, pready, pslverr | ref_clk | 3.0 out | 30 % of the period for the bridge's wiring and setup |
 | pd, cp_enable, hold, band, out_enable | ref_clk | 2.0 out | static controls into the analog blocks beside the logic |
 | lock, irq | ref_clk | 3.0 out | status into the system |
-| p[3:0] | div_clk | 5.83 max, -0.09 min out | the extracted divider takes a new word from 0.09 to 2.67 ns after div (flow/word_window.toml) |
+| p[3:0] | div_clk | 6.05 max, -0.12 min out | the extracted divider takes a new word from 0.12 to 2.45 ns after div (flow/word_window.toml) |
 | rst_n | none | | asynchronous, see the crossings |
 
 Every input is driven by a buf_2 and every output carries 20 fF. Each crossing between the clock domains lands on the first stage of a synchroniser, or on the held word of the toggle handshake, and is bounded by a maximum delay that ignores clock latency, with a minimum delay of 0. No false path is set.

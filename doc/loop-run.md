@@ -98,6 +98,21 @@ Registering the modulator's products (doc/logic.md) changed its first ratios aft
 
 In run N each settling run's end drifted by less than the 15 ps bound, by 9.9 ps at slow, and in the release run by at most 2.1 ps. model_agreement was 6.3, 19.6 and 14.5 % in CI run K (commit dc84a02), and its cause and fix are in doc/failures/loop-model-agreement.md. In run M (commit 6ff9ff9), with the comparison over 56 cycles after the step, it read 1.7, 8.9 and 3.2 %, the settling runs being the same.
 
+Run W5 is `make lock-whole` at commit 21c694d: 450 reference cycles with every block on transistors at tt, slow and fast side by side, on the final divider (CML cells drawn compactly, DCVSL cells with keepers, coupled CML-to-CMOS shifter, extracted). Every row that it measures holds, and the target ended with status 0 after 44.7 minutes of wall time and 115 CPU minutes, beside `make crossings` and `make divider-window`. The settling-run column is the two-run form's settling run at tt in the CI run on the same design (doc/ci.md).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock_us | 0.550 | 0.712 | 1.531 |
+| hold_us | 3.99 | 3.83 | 3.01 |
+| whole_end_drift_ps (bound 15) | 1.7 | 4.5 | -0.3 |
+| power_mw | 22.38 | 18.91 | 26.79 |
+| count_errors | 0 | 0 | 0 |
+| fitted delay to div (ps) | 1173 | 1455 | 921 |
+| accepted points | 585,637 | 577,481 | 608,999 |
+| CPU seconds | 2,179 | 1,915 | 2,468 |
+
+At typical the whole run now locks with the settling run (0.550 us), where run W4 locked at 1.512 us after an undershoot of its phase error near 1 us. At fast it locks at 1.531 us, as in run W4 (1.538 us). The power rose by 0.22 to 0.58 mW against run W4, which is the divider's added current (0.14 to 0.31 mA, doc/layout.md, run H). doc/lock_transient.png is drawn from run W5's typical folder by `make lock-plot`.
+
 Run W4 is `make lock-whole` at commit 4d94192: 450 reference cycles with every block on transistors at tt, slow and fast side by side, on the repaired VCO, the V/R CML bias and the redrawn divider (extracted). Every row that it measures holds, and the target ended with status 0. The settling-run column is the two-run form's settling run at tt (`signoff sim signoff/lysynth.toml loop --corner tt` at commit 6d72ed3, oscillator and dividers as their fitted phase model), whose transistor run gave power 22.01 mW and model_agreement 1.27 %. The z-domain model was not started from the preset for this run.
 
 | figure | tt | slow | fast | settling run, tt |
@@ -110,8 +125,7 @@ Run W4 is `make lock-whole` at commit 4d94192: 450 reference cycles with every b
 | accepted points | 586,030 | 577,491 | 609,742 | |
 | CPU seconds | 2,078 | 1,868 | 2,478 | |
 
-The whole runs lock up to 1 us later than the settling run, because their phase error undershoots to about -180 ps near 1 us and returns slowly. The power rose from 18.97 mW (run W3) to 22.03 mW at typical with the V/R bias, which gives the CML tails 13.0 uA a unit at typical against the beta multiplier's 10.2 uA. The CPU figures are the bench's own, with the three corners side by side beside other runs. doc/lock_transient.png is drawn from run W4's typical folder by `make lock-plot`.
-
+The whole runs lock up to 1 us later than the settling run, because their phase error undershoots to about -180 ps near 1 us and returns slowly. The power rose from 18.97 mW (run W3) to 22.03 mW at typical with the V/R bias, which gives the CML tails 13.0 uA a unit at typical against the beta multiplier's 10.2 uA. The CPU figures are the bench's own, with the three corners side by side beside other runs. 
 Run W3 is `make lock-whole LOCK_CORNERS=tt` at commit 3128ccb: 450 reference cycles with every block on transistors and the extracted divider, at typical alone. The slow and fast corners were not run at 450 cycles.
 
 | figure | tt |

@@ -10,6 +10,8 @@ A second cell at half the current with loads of twice the resistance (the sizes 
 
 The cause of the miscount was not traced to a node. It depends only on whether the second cell has the drop, not on the drop's size or the clock centre, so it is more likely a timing change in the mod path from the second cell to the first than a lack of headroom. The half-current cell is held at a less balanced state by the operating point, and the step from that state to the running mean of its outputs is held on the shifter's inputs by their 40 ns coupling time constant.
 
+Two later attempts at the half-current second cell (25 units a tail, one 2 kohm bar a load, every other device at half width) ran on the extracted divider. With a DC-coupled CML-to-CMOS shifter it counted every ratio at slow (976 ps to div, 3.87 mA) and at the crossing fast_hot, but that shifter could not switch at ss and -40 C (doc/failures/divider-dc-shifter-cold.md). With the coupled shifter again, on the compact drawing of the CML cells, div never rose in the start run at slow, as in the first attempt.
+
 ## Fix
 
-The second cell keeps the doubled sizes with its loads on vdd, as its own subcircuit cml23second. A half-rate second cell needs a shifter that starts from any operating point within the start run first.
+The second cell keeps the doubled sizes with its loads on vdd, as its own subcircuit cml23second. A half-rate second cell needs a shifter that starts from any operating point within the start run first, and none was found that also switches at ss and -40 C. The second cell at the first cell's sizes stays in signoff/pending (divider-sizing).
