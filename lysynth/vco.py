@@ -875,7 +875,10 @@ def pushing(band, vctrl):
     (where / "pushing.txt").unlink(missing_ok=True)
     step, _, stop = push_times()
     with Session("pushing", deck("vco pushing", pushed_tank(band, vctrl, supply_volts), parents=["mmd", "cmlbias"]), where) as session:
-        held = session.values(f"op\nlet tailop = {tail}[id]\nprint tailop\ndestroy all", ["tailop"])["tailop"]
+        # the operating point of a one-step transient, whose .ic holds the divider's latches: a plain op
+        # starts them metastable and took over 20 minutes of stepping once the DCVSL cells had keepers
+        held = session.values(f"save {tail}[id]\ntran {STEP:g} {STEP:g}\nlet tailop = {tail}[id][0]\nprint tailop\ndestroy all",
+                              ["tailop"])["tailop"]
         injected = PUSH_FRACTION * held
         session.command("\n".join([
             f"alter @itail0[pulse] = [ 0 {injected:.6g} {step:.6g} {EDGE:g} {EDGE:g} {stop:.6g} ]",

@@ -71,7 +71,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | divider CML swing less the input that switches a pair fully (mV) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
 | divider's word window after div (ns) | | 0.12 to 2.52 | 0.08 to 2.45 | 0.04 to 2.61 | `make divider-window` at commit 21c694d, extracted divider |
-| highest divider input that counts every ratio (GHz) | | | 3.0 to 3.3 | | `make divider-fmax` at commit 4d94192, extracted divider |
+| highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
 
@@ -83,7 +83,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.39 | 1.10 | 1.75 | model on the loop-gain bench |
 | lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | settling run (PFD, pump, filter and bias on transistors) |
 | hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | settling run |
-| whole transistor lock from the preset (us) | at most 2.5 | 1.512 | 0.712 | 1.538 | run W4, `make lock-whole` at commit 4d94192, transistors, extracted divider |
+| whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider |
 | cold start to lock, band search included (us, stretch) | at most 40 | 24.58 | 24.43 | 24.80 | model |
 | model against transistors on a 1 ns step (%) | at most 20 | 1.3 | 3.4 | 2.0 | transistor run against the model |
 
@@ -132,13 +132,13 @@ The tuning curves (tuning_curves.png) come from the blocks bench at typical, `si
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
-The lock transient (lock_transient.png) is run W4's typical run (`make lock-whole` at commit 4d94192, every block on transistors, the extracted divider, 450 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
+The lock transient (lock_transient.png) is run W5's typical run (`make lock-whole` at commit 21c694d, every block on transistors, the extracted divider, 450 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
 The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit a835db4 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.752 ps, is the jitter row's figure of that run.
 
-![Drawn divider, 421 um by 98 um](mmd_layout.png)
+![Drawn divider, 431 um by 100 um](mmd_layout.png)
 
 The drawn divider (mmd_layout.png) was drawn by `python3 -m lysynth.layout_plot` from build/layout/mmd.gds.
 

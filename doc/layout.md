@@ -171,6 +171,8 @@ The configuration signoff/mmd.toml was run whole at commit 490fd61 (`signoff run
 
 Run F is `signoff run signoff/mmd.toml -j 3` at commit 4d94192, the drawing of run D with the CML-to-CMOS shifter's low-threshold first inverters (doc/failures/divider-shifter-cold.md). It ended SIGNOFF PASS. Its divider testbench counted every ratio at tt, slow and fast, with delays to div of 1113, 1361 and 891 ps, currents of 5.72, 4.84 and 6.78 mA, a least CML swing margin of 160, 59 and 213 mV (divider_swing_margin) and word changes 0.58 to 1.64 ns after div. The divider testbench at fast with its five mismatch samples (`signoff sim signoff/lysynth.toml divider --corner fast --samples 5` at commit f8e0eee, run outside CI, which runs the samples at tt) counted every ratio in every sample, with word changes 0.57 to 1.59 ns after div. Samples 1 and 2 had lost their counts on the drawing before this change. The VCO bench's vco_device_stress row, which covers the first CML cell, read 1.922 V at the fast corner (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 490fd61, schematic VCO with the extracted divider), on the gate of x1's mod latch device whose input is mod2n from the second cell. A scratch copy of the same stress runs that kept 13 ns (at least 24 tank cycles, one whole division cycle at N = 24) on the same netlist read at most 1.923 V over the six stress points, against 1.962 V on the drawing of commit e835dea. On the drawing of run G the row read 1.924 V at fast, on the same device (`signoff sim signoff/lysynth.toml vco --corner fast` at commit 193ac9d, whose drawing is that of commit 0c10063, schematic VCO with the extracted divider), and the whole-cycle scratch run was not repeated. The VCO bench at typical and slow was not rerun on either drawing.
 
+`make divider-fmax` at commit 5bae7a9 (the drawing of run H) counted every ratio at 2.7 GHz at the slow corner, but miscounted 5 ratios at 3.0 and at 3.3 GHz and 17 at 3.6 GHz, in 4.7 minutes of wall time on four processes. The highest input that counts every ratio is therefore at least 2.7 GHz and below 3.0 GHz. The drawing of run F counted at 3.0 GHz, so the DCVSL keepers and the compact CML drawing took away that margin, and the divider holds divider_count at 2.7 GHz with less than 11 % to spare. Which ratio failed first at 3.0 GHz was not traced.
+
 Run E is `signoff sim signoff/mmd.toml divider --corner tt --schematic` at commit 490fd61; it was not run at slow and fast. Run S is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at commit 779f764. `make divider-fmax` at commit 4d94192 ran the divider testbench on the extracted divider at the slow corner at 2.7, 3.0, 3.3 and 3.6 GHz. It counted every ratio at 2.7 and 3.0 GHz (delay to div 1361 and 1347 ps, 4.84 and 4.89 mA) and stopped at 3.3 and 3.6 GHz, where div rose too few times. The highest input that counts is therefore at least 3.0 GHz and below 3.3 GHz, 11 % or more above the 2.7 GHz of divider_count. On the drawing of CI run I the same target ran beside CI at low priority, and each of its runs stopped at its 25-minute limit.
 
 The word changes of the divider testbench follow the div edges that its schedule predicts. On the extracted divider at the slow corner a jump of the word (31 to 17, for example) moves the next div edge by up to 0.4 input periods from that prediction, so the late changes are placed 1.5 ns after the predicted edge and land 1.5 to 1.92 ns after the actual one, inside the allowed 0.5 to 2 ns.
