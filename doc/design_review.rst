@@ -252,4 +252,4 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - The flow has no output window for p[3:0] against div_clk, so the slack rows cannot see a word that reaches the divider outside the 0.5 to 2 ns in which the extracted divider takes it.
      - medium
      - Hold p[3:0] to that window in the flow's constraints.
-     - ``make divider-window`` runs the divider bench with every word change at one lag after div, over 0 to 3.5 ns at every corner on the extracted divider, and writes the common window to flow/word_window.toml: 0.09 to 2.67 ns at commit 4d94192, against the 0.5 to 2 ns that the testbench had assumed. tests/test_window.py holds the output delays of p in flow/constraints.sdc to that file, and setup_slack and hold_slack judge them. The routed logic still misses the window's late end at slow (``flow-word-window``).
+     - ``make divider-window`` runs the divider bench with every word change at one lag after div, over 0 to 3.5 ns at every corner on the extracted divider, and writes the common window to flow/word_window.toml: 0.12 to 2.45 ns on the final drawing at commit 21c694d (0.09 to 2.67 ns on the drawing of commit 4d94192), against the 0.5 to 2 ns that the testbench had assumed. tests/test_window.py holds the output delays of p in flow/constraints.sdc to that file, and setup_slack and hold_slack judge them. The routed logic still misses the window's late end at slow (``flow-word-window``).

@@ -85,15 +85,25 @@ def main(argv):
     filter_parts = filter_values()
     print_blocks(pump, pulses, filter_parts)
 
-    band, _, _, _ = vco.lock_point()
+    # the search reads each band 2.5 ns after a kick, up to 8 MHz from the staircase's settled plateaus,
+    # so where the two pick neighbouring bands the staircase's band is taken and both are printed
+    searched, _, _, _ = vco.lock_point()
+    figure("search_band", searched)
+    band = searched
     found = bank(band)
-    print_bank(band, found)
-
     loaded = plant(band, found, pump, pulses, filter_parts)
     chosen = loaded.band_near(vco.TARGET_HZ)
     if chosen != band:
-        raise measure.MeasureError(f"the VCO's search chose band {band}, but band {chosen} lies nearer "
-                                   f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold on the staircase")
+        if abs(chosen - band) != 1:
+            raise measure.MeasureError(f"the VCO's search chose band {band}, but band {chosen} lies nearer "
+                                       f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold on the staircase")
+        band = chosen
+        found = bank(band)
+        loaded = plant(band, found, pump, pulses, filter_parts)
+        if loaded.band_near(vco.TARGET_HZ) != band:
+            raise measure.MeasureError(f"the staircases of bands {searched} and {band} each put the other nearer "
+                                       f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold")
+    print_bank(band, found)
     _, low, high, residual = linear.lock_range(loaded, vco.TARGET_HZ)
     figure("band_step_mhz", loaded.band_step(band) / 1e6)
     figure("lock_low_v", low)

@@ -90,7 +90,7 @@ The plot (doc/lock_transient.png, written by `make lock-plot` from the typical f
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](doc/phase_noise.png)
 
-The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from the typical folder of `signoff sim signoff/lysynth.toml blocks --corner tt` at commit a835db4 (`make model-typical`), every block on transistors and the divider extracted) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
+The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from the typical folder of `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 20db4e8 (`make model-typical`), every block on transistors and the divider extracted) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
 
 ## Use
 

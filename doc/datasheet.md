@@ -128,7 +128,7 @@ With the divider's word-dependent delay in the plant (CI run AB), the MASH's qua
 
 ![Bank at typical: 32 bands against vctrl](tuning_curves.png)
 
-The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit a835db4 (`make model-typical`), with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
+The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 20db4e8 (`make model-typical`), with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
@@ -136,7 +136,7 @@ The lock transient (lock_transient.png) is run W5's typical run (`make lock-whol
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
-The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit a835db4 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.752 ps, is the jitter row's figure of that run.
+The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit 20db4e8 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.746 ps, is the jitter row's figure of that run.
 
 ![Drawn divider, 431 um by 100 um](mmd_layout.png)
 
