@@ -78,6 +78,27 @@ def print_bank(band, found):
         figure(f"vctrl_load_pf_at_{label(volts)}", load * 1e12)
 
 
+def settled_band(searched, staircase, target_hz=vco.TARGET_HZ):
+    """The band nearest the target on its own settled staircase, from the band that the VCO search chose.
+
+    The search reads each band 2.5 ns after a kick, up to 8 MHz from the settled plateaus, so where
+    the two pick neighbouring bands the staircase's band is taken. staircase(band) gives (found, plant).
+    -> (band, found, plant)
+    """
+    found, loaded = staircase(searched)
+    chosen = loaded.band_near(target_hz)
+    if chosen == searched:
+        return searched, found, loaded
+    if abs(chosen - searched) != 1:
+        raise measure.MeasureError(f"the VCO's search chose band {searched}, but band {chosen} lies nearer "
+                                   f"{target_hz / 1e6:.0f} MHz at vhold on the staircase")
+    found, loaded = staircase(chosen)
+    if loaded.band_near(target_hz) != chosen:
+        raise measure.MeasureError(f"the staircases of bands {searched} and {chosen} each put the other nearer "
+                                   f"{target_hz / 1e6:.0f} MHz at vhold")
+    return chosen, found, loaded
+
+
 def main(argv):
     start = cpu_seconds()
     pump = pump_currents()
@@ -85,24 +106,14 @@ def main(argv):
     filter_parts = filter_values()
     print_blocks(pump, pulses, filter_parts)
 
-    # the search reads each band 2.5 ns after a kick, up to 8 MHz from the staircase's settled plateaus,
-    # so where the two pick neighbouring bands the staircase's band is taken and both are printed
     searched, _, _, _ = vco.lock_point()
     figure("search_band", searched)
-    band = searched
-    found = bank(band)
-    loaded = plant(band, found, pump, pulses, filter_parts)
-    chosen = loaded.band_near(vco.TARGET_HZ)
-    if chosen != band:
-        if abs(chosen - band) != 1:
-            raise measure.MeasureError(f"the VCO's search chose band {band}, but band {chosen} lies nearer "
-                                       f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold on the staircase")
-        band = chosen
+
+    def staircase(band):
         found = bank(band)
-        loaded = plant(band, found, pump, pulses, filter_parts)
-        if loaded.band_near(vco.TARGET_HZ) != band:
-            raise measure.MeasureError(f"the staircases of bands {searched} and {band} each put the other nearer "
-                                       f"{vco.TARGET_HZ / 1e6:.0f} MHz at vhold")
+        return found, plant(band, found, pump, pulses, filter_parts)
+
+    band, found, loaded = settled_band(searched, staircase)
     print_bank(band, found)
     _, low, high, residual = linear.lock_range(loaded, vco.TARGET_HZ)
     figure("band_step_mhz", loaded.band_step(band) / 1e6)

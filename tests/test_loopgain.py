@@ -102,3 +102,46 @@ def test_lock_band_refuses_what_it_does_not_hold():
         lock_band_plant({13: 2.4e9}).band_step(BAND)
     with pytest.raises(PlantError):
         lock_band_plant({12: 2.41e9, 14: 2.39e9}).band_near(2.4e9)
+
+
+# band taken from the settled staircase
+
+class Nearest:
+    def __init__(self, band):
+        self.band = band
+
+    def band_near(self, target_hz):
+        return self.band
+
+
+def staircases(nearest):
+    """A staircase stand-in whose plant puts nearest[band] nearest the target, and the bands it was asked for."""
+    asked = []
+
+    def staircase(band):
+        asked.append(band)
+        return {"band": band}, Nearest(nearest[band])
+
+    return staircase, asked
+
+
+def test_settled_band_keeps_the_search_where_the_staircase_agrees():
+    staircase, asked = staircases({19: 19})
+    band, found, _ = loopgain.settled_band(19, staircase)
+    assert (band, found["band"], asked) == (19, 19, [19])
+
+
+def test_settled_band_moves_to_a_neighbour_in_either_direction():
+    for searched, chosen in ((19, 20), (20, 19)):
+        staircase, asked = staircases({searched: chosen, chosen: chosen})
+        band, found, _ = loopgain.settled_band(searched, staircase)
+        assert (band, found["band"], asked) == (chosen, chosen, [searched, chosen])
+
+
+def test_settled_band_refuses_a_far_band_or_two_staircases_that_disagree():
+    staircase, _ = staircases({19: 21})
+    with pytest.raises(MeasureError, match="band 21 lies nearer"):
+        loopgain.settled_band(19, staircase)
+    staircase, _ = staircases({19: 20, 20: 19})
+    with pytest.raises(MeasureError, match="each put the other nearer"):
+        loopgain.settled_band(19, staircase)

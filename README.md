@@ -23,42 +23,42 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AB, `bash .ci/run` in a clean clone at commit 54d31c4, all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AD, `bash .ci/run` in a clean clone at commit 20db4e8, except the loop-gain bench at fast, which stopped in that run (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.136 | 2.055 | 2.229 | vco bench |
-| bank_high (GHz) | at least 2.45 | 2.650 | 2.578 | 2.728 | vco bench |
-| band_overlap (MHz) | at least 0 | 86.8 | 83.1 | 85.7 | vco bench |
-| band_drift (MHz, project row) | at least 0 | 39.6 | 34.6 | 32.6 | vco bench |
-| vco_device_stress (V, project row) | at most 1.95 | 1.829 | 1.751 | 1.923 | vco bench, extracted divider |
-| vco_tail_margin (mV, project row) | at least 50 | 309.1 | 88.5 | 493.7 | vco bench |
+| bank_low (GHz) | at most 2.35 | 2.140 | 2.058 | 2.233 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench |
+| band_overlap (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench |
+| vco_device_stress (V, project row) | at most 1.95 | 1.828 | 1.751 | 1.920 | vco bench, extracted divider |
+| vco_tail_margin (mV, project row) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench |
 | vco_first_count (share of the band step, project row) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail error times pushing |
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
-| divider_swing_margin (mV, project row) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
-| ref_spur (dBc) | at most -40 | -97.3 | -96.8 | -101.3 | pump bench |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -79.8 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model, loop-gain bench |
-| peaking_fractional (dB) | at most 2.5 | 1.39 | 1.10 | 1.75 | model, loop-gain bench |
-| jitter (ps rms, estimate) | at most 1.5 | 0.752 | 0.590 | 1.050 | model |
-| frac_spur (dBc) | at most -40 | -48.7 | -49.6 | -47.7 | model, with the divider's word-dependent delay |
+| divider_swing_margin (mV, project row) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
+| ref_spur (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.4 | | | pump bench |
+| peaking_integer (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model, loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
+| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model, loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
+| jitter (ps rms, estimate) | at most 1.5 | 0.746 | 0.588 | 1.037 | model |
+| frac_spur (dBc) | at most -40 | -49.0 | -49.8 | -48.0 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
-| cold_start (us, stretch) | at most 40 | 24.58 | 24.43 | 24.80 | model |
+| cold_start (us, stretch) | at most 40 | 24.53 | 24.57 | 24.49 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
 | lock_typical, lock (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | loop, settling run |
 | hold_typical, hold (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | loop, settling run |
-| power (mW; the row holds at tt) | at most 36 | 22.01 | 18.61 | 26.21 | loop, transistor run |
+| power (mW; the row holds at tt) | at most 36 | 22.36 | 18.83 | 26.78 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 3.8 | 0.6 | 4.6 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 5.0 | 2.1 | 6.9 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 1.3 | 3.4 | 2.0 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 3.0 | 6.0 | 1.4 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 
-Run AB ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider, with every open row in signoff/pending (doc/ci.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AB it met hold_slack at 0.118 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.02 mW, so the goal total_power_mw reads 33.04 mW. setup_slack read -1.007 ns at the slow corner, where the modulator's register paths miss by up to 1.007 ns and the word ports, held to the divider's measured window, by 0.49 ns (signoff/pending, doc/logic.md). The stretch row peak_reduction misses by 0.06 to 0.11 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA.
+Run AD ended SIGNOFF FAIL for the IP and SIGNOFF PASS for the drawn divider. Its one failure outside signoff/pending was the loop-gain bench at fast, which stopped where the VCO bench's search and its own settled staircase picked neighbouring bands; the bench now takes the staircase's band (doc/loop-filter.md), and at fast it then read the peaking figures above. The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AD it met hold_slack at 0.117 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.05 mW, so the goal total_power_mw reads 33.42 mW. setup_slack read -1.059 ns at the slow corner, where the modulator's register paths miss by up to 1.059 ns and the word ports, held to the final divider's measured window of 0.12 to 2.45 ns, by 0.672 ns (signoff/pending, doc/logic.md). The stretch row peak_reduction misses by 0.06 to 0.10 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -69,8 +69,8 @@ Run AB ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn divider, wit
 | worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
 | UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.2, 8.6 | -2.4, 6.7 | -3.1, 11.3 |
 | PFD reset pulse (ps, loop-gain bench) | 190 | 240 | 151 |
-| divider delay to div (ps, divider bench, extracted, run AB) | 1,113 | 1,361 | 891 |
-| divider current (mA, divider bench, extracted, run AB) | 5.72 | 4.84 | 6.78 |
+| divider delay to div (ps, divider bench, extracted, run AD) | 1,162 | 1,425 | 897 |
+| divider current (mA, divider bench, extracted, run AD) | 5.92 | 4.97 | 7.08 |
 | output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
 | jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AB) | 0.69, 0.09, 0.16, 0.17, 0.09 | 0.45, 0.10, 0.21, 0.23, 0.13 | 1.02, 0.08, 0.13, 0.13, 0.08 |
 | tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |

@@ -323,4 +323,4 @@ The bench runs one ngspice process at a time, the noise estimate's included, eac
 
 The fast corner had cost three times the typical one (2,614 against 856 CPU seconds at commit 308d0e3), because the divider's held state could not be reached by the operating point at fast (doc/failures/divider-held-state-fast.md). It now costs 1.24 times as much, most of it in the block runs, and that difference was not traced further.
 
-model/typical.json is a generated file: `make model-typical` runs this bench at typical through `signoff sim` and copies its plant file there, for the logic bench. The committed copy comes from the bench's run at typical at commit 20db4e8, with the final divider from its extracted layout. The target copies the plant file even when a row of its run misses, because the rows that miss at tt (peak_reduction, cifb_quantization and mash_quantization) are the model's own. On that plant the logic bench's case mode_write_locked fails and is a listed miss (doc/logic.md).
+model/typical.json is a generated file: `make model-typical` runs this bench at typical through `signoff sim` and copies its plant file there, for the logic bench. The committed copy comes from the bench's run at typical at commit 20db4e8, with the final divider from its extracted layout. The target copies the plant file even when a row of its run misses, because the rows that miss at tt (peak_reduction, cifb_quantization and mash_quantization) are the model's own. On that plant every case of the logic bench passes (doc/logic.md).

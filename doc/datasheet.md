@@ -53,23 +53,23 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AB (`bash .ci/run` in a clean clone at commit 54d31c4, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AD (`bash .ci/run` in a clean clone at commit 20db4e8, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.136 | 2.055 | 2.229 | vco bench, transistors |
-| VCO bank, highest frequency (GHz) | at least 2.45 | 2.650 | 2.578 | 2.728 | vco bench, transistors |
-| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 86.8 | 83.1 | 85.7 | vco bench, transistors |
-| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 39.6 | 34.6 | 32.6 | vco bench, transistors |
-| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.829 | 1.751 | 1.923 | vco bench, transistors, extracted divider |
-| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 309.1 | 88.5 | 493.7 | vco bench, transistors |
+| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.140 | 2.058 | 2.233 | vco bench, transistors |
+| VCO bank, highest frequency (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench, transistors |
+| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench, transistors |
+| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench, transistors |
+| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.828 | 1.751 | 1.920 | vco bench, transistors, extracted divider |
+| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench, transistors |
 | error of the band search's first count after power-up (share of the band step) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail current error times the measured pushing |
-| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 | vco bench, transistors |
-| lock band, VCO gain at vhold (MHz/V) | | 159.8 | 174.7 | 145.1 | vco bench, transistors |
+| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.349, -98.2 | -0.269, -118.7 | -0.471, -83.8 | vco bench, transistors |
+| lock band, VCO gain at vhold (MHz/V) | | 160.8 | 175.9 | 146.1 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
-| divider CML swing less the input that switches a pair fully (mV) | at least 50 | 159.7 | 59.3 | 212.6 | divider bench, extracted divider |
+| divider CML swing less the input that switches a pair fully (mV) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
 | divider's word window after div (ns) | | 0.12 to 2.52 | 0.08 to 2.45 | 0.04 to 2.61 | `make divider-window` at commit 21c694d, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
@@ -79,24 +79,24 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.29 | 1.02 | 1.63 | model on the loop-gain bench |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.39 | 1.10 | 1.75 | model on the loop-gain bench |
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model on the loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model on the loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
 | lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | settling run (PFD, pump, filter and bias on transistors) |
 | hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | settling run |
 | whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.58 | 24.43 | 24.80 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 1.3 | 3.4 | 2.0 | transistor run against the model |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.53 | 24.57 | 24.49 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 3.0 | 6.0 | 1.4 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.752 | 0.590 | 1.050 | model |
-| its VCO tail and bias share (ps rms, estimate) | | 0.691 | 0.445 | 1.023 | model, tail noise through the measured pushing |
-| reference spur, integer mode (dBc) | at most -40 | -97.3 | -96.8 | -101.3 | pump bench with the VCO's gain, transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -79.8 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -48.7 | -49.6 | -47.7 | model, with the divider's word-dependent delay |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.6 | 11.5 | model |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.746 | 0.588 | 1.037 | model |
+| its VCO tail and bias share (ps rms, estimate) | | 0.685 | 0.444 | 1.010 | model, tail noise through the measured pushing |
+| reference spur, integer mode (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench with the VCO's gain, transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.0 | -49.8 | -48.0 | model, with the divider's word-dependent delay |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.8 | 10.4 | 11.3 | model |
 
 ### Output and power
 
@@ -104,12 +104,12 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 22.01 | 18.61 | 26.21 | transistor run, transistors |
-| divider current (mA) | | 5.72 | 4.84 | 6.78 | divider bench, extracted divider |
+| analog supply power in lock (mW) | at most 36 at tt | 22.36 | 18.83 | 26.78 | transistor run, transistors |
+| divider current (mA) | | 5.92 | 4.97 | 7.08 | divider bench, extracted divider |
 | output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.02 | | | flow bench of run AB (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.04 | | | run AB's 22.01 mW and its flow bench's 11.02 mW |
-| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.118 | | | flow bench of run AB, extracted; 0 routing and antenna violations |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.05 | | | flow bench of run AD (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.42 | | | run AD's 22.36 mW and its flow bench's 11.05 mW |
+| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.117 | | | flow bench of run AD, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
 
@@ -122,7 +122,7 @@ A MASH 1-1-1 runs in the model's loop beside the product's CIFB, on the same pla
 | divider ratios asked | 16 to 31 | 23 to 28 | 21 to 30 | CIFB |
 | spread (ppm down) | 4300 to 4700 | 4521 / 4524 / 4518 | 4516 / 4520 / 4513 | neither |
 
-With the divider's word-dependent delay in the plant (CI run AB), the MASH's quantization share reads 2.48 / 2.74 / 2.40 ps and its fractional spur -45.3 / -44.3 / -46.0 dBc, while the CIFB's spur moves by under 0.1 dB, because its two words in each mode differ in p1 alone. The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios move the divider's edge with p0 and p1 nearly every cycle.
+With the final divider's word-dependent delay in the plant (CI run AD), the MASH's quantization share reads 3.47 / 3.61 / 2.54 ps and its fractional spur -42.0 / -41.6 / -45.2 dBc, while the CIFB's spur moves by under 0.1 dB, because its two words in each mode differ in p1 alone. The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios move the divider's edge with p0 and p1 nearly every cycle.
 
 ## Plots
 
@@ -159,9 +159,9 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -1.007 ns at slow (flow bench of run AB, extracted) | the modulator's sums, the triangle and the band search's result miss by up to 1.007 ns, and the word ports miss the divider's measured window (0.09 to 2.67 ns) by 0.49 ns through the div_clk tree's latency; six routed runs and one attempt on the RTL recorded in doc/logic.md |
-| peak_reduction (stretch) | 14.89 dB at fast | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| mash_quantization (project row) | 2.40 ps at fast (run AB) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.6 ps at slow (run AB) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.40 to 2.74 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| setup_slack | -1.059 ns at slow (flow bench of run AD, extracted) | the modulator's sums, the triangle and the band search's result miss by up to 1.059 ns, and the word ports miss the final divider's measured window (0.12 to 2.45 ns) by 0.672 ns through the div_clk tree's latency; six routed runs and one attempt on the RTL recorded in doc/logic.md |
+| peak_reduction (stretch) | 14.90 dB at fast (run AD) | a plain triangle gives 14.9 dB; a shaped profile is not built |
+| mash_quantization (project row) | 2.54 ps at fast (run AD) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.4 ps at slow (run AD) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.

@@ -264,7 +264,7 @@ Each case checks its own expectations. The output range rule holds the model's o
 | slip_early | one extra div edge | drop within 2 windows, stored difference moves by +1 | 2 cycles, +1 |
 | registers | powered down | reset values, accepted and refused writes, read-back, irq and its clearing | met |
 
-The last run of `signoff sim signoff/lysynth.toml logic --corner tt`, at commit d57734d on model/typical.json from the blocks bench of the repaired VCO and the redrawn divider (with its word-dependent delay), printed failures = 0, cases = 15 and reset_unknown_outputs = 0, with mode_write_locked as a listed miss (tests/cases/logic_misses.txt). On that plant the mean output after the mode writes overshoots the range's upper margin of 1200.6 MHz by 0.27 MHz for 21 enabled cycles, which it did not on the plant of commit 528bbd1; the same plant without the word-dependent delay failed reference_change_fractional as well. The cause was not traced (signoff/pending, logic-mode-write). The run before, at commit 0689a23 on the plant of the drawn divider, passed every case.
+In CI run AD (commit 20db4e8, on model/typical.json from the blocks bench of the final divider) the logic bench printed failures = 0, cases = 15 and reset_unknown_outputs = 0, and mode_write_locked, listed as a miss on the plant of commit a835db4, passed, so it is no longer listed. On that older plant the mean output after the mode writes had overshot the range's upper margin of 1200.6 MHz by 0.27 MHz for 21 enabled cycles, and the cause was not traced.
 
 After an abrupt change the output itself leaves the range before any detector at the reference rate can see it. In reference_change 3 enabled cycles had their own output outside the range before the gate closed, and in loss_recovery 14. The range rule of loss_recovery leaves out the cycles from the disturbance to the drop, which its own drop check covers.
 

@@ -60,7 +60,7 @@ The measured gains and loads are those the filter was sized for, so the filter k
 
 ## Loop-gain bench
 
-The peaking rows are judged by the loop-gain bench (`python3 -m lysynth loopgain`), which measures at its corner every block that sets the loop's linear gain and runs the model's G(s) on them. It takes a few CPU minutes a corner, so the fault on C1 reruns it rather than the blocks bench.
+The peaking rows are judged by the loop-gain bench (`python3 -m lysynth loopgain`), which measures at its corner every block that sets the loop's linear gain and runs the model's G(s) on them. It takes a few CPU minutes a corner, so the fault on C1 reruns it rather than the blocks bench. The bench starts from the band that the VCO bench's search chose and measures that band's staircase with its neighbours at vhold. The search reads each band 2.5 ns after a kick, up to 8 MHz from the settled plateaus at the fast corner, so where the staircase puts a neighbouring band nearer 2400 MHz the bench measures that band's staircase and takes it, and prints the search's band as search_band. A staircase that puts a band further away nearer, or two staircases that each put the other band nearer, stop the bench. At the fast corner in CI run AD the search chose band 19 at 2401.7 MHz while the staircase read 2409.4 MHz for it and 2396.0 MHz for band 20, and the bench stopped on that check before this rule.
 
 | measurement | how |
 |---|---|
