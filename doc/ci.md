@@ -27,6 +27,7 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | AB | 54d31c4 | 39.8 min (2,387 s) | 177.7 min (10,664 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 | AC | 9512fae | 37.5 min (2,249 s) | 170.6 min (10,238 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 | AD | 20db4e8 | 42.9 min (2,575 s) | 195.7 min (11,745 s) | SIGNOFF FAIL lysynth (exit 2), SIGNOFF PASS mmd |
+| AE | 1409cb1 | 42.9 min (2,573 s) | 196.8 min (11,806 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
