@@ -37,7 +37,7 @@ Runs Z and Z2 add the VCO bench's rows on device stress, tail margin and the fir
 
 Runs AA and AB add the V/R CML bias, the redrawn first cell, the divider's swing row and its word-dependent delay fit, which the divider bench runs at every corner in both configurations and the blocks bench at every corner (about 160 and 130 CPU seconds a corner), and the fault vco_bank_off_vdd now counts. Both ran in a clone beside a copy of the shared folder with an empty HOME and nothing else running, and their sign-off figures agree to the last digit. Run AA exited with status 2 on one unit test, which compared a model run with a saved file bit for bit, while CI's Python 3.13 differed from the saved run by 2e-22 s; the test now allows an attosecond, and run AB differs from AA by that alone. The unit tests gave 717 passed and 3 expected failures in AB. Its open rows are setup_slack, cifb_quantization and mash_quantization, all in signoff/pending. Run AB is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes, and its CPU rose by 45 minutes against run Z2, of which the fit's runs take about 23 by the benches' own counts. Run AC, at the commit after two changes that keep the behaviour (the divider bench's two word schedules made one, and an unused parameter of the layout script dropped), gave the same sign-off figures as AB to the last digit. A machine with 2 cores was not tried.
 
-Run AD is the first on the final divider (CML cells drawn compactly, DCVSL cells with keepers). It failed on one bench. At the fast corner the loop-gain bench stopped because the VCO bench's search chose band 19 while its own settled staircase put band 20 nearer 2400 MHz, so both peaking rows read no value at fast and the fault filter_c1_units, whose row then failed without the fault, could catch nothing. Every other row read as in signoff/pending, and the logic bench's listed miss mode_write_locked passed on the new plant. The loop-gain bench now takes the staircase's band where the two pick neighbours (doc/loop-filter.md). Its CPU rose by 25 minutes against run AC. How that splits among the benches was not measured. A machine with 2 cores was not tried.
+Run AD is the first on the final divider (CML cells drawn compactly, DCVSL cells with keepers). It failed on one bench. At the fast corner the loop-gain bench stopped because the VCO bench's search chose band 19 while its own settled staircase put band 20 nearer 2400 MHz, so both peaking rows read no value at fast and the fault filter_c1_units, whose row then failed without the fault, could catch nothing. Every other row read as in signoff/pending, and the logic bench's listed miss mode_write_locked passed on the new plant. The loop-gain bench now takes the staircase's band where the two pick neighbours (doc/loop-filter.md). Its CPU rose by 25 minutes against run AC. How that splits among the benches was not measured. Run AE, with the loop-gain bench's band choice, ended SIGNOFF OPEN for the IP (spec 39 of 42, goals 1 of 1, faults 4 of 4, the three open rows setup_slack, cifb_quantization and mash_quantization in signoff/pending) and SIGNOFF PASS for the drawn divider, with 722 unit tests passed and 3 expected failures. The loop-gain bench read search_band 19 and lock_band 20 at fast, and kept the search's band at tt and slow. The commit after it moves that choice into a function of its own with tests, drops mode_write_locked from the logic bench's listed misses (it passed in run AD) and changes documents. A machine with 2 cores was not tried.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 
