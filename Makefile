@@ -2,7 +2,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-RTL := rtl/cifb_products.sv rtl/cifb_modulator.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv \
+RTL := rtl/cifb_products.sv rtl/prefix_sum.sv rtl/cifb_modulator.sv rtl/triangle_ends.sv rtl/triangle.sv rtl/divider_word.sv rtl/lysynth_divctl.sv \
        rtl/reset_sync.sv rtl/word_sync.sv rtl/edge_counter.sv rtl/count_sampler.sv rtl/lock_detect.sv \
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// the divider model and the logic in one Verilator model, because an ngspice process can hold
-// only one Icarus simulation and a Verilator model beside it crashes
+// The divider model and the logic run as one Icarus model, because an ngspice process can hold only
+// one Icarus simulation. Verilator's model of the same sources (vlnggen) left the RTL's own sequence
+// of words after six divider cycles.
 // inputs, msb first: oscillator clock, div as the logic sees it, rst_n, mode
 module loop_digital(input [4:0] inputs, output [0:0] outputs);
   wire [3:0] word;

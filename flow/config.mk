@@ -35,6 +35,14 @@ export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 
+# Ports take buf_4 instead of the delay cell that the flow picks by default, which added 0.54 ns to p
+# against the divider's window.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# word_clk reaches only the four word flops, so it is left as a plain net from its pin. A tree of
+# two clkbuf_16 levels, which the clock tree synthesis builds for any clock, delayed p by 0.7 ns.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {ref_clk div_clk}
+
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)pin_access.tcl

@@ -4,6 +4,12 @@ current_design lysynth_logic
 create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 create_clock -name div_clk -period 8.5 [get_ports div_clk]
 
+# word_clk is the same divider output, wired to its own pin, and clocks only the word register
+create_clock -name word_clk -period 8.5 [get_ports word_clk]
+
+# The two pins take one net from the divider, and their wires may differ by up to 0.2 ns.
+set_clock_uncertainty 0.2 -from [get_clocks div_clk] -to [get_clocks word_clk]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -30,8 +36,8 @@ set_output_delay 3.0 -clock ref_clk $status_outputs
 
 # The extracted divider takes a new word from 0.12 to 2.45 ns after div at every corner (flow/word_window.toml,
 # written by make divider-window), so p must change inside that window.
-set_output_delay -max [expr 8.5 - 2.45] -clock div_clk [get_ports {p[*]}]
-set_output_delay -min -0.12 -clock div_clk [get_ports {p[*]}]
+set_output_delay -max [expr 8.5 - 2.45] -clock word_clk [get_ports {p[*]}]
+set_output_delay -min -0.12 -clock word_clk [get_ports {p[*]}]
 
 # crossings
 # cells are named through the kept hierarchy

@@ -24,9 +24,10 @@ switch $::env(PARASITICS) {
     }
 }
 
-# Power is judged with both clocks at 100 MHz, so div_clk is redefined at the reference period.
+# Power is judged with every clock at 100 MHz, so div_clk and word_clk are redefined at the reference period.
 create_clock -name div_clk -period 10.0 [get_ports div_clk]
-set_propagated_clock [get_clocks div_clk]
+create_clock -name word_clk -period 10.0 [get_ports word_clk]
+set_propagated_clock [get_clocks {div_clk word_clk}]
 
 # default activity
 report_power -corner typical -digits 6 > $::env(POWER_DIR)/power_default.txt

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import controls
 from .spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -284,11 +285,17 @@ def main(argv):
     vcd, summary, simulation_cpu = simulate_activity(results / "5_route.odb", build / "activity", env)
     simulated, default, coverage, power_cpu = take_power(results / "5_route.odb", vcd, build / "power", env,
                                                          "spef", results / "5_route.spef")
+
+    # the analog controls of the routed netlist, traced to their flops
+    unregistered = controls.unregistered_in(build / "activity" / "netlist.v", build / "activity")
+    if unregistered:
+        print(f"controls not driven by a flop: {', '.join(unregistered)}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"word_setup_slack_ns = {word_setup:.4f}")
     print(f"register_setup_slack_ns = {register_setup:.4f}")
     print(f"route_violations = {violations}")
+    print(f"controls_unregistered = {len(unregistered)}")
     print_power(simulated, default, coverage, summary, simulation_cpu, power_cpu)
     return 0
 

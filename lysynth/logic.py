@@ -9,22 +9,25 @@ import numpy as np
 from .spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
-SOURCES = ("cifb_products.sv", "cifb_modulator.sv", "triangle.sv", "divider_word.sv", "lysynth_divctl.sv")
+SOURCES = ("cifb_products.sv", "prefix_sum.sv", "cifb_modulator.sv", "triangle_ends.sv", "triangle.sv", "divider_word.sv",
+           "lysynth_divctl.sv")
 TOP = "lysynth_divctl"
 LOGIC_SOURCES = ("reset_sync.sv", "word_sync.sv", "edge_counter.sv", "count_sampler.sv", "lock_detect.sv",
-                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_products.sv", "cifb_modulator.sv",
-                 "triangle.sv", "divider_word.sv", "lysynth_logic.sv")
+                 "band_search.sv", "mode_select.sv", "sequencer.sv", "apb_registers.sv", "cifb_products.sv", "prefix_sum.sv",
+                 "cifb_modulator.sv", "triangle_ends.sv", "triangle.sv", "divider_word.sv", "lysynth_logic.sv")
 LOGIC_TOP = "lysynth_logic"
 
 WORD_BITS = 18
 COEFF_BITS = 12
 COEFFICIENTS = (0.04347, 0.28654, 0.7996)
 FIXED = tuple(round(a * 2**COEFF_BITS) for a in COEFFICIENTS)
-STATE_BITS = (28, 31, 32)
+STATE_BITS = (28, 13, 14)
+# the second and third integrators keep the coefficients' 12 fractional bits, the first all 30
+LATE_SHIFT = WORD_BITS
 POLES = (0.6694, 0.7655 + 0.27658j, 0.7655 - 0.27658j)
 
 DITHER = 1 << COEFF_BITS
-INPUT_DELAY = 2
+INPUT_DELAY = 3
 LFSR_BITS = 23
 LFSR_TAPS = (22, 17)
 LFSR_SEED = 0x2AAAAA
@@ -80,9 +83,12 @@ class Lfsr:
 
 
 class Modulator:
-    """Single-bit third-order CIFB modulator with integer states over 2^(18 + COEFF_BITS); the RTL has b = a.
+    """Single-bit third-order CIFB modulator with integer states; the RTL has b = a.
 
-    The input products are registered twice, so the integrators take the word and the enable of INPUT_DELAY
+    The first state counts in 2^-(WORD_BITS + COEFF_BITS) and the other two in 2^-COEFF_BITS, and their inputs
+    are floored to that step.
+
+    The input products are registered three times, so the integrators take the word and the enable of INPUT_DELAY
     clocks before, and stay cleared for the first INPUT_DELAY clocks after reset.
     """
 
@@ -117,7 +123,8 @@ class Modulator:
         self.pipeline = self.pipeline[1:] + [(u, enable)]
         terms = [b * delayed - a * feedback for a, b in zip(self.fixed, self.inputs)]
         if enabled:
-            wide = [x1 + terms[0] + dither, x2 + x1 + terms[1], x3 + x2 + terms[2]]
+            wide = [x1 + terms[0] + dither, x2 + (x1 >> LATE_SHIFT) + (terms[1] >> LATE_SHIFT),
+                    x3 + x2 + (terms[2] >> LATE_SHIFT)]
             self.peaks = [max(peak, abs(value)) for peak, value in zip(self.peaks, wide)]
             self.states = [wrap(value, bits) for value, bits in zip(wide, STATE_BITS)]
         else:

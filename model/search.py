@@ -11,6 +11,8 @@ BIAS_WAIT = 2e-6
 BITS = 5
 COUNT_CYCLES = 256
 SWITCH_CYCLES = 24
+# the logic registers each count and decides on it a cycle later, before the band moves
+DECIDE_CYCLES = 1
 TOLERANCE = 2
 WINDOW_CYCLES = 64
 LOCK_WINDOWS = 4
@@ -42,14 +44,14 @@ class ColdStart:
         return self.lock_us
 
 
-def count_div(loop, ratios, reference_cycles=COUNT_CYCLES, switch_cycles=SWITCH_CYCLES):
+def count_div(loop, ratios, reference_cycles=COUNT_CYCLES, switch_cycles=SWITCH_CYCLES, decide_cycles=DECIDE_CYCLES):
     """div edges within reference_cycles reference periods, after switch_cycles periods for the tank
-    and the count's synchroniser to settle."""
+    and the count's synchroniser to settle; the loop then runs decide_cycles more periods on the same band."""
     period = loop.reference_period
     start = loop.time + switch_cycles * period
     stop = start + reference_cycles * period
     count = 0
-    while loop.time < stop:
+    while loop.time < stop + decide_cycles * period:
         loop.step(next(ratios))
         if start <= loop.time < stop:
             count += 1

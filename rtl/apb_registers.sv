@@ -154,6 +154,12 @@ module apb_registers (
         end
     end
 
-    assign irq = |(irq_enable & {write_refused, cal_fail, lock_lost, lock});
+    // from a flop, a cycle after its causes, so that the interrupt line never glitches
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            irq <= 1'b0;
+        else
+            irq <= |(irq_enable & {write_refused, cal_fail, lock_lost, lock});
+    end
 
 endmodule

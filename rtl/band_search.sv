@@ -26,6 +26,8 @@ module band_search #(
     logic [2:0] trial;
     logic busy;
     logic counting;
+    logic deciding;
+    logic [WIDTH-1:0] tally;
     logic [8:0] timer;
     logic [WIDTH-1:0] first;
     logic [4:0] result;
@@ -33,7 +35,6 @@ module band_search #(
     logic guarded;
     logic [WIDTH-1:0] chosen_count;
 
-    logic [WIDTH-1:0] window;
     logic fast;
     logic [WIDTH-1:0] error, chosen_error;
     logic [4:0] kept;
@@ -43,10 +44,9 @@ module band_search #(
     logic [WIDTH-1:0] final_error;
     logic final_fail;
 
-    // counts are modulo 2^WIDTH, far wider than any count the bank can give
-    assign window = count - first;
-    assign fast = window >= WIDTH'(COUNT_CYCLES);
-    assign error = fast ? window - WIDTH'(COUNT_CYCLES) : WIDTH'(COUNT_CYCLES) - window;
+    // each count is registered before it is judged, so the subtraction and the decision take a cycle each
+    assign fast = tally >= WIDTH'(COUNT_CYCLES);
+    assign error = fast ? tally - WIDTH'(COUNT_CYCLES) : WIDTH'(COUNT_CYCLES) - tally;
     assign chosen_error = (chosen_count >= WIDTH'(COUNT_CYCLES)) ? chosen_count - WIDTH'(COUNT_CYCLES)
                                                                  : WIDTH'(COUNT_CYCLES) - chosen_count;
 
@@ -90,6 +90,8 @@ module band_search #(
             measured <= '0;
             trial <= '0;
             counting <= 1'b0;
+            deciding <= 1'b0;
+            tally <= '0;
             timer <= '0;
             first <= '0;
             result <= '0;
@@ -102,8 +104,27 @@ module band_search #(
                 fail <= 1'b0;
                 trial <= '0;
                 counting <= 1'b0;
+                deciding <= 1'b0;
                 timer <= '0;
                 result <= '0;
+            end else if (deciding) begin
+                deciding <= 1'b0;
+                measured <= tally;
+                if (trial <= 3'(LAST_BIT)) begin
+                    result <= kept;
+                    band <= (trial == 3'(LAST_BIT)) ? kept : kept | (5'd8 >> trial);
+                    trial <= trial + 1'b1;
+                end else if (trial == 3'(CHOSEN) && !(fast ? band == 5'd31 : band == 5'd0)) begin
+                    chosen_count <= tally;
+                    band <= fast ? band + 1'b1 : band - 1'b1;
+                    trial <= 3'(NEIGHBOUR);
+                end else begin
+                    band <= final_band;
+                    measured <= (trial == 3'(NEIGHBOUR) && !neighbour_nearer) ? chosen_count : tally;
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    fail <= final_fail;
+                end
             end else if (busy && !counting) begin
                 timer <= timer + 1'b1;
                 if (timer == 9'(SETTLE_CYCLES - 1)) begin
@@ -115,23 +136,9 @@ module band_search #(
                 timer <= timer + 1'b1;
                 if (timer == 9'(COUNT_CYCLES - 1)) begin
                     counting <= 1'b0;
+                    deciding <= 1'b1;
                     timer <= '0;
-                    measured <= window;
-                    if (trial <= 3'(LAST_BIT)) begin
-                        result <= kept;
-                        band <= (trial == 3'(LAST_BIT)) ? kept : kept | (5'd8 >> trial);
-                        trial <= trial + 1'b1;
-                    end else if (trial == 3'(CHOSEN) && !(fast ? band == 5'd31 : band == 5'd0)) begin
-                        chosen_count <= window;
-                        band <= fast ? band + 1'b1 : band - 1'b1;
-                        trial <= 3'(NEIGHBOUR);
-                    end else begin
-                        band <= final_band;
-                        measured <= (trial == 3'(NEIGHBOUR) && !neighbour_nearer) ? chosen_count : window;
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                        fail <= final_fail;
-                    end
+                    tally <= count - first;
                 end
             end
         end

@@ -7,6 +7,7 @@ module count_sampler #(
     input  logic             rst_n,
     input  logic [WIDTH-1:0] gray,
     output logic [WIDTH-1:0] count,
+    output logic [WIDTH-1:0] offset_count,
     output logic [WIDTH-1:0] difference,
     output logic             late
 );
@@ -53,6 +54,7 @@ module count_sampler #(
     assign offset_binary = binary(offset);
 
     // left unregistered, so a slip reaches the output gate one cycle after it is resolved
+    assign offset_count = offset_binary;
     assign difference = offset_binary - cycles;
     assign late = offset_binary != aligned_binary;
 

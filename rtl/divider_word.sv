@@ -20,9 +20,13 @@ module divider_word (
     localparam logic [1:0] SPREAD = 2'b00;
     localparam logic [1:0] FRACTIONAL = 2'b01;
 
+    // p resets to 8, and its top bit is stored inverted, so that every word flop resets to zero
+    localparam logic [3:0] INVERTED = 4'b1000;
+
     logic integer_mode;
     logic [4:0] base;
     logic [4:0] ratio;
+    logic [3:0] stored;
 
     assign integer_mode = mode[1];
     assign ramp_enable = (mode == SPREAD) && !park;
@@ -34,9 +38,11 @@ module divider_word (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            p <= 4'd8;
+            stored <= '0;
         else
-            p <= 4'(ratio - 5'd16);
+            stored <= 4'(ratio - 5'd16) ^ INVERTED;
     end
+
+    assign p = stored ^ INVERTED;
 
 endmodule

@@ -9,9 +9,10 @@ module lock_detect #(
     input  logic             clk,
     input  logic             rst_n,
     input  logic             enable,
-    input  logic [WIDTH-1:0] difference,
+    input  logic [WIDTH-1:0] offset_count,
     input  logic             late,
     output logic             locked,
+    output logic             locked_next,
     output logic             slip
 );
 
@@ -19,7 +20,7 @@ module lock_detect #(
     localparam int WINDOWS_BITS = $clog2(WINDOWS);
     localparam int FALLBACK_BITS = $clog2(FALLBACK_CYCLES);
 
-    logic [WIDTH-1:0] reference;
+    logic [WIDTH-1:0] expected;
     logic qualifying;
     logic was_late;
     logic [WINDOW_BITS-1:0] window_timer;
@@ -27,17 +28,23 @@ module lock_detect #(
     logic [FALLBACK_BITS-1:0] fallback_timer;
     logic moved, crossed, window_end;
 
-    assign moved = difference != reference;
+    // the difference moves exactly when the offset count leaves this running sum, which keeps the
+    // subtraction off the slip's path
+    assign moved = offset_count != expected;
     assign crossed = late != was_late;
     assign window_end = window_timer == WINDOW_BITS'(WINDOW_CYCLES - 1);
 
     // a slip is flagged on the edge that clears locked, so status never shows a loss without its cause
     assign slip = enable && locked && moved;
 
+    // the sequencer registers the output gate from it, so that the gate falls on the same edge as locked
+    assign locked_next = enable && !moved
+                         && (locked || (qualifying && window_end && windows == WINDOWS_BITS'(WINDOWS - 1)));
+
     // the difference is never cleared, and any change of it is a slip once locked
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reference <= '0;
+            expected <= '0;
             qualifying <= 1'b0;
             was_late <= 1'b0;
             window_timer <= '0;
@@ -46,13 +53,14 @@ module lock_detect #(
             locked <= 1'b0;
         end else begin
             was_late <= late;
+            locked <= locked_next;
+            expected <= expected + 1'b1;
             if (!enable || moved) begin
-                reference <= difference;
+                expected <= offset_count + 1'b1;
                 qualifying <= 1'b0;
                 window_timer <= '0;
                 windows <= '0;
                 fallback_timer <= '0;
-                locked <= 1'b0;
             end else if (!locked && !qualifying) begin
                 // a phase drifting at 2000 ppm crosses half a window in 240 cycles, so the
                 // windows count from a zero crossing; a loop that settles on one side of
@@ -63,11 +71,8 @@ module lock_detect #(
                     fallback_timer <= fallback_timer + 1'b1;
             end else if (!locked) begin
                 window_timer <= window_timer + 1'b1;
-                if (window_end) begin
+                if (window_end)
                     windows <= windows + 1'b1;
-                    if (windows == WINDOWS_BITS'(WINDOWS - 1))
-                        locked <= 1'b1;
-                end
             end
         end
     end

@@ -3,6 +3,7 @@
 module lysynth_logic (
     input  logic        ref_clk,
     input  logic        div_clk,
+    input  logic        word_clk,
     input  logic        rst_n,
 
     input  logic        psel,
@@ -43,8 +44,8 @@ module lysynth_logic (
     logic [2:0] state;
     logic search_start, search_done, search_fail, calibrate;
     logic detector_enable, park, lost, cal_fail;
-    logic locked, slip, late;
-    logic [COUNT_BITS-1:0] count, difference, measured;
+    logic locked, locked_next, slip, late;
+    logic [COUNT_BITS-1:0] count, offset_count, difference, measured;
     logic [WORD_BITS-1:0] words;
 
     // div_clk domain
@@ -116,6 +117,7 @@ module lysynth_logic (
         .search_done,
         .search_fail,
         .locked,
+        .locked_next,
         .slip,
         .state,
         .search_start,
@@ -148,6 +150,7 @@ module lysynth_logic (
         .rst_n(ref_rst_n),
         .gray,
         .count,
+        .offset_count,
         .difference,
         .late
     );
@@ -156,9 +159,10 @@ module lysynth_logic (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .enable(detector_enable),
-        .difference,
+        .offset_count,
         .late,
         .locked,
+        .locked_next,
         .slip
     );
 
@@ -203,8 +207,10 @@ module lysynth_logic (
         .running(modulator_running)
     );
 
+    // the word register alone on word_clk, wired to div beside div_clk, so that p leaves without the
+    // delay of div_clk's tree
     divider_word word_register (
-        .clk(div_clk),
+        .clk(word_clk),
         .rst_n(div_rst_n),
         .mode(div_mode),
         .park(div_park),

@@ -21,35 +21,45 @@ module triangle #(
     logic falling;
     logic running;
 
-    logic [24:0] high, low, stride;
+    logic [24:0] stride;
     logic [24:0] turn_low, turn_high, fold_low, fold_high;
-    logic [23:0] middle, parked;
-
-    assign high = {1'b0, top, 6'd0};
-    assign low = {1'b0, bottom, 6'd0};
-    assign middle = {18'((19'(top) + 19'(bottom)) >> 1), 6'd0};
-    assign stride = 25'(step);
+    logic [23:0] start, parked;
+    logic [24:0] wide, down, up, rise, fall;
+    logic [25:0] below_end, above_end;
+    logic below, above;
 
     assign u = level[23:6];
 
-    // The ends and folds follow from words that change only while powered down, so they are registered a
-    // cycle ahead and the ramp's own cycle holds one comparison and one subtraction. The reset values are
-    // those of the reset words.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            turn_low <= 25'({RESET_BOTTOM, 6'd0}) + 25'(RESET_STEP);
-            turn_high <= 25'({RESET_TOP, 6'd0}) - 25'(RESET_STEP);
-            fold_low <= 25'({RESET_BOTTOM, 7'd0}) + 25'(RESET_STEP);
-            fold_high <= 25'({RESET_TOP, 7'd0}) - 25'(RESET_STEP);
-            parked <= {18'((19'(RESET_TOP) + 19'(RESET_BOTTOM)) >> 1), 6'd0};
-        end else begin
-            turn_low <= low + stride;
-            turn_high <= high - stride;
-            fold_low <= (low << 1) + stride;
-            fold_high <= (high << 1) - stride;
-            parked <= middle;
-        end
-    end
+    // ends, folds and step registered a cycle ahead, because their words change only while powered down
+    triangle_ends #(.RESET_TOP(RESET_TOP), .RESET_BOTTOM(RESET_BOTTOM), .RESET_STEP(RESET_STEP)) ends (
+        .clk,
+        .rst_n,
+        .top,
+        .bottom,
+        .step,
+        .turn_low,
+        .turn_high,
+        .fold_low,
+        .fold_high,
+        .start,
+        .stride,
+        .parked
+    );
+
+    // the four candidates and both comparisons side by side, each a sum with kept carries
+    assign wide = {1'b0, level};
+
+    prefix_sum #(.WIDTH(25)) step_down (.first(wide), .second(~stride), .third(25'd1), .sum(down));
+    prefix_sum #(.WIDTH(25)) step_up (.first(wide), .second(stride), .third(25'd0), .sum(up));
+    prefix_sum #(.WIDTH(25)) fold_up (.first(fold_low), .second(~wide), .third(25'd1), .sum(rise));
+    prefix_sum #(.WIDTH(25)) fold_down (.first(fold_high), .second(~wide), .third(25'd1), .sum(fall));
+    prefix_sum #(.WIDTH(26)) past_low (.first({1'b0, wide}), .second(~{1'b0, turn_low}), .third(26'd1),
+                                       .sum(below_end));
+    prefix_sum #(.WIDTH(26)) past_high (.first({1'b0, turn_high}), .second(~{1'b0, wide}), .third(26'd1),
+                                        .sum(above_end));
+
+    assign below = below_end[25];
+    assign above = above_end[25];
 
     // a step past either end is folded back inside, so the mean slope stays exactly the step
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,22 +72,22 @@ module triangle #(
             falling <= 1'b1;
             running <= 1'b0;
         end else if (!running) begin
-            level <= high[23:0];
+            level <= start;
             falling <= 1'b1;
             running <= 1'b1;
         end else if (falling) begin
-            if ({1'b0, level} < turn_low) begin
-                level <= 24'(fold_low - {1'b0, level});
+            if (below) begin
+                level <= rise[23:0];
                 falling <= 1'b0;
             end else begin
-                level <= 24'({1'b0, level} - stride);
+                level <= down[23:0];
             end
         end else begin
-            if ({1'b0, level} > turn_high) begin
-                level <= 24'(fold_high - {1'b0, level});
+            if (above) begin
+                level <= fall[23:0];
                 falling <= 1'b1;
             end else begin
-                level <= 24'({1'b0, level} + stride);
+                level <= up[23:0];
             end
         end
     end

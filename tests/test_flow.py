@@ -143,8 +143,8 @@ def test_activity_bench_locks_on_rtl(tmp_path):
     assert result.returncode == 0, result.stdout
     summary = flow.activity_summary(result.stdout)
 
-    # bias wait, six counts of the search, the detector's fallback and four windows
-    assert 200 + 6 * 280 + 512 + 4 * 64 <= summary["lock_cycles"] <= 200 + 6 * 280 + 512 + 4 * 64 + 40
+    # bias wait, six trials of the search with their decision cycles, the detector's fallback and four windows
+    assert 200 + 6 * 281 + 512 + 4 * 64 <= summary["lock_cycles"] <= 200 + 6 * 281 + 512 + 4 * 64 + 40
 
     times = [int(line[1:]) for line in vcd.read_text().splitlines() if line.startswith("#")]
     assert (times[-1] - times[0]) * 1e-12 == pytest.approx(summary["window_cycles"] * 10e-9)

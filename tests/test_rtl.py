@@ -152,7 +152,8 @@ def pole_errors(poles, targets=logic.POLES):
 
 @pytest.mark.parametrize("u", [87381, 131072, 116916, 52429, 209715])
 def test_modulator_mean_follows_word(tmp_path, u):
-    rows = modulator_run(tmp_path, u, MEAN_CYCLES)
+    # the mean is taken over the cycles in which the integrators run
+    rows = modulator_run(tmp_path, u, logic.INPUT_DELAY + MEAN_CYCLES)[logic.INPUT_DELAY:]
     base = 26 if u == logic.FRACTION else 23
     ratio = base + 2 * rows[:, 0]
     assert set(np.unique(ratio)) == {base, base + 2}
@@ -172,6 +173,8 @@ def test_mean_tolerance_catches_a_biased_input_coefficient():
     target = 2 * logic.FRACTION / 2**18
     for inputs, inside in ((logic.FIXED, True), ((logic.FIXED[0] + 1, *logic.FIXED[1:]), False)):
         modulator = logic.Modulator(inputs=inputs)
+        for _ in range(logic.INPUT_DELAY):
+            modulator.clock(logic.FRACTION)
         ones = 0
         for _ in range(MEAN_CYCLES):
             ones += modulator.v
@@ -229,9 +232,10 @@ def test_dither_acts_at_the_fractional_word(monkeypatch):
 def test_dither_breaks_the_limit_cycle_at_one_half(monkeypatch):
     def period(bits):
         tail = bits[-2000:]
-        return next((lag for lag in range(1, 500) if np.array_equal(tail[lag:], tail[:-lag])), None)
+        return next((lag for lag in range(1, 1000) if np.array_equal(tail[lag:], tail[:-lag])), None)
 
-    assert period(dithered_sequence(131072, 6000, 0, monkeypatch)) == 8
+    # undithered, with the later integrators at 2^-12, the sequence at one half repeats every 356 cycles
+    assert period(dithered_sequence(131072, 6000, 0, monkeypatch)) == 356
     assert period(dithered_sequence(131072, 6000, 2**logic.COEFF_BITS, monkeypatch)) is None
 
 
@@ -278,6 +282,19 @@ def test_triangle_ends_step_and_period(tmp_path):
 
 # word register
 
+@pytest.mark.parametrize("mode", ["00", "01"])
+def test_word_register_follows_the_model_over_a_long_run(tmp_path, mode):
+    from model.modulator import Ratios
+
+    cycles = 100_000
+    rows = simulate(tmp_path, "word_bench", WORD_BENCH, [f"+mode={mode}", f"+cycles={cycles}"])
+    ratios = [16 + int(row[2], 2) for row in rows if row[1] == "run"]
+    expected = Ratios(mode).take(cycles)
+    assert len(ratios) == cycles
+    mismatch = [number for number, (got, want) in enumerate(zip(ratios, expected)) if got != want]
+    assert not mismatch, f"{len(mismatch)} cycles differ, first {mismatch[0]}"
+
+
 @pytest.mark.parametrize("mode", ["00", "01", "10", "11"])
 def test_word_register_in_every_mode(tmp_path, mode):
     cycles = 10000
@@ -321,11 +338,11 @@ def test_reference_words_follow_the_modes():
 # synthesis
 
 @pytest.mark.parametrize("top, names, flops", [
-    # states, LFSR, products and their enable, triangle with its registered ends, and word: 290 registers
-    # after yosys drops the constant and repeated bits of the products
-    (logic.TOP, logic.SOURCES, (280, 290)),
+    # states, LFSR, products in three stages and their enable, triangle with its registered ends, and word:
+    # 329 registers after yosys drops the constant and repeated bits of the products
+    (logic.TOP, logic.SOURCES, (320, 335)),
     # the divider word above, registers, both synchronisers, sequencer, search and lock detection
-    (logic.LOGIC_TOP, logic.LOGIC_SOURCES, (850, 870)),
+    (logic.LOGIC_TOP, logic.LOGIC_SOURCES, (935, 950)),
 ])
 def test_yosys_maps_to_sky130_without_latches(tmp_path, top, names, flops):
     yosys = tool("yosys")

@@ -3,6 +3,7 @@
 module lysynth_logic (
     input  logic        ref_clk,
     input  logic        div_clk,
+    input  logic        word_clk,
     input  logic        rst_n,
     input  logic        psel,
     input  logic        penable,

@@ -67,11 +67,13 @@ class Bench:
             while True:
                 await self.until(edge)
                 dut.div_clk.value = 1
+                dut.word_clk.value = 1
                 await ReadOnly()
                 if dut.pd.value != 0:
                     self.analog.stop()
                     await Timer(1, "ps")
                     dut.div_clk.value = 0
+                    dut.word_clk.value = 0
                     break
                 self.analog.apply(int(dut.band.value), int(dut.hold.value), int(dut.cp_enable.value))
                 ratio = self.ratios.pop(0) if self.ratios else 16 + int(dut.p.value)
@@ -81,6 +83,7 @@ class Bench:
                 self.pending = []
                 await self.until(edge + min(DIV_HIGH, 0.45 * (following - edge)))
                 dut.div_clk.value = 0
+                dut.word_clk.value = 0
                 edge = following
 
     async def recorder(self):
@@ -99,6 +102,7 @@ class Bench:
         dut = self.dut
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
+        dut.word_clk.value = 0
         dut.rst_n.value = 1
         dut.psel.value = 0
         dut.penable.value = 0

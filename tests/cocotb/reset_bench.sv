@@ -12,6 +12,10 @@ module reset_bench;
     logic [4:0] band;
     logic [3:0] p;
 
+    // word_clk and div_clk are the same divider output
+    logic word_clk;
+    assign word_clk = div_clk;
+
     lysynth_logic dut (.*);
 
     localparam int PORTS = 11;
