@@ -253,3 +253,118 @@ The cells, the noise estimate, the loop and model runs, the documents and the dr
      - medium
      - Hold p[3:0] to that window in the flow's constraints.
      - ``make divider-window`` runs the divider bench with every word change at one lag after div, over 0 to 3.5 ns at every corner on the extracted divider, and writes the common window to flow/word_window.toml: 0.12 to 2.45 ns on the final drawing at commit 21c694d (0.09 to 2.67 ns on the drawing of commit 4d94192), against the 0.5 to 2 ns that the testbench had assumed. tests/test_window.py holds the output delays of p in flow/constraints.sdc to that file, and setup_slack and hold_slack judge them. The routed logic still misses the window's late end at slow (``flow-word-window``).
+
+Release 4 review
+----------------
+
+The divider and VCO repairs of the Release 3 review were read as netlists and as waveforms of a clean-clone CI run at commit d3e7150, with the flow's constraints and reports, the model's fitting code, the jitter estimate and the divider's drawing. R35 and R36 are repaired. The others stand open, each with its place in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The word ports' setup miss was clock delay, not logic: p[3] left its flip-flop 3.44 ns after div at slow against the window's end at 2.45 ns, and the modulator's register paths missed by up to 1.06 ns.
+     - high
+     - The word register is clocked from its own pin, word_clk, with no tree and no set flop (doc/failures/flow-word-clock-tree.md). Both integrator sums come from registered operands and v selects at the end, the products take three stages, every sum is a kept carry-save and Kogge-Stone structure, and the later integrators carry 12 fractional bits (doc/failures/flow-integrator-mapping.md).
+     - setup_slack 0.520 ns at slow, word ports 1.255 ns (flow bench run F1, RTL and flow files of commit eb33187, doc/logic.md); tests/test_rtl.py holds the RTL bit-true to lysynth/logic.py.
+   * - R36
+     - cp_enable, hold and park were decoded from three state bits, so ACQUIRE (011) to LOCKED (100) could pulse the pump's enable, the hold switch and the tail filter's bypass.
+     - high
+     - hold, cp_enable, out_enable and lock are flip-flops loaded from next values, with the same edges as before, and irq is registered a cycle after its cause (doc/failures/logic-decoded-controls.md).
+     - Row logic_controls_registered on the routed netlist (0 in run F1); tests/test_controls.py on the synthesised netlist and a decoded stand-in.
+   * - R37
+     - Every model row runs on the pump's dc currents, 1.2 times its measured charge gain, and no row looks at the crossover.
+     - high
+     - Not repaired yet.
+     - Locked rows loop_crossover and loop_margin and the model rows, listed in ``signoff/pending``.
+   * - R38
+     - lock_us measures the bench's modulator start, and hold_us cannot fail while lock_us passes.
+     - high
+     - Not repaired yet. The settling run prints its figures as lock_from_reset_us and hold_to_end_us until the new definitions are built.
+     - Locked rows lock, hold, lock_typical and hold_typical, listed in ``signoff/pending``.
+   * - R39
+     - The extracted divider's 1162 ps delay to div sits mostly in its CMOS half, and its word-dependent delay sets the MASH's quantization share.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (mash_quantization, divider-sizing).
+   * - R40
+     - The modulus hand-back from cell 3 lands within 3 to 27 ps of cell 2's capture edge.
+     - high
+     - Not repaired yet.
+     - Locked row divider_mod_margin, listed in ``signoff/pending``.
+   * - R41
+     - The DCVSL pull-down trees leave series nodes floating to -0.33 V, 2.16 V across a device at fast.
+     - medium
+     - Not repaired yet.
+     - Locked row divider_device_stress, listed in ``signoff/pending``.
+   * - R42
+     - vco_device_stress is judged over 4 tank cycles at a word where cells 1 and 2 never swallow.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (vco-stress-window).
+   * - R43
+     - The VCO's tail follows the beta multiplier, so the swing spans 0.50 to 1.24 V across the crossings and the tail leaves saturation at slow_rc_low.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (crossings-extracted).
+   * - R44
+     - The statement that 1.5 ps of CIFB quantization needs an eighth of the bandwidth rests on runs that cut the margin too.
+     - low
+     - Not restated yet.
+     - ``signoff/pending`` (cifb_quantization).
+   * - R45
+     - The tail filter's res_xhigh_po body is silent in .noise, which leaves out 83 % of the tail current's noise near 1 MHz.
+     - high
+     - Not repaired yet.
+     - ``signoff/pending`` (vco-tail-filter-noise).
+   * - R46
+     - With R45 and the measured pump gain the jitter reaches 1.47 ps at the low end of the lock range at fast.
+     - high
+     - Not repaired yet.
+     - ``signoff/pending`` (jitter-lock-range).
+   * - R47
+     - The tail pushing is read 50 ns after its step, before it has settled at slow.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (vco-pushing-settle).
+   * - R48
+     - The jitter's worst case is likely ff at 125 C, which no CI corner runs.
+     - high
+     - Not repaired yet.
+     - ``signoff/pending`` (crossings-blocks).
+   * - R49
+     - The transient check of the tail path reads 1 to 10 MHz at tt and injects at the drain.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (vco-noise-check).
+   * - R50
+     - The divider's vdd and vss are drawn as signal tracks, about 4 times the kit's met1 current density in cell 1's column.
+     - high
+     - Not repaired yet.
+     - ``signoff/pending`` (divider-supply-wiring).
+   * - R51
+     - The layout router sorts tracks by reach, so the shields of the hand order are not drawn.
+     - high
+     - Not repaired yet.
+     - ``signoff/pending`` (layout-track-order).
+   * - R52
+     - The drawn divider's figures assume ideal supply rails.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (divider-supply-wiring).
+   * - R53
+     - The CML pairs' wiring is not matched (22.3 against 9.8 fF on x1_q4p and x1_q4n).
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (layout-pair-matching).
+   * - R54
+     - The layout script has grown a placer and a router with length padding, and antenna rules are not run by the sign-off.
+     - medium
+     - Not repaired yet.
+     - ``signoff/pending`` (layout-script-antenna).

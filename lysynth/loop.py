@@ -3,7 +3,6 @@ import os
 import re
 import resource
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -362,7 +361,7 @@ def settling_body(oscillator, state, digital_model, reference_edges, enable_time
         f".model divider_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p",
         ".model divider_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         ".model divider_low d_pulldown",
-        f'.model divider_model d_cosim simulation="{digital_model}" delay={word_delay:.6g}',
+        f'.model divider_model d_cosim simulation="ivlng" sim_args=["{digital_model}"] delay={word_delay:.6g}',
         "adivider_in [div rst_n] [ddivclock dreset] divider_in",
         "amode1 dmode1 divider_low",
         "amode0 dmode0 divider_low",
@@ -375,13 +374,9 @@ def settling_body(oscillator, state, digital_model, reference_edges, enable_time
 
 
 def compile_digital(where):
-    """Verilator model of the divider model and the logic together, for d_cosim."""
-    sources = [BEHAVIOURAL / "digital.v", BEHAVIOURAL / "mmd.v"] + [logic.RTL / name for name in logic.SOURCES]
-    done = subprocess.run(["ngspice", "vlnggen", *map(str, sources)], cwd=where, capture_output=True, text=True)
-    library = Path(where) / "digital.so"
-    if done.returncode != 0 or not library.is_file():
-        raise SimulationError(f"vlnggen failed on the divider model:\n{done.stdout[-2000:]}{done.stderr}")
-    return library.resolve()
+    """Icarus model of the divider model and the logic together, for d_cosim; returns its name in where."""
+    model = logic.compile(where, top="loop_digital", extra=[BEHAVIOURAL / "digital.v", BEHAVIOURAL / "mmd.v"])
+    return model.name
 
 
 def control(name, stop, saved, lets, vectors, step):
@@ -534,17 +529,22 @@ def lock_figures(cycle_times, errors, div_edges):
 
 
 def print_lock(result, run):
-    """lock_us and hold_us of a run whose end is settled; otherwise the reason they are withheld."""
+    """Lock and hold of a run whose end is settled; otherwise the reason they are withheld.
+
+    They are printed as lock_from_reset_us and hold_to_end_us, because the run starts the modulator at
+    reset and holds to its end, while the locked rows lock and hold now take three modulator starts and
+    end hold at the first cycle that leaves the final value.
+    """
     for name in ("end_earlier_ps", "end_later_ps", "end_drift_ps"):
         figure(f"{run}_{name}", result[name])
     if not result["settled"]:
-        print(f"{run} run: lock_us and hold_us withheld, because the means of its last two "
+        print(f"{run} run: lock_from_reset_us and hold_to_end_us withheld, because the means of its last two "
               f"{measure.SETTLED_CYCLES}-cycle windows ({result['end_earlier_ps']:.1f} and {result['end_later_ps']:.1f} ps) "
               f"differ by {result['end_drift_ps']:+.1f} ps, more than {measure.SETTLED_BOUND * 1e12:.0f} ps, so its end "
               f"is not settled", flush=True)
         return
-    figure("lock_us", result["lock_us"])
-    figure("hold_us", result["hold_us"])
+    figure("lock_from_reset_us", result["lock_us"])
+    figure("hold_to_end_us", result["hold_us"])
 
 
 def edge_numbers(div_edges, paired):
@@ -919,7 +919,7 @@ def main(argv):
         return 0
 
     # the specification's two-run form, because a whole transistor run passes 30 CPU minutes
-    print("two-run form: lock_us and hold_us come from the settling run (oscillator and dividers as their "
+    print("two-run form: lock and hold come from the settling run (oscillator and dividers as their "
           "phase model, pfd, pump, filter and bias on transistors); count_errors, right_sign and power_mw "
           "from the transistor run started in lock", flush=True)
     settling = settling_run(oscillator, chosen.cycles, chosen.filter)

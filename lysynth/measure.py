@@ -9,8 +9,8 @@ LOCK_TOLERANCE = 100e-12
 
 # Settled end, judged on the phase error less the modulator's quantization phase: where the settling
 # run starts in the sequence, a settled run in the model moves its last two 100-cycle means by at most
-# 7 ps (the part of the wander that the loop follows), while a 300 ps tail of 2 us, which the lock
-# figure alone reads as locked, moves them by 19 to 32 ps.
+# 8 ps (the part of the wander that the loop follows), while a 300 ps tail of 2 us, which the lock
+# figure alone reads as locked, moves them by 20 to 33 ps.
 SETTLED_CYCLES = 100
 SETTLED_AFTER = 2.5e-6
 SETTLED_BOUND = 15e-12

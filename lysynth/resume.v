@@ -19,5 +19,10 @@ module lysynth_divctl_resumed #(parameter integer CYCLES = 0) (
     #0.002 resuming = 1'b0;
   end
 
-  lysynth_divctl core(.controls({resuming ? fast : controls[3], controls[2:0]}), .word(word));
+  wire [3:0] wound;
+
+  // The pins keep the reset word while the logic is wound forward, because hundreds of word changes
+  // 4 ps apart left the bridges' outputs changing within a picosecond and stalled the time step.
+  lysynth_divctl core(.controls({resuming ? fast : controls[3], controls[2:0]}), .word(wound));
+  assign word = resuming ? 4'd8 : wound;
 endmodule

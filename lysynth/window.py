@@ -109,8 +109,8 @@ def window_file(early, late, commit):
         ""])
 
 
-SDC_WINDOW = re.compile(r"^set_output_delay -max \[expr ([\d.]+) - ([\d.]+)\] -clock div_clk \[get_ports \{p\[\*\]\}\]\s*$"
-                        r"\n^set_output_delay -min -([\d.]+) -clock div_clk \[get_ports \{p\[\*\]\}\]\s*$", re.M)
+SDC_WINDOW = re.compile(r"^set_output_delay -max \[expr ([\d.]+) - ([\d.]+)\] -clock word_clk \[get_ports \{p\[\*\]\}\]\s*$"
+                        r"\n^set_output_delay -min -([\d.]+) -clock word_clk \[get_ports \{p\[\*\]\}\]\s*$", re.M)
 
 
 def constrained_window(sdc_text):

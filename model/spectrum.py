@@ -21,8 +21,9 @@ TONE_MARGIN_DB = 15.0
 FLOOR_BINS = 64
 RBW_HZ = 100e3
 SEEDS = (logic.LFSR_SEED, 0x000001, 0x7FFFFF, 0x135795, 0x6C3A5F)
-START_STATES = ((0, 0, 0), (1 << 24, -(1 << 27), 1 << 29), (-(1 << 25), 1 << 28, -(1 << 30)),
-                (3 << 23, 3 << 26, -(3 << 28)), (-(5 << 22), -(5 << 25), 5 << 27))
+# integrator states in their own steps, 2^-30 for the first and 2^-12 for the other two
+START_STATES = ((0, 0, 0), (1 << 24, -(1 << 9), 1 << 11), (-(1 << 25), 1 << 10, -(1 << 12)),
+                (3 << 23, 3 << 8, -(3 << 10)), (-(5 << 22), -(5 << 7), 5 << 9))
 
 
 def run(plant, mode, cycles, settle=SETTLE_CYCLES, seed=None, states=None, samples_per_cycle=None,

@@ -258,9 +258,9 @@ def test_reset_bench_finds_an_unreset_output(tmp_path, monkeypatch):
     broken = tmp_path / "rtl"
     shutil.copytree(logic.RTL, broken)
     text = (broken / "sequencer.sv").read_text()
-    text = text.replace("    assign lock = output_on && locked;\n",
-                        "    logic stale;\n    always_ff @(posedge clk) stale <= stale;\n    assign lock = stale;\n")
-    assert "assign lock = stale" in text
+    text = text.replace("            lock <= 1'b0;\n", "").replace("            lock <= output_on && locked_next;\n",
+                                                                "            lock <= lock;\n")
+    assert "lock <= lock;" in text and "lock <= 1'b0" not in text
     (broken / "sequencer.sv").write_text(text)
     monkeypatch.setattr(logic, "RTL", broken)
     # the lock bit is also read back through prdata

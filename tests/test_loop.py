@@ -208,8 +208,8 @@ def test_settling_run_on_a_slow_tail_withholds_lock(tmp_path, supply, capsys, ta
     assert result["end_drift_ps"] == pytest.approx((np.mean(errors[-100:]) - np.mean(errors[-200:-100])) * 1e12, abs=0.5)
     loop.print_lock(result, "settling")
     printed = capsys.readouterr().out
-    assert "lock_us" in printed and "withheld" in printed
-    assert not re.search(r"^(lock|hold)_us =", printed, re.M)
+    assert "lock_from_reset_us" in printed and "withheld" in printed
+    assert not re.search(r"^(lock_from_reset|hold_to_end)_us =", printed, re.M)
 
 
 def test_settled_run_prints_lock(tmp_path, supply, capsys):
@@ -218,7 +218,8 @@ def test_settled_run_prints_lock(tmp_path, supply, capsys):
     assert result["settled"]
     loop.print_lock(result, "settling")
     printed = capsys.readouterr().out
-    assert re.search(r"^lock_us = ", printed, re.M) and re.search(r"^hold_us = ", printed, re.M)
+    assert re.search(r"^lock_from_reset_us = ", printed, re.M) and re.search(r"^hold_to_end_us = ", printed, re.M)
+    assert not re.search(r"^(lock|hold)_us = ", printed, re.M)
     assert "withheld" not in printed
 
 

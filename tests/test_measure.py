@@ -327,12 +327,8 @@ def modulated_run(cycles, start=0, pump=1.0):
     return 40e-9 + 10e-9 * np.arange(cycles), errors - phase
 
 
-# listed miss: with the modulator's word two cycles late, the 900-cycle run from cycle 5 at 0.7 times the pump
-# ends 15.04 ps apart, just over the bound
 @pytest.mark.parametrize("cycles, start, pump", [(450, 0, 1.0), (450, 4, 1.0), (450, 6, 0.7), (450, 2, 1.4),
-                                                 (450, 8, 1.0), (900, 0, 1.0),
-                                                 pytest.param(900, 5, 0.7, marks=pytest.mark.xfail(
-                                                     reason="ends 15.04 ps apart", strict=True))])
+                                                 (450, 8, 1.0), (900, 0, 1.0), (900, 5, 0.7)])
 def test_settled_run_agrees_within_the_bound(cycles, start, pump):
     times, errors = modulated_run(cycles, start, pump)
     earlier, later, drift = measure.settled_end(times, errors)

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from model import loop
-from model.modulator import FRACTIONAL, Ratios
 from model.plant import Plant, PlantError
 from test_model import synthetic
 
@@ -125,9 +124,10 @@ def test_a_steady_word_delay_moves_the_vco_edges_and_not_the_phase_error():
 
 def test_a_loop_without_the_fit_runs_as_before():
     plant = Plant.load(CASES / "plant_typical.json")
-    ratios = Ratios(FRACTIONAL).take(400)
-    errors, volts, _ = loop.simulate(plant, 90e6, plant.band_near(2400e6), ratios)
+    # the saved run keeps the ratios that the modulator gave then, its third column
     before = np.loadtxt(CASES / "loop_fractional_before_word_delay.txt")
+    ratios = [int(ratio) for ratio in before[:, 2]]
+    errors, volts, _ = loop.simulate(plant, 90e6, plant.band_near(2400e6), ratios)
     # the saved run came from another Python build, whose floating point differs in the last bits
     assert np.allclose(errors, before[:, 0], rtol=0, atol=1e-18)
     assert np.allclose(volts, before[:, 1], rtol=0, atol=1e-12)

@@ -76,8 +76,8 @@ def test_summary_refuses_a_missing_log_or_figure(tmp_path):
 
 
 def test_constrained_window_reads_the_two_output_delays():
-    text = ("set_output_delay -max [expr 8.5 - 2.5] -clock div_clk [get_ports {p[*]}]\n"
-            "set_output_delay -min -0.75 -clock div_clk [get_ports {p[*]}]\n")
+    text = ("set_output_delay -max [expr 8.5 - 2.5] -clock word_clk [get_ports {p[*]}]\n"
+            "set_output_delay -min -0.75 -clock word_clk [get_ports {p[*]}]\n")
     assert window.constrained_window(text) == (0.75, 2.5)
     with pytest.raises(ValueError):
         window.constrained_window(text.splitlines()[0])

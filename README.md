@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AD, `bash .ci/run` in a clean clone at commit 20db4e8, except the loop-gain bench at fast, which stopped in that run (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock_us and hold_us from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AG, `bash .ci/run` in a clean clone at commit 91a48a5 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -39,26 +39,30 @@ Every figure in the first table below comes from CI run AD, `bash .ci/run` in a 
 | divider_swing_margin (mV, project row) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
 | ref_spur (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench |
 | ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.4 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model, loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
-| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model, loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
+| peaking_integer (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model, loop-gain bench, on the pump's dc currents |
+| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model, loop-gain bench, on the pump's dc currents |
+| loop_crossover (MHz, at tt), loop_margin (deg, at tt) | 0.9 to 1.1, at least 60 | not built | | | signoff/pending |
 | jitter (ps rms, estimate) | at most 1.5 | 0.746 | 0.588 | 1.037 | model |
-| frac_spur (dBc) | at most -40 | -49.0 | -49.8 | -48.0 | model, with the divider's word-dependent delay |
+| frac_spur (dBc) | at most -40 | -49.2 | -50.0 | -48.2 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
-| cold_start (us, stretch) | at most 40 | 24.53 | 24.57 | 24.49 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
+| cold_start (us, stretch) | at most 40 | 24.59 | 24.61 | 24.55 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | loop, settling run |
-| hold_typical, hold (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | loop, settling run |
+| lock_typical, lock (us), by the earlier definition (lock_from_reset_us) | at most 2.5 | 1.400 | 1.290 | 1.530 | loop, settling run; the rows' new definition is not built (signoff/pending) |
+| hold_typical, hold (us), by the earlier definition (hold_to_end_us) | at least 1.0 | 3.14 | 3.25 | 3.01 | loop, settling run; as lock |
 | power (mW; the row holds at tt) | at most 36 | 22.36 | 18.83 | 26.78 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 5.0 | 2.1 | 6.9 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 2.5 | 2.6 | 5.5 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 3.0 | 6.0 | 1.4 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 3.0 | 6.2 | 1.6 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
+| setup_slack, hold_slack (ns, worst of the flow's slow and fast corners) | at least 0 | 0.569, 0.143 | | | flow bench, routed and extracted logic |
+| route_violations, logic_power (mW) | 0, at most 36 | 0, 11.38 | | | flow bench |
+| logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AD ended SIGNOFF FAIL for the IP and SIGNOFF PASS for the drawn divider. Its one failure outside signoff/pending was the loop-gain bench at fast, which stopped where the VCO bench's search and its own settled staircase picked neighbouring bands; the bench now takes the staircase's band (doc/loop-filter.md), and at fast it then read the peaking figures above. The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AD it met hold_slack at 0.117 ns (worst of slow and fast), route_violations at 0 and logic_power at 11.05 mW, so the goal total_power_mw reads 33.42 mW. setup_slack read -1.059 ns at the slow corner, where the modulator's register paths miss by up to 1.059 ns and the word ports, held to the final divider's measured window of 0.12 to 2.45 ns, by 0.672 ns (signoff/pending, doc/logic.md). The stretch row peak_reduction misses by 0.06 to 0.10 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
+Run AG ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The lock copied at the Release 4 review added rows that are not built yet (loop_crossover, loop_margin, divider_device_stress and divider_mod_margin) and redefined lock and hold. The settling run still measures lock and hold by their earlier definitions and prints them as lock_from_reset_us and hold_to_end_us, so the four lock and hold rows stand open until the new definitions are built. The settling run's divider now follows the RTL's own words, which it did not before (doc/failures/loop-settling-verilator-words.md), so its lock figures are not comparable with earlier runs. The model rows still run on the pump's dc currents, while the locked rows now ask for its measured charge gain (signoff/pending, model-pump-gain). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AG it met setup_slack at 0.569 ns and hold_slack at 0.143 ns (worst of slow and fast), with the word ports 1.255 ns inside the divider's window, route_violations at 0 and logic_power at 11.38 mW, so the goal total_power_mw reads 33.75 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.05 to 0.09 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -94,7 +98,7 @@ The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/p
 
 ## Use
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice 45 (XSPICE and its ivlng library), Icarus Verilog, Verilator, Yosys, Magic and Netgen, the SKY130 PDK in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, which is the one list of what is not met yet.
+The project needs the sign-off command `signoff` on the PATH, with ngspice 45 (XSPICE and its ivlng library), Icarus Verilog, Yosys, Magic and Netgen, the SKY130 PDK in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending, which is the one list of what is not met yet.
 
 Run the whole transistor lock from the preset at tt, slow and fast side by side (35 to 41 CPU minutes a corner at 450 cycles on this machine, three cores), then draw its typical run into doc/lock_transient.png. `make lock-whole LOCK_CORNERS=tt` runs the typical lock alone.
 
@@ -133,7 +137,7 @@ Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's
 | flow/ | the OpenROAD flow's configuration, constraints and post-route timing and power script for the logic (doc/logic.md) |
 | model/ | the z-domain loop model and its typical plant file (doc/model.md) |
 | lysynth/ | the benches, `python3 -m lysynth vco`, `divider`, `pump`, `output`, `blocks`, `loopgain`, `logic`, `flow`, `loop`, `plot` and `plot-blocks`, their measurement code, the layout plot (`python3 -m lysynth.layout_plot`) and the divider's frequency sweep (`python3 -m lysynth.fmax`) |
-| behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Verilator; never part of a transistor deck |
+| behavioural/ | the divider model that the settling run's phase model drives, compiled with the logic for Icarus; never part of a transistor deck |
 | signoff/ | the sign-off configurations of the IP (lysynth.toml) and of the drawn divider (mmd.toml), the locked limits and the pending list |
 | layout/ | the divider's layout script and the merge of its extracted netlist (doc/layout.md) |
 | tests/ | unit tests of the RTL, the model, the co-simulation harness and every measurement, the cocotb logic bench, and the faults |

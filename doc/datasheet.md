@@ -23,9 +23,9 @@ ref_clk --> PFD --> charge pump --> loop filter --vctrl--> LC VCO (5-bit bank) -
 | prdata[31:0], pready, pslverr | out | APB3 read data, ready (no wait states), refused write |
 | clk_out | out | 1.2 GHz CMOS clock, specified into 200 fF, gated by the output enable through two flip-flops of the output clock |
 | lock | out | lock indication (ref_clk domain) |
-| irq | out | status interrupt, the OR of the conditions enabled in CONTROL |
+| irq | out | status interrupt, the OR of the conditions enabled in CONTROL, registered |
 
-The logic drives the analog part through internal nets: pd, cp_enable, hold, band[4:0], p[3:0] and out_enable, and takes div_clk back from the divider (doc/logic.md).
+The logic drives the analog part through internal nets: pd, cp_enable, hold, band[4:0], p[3:0] and out_enable, each straight from a flip-flop, and takes the divider's output back on two pins, div_clk for the modulator and word_clk for the word register (doc/logic.md). Both pins must be wired from the one div net, with arrival times that differ by less than 0.2 ns, as the flow's constraints assume.
 
 ## Registers
 
@@ -53,7 +53,7 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AD (`bash .ci/run` in a clean clone at commit 20db4e8, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AG (`bash .ci/run` in a clean clone at commit 91a48a5, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
@@ -73,19 +73,20 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | divider's word window after div (ns) | | 0.12 to 2.52 | 0.08 to 2.45 | 0.04 to 2.61 | `make divider-window` at commit 21c694d, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.93 | 14.94 | 14.90 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
 
 ### Loop dynamics
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model on the loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model on the loop-gain bench (fast: `signoff sim` at commit 1409cb1) |
-| lock time from the preset with a 1 ns phase error (us) | at most 2.5 | 0.547 | 0.627 | 1.076 | settling run (PFD, pump, filter and bias on transistors) |
-| hold after lock in the 450-cycle run (us) | at least 1.0 | 4.00 | 3.92 | 3.47 | settling run |
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model on the loop-gain bench, pump's dc currents |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model on the loop-gain bench, pump's dc currents |
+| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 | not built | | | signoff/pending |
+| lock time from the preset with a 1 ns phase error, modulator from reset (us, earlier definition) | at most 2.5 | 1.400 | 1.290 | 1.530 | settling run (PFD, pump, filter and bias on transistors); the locked rows' three-start definition is not built |
+| hold from lock to the end of the 450-cycle run (us, earlier definition) | at least 1.0 | 3.14 | 3.25 | 3.01 | settling run; as lock time |
 | whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.53 | 24.57 | 24.49 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 3.0 | 6.0 | 1.4 | transistor run against the model |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.61 | 24.55 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 3.0 | 6.2 | 1.6 | transistor run against the model |
 
 ### Noise and spurs
 
@@ -95,8 +96,8 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | its VCO tail and bias share (ps rms, estimate) | | 0.685 | 0.444 | 1.010 | model, tail noise through the measured pushing |
 | reference spur, integer mode (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.0 | -49.8 | -48.0 | model, with the divider's word-dependent delay |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.8 | 10.4 | 11.3 | model |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.2 | -50.0 | -48.2 | model, with the divider's word-dependent delay |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.8 | 10.5 | 11.2 | model |
 
 ### Output and power
 
@@ -107,9 +108,10 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | analog supply power in lock (mW) | at most 36 at tt | 22.36 | 18.83 | 26.78 | transistor run, transistors |
 | divider current (mA) | | 5.92 | 4.97 | 7.08 | divider bench, extracted divider |
 | output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.05 | | | flow bench of run AD (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.42 | | | run AD's 22.36 mW and its flow bench's 11.05 mW |
-| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.117 | | | flow bench of run AD, extracted; 0 routing and antenna violations |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.38 | | | flow bench (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.75 | | | the transistor run's 22.36 mW and the flow bench's 11.38 mW |
+| logic setup slack, worst of slow and fast, 5 % derate (ns) | at least 0 | 0.569 | | | flow bench, extracted; the word ports 1.255 ns inside the divider's window |
+| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.143 | | | flow bench, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
 
@@ -159,9 +161,12 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| setup_slack | -1.059 ns at slow (flow bench of run AD, extracted) | the modulator's sums, the triangle and the band search's result miss by up to 1.059 ns, and the word ports miss the final divider's measured window (0.12 to 2.45 ns) by 0.672 ns through the div_clk tree's latency; six routed runs and one attempt on the RTL recorded in doc/logic.md |
-| peak_reduction (stretch) | 14.90 dB at fast (run AD) | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| mash_quantization (project row) | 2.54 ps at fast (run AD) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.4 ps at slow (run AD) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| lock_typical, lock, hold_typical, hold | 1.530 us lock and 3.01 us hold at fast by the earlier definition (run AG) | the locked rows now take three runs from running modulator states and a hold that ends at the first cycle leaving the final value, which the loop bench does not build yet |
+| loop_crossover, loop_margin | not measured | not built yet: the loop-gain bench gives its crossover at the worst lock point on the pump's dc currents |
+| divider_device_stress (drawn divider) | 2.160 V at fast (signoff run signoff/mmd.toml at 21c694d) | a DCVSL series node falls below ground while both its devices are off |
+| divider_mod_margin (drawn divider) | not measured | not built yet |
+| peak_reduction (stretch) | 14.91 dB at fast (run AG) | a plain triangle gives 14.9 dB; a shaped profile is not built |
+| mash_quantization (project row) | 2.54 ps at fast (run AG) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.5 ps at slow (run AG) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
-signoff/pending lists every open item with its reason, including the findings of the Release 3 review whose repair is not built yet.
+signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

@@ -16,9 +16,9 @@ The frequency of each plateau is the mean over its last 30 ns. The first plateau
 
 ## Settling run
 
-The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Verilator model, because an ngspice process can hold only one Icarus simulation. The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
+The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Icarus model, because an ngspice process can hold only one Icarus simulation. They were a Verilator model (vlnggen) up to commit 681877c, whose words left the RTL's own sequence after six divider cycles, so that the quantization phase taken off the settling run's errors did not match its divider (doc/failures/loop-settling-verilator-words.md). The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
 
-The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late or drifts after lock misses the hold rows. `lock_us` and `hold_us` come from this run, and are printed only when the means of its last two 100-cycle windows agree within 15 ps (`settling_end_*`). Otherwise a line says why they are withheld, and the lock rows fail.
+The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late or drifts after lock misses the hold rows. The lock and hold of this run are printed as `lock_from_reset_us` and `hold_to_end_us`, because the locked rows lock and hold now ask for three runs from running modulator states and a hold that ends at the first cycle leaving the final value, which are not built (signoff/pending). They are printed only when the means of its last two 100-cycle windows agree within 15 ps (`settling_end_*`). Otherwise a line says why they are withheld.
 
 ## Transistor run
 
@@ -65,7 +65,7 @@ Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when di
 
 ## Results
 
-The two-run form's figures come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
+The two-run form's figures below come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, whose settling runs drove the Verilator divider that did not follow the RTL's words, so their lock, hold and corrected phases are not those of the product's sequence (CI run AG's are in the README), on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -108,7 +108,7 @@ The fractional spur comes from a 16,384-cycle run after 2000 settling cycles, wi
 
 The spread comes from a spread-mode run of 9520 cycles, three whole triangle periods. The mean oscillator frequency over each run of 1024 cycles is exact, because it counts whole cycles between div edges, and its noise falls as 1/1024 because the loop holds the phase. The same average rounds the triangle's corners, and the loss that it gives on the mean ratios asked for is added back. Peak reduction compares the largest power that a Gaussian 100 kHz filter passes from exp(j phase) at 1.2 GHz in a spread-mode run with the same from an integer-mode run, both 9520 cycles.
 
-Cold start follows the logic's band search and lock detector (rtl/band_search.sv, rtl/lock_detect.sv). It waits 2 us for the bias and then searches with the pump off, vctrl held at vhold and the triangle parked at its middle. The search starts at code 16 and decides each bit, MSB first, by counting div edges over 256 reference cycles after 24 cycles for the tank to settle. A count of 256 or more keeps the bit, because the frequency falls as the code rises. The chosen code is counted again, then its neighbour across the target, and the neighbour is kept only when its count is strictly nearer 256. A search that ends at code 0 or 31 more than 2 counts from 256 raises `CalibrationFailure`. After release the detector restarts whenever the sampled difference of div and ref edges moves, which the model sees as the phase error leaving half a reference period about its pairing (doc/failures/model-lock-after-slip.md). Its windows start at a zero crossing of the phase error, or after 512 cycles on one side, and lock follows 4 windows of 64 cycles with no move. A loop that does not lock within 20 us is searched again, and a second failure raises `CalibrationFailure`.
+Cold start follows the logic's band search and lock detector (rtl/band_search.sv, rtl/lock_detect.sv). It waits 2 us for the bias and then searches with the pump off, vctrl held at vhold and the triangle parked at its middle. The search starts at code 16 and decides each bit, MSB first, by counting div edges over 256 reference cycles after 24 cycles for the tank to settle, and moves the band one cycle after each count, as the logic does when it judges the registered count. A count of 256 or more keeps the bit, because the frequency falls as the code rises. The chosen code is counted again, then its neighbour across the target, and the neighbour is kept only when its count is strictly nearer 256. A search that ends at code 0 or 31 more than 2 counts from 256 raises `CalibrationFailure`. After release the detector restarts whenever the sampled difference of div and ref edges moves, which the model sees as the phase error leaving half a reference period about its pairing (doc/failures/model-lock-after-slip.md). Its windows start at a zero crossing of the phase error, or after 512 cycles on one side, and lock follows 4 windows of 64 cycles with no move. A loop that does not lock within 20 us is searched again, and a second failure raises `CalibrationFailure`.
 
 `python -m model PLANT [--r1]` prints every figure of a plant file as "name = value" lines with the CPU time of each.
 

@@ -37,7 +37,7 @@ While pd is cleared, a write that would enter or leave fractional mode is refuse
 | 8 | lock_lost | write one to clear | a slip cleared lock |
 | 9 | write_refused | write one to clear | a write was refused |
 
-A sticky bit set by a new event in the cycle of its clearing write stays set. irq is the OR of the enabled conditions in CONTROL.
+A sticky bit set by a new event in the cycle of its clearing write stays set. irq is the OR of the enabled conditions in CONTROL, registered, so it follows them one reference cycle later.
 
 ## FRACTION
 

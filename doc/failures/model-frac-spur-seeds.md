@@ -1,4 +1,4 @@
-# Fractional tone above the -50 dBc budget in two start states
+# Fractional tone above the -50 dBc budget in three start states
 
 ## Symptom
 
@@ -10,4 +10,6 @@ The tone sits at 30 MHz, fref/3, because the word 87381 / 2^18 lies 1.3e-6 from 
 
 ## Fix
 
-None yet. The row keeps about 8 dB of margin. The test of each seed against -50 dBc stays in and fails for seeds 1 and 2, as a listed miss. Lowering the tone needs a change to the loop filter or to the modulator, and neither was tried here.
+None yet. The row keeps about 8 dB of margin. The test of each seed against -50 dBc stays in and failed for seeds 1 and 2, as listed misses. Lowering the tone needs a change to the loop filter or to the modulator, and neither was tried here.
+
+With the products registered three times and the second and third integrators cut to steps of 2^-12 (doc/logic.md, Modulator), the five seeds read -49.8, -48.7, -48.5, -50.9 and -51.0 dBc (`python3 -m pytest tests/test_model_spectrum.py`, model), so seed 0, the product's own LFSR seed from zero states, moved from -50.3 to -49.8 dBc and is a listed miss as well. This is a regression of 0.5 dB against the plan's budget, with 9.8 dB left to the specification's -40 dBc. With the full-width integrators and either product latency the five seeds from zero states gave -50.7 to -47.9 dBc (model, the same test plant, run once), a spread between seeds larger than the regression. More fractional bits in x2 and x3 together with the prefix sums, which now set their timing (doc/failures/flow-integrator-mapping.md), were not tried.
