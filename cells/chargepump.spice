@@ -29,16 +29,16 @@ xnrc nb ncas nc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd
 xnr nc nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 25 uA reference, 40 um2 because its mismatch dominates up against down
 
 * up source and steering
-xus us pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 m=4 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 4 x xpr, 100 uA up current
-xuc ut pcas us vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 m=4 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ cascode
+xus us pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 m=5 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 5 x xpr, 125 uA up current for a 1 MHz crossover on the charge that reaches the filter
+xuc ut pcas us vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 m=5 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ cascode
 xusw out upb ut vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ lvt so it conducts with ut near 0.5 V, no wider because its channel charge lands on out
 xusd dump up ut vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ steers into the dump node when up is low, matches xusw
 
 * down source and steering
 xdsw out dn dt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt so it conducts with dt near 1.2 V
 xdsd dump dnb dt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ steers from the dump node when dn is low
-xdc dt ncas ds vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ cascode
-xds ds nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 4 x xnr, 100 uA down current
+xdc dt ncas ds vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ cascode
+xds ds nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 5 x xnr, 125 uA down current
 
 * dump buffer, complementary input follower
 xb1 ob1 out tb1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ nmos pair covers the upper window

@@ -281,8 +281,8 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R37
      - Every model row runs on the pump's dc currents, 1.2 times its measured charge gain, and no row looks at the crossover.
      - high
-     - Not repaired yet.
-     - Locked rows loop_crossover and loop_margin and the model rows, listed in ``signoff/pending``.
+     - Repaired. The pump bench measures the charge ratio at 0.45, 0.85 and 1.25 V, every plant takes the dc curves times that ratio, and the model refuses a plant without it. The pump's sources are mirrored by 5 instead of 4, so the loop crosses at 0.988 MHz with 64.2 degrees at tt (doc/loop-filter.md).
+     - Locked rows loop_crossover, loop_margin and both peaking rows (loop-gain bench); tests/test_model.py and tests/test_pump.py on the plant's pump.
    * - R38
      - lock_us measures the bench's modulator start, and hold_us cannot fail while lock_us passes.
      - high

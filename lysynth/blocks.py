@@ -7,7 +7,7 @@ import numpy as np
 
 from . import vco
 from .divider import divider_delay, print_word_delay, word_delay_run
-from .pump import filter_values, mismatch, pulse_timing, pump_body, pump_currents, worst
+from .pump import charge_gains, filter_values, mismatch, plant_pump, pulse_timing, pump_body, pump_currents, worst
 from .spice import (SimulationError, cpu_seconds, deck, figure, folder, label, run, sample_header, setting, subfolder,
                     vdd)
 from .vco import BANDS, GAIN_LEVELS, GRID, PROBE_BANDS, PROBE_LEVEL, WINDOW
@@ -143,6 +143,7 @@ def main(argv):
     # one ngspice run at a time, each in its own folder
     probe = {code: vco.probe_run(code) for code in PROBE_BANDS}
     pump = pump_currents()
+    charge = charge_gains()
     pulses = pulse_timing()
     filter_parts = filter_values()
     samples = [mismatch_sample(seed) for seed in range(1, SAMPLES + 1)]
@@ -157,6 +158,9 @@ def main(argv):
 
     benched = mismatch(pump["up_held"], pump["down_held"]) / 100
     print_pump(pump, pulses, benched, samples, filter_parts)
+    scaled = plant_pump(pump, charge)
+    for volts, ratio in zip(scaled["charge_vctrl"], scaled["charge_ratio"]):
+        figure(f"charge_ratio_at_{label(volts)}", ratio)
     print_bank(frequencies, probe, band, stair, delay)
     print_word_delay(*word_fit)
     figure("word_delay_cpu_seconds", word_seconds)
@@ -168,7 +172,7 @@ def main(argv):
     plant = {
         "corner": setting("corner"), "vdd": vdd(), "temp": float(setting("temp")),
         "filter": filter_parts,
-        "pump": {key: pump[key] for key in ("vctrl", "up", "down", "leakage")},
+        "pump": scaled,
         "pulse": {"reset": pulses["reset"], "skew": pulses["skew"]},
         "mismatch": {"benched": benched, "worst_sample": worst(samples), "samples": samples},
         "vco": {"vctrl": list(GRID), "frequency": [frequencies[code].tolist() for code in range(BANDS)],

@@ -4,6 +4,7 @@ import re
 import resource
 import shlex
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from model.plant import LockBand
 from . import logic, measure
 from . import pump as pump_bench
 from .divider import chain_delay, cycle_counts
-from .spice import ROOT, Session, SimulationError, deck, divider_ic, figure, folder, run, setting, subfolder, vdd
+from .spice import ROOT, Session, SimulationError, deck, divider_ic, figure, folder, label, run, setting, subfolder, vdd
 from .vco import TARGET_HZ, WINDOW, bits, lock_point
 
 BEHAVIOURAL = ROOT / "behavioural"
@@ -51,9 +52,19 @@ QUANTIZATION_HORIZON = 4096
 MATCHED_WORDS = 10
 NUMBER_SEARCH = 100
 
-# the resumed logic follows div from about 3 ns, and its words are matched from 40 ns on,
-# after the divider's own start-up edges
-COUNT_FROM = 3e-9
+# resumed logic: lysynth/resume.v waits 10 ps after reset and then takes a fast clock every 4 ps
+WIND_DELAY = 10e-12
+WIND_CLOCK = 4e-12
+WIND_CLEARANCE = 0.5e-9
+
+# Divider cycles after reset at which the settling runs start the logic. A wind must end before the
+# divider model's first div edge, 10.6 ns or more into the run, so the starts lie in the first two
+# thirds of the triangle's 3,173-cycle period: falling near its top, near its bottom, and rising.
+# The transistor run resumes from the first, whose wind is the shortest.
+SETTLING_STARTS = (300, 1150, 2000)
+RESUMED_FROM = 0
+
+# words of a resumed transistor run are matched from 40 ns on, after the divider's own start-up edges
 WORDS_FROM = 40e-9
 
 # oscillator fit: a control-voltage staircase on the loaded tank, whose first plateau is read at the
@@ -66,14 +77,6 @@ FIT_TABLE = 9
 
 # the kit buffer and the bridge between the divider model and the pfd
 DRIVER_DELAY = 0.1e-9
-
-# pump gain into the loop filter: charge over 4 cycles after 2, with div late and early by 500 ps
-GAIN_OFFSET = 500e-12
-GAIN_START = 2e-9
-GAIN_SETTLE = 2
-GAIN_CYCLES = 4
-GAIN_STEP = 10e-12
-GAIN_RATIOS = (0.5, 1.2)
 
 VECTORS = ("ref", "div", "vctrl", "tank", "p0", "p1", "p2", "p3", "analog", "digital", "pumpout", "zero")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "pumpout", "zero", "analog")
@@ -373,10 +376,23 @@ def settling_body(oscillator, state, digital_model, reference_edges, enable_time
     ])
 
 
-def compile_digital(where):
-    """Icarus model of the divider model and the logic together, for d_cosim; returns its name in where."""
-    model = logic.compile(where, top="loop_digital", extra=[BEHAVIOURAL / "digital.v", BEHAVIOURAL / "mmd.v"])
+def compile_digital(where, start):
+    """Icarus model of the divider model and the logic resumed start cycles after reset, for d_cosim;
+    returns its name in where."""
+    model = logic.compile(where, top="loop_digital_resumed", parameters={"CYCLES": start},
+                          extra=[BEHAVIOURAL / "digital.v", BEHAVIOURAL / "mmd.v", RESUME])
     return model.name
+
+
+def wind_end(cycles):
+    """When resumed logic that takes cycles fast clocks after reset hands its clock to div."""
+    return RESET_RELEASE + REFERENCE_EDGE / 2 + WIND_DELAY + (cycles + 0.5) * WIND_CLOCK
+
+
+def start_hertz(start):
+    """Oscillator frequency for the mean ratio that the modulator's integrators hold start cycles after reset."""
+    _, means = logic.divider_sequence("00", start + 1)
+    return means[start] / PERIOD
 
 
 def control(name, stop, saved, lets, vectors, step):
@@ -419,15 +435,19 @@ let zero = v(xfilter.zero)
 let analog = -i(vdd)"""
 
 
-def timed_run(name, text, measures=()):
-    """ngspice's values for a deck and the CPU seconds that it took."""
+def timed_run(name, text, measures=(), where=None):
+    """ngspice's values for a deck and the CPU seconds that it took.
+
+    The CPU seconds are those of every child that ended meanwhile, so runs side by side must each
+    be timed in a process of their own.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = run(name, text, measures=measures)
+    values = run(name, text, measures=measures, where=where)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return values, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def simulate(name, text, stop, transistors):
+def simulate(name, text, stop, transistors, where=None):
     """A run that writes its waveforms to name.txt; returns its accepted points and CPU seconds."""
     if transistors:
         saved = TRANSISTOR_SAVED
@@ -437,11 +457,11 @@ def simulate(name, text, stop, transistors):
         saved = ["v(ref)", "v(div)", "v(vctrl)", "v(pumpout)", "v(xfilter.zero)", "i(vdd)"]
         text += control(name, stop, saved, SETTLING_LETS, SETTLING_VECTORS, SETTLING_MAX_STEP)
         full = deck(f"lysynth loop, {name}", text, cells=("buf_2", "conb_1"))
-    values, cpu = timed_run(name, full, measures=("points",))
+    values, cpu = timed_run(name, full, measures=("points",), where=where)
     return values["points"], cpu
 
 
-def first_div_edge(name, text_for_stop, after, transistors=True):
+def first_div_edge(name, text_for_stop, after, transistors=True, where=None):
     """The first rising edge of div after a given time, from a run with the reference held low and the pump off,
     with the run's div and word waveforms."""
     stop = after + START_SEARCH
@@ -450,8 +470,8 @@ def first_div_edge(name, text_for_stop, after, transistors=True):
     text = text_for_stop + f"\n.control\nsave {' '.join(names)}\ntran 20p {stop:.9g} 0 {step:g}\n" \
                            f"set wr_singlescale\nset wr_vecnames\nwrdata start.txt {' '.join(names)}\n.endc\n"
     full = deck(f"lysynth loop, {name}", text, parents=["mmd", "cmlbias"] if transistors else [], cells=("buf_2", "conb_1"))
-    _, cpu = timed_run(name, full)
-    time, vectors = measure.table(folder() / "start.txt", names)
+    _, cpu = timed_run(name, full, where=where)
+    time, vectors = measure.table(Path(where or folder()) / "start.txt", names)
     edges = measure.crossings(time, vectors["v(div)"], vdd() / 2)
     later = edges[edges > after]
     if later.size == 0:
@@ -516,24 +536,65 @@ def divider_counts(time, vectors, div_edges, first, level):
     return errors, 16 + words
 
 
-def lock_figures(cycle_times, errors, div_edges):
-    """Lock figures, and the means of the last two 100-cycle windows of the phase error less the
-    modulator's quantization phase; settled is False when they disagree."""
+def lock_figures(cycle_times, errors, div_edges, start=0):
+    """Lock and hold of a run whose first div edge after the reset is the logic's cycle start.
+
+    lock_us is judged on the 32-cycle means of the phase error. The phase error less the modulator's
+    quantization phase is the corrected error, and its mean over the last 32 cycles is the final
+    value (corrected_phase_ps). hold_us runs from lock to the first cycle whose corrected error
+    leaves the final value by more than the lock tolerance, hold_to_end_us to the last cycle.
+    settled is False when the corrected error's last two 100-cycle means disagree.
+    """
     locked, held, final = measure.lock(cycle_times, errors)
-    numbers = edge_numbers(div_edges, cycle_times + errors)
+    numbers = start + edge_numbers(div_edges, cycle_times + errors)
     corrected = errors - quantization_phase(numbers[-1] + 1)[numbers]
+    corrected_final = float(np.mean(corrected[-measure.WINDOW:]))
     earlier, later, drift = measure.settled_end(cycle_times, corrected)
-    return {"lock_us": locked * 1e6, "hold_us": held * 1e6, "static_phase_ps": final * 1e12,
+    return {"lock_us": locked * 1e6, "hold_us": measure.hold(cycle_times, corrected, locked, corrected_final) * 1e6,
+            "hold_to_end_us": held * 1e6, "static_phase_ps": final * 1e12, "corrected_phase_ps": corrected_final * 1e12,
             "initial_phase_ps": errors[0] * 1e12, "end_earlier_ps": earlier * 1e12, "end_later_ps": later * 1e12,
             "end_drift_ps": drift * 1e12, "settled": abs(drift) <= measure.SETTLED_BOUND}
 
 
-def print_lock(result, run):
-    """Lock and hold of a run whose end is settled; otherwise the reason they are withheld.
+def unsettled_reason(result, run):
+    return (f"the means of the {run} run's last two {measure.SETTLED_CYCLES}-cycle windows "
+            f"({result['end_earlier_ps']:.1f} and {result['end_later_ps']:.1f} ps) differ by "
+            f"{result['end_drift_ps']:+.1f} ps, more than {measure.SETTLED_BOUND * 1e12:.0f} ps, so its end is not settled")
 
-    They are printed as lock_from_reset_us and hold_to_end_us, because the run starts the modulator at
-    reset and holds to its end, while the locked rows lock and hold now take three modulator starts and
-    end hold at the first cycle that leaves the final value.
+
+def print_settling(result, run):
+    """A settling run's end, and its lock and hold when the end is settled."""
+    for name in ("end_earlier_ps", "end_later_ps", "end_drift_ps"):
+        figure(f"{run}_{name}", result[name])
+    if not result["settled"]:
+        print(f"{run}_lock_us and {run}_hold_us withheld, because {unsettled_reason(result, run)}", flush=True)
+        return
+    figure(f"{run}_lock_us", result["lock_us"])
+    figure(f"{run}_hold_us", result["hold_us"])
+
+
+def worst(results):
+    """The latest lock and the shortest hold of the runs, in us."""
+    return max(result["lock_us"] for result in results), min(result["hold_us"] for result in results)
+
+
+def print_worst(results, runs):
+    """lock_us and hold_us, the worst of the settling runs, when every run's end is settled."""
+    unsettled = [unsettled_reason(result, run) for result, run in zip(results, runs) if not result["settled"]]
+    if unsettled:
+        print(f"lock_us and hold_us withheld, because {'; '.join(unsettled)}", flush=True)
+        return
+    locked, held = worst(results)
+    figure("lock_us", locked)
+    figure("hold_us", held)
+
+
+def print_lock(result, run):
+    """Lock and hold of a run that starts the logic at reset, when its end is settled.
+
+    They are printed as lock_from_reset_us and hold_to_end_us, the earlier definitions, because the
+    rows lock and hold take the settling runs from running modulator states and end hold at the
+    first cycle that leaves the final value.
     """
     for name in ("end_earlier_ps", "end_later_ps", "end_drift_ps"):
         figure(f"{run}_{name}", result[name])
@@ -544,7 +605,7 @@ def print_lock(result, run):
               f"is not settled", flush=True)
         return
     figure("lock_from_reset_us", result["lock_us"])
-    figure("hold_to_end_us", result["hold_us"])
+    figure("hold_to_end_us", result["hold_to_end_us"])
 
 
 def edge_numbers(div_edges, paired):
@@ -553,22 +614,28 @@ def edge_numbers(div_edges, paired):
     return np.searchsorted(after_reset, np.asarray(paired) - PERIOD / 4)
 
 
-def settled(where, level, since):
-    """Lock figures and the final state of a settling run.
+def settled(where, level, since, start=0):
+    """Lock figures and the final state of a settling run whose logic was wound start cycles after reset.
 
-    corrected_phase_ps is the final 32-cycle mean of the phase error less the modulator's own
-    quantization phase, which the divider model follows exactly.
+    Every div edge after the wind clocks the logic once, so the first is edge start of the bit-true
+    sequence. The divider model follows the sequence exactly, so its quantization phase is taken off
+    the errors at those numbers. resume_cycles is the number of the first edge after the run.
     """
     time, vectors = measure.table(Path(where) / "settling.txt", SETTLING_VECTORS)
     cycle_times, errors, div_edges = paired_cycles(time, vectors, level, since)
-    result = lock_figures(cycle_times, errors, div_edges)
-    numbers = edge_numbers(div_edges, cycle_times + errors)
-    corrected = errors - quantization_phase(numbers[-1] + 1)[numbers]
-    result["corrected_phase_ps"] = float(np.mean(corrected[-measure.WINDOW:])) * 1e12
+
+    # a div edge during the wind does not clock the logic, and div still high as the wind ends clocks it once more
+    wound = div_edges[(div_edges > RESET_RELEASE) & (div_edges <= wind_end(start) + WIND_CLEARANCE)]
+    if wound.size:
+        raise measure.MeasureError(f"div rose at {wound[0]:.4g} s, within {WIND_CLEARANCE:g} s of the logic's wind "
+                                   f"of {start} cycles ending at {wind_end(start):.4g} s")
+
+    result = lock_figures(cycle_times, errors, div_edges, start)
     result["state"] = {name: float(vectors[vector][-1]) for name, vector in
                        (("vctrl", "vctrl"), ("pumpout", "pumpout"), ("xfilter.zero", "zero"))}
     result["vctrl_final"] = float(np.mean(vectors["vctrl"][time >= cycle_times[-measure.WINDOW]]))
     result["divider_cycles"] = int(np.count_nonzero(div_edges > RESET_RELEASE))
+    result["resume_cycles"] = start + result["divider_cycles"]
     result["first_reference"] = float(cycle_times[0])
     return result
 
@@ -637,98 +704,28 @@ def resumed(where, level, since, target, gain, first_number, plant=None):
 
 # the model on the transistors' phase step
 
-def model_blocks(oscillator):
-    """The pump's curves, the PFD's pulse and the filter at this corner, from the pump bench's own model runs,
-    and the pump's charge gain into the loop filter at the fitted lock voltage."""
+def model_blocks():
+    """The pump as the plant takes it, the PFD's pulse and the filter at this corner, from the pump
+    bench's own model runs."""
     pump = pump_bench.pump_currents()
-    volts = oscillator.lock_volts()
-    return {"pump": {key: pump[key] for key in ("vctrl", "up", "down", "leakage")}, "vhold": pump["vhold"],
-            "pulse": pump_bench.pulse_timing(), "filter": pump_bench.filter_values(),
-            "pump_gain": pump_gain(volts, oscillator.load), "gain_vctrl": volts}
-
-
-def pump_gain_body(volts, load):
-    """Two copies of the bias, PFD, pump and filter, with div late and early by GAIN_OFFSET, each pump
-    into its own filter with the varactors as a capacitor."""
-    lines = ["vdd vdd 0 {vdd}", "xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1"]
-    period = f"{REFERENCE_EDGE:g} {REFERENCE_EDGE:g} {PERIOD / 2 - REFERENCE_EDGE:g} {PERIOD:g}"
-    for name, offset in (("late", GAIN_OFFSET), ("early", -GAIN_OFFSET)):
-        lines += [
-            f"xbias{name} low nbias{name} pbias{name} vhold{name} vdd 0 bias",
-            f"vref{name} refsource{name} 0 pulse(0 {{vdd}} {GAIN_START:g} {period})",
-            f"vdiv{name} divsource{name} 0 pulse(0 {{vdd}} {GAIN_START + offset:g} {period})",
-            f"rref{name} refsource{name} refin{name} 100",
-            f"rdiv{name} divsource{name} divin{name} 100",
-            f"xrefbuf{name} refin{name} 0 0 vdd vdd ref{name} sky130_fd_sc_hd__buf_2",
-            f"xdivbuf{name} divin{name} 0 0 vdd vdd div{name} sky130_fd_sc_hd__buf_2",
-            f"xpfd{name} ref{name} div{name} high up{name} upb{name} dn{name} dnb{name} vdd 0 pfd",
-            f"xpump{name} up{name} upb{name} dn{name} dnb{name} high low vhold{name} nbias{name} pbias{name} "
-            f"pumpout{name} vdd 0 chargepump",
-            f"vsense{name} pumpout{name} in{name} 0",
-            f"xfilter{name} in{name} vctrl{name} vdd 0 loopfilter",
-            f"cvaractor{name} vctrl{name} 0 {load:.6g}",
-            f".ic v(in{name})={volts:.6g} v(vctrl{name})={volts:.6g} v(xfilter{name}.zero)={volts:.6g} "
-            f"v(xpump{name}.dump)={volts:.6g}",
-        ]
-    start = GAIN_START + GAIN_SETTLE * PERIOD - PERIOD / 2
-    stop = start + GAIN_CYCLES * PERIOD
-    return "\n".join(lines) + f"""
-.options method=trap
-.control
-tran {GAIN_STEP:g} {stop + 1e-9:g} 0 {GAIN_STEP:g}
-meas tran charge_late integ i(vsenselate) from={start:g} to={stop:g}
-meas tran charge_early integ i(vsenseearly) from={start:g} to={stop:g}
-.endc
-"""
-
-
-def pump_gain(volts, load):
-    """The pump's charge a cycle into the loop filter per second of phase error, in A."""
-    where = subfolder("gain")
-    values = run("gain", deck("lysynth loop, pump gain into the filter", pump_gain_body(volts, load),
-                              cells=("buf_2", "conb_1")), ("charge_late", "charge_early"), where)
-    return charge_gain(values["charge_late"], values["charge_early"])
-
-
-def charge_gain(late, early, offset=GAIN_OFFSET, cycles=GAIN_CYCLES):
-    """Pump current from the charge over cycles with div late by offset and with div early by offset."""
-    if not all(np.isfinite(value) for value in (late, early, offset)) or offset <= 0 or cycles <= 0:
-        raise measure.MeasureError(f"no pump gain from {late!r} C late and {early!r} C early by {offset!r} s")
-    gain = (late - early) / (2 * offset * cycles)
-    if gain <= 0:
-        raise measure.MeasureError(f"the pump's charge does not rise as div lags ({late:g} C late, {early:g} C early)")
-    return float(gain)
-
-
-def pump_ratio(parts):
-    """The pump's charge gain into the filter over its mean dc current at the same output voltage."""
-    pump = parts["pump"]
-    volts = parts["gain_vctrl"]
-    current = 0.5 * (np.interp(volts, pump["vctrl"], pump["up"]) + np.interp(volts, pump["vctrl"], pump["down"]))
-    ratio = parts["pump_gain"] / current
-    if not (np.isfinite(ratio) and GAIN_RATIOS[0] <= ratio <= GAIN_RATIOS[1]):
-        raise measure.MeasureError(f"a pump gain of {parts['pump_gain'] * 1e6:.4g} uA against {current * 1e6:.4g} uA "
-                                   f"dc is outside {GAIN_RATIOS[0]:g} to {GAIN_RATIOS[1]:g} of it")
-    return float(ratio)
+    return {"pump": pump_bench.plant_pump(pump, pump_bench.charge_gains()), "vhold": pump["vhold"],
+            "pulse": pump_bench.pulse_timing(), "filter": pump_bench.filter_values()}
 
 
 def lock_band_plant(oscillator, parts):
     """A plant for the model from the oscillator fit and the pump, pulse and filter of the blocks' own runs.
 
-    The pump's up and down currents are scaled to its charge gain into the filter, because in the loop
+    The pump's up and down currents come scaled to its charge gain into the filter, because in the loop
     the in node moves during each pulse and part of each pulse's charge stays on the pump's switch
     nodes (doc/failures/loop-model-agreement.md).
     """
     volts, hertz = oscillator.table()
     frequency = np.full((32, volts.size), np.nan)
     frequency[oscillator.band] = hertz
-    pump = {key: np.asarray(parts["pump"][key], dtype=float) for key in ("vctrl", "up", "down", "leakage")}
-    ratio = pump_ratio(parts)
-    for key in ("up", "down"):
-        pump[key] = pump[key] * ratio
     return LockBand(
         corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")),
-        filter=dict(parts["filter"]), pump=pump, pulse=dict(parts["pulse"]), mismatch={},
+        filter=dict(parts["filter"]), pump={key: np.asarray(value, dtype=float) for key, value in parts["pump"].items()},
+        pulse=dict(parts["pulse"]), mismatch={},
         vco={"vctrl": volts, "frequency": frequency, "load": np.full(volts.size, oscillator.load)},
         vhold=parts["vhold"], window=WINDOW, divider_delay=oscillator.delay, noise={}, lock_band=oscillator.band)
 
@@ -772,25 +769,40 @@ def model_error(plant, time, vectors, cycle_times, errors, numbers, step=IN_LOCK
 
 # runs
 
-def settling_run(oscillator, cycles, filter_path):
-    """Phase model of the oscillator and dividers, transistor pfd, pump, filter and bias, from the preset with a 1 ns step."""
-    where = folder()
-    digital_model = compile_digital(where)
-    vctrl = oscillator.lock_volts()
+def settling_run(oscillator, cycles, filter_path, start, where):
+    """Phase model of the oscillator and dividers, transistor pfd, pump, filter and bias, from the preset with a 1 ns step.
+
+    The logic resumes start cycles after reset, and the filter is preset to the lock voltage of the
+    mean ratio that its modulator then asks for, so that the step is the only disturbance.
+    """
+    digital_model = compile_digital(where, start)
+    vctrl = oscillator.lock_volts(start_hertz(start))
     state = {"vctrl": vctrl, "pumpout": vctrl, "xfilter.zero": vctrl}
     probe = settling_body(oscillator, state, digital_model, None, None, filter_path)
-    edge, start_cpu, _ = first_div_edge("settling_start", probe, PUMP_OFF, transistors=False)
+    edge, start_cpu, _ = first_div_edge("settling_start", probe, PUMP_OFF, transistors=False, where=where)
 
     first = edge - PHASE_STEP - REFERENCE_DELAY
     edges = first + PERIOD * np.arange(cycles + 1)
     body = settling_body(oscillator, state, digital_model, edges, first - ENABLE_LEAD, filter_path)
-    points, cpu = simulate("settling", body, edges[-1] + STATE_AFTER, transistors=False)
-    result = settled(where, vdd() / 2, first - PERIOD / 2)
+    points, cpu = simulate("settling", body, edges[-1] + STATE_AFTER, transistors=False, where=where)
+    result = settled(where, vdd() / 2, first - PERIOD / 2, start)
 
     # the reference path is the same in the transistor run, which aligns with its measured delay
     result["reference_delay"] = result["first_reference"] - first
-    result.update(points=points, cpu=cpu + start_cpu)
+    result.update(points=points, cpu=cpu + start_cpu, start=start, preset_vctrl=vctrl)
     return result
+
+
+def settling_runs(oscillator, cycles, filter_path):
+    """The settling runs from every start in SETTLING_STARTS, side by side, each in its own folder and process."""
+    with ProcessPoolExecutor(max_workers=len(SETTLING_STARTS)) as pool:
+        pending = [pool.submit(settling_run, oscillator, cycles, filter_path, start, subfolder(name))
+                   for name, start in zip(settling_names(), SETTLING_STARTS)]
+        return [job.result() for job in pending]
+
+
+def settling_names():
+    return [f"settling{index}" for index in range(1, len(SETTLING_STARTS) + 1)]
 
 
 def transistor_run(oscillator, settling, filter_path, plant):
@@ -801,7 +813,7 @@ def transistor_run(oscillator, settling, filter_path, plant):
     and enable sources take their corners before it resumes.
     """
     where = folder()
-    resumed_cycles = settling["divider_cycles"]
+    resumed_cycles = settling["resume_cycles"]
     model = logic.compile(where, top="lysynth_divctl_resumed", extra=[RESUME],
                           parameters={"CYCLES": resumed_cycles})
     state = settling["state"]
@@ -854,7 +866,7 @@ def alignment(time, div, bits, resumed_cycles, target, delay):
     if readable.size == 0:
         raise measure.MeasureError(f"no div edge with a word to read between {WORDS_FROM:g} and {now:g} s")
     last = readable[-1]
-    counted = np.count_nonzero((edges > COUNT_FROM) & (edges <= edges[last]))
+    counted = np.count_nonzero((edges > wind_end(resumed_cycles)) & (edges <= edges[last]))
     number = edge_number(time, edges, bits, edges[last], WORDS_FROM, resumed_cycles + counted - 1)
 
     latest = edges.size - 1
@@ -908,7 +920,7 @@ def main(argv):
     print_fit(oscillator)
 
     if chosen.whole:
-        print(f"whole transistor loop: {chosen.cycles} reference cycles from the preset", flush=True)
+        print(f"whole transistor loop: {chosen.cycles} reference cycles from the preset, logic from reset", flush=True)
         result = whole_run(oscillator, chosen.cycles, chosen.filter)
         print_lock(result, "whole")
         for name in ("power_mw", "count_errors", "vctrl_final", "static_phase_ps",
@@ -919,20 +931,29 @@ def main(argv):
         return 0
 
     # the specification's two-run form, because a whole transistor run passes 30 CPU minutes
-    print("two-run form: lock and hold come from the settling run (oscillator and dividers as their "
-          "phase model, pfd, pump, filter and bias on transistors); count_errors, right_sign and power_mw "
-          "from the transistor run started in lock", flush=True)
-    settling = settling_run(oscillator, chosen.cycles, chosen.filter)
-    print_lock(settling, "settling")
-    for name in ("static_phase_ps", "corrected_phase_ps", "initial_phase_ps", "vctrl_final", "divider_cycles"):
-        figure(f"settling_{name}", settling[name])
-    figure("reference_delay_ps", settling["reference_delay"] * 1e12)
-    figure("settling_accepted_points", settling["points"])
-    figure("settling_cpu_seconds", settling["cpu"])
+    print(f"two-run form: lock and hold are the worst of {len(SETTLING_STARTS)} settling runs from running "
+          "modulator states (oscillator and dividers as their phase model, pfd, pump, filter and bias on "
+          "transistors); count_errors, right_sign and power_mw from the transistor run started in lock", flush=True)
+    names = settling_names()
+    results = settling_runs(oscillator, chosen.cycles, chosen.filter)
+    for name, result in zip(names, results):
+        figure(f"{name}_start_cycles", result["start"])
+        figure(f"{name}_preset_vctrl", result["preset_vctrl"])
+        print_settling(result, name)
+        for quantity in ("static_phase_ps", "corrected_phase_ps", "initial_phase_ps", "vctrl_final", "divider_cycles"):
+            figure(f"{name}_{quantity}", result[quantity])
+        figure(f"{name}_accepted_points", result["points"])
+        figure(f"{name}_cpu_seconds", result["cpu"])
+    print_worst(results, names)
+    figure("settling_cpu_seconds", sum(result["cpu"] for result in results))
 
-    parts = model_blocks(oscillator)
-    figure("model_pump_gain_ua", parts["pump_gain"] * 1e6)
-    figure("model_pump_ratio", pump_ratio(parts))
+    settling = results[RESUMED_FROM]
+    print(f"transistor run resumed from {names[RESUMED_FROM]}, {settling['resume_cycles']} cycles after reset", flush=True)
+    figure("reference_delay_ps", settling["reference_delay"] * 1e12)
+
+    parts = model_blocks()
+    for volts, ratio in zip(parts["pump"]["charge_vctrl"], parts["pump"]["charge_ratio"]):
+        figure(f"model_charge_ratio_at_{label(volts)}", ratio)
     plant = lock_band_plant(oscillator, parts)
     resumed_result = transistor_run(oscillator, settling, chosen.filter, plant)
     figure("in_lock_error_ps", resumed_result["in_lock_error_ps"])

@@ -6,7 +6,7 @@ from model import linear
 from model.plant import LockBand
 
 from . import measure, vco
-from .pump import filter_values, mismatch, pulse_timing, pump_currents
+from .pump import charge_gains, filter_values, mismatch, plant_pump, pulse_timing, pump_currents
 from .spice import cpu_seconds, figure, label, setting, vdd
 
 REFERENCES = (("int", 100e6, 24), ("frac", 90e6, 80 / 3))
@@ -30,7 +30,7 @@ def bank(band):
     return {"hertz": np.array(hertz[:levels]), "middles": middles, "loads": loads, "centres": centres}
 
 
-def plant(band, found, pump, pulses, filter_parts):
+def plant(band, found, pump, vhold, pulses, filter_parts):
     """The model's plant for the loop gain: the lock band alone, with its neighbours at vhold.
 
     The load at the end levels is the nearest step's, and the divider delay, mismatch and noise,
@@ -41,10 +41,10 @@ def plant(band, found, pump, pulses, filter_parts):
     frequency[band] = found["hertz"]
     return LockBand(
         corner=setting("corner"), vdd=vdd(), temp=float(setting("temp")), filter=dict(filter_parts),
-        pump={key: np.asarray(pump[key], dtype=float) for key in ("vctrl", "up", "down", "leakage")},
+        pump={key: np.asarray(value, dtype=float) for key, value in pump.items()},
         pulse={"reset": pulses["reset"], "skew": pulses["skew"]}, mismatch={},
         vco={"vctrl": volts, "frequency": frequency, "load": np.interp(volts, found["middles"], found["loads"])},
-        vhold=pump["vhold"], window=vco.WINDOW, divider_delay=float("nan"), noise={},
+        vhold=vhold, window=vco.WINDOW, divider_delay=float("nan"), noise={},
         lock_band=band, centres=found["centres"])
 
 
@@ -102,16 +102,19 @@ def settled_band(searched, staircase, target_hz=vco.TARGET_HZ):
 def main(argv):
     start = cpu_seconds()
     pump = pump_currents()
+    scaled = plant_pump(pump, charge_gains())
     pulses = pulse_timing()
     filter_parts = filter_values()
     print_blocks(pump, pulses, filter_parts)
+    for volts, ratio in zip(scaled["charge_vctrl"], scaled["charge_ratio"]):
+        figure(f"charge_ratio_at_{label(volts)}", ratio)
 
     searched, _, _, _ = vco.lock_point()
     figure("search_band", searched)
 
     def staircase(band):
         found = bank(band)
-        return found, plant(band, found, pump, pulses, filter_parts)
+        return found, plant(band, found, scaled, pump["vhold"], pulses, filter_parts)
 
     band, found, loaded = settled_band(searched, staircase)
     print_bank(band, found)
@@ -120,6 +123,15 @@ def main(argv):
     figure("lock_low_v", low)
     figure("lock_high_v", high)
     figure("residual_mhz", residual / 1e6)
+    # the nominal loop, where the lock band gives the target
+    nominal = loaded.lock_vctrl(band, vco.TARGET_HZ)
+    crossover, margin = linear.phase_margin(loaded, *REFERENCES[0][1:], band, nominal)
+    figure("nominal_vctrl", nominal)
+    figure("gain_nominal_mhz_per_v", loaded.gain(band, nominal) / 1e6)
+    figure("load_nominal_pf", loaded.load_at(nominal) * 1e12)
+    figure("crossover_nominal_mhz", crossover / 1e6)
+    figure("margin_nominal_deg", margin)
+
     for name, reference_hz, ratio in REFERENCES:
         peaking, volts, _ = linear.worst_peaking(loaded, reference_hz, ratio)
         crossover, margin = linear.phase_margin(loaded, reference_hz, ratio, band, volts)

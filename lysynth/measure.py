@@ -124,6 +124,30 @@ def lock(times, errors, window=WINDOW, tolerance=LOCK_TOLERANCE):
     return stamps[first], stamps[-1] - stamps[first], final
 
 
+def hold(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WINDOW):
+    """Hold time in seconds: from locked to the first cycle after it whose corrected error lies more
+    than tolerance from final, or to the last cycle when none does.
+
+    corrected is the phase error of each cycle less the modulator's quantization phase, and final
+    is the run's final value of it (the loop bench takes the mean of its last window). At least
+    least cycles are needed, and locked must be one of the cycle times or lie between them.
+    """
+    times = _edges(times, least=least, what="paired cycles")
+    corrected = np.asarray(corrected, dtype=float)
+    if corrected.shape != times.shape:
+        raise MeasureError(f"{corrected.size} corrected errors against {times.size} cycle times")
+    if not np.all(np.isfinite(corrected)):
+        raise MeasureError("corrected errors hold NaN or infinite values")
+    if not (np.isfinite(locked) and np.isfinite(final)):
+        raise MeasureError(f"no hold from a lock at {locked!r} s and a final value of {final!r} s")
+    if not times[0] <= locked <= times[-1]:
+        raise MeasureError(f"lock at {locked:g} s lies outside the cycles ({times[0]:g} to {times[-1]:g} s)")
+    after = int(np.searchsorted(times, locked, side="right"))
+    outside = np.nonzero(np.abs(corrected[after:] - final) > tolerance)[0]
+    end = times[after + outside[0]] if outside.size else times[-1]
+    return float(end - locked)
+
+
 def window_frequency(edges, start, stop):
     """Mean frequency of the edges from start to stop: whole periods over their span."""
     edges = np.asarray(edges, dtype=float)

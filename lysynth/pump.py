@@ -366,6 +366,97 @@ def pulse_timing(where=None):
             "charge": charge}
 
 
+# charge gain into the filter: div late and early by 500 ps at three control voltages, the charge
+# over 4 cycles after 2, into the filter loaded as the varactors load it near vhold
+CHARGE_POINTS = (0.45, 0.85, 1.25)
+CHARGE_OFFSET = 500e-12
+CHARGE_START = 2e-9
+CHARGE_SETTLE = 2
+CHARGE_CYCLES = 4
+CHARGE_STEP = 10e-12
+CHARGE_EDGE = 100e-12
+CHARGE_LOAD = 2.6e-12
+CHARGE_RATIOS = (0.5, 1.2)
+
+
+def charge_body(points=CHARGE_POINTS, load=CHARGE_LOAD):
+    """One bias cell, and for each point two copies of the PFD, pump and filter, with div late and early."""
+    period = 1 / REFERENCE_HZ
+    timing = f"{CHARGE_EDGE:g} {CHARGE_EDGE:g} {period / 2 - CHARGE_EDGE:g} {period:g}"
+    lines = ["vdd vdd 0 {vdd}", "vpd pd 0 0", "xbias pd nbias pbias vhold vdd 0 bias",
+             "xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1"]
+    start = CHARGE_START + CHARGE_SETTLE * period - period / 2
+    stop = start + CHARGE_CYCLES * period
+    measures = []
+    for index, volts in enumerate(points):
+        for side, offset in (("late", CHARGE_OFFSET), ("early", -CHARGE_OFFSET)):
+            name = f"{side}{index}"
+            lines += [
+                f"vref{name} refsource{name} 0 pulse(0 {{vdd}} {CHARGE_START:g} {timing})",
+                f"vdiv{name} divsource{name} 0 pulse(0 {{vdd}} {CHARGE_START + offset:g} {timing})",
+                f"rref{name} refsource{name} refin{name} 100",
+                f"rdiv{name} divsource{name} divin{name} 100",
+                f"xrefbuf{name} refin{name} 0 0 vdd vdd ref{name} sky130_fd_sc_hd__buf_2",
+                f"xdivbuf{name} divin{name} 0 0 vdd vdd div{name} sky130_fd_sc_hd__buf_2",
+                f"xpfd{name} ref{name} div{name} high up{name} upb{name} dn{name} dnb{name} vdd 0 pfd",
+                f"xpump{name} up{name} upb{name} dn{name} dnb{name} high low vhold nbias pbias out{name} vdd 0 chargepump",
+                f"vsense{name} out{name} in{name} 0",
+                f"xfilter{name} in{name} vctrl{name} vdd 0 loopfilter",
+                f"cvaractor{name} vctrl{name} 0 {load:.6g}",
+                f".ic v(in{name})={volts:.6g} v(vctrl{name})={volts:.6g} v(xfilter{name}.zero)={volts:.6g} "
+                f"v(xpump{name}.dump)={volts:.6g}",
+            ]
+            measures.append(f"meas tran charge_{name} integ i(vsense{name}) from={start:g} to={stop:g}")
+    return "\n".join(lines) + f"""
+.options method=trap
+.control
+tran {CHARGE_STEP:g} {stop + 1e-9:g} 0 {CHARGE_STEP:g}
+{chr(10).join(measures)}
+.endc
+"""
+
+
+def charge_gain(late, early, offset=CHARGE_OFFSET, cycles=CHARGE_CYCLES):
+    """Pump current from the charge over cycles with div late by offset and with div early by offset."""
+    if not all(np.isfinite(value) for value in (late, early, offset)) or offset <= 0 or cycles <= 0:
+        raise measure.MeasureError(f"no pump gain from {late!r} C late and {early!r} C early by {offset!r} s")
+    gain = (late - early) / (2 * offset * cycles)
+    if gain <= 0:
+        raise measure.MeasureError(f"the pump's charge does not rise as div lags ({late:g} C late, {early:g} C early)")
+    return float(gain)
+
+
+def charge_gains(where=None, points=CHARGE_POINTS):
+    """The pump's charge a cycle into the loop filter per second of phase error, in A, at each point."""
+    where = subfolder("charge", where)
+    names = [f"charge_{side}{index}" for index in range(len(points)) for side in ("late", "early")]
+    values = run("charge", deck("pump charge gain into the filter", charge_body(points), cells=["conb_1", "buf_2"]),
+                 names, where)
+    gains = [charge_gain(values[f"charge_late{index}"], values[f"charge_early{index}"]) for index in range(len(points))]
+    return {"vctrl": list(points), "gain": gains}
+
+
+def plant_pump(pump, charge):
+    """The pump as the loop model takes it: its dc curves scaled by the charge gain over the mean dc
+    current at each measured point, interpolated along the sweep and held beyond its ends."""
+    volts = np.asarray(pump["vctrl"], dtype=float)
+    up, down = (np.asarray(pump[key], dtype=float) for key in ("up", "down"))
+    points = np.asarray(charge["vctrl"], dtype=float)
+    gains = np.asarray(charge["gain"], dtype=float)
+    if points.size < 1 or points.shape != gains.shape or np.any(np.diff(points) <= 0):
+        raise measure.MeasureError(f"charge gains {gains.tolist()} at {points.tolist()} V do not pair with rising points")
+    currents = 0.5 * (np.interp(points, volts, up) + np.interp(points, volts, down))
+    ratios = gains / currents
+    low, high = CHARGE_RATIOS
+    if not np.all(np.isfinite(ratios)) or np.any((ratios < low) | (ratios > high)):
+        raise measure.MeasureError(f"the pump's charge gain is {ratios.round(3).tolist()} of its dc current, "
+                                   f"outside {low:g} to {high:g}")
+    scale = np.interp(volts, points, ratios)
+    return {"vctrl": volts.tolist(), "up": (up * scale).tolist(), "down": (down * scale).tolist(),
+            "leakage": np.asarray(pump["leakage"], dtype=float).tolist(), "dc_up": up.tolist(),
+            "dc_down": down.tolist(), "charge_vctrl": points.tolist(), "charge_ratio": ratios.tolist()}
+
+
 def filter_body():
     return """
 va va 0 dc 0.85 ac 1
@@ -475,4 +566,11 @@ def main(argv):
     amplitude = tone_amplitude(time, control, REFERENCE_HZ, SPUR_CYCLES)
     figure("ripple_uv", amplitude * 1e6)
     figure("ref_spur_dbc", reference_spur(amplitude, gain))
+
+    # the loop's gain, as every plant takes it
+    gains = charge_gains()
+    scaled = plant_pump(pump_currents(), gains)
+    for volts, into_filter, ratio in zip(gains["vctrl"], gains["gain"], scaled["charge_ratio"]):
+        figure(f"charge_gain_ua_at_{label(volts)}", into_filter * 1e6)
+        figure(f"charge_ratio_at_{label(volts)}", ratio)
     return 0

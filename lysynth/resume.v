@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// a transistor run resumes the settling run's modulator: the logic takes CYCLES fast clocks
+// resumed logic for the loop runs: it takes CYCLES fast clocks
 // just after reset, then follows div
 module lysynth_divctl_resumed #(parameter integer CYCLES = 0) (
     input  [3:0] controls,

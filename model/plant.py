@@ -11,6 +11,9 @@ from scipy.interpolate import CubicSpline
 CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot", "slow_rc_low", "fast_rc_high")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
+PUMP_KEYS = ("up", "down", "leakage", "dc_up", "dc_down")
+# the pump's charge into the filter over its dc current, as the pump bench may find it
+CHARGE_RATIOS = (0.5, 1.2)
 # the tail path's keys come together, and a section written before them has neither
 TAIL_NOISE_KEYS = ("vco_tail_dbc", "pushing")
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz", "hz_per_amp")
@@ -56,6 +59,33 @@ def _section(data, key, where="plant"):
     return data[key]
 
 
+def _check_pump_keys(pump):
+    missing = [key for key in ("vctrl", *PUMP_KEYS, "charge_vctrl", "charge_ratio") if key not in pump]
+    if missing:
+        raise PlantError(f"pump has no {', '.join(missing)}: a plant takes the pump scaled by its measured "
+                         f"charge gain into the filter, never its dc currents alone")
+
+
+def check_pump(pump):
+    """The pump's up and down currents must be its dc curves scaled by the measured charge gain into the
+    filter, because the loop sees only the charge that reaches the filter."""
+    _check_pump_keys(pump)
+    volts = np.asarray(pump["vctrl"], dtype=float)
+    points = np.asarray(pump["charge_vctrl"], dtype=float)
+    ratios = np.asarray(pump["charge_ratio"], dtype=float)
+    if points.size < 1 or points.shape != ratios.shape or np.any(np.diff(points) <= 0):
+        raise PlantError("pump.charge_vctrl must rise and pair with pump.charge_ratio")
+    if not np.all(np.isfinite(ratios)) or np.any((ratios < CHARGE_RATIOS[0]) | (ratios > CHARGE_RATIOS[1])):
+        raise PlantError(f"pump.charge_ratio {ratios.tolist()} lies outside {CHARGE_RATIOS[0]:g} to {CHARGE_RATIOS[1]:g}")
+    scale = np.interp(volts, points, ratios)
+    for key in ("up", "down"):
+        current, dc = (np.asarray(pump[name], dtype=float) for name in (key, f"dc_{key}"))
+        if np.any(current < 0) or np.any(dc < 0):
+            raise PlantError("pump up and down currents are magnitudes and must not be negative")
+        if not np.allclose(current, dc * scale, rtol=1e-6, atol=1e-12):
+            raise PlantError(f"pump.{key} is not pump.dc_{key} scaled by the charge ratio")
+
+
 def _word_delay(section):
     where = "divider_word_delay"
     bits = _section(section, "bits", where)
@@ -95,6 +125,7 @@ class Plant:
         self._splines = {}
         self._pieces = {}
         self._pump_table = None
+        check_pump(self.pump)
 
     @classmethod
     def load(cls, path):
@@ -121,12 +152,15 @@ class Plant:
             raise PlantError("filter values must be positive")
 
         section = _section(data, "pump")
+        if isinstance(section, dict):
+            _check_pump_keys(section)
         vctrl = _grid(_section(section, "vctrl", "pump"), "pump.vctrl")
         pump = {"vctrl": vctrl}
-        for key in ("up", "down", "leakage"):
+        for key in PUMP_KEYS:
             pump[key] = _vector(_section(section, key, "pump"), f"pump.{key}", vctrl.size)
-        if np.any(pump["up"] < 0) or np.any(pump["down"] < 0):
-            raise PlantError("pump up and down currents are magnitudes and must not be negative")
+        pump["charge_vctrl"] = _vector(_section(section, "charge_vctrl", "pump"), "pump.charge_vctrl")
+        pump["charge_ratio"] = _vector(_section(section, "charge_ratio", "pump"), "pump.charge_ratio",
+                                       pump["charge_vctrl"].size)
 
         section = _section(data, "pulse")
         pulse = {"reset": _number(_section(section, "reset", "pulse"), "pulse.reset"),
@@ -295,13 +329,14 @@ class Plant:
         """Copy whose up and down currents are scaled so that their mismatch at vhold is the given fraction."""
         plant = self.copy()
         change = mismatch - self.benched_mismatch()
-        plant.pump["up"] = self.pump["up"] * (1 + change / 2)
-        plant.pump["down"] = self.pump["down"] * (1 - change / 2)
+        for key, factor in (("up", 1 + change / 2), ("down", 1 - change / 2)):
+            plant.pump[key] = self.pump[key] * factor
+            plant.pump[f"dc_{key}"] = self.pump[f"dc_{key}"] * factor
         return plant
 
     def scaled_pump(self, factor):
         plant = self.copy()
-        for key in ("up", "down", "leakage"):
+        for key in PUMP_KEYS:
             plant.pump[key] = self.pump[key] * factor
         return plant
 

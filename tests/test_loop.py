@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from lysynth import logic, loop, measure
+from lysynth import pump as pump_bench
 from lysynth.measure import MeasureError
 from lysynth.spice import ROOT
 
@@ -117,14 +118,17 @@ def resumed_run(folder, target=-40e-12, step=STEP, slope=1e5, gain_sign=1, wande
     return ref
 
 
-def settling_run(folder, offset=-30e-12, tail=0.0):
-    """A settling run whose div edges after the reset follow the quantization phase, over a decaying step
-    and a tail of the given size with a 2 us time constant."""
+def settling_run(folder, offset=-30e-12, tail=0.0, start=0, extra=None):
+    """A settling run whose div edges after the reset follow the quantization phase from edge start of
+    the sequence on, over a decaying step, a tail of the given size with a 2 us time constant and any
+    extra error per cycle."""
     ref = FIRST + loop.PERIOD * np.arange(CYCLES)
     errors = STEP * np.exp(-(ref - ref[0]) / TAU) + tail * np.exp(-(ref - ref[0]) / 2e-6) + offset
+    if extra is not None:
+        errors += extra
     before = ref[0] - loop.PERIOD * np.arange(3, 0, -1)
     div = np.concatenate((before, ref + errors))
-    div += loop.quantization_phase()[:div.size]
+    div += loop.quantization_phase()[start:start + div.size]
     time = np.arange(0.0, ref[-1] + 8e-9, GRID)
     columns = {
         "ref": square(time, ref, 5e-9), "div": square(time, div, 3e-9),
@@ -147,7 +151,7 @@ def test_whole_run_of_a_known_loop(tmp_path, supply):
     result = loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
     assert result["initial_phase_ps"] == pytest.approx(1000, abs=1)
     assert result["lock_us"] == pytest.approx(expected_lock(ref, div) * 1e6, abs=1e-5)
-    assert result["hold_us"] == pytest.approx((ref[-1] - expected_lock(ref, div)) * 1e6, abs=1e-5)
+    assert result["hold_to_end_us"] == pytest.approx((ref[-1] - expected_lock(ref, div)) * 1e6, abs=1e-5)
     assert result["count_errors"] == 0
     assert result["power_mw"] == pytest.approx(9.0, rel=1e-6)
     assert result["vctrl_final"] == pytest.approx(0.84)
@@ -190,6 +194,7 @@ def test_settling_run_gives_lock_and_final_state(tmp_path, supply):
     assert result["corrected_phase_ps"] == pytest.approx(np.mean(errors[-measure.WINDOW:]) * 1e12, abs=0.5)
     assert result["state"] == pytest.approx({"vctrl": 0.81, "pumpout": 0.81, "xfilter.zero": 0.79}, abs=1e-6)
     assert result["divider_cycles"] == div.size
+    assert result["resume_cycles"] == div.size
     assert result["first_reference"] == pytest.approx(ref[0], abs=1e-13)
 
 
@@ -206,21 +211,122 @@ def test_settling_run_on_a_slow_tail_withholds_lock(tmp_path, supply, capsys, ta
     result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
     assert not result["settled"]
     assert result["end_drift_ps"] == pytest.approx((np.mean(errors[-100:]) - np.mean(errors[-200:-100])) * 1e12, abs=0.5)
-    loop.print_lock(result, "settling")
+    loop.print_settling(result, "settling2")
+    loop.print_worst([settled_result(1.0, 3.0), result, settled_result(1.2, 2.5)], loop.settling_names())
     printed = capsys.readouterr().out
-    assert "lock_from_reset_us" in printed and "withheld" in printed
-    assert not re.search(r"^(lock_from_reset|hold_to_end)_us =", printed, re.M)
+    assert "settling2_lock_us and settling2_hold_us withheld" in printed
+    assert "lock_us and hold_us withheld, because the means of the settling2 run's" in printed
+    assert not re.search(r"^(settling2_)?(lock|hold)_us =", printed, re.M)
 
 
 def test_settled_run_prints_lock(tmp_path, supply, capsys):
     settling_run(tmp_path)
     result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
     assert result["settled"]
-    loop.print_lock(result, "settling")
+    loop.print_settling(result, "settling1")
+    loop.print_worst([result], ["settling1"])
     printed = capsys.readouterr().out
-    assert re.search(r"^lock_from_reset_us = ", printed, re.M) and re.search(r"^hold_to_end_us = ", printed, re.M)
-    assert not re.search(r"^(lock|hold)_us = ", printed, re.M)
+    for name in ("settling1_lock_us", "settling1_hold_us", "lock_us", "hold_us"):
+        key = name.split("_", 1)[1] if name.startswith("settling1") else name
+        assert float(re.search(rf"^{name} = (\S+)$", printed, re.M)[1]) == pytest.approx(result[key], rel=1e-5)
+    assert not re.search(r"^(lock_from_reset|hold_to_end)_us = ", printed, re.M)
     assert "withheld" not in printed
+
+
+def test_whole_run_prints_the_earlier_definitions(tmp_path, supply, capsys):
+    whole_run(tmp_path)
+    result = loop.whole(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2)
+    loop.print_lock(result, "whole")
+    printed = capsys.readouterr().out
+    assert float(re.search(r"^lock_from_reset_us = (\S+)$", printed, re.M)[1]) == pytest.approx(result["lock_us"], rel=1e-5)
+    assert float(re.search(r"^hold_to_end_us = (\S+)$", printed, re.M)[1]) == pytest.approx(result["hold_to_end_us"],
+                                                                                           rel=1e-5)
+    assert not re.search(r"^(lock|hold)_us = ", printed, re.M)
+
+
+# settling runs from running modulator states
+
+def settled_result(lock_us, hold_us):
+    return {"lock_us": lock_us, "hold_us": hold_us, "settled": True}
+
+
+@pytest.mark.parametrize("start", loop.SETTLING_STARTS)
+def test_settling_run_from_a_running_modulator(tmp_path, supply, start):
+    ref, div, errors = settling_run(tmp_path, start=start)
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2, start)
+    locked = measure.lock(ref, div[3:] - ref)[0]
+    assert result["settled"]
+    assert result["lock_us"] == pytest.approx(locked * 1e6, abs=1e-5)
+    assert result["hold_us"] == pytest.approx((ref[-1] - locked) * 1e6, abs=1e-5)
+    assert result["corrected_phase_ps"] == pytest.approx(np.mean(errors[-measure.WINDOW:]) * 1e12, abs=0.5)
+    assert result["divider_cycles"] == div.size
+    assert result["resume_cycles"] == start + div.size
+
+
+@pytest.mark.parametrize("wrong", [-1, 1])
+def test_settling_run_numbered_one_edge_off(tmp_path, supply, wrong):
+    # the quantization phase of the neighbouring edge leaves a wander of hundreds of ps in every cycle
+    start = loop.SETTLING_STARTS[1]
+    settling_run(tmp_path, start=start)
+    assert loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2, start)["hold_us"] > 3
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2, start + wrong)
+    assert result["hold_us"] < 0.05
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_run_with_a_late_ring(tmp_path, supply, sign):
+    # 150 ps from cycle 160 on, decaying by 0.8 a cycle and alternating, leaves lock and the end as they were
+    cycles = np.arange(CYCLES)
+    extra = np.where(cycles >= 160, sign * 150e-12 * (-0.8) ** np.clip(cycles - 160, 0, None), 0.0)
+    ref, div, _ = settling_run(tmp_path, start=loop.SETTLING_STARTS[2], extra=extra)
+    result = loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2, loop.SETTLING_STARTS[2])
+    locked = measure.lock(ref, div[3:] - ref)[0]
+    assert result["settled"]
+    assert result["lock_us"] == pytest.approx(locked * 1e6, abs=1e-5)
+    assert result["hold_us"] == pytest.approx((ref[160] - locked) * 1e6, abs=1e-5)
+    assert result["hold_us"] < 1.0
+
+
+def test_settling_run_with_a_div_edge_in_the_wind(tmp_path, supply):
+    # the first div edge comes at 10 ns, while 2,300 wound cycles end at 10.3 ns
+    settling_run(tmp_path, start=2300)
+    assert loop.wind_end(2300) > FIRST - 3 * loop.PERIOD
+    with pytest.raises(MeasureError):
+        loop.settled(tmp_path, VDD / 2, FIRST - loop.PERIOD / 2, 2300)
+
+
+def test_starts_leave_their_wind_before_the_first_div_edge():
+    assert len(set(loop.SETTLING_STARTS)) == len(loop.SETTLING_STARTS) == 3
+    assert all(loop.wind_end(start) + loop.WIND_CLEARANCE < 10e-9 for start in loop.SETTLING_STARTS)
+    # the transistor run's numbers stay inside the quantization phase's horizon
+    assert max(loop.SETTLING_STARTS) + 2 * CYCLES < loop.QUANTIZATION_HORIZON
+
+
+def test_start_frequency_follows_the_triangle():
+    assert loop.start_hertz(0) == pytest.approx(2.4e9, rel=1e-12)
+    ratios, means = logic.divider_sequence("00", 1201)
+    assert loop.start_hertz(1200) == pytest.approx(means[1200] * 1e8, rel=1e-12)
+    assert 2.389e9 < loop.start_hertz(1200) < 2.395e9
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((1.2, 3.0), (0.8, 2.5), (1.2, 2.5)),
+    ((0.8, 2.5), (1.2, 3.0), (1.2, 2.5)),
+    ((0.8, 3.0), (1.2, 2.5), (1.2, 2.5)),
+    ((1.2, 2.5), (0.8, 3.0), (1.2, 2.5)),
+])
+def test_worst_takes_the_latest_lock_and_the_shortest_hold(first, second, expected):
+    results = [settled_result(*first), settled_result(*second)]
+    assert loop.worst(results) == pytest.approx(expected)
+    assert loop.worst(results[::-1]) == pytest.approx(expected)
+    assert loop.worst(results + [settled_result(0.5, 4.0)]) == pytest.approx(expected)
+
+
+def test_worst_of_three_printed(capsys):
+    results = [settled_result(0.9, 3.1), settled_result(1.7, 2.2), settled_result(1.1, 1.9)]
+    loop.print_worst(results, loop.settling_names())
+    printed = capsys.readouterr().out
+    assert re.search(r"^lock_us = 1\.7$", printed, re.M) and re.search(r"^hold_us = 1\.9$", printed, re.M)
 
 
 def test_settling_run_with_a_wrong_column(tmp_path, supply):
@@ -500,7 +606,7 @@ def model_step_run(plant, step=loop.IN_LOCK_CYCLES, cycles=loop.IN_LOCK_CYCLES +
 def pump_parts(pump, ratio=1.0, volts=0.82):
     """Model parts whose pump gain into the filter is ratio times its mean dc current at volts."""
     current = 0.5 * (np.interp(volts, pump["vctrl"], pump["up"]) + np.interp(volts, pump["vctrl"], pump["down"]))
-    return {"pump": pump, "pump_gain": ratio * current, "gain_vctrl": volts}
+    return {"pump": pump_bench.plant_pump(pump, {"vctrl": [volts], "gain": [ratio * current]})}
 
 
 def fitted_plant(pump_scale=1.0, shift=0.0, ratio=1.0):
@@ -509,8 +615,8 @@ def fitted_plant(pump_scale=1.0, shift=0.0, ratio=1.0):
     typical = Plant.load(CASES / "plant_typical.json")
     volts = np.linspace(0.72, 0.92, 3)
     oscillator = loop.Oscillator(14, volts, typical.frequency(14, volts) + shift, 2.4e-12, 500e-12)
-    pump = {key: np.asarray(typical.pump[key]) * (pump_scale if key != "vctrl" else 1.0)
-            for key in ("vctrl", "up", "down", "leakage")}
+    pump = {"vctrl": typical.pump["vctrl"], "leakage": typical.pump["leakage"] * pump_scale,
+            "up": typical.pump["dc_up"] * pump_scale, "down": typical.pump["dc_down"] * pump_scale}
     parts = {"filter": typical.filter, "pulse": typical.pulse, "vhold": typical.vhold} | pump_parts(pump, ratio)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SIGNOFF_VDD", "1.8")
@@ -633,51 +739,13 @@ def test_alignment_needs_enough_edges(supply):
 
 # the pump's charge gain into the filter
 
-def test_charge_gain_of_a_known_pump():
-    # 82 uA over 4 cycles each way, on top of 2 fC a cycle at aligned inputs
-    static = 4 * 2e-15
-    late, early = 4 * 82e-6 * 500e-12 + static, -4 * 82e-6 * 500e-12 + static
-    assert loop.charge_gain(late, early) == pytest.approx(82e-6, rel=1e-9)
-    assert loop.charge_gain(late, early, offset=250e-12) == pytest.approx(164e-6, rel=1e-9)
-
-
-def test_charge_gain_refuses_a_crossed_pump():
-    with pytest.raises(MeasureError):
-        loop.charge_gain(-1.6e-13, 1.6e-13)
-
-
-@pytest.mark.parametrize("late, early, offset", [(float("nan"), -1.6e-13, 500e-12), (1.6e-13, -1.6e-13, 0.0),
-                                                 (1.6e-13, float("inf"), 500e-12)])
-def test_charge_gain_refuses_garbled_charges(late, early, offset):
-    with pytest.raises(MeasureError):
-        loop.charge_gain(late, early, offset=offset)
-
-
-def flat_pump(up=100e-6, down=98e-6):
-    volts = np.round(np.arange(0.35, 1.3501, 0.05), 6)
-    return {"vctrl": volts, "up": np.full(volts.size, up), "down": np.full(volts.size, down),
-            "leakage": np.full(volts.size, 1e-9)}
-
-
-@pytest.mark.parametrize("up, down", [(100e-6, 98e-6), (98e-6, 100e-6)])
-def test_pump_ratio_of_a_known_pump(up, down):
-    parts = {"pump": flat_pump(up, down), "pump_gain": 82.17e-6, "gain_vctrl": 0.86}
-    assert loop.pump_ratio(parts) == pytest.approx(0.83, rel=1e-9)
-
-
-@pytest.mark.parametrize("gain", [30e-6, 130e-6, float("nan")])
-def test_pump_ratio_refuses_a_gain_no_pump_gives(gain):
-    with pytest.raises(MeasureError):
-        loop.pump_ratio({"pump": flat_pump(), "pump_gain": gain, "gain_vctrl": 0.86})
-
-
 def test_lock_band_plant_scales_the_pump_to_its_gain():
     from model.plant import Plant
 
     typical = Plant.load(CASES / "plant_typical.json")
     plant = fitted_plant(ratio=0.83)
-    assert plant.pump["up"] == pytest.approx(np.asarray(typical.pump["up"]) * 0.83, rel=1e-9)
-    assert plant.pump["down"] == pytest.approx(np.asarray(typical.pump["down"]) * 0.83, rel=1e-9)
+    assert plant.pump["up"] == pytest.approx(np.asarray(typical.pump["dc_up"]) * 0.83, rel=1e-9)
+    assert plant.pump["down"] == pytest.approx(np.asarray(typical.pump["dc_down"]) * 0.83, rel=1e-9)
     assert plant.pump["leakage"] == pytest.approx(np.asarray(typical.pump["leakage"]), rel=1e-12)
 
 

@@ -134,6 +134,92 @@ def test_cycle_slip_shows_as_a_period():
     assert errors[50] == pytest.approx(PERIOD + 1e-10)
 
 
+# hold after lock, on the error less the quantization phase
+
+def held_trace(final=-40e-12):
+    """A corrected error that settles from a 1 ns step onto final, its lock time by the 32-cycle means, and its times."""
+    times = 20e-9 + PERIOD * np.arange(450)
+    errors = final + STEP * np.exp(-(times - times[0]) / TAU)
+    locked, _, _ = measure.lock(times, errors)
+    return times, errors, locked
+
+
+def test_clean_settling_holds_to_the_end():
+    times, errors, locked = held_trace()
+    assert measure.hold(times, errors, locked, -40e-12) == pytest.approx(times[-1] - locked, abs=1e-15)
+
+
+def test_hold_is_measured_from_the_given_final_value():
+    # the same trace judged against the final value of the other sign leaves at the first cycle after lock
+    times, errors, locked = held_trace(final=60e-12)
+    assert measure.hold(times, errors, locked, 60e-12) == pytest.approx(times[-1] - locked, abs=1e-15)
+    first = np.searchsorted(times, locked, side="right")
+    assert measure.hold(times, errors, locked, -60e-12) == pytest.approx(times[first] - locked, abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_ring_ends_hold(sign):
+    # a ring of 150 ps from cycle 180, decaying by 0.8 a cycle, ends hold at its first cycle
+    times, errors, locked = held_trace()
+    cycles = np.arange(times.size)
+    late = cycles >= 180
+    errors[late] += sign * 150e-12 * np.cos(np.pi * (cycles[late] - 180)) * 0.8 ** (cycles[late] - 180)
+    held = measure.hold(times, errors, locked, -40e-12)
+    assert held == pytest.approx(times[180] - locked, abs=1e-15)
+    assert held < 1.0e-6 < times[-1] - locked
+
+
+@pytest.mark.parametrize("size, leaves", [(90e-12, False), (110e-12, True), (190e-12, True)])
+def test_hold_tolerance_is_100_ps(size, leaves):
+    times, errors, locked = held_trace()
+    errors[380] += size
+    expected = times[380] - locked if leaves else times[-1] - locked
+    assert measure.hold(times, errors, locked, -40e-12) == pytest.approx(expected, abs=1e-15)
+
+
+def test_slow_drift_after_lock_ends_hold():
+    # 0.4 ps a cycle from lock on: the final value sits 113 ps above the first cycle after lock
+    times = 20e-9 + PERIOD * np.arange(450)
+    errors = np.where(np.arange(450) < 150, 0.0, 0.4e-12 * (np.arange(450) - 150))
+    final = float(np.mean(errors[-measure.WINDOW:]))
+    assert final == pytest.approx(113.4e-12, abs=0.1e-12)
+    held = measure.hold(times, errors, times[150], final)
+    assert held == pytest.approx(PERIOD, abs=1e-15)
+    assert held < 1.0e-6
+
+
+def test_drift_within_the_tolerance_holds():
+    # 0.3 ps a cycle leaves the first cycle after lock 85 ps from the final value
+    times = 20e-9 + PERIOD * np.arange(450)
+    errors = np.where(np.arange(450) < 150, 0.0, 0.3e-12 * (np.arange(450) - 150))
+    final = float(np.mean(errors[-measure.WINDOW:]))
+    assert measure.hold(times, errors, times[150], final) == pytest.approx(times[-1] - times[150], abs=1e-15)
+
+
+def test_hold_starts_after_the_lock_stamp():
+    # the cycle stamped with lock itself is not judged
+    times = PERIOD * np.arange(100)
+    errors = np.zeros(100)
+    errors[40] = 500e-12
+    assert measure.hold(times, errors, times[40], 0.0) == pytest.approx(times[-1] - times[40], abs=1e-15)
+    assert measure.hold(times, errors, times[39], 0.0) == pytest.approx(PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("times, errors, locked, final", [
+    (PERIOD * np.arange(100), np.where(np.arange(100) == 70, np.nan, 0.0), 30 * PERIOD, 0.0),
+    (PERIOD * np.arange(100), np.zeros(99), 30 * PERIOD, 0.0),
+    (PERIOD * np.arange(40), np.zeros(40), 10 * PERIOD, 0.0),
+    (PERIOD * np.arange(100)[::-1], np.zeros(100), 30 * PERIOD, 0.0),
+    (PERIOD * np.arange(100), np.zeros(100), np.nan, 0.0),
+    (PERIOD * np.arange(100), np.zeros(100), 30 * PERIOD, np.nan),
+    (PERIOD * np.arange(100), np.zeros(100), 120 * PERIOD, 0.0),
+    (PERIOD * np.arange(100), np.zeros(100), -PERIOD, 0.0),
+])
+def test_hold_refuses_bad_input(times, errors, locked, final):
+    with pytest.raises(MeasureError):
+        measure.hold(times, errors, locked, final)
+
+
 # power
 
 def test_average_power_of_a_step():

@@ -25,7 +25,9 @@ def synthetic(icp=100e-6, gain=160e6, r1=10e3, c1=100e-12, c2=0.5e-12, r3=2e3, c
         "corner": "tt", "vdd": 1.8, "temp": 27.0,
         "filter": {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3},
         "pump": {"vctrl": pump_volts.tolist(), "up": [icp * up_scale] * pump_volts.size,
-                 "down": [icp] * pump_volts.size, "leakage": [0.0] * pump_volts.size},
+                 "down": [icp] * pump_volts.size, "leakage": [0.0] * pump_volts.size,
+                 "dc_up": [icp * up_scale] * pump_volts.size, "dc_down": [icp] * pump_volts.size,
+                 "charge_vctrl": [0.85], "charge_ratio": [1.0]},
         "pulse": {"reset": reset, "skew": 0.0},
         "mismatch": {"benched": 0.0, "worst_sample": 0.0, "samples": [0.0]},
         "vco": {"vctrl": volts.tolist(),
@@ -91,6 +93,62 @@ def test_damaged_plant_fails(tmp_path, damage, message):
     path.write_text(json.dumps(data))
     with pytest.raises(PlantError, match=message):
         Plant.load(path)
+
+
+# the pump as the loop sees it
+
+def dc_pump(data):
+    """The pump of a plant file written with its dc currents alone."""
+    for key in ("dc_up", "dc_down", "charge_vctrl", "charge_ratio"):
+        data["pump"].pop(key)
+
+
+def unscaled_pump(data):
+    """The pump of a plant file that claims a charge ratio of 0.83 but carries its dc currents."""
+    data["pump"]["charge_ratio"] = [0.83]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (dc_pump, "never its dc currents"),
+    (unscaled_pump, "not pump.dc_up scaled"),
+    (lambda data: data["pump"].update(charge_ratio=[0.3]), "outside"),
+    (lambda data: data["pump"].update(charge_ratio=[float("nan")]), "pump.charge_ratio"),
+    (lambda data: data["pump"].update(charge_vctrl=[0.85, 0.45], charge_ratio=[1.0, 1.0]), "must rise"),
+])
+def test_a_plant_refuses_a_pump_not_scaled_to_its_charge_gain(damage, message):
+    data = json.loads(TYPICAL.read_text())
+    damage(data)
+    with pytest.raises(PlantError, match=message):
+        Plant.from_dict(data)
+
+
+def test_a_lock_band_plant_refuses_dc_currents_too(typical):
+    from model.plant import LockBand
+
+    pump = {key: typical.pump[key] for key in ("vctrl", "up", "down", "leakage")}
+    with pytest.raises(PlantError, match="never its dc currents"):
+        LockBand(corner="tt", vdd=1.8, temp=27.0, filter=dict(typical.filter), pump=pump, pulse=dict(typical.pulse),
+                 mismatch={}, vco=typical.vco, vhold=typical.vhold, window=typical.window, divider_delay=5e-10,
+                 noise={}, lock_band=14)
+
+
+def test_a_measured_charge_ratio_scales_the_loop(typical):
+    # a pump at 0.8 of its dc current crosses over lower, by about that share
+    data = typical.to_dict()
+    data["pump"]["charge_ratio"] = [0.8]
+    data["pump"]["up"] = [value * 0.8 for value in data["pump"]["dc_up"]]
+    data["pump"]["down"] = [value * 0.8 for value in data["pump"]["dc_down"]]
+    weaker = Plant.from_dict(data)
+    assert weaker.pump_current(0.85) == pytest.approx(0.8 * typical.pump_current(0.85), rel=1e-9)
+    full, _ = linear.phase_margin(typical, 100e6, 24, 14, 0.82)
+    scaled, _ = linear.phase_margin(weaker, 100e6, 24, 14, 0.82)
+    assert 0.75 < scaled / full < 0.9
+
+
+def test_pump_changes_keep_the_charge_ratio(typical):
+    for plant in (typical.scaled_pump(1.25), typical.with_mismatch(0.02)):
+        again = plant.copy()
+        assert np.allclose(again.pump["up"], again.pump["dc_up"])
 
 
 def test_a_crossing_is_a_corner(tmp_path):

@@ -273,3 +273,68 @@ def test_filter_tests_that_disagree_on_r3_fail():
     values["lor3b"] *= 2
     with pytest.raises(MeasureError):
         pump.solve_filter(values)
+
+
+# charge gain into the filter
+
+def test_charge_gain_of_a_known_pump():
+    # 82 uA over 4 cycles each way, on top of 2 fC a cycle at aligned inputs
+    static = 4 * 2e-15
+    late, early = 4 * 82e-6 * 500e-12 + static, -4 * 82e-6 * 500e-12 + static
+    assert pump.charge_gain(late, early) == pytest.approx(82e-6, rel=1e-9)
+    assert pump.charge_gain(late, early, offset=250e-12) == pytest.approx(164e-6, rel=1e-9)
+
+
+def test_charge_gain_refuses_a_crossed_pump():
+    with pytest.raises(MeasureError):
+        pump.charge_gain(-1.6e-13, 1.6e-13)
+
+
+@pytest.mark.parametrize("late, early, offset", [(float("nan"), -1.6e-13, 500e-12), (1.6e-13, -1.6e-13, 0.0),
+                                                 (1.6e-13, float("inf"), 500e-12)])
+def test_charge_gain_refuses_garbled_charges(late, early, offset):
+    with pytest.raises(MeasureError):
+        pump.charge_gain(late, early, offset=offset)
+
+
+def flat_pump(up=100e-6, down=98e-6):
+    volts = np.round(np.arange(0.35, 1.3501, 0.05), 6)
+    return {"vctrl": volts.tolist(), "up": [up] * volts.size, "down": [down] * volts.size,
+            "leakage": [1e-9] * volts.size}
+
+
+@pytest.mark.parametrize("up, down", [(100e-6, 98e-6), (98e-6, 100e-6)])
+def test_plant_pump_scales_to_a_known_gain(up, down):
+    scaled = pump.plant_pump(flat_pump(up, down), {"vctrl": [0.86], "gain": [82.17e-6]})
+    assert scaled["charge_ratio"] == pytest.approx([0.83], rel=1e-9)
+    assert scaled["up"] == pytest.approx([up * 0.83] * 21, rel=1e-9)
+    assert scaled["down"] == pytest.approx([down * 0.83] * 21, rel=1e-9)
+    assert scaled["dc_up"] == pytest.approx([up] * 21, rel=1e-12)
+    assert scaled["leakage"] == pytest.approx([1e-9] * 21, rel=1e-12)
+
+
+def test_plant_pump_interpolates_between_points_and_holds_beyond():
+    scaled = pump.plant_pump(flat_pump(100e-6, 100e-6), {"vctrl": [0.45, 1.25], "gain": [80e-6, 90e-6]})
+    volts = np.asarray(scaled["vctrl"])
+    ratio = np.asarray(scaled["up"]) / 100e-6
+    assert ratio[np.isclose(volts, 0.85)] == pytest.approx(0.85, rel=1e-9)
+    assert ratio[np.isclose(volts, 0.35)] == pytest.approx(0.80, rel=1e-9)
+    assert ratio[np.isclose(volts, 1.35)] == pytest.approx(0.90, rel=1e-9)
+
+
+@pytest.mark.parametrize("charge", [{"vctrl": [0.86], "gain": [30e-6]}, {"vctrl": [0.86], "gain": [130e-6]},
+                                    {"vctrl": [0.86], "gain": [float("nan")]},
+                                    {"vctrl": [0.85, 0.45], "gain": [82e-6, 82e-6]},
+                                    {"vctrl": [0.45, 0.85], "gain": [82e-6]}, {"vctrl": [], "gain": []}])
+def test_plant_pump_refuses_a_gain_no_pump_gives(charge):
+    with pytest.raises(MeasureError):
+        pump.plant_pump(flat_pump(), charge)
+
+
+def test_charge_deck_pairs_late_and_early_at_every_point():
+    body = pump.charge_body((0.45, 0.85))
+    assert body.count("xpfd") == 4 and body.count("meas tran charge_") == 4
+    late = [line for line in body.splitlines() if line.startswith("vdivlate0 ")][0]
+    early = [line for line in body.splitlines() if line.startswith("vdivearly0 ")][0]
+    assert " 2.5e-09 " in late and " 1.5e-09 " in early
+    assert "v(vctrllate1)=0.85" in body

@@ -225,7 +225,7 @@ These runs added 167 CPU seconds to the bench at typical (151 before, 318 after,
 
 ### Pump bench
 
-The lock run holds the PFD, the pump and the filter, loaded by the VCO of the lock band with its tail off, for 20 reference cycles with ref and div aligned. The pulse widths, the gate skews, the static phase offset and the ripple are read over its last 5 cycles. The mismatch samples run the whole bench, their own band search included, because the row judges the sample's own ripple with the gain of its own VCO.
+The lock run holds the PFD, the pump and the filter, loaded by the VCO of the lock band with its tail off, for 20 reference cycles with ref and div aligned. The pulse widths, the gate skews, the static phase offset and the ripple are read over its last 5 cycles. The mismatch samples run the whole bench, their own band search included, because the row judges the sample's own ripple with the gain of its own VCO. The bench also prints the pump's charge gain into the filter and its ratio to the dc current at 0.45, 0.85 and 1.25 V (charge_gain_ua_at_*, charge_ratio_at_*), the run that every plant takes its pump from (doc/loop-filter.md, section "Charge into the filter").
 
 ### Output bench
 
@@ -238,6 +238,7 @@ The blocks bench (`python3 -m lysynth blocks`) measures, at its corner, every pa
 | plant entry | deck | reading |
 |---|---|---|
 | pump up, down, leakage | bias cell and pump, each switch input driven by a kit buf_2 through 100 Ohm, out held by a source swept from 0.35 to 1.35 V in 50 mV steps (DC) | source current with the up switch on, the down switch on, and both off with the pump enabled |
+| pump charge_vctrl, charge_ratio | two copies of the PFD, pump and filter a point, div 500 ps late and early at 100 MHz, at 0.45, 0.85 and 1.25 V | charge over 4 cycles after 2, late less early, over 4 ns, against the mean dc current there; up and down are the dc curves times the ratio, interpolated along the sweep, and dc_up and dc_down keep the dc curves |
 | vhold, mismatch benched | the same deck with out at the bias cell's vhold | (up - down) / mean |
 | mismatch samples, worst_sample | the same deck with the kit's mismatch on, seeds 1 to 10 | as benched; the worst is the sample of largest magnitude, with its sign |
 | pulse reset, skew | PFD driving the pump into the filter with the VCO's varactors on vctrl, ref and div aligned at 100 MHz through kit buffers, 5 cycles | median on-time of each output switch's gate at vdd/2 (upb low, dn high), reset being their mean; skew is upb's falling crossing less dn's rising crossing |

@@ -16,17 +16,29 @@ The frequency of each plateau is the mean over its last 30 ns. The first plateau
 
 ## Settling run
 
-The settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Icarus model, because an ngspice process can hold only one Icarus simulation. They were a Verilator model (vlnggen) up to commit 681877c, whose words left the RTL's own sequence after six divider cycles, so that the quantization phase taken off the settling run's errors did not match its divider (doc/failures/loop-settling-verilator-words.md). The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
+A settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Icarus model, because an ngspice process can hold only one Icarus simulation. They were a Verilator model (vlnggen) up to commit 681877c, whose words left the RTL's own sequence after six divider cycles, so that the quantization phase taken off the settling run's errors did not match its divider (doc/failures/loop-settling-verilator-words.md). The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
 
-The filter starts at the fitted lock voltage on all three of its nodes. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late or drifts after lock misses the hold rows. The lock and hold of this run are printed as `lock_from_reset_us` and `hold_to_end_us`, because the locked rows lock and hold now ask for three runs from running modulator states and a hold that ends at the first cycle leaving the final value, which are not built (signoff/pending). They are printed only when the means of its last two 100-cycle windows agree within 15 ps (`settling_end_*`). Otherwise a line says why they are withheld.
+Three settling runs are made at every corner, side by side, each in a folder of its own (settling1 to settling3) and in a process of its own, so that the CPU seconds of each can be read. Every ngspice run keeps to one thread. Each run starts the logic from a running state of its modulator and triangle, as the band search leaves them. The logic is the RTL inside the bench wrapper lysynth/resume.v, which takes a given number of fast clocks 4 ps apart just after reset while its word pins hold the reset word, and then follows div. The wind must end before the divider model's first div edge, which came 10.6 to 11.3 ns into the typical and slow runs, because a div edge during the wind does not clock the logic and div still high at its end clocks it once more. That allows about 2,200 cycles, so the three starts cover the first two thirds of the triangle's period of 3,173 cycles.
+
+| run | start (divider cycles after reset) | triangle | mean ratio | preset frequency (MHz) | wind ends (ns) |
+|---|---|---|---|---|---|
+| settling1 | 300 | falling, near its top | 23.980 | 2397.99 | 2.26 |
+| settling2 | 1150 | falling, near its bottom | 23.922 | 2392.20 | 5.66 |
+| settling3 | 2000 | rising from its bottom | 23.920 | 2391.99 | 9.06 |
+
+The filter starts on all three of its nodes at the fitted lock voltage for 100 MHz times the mean ratio that the modulator's integrators hold at the start, so that the 1 ns step is the only disturbance. In the z-domain model on the typical test plant (a short script that was not kept), the start at 2,000 cycles from the lock voltage for 2400 MHz locked at 2.15 us in place of 1.68 us, and its end drifted by 16.0 ps, over the bound below. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late, rings or drifts after lock misses the hold rows.
+
+Every div edge after the wind clocks the logic once, so the first one is edge number `start` of the bit-true sequence (`logic.divider_sequence`), and the modulator's quantization phase is taken off each cycle's error at that edge's number. A run with a div edge within 0.5 ns of the end of its wind fails. On the typical and slow runs in Results the corrected error from cycle 200 on spread by 8.2 to 12.6 ps rms at these numbers, and by 417 to 418 ps rms with every number one higher or one lower.
+
+`lock_us` is the latest of the three runs' locks and `hold_us` the shortest of their holds, and each run's own are printed as `settling1_lock_us`, `settling1_hold_us` and so on. A run's lock and hold are printed only when the means of its last two 100-cycle windows of the corrected error agree within 15 ps (`settling1_end_*` and so on). lock_us and hold_us are printed only when all three runs agree. Otherwise a line names the run and says why they are withheld.
 
 ## Transistor run
 
-The transistor run holds every block on transistors. It starts from the settling run's final state: the band, and the control voltage, the pump output and the C1 node of the filter, read 8 ns after the last reference edge. The logic is the RTL in Icarus inside a bench wrapper (lysynth/resume.v), which clocks it once for each div edge of the settling run just after its reset, so that the triangle and the modulator resume where the settling run stopped.
+The transistor run holds every block on transistors. It starts from the final state of settling1, whose wind is the shortest: the band, and the control voltage, the pump output and the C1 node of the filter, read 8 ns after the last reference edge. The logic is the RTL in Icarus inside the same wrapper, which clocks it just after its reset once for each of settling1's start cycles and div edges (300 and 454 at typical and slow), so that the triangle and the modulator resume where the settling run stopped.
 
 The pump is enabled from the start, so that its bias is at its operating point as in the settling run's locked end, and only the PFD waits for the reference. Its reference current stops while it is disabled, and its up and down currents then take 100 to 300 ns to come back (doc/failures/loop-model-agreement.md). The tank settles for 150 ns with the PFD disabled and the reference held low.
 
-The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and div edges is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 40 more cycles, the 5 whole 8-cycle means that the model is compared over. In the model at typical those 5 means hold 94 % of the squared 8-cycle means of the step's response over 80 cycles; the rest is the slow undershoot of the filter's zero, about -130 ps from cycle 40 on, which neither 40 nor 56 cycles would follow to its end. Against 56 cycles, the tests' half-gain loop reads 33.0 % in place of 34.3 %, and a loop whose pump gives 83 % of its current 10.9 % in place of 11.0 %. The plan gave the run 60 cycles after the step, and 40 take about a fifth less CPU (doc/ci.md). `edge_prediction_ps` is the aligned div edge of the run less its prediction.
+The whole run is one ngspice process in pipe mode, which stops at 150 ns and resumes once the reference and enable sources have their corners (`alter` of their PWL lists). At the stop, the last div edge whose word could be read is numbered by matching the words given after each div edge from 40 ns on against the bit-true sequence (`logic.divider_sequence`). Near u = 0.5 the sequence is almost periodic and can match at several places, so the place nearest the count of resumed cycles and of the div edges after the wind is taken. The divider's own start-up edges in the first few nanoseconds, which the wrapper drops or adds, are why the count alone is not used. The div edges after the stop are predicted from the bit-true words and the tank period over the last 4 div cycles, and the first one whose reference edge leaves 1 ns after the stop and 5 ns for the enable is the aligned edge. The reference is placed so that the error at that edge is the settling run's final phase error plus the modulator's quantization phase there, using the delay of the reference path measured on the settling run's first edge, and the PFD is enabled 5 ns before it. After 10 reference cycles the reference moves 1 ns earlier, and the run goes on for 40 more cycles, the 5 whole 8-cycle means that the model is compared over. In the model at typical those 5 means hold 94 % of the squared 8-cycle means of the step's response over 80 cycles; the rest is the slow undershoot of the filter's zero, about -130 ps from cycle 40 on, which neither 40 nor 56 cycles would follow to its end. Against 56 cycles, the tests' half-gain loop reads 33.0 % in place of 34.3 %, and a loop whose pump gives 83 % of its current 10.9 % in place of 11.0 %. The plan gave the run 60 cycles after the step, and 40 take about a fifth less CPU (doc/ci.md). `edge_prediction_ps` is the aligned div edge of the run less its prediction.
 
 The quantization phase is the time by which the bit-true divider sequence leads or lags an ideal fractional divider: the VCO period (10 ns over the mean ratio) times the running sum of N less its mean, with its mean over 4096 cycles taken as zero. Over the first 3000 cycles in spread mode it moves the div edge between -610 and +670 ps and an 8-cycle mean of it between -150 and +160 ps, so the raw error cannot show lock within 100 ps over 10 cycles. The in-lock check therefore subtracts it.
 
@@ -57,13 +69,45 @@ A run that is not in lock (in_lock_error_ps over 100 ps, or any word error) prin
 
 ## Whole run
 
-`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 450 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. It prints lock_us, hold_us, power_mw and count_errors as the rows define them, with lock_us and hold_us withheld unless the run's end is settled as in the settling run (`whole_end_*`). The scratch configuration holds only the rows that a whole run measures (lock_typical, hold_typical, lock, hold, power and loop_count), so the target ends with status 0 when they are met. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
+`make lock-whole` runs the loop bench with `--whole` at tt, slow and fast side by side, under a copy of the configuration (build/lock-whole.toml, written by the target) whose loop bench allows 120 minutes, because a whole run passes the 45 minutes that CI gives the bench. Each corner fits its oscillator as above, then runs every block on transistors from the fitted lock voltage for 2400 MHz for 450 reference cycles, with the pump held off for the first 40 ns and the reference 1 ns ahead of the first div edge after that. The whole run still starts the logic at reset, because a start from a running state would need three whole runs a corner and each run's div edges numbered from its words, as in the transistor run. It therefore measures lock and hold by their earlier definitions and prints them as `lock_from_reset_us` and `hold_to_end_us` (the logic from reset, and hold to the run's last cycle), beside power_mw and count_errors. The two are withheld unless the run's end is settled as in the settling runs (`whole_end_*`). The scratch configuration holds only the rows that a whole run measures (lock_typical, hold_typical, lock, hold, power and loop_count), so its lock and hold rows read no value. The runs W2 to W5 below printed their lock and hold as lock_us and hold_us, by the earlier definitions. `make lock-plot` draws doc/lock_transient.png from its typical run folder.
 
 ## Phase error
 
-Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when div is late), pairing the edges in order from the first reference edge with the pump on. A 32-cycle window is stamped with the time of the reference edge of its last cycle. `lock_us` is the stamp of the first window after which no 32-cycle mean leaves the final value by more than 100 ps, the final value being the mean of the last 32 cycles, and `hold_us` is the last stamp minus `lock_us`.
+Phase errors are taken at the PFD pins at vdd/2 (div minus ref, positive when div is late), pairing the edges in order from the first reference edge with the pump on. A 32-cycle window is stamped with the time of the reference edge of its last cycle. A run's lock is the stamp of the first window after which no 32-cycle mean of the phase error leaves its final value, the mean of the last 32 cycles, by more than 100 ps.
+
+The phase error less the modulator's quantization phase at each cycle's div edge is the corrected error. Its mean over the last 32 cycles is the run's final value (`settling1_corrected_phase_ps` and so on), which the loop holds to within the modulator's own wander. A run's hold lasts from its lock to the reference edge of the first later cycle whose corrected error lies more than 100 ps from that final value, or to the last cycle when none does (`measure.hold`). Each cycle is judged alone, not a window mean, so a ring or a slip after lock ends hold. A drift ends it as well, because the final value is taken at the end of the drift. The earlier hold, which the whole run prints, is the last stamp minus the lock.
 
 ## Results
+
+The loop bench at tt and at slow, signoff sim at the working tree (`signoff sim signoff/lysynth.toml loop --corner tt`, then `--corner slow`), are the first runs with the three settling runs from running modulator states. Their transistors are the schematics of every block, the divider's included, and every row that the bench measures is met at both corners. The largest corrected deviation after lock was read from the runs' waveforms and is not printed by the bench.
+
+| figure | tt, settling1 | tt, settling2 | tt, settling3 | slow, settling1 | slow, settling2 | slow, settling3 |
+|---|---|---|---|---|---|---|
+| start (cycles), preset vctrl (V) | 300, 0.812 | 1150, 0.775 | 2000, 0.774 | 300, 0.852 | 1150, 0.818 | 2000, 0.817 |
+| lock (us) | 0.460 | 0.770 | 1.640 | 0.520 | 0.551 | 1.661 |
+| hold (us) | 4.08 | 3.77 | 2.90 | 4.02 | 3.99 | 2.88 |
+| largest corrected deviation after lock (ps) | 99.7 | 62.8 | 58.5 | 64.1 | 60.5 | 66.3 |
+| means of the last two 100-cycle windows, corrected (ps) | -42.5, -39.9 | -44.6, -43.9 | 31.4, 36.5 | -57.3, -54.2 | -59.6, -58.2 | 29.0, 37.7 |
+| end drift (ps, bound 15) | 2.6 | 0.7 | 5.1 | 3.1 | 1.4 | 8.6 |
+| final phase error, raw and corrected (ps) | -47.9, -39.2 | -53.6, -45.5 | 51.9, 40.5 | -61.9, -53.2 | -67.5, -59.5 | 53.6, 42.3 |
+| div edges | 454 | 454 | 454 | 454 | 454 | 454 |
+| accepted points, CPU seconds | 100,177, 91 | 100,047, 90 | 100,334, 90 | 96,244, 80 | 96,188, 83 | 96,283, 81 |
+
+lock_us is settling3's at both corners, 1.640 us at tt and 1.661 us at slow against at most 2.5 us, and hold_us is settling3's too, 2.90 and 2.88 us against at least 1.0 us. Every run held to its last cycle. The three runs took 271 CPU seconds and 93 s of wall time side by side at tt, and 244 CPU seconds and 85 s at slow. The whole bench took about 9 minutes of wall time at tt, and 8.5 minutes and 667 CPU seconds at slow. The corrected final value follows the triangle's direction, -39 to -60 ps while it falls and +40 to +42 ps while it rises, as the static error of a type-2 loop on a frequency ramp would. At tt, settling1 kept its hold by 0.3 ps, because its corrected error lay 99.7 ps from the final value 20 ns after its lock, while the step's tail still decayed. A lock stamped a cycle or two earlier in that tail can therefore cost a run nearly its whole hold.
+
+| transistor run | tt | slow |
+|---|---|---|
+| resumed from | settling1, 754 cycles | settling1, 754 cycles |
+| in_lock_error_ps | 14.8 | 13.3 |
+| word_errors, count_errors | 0, 0 | 0, 0 |
+| step_ps | 976.1 | 978.4 |
+| vctrl_change_mv | 49.3 | 45.5 |
+| right_sign | 1 | 1 |
+| power_mw | 22.41 | 18.86 |
+| model_offset_mhz | -0.44 | +0.43 |
+| model_error_pct | 2.40 | 4.56 |
+| edge_prediction_ps | 3.6 | 5.4 |
+| accepted points, CPU seconds | 84,118, 290 | 83,344, 292 |
 
 The two-run form's figures below come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, whose settling runs drove the Verilator divider that did not follow the RTL's words, so their lock, hold and corrected phases are not those of the product's sequence (CI run AG's are in the README), on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
 
@@ -74,8 +118,8 @@ The two-run form's figures below come from the release run, `signoff run signoff
 | fit: gain at lock (MHz/V) | 160.5 | 173.1 | 145.3 |
 | fit: load on vctrl (pF) | 2.42 | 2.31 | 2.74 |
 | fit: divider delay (ps) | 1,228 | 1,482 | 1,001 |
-| settling: lock_us | 0.547 | 0.617 | 0.966 |
-| settling: hold_us | 4.00 | 3.93 | 3.58 |
+| settling: lock, logic from reset (us) | 0.547 | 0.617 | 0.966 |
+| settling: hold to the run's end (us) | 4.00 | 3.93 | 3.58 |
 | settling: means of the last two 100-cycle windows, corrected (ps) | -52.0, -50.8 | -68.9, -66.8 | -40.3, -41.1 |
 | settling: settling_end_drift_ps (bound 15) | 1.2 | 2.1 | -0.9 |
 | settling: final phase error, raw and corrected (ps) | -67.8, -65.8 | -83.3, -81.3 | -58.2, -56.3 |
