@@ -7,7 +7,7 @@ RTL := rtl/cifb_products.sv rtl/prefix_sum.sv rtl/cifb_modulator.sv rtl/triangle
        rtl/band_search.sv rtl/mode_select.sv rtl/sequencer.sv rtl/apb_registers.sv rtl/lysynth_logic.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build unit signoff test flow lock-whole lock-plot crossings crossings-blocks model-typical blocks-plot clean
+.PHONY: all venv build unit signoff test flow lock-whole lock-plot crossings crossings-blocks model-typical quantization-bandwidth blocks-plot clean
 
 all: build
 
@@ -102,6 +102,14 @@ model-typical: venv
 	signoff sim signoff/lysynth.toml blocks --corner tt --out build/model-typical; status=$$?; \
 	    test -f build/model-typical/spec/blocks/tt/plant.json && cp build/model-typical/spec/blocks/tt/plant.json model/typical.json; \
 	    exit $$status
+
+# the CIFB's and the MASH's quantization shares on the typical plant with the loop narrowed k times,
+# pump current times k and every filter capacitance over k, once and outside CI
+BANDWIDTH_SCALES ?= 1 0.5 0.3 0.25 0.125
+quantization-bandwidth: venv
+	mkdir -p build
+	python3 -m model.bandwidth model/typical.json --scales $(BANDWIDTH_SCALES) > build/quantization-bandwidth.txt; \
+	    status=$$?; cat build/quantization-bandwidth.txt; exit $$status
 
 # tuning curves and phase noise by source, drawn from that run's plant file
 blocks-plot: venv

@@ -286,8 +286,8 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R38
      - lock_us measures the bench's modulator start, and hold_us cannot fail while lock_us passes.
      - high
-     - Not repaired yet. The settling run prints its figures as lock_from_reset_us and hold_to_end_us until the new definitions are built.
-     - Locked rows lock, hold, lock_typical and hold_typical, listed in ``signoff/pending``.
+     - Repaired. Three settling runs resume the logic 300, 1150 and 2000 cycles after reset, each preset to the lock voltage of its modulator's mean ratio, and lock_us is the latest of them. hold_us ends at the first cycle after lock whose corrected error leaves the final value by 100 ps.
+     - Locked rows lock, hold, lock_typical and hold_typical (loop bench); tests/test_measure.py and tests/test_loop.py with a late ring, a slow drift and a clean settling.
    * - R39
      - The extracted divider's 1162 ps delay to div sits mostly in its CMOS half, and its word-dependent delay sets the MASH's quantization share.
      - medium
@@ -316,8 +316,8 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R44
      - The statement that 1.5 ps of CIFB quantization needs an eighth of the bandwidth rests on runs that cut the margin too.
      - low
-     - Not restated yet.
-     - ``signoff/pending`` (cifb_quantization).
+     - Restated. With the pump current and every filter capacitance scaled together, the margin stays at 64 to 66 degrees, and the model's CIFB share reads 3.64, 1.95 and 1.71 ps at 0.5, 0.3 and 0.25 of the bandwidth and 1.46 ps at an eighth, inside the spread of single records. The row stays unmet.
+     - ``make quantization-bandwidth``, tests/test_bandwidth.py, ``signoff/pending`` (cifb_quantization).
    * - R45
      - The tail filter's res_xhigh_po body is silent in .noise, which leaves out 83 % of the tail current's noise near 1 MHz.
      - high

@@ -64,7 +64,9 @@ def phase_margin(plant, reference_hz, n, band, vctrl, extra_load=0.0):
 
     crossover = 10.0 ** brentq(magnitude, 3.0, 9.0, xtol=1e-10)
     angle = math.degrees(np.angle(complex(open_loop(plant, reference_hz, n, band, vctrl, crossover, extra_load))))
-    return crossover, 180.0 + angle
+    # the angle lies in (-180, 180], so a loop whose phase has passed -180 degrees at crossover would
+    # read near 360; the margin is folded back to a negative one
+    return crossover, (angle + 360.0) % 360.0 - 180.0
 
 
 def lock_range(plant, target):

@@ -190,6 +190,16 @@ def test_second_order_peaking_and_margin(zeta):
     assert margin == pytest.approx(math.degrees(math.atan(2 * zeta * ratio)), abs=0.01)
 
 
+@pytest.mark.parametrize("target", [-30.0, -5.0])
+def test_a_delay_past_minus_180_reads_a_negative_margin(target):
+    # a slow reference's half-period delay takes more phase than the loop's margin
+    plant = second_order(0.7)
+    crossover, margin = linear.phase_margin(plant, 1e15, 24, 14, 0.85)
+    reference_hz = 360 * crossover / (2 * (margin - target))
+    _, delayed = linear.phase_margin(plant, reference_hz, 24, 14, 0.85)
+    assert delayed == pytest.approx(target, abs=0.01)
+
+
 def test_pfd_delay_costs_its_phase():
     plant = second_order(0.7)
     crossover, margin = linear.phase_margin(plant, 1e15, 24, 14, 0.85)

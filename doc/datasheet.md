@@ -126,6 +126,8 @@ A MASH 1-1-1 runs in the model's loop beside the product's CIFB, on the same pla
 
 With the final divider's word-dependent delay in the plant (CI run AD), the MASH's quantization share reads 3.47 / 3.61 / 2.54 ps and its fractional spur -42.0 / -41.6 / -45.2 dBc, while the CIFB's spur moves by under 0.1 dB, because its two words in each mode differ in p1 alone. The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios move the divider's edge with p0 and p1 nearly every cycle.
 
+A narrower loop brings the CIFB's share down to 1.5 ps only near an eighth of the bandwidth, within the spread of single records, and the specification sets a 1 MHz loop and a single-bit modulator. With the pump current and every filter capacitance scaled together, so that the margin stays at 64 to 66 degrees, the model's CIFB share on the typical plant reads 3.64, 1.95 and 1.71 ps at 0.5, 0.3 and 0.25 of the bandwidth and 1.46 ps at an eighth, where single records range from 0.95 to 3.78 ps (estimates, `make quantization-bandwidth` on the typical plant of the blocks bench at tt, working tree of 2026-12-23, Loop model, section "Quantization share at narrower loop bandwidths").
+
 ## Plots
 
 ![Bank at typical: 32 bands against vctrl](tuning_curves.png)
@@ -167,6 +169,6 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 | divider_mod_margin (drawn divider) | not measured | not built yet |
 | peak_reduction (stretch) | 14.91 dB at fast (run AG) | a plain triangle gives 14.9 dB; a shaped profile is not built |
 | mash_quantization (project row) | 2.54 ps at fast (run AG) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.5 ps at slow (run AG) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; three model runs show 1.5 ps needs about an eighth of the specified bandwidth (doc/model.md); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| cifb_quantization (project row) | 10.5 ps at slow (run AG) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

@@ -45,7 +45,7 @@ For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal l
 
 ## Crossover and margin
 
-The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. Run LG is `signoff sim signoff/lysynth.toml loopgain --corner tt` and `signoff sim signoff/lysynth.toml loopgain pump --corner slow,fast --samples 0` at commit COMMIT_LG, on the schematic (model G(s) on the bench's measured blocks).
+The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. Run LG is `signoff sim signoff/lysynth.toml loopgain --corner tt` and `signoff sim signoff/lysynth.toml loopgain pump --corner slow,fast --samples 0` on the tree of commit b7f0f1a, on the schematic (model G(s) on the bench's measured blocks).
 
 | corner | lock band | fc, nominal | margin, nominal | peaking, integer | peaking, fractional | lock range |
 |---|---|---|---|---|---|---|

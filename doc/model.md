@@ -10,7 +10,7 @@ The plant file is JSON in SI units, read by `Plant.load(path)` or `Plant.from_di
 |---|---|---|
 | corner, vdd, temp | corner name, supply, temperature | temp sets the filter resistors' thermal noise |
 | filter | r1, c1, c2, r3, c3 | node equations of the filter |
-| pump | up, down and leakage current against the pump output voltage | charge packets, linearly interpolated at the in node's voltage |
+| pump | up, down and leakage current against the pump output voltage, up and down as the dc curves (dc_up, dc_down) times the measured charge ratio into the filter (charge_vctrl, charge_ratio) | charge packets, linearly interpolated at the in node's voltage |
 | pulse | reset (PFD reset pulse), skew (UP minus DN turn-on delay) | width and timing of the current pulses |
 | mismatch | benched, worst_sample, samples | fractional-spur runs |
 | vco | frequency of each of the 32 bands and the load on vctrl, against vctrl | oscillator (cubic spline, straight at the end slopes beyond the grid) and C3 load |
@@ -22,9 +22,9 @@ The plant file is JSON in SI units, read by `Plant.load(path)` or `Plant.from_di
 
 The noise section of `lysynth.noise.measure()` also holds vco_tail_dbc, the part of vco_dbc that comes through the tail-current pushing, and pushing, the VCO bench's pushing figures with K in Hz/A (hz_per_amp). The two keys come together. vco_tail_dbc must lie on the offsets and nowhere above vco_dbc, and pushing must hold supply_hz_per_v, tail_hz_per_pct, tail_amps, hertz and hz_per_amp, with a positive tail current and a pushing other than zero. A section with neither key, such as the hand-written plant below or model/typical.json, which was written before the tail path, is read as before, and its VCO noise counts whole under vco. The loop runs and the logic bench take no noise, so model/typical.json was not regenerated.
 
-`with_mismatch(m)` scales the up and down currents so that their mismatch at vhold becomes m, `scaled_pump(k)` scales the pump, `with_load(c)` adds capacitance on vctrl and `shifted_bands(f)` moves every band by f.
+A plant refuses a pump whose up and down currents are not its dc curves times the charge ratio, because a loop run on the dc currents is 1.2 to 1.3 times too strong (doc/loop-filter.md, section "Charge into the filter"). `with_mismatch(m)` scales the up and down currents so that their mismatch at vhold becomes m, `scaled_pump(k)` scales the pump, `with_load(c)` adds capacitance on vctrl and `shifted_bands(f)` moves every band by f.
 
-tests/cases/plant_typical.json is a design-value plant, hand-written from the figures of the Release 1 runs, and not measured. Icp is 99 uA with a mismatch of -0.05 % at vhold (worst sample -2.16 %, and +1.05 %), R1 9.61 kOhm, C1 90.9 pF, C2 0.49 pF, R3 2.0 kOhm, C3 0.49 pF, the reset pulse 175 ps, the skew 0, and the divider delay 559 ps. The bands follow f = fb + 69.1 MHz (fb / 2.4 GHz)^3 tanh((vctrl - 0.85 V) / 0.427 V), with fb from a 1 nH coil on 3.656 pF plus 51.7 fF a band code. That puts band 14 at 2400 MHz at 0.82 V with 162 MHz/V, band 0 at 2699 MHz at 1.25 V and band 31 at 2156 MHz at 0.45 V. The load on vctrl falls from 2.92 pF at 0.45 V through 2.33 pF at 0.85 V to 1.74 pF at 1.25 V. No Release 1 run gave noise densities or leakage, so these are assumed: VCO -110 dBc/Hz at 1 MHz with a 200 kHz flicker corner and a -150 dBc/Hz floor, pump 7.7e-25 A^2/Hz with a 1 MHz flicker corner (30 % of it bias), divider 5e-35 s^2/Hz, buffer -158 dBc/Hz at 1.2 GHz, and a leakage of 20 pA at 0.45 V falling linearly through zero at vhold.
+tests/cases/plant_typical.json is a design-value plant, hand-written from the figures of the Release 1 runs, and not measured. Icp is 99 uA, written as its charge into the filter (a charge ratio of 1), with a mismatch of -0.05 % at vhold (worst sample -2.16 %, and +1.05 %), R1 9.61 kOhm, C1 90.9 pF, C2 0.49 pF, R3 2.0 kOhm, C3 0.49 pF, the reset pulse 175 ps, the skew 0, and the divider delay 559 ps. The bands follow f = fb + 69.1 MHz (fb / 2.4 GHz)^3 tanh((vctrl - 0.85 V) / 0.427 V), with fb from a 1 nH coil on 3.656 pF plus 51.7 fF a band code. That puts band 14 at 2400 MHz at 0.82 V with 162 MHz/V, band 0 at 2699 MHz at 1.25 V and band 31 at 2156 MHz at 0.45 V. The load on vctrl falls from 2.92 pF at 0.45 V through 2.33 pF at 0.85 V to 1.74 pF at 1.25 V. No Release 1 run gave noise densities or leakage, so these are assumed: VCO -110 dBc/Hz at 1 MHz with a 200 kHz flicker corner and a -150 dBc/Hz floor, pump 7.7e-25 A^2/Hz with a 1 MHz flicker corner (30 % of it bias), divider 5e-35 s^2/Hz, buffer -158 dBc/Hz at 1.2 GHz, and a leakage of 20 pA at 0.45 V falling linearly through zero at vhold.
 
 ## Time-domain loop
 
@@ -185,19 +185,37 @@ The CIFB is better for the divider range. It asks for two ratios in each mode (2
 
 Neither is better for the spread. Both run the same triangle through the same loop and read within 5.1 ppm of each other, at least 175 ppm inside either limit. The CIFB reads 4.5 to 5.1 ppm more, which its larger noise on the 1024-cycle means (about 1.5 ppm rms from 11 ps over 10.24 us) can give by moving their extremes outward.
 
-### Attempts on cifb_quantization
+The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the same runs, single thread on this machine with the other cores loaded), against 67 to 69 CPU seconds for the CIFB's seven fractional-spur runs. The blocks bench at tt, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit f7562a3 (every block on transistors, the divider extracted), wrote a plant file equal to run N's but for its CPU field and printed the same figures as the table's tt columns, with mash_cpu_seconds 22.0 and model_cpu_seconds 97.9 against run N's 76.1.
 
-Three runs of the model tried the CIFB's quantization share at lower loop gain, with the pump current of the test plant at typical (tests/cases/plant_typical.json) scaled and the loop filter unchanged, by a script that called model.mash.ideal_phase, model.spectrum.frac_run and model.mash.quantization_ps at commit 50ace40. The figures are model estimates over 10 kHz to 20 MHz.
+### Quantization share at narrower loop bandwidths
+
+`python3 -m model.bandwidth PLANT [--scales K ...] [--records R]` narrows the loop of a plant k times by impedance scaling. The pump's currents (up, down, their dc curves and the leakage) are multiplied by k, and C1, C2, C3 and the varactors' load on vctrl are divided by k, while R1 and R3 are kept. The filter's transimpedance at k f is then exactly the plant's own at f and the R3 pole moves with the crossover, so the loop keeps its shape and only the PFD's sampling delay does not scale. Where a scaled loop keeps under 60 degrees at either lock point, C1 is raised by the least factor, to three decimals, that restores 60 degrees, and the output gives that factor. For each k the program prints the crossover and margin at 90 MHz (N = 26.667) and at 100 MHz (N = 24), both at the control voltage where the lock band gives 2400 MHz, the worst peaking of each mode and the quantization share of both modulators.
+
+The shares are taken as the MASH figures take them, from the ideal divider's period, the benched-mismatch fractional run and `mash.quantization_ps`. Each modulator's run holds 8 records of 16,384 cycles after the 2000 settling cycles, with the LFSR's reset seed. The first record is the run that the blocks bench takes. The whole run, its least and largest record and the whole run's share from 10 to 100 kHz are printed beside it, because in a narrow loop the CIFB's share moves by up to four times from one record to the next. `make quantization-bandwidth` runs the program on model/typical.json at k = 1, 0.5, 0.3, 0.25 and 0.125 and writes build/quantization-bandwidth.txt. It is not run in CI.
+
+The figures below are model estimates at 1.2 GHz over 10 kHz to 20 MHz, from `make quantization-bandwidth` on the typical plant of the blocks bench at tt, working tree of 2026-12-23. That plant takes its pump at 0.80, 0.81 and 0.76 of the dc current at 0.45, 0.85 and 1.25 V and holds the divider's word-delay fit. The run took 257 CPU seconds, about 50 a scale, on one thread.
+
+| k | crossover, margin at 90 MHz | crossover, margin at 100 MHz | peaking, fractional and integer (dB) | CIFB share, first record (ps rms) | CIFB share, whole run (least to largest record) | CIFB share of the whole run, 10 to 100 kHz | MASH share, first record | MASH share, whole run |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.896 MHz, 64.1 deg | 0.987 MHz, 63.9 deg | 1.34, 1.24 | 10.98 | 9.50 (8.80 to 10.98) | 1.27 | 3.51 | 3.42 |
+| 0.5 | 0.448 MHz, 65.0 deg | 0.494 MHz, 64.8 deg | 1.32, 1.23 | 3.64 | 3.23 (3.05 to 4.44) | 1.29 | 2.04 | 2.36 |
+| 0.3 | 0.269 MHz, 65.3 deg | 0.296 MHz, 65.1 deg | 1.31, 1.22 | 1.95 | 1.80 (1.50 to 3.81) | 1.32 | 1.45 | 1.83 |
+| 0.25 | 0.224 MHz, 65.4 deg | 0.247 MHz, 65.2 deg | 1.31, 1.22 | 1.71 | 1.62 (1.27 to 3.76) | 1.33 | 1.30 | 1.67 |
+| 0.125 | 0.112 MHz, 65.7 deg | 0.123 MHz, 65.5 deg | 1.30, 1.21 | 1.46 | 1.42 (0.95 to 3.78) | 1.37 | 0.96 | 1.17 |
+
+No scale needed a change of C1. The scaled loops keep 63.9 to 65.7 degrees, a little more as k falls because the PFD's delay costs less at a lower crossover. At k = 1 the first records give the shares that the blocks bench printed in the run that wrote the plant, 10.98 and 3.51 ps.
+
+The CIFB's share falls faster than the bandwidth down to 0.3 of it, because the filter's poles now move down with the crossover and cut the modulator's noise above it. Below 0.3 it levels off. The part from 10 to 100 kHz, 1.27 to 1.37 ps rms of the whole run, lies inside every loop tried, where the loop passes the divider's phase with little change, so it does not fall with the bandwidth, and at 0.125 it is nearly all of the share. The MASH's whole run falls about as the square root of the bandwidth, as broadband timing noise on the div edge does (Divider word delay).
+
+The CIFB does not reach 1.5 ps at 0.5, 0.3 or 0.25 of the bandwidth. At 0.125 (crossover 0.112 MHz) the first record reads 1.46 ps and the whole run 1.42 ps, under the limit by far less than the spread of its records, 0.95 to 3.78 ps. The specification sets the loop at 1 MHz (loop_crossover, 0.9 to 1.1 MHz at tt with at least 60 degrees) and the modulator as single-bit, and every scale under 1 leaves that crossover. The cifb_quantization row therefore stays printed as unmet with its best figure at the specified loop.
+
+Three earlier runs narrowed the loop by the pump current alone, with the loop filter unchanged, on the design-value test plant, from a script that called the same three functions at commit 50ace40. They are kept here as a record. Their margin fell with the gain, and their share fell about in proportion to the pump current, which was extrapolated to 1.5 ps near an eighth of the pump current, with a crossover of 0.165 MHz and a margin of 39.7 degrees. The runs above, with the filter scaled too, keep the margin and leave that extrapolation without support below 0.3 of the bandwidth.
 
 | attempt | pump current | crossover, margin (model.linear, fractional lock) | CIFB share (ps rms) | MASH share (ps rms) |
 |---|---|---|---|---|
 | 1, as built | 1.0 times | 0.888 MHz, 65.0 degrees | 11.26 | 1.24 |
 | 2 | 0.5 times | 0.473 MHz, 61.7 degrees | 5.58 | 0.61 |
 | 3 | 0.25 times | 0.268 MHz, 51.7 degrees | 3.01 | 0.30 |
-
-The share falls about in proportion to the pump current, and so with the crossover, so the CIFB would meet 1.5 ps near an eighth of the pump current, where the same model gives a crossover of 0.165 MHz and a margin of 39.7 degrees. The specification sets the loop bandwidth at 1 MHz with 60 degrees of margin and the modulator as single-bit, so the row is out of reach with the specified modulator and loop. It stays printed as unmet with its best figure, 10.9 ps at slow (CI run Q).
-
-The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the same runs, single thread on this machine with the other cores loaded), against 67 to 69 CPU seconds for the CIFB's seven fractional-spur runs. The blocks bench at tt, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit f7562a3 (every block on transistors, the divider extracted), wrote a plant file equal to run N's but for its CPU field and printed the same figures as the table's tt columns, with mash_cpu_seconds 22.0 and model_cpu_seconds 97.9 against run N's 76.1.
 
 ## Tests
 
@@ -206,5 +224,7 @@ tests/test_model.py and tests/test_model_spectrum.py run with `.venv/bin/python 
 tests/test_model_word_delay.py (about 1 s) tests the divider word delay. With the loop held, so that the VCO edges of two loops agree, every div edge of a plant with a three-cycle fit on p0 and p1 lies exactly the hand-computed delay after the same edge without it, over 60 random ratios, and its phase error moves by the same amount. A locked loop with a steady 80 ps word delay moves its VCO edges 80 ps earlier and keeps its phase error. A plant without the key reproduces to the last bit the phase errors and control voltages of 400 fractional-mode cycles that the model gave before the key existed (tests/cases/loop_fractional_before_word_delay.txt), model/typical.json and the design-value plant read without it, a fit reads back through a copy, and a fit with missing keys, repeated or unknown pins, means outside 0 to 1, rows of the wrong length, too many rows, NaN or a coefficient of 1 ns must fail, as must a delay that outlasts a whole cycle. tests/test_word_delay.py tests the measurement. Synthetic edges at 2.4 GHz with gains of -8 and -5 ps, a decay of 0.8 and a 150 ps start give back each delay by the count, the decay, a history of 14 and both gains within 0.15 ps under 0.1 ps of noise, and predict the modulator's words within 0.5 ps. Without noise the gains come back exactly for the pins in both orders, with the sign swapped and at decays of 0.5 and 0, while a history one cycle early or late misses them by over 1 ps. A div edge moved a whole input period, either way, is found as a miscount in its own cycle, and missing, reversed or NaN edges, a word outside 16 to 31 or not whole, an edge or chain delay too few, input edges that end early and words that leave a pin still must fail.
 
 tests/test_mash.py (`.venv/bin/python -m pytest -q tests/test_mash.py`, about 55 s) tests the MASH and the quantization share. The mean output equals the input word within 1e-4 over 65,536 cycles for six words from 1 to 2^18 - 2, and the output stays within -3 to +4 for words 0 to 2^18 - 1 and takes all eight values at the fractional word. The output less the dithered word has a density that rises 60 dB a decade within 3 dB a decade from 0.1 % to 3 % of the clock rate, at the level of a uniform one-LSB error through (1 - z^-1)^3 within 1 dB. Four faults must fail that check: the second and third carries exchanged in the cancellation, the third stage fed by the first stage's residue, the c3[n-2] term dropped and the third stage dropped. A word, start state, mode, seed or triangle word that is out of range or not an integer must raise. The quantization share reads a 1.3 MHz tone of 0.01 rad within 1 %, leaves out a tone at 45 MHz and a repeating ideal period, and subtracts an ideal period that holds an in-band tone. A phase with NaN, too few samples, the wrong shape, an ideal period longer than the phase or a sample rate below 40 MHz must raise, as must an ideal run that has not settled. The divider range and the worst spur are checked with unequal values in both orders, and the whole comparison runs once on the design-value plant.
+
+tests/test_bandwidth.py (`.venv/bin/python -m pytest -q tests/test_bandwidth.py`, about 3 s) tests the narrowed loop. On the design-value plant, Icp Kvco Zv(s) / s of the loop narrowed k times, taken at k f, equals the plant's own at f within 1e-9 from 10 kHz to 100 MHz for k from 2 to 0.125, with C1, C2, C3 and the varactor load over k, R1 and R3 kept and the pump times k. An unscaled varactor load, the load doubled, C1, C2 or C3 off by 2, or the pump off by 2 or by k must move it by over 5 %. On a synthetic plant the crossover at both lock points moves by k within 3 % and the margin rises by under 2 degrees. k = 1 returns the plant and its figures unchanged, and a k of 0, below 0, NaN, infinite or not a number must fail. A synthetic loop with C1 at 20 pF gets C1 raised until its margin lies from 60 to 60.2 degrees, while 0.001 less on the factor leaves it under 60, and loops that C1 cannot bring to 60 degrees (C2 at half of C1, or the R3 pole under the crossover, where the phase passes -180 degrees) must fail. One short run of two records of 4096 cycles at half bandwidth reads the CIFB's share from 2.8 to 5 ps. The full first record gives 3.76 ps there and 11.24 ps at the plant's own bandwidth (model estimates, `python3 -m model.bandwidth tests/cases/plant_typical.json` on the working tree of 2026-12-23). A missing, garbled or dc-only plant, a bad scale and a record count that is not a positive integer must fail.
 
 Two test cases fail and stay in as listed misses. The fractional spur under -50 dBc for each of five seeds and start states reads -49.5 dBc with seed 1 and -48.3 dBc with seed 2 (doc/failures/model-frac-spur-seeds.md).
