@@ -59,9 +59,11 @@ WIND_CLEARANCE = 0.5e-9
 
 # Divider cycles after reset at which the settling runs start the logic. A wind must end before the
 # divider model's first div edge, 10.6 ns or more into the run, so the starts lie in the first two
-# thirds of the triangle's 3,173-cycle period: falling near its top, near its bottom, and rising.
-# The transistor run resumes from the first, whose wind is the shortest.
-SETTLING_STARTS = (300, 1150, 2000)
+# thirds of the triangle's 3,173-cycle period: falling near its top, falling ahead of its bottom at
+# cycle 1591, and rising. No run may hold a turn of the triangle, whose ramp reverses the loop's
+# tracking error by about 85 ps. The transistor run resumes from the first, whose wind is the shortest.
+SETTLING_STARTS = (300, 1050, 2000)
+TURN_CLEARANCE = 20
 RESUMED_FROM = 0
 
 # words of a resumed transistor run are matched from 40 ns on, after the divider's own start-up edges
@@ -389,6 +391,23 @@ def wind_end(cycles):
     return RESET_RELEASE + REFERENCE_EDGE / 2 + WIND_DELAY + (cycles + 0.5) * WIND_CLOCK
 
 
+def triangle_turns(last):
+    """Divider cycles up to last at which the spread triangle's mean ratio turns."""
+    _, means = logic.divider_sequence("00", last + 2)
+    slope = np.sign(np.diff(means))
+    moving = np.nonzero(slope)[0]
+    return [int(moving[k + 1]) for k in range(moving.size - 1) if slope[moving[k]] != slope[moving[k + 1]]]
+
+
+def check_turns(starts, cycles, clearance=TURN_CLEARANCE):
+    """Fails when a settling run from any start, or the clearance after it, would hold a turn of the triangle."""
+    for start in starts:
+        inside = [turn for turn in triangle_turns(start + cycles + clearance) if start <= turn]
+        if inside:
+            raise measure.MeasureError(f"the settling run from cycle {start} holds a turn of the triangle at cycle "
+                                       f"{inside[0]}")
+
+
 def start_hertz(start):
     """Oscillator frequency for the mean ratio that the modulator's integrators hold start cycles after reset."""
     _, means = logic.divider_sequence("00", start + 1)
@@ -551,6 +570,7 @@ def lock_figures(cycle_times, errors, div_edges, start=0):
     corrected_final = float(np.mean(corrected[-measure.WINDOW:]))
     earlier, later, drift = measure.settled_end(cycle_times, corrected)
     return {"lock_us": locked * 1e6, "hold_us": measure.hold(cycle_times, corrected, locked, corrected_final) * 1e6,
+            "hold_margin_ps": measure.hold_margin(cycle_times, corrected, locked, corrected_final) * 1e12,
             "hold_to_end_us": held * 1e6, "static_phase_ps": final * 1e12, "corrected_phase_ps": corrected_final * 1e12,
             "initial_phase_ps": errors[0] * 1e12, "end_earlier_ps": earlier * 1e12, "end_later_ps": later * 1e12,
             "end_drift_ps": drift * 1e12, "settled": abs(drift) <= measure.SETTLED_BOUND}
@@ -571,6 +591,7 @@ def print_settling(result, run):
         return
     figure(f"{run}_lock_us", result["lock_us"])
     figure(f"{run}_hold_us", result["hold_us"])
+    figure(f"{run}_hold_margin_ps", result["hold_margin_ps"])
 
 
 def worst(results):
@@ -773,7 +794,7 @@ def settling_run(oscillator, cycles, filter_path, start, where):
     """Phase model of the oscillator and dividers, transistor pfd, pump, filter and bias, from the preset with a 1 ns step.
 
     The logic resumes start cycles after reset, and the filter is preset to the lock voltage of the
-    mean ratio that its modulator then asks for, so that the step is the only disturbance.
+    mean ratio that its modulator then asks for, so that the run starts near its own mean frequency.
     """
     digital_model = compile_digital(where, start)
     vctrl = oscillator.lock_volts(start_hertz(start))
@@ -795,6 +816,7 @@ def settling_run(oscillator, cycles, filter_path, start, where):
 
 def settling_runs(oscillator, cycles, filter_path):
     """The settling runs from every start in SETTLING_STARTS, side by side, each in its own folder and process."""
+    check_turns(SETTLING_STARTS, cycles)
     with ProcessPoolExecutor(max_workers=len(SETTLING_STARTS)) as pool:
         pending = [pool.submit(settling_run, oscillator, cycles, filter_path, start, subfolder(name))
                    for name, start in zip(settling_names(), SETTLING_STARTS)]

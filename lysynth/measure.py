@@ -148,6 +148,17 @@ def hold(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WI
     return float(end - locked)
 
 
+def hold_margin(times, corrected, locked, final, tolerance=LOCK_TOLERANCE):
+    """Tolerance less the largest distance of a cycle's corrected error from final after locked, in
+    seconds; negative when a cycle leaves the tolerance."""
+    hold(times, corrected, locked, final, tolerance)
+    times = np.asarray(times, dtype=float)
+    after = int(np.searchsorted(times, locked, side="right"))
+    if after == times.size:
+        raise MeasureError(f"no cycle after the lock at {locked:g} s")
+    return float(tolerance - np.max(np.abs(np.asarray(corrected, dtype=float)[after:] - final)))
+
+
 def window_frequency(edges, start, stop):
     """Mean frequency of the edges from start to stop: whole periods over their span."""
     edges = np.asarray(edges, dtype=float)

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from model.plant import CHARGE_RATIOS
+
 from . import measure
 from .spice import SimulationError, deck, figure, folder, label, run, subfolder, vdd
 from .vco import bank_nodeset, bits, lock_point
@@ -367,8 +369,9 @@ def pulse_timing(where=None):
 
 
 # charge gain into the filter: div late and early by 500 ps at three control voltages, the charge
-# over 4 cycles after 2, into the filter loaded as the varactors load it near vhold
-CHARGE_POINTS = (0.45, 0.85, 1.25)
+# over 4 cycles after 2, into the filter loaded as the varactors load it near vhold; the up source
+# loses charge fast near the window's top, so two points lie there
+CHARGE_POINTS = (0.45, 0.85, 1.05, 1.25)
 CHARGE_OFFSET = 500e-12
 CHARGE_START = 2e-9
 CHARGE_SETTLE = 2
@@ -376,7 +379,6 @@ CHARGE_CYCLES = 4
 CHARGE_STEP = 10e-12
 CHARGE_EDGE = 100e-12
 CHARGE_LOAD = 2.6e-12
-CHARGE_RATIOS = (0.5, 1.2)
 
 
 def charge_body(points=CHARGE_POINTS, load=CHARGE_LOAD):

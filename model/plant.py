@@ -12,8 +12,9 @@ CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot", "slow_rc_low", "fast_r
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 NOISE_KEYS = ("offset", "vco_dbc", "pump_a2", "bias_a2", "divider_s2", "buffer_dbc")
 PUMP_KEYS = ("up", "down", "leakage", "dc_up", "dc_down")
-# the pump's charge into the filter over its dc current, as the pump bench may find it
-CHARGE_RATIOS = (0.5, 1.2)
+# the pump's charge into the filter over its dc current: its switch nodes keep some, and a ratio
+# over 1 would need charge from nowhere, beyond 5 % of charge injection
+CHARGE_RATIOS = (0.6, 1.05)
 # the tail path's keys come together, and a section written before them has neither
 TAIL_NOISE_KEYS = ("vco_tail_dbc", "pushing")
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz", "hz_per_amp")

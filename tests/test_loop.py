@@ -302,6 +302,20 @@ def test_starts_leave_their_wind_before_the_first_div_edge():
     assert max(loop.SETTLING_STARTS) + 2 * CYCLES < loop.QUANTIZATION_HORIZON
 
 
+def test_triangle_turns_where_its_ramp_reverses():
+    assert loop.triangle_turns(4000)[-2:] == [1591, 3177]
+
+
+def test_no_settling_run_holds_a_turn():
+    loop.check_turns(loop.SETTLING_STARTS, 454)
+
+
+@pytest.mark.parametrize("start", [1150, 1591 - 454, 3000])
+def test_a_run_across_a_turn_is_refused(start):
+    with pytest.raises(MeasureError, match="turn of the triangle"):
+        loop.check_turns((300, start), 454)
+
+
 def test_start_frequency_follows_the_triangle():
     assert loop.start_hertz(0) == pytest.approx(2.4e9, rel=1e-12)
     ratios, means = logic.divider_sequence("00", 1201)

@@ -462,3 +462,22 @@ def test_settled_end_of_known_means():
 def test_settled_end_refuses_bad_input(times, errors):
     with pytest.raises(MeasureError):
         measure.settled_end(times, errors)
+
+
+# hold margin
+
+@pytest.mark.parametrize("peak, expected", [(99.74e-12, 0.26e-12), (100.1e-12, -0.1e-12), (40e-12, 60e-12)])
+def test_hold_margin_of_the_nearest_cycle(peak, expected):
+    times = 1e-8 * np.arange(200)
+    corrected = np.full(200, -30e-12)
+    corrected[101] = -30e-12 + peak
+    corrected[150] = -30e-12 - peak / 2
+    assert measure.hold_margin(times, corrected, times[100], -30e-12) == pytest.approx(expected, abs=1e-15)
+    corrected[101], corrected[150] = -30e-12 + peak / 2, -30e-12 - peak
+    assert measure.hold_margin(times, corrected, times[100], -30e-12) == pytest.approx(expected, abs=1e-15)
+
+
+def test_hold_margin_without_a_cycle_after_lock_fails():
+    times = 1e-8 * np.arange(100)
+    with pytest.raises(MeasureError):
+        measure.hold_margin(times, np.zeros(100), times[-1], 0.0)

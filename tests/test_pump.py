@@ -323,6 +323,7 @@ def test_plant_pump_interpolates_between_points_and_holds_beyond():
 
 
 @pytest.mark.parametrize("charge", [{"vctrl": [0.86], "gain": [30e-6]}, {"vctrl": [0.86], "gain": [130e-6]},
+                                    {"vctrl": [0.86], "gain": [58e-6]}, {"vctrl": [0.86], "gain": [107e-6]},
                                     {"vctrl": [0.86], "gain": [float("nan")]},
                                     {"vctrl": [0.85, 0.45], "gain": [82e-6, 82e-6]},
                                     {"vctrl": [0.45, 0.85], "gain": [82e-6]}, {"vctrl": [], "gain": []}])

@@ -41,7 +41,7 @@ Runs AA and AB add the V/R CML bias, the redrawn first cell, the divider's swing
 
 Run AD is the first on the final divider (CML cells drawn compactly, DCVSL cells with keepers). It failed on one bench. At the fast corner the loop-gain bench stopped because the VCO bench's search chose band 19 while its own settled staircase put band 20 nearer 2400 MHz, so both peaking rows read no value at fast and the fault filter_c1_units, whose row then failed without the fault, could catch nothing. Every other row read as in signoff/pending, and the logic bench's listed miss mode_write_locked passed on the new plant. The loop-gain bench now takes the staircase's band where the two pick neighbours (doc/loop-filter.md). Its CPU rose by 25 minutes against run AC. How that splits among the benches was not measured. Run AE, with the loop-gain bench's band choice, ended SIGNOFF OPEN for the IP (spec 39 of 42, goals 1 of 1, faults 4 of 4, the three open rows setup_slack, cifb_quantization and mash_quantization in signoff/pending) and SIGNOFF PASS for the drawn divider, with 722 unit tests passed and 3 expected failures. The loop-gain bench read search_band 19 and lock_band 20 at fast, and kept the search's band at tt and slow. The commit after it moves that choice into a function of its own with tests, drops mode_write_locked from the logic bench's listed misses (it passed in run AD) and changes documents. A machine with 2 cores was not tried.
 
-Runs AF and AG are the first after the lock of the Release 4 review, which added rows that are not built yet (loop_crossover, loop_margin, and divider_device_stress and divider_mod_margin on the drawn divider) and redefined lock and hold. Lock and hold are still measured by their earlier definitions, a settling run with the modulator started at reset and a hold to the run's end, and the loop bench prints them as lock_from_reset_us and hold_to_end_us, so the rows lock, hold, lock_typical and hold_typical read no value and stand in signoff/pending with the new rows. The drawn divider's configuration therefore ends SIGNOFF OPEN. Run AF is the first with the re-timed logic. It failed on the loop bench at every corner, whose transistor run stalled at 2.4 ns while the resumed logic was wound forward (its word pins now hold the reset word meanwhile, lysynth/resume.v), and on the fault lock_single_slip, whose patch no longer applied to the lock detector. Its new project row logic_controls_registered had no corner list, so the flow ran at all three corners and took 23 more CPU minutes. Run AG, with those mended and the settling run's divider in Icarus (doc/failures/loop-settling-verilator-words.md), ended SIGNOFF OPEN for both configurations with 741 unit tests passed and 3 expected failures. Its IP rows took 1,256 s (the loop bench 513 to 618 s a corner, the flow 684 s), its faults 1,092 s one after another, and the unit tests 145 s. It is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes. A machine with 2 cores was not tried.
+Runs AF and AG are the first after the lock of the Release 4 review, which added rows that are not built yet (loop_crossover, loop_margin, and divider_device_stress and divider_mod_margin on the drawn divider) and redefined lock and hold. Lock and hold are still measured by their earlier definitions, a settling run with the modulator started at reset and a hold to the run's end, and the loop bench prints them as lock_from_reset_us and hold_to_end_us, so the rows lock, hold, lock_typical and hold_typical read no value and stand in signoff/pending with the new rows. The drawn divider's configuration therefore ends SIGNOFF OPEN. Run AF is the first with the re-timed logic. It failed on the loop bench at every corner, whose transistor run stalled at 2.4 ns while the resumed logic was wound forward (its word pins now hold the reset word meanwhile, lysynth/resume.v), and on the fault lock_single_slip, whose patch no longer applied to the lock detector. Its new project row logic_controls_registered had no corner list, so the flow ran at all three corners and took 23 more CPU minutes. Run AG, with those mended and the settling run's divider in Icarus (doc/failures/loop-settling-verilator-words.md), ended SIGNOFF OPEN for both configurations with 741 unit tests passed and 3 expected failures. Its IP rows took 1,256 s (the loop bench 513 to 618 s a corner, the flow 684 s), its faults 1,092 s one after another, and the unit tests 145 s. It is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes. A machine with 2 cores was not tried. Commits f6b4c40 and 91a48a5 lie on a branch that did not land. Their changes landed, with the mends of a later review, in commits fe236c4 and 6b18b5c.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 

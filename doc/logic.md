@@ -227,7 +227,7 @@ Every run below is `python3 -m lysynth flow` (the body of `make flow` and of the
 
 In CI run AG (commit 91a48a5, prefix_sum as generate blocks) the flow bench read setup_slack 0.569 ns, of which the word ports 1.255 ns and the register paths 0.569 ns, hold_slack 0.143 ns, no routing violation, controls_unregistered 0 and a logic power of 11.38 mW (27.76 mW with the default activity), and CI judged these figures (doc/ci.md).
 
-Run F1 is the flow bench on the RTL of commit eb33187: controls from flip-flops, the word register on word_clk, products in three stages, integrator and triangle sums as prefix_sum instances, the later integrators at 2^-12 and the slip compare without the subtraction. Every setup and hold path meets at both corners. The worst setup paths at the slow corner, timed again on F1's routed design and parasitics, are the triangle's level (0.52 ns), its registered ends (0.59 ns), the products' second and third stages (0.68 to 0.74 ns), the first integrator (0.74 ns) and the band search's result (0.80 ns). p[3] leaves 1.20 ns after word_clk at the slow corner (0.07 ns to the pin, 0.79 ns from the flop, 0.09 ns of inverter and 0.24 ns of buf_4), 1.25 ns inside the window, and the earliest path into the word register, at the fast corner, arrives 0.99 ns after the word_clk edge. The traced ports (controls_unregistered) were all driven by flip-flops. The logic power rose by 0.51 mW against run AD's 11.05 mW, with 943 flip-flops against 865 in `make build` and the prefix sums' cells. The flow took under half of run W's CPU, because fewer paths failed before repair. Runs to the clock tree on small changes of the RTL moved the triangle's slack by 0.25 ns, so the 0.52 ns are a margin, not a bound.
+Run F1 is the flow bench on the RTL of commit eb33187 (a commit of a branch that did not land, whose RTL landed in commit fe236c4 with prefix_sum's levels as generate blocks): controls from flip-flops, the word register on word_clk, products in three stages, integrator and triangle sums as prefix_sum instances, the later integrators at 2^-12 and the slip compare without the subtraction. Every setup and hold path meets at both corners. The worst setup paths at the slow corner, timed again on F1's routed design and parasitics, are the triangle's level (0.52 ns), its registered ends (0.59 ns), the products' second and third stages (0.68 to 0.74 ns), the first integrator (0.74 ns) and the band search's result (0.80 ns). p[3] leaves 1.20 ns after word_clk at the slow corner (0.07 ns to the pin, 0.79 ns from the flop, 0.09 ns of inverter and 0.24 ns of buf_4), 1.25 ns inside the window, and the earliest path into the word register, at the fast corner, arrives 0.99 ns after the word_clk edge. The traced ports (controls_unregistered) were all driven by flip-flops. The logic power rose by 0.51 mW against run AD's 11.05 mW, with 943 flip-flops against 865 in `make build` and the prefix sums' cells. The flow took under half of run W's CPU, because fewer paths failed before repair. Runs to the clock tree on small changes of the RTL moved the triangle's slack by 0.25 ns, so the 0.52 ns are a margin, not a bound.
 
 The RTL and flow settings behind run F1 were chosen by runs of the stock flow to the clock tree (`make ... cts` with flow/config.mk in a scratch folder, on one thread, about 80 CPU seconds each), timed by OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with placement parasitics and propagated clocks. Each row changes the row before it, except where it says otherwise. Every run met hold. The slacks at the clock tree came within 0.02 ns of the routed ones on the committed RTL of run AD (-1.045 against -1.059 ns).
 

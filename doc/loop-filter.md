@@ -18,9 +18,9 @@ The charge pump holds 2/15 of vdd across a replica of R1 built from the same thr
 
 ## Charge into the filter
 
-The loop sees the charge that reaches the filter, not the pump's dc current. While a pump pulse lifts node `in` (50 fC onto C2 and the varactors behind R3 moves it by tens of millivolts), the pump's own output and switch nodes follow it and keep part of the charge, and the up source loses headroom near the top of the window. Because that charge grows with the pulse's charge, the loss is a fixed share at any phase error.
+The loop sees the charge that reaches the filter, not the pump's dc current. While a pump pulse lifts node `in` (50 fC onto C2 and the varactors behind R3 moves it by tens of millivolts), the pump's own output and switch nodes follow it and keep part of the charge, and the up source loses headroom near the top of the window. The loss therefore grows with the pulse's charge, though not in exact proportion, so the share depends a little on the phase error.
 
-The pump bench measures the share at each corner (`charge_gains` in lysynth/pump.py). Two copies of the PFD, pump and filter, loaded by 2.6 pF for the varactors, run with div 500 ps late and 500 ps early at 100 MHz, and the difference of their charges over 4 cycles after 2, over 2 x 500 ps x 4, is the charge gain. It is taken at 0.45, 0.85 and 1.25 V, and its ratio to the mean dc current there is interpolated along the pump's curves. Every plant file, and so every model row, takes the pump's dc curves times that ratio (`plant_pump`), and the model refuses a plant whose pump lacks it.
+The pump bench measures the share at each corner (`charge_gains` in lysynth/pump.py). Two copies of the PFD, pump and filter, loaded by 2.6 pF for the varactors, run with div 500 ps late and 500 ps early at 100 MHz, and the difference of their charges over 4 cycles after 2, over 2 x 500 ps x 4, is the charge gain. It is taken at 0.45, 0.85, 1.05 and 1.25 V, and its ratio to the mean dc current there is interpolated along the pump's curves and held beyond the end points. Every plant file, and so every model row, takes the pump's dc curves times that ratio (`plant_pump`), and the model refuses a plant whose pump lacks it.
 
 | corner | ratio at 0.45 V | at 0.85 V | at 1.25 V | Icp R1 |
 |---|---|---|---|---|
@@ -72,4 +72,4 @@ The plant holds the lock band's curve and its neighbours' frequencies at vhold, 
 
 ## Caveats
 
-Cv comes from the charge that a 0.1 V and a 0.2 V step of vctrl draw from the oscillating tank, averaged over both steps, so it is a large-signal value at the lock band only. The charge ratio is measured with a fixed 2.6 pF on vctrl and at 500 ps of phase error, near the single-bit modulator's quantization phase. It was not measured at other loads or offsets. Peaking, crossover and margin are the model's linear continuous-time figures.
+Cv comes from the charge that a 0.1 V and a 0.2 V step of vctrl draw from the oscillating tank, averaged over both steps, so it is a large-signal value at the lock band only. The charge ratio is measured with a fixed 2.6 pF on vctrl and at 500 ps of phase error, near the single-bit modulator's quantization phase, and it was not measured at other loads or offsets. Its late copy runs above its nominal voltage while the up pulse lifts node `in`, so the point at 1.25 V reads the up source with less headroom than its name says. One ratio scales both the up and the down current, so the model sees the pump's dc mismatch and not a difference between the two sides' charge, which was not measured. Peaking, crossover and margin are the model's linear continuous-time figures.

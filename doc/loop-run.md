@@ -18,15 +18,15 @@ The frequency of each plateau is the mean over its last 30 ns. The first plateau
 
 A settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Icarus model, because an ngspice process can hold only one Icarus simulation. They were a Verilator model (vlnggen) up to commit 681877c, whose words left the RTL's own sequence after six divider cycles, so that the quantization phase taken off the settling run's errors did not match its divider (doc/failures/loop-settling-verilator-words.md). The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
 
-Three settling runs are made at every corner, side by side, each in a folder of its own (settling1 to settling3) and in a process of its own, so that the CPU seconds of each can be read. Every ngspice run keeps to one thread. Each run starts the logic from a running state of its modulator and triangle, as the band search leaves them. The logic is the RTL inside the bench wrapper lysynth/resume.v, which takes a given number of fast clocks 4 ps apart just after reset while its word pins hold the reset word, and then follows div. The wind must end before the divider model's first div edge, which came 10.6 to 11.3 ns into the typical and slow runs, because a div edge during the wind does not clock the logic and div still high at its end clocks it once more. That allows about 2,200 cycles, so the three starts cover the first two thirds of the triangle's period of 3,173 cycles.
+Three settling runs are made at every corner, side by side, each in a folder of its own (settling1 to settling3) and in a process of its own, so that the CPU seconds of each can be read. Every ngspice run keeps to one thread. Each run starts the logic from a running state of its modulator and triangle, as the band search leaves them. The logic is the RTL inside the bench wrapper lysynth/resume.v, which takes a given number of fast clocks 4 ps apart just after reset while its word pins hold the reset word, and then follows div. The wind must end before the divider model's first div edge, which came 10.6 to 11.3 ns into the typical and slow runs, because a div edge during the wind does not clock the logic and div still high at its end clocks it once more. That allows about 2,200 cycles, so the three starts cover the first two thirds of the triangle's period of 3,173 cycles. The triangle turns at cycles 1591 and 3177, and no run may hold a turn or lie within 20 cycles of one (`check_turns`), because the ramp's reversal moves the loop's tracking error by about 85 ps and would land in the final windows that lock and hold are judged against. A second start at 1150 put the turn in the last 12 cycles of its run, and was moved to 1050.
 
 | run | start (divider cycles after reset) | triangle | mean ratio | preset frequency (MHz) | wind ends (ns) |
 |---|---|---|---|---|---|
 | settling1 | 300 | falling, near its top | 23.980 | 2397.99 | 2.26 |
-| settling2 | 1150 | falling, near its bottom | 23.922 | 2392.20 | 5.66 |
+| settling2 | 1050 | falling, ahead of its bottom | 23.929 | 2392.88 | 5.26 |
 | settling3 | 2000 | rising from its bottom | 23.920 | 2391.99 | 9.06 |
 
-The filter starts on all three of its nodes at the fitted lock voltage for 100 MHz times the mean ratio that the modulator's integrators hold at the start, so that the 1 ns step is the only disturbance. In the z-domain model on the typical test plant (a short script that was not kept), the start at 2,000 cycles from the lock voltage for 2400 MHz locked at 2.15 us in place of 1.68 us, and its end drifted by 16.0 ps, over the bound below. The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late, rings or drifts after lock misses the hold rows.
+The filter starts on all three of its nodes at the fitted lock voltage for 100 MHz times the mean ratio that the modulator's integrators hold at the start, so that the run starts near its own mean frequency. The triangle's ramp goes on through the run, which leaves a static error of tens of picoseconds and moves vctrl by about 20 mV, and the 1 ns step comes on top of it. Started from the lock voltage for 2400 MHz, a run must first pull the oscillator to the modulator's mean frequency (doc/failures/loop-settling-resumed-preset.md). The pump is held off for the first 40 ns, and the reference is placed so that its edge at the PFD comes 1 ns ahead of the model's first div edge after that (0.15 ns is allowed for the source and the buffer). The run lasts a fixed 450 reference cycles, so that a loop that locks late, rings or drifts after lock misses the hold rows.
 
 Every div edge after the wind clocks the logic once, so the first one is edge number `start` of the bit-true sequence (`logic.divider_sequence`), and the modulator's quantization phase is taken off each cycle's error at that edge's number. A run with a div edge within 0.5 ns of the end of its wind fails. On the typical and slow runs in Results the corrected error from cycle 200 on spread by 8.2 to 12.6 ps rms at these numbers, and by 417 to 418 ps rms with every number one higher or one lower.
 
