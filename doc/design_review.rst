@@ -286,7 +286,7 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R38
      - lock_us measures the bench's modulator start, and hold_us cannot fail while lock_us passes.
      - high
-     - Repaired. Three settling runs resume the logic 300, 1150 and 2000 cycles after reset, each preset to the lock voltage of its modulator's mean ratio, and lock_us is the latest of them. hold_us ends at the first cycle after lock whose corrected error leaves the final value by 100 ps.
+     - Repaired. Three settling runs resume the logic 300, 1050 and 2000 cycles after reset, clear of the triangle's turns, each preset to the lock voltage of its modulator's mean ratio, and lock_us is the latest of them. hold_us ends at the first cycle after lock whose corrected error leaves the final value by 100 ps.
      - Locked rows lock, hold, lock_typical and hold_typical (loop bench); tests/test_measure.py and tests/test_loop.py with a late ring, a slow drift and a clean settling.
    * - R39
      - The extracted divider's 1162 ps delay to div sits mostly in its CMOS half, and its word-dependent delay sets the MASH's quantization share.

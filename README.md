@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AG, `bash .ci/run` in a clean clone at commit 91a48a5 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from the 450-cycle settling run (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AI, `bash .ci/run` in a clean clone at commit 69770d4 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -37,46 +37,47 @@ Every figure in the first table below comes from CI run AG, `bash .ci/run` in a 
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
 | divider_swing_margin (mV, project row) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
-| ref_spur (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench |
-| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -80.4 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model, loop-gain bench, on the pump's dc currents |
-| peaking_fractional (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model, loop-gain bench, on the pump's dc currents |
-| loop_crossover (MHz, at tt), loop_margin (deg, at tt) | 0.9 to 1.1, at least 60 | not built | | | signoff/pending |
-| jitter (ps rms, estimate) | at most 1.5 | 0.746 | 0.588 | 1.037 | model |
-| frac_spur (dBc) | at most -40 | -49.2 | -50.0 | -48.2 | model, with the divider's word-dependent delay |
+| ref_spur (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench |
+| ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -78.6 | | | pump bench |
+| peaking_integer (dB) | at most 2.5 | 1.27 | 1.00 | 1.63 | model, loop-gain bench, with the pump's measured charge ratio |
+| peaking_fractional (dB) | at most 2.5 | 1.37 | 1.08 | 1.75 | model, loop-gain bench, with the pump's measured charge ratio |
+| loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.988, 64.2 | | | model, loop-gain bench, at the nominal lock voltage |
+| jitter (ps rms, estimate) | at most 1.5 | 0.739 | 0.582 | 1.029 | model |
+| frac_spur (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | peak_reduction (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
-| cold_start (us, stretch) | at most 40 | 24.59 | 24.61 | 24.55 | model |
+| cold_start (us, stretch) | at most 40 | 24.59 | 24.65 | 24.62 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us), by the earlier definition (lock_from_reset_us) | at most 2.5 | 1.400 | 1.290 | 1.530 | loop, settling run; the rows' new definition is not built (signoff/pending) |
-| hold_typical, hold (us), by the earlier definition (hold_to_end_us) | at least 1.0 | 3.14 | 3.25 | 3.01 | loop, settling run; as lock |
-| power (mW; the row holds at tt) | at most 36 | 22.36 | 18.83 | 26.78 | loop, transistor run |
+| lock_typical, lock (us) | at most 2.5 | 1.640 | 1.661 | 1.400 | loop, latest of three settling runs |
+| hold_typical, hold (us) | at least 1.0 | 2.90 | 2.88 | 3.14 | loop, shortest of three settling runs |
+| power (mW; the row holds at tt) | at most 36 | 22.41 | 18.86 | 26.83 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 2.5 | 2.6 | 5.5 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 14.8 | 13.3 | 18.0 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 3.0 | 6.2 | 1.6 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 2.4 | 5.0 | 0.4 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 | setup_slack, hold_slack (ns, worst of the flow's slow and fast corners) | at least 0 | 0.569, 0.143 | | | flow bench, routed and extracted logic |
 | route_violations, logic_power (mW) | 0, at most 36 | 0, 11.38 | | | flow bench |
 | logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AG ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The lock copied at the Release 4 review added rows that are not built yet (loop_crossover, loop_margin, divider_device_stress and divider_mod_margin) and redefined lock and hold. The settling run still measures lock and hold by their earlier definitions and prints them as lock_from_reset_us and hold_to_end_us, so the four lock and hold rows stand open until the new definitions are built. The settling run's divider now follows the RTL's own words, which it did not before (doc/failures/loop-settling-verilator-words.md), so its lock figures are not comparable with earlier runs. The model rows still run on the pump's dc currents, while the locked rows now ask for its measured charge gain (signoff/pending, model-pump-gain). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AG it met setup_slack at 0.569 ns and hold_slack at 0.143 ns (worst of slow and fast), with the word ports 1.255 ns inside the divider's window, route_violations at 0 and logic_power at 11.38 mW, so the goal total_power_mw reads 33.75 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.05 to 0.09 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
+Run AI ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider's rows divider_device_stress and divider_mod_margin, which the lock copied at the Release 4 review, are not built yet. Every model row now runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current), and the pump's sources are mirrored by 5 so that the loop crosses over at 0.988 MHz with 64.2 degrees at tt (doc/loop-filter.md). Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps. At tt the first settling run holds with 0.26 ps to spare on one cycle just after lock (doc/loop-run.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AI it met setup_slack at 0.569 ns and hold_slack at 0.143 ns (worst of slow and fast), with the word ports 1.255 ns inside the divider's window, route_violations at 0 and logic_power at 11.38 mW, so the goal total_power_mw reads 33.79 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.05 to 0.09 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
 | VCO gain at the lock band, vhold (MHz/V, vco bench, run AB) | 159.8 | 174.7 | 145.1 |
 | capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.42 | 2.31 | 2.74 |
-| Icp (uA) and Icp R1 (V, pump bench) | 99.1, 0.952 | 81.5, 0.903 | 120.3, 1.000 |
+| Icp (uA) and Icp R1 (V, pump bench, run AI) | 123.8, 1.190 | 101.9, 1.129 | 150.3, 1.250 |
+| pump's charge into the filter over its dc current at 0.85 V (pump bench, run AI) | 0.813 | 0.834 | 0.809 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
 | worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
-| UP minus DN switch-gate skew, on and off (ps, pump bench) | 0.2, 8.6 | -2.4, 6.7 | -3.1, 11.3 |
+| UP minus DN switch-gate skew, on and off (ps, pump bench, run AI) | 0.2, 8.3 | -2.4, 7.0 | -3.1, 11.5 |
 | PFD reset pulse (ps, loop-gain bench) | 190 | 240 | 151 |
 | divider delay to div (ps, divider bench, extracted, run AD) | 1,162 | 1,425 | 897 |
 | divider current (mA, divider bench, extracted, run AD) | 5.92 | 4.97 | 7.08 |
 | output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
-| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AB) | 0.69, 0.09, 0.16, 0.17, 0.09 | 0.45, 0.10, 0.21, 0.23, 0.13 | 1.02, 0.08, 0.13, 0.13, 0.08 |
+| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AI) | 0.67, 0.09, 0.18, 0.17, 0.09 | 0.43, 0.10, 0.23, 0.22, 0.13 | 1.00, 0.08, 0.14, 0.13, 0.07 |
 | tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 

@@ -30,6 +30,8 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | AE | 1409cb1 | 42.9 min (2,573 s) | 196.8 min (11,806 s) | SIGNOFF OPEN lysynth, SIGNOFF PASS mmd |
 | AF | f6b4c40 | 45.1 min (2,704 s) | 175.5 min (10,529 s) | SIGNOFF FAIL lysynth (loop bench, fault lock_single_slip), SIGNOFF OPEN mmd |
 | AG | 91a48a5 | 39.5 min (2,372 s) | 179.7 min (10,783 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
+| AH | 0b3fdbd | 42.0 min (2,523 s) | 191.3 min (11,478 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
+| AI | 69770d4 | 41.5 min (2,487 s) | 201.2 min (12,070 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
@@ -42,6 +44,8 @@ Runs AA and AB add the V/R CML bias, the redrawn first cell, the divider's swing
 Run AD is the first on the final divider (CML cells drawn compactly, DCVSL cells with keepers). It failed on one bench. At the fast corner the loop-gain bench stopped because the VCO bench's search chose band 19 while its own settled staircase put band 20 nearer 2400 MHz, so both peaking rows read no value at fast and the fault filter_c1_units, whose row then failed without the fault, could catch nothing. Every other row read as in signoff/pending, and the logic bench's listed miss mode_write_locked passed on the new plant. The loop-gain bench now takes the staircase's band where the two pick neighbours (doc/loop-filter.md). Its CPU rose by 25 minutes against run AC. How that splits among the benches was not measured. Run AE, with the loop-gain bench's band choice, ended SIGNOFF OPEN for the IP (spec 39 of 42, goals 1 of 1, faults 4 of 4, the three open rows setup_slack, cifb_quantization and mash_quantization in signoff/pending) and SIGNOFF PASS for the drawn divider, with 722 unit tests passed and 3 expected failures. The loop-gain bench read search_band 19 and lock_band 20 at fast, and kept the search's band at tt and slow. The commit after it moves that choice into a function of its own with tests, drops mode_write_locked from the logic bench's listed misses (it passed in run AD) and changes documents. A machine with 2 cores was not tried.
 
 Runs AF and AG are the first after the lock of the Release 4 review, which added rows that are not built yet (loop_crossover, loop_margin, and divider_device_stress and divider_mod_margin on the drawn divider) and redefined lock and hold. Lock and hold are still measured by their earlier definitions, a settling run with the modulator started at reset and a hold to the run's end, and the loop bench prints them as lock_from_reset_us and hold_to_end_us, so the rows lock, hold, lock_typical and hold_typical read no value and stand in signoff/pending with the new rows. The drawn divider's configuration therefore ends SIGNOFF OPEN. Run AF is the first with the re-timed logic. It failed on the loop bench at every corner, whose transistor run stalled at 2.4 ns while the resumed logic was wound forward (its word pins now hold the reset word meanwhile, lysynth/resume.v), and on the fault lock_single_slip, whose patch no longer applied to the lock detector. Its new project row logic_controls_registered had no corner list, so the flow ran at all three corners and took 23 more CPU minutes. Run AG, with those mended and the settling run's divider in Icarus (doc/failures/loop-settling-verilator-words.md), ended SIGNOFF OPEN for both configurations with 741 unit tests passed and 3 expected failures. Its IP rows took 1,256 s (the loop bench 513 to 618 s a corner, the flow 684 s), its faults 1,092 s one after another, and the unit tests 145 s. It is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes. A machine with 2 cores was not tried. Commits f6b4c40 and 91a48a5 lie on a branch that did not land. Their changes landed, with the mends of a later review, in commits fe236c4 and 6b18b5c.
+
+Runs AH and AI are the first with the loop as built: every plant takes the pump's measured charge ratio into the filter, the pump's sources are mirrored by 5, the loop-gain bench prints the nominal crossover and margin, and lock and hold come from three settling runs that resume the modulator, run side by side in three processes inside the loop bench. Both ended SIGNOFF OPEN for both configurations. The IP's spec check passed 43 of 45 items, the two open ones being cifb_quantization and mash_quantization, and the drawn divider's 2 of 4, the open ones being divider_device_stress and divider_mod_margin, which are not built yet. Run AH ran beside a blocks bench, a loop bench and a model study started by hand, so its times are not a measure of CI. Run AI, with nothing else running, took 41.5 minutes of wall time and 201.2 CPU minutes, with 837 unit tests passed and 3 expected failures. Its IP rows took 1,364 s and its faults 1,101 s one after another. It is within CI's 45 minutes and 240 CPU minutes, and 11.5 minutes over the aim of 30 minutes. Each settling run took 77 to 87 CPU seconds, and the loop bench's wall time rose from 513 to 618 s a corner in run AG to 559 to 658 s. A machine with 2 cores was not tried.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 
@@ -57,6 +61,27 @@ In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's 
 A release run fails on every open row. The five spec items that failed are the four flow rows, which read not measured because the flow is no bench of the configuration, and cifb_quantization, which read 10.94 to 11.76 ps against 1.5 ps. The goal total_power_mw had no logic figure to add. Every other row was met, with the figures of the README's results table.
 
 ## CPU by bench
+
+### Run AI
+
+Seconds of wall time of each bench run, from the times of its command line and its log in build/signoff, with seven bench runs side by side on eight cores. A bench is one process on one core, except the loop bench, whose three settling runs run side by side, so its CPU exceeds its wall time. The CPU seconds in parentheses are those that a bench prints for itself: the loop bench's three settling runs and its transistor run, and the blocks and loop-gain benches' whole run. No wrapper timed each ngspice process in this run.
+
+| bench | tt | slow | fast | samples at tt |
+|---|---|---|---|---|
+| loop | 595 (settling 245, transistor 295) | 559 (233, 269) | 658 (256, 334) | |
+| blocks | 846 (788) | 744 (677) | 957 (886) | |
+| flow | 636 | | | |
+| vco | 385 | 334 | 442 | |
+| divider (IP) | 292 | 275 | 287 | 391 (5) |
+| divider (drawn divider) | 281 | 543 | 541 | |
+| loopgain | 107 (106) | 105 (104) | 197 (158) | |
+| output | 108 | 98 | 127 | |
+| pump | 68 | 54 | 71 | 756 (10) |
+| logic | 62 | | | |
+
+The faults took 1,101 s one after another, and the unit tests 256 s beside the IP's rows.
+
+### Run N
 
 ngspice CPU seconds a corner in run N, summed over every ngspice process of the bench's run (a wrapper around ngspice logged each process's user and system time; the wrapper is not part of the project). The mismatch samples are summed over all samples at tt.
 

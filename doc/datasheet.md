@@ -53,7 +53,7 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AG (`bash .ci/run` in a clean clone at commit 91a48a5, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AI (`bash .ci/run` in a clean clone at commit 69770d4, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
@@ -79,25 +79,26 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.28 | 1.02 | 1.64 | model on the loop-gain bench, pump's dc currents |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.38 | 1.09 | 1.76 | model on the loop-gain bench, pump's dc currents |
-| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 | not built | | | signoff/pending |
-| lock time from the preset with a 1 ns phase error, modulator from reset (us, earlier definition) | at most 2.5 | 1.400 | 1.290 | 1.530 | settling run (PFD, pump, filter and bias on transistors); the locked rows' three-start definition is not built |
-| hold from lock to the end of the 450-cycle run (us, earlier definition) | at least 1.0 | 3.14 | 3.25 | 3.01 | settling run; as lock time |
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.27 | 1.00 | 1.63 | model on the loop-gain bench, pump's measured charge ratio |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.37 | 1.08 | 1.75 | model on the loop-gain bench, pump's measured charge ratio |
+| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.988, 64.2 | 1.039, 64.9 | 0.959, 63.0 | model on the loop-gain bench |
+| charge pump current (uA) and its charge into the filter at 0.85 V over its dc current | | 123.8, 0.813 | 101.9, 0.834 | 150.3, 0.809 | pump bench, transistors |
+| lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.640 | 1.661 | 1.400 | settling runs (PFD, pump, filter and bias on transistors) |
+| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.90 | 2.88 | 3.14 | settling runs; no cycle left the final phase before the run's end |
 | whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.61 | 24.55 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 3.0 | 6.2 | 1.6 | transistor run against the model |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.65 | 24.62 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 2.4 | 5.0 | 0.4 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.746 | 0.588 | 1.037 | model |
-| its VCO tail and bias share (ps rms, estimate) | | 0.685 | 0.444 | 1.010 | model, tail noise through the measured pushing |
-| reference spur, integer mode (dBc) | at most -40 | -95.5 | -96.7 | -104.2 | pump bench with the VCO's gain, transistors |
-| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -80.4 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.2 | -50.0 | -48.2 | model, with the divider's word-dependent delay |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 10.8 | 10.5 | 11.2 | model |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.739 | 0.582 | 1.029 | model |
+| its VCO tail and bias share (ps rms, estimate) | | 0.675 | 0.429 | 1.000 | model, tail noise through the measured pushing |
+| reference spur, integer mode (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench with the VCO's gain, transistors |
+| reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -78.6 | | | pump bench, transistors |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.8 | 11.3 | model |
 
 ### Output and power
 
@@ -105,11 +106,11 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 22.36 | 18.83 | 26.78 | transistor run, transistors |
+| analog supply power in lock (mW) | at most 36 at tt | 22.41 | 18.86 | 26.83 | transistor run, transistors |
 | divider current (mA) | | 5.92 | 4.97 | 7.08 | divider bench, extracted divider |
 | output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
 | logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.38 | | | flow bench (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.75 | | | the transistor run's 22.36 mW and the flow bench's 11.38 mW |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.79 | | | the transistor run's 22.41 mW and the flow bench's 11.38 mW |
 | logic setup slack, worst of slow and fast, 5 % derate (ns) | at least 0 | 0.569 | | | flow bench, extracted; the word ports 1.255 ns inside the divider's window |
 | logic hold slack, worst of slow and fast (ns) | at least 0 | 0.143 | | | flow bench, extracted; 0 routing and antenna violations |
 
@@ -126,7 +127,7 @@ A MASH 1-1-1 runs in the model's loop beside the product's CIFB, on the same pla
 
 With the final divider's word-dependent delay in the plant (CI run AD), the MASH's quantization share reads 3.47 / 3.61 / 2.54 ps and its fractional spur -42.0 / -41.6 / -45.2 dBc, while the CIFB's spur moves by under 0.1 dB, because its two words in each mode differ in p1 alone. The CIFB's poles, which keep a single-bit loop stable, leave 25 to 27 dB more noise gain below 5 MHz than (1 - z^-1)^3, and its two-level output steps the ratio by 2, so in fractional mode the product's jitter is set by its modulator. The MASH's margin on the fractional spur shrinks with the pump's mismatch, and its steps of up to 7 ratios move the divider's edge with p0 and p1 nearly every cycle.
 
-A narrower loop brings the CIFB's share down to 1.5 ps only near an eighth of the bandwidth, within the spread of single records, and the specification sets a 1 MHz loop and a single-bit modulator. With the pump current and every filter capacitance scaled together, so that the margin stays at 64 to 66 degrees, the model's CIFB share on the typical plant reads 3.64, 1.95 and 1.71 ps at 0.5, 0.3 and 0.25 of the bandwidth and 1.46 ps at an eighth, where single records range from 0.95 to 3.78 ps (estimates, `make quantization-bandwidth` on the typical plant of the blocks bench at tt, working tree of 2026-12-23, Loop model, section "Quantization share at narrower loop bandwidths").
+A narrower loop brings the CIFB's share down to 1.5 ps only near an eighth of the bandwidth, within the spread of single records, and the specification sets a 1 MHz loop and a single-bit modulator. With the pump current and every filter capacitance scaled together, so that the margin stays at 64 to 66 degrees, the model's CIFB share on the typical plant reads 3.64, 1.95 and 1.71 ps at 0.5, 0.3 and 0.25 of the bandwidth and 1.46 ps at an eighth, where single records range from 0.95 to 3.78 ps (estimates, `make quantization-bandwidth` on the typical plant of the blocks bench at tt, commit 69770d4, Loop model, section "Quantization share at narrower loop bandwidths").
 
 ## Plots
 
@@ -163,12 +164,10 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| lock_typical, lock, hold_typical, hold | 1.530 us lock and 3.01 us hold at fast by the earlier definition (run AG) | the locked rows now take three runs from running modulator states and a hold that ends at the first cycle leaving the final value, which the loop bench does not build yet |
-| loop_crossover, loop_margin | not measured | not built yet: the loop-gain bench gives its crossover at the worst lock point on the pump's dc currents |
 | divider_device_stress (drawn divider) | 2.160 V at fast (signoff run signoff/mmd.toml at 21c694d) | a DCVSL series node falls below ground while both its devices are off |
 | divider_mod_margin (drawn divider) | not measured | not built yet |
-| peak_reduction (stretch) | 14.91 dB at fast (run AG) | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| mash_quantization (project row) | 2.54 ps at fast (run AG) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.5 ps at slow (run AG) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.54 to 3.61 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| peak_reduction (stretch) | 14.95 dB at slow (run AI) | a plain triangle gives 14.9 dB; a shaped profile is not built |
+| mash_quantization (project row) | 2.55 ps at fast (run AI) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.8 ps at slow (run AI) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.55 to 3.71 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

@@ -14,7 +14,7 @@ The loop filter is a third-order passive network of res_high_po resistors and ca
 | Cv | 2.56 pF | VCO varactors at the nominal lock voltage, 0.85 V (2.74 pF at the low end of the lock range) |
 | Icp | 123.8 uA | 5 units of the pump's 25 uA reference in each source |
 
-The charge pump holds 2/15 of vdd across a replica of R1 built from the same three units, and mirrors that current by 5 into its up and down sources. The product Icp R1 is therefore (10/15) vdd, 1.20 V at 1.8 V, and it moves only with the supply, the resistor match and the pump's mirror accuracy. Icp alone follows the sheet resistance (101.9 uA at the slow corner, 150.4 uA at the fast corner). The values in this section come from the loop-gain bench at tt, slow and fast (run LG, below), on the schematic.
+The charge pump holds 2/15 of vdd across a replica of R1 built from the same three units, and mirrors that current by 5 into its up and down sources. The product Icp R1 is therefore (10/15) vdd, 1.20 V at 1.8 V, and it moves only with the supply, the resistor match and the pump's mirror accuracy. Icp alone follows the sheet resistance (101.9 uA at the slow corner, 150.4 uA at the fast corner). The values in this section come from the loop-gain and pump benches at tt, slow and fast in CI run AI (commit 69770d4, doc/ci.md), on the schematic.
 
 ## Charge into the filter
 
@@ -22,11 +22,11 @@ The loop sees the charge that reaches the filter, not the pump's dc current. Whi
 
 The pump bench measures the share at each corner (`charge_gains` in lysynth/pump.py). Two copies of the PFD, pump and filter, loaded by 2.6 pF for the varactors, run with div 500 ps late and 500 ps early at 100 MHz, and the difference of their charges over 4 cycles after 2, over 2 x 500 ps x 4, is the charge gain. It is taken at 0.45, 0.85, 1.05 and 1.25 V, and its ratio to the mean dc current there is interpolated along the pump's curves and held beyond the end points. Every plant file, and so every model row, takes the pump's dc curves times that ratio (`plant_pump`), and the model refuses a plant whose pump lacks it.
 
-| corner | ratio at 0.45 V | at 0.85 V | at 1.25 V | Icp R1 |
-|---|---|---|---|---|
-| tt | 0.799 | 0.813 | 0.761 | 1.190 V |
-| slow | 0.794 | 0.834 | 0.728 | 1.129 V |
-| fast | 0.805 | 0.810 | 0.785 | 1.250 V |
+| corner | at 0.45 V | at 0.85 V | at 1.05 V | at 1.25 V | Icp | Icp R1 |
+|---|---|---|---|---|---|---|
+| tt | 0.799 | 0.813 | 0.810 | 0.761 | 123.8 uA | 1.190 V |
+| slow | 0.794 | 0.834 | 0.832 | 0.728 | 101.9 uA | 1.129 V |
+| fast | 0.807 | 0.809 | 0.792 | 0.782 | 150.3 uA | 1.250 V |
 
 ## Equations
 
@@ -45,15 +45,15 @@ For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal l
 
 ## Crossover and margin
 
-The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. Run LG is `signoff sim signoff/lysynth.toml loopgain --corner tt` and `signoff sim signoff/lysynth.toml loopgain pump --corner slow,fast --samples 0` on the tree of commit b7f0f1a, on the schematic (model G(s) on the bench's measured blocks).
+The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. The figures come from CI run AI (commit 69770d4), on the schematic (model G(s) on the bench's measured blocks).
 
-| corner | lock band | fc, nominal | margin, nominal | peaking, integer | peaking, fractional | lock range |
-|---|---|---|---|---|---|---|
-| tt | 12 | 0.988 MHz | 64.2 deg | 1.27 dB | 1.37 dB | 0.742 to 0.953 V |
-| slow | 7 | 1.028 MHz | 65.0 deg | 1.00 dB | 1.08 dB | 0.709 to 0.903 V |
-| fast | 20 | 0.962 MHz | 63.0 deg | 1.63 dB | 1.75 dB | 0.780 to 1.000 V |
+| corner | lock band | nominal vctrl | Kvco, nominal | Cv, nominal | fc, nominal | margin, nominal | peaking, integer | peaking, fractional | lock range |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 0.850 V | 161.7 MHz/V | 2.56 pF | 0.988 MHz | 64.2 deg | 1.27 dB | 1.37 dB | 0.742 to 0.953 V |
+| slow | 7 | 0.886 V | 176.5 MHz/V | 2.25 pF | 1.039 MHz | 64.9 deg | 1.00 dB | 1.08 dB | 0.709 to 0.903 V |
+| fast | 20 | 0.907 V | 148.4 MHz/V | 2.64 pF | 0.959 MHz | 63.0 deg | 1.63 dB | 1.75 dB | 0.780 to 1.000 V |
 
-At tt the nominal lock voltage is 0.850 V, where Kvco is 161.7 MHz/V and Cv 2.56 pF. The peaking is largest at the low end of the lock range, where the varactors load vctrl most. Before the pump was sized on its charge ratio, the loop crossed at 0.82 MHz with 64.4 degrees on the measured ratio (Release 4 review), and the peaking rows read 0.15 to 0.18 dB higher.
+The peaking is largest at the low end of the lock range, where the varactors load vctrl most. Before the pump was sized on its charge ratio, the loop crossed at 0.82 MHz with 64.4 degrees on the measured ratio (Release 4 review), and the peaking rows read 0.15 to 0.18 dB higher.
 
 ## Loop-gain bench
 

@@ -79,35 +79,38 @@ The phase error less the modulator's quantization phase at each cycle's div edge
 
 ## Results
 
-The loop bench at tt and at slow, signoff sim at the working tree (`signoff sim signoff/lysynth.toml loop --corner tt`, then `--corner slow`), are the first runs with the three settling runs from running modulator states. Their transistors are the schematics of every block, the divider's included, and every row that the bench measures is met at both corners. The largest corrected deviation after lock was read from the runs' waveforms and is not printed by the bench.
+The figures below come from CI run AI, `bash .ci/run` in a clean clone at commit 69770d4 (doc/ci.md), with schematic transistors for every block and the divider extracted. Every row that the loop bench measures is met at the three corners. A run's hold margin is 100 ps less the largest distance of a cycle's corrected error from the final value after lock (`settling1_hold_margin_ps` and so on).
 
-| figure | tt, settling1 | tt, settling2 | tt, settling3 | slow, settling1 | slow, settling2 | slow, settling3 |
-|---|---|---|---|---|---|---|
-| start (cycles), preset vctrl (V) | 300, 0.812 | 1150, 0.775 | 2000, 0.774 | 300, 0.852 | 1150, 0.818 | 2000, 0.817 |
-| lock (us) | 0.460 | 0.770 | 1.640 | 0.520 | 0.551 | 1.661 |
-| hold (us) | 4.08 | 3.77 | 2.90 | 4.02 | 3.99 | 2.88 |
-| largest corrected deviation after lock (ps) | 99.7 | 62.8 | 58.5 | 64.1 | 60.5 | 66.3 |
-| means of the last two 100-cycle windows, corrected (ps) | -42.5, -39.9 | -44.6, -43.9 | 31.4, 36.5 | -57.3, -54.2 | -59.6, -58.2 | 29.0, 37.7 |
-| end drift (ps, bound 15) | 2.6 | 0.7 | 5.1 | 3.1 | 1.4 | 8.6 |
-| final phase error, raw and corrected (ps) | -47.9, -39.2 | -53.6, -45.5 | 51.9, 40.5 | -61.9, -53.2 | -67.5, -59.5 | 53.6, 42.3 |
-| div edges | 454 | 454 | 454 | 454 | 454 | 454 |
-| accepted points, CPU seconds | 100,177, 91 | 100,047, 90 | 100,334, 90 | 96,244, 80 | 96,188, 83 | 96,283, 81 |
+| figure | settling1, tt / slow / fast | settling2, tt / slow / fast | settling3, tt / slow / fast |
+|---|---|---|---|
+| start (cycles) | 300 | 1050 | 2000 |
+| preset vctrl (V) | 0.812 / 0.852 / 0.792 | 0.779 / 0.822 / 0.756 | 0.774 / 0.817 / 0.749 |
+| lock (us) | 0.460 / 0.520 / 0.930 | 0.430 / 0.491 / 0.430 | 1.640 / 1.661 / 1.400 |
+| hold (us) | 4.08 / 4.02 / 3.61 | 4.11 / 4.05 / 4.11 | 2.90 / 2.88 / 3.14 |
+| hold margin (ps) | 0.26 / 35.9 / 25.8 | 3.9 / 33.3 / 8.3 | 41.5 / 33.7 / 49.6 |
+| means of the last two 100-cycle windows, corrected (ps) | -42.5, -39.9 / -57.3, -54.2 / -33.3, -32.0 | -42.3, -42.3 / -55.9, -55.9 / -33.6, -34.4 | 31.4, 36.5 / 29.0, 37.7 / 30.0, 32.2 |
+| final phase error, raw and corrected (ps) | -47.9, -39.2 / -61.9, -53.2 / -40.1, -31.4 | -49.9, -43.4 / -63.3, -56.8 / -41.9, -35.3 | 51.9, 40.5 / 53.6, 42.3 / 46.9, 35.6 |
+| CPU seconds | 82 / 77 / 84 | 81 / 79 / 84 | 82 / 77 / 87 |
 
-lock_us is settling3's at both corners, 1.640 us at tt and 1.661 us at slow against at most 2.5 us, and hold_us is settling3's too, 2.90 and 2.88 us against at least 1.0 us. Every run held to its last cycle. The three runs took 271 CPU seconds and 93 s of wall time side by side at tt, and 244 CPU seconds and 85 s at slow. The whole bench took about 9 minutes of wall time at tt, and 8.5 minutes and 667 CPU seconds at slow. The corrected final value follows the triangle's direction, -39 to -60 ps while it falls and +40 to +42 ps while it rises, as the static error of a type-2 loop on a frequency ramp would. At tt, settling1 kept its hold by 0.3 ps, because its corrected error lay 99.7 ps from the final value 20 ns after its lock, while the step's tail still decayed. A lock stamped a cycle or two earlier in that tail can therefore cost a run nearly its whole hold.
+lock_us is settling3's at every corner, 1.640, 1.661 and 1.400 us at tt, slow and fast against at most 2.5 us, and hold_us is settling3's too, 2.90, 2.88 and 3.14 us against at least 1.0 us. No run had a cycle leave the final value after lock, so every hold runs to the run's end. The corrected final value follows the triangle's direction, -31 to -57 ps while it falls and +36 to +42 ps while it rises, as the static error of a type-2 loop on a frequency ramp would.
 
-| transistor run | tt | slow |
-|---|---|---|
-| resumed from | settling1, 754 cycles | settling1, 754 cycles |
-| in_lock_error_ps | 14.8 | 13.3 |
-| word_errors, count_errors | 0, 0 | 0, 0 |
-| step_ps | 976.1 | 978.4 |
-| vctrl_change_mv | 49.3 | 45.5 |
-| right_sign | 1 | 1 |
-| power_mw | 22.41 | 18.86 |
-| model_offset_mhz | -0.44 | +0.43 |
-| model_error_pct | 2.40 | 4.56 |
-| edge_prediction_ps | 3.6 | 5.4 |
-| accepted points, CPU seconds | 84,118, 290 | 83,344, 292 |
+At tt, settling1 keeps its hold by 0.26 ps. Its corrected error lies 99.7 ps from the final value a few cycles after its lock, while the step's tail still decays, because lock is judged on 32-cycle means of the raw error and hold on single cycles of the corrected error. A lock stamped a cycle earlier in that tail, or a corrected error 0.3 ps larger, would end that run's hold there, near 0.02 us. The rows are judged as locked, and the margin stands in signoff/pending.
+
+| transistor run | tt | slow | fast |
+|---|---|---|---|
+| resumed from | settling1, 754 cycles | settling1, 754 cycles | settling1, 754 cycles |
+| in_lock_error_ps | 14.8 | 13.3 | 18.0 |
+| word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
+| step_ps | 976.1 | 978.4 | 971.7 |
+| vctrl_change_mv | 49.3 | 45.5 | 55.7 |
+| right_sign | 1 | 1 | 1 |
+| power_mw | 22.41 | 18.86 | 26.83 |
+| model_offset_mhz | -0.44 | +0.43 | -0.10 |
+| model_error_pct | 2.40 | 4.97 | 0.42 |
+| edge_prediction_ps | 3.6 | 5.4 | 3.5 |
+| accepted points, CPU seconds | 84,118, 295 | 83,344, 269 | 87,278, 334 |
+
+The three settling runs took 245, 233 and 256 CPU seconds at tt, slow and fast, side by side in three processes. in_lock_error_ps rose from 2.5 to 5.5 ps in CI run AG to 13 to 18 ps, with the transistor run resumed from settling1 and the pump 25 % stronger. Which of the two moved it was not traced, and it stays under its 100 ps limit.
 
 The two-run form's figures below come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, whose settling runs drove the Verilator divider that did not follow the RTL's words, so their lock, hold and corrected phases are not those of the product's sequence (CI run AG's are in the README), on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
 

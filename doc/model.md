@@ -137,6 +137,22 @@ The blocks bench prints the MASH's figures, both quantization shares and mash_cp
 
 ## Results
 
+The model's rows on the plant files that the blocks bench of CI run AI wrote at each corner (commit 69770d4, every block on transistors and the divider from its extracted layout, the pump scaled by its measured charge ratio), and the peaking rows on the loop-gain bench's plant of the same run. Jitter and the quantization shares are estimates.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| peaking, integer and fractional (dB) | 1.27, 1.37 | 1.00, 1.08 | 1.63, 1.75 |
+| crossover (MHz) and margin (deg) at the nominal lock voltage | 0.988, 64.2 | 1.039, 64.9 | 0.959, 63.0 |
+| jitter, integer mode (ps rms) | 0.739 | 0.582 | 1.029 |
+| its shares: VCO tail and bias, VCO ISF path, pump, R1, R3, divider (ps rms) | 0.675, 0.090, 0.178, 0.171, 0.078, 0.092 | 0.429, 0.101, 0.226, 0.225, 0.103, 0.133 | 1.000, 0.083, 0.136, 0.131, 0.060, 0.073 |
+| fractional spur, seven runs (dBc) | -49.05 | -49.69 | -48.09 |
+| spread (ppm) | 4520.8 | 4524.0 | 4518.1 |
+| peak reduction (dB) | 14.94 | 14.95 | 14.91 |
+| cold start (us) | 24.59 | 24.65 | 24.62 |
+| CIFB and MASH quantization shares (ps rms) | 10.98, 3.51 | 10.83, 3.71 | 11.32, 2.55 |
+
+Against CI run AG, on the pump's dc currents, the jitter moved by under 0.01 ps and frac_spur by 0.1 to 0.3 dB, because the pump's sources were raised by as much as the charge ratio takes away.
+
 Model, hand-written design-value plant (tests/cases/plant_typical.json), from `python -m model tests/cases/plant_typical.json --r1` with lysynth/logic.py as it stood with the dither at one LSB of the 18-bit input word. CPU times are single-thread on this machine.
 
 | figure | value | CPU |
@@ -193,7 +209,7 @@ The MASH's runs added 21.9 to 23.3 CPU seconds a corner (the "MASH" line of the 
 
 The shares are taken as the MASH figures take them, from the ideal divider's period, the benched-mismatch fractional run and `mash.quantization_ps`. Each modulator's run holds 8 records of 16,384 cycles after the 2000 settling cycles, with the LFSR's reset seed. The first record is the run that the blocks bench takes. The whole run, its least and largest record and the whole run's share from 10 to 100 kHz are printed beside it, because in a narrow loop the CIFB's share moves by up to four times from one record to the next. `make quantization-bandwidth` runs the program on model/typical.json at k = 1, 0.5, 0.3, 0.25 and 0.125 and writes build/quantization-bandwidth.txt. It is not run in CI.
 
-The figures below are model estimates at 1.2 GHz over 10 kHz to 20 MHz, from `make quantization-bandwidth` on the typical plant of the blocks bench at tt, working tree of 2026-12-23. That plant takes its pump at 0.80, 0.81 and 0.76 of the dc current at 0.45, 0.85 and 1.25 V and holds the divider's word-delay fit. The run took 257 CPU seconds, about 50 a scale, on one thread.
+The figures below are model estimates at 1.2 GHz over 10 kHz to 20 MHz, from `make quantization-bandwidth` on the typical plant of the blocks bench at tt, commit 69770d4. That plant takes its pump at 0.80, 0.81 and 0.76 of the dc current at 0.45, 0.85 and 1.25 V and holds the divider's word-delay fit. The run took 257 CPU seconds, about 50 a scale, on one thread.
 
 | k | crossover, margin at 90 MHz | crossover, margin at 100 MHz | peaking, fractional and integer (dB) | CIFB share, first record (ps rms) | CIFB share, whole run (least to largest record) | CIFB share of the whole run, 10 to 100 kHz | MASH share, first record | MASH share, whole run |
 |---|---|---|---|---|---|---|---|---|
@@ -225,6 +241,6 @@ tests/test_model_word_delay.py (about 1 s) tests the divider word delay. With th
 
 tests/test_mash.py (`.venv/bin/python -m pytest -q tests/test_mash.py`, about 55 s) tests the MASH and the quantization share. The mean output equals the input word within 1e-4 over 65,536 cycles for six words from 1 to 2^18 - 2, and the output stays within -3 to +4 for words 0 to 2^18 - 1 and takes all eight values at the fractional word. The output less the dithered word has a density that rises 60 dB a decade within 3 dB a decade from 0.1 % to 3 % of the clock rate, at the level of a uniform one-LSB error through (1 - z^-1)^3 within 1 dB. Four faults must fail that check: the second and third carries exchanged in the cancellation, the third stage fed by the first stage's residue, the c3[n-2] term dropped and the third stage dropped. A word, start state, mode, seed or triangle word that is out of range or not an integer must raise. The quantization share reads a 1.3 MHz tone of 0.01 rad within 1 %, leaves out a tone at 45 MHz and a repeating ideal period, and subtracts an ideal period that holds an in-band tone. A phase with NaN, too few samples, the wrong shape, an ideal period longer than the phase or a sample rate below 40 MHz must raise, as must an ideal run that has not settled. The divider range and the worst spur are checked with unequal values in both orders, and the whole comparison runs once on the design-value plant.
 
-tests/test_bandwidth.py (`.venv/bin/python -m pytest -q tests/test_bandwidth.py`, about 3 s) tests the narrowed loop. On the design-value plant, Icp Kvco Zv(s) / s of the loop narrowed k times, taken at k f, equals the plant's own at f within 1e-9 from 10 kHz to 100 MHz for k from 2 to 0.125, with C1, C2, C3 and the varactor load over k, R1 and R3 kept and the pump times k. An unscaled varactor load, the load doubled, C1, C2 or C3 off by 2, or the pump off by 2 or by k must move it by over 5 %. On a synthetic plant the crossover at both lock points moves by k within 3 % and the margin rises by under 2 degrees. k = 1 returns the plant and its figures unchanged, and a k of 0, below 0, NaN, infinite or not a number must fail. A synthetic loop with C1 at 20 pF gets C1 raised until its margin lies from 60 to 60.2 degrees, while 0.001 less on the factor leaves it under 60, and loops that C1 cannot bring to 60 degrees (C2 at half of C1, or the R3 pole under the crossover, where the phase passes -180 degrees) must fail. One short run of two records of 4096 cycles at half bandwidth reads the CIFB's share from 2.8 to 5 ps. The full first record gives 3.76 ps there and 11.24 ps at the plant's own bandwidth (model estimates, `python3 -m model.bandwidth tests/cases/plant_typical.json` on the working tree of 2026-12-23). A missing, garbled or dc-only plant, a bad scale and a record count that is not a positive integer must fail.
+tests/test_bandwidth.py (`.venv/bin/python -m pytest -q tests/test_bandwidth.py`, about 3 s) tests the narrowed loop. On the design-value plant, Icp Kvco Zv(s) / s of the loop narrowed k times, taken at k f, equals the plant's own at f within 1e-9 from 10 kHz to 100 MHz for k from 2 to 0.125, with C1, C2, C3 and the varactor load over k, R1 and R3 kept and the pump times k. An unscaled varactor load, the load doubled, C1, C2 or C3 off by 2, or the pump off by 2 or by k must move it by over 5 %. On a synthetic plant the crossover at both lock points moves by k within 3 % and the margin rises by under 2 degrees. k = 1 returns the plant and its figures unchanged, and a k of 0, below 0, NaN, infinite or not a number must fail. A synthetic loop with C1 at 20 pF gets C1 raised until its margin lies from 60 to 60.2 degrees, while 0.001 less on the factor leaves it under 60, and loops that C1 cannot bring to 60 degrees (C2 at half of C1, or the R3 pole under the crossover, where the phase passes -180 degrees) must fail. One short run of two records of 4096 cycles at half bandwidth reads the CIFB's share from 2.8 to 5 ps. The full first record gives 3.76 ps there and 11.24 ps at the plant's own bandwidth (model estimates, `python3 -m model.bandwidth tests/cases/plant_typical.json` on the commit 69770d4). A missing, garbled or dc-only plant, a bad scale and a record count that is not a positive integer must fail.
 
 Two test cases fail and stay in as listed misses. The fractional spur under -50 dBc for each of five seeds and start states reads -49.5 dBc with seed 1 and -48.3 dBc with seed 2 (doc/failures/model-frac-spur-seeds.md).

@@ -10,4 +10,4 @@ The filter's derivation took fc = Icp R1 Kvco / (2 pi N) with Icp the dc current
 
 ## Fix
 
-The pump bench measures the charge gain into the filter at 0.45, 0.85 and 1.25 V (div 500 ps late and early), and every plant takes the dc curves times that ratio. The model refuses a plant without it (tests/test_model.py). The up and down sources are mirrored by 5 instead of 4 (125 uA at typical), so the loop crosses over at 0.988 MHz with 64.2 degrees at tt on the measured ratio of 0.80, 0.81 and 0.76 (loop-gain bench, run LG in doc/loop-filter.md). At 0.85 V the ratio read 0.813 at tt on 125 uA against 0.831 on 100 uA (pump bench at tt on the two pumps). Up switches widened from 6 to 8 um lowered it further, to 0.799, 0.818 and 0.797 at 0.85 V and 0.742, 0.697 and 0.757 at 1.25 V at tt, slow and fast (pump bench on a scratch copy of commit 0b3fdbd), so the charge is lost to the capacitance of the switch and cascode nodes rather than to the switches' on-resistance, and the switches keep their size.
+The pump bench measures the charge gain into the filter at 0.45, 0.85, 1.05 and 1.25 V (div 500 ps late and early), and every plant takes the dc curves times that ratio. The model refuses a plant without it (tests/test_model.py). The up and down sources are mirrored by 5 instead of 4 (124 uA at typical), so the loop crosses over at 0.988 MHz with 64.2 degrees at tt on the measured ratios of 0.80, 0.81, 0.81 and 0.76 (loop-gain bench, CI run AI). At 0.85 V the ratio read 0.813 at tt on 125 uA against 0.831 on 100 uA (pump bench at tt, `signoff sim signoff/lysynth.toml pump --corner tt --samples 0` on the working tree before and after the change of the mirror). Up switches widened from 6 to 8 um lowered it further, to 0.799, 0.818 and 0.797 at 0.85 V and 0.742, 0.697 and 0.757 at 1.25 V at tt, slow and fast (pump bench on a scratch copy of commit 0b3fdbd), so the charge is lost to the capacitance of the switch and cascode nodes rather than to the switches' on-resistance, and the switches keep their size.
