@@ -368,7 +368,7 @@ def pulse_timing(where=None):
             "charge": charge}
 
 
-# charge gain into the filter: div late and early by 500 ps at three control voltages, the charge
+# charge gain into the filter: div late and early by 500 ps at four control voltages, the charge
 # over 4 cycles after 2, into the filter loaded as the varactors load it near vhold; the up source
 # loses charge fast near the window's top, so two points lie there
 CHARGE_POINTS = (0.45, 0.85, 1.05, 1.25)
