@@ -401,8 +401,9 @@ def triangle_turns(last):
 
 def check_turns(starts, cycles, clearance=TURN_CLEARANCE):
     """Fails when a settling run from any start, or the clearance after it, would hold a turn of the triangle."""
+    turns = triangle_turns(max(starts) + cycles + clearance)
     for start in starts:
-        inside = [turn for turn in triangle_turns(start + cycles + clearance) if start <= turn]
+        inside = [turn for turn in turns if start <= turn <= start + cycles + clearance]
         if inside:
             raise measure.MeasureError(f"the settling run from cycle {start} holds a turn of the triangle at cycle "
                                        f"{inside[0]}")
@@ -620,10 +621,7 @@ def print_lock(result, run):
     for name in ("end_earlier_ps", "end_later_ps", "end_drift_ps"):
         figure(f"{run}_{name}", result[name])
     if not result["settled"]:
-        print(f"{run} run: lock_from_reset_us and hold_to_end_us withheld, because the means of its last two "
-              f"{measure.SETTLED_CYCLES}-cycle windows ({result['end_earlier_ps']:.1f} and {result['end_later_ps']:.1f} ps) "
-              f"differ by {result['end_drift_ps']:+.1f} ps, more than {measure.SETTLED_BOUND * 1e12:.0f} ps, so its end "
-              f"is not settled", flush=True)
+        print(f"lock_from_reset_us and hold_to_end_us withheld, because {unsettled_reason(result, run)}", flush=True)
         return
     figure("lock_from_reset_us", result["lock_us"])
     figure("hold_to_end_us", result["hold_to_end_us"])

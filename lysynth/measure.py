@@ -124,14 +124,8 @@ def lock(times, errors, window=WINDOW, tolerance=LOCK_TOLERANCE):
     return stamps[first], stamps[-1] - stamps[first], final
 
 
-def hold(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WINDOW):
-    """Hold time in seconds: from locked to the first cycle after it whose corrected error lies more
-    than tolerance from final, or to the last cycle when none does.
-
-    corrected is the phase error of each cycle less the modulator's quantization phase, and final
-    is the run's final value of it (the loop bench takes the mean of its last window). At least
-    least cycles are needed, and locked must be one of the cycle times or lie between them.
-    """
+def _after_lock(times, corrected, locked, final, least):
+    """Cycle times, and each corrected error's distance from final for the cycles after locked."""
     times = _edges(times, least=least, what="paired cycles")
     corrected = np.asarray(corrected, dtype=float)
     if corrected.shape != times.shape:
@@ -143,20 +137,30 @@ def hold(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WI
     if not times[0] <= locked <= times[-1]:
         raise MeasureError(f"lock at {locked:g} s lies outside the cycles ({times[0]:g} to {times[-1]:g} s)")
     after = int(np.searchsorted(times, locked, side="right"))
-    outside = np.nonzero(np.abs(corrected[after:] - final) > tolerance)[0]
-    end = times[after + outside[0]] if outside.size else times[-1]
+    return times[after:], np.abs(corrected[after:] - final)
+
+
+def hold(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WINDOW):
+    """Hold time in seconds: from locked to the first cycle after it whose corrected error lies more
+    than tolerance from final, or to the last cycle when none does.
+
+    corrected is the phase error of each cycle less the modulator's quantization phase, and final
+    is the run's final value of it (the loop bench takes the mean of its last window). At least
+    least cycles are needed, and locked must be one of the cycle times or lie between them.
+    """
+    later, distance = _after_lock(times, corrected, locked, final, least)
+    outside = np.nonzero(distance > tolerance)[0]
+    end = later[outside[0]] if outside.size else float(np.asarray(times, dtype=float)[-1])
     return float(end - locked)
 
 
-def hold_margin(times, corrected, locked, final, tolerance=LOCK_TOLERANCE):
+def hold_margin(times, corrected, locked, final, tolerance=LOCK_TOLERANCE, least=2 * WINDOW):
     """Tolerance less the largest distance of a cycle's corrected error from final after locked, in
     seconds; negative when a cycle leaves the tolerance."""
-    hold(times, corrected, locked, final, tolerance)
-    times = np.asarray(times, dtype=float)
-    after = int(np.searchsorted(times, locked, side="right"))
-    if after == times.size:
+    _, distance = _after_lock(times, corrected, locked, final, least)
+    if distance.size == 0:
         raise MeasureError(f"no cycle after the lock at {locked:g} s")
-    return float(tolerance - np.max(np.abs(np.asarray(corrected, dtype=float)[after:] - final)))
+    return float(tolerance - np.max(distance))
 
 
 def window_frequency(edges, start, stop):
