@@ -33,6 +33,7 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | AH | 0b3fdbd | 42.0 min (2,523 s) | 191.3 min (11,478 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
 | AI | 69770d4 | 41.5 min (2,487 s) | 201.2 min (12,070 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
 | AJ | 4f79b05 | 43.4 min (2,603 s) | 208.8 min (12,527 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
+| AK | f1d65a0 | 40.4 min (2,423 s) | 197.2 min (11,834 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
@@ -46,7 +47,7 @@ Run AD is the first on the final divider (CML cells drawn compactly, DCVSL cells
 
 Runs AF and AG are the first after the lock of the Release 4 review, which added rows that are not built yet (loop_crossover, loop_margin, and divider_device_stress and divider_mod_margin on the drawn divider) and redefined lock and hold. Lock and hold are still measured by their earlier definitions, a settling run with the modulator started at reset and a hold to the run's end, and the loop bench prints them as lock_from_reset_us and hold_to_end_us, so the rows lock, hold, lock_typical and hold_typical read no value and stand in signoff/pending with the new rows. The drawn divider's configuration therefore ends SIGNOFF OPEN. Run AF is the first with the re-timed logic. It failed on the loop bench at every corner, whose transistor run stalled at 2.4 ns while the resumed logic was wound forward (its word pins now hold the reset word meanwhile, lysynth/resume.v), and on the fault lock_single_slip, whose patch no longer applied to the lock detector. Its new project row logic_controls_registered had no corner list, so the flow ran at all three corners and took 23 more CPU minutes. Run AG, with those mended and the settling run's divider in Icarus (doc/failures/loop-settling-verilator-words.md), ended SIGNOFF OPEN for both configurations with 741 unit tests passed and 3 expected failures. Its IP rows took 1,256 s (the loop bench 513 to 618 s a corner, the flow 684 s), its faults 1,092 s one after another, and the unit tests 145 s. It is within CI's 45 minutes and 240 CPU minutes, but over the aim of 30 minutes. A machine with 2 cores was not tried. Commits f6b4c40 and 91a48a5 lie on a branch that did not land. Their changes landed, with the mends of a later review, in commits fe236c4 and 6b18b5c.
 
-Runs AH and AI are the first with the loop as built: every plant takes the pump's measured charge ratio into the filter, the pump's sources are mirrored by 5, the loop-gain bench prints the nominal crossover and margin, and lock and hold come from three settling runs that resume the modulator, run side by side in three processes inside the loop bench. Both ended SIGNOFF OPEN for both configurations. The IP's spec check passed 43 of 45 items, the two open ones being cifb_quantization and mash_quantization, and the drawn divider's 2 of 4, the open ones being divider_device_stress and divider_mod_margin, which are not built yet. Run AH ran beside a blocks bench, a loop bench and a model study started by hand, so its times are not a measure of CI. Run AI, with nothing else running, took 41.5 minutes of wall time and 201.2 CPU minutes, with 837 unit tests passed and 3 expected failures. Its IP rows took 1,364 s and its faults 1,101 s one after another. It is within CI's 45 minutes and 240 CPU minutes, and 11.5 minutes over the aim of 30 minutes. Each settling run took 77 to 87 CPU seconds, and the loop bench's wall time rose from 513 to 618 s a corner in run AG to 559 to 658 s. Run AJ, on the commit that follows AI with documents and a comment changed, read the same rows and took 43.4 minutes and 208.8 CPU minutes (IP rows 1,419 s, faults 1,159 s), so the same code moves by about 2 minutes and 8 CPU minutes between runs, and CI stands within 2 minutes of its 45-minute limit. The faults, one after another, are the part to shorten. A machine with 2 cores was not tried.
+Runs AH and AI are the first with the loop as built: every plant takes the pump's measured charge ratio into the filter, the pump's sources are mirrored by 5, the loop-gain bench prints the nominal crossover and margin, and lock and hold come from three settling runs that resume the modulator, run side by side in three processes inside the loop bench. Both ended SIGNOFF OPEN for both configurations. The IP's spec check passed 43 of 45 items, the two open ones being cifb_quantization and mash_quantization, and the drawn divider's 2 of 4, the open ones being divider_device_stress and divider_mod_margin, which are not built yet. Run AH ran beside a blocks bench, a loop bench and a model study started by hand, so its times are not a measure of CI. Run AI, with nothing else running, took 41.5 minutes of wall time and 201.2 CPU minutes, with 837 unit tests passed and 3 expected failures. Its IP rows took 1,364 s and its faults 1,101 s one after another. It is within CI's 45 minutes and 240 CPU minutes, and 11.5 minutes over the aim of 30 minutes. Each settling run took 77 to 87 CPU seconds, and the loop bench's wall time rose from 513 to 618 s a corner in run AG to 559 to 658 s. Run AJ, on the commit that follows AI with documents and a comment changed, read the same rows and took 43.4 minutes and 208.8 CPU minutes (IP rows 1,419 s, faults 1,159 s), so the same code moves by about 2 minutes and 8 CPU minutes between runs, and CI stands within 2 minutes of its 45-minute limit. Run AK, after a clean-up of the hold measurement with the same figures expected, read the same open rows and took 40.4 minutes and 197.2 CPU minutes. The faults, one after another, are the part to shorten. A machine with 2 cores was not tried.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 
