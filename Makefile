@@ -34,12 +34,15 @@ unit: venv build
 
 # every configuration in signoff/ runs whole, and any that fails fails the target. Each bench run
 # takes one core: the IP's configuration gets all cores but one, and the drawn blocks' configurations
-# run one after another on the last core, after the unit tests when UNIT is set (make test), so that
-# no more simulations run than there are cores and that core is not left idle
+# run one after another on the last core, after the unit tests when UNIT is set (make test). With more
+# than four cores the drawn blocks take two runs at a time, one core more than is left to them, because
+# the divider's mismatch samples at the slow corner would otherwise end after the IP's faults; the IP's
+# faults leave most cores idle for their last third
 IP_CONFIG := signoff/lysynth.toml
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(IP_CONFIG),$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 IP_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+BLOCK_CORES = $(shell echo $$(( $(CORES) > 4 ? 2 : 1 )))
 UNIT ?=
 
 signoff: venv build extract
@@ -49,7 +52,7 @@ signoff: venv build extract
 	@(signoff run $(IP_CONFIG) -j $(IP_CORES) > build/runs/lysynth.log 2>&1; echo $$? > build/runs/lysynth.status) & \
 	 ( if [ -n "$(UNIT)" ]; then python3 -m pytest -q tests > build/runs/unit.log 2>&1; echo $$? > build/runs/unit.status; fi; \
 	   for config in $(BLOCK_CONFIGS); do name=$$(basename $$config .toml); \
-	       signoff run $$config -j 1 > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; done ) & wait
+	       signoff run $$config -j $(BLOCK_CORES) > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; done ) & wait
 	@status=0; if [ -n "$(UNIT)" ]; then echo "unit tests: python3 -m pytest -q tests"; \
 	    if [ "$$(cat build/runs/unit.status)" = 0 ]; then tail -n 1 build/runs/unit.log; else cat build/runs/unit.log; status=1; fi; fi; \
 	    for config in $(BLOCK_CONFIGS) $(IP_CONFIG); do name=$$(basename $$config .toml); echo "signoff run $$config"; \

@@ -27,13 +27,6 @@ xnb2 clkb td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 
 .ends cml2cmos
 
-.subckt cmos2cml in outp outn vdd vss
-xp1 outn in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ outp and outn each carry about 27 fF of drawn wiring
-xn1 outn in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xp1
-xp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times xp1, because outn rises on the neighbouring track while outp is still high and lifted outp 0.14 V over vdd at the fast corner
-xn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xp2, for the falling edge of outn
-.ends cmos2cml
-
 .subckt mmd inp inn p0 p1 p2 p3 div cbias vdd vss
 
 * clock coupling
@@ -55,13 +48,12 @@ xrc3 clk2p center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
 xrc4 clk2n center vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrc1
 x2 clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss cml23second
 
-* level shifters
+* level shifter
 x12 out2p out2n clk3 clk3b vdd vss cml2cmos
-x21 mod3 mod3p mod3n vdd vss cmos2cml
 
 * dcvsl cells, the last mod input tied active
-x3 clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss dcvsl23
-x4 out3 out3b vdd p3 out4 out4b mod4 vdd vss dcvsl23
+x3 clk3 clk3b mod4 p2 out3 out3b mod3p mod3n vdd vss dcvsl23
+x4 out3 out3b vdd p3 out4 out4b mod4 mod4n vdd vss dcvsl23
 
 * output
 xpo div out4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the pfd and the word register clock

@@ -433,7 +433,7 @@ CML_FIRST = {
     "d4a": 4, "d4b": 4, "d4c": 12, "h4": 8,
     "pi": 0.84, "ni": 0.42,
 }
-CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None)}
+CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None, d1d=30)}
 
 # ports that leave at the right end of the cell rather than at its middle: the outputs, whose loads
 # stand at that end already, and the second cell's mod inputs, which come from the shifter beside it
@@ -581,12 +581,12 @@ def dcvsl23():
     n("n1d", 3, "q1p", "q4p", "x1")
     n("f1", 3, "x1", "clkb", "vss")
 
-    p("p3a", 1.5, "mo", "q3n")
+    p("p3a", 3, "mo", "q3n")
     p("p3b", 1.5, "q3n", "mo")
     n("n3a", 3, "q3n", "modin", "m3")
     n("n3b", 3, "m3", "o", "x3")
-    n("n3c", 3, "mo", "ob", "x3")
-    n("f3", 3, "x3", "clkb", "vss")
+    n("n3c", 6, "mo", "ob", "x3")
+    n("f3", 6, "x3", "clkb", "vss")
 
     p("p2a", 2, "o", "ob")
     p("p2b", 2, "ob", "o")
@@ -618,20 +618,22 @@ def dcvsl23():
     n("no", 1, "out", "ob", "vss")
     p("pob", 4, "outb", "o")
     n("nob", 1, "outb", "o", "vss")
-    p("pm", 4, "modout", "q3n")
-    n("nm", 1, "modout", "q3n", "vss")
+    p("pmn", 4, "modoutn", "mo")
+    n("nmn", 2, "modoutn", "mo", "vss")
+    p("pmp", 4, "modoutp", "modoutn")
+    n("nmp", 2, "modoutp", "modoutn", "vss")
 
     # clock feet together beside the slave, each with its hold, keepers beside their latches and each
     # output inverter beside the latch that drives it, so that only the strongly driven nets run to the ports
     lower = place(parts, "n3b n3c f3 a3 f4 a4 f1 a1 f2 a2 n2a n2b~ k2a k2b no nob n1a n1c n1b n1d k1a k1b "
-                         "n3a k3a k3b nm n4a n4b n4c k4a k4b")
-    upper = place(parts, "p2a@25.73 p2b~ po@36.82 pob p1b@44.47 p1a~ p3a@57.61 p3b~ pm@69.20 p4a@73.10 p4b~")
-    return row("mmd_dcvsl23", lower, upper, left="modin modout p clk vdd clkb out vss outb".split(),
-               order=["out", "vss", "outb", "clk", "vdd", "clkb", "o", "x2", "ob", "q1p", "x1", "q1n", "mo", "q3n", "q4p", "x4", "q4n"],
+                         "n3a k3a k3b nmn nmp n4a n4b n4c k4a k4b")
+    upper = place(parts, "p2a@25.73 p2b~ po@36.82 pob p1b@44.47 p1a~ p3a@57.61 p3b~ pmn@67.18 pmp p4a@75.70 p4b~")
+    return row("mmd_dcvsl23", lower, upper, left="modin modoutp modoutn p clk vdd clkb out vss outb".split(),
+               order=["out", "vss", "outb", "clk", "vdd", "clkb", "o", "x2", "ob", "q1p", "x1", "q1n", "mo", "q3n", "modoutn", "modoutp", "q4p", "x4", "q4n"],
                pairs=[("clk", "clkb")])
 
 
-# level shifters
+# level shifter
 
 def cml2cmos():
     parts = {
@@ -656,17 +658,6 @@ def cml2cmos():
                order=["inp", "inn", "clk", "clkb", "ta", "tc", "tb", "td", "tr"], pairs=[("inp", "inn")])
 
 
-def cmos2cml():
-    parts = {
-        "p1": mos("mmd_cmos2cml_p1", "p", 2, 0.15, "outn", "in", "vdd"),
-        "n1": mos("mmd_cmos2cml_n1", "n", 1, 0.15, "outn", "in", "vss"),
-        "p2": mos("mmd_cmos2cml_p2", "p", 8, 0.15, "outp", "outn", "vdd", 2),
-        "n2": mos("mmd_cmos2cml_n2", "n", 4, 0.15, "outp", "outn", "vss"),
-    }
-    return row("mmd_cmos2cml", place(parts, "p1 n1 n2 p2"), left=["in"],
-               right="outp outn vdd vss".split(), order=["outp", "outn"], pairs=[("outp", "outn")])
-
-
 # divider
 
 def mmd():
@@ -689,18 +680,16 @@ def mmd():
         "no": mos("mmd_no", "n", 1, 0.15, "div", "out4b", "vss"),
     }
     shifter = cml2cmos()
-    driver = cmos2cml()
 
     def named(block, ports, nets, at=None, mirrored=False):
         return (block, mirrored, dict(zip(ports.split(), nets.split())), at)
 
     cml_ports = "clkp clkn modinp modinn p outp outn modoutp modoutn cbias vdd vss"
-    dcvsl_ports = "clk clkb modin p out outb modout vdd vss"
+    dcvsl_ports = "clk clkb modin p out outb modoutp modoutn vdd vss"
     lower = [
         named(cml, cml_ports, "clk1p clk1n mod2p mod2n p0 out1p out1n mod1p mod1n cbias vdd vss"),
         named(second, cml_ports, "clk2p clk2n mod3p mod3n p1 out2p out2n mod2p mod2n cbias vdd vss", cml.width + 2),
-        named(driver, "in outp outn vdd vss", "mod3 mod3p mod3n vdd vss", cml.width + second.width + 4),
-        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + driver.width + 6),
+        named(shifter, "inp inn clk clkb vdd vss", "out2p out2n clk3 clk3b vdd vss", cml.width + second.width + 3),
     ]
 
     # each group of coupling capacitors above the ports that it joins, the centre divider beside the first
@@ -717,16 +706,16 @@ def mmd():
 
     upper = place(parts, "rd1@2 rd2 cd") + centred("ci1 ci2~ rc1 rc2~", first) + centred(
         "ci3 ci4~ rc3 rc4~", (first_out + second_clock) / 2) + [
-        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 vdd vss", cml.width + second.width - dcvsl.width - 3, True),
+        named(dcvsl, dcvsl_ports, "out3 out3b vdd p3 out4 out4b mod4 mod4n vdd vss", cml.width + second.width - dcvsl.width - 3, True),
     ] + place(parts, "no po") + [
-        named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3 vdd vss", cml.width + second.width + 6),
+        named(dcvsl, dcvsl_ports, "clk3 clk3b mod4 p2 out3 out3b mod3p mod3n vdd vss", cml.width + second.width + 6),
     ]
     order = ["inp", "inn", "clk1p", "clk1n", "out1p", "out1n", "clk2p", "clk2n", "out2p", "out2n",
              "mod2p", "mod2n", "mod3p", "mod3n", "clk3", "vss", "clk3b", "out3", "vdd", "out3b"]
     ports = "inp inn p0 p1 p2 p3 div cbias vdd vss".split()
     pairs = [("inp", "inn"), ("clk1p", "clk1n"), ("out1p", "out1n"), ("clk2p", "clk2n"), ("out2p", "out2n"),
              ("clk3", "clk3b")]
-    return row("mmd", lower, upper, order=order, pairs=pairs, open_nets=("mod1p", "mod1n", "out4"), labels=ports)
+    return row("mmd", lower, upper, order=order, pairs=pairs, open_nets=("mod1p", "mod1n", "out4", "mod4n"), labels=ports)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ from .vco import STEP as STEP_TANK, bank_nodeset, bits, device_stress, instances
 
 STEP = 7.4e-12
 COUNT_FREQUENCY = 2.7e9
-SETTLE = 20e-9
+# the coupled CML-to-CMOS shifter starts off centre from the operating point, and at the slow corner
+# cell 3 stood still for up to 30 ns while it centred (200 kohm and 0.22 pF, about 45 ns at typical)
+SETTLE = 60e-9
 # every ratio once, then the loop's spread-mode toggle; the low ratios (p3 low) come in Gray order,
 # each followed by its complement, so every high ratio is reached across all four word bits and
 # every low one across three, and the start holds the complement of the first
@@ -158,9 +160,72 @@ xpfd ref div vdd up upb dn dnb vdd 0 pfd
 run
 wrdata waves.txt v(inp)-v(inn) v(div) v(xmmd.out1p)-v(xmmd.out1n) v(xmmd.clk3) v(xmmd.out3) v(p0) v(p1) v(p2) v(p3) i(vmeter)
 wrdata swing.txt {' '.join(f"v(xmmd.{net})" for pair in swing.PAIRS.values() for net in pair)}
+{hand_back_control()}
 {extra}
 .endc
 """
+
+
+# modulus hand-back
+# each cell's clock, its modulus input and its own output; cell 4's modulus input is tied to vdd.
+# A cell's mod latch takes its modulus anded with the cell's output, so a modulus edge races only
+# the rising clock edges at which that output is high
+HAND_BACK = {
+    "cell1": ("v(xmmd.clk1p)-v(xmmd.clk1n)", "v(xmmd.mod2p)-v(xmmd.mod2n)", "v(xmmd.out1p)-v(xmmd.out1n)"),
+    "cell2": ("v(xmmd.clk2p)-v(xmmd.clk2n)", "v(xmmd.mod3p)-v(xmmd.mod3n)", "v(xmmd.out2p)-v(xmmd.out2n)"),
+    "cell3": ("v(xmmd.clk3)", "v(xmmd.mod4)", "v(xmmd.out3)"),
+}
+HAND_BACK_ROLES = ("clock", "mod", "out")
+DIFFERENTIAL = ("cell1", "cell2")
+
+
+def hand_back_names():
+    return [f"{cell}_{role}" for cell in HAND_BACK for role in HAND_BACK_ROLES]
+
+
+def hand_back_control(path="handback.txt"):
+    vectors = [vector for group in HAND_BACK.values() for vector in group]
+    lines = [f"let {name} = {vector}" for name, vector in zip(hand_back_names(), vectors)]
+    return "\n".join([*lines, "set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(hand_back_names())}",
+                      "unset wr_singlescale", "unset wr_vecnames"])
+
+
+def capture_edges(time, clock, output, clock_level, output_level):
+    """Rising clock edges at which the cell's output is high, read at the falling clock edge before each."""
+    rising = crossings(time, clock, clock_level)
+    falling = crossings(time, clock, clock_level, "falling")
+    if rising.size < 2 or falling.size < 1:
+        raise MeasureError("the clock has too few edges to find the capture edges")
+    index = np.searchsorted(falling, rising) - 1
+    known = index >= 0
+    high = np.interp(falling[index[known]], time, output) > output_level
+    return rising[known][high]
+
+
+def modulus_margins(captures, edges, start, stop):
+    """Time from each modulus edge between start and stop to the nearer capture edge, before or after it."""
+    captures = _rising(captures, "capture edges")
+    edges = np.sort(np.asarray(edges, dtype=float))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        raise MeasureError(f"no modulus edge from {start:.4g} to {stop:.4g} s")
+    index = np.searchsorted(captures, edges)
+    if index[0] == 0 or index[-1] == captures.size:
+        raise MeasureError("a modulus edge has no capture edge on one side")
+    return np.minimum(edges - captures[index - 1], captures[index] - edges)
+
+
+def hand_back_margins(path, supply, start, stop):
+    """Least margin of each cell's modulus edges against its capture edges, in seconds."""
+    time, vectors = measure.table(path, hand_back_names())
+    margins = {}
+    for cell in HAND_BACK:
+        level = 0.0 if cell in DIFFERENTIAL else supply / 2
+        clock, modulus, output = (vectors[f"{cell}_{role}"] for role in HAND_BACK_ROLES)
+        captures = capture_edges(time, clock, output, level, level)
+        edges = np.concatenate([crossings(time, modulus, level, edge) for edge in ("rising", "falling")])
+        margins[cell] = float(np.min(modulus_margins(captures, edges, start, stop)))
+    return margins
 
 
 # device stress
@@ -564,6 +629,7 @@ def main(argv):
     parser.add_argument("--frequency", type=float, default=COUNT_FREQUENCY, help="input frequency in Hz")
     parser.add_argument("--amplitude", type=float, default=0.4, help="single-ended input amplitude in V")
     parser.add_argument("--lag", type=float, help="every word change this many seconds after its div edge, for the window sweep")
+    parser.add_argument("--no-word-delay", action="store_true", help="leave out the word-dependent delay fit")
     options = parser.parse_args(argv)
     started = cpu_seconds()
     period = 1 / options.frequency
@@ -628,6 +694,10 @@ def main(argv):
     across = " and ".join(terminals[terminal] for terminal in pair.split("-"))
     print(f"largest divider device stress {volts:.3f} V, {pair} of {device} ({across})", flush=True)
     figure("divider_device_stress_v", volts)
+    margins = hand_back_margins(folder() / "handback.txt", supply, div_edges[0], div_edges[cycles])
+    for cell, margin in margins.items():
+        figure(f"mod_margin_{cell}_ps", margin * 1e12)
+    figure("mod_margin_ps", min(margins.values()) * 1e12)
     figure("word_lag_min_ns", float(np.min(lags)) * 1e9)
     figure("word_lag_max_ns", float(np.max(lags)) * 1e9)
     for ratio in range(16, 32):
@@ -637,7 +707,9 @@ def main(argv):
         raise SimulationError(f"word changed {np.min(lags) * 1e9:.2f} to {np.max(lags) * 1e9:.2f} ns after div, outside the window")
 
     # word-dependent delay at the lock point, a figure of the corner's own devices
-    if mismatch_sample():
+    if options.no_word_delay:
+        print("word delay: not fitted, as asked", flush=True)
+    elif mismatch_sample():
         print("word delay: not fitted in a mismatch sample", flush=True)
     elif options.lag is not None or options.frequency != COUNT_FREQUENCY:
         print("word delay: not fitted in a lag or frequency sweep, whose fit would be the corner's own", flush=True)

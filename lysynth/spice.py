@@ -108,7 +108,8 @@ def divider_state():
         if key not in _states:
             supply = vdd()
             guesses = {"out1p": supply, "out1n": supply - 0.5, "out2p": supply, "out2n": supply - 0.5, "clk3": 0.0,
-                       "clk3b": supply, "out3": 0.0, "out3b": supply, "out4b": supply, "mod3": 0.0, "mod4": 0.0}
+                       "clk3b": supply, "out3": 0.0, "out3b": supply, "out4b": supply, "mod3p": 0.0,
+                       "mod3n": supply, "mod4": 0.0, "mod4n": supply}
             body = f"""
 vdd vdd 0 {{vdd}}
 xbias 0 nbias pbias vhold vdd 0 bias

@@ -1,6 +1,6 @@
 # Blocks and ports
 
-Every analog block is a hand-written SPICE subcircuit in cells/, one block a file, with the reason for each device size beside it. Every block has vdd and vss as its last two ports. The divider is a parent (cells/mmd.spice) that holds its four 2/3 cells and its two level shifters. It is drawn (doc/layout.md), and every bench that holds it takes its extracted netlist from signoff; its schematic files are included by path only where signoff gives no netlist for it.
+Every analog block is a hand-written SPICE subcircuit in cells/, one block a file, with the reason for each device size beside it. Every block has vdd and vss as its last two ports. The divider is a parent (cells/mmd.spice) that holds its four 2/3 cells and its CML-to-CMOS shifter. It is drawn (doc/layout.md), and every bench that holds it takes its extracted netlist from signoff; its schematic files are included by path only where signoff gives no netlist for it.
 
 | block | subcircuit | ports besides vdd and vss |
 |---|---|---|
@@ -13,10 +13,9 @@ Every analog block is a hand-written SPICE subcircuit in cells/, one block a fil
 | coil | coil | a, b, ct |
 | CML 2/3 cell, first | cml23 | clkp, clkn, modinp, modinn, p, outp, outn, modoutp, modoutn, cbias |
 | CML 2/3 cell, second (in cml23.spice) | cml23second | as cml23 |
-| DCVSL 2/3 cell | dcvsl23 | clk, clkb, modin, p, out, outb, modout |
+| DCVSL 2/3 cell | dcvsl23 | clk, clkb, modin, p, out, outb, modoutp, modoutn |
 | divider | mmd | inp, inn, p0 to p3, div, cbias |
 | CML-to-CMOS shifter (in mmd.spice) | cml2cmos | inp, inn, clk, clkb |
-| CMOS-to-CML shifter (in mmd.spice) | cmos2cml | in, outp, outn |
 | CML buffer | cmlbuf | inp, inn, outp, outn, cbias |
 | TSPC divide-by-two | tspc2 | inp, inn, out |
 | output buffer | outbuf | in, enable, clk_out |
