@@ -74,7 +74,7 @@ xc1a d1 clkn s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16
 xc1b h1 clkp s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xc1a
 xd1a q1n outn d1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ plain pair with xd1c, so out toggles the master cleanly
 xd1c q1p outp d1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as xd1a
-xd1d q1p q4p d1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ five times xd1a, so that a swallow holds the master through the rising edge on which the swallow latch lets it go, after a clk2 period that the first cell stretched
+xd1d q1p q4p d1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ five times xd1a, so that a swallow holds the master through the rising edge on which the swallow latch lets it go after a clk2 period that the first cell stretched, and its low level leaves it off
 xh1a q1n q1p h1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ regeneration, wide so the hold loop resolves within half a period at the slow corner
 xh1b q1p q1n h1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xh1a
 xr1a vdd q1p vss sky130_fd_pr__res_high_po_0p35 l=1 $ as cml23 but tied to vdd, because a drop here left the chain miscounting at the slow corner

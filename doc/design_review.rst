@@ -296,8 +296,8 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R40
      - The modulus hand-back from cell 3 lands within 3 to 27 ps of cell 2's capture edge.
      - high
-     - Not repaired yet.
-     - Locked row divider_mod_margin, listed in ``signoff/pending``.
+     - Cell 3 drives cell 2's mod pair from mo with no shifter, with a 3 um load on mo and a 6 um clear pair, and cell 2's master weighs its swallow 5 to 1.
+     - Locked row divider_mod_margin and row divider_count_mismatch_slow of ``signoff/mmd.toml``.
    * - R41
      - The DCVSL pull-down trees leave series nodes floating to -0.33 V, 2.16 V across a device at fast.
      - medium

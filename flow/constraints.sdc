@@ -34,10 +34,10 @@ set_output_delay 2.0 -clock ref_clk $analog_outputs
 # lock and irq go to the system's status and interrupt logic on ref_clk, with the same 30 % as the bus.
 set_output_delay 3.0 -clock ref_clk $status_outputs
 
-# The extracted divider takes a new word from 0.12 to 2.45 ns after div at every corner (flow/word_window.toml,
+# The extracted divider takes a new word from 0.10 to 1.86 ns after div at every corner (flow/word_window.toml,
 # written by make divider-window), so p must change inside that window.
-set_output_delay -max [expr 8.5 - 2.45] -clock word_clk [get_ports {p[*]}]
-set_output_delay -min -0.12 -clock word_clk [get_ports {p[*]}]
+set_output_delay -max [expr 8.5 - 1.86] -clock word_clk [get_ports {p[*]}]
+set_output_delay -min -0.10 -clock word_clk [get_ports {p[*]}]
 
 # crossings
 # cells are named through the kept hierarchy

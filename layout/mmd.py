@@ -436,7 +436,7 @@ CML_FIRST = {
 CML_SIZES = {"mmd_cml23": CML_FIRST, "mmd_cml23second": dict(CML_FIRST, drop=None, d1d=30)}
 
 # ports that leave at the right end of the cell rather than at its middle: the outputs, whose loads
-# stand at that end already, and the second cell's mod inputs, which come from the shifter beside it
+# stand at that end already, and the second cell's mod inputs, which come from the dcvsl cell above it
 CML_ENDS = {"mmd_cml23": ("outp", "outn"), "mmd_cml23second": ("outp", "outn", "modinp", "modinn")}
 
 # each latch: clocks of its data and hold pairs, data and hold devices (name, size, drain, gate), the
@@ -693,7 +693,7 @@ def mmd():
     ]
 
     # each group of coupling capacitors above the ports that it joins, the centre divider beside the first
-    # group and the dcvsl cells above the shifters
+    # group and the dcvsl cells above the shifter
     first = dict(cml.pins)["clkp"]
     second_clock = cml.width + 2 + dict(second.pins)["clkp"]
     first_out = dict(cml.pins)["outp"]

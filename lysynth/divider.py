@@ -11,8 +11,8 @@ from .vco import STEP as STEP_TANK, bank_nodeset, bits, device_stress, instances
 
 STEP = 7.4e-12
 COUNT_FREQUENCY = 2.7e9
-# the coupled CML-to-CMOS shifter starts off centre from the operating point, and at the slow corner
-# cell 3 stood still for up to 30 ns while it centred (200 kohm and 0.22 pF, about 45 ns at typical)
+# the coupled CML-to-CMOS shifter starts off centre from the operating point, and on one drawing
+# cell 3 stood still for 25 to 30 ns at the slow corner while it centred (200 kohm and 0.22 pF)
 SETTLE = 60e-9
 # every ratio once, then the loop's spread-mode toggle; the low ratios (p3 low) come in Gray order,
 # each followed by its complement, so every high ratio is reached across all four word bits and

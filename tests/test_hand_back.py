@@ -41,13 +41,14 @@ def test_captures_follow_the_output_not_the_clock_polarity():
     time, clock, output = divide_by_two()
     swapped = capture_edges(time, -clock, output, 0.0, 0.0)
     straight = capture_edges(time, clock, output, 0.0, 0.0)
+    assert straight.size == 9 and swapped.size == 10
     assert np.all(np.abs(swapped[:, None] - straight[None, :]) > 0.4 * PERIOD)
 
 
 def test_margin_takes_the_nearer_capture_edge():
     captures = np.array([1.0, 3.0, 5.0, 7.0]) * 1e-9
-    margins = modulus_margins(captures, [2.2e-9, 4.9e-9, 6.5e-9], 1e-9, 7e-9)
-    assert margins == pytest.approx([0.8e-9, 0.1e-9, 0.5e-9])
+    margins = modulus_margins(captures, [2.2e-9, 4.9e-9, 5.05e-9, 6.5e-9], 1e-9, 7e-9)
+    assert margins == pytest.approx([0.8e-9, 0.1e-9, 0.05e-9, 0.5e-9])
 
 
 def test_margin_leaves_out_edges_outside_the_window():
@@ -68,8 +69,9 @@ def test_margin_needs_edges_and_captures_on_both_sides():
         modulus_margins([np.nan, 3e-9], [2e-9], 0, 4e-9)
 
 
-def write_table(path, margins, supply=1.8, cycles=24):
-    """A hand-back file whose modulus edges lie the given margins before every other capture edge of each cell."""
+def write_table(path, margins, supply=1.8, cycles=24, after=False):
+    """A hand-back file whose modulus edges lie the given margins before every other capture edge of
+    each cell, or after it."""
     time = np.arange(0, cycles * PERIOD, STEP)
     columns = {"time": time}
     for cell, margin in margins.items():
@@ -79,7 +81,7 @@ def write_table(path, margins, supply=1.8, cycles=24):
         clock = clock * 0.3 if differential else (clock + 1) * supply / 2
         output = square(time, [k * PERIOD + 0.1e-9 for k in range(1, cycles)], low, high)
         captures = (np.arange(2, cycles, 2) + 0.25) * PERIOD
-        edges = captures[1::2] - margin
+        edges = captures[1::2] + margin if after else captures[1::2] - margin
         columns[f"{cell}_clock"], columns[f"{cell}_out"] = clock, output
         columns[f"{cell}_mod"] = square(time, edges, low, high)
     names = ["time", *divider.hand_back_names()]
@@ -120,3 +122,11 @@ def test_hand_back_margins_need_a_moving_modulus(tmp_path):
     np.savetxt(path, data, header=header, comments="")
     with pytest.raises(MeasureError):
         hand_back_margins(path, 1.8, 2e-9, 22e-9)
+
+
+def test_hand_back_margins_after_the_capture_edge(tmp_path):
+    path = write_table(tmp_path / "handback.txt", {"cell1": 150e-12, "cell2": 60e-12, "cell3": 400e-12}, after=True)
+    margins = hand_back_margins(path, 1.8, 2e-9, 22e-9)
+    assert margins["cell1"] == pytest.approx(150e-12, abs=2e-12)
+    assert margins["cell2"] == pytest.approx(60e-12, abs=2e-12)
+    assert margins["cell3"] == pytest.approx(400e-12, abs=2e-12)

@@ -114,15 +114,23 @@ The figures come from operating points and a power-up transient of the bias cell
 
 ## Divider timing
 
-A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.12 ns to 2.45 ns after that edge and must then hold until the next rising edge. That window is measured on the extracted divider by `make divider-window`, which runs the divider bench with every word change at one lag after div, from 0 to 3.5 ns in 0.25 ns steps at each locked corner, and takes the measured lags of the runs that count every ratio. At commit 21c694d every lag up to 2.25 ns counted at every corner, and 2.5 ns at fast alone, while every longer lag stopped the bench, which gave 0.12 to 2.52, 0.08 to 2.45 and 0.04 to 2.61 ns at tt, slow and fast (33.9 minutes of wall time and 64 CPU minutes on two processes, beside other runs). On the drawing before (commit 4d94192) the window was 0.09 to 2.67 ns. The common window is written to flow/word_window.toml, and the flow's constraints on p must match it (tests/test_window.py). No lag below 0 was run, so the early end may lie before div. The divider bench itself changes its words 0.55 and 1.4 ns after the edges that it predicts. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
+A division cycle starts at a rising edge of div, and the word on p0 to p3 sets the length of that cycle. The word may change from 0.10 ns to 1.86 ns after that edge and must then hold until the next rising edge. That window is measured on the extracted divider by `make divider-window`, which runs the divider bench with every word change at one lag after div, from 0 to 3.5 ns in 0.25 ns steps at each locked corner, and takes the measured lags of the runs that count every ratio. At commit fdd9e4f every lag up to 1.75 ns counted at every corner, 2.25 ns at slow and 2.5 ns at tt, while every longer lag stopped the bench, which gave 0.07 to 2.64, 0.10 to 2.46 and 0.07 to 1.86 ns at tt, slow and fast (28.5 minutes of wall time and 207 CPU minutes on eight processes). The fast corner now sets the late end, where it gave 0.04 to 2.61 ns at commit 21c694d, before the shifter in the modulus hand-back was removed. Which cell takes a word later than 2 ns wrongly at fast was not traced. The common window is written to flow/word_window.toml, and the flow's constraints on p must match it (tests/test_window.py). No lag below 0 was run, so the early end may lie before div. The divider bench itself changes its words 0.55 and 1.4 ns after the edges that it predicts. The divider-word logic is clocked by the same edge and reaches the pins about 0.9 ns after it through the co-simulation bridges and the kit's buf_2 drivers.
 
 Both CML cells mirror cbias with 50 units a tail and load each side with two 2 kohm bars in parallel, so their swing is about 0.36 vdd at every corner. In the first cell (cml23) the loads of each latch hang from a node that a 5.73 um bar of the same material ties to vdd. Its drop of about 85 mV tracks the tail current, and it keeps the nodes that the clock couples above vdd under the kit's 1.95 V at the fast corner (doc/failures/divider-cml-overshoot-fast.md). The second cell (cml23second) has its loads on vdd, because the drop there made the chain miscount at the slow corner (doc/failures/divider-second-cell-drop-slow.md).
+
+### Modulus hand-back
+
+Each 2/3 cell's mod latch is transparent while its clock is low and takes its modulus input anded with the cell's own output at the rising clock edge, so the modulus only counts at rising edges where that output is high. The modulus of cells 2, 3 and 4 comes back one cell, launched by a falling edge of the next cell's clock, and must settle before the capture edge one output period later. The longest of these paths runs from a rising edge of clk2 through out2, the CML-to-CMOS shifter, cell 3's mod latch and its output inverters to cell 2's mod pair. Cell 3 drives that pair with no shifter between: mod3n is an inverter on the latch node mo, whose pull-down clears the latch a gate delay after the clock, and mod3p an inverter on mod3n. The set waits on mo's rise through its PMOS load, so that load is 3 um and the clear pair that overpowers it 6 um. At the slow corner a clear reaches cell 2 0.81 to 0.87 ns and a set 1.04 to 1.10 ns after the edge that launched it, at least 0.38 ns before the next capture edge (run K of doc/layout.md).
+
+The divider bench prints `mod_margin_ps`, the least time between an edge of a cell's modulus input (mod2, mod3 and mod4) and a capture edge of that cell, over the division cycles of its ratio sweep, with the figure of each cell beside it. The row divider_mod_margin holds it to at least 100 ps. Each capture edge is a rising clock edge at which the cell's output, read at the falling clock edge before it, is high. tests/test_hand_back.py tests the measurement on square waves with known edges.
+
+The second cell's master takes its swallow with five times the weight of out, because the swallow latch lets the swallow go on the same rising edge of clk2 at which the master closes, and after a clk2 period that the first cell stretched the master must hold it through that edge (doc/failures/divider-mod-handback-slow.md).
 
 ### Word-dependent delay
 
 The extracted divider's delay to div moves with the words of the last cycles. Its coupled shifters (the coupling capacitors between the two CML cells and the CML-to-CMOS shifter) centre on the duty of the CML cells' outputs, and every swallow of those two cells, set by p0 and p1, changes that duty. The divider bench and the blocks bench measure this movement the same way (`divider.word_delay_run`), and the blocks bench writes the fit to its plant file as divider_word_delay, which the loop model applies to every div edge (doc/model.md, Divider word delay).
 
-The deck is the divider bench's own, with the clean differential sine through 300 Ohm, the kit's buffers on the word pins, the bias cell and the PFD as load, at 2.4 GHz and 0.4 V. A start run finds the first div edge after 20 ns with word 31 held, and each word then changes 1 ns after the div edge that the words predict. The fitted words (seed 1) are 40 cycles in blocks of four, drawn in turn from 26 and 28, from 23 and 25 and from every ratio of 16 to 31. In the divider bench the modulator's own ratios follow in the same run, 10 in fractional and 10 in spread mode after its first 8 cycles, as the check. The blocks bench runs the fitted words alone, which gives the same fit to the last digit.
+The deck is the divider bench's own, with the clean differential sine through 300 Ohm, the kit's buffers on the word pins, the bias cell and the PFD as load, at 2.4 GHz and 0.4 V. A start run finds the first div edge after 60 ns with word 31 held, and each word then changes 1 ns after the div edge that the words predict. The fitted words (seed 1) are 40 cycles in blocks of four, drawn in turn from 26 and 28, from 23 and 25 and from every ratio of 16 to 31. In the divider bench the modulator's own ratios follow in the same run, 10 in fractional and 10 in spread mode after its first 8 cycles, as the check. The blocks bench runs the fitted words alone, which gives the same fit to the last digit.
 
 The delay of each div edge is taken after the input edge that ends its cycle. That edge is found by counting rising input edges by the words from the first div edge, whose own input edge comes from the walk back through the divider's stages. A delay that lies half an input period or more from its own walk-back delay (a miscount), a word at the pins other than the one asked for 2 ns after its div edge, or a word change outside 0.5 to 2 ns after div stops the bench.
 
@@ -153,7 +161,7 @@ In both modes the modulator toggles p1 alone (26 and 28, 23 and 25), and p0 stay
 
 ### Device stress
 
-Each latch of the DCVSL cells (dcvsl23) holds its low side with a pair of cross-coupled 0.42 um NMOS keepers, and each clock foot's drain with a 0.42 um by 0.5 um NMOS to vss that the opposite clock turns on. Without them the low output, the series nodes and the foot drains float while their tree is off, and the edges of the tree's gates and of the clock drive them down until the drain junctions clamp at about -0.5 V (doc/failures/divider-dcvsl-stress.md). The cells' output inverters have 4 um PMOS, and the second inverter of the CMOS-to-CML shifter is 8/4 um, to hold out3b and mod3p at vdd while their complements rise beside them. In the fast run below mod3p peaks at 1.945 V, while out3b still reaches 2.003 V.
+Each latch of the DCVSL cells (dcvsl23) holds its low side with a pair of cross-coupled 0.42 um NMOS keepers, and each clock foot's drain with a 0.42 um by 0.5 um NMOS to vss that the opposite clock turns on. Without them the low output, the series nodes and the foot drains float while their tree is off, and the edges of the tree's gates and of the clock drive them down until the drain junctions clamp at about -0.5 V (doc/failures/divider-dcvsl-stress.md). The cells' output inverters have 4 um PMOS, to hold out3b at vdd while its complement rises beside it. mod3p, which cell 3 now drives with its own 4 um inverter, peaks at 2.053 V at fast (run K of doc/layout.md), against 1.948 V behind the 8/4 um shifter that it replaced (signoff/pending, mmd:spec:divider_device_stress).
 
 The divider testbench prints `divider_device_stress_v`, the largest voltage across any terminal pair of any MOSFET of the divider over the main run's division cycles, with the device and its two nets. It is a printed figure, not a sign-off row. The kit rates its 1.8 V devices to 1.95 V.
 

@@ -70,7 +70,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | lock band, VCO gain at vhold (MHz/V) | | 160.8 | 175.9 | 146.1 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | divider CML swing less the input that switches a pair fully (mV) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
-| divider's word window after div (ns) | | 0.12 to 2.52 | 0.08 to 2.45 | 0.04 to 2.61 | `make divider-window` at commit 21c694d, extracted divider |
+| divider's word window after div (ns) | | 0.07 to 2.64 | 0.10 to 2.46 | 0.07 to 1.86 | `make divider-window` at commit fdd9e4f, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
 | spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
@@ -143,9 +143,9 @@ The lock transient (lock_transient.png) is run W5's typical run (`make lock-whol
 
 The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit 20db4e8 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.746 ps, is the jitter row's figure of that run.
 
-![Drawn divider, 431 um by 100 um](mmd_layout.png)
+![Drawn divider, 435 um by 102.5 um](mmd_layout.png)
 
-The drawn divider (mmd_layout.png) was drawn by `python3 -m lysynth.layout_plot` from build/layout/mmd.gds.
+The drawn divider (mmd_layout.png) was drawn by `python3 -m lysynth.layout_plot` from build/layout/mmd.gds at commit fdd9e4f.
 
 ## Changes from the published design
 
@@ -164,8 +164,7 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| divider_device_stress (drawn divider) | 2.160 V at fast (signoff run signoff/mmd.toml at 21c694d) | a DCVSL series node falls below ground while both its devices are off |
-| divider_mod_margin (drawn divider) | not measured | not built yet |
+| divider_device_stress (drawn divider) | 2.140 V at fast (run K of the divider layout, commit fdd9e4f) | a DCVSL series node falls below ground while both its devices are off |
 | peak_reduction (stretch) | 14.95 dB at slow (run AI) | a plain triangle gives 14.9 dB; a shaped profile is not built |
 | mash_quantization (project row) | 2.55 ps at fast (run AI) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
 | cifb_quantization (project row) | 10.8 ps at slow (run AI) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.55 to 3.71 ps with the divider's word-dependent delay, but the specification sets the CIFB |

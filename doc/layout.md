@@ -8,19 +8,18 @@ The devices are drawn directly on the kit's layers, because the kit's KLayout PC
 
 ## Floorplan
 
-The cell is 431 um by 100 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second), the CMOS-to-CML shifter (x21) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the centre divider at its left end, the first coupling capacitors with their centring resistors centred above the clock ports in the middle of x1, and the second coupling capacitors centred between the output ports at the right end of x1 and the clock ports in the middle of x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifters, so that the wires between the two DCVSL cells and to the output inverter stay short. Between the rows runs the divider's own routing channel.
+The cell is 435 um by 102.5 um. Its lower row holds the two CML cells (x1 drawn as mmd_cml23, x2 as mmd_cml23second) and the CML-to-CMOS shifter (x12). Its upper row, turned face down, holds the centre divider at its left end, the first coupling capacitors with their centring resistors centred above the clock ports in the middle of x1, and the second coupling capacitors centred between the output ports at the right end of x1 and the clock ports in the middle of x2. Further right in the upper row, x4 (mirrored), the output inverter and x3 meet above the shifter and the right end of x2, so that the wires between the two DCVSL cells, to the output inverter and from x3's mod outputs to x2's mod inputs stay short. Between the rows runs the divider's own routing channel.
 
 | cell | size (um) | lower row | upper row |
 |---|---|---|---|
 | mmd_cml23 | 174 x 37 | the master latch and, mirrored, the slave latch, each from its tail at the outer end to its clock pair at the middle | the swallow latch and, mirrored, the mod latch, drawn the same way |
 | mmd_cml23second | 158 x 37 | as mmd_cml23, without drop bars | as mmd_cml23, without drop bars |
-| mmd_dcvsl23 | 91 x 33 | the NMOS that read o, the four clock feet together, the slave pair, the output inverters of o and ob, the master, the mod latch with its output inverter, the swallow latch, each latch with its keepers and its foot hold beside it | each latch's PMOS above its NMOS |
+| mmd_dcvsl23 | 93 x 36 | the NMOS that read o, the four clock feet together, the slave pair, the output inverters of o and ob, the master, the mod latch with its two output inverters, the swallow latch, each latch with its keepers and its foot hold beside it | each latch's PMOS above its NMOS |
 | mmd_cml2cmos | 50 x 42 | the two inverter pairs of each side, mirrored, and the threshold replica between them | the 10 um capacitors side by side, their 200 um resistors outside them |
-| mmd_cmos2cml | 23 x 10 | the two inverters | none |
 
 Every cell is built the same way. Its parts stand in a row with their terminals brought up on metal 1 to the row's top edge, and above them every net has its own horizontal metal 2 track, 0.3 um wide on a 0.8 um pitch. A metal 1 drop with one via joins each terminal to its net's track. Ports leave the cell as metal 1 columns up to its top edge, on the side where their neighbours are (the DCVSL cells and the CML-to-CMOS shifter have all signal ports on the left), and the level above treats the cell as one more part. A drawing in which two drops of different nets come within 0.14 um of each other, or two drops of one net half overlap on one track, is refused by the script.
 
-The CML cells differ in three points. Most of their ports (clock, mod, p, cbias and the supplies) leave as columns through a gap in the middle of both rows, where the four clock pairs meet. The outputs leave at the right end, where the slave's loads stand, and the second cell's mod inputs leave at the same end, towards the CMOS-to-CML shifter. Short local nets (tail, data and hold nodes, drop nodes) of the left and right halves share a track where their spans stay 2 um apart. Nets with drops in both rows run on the middle tracks, so the script moves each part of the upper row along until its drops on those nets stay 0.4 um from every drop below.
+The CML cells differ in three points. Most of their ports (clock, mod, p, cbias and the supplies) leave as columns through a gap in the middle of both rows, where the four clock pairs meet. The outputs leave at the right end, where the slave's loads stand, and the second cell's mod inputs leave at the same end, towards x3 above it. Short local nets (tail, data and hold nodes, drop nodes) of the left and right halves share a track where their spans stay 2 um apart. Nets with drops in both rows run on the middle tracks, so the script moves each part of the upper row along until its drops on those nets stay 0.4 um from every drop below.
 
 ## Devices
 
@@ -49,12 +48,12 @@ The two wires of each CML clock input and each CML output pair lie on neighbouri
 |---|---|
 | inp, inn | 8.0 |
 | clk1p, clk1n | 82.2 |
-| out1p, out1n | 66.0 |
-| clk2p, clk2n | 103.7 |
-| out2p, out2n | 41.1 |
-| clk3, clk3b | 48.4 |
+| out1p, out1n | 65.8 |
+| clk2p, clk2n | 104.2 |
+| out2p, out2n | 13.9 |
+| clk3, clk3b | 29.6 |
 
-Inside the CML cells the clock pair and the output pair are matched the same way, as are the clock pair of mmd_dcvsl23, the input pair of mmd_cml2cmos and the output pair of mmd_cmos2cml. In the DCVSL cells a supply track or column separates clk from clkb and out from outb, because a complementary full-swing neighbour doubles the load of a coupling capacitance.
+Inside the CML cells the clock pair and the output pair are matched the same way, as are the clock pair of mmd_dcvsl23, and the input pair of mmd_cml2cmos. In the DCVSL cells a supply track or column separates clk from clkb and out from outb, because a complementary full-swing neighbour doubles the load of a coupling capacitance.
 
 ## Drawn wiring
 
@@ -121,11 +120,27 @@ The outputs modoutp and modoutn of x1 and out of x4 are unused in the schematic 
 
 ## Configurations
 
-signoff/mmd.toml judges the divider alone. It includes the locked limits of the divider, lists mmd with build/layout/mmd.gds as its layout, cells/mmd.spice, cells/cml23.spice (both CML subcircuits) and cells/dcvsl23.spice as its schematic, capacitance-only extraction and build/layout/mmd_extracted.spice as the netlist that its benches simulate (signoff checks that it matches the schematic and holds Magic's capacitance), and runs the divider testbench as a command bench on mmd, whose deck adds the schematics of the bias cell, the CML bias cell and the PFD load. bias and pfd are listed with no layout, so DRC and LVS only note them. Its fault tests/faults/layout_crossed_clock.patch crosses the clock pair of the second CML cell in the top cell, and LVS must fail.
+signoff/mmd.toml judges the divider alone. It includes the locked limits of the divider, lists mmd with build/layout/mmd.gds as its layout, cells/mmd.spice, cells/cml23.spice (both CML subcircuits) and cells/dcvsl23.spice as its schematic, capacitance-only extraction and build/layout/mmd_extracted.spice as the netlist that its benches simulate (signoff checks that it matches the schematic and holds Magic's capacitance), and runs the divider testbench as a command bench on mmd, whose deck adds the schematics of the bias cell, the CML bias cell and the PFD load. bias and pfd are listed with no layout, so DRC and LVS only note them. Besides the locked rows it holds divider_count_mismatch_slow, the ratio count at the slow corner over five fixed-seed mismatch samples. Its divider testbench leaves out the word-delay fit (`--no-word-delay`), which the IP's divider bench runs on the same extracted netlist. Its fault tests/faults/layout_crossed_clock.patch crosses the clock pair of the second CML cell in the top cell, and LVS must fail.
 
 signoff/lysynth.toml lists mmd with the same layout, schematic and extracted netlist, and its 2/3 cells are no longer in the leaf list. The schematics hold no estimated wiring any more, so the same files serve LVS and the schematic simulations.
 
 ## Verification
+
+Run K is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --samples 5` at commit fdd9e4f, the drawing in which cell 3 drives the second cell's mod pair directly (doc/failures/divider-mod-handback-slow.md), with five mismatch samples at each corner. Every ratio counted in every run, and DRC, LVS and extraction passed (`signoff run signoff/mmd.toml --only drc,lvs,pex` at the same commit). The removed shifter and the larger mod latch devices cost 0 to 60 ps of delay to div and about 0.05 mA against run H.
+
+| figure (run K, extracted) | tt | slow | fast |
+|---|---|---|---|
+| miscounted ratios, no mismatch and every sample | 0 | 0 | 0 |
+| divider_mod_margin (ps), no mismatch | 202.6 | 243.7 | 176.2 |
+| least mod margin over the five samples (ps) | 163.2 | 56.8 | 170.1 |
+| delay from the input to div (ps) | 1162 | 1485 | 930 |
+| divider current (mA) | 5.97 | 5.02 | 7.13 |
+| least CML swing margin (mV) | 179.2 | 77.3 | 237.2 |
+| divider_device_stress_v (V) | 2.049 | 1.943 | 2.140 |
+| wiring capacitance, all of Magic's capacitors (fF) | 2070 | | |
+| area (um2) | 44,261 | | |
+
+The mod margin is the least time between an edge of a cell's modulus input and a rising clock edge of that cell at which the cell's output is high, over the three cells that take a modulus. At the other rising edges the mod latch takes a zero whatever its modulus. Slow sample 2 reads 56.8 ps on cell 1, where mod2 stays near zero for about 450 ps around some of cell 1's capture edges because the second cell's mod latch does not clear within a shallow clk2 low phase (signoff/pending, divider-mod-margin-mismatch).
 
 Run H is `signoff run signoff/mmd.toml -j 3` at commit 21c694d, the drawing of run G with the DCVSL cells' keepers and foot holds and the stronger CMOS-to-CML shifter (doc/failures/divider-dcvsl-stress.md). It ended SIGNOFF PASS. The DCVSL cells grew to 91 um, so the fourth now stands to the left of the output inverter with its right edge 3 um short of the second CML cell's end, where it had stood 8 um short. The added devices cost 14 to 72 ps of delay to div and 0.14 to 0.31 mA against run G. Run J is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at the same commit: the schematic without wiring is 702, 831 and 546 ps faster to div than the extracted divider and draws 0.36 to 0.37 mA less.
 
