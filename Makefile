@@ -37,11 +37,12 @@ unit: venv build
 # run one after another on the last core, after the unit tests when UNIT is set (make test). With more
 # than four cores the drawn blocks take two runs at a time, one core more than is left to them, because
 # the divider's mismatch samples at the slow corner would otherwise end after the IP's faults; the IP's
-# faults leave most cores idle for their last third
+# faults leave most cores idle for their last third. The IP takes at least two runs at a time, so that
+# on two cores it does not leave one idle for the hour after the drawn blocks end
 IP_CONFIG := signoff/lysynth.toml
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(IP_CONFIG),$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
-IP_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+IP_CORES = $(shell echo $$(( $(CORES) > 3 ? $(CORES) - 1 : 2 )))
 BLOCK_CORES = $(shell echo $$(( $(CORES) > 4 ? 2 : 1 )))
 UNIT ?=
 
