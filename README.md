@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AI, `bash .ci/run` in a clean clone at commit 69770d4 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AM, `bash .ci/run` in a clean clone at commit a999d74 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -31,53 +31,56 @@ Every figure in the first table below comes from CI run AI, `bash .ci/run` in a 
 | bank_high (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench |
 | band_overlap (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench |
 | band_drift (MHz, project row) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench |
-| vco_device_stress (V, project row) | at most 1.95 | 1.828 | 1.751 | 1.920 | vco bench, extracted divider |
+| vco_device_stress (V, project row) | at most 1.95 | 1.827 | 1.751 | 1.927 | vco bench, extracted divider |
 | vco_tail_margin (mV, project row) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench |
 | vco_first_count (share of the band step, project row) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail error times pushing |
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
-| divider_swing_margin (mV, project row) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
+| divider_count_mismatch_slow (5 samples at slow, drawn divider's configuration) | 0 misses | | 0 in every sample | | divider bench, extracted divider |
+| divider_mod_margin (ps, drawn divider's configuration) | at least 100 | 202.6 | 243.7 | 176.2 | divider bench, extracted divider, no mismatch |
+| divider_device_stress (V, drawn divider's configuration) | at most 1.95 | 2.049 | 1.943 | 2.140 | divider bench, extracted divider; not met, in signoff/pending |
+| divider_swing_margin (mV, project row) | at least 50 | 179.2 | 77.3 | 237.2 | divider bench, extracted divider |
 | ref_spur (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench |
 | ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -78.6 | | | pump bench |
-| peaking_integer (dB) | at most 2.5 | 1.27 | 1.00 | 1.63 | model, loop-gain bench, with the pump's measured charge ratio |
-| peaking_fractional (dB) | at most 2.5 | 1.37 | 1.08 | 1.75 | model, loop-gain bench, with the pump's measured charge ratio |
-| loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.988, 64.2 | | | model, loop-gain bench, at the nominal lock voltage |
-| jitter (ps rms, estimate) | at most 1.5 | 0.739 | 0.582 | 1.029 | model |
+| peaking_integer (dB) | at most 2.5 | 0.93 | 0.73 | 1.20 | model, loop-gain bench, with the pump's measured charge ratio |
+| peaking_fractional (dB) | at most 2.5 | 1.01 | 0.79 | 1.29 | model, loop-gain bench, with the pump's measured charge ratio |
+| loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.989, 67.0 | | | model, loop-gain bench, at the nominal lock voltage |
+| jitter (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model; leaves out the tail filter's resistor noise (signoff/pending) |
 | frac_spur (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
-| spread (ppm) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
-| cold_start (us, stretch) | at most 40 | 24.59 | 24.65 | 24.62 | model |
+| spread (ppm) | 4300 to 4700 | 4527 | 4531 | 4523 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.97 | 14.96 | 14.96 | model |
+| cold_start (us, stretch) | at most 40 | 24.59 | 24.65 | 24.64 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 1.640 | 1.661 | 1.400 | loop, latest of three settling runs |
-| hold_typical, hold (us) | at least 1.0 | 2.90 | 2.88 | 3.14 | loop, shortest of three settling runs |
-| power (mW; the row holds at tt) | at most 36 | 22.41 | 18.86 | 26.83 | loop, transistor run |
+| lock_typical, lock (us) | at most 2.5 | 1.660 | 1.671 | 1.660 | loop, latest of three settling runs |
+| hold_typical, hold (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | loop, shortest of three settling runs |
+| power (mW; the row holds at tt) | at most 36 | 22.49 | 18.95 | 26.92 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 14.8 | 13.3 | 18.0 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 15.7 | 17.7 | 18.7 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 2.4 | 5.0 | 0.4 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 4.9 | 0.8 | 4.0 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
-| setup_slack, hold_slack (ns, worst of the flow's slow and fast corners) | at least 0 | 0.569, 0.143 | | | flow bench, routed and extracted logic |
-| route_violations, logic_power (mW) | 0, at most 36 | 0, 11.38 | | | flow bench |
+| setup_slack, hold_slack (ns, worst of the flow's slow and fast corners) | at least 0 | 0.575, 0.144 | | | flow bench, routed and extracted logic |
+| route_violations, logic_power (mW) | 0, at most 36 | 0, 11.46 | | | flow bench |
 | logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AI ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider's rows divider_device_stress and divider_mod_margin, which the lock copied at the Release 4 review, are not built yet. Every model row now runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current), and the pump's sources are mirrored by 5 so that the loop crosses over at 0.988 MHz with 64.2 degrees at tt (doc/loop-filter.md). Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps. At tt the first settling run holds with 0.26 ps to spare on one cycle just after lock (doc/loop-run.md). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AI it met setup_slack at 0.569 ns and hold_slack at 0.143 ns (worst of slow and fast), with the word ports 1.255 ns inside the divider's window, route_violations at 0 and logic_power at 11.38 mW, so the goal total_power_mw reads 33.79 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.05 to 0.09 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which moved frac_spur by under 0.1 dB and raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md). The analog power rose by 2.7 mW at typical with the CML cells' V/R bias, which gives their tails 13.0 uA a unit there against the beta multiplier's 10.2 uA, and by 0.35 mW more with the final divider's DCVSL keepers.
+Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.989 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 25.7 to 71.9 ps to spare, and the jitter estimate rose by 13 to 15 %, to 1.185 ps at fast. Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
 | VCO gain at the lock band, vhold (MHz/V, vco bench, run AB) | 159.8 | 174.7 | 145.1 |
-| capacitance on vctrl, oscillating tank (pF, loop bench fit) | 2.42 | 2.31 | 2.74 |
+| capacitance on vctrl, oscillating tank (pF, loop bench fit, run AM) | 2.57 | 2.30 | 2.81 |
 | Icp (uA) and Icp R1 (V, pump bench, run AI) | 123.8, 1.190 | 101.9, 1.129 | 150.3, 1.250 |
 | pump's charge into the filter over its dc current at 0.85 V (pump bench, run AI) | 0.813 | 0.834 | 0.809 |
 | up/down mismatch at vhold (%, pump bench) | -0.05 | -0.06 | -0.04 |
 | worst up/down mismatch of 10 samples (%, blocks bench) | -2.16 | -1.80 | -2.42 |
 | UP minus DN switch-gate skew, on and off (ps, pump bench, run AI) | 0.2, 8.3 | -2.4, 7.0 | -3.1, 11.5 |
 | PFD reset pulse (ps, loop-gain bench) | 190 | 240 | 151 |
-| divider delay to div (ps, divider bench, extracted, run AD) | 1,162 | 1,425 | 897 |
-| divider current (mA, divider bench, extracted, run AD) | 5.92 | 4.97 | 7.08 |
+| divider delay to div (ps, divider bench, extracted, run AM) | 1,162 | 1,485 | 930 |
+| divider current (mA, divider bench, extracted, run AM) | 5.97 | 5.02 | 7.13 |
 | output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
-| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AI) | 0.67, 0.09, 0.18, 0.17, 0.09 | 0.43, 0.10, 0.23, 0.22, 0.13 | 1.00, 0.08, 0.14, 0.13, 0.07 |
+| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AM) | 0.78, 0.09, 0.17, 0.17, 0.09 | 0.50, 0.10, 0.22, 0.22, 0.13 | 1.16, 0.08, 0.13, 0.13, 0.07 |
 | tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
@@ -85,7 +88,7 @@ The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as 
 
 The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
 
-The whole transistor lock at 450 reference cycles (run W5, `make lock-whole` at commit 21c694d, every block on transistors and the final extracted divider) locked at 0.550, 0.712 and 1.531 us and held 3.99, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.5 ps between the last two 100-cycle means), 22.38, 18.91 and 26.79 mW and no miscounted cycle, in 2,179, 1,915 and 2,468 CPU seconds (doc/loop-run.md).
+The whole transistor lock at 450 reference cycles (run W5, `make lock-whole` at commit 21c694d, every block on transistors, an earlier extracted divider and C1 of 50 units, not rerun since) locked at 0.550, 0.712 and 1.531 us and held 3.99, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.5 ps between the last two 100-cycle means), 22.38, 18.91 and 26.79 mW and no miscounted cycle, in 2,179, 1,915 and 2,468 CPU seconds (doc/loop-run.md).
 
 ![Typical lock transient of run W5: vctrl and the 32-cycle mean phase error](doc/lock_transient.png)
 
@@ -123,7 +126,7 @@ Run the OpenROAD flow of the logic alone, as the flow bench runs it in CI (about
 
     make flow
 
-Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's on all cores but one and the drawn divider's after the unit tests on the last, which fails if any ends SIGNOFF FAIL or a unit test fails; doc/ci.md):
+Pass the tests (`signoff run` whole on every configuration in signoff/, the IP's on all cores but one (at least two) and the drawn divider's after the unit tests on the rest, which fails if any ends SIGNOFF FAIL or a unit test fails; doc/ci.md):
 
     make test
 

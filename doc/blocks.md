@@ -298,7 +298,7 @@ The figures below come from `signoff sim signoff/lysynth.toml blocks` on the sch
 | reset pulse (ps) | 189.9 | 239.5 | 150.8 |
 | skew, up minus down (ps) | -0.7 | -2.8 | -1.6 |
 | R1 (kOhm) | 9.606 | 11.081 | 8.314 |
-| C1 (pF) | 90.90 | 102.00 | 80.39 |
+| C1 of 50 units (pF; the present 70 units read 127.26, 142.79 and 112.55 in run AM) | 90.90 | 102.00 | 80.39 |
 | C2 (pF) | 0.500 | 0.563 | 0.441 |
 | R3 (kOhm) | 1.988 | 2.275 | 1.731 |
 | C3 (pF) | 0.500 | 0.563 | 0.441 |

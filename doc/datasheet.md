@@ -53,7 +53,7 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AI (`bash .ci/run` in a clean clone at commit 69770d4, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AM (`bash .ci/run` in a clean clone at commit a999d74, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
@@ -63,42 +63,44 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | VCO bank, highest frequency (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench, transistors |
 | least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench, transistors |
 | band margin over -40 to 125 C after calibration (MHz) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench, transistors |
-| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.828 | 1.751 | 1.920 | vco bench, transistors, extracted divider |
+| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.827 | 1.751 | 1.927 | vco bench, transistors, extracted divider |
 | VCO tail, drain-source less saturation voltage (mV) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench, transistors |
 | error of the band search's first count after power-up (share of the band step) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail current error times the measured pushing |
 | VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.349, -98.2 | -0.269, -118.7 | -0.471, -83.8 | vco bench, transistors |
 | lock band, VCO gain at vhold (MHz/V) | | 160.8 | 175.9 | 146.1 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
-| divider CML swing less the input that switches a pair fully (mV) | at least 50 | 177.3 | 77.5 | 235.7 | divider bench, extracted divider |
+| the same at slow in each of 5 fixed-seed mismatch samples | 0 | | 0 | | divider bench, extracted divider |
+| least time from a modulus edge to the clock edge that captures it (ps) | at least 100 | 202.6 | 243.7 | 176.2 | divider bench, extracted divider, no mismatch; 56.8 ps in the worst slow sample |
+| divider CML swing less the input that switches a pair fully (mV) | at least 50 | 179.2 | 77.3 | 237.2 | divider bench, extracted divider |
 | divider's word window after div (ns) | | 0.07 to 2.64 | 0.10 to 2.46 | 0.07 to 1.86 | `make divider-window` at commit fdd9e4f, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
-| spread (ppm down) | 4300 to 4700 | 4521 | 4524 | 4518 | model |
-| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.94 | 14.95 | 14.91 | model |
+| spread (ppm down) | 4300 to 4700 | 4527 | 4531 | 4523 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.97 | 14.96 | 14.96 | model |
 
 ### Loop dynamics
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| closed-loop peaking, integer mode (dB) | at most 2.5 | 1.27 | 1.00 | 1.63 | model on the loop-gain bench, pump's measured charge ratio |
-| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.37 | 1.08 | 1.75 | model on the loop-gain bench, pump's measured charge ratio |
-| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.988, 64.2 | 1.039, 64.9 | 0.959, 63.0 | model on the loop-gain bench |
+| closed-loop peaking, integer mode (dB) | at most 2.5 | 0.93 | 0.73 | 1.20 | model on the loop-gain bench, pump's measured charge ratio |
+| closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.01 | 0.79 | 1.29 | model on the loop-gain bench, pump's measured charge ratio |
+| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.989, 67.0 | 1.044, 66.9 | 0.956, 66.8 | model on the loop-gain bench |
 | charge pump current (uA) and its charge into the filter at 0.85 V over its dc current | | 123.8, 0.813 | 101.9, 0.834 | 150.3, 0.809 | pump bench, transistors |
-| lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.640 | 1.661 | 1.400 | settling runs (PFD, pump, filter and bias on transistors) |
-| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.90 | 2.88 | 3.14 | settling runs; no cycle left the final phase before the run's end |
-| whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.65 | 24.62 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 2.4 | 5.0 | 0.4 | transistor run against the model |
+| lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.660 | 1.671 | 1.660 | settling runs (PFD, pump, filter and bias on transistors) |
+| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | settling runs; no cycle left the final phase before the run's end, with 25.7 ps to spare at the least |
+| whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider, with C1 of 50 units; not rerun with 70 |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.65 | 24.64 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 4.9 | 0.8 | 4.0 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.739 | 0.582 | 1.029 | model |
-| its VCO tail and bias share (ps rms, estimate) | | 0.675 | 0.429 | 1.000 | model, tail noise through the measured pushing |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model; leaves out the tail filter's resistor noise (signoff/pending) |
+| its VCO tail and bias share (ps rms, estimate) | | 0.781 | 0.496 | 1.162 | model, tail noise through the measured pushing |
 | reference spur, integer mode (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -78.6 | | | pump bench, transistors |
 | largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.8 | 11.3 | model |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.8 | 11.3 | model; not met, in signoff/pending |
 
 ### Output and power
 
@@ -106,13 +108,13 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 22.41 | 18.86 | 26.83 | transistor run, transistors |
-| divider current (mA) | | 5.92 | 4.97 | 7.08 | divider bench, extracted divider |
+| analog supply power in lock (mW) | at most 36 at tt | 22.49 | 18.95 | 26.92 | transistor run, transistors |
+| divider current (mA) | | 5.97 | 5.02 | 7.13 | divider bench, extracted divider |
 | output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
-| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.38 | | | flow bench (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.79 | | | the transistor run's 22.41 mW and the flow bench's 11.38 mW |
-| logic setup slack, worst of slow and fast, 5 % derate (ns) | at least 0 | 0.569 | | | flow bench, extracted; the word ports 1.255 ns inside the divider's window |
-| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.143 | | | flow bench, extracted; 0 routing and antenna violations |
+| logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.46 | | | flow bench (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.95 | | | the transistor run's 22.49 mW and the flow bench's 11.46 mW |
+| logic setup slack, worst of slow and fast, 5 % derate (ns) | at least 0 | 0.575 | | | flow bench, extracted; the word ports constrained to the divider's window of 0.10 to 1.86 ns |
+| logic hold slack, worst of slow and fast (ns) | at least 0 | 0.144 | | | flow bench, extracted; 0 routing and antenna violations |
 
 ### Modulator comparison
 
@@ -137,7 +139,7 @@ The tuning curves (tuning_curves.png) come from the blocks bench at typical, `si
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
-The lock transient (lock_transient.png) is run W5's typical run (`make lock-whole` at commit 21c694d, every block on transistors, the extracted divider, 450 cycles), drawn by `make lock-plot`. The dotted line is lock_us.
+The lock transient (lock_transient.png) is run W5's typical run (`make lock-whole` at commit 21c694d, every block on transistors, the extracted divider, 450 cycles, with C1 of 50 units), drawn by `make lock-plot`. The dotted line is lock_us.
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
@@ -164,9 +166,9 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| divider_device_stress (drawn divider) | 2.140 V at fast (run K of the divider layout, commit fdd9e4f) | a DCVSL series node falls below ground while both its devices are off |
-| peak_reduction (stretch) | 14.95 dB at slow (run AI) | a plain triangle gives 14.9 dB; a shaped profile is not built |
-| mash_quantization (project row) | 2.55 ps at fast (run AI) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.8 ps at slow (run AI) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.55 to 3.71 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| divider_device_stress (drawn divider) | 2.140 V at fast (run AM, commit a999d74) | a DCVSL series node falls below ground while both its devices are off |
+| peak_reduction (stretch) | 14.97 dB at tt (run AM) | a plain triangle gives 14.96 to 14.97 dB; a shaped profile is not built |
+| mash_quantization (project row) | 2.17 ps at fast (run AM) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.8 ps at slow (run AM) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.55 to 3.71 ps with the divider's word-dependent delay, but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

@@ -142,6 +142,8 @@ Run K is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --samples 5
 
 The mod margin is the least time between an edge of a cell's modulus input and a rising clock edge of that cell at which the cell's output is high, over the three cells that take a modulus. At the other rising edges the mod latch takes a zero whatever its modulus. Slow sample 2 reads 56.8 ps on cell 1, where mod2 stays near zero for about 450 ps around some of cell 1's capture edges because the second cell's mod latch does not clear within a shallow clk2 low phase (signoff/pending, divider-mod-margin-mismatch).
 
+CI run AM (commit a999d74, doc/ci.md) ran signoff/mmd.toml whole on the same drawing. It read the tt, slow and fast figures of the table to the last digit, 0 miscounted ratios in each of its five slow samples with their least mod margin 56.8 ps, and ended SIGNOFF OPEN with divider_device_stress the only row not met.
+
 Run H is `signoff run signoff/mmd.toml -j 3` at commit 21c694d, the drawing of run G with the DCVSL cells' keepers and foot holds and the stronger CMOS-to-CML shifter (doc/failures/divider-dcvsl-stress.md). It ended SIGNOFF PASS. The DCVSL cells grew to 91 um, so the fourth now stands to the left of the output inverter with its right edge 3 um short of the second CML cell's end, where it had stood 8 um short. The added devices cost 14 to 72 ps of delay to div and 0.14 to 0.31 mA against run G. Run J is `signoff sim signoff/mmd.toml divider --corner tt,slow,fast --schematic` at the same commit: the schematic without wiring is 702, 831 and 546 ps faster to div than the extracted divider and draws 0.36 to 0.37 mA less.
 
 Run G is `signoff run signoff/mmd.toml -j 2` at commit 0c10063, the drawing with the CML latches facing across their channel, repeated with `-j 1` at commit 193ac9d (the same drawing, the fault patch against the tidied script) with the same figures. Both ended SIGNOFF PASS: no DRC violation, an LVS match, the extracted netlist accepted, the divider row met at every corner and the layout fault caught by LVS. Against run F, on the one-row drawing with the same devices, the delay to div is the same at tt (1114 against 1113 ps) and 8 ps shorter at slow and fast, the current is unchanged and the least CML swing margin is 17 to 22 mV larger. The 240 fF taken off the wiring therefore did not shorten the path from the input to div, so most of the 630 ps by which the extracted divider is slower than the schematic at tt (run E) does not come from the length of the CML cells' wires. Where it comes from was not traced.

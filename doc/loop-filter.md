@@ -7,14 +7,14 @@ The loop filter is a third-order passive network of res_high_po resistors and ca
 | element | value at typical | made of |
 |---|---|---|
 | R1 | 9.61 kOhm | 3 units of res_high_po_0p35, l = 2.25 um |
-| C1 | 90.9 pF | 50 units of cap_mim_m3_1, 30 um x 30 um |
+| C1 | 127.3 pF | 70 units of cap_mim_m3_1, 30 um x 30 um |
 | C2 | 0.50 pF | cap_mim_m3_1, 15.5 um x 15.5 um |
 | R3 | 1.99 kOhm | res_high_po_0p35, l = 1.03 um |
 | C3 | 0.50 pF | cap_mim_m3_1, 15.5 um x 15.5 um |
 | Cv | 2.56 pF | VCO varactors at the nominal lock voltage, 0.85 V (2.74 pF at the low end of the lock range) |
 | Icp | 123.8 uA | 5 units of the pump's 25 uA reference in each source |
 
-The charge pump holds 2/15 of vdd across a replica of R1 built from the same three units, and mirrors that current by 5 into its up and down sources. The product Icp R1 is therefore (10/15) vdd, 1.20 V at 1.8 V, and it moves only with the supply, the resistor match and the pump's mirror accuracy. Icp alone follows the sheet resistance (101.9 uA at the slow corner, 150.4 uA at the fast corner). The values in this section come from the loop-gain and pump benches at tt, slow and fast in CI run AI (commit 69770d4, doc/ci.md), on the schematic.
+The charge pump holds 2/15 of vdd across a replica of R1 built from the same three units, and mirrors that current by 5 into its up and down sources. The product Icp R1 is therefore (10/15) vdd, 1.20 V at 1.8 V, and it moves only with the supply, the resistor match and the pump's mirror accuracy. Icp alone follows the sheet resistance (101.9 uA at the slow corner, 150.4 uA at the fast corner). The values in this section come from the loop-gain and pump benches at tt, slow and fast in CI run AI (commit 69770d4, doc/ci.md), on the schematic, except C1, which comes from the loop-gain bench in CI run AM (commit a999d74).
 
 ## Charge into the filter
 
@@ -41,19 +41,19 @@ where Z is the impedance at `in`, H3 the transfer from `in` to `vctrl`, and exp(
 
     fc = eta Icp R1 Kvco / (2 pi N)
 
-For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 182 kHz, a fifth of fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. The filter keeps its values, because the zero and poles sit where the margin needs them at the new crossover.
+For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 130 kHz, 7.6 times below fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. With the zero at 182 kHz (C1 of 50 units) the loop had 64.2 degrees at tt, and its phase error after a 1 ns step undershot the final value by about 100 ps, as deep as the hold row's tolerance on single cycles, so the hold at tt was met or missed by a picosecond (doc/failures/loop-hold-undershoot.md). C1 of 70 units lowers the zero without moving the crossover, which Icp R1 and Kvco set, and the settling runs' undershoot then leaves the hold 26 to 72 ps (doc/loop-run.md). The zero does not track the crossover across corners, because C1 is MIM and R1 poly, so fc over the zero is 7.6 at tt, 10.4 at slow and 5.6 at fast. The lower integral gain suppresses the VCO's low-offset noise less, which raised the jitter estimate by 13 to 15 % (doc/noise.md), and C1 takes 63,000 um2.
 
 ## Crossover and margin
 
-The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. The figures come from CI run AI (commit 69770d4), on the schematic (model G(s) on the bench's measured blocks).
+The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. The figures come from CI run AM (commit a999d74), on the schematic (model G(s) on the bench's measured blocks).
 
 | corner | lock band | nominal vctrl | Kvco, nominal | Cv, nominal | fc, nominal | margin, nominal | peaking, integer | peaking, fractional | lock range |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12 | 0.850 V | 161.7 MHz/V | 2.56 pF | 0.988 MHz | 64.2 deg | 1.27 dB | 1.37 dB | 0.742 to 0.953 V |
-| slow | 7 | 0.886 V | 176.5 MHz/V | 2.25 pF | 1.039 MHz | 64.9 deg | 1.00 dB | 1.08 dB | 0.709 to 0.903 V |
-| fast | 20 | 0.907 V | 148.4 MHz/V | 2.64 pF | 0.959 MHz | 63.0 deg | 1.63 dB | 1.75 dB | 0.780 to 1.000 V |
+| tt | 12 | 0.850 V | 161.6 MHz/V | 2.56 pF | 0.989 MHz | 67.0 deg | 0.93 dB | 1.01 dB | 0.742 to 0.953 V |
+| slow | 7 | 0.886 V | 176.6 MHz/V | 2.25 pF | 1.044 MHz | 66.9 deg | 0.73 dB | 0.79 dB | 0.709 to 0.903 V |
+| fast | 20 | 0.906 V | 148.4 MHz/V | 2.64 pF | 0.956 MHz | 66.8 deg | 1.20 dB | 1.29 dB | 0.780 to 1.000 V |
 
-The peaking is largest at the low end of the lock range, where the varactors load vctrl most. Before the pump was sized on its charge ratio, the loop crossed at 0.82 MHz with 64.4 degrees on the measured ratio (Release 4 review), and the peaking rows read 0.15 to 0.18 dB higher.
+The peaking is largest at the low end of the lock range, where the varactors load vctrl most. Before the pump was sized on its charge ratio, the loop crossed at 0.82 MHz with 64.4 degrees on the measured ratio (Release 4 review), and the peaking rows read 0.15 to 0.18 dB higher. With C1 of 50 units (CI run AI) the margins were 64.2, 64.9 and 63.0 degrees and the integer peaking 1.27, 1.00 and 1.63 dB.
 
 ## Loop-gain bench
 

@@ -18,7 +18,7 @@ The frequency of each plateau is the mean over its last 30 ns. The first plateau
 
 A settling run keeps the bias, PFD, charge pump and loop filter on transistors and kit devices. The oscillator and the dividers are one phase model fitted above: an XSPICE `d_osc` whose frequency follows vctrl through the fitted curve, a capacitor of the fitted load on vctrl, and a counter that takes the logic's word as the divider does. The counter and the logic are compiled into one Icarus model, because an ngspice process can hold only one Icarus simulation. They were a Verilator model (vlnggen) up to commit 681877c, whose words left the RTL's own sequence after six divider cycles, so that the quantization phase taken off the settling run's errors did not match its divider (doc/failures/loop-settling-verilator-words.md). The model's div output reaches the PFD through a kit buf_2, with the fitted divider delay less 0.1 ns for the bridge and the buffer. No 2.4 GHz waveform is drawn, so the run keeps an 80 ps step limit. The settling decks of loop bench runs were run again outside the bench with only the limit changed. At 40 ps in place of 20 ps (typical and slow, commit f309d8d) they took 18 and 24 % less CPU, gave the same lock_us and moved the final phase error by 0.1 and 0.4 ps. At 80 ps in place of 40 ps (typical, slow and fast, commit 5bb03ca) the typical deck took 34 % less CPU than the 40 ps deck run beside it, lock_us moved by one reference cycle (0.01 us) at slow and fast and not at typical, and the final phase error moved by under 0.2 ps.
 
-Three settling runs are made at every corner, side by side, each in a folder of its own (settling1 to settling3) and in a process of its own, so that the CPU seconds of each can be read. Every ngspice run keeps to one thread. Each run starts the logic from a running state of its modulator and triangle, as the band search leaves them. The logic is the RTL inside the bench wrapper lysynth/resume.v, which takes a given number of fast clocks 4 ps apart just after reset while its word pins hold the reset word, and then follows div. The wind must end before the divider model's first div edge, which came 10.6 to 11.3 ns into the typical and slow runs, because a div edge during the wind does not clock the logic and div still high at its end clocks it once more. That allows about 2,200 cycles, so the three starts cover the first two thirds of the triangle's period of 3,173 cycles. The triangle turns at cycles 1591 and 3177, and no run may hold a turn or lie within 20 cycles of one (`check_turns`), because the ramp's reversal moves the loop's tracking error by about 85 ps and would land in the final windows that lock and hold are judged against. A second start at 1150 put the turn in the last 12 cycles of its run, and was moved to 1050.
+Three settling runs are made at every corner, side by side, each in a folder of its own (settling1 to settling3) and in a process of its own, so that the CPU seconds of each can be read. Every ngspice run keeps to one thread. Each run starts the logic from a running state of its modulator and triangle, as the band search leaves them. The logic is the RTL inside the bench wrapper lysynth/resume.v, which takes a given number of fast clocks 4 ps apart just after reset while its word pins hold the reset word, and then follows div. The wind must end before the divider model's first div edge, which came 10.6 to 11.3 ns into the typical and slow runs, because a div edge during the wind does not clock the logic and div still high at its end clocks it once more. That allows about 2,200 cycles, so the three starts cover the first two thirds of the triangle's period of 3,173 cycles. The triangle turns at cycles 1591 and 3177, and no run may hold a turn or lie within 20 cycles of one (`check_turns`), because the ramp's reversal moves the loop's tracking error by 96 to 129 ps (settling3's corrected final value less settling2's, CI run AM) and would land in the final windows that lock and hold are judged against. A second start at 1150 put the turn in the last 12 cycles of its run, and was moved to 1050.
 
 | run | start (divider cycles after reset) | triangle | mean ratio | preset frequency (MHz) | wind ends (ns) |
 |---|---|---|---|---|---|
@@ -79,38 +79,38 @@ The phase error less the modulator's quantization phase at each cycle's div edge
 
 ## Results
 
-The figures below come from CI run AI, `bash .ci/run` in a clean clone at commit 69770d4 (doc/ci.md), with schematic transistors for every block and the divider extracted. Every row that the loop bench measures is met at the three corners. A run's hold margin is 100 ps less the largest distance of a cycle's corrected error from the final value after lock (`settling1_hold_margin_ps` and so on).
+The figures below come from CI run AM, `bash .ci/run` in a clean clone at commit a999d74, with C1 of 70 units (doc/ci.md), with schematic transistors for every block and the divider extracted. Every row that the loop bench measures is met at the three corners. A run's hold margin is 100 ps less the largest distance of a cycle's corrected error from the final value after lock (`settling1_hold_margin_ps` and so on).
 
 | figure | settling1, tt / slow / fast | settling2, tt / slow / fast | settling3, tt / slow / fast |
 |---|---|---|---|
 | start (cycles) | 300 | 1050 | 2000 |
-| preset vctrl (V) | 0.812 / 0.852 / 0.792 | 0.779 / 0.822 / 0.756 | 0.774 / 0.817 / 0.749 |
-| lock (us) | 0.460 / 0.520 / 0.930 | 0.430 / 0.491 / 0.430 | 1.640 / 1.661 / 1.400 |
-| hold (us) | 4.08 / 4.02 / 3.61 | 4.11 / 4.05 / 4.11 | 2.90 / 2.88 / 3.14 |
-| hold margin (ps) | 0.26 / 35.9 / 25.8 | 3.9 / 33.3 / 8.3 | 41.5 / 33.7 / 49.6 |
-| means of the last two 100-cycle windows, corrected (ps) | -42.5, -39.9 / -57.3, -54.2 / -33.3, -32.0 | -42.3, -42.3 / -55.9, -55.9 / -33.6, -34.4 | 31.4, 36.5 / 29.0, 37.7 / 30.0, 32.2 |
-| final phase error, raw and corrected (ps) | -47.9, -39.2 / -61.9, -53.2 / -40.1, -31.4 | -49.9, -43.4 / -63.3, -56.8 / -41.9, -35.3 | 51.9, 40.5 / 53.6, 42.3 / 46.9, 35.6 |
-| CPU seconds | 82 / 77 / 84 | 81 / 79 / 84 | 82 / 77 / 87 |
+| preset vctrl (V) | 0.812 / 0.852 / 0.792 | 0.779 / 0.822 / 0.755 | 0.773 / 0.816 / 0.749 |
+| lock (us) | 0.470 / 0.550 / 0.470 | 0.440 / 0.511 / 0.440 | 1.660 / 1.671 / 1.660 |
+| hold (us) | 4.07 / 3.99 / 4.07 | 4.10 / 4.03 / 4.10 | 2.88 / 2.87 / 2.88 |
+| hold margin (ps) | 41.2 / 71.9 / 27.9 | 39.7 / 70.4 / 44.2 | 29.4 / 25.7 / 35.6 |
+| means of the last two 100-cycle windows, corrected (ps) | -58.9, -56.1 / -73.1, -72.0 / -48.4, -45.4 | -57.5, -57.7 / -70.9, -73.1 / -47.9, -47.5 | 37.7, 47.6 / 36.4, 49.0 / 36.8, 43.3 |
+| final phase error, raw and corrected (ps) | -64.0, -55.3 / -80.3, -71.6 / -53.3, -44.6 | -65.3, -58.7 / -81.0, -74.5 / -55.0, -48.4 | 63.9, 52.6 / 66.3, 55.0 / 58.5, 47.2 |
+| CPU seconds | 132 / 126 / 139 | 135 / 129 / 139 | 137 / 129 / 137 |
 
-lock_us is settling3's at every corner, 1.640, 1.661 and 1.400 us at tt, slow and fast against at most 2.5 us, and hold_us is settling3's too, 2.90, 2.88 and 3.14 us against at least 1.0 us. No run had a cycle leave the final value after lock, so every hold runs to the run's end. The corrected final value follows the triangle's direction, -31 to -57 ps while it falls and +36 to +42 ps while it rises, as the static error of a type-2 loop on a frequency ramp would.
+lock_us is settling3's at every corner, 1.660, 1.671 and 1.660 us at tt, slow and fast against at most 2.5 us, and hold_us is settling3's too, 2.88, 2.87 and 2.88 us against at least 1.0 us. No run had a cycle leave the final value after lock, so every hold runs to the run's end. The corrected final value follows the triangle's direction, -45 to -74 ps while it falls and +47 to +55 ps while it rises, as the static error of a type-2 loop on a frequency ramp would; it is 10 to 20 ps larger than with C1 of 50 units (CI run AI), because the larger C1 lowers the loop's integral gain.
 
-At tt, settling1 keeps its hold by 0.26 ps. Its corrected error lies 99.7 ps from the final value a few cycles after its lock, while the step's tail still decays, because lock is judged on 32-cycle means of the raw error and hold on single cycles of the corrected error. A lock stamped a cycle earlier in that tail, or a corrected error 0.3 ps larger, would end that run's hold there, near 0.02 us. The rows are judged as locked, and the margin stands in signoff/pending.
+The least hold margin is 25.7 ps (settling3 at slow). With C1 of 50 units the loop's undershoot after the step was as deep as the 100 ps tolerance, and settling1 at tt held by 0.26 ps in CI run AI and missed by 0.48 ps once the divider's delay moved (doc/failures/loop-hold-undershoot.md).
 
 | transistor run | tt | slow | fast |
 |---|---|---|---|
 | resumed from | settling1, 754 cycles | settling1, 754 cycles | settling1, 754 cycles |
-| in_lock_error_ps | 14.8 | 13.3 | 18.0 |
+| in_lock_error_ps | 15.7 | 17.7 | 18.7 |
 | word_errors, count_errors | 0, 0 | 0, 0 | 0, 0 |
-| step_ps | 976.1 | 978.4 | 971.7 |
-| vctrl_change_mv | 49.3 | 45.5 | 55.7 |
+| step_ps | 976.4 | 973.3 | 971.3 |
+| vctrl_change_mv | 49.4 | 44.8 | 55.0 |
 | right_sign | 1 | 1 | 1 |
-| power_mw | 22.41 | 18.86 | 26.83 |
-| model_offset_mhz | -0.44 | +0.43 | -0.10 |
-| model_error_pct | 2.40 | 4.97 | 0.42 |
-| edge_prediction_ps | 3.6 | 5.4 | 3.5 |
-| accepted points, CPU seconds | 84,118, 295 | 83,344, 269 | 87,278, 334 |
+| power_mw | 22.49 | 18.95 | 26.92 |
+| model_offset_mhz | -0.81 | -0.23 | -0.66 |
+| model_error_pct | 4.94 | 0.78 | 4.02 |
+| edge_prediction_ps | 2.9 | 6.4 | 3.9 |
+| accepted points, CPU seconds | 84,265, 534 | 83,570, 474 | 87,341, 603 |
 
-The three settling runs took 245, 233 and 256 CPU seconds at tt, slow and fast, side by side in three processes. in_lock_error_ps rose from 2.5 to 5.5 ps in CI run AG to 13 to 18 ps, with the transistor run resumed from settling1 and the pump 25 % stronger. Which of the two moved it was not traced, and it stays under its 100 ps limit.
+The three settling runs took 404, 385 and 415 CPU seconds at tt, slow and fast, side by side in three processes, on a machine that ran every bench 1.3 to 1.9 times slower than in run AI (doc/ci.md). in_lock_error_ps reads 15.7 to 18.7 ps against its 100 ps limit.
 
 The two-run form's figures below come from the release run, `signoff run signoff/lysynth.toml --release -j 4` in a clean clone at commit 50ace40, whose settling runs drove the Verilator divider that did not follow the RTL's words, so their lock, hold and corrected phases are not those of the product's sequence (CI run AG's are in the README), on the extracted divider and schematic transistors for every other block (doc/ci.md). model_error_pct compares the transistor run with the model. The CPU seconds are those that the bench prints for its own ngspice runs, with four runs of the release beside each other.
 
