@@ -33,7 +33,7 @@ unit: venv build
 	python3 -m pytest -q tests
 
 # every configuration in signoff/ runs whole, and any that fails fails the target. Each bench run
-# takes one core: the IP's configuration gets all cores but one (at least two), and the drawn blocks' configurations
+# takes one core: the IP's configuration gets all cores but one, and the drawn blocks' configurations
 # run one after another on the last core, after the unit tests when UNIT is set (make test). With more
 # than four cores the drawn blocks take two runs at a time, one core more than is left to them, because
 # the divider's mismatch samples at the slow corner would otherwise end after the IP's faults; the IP's
