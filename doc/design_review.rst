@@ -321,7 +321,7 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R45
      - The tail filter's res_xhigh_po body is silent in .noise, which leaves out 83 % of the tail current's noise near 1 MHz.
      - high
-     - Not repaired yet.
+     - Not repaired yet. The datasheet's and the README's jitter rows say that they leave xrt's noise out and hold at the lock band's nominal point, and give the estimates with it.
      - ``signoff/pending`` (vco-tail-filter-noise).
    * - R46
      - With R45 and the measured pump gain the jitter reaches 1.47 ps at the low end of the lock range at fast.

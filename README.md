@@ -45,7 +45,7 @@ Every figure in the first table below comes from CI run AM, `bash .ci/run` in a 
 | peaking_integer (dB) | at most 2.5 | 0.93 | 0.73 | 1.20 | model, loop-gain bench, with the pump's measured charge ratio |
 | peaking_fractional (dB) | at most 2.5 | 1.01 | 0.79 | 1.29 | model, loop-gain bench, with the pump's measured charge ratio |
 | loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.989, 67.0 | | | model, loop-gain bench, at the nominal lock voltage |
-| jitter (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model; leaves out the tail filter's resistor noise (signoff/pending) |
+| jitter (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model, at the lock band's nominal point, without the noise of the tail-filter resistor xrt (res_xhigh_po, almost silent in .noise). With it about 0.94, 0.68 and 1.35 ps by the review's scaling, and about 1.69 ps at fast at the lock range's low end, over 1.5 ps (signoff/pending) |
 | frac_spur (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4527 | 4531 | 4523 | model |
 | peak_reduction (dB, stretch) | at least 15 | 14.97 | 14.96 | 14.96 | model |
@@ -80,13 +80,13 @@ Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure be
 | divider delay to div (ps, divider bench, extracted, run AM) | 1,162 | 1,485 | 930 |
 | divider current (mA, divider bench, extracted, run AM) | 5.97 | 5.02 | 7.13 |
 | output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
-| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AM) | 0.78, 0.09, 0.17, 0.17, 0.09 | 0.50, 0.10, 0.22, 0.22, 0.13 | 1.16, 0.08, 0.13, 0.13, 0.07 |
+| jitter shares: VCO tail and bias (without xrt's noise), VCO ISF path, pump, R1, divider (ps, model, estimate, run AM) | 0.78, 0.09, 0.17, 0.17, 0.09 | 0.50, 0.10, 0.22, 0.22, 0.13 | 1.16, 0.08, 0.13, 0.13, 0.07 |
 | tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
 
-The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
+The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). The filter resistor's own noise is left out, because `.noise` leaves its res_xhigh_po body almost silent (signoff/pending). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
 
 The whole transistor lock at 450 reference cycles (run W5, `make lock-whole` at commit 21c694d, every block on transistors, an earlier extracted divider and C1 of 50 units, not rerun since) locked at 0.550, 0.712 and 1.531 us and held 3.99, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.5 ps between the last two 100-cycle means), 22.38, 18.91 and 26.79 mW and no miscounted cycle, in 2,179, 1,915 and 2,468 CPU seconds (doc/loop-run.md).
 

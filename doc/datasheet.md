@@ -95,8 +95,8 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model; leaves out the tail filter's resistor noise (signoff/pending) |
-| its VCO tail and bias share (ps rms, estimate) | | 0.781 | 0.496 | 1.162 | model, tail noise through the measured pushing |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model, at the lock band's nominal point, without the noise of the tail-filter resistor xrt (res_xhigh_po, almost silent in .noise). With it about 0.94, 0.68 and 1.35 ps by the review's scaling, and about 1.69 ps at fast at the lock range's low end, over 1.5 ps (signoff/pending) |
+| its VCO tail and bias share (ps rms, estimate) | | 0.781 | 0.496 | 1.162 | model, tail noise through the measured pushing, without xrt's noise |
 | reference spur, integer mode (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -78.6 | | | pump bench, transistors |
 | largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |

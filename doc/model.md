@@ -137,7 +137,7 @@ The blocks bench prints the MASH's figures, both quantization shares and mash_cp
 
 ## Results
 
-The model's rows on the plant files that the blocks bench of CI run AM wrote at each corner (commit a999d74, C1 of 70 units, every block on transistors and the divider from its extracted layout, the pump scaled by its measured charge ratio), and the peaking rows on the loop-gain bench's plant of the same run. Jitter and the quantization shares are estimates.
+The model's rows on the plant files that the blocks bench of CI run AM wrote at each corner (commit a999d74, C1 of 70 units, every block on transistors and the divider from its extracted layout, the pump scaled by its measured charge ratio), and the peaking rows on the loop-gain bench's plant of the same run. Jitter and the quantization shares are estimates, and the jitter leaves out the noise of the VCO's tail-filter resistor xrt (doc/noise.md, Not included).
 
 | figure | tt | slow | fast |
 |---|---|---|---|

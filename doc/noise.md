@@ -69,7 +69,7 @@ where Sw and Sf(f) are the cycle's mean white and flicker noise currents into ou
 
 ### Tail path
 
-A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail mirror xvco.xmt, the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell.
+A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail array xvco.xmt, its diode xvco.xmd and the mirror that feeds the diode (xvco.xmb, xvco.xpb, xvco.xpm), the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell. xrt adds almost nothing, because `.noise` leaves its body silent (Not included, below).
 
 The tail current noise S_I(f) is the sum over these devices of their noise into both tank nodes together (the held runs' sum), averaged over the 16 bias points, at each offset. The held runs already give it at every point of the cycle with the tank at its own swing, whereas a `.noise` of its own would need a single operating point of a tank that has none. The VCO bench's pushing gives K = tail_hz_per_pct x 100 / tail_amps in Hz/A, and
 
@@ -200,6 +200,7 @@ The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 
 - The pump's window is a rectangle of the reset pulse's width, so noise above the bandwidth of the switching edges passes in full.
 - A pump device's noise in the on and in the off state is taken as uncorrelated. The off state's output noise is seven decades below the on state's at typical, so their cross term is negligible.
 - The loop filter's resistors and the reference are left to the model.
+- The thermal noise of the tail-filter resistor xvco.xrt is left out. `.noise` gives the body of res_xhigh_po almost none of its 4kTR, while it gives res_high_po its full 4kTR. The jitter estimate and the tail path's figures in this document are therefore low (signoff/pending, vco-tail-filter-noise).
 
 ## Transient check of the tail path
 
@@ -209,7 +210,7 @@ The tank is the VCO bench's: the bias cell, the VCO at the lock band with its co
 
 1. `lock_point()` gives the lock band and its control voltage, and `pushing()` the tail pushing on the same tank, from which K = tail_hz_per_pct x 100 / tail_amps.
 2. A settling run of 100 ns at a 16 ps step gives the mean of every net over the last cycle.
-3. `.noise` holds the tail node, outp, outn and every net of the divider and the buffer at those means, and reads the noise current into the tail's holding source from 10 kHz to 300 MHz with 10 points a decade (default sparse solver). S_I is the sum over the tail device (xmt), its gate resistor (xrt) and every device of the bias cell.
+3. `.noise` holds the tail node, outp, outn and every net of the divider and the buffer at those means, and reads the noise current into the tail's holding source from 10 kHz to 300 MHz with 10 points a decade (default sparse solver). S_I is the sum over the tail path's devices (Tail path, above). The gate resistor xrt is among them, but `.noise` gives its res_xhigh_po body almost no noise.
 4. A series with that density is drawn from numpy's default_rng with seed 24, one sample a nanosecond over the whole run. Every bin from 1/6.2 us to 100 MHz gets the amplitude of its density and a random phase. The series drives a PWL current source from xvco0.tail to ground, in parallel with the tail device and where `pushing()` places its own step.
 5. Two transients run side by side at 100 trap steps a cycle for 6.2 us, of which the first 200 ns are not read. The floor run keeps the source with every value zero, so that its breakpoints and steps are those of the noise run.
 6. The phase of each rising zero crossing of v(outp0) - v(outn0) is taken against a straight line through all of them. Its density comes from Welch's method with exactly 5 Hann segments of 2 us, half overlapped, each with its own straight line removed, which gives bins of 0.5 MHz. Each figure is the mean of the bins from f / 1.41 to 1.41 f, in dBc/Hz.
@@ -219,7 +220,7 @@ The run fails when the floor lies within 10 dB of the noise run at an offset, wh
 
 ### Results
 
-`make vco-noise` at commit ffc5793, typical corner, schematic transistors with the extracted divider, on the VCO with its tail filter engaged in the .noise run and bypassed in the transients. In that run S_I summed the tail array (xmt), the filter resistor (xrt) and the bias cell, and left out the tail's own diode and its feeding mirror (xmd, xpm, xpb, xmb), which the check and the estimate have taken since. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
+`make vco-noise` at commit ffc5793, typical corner, schematic transistors with the extracted divider, on the VCO with its tail filter engaged in the .noise run and bypassed in the transients. In that run S_I summed the tail array (xmt), the filter resistor (xrt, almost silent in `.noise`) and the bias cell, and left out the tail's own diode and its feeding mirror (xmd, xpm, xpb, xmb), which the check and the estimate have taken since. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
 
 | figure | before the tail filter (99a4cd6) | with the tail filter (ffc5793) |
 |---|---|---|
@@ -238,7 +239,7 @@ The run fails when the floor lies within 10 dB of the noise run at an offset, wh
 | 5 | -141.4 | -140.1 | -141.8 | -0.3 | -163.3 |
 | 10 | -148.6 | -147.6 | -151.8 | -3.2 | -181.4 |
 
-The filter takes 20 dB off the tail current's noise at 1 MHz and 19 dB off the transient's phase noise there. The transient follows the same series within 0.2 dB at 1 and 2 MHz, so the circuit carries the tail current to the phase as the estimate's K does. The estimate differs from the transient by more than 3 dB at 2 and 10 MHz, for two causes (doc/failures/noise-transient-check.md). At 2 MHz the same series reads 5.3 dB over the estimate, which is the reader's error on a density that falls by about 40 dB a decade behind the filter, not the circuit's. At 10 MHz the transient reads 4.2 dB under the same series, because the frequency settles after a change of tail current with a time constant of about 23 ns, so the static K overstates the tail path there and the estimate errs high. The floor lies 21 dB or more below the noise run, so the source was not scaled.
+The filter takes 20 dB off the tail current's noise at 1 MHz, as `.noise` reads it without xrt's own noise, and 19 dB off the transient's phase noise there. The transient follows the same series within 0.2 dB at 1 and 2 MHz, so the circuit carries the tail current to the phase as the estimate's K does. The estimate differs from the transient by more than 3 dB at 2 and 10 MHz, for two causes (doc/failures/noise-transient-check.md). At 2 MHz the same series reads 5.3 dB over the estimate, which is the reader's error on a density that falls by about 40 dB a decade behind the filter, not the circuit's. At 10 MHz the transient reads 4.2 dB under the same series, because the frequency settles after a change of tail current with a time constant of about 23 ns, so the static K overstates the tail path there and the estimate errs high. The floor lies 21 dB or more below the noise run, so the source was not scaled.
 
 The run before the filter (commit 99a4cd6, same command) met the estimate within 3 dB at every offset (+0.2, +1.9, -0.8 and -2.9 dB at 1, 2, 5 and 10 MHz).
 
