@@ -65,7 +65,7 @@ Every figure in the first table below comes from CI run AM, `bash .ci/run` in a 
 | route_violations, logic_power (mW) | 0, at most 36 | 0, 11.46 | | | flow bench |
 | logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.989 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 25.7 to 71.9 ps to spare, and the jitter estimate rose by 13 to 15 %, to 1.185 ps at fast. Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
+Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.989 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 25.7 to 71.9 ps to spare, and the jitter estimate rose by 13 to 15 %, to 1.185 ps at fast. Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.03 to 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|

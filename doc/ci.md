@@ -1,6 +1,6 @@
 # CI
 
-`.ci/run` installs the Python packages into .venv and runs `make test`. That builds the RTL, draws and extracts the divider, and then runs two lanes side by side. The IP's configuration (signoff/lysynth.toml) takes all cores but one (`signoff run -j`, one core a bench run). The last core runs the unit tests and then the drawn divider's configuration (signoff/mmd.toml) with `-j 1`. Every ngspice or OpenROAD process keeps to one thread, and every bench to one process except the loop bench, whose three settling runs run side by side. With more than four cores the drawn divider's lane takes two runs at a time, one more than the core left to it. On two cores the IP's configuration takes two runs at a time, so that it does not leave a core idle after the drawn divider's lane ends.
+`.ci/run` installs the Python packages into .venv and runs `make test`. That builds the RTL, draws and extracts the divider, and then runs two lanes side by side. The IP's configuration (signoff/lysynth.toml) takes all cores but one (`signoff run -j`, one core a bench run). The last core runs the unit tests and then the drawn divider's configuration (signoff/mmd.toml), with `-j 1` on up to four cores. Every ngspice or OpenROAD process keeps to one thread, and every bench to one process except the loop bench, whose three settling runs run side by side. With more than four cores the drawn divider's lane takes two runs at a time, one more than the core left to it. On two cores the IP's configuration takes two runs at a time, so that it does not leave a core idle after the drawn divider's lane ends.
 
 Sign-off starts a configuration's runs in the order of the rows that need them. The locked rows list the loop's first, so the three loop runs, the longest chain (oscillator fit, settling run, transistor run), start at once. After the rows, sign-off reruns the bench of each fault's row at every corner, one fault after another. The filter fault reruns the loop-gain bench, the output fault the output bench, and the logic fault the logic bench. The flow's rows come after the logic bench's, so the flow starts once some of the first seven runs have ended, about four minutes into CI, and it is the last run of the IP to end.
 
@@ -36,6 +36,7 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | AK | f1d65a0 | 40.4 min (2,423 s) | 197.2 min (11,834 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd |
 | AL | a999d74 | stopped after 171 min | | on cores 0 and 1 beside run AM; no verdict |
 | AM | a999d74 | 91.5 min (5,490 s) | 361.3 min (21,681 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 6 cores |
+| AN | 37e4782 | 79.6 min (4,774 s) | 403.5 min (24,212 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 8 cores |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
@@ -52,6 +53,8 @@ Runs AF and AG are the first after the lock of the Release 4 review, which added
 Runs AH and AI are the first with the loop as built: every plant takes the pump's measured charge ratio into the filter, the pump's sources are mirrored by 5, the loop-gain bench prints the nominal crossover and margin, and lock and hold come from three settling runs that resume the modulator, run side by side in three processes inside the loop bench. Both ended SIGNOFF OPEN for both configurations. The IP's spec check passed 43 of 45 items, the two open ones being cifb_quantization and mash_quantization, and the drawn divider's 2 of 4, the open ones being divider_device_stress and divider_mod_margin, which are not built yet. Run AH ran beside a blocks bench, a loop bench and a model study started by hand, so its times are not a measure of CI. Run AI, with nothing else running, took 41.5 minutes of wall time and 201.2 CPU minutes, with 837 unit tests passed and 3 expected failures. Its IP rows took 1,364 s and its faults 1,101 s one after another. It is within CI's 45 minutes and 240 CPU minutes, and 11.5 minutes over the aim of 30 minutes. Each settling run took 77 to 87 CPU seconds, and the loop bench's wall time rose from 513 to 618 s a corner in run AG to 559 to 658 s. Run AJ, on the commit that follows AI with documents and a comment changed, read the same rows and took 43.4 minutes and 208.8 CPU minutes (IP rows 1,419 s, faults 1,159 s), so the same code moves by about 2 minutes and 8 CPU minutes between runs, and CI stands within 2 minutes of its 45-minute limit. Run AK, after a clean-up of the hold measurement with the same figures expected, read the same open rows and took 40.4 minutes and 197.2 CPU minutes. The faults, one after another, are the part to shorten. A machine with 2 cores was not tried.
 
 Runs AL and AM are the first with the divider whose cell 3 drives cell 2's mod pair directly, the drawn divider's slow mismatch row of five samples, the divider bench's 60 ns settling and C1 of 70 units. Run AM ran on six cores (`taskset -c 2-7`, so nproc read 6, the IP with `-j 5` and the drawn divider with `-j 2`). Run AL was started at the same time on the other two cores to stand for a 2-core machine, and was stopped after 171 minutes in the IP's faults, a bench of it having been killed by hand, so it gives no measure. In run AM the CPU seconds that the benches print for themselves read 1.3 to 1.9 times those of run AI on the same benches (the loop's settling runs 126 to 139 s against 77 to 87 s, the blocks bench 1,021 to 1,261 s against 677 to 886 s), so this machine ran slower than in run AI, and its 91.5 minutes and 361 CPU minutes miss the 45 minutes and 240 CPU minutes that CI must keep to. The unit tests gave 847 passed and 3 expected failures. The IP's spec check passed 43 of 45 items, cifb_quantization and mash_quantization being open, its four faults were caught in 1,841 s, and the drawn divider's spec check passed 4 of 5 items, divider_device_stress being open. The CI that ran on commit 2ca41be on another machine ended after 6,695 s with its IP configuration taking one run at a time. The IP now takes two runs at a time on two cores. No machine with 2 cores was measured.
+
+Run AN, on a commit that changed documents alone, ran on all 8 cores with nothing else started, and read the same open rows as AM, 847 unit tests passed and 3 expected failures. Its IP rows took 2,872 s and its faults 1,848 s one after another, and its 79.6 minutes and 403.5 CPU minutes miss the budget as AM's did.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 

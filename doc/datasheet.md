@@ -169,6 +169,6 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 | divider_device_stress (drawn divider) | 2.140 V at fast (run AM, commit a999d74) | a DCVSL series node falls below ground while both its devices are off |
 | peak_reduction (stretch) | 14.97 dB at tt (run AM) | a plain triangle gives 14.96 to 14.97 dB; a shaped profile is not built |
 | mash_quantization (project row) | 2.17 ps at fast (run AM) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.8 ps at slow (run AM) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.55 to 3.71 ps with the divider's word-dependent delay, but the specification sets the CIFB |
+| cifb_quantization (project row) | 10.8 ps at slow (run AM) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.17 to 3.41 ps with the divider's word-dependent delay (run AM), but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

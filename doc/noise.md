@@ -69,7 +69,7 @@ where Sw and Sf(f) are the cycle's mean white and flicker noise currents into ou
 
 ### Tail path
 
-A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail array xvco.xmt, its diode xvco.xmd and the mirror that feeds the diode (xvco.xmb, xvco.xpb, xvco.xpm), the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell. xrt adds almost nothing, because `.noise` leaves its body silent (Not included, below).
+A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail array xvco.xmt, its diode xvco.xmd and the mirror that feeds the diode (xvco.xmb, xvco.xpb, xvco.xpm), the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell. xrt adds almost nothing, because `.noise` leaves its body almost silent (Not included, below).
 
 The tail current noise S_I(f) is the sum over these devices of their noise into both tank nodes together (the held runs' sum), averaged over the 16 bias points, at each offset. The held runs already give it at every point of the cycle with the tank at its own swing, whereas a `.noise` of its own would need a single operating point of a tank that has none. The VCO bench's pushing gives K = tail_hz_per_pct x 100 / tail_amps in Hz/A, and
 
