@@ -41,6 +41,55 @@ def noise_section(band, vctrl):
     return noise.measure(band, vctrl)
 
 
+def worst_end(jitters):
+    """The end of the lock range with the larger jitter, and that jitter, from {end: ps}."""
+    if not jitters:
+        raise SimulationError("no jitter at either end of the lock range")
+    for end, value in jitters.items():
+        if not (isinstance(value, float) and np.isfinite(value) and value >= 0):
+            raise SimulationError(f"the jitter at the {end} end of the lock range is {value!r}")
+    end = max(jitters, key=jitters.get)
+    return end, jitters[end]
+
+
+def lock_range_jitter(plant):
+    """Integer-mode jitter at both ends of the lock range that the band search can leave.
+
+    The model's lock_range() gives the band and its two ends on the plant; lysynth.noise measures
+    the noise entry at each end on the lock point's entry, and the model integrates each at its own
+    end. Estimates from simulated sensitivities and device noise.
+    """
+    from . import noise
+    from model import linear
+    from model import noise as model_noise
+    from model.plant import Plant
+
+    loaded = Plant.from_dict(plant)
+    band, low, high, residual = linear.lock_range(loaded, vco.TARGET_HZ)
+    figure("lock_range_band", band)
+    figure("lock_range_low_v", low)
+    figure("lock_range_high_v", high)
+    figure("lock_range_residual_mhz", residual / 1e6)
+    jitters, entries = {}, {}
+    for end, volts in (("low", low), ("high", high)):
+        name = f"noise_{end}"
+
+        def pushing(code, level, name=name):
+            return vco.pushing(code, level, where=subfolder(f"{name}_pushing"))
+
+        entry = noise.measure(band, volts, pushing=pushing, nominal=plant["noise"], name=name)
+        total, shares = model_noise.jitter(Plant.from_dict(plant | {"noise": entry}), band=band, vctrl=volts)
+        figure(f"jitter_{end}_ps", total)
+        for source, value in shares.items():
+            figure(f"jitter_{end}_share_{source}_ps", value)
+        figure(f"noise_{end}_tail_pushing_mhz_per_ma", entry["pushing"]["hz_per_amp"] / 1e9)
+        jitters[end], entries[end] = total, entry
+    end, worst = worst_end(jitters)
+    figure("jitter_lock_range_ps", worst)
+    figure("jitter_lock_range_v", low if end == "low" else high)
+    return entries
+
+
 def model_figures(plant):
     from model import mash, search, spectrum
     from model import noise as model_noise
@@ -195,6 +244,11 @@ def main(argv):
     path = folder() / "plant.json"
     path.write_text(json.dumps(plant, indent=1) + "\n")
     print(f"plant file: {path}", flush=True)
+    if noise is not None:
+        before = cpu_seconds()
+        ends = lock_range_jitter(plant)
+        (folder() / "noise_ends.json").write_text(json.dumps(ends, indent=1) + "\n")
+        figure("noise_ends_cpu_seconds", cpu_seconds() - before)
 
     before = cpu_seconds()
     model_figures(plant)

@@ -66,6 +66,13 @@ SOURCE_NETS = {"vdd", "control", "refsource", "divsource"}
 # devices that reach the tank through the tail current, with every device of the bias cell
 # the tail array, its own diode and the mirror that feeds it, the filter resistor and its bypass
 TAIL_DEVICES = {"xvco.xmt", "xvco.xmd", "xvco.xpm", "xvco.xpb", "xvco.xmb", "xvco.xrt", "xvco.xby", "xvco.xqn", "xvco.xqp"}
+
+# the tail filter's resistor: its res_xhigh_po body is a behavioural resistor, to which .noise gives
+# almost no noise, so a plain resistor of its resistance, read at the corner from a copy of it at
+# the diode's voltage, drives its thermal noise current across it through a mirror of gain 1
+FILTER_RESISTOR = "xrt"
+BODY_NOISE = "rxrtbody"
+BODY_STEP = 1e-3
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz")
 
 
@@ -299,7 +306,10 @@ def noise_sources(vectors):
 
 
 def short_name(device):
-    """xvco.xmn1 for m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt, xvco.xrp1 for r.xvco.xrp1.x0.rbody."""
+    """xvco.xmn1 for m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt, xvco.xrp1 for r.xvco.xrp1.x0.rbody, and
+    xvco.xrt for the plain resistor that stands for the tail filter resistor's body."""
+    if device == BODY_NOISE:
+        return f"xvco.{FILTER_RESISTOR}"
     parts = device.split(".")[1:]
     for index, part in enumerate(parts):
         if part == "x0" or part.startswith("msky130"):
@@ -353,6 +363,60 @@ xtspc bufp bufn half vdd 0 tspc2
 xout half vdd clk_out vdd 0 outbuf
 cload clk_out 0 200f
 """
+
+
+def filter_resistor(text, source="netlist"):
+    """Model, parameters and nets of the tail filter resistor in a netlist's vco subcircuit; its
+    nets are ngspice's names under xvco, its body ground."""
+    inside, found = False, None
+    for number, line in vco.logical_lines(text, source):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == "vco"
+            ports = set(tokens[2:])
+        elif tokens[0] == ".ends":
+            inside = False
+        elif inside and tokens[0] == FILTER_RESISTOR:
+            name, nodes, model = vco.element(tokens, f"{source}:{number}")
+            if len(nodes) != 3 or nodes[2] != "vss" or ports & set(nodes[:2]):
+                raise MeasureError(f"{source}:{number}: {name} must join two inner nets of the vco over a body on vss")
+            found = (model, [token for token in tokens[1:] if "=" in token], [f"xvco.{net}" for net in nodes[:2]])
+    if found is None:
+        raise MeasureError(f"{source}: the vco subcircuit has no tail filter resistor {FILTER_RESISTOR}")
+    return found
+
+
+def body_noise(resistor, volts, step=BODY_STEP):
+    """Deck lines and control lines that give the filter resistor's body its thermal noise.
+
+    A copy of the resistor, with step across it about volts, gives its resistance at the corner
+    and temperature; a plain resistor of that value, shorted by a source, drives its noise current
+    across the resistor's nets through a mirror of gain 1, and adds nothing at dc.
+    """
+    model, parameters, (first, second) = resistor
+    lines = f"""
+xbodycopy bodya bodyb 0 {model} {' '.join(parameters)}
+vbodya bodya 0 {volts + step / 2:.9g}
+vbodyb bodyb 0 {volts - step / 2:.9g}
+{BODY_NOISE} bodyn 0 1meg
+vbodyn bodyn 0 0
+fbodyn {first} {second} vbodyn 1
+"""
+    control = (f"op\nlet filter_ohms = {step:g} / i(vbodyb)\nprint filter_ohms\nalter {BODY_NOISE} = $&filter_ohms\n"
+               f"let body_ohms = @{BODY_NOISE}[resistance]\nprint body_ohms\ndestroy all\n")
+    return lines, control
+
+
+def body_resistance(values):
+    """The filter resistor's resistance from a run of body_noise's lines, checked against the plain resistor's."""
+    ohms, body = values.get("filter_ohms"), values.get("body_ohms")
+    if ohms is None or body is None:
+        raise MeasureError("the run gave no resistance of the tail filter resistor")
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise MeasureError(f"the tail filter resistor reads {ohms!r} ohm")
+    if abs(body - ohms) > 1e-4 * ohms:
+        raise MeasureError(f"the plain resistor holds {body!r} ohm, not the filter resistor's {ohms!r}")
+    return float(ohms)
 
 
 def pfd_and_pump(band, vctrl):
@@ -501,8 +565,9 @@ write kicks.raw
     return read_raw(where / "kicks.raw"), kicks, values["points"]
 
 
-def vco_noise(band, vctrl, settled, where):
-    """Noise current into outp, into outn and into both, per device, at each bias point of the cycle.
+def vco_noise(band, vctrl, settled, where, resistor):
+    """Noise current into outp, into outn and into both, per device, at each bias point of the cycle,
+    with the filter resistor's body noise (body_noise); and that resistor's resistance.
 
     The tank nodes and every net of the loads are held at their values at the bias point, and
     the nets of the VCO and the bias cell settle at their operating point.
@@ -518,16 +583,19 @@ def vco_noise(band, vctrl, settled, where):
     for index, point in enumerate(settled.bias_points):
         steps.append(alters(nets, point))
         steps += [noise_step(output, f"vco{index:02d}{output}") for output in ("sensep", "sensen", "sum")]
-    text = tank(band, vctrl, source_resistor=False) + holds(nets, settled.bias_points[0]) + "\n" + start + """
+    if resistor[2][0] not in settled.state:
+        raise MeasureError(f"the settled state has no voltage on {resistor[2][0]}")
+    lines, control = body_noise(resistor, settled.state[resistor[2][0]])
+    text = tank(band, vctrl, source_resistor=False) + holds(nets, settled.bias_points[0]) + "\n" + start + lines + """
 hsensep sensep 0 vh0 1
 hsensen sensen 0 vh1 1
 hsumn sumn 0 vh1 1
 hsum sum sumn vh0 1
-""" + PROBE + ".control\n" + "\n".join(steps) + "\nlet finished = 1\nprint finished\n.endc\n"
-    run("vco_noise", deck("noise, tank held at the cycle's bias points", text, parents=["mmd", "cmlbias"]), ("finished",),
-        where=where)
+""" + PROBE + ".control\n" + control + "\n".join(steps) + "\nlet finished = 1\nprint finished\n.endc\n"
+    values = run("vco_noise", deck("noise, tank held at the cycle's bias points", text, parents=["mmd", "cmlbias"]),
+                 ("finished", "filter_ohms", "body_ohms"), where=where)
     return [{output: noise_sources(read_raw(where / f"vco{index:02d}{output}.raw"))
-             for output in ("sensep", "sensen", "sum")} for index in range(BIAS_POINTS)]
+             for output in ("sensep", "sensen", "sum")} for index in range(BIAS_POINTS)], body_resistance(values)
 
 
 def pump_noise(vctrl, where):
@@ -813,72 +881,95 @@ def log(text):
     print(f"noise: {text}", flush=True)
 
 
-def measure(band=None, vctrl=None, pushing=None):
+def measure(band=None, vctrl=None, pushing=None, nominal=None, name="noise"):
     """The plant file's noise entry at this corner, with the ISF, the corners and the dominant devices.
 
     band and vctrl are the lock band and its control voltage; the VCO's own search finds them when
     they are not given. pushing(band, vctrl) gives the tail-current pushing, the VCO bench's own by
-    default. Every figure is an estimate from simulated sensitivities and device noise.
+    default. The runs go to the bench's folder under name. Every figure is an estimate from
+    simulated sensitivities and device noise.
+
+    nominal, the entry at the lock point, of this band or a neighbour, makes this the entry at another
+    point of the lock range: the tank's bias points and their .noise, the pushing and the pump's
+    noise are taken afresh, while the ISF's shape, the pump's reset pulse and the divider's, PFD's
+    and buffers' edge noise, which a band step or a change of control voltage within the lock range
+    barely moves, come from nominal.
     """
     start = cpu_seconds()
     if band is None or vctrl is None:
         band, vctrl, _, _ = lock_point()
         log(f"lock band {band} at {vctrl:.4f} V from the VCO's search ({cpu_seconds() - start:.0f} CPU s)")
+    if nominal is not None and abs(int(nominal.get("band", -2)) - int(band)) > 1:
+        raise MeasureError(f"the nominal entry is of band {nominal.get('band')!r}, not of band {band} or a neighbour")
     began = cpu_seconds()
     pushed = (pushing or vco.pushing)(band, vctrl)
     hz_per_amp = pushing_gain(pushed)
-    root = folder() / "noise"
+    root = folder() / name
+    resistor = filter_resistor(Path(setting("netlist")).read_text(), setting("netlist"))
     settled = settle(band, vctrl, place(root, "tank"))
     q_max = charge_swing(settled.amplitude, 1 / settled.period)
-    charge = KICK_FRACTION * q_max
+    points, ohms = vco_noise(band, vctrl, settled, place(root, "held"), resistor)
+    pump = pump_noise(vctrl, place(root, "pump"))
 
-    def kicked():
-        return kick_run(band, vctrl, settled, charge, place(root, "kicks"))
-
-    def held():
-        points = vco_noise(band, vctrl, settled, place(root, "held"))
-        pump = pump_noise(vctrl, place(root, "pump"))
-        vectors, reset = pfd_run(band, vctrl, place(root, "pfd"))
-        chain = edge_chain(vectors, PFD_STAGES, vectors["time"][-1], 1 / REFERENCE_HZ)
-        pfd = edge_noise_run("pfd_edges", pfd_and_pump(band, vctrl), vectors, chain, place(root, "pfd_edges"),
+    if nominal is None:
+        charge = KICK_FRACTION * q_max
+        vectors, kicks, fine_points = kick_run(band, vctrl, settled, charge, place(root, "kicks"))
+        pfd_vectors, reset = pfd_run(band, vctrl, place(root, "pfd"))
+        chain = edge_chain(pfd_vectors, PFD_STAGES, pfd_vectors["time"][-1], 1 / REFERENCE_HZ)
+        pfd = edge_noise_run("pfd_edges", pfd_and_pump(band, vctrl), pfd_vectors, chain, place(root, "pfd_edges"),
                              cells=["conb_1", "buf_2"])
-        return points, pump, reset, pfd
 
-    vectors, kicks, fine_points = kicked()
-    points, pump, reset, pfd = held()
+        time = vectors["time"]
+        edges = crossings(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+        phases, shifts, drifts = kick_shifts(edges, kicks)
+        samples = shifts * q_max / charge
+        coefficients = isf_fit(phases, samples)
+        residual = float(np.std(samples - isf_at(coefficients, phases)))
+        tank_hz = float((edges.size - 1) / (edges[-1] - edges[0]))
+        slow = float(np.mean(drifts) * tank_hz / charge)
+        slow_spread = float(np.std(drifts) * tank_hz / charge)
 
-    time = vectors["time"]
-    edges = crossings(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
-    phases, shifts, drifts = kick_shifts(edges, kicks)
-    samples = shifts * q_max / charge
-    coefficients = isf_fit(phases, samples)
+        since = LEAD_CYCLES * settled.period
+        divider_chain = edge_chain(vectors, divider_stages(setting("netlist")), time[-1] - 1e-9, since)
+        buffer_chain = edge_chain(vectors, BUFFER_STAGES, time[-1] - 1e-9, since)
+        held_edges = edge_noise_run("tank_edges", tank(band, vctrl), vectors, divider_chain + buffer_chain,
+                                    place(root, "edges"), parents=["mmd", "cmlbias"])
+        divider, divider_shares, divider_nodes = edge_noise(held_edges[:len(divider_chain)] + pfd, REFERENCE_HZ)
+        buffer, buffer_shares, buffer_nodes = edge_noise(held_edges[len(divider_chain):], OUTPUT_HZ)
+        buffer_dbc = timing_dbc(buffer, OUTPUT_HZ)
+        divider_ranked = ranked(divider_shares, len(divider_shares))
+        buffer_ranked = ranked(buffer_shares, len(buffer_shares))
+    else:
+        isf = nominal["isf"]
+        coefficients = np.asarray(isf["coefficients"], dtype=float)
+        residual, tank_hz, slow = isf["residual"], 1 / settled.period, isf["slow_hz_per_coulomb"]
+        reset = nominal["reset"]
+        divider = np.asarray(nominal["divider_s2"], dtype=float)
+        buffer_dbc = np.asarray(nominal["buffer_dbc"], dtype=float)
+        divider_ranked, buffer_ranked = nominal["dominant"]["divider"], nominal["dominant"]["buffer"]
     gamma_rms, gamma_dc = isf_rms_dc(coefficients)
-    residual = float(np.std(samples - isf_at(coefficients, phases)))
-    tank_hz = float((edges.size - 1) / (edges[-1] - edges[0]))
-
-    since = LEAD_CYCLES * settled.period
-    divider_chain = edge_chain(vectors, divider_stages(setting("netlist")), time[-1] - 1e-9, since)
-    buffer_chain = edge_chain(vectors, BUFFER_STAGES, time[-1] - 1e-9, since)
-    held_edges = edge_noise_run("tank_edges", tank(band, vctrl), vectors, divider_chain + buffer_chain,
-                                place(root, "edges"), parents=["mmd", "cmlbias"])
-    divider, divider_shares, divider_nodes = edge_noise(held_edges[:len(divider_chain)] + pfd, REFERENCE_HZ)
-    buffer, buffer_shares, buffer_nodes = edge_noise(held_edges[len(divider_chain):], OUTPUT_HZ)
-    buffer_dbc = timing_dbc(buffer, OUTPUT_HZ)
 
     vco_dbc, tail_dbc, vco_shares, vco_extra = vco_phase_noise(coefficients, q_max, points, hz_per_amp)
     pump_a2, bias_a2, pump_shares, pump_weights = duty_weighted(pump, reset)
     bias_vco = sum(share for device, share in vco_shares.items() if ".xbias." in f".{device}")
+    body_vco = sum(share for device, share in vco_shares.items() if device == BODY_NOISE)
     cpu = cpu_seconds() - began
 
     def at(values, hertz):
         return float(np.interp(math.log10(hertz), np.log10(OFFSETS), values))
 
     log("every figure below is an estimate from simulated sensitivities and device noise, not a noise transient")
-    log(f"ISF of outp from {KICKS} kicks of {charge * 1e15:.2f} fC ({KICK_FRACTION:.0%} of q_max "
-        f"{q_max * 1e12:.3f} pC) on the tank at {tank_hz / 1e6:.1f} MHz, {settled.amplitude:.3f} V peak "
-        f"differential: Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:+.4f}, fit residual {residual:.4f}")
-    log(f"each kick also left a slow frequency change of {np.mean(drifts) * tank_hz / (charge * 1e15) / 1e3:+.2f} "
-        f"kHz per fC (spread {np.std(drifts) * tank_hz / (charge * 1e15) / 1e3:.2f}), which the ISF leaves out")
+    log(f"band {band} at {vctrl:.4f} V, tank at {tank_hz / 1e6:.1f} MHz, {settled.amplitude:.3f} V peak differential")
+    if nominal is None:
+        log(f"ISF of outp from {KICKS} kicks of {charge * 1e15:.2f} fC ({KICK_FRACTION:.0%} of q_max "
+            f"{q_max * 1e12:.3f} pC): Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:+.4f}, fit residual {residual:.4f}")
+        log(f"each kick also left a slow frequency change of {slow / 1e18:+.2f} kHz per fC (spread "
+            f"{slow_spread / 1e18:.2f}), which the ISF leaves out")
+    else:
+        log(f"ISF, reset pulse and edge noise of band {nominal['band']} at {nominal['vctrl']:.4f} V: Gamma_rms {gamma_rms:.3f}, "
+            f"Gamma_dc {gamma_dc:+.4f}, on q_max {q_max * 1e12:.3f} pC here")
+    log(f"tail filter resistor {FILTER_RESISTOR} {ohms / 1e3:.1f} kohm, its body's thermal noise by a plain resistor; "
+        f"its share of the VCO's noise at 1 MHz {body_vco:.0%}")
     log(f"tail pushing {pushed['tail_hz_per_pct'] / 1e3:+.2f} kHz per % of a {pushed['tail_amps'] * 1e3:.3f} mA tail "
         f"at {pushed['hertz'] / 1e6:.1f} MHz, {hz_per_amp / 1e6:+.1f} MHz/A; supply pushing "
         f"{pushed['supply_hz_per_v'] / 1e6:+.2f} MHz/V")
@@ -896,11 +987,13 @@ def measure(band=None, vctrl=None, pushing=None):
                                if pump_shares.get(device, 0.0) > 0.01), key=lambda item: item[0]))
     log(f"thermal noise of the pump's main devices in lock at 1 MHz, over the duty cycle {reset * REFERENCE_HZ:.4f} "
         f"(1 flat, the duty cycle slow, above 1 rising with frequency): {weights}")
-    log(f"dominant: VCO {ranked(vco_shares)}; pump {ranked(pump_shares, 3)}; divider {ranked(divider_shares, 3)}; "
-        f"buffers {ranked(buffer_shares, 3)}")
-    nodes = " ".join(f"{name} {value * 1e15:.1f}" for name, value in (divider_nodes | buffer_nodes).items())
-    log(f"switching node capacitances from charging current over slew, fF: {nodes}")
-    log(f"{fine_points:.0f} points in the kick run, {cpu:.0f} CPU s")
+    log(f"dominant: VCO {ranked(vco_shares)}; pump {ranked(pump_shares, 3)}; divider {divider_ranked[:3]}; "
+        f"buffers {buffer_ranked[:3]}")
+    if nominal is None:
+        nodes = " ".join(f"{name} {value * 1e15:.1f}" for name, value in (divider_nodes | buffer_nodes).items())
+        log(f"switching node capacitances from charging current over slew, fF: {nodes}")
+        log(f"{fine_points:.0f} points in the kick run")
+    log(f"{cpu:.0f} CPU s")
     return {
         "offset": OFFSETS.tolist(),
         "vco_dbc": vco_dbc.tolist(),
@@ -909,19 +1002,24 @@ def measure(band=None, vctrl=None, pushing=None):
         "bias_a2": bias_a2.tolist(),
         "divider_s2": divider.tolist(),
         "buffer_dbc": buffer_dbc.tolist(),
-        "isf": {"gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max, "charge": charge, "kicks": KICKS,
-                "residual": residual, "coefficients": coefficients.tolist(), "tank_hz": tank_hz,
-                "amplitude": settled.amplitude, "slow_hz_per_coulomb": float(np.mean(drifts) * tank_hz / charge)},
-        "vco": {key: float(value) for key, value in vco_extra.items()} | {"bias_share_1mhz": bias_vco},
+        "isf": ({"charge": charge, "kicks": KICKS} if nominal is None
+                else {"from_band": int(nominal["band"]), "from_vctrl": float(nominal["vctrl"])})
+               | {"gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max, "residual": residual,
+                  "coefficients": coefficients.tolist(), "tank_hz": tank_hz, "amplitude": settled.amplitude,
+                  "slow_hz_per_coulomb": slow},
+        "vco": {key: float(value) for key, value in vco_extra.items()} | {"bias_share_1mhz": bias_vco,
+                                                                          "filter_body_share_1mhz": body_vco},
+        "filter_ohms": ohms,
         "reset": reset,
         "pushing": {key: float(pushed[key]) for key in PUSHING_KEYS} | {"hz_per_amp": hz_per_amp},
-        "dominant": {"vco": ranked(vco_shares), "pump": ranked(pump_shares, 3),
-                     "divider": ranked(divider_shares, len(divider_shares)),
-                     "buffer": ranked(buffer_shares, len(buffer_shares))},
+        "dominant": {"vco": ranked(vco_shares), "pump": ranked(pump_shares, 3), "divider": divider_ranked,
+                     "buffer": buffer_ranked},
         "band": int(band),
         "vctrl": float(vctrl),
         "cpu_seconds": cpu,
         "note": "estimates from simulated sensitivities and device noise: the ISF from charge kicks on the loaded "
                 "tank, the tail and bias cell's noise through the tail-current pushing, device noise from .noise at "
-                "the bias points",
+                "the bias points, the tail filter resistor's body by a plain resistor of its resistance"
+                + ("" if nominal is None else f"; the ISF's shape, the reset pulse and the edge noise from band "
+                                              f"{nominal['band']} at {nominal['vctrl']:.4f} V"),
     }

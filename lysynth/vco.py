@@ -861,8 +861,9 @@ def push_reading(time, tank, tail, injected, supply_volts):
             "tail_amps": float(amps[0]), "hertz": float(hertz[0])}
 
 
-def pushing(band, vctrl):
-    """Supply and tail-current pushing of the tank at a band and control voltage, from one run.
+def pushing(band, vctrl, where=None):
+    """Supply and tail-current pushing of the tank at a band and control voltage, from one run in
+    where (the bench's folder pushing by default).
 
     A source adds PUSH_FRACTION of the operating point's tail current to the tail node, and then
     the VCO supply steps up by PUSH_FRACTION of vdd. Each frequency is read over whole cycles in
@@ -871,7 +872,7 @@ def pushing(band, vctrl):
     """
     tail = tail_device(library())
     supply_volts = PUSH_FRACTION * vdd()
-    where = subfolder("pushing")
+    where = subfolder("pushing", where)
     (where / "pushing.txt").unlink(missing_ok=True)
     step, _, stop = push_times()
     with Session("pushing", deck("vco pushing", pushed_tank(band, vctrl, supply_volts), parents=["mmd", "cmlbias"]), where) as session:

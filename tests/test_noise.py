@@ -1,10 +1,11 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lysynth import noise
+from lysynth import noise, spice
 from lysynth.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -522,3 +523,80 @@ def test_tail_path_holds_every_device_of_the_vco_on_the_tail_bias():
     assert found and found <= noise.TAIL_DEVICES
     assert noise.tail_path("m.xvco.xmd.msky130_fd_pr__nfet_01v8")
     assert not noise.tail_path("m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt")
+
+
+# the tail filter resistor's body noise
+
+SILENT = """
+.subckt silent a b sub
+r1 a b 100k noisy=0
+.ends silent
+"""
+
+
+def test_filter_resistor_from_the_vco_cell():
+    text = (Path(__file__).resolve().parent.parent / "cells" / "vco.spice").read_text()
+    model, parameters, nets = noise.filter_resistor(text, "vco.spice")
+    assert model == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert parameters == ["l=20"]
+    assert nets == ["xvco.ndiode", "xvco.ngate"]
+
+
+@pytest.mark.parametrize("line", ["xrt outp ngate vss sky130_fd_pr__res_xhigh_po_0p35 l=20",
+                                  "xrt ndiode ngate vdd sky130_fd_pr__res_xhigh_po_0p35 l=20",
+                                  "xrs ndiode ngate vss sky130_fd_pr__res_xhigh_po_0p35 l=20"])
+def test_filter_resistor_on_a_port_or_absent_fails(line):
+    text = f".subckt vco vctrl outp outn vdd vss\n{line}\n.ends vco\n"
+    with pytest.raises(MeasureError):
+        noise.filter_resistor(text)
+
+
+def test_body_noise_gives_a_silent_resistor_its_thermal_noise(tmp_path):
+    # 100 kohm behind 10 pF at 27 C: 4kTR = 1.657e-15 V^2/Hz on the capacitor well below the 159 kHz pole,
+    # which the silent resistor alone does not give
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    lines, control = noise.body_noise(("silent", [], ["x", "y"]), 0.65)
+    decks = {}
+    for name, extra, steps in (("with", lines, control), ("without", "", "")):
+        decks[name] = f"""* body noise
+.temp 27
+{SILENT}
+vx x 0 0.65
+xrt x y 0 silent
+cy y 0 10p
+{extra}
+vprobe probe 0 dc 0 ac 1
+rprobe probe 0 1k
+.control
+{steps}noise v(y) vprobe dec 10 100 1meg 1
+setplot noise1
+write {name}.raw
+let finished = 1
+print finished
+.endc
+.end
+"""
+    values = spice.run("with", decks["with"], ("finished", "filter_ohms", "body_ohms"), where=tmp_path)
+    assert noise.body_resistance(values) == pytest.approx(100e3, rel=1e-4)
+    frequency, total, _ = noise.noise_sources(noise.read_raw(tmp_path / "with.raw"))
+    assert noise.short_name(noise.BODY_NOISE) == "xvco.xrt" and noise.tail_path(noise.BODY_NOISE)
+    kt4r = 4 * 1.380649e-23 * 300.15 * 100e3
+    assert noise.at_frequency(frequency, total[noise.BODY_NOISE], 1e3) == pytest.approx(kt4r, rel=0.01)
+    assert noise.at_frequency(frequency, total[noise.BODY_NOISE], 159.15e3) == pytest.approx(kt4r / 2, rel=0.02)
+    spice.run("without", decks["without"], ("finished",), where=tmp_path)
+    frequency, total, _ = noise.noise_sources(noise.read_raw(tmp_path / "without.raw"))
+    assert sum(psd[0] for psd in total.values()) < 1e-3 * kt4r
+
+
+@pytest.mark.parametrize("values", [{}, {"filter_ohms": 1e5}, {"filter_ohms": -1e5, "body_ohms": -1e5},
+                                    {"filter_ohms": 1e5, "body_ohms": 1e6}, {"filter_ohms": math.nan, "body_ohms": 1e5}])
+def test_garbled_body_resistance_fails(values):
+    with pytest.raises(MeasureError):
+        noise.body_resistance(values)
+
+
+def test_measure_refuses_a_nominal_entry_of_another_band(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        noise.measure(14, 0.78, pushing=lambda band, vctrl: PUSHING, nominal={"band": 12, "vctrl": 0.85})
