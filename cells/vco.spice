@@ -14,12 +14,12 @@ ctail tail vss 30f $ estimated wiring across the tail array
 * the tail has its own diode at its own density, fed from nbias through a pmos mirror
 xmb pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 40 uA copy of the nbias diode
 xpb pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA a unit, narrow so that 40 uA slews the mirror gate in 10 ns
-xpm ndiode pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 250 uA, which charges the 36 pF on the tail gate in about 100 ns at power-up
+xpm ndiode pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 250 uA, which brings the tail within 1 % of its current 63 to 330 ns after pd falls
 xmd ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=75 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ xmt unit at xmt density, 1 to 12
 
 * tail filter
-* 150 kohm and 36 pF (10 pF of tail gate and the mim) put the pole near 30 kHz at typical, so the
-* filter cuts the tail current's noise from the loop's zero to its crossover, where the loop suppresses it least
+* 150 kohm and 36 pF (10 pF of tail gate and the mim) put the pole near 30 kHz at typical. the tail's noise
+* reaches the output flat from the loop's zero to its crossover, so the filter must cut it there
 xrt ndiode ngate vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 150 kohm
 xcg ngate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 $ 25.5 pF, linear and silent, in the loop filter's C1 unit
 
@@ -27,7 +27,7 @@ xcg ngate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 $ 25.5 pF, linear and si
 * quiet follows the pump's enable, so the filter is bypassed through power-up and band search
 xqn quietb quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
 xqp quietb quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum inverter
-xby ndiode quietb ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 500 ohm, 18 ns with the gate, and its channel charge moves the gate by under 0.1 mV at release
+xby ndiode quietb ngate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 500 ohm, 18 ns with the gate, and its channel charge, 0.2 mV on an 11 pF gate, moves it by under 0.1 mV at release
 
 * varactor bias ladder
 * the tank common mode rises by about 0.15 V as the oscillation builds and lifts every gate through its

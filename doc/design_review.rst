@@ -321,13 +321,13 @@ The divider and VCO repairs of the Release 3 review were read as netlists and as
    * - R45
      - The tail filter's res_xhigh_po body is silent in .noise, which leaves out 83 % of the tail current's noise near 1 MHz.
      - high
-     - Not repaired yet. The datasheet's and the README's jitter rows say that they leave xrt's noise out and hold at the lock band's nominal point, and give the estimates with it.
-     - ``signoff/pending`` (vco-tail-filter-noise).
+     - Repaired. The held .noise runs add xrt's thermal noise by a plain resistor of its resistance at the corner, driven across it by a current mirror of gain 1. The transient check of ``make vco-noise`` still leaves it out.
+     - tests/test_noise.py (a silent resistor's 4kTR at 27 and 125 C); ``signoff/pending`` (vco-noise-check).
    * - R46
      - With R45 and the measured pump gain the jitter reaches 1.47 ps at the low end of the lock range at fast.
      - high
-     - Not repaired yet.
-     - ``signoff/pending`` (jitter-lock-range).
+     - Repaired. The jitter is estimated at both ends of the lock range, and the tail gate's MIM grew to 25.5 pF, pole near 30 kHz. CI run AO read at most 0.494, 0.453 and 0.659 ps.
+     - Project row jitter_lock_range (blocks bench); doc/failures/jitter-lock-range-tail-filter.md.
    * - R47
      - The tail pushing is read 50 ns after its step, before it has settled at slow.
      - medium

@@ -74,6 +74,7 @@ FILTER_RESISTOR = "xrt"
 BODY_NOISE = "rxrtbody"
 BODY_STEP = 1e-3
 PUSHING_KEYS = ("supply_hz_per_v", "tail_hz_per_pct", "tail_amps", "hertz")
+NOMINAL_KEYS = ("band", "vctrl", "isf", "reset", "divider_s2", "buffer_dbc", "dominant")
 
 
 # formulas
@@ -899,8 +900,12 @@ def measure(band=None, vctrl=None, pushing=None, nominal=None, name="noise"):
     if band is None or vctrl is None:
         band, vctrl, _, _ = lock_point()
         log(f"lock band {band} at {vctrl:.4f} V from the VCO's search ({cpu_seconds() - start:.0f} CPU s)")
-    if nominal is not None and abs(int(nominal.get("band", -2)) - int(band)) > 1:
-        raise MeasureError(f"the nominal entry is of band {nominal.get('band')!r}, not of band {band} or a neighbour")
+    if nominal is not None:
+        missing = [key for key in NOMINAL_KEYS if key not in nominal]
+        if missing:
+            raise MeasureError(f"the nominal entry lacks {', '.join(missing)}")
+        if abs(int(nominal["band"]) - int(band)) > 1:
+            raise MeasureError(f"the nominal entry is of band {nominal['band']!r}, not of band {band} or a neighbour")
     began = cpu_seconds()
     pushed = (pushing or vco.pushing)(band, vctrl)
     hz_per_amp = pushing_gain(pushed)

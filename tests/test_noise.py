@@ -551,16 +551,18 @@ def test_filter_resistor_on_a_port_or_absent_fails(line):
         noise.filter_resistor(text)
 
 
-def test_body_noise_gives_a_silent_resistor_its_thermal_noise(tmp_path):
-    # 100 kohm behind 10 pF at 27 C: 4kTR = 1.657e-15 V^2/Hz on the capacitor well below the 159 kHz pole,
-    # which the silent resistor alone does not give
+@pytest.mark.parametrize("celsius", [27.0, 125.0])
+def test_body_noise_gives_a_silent_resistor_its_thermal_noise(tmp_path, celsius):
+    # 100 kohm behind 10 pF: 4kTR (1.657e-15 V^2/Hz at 27 C) on the capacitor well below the 159 kHz pole,
+    # which the silent resistor alone does not give; at 125 C the plain resistor must take the circuit's
+    # temperature, not its nominal one
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     lines, control = noise.body_noise(("silent", [], ["x", "y"]), 0.65)
     decks = {}
     for name, extra, steps in (("with", lines, control), ("without", "", "")):
         decks[name] = f"""* body noise
-.temp 27
+.temp {celsius:g}
 {SILENT}
 vx x 0 0.65
 xrt x y 0 silent
@@ -581,7 +583,7 @@ print finished
     assert noise.body_resistance(values) == pytest.approx(100e3, rel=1e-4)
     frequency, total, _ = noise.noise_sources(noise.read_raw(tmp_path / "with.raw"))
     assert noise.short_name(noise.BODY_NOISE) == "xvco.xrt" and noise.tail_path(noise.BODY_NOISE)
-    kt4r = 4 * 1.380649e-23 * 300.15 * 100e3
+    kt4r = 4 * 1.380649e-23 * (celsius + 273.15) * 100e3
     assert noise.at_frequency(frequency, total[noise.BODY_NOISE], 1e3) == pytest.approx(kt4r, rel=0.01)
     assert noise.at_frequency(frequency, total[noise.BODY_NOISE], 159.15e3) == pytest.approx(kt4r / 2, rel=0.02)
     spice.run("without", decks["without"], ("finished",), where=tmp_path)
@@ -596,7 +598,47 @@ def test_garbled_body_resistance_fails(values):
         noise.body_resistance(values)
 
 
-def test_measure_refuses_a_nominal_entry_of_another_band(monkeypatch):
+NOMINAL = {"band": 13, "vctrl": 0.85, "reset": 200e-12, "divider_s2": list(np.full(noise.OFFSETS.size, 1e-32)),
+           "buffer_dbc": list(np.full(noise.OFFSETS.size, -140.0)),
+           "isf": {"coefficients": [0.0, 0.8, 0.0] + [0.0] * 8, "residual": 0.005, "slow_hz_per_coulomb": 5e17},
+           "dominant": {"divider": [["shifter", 0.4]], "buffer": [["tspc_input", 0.5]]}}
+
+
+@pytest.mark.parametrize("damage", [{"band": 11}, {"band": 15}, {"isf": None}, {"reset": None}])
+def test_measure_refuses_a_nominal_entry_of_another_band_or_garbled(monkeypatch, damage):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    nominal = {key: value for key, value in (NOMINAL | damage).items() if value is not None}
     with pytest.raises(MeasureError):
-        noise.measure(14, 0.78, pushing=lambda band, vctrl: PUSHING, nominal={"band": 12, "vctrl": 0.85})
+        noise.measure(13, 0.78, pushing=lambda band, vctrl: PUSHING, nominal=nominal)
+
+
+def test_measure_at_an_end_reruns_the_tank_and_pump_and_keeps_the_rest(monkeypatch, tmp_path):
+    # a neighbouring band's lock point: the tank, its .noise and the pump's noise come from this point,
+    # the ISF's shape, the reset pulse and the edge noise from the lock point, and no kick, PFD or edge run starts
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(Path(__file__).resolve().parent.parent / "cells" / "vco.spice"))
+    asked = []
+    state = {"xvco.ndiode": 0.70}
+    monkeypatch.setattr(noise, "settle", lambda band, vctrl, where: asked.append(("settle", band, vctrl))
+                        or noise.Settled(state, {}, 1 / 2.4e9, 0.95, [state] * 16, list(state)))
+
+    def held(band, vctrl, settled, where, resistor):
+        asked.append(("held", band, vctrl, resistor[0]))
+        return phase_points(1e-22, 1e-22, 2e-22, 0.0, 0.0, 0.0, tail=(0.0, 0.0, 1e-22, 0.0, 0.0, 1e-21)), 1.25e5
+
+    frequency = np.logspace(3, 11, 41)
+    pump = {state: (frequency, {"m.xcp.xus": np.full_like(frequency, 1e-22)}, {}) for state in ("on", "off")}
+    monkeypatch.setattr(noise, "vco_noise", held)
+    monkeypatch.setattr(noise, "pump_noise", lambda vctrl, where: asked.append(("pump", vctrl)) or pump)
+    for name in ("kick_run", "pfd_run", "edge_noise_run", "edge_chain"):
+        monkeypatch.setattr(noise, name, lambda *args, name=name, **kwargs: pytest.fail(f"{name} ran at an end"))
+    entry = noise.measure(12, 0.78, pushing=lambda band, vctrl: asked.append(("pushing", band, vctrl)) or PUSHING,
+                          nominal=NOMINAL, name="noise_low")
+    assert asked == [("pushing", 12, 0.78), ("settle", 12, 0.78), ("held", 12, 0.78, "sky130_fd_pr__res_xhigh_po_0p35"),
+                     ("pump", 0.78)]
+    assert entry["divider_s2"] == NOMINAL["divider_s2"] and entry["buffer_dbc"] == NOMINAL["buffer_dbc"]
+    assert entry["reset"] == NOMINAL["reset"] and entry["filter_ohms"] == 1.25e5
+    assert entry["isf"]["from_band"] == 13 and entry["isf"]["from_vctrl"] == 0.85
+    assert entry["isf"]["gamma_rms"] == pytest.approx(0.8 / math.sqrt(2))
+    assert entry["band"] == 12 and entry["vctrl"] == 0.78
+    assert (tmp_path / "noise_low").is_dir()

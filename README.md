@@ -23,49 +23,50 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AM, `bash .ci/run` in a clean clone at commit a999d74 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AO, `bash .ci/run` in a clean clone at commit 7abfe27 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| bank_low (GHz) | at most 2.35 | 2.140 | 2.058 | 2.233 | vco bench |
-| bank_high (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench |
-| band_overlap (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench |
-| band_drift (MHz, project row) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench |
-| vco_device_stress (V, project row) | at most 1.95 | 1.827 | 1.751 | 1.927 | vco bench, extracted divider |
-| vco_tail_margin (mV, project row) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench |
-| vco_first_count (share of the band step, project row) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail error times pushing |
+| bank_low (GHz) | at most 2.35 | 2.140 | 2.058 | 2.234 | vco bench |
+| bank_high (GHz) | at least 2.45 | 2.657 | 2.586 | 2.736 | vco bench |
+| band_overlap (MHz) | at least 0 | 87.4 | 83.7 | 86.2 | vco bench |
+| band_drift (MHz, project row) | at least 0 | 34.5 | 39.0 | 27.5 | vco bench |
+| vco_device_stress (V, project row) | at most 1.95 | 1.829 | 1.753 | 1.927 | vco bench, extracted divider |
+| vco_tail_margin (mV, project row) | at least 50 | 306.0 | 89.0 | 490.8 | vco bench |
+| vco_first_count (share of the band step, project row) | at most 0.25 | 3e-7 | 1e-8 | 5e-7 | vco bench, tail error times pushing |
 | divider_count (ratios 16 to 31 at 2.7 GHz) | 0 misses | 0 | 0 | 0 | divider bench |
 | divider_count_mismatch (5 samples at tt) | 0 misses | 0 in every sample | | | divider bench |
 | divider_count_mismatch_slow (5 samples at slow, drawn divider's configuration) | 0 misses | | 0 in every sample | | divider bench, extracted divider |
 | divider_mod_margin (ps, drawn divider's configuration) | at least 100 | 202.6 | 243.7 | 176.2 | divider bench, extracted divider, no mismatch |
 | divider_device_stress (V, drawn divider's configuration) | at most 1.95 | 2.049 | 1.943 | 2.140 | divider bench, extracted divider; not met, in signoff/pending |
 | divider_swing_margin (mV, project row) | at least 50 | 179.2 | 77.3 | 237.2 | divider bench, extracted divider |
-| ref_spur (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench |
+| ref_spur (dBc) | at most -40 | -95.5 | -98.2 | -99.2 | pump bench |
 | ref_spur_mismatch (10 samples at tt, worst) | at most -40 | -78.6 | | | pump bench |
 | peaking_integer (dB) | at most 2.5 | 0.93 | 0.73 | 1.20 | model, loop-gain bench, with the pump's measured charge ratio |
 | peaking_fractional (dB) | at most 2.5 | 1.01 | 0.79 | 1.29 | model, loop-gain bench, with the pump's measured charge ratio |
-| loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.989, 67.0 | | | model, loop-gain bench, at the nominal lock voltage |
-| jitter (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model, at the lock band's nominal point, without the noise of the tail-filter resistor xrt (res_xhigh_po, almost silent in .noise). With it about 0.94, 0.68 and 1.35 ps by the review's scaling, and about 1.69 ps at fast at the lock range's low end, over 1.5 ps (signoff/pending) |
-| frac_spur (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
+| loop_crossover (MHz), loop_margin (deg), at tt | 0.9 to 1.1, at least 60 | 0.992, 67.0 | | | model, loop-gain bench, at the nominal lock voltage |
+| jitter (ps rms, estimate) | at most 1.5 | 0.476 | 0.445 | 0.642 | model, at the lock band's nominal point, the tail-filter resistor's thermal noise counted |
+| jitter_lock_range (ps rms, estimate, project row) | at most 1.5 | 0.494 | 0.453 | 0.659 | model, the worse end of the lock range that the band search can leave |
+| frac_spur (dBc) | at most -40 | -49.0 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
 | spread (ppm) | 4300 to 4700 | 4527 | 4531 | 4523 | model |
-| peak_reduction (dB, stretch) | at least 15 | 14.97 | 14.96 | 14.96 | model |
-| cold_start (us, stretch) | at most 40 | 24.59 | 24.65 | 24.64 | model |
+| peak_reduction (dB, stretch) | at least 15 | 14.96 | 14.96 | 14.96 | model |
+| cold_start (us, stretch) | at most 40 | 24.59 | 24.62 | 24.28 | model |
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
-| lock_typical, lock (us) | at most 2.5 | 1.660 | 1.671 | 1.660 | loop, latest of three settling runs |
+| lock_typical, lock (us) | at most 2.5 | 1.670 | 1.671 | 1.660 | loop, latest of three settling runs |
 | hold_typical, hold (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | loop, shortest of three settling runs |
-| power (mW; the row holds at tt) | at most 36 | 22.49 | 18.95 | 26.92 | loop, transistor run |
+| power (mW; the row holds at tt) | at most 36 | 22.50 | 18.96 | 26.93 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| loop_in_lock (ps, project row) | at most 100 | 15.7 | 17.7 | 18.7 | loop, transistor run |
+| loop_in_lock (ps, project row) | at most 100 | 15.1 | 19.0 | 16.5 | loop, transistor run |
 | loop_resumed_words (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_correction (project row) | at least 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (%) | at most 20 | 4.9 | 0.8 | 4.0 | loop, transistor run against the model |
+| model_agreement (%) | at most 20 | 4.9 | 0.9 | 4.0 | loop, transistor run against the model |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 15, 0 | | | logic bench (Icarus around the model fitted at tt) |
 | setup_slack, hold_slack (ns, worst of the flow's slow and fast corners) | at least 0 | 0.575, 0.144 | | | flow bench, routed and extracted logic |
 | route_violations, logic_power (mW) | 0, at most 36 | 0, 11.46 | | | flow bench |
 | logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.989 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 25.7 to 71.9 ps to spare, and the jitter estimate rose by 13 to 15 %, to 1.185 ps at fast. Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.03 to 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
+Run AO ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.992 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 24.3 to 72.5 ps to spare. The lower integral gain let more of the VCO's tail noise through, so the tail filter's pole was moved from about 100 kHz to 30 kHz, and the jitter estimate reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over both ends of the lock range (doc/failures/jitter-lock-range-tail-filter.md). Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.03 to 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -80,13 +81,13 @@ Run AM ended SIGNOFF OPEN for the IP and for the drawn divider, every failure be
 | divider delay to div (ps, divider bench, extracted, run AM) | 1,162 | 1,485 | 930 |
 | divider current (mA, divider bench, extracted, run AM) | 5.97 | 5.02 | 7.13 |
 | output path current (mA, output bench, run AB) | 2.60 | 2.18 | 3.05 |
-| jitter shares: VCO tail and bias (without xrt's noise), VCO ISF path, pump, R1, divider (ps, model, estimate, run AM) | 0.78, 0.09, 0.17, 0.17, 0.09 | 0.50, 0.10, 0.22, 0.22, 0.13 | 1.16, 0.08, 0.13, 0.13, 0.07 |
+| jitter shares: VCO tail and bias, VCO ISF path, pump, R1, divider (ps, model, estimate, run AO) | 0.37, 0.09, 0.17, 0.17, 0.09 | 0.22, 0.10, 0.22, 0.22, 0.13 | 0.60, 0.08, 0.13, 0.13, 0.07 |
 | tail pushing, supply pushing (MHz per %, MHz/V, vco bench, run AB) | -0.355, -100.3 | -0.270, -120.5 | -0.467, -86.9 |
 | settling run's final phase error less quantization (ps) | -65.2 | -83.1 | -55.3 |
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
 
-The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). The filter resistor's own noise is left out, because `.noise` leaves its res_xhigh_po body almost silent (signoff/pending). A 150 kohm and 11 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 100 kHz, and the tail path is still the largest share at every corner. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
+The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). `.noise` leaves the res_xhigh_po body of the tail-filter resistor almost silent, so the estimate adds its thermal noise by a plain resistor of its resistance at the corner. A 150 kohm and 36 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 30 kHz, below the loop's zero. The tail path is still the largest share at every corner, and the band search's lock range is covered by the row jitter_lock_range, which takes the worse of its two ends. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
 
 The whole transistor lock at 450 reference cycles (run W5, `make lock-whole` at commit 21c694d, every block on transistors, an earlier extracted divider and C1 of 50 units, not rerun since) locked at 0.550, 0.712 and 1.531 us and held 3.99, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.5 ps between the last two 100-cycle means), 22.38, 18.91 and 26.79 mW and no miscounted cycle, in 2,179, 1,915 and 2,468 CPU seconds (doc/loop-run.md).
 
@@ -98,7 +99,7 @@ The plot (doc/lock_transient.png, written by `make lock-plot` from the typical f
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](doc/phase_noise.png)
 
-The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from the typical folder of `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 20db4e8 (`make model-typical`), every block on transistors and the divider extracted) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
+The tuning curves and the phase noise by source (doc/tuning_curves.png and doc/phase_noise.png, written by `python3 -m lysynth plot-blocks` from the blocks bench's typical folder of CI run AO at commit 7abfe27, every block on transistors and the divider extracted) show the bank as the blocks bench measured it and each source's closed-loop share of the estimated phase noise.
 
 ## Use
 

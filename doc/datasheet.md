@@ -53,21 +53,21 @@ After reset the IP is powered down in integer mode (CONTROL.pd set). Clearing pd
 
 ## Electrical characteristics
 
-Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AM (`bash .ci/run` in a clean clone at commit a999d74, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
+Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 125 C with high resistors and capacitors, fast is ff at 1.89 V and -40 C with low resistors and capacitors. Every figure below comes from CI run AO (`bash .ci/run` in a clean clone at commit 7abfe27, doc/ci.md) unless it names another run. Transistor figures are schematic transistors for every block except the divider, which is simulated from its extracted layout. Model figures come from the z-domain model fitted at the same corner to that run's block benches. Jitter and phase noise are estimates from the impulse sensitivity function and .noise, not measurements of a noisy transient.
 
 ### Frequency synthesis
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.140 | 2.058 | 2.233 | vco bench, transistors |
-| VCO bank, highest frequency (GHz) | at least 2.45 | 2.657 | 2.585 | 2.735 | vco bench, transistors |
-| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 87.2 | 83.5 | 86.1 | vco bench, transistors |
-| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 34.6 | 40.4 | 27.6 | vco bench, transistors |
-| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.827 | 1.751 | 1.927 | vco bench, transistors, extracted divider |
-| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 308.5 | 89.0 | 493.0 | vco bench, transistors |
-| error of the band search's first count after power-up (share of the band step) | at most 0.25 | 2e-7 | 2e-7 | 4e-7 | vco bench, tail current error times the measured pushing |
-| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.349, -98.2 | -0.269, -118.7 | -0.471, -83.8 | vco bench, transistors |
-| lock band, VCO gain at vhold (MHz/V) | | 160.8 | 175.9 | 146.1 | vco bench, transistors |
+| VCO bank, lowest frequency (GHz) | at most 2.35 | 2.140 | 2.058 | 2.234 | vco bench, transistors |
+| VCO bank, highest frequency (GHz) | at least 2.45 | 2.657 | 2.586 | 2.736 | vco bench, transistors |
+| least overlap of adjacent bands inside 0.45 to 1.25 V (MHz) | at least 0 | 87.4 | 83.7 | 86.2 | vco bench, transistors |
+| band margin over -40 to 125 C after calibration (MHz) | at least 0 | 34.5 | 39.0 | 27.5 | vco bench, transistors |
+| largest voltage across a terminal pair of a 1.8 V device that the tank reaches (V) | at most 1.95 | 1.829 | 1.753 | 1.927 | vco bench, transistors, extracted divider |
+| VCO tail, drain-source less saturation voltage (mV) | at least 50 | 306.0 | 89.0 | 490.8 | vco bench, transistors |
+| error of the band search's first count after power-up (share of the band step) | at most 0.25 | 3e-7 | 1e-8 | 5e-7 | vco bench, tail current error times the measured pushing |
+| VCO tail-current pushing (MHz per %) and supply pushing (MHz/V) | | -0.338, -97.8 | -0.245, -117.6 | -0.468, -83.1 | vco bench, transistors |
+| lock band, VCO gain at vhold (MHz/V) | | 161.3 | 176.7 | 145.8 | vco bench, transistors |
 | divider ratios 16 to 31 at 2.7 GHz, miscounted ratios | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | the same at slow in each of 5 fixed-seed mismatch samples | 0 | | 0 | | divider bench, extracted divider |
 | least time from a modulus edge to the clock edge that captures it (ps) | at least 100 | 202.6 | 243.7 | 176.2 | divider bench, extracted divider, no mismatch; 56.8 ps in the worst slow sample |
@@ -75,7 +75,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | divider's word window after div (ns) | | 0.07 to 2.64 | 0.10 to 2.46 | 0.07 to 1.86 | `make divider-window` at commit fdd9e4f, extracted divider |
 | highest divider input that counts every ratio (GHz) | | | 2.7 to 3.0 | | `make divider-fmax` at commit 5bae7a9, extracted divider |
 | spread (ppm down) | 4300 to 4700 | 4527 | 4531 | 4523 | model |
-| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.97 | 14.96 | 14.96 | model |
+| spread-mode peak reduction at 1.2 GHz, 100 kHz RBW (dB, stretch) | at least 15 | 14.96 | 14.96 | 14.96 | model |
 
 ### Loop dynamics
 
@@ -83,24 +83,25 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | closed-loop peaking, integer mode (dB) | at most 2.5 | 0.93 | 0.73 | 1.20 | model on the loop-gain bench, pump's measured charge ratio |
 | closed-loop peaking, fractional mode (dB) | at most 2.5 | 1.01 | 0.79 | 1.29 | model on the loop-gain bench, pump's measured charge ratio |
-| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.989, 67.0 | 1.044, 66.9 | 0.956, 66.8 | model on the loop-gain bench |
+| crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.992, 67.0 | 1.043, 66.9 | 0.957, 66.8 | model on the loop-gain bench |
 | charge pump current (uA) and its charge into the filter at 0.85 V over its dc current | | 123.8, 0.813 | 101.9, 0.834 | 150.3, 0.809 | pump bench, transistors |
-| lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.660 | 1.671 | 1.660 | settling runs (PFD, pump, filter and bias on transistors) |
-| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | settling runs; no cycle left the final phase before the run's end, with 25.7 ps to spare at the least |
+| lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.670 | 1.671 | 1.660 | settling runs (PFD, pump, filter and bias on transistors) |
+| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | settling runs; no cycle left the final phase before the run's end, with 24.3 ps to spare at the least |
 | whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider, with C1 of 50 units; not rerun with 70 |
-| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.65 | 24.64 | model |
-| model against transistors on a 1 ns step (%) | at most 20 | 4.9 | 0.8 | 4.0 | transistor run against the model |
+| cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.62 | 24.28 | model |
+| model against transistors on a 1 ns step (%) | at most 20 | 4.9 | 0.9 | 4.0 | transistor run against the model |
 
 ### Noise and spurs
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.835 | 0.630 | 1.185 | model, at the lock band's nominal point, without the noise of the tail-filter resistor xrt (res_xhigh_po, almost silent in .noise). With it about 0.94, 0.68 and 1.35 ps by the review's scaling, and about 1.69 ps at fast at the lock range's low end, over 1.5 ps (signoff/pending) |
-| its VCO tail and bias share (ps rms, estimate) | | 0.781 | 0.496 | 1.162 | model, tail noise through the measured pushing, without xrt's noise |
-| reference spur, integer mode (dBc) | at most -40 | -95.7 | -98.2 | -98.6 | pump bench with the VCO's gain, transistors |
+| integrated jitter at 1.2 GHz, 10 kHz to 20 MHz, integer mode (ps rms, estimate) | at most 1.5 | 0.476 | 0.445 | 0.642 | model, at the lock band's nominal point, the tail-filter resistor's thermal noise counted by a plain resistor |
+| the same at the worse end of the lock range that the band search can leave (ps rms, estimate, project row) | at most 1.5 | 0.494 | 0.453 | 0.659 | model, high end at tt and slow, low end at fast (doc/noise.md, Lock range) |
+| its VCO tail and bias share at the nominal point (ps rms, estimate) | | 0.371 | 0.216 | 0.597 | model, tail noise through the measured pushing |
+| reference spur, integer mode (dBc) | at most -40 | -95.5 | -98.2 | -99.2 | pump bench with the VCO's gain, transistors |
 | reference spur, worst of 10 mismatch samples at tt (dBc) | at most -40 | -78.6 | | | pump bench, transistors |
-| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.1 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
-| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.8 | 11.3 | model; not met, in signoff/pending |
+| largest fractional spur at 90 MHz with benched pump mismatch (dBc) | at most -40 | -49.0 | -49.7 | -48.1 | model, with the divider's word-dependent delay |
+| quantization share of the jitter in fractional mode, 10 kHz to 20 MHz (ps rms, estimate, project row) | at most 1.5 | 11.0 | 10.9 | 11.3 | model; not met, in signoff/pending |
 
 ### Output and power
 
@@ -108,11 +109,11 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 |---|---|---|---|---|---|
 | clk_out periods that are not two VCO periods, 64 cycles | 0 | 0 | 0 | 0 | output bench, transistors |
 | clk_out swing, least high less highest low (% of vdd) | at least 90 | 103.2 | 103.0 | 102.7 | output bench, transistors |
-| analog supply power in lock (mW) | at most 36 at tt | 22.49 | 18.95 | 26.92 | transistor run, transistors |
+| analog supply power in lock (mW) | at most 36 at tt | 22.50 | 18.96 | 26.93 | transistor run, transistors |
 | divider current (mA) | | 5.97 | 5.02 | 7.13 | divider bench, extracted divider |
 | output path current (mA) | | 2.60 | 2.18 | 3.05 | output bench, transistors |
 | logic power at the typical Liberty, 100 MHz clocks (mW) | at most 36 | 11.46 | | | flow bench (doc/logic.md, Results), detail-routed and extracted, simulated spread-mode lock |
-| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.95 | | | the transistor run's 22.49 mW and the flow bench's 11.46 mW |
+| analog and logic power (mW, goal total_power_mw) | at most 36 | 33.96 | | | the transistor run's 22.50 mW and the flow bench's 11.46 mW |
 | logic setup slack, worst of slow and fast, 5 % derate (ns) | at least 0 | 0.575 | | | flow bench, extracted; the word ports constrained to the divider's window of 0.10 to 1.86 ns |
 | logic hold slack, worst of slow and fast (ns) | at least 0 | 0.144 | | | flow bench, extracted; 0 routing and antenna violations |
 
@@ -135,7 +136,7 @@ A narrower loop brings the CIFB's share down to 1.5 ps only near an eighth of th
 
 ![Bank at typical: 32 bands against vctrl](tuning_curves.png)
 
-The tuning curves (tuning_curves.png) come from the blocks bench at typical, `signoff sim signoff/lysynth.toml blocks --corner tt` at commit 20db4e8 (`make model-typical`), with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder.
+The tuning curves (tuning_curves.png) come from the blocks bench at typical of CI run AO (commit 7abfe27), with every block on transistors and the divider from its extracted layout, and were drawn by `python3 -m lysynth plot-blocks` from that run's folder. The bench reads each band 2 to 4.5 ns after its start, a few MHz above its settled frequency (signoff/pending, blocks-bank-early).
 
 ![Typical lock transient: vctrl and the 32-cycle mean phase error](lock_transient.png)
 
@@ -143,7 +144,7 @@ The lock transient (lock_transient.png) is run W5's typical run (`make lock-whol
 
 ![Closed-loop phase noise at 1.2 GHz by source, typical, integer mode](phase_noise.png)
 
-The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run at commit 20db4e8 (extracted divider), drawn by `python3 -m lysynth plot-blocks`. Its total, 0.746 ps, is the jitter row's figure of that run.
+The phase noise by source (phase_noise.png) is the model's estimate, from simulated sensitivities and device noise, on the plant file of the same blocks run, drawn by `python3 -m lysynth plot-blocks`. Its total, 0.476 ps, is the jitter row's figure of that run at the nominal lock point.
 
 ![Drawn divider, 435 um by 102.5 um](mmd_layout.png)
 
@@ -166,9 +167,9 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 
 | row | best figure | reason |
 |---|---|---|
-| divider_device_stress (drawn divider) | 2.140 V at fast (run AM, commit a999d74) | a DCVSL series node falls below ground while both its devices are off |
-| peak_reduction (stretch) | 14.97 dB at tt (run AM) | a plain triangle gives 14.96 to 14.97 dB; a shaped profile is not built |
-| mash_quantization (project row) | 2.17 ps at fast (run AM) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.8 ps at slow (run AM) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.17 to 3.41 ps with the divider's word-dependent delay (run AM), but the specification sets the CIFB |
+| divider_device_stress (drawn divider) | 2.140 V at fast (run AO, commit 7abfe27) | a DCVSL series node falls below ground while both its devices are off |
+| peak_reduction (stretch) | 14.96 dB at tt (run AO) | a plain triangle gives 14.96 dB at every corner; a shaped profile is not built |
+| mash_quantization (project row) | 2.17 ps at fast (run AO) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
+| cifb_quantization (project row) | 10.9 ps at slow (run AO) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.17 to 3.41 ps with the divider's word-dependent delay (run AM), but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

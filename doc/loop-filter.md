@@ -41,17 +41,17 @@ where Z is the impedance at `in`, H3 the transfer from `in` to `vctrl`, and exp(
 
     fc = eta Icp R1 Kvco / (2 pi N)
 
-For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 130 kHz, 7.6 times below fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. With the zero at 182 kHz (C1 of 50 units) the loop had 64.2 degrees at tt, and its phase error after a 1 ns step undershot the final value by about 100 ps, as deep as the hold row's tolerance on single cycles, so the hold at tt was met or missed by a picosecond (doc/failures/loop-hold-undershoot.md). C1 of 70 units lowers the zero without moving the crossover, which Icp R1 and Kvco set, and the settling runs' undershoot then leaves the hold 26 to 72 ps (doc/loop-run.md). The zero does not track the crossover across corners, because C1 is MIM and R1 poly, so fc over the zero is 7.6 at tt, 10.4 at slow and 5.6 at fast. The lower integral gain suppresses the VCO's low-offset noise less, which raised the jitter estimate by 13 to 15 % (doc/noise.md), and C1 takes 63,000 um2.
+For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 130 kHz, 7.6 times below fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. With the zero at 182 kHz (C1 of 50 units) the loop had 64.2 degrees at tt, and its phase error after a 1 ns step undershot the final value by about 100 ps, as deep as the hold row's tolerance on single cycles, so the hold at tt was met or missed by a picosecond (doc/failures/loop-hold-undershoot.md). C1 of 70 units lowers the zero without moving the crossover, which Icp R1 and Kvco set, and the settling runs' undershoot then leaves the hold 26 to 72 ps (doc/loop-run.md). The zero does not track the crossover across corners, because C1 is MIM and R1 poly, so fc over the zero is 7.6 at tt, 10.4 at slow and 5.6 at fast. The lower integral gain suppresses the VCO's low-offset noise less, which raised the jitter estimate by 13 to 15 %. The VCO's tail filter therefore has its pole near 30 kHz, below the zero (doc/blocks.md), and the jitter reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over the lock range's two ends (model, estimate, CI run AO, doc/noise.md). C1 takes 63,000 um2.
 
 ## Crossover and margin
 
-The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. The figures come from CI run AM (commit a999d74), on the schematic (model G(s) on the bench's measured blocks).
+The loop-gain bench judges the rows at tt. loop_crossover and loop_margin are taken at the control voltage where the lock band gives 2400 MHz, and the peaking rows at the worse end of the lock range that the band search can leave. The figures come from CI run AO (commit 7abfe27), on the schematic (model G(s) on the bench's measured blocks).
 
 | corner | lock band | nominal vctrl | Kvco, nominal | Cv, nominal | fc, nominal | margin, nominal | peaking, integer | peaking, fractional | lock range |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12 | 0.850 V | 161.6 MHz/V | 2.56 pF | 0.989 MHz | 67.0 deg | 0.93 dB | 1.01 dB | 0.742 to 0.953 V |
-| slow | 7 | 0.886 V | 176.6 MHz/V | 2.25 pF | 1.044 MHz | 66.9 deg | 0.73 dB | 0.79 dB | 0.709 to 0.903 V |
-| fast | 20 | 0.906 V | 148.4 MHz/V | 2.64 pF | 0.956 MHz | 66.8 deg | 1.20 dB | 1.29 dB | 0.780 to 1.000 V |
+| tt | 12 | 0.851 V | 162.1 MHz/V | 2.56 pF | 0.992 MHz | 67.0 deg | 0.93 dB | 1.01 dB | 0.742 to 0.953 V |
+| slow | 7 | 0.887 V | 176.6 MHz/V | 2.24 pF | 1.043 MHz | 66.9 deg | 0.73 dB | 0.79 dB | 0.709 to 0.903 V |
+| fast | 20 | 0.907 V | 148.5 MHz/V | 2.64 pF | 0.957 MHz | 66.8 deg | 1.20 dB | 1.29 dB | 0.780 to 1.000 V |
 
 The peaking is largest at the low end of the lock range, where the varactors load vctrl most. Before the pump was sized on its charge ratio, the loop crossed at 0.82 MHz with 64.4 degrees on the measured ratio (Release 4 review), and the peaking rows read 0.15 to 0.18 dB higher. With C1 of 50 units (CI run AI) the margins were 64.2, 64.9 and 63.0 degrees and the integer peaking 1.27, 1.00 and 1.63 dB.
 

@@ -96,6 +96,8 @@ lock_us is settling3's at every corner, 1.660, 1.671 and 1.660 us at tt, slow an
 
 The least hold margin is 25.7 ps (settling3 at slow). With C1 of 50 units the loop's undershoot after the step was as deep as the 100 ps tolerance, and settling1 at tt held by 0.26 ps in CI run AI and missed by 0.48 ps once the divider's delay moved (doc/failures/loop-hold-undershoot.md).
 
+CI run AO at commit 7abfe27, after the VCO's tail-gate capacitance grew from 11 to 36 pF, read lock_us 1.670, 1.671 and 1.660 us, hold_us 2.87, 2.87 and 2.88 us, and hold margins of 29.2 to 42.4, 24.3 to 72.5 and 27.9 to 44.0 ps at tt, slow and fast.
+
 | transistor run | tt | slow | fast |
 |---|---|---|---|
 | resumed from | settling1, 754 cycles | settling1, 754 cycles | settling1, 754 cycles |

@@ -137,21 +137,22 @@ The blocks bench prints the MASH's figures, both quantization shares and mash_cp
 
 ## Results
 
-The model's rows on the plant files that the blocks bench of CI run AM wrote at each corner (commit a999d74, C1 of 70 units, every block on transistors and the divider from its extracted layout, the pump scaled by its measured charge ratio), and the peaking rows on the loop-gain bench's plant of the same run. Jitter and the quantization shares are estimates, and the jitter leaves out the noise of the VCO's tail-filter resistor xrt (doc/noise.md, Not included).
+The model's rows on the plant files that the blocks bench of CI run AO wrote at each corner (commit 7abfe27, C1 of 70 units, the VCO's tail filter at 150 kohm and 36 pF, every block on transistors and the divider from its extracted layout, the pump scaled by its measured charge ratio), and the peaking rows on the loop-gain bench's plant of the same run. Jitter and the quantization shares are estimates.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | peaking, integer and fractional (dB) | 0.93, 1.01 | 0.73, 0.79 | 1.20, 1.29 |
-| crossover (MHz) and margin (deg) at the nominal lock voltage | 0.989, 67.0 | 1.044, 66.9 | 0.956, 66.8 |
-| jitter, integer mode (ps rms) | 0.835 | 0.630 | 1.185 |
-| its shares: VCO tail and bias, VCO ISF path, pump, R1, R3, divider (ps rms) | 0.781, 0.088, 0.174, 0.171, 0.078, 0.087 | 0.496, 0.099, 0.222, 0.225, 0.102, 0.133 | 1.162, 0.081, 0.132, 0.131, 0.060, 0.071 |
-| fractional spur, seven runs (dBc) | -49.05 | -49.69 | -48.08 |
+| crossover (MHz) and margin (deg) at the nominal lock voltage | 0.992, 67.0 | 1.043, 66.9 | 0.957, 66.8 |
+| jitter, integer mode (ps rms) | 0.476 | 0.445 | 0.642 |
+| its shares: VCO tail and bias, VCO ISF path, pump, R1, R3, divider (ps rms) | 0.371, 0.089, 0.174, 0.171, 0.078, 0.087 | 0.216, 0.099, 0.222, 0.225, 0.102, 0.133 | 0.597, 0.080, 0.132, 0.131, 0.060, 0.071 |
+| jitter at the worse end of the lock range (ps rms) | 0.494 | 0.453 | 0.659 |
+| fractional spur, seven runs (dBc) | -49.04 | -49.67 | -48.08 |
 | spread (ppm) | 4526.7 | 4530.7 | 4523.0 |
-| peak reduction (dB) | 14.97 | 14.96 | 14.96 |
-| cold start (us) | 24.59 | 24.65 | 24.64 |
-| CIFB and MASH quantization shares (ps rms) | 10.99, 3.12 | 10.84, 3.41 | 11.33, 2.17 |
+| peak reduction (dB) | 14.96 | 14.96 | 14.96 |
+| cold start (us) | 24.59 | 24.62 | 24.28 |
+| CIFB and MASH quantization shares (ps rms) | 11.00, 3.12 | 10.86, 3.42 | 11.33, 2.17 |
 
-Against CI run AI, with C1 of 50 units, the jitter rose by 13 to 15 % and the peaking fell by 0.27 to 0.46 dB, because the larger C1 lowers the loop's integral gain (doc/failures/loop-hold-undershoot.md).
+Against CI run AI, with C1 of 50 units, the jitter rose by 13 to 15 % and the peaking fell by 0.27 to 0.46 dB, because the larger C1 lowers the loop's integral gain (doc/failures/loop-hold-undershoot.md). The tail filter's pole was then moved from about 100 kHz to 30 kHz, and the jitter now counts the filter resistor's thermal noise and is taken at both ends of the lock range as well (doc/noise.md, Lock range).
 
 Model, hand-written design-value plant (tests/cases/plant_typical.json), from `python -m model tests/cases/plant_typical.json --r1` with lysynth/logic.py as it stood with the dither at one LSB of the 18-bit input word. CPU times are single-thread on this machine.
 

@@ -4,6 +4,8 @@ The loop model takes the noise of each block from the plant file. `lysynth.noise
 
 `measure(band, vctrl)` takes the lock band and its control voltage. When they are not given, it runs the VCO bench's own band search (`lock_point()`) first. It also runs the VCO bench's `pushing(band, vctrl)` at the same point and corner, because benches share no results.
 
+The band search can leave the loop anywhere between the two ends of the lock range, where the lock band lies half its larger step to a neighbour plus one count of the 256-cycle count from its own vhold frequency (`model.linear.lock_range()`). The blocks bench therefore runs `measure(band, end, nominal=entry)` at each end as well, with the lock point's entry as nominal, and the model integrates each end's entry at its own control voltage (row jitter_lock_range, the larger of the two). At an end the tank is settled afresh, and its bias points, their `.noise`, the pushing and the pump's noise are taken there. The ISF's shape, the reset pulse and the divider's, PFD's and buffers' edge noise come from the lock point, which may lie in the neighbouring band, because a band step or a move of vctrl across the lock range changes the tank's frequency by under 2 % (Results, Lock range, compares the two).
+
 ## Returned entry
 
 | key | unit | meaning |
@@ -15,10 +17,11 @@ The loop model takes the noise of each block from the plant file. `lysynth.noise
 | bias_a2 | A^2/Hz | the part of pump_a2 that comes from devices of the bias cell |
 | divider_s2 | s^2/Hz | timing noise of the div edge from the divider and the PFD's div input |
 | buffer_dbc | dBc/Hz | phase noise that the CML buffer, the TSPC divide-by-two and the output buffer add at 1.2 GHz |
-| isf | | Gamma_rms, Gamma_dc, q_max, the kick charge, the Fourier coefficients, the fit residual, the tank's frequency and amplitude, and the slow frequency change per coulomb of kick |
-| vco | | the effective Gamma values, the 1/f^2 part at 1 MHz, the flicker and 1/f^3 corners, the bias cell's share, and the tail path's density, phase noise and share at 1 MHz |
+| isf | | Gamma_rms, Gamma_dc, q_max, the kick charge, the Fourier coefficients, the fit residual, the tank's frequency and amplitude, and the slow frequency change per coulomb of kick; at an end of the lock range the band and vctrl that its shape comes from |
+| vco | | the effective Gamma values, the 1/f^2 part at 1 MHz, the flicker and 1/f^3 corners, the bias cell's and the filter resistor's shares, and the tail path's density, phase noise and share at 1 MHz |
+| filter_ohms | ohm | resistance of the tail-filter resistor xrt at the corner |
 | reset | s | reset pulse width of the PFD used for the pump's duty |
-| pushing | | the VCO bench's figures at the lock point (supply_hz_per_v, tail_hz_per_pct, tail_amps, hertz) and the tail pushing K in Hz/A |
+| pushing | | the VCO bench's figures at the entry's point (supply_hz_per_v, tail_hz_per_pct, tail_amps, hertz) and the tail pushing K in Hz/A |
 | dominant | | the devices (VCO, pump) or stages (divider, buffers) with their shares at 1 MHz |
 
 All densities are one-sided. A single-sideband figure in dBc/Hz is half the one-sided phase density, which is how the model reads it.
@@ -69,7 +72,9 @@ where Sw and Sf(f) are the cycle's mean white and flicker noise currents into ou
 
 ### Tail path
 
-A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail array xvco.xmt, its diode xvco.xmd and the mirror that feeds the diode (xvco.xmb, xvco.xpb, xvco.xpm), the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell. xrt adds almost nothing, because `.noise` leaves its body almost silent (Not included, below).
+A change of the tail current moves the tank's common mode and amplitude, and with them the slow bias nodes of the varactors, so the frequency shifts over tens of nanoseconds. The ISF is fitted from the cycles soon after each kick and leaves that shift out. Every device that reaches the tank through the tail current therefore takes the measured tail-current pushing instead of Gamma_dc. These are the tail array xvco.xmt, its diode xvco.xmd and the mirror that feeds the diode (xvco.xmb, xvco.xpb, xvco.xpm), the tail-gate filter resistor xvco.xrt, the bypass xvco.xby with its inverter (xvco.xqn, xvco.xqp) and every device of the bias cell.
+
+The body of xrt is a behavioural resistor in the kit's res_xhigh_po model, to which `.noise` gives almost none of its 4kTR (res_high_po gets its full 4kTR). The held runs therefore add its thermal noise by hand. A copy of xrt with 1 mV across it at the diode's voltage gives its resistance at the corner and temperature (147.3, 169.3 and 125.2 kohm at tt, slow and fast in CI run AO), a plain resistor of that value shorted by a zero-volt source carries its noise current, and a current-controlled source of gain 1 drives that current across xrt's two nets. The circuit's dc state is unchanged, and the log and the shares list the plain resistor as xvco.xrt.
 
 The tail current noise S_I(f) is the sum over these devices of their noise into both tank nodes together (the held runs' sum), averaged over the 16 bias points, at each offset. The held runs already give it at every point of the cycle with the tank at its own swing, whereas a `.noise` of its own would need a single operating point of a tank that has none. The VCO bench's pushing gives K = tail_hz_per_pct x 100 / tail_amps in Hz/A, and
 
@@ -169,7 +174,7 @@ The model's integrated jitter at 1.2 GHz from 10 kHz to 20 MHz in integer mode (
 
 With the tail path, the estimate misses the 1.5 ps limit of the jitter row at tt and fast, and the tail path alone exceeds it. The worst corner is fast, which has the largest pushing. The pump's share falls to 0.13 to 0.21 ps with its duty window.
 
-These runs were made on the VCO whose tail gate followed nbias within about 10 ns. The VCO now filters its tail gate (150 kohm and 11 pF, pole near 100 kHz, bypassed while quiet is low; doc/blocks.md), and the tail path takes the tail's own diode and its feeding mirror as well. In CI run Z (`bash .ci/run` at commit 9fc56ba, schematic transistors with the extracted divider) the blocks bench read:
+These runs were made on the VCO whose tail gate followed nbias within about 10 ns. In CI run Z (`bash .ci/run` at commit 9fc56ba, schematic transistors with the extracted divider) the VCO filtered its tail gate with 150 kohm and 11 pF (pole near 100 kHz, bypassed while quiet is low), the tail path took the tail's own diode and its feeding mirror as well, and the blocks bench read:
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -183,9 +188,32 @@ These runs were made on the VCO whose tail gate followed nbias within about 10 n
 
 The tail path is still the largest share at every corner, and fast, with the largest pushing and the largest bias current, is the worst corner at 1.074 ps against the row's 1.5 ps.
 
+### Lock range
+
+The row jitter_lock_range estimates the jitter at both ends of the lock range. Its figures come from the blocks bench of CI run AO (`bash .ci/run` at commit 7abfe27, schematic transistors with the extracted divider), on the tail filter of 150 kohm and 36 pF (pole near 30 kHz) and with xrt's body counted. Each end's entry takes the lock point's ISF, reset pulse and edge noise. The jitter is the model's estimate, and the VCO shares are those at 1 MHz.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock point: band, vctrl | 12, 0.817 V | 7, 0.861 V | 20, 0.874 V |
+| lock range: band, low and high end | 12, 0.750 and 0.947 V | 6, 0.710 and 0.903 V | 20, 0.789 and 0.993 V |
+| xrt's resistance | 147.3 kohm | 169.3 kohm | 125.2 kohm |
+| tail pushing K at the lock point, low and high end (MHz/mA) | -11.88, -11.53, -13.02 | -8.56, -8.39, -9.39 | -16.37, -16.28, -16.89 |
+| tail current noise at 1 MHz | 1.09e-20 A^2/Hz | 7.05e-21 A^2/Hz | 1.63e-20 A^2/Hz |
+| VCO at 100 kHz and 1 MHz, lock point | -78.1, -119.2 dBc/Hz | -83.9, -120.9 dBc/Hz | -72.9, -116.0 dBc/Hz |
+| tail path's share of the VCO, lock point | 74 % | 43 % | 91 % |
+| largest VCO devices, lock point | xmt 31 %, xrt 21 %, xbias.xmn1 11 % | xmt 24 %, xmn1 and xmn2 14 % each, xrt 10 % | xrt 28 %, xmt 26 %, xbias.xmn1 20 % |
+| jitter at the lock point (row jitter) | 0.476 ps | 0.445 ps | 0.642 ps |
+| jitter at the low and high end | 0.475, 0.494 ps | 0.445, 0.453 ps | 0.659, 0.643 ps |
+| tail path's share at the worse end | 0.393 ps | 0.230 ps | 0.617 ps |
+| jitter_lock_range | 0.494 ps | 0.453 ps | 0.659 ps |
+
+The worse end is the high one at tt and slow, where the pushing is largest, and the low one at fast, where the VCO gain and with it the crossover are lowest (142 against 154 MHz/V). With the pole near 30 kHz the filter cuts the bias cell's noise below the tail array's own, and at tt and slow the tail array xmt and the pairs lead. At fast xrt still gives 28 % at 1 MHz. Before the filter grew (11 pF, pole near 100 kHz), the same bench code read 0.975, 0.716 and 1.357 ps, with xrt at 40 % and the bias cell at 49 % of the VCO's noise at fast (doc/failures/jitter-lock-range-tail-filter.md).
+
+At slow the lock range lies in band 6 and the lock point in band 7, so each end takes the neighbouring band's ISF and edge noise. A run that took the whole noise estimate at each end in another band (blocks bench at slow on the circuit of 7abfe27, with an earlier form of the bench) read Gamma_rms 0.375 and 0.377 and Gamma_dc -0.078 and -0.085 at the two ends against 0.374 and -0.077 at the lock point, reset pulses within 2.3 ps of the lock point's 221 ps, divider timing noise within 0.5 % and buffer noise within 0.07 dB, and jitter of 0.446 and 0.453 ps against 0.445 and 0.453 ps here.
+
 ## Run time
 
-The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 points at 200 steps a cycle). Every run is one ngspice process at a time, each in its own folder under noise/ with one thread. In the runs above, noise_cpu_seconds read 175, 189 and 209 at tt, slow and fast, with two benches side by side on a shared machine. The same command at commit b5a460c read 102 at tt, so the pushing run adds about 70 to 100 s. The whole blocks bench read cpu_seconds 468 at tt against 436 at b5a460c.
+Every run is one ngspice process at a time, each in its own folder with one thread: noise/ for the lock point, noise_low/ and noise_high/ for the ends, and noise_low_pushing/ and noise_high_pushing/ for the ends' pushing runs. In CI run AO the lock point took 203, 201 and 217 CPU s (noise_cpu_seconds) at tt, slow and fast, and the two ends 267, 260 and 310 s (noise_ends_cpu_seconds), most of it in their pushing runs, so the estimate takes 8 to 9 CPU minutes a corner. The kick run, about 25,000 points at 200 steps a cycle, runs at the lock point alone. The whole blocks bench read cpu_seconds 1106, 987 and 1240. In the runs of commit a37f9a3 above, noise_cpu_seconds read 175, 189 and 209 with two benches side by side on a shared machine.
 
 ## Not included
 
@@ -200,7 +228,8 @@ The budget is 5 CPU minutes a corner. The kick run is the longest (about 25,000 
 - The pump's window is a rectangle of the reset pulse's width, so noise above the bandwidth of the switching edges passes in full.
 - A pump device's noise in the on and in the off state is taken as uncorrelated. The off state's output noise is seven decades below the on state's at typical, so their cross term is negligible.
 - The loop filter's resistors and the reference are left to the model.
-- The thermal noise of the tail-filter resistor xvco.xrt is left out. `.noise` gives the body of res_xhigh_po almost none of its 4kTR, while it gives res_high_po its full 4kTR. The jitter estimate and the tail path's figures in this document are therefore low (signoff/pending, vco-tail-filter-noise).
+- The tables of the Results section above come from runs before xrt's body was counted, so their tail path is low. The runs after them count it (Lock range).
+- At an end of the lock range the ISF's shape, the reset pulse and the edge noise are the lock point's, and xrt's resistance is read at a single voltage with 1 mV across it.
 
 ## Transient check of the tail path
 
@@ -220,7 +249,7 @@ The run fails when the floor lies within 10 dB of the noise run at an offset, wh
 
 ### Results
 
-`make vco-noise` at commit ffc5793, typical corner, schematic transistors with the extracted divider, on the VCO with its tail filter engaged in the .noise run and bypassed in the transients. In that run S_I summed the tail array (xmt), the filter resistor (xrt, almost silent in `.noise`) and the bias cell, and left out the tail's own diode and its feeding mirror (xmd, xpm, xpb, xmb), which the check and the estimate have taken since. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
+`make vco-noise` at commit ffc5793, typical corner, schematic transistors with the extracted divider, on the VCO with its tail filter of that commit (150 kohm and 11 pF) engaged in the .noise run and bypassed in the transients. In that run S_I summed the tail array (xmt), the filter resistor (xrt, almost silent in `.noise`) and the bias cell, and left out the tail's own diode and its feeding mirror (xmd, xpm, xpb, xmb), which the check and the estimate have taken since. The figures check the estimate's path from the tail current to the phase. They are not a measurement of the product's noise, because a seeded stationary current from one bias point stands in for the device noise.
 
 | figure | before the tail filter (99a4cd6) | with the tail filter (ffc5793) |
 |---|---|---|

@@ -14,6 +14,6 @@ C1 is built from 70 units instead of 50 (127 pF at tt), which moves the zero to 
 
 ## Cost
 
-The lower integral gain suppresses the VCO tail's noise below the zero less, so the jitter estimate rose from 0.739, 0.582 and 1.029 ps to 0.835, 0.630 and 1.185 ps at tt, slow and fast (model), under the row's 1.5 ps. At the low end of the lock range at fast the model reads 1.230 ps against 1.068 ps, and the review's estimate there with the tail filter's noise, 1.47 ps before, scales to about 1.69 ps (signoff/pending, jitter-lock-range). The static error on the spread ramp grew by 10 to 20 ps, so settling3, which rises towards its final value to the end of the run, holds by 26 to 36 ps instead of 34 to 50 ps, its end drift at slow reads 12.5 ps against the 15 ps within which lock and hold are printed, and lock at fast moved from 1.400 to 1.660 us.
+The lower integral gain suppresses the VCO tail's noise below the zero less, so the jitter estimate rose from 0.739, 0.582 and 1.029 ps to 0.835, 0.630 and 1.185 ps at tt, slow and fast (model), under the row's 1.5 ps. At the low end of the lock range at fast the model reads 1.230 ps against 1.068 ps, and the review's estimate there with the tail filter's noise, 1.47 ps before, scaled to about 1.69 ps, over the 1.5 ps limit, which the larger tail filter repaired (doc/failures/jitter-lock-range-tail-filter.md). The static error on the spread ramp grew by 10 to 20 ps, so settling3, which rises towards its final value to the end of the run, holds by 26 to 36 ps instead of 34 to 50 ps, its end drift at slow reads 12.5 ps against the 15 ps within which lock and hold are printed, and lock at fast moved from 1.400 to 1.660 us.
 
 At a fixed crossover, damping and integral gain trade against each other, and only a higher crossover raises both. A pump 10 % stronger (up and down sources of 88 and 22 um against the references' 80 and 20 um) with C1 of 60 units kept the model's jitter at or under its former figures and put the crossover at 1.08 MHz at tt, but settling2 at slow then missed its hold by 0.77 ps (loop bench at tt, slow and fast on a copy of a999d74 with that change), so it was not kept.
