@@ -14,7 +14,7 @@ ctail tail vss 30f $ estimated wiring across the tail array
 * the tail has its own diode at its own density, fed from nbias through a pmos mirror
 xmb pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 40 uA copy of the nbias diode
 xpb pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 uA a unit, narrow so that 40 uA slews the mirror gate in 10 ns
-xpm ndiode pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 250 uA, which brings the tail within 1 % of its current 63 to 330 ns after pd falls
+xpm ndiode pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=25 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 250 uA, which brings the tail within 1 % of its current 240 to 321 ns after pd falls
 xmd ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=75 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ xmt unit at xmt density, 1 to 12
 
 * tail filter

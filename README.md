@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in cells/ on the kit's dev
 
 ## Results
 
-Every figure in the first table below comes from CI run AO, `bash .ci/run` in a clean clone at commit 7abfe27 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name run AB. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
+Every figure in the first table below comes from CI run AO, `bash .ci/run` in a clean clone at commit 7abfe27 (doc/ci.md), all benches at tt, slow and fast, every block as schematic transistors except the divider, which is simulated from its extracted layout. The block figures of the second table come from CI run N (commit 2681a75), except the rows that name another run. CI's own times are in doc/ci.md. The model rows come from the z-domain model fitted at the same corner to the blocks bench's runs, and the peaking rows from the model fitted to the loop-gain bench's. The loop rows come from the specification's two-run form: lock and hold from three 450-cycle settling runs that resume the logic from running modulator states (PFD, pump, filter and bias on transistors, the oscillator and dividers as a phase model fitted at the corner), and the others from the transistor run started in lock (doc/loop-run.md). Jitter and phase noise are estimates from simulated sensitivities and device noise (impulse sensitivity function and .noise), never from a noisy transient.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure in the first table below comes from CI run AO, `bash .ci/run` in a 
 | clock_out_count (project row) | 0 | 0 | 0 | 0 | output bench |
 | clock_out_swing (%, project row) | at least 90 | 103.2 | 103.0 | 102.7 | output bench |
 | lock_typical, lock (us) | at most 2.5 | 1.670 | 1.671 | 1.660 | loop, latest of three settling runs |
-| hold_typical, hold (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | loop, shortest of three settling runs |
+| hold_typical, hold (us) | at least 1.0 | 2.87 | 2.87 | 2.88 | loop, shortest of three settling runs |
 | power (mW; the row holds at tt) | at most 36 | 22.50 | 18.96 | 26.93 | loop, transistor run |
 | loop_count (project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | loop_in_lock (ps, project row) | at most 100 | 15.1 | 19.0 | 16.5 | loop, transistor run |
@@ -66,7 +66,7 @@ Every figure in the first table below comes from CI run AO, `bash .ci/run` in a 
 | route_violations, logic_power (mW) | 0, at most 36 | 0, 11.46 | | | flow bench |
 | logic_controls_registered (project row) | 0 | 0 | | | flow bench, routed netlist |
 
-Run AO ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.992 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 24.3 to 72.5 ps to spare. The lower integral gain let more of the VCO's tail noise through, so the tail filter's pole was moved from about 100 kHz to 30 kHz, and the jitter estimate reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over both ends of the lock range (doc/failures/jitter-lock-range-tail-filter.md). Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AM it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.95 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.03 to 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
+Run AO ended SIGNOFF OPEN for the IP and for the drawn divider, every failure being in signoff/pending. The drawn divider counts every ratio at tt, slow and fast, and at slow in each of five fixed-seed mismatch samples, since cell 3 drives cell 2's mod pair straight from its mod latch and cell 2's mod latch and swallow vote were strengthened (doc/blocks.md, Modulus hand-back). Its modulus edges reach their latches 176 to 244 ps clear of the capturing clock edge without mismatch, and 57 ps in the worst slow sample (doc/layout.md). Its row divider_device_stress is not met (2.140 V at fast against 1.95 V). C1 of the loop filter is built from 70 units (127 pF), which puts the zero at 130 kHz and gives 67.0 degrees at a 0.992 MHz crossover at tt, because with 50 units the undershoot after the 1 ns step was as deep as the hold's 100 ps and the hold at tt missed by 0.48 ps (doc/failures/loop-hold-undershoot.md). The settling runs now hold with 24.3 to 72.5 ps to spare. The lower integral gain let more of the VCO's tail noise through, so the tail filter's pole was moved from about 100 kHz to 30 kHz, and the jitter estimate reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over both ends of the lock range (doc/failures/jitter-lock-range-tail-filter.md). Lock and hold follow their locked definitions: lock is the latest of three settling runs that resume the modulator at cycles 300, 1050 and 2000, and hold ends at the first cycle whose corrected phase error leaves the final value by 100 ps (doc/loop-run.md). Every model row runs on a plant whose pump is its dc curves times its measured charge into the filter (0.73 to 0.83 of the dc current). The last release run, at commit 50ace40, ended SIGNOFF FAIL, as a release run must while rows are open. The flow is a bench of the IP's configuration. In run AO it met setup_slack at 0.575 ns and hold_slack at 0.144 ns (worst of slow and fast), with the word ports constrained to the divider's window of 0.10 to 1.86 ns, route_violations at 0 and logic_power at 11.46 mW, so the goal total_power_mw reads 33.96 mW (doc/logic.md, Results). The stretch row peak_reduction misses by 0.04 dB at every corner, as a plain triangle was expected to. The model rows take the divider's word-dependent delay, fitted at each corner, which raised the MASH comparison's quantization share past its 1.5 ps (doc/blocks.md).
 
 | block figure | tt | slow | fast |
 |---|---|---|---|
@@ -87,7 +87,7 @@ Run AO ended SIGNOFF OPEN for the IP and for the drawn divider, every failure be
 
 The blocks bench also runs a MASH 1-1-1 in the model's loop beside the CIFB, as a comparison with no RTL (doc/model.md, Modulator comparison). Its project rows hold its fractional spur, spread, divider range and quantization share to the CIFB's limits, and cifb_quantization holds the CIFB's quantization share in fractional mode to the jitter row's 1.5 ps. On the plant files of run N the CIFB's share reads 10.9 to 11.7 ps and the MASH's 1.16 to 1.33 ps (model, estimate, `python3 -m model PLANT` at commit 005913a), so cifb_quantization stands in signoff/pending.
 
-The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). `.noise` leaves the res_xhigh_po body of the tail-filter resistor almost silent, so the estimate adds its thermal noise by a plain resistor of its resistance at the corner. A 150 kohm and 36 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 30 kHz, below the loop's zero. The tail path is still the largest share at every corner, and the band search's lock range is covered by the row jitter_lock_range, which takes the worse of its two ends. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
+The bias cell's noise reaches the tank through the VCO's tail current, and the estimate takes it, with the tail's own noise, through the tail-current pushing that the same run measures (doc/noise.md). `.noise` leaves the res_xhigh_po body of the tail-filter resistor almost silent, so the estimate adds its thermal noise by a plain resistor of its resistance at the corner. A 150 kohm and 36 pF filter on the tail gate, bypassed while the pump is disabled, puts its pole near 30 kHz, below the loop's zero. The tail path is the largest share at tt and fast, and at slow it equals the pump's and R1's. The band search's lock range is covered by the row jitter_lock_range, which takes the worse of its two ends. One seeded transient of the free-running VCO (`make vco-noise`, commit ffc5793) followed the same tail current through the pushing within 0.2 dB at 1 and 2 MHz (doc/noise.md, Transient check of the tail path). The VCO's off bank nodes rest on a ladder tap and its varactors on a 0.23 vdd node, so that every device of the VCO stays under the kit's 1.95 V. The divider's first CML cell hangs each latch's loads from an 85 mV drop, so the stress row, which covers that cell too, holds at fast with 1.923 V (run AB).
 
 The whole transistor lock at 450 reference cycles (run W5, `make lock-whole` at commit 21c694d, every block on transistors, an earlier extracted divider and C1 of 50 units, not rerun since) locked at 0.550, 0.712 and 1.531 us and held 3.99, 3.83 and 3.01 us at tt, slow and fast, with every end settled (at most 4.5 ps between the last two 100-cycle means), 22.38, 18.91 and 26.79 mW and no miscounted cycle, in 2,179, 1,915 and 2,468 CPU seconds (doc/loop-run.md).
 

@@ -40,7 +40,7 @@ The core is a complementary cross-coupled pair (pfet_01v8_lvt 80/0.35, nfet_01v8
 
 The tail xmt (900 units of w = 2 um, l = 1 um) runs at 3.3 uA a unit, a third of the nbias diode's density, so that its saturation voltage is 0.16 V at the slow corner. Its own diode xmd (75 units) runs at the same density on 250 uA. That current is a pmos mirror copy (xpb to xpm, 1 to 6.25) of a 40 uA nmos mirror of nbias (xmb), so the tail carries 300 times the nbias unit current and follows the beta multiplier.
 
-The tail gate is fed from the diode through xrt (res_xhigh_po_0p35, l = 20 um, about 150 kohm). Its own gate capacitance (about 10 pF) and the MIM xcg (14 units of 30 um by 30 um, 25.5 pF) put the filter pole near 30 kHz at typical. From the loop's zero (130 kHz at typical) to its crossover the tail's noise reaches the output almost flat, and the filter removes the bias chain's noise and xrt's own thermal noise there (doc/failures/jitter-lock-range-tail-filter.md). While quiet is low (the pump's enable is low through power-up and the band search), xby (nfet_01v8, 4/0.15) shorts xrt, and the tail current comes within 1 % of its value 63 to 330 ns after pd falls (vco bench, fast to slow). The benches that start a tank from a kick hold quiet low, as the band search does, because a tank started with the filter engaged keeps a step on the tail gate for microseconds and runs low (doc/failures/vco-tail-filter-start.md). The loop's transistor run raises quiet with the pfd's enable, and the noise estimate's .noise runs hold it high.
+The tail gate is fed from the diode through xrt (res_xhigh_po_0p35, l = 20 um, about 150 kohm). Its own gate capacitance (about 10 pF) and the MIM xcg (14 units of 30 um by 30 um, 25.5 pF) put the filter pole near 30 kHz at typical. From the loop's zero (130 kHz at typical) to its crossover the tail's noise reaches the output almost flat, and the filter removes the bias chain's noise and xrt's own thermal noise there (doc/failures/jitter-lock-range-tail-filter.md). While quiet is low (the pump's enable is low through power-up and the band search), xby (nfet_01v8, 4/0.15) shorts xrt, and the tail current comes within 1 % of its final value 240 to 321 ns after pd falls (vco bench power-up run, CI run AO, fast to slow). The benches that start a tank from a kick hold quiet low, as the band search does, because a tank started with the filter engaged keeps a step on the tail gate for microseconds and runs low (doc/failures/vco-tail-filter-start.md). The loop's transistor run raises quiet with the pfd's enable, and the noise estimate's .noise runs hold it high.
 
 ### Bank and varactor bias
 

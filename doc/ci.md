@@ -38,6 +38,7 @@ Each run is `time bash .ci/run` in a clean clone with an empty HOME on this mach
 | AM | a999d74 | 91.5 min (5,490 s) | 361.3 min (21,681 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 6 cores |
 | AN | 37e4782 | 79.6 min (4,774 s) | 403.5 min (24,212 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 8 cores |
 | AO | 7abfe27 | 45.7 min (2,742 s) | 225.9 min (13,552 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 8 cores |
+| AP | 5c5826f | 42.9 min (2,577 s) | 211.4 min (12,684 s) | SIGNOFF OPEN lysynth, SIGNOFF OPEN mmd, on 8 cores |
 
 Run L's figures come from the same command before the loop-gain bench, the piped benches and the loop's rows first. Run M ran the unit tests before sign-off on one core, and compared the model over 56 cycles after the step. Run N is the present form. Run P ran on the commit after N, whose changes are documents and two shared deck fragments, beside two other jobs that used up to three more cores, so its times are not a measure of CI. In M, N and P the only rows open are the four flow rows and the goal total_power_mw, which stand in signoff/pending. Run S is the present form, with the modulator's registered products and the MASH comparison. Its open rows are the four flow rows, the goal and the project row cifb_quantization, all in signoff/pending, and its unit tests gave 558 passed and 3 expected failures (listed misses). Run S took 13 % less CPU than run N. Its benches were not profiled one by one, and this machine's speed moves by 10 to 25 % between runs of the same code (run R at 1d858c3 took 203.3 CPU minutes), so run N's 230 CPU minutes stays the figure that the CPU budget is held to. Runs T and U have the form of S.
 
@@ -58,6 +59,8 @@ Runs AL and AM are the first with the divider whose cell 3 drives cell 2's mod p
 Run AN, on a commit that changed documents alone, ran on all 8 cores with nothing else started, and read the same open rows as AM, 847 unit tests passed and 3 expected failures. Its IP rows took 2,872 s and its faults 1,848 s one after another, and its 79.6 minutes and 403.5 CPU minutes miss the budget as AM's did.
 
 Run AO adds the row jitter_lock_range, whose noise estimate at both ends of the lock range costs the blocks bench 260 to 310 CPU s a corner, and the larger tail filter. It ran in a new checkout on a machine of the same kind with nothing else started, and read 865 unit tests passed and 3 expected failures, the IP's spec 44 of 46 items (open cifb_quantization and mash_quantization) and faults 4 of 4. Its IP rows took 1,628 s and its faults 1,079 s, against 2,872 and 1,848 s in run AN, although every bench does more than in AN. The benches' own CPU seconds are back at run AI's, where AM's were 1.3 to 1.9 times AI's (the blocks bench at fast read 1,240 CPU s, about AI's 886 s plus its 310 s at the two ends), so the machine rather than the project made run AO the faster. Its 45.7 minutes still miss the 45-minute budget.
+
+Run AP, on the next commit (documents, tests and a check of measure()'s input), read the same figures to the last digit, 871 unit tests passed and 3 expected failures, IP rows in 1,526 s and faults in 1,028 s, and took 42.9 minutes and 211.4 CPU minutes, inside the budget of 45 minutes on 8 cores and 240 CPU minutes but not the aim of 30 minutes. On 2 cores its CPU time alone would take at least 106 minutes, and CI was not timed there.
 
 In run N the setup (venv, RTL, layout and extraction) took about 40 s, the IP's rows 1,976 s and its faults 411 s. On the other core the unit tests took 174 s and the divider's configuration 604 s, after which that core stayed idle. A machine with 2 cores was not tried. Its wall time cannot be under half the CPU time, 115 minutes, against CI's limit of 120.
 

@@ -86,7 +86,7 @@ Conditions: tt is typical process at 1.8 V and 27 C, slow is ss at 1.71 V and 12
 | crossover (MHz) and phase margin (deg) at the nominal lock point, measured pump gain | 0.9 to 1.1, at least 60 at tt | 0.992, 67.0 | 1.043, 66.9 | 0.957, 66.8 | model on the loop-gain bench |
 | charge pump current (uA) and its charge into the filter at 0.85 V over its dc current | | 123.8, 0.813 | 101.9, 0.834 | 150.3, 0.809 | pump bench, transistors |
 | lock time from the preset with a 1 ns phase error, latest of three modulator starts (us) | at most 2.5 | 1.670 | 1.671 | 1.660 | settling runs (PFD, pump, filter and bias on transistors) |
-| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.88 | 2.87 | 2.88 | settling runs; no cycle left the final phase before the run's end, with 24.3 ps to spare at the least |
+| hold from lock to the first cycle 100 ps from the final phase, shortest of the three (us) | at least 1.0 | 2.87 | 2.87 | 2.88 | settling runs; no cycle left the final phase before the run's end, with 24.3 ps to spare at the least |
 | whole transistor lock from the preset (us) | at most 2.5 | 0.550 | 0.712 | 1.531 | run W5, `make lock-whole` at commit 21c694d, transistors, extracted divider, with C1 of 50 units; not rerun with 70 |
 | cold start to lock, band search included (us, stretch) | at most 40 | 24.59 | 24.62 | 24.28 | model |
 | model against transistors on a 1 ns step (%) | at most 20 | 4.9 | 0.9 | 4.0 | transistor run against the model |
@@ -170,6 +170,6 @@ The published design's 28 mW and 1.4 ps are context, not targets.
 | divider_device_stress (drawn divider) | 2.140 V at fast (run AO, commit 7abfe27) | a DCVSL series node falls below ground while both its devices are off |
 | peak_reduction (stretch) | 14.96 dB at tt (run AO) | a plain triangle gives 14.96 dB at every corner; a shaped profile is not built |
 | mash_quantization (project row) | 2.17 ps at fast (run AO) | the model moves every div edge by the divider's word-dependent delay, and the MASH moves p0 and p1 nearly every cycle; the product ships the CIFB |
-| cifb_quantization (project row) | 10.9 ps at slow (run AO) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.17 to 3.41 ps with the divider's word-dependent delay (run AM), but the specification sets the CIFB |
+| cifb_quantization (project row) | 10.9 ps at slow (run AO) | the single-bit CIFB's noise transfer and its step of 2 in the ratio; with the loop narrowed and its margin kept, the model reaches 1.71 ps at a quarter of the bandwidth and 1.46 ps at an eighth, inside the spread of single records (`make quantization-bandwidth`); the MASH reads 2.17 to 3.42 ps with the divider's word-dependent delay (run AO), but the specification sets the CIFB |
 
 signoff/pending lists every open item with its reason, including the findings of the Release 3 and Release 4 reviews whose repair is not built yet.

@@ -41,7 +41,7 @@ where Z is the impedance at `in`, H3 the transfer from `in` to `vctrl`, and exp(
 
     fc = eta Icp R1 Kvco / (2 pi N)
 
-For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 130 kHz, 7.6 times below fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. With the zero at 182 kHz (C1 of 50 units) the loop had 64.2 degrees at tt, and its phase error after a 1 ns step undershot the final value by about 100 ps, as deep as the hold row's tolerance on single cycles, so the hold at tt was met or missed by a picosecond (doc/failures/loop-hold-undershoot.md). C1 of 70 units lowers the zero without moving the crossover, which Icp R1 and Kvco set, and the settling runs' undershoot then leaves the hold 26 to 72 ps (doc/loop-run.md). The zero does not track the crossover across corners, because C1 is MIM and R1 poly, so fc over the zero is 7.6 at tt, 10.4 at slow and 5.6 at fast. The lower integral gain suppresses the VCO's low-offset noise less, which raised the jitter estimate by 13 to 15 %. The VCO's tail filter therefore has its pole near 30 kHz, below the zero (doc/blocks.md), and the jitter reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over the lock range's two ends (model, estimate, CI run AO, doc/noise.md). C1 takes 63,000 um2.
+For fc = 1 MHz at typical, with eta = 0.81 and Kvco = 162 MHz/V at the nominal lock voltage, Icp R1 must be 1.15 V. A mirror of 5 gives 1.20 V, and the whole G(s) then crosses at 0.99 MHz, because C2 and H3 take a little of the gain near fc. A mirror of 4 (0.96 V) crossed at 0.82 MHz on the measured ratio. The zero 1/(2 pi R1 C1) lies at 130 kHz, 7.6 times below fc. The second pole, from R1 with C1 in series with C2 + C3', lies near 5 MHz, and the pole of R3 with C3' near 26 MHz. Because Cv is several times C3, the second pole is set mostly by the varactors, and C2 is kept small so that the first two poles stay about a decade either side of fc. With the zero at 182 kHz (C1 of 50 units) the loop had 64.2 degrees at tt, and its phase error after a 1 ns step undershot the final value by about 100 ps, as deep as the hold row's tolerance on single cycles, so the hold at tt was met or missed by a picosecond (doc/failures/loop-hold-undershoot.md). C1 of 70 units lowers the zero without moving the crossover, which Icp R1 and Kvco set, and the settling runs' undershoot then leaves the hold 24 to 72 ps in CI run AO (doc/loop-run.md). The zero does not track the crossover across corners, because C1 is MIM and R1 poly, so fc over the zero is 7.6 at tt, 10.4 at slow and 5.6 at fast. The lower integral gain suppresses the VCO's low-offset noise less, which raised the jitter estimate by 13 to 15 % (CI run AM against AI). The VCO's tail filter therefore has its pole near 30 kHz, below the zero (doc/blocks.md), and the jitter reads at most 0.494, 0.453 and 0.659 ps at tt, slow and fast over the lock range's two ends (model, estimate, CI run AO, doc/noise.md). C1 takes 63,000 um2.
 
 ## Crossover and margin
 

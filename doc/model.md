@@ -152,7 +152,7 @@ The model's rows on the plant files that the blocks bench of CI run AO wrote at 
 | cold start (us) | 24.59 | 24.62 | 24.28 |
 | CIFB and MASH quantization shares (ps rms) | 11.00, 3.12 | 10.86, 3.42 | 11.33, 2.17 |
 
-Against CI run AI, with C1 of 50 units, the jitter rose by 13 to 15 % and the peaking fell by 0.27 to 0.46 dB, because the larger C1 lowers the loop's integral gain (doc/failures/loop-hold-undershoot.md). The tail filter's pole was then moved from about 100 kHz to 30 kHz, and the jitter now counts the filter resistor's thermal noise and is taken at both ends of the lock range as well (doc/noise.md, Lock range).
+In CI run AM, against run AI with C1 of 50 units, the jitter rose by 13 to 15 % and the peaking fell by 0.27 to 0.46 dB, because the larger C1 lowers the loop's integral gain (doc/failures/loop-hold-undershoot.md). The tail filter's pole was then moved from about 100 kHz to 30 kHz, and the jitter now counts the filter resistor's thermal noise and is taken at both ends of the lock range as well (doc/noise.md, Lock range).
 
 Model, hand-written design-value plant (tests/cases/plant_typical.json), from `python -m model tests/cases/plant_typical.json --r1` with lysynth/logic.py as it stood with the dither at one LSB of the 18-bit input word. CPU times are single-thread on this machine.
 

@@ -207,7 +207,7 @@ The row jitter_lock_range estimates the jitter at both ends of the lock range. I
 | tail path's share at the worse end | 0.393 ps | 0.230 ps | 0.617 ps |
 | jitter_lock_range | 0.494 ps | 0.453 ps | 0.659 ps |
 
-The worse end is the high one at tt and slow, where the pushing is largest, and the low one at fast, where the VCO gain and with it the crossover are lowest (142 against 154 MHz/V). With the pole near 30 kHz the filter cuts the bias cell's noise below the tail array's own, and at tt and slow the tail array xmt and the pairs lead. At fast xrt still gives 28 % at 1 MHz. Before the filter grew (11 pF, pole near 100 kHz), the same bench code read 0.975, 0.716 and 1.357 ps, with xrt at 40 % and the bias cell at 49 % of the VCO's noise at fast (doc/failures/jitter-lock-range-tail-filter.md).
+The worse end is the high one at tt and slow, where the pushing is largest, and the low one at fast, where the VCO gain and with it the crossover are lowest (142 against 154 MHz/V on the plant's curve of band 20). At 1 MHz the bias cell gives 21, 8 and 34 % of the VCO's noise at tt, slow and fast, xrt 21, 10 and 28 % and the tail array xmt 31, 24 and 26 %. At slow the pairs xmn1 and xmn2 give 14 % each and the tail path is 43 % of the whole. Before the filter grew (11 pF, pole near 100 kHz), the same bench code read 0.975, 0.716 and 1.357 ps, with xrt at 40 % and the bias cell at 49 % of the VCO's noise at fast (doc/failures/jitter-lock-range-tail-filter.md).
 
 At slow the lock range lies in band 6 and the lock point in band 7, so each end takes the neighbouring band's ISF and edge noise. A run that took the whole noise estimate at each end in another band (blocks bench at slow on the circuit of 7abfe27, with an earlier form of the bench) read Gamma_rms 0.375 and 0.377 and Gamma_dc -0.078 and -0.085 at the two ends against 0.374 and -0.077 at the lock point, reset pulses within 2.3 ps of the lock point's 221 ps, divider timing noise within 0.5 % and buffer noise within 0.07 dB, and jitter of 0.446 and 0.453 ps against 0.445 and 0.453 ps here.
 
@@ -228,7 +228,7 @@ Every run is one ngspice process at a time, each in its own folder with one thre
 - The pump's window is a rectangle of the reset pulse's width, so noise above the bandwidth of the switching edges passes in full.
 - A pump device's noise in the on and in the off state is taken as uncorrelated. The off state's output noise is seven decades below the on state's at typical, so their cross term is negligible.
 - The loop filter's resistors and the reference are left to the model.
-- The tables of the Results section above come from runs before xrt's body was counted, so their tail path is low. The runs after them count it (Lock range).
+- The tables of the Results section before its Lock range come from runs before xrt's body was counted, so their tail path is low. The Lock range runs count it.
 - At an end of the lock range the ISF's shape, the reset pulse and the edge noise are the lock point's, and xrt's resistance is read at a single voltage with 1 mV across it.
 
 ## Transient check of the tail path

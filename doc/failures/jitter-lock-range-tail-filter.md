@@ -16,4 +16,4 @@ A MOS capacitor of the same size (nfet_01v8, 10 um by 2 um, 180 units, about 26 
 
 ## Cost
 
-The MIM takes 12,600 um2. After pd falls the tail current comes within 1 % of its value in 63 to 330 ns (VCO bench power-up run, fast to slow), well inside the 2 us before the band search's first count. The blocks bench runs the noise estimate at both ends of the lock range as well, 260 to 310 CPU s a corner more in run AO, most of it in the two pushing runs.
+The MIM takes 12,600 um2. After pd falls the tail current comes within 1 % of its final value in 300, 321 and 240 ns at tt, slow and fast (VCO bench power-up run, CI run AO), well inside the 2 us before the band search's first count. At fast it overshoots by 34 % at 90 ns, where the same power-up deck with the 0.8 pF MIM overshot by 129 % at 53 ns and settled within 1 % in 210 ns. The blocks bench runs the noise estimate at both ends of the lock range as well, 260 to 310 CPU s a corner more in run AO, most of it in the two pushing runs.
