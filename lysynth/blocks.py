@@ -70,8 +70,9 @@ def lock_range_jitter(plant):
     figure("lock_range_low_v", low)
     figure("lock_range_high_v", high)
     figure("lock_range_residual_mhz", residual / 1e6)
+    ends = {"low": low, "high": high}
     jitters, entries = {}, {}
-    for end, volts in (("low", low), ("high", high)):
+    for end, volts in ends.items():
         name = f"noise_{end}"
 
         def pushing(code, level, name=name):
@@ -86,7 +87,7 @@ def lock_range_jitter(plant):
         jitters[end], entries[end] = total, entry
     end, worst = worst_end(jitters)
     figure("jitter_lock_range_ps", worst)
-    figure("jitter_lock_range_v", low if end == "low" else high)
+    figure("jitter_lock_range_v", ends[end])
     return entries
 
 

@@ -957,7 +957,7 @@ def measure(band=None, vctrl=None, pushing=None, nominal=None, name="noise"):
     vco_dbc, tail_dbc, vco_shares, vco_extra = vco_phase_noise(coefficients, q_max, points, hz_per_amp)
     pump_a2, bias_a2, pump_shares, pump_weights = duty_weighted(pump, reset)
     bias_vco = sum(share for device, share in vco_shares.items() if ".xbias." in f".{device}")
-    body_vco = sum(share for device, share in vco_shares.items() if device == BODY_NOISE)
+    body_vco = vco_shares.get(BODY_NOISE, 0.0)
     cpu = cpu_seconds() - began
 
     def at(values, hertz):
